@@ -1,0 +1,42 @@
+# Tinmere build and test
+SHELL := /bin/bash
+PDK_ROOT ?= /opt/pdk
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+CONFIG := signoff/tinmere.toml
+
+cells := $(patsubst cells/%.sch,%,$(wildcard cells/*.sch))
+netlists := $(patsubst %,build/cells/%.spice,$(cells))
+
+.PHONY: all netlists check-tools unit test loop plots clean
+
+all: netlists
+
+netlists: $(netlists)
+
+# xschem exits 1 with no netlist when HOME has no .xschem, so it gets a home of its own
+build/cells/%.spice: cells/%.sch | build/xschem/.xschem
+	HOME=$(CURDIR)/build/xschem xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set undo_type memory; set top_is_subckt 1' \
+	  -o build/cells -N $*.spice $<
+	@test -s $@ || { echo "xschem wrote no netlist for $*"; exit 1; }
+	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt line"; exit 1; }
+
+build/xschem/.xschem:
+	mkdir -p $@ build/cells
+
+unit:
+	tclsh tests/all.tcl
+
+test: all unit
+	signoff run $(CONFIG)
+	@echo "== signoff/pending"
+	@cat signoff/pending
+
+loop: all
+	signoff sim $(CONFIG) loop --corner tt
+
+plots: all
+	tclsh scripts/plots.tcl
+
+clean:
+	rm -rf build

@@ -1,0 +1,456 @@
+source [file join [file dirname [info script]] lib measure.tcl]
+
+namespace eval dj {
+    variable root [pwd]
+    variable work $::env(SIGNOFF_DIR)
+    variable header $::env(SIGNOFF_HEADER)
+    variable netlist $::env(SIGNOFF_NETLIST)
+    variable corner $::env(SIGNOFF_CORNER)
+    variable vdd $::env(SIGNOFF_VDD)
+
+    variable levels {spice/coil.spice spice/vco.spice}
+
+    variable target 4.0e9
+    variable ripple 0.020
+    variable ripple_frequency 10e6
+
+    # bond wire, package and grid in series with on-die decoupling across the
+    # die. They resonate near 350 MHz, well above the ripple.
+    variable package_r 0.1
+    variable package_l 1e-9
+    variable decouple_c 200e-12
+    variable decouple_esr 0.5
+
+    variable search_step 5e-12
+    variable search_settle 5e-9
+    variable search_stop 15e-9
+    variable tune_step 0.2
+
+    variable jitter_step 1.25e-12
+    variable jitter_settle 10e-9
+    variable jitter_window 200e-9
+
+    variable searched
+    array set searched {}
+}
+
+proc dj::fail {message} {
+    puts stderr "dj: $message"
+    exit 1
+}
+
+proc dj::note {message} {
+    variable corner
+    puts "dj $corner: $message"
+}
+
+proc dj::volts {level} {
+    return [format %.6g $level]
+}
+
+# filter nodes that sit at vctrl when no current flows: vctrl and the far end of
+# every resistor on it inside loop_filter
+proc dj::filter_nodes {} {
+    variable netlist
+    set handle [open $netlist r]
+    set lines [split [string map {"\n+" " "} [read $handle]] \n]
+    close $handle
+    set first [lsearch -regexp -nocase $lines {^\.subckt\s+loop_filter\s}]
+    if {$first < 0} {
+        fail "no loop_filter subcircuit in $netlist"
+    }
+    set nodes {vctrl}
+    foreach line [lrange $lines [expr {$first + 1}] end] {
+        if {[regexp -nocase {^\.ends} $line]} break
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] < 4 || ![regexp -nocase {__res_} $line]} continue
+        lassign $fields name a b
+        if {$a eq "vctrl" && $b ni $nodes} {
+            lappend nodes $b
+        } elseif {$b eq "vctrl" && $a ni $nodes} {
+            lappend nodes $a
+        }
+    }
+    return $nodes
+}
+
+# source amplitude that leaves the wanted ripple across the decoupling at the die
+proc dj::source_amplitude {} {
+    variable ripple
+    variable ripple_frequency
+    variable package_r
+    variable package_l
+    variable decouple_c
+    variable decouple_esr
+    set omega [expr {2 * acos(-1) * $ripple_frequency}]
+    set shunt_re $decouple_esr
+    set shunt_im [expr {-1.0 / ($omega * $decouple_c)}]
+    set total_re [expr {$shunt_re + $package_r}]
+    set total_im [expr {$shunt_im + $omega * $package_l}]
+    set gain [expr {hypot($shunt_re, $shunt_im) / hypot($total_re, $total_im)}]
+    return [expr {$ripple / $gain}]
+}
+
+proc dj::deck {title band vctrl amplitude step stop} {
+    variable root
+    variable header
+    variable netlist
+    variable levels
+    variable vdd
+    variable ripple_frequency
+    variable package_r
+    variable package_l
+    variable decouple_c
+    variable decouple_esr
+
+    set text "* $title\n"
+    append text ".include $header\n"
+    append text ".include $netlist\n"
+    foreach level $levels {
+        append text ".include [file join $root $level]\n"
+    }
+    # the plain newton start of the operating point overflows cosh in the varactor
+    # model and prints an error, so go straight to gmin stepping
+    append text ".option num_threads=1 method=trap noopiter\n\n"
+
+    # supply
+    append text "vsupply supply 0 sin({vdd} [volts $amplitude] [volts $ripple_frequency] 0 0 0)\n"
+    append text "rpackage supply package [volts $package_r]\n"
+    append text "lpackage package vdd [volts $package_l]\n"
+    append text "resr vdd decouple [volts $decouple_esr]\n"
+    # 30 um squares of MIM, 1.82 pF each
+    set units [expr {round($decouple_c / 1.82e-12)}]
+    append text "xdecouple decouple vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=$units m=$units\n"
+    append text "vground vss 0 0\n\n"
+
+    # the die's reference current comes from a pmos mirror on the same supply
+    append text "iref vss ibias 20u\n"
+    append text "rref ibias vdd 5meg\n\n"
+
+    # blocks
+    set bits {}
+    for {set bit 0} {$bit < 4} {incr bit} {
+        lappend bits [expr {($band >> $bit) & 1 ? "vdd" : "vss"}]
+    }
+    append text "xvco tank_p tank_n vctrl $bits vtg vvar_a vvar_b vvar_c vsw vdd vdd vss vco\n"
+    append text "xbias ibias vdd vss vtg vvar_a vvar_b vvar_c vsw vmid vdd vss vco_bias\n"
+    append text "xbuffer tank_p tank_n clk_p clk_n vtg vdd vss cml_buffer\n"
+    # only the divider's first two stages, with the clock input of div16 as their
+    # load. The rest of div16 never reaches the tank and would add half again to
+    # the run time.
+    append text "xinput tank_p tank_n clk_tank vdd vss div_input\n"
+    append text "xprescaler clk_tank clk_half clk_half_b vdd vss div2_tspc\n"
+    append text "ccounter clk_half vss 10f\n"
+    append text "xpump vss vdd vss vdd vss vss vss vmid vctrl vdd vss charge_pump\n"
+    append text "xfilter vctrl vss vmid vdd vss loop_filter\n\n"
+
+    # loads and wiring
+    append text "cload_p clk_p vss 150f\n"
+    append text "cload_n clk_n vss 150f\n"
+    append text "cwclk_p clk_p vss 20f\n"
+    append text "cwclk_n clk_n vss 20f\n"
+    append text "cwtank_p tank_p vss 20f\n"
+    append text "cwtank_n tank_n vss 20f\n"
+    append text "cwclk_tank clk_tank vss 3f\n"
+    append text "cwclk_half clk_half vss 3f\n"
+    append text "cwclk_half_b clk_half_b vss 1f\n"
+    append text "cwvctrl vctrl vss 10f\n"
+    append text "cwvtg vtg vss 15f\n"
+    foreach net {vvar_a vvar_b vvar_c} {
+        append text "cw$net $net vss 10f\n"
+    }
+    append text "cwvsw vsw vss 15f\n"
+    append text "cwvmid vmid vss 15f\n"
+    append text "cwibias ibias vss 10f\n\n"
+
+    # vctrl held on the filter, tank started off balance
+    set conditions [list "v(tank_p)=[volts [expr {$vdd + 0.02}]]" "v(tank_n)=[volts [expr {$vdd - 0.02}]]"]
+    foreach node [filter_nodes] {
+        if {$node eq "vctrl"} {
+            lappend conditions "v(vctrl)=[volts $vctrl]"
+        } else {
+            lappend conditions "v(xfilter.$node)=[volts $vctrl]"
+        }
+    }
+    append text ".ic [join $conditions]\n"
+
+    append text "\n.control\n"
+    append text "set num_threads=1\n"
+    append text "set wr_singlescale\n"
+    append text "tran [volts $step] [volts $stop] 0 [volts $step]\n"
+    append text "let clock = v(clk_p) - v(clk_n)\n"
+    append text "wrdata @data@ clock v(vdd)\n"
+    append text "quit\n"
+    append text ".endc\n.end\n"
+    return $text
+}
+
+proc dj::simulate {name text stop} {
+    variable work
+    set deck [file join $work $name.sp]
+    set log [file join $work $name.log]
+    file delete -force [file join $work $name.txt]
+    set handle [open $deck w]
+    puts -nonewline $handle [string map [list @data@ [file join $work $name.txt]] $text]
+    close $handle
+    if {[catch {exec ngspice -b $deck >& $log} message]} {
+        fail "ngspice failed on $name.sp ($message), see $log"
+    }
+    return [check_run $name $stop]
+}
+
+proc dj::check_run {name stop} {
+    variable work
+    set log [file join $work $name.log]
+    set data [file join $work $name.txt]
+    set handle [open $log r]
+    set output [read $handle]
+    close $handle
+    foreach pattern {{timestep too small} {simulation(s) aborted} {no such vector} {error}} {
+        if {[string match -nocase "*$pattern*" $output]} {
+            fail "$name.sp reports '$pattern', see $log"
+        }
+    }
+    if {![file exists $data] || [file size $data] == 0} {
+        fail "$name.sp wrote no data, see $log"
+    }
+    set table [read_slices $data 3]
+    set last [lindex $table 0 end]
+    if {$last < 0.999 * $stop} {
+        fail "$name.sp stopped at $last s of $stop s, see $log"
+    }
+    return $table
+}
+
+# read_table copies its columns on every row, so long runs go in slices
+proc dj::read_slices {path columns} {
+    variable work
+    set rows 4000
+    set handle [open $path r]
+    set lines [split [string trimright [read $handle]] \n]
+    close $handle
+    set table [lrepeat $columns {}]
+    set slice [file join $work slice.txt]
+    for {set first 0} {$first < [llength $lines]} {incr first $rows} {
+        set handle [open $slice w]
+        puts $handle [join [lrange $lines $first [expr {$first + $rows - 1}]] \n]
+        close $handle
+        set part [measure::read_table $slice $columns]
+        for {set column 0} {$column < $columns} {incr column} {
+            set joined [lindex $table $column]
+            lset table $column {}
+            lappend joined {*}[lindex $part $column]
+            lset table $column $joined
+        }
+    }
+    file delete $slice
+    return $table
+}
+
+proc dj::window {edges start} {
+    set kept {}
+    foreach time $edges {
+        if {$time >= $start} {
+            lappend kept $time
+        }
+    }
+    return $kept
+}
+
+proc dj::band_frequency {band vctrl} {
+    variable searched
+    variable search_step
+    variable search_settle
+    variable search_stop
+    set key "$band,[volts $vctrl]"
+    if {[info exists searched($key)]} {
+        return $searched($key)
+    }
+    set name [format "search_b%02d_%s" $band [string map {. p} [format %.4f $vctrl]]]
+    set text [deck "tinmere dj search, band $band" $band $vctrl 0 $search_step $search_stop]
+    lassign [simulate $name $text $search_stop] times clock
+    set edges [window [measure::crossings $times $clock 0 rise] $search_settle]
+    if {[llength $edges] < 20} {
+        fail "band $band at $vctrl V gives [llength $edges] clock edges, the oscillator did not start"
+    }
+    set searched($key) [measure::frequency $edges]
+    note [format "band %d at %.4f V runs at %.4f GHz" $band $vctrl [expr {$searched($key) / 1e9}]]
+    return $searched($key)
+}
+
+# code 0 is the highest band, so a bit stays set while the band is still fast
+proc dj::operating_point {} {
+    variable vdd
+    variable target
+    variable tune_step
+
+    set vmid [expr {$vdd / 2}]
+    set code 0
+    foreach bit {8 4 2 1} {
+        set trial [expr {$code | $bit}]
+        if {[band_frequency $trial $vmid] > $target} {
+            set code $trial
+        }
+    }
+    set band $code
+    if {$code < 15} {
+        set above [expr {abs([band_frequency $code $vmid] - $target)}]
+        set below [expr {abs([band_frequency [expr {$code + 1}] $vmid] - $target)}]
+        if {$below < $above} {
+            set band [expr {$code + 1}]
+        }
+    }
+
+    set f0 [band_frequency $band $vmid]
+    set v1 [expr {$f0 < $target ? $vmid + $tune_step : $vmid - $tune_step}]
+    set f1 [band_frequency $band $v1]
+    if {$f1 == $f0} {
+        fail "band $band does not tune between $vmid V and $v1 V"
+    }
+    set vctrl [expr {$vmid + ($target - $f0) * ($v1 - $vmid) / ($f1 - $f0)}]
+    set low 0.4
+    set high [expr {$vdd - 0.4}]
+    if {$vctrl < $low || $vctrl > $high} {
+        fail [format "band %d needs vctrl %.3f V for the target, outside %.1f to %.2f V" $band $vctrl $low $high]
+    }
+    set kvco [expr {($f1 - $f0) / ($v1 - $vmid)}]
+    note [format "band %d, vctrl %.4f V, Kvco %.1f MHz/V" $band $vctrl [expr {$kvco / 1e6}]]
+    return [list $band $vctrl]
+}
+
+# ripple amplitude at the die from its sine and cosine parts, trapezoidal over
+# the window, which holds a whole number of ripple periods
+proc dj::ripple_amplitude {times values start} {
+    variable ripple_frequency
+    set omega [expr {2 * acos(-1) * $ripple_frequency}]
+    set span 0.0
+    set mean 0.0
+    set previous_time ""
+    foreach time $times value $values {
+        if {$time < $start} continue
+        if {$previous_time ne ""} {
+            set step [expr {$time - $previous_time}]
+            set span [expr {$span + $step}]
+            set mean [expr {$mean + 0.5 * ($value + $previous) * $step}]
+        }
+        set previous_time $time
+        set previous $value
+    }
+    if {$span <= 0} {
+        fail "no supply record after [volts $start] s"
+    }
+    set mean [expr {$mean / $span}]
+
+    set sine 0.0
+    set cosine 0.0
+    set previous_time ""
+    foreach time $times value $values {
+        if {$time < $start} continue
+        set level [expr {$value - $mean}]
+        set s [expr {$level * sin($omega * $time)}]
+        set c [expr {$level * cos($omega * $time)}]
+        if {$previous_time ne ""} {
+            set step [expr {$time - $previous_time}]
+            set sine [expr {$sine + 0.5 * ($s + $previous_s) * $step}]
+            set cosine [expr {$cosine + 0.5 * ($c + $previous_c) * $step}]
+        }
+        set previous_time $time
+        set previous_s $s
+        set previous_c $c
+    }
+    return [expr {2 * hypot($sine, $cosine) / $span}]
+}
+
+# run decks side by side and return their tables in the same order
+proc dj::simulate_all {runs} {
+    variable work
+    set pipes {}
+    foreach {name text stop} $runs {
+        set deck [file join $work $name.sp]
+        set log [file join $work $name.log]
+        file delete -force [file join $work $name.txt]
+        set handle [open $deck w]
+        puts -nonewline $handle [string map [list @data@ [file join $work $name.txt]] $text]
+        close $handle
+        lappend pipes [open "|ngspice -b $deck >& $log" w]
+    }
+    foreach pipe $pipes {name text stop} $runs {
+        if {[catch {close $pipe} message]} {
+            fail "ngspice failed on $name.sp ($message), see [file join $work $name.log]"
+        }
+    }
+    set tables {}
+    foreach {name text stop} $runs {
+        lappend tables [check_run $name $stop]
+    }
+    return $tables
+}
+
+# the varactor bias and the bias filters keep settling for microseconds after
+# start-up, so the rippled run is compared edge by edge with a quiet run from the
+# same start, and the difference holds only what the ripple moved
+proc dj::jitter {band vctrl} {
+    variable jitter_step
+    variable jitter_settle
+    variable jitter_window
+    set stop [expr {$jitter_settle + $jitter_window}]
+    set runs {}
+    foreach {name amplitude} [list quiet 0 ripple [source_amplitude]] {
+        lappend runs $name [deck "tinmere dj $name, band $band" $band $vctrl $amplitude $jitter_step $stop] $stop
+    }
+    set started [clock seconds]
+    lassign [simulate_all $runs] quiet ripple
+    note "quiet and rippled runs took [expr {[clock seconds] - $started}] s"
+    return [compare $quiet $ripple]
+}
+
+proc dj::compare {quiet ripple} {
+    variable target
+    variable jitter_settle
+    variable jitter_window
+    set cycles [expr {0.75 * $jitter_window * $target}]
+    set worst 0.0
+    foreach dir {rise fall} {
+        set calm [measure::crossings [lindex $quiet 0] [lindex $quiet 1] 0 $dir]
+        set moved [measure::crossings [lindex $ripple 0] [lindex $ripple 1] 0 $dir]
+        set count [expr {min([llength $calm], [llength $moved])}]
+        set shifts {}
+        set kept {}
+        for {set index 0} {$index < $count} {incr index} {
+            set time [lindex $calm $index]
+            if {$time < $jitter_settle} continue
+            lappend shifts [expr {[lindex $moved $index] - $time}]
+            lappend kept $time
+        }
+        if {[llength $shifts] < $cycles} {
+            fail "the runs give [llength $shifts] $dir edges in the window"
+        }
+        if {abs([lindex $shifts 0]) > 0.25 / $target} {
+            fail "the rippled run is [lindex $shifts 0] s off the quiet one at the window start"
+        }
+        set worst [expr {max($worst, [measure::tie_pp $shifts])}]
+        if {$dir eq "rise"} {
+            note [format "quiet run alone %.3f ps peak-to-peak after a straight-line fit" \
+                [expr {[measure::tie_pp $kept] * 1e12}]]
+        }
+    }
+    set frequency [measure::frequency [window [measure::crossings [lindex $ripple 0] [lindex $ripple 1] 0 rise] $jitter_settle]]
+    set die [ripple_amplitude [lindex $ripple 0] [lindex $ripple 2] $jitter_settle]
+    return [list $worst $frequency $die]
+}
+
+proc dj::main {} {
+    variable work
+    cd $work
+
+    lassign [operating_point] band vctrl
+    lassign [jitter $band $vctrl] tie frequency die
+    note [format "ripple at the die %.2f mV peak" [expr {$die * 1e3}]]
+
+    puts [format "dj_pp_ps = %.3f" [expr {$tie * 1e12}]]
+    puts [format "dj_band = %d" $band]
+    puts [format "dj_vctrl = %.4f" $vctrl]
+    puts [format "dj_freq_ghz = %.4f" [expr {$frequency / 1e9}]]
+}
+
+dj::main

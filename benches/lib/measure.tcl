@@ -1,0 +1,214 @@
+namespace eval measure {}
+
+proc measure::read_table {path ncols} {
+    if {![file exists $path]} {
+        error "measure: no file $path"
+    }
+    set columns [lrepeat $ncols {}]
+    set handle [open $path r]
+    set number 0
+    while {[gets $handle line] >= 0} {
+        incr number
+        set line [string trim $line]
+        if {$line eq ""} continue
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] != $ncols} {
+            close $handle
+            error "measure: $path line $number has [llength $fields] fields, expected $ncols"
+        }
+        set row {}
+        foreach field $fields {
+            if {![string is double -strict $field]} {
+                close $handle
+                error "measure: $path line $number: '$field' is not a number"
+            }
+            lappend row $field
+        }
+        for {set column 0} {$column < $ncols} {incr column} {
+            lset columns $column [concat [lindex $columns $column] [lindex $row $column]]
+        }
+    }
+    close $handle
+    if {[llength [lindex $columns 0]] == 0} {
+        error "measure: $path holds no data"
+    }
+    return $columns
+}
+
+proc measure::crossings {times values level dir} {
+    if {$dir ni {rise fall}} {
+        error "measure: direction must be rise or fall, not '$dir'"
+    }
+    if {[llength $times] != [llength $values]} {
+        error "measure: [llength $times] times against [llength $values] values"
+    }
+    set edges {}
+    set previous_time [lindex $times 0]
+    set previous [expr {[lindex $values 0] - $level}]
+    foreach time [lrange $times 1 end] value [lrange $values 1 end] {
+        set now [expr {$value - $level}]
+        set up [expr {$previous < 0 && $now >= 0}]
+        set down [expr {$previous > 0 && $now <= 0}]
+        if {($dir eq "rise" && $up) || ($dir eq "fall" && $down)} {
+            lappend edges [expr {$previous_time + ($time - $previous_time) * $previous / ($previous - $now)}]
+        }
+        set previous_time $time
+        set previous $now
+    }
+    return $edges
+}
+
+proc measure::frequency {edges} {
+    set count [llength $edges]
+    if {$count < 2} {
+        error "measure: frequency needs two edges or more, got $count"
+    }
+    set span [expr {[lindex $edges end] - [lindex $edges 0]}]
+    if {$span <= 0} {
+        error "measure: edge times do not increase"
+    }
+    return [expr {($count - 1) / $span}]
+}
+
+# nearest ref edge by bisection, since both lists are sorted
+proc measure::edge_offsets {ref fb} {
+    if {[llength $ref] == 0 || [llength $fb] == 0} {
+        error "measure: edge_offsets needs edges on both inputs"
+    }
+    set last [expr {[llength $ref] - 1}]
+    set offsets {}
+    foreach edge $fb {
+        set low 0
+        set high $last
+        while {$high - $low > 1} {
+            set middle [expr {($low + $high) / 2}]
+            if {[lindex $ref $middle] <= $edge} {
+                set low $middle
+            } else {
+                set high $middle
+            }
+        }
+        set best [lindex $ref $low]
+        if {abs([lindex $ref $high] - $edge) < abs($best - $edge)} {
+            set best [lindex $ref $high]
+        }
+        lappend offsets [expr {$edge - $best}]
+    }
+    return $offsets
+}
+
+proc measure::peak_to_peak {values} {
+    if {[llength $values] == 0} {
+        error "measure: peak_to_peak of no values"
+    }
+    set sorted [lsort -real $values]
+    return [expr {[lindex $sorted end] - [lindex $sorted 0]}]
+}
+
+proc measure::worst {values} {
+    if {[llength $values] == 0} {
+        error "measure: worst of no values"
+    }
+    set result [lindex $values 0]
+    foreach value $values {
+        if {abs($value) > abs($result)} {
+            set result $value
+        }
+    }
+    return $result
+}
+
+# residual of a least-squares line through edge time against edge index
+proc measure::tie_pp {edges} {
+    set count [llength $edges]
+    if {$count < 3} {
+        error "measure: tie_pp needs three edges or more, got $count"
+    }
+    set origin [lindex $edges 0]
+    set sum_x 0.0
+    set sum_y 0.0
+    set index 0
+    foreach edge $edges {
+        set sum_x [expr {$sum_x + $index}]
+        set sum_y [expr {$sum_y + ($edge - $origin)}]
+        incr index
+    }
+    set mean_x [expr {$sum_x / $count}]
+    set mean_y [expr {$sum_y / $count}]
+    set sxx 0.0
+    set sxy 0.0
+    set index 0
+    foreach edge $edges {
+        set dx [expr {$index - $mean_x}]
+        set sxx [expr {$sxx + $dx * $dx}]
+        set sxy [expr {$sxy + $dx * ($edge - $origin - $mean_y)}]
+        incr index
+    }
+    set slope [expr {$sxy / $sxx}]
+    set residuals {}
+    set index 0
+    foreach edge $edges {
+        lappend residuals [expr {$edge - $origin - $mean_y - $slope * ($index - $mean_x)}]
+        incr index
+    }
+    return [peak_to_peak $residuals]
+}
+
+proc measure::check_bands {lows highs} {
+    if {[llength $lows] != [llength $highs]} {
+        error "measure: [llength $lows] band floors against [llength $highs] band tops"
+    }
+    if {[llength $lows] < 2} {
+        error "measure: two bands or more are needed"
+    }
+    foreach low $lows high $highs {
+        if {$high <= $low} {
+            error "measure: a band runs from $low to $high"
+        }
+    }
+}
+
+proc measure::band_overlap {lows highs} {
+    check_bands $lows $highs
+    set least {}
+    for {set code 0} {$code < [llength $lows] - 1} {incr code} {
+        set next [expr {$code + 1}]
+        set low_a [lindex $lows $code]
+        set high_a [lindex $highs $code]
+        set low_b [lindex $lows $next]
+        set high_b [lindex $highs $next]
+        set shared [expr {min($high_a, $high_b) - max($low_a, $low_b)}]
+        set narrower [expr {min($high_a - $low_a, $high_b - $low_b)}]
+        set percent [expr {100.0 * $shared / $narrower}]
+        if {$least eq "" || $percent < $least} {
+            set least $percent
+        }
+    }
+    return $least
+}
+
+proc measure::band_span {lows highs} {
+    check_bands $lows $highs
+    set floor [lindex [lsort -real $lows] 0]
+    set ceiling [lindex [lsort -real $highs] end]
+    return [list $floor $ceiling]
+}
+
+# x where y crosses zero, on the first segment that brackets it
+proc measure::zero_crossing {xs ys} {
+    if {[llength $xs] != [llength $ys] || [llength $xs] < 2} {
+        error "measure: zero_crossing needs two points or more with one y each"
+    }
+    foreach x0 [lrange $xs 0 end-1] x1 [lrange $xs 1 end] y0 [lrange $ys 0 end-1] y1 [lrange $ys 1 end] {
+        if {$x1 <= $x0} {
+            error "measure: x does not increase at $x0, $x1"
+        }
+        if {$y0 == 0} {
+            return $x0
+        }
+        if {($y0 < 0 && $y1 >= 0) || ($y0 > 0 && $y1 <= 0)} {
+            return [expr {$x0 - $y0 * ($x1 - $x0) / double($y1 - $y0)}]
+        }
+    }
+    error "measure: y does not cross zero between [lindex $xs 0] and [lindex $xs end]"
+}

@@ -1,0 +1,436 @@
+source [file join [file dirname [info script]] lib measure.tcl]
+
+namespace eval loop {
+    variable root [pwd]
+    variable work $::env(SIGNOFF_DIR)
+    variable header $::env(SIGNOFF_HEADER)
+    variable netlist $::env(SIGNOFF_NETLIST)
+    variable corner $::env(SIGNOFF_CORNER)
+    variable vdd $::env(SIGNOFF_VDD)
+
+    variable levels {spice/coil.spice spice/vco.spice spice/divider.spice spice/tinmere.spice}
+
+    variable target 4.0e9
+    variable ref_period 8e-9
+    variable step 5e-12
+    variable edge 70e-12
+    variable release 5e-9
+    variable search_settle 4e-9
+    variable search_stop 14e-9
+    variable check_stop 24e-9
+    variable tune_step 0.15
+    variable tune_tolerance 1e6
+    variable start_error 1e-9
+    variable lock_stop 0.7e-6
+    variable window 16
+    variable settle_band 10e-12
+
+    variable searched
+    array set searched {}
+}
+
+proc loop::fail {message} {
+    puts stderr "loop: $message"
+    exit 1
+}
+
+proc loop::note {message} {
+    variable corner
+    puts "loop $corner: $message"
+}
+
+proc loop::volts {level} {
+    return [format %.6g $level]
+}
+
+# includes, options and supply
+proc loop::deck_head {title} {
+    variable root
+    variable header
+    variable netlist
+    variable levels
+
+    set text "* $title\n"
+    append text ".include $header\n"
+    append text ".include $netlist\n"
+    foreach level $levels {
+        append text ".include [file join $root $level]\n"
+    }
+    # with the default tolerances newton stalls on the series resistor inside the
+    # kit varactor when vctrl is kicked, and the run ends with timestep too small
+    append text ".option num_threads=1 method=trap abstol=1e-10 vntol=1e-5 itl4=100\n\n"
+    append text "vsupply vdd 0 {vdd}\n"
+    append text "vground vss 0 0\n"
+    append text "iibias vdd ibias 20u\n\n"
+    return $text
+}
+
+# control pins as the logic drives them, through 1 kohm
+proc loop::pins {band settings} {
+    variable release
+    variable edge
+    set levels {}
+    for {set bit 0} {$bit < 4} {incr bit} {
+        lappend levels b$bit [expr {($band >> $bit) & 1 ? "{vdd}" : "0"}]
+    }
+    lappend levels en "{vdd}" fast 0
+    lappend levels rst_n "pwl(0 0 [volts $release] 0 [volts [expr {$release + $edge}]] {vdd})"
+    set text ""
+    foreach {pin level} [concat $levels $settings] {
+        append text "v$pin ${pin}_drive 0 $level\n"
+        append text "r$pin ${pin}_drive $pin 1k\n"
+    }
+    return "$text\n"
+}
+
+proc loop::control {stop saved vectors} {
+    variable step
+    set text "\n.control\n"
+    append text "set num_threads=1\n"
+    append text "set wr_singlescale\n"
+    append text "save $saved\n"
+    append text "tran [volts $step] [volts $stop] 0 [volts $step]\n"
+    append text "wrdata @data@ $vectors\n"
+    append text "quit\n"
+    append text ".endc\n.end\n"
+    return $text
+}
+
+# run one deck and return its table
+proc loop::simulate {name text stop columns} {
+    variable work
+    set deck [file join $work $name.sp]
+    set log [file join $work $name.log]
+    set data [file join $work $name.txt]
+    file delete -force $data
+    set handle [open $deck w]
+    puts -nonewline $handle [string map [list @data@ $data] $text]
+    close $handle
+
+    if {[catch {exec ngspice -b $deck >& $log} message]} {
+        fail "ngspice failed on $name.sp ($message), see $log"
+    }
+    set handle [open $log r]
+    set output [read $handle]
+    close $handle
+    foreach pattern {{timestep too small} {simulation(s) aborted} {no such vector} {incomplete or empty netlist} {unknown subckt}} {
+        if {[string match -nocase "*$pattern*" $output]} {
+            fail "$name.sp reports '$pattern', see $log"
+        }
+    }
+    if {![file exists $data] || [file size $data] == 0} {
+        fail "$name.sp wrote no data, see $log"
+    }
+
+    set table [read_slices $data $columns]
+    set last [lindex $table 0 end]
+    if {$last < 0.999 * $stop} {
+        fail "$name.sp stopped at $last s of $stop s, see $log"
+    }
+    return $table
+}
+
+# read_table copies every column on each row, so a long transient is read
+# in slices of a few thousand rows to keep the time linear
+proc loop::read_slices {path columns} {
+    variable work
+    set rows 4000
+    set handle [open $path r]
+    set lines [split [string trimright [read $handle]] \n]
+    close $handle
+    set table [lrepeat $columns {}]
+    set slice [file join $work slice.txt]
+    for {set first 0} {$first < [llength $lines]} {incr first $rows} {
+        set handle [open $slice w]
+        puts $handle [join [lrange $lines $first [expr {$first + $rows - 1}]] \n]
+        close $handle
+        set part [measure::read_table $slice $columns]
+        for {set column 0} {$column < $columns} {incr column} {
+            set joined [lindex $table $column]
+            lset table $column {}
+            lappend joined {*}[lindex $part $column]
+            lset table $column $joined
+        }
+    }
+    file delete $slice
+    return $table
+}
+
+proc loop::after_time {edges start} {
+    set kept {}
+    foreach time $edges {
+        if {$time >= $start} {
+            lappend kept $time
+        }
+    }
+    return $kept
+}
+
+# oscillator with bias, buffer and divider, vctrl held by a source
+proc loop::oscillator_deck {band vctrl stop} {
+    variable vdd
+    set text [deck_head "tinmere oscillator, band $band"]
+    append text "xoscillator vdd vss ibias vctrl vmid tank_p tank_n clk_p clk_n fb_clk b0 b1 b2 b3 en fast rst_n tinmere_oscillator\n"
+    append text "cload_p clk_p vss 150f\n"
+    append text "cload_n clk_n vss 150f\n"
+    append text "vhold vctrl 0 [volts $vctrl]\n\n"
+    append text [pins $band {}]
+    append text ".ic v(tank_p)=[volts [expr {$vdd + 0.02}]] v(tank_n)=[volts [expr {$vdd - 0.02}]]\n"
+    append text [control $stop "v(tank_p) v(tank_n) v(fb_clk)" "v(tank_p)-v(tank_n) v(fb_clk)"]
+    return $text
+}
+
+proc loop::oscillator {band vctrl stop} {
+    variable vdd
+    variable release
+    variable search_settle
+    set name [format "oscillator_b%02d_%s" $band [string map {. p} [format %.4f $vctrl]]]
+    set table [simulate $name [oscillator_deck $band $vctrl $stop] $stop 3]
+    lassign $table times tank fb
+
+    set edges [after_time [measure::crossings $times $tank 0 rise] $search_settle]
+    if {[llength $edges] < 20} {
+        fail "band $band at $vctrl V gives [llength $edges] tank cycles, the oscillator did not start"
+    }
+    set frequency [measure::frequency $edges]
+    set fb_edges [after_time [measure::crossings $times $fb [expr {$vdd / 2}] rise] $release]
+    return [list $frequency $fb_edges]
+}
+
+proc loop::band_frequency {band vctrl} {
+    variable searched
+    variable search_stop
+    set key "$band,$vctrl"
+    if {![info exists searched($key)]} {
+        set searched($key) [lindex [oscillator $band $vctrl $search_stop] 0]
+        note [format "band %d at %.4f V runs at %.4f GHz" $band $vctrl [expr {$searched($key) / 1e9}]]
+    }
+    return $searched($key)
+}
+
+# band by successive approximation at vmid as the band search does, then vctrl by secant
+proc loop::find_operating_point {} {
+    variable vdd
+    variable target
+    variable tune_step
+    variable tune_tolerance
+    variable check_stop
+
+    set vmid [expr {$vdd / 2}]
+    set code 0
+    foreach bit {8 4 2 1} {
+        set trial [expr {$code | $bit}]
+        if {[band_frequency $trial $vmid] > $target} {
+            set code $trial
+        }
+    }
+    set band $code
+    if {$code < 15} {
+        set above [expr {abs([band_frequency $code $vmid] - $target)}]
+        set below [expr {abs([band_frequency [expr {$code + 1}] $vmid] - $target)}]
+        if {$below < $above} {
+            set band [expr {$code + 1}]
+        }
+    }
+
+    set v0 $vmid
+    set f0 [band_frequency $band $v0]
+    set v1 [expr {$f0 < $target ? $vmid + $tune_step : $vmid - $tune_step}]
+    set f1 [band_frequency $band $v1]
+    set low 0.4
+    set high [expr {$vdd - 0.4}]
+    for {set round 0} {$round < 3} {incr round} {
+        if {$f1 == $f0} {
+            fail "band $band does not tune between $v0 V and $v1 V"
+        }
+        set vctrl [expr {$v1 + ($target - $f1) * ($v1 - $v0) / ($f1 - $f0)}]
+        if {$vctrl < $low || $vctrl > $high} {
+            fail [format "band %d needs vctrl %.3f V for the target, outside %.1f to %.2f V" $band $vctrl $low $high]
+        }
+        lassign [oscillator $band $vctrl $check_stop] frequency fb_edges
+        note [format "band %d at %.4f V runs at %.4f GHz (check)" $band $vctrl [expr {$frequency / 1e9}]]
+        if {abs($frequency - $target) < $tune_tolerance} {
+            set kvco [expr {($f1 - $f0) / ($v1 - $v0)}]
+            return [list $band $vctrl $fb_edges $kvco]
+        }
+        set v0 $v1
+        set f0 $f1
+        set v1 $vctrl
+        set f1 $frequency
+    }
+    fail "vctrl for [expr {$target / 1e9}] GHz in band $band did not converge"
+}
+
+# closed loop from the preset band and vctrl, reference through a 50 ohm source
+proc loop::lock_deck {band vctrl ref_delay} {
+    variable vdd
+    variable edge
+    variable ref_period
+    variable lock_stop
+    set text [deck_head "tinmere closed loop, band $band"]
+    append text "xtop vdd vss ref_clk ibias clk_p clk_n fb_clk b0 b1 b2 b3 en fast preset pump_en trim0 trim1 rst_n tinmere\n"
+    append text "cload_p clk_p vss 150f\n"
+    append text "cload_n clk_n vss 150f\n\n"
+    append text [pins $band {preset 0 pump_en "{vdd}" trim0 "{vdd}" trim1 0}]
+
+    set high [expr {$ref_period / 2 - $edge}]
+    append text "vref ref_source 0 pulse(0 {vdd} [volts $ref_delay] [volts $edge] [volts $edge] [volts $high] [volts $ref_period])\n"
+    append text "rref ref_source ref_clk 50\n\n"
+
+    set conditions [list "v(xtop.tank_p)=[volts [expr {$vdd + 0.02}]]" "v(xtop.tank_n)=[volts [expr {$vdd - 0.02}]]"]
+    foreach node [filter_nodes] {
+        lappend conditions "v(xtop.$node)=[volts $vctrl]"
+    }
+    append text ".ic [join $conditions]\n"
+    set vectors "v(ref_clk) v(fb_clk) v(xtop.vctrl) i(vsupply)"
+    append text [control $lock_stop $vectors $vectors]
+    return $text
+}
+
+# vctrl and every filter node tied to it by a resistor, which all sit at vctrl
+# when no current flows
+proc loop::filter_nodes {} {
+    variable netlist
+    set handle [open $netlist r]
+    set text [string map {"\n+" " "} [read $handle]]
+    close $handle
+    set inside 0
+    set nodes {vctrl}
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\.subckt\s+loop_filter\s} $line]} {
+            set inside 1
+        } elseif {$inside && [regexp -nocase {^\.ends} $line]} {
+            break
+        } elseif {$inside && [regexp -nocase {^x\S*\s+(\S+)\s+(\S+)\s+\S+\s+sky130_fd_pr__res_} $line -> first second]} {
+            if {$first eq "vctrl"} {
+                lappend nodes xfilter.$second
+            } elseif {$second eq "vctrl"} {
+                lappend nodes xfilter.$first
+            }
+        }
+    }
+    if {[llength $nodes] < 2} {
+        fail "no resistor on vctrl in loop_filter of $netlist"
+    }
+    return $nodes
+}
+
+# mean of a waveform between successive edges, from one running integral
+proc loop::cycle_means {times values edges} {
+    set means {}
+    set integral 0.0
+    set previous_time [lindex $times 0]
+    set previous [lindex $values 0]
+    set index 0
+    set count [llength $times]
+    set start ""
+    foreach edge $edges {
+        while {$index < $count && [lindex $times $index] <= $edge} {
+            set time [lindex $times $index]
+            set value [lindex $values $index]
+            set integral [expr {$integral + 0.5 * ($value + $previous) * ($time - $previous_time)}]
+            set previous_time $time
+            set previous $value
+            incr index
+        }
+        if {$start ne ""} {
+            lappend means [expr {($integral - $start_integral) / ($previous_time - $start)}]
+        }
+        set start $previous_time
+        set start_integral $integral
+    }
+    return $means
+}
+
+# mean of a sampled waveform from start to the end, trapezoidal
+proc loop::average {times values start} {
+    set sum 0.0
+    set previous_time ""
+    foreach time $times value $values {
+        if {$time < $start} continue
+        if {$previous_time ne ""} {
+            set sum [expr {$sum + 0.5 * ($value + $previous) * ($time - $previous_time)}]
+        } else {
+            set begin $time
+        }
+        set previous_time $time
+        set previous $value
+    }
+    return [expr {$sum / ($previous_time - $begin)}]
+}
+
+proc loop::measure_lock {table} {
+    variable vdd
+    variable window
+    variable settle_band
+    variable work
+    lassign $table times ref fb vctrl current
+
+    set ref_edges [measure::crossings $times $ref [expr {$vdd / 2}] rise]
+    set fb_edges [measure::crossings $times $fb [expr {$vdd / 2}] rise]
+    if {[llength $ref_edges] < 2 * $window || [llength $fb_edges] < 2 * $window} {
+        fail "lock run has [llength $ref_edges] reference and [llength $fb_edges] feedback edges"
+    }
+    set fb_edges [after_time $fb_edges [lindex $ref_edges 0]]
+    set offsets [measure::edge_offsets $ref_edges $fb_edges]
+    set last [lrange $offsets end-[expr {$window - 1}] end]
+
+    set error [expr {abs([measure::worst $last])}]
+    set wander [measure::peak_to_peak $last]
+
+    set final 0.0
+    foreach offset $last {
+        set final [expr {$final + $offset / $window}]
+    }
+    set settled [lindex $fb_edges 0]
+    foreach time $fb_edges offset $offsets {
+        if {abs($offset - $final) > $settle_band} {
+            set settled $time
+        }
+    }
+
+    set window_start [lindex $fb_edges end-$window]
+    set supply [expr {-$vdd * [average $times $current $window_start]}]
+    set level [average $times $vctrl $window_start]
+
+    set cycle_vctrl [cycle_means $times $vctrl $fb_edges]
+    set handle [open [file join $work lock_transient.txt] w]
+    foreach time [lrange $fb_edges 1 end] offset [lrange $offsets 1 end] level_at $cycle_vctrl {
+        puts $handle [format "%.6e %.6e %.6f" $time $offset $level_at]
+    }
+    close $handle
+
+    return [dict create error $error wander $wander power $supply vctrl $level \
+        settle [expr {$settled - [lindex $ref_edges 0]}]]
+}
+
+proc loop::main {} {
+    variable work
+    variable start_error
+    variable edge
+    variable lock_stop
+    cd $work
+
+    lassign [find_operating_point] band vctrl fb_edges kvco
+    if {[llength $fb_edges] < 2} {
+        fail "the divider gave [llength $fb_edges] edges in the check run"
+    }
+    note [format "preset band %d, vctrl %.4f V, Kvco %.1f MHz/V, first feedback edge at %.3f ns" \
+        $band $vctrl [expr {$kvco / 1e6}] [expr {[lindex $fb_edges 0] * 1e9}]]
+
+    # reference edge midpoint one start_error ahead of the first feedback edge
+    set ref_delay [expr {[lindex $fb_edges 0] - $start_error - $edge / 2}]
+    set started [clock seconds]
+    set table [simulate lock [lock_deck $band $vctrl $ref_delay] $lock_stop 5]
+    note "lock run took [expr {[clock seconds] - $started}] s"
+    set result [measure_lock $table]
+
+    puts [format "lock_error_ps = %.2f" [expr {[dict get $result error] * 1e12}]]
+    puts [format "lock_wander_ps = %.2f" [expr {[dict get $result wander] * 1e12}]]
+    puts [format "power_mw = %.3f" [expr {[dict get $result power] * 1e3}]]
+    puts [format "lock_band = %d" $band]
+    puts [format "lock_vctrl_v = %.4f" [dict get $result vctrl]]
+    puts [format "lock_settle_ns = %.1f" [expr {[dict get $result settle] * 1e9}]]
+}
+
+loop::main

@@ -1,0 +1,86 @@
+* pfd, charge pump and loop filter: static phase error at both ends of the control range
+.option num_threads=1 method=trap
+.param shift=0 upper=0 ref_delay=0 fb_delay=0
+.param step=80p period=8n edge=80p
+
+* supplies and references
+vdd vdd 0 {vdd}
+vss vss 0 0
+rtop vdd vmid 20k
+rbottom vmid 0 20k
+cmid vmid 0 1p
+
+* pump current the design aims at, 25 times vdd/2 across a copy of the reference resistor
+vnominal nominal 0 {vdd/2}
+xnominal nominal 0 0 sky130_fd_pr__res_high_po W=1 L=44.4
+
+* clocks, fb displaced by shift steps
+vrefclk refsource 0 pulse(0 {vdd} {2n+ref_delay} {edge} {edge} {period/2-edge} {period})
+vfbclk fbsource 0 pulse(0 {vdd} {2n+shift*step+fb_delay} {edge} {edge} {period/2-edge} {period})
+rrefclk refsource ref 1k
+rfbclk fbsource fb 1k
+
+* controls
+ven en 0 {vdd}
+vtrim0 trim0 0 {vdd}
+vtrim1 trim1 0 0
+vpreset preset 0 0
+
+* blocks
+xpfd ref fb up upb dn dnb vdd vss pfd
+xpump up upb dn dnb en trim0 trim1 vmid vctrl vdd vss charge_pump
+xfilter vctrl preset vmid vdd vss loop_filter
+
+* vctrl held at one end of the control range, pump charge measured through the source
+vhold vctrl 0 {0.4 + upper*(vdd-0.8)}
+
+.control
+set num_threads=1
+echo > charge.dat
+echo > current.dat
+echo > aligned.dat
+
+* charge per reference cycle in the fifth cycle, fb at -1, 0 and +1 steps
+foreach end 0 1
+  alterparam upper = $end
+  foreach shift -1 0 1
+    alterparam shift = $shift
+    reset
+    tran 20p 38.5n
+    let level = v(vctrl)[0]
+    let half = v(vdd)[0] / 2
+    meas tran charge integ i(vhold) from=30n to=38n
+    echo $end $&level $shift $&charge >> charge.dat
+    if $shift = 0
+      meas tran up_rise when v(up)=$&half rise=1 td=33n
+      meas tran up_fall when v(up)=$&half fall=1 td=33n
+      meas tran dn_rise when v(dn)=$&half rise=1 td=33n
+      meas tran dn_fall when v(dn)=$&half fall=1 td=33n
+      let first_fall = (up_fall + dn_fall - abs(up_fall - dn_fall)) / 2
+      let last_rise = (up_rise + dn_rise + abs(up_rise - dn_rise)) / 2
+      let overlap = first_fall - last_rise
+      let nominal = -25 * i(vnominal)[0]
+      echo $end $&overlap $&nominal >> aligned.dat
+    end
+  end
+end
+
+* up and dn currents, settled in a single edge that the other clock never answers
+alterparam shift = 0
+alterparam period = 1u
+foreach end 0 1
+  alterparam upper = $end
+  foreach sign 1 -1
+    let late = 300e-9 * (1 + $sign)
+    let early = 300e-9 * (1 - $sign)
+    alterparam ref_delay = $&early
+    alterparam fb_delay = $&late
+    reset
+    tran 1n 200n
+    let level = v(vctrl)[0]
+    meas tran current avg i(vhold) from=150n to=200n
+    echo $end $&level $sign $&current >> current.dat
+  end
+end
+.endc
+.end

@@ -1,0 +1,99 @@
+source [file join [file dirname [info script]] lib measure.tcl]
+
+proc fail {message} {
+    puts stderr "pfdcp_post: $message"
+    exit 1
+}
+
+if {![info exists env(SIGNOFF_DIR)]} {
+    fail "SIGNOFF_DIR is not set"
+}
+set folder $env(SIGNOFF_DIR)
+set step 80e-12
+
+# one results file of the deck
+proc rows {name ncols} {
+    global folder
+    if {[catch {measure::read_table [file join $folder $name] $ncols} columns]} {
+        fail $columns
+    }
+    return $columns
+}
+
+proc pick {ends keys values end key} {
+    set found {}
+    foreach e $ends k $keys v $values {
+        if {$e == $end && $k == $key} {
+            lappend found $v
+        }
+    }
+    if {[llength $found] != 1} {
+        fail "expected one row for end $end and $key, found [llength $found]"
+    }
+    return [lindex $found 0]
+}
+
+lassign [rows charge.dat 4] charge_end charge_level charge_shift charge
+lassign [rows current.dat 4] current_end current_level current_sign current
+lassign [rows aligned.dat 3] aligned_end overlap nominal
+if {[llength $charge] != 6 || [llength $current] != 4 || [llength $overlap] != 2} {
+    fail "short results: [llength $charge] charges, [llength $current] currents, [llength $overlap] overlaps"
+}
+
+# zero of the net charge against the fb offset
+proc zero_offset {end} {
+    global charge_end charge_shift charge step
+    set offsets {}
+    set charges {}
+    foreach shift {-1 0 1} {
+        lappend offsets [expr {$shift * $step}]
+        lappend charges [pick $charge_end $charge_shift $charge $end $shift]
+    }
+    lassign $charges q0 q1 q2
+    if {$q1 <= $q0 || $q2 <= $q1} {
+        fail "charge does not rise with the fb delay at end $end: $q0 $q1 $q2"
+    }
+    if {[catch {measure::zero_crossing $offsets $charges} zero]} {
+        fail "end $end: $zero"
+    }
+    return $zero
+}
+
+# vctrl must sit at the ends of the control range, 0.4 V from each rail
+if {![info exists env(SIGNOFF_VDD)]} {
+    fail "SIGNOFF_VDD is not set"
+}
+foreach end $charge_end level $charge_level {
+    set expected [expr {$end == 0 ? 0.4 : $env(SIGNOFF_VDD) - 0.4}]
+    if {abs($level - $expected) > 1e-3} {
+        fail "vctrl at end $end is $level V, expected $expected V"
+    }
+}
+
+set results {}
+foreach end {0 1} name {low high} {
+    set spe [expr {[zero_offset $end] * 1e12}]
+    set up [pick $current_end $current_sign $current $end 1]
+    set down [expr {-[pick $current_end $current_sign $current $end -1]}]
+    if {$up <= 0 || $down <= 0} {
+        fail "pump current has the wrong sign at end $end: up $up, dn $down"
+    }
+    set mismatch [expr {200.0 * ($up - $down) / ($up + $down)}]
+    set both [pick $aligned_end [lrepeat 2 0] $overlap $end 0]
+    set target [pick $aligned_end [lrepeat 2 0] $nominal $end 0]
+    if {$target <= 0} {
+        fail "no nominal current at end $end"
+    }
+    lappend results $spe
+    dict set figures spe_${name}_ps $spe
+    dict set figures icp_up_${name}_ua [expr {$up * 1e6}]
+    dict set figures icp_dn_${name}_ua [expr {$down * 1e6}]
+    dict set figures icp_mismatch_${name}_pct $mismatch
+    dict set figures icp_error_${name}_pct [expr {50.0 * ($up + $down) / $target - 100.0}]
+    dict set figures overlap_${name}_ps [expr {$both * 1e12}]
+}
+dict set figures spe_ps [measure::worst $results]
+
+dict for {name value} $figures {
+    puts [format "%s = %.4g" $name $value]
+}

@@ -1,0 +1,79 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it and read only the requirements and the plan. Each finding is a fault that a worked case showed, and the plan was changed to fix it. A second review of the fixed plan added the findings S1 to S3. The last column names the test or run that covers each finding, and says plainly where that test is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 9 26 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Band search windows of 64 cycles resolve 62.5 MHz, more than a band step. With code 8 at vmid 55 MHz above the target, the search can end one band off and leave the target out of reach, or lock on the flat end of the varactor at half the bandwidth.
+     - serious
+     - Windows of 128, 128, 256 and 256 cycles, a 512-cycle check that steps the code while the count stays on one side, and the nearer of the last two codes. Lock lands within 36 MHz of the band's vmid frequency.
+     - Logic bench against the model, band grid slid across one step in 2 MHz increments at 8 phases. Not built yet.
+   * - R2
+     - A lock detector that compares counts within one count over 64 cycles stays locked with the loop held at a rail 0.3 MHz off, so recalibration never starts.
+     - serious
+     - Accumulate the feedback-minus-reference edge difference. Lock within one count for four windows, loss of lock at a move of two from the value at lock.
+     - Logic bench with the bands shifted 1.5 steps after lock, and a target beyond code 15 for cal_fail. Not built yet.
+   * - R3
+     - At the slow corner the up and dn overlap of kit flip-flops reaches 1.45 ns, and a 10% pump current error gives 161 ps of static phase error before mismatch.
+     - serious
+     - Up and dn currents matched within 3% over the control range at every corner, and the overlap held to 1.2 ns at the slow corner.
+     - Bench pfdcp at all three corners at both ends of the control range, and its mismatch row with 20 samples.
+   * - R4
+     - Lock can sit where Kvco is half its nominal, poly resistance moves +21% and -16% over the corners, and the loop delay costs 8 to 11 degrees, which leaves 2.7 MHz and 47.5 degrees at the extremes.
+     - serious
+     - Staggered varactor biases for a flat Kvco, pump current from vdd/2 across a resistor of the filter's kind, C1/C2 of 31 and a loop designed with 6 ns of delay.
+     - Bench model at every corner at the locked band and its neighbours. Not built yet. Kvco flatness is printed by bench vco.
+   * - R5
+     - A core sized for start-up has drain junctions worth 7.2 MHz/V, and bank off nodes follow a quarter of the ripple, so the supply pushing reaches 2.5 ps plus 0.6 ps in the buffer.
+     - moderate
+     - Cross-coupled pair with its p-well on the common source, bank off nodes held within 8% of the ripple. Budget 1.8 ps.
+     - Bench dj at every corner at the locked band. The slow-corner run with code 0 outside CI is not made yet.
+   * - R6
+     - The divider must count 4.8 GHz at ss, 125 C and 1.71 V with low passives, above the plan's rating of its first two stages.
+     - moderate
+     - TSPC rated 5.0 GHz and the first static stage 2.5 GHz at that crossing.
+     - Bench vco (row divider_count) at every corner. The run at the crossing outside CI is not made yet.
+   * - R7
+     - A missing reference freezes the logic with lock still high while dn drives vctrl to a rail.
+     - moderate
+     - A watchdog on fb_clk clears lock after 4 cycles without a reference edge and sets a sticky flag.
+     - Logic bench with the reference stopped for 1 us after lock. Not built yet.
+   * - R8
+     - The plan's CPU time came to 32 to 42 minutes on 8 cores, and a 35-minute loop run exceeded the run limit of signoff.
+     - moderate
+     - About 230 CPU-minutes, the transistor loop run capped at 15 minutes, and `minutes = 45` on the loop bench.
+     - The wall time of a whole `signoff run` on a clean clone, recorded with each landing.
+   * - R9
+     - MIM capacitance moves +15% and -14%, which leaves 49 MHz below 3.90 GHz at the fast corner, and the reference's jitter share is 170 to 190 fs.
+     - minor
+     - Span moved to 3.58 to 4.55 GHz, jitter budget of 470 fs.
+     - Bench vco at every corner. The noise budget is not built yet.
+   * - R10
+     - Cold start sums to about 19 us before oscillator and bank settling, near the 20 us stretch row.
+     - minor
+     - Shorter bias wait and a 16-cycle bank settle, estimate 16 to 20 us.
+     - Cold start of the model at every corner. Not built yet.
+   * - S1
+     - The supply-jitter bench of the plan leaves out div_input and the idle pump. The self-biased inverters of div_input change their input capacitance with vdd (10 fF/V per side is 7.6 MHz/V, 1.2 ps), and the pump output is the largest part of the capacitance from vctrl to ground, so a passing bench could hide a product above 3 ps.
+     - serious
+     - Bench dj holds the whole divider input stage with its next stages and the charge pump with its enable low, all on the rippling vdd. div_input has its own line in the pushing budget.
+     - Bench dj at every corner.
+   * - S2
+     - After a reference gap with auto recalibration off, an accumulator that is never cleared stays near 10 and lock never returns on a good clock. Cleared after every loss instead, an oscillator stuck 5 MHz off gains only 0.32 count in 256 cycles and lock toggles.
+     - serious
+     - After a loss the accumulator is cleared at each new attempt, lock is asserted again only after 4096 cycles within one count, and the time-out of cal_fail is longer than that.
+     - Logic bench with both cases. Not built yet.
+   * - S3
+     - The plan puts the extracted band bank into the vco bench alone, so the loop and dj benches would lock a different code and tank from the drawn one, and the model would be fitted to another oscillator.
+     - moderate
+     - Once the bank is drawn, its extracted netlist serves the vco, dj and loop benches alike, and each bench finds its own code on that netlist.
+     - Benches vco, dj and loop on the extracted bank. Not built yet, since the bank is not drawn.

@@ -1,0 +1,201 @@
+package require tcltest 2
+namespace import tcltest::*
+source [file join [file dirname [file normalize [info script]]] .. benches lib measure.tcl]
+
+proc near {value expected tolerance} {
+    expr {abs($value - $expected) <= $tolerance}
+}
+
+proc sine {frequency amplitude offset step count {phase 0.0}} {
+    set times {}
+    set values {}
+    set pi [expr {acos(-1)}]
+    for {set index 0} {$index < $count} {incr index} {
+        set time [expr {$index * $step}]
+        lappend times $time
+        lappend values [expr {$offset + $amplitude * sin(2 * $pi * $frequency * $time + $phase)}]
+    }
+    list $times $values
+}
+
+proc write_case {name text} {
+    makeFile $text $name
+}
+
+# read_table
+test read_table-columns {two columns come back in order} -body {
+    set path [write_case table.txt " 0.0 1.5\n 1e-9 -2.5\n\n 2e-9 3.25\n"]
+    measure::read_table $path 2
+} -result {{0.0 1e-9 2e-9} {1.5 -2.5 3.25}}
+
+test read_table-missing {a missing file fails} -body {
+    measure::read_table [file join [temporaryDirectory] absent.txt] 2
+} -returnCodes error -match glob -result {measure: no file *}
+
+test read_table-garbled {a word in a number column fails} -body {
+    measure::read_table [write_case garbled.txt "0 1\n1 oops\n"] 2
+} -returnCodes error -match glob -result {*line 2: 'oops' is not a number}
+
+test read_table-short-row {a row with a missing field fails} -body {
+    measure::read_table [write_case short.txt "0 1\n1\n"] 2
+} -returnCodes error -match glob -result {*line 2 has 1 fields, expected 2}
+
+test read_table-empty {an empty file fails} -body {
+    measure::read_table [write_case empty.txt "\n"] 2
+} -returnCodes error -match glob -result {*holds no data}
+
+# crossings and frequency
+test crossings-rise {rising crossings of a 4 GHz sine lie at whole periods} -body {
+    lassign [sine 4e9 0.4 1.8 1e-12 1000] times values
+    set edges [measure::crossings $times $values 1.8 rise]
+    list [llength $edges] [near [lindex $edges 0] 250e-12 0.05e-12] [near [lindex $edges 1] 500e-12 0.05e-12]
+} -result {3 1 1}
+
+test crossings-fall {falling crossings lie half a period later} -body {
+    lassign [sine 4e9 0.4 1.8 1e-12 1000] times values
+    set edges [measure::crossings $times $values 1.8 fall]
+    list [llength $edges] [near [lindex $edges 0] 125e-12 0.05e-12]
+} -result {4 1}
+
+test crossings-direction {an unknown direction fails} -body {
+    measure::crossings {0 1} {0 1} 0.5 both
+} -returnCodes error -result {measure: direction must be rise or fall, not 'both'}
+
+test crossings-lengths {times and values of unequal length fail} -body {
+    measure::crossings {0 1 2} {0 1} 0.5 rise
+} -returnCodes error -match glob -result {*3 times against 2 values}
+
+test frequency-sine {the frequency of a sampled 4 GHz sine} -body {
+    lassign [sine 4e9 0.4 1.8 0.5e-12 20000] times values
+    near [measure::frequency [measure::crossings $times $values 1.8 rise]] 4e9 1e5
+} -result 1
+
+test frequency-divided {125 MHz edges give 125 MHz, not 250 or 62.5} -body {
+    near [measure::frequency {0 8e-9 16e-9 24e-9}] 125e6 1
+} -result 1
+
+test frequency-one-edge {one edge has no frequency} -body {
+    measure::frequency {1e-9}
+} -returnCodes error -match glob -result {*needs two edges*}
+
+test frequency-backwards {edges that run backwards fail} -body {
+    measure::frequency {2e-9 1e-9}
+} -returnCodes error -match glob -result {*do not increase}
+
+# edge offsets
+test edge_offsets-late {a late feedback edge gives a positive offset} -body {
+    set offsets [measure::edge_offsets {0 8e-9 16e-9 24e-9} {8.3e-9 16.3e-9}]
+    list [near [lindex $offsets 0] 0.3e-9 1e-15] [near [lindex $offsets 1] 0.3e-9 1e-15]
+} -result {1 1}
+
+test edge_offsets-early {an early feedback edge gives a negative offset} -body {
+    set offsets [measure::edge_offsets {0 8e-9 16e-9 24e-9} {7.2e-9 15.9e-9}]
+    list [near [lindex $offsets 0] -0.8e-9 1e-15] [near [lindex $offsets 1] -0.1e-9 1e-15]
+} -result {1 1}
+
+test edge_offsets-nearest {the nearest edge is taken at either end of the list} -body {
+    set offsets [measure::edge_offsets {8e-9 16e-9} {1e-9 30e-9}]
+    list [near [lindex $offsets 0] -7e-9 1e-15] [near [lindex $offsets 1] 14e-9 1e-15]
+} -result {1 1}
+
+test edge_offsets-empty {no reference edges fails} -body {
+    measure::edge_offsets {} {1e-9}
+} -returnCodes error -match glob -result {*needs edges on both inputs}
+
+# peak to peak and worst
+test peak_to_peak-order {peak to peak does not depend on order} -body {
+    list [measure::peak_to_peak {3 -1 2}] [measure::peak_to_peak {-1 2 3}]
+} -result {4 4}
+
+test peak_to_peak-empty {peak to peak of nothing fails} -body {
+    measure::peak_to_peak {}
+} -returnCodes error -result {measure: peak_to_peak of no values}
+
+test worst-negative {a larger negative value wins, in both orders} -body {
+    list [measure::worst {-3 2}] [measure::worst {2 -3}]
+} -result {-3 -3}
+
+test worst-positive {a larger positive value wins, in both orders} -body {
+    list [measure::worst {3 -2}] [measure::worst {-2 3}]
+} -result {3 3}
+
+test worst-empty {worst of nothing fails} -body {
+    measure::worst {}
+} -returnCodes error -result {measure: worst of no values}
+
+# time interval error
+test tie_pp-modulated {1 ps of sinusoidal time error gives 2 ps peak to peak} -body {
+    set pi [expr {acos(-1)}]
+    set edges {}
+    for {set index 0} {$index < 4000} {incr index} {
+        set ideal [expr {$index * 250e-12}]
+        lappend edges [expr {$ideal + 1e-12 * cos(2 * $pi * 10e6 * $ideal)}]
+    }
+    near [measure::tie_pp $edges] 2e-12 0.02e-12
+} -result 1
+
+test tie_pp-offset-frequency {a clean clock off frequency has no time error} -body {
+    set edges {}
+    for {set index 0} {$index < 100} {incr index} {
+        lappend edges [expr {3e-9 + $index * 251e-12}]
+    }
+    expr {[measure::tie_pp $edges] < 1e-18}
+} -result 1
+
+test tie_pp-short {two edges are too few} -body {
+    measure::tie_pp {0 1e-9}
+} -returnCodes error -match glob -result {*needs three edges*}
+
+# band coverage
+test band_overlap-half {bands that share half of the narrower band give 50 percent} -body {
+    near [measure::band_overlap {4.0 3.9} {4.2 4.1}] 50.0 1e-9
+} -result 1
+
+test band_overlap-narrower {the narrower band sets the share, whichever comes first} -body {
+    list [near [measure::band_overlap {4.0 3.9} {4.1 4.2}] 100.0 1e-9] [near [measure::band_overlap {3.9 4.0} {4.2 4.1}] 100.0 1e-9] \
+        [near [measure::band_overlap {4.0 3.8} {4.2 4.1}] 50.0 1e-9] [near [measure::band_overlap {3.8 4.0} {4.1 4.2}] 50.0 1e-9]
+} -result {1 1 1 1}
+
+test band_overlap-least {the least pair is reported, wherever it stands} -body {
+    list [near [measure::band_overlap {4.10 4.00 3.90} {4.30 4.20 4.05}] 33.333333 1e-5] \
+        [near [measure::band_overlap {4.15 4.00 3.90} {4.35 4.20 4.15}] 25.0 1e-9]
+} -result {1 1}
+
+test band_overlap-gap {a gap between bands is a negative overlap} -body {
+    expr {[measure::band_overlap {4.2 4.0} {4.3 4.1}] < 0}
+} -result 1
+
+test band_overlap-lengths {unequal lists fail} -body {
+    measure::band_overlap {4.0 3.9} {4.2}
+} -returnCodes error -match glob -result {*2 band floors against 1 band tops}
+
+test band_overlap-inverted {a band whose top lies below its floor fails} -body {
+    measure::band_overlap {4.0 3.9} {3.8 4.0}
+} -returnCodes error -match glob -result {*a band runs from 4.0 to 3.8}
+
+test band_span-ends {the span runs from the lowest floor to the highest top} -body {
+    measure::band_span {4.2 4.0 3.8} {4.4 4.1 3.95}
+} -result {3.8 4.4}
+
+cleanupTests
+
+# zero crossing
+test zero_crossing-rising {a rising line crosses zero where it should} -body {
+    near [measure::zero_crossing {-80e-12 0 80e-12} {-3e-12 1e-12 5e-12}] -20e-12 1e-18
+} -result 1
+
+test zero_crossing-falling {a falling line crosses zero on the later segment} -body {
+    near [measure::zero_crossing {-80e-12 0 80e-12} {5e-12 1e-12 -3e-12}] 20e-12 1e-18
+} -result 1
+
+test zero_crossing-none {no crossing in the range fails rather than extrapolating} -body {
+    measure::zero_crossing {-80e-12 0 80e-12} {1e-12 2e-12 3e-12}
+} -returnCodes error -match glob -result {*does not cross zero*}
+
+test zero_crossing-order {x that runs backwards fails} -body {
+    measure::zero_crossing {0 -80e-12} {-1 1}
+} -returnCodes error -match glob -result {*does not increase*}
+
+test zero_crossing-short {one point fails} -body {
+    measure::zero_crossing {0} {1}
+} -returnCodes error -match glob -result {*two points or more*}
