@@ -214,47 +214,14 @@ proc dj::check_run {name stop} {
     if {![file exists $data] || [file size $data] == 0} {
         fail "$name.sp wrote no data, see $log"
     }
-    set table [read_slices $data 3]
+    if {[catch {measure::read_table $data 3} table]} {
+        fail $table
+    }
     set last [lindex $table 0 end]
     if {$last < 0.999 * $stop} {
         fail "$name.sp stopped at $last s of $stop s, see $log"
     }
     return $table
-}
-
-# read_table copies its columns on every row, so long runs go in slices
-proc dj::read_slices {path columns} {
-    variable work
-    set rows 4000
-    set handle [open $path r]
-    set lines [split [string trimright [read $handle]] \n]
-    close $handle
-    set table [lrepeat $columns {}]
-    set slice [file join $work slice.txt]
-    for {set first 0} {$first < [llength $lines]} {incr first $rows} {
-        set handle [open $slice w]
-        puts $handle [join [lrange $lines $first [expr {$first + $rows - 1}]] \n]
-        close $handle
-        set part [measure::read_table $slice $columns]
-        for {set column 0} {$column < $columns} {incr column} {
-            set joined [lindex $table $column]
-            lset table $column {}
-            lappend joined {*}[lindex $part $column]
-            lset table $column $joined
-        }
-    }
-    file delete $slice
-    return $table
-}
-
-proc dj::window {edges start} {
-    set kept {}
-    foreach time $edges {
-        if {$time >= $start} {
-            lappend kept $time
-        }
-    }
-    return $kept
 }
 
 proc dj::band_frequency {band vctrl} {
@@ -269,7 +236,7 @@ proc dj::band_frequency {band vctrl} {
     set name [format "search_b%02d_%s" $band [string map {. p} [format %.4f $vctrl]]]
     set text [deck "tinmere dj search, band $band" $band $vctrl 0 $search_step $search_stop]
     lassign [simulate $name $text $search_stop] times clock
-    set edges [window [measure::crossings $times $clock 0 rise] $search_settle]
+    set edges [measure::after [measure::crossings $times $clock 0 rise] $search_settle]
     if {[llength $edges] < 20} {
         fail "band $band at $vctrl V gives [llength $edges] clock edges, the oscillator did not start"
     }
@@ -316,49 +283,6 @@ proc dj::operating_point {} {
     set kvco [expr {($f1 - $f0) / ($v1 - $vmid)}]
     note [format "band %d, vctrl %.4f V, Kvco %.1f MHz/V" $band $vctrl [expr {$kvco / 1e6}]]
     return [list $band $vctrl]
-}
-
-# ripple amplitude at the die from its sine and cosine parts, trapezoidal over
-# the window, which holds a whole number of ripple periods
-proc dj::ripple_amplitude {times values start} {
-    variable ripple_frequency
-    set omega [expr {2 * acos(-1) * $ripple_frequency}]
-    set span 0.0
-    set mean 0.0
-    set previous_time ""
-    foreach time $times value $values {
-        if {$time < $start} continue
-        if {$previous_time ne ""} {
-            set step [expr {$time - $previous_time}]
-            set span [expr {$span + $step}]
-            set mean [expr {$mean + 0.5 * ($value + $previous) * $step}]
-        }
-        set previous_time $time
-        set previous $value
-    }
-    if {$span <= 0} {
-        fail "no supply record after [volts $start] s"
-    }
-    set mean [expr {$mean / $span}]
-
-    set sine 0.0
-    set cosine 0.0
-    set previous_time ""
-    foreach time $times value $values {
-        if {$time < $start} continue
-        set level [expr {$value - $mean}]
-        set s [expr {$level * sin($omega * $time)}]
-        set c [expr {$level * cos($omega * $time)}]
-        if {$previous_time ne ""} {
-            set step [expr {$time - $previous_time}]
-            set sine [expr {$sine + 0.5 * ($s + $previous_s) * $step}]
-            set cosine [expr {$cosine + 0.5 * ($c + $previous_c) * $step}]
-        }
-        set previous_time $time
-        set previous_s $s
-        set previous_c $c
-    }
-    return [expr {2 * hypot($sine, $cosine) / $span}]
 }
 
 # run decks side by side and return their tables in the same order
@@ -434,8 +358,11 @@ proc dj::compare {quiet ripple} {
                 [expr {[measure::tie_pp $kept] * 1e12}]]
         }
     }
-    set frequency [measure::frequency [window [measure::crossings [lindex $ripple 0] [lindex $ripple 1] 0 rise] $jitter_settle]]
-    set die [ripple_amplitude [lindex $ripple 0] [lindex $ripple 2] $jitter_settle]
+    set frequency [measure::frequency [measure::after [measure::crossings [lindex $ripple 0] [lindex $ripple 1] 0 rise] $jitter_settle]]
+    variable ripple_frequency
+    if {[catch {measure::tone_amplitude [lindex $ripple 0] [lindex $ripple 2] $jitter_settle $ripple_frequency} die]} {
+        fail $die
+    }
     return [list $worst $frequency $die]
 }
 

@@ -21,7 +21,7 @@ namespace eval loop {
     variable tune_step 0.15
     variable tune_tolerance 1e6
     variable start_error 1e-9
-    variable lock_stop 0.7e-6
+    variable lock_stop 0.8e-6
     variable window 16
     variable settle_band 10e-12
 

@@ -13,19 +13,27 @@ ven en 0 {vdd}
 vfast fast 0 0
 vrst rst_n 0 pwl(0 0 1n 0 1.1n {vdd})
 
-* each segment is 9 ns, the first starts at 6 ns after start-up
-vb0 b0 0 pwl(0 0 24n 0 24.1n {vdd} 42n {vdd} 42.1n 0 60n 0 60.1n {vdd} 78n {vdd} 78.1n 0 96n 0 96.1n {vdd} 114n {vdd} 114.1n 0 132n 0 132.1n {vdd} 150n {vdd} 150.1n 0 168n 0 168.1n {vdd} 186n {vdd} 186.1n 0 204n 0 204.1n {vdd} 222n {vdd} 222.1n 0 240n 0 240.1n {vdd} 258n {vdd} 258.1n 0 276n 0 276.1n {vdd})
-vb1 b1 0 pwl(0 0 42n 0 42.1n {vdd} 78n {vdd} 78.1n 0 114n 0 114.1n {vdd} 150n {vdd} 150.1n 0 186n 0 186.1n {vdd} 222n {vdd} 222.1n 0 258n 0 258.1n {vdd})
-vb2 b2 0 pwl(0 0 78n 0 78.1n {vdd} 150n {vdd} 150.1n 0 222n 0 222.1n {vdd})
-vb3 b3 0 pwl(0 0 150n 0 150.1n {vdd})
-vctl vctrl 0 pwl(0 0.4 15n 0.4 15.1n {vdd-0.4} 33n {vdd-0.4} 33.1n 0.4 51n 0.4 51.1n {vdd-0.4} 69n {vdd-0.4} 69.1n 0.4 87n 0.4 87.1n {vdd-0.4} 105n {vdd-0.4} 105.1n 0.4 123n 0.4 123.1n {vdd-0.4} 141n {vdd-0.4} 141.1n 0.4 159n 0.4 159.1n {vdd-0.4} 177n {vdd-0.4} 177.1n 0.4 195n 0.4 195.1n {vdd-0.4} 213n {vdd-0.4} 213.1n 0.4 231n 0.4 231.1n {vdd-0.4} 249n {vdd-0.4} 249.1n 0.4 267n 0.4 267.1n {vdd-0.4} 285n {vdd-0.4} 285.1n 0.4)
+* each segment is 7 ns, the first starts at 6 ns after start-up
+vb0 b0 0 pwl(0 0 20n 0 20.1n {vdd} 34n {vdd} 34.1n 0 48n 0 48.1n {vdd} 62n {vdd} 62.1n 0 76n 0 76.1n {vdd} 90n {vdd} 90.1n 0 104n 0 104.1n {vdd} 118n {vdd} 118.1n 0 132n 0 132.1n {vdd} 146n {vdd} 146.1n 0 160n 0 160.1n {vdd} 174n {vdd} 174.1n 0 188n 0 188.1n {vdd} 202n {vdd} 202.1n 0 216n 0 216.1n {vdd})
+vb1 b1 0 pwl(0 0 34n 0 34.1n {vdd} 62n {vdd} 62.1n 0 90n 0 90.1n {vdd} 118n {vdd} 118.1n 0 146n 0 146.1n {vdd} 174n {vdd} 174.1n 0 202n 0 202.1n {vdd})
+vb2 b2 0 pwl(0 0 62n 0 62.1n {vdd} 118n {vdd} 118.1n 0 174n 0 174.1n {vdd})
+vb3 b3 0 pwl(0 0 118n 0 118.1n {vdd})
+vctl vctrl 0 pwl(0 0.4 13n 0.4 13.1n {vdd-0.4} 27n {vdd-0.4} 27.1n 0.4 41n 0.4 41.1n {vdd-0.4} 55n {vdd-0.4} 55.1n 0.4 69n 0.4 69.1n {vdd-0.4} 83n {vdd-0.4} 83.1n 0.4 97n 0.4 97.1n {vdd-0.4} 111n {vdd-0.4} 111.1n 0.4 125n 0.4 125.1n {vdd-0.4} 139n {vdd-0.4} 139.1n 0.4 153n 0.4 153.1n {vdd-0.4} 167n {vdd-0.4} 167.1n 0.4 181n 0.4 181.1n {vdd-0.4} 195n {vdd-0.4} 195.1n 0.4 209n 0.4 209.1n {vdd-0.4} 223n {vdd-0.4} 223.1n 0.4)
 
 xbias ibias en fast vtg vvar_a vvar_b vvar_c vsw vmid vdd vss vco_bias
 xvco tank_p tank_n vctrl b0 b1 b2 b3 vtg vvar_a vvar_b vvar_c vsw en vdd_vco vss vco
 xdivider tank_p tank_n rst_n div_out vdd vss divider
-* buffer input pair, estimated
-cbuffer_p tank_p vss 40f
-cbuffer_n tank_n vss 40f
+
+* output buffer with the clock divider load
+xbuffer tank_p tank_n clk_p clk_n vtg vdd vss cml_buffer
+cload_p clk_p vss 150f
+cload_n clk_n vss 150f
+
+* wire loads, as in the oscillator's top level
+cw_tank_p tank_p vss 20f
+cw_tank_n tank_n vss 20f
+cw_clk_p clk_p vss 20f
+cw_clk_n clk_n vss 20f
 
 * start-up kick, 0.2 pC across the tank
 ikick tank_p tank_n pulse(0 1m 50p 50p 50p 150p 1)
@@ -41,11 +49,12 @@ shell rm -f vco_points.txt vco_kvco.txt
 set wr_singlescale
 unset wr_vecnames
 let first = 6n
-let segment = 9n
+* 16 tank periods after the settle must fit in a segment, which holds down to 3.2 GHz
+let segment = 7n
 let settle = 2n
 
 * sweep
-tran 5p 295n 0 5p
+tran 5p 230n 0 5p
 let vd = v(tank_p) - v(tank_n)
 let divided = v(div_out)
 wrdata vco_sweep.txt vd divided
@@ -62,12 +71,12 @@ while index < 32
   let stop = start + segment
   set window_text = "$&window"
   let period = 0
-  meas tran period trig vd val=0 rise=1 td=$window_text targ vd val=0 rise=21 td=$window_text > /dev/null
+  meas tran period trig vd val=0 rise=1 td=$window_text targ vd val=0 rise=17 td=$window_text > /dev/null
   if period <= 0
     echo "vco bench: no oscillation in segment $&index"
     quit 1
   end
-  let ftank = 20 / period
+  let ftank = 16 / period
   let level = 0
   meas tran level find v(vctrl) at=$window_text > /dev/null
   echo "$&code $&level $&start $&window $&stop $&ftank" >> vco_points.txt
@@ -104,23 +113,23 @@ alter @vb0[pwl] = [ 0 $l0 1 $l0 ]
 alter @vb1[pwl] = [ 0 $l1 1 $l1 ]
 alter @vb2[pwl] = [ 0 $l2 1 $l2 ]
 alter @vb3[pwl] = [ 0 $l3 1 $l3 ]
-alter @vctl[pwl] = [ 0 $below_text 15n $below_text 15.1n $above_text 1 $above_text ]
-tran 5p 24n 0 5p
+alter @vctl[pwl] = [ 0 $below_text 12n $below_text 12.1n $above_text 1 $above_text ]
+tran 5p 18.5n 0 5p
 let vd = v(tank_p) - v(tank_n)
 let low_period = 0
 let high_period = 0
-meas tran low_period trig vd val=0 rise=1 td=8n targ vd val=0 rise=21 td=8n > /dev/null
-meas tran high_period trig vd val=0 rise=1 td=17n targ vd val=0 rise=21 td=17n > /dev/null
+meas tran low_period trig vd val=0 rise=1 td=7n targ vd val=0 rise=17 td=7n > /dev/null
+meas tran high_period trig vd val=0 rise=1 td=14n targ vd val=0 rise=17 td=14n > /dev/null
 if low_period <= 0 | high_period <= 0
   echo "vco bench: no oscillation at vmid in band $best_text"
   quit 1
 end
 let amplitude = 0
 let tail = 0
-meas tran amplitude max vd from=17n to=24n > /dev/null
-meas tran tail avg i(vdd_vco) from=17n to=24n > /dev/null
-let flow = 20 / low_period
-let fhigh = 20 / high_period
+meas tran amplitude max vd from=14n to=18.5n > /dev/null
+meas tran tail avg i(vdd_vco) from=14n to=18.5n > /dev/null
+let flow = 16 / low_period
+let fhigh = 16 / high_period
 let tail = -tail
 echo "$best_text $below_text $above_text $&flow $&fhigh $&amplitude $&tail" >> vco_kvco.txt
 .endc

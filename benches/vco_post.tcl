@@ -9,7 +9,10 @@ if {![info exists env(SIGNOFF_DIR)]} {
     fail "SIGNOFF_DIR is not set"
 }
 set folder $env(SIGNOFF_DIR)
-set supply [expr {[info exists env(SIGNOFF_VDD)] ? $env(SIGNOFF_VDD) : 1.8}]
+if {![info exists env(SIGNOFF_VDD)]} {
+    fail "SIGNOFF_VDD is not set"
+}
+set supply $env(SIGNOFF_VDD)
 
 # sweep points: code, vctrl, segment start, window start, segment end, tank frequency
 if {[catch {measure::read_table [file join $folder vco_points.txt] 6} points]} {
@@ -46,25 +49,6 @@ if {[catch {measure::band_overlap $lows $highs} overlap]} {
 # divider count: every divided period, rise to rise and fall to fall, must span 32 tank periods
 # within half a period. The span is read as tank phase, interpolated between tank edges, because
 # a divided edge that lands on a tank edge would make a plain edge count read 31 then 33.
-proc tank_phase {tank_edges time} {
-    set low 0
-    set high [expr {[llength $tank_edges] - 1}]
-    if {$time < [lindex $tank_edges 0] || $time >= [lindex $tank_edges end]} {
-        return {}
-    }
-    while {$high - $low > 1} {
-        set middle [expr {($low + $high) / 2}]
-        if {[lindex $tank_edges $middle] <= $time} {
-            set low $middle
-        } else {
-            set high $middle
-        }
-    }
-    set before [lindex $tank_edges $low]
-    set after [lindex $tank_edges $high]
-    return [expr {$low + ($time - $before) / ($after - $before)}]
-}
-
 if {[catch {measure::read_table [file join $folder vco_sweep.txt] 3} wave]} {
     fail $wave
 }
@@ -80,8 +64,8 @@ foreach direction {rise fall} {
             continue
         }
         if {$previous ne ""} {
-            set begin [tank_phase $tank_edges $previous]
-            set end [tank_phase $tank_edges $edge]
+            set begin [measure::phase_at $tank_edges $previous]
+            set end [measure::phase_at $tank_edges $edge]
             if {$begin eq "" || $end eq ""} {
                 set previous $edge
                 continue

@@ -4,14 +4,14 @@ K {}
 V {}
 S {}
 E {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=Cp0 model=cap_mim_m3_1 W=6.6 L=6.6 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=Cp0 model=cap_mim_m3_1 W=6.05 L=6.05 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 -30 0 0 {name=l1 lab=tank_p}
 C {devices/lab_pin.sym} 0 30 0 0 {name=l2 lab=inner_p0}
-T {unit step about 72 fF (on minus off) at tt, half the varactor swing} -60 60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 340 0 0 0 {name=Cn0 model=cap_mim_m3_1 W=6.6 L=6.6 MF=1 spiceprefix=X}
+T {unit step about 56 fF (on minus off) at tt, sized for 35% band overlap at the slow corner, where the MIM runs 15% high and the varactor swing is smallest} -60 60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 340 0 0 0 {name=Cn0 model=cap_mim_m3_1 W=6.05 L=6.05 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 340 -30 0 0 {name=l3 lab=tank_n}
 C {devices/lab_pin.sym} 340 30 0 0 {name=l4 lab=inner_n0}
-C {sky130_fd_pr/nfet_01v8.sym} 680 0 0 0 {name=Ms0 L=0.15 W=40 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 680 0 0 0 {name=Ms0 L=0.15 W=34 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 700 -30 0 0 {name=l5 lab=inner_p0}
 C {devices/lab_pin.sym} 660 0 0 0 {name=l6 lab=b0}
 C {devices/lab_pin.sym} 700 30 0 0 {name=l7 lab=inner_n0}
@@ -64,13 +64,13 @@ C {devices/capa.sym} 340 520 0 0 {name=Cw_b0 m=1 value=5f}
 C {devices/lab_pin.sym} 340 490 0 0 {name=l39 lab=b0}
 C {devices/lab_pin.sym} 340 550 0 0 {name=l40 lab=vss}
 T {bit line from the logic} 280 580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 680 520 0 0 {name=Cp1 model=cap_mim_m3_1 W=6.6 L=6.6 MF=2 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 680 520 0 0 {name=Cp1 model=cap_mim_m3_1 W=6.05 L=6.05 MF=2 spiceprefix=X}
 C {devices/lab_pin.sym} 680 490 0 0 {name=l41 lab=tank_p}
 C {devices/lab_pin.sym} 680 550 0 0 {name=l42 lab=inner_p1}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1020 520 0 0 {name=Cn1 model=cap_mim_m3_1 W=6.6 L=6.6 MF=2 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1020 520 0 0 {name=Cn1 model=cap_mim_m3_1 W=6.05 L=6.05 MF=2 spiceprefix=X}
 C {devices/lab_pin.sym} 1020 490 0 0 {name=l43 lab=tank_n}
 C {devices/lab_pin.sym} 1020 550 0 0 {name=l44 lab=inner_n1}
-C {sky130_fd_pr/nfet_01v8.sym} 1360 520 0 0 {name=Ms1 L=0.15 W=40 nf=10 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1360 520 0 0 {name=Ms1 L=0.15 W=34 nf=10 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1380 490 0 0 {name=l45 lab=inner_p1}
 C {devices/lab_pin.sym} 1340 520 0 0 {name=l46 lab=b1}
 C {devices/lab_pin.sym} 1380 550 0 0 {name=l47 lab=inner_n1}
@@ -118,13 +118,13 @@ C {devices/lab_pin.sym} 680 1070 0 0 {name=l78 lab=vss}
 C {devices/capa.sym} 1020 1040 0 0 {name=Cw_b1 m=1 value=5f}
 C {devices/lab_pin.sym} 1020 1010 0 0 {name=l79 lab=b1}
 C {devices/lab_pin.sym} 1020 1070 0 0 {name=l80 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1360 1040 0 0 {name=Cp2 model=cap_mim_m3_1 W=6.6 L=6.6 MF=4 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1360 1040 0 0 {name=Cp2 model=cap_mim_m3_1 W=6.05 L=6.05 MF=4 spiceprefix=X}
 C {devices/lab_pin.sym} 1360 1010 0 0 {name=l81 lab=tank_p}
 C {devices/lab_pin.sym} 1360 1070 0 0 {name=l82 lab=inner_p2}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1700 1040 0 0 {name=Cn2 model=cap_mim_m3_1 W=6.6 L=6.6 MF=4 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1700 1040 0 0 {name=Cn2 model=cap_mim_m3_1 W=6.05 L=6.05 MF=4 spiceprefix=X}
 C {devices/lab_pin.sym} 1700 1010 0 0 {name=l83 lab=tank_n}
 C {devices/lab_pin.sym} 1700 1070 0 0 {name=l84 lab=inner_n2}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1300 0 0 {name=Ms2 L=0.15 W=40 nf=10 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1300 0 0 {name=Ms2 L=0.15 W=34 nf=10 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 1270 0 0 {name=l85 lab=inner_p2}
 C {devices/lab_pin.sym} -20 1300 0 0 {name=l86 lab=b2}
 C {devices/lab_pin.sym} 20 1330 0 0 {name=l87 lab=inner_n2}
@@ -172,13 +172,13 @@ C {devices/lab_pin.sym} 1360 1590 0 0 {name=l118 lab=vss}
 C {devices/capa.sym} 1700 1560 0 0 {name=Cw_b2 m=1 value=5f}
 C {devices/lab_pin.sym} 1700 1530 0 0 {name=l119 lab=b2}
 C {devices/lab_pin.sym} 1700 1590 0 0 {name=l120 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1820 0 0 {name=Cp3 model=cap_mim_m3_1 W=6.6 L=6.6 MF=8 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1820 0 0 {name=Cp3 model=cap_mim_m3_1 W=6.05 L=6.05 MF=8 spiceprefix=X}
 C {devices/lab_pin.sym} 0 1790 0 0 {name=l121 lab=tank_p}
 C {devices/lab_pin.sym} 0 1850 0 0 {name=l122 lab=inner_p3}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 340 1820 0 0 {name=Cn3 model=cap_mim_m3_1 W=6.6 L=6.6 MF=8 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 340 1820 0 0 {name=Cn3 model=cap_mim_m3_1 W=6.05 L=6.05 MF=8 spiceprefix=X}
 C {devices/lab_pin.sym} 340 1790 0 0 {name=l123 lab=tank_n}
 C {devices/lab_pin.sym} 340 1850 0 0 {name=l124 lab=inner_n3}
-C {sky130_fd_pr/nfet_01v8.sym} 680 1820 0 0 {name=Ms3 L=0.15 W=40 nf=10 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 680 1820 0 0 {name=Ms3 L=0.15 W=34 nf=10 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 700 1790 0 0 {name=l125 lab=inner_p3}
 C {devices/lab_pin.sym} 660 1820 0 0 {name=l126 lab=b3}
 C {devices/lab_pin.sym} 700 1850 0 0 {name=l127 lab=inner_n3}
@@ -226,10 +226,10 @@ C {devices/lab_pin.sym} 0 2370 0 0 {name=l158 lab=vss}
 C {devices/capa.sym} 340 2340 0 0 {name=Cw_b3 m=1 value=5f}
 C {devices/lab_pin.sym} 340 2310 0 0 {name=l159 lab=b3}
 C {devices/lab_pin.sym} 340 2370 0 0 {name=l160 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 680 2340 0 0 {name=Cf model=cap_mim_m3_1 W=18.05 L=18.05 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 680 2340 0 0 {name=Cf model=cap_mim_m3_1 W=19.2 L=19.2 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 680 2310 0 0 {name=l161 lab=tank_p}
 C {devices/lab_pin.sym} 680 2370 0 0 {name=l162 lab=tank_n}
-T {fixed differential MIM, sets code 0 near 4.55 GHz} 620 2400 0 0 0.2 0.2 {}
+T {fixed differential MIM, sets code 0 near 4.37 GHz at tt so that the slow ceiling and the fast floor clear the lock window by similar margins} 620 2400 0 0 0.2 0.2 {}
 C {devices/capa.sym} 1020 2340 0 0 {name=Cw1 m=1 value=15f}
 C {devices/lab_pin.sym} 1020 2310 0 0 {name=l163 lab=tank_p}
 C {devices/lab_pin.sym} 1020 2370 0 0 {name=l164 lab=vss}

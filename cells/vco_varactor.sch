@@ -4,10 +4,10 @@ K {}
 V {}
 S {}
 E {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=Ccap model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=Ccap model=cap_mim_m3_1 W=15.5 L=15.5 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 -30 0 0 {name=l1 lab=tank_p}
 C {devices/lab_pin.sym} 0 30 0 0 {name=l2 lab=gate_p_a}
-T {coupling, about 2.7 times the varactor maximum} -60 60 0 0 0.2 0.2 {}
+T {coupling, about 3.3 times the varactor maximum, large enough that Kvco stays near 125 MHz/V} -60 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_var_lvt.sym} 340 0 0 0 {name=Cvap model=cap_var_lvt W=8.3 L=0.5 VM=2 spiceprefix=X}
 C {devices/lab_pin.sym} 340 -30 0 0 {name=l3 lab=gate_p_a}
 C {devices/lab_pin.sym} 340 30 0 0 {name=l4 lab=vctrl}
@@ -21,7 +21,7 @@ T {gate bias, about 100 k, far above the varactor reactance at 4 GHz} 620 60 0 0
 C {devices/capa.sym} 1020 0 0 0 {name=Cwap m=1 value=2f}
 C {devices/lab_pin.sym} 1020 -30 0 0 {name=l9 lab=gate_p_a}
 C {devices/lab_pin.sym} 1020 30 0 0 {name=l10 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1360 0 0 0 {name=Ccan model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1360 0 0 0 {name=Ccan model=cap_mim_m3_1 W=15.5 L=15.5 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1360 -30 0 0 {name=l11 lab=tank_n}
 C {devices/lab_pin.sym} 1360 30 0 0 {name=l12 lab=gate_n_a}
 C {sky130_fd_pr/cap_var_lvt.sym} 1700 0 0 0 {name=Cvan model=cap_var_lvt W=8.3 L=0.5 VM=2 spiceprefix=X}
@@ -39,7 +39,7 @@ C {devices/capa.sym} 680 260 0 0 {name=Cwa m=1 value=5f}
 C {devices/lab_pin.sym} 680 230 0 0 {name=l21 lab=vvar_a}
 C {devices/lab_pin.sym} 680 290 0 0 {name=l22 lab=vss}
 T {bias line} 620 320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1020 260 0 0 {name=Ccbp model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1020 260 0 0 {name=Ccbp model=cap_mim_m3_1 W=15.5 L=15.5 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1020 230 0 0 {name=l23 lab=tank_p}
 C {devices/lab_pin.sym} 1020 290 0 0 {name=l24 lab=gate_p_b}
 C {sky130_fd_pr/cap_var_lvt.sym} 1360 260 0 0 {name=Cvbp model=cap_var_lvt W=8.3 L=0.5 VM=2 spiceprefix=X}
@@ -54,7 +54,7 @@ C {devices/lab_pin.sym} 1680 260 0 0 {name=l30 lab=vss}
 C {devices/capa.sym} 0 520 0 0 {name=Cwbp m=1 value=2f}
 C {devices/lab_pin.sym} 0 490 0 0 {name=l31 lab=gate_p_b}
 C {devices/lab_pin.sym} 0 550 0 0 {name=l32 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 340 520 0 0 {name=Ccbn model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 340 520 0 0 {name=Ccbn model=cap_mim_m3_1 W=15.5 L=15.5 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 340 490 0 0 {name=l33 lab=tank_n}
 C {devices/lab_pin.sym} 340 550 0 0 {name=l34 lab=gate_n_b}
 C {sky130_fd_pr/cap_var_lvt.sym} 680 520 0 0 {name=Cvbn model=cap_var_lvt W=8.3 L=0.5 VM=2 spiceprefix=X}
@@ -71,7 +71,7 @@ C {devices/lab_pin.sym} 1360 550 0 0 {name=l42 lab=vss}
 C {devices/capa.sym} 1700 520 0 0 {name=Cwb m=1 value=5f}
 C {devices/lab_pin.sym} 1700 490 0 0 {name=l43 lab=vvar_b}
 C {devices/lab_pin.sym} 1700 550 0 0 {name=l44 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 780 0 0 {name=Cccp model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 780 0 0 {name=Cccp model=cap_mim_m3_1 W=15.5 L=15.5 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 750 0 0 {name=l45 lab=tank_p}
 C {devices/lab_pin.sym} 0 810 0 0 {name=l46 lab=gate_p_c}
 C {sky130_fd_pr/cap_var_lvt.sym} 340 780 0 0 {name=Cvcp model=cap_var_lvt W=8.3 L=0.5 VM=2 spiceprefix=X}
@@ -86,7 +86,7 @@ C {devices/lab_pin.sym} 660 780 0 0 {name=l52 lab=vss}
 C {devices/capa.sym} 1020 780 0 0 {name=Cwcp m=1 value=2f}
 C {devices/lab_pin.sym} 1020 750 0 0 {name=l53 lab=gate_p_c}
 C {devices/lab_pin.sym} 1020 810 0 0 {name=l54 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1360 780 0 0 {name=Cccn model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1360 780 0 0 {name=Cccn model=cap_mim_m3_1 W=15.5 L=15.5 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1360 750 0 0 {name=l55 lab=tank_n}
 C {devices/lab_pin.sym} 1360 810 0 0 {name=l56 lab=gate_n_c}
 C {sky130_fd_pr/cap_var_lvt.sym} 1700 780 0 0 {name=Cvcn model=cap_var_lvt W=8.3 L=0.5 VM=2 spiceprefix=X}

@@ -199,3 +199,53 @@ test zero_crossing-order {x that runs backwards fails} -body {
 test zero_crossing-short {one point fails} -body {
     measure::zero_crossing {0} {1}
 } -returnCodes error -match glob -result {*two points or more*}
+
+# windows, averages and tones
+test after-start {edges before the start are dropped} -body {
+    measure::after {1e-9 2e-9 3e-9} 2e-9
+} -result {2e-9 3e-9}
+
+test average-step {the mean of a step counts only the span after the start} -body {
+    near [measure::average {0 1 2 3 4} {0 0 1 1 1} 2] 1.0 1e-12
+} -result 1
+
+test average-ramp {the mean of a ramp is its middle value} -body {
+    near [measure::average {0 1 2 3 4} {0 1 2 3 4} 0] 2.0 1e-12
+} -result 1
+
+test average-empty {no samples after the start fails} -body {
+    measure::average {0 1 2} {0 1 2} 5
+} -returnCodes error -match glob -result {*no span of samples*}
+
+test cycle_means-halves {a waveform at 1 then 3 gives those means, in order} -body {
+    set times {}
+    set values {}
+    for {set index 0} {$index <= 200} {incr index} {
+        lappend times [expr {$index * 0.01}]
+        lappend values [expr {$index <= 100 ? 1.0 : 3.0}]
+    }
+    set means [measure::cycle_means $times $values {0.0 1.0 2.0}]
+    list [llength $means] [near [lindex $means 0] 1.0 1e-9] [expr {abs([lindex $means 1] - 3.0) < 0.02}]
+} -result {2 1 1}
+
+test tone_amplitude-sine {20 mV at 10 MHz on 1.8 V reads 20 mV} -body {
+    lassign [sine 10e6 0.02 1.8 0.1e-9 2001] times values
+    near [measure::tone_amplitude $times $values 0 10e6] 0.02 1e-5
+} -result 1
+
+test tone_amplitude-other {a tone at another frequency reads near zero} -body {
+    lassign [sine 30e6 0.02 1.8 0.1e-9 2001] times values
+    expr {[measure::tone_amplitude $times $values 0 10e6] < 1e-4}
+} -result 1
+
+test phase_at-between {half way between edges 3 and 4 is 3.5 cycles} -body {
+    near [measure::phase_at {0 1 2 3 4 5} 3.5] 3.5 1e-12
+} -result 1
+
+test phase_at-uneven {phase follows the local period} -body {
+    near [measure::phase_at {0 1 3} 2.0] 1.5 1e-12
+} -result 1
+
+test phase_at-outside {a time outside the edges has no phase} -body {
+    list [measure::phase_at {1 2 3} 0.5] [measure::phase_at {1 2 3} 3.5]
+} -result {{} {}}

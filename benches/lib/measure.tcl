@@ -4,33 +4,36 @@ proc measure::read_table {path ncols} {
     if {![file exists $path]} {
         error "measure: no file $path"
     }
-    set columns [lrepeat $ncols {}]
+    for {set column 0} {$column < $ncols} {incr column} {
+        set data($column) {}
+    }
     set handle [open $path r]
     set number 0
     while {[gets $handle line] >= 0} {
         incr number
-        set line [string trim $line]
-        if {$line eq ""} continue
         set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] == 0} continue
         if {[llength $fields] != $ncols} {
             close $handle
             error "measure: $path line $number has [llength $fields] fields, expected $ncols"
         }
-        set row {}
+        set column 0
         foreach field $fields {
             if {![string is double -strict $field]} {
                 close $handle
                 error "measure: $path line $number: '$field' is not a number"
             }
-            lappend row $field
-        }
-        for {set column 0} {$column < $ncols} {incr column} {
-            lset columns $column [concat [lindex $columns $column] [lindex $row $column]]
+            lappend data($column) $field
+            incr column
         }
     }
     close $handle
-    if {[llength [lindex $columns 0]] == 0} {
+    if {[llength $data(0)] == 0} {
         error "measure: $path holds no data"
+    }
+    set columns {}
+    for {set column 0} {$column < $ncols} {incr column} {
+        lappend columns $data($column)
     }
     return $columns
 }
@@ -211,4 +214,111 @@ proc measure::zero_crossing {xs ys} {
         }
     }
     error "measure: y does not cross zero between [lindex $xs 0] and [lindex $xs end]"
+}
+
+proc measure::after {edges start} {
+    set kept {}
+    foreach time $edges {
+        if {$time >= $start} {
+            lappend kept $time
+        }
+    }
+    return $kept
+}
+
+# time average from start to the last sample, trapezoidal
+proc measure::average {times values start} {
+    set sum 0.0
+    set begin ""
+    foreach time $times value $values {
+        if {$time < $start} continue
+        if {$begin eq ""} {
+            set begin $time
+        } else {
+            set sum [expr {$sum + 0.5 * ($value + $previous) * ($time - $previous_time)}]
+        }
+        set previous_time $time
+        set previous $value
+    }
+    if {$begin eq "" || $previous_time <= $begin} {
+        error "measure: no span of samples after $start"
+    }
+    return [expr {$sum / ($previous_time - $begin)}]
+}
+
+# mean of a waveform over each interval between successive edges
+proc measure::cycle_means {times values edges} {
+    set means {}
+    set integral 0.0
+    set previous_time [lindex $times 0]
+    set previous [lindex $values 0]
+    set index 0
+    set count [llength $times]
+    set start ""
+    foreach edge $edges {
+        while {$index < $count && [lindex $times $index] <= $edge} {
+            set time [lindex $times $index]
+            set value [lindex $values $index]
+            set integral [expr {$integral + 0.5 * ($value + $previous) * ($time - $previous_time)}]
+            set previous_time $time
+            set previous $value
+            incr index
+        }
+        if {$start ne "" && $previous_time > $start} {
+            lappend means [expr {($integral - $start_integral) / ($previous_time - $start)}]
+        }
+        set start $previous_time
+        set start_integral $integral
+    }
+    return $means
+}
+
+# amplitude of the component at one frequency, over a window of whole periods
+proc measure::tone_amplitude {times values start frequency} {
+    set mean [average $times $values $start]
+    set omega [expr {2 * acos(-1) * $frequency}]
+    set span 0.0
+    set sine 0.0
+    set cosine 0.0
+    set previous_time ""
+    foreach time $times value $values {
+        if {$time < $start} continue
+        set level [expr {$value - $mean}]
+        set s [expr {$level * sin($omega * $time)}]
+        set c [expr {$level * cos($omega * $time)}]
+        if {$previous_time ne ""} {
+            set step [expr {$time - $previous_time}]
+            set span [expr {$span + $step}]
+            set sine [expr {$sine + 0.5 * ($s + $previous_s) * $step}]
+            set cosine [expr {$cosine + 0.5 * ($c + $previous_c) * $step}]
+        }
+        set previous_time $time
+        set previous_s $s
+        set previous_c $c
+    }
+    return [expr {2 * hypot($sine, $cosine) / $span}]
+}
+
+# cycles of a clock elapsed at a time, interpolated between its edges
+proc measure::phase_at {edges time} {
+    set last [expr {[llength $edges] - 1}]
+    if {$last < 1} {
+        error "measure: phase_at needs two edges or more"
+    }
+    if {$time < [lindex $edges 0] || $time >= [lindex $edges end]} {
+        return {}
+    }
+    set low 0
+    set high $last
+    while {$high - $low > 1} {
+        set middle [expr {($low + $high) / 2}]
+        if {[lindex $edges $middle] <= $time} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    set before [lindex $edges $low]
+    set after [lindex $edges $high]
+    return [expr {$low + ($time - $before) / ($after - $before)}]
 }

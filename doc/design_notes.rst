@@ -1,0 +1,79 @@
+Design notes
+============
+
+Each note records a failure met while designing a block, with its cause and the fix that was kept. Figures name the bench and corner that gave them.
+
+Oscillator
+----------
+
+Operating point failed on the varactors
+   The varactor gates hang on about 100 kohm, so Newton jumped into a ``cosh`` overflow of the kit model. The benches give ``.nodeset`` values on the six gate nodes.
+
+Timestep too small at start-up
+   With the kick and the divider or buffer attached, the start-up step collapsed. ``.option rshunt=1e12`` in the decks clears it.
+
+Transient three times slower than needed
+   The kit's p-well to deep n-well diode has almost no series resistance at this area, and it stalled Newton. The junction is modelled as a fixed 60 fF estimate from the common source to vdd.
+
+Bank failed to netlist
+   The release PMOS had no supply to tie its n-well to, and xschem stopped on an undriven vdd. The n-well sits on vsw, which is the highest voltage the off node reaches.
+
+Pull-up current from vsw
+   Resistor pull-ups alone drew about 3 mA from vsw while the pulldowns were on. A PMOS release switch is placed in series with each pull-up.
+
+MSB step wiped out the overlap at slow
+   An opened inner node recharged too slowly against rectified junction current, so the MSB step grew and the overlap at the slow corner fell to 6.2%. A stronger pull-up brought the steps back near binary and the overlap to 24.6% (bench vco, slow).
+
+Divider check read 31 then 33
+   A divided edge that landed on a tank edge moved the plain edge count by one in each direction. The count is read as interpolated tank phase.
+
+Kvco drifted with corners
+   The stagger voltages came from ibias across resistors and moved with the resistor corner. They come from a divider off vdd.
+
+Varactor multiplier counted twice
+   The kit's ``cap_var_lvt`` symbol passes VM to the model and also writes ``m=VM`` on the instance. Sizes are given as four units per device with VM = 1.
+
+Divider
+-------
+
+Slow clock buffer after the TSPC stage
+   A single small inverter on the dynamic node, with 0.35 um lvt PMOS, could not drive div16, and clk_half swung only 0.52 to 1.71 V at slow and 4.8 GHz. A two-inverter buffer with 0.15 um standard PMOS replaced it. The TSPC stage uses standard PMOS for the same reason, because the lvt PMOS needs 0.35 um and carries 2.3 times the gate capacitance.
+
+Short TSPC output pulse
+   At slow, qb rose about 100 ps after the clock edge but fell in 20 ps, so its high pulse was too short for the next stage. Mn2, Mn3, Mp4 and the div_input output stages were widened.
+
+First div16 stage divided by three at slow
+   At 0.65/1.3 um the first stage left its inner nodes at mid levels at 2.5 GHz and the chain divided by 48. The stage is 1.5/2.0 um and passes 3.0 GHz at slow.
+
+Reset glitch
+   With a NAND reset in both latches, the slave disagreed with the forced output while the clock was high, and every stage fell at release off the clock. The master uses a NAND on rst_n and the slave a NOR on rst, which agree in both clock phases.
+
+Divider delay moves with vdd
+   The delay from tank edge to fb_clk falls by 0.97 ps/mV at tt (1.19 at slow, 0.70 at fast), so 20 mV of ripple moves fb_clk by about 19 ps peak-to-peak at tt. A hand estimate of the closed-loop transfer at 10 MHz (0.52) puts about 10 ps peak-to-peak on the output, well above the specification's 3 ps. Bench dj holds vctrl and cannot see it. No fix is in place. Retiming fb_clk with clk_half, a matched delay in the reference path, or a filtered supply for the divider and phase detector are the candidates, and the item stands in the pending list.
+
+Phase detector, pump and filter
+-------------------------------
+
+Net name clash in the PFD
+   An inner NAND net of the fb side was named ``fb``, the same as the input port, and dn pulses were 4 ns long. Each side's inner nets carry their own prefix.
+
+Duplicate device names
+   ngspice ignores case and stopped with "device already exists" on MPr1 and MPR1. Every device name is unique.
+
+Pump reference without headroom
+   A diode-connected ``pfet_01v8`` reference (|Vt| near 1 V) left the reference node at 0.54 V and the pump at 0.88 mA. An lvt PMOS driven straight from the amplifier replaced it.
+
+Matching amplifier could not reach its output
+   With summed five-transistor stages, the PMOS source gate could not reach about 0.6 V with vctrl near 1.4 V, giving 2.7% up and dn mismatch at the top of the range. Two mirror-output amplifiers with NMOS and PMOS inputs and tied outputs give a rail-to-rail output.
+
+Amplifier offset at the low end
+   0.5 um mirrors gave 40 mV of offset at vctrl 0.4 V. 2 um mirrors bring it to about 10 mV and the DC mismatch to 0.4% at most.
+
+First mismatch run missed
+   Mean plus three sigma of the static phase error was 168.6 ps. The causes were 0.54 ns of up and dn overlap, a 1/25 replica and minimum PFD devices. The reset delay was cut, the replica enlarged to 1/10, the PFD widths doubled and the NMOS source widened, which gave 17.5 to 61.7 ps (bench pfdcp, 20 samples at tt).
+
+Current read in short pulses
+   Currents taken in 2 ns one-sided pulses collapsed the dummy node, which the amplifier can feed with only about 20 uA, and read up and dn 11% apart at slow although they matched within 0.4% at DC. The bench reads the currents after one unanswered edge has settled. The dummy node still collapses in long one-sided pulses, which occur during acquisition.
+
+Weak preset switch
+   A 4/8 um transmission gate was slow at mid-rail at slow. It is 20/40 um and settles within 128 ns from a stiff vmid.
