@@ -122,48 +122,12 @@ proc loop::simulate {name text stop columns} {
         fail "$name.sp wrote no data, see $log"
     }
 
-    set table [read_slices $data $columns]
+    set table [measure::read_table $data $columns]
     set last [lindex $table 0 end]
     if {$last < 0.999 * $stop} {
         fail "$name.sp stopped at $last s of $stop s, see $log"
     }
     return $table
-}
-
-# read_table copies every column on each row, so a long transient is read
-# in slices of a few thousand rows to keep the time linear
-proc loop::read_slices {path columns} {
-    variable work
-    set rows 4000
-    set handle [open $path r]
-    set lines [split [string trimright [read $handle]] \n]
-    close $handle
-    set table [lrepeat $columns {}]
-    set slice [file join $work slice.txt]
-    for {set first 0} {$first < [llength $lines]} {incr first $rows} {
-        set handle [open $slice w]
-        puts $handle [join [lrange $lines $first [expr {$first + $rows - 1}]] \n]
-        close $handle
-        set part [measure::read_table $slice $columns]
-        for {set column 0} {$column < $columns} {incr column} {
-            set joined [lindex $table $column]
-            lset table $column {}
-            lappend joined {*}[lindex $part $column]
-            lset table $column $joined
-        }
-    }
-    file delete $slice
-    return $table
-}
-
-proc loop::after_time {edges start} {
-    set kept {}
-    foreach time $edges {
-        if {$time >= $start} {
-            lappend kept $time
-        }
-    }
-    return $kept
 }
 
 # oscillator with bias, buffer and divider, vctrl held by a source
@@ -188,12 +152,12 @@ proc loop::oscillator {band vctrl stop} {
     set table [simulate $name [oscillator_deck $band $vctrl $stop] $stop 3]
     lassign $table times tank fb
 
-    set edges [after_time [measure::crossings $times $tank 0 rise] $search_settle]
+    set edges [measure::after [measure::crossings $times $tank 0 rise] $search_settle]
     if {[llength $edges] < 20} {
         fail "band $band at $vctrl V gives [llength $edges] tank cycles, the oscillator did not start"
     }
     set frequency [measure::frequency $edges]
-    set fb_edges [after_time [measure::crossings $times $fb [expr {$vdd / 2}] rise] $release]
+    set fb_edges [measure::after [measure::crossings $times $fb [expr {$vdd / 2}] rise] $release]
     return [list $frequency $fb_edges]
 }
 
@@ -315,50 +279,6 @@ proc loop::filter_nodes {} {
     return $nodes
 }
 
-# mean of a waveform between successive edges, from one running integral
-proc loop::cycle_means {times values edges} {
-    set means {}
-    set integral 0.0
-    set previous_time [lindex $times 0]
-    set previous [lindex $values 0]
-    set index 0
-    set count [llength $times]
-    set start ""
-    foreach edge $edges {
-        while {$index < $count && [lindex $times $index] <= $edge} {
-            set time [lindex $times $index]
-            set value [lindex $values $index]
-            set integral [expr {$integral + 0.5 * ($value + $previous) * ($time - $previous_time)}]
-            set previous_time $time
-            set previous $value
-            incr index
-        }
-        if {$start ne ""} {
-            lappend means [expr {($integral - $start_integral) / ($previous_time - $start)}]
-        }
-        set start $previous_time
-        set start_integral $integral
-    }
-    return $means
-}
-
-# mean of a sampled waveform from start to the end, trapezoidal
-proc loop::average {times values start} {
-    set sum 0.0
-    set previous_time ""
-    foreach time $times value $values {
-        if {$time < $start} continue
-        if {$previous_time ne ""} {
-            set sum [expr {$sum + 0.5 * ($value + $previous) * ($time - $previous_time)}]
-        } else {
-            set begin $time
-        }
-        set previous_time $time
-        set previous $value
-    }
-    return [expr {$sum / ($previous_time - $begin)}]
-}
-
 proc loop::measure_lock {table} {
     variable vdd
     variable window
@@ -371,7 +291,7 @@ proc loop::measure_lock {table} {
     if {[llength $ref_edges] < 2 * $window || [llength $fb_edges] < 2 * $window} {
         fail "lock run has [llength $ref_edges] reference and [llength $fb_edges] feedback edges"
     }
-    set fb_edges [after_time $fb_edges [lindex $ref_edges 0]]
+    set fb_edges [measure::after $fb_edges [lindex $ref_edges 0]]
     set offsets [measure::edge_offsets $ref_edges $fb_edges]
     set last [lrange $offsets end-[expr {$window - 1}] end]
 
@@ -390,10 +310,10 @@ proc loop::measure_lock {table} {
     }
 
     set window_start [lindex $fb_edges end-$window]
-    set supply [expr {-$vdd * [average $times $current $window_start]}]
-    set level [average $times $vctrl $window_start]
+    set supply [expr {-$vdd * [measure::average $times $current $window_start]}]
+    set level [measure::average $times $vctrl $window_start]
 
-    set cycle_vctrl [cycle_means $times $vctrl $fb_edges]
+    set cycle_vctrl [measure::cycle_means $times $vctrl $fb_edges]
     set handle [open [file join $work lock_transient.txt] w]
     foreach time [lrange $fb_edges 1 end] offset [lrange $offsets 1 end] level_at $cycle_vctrl {
         puts $handle [format "%.6e %.6e %.6f" $time $offset $level_at]

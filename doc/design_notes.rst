@@ -33,6 +33,31 @@ Kvco drifted with corners
 Varactor multiplier counted twice
    The kit's ``cap_var_lvt`` symbol passes VM to the model and also writes ``m=VM`` on the instance. Sizes are given as four units per device with VM = 1.
 
+Band overlap at the slow corner
+   The bank was sized at tt for 50% overlap. At slow the MIM reads 15% high while the varactor swing falls 15%, because the control range is only 0.91 V at 1.71 V, so the ratio of unit step to swing rose from 0.56 to 0.77 and the overlap fell to 24.6% against the specification's 30%. The band-switching formula of Chiou et al. (section 2), worked with the slow corner's figures, asks for a unit no larger than 0.65 of the swing there. Three attempts were made, each read by bench vco at slow:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Attempt
+        - Change
+        - Overlap at slow
+        - Span at slow (GHz)
+      * - A
+        - unit MIM 6.05 um a side, switch W 34 um, fixed MIM 19.2 um
+        - 35.2%
+        - 3.436 to 4.186
+      * - B
+        - unit MIM 5.9 um, switch W 32 um, fixed MIM 19.4 um
+        - 38.1%
+        - 3.450 to 4.165
+      * - A2
+        - attempt A with the varactor coupling MIMs at 15.5 um
+        - 38.6%
+        - 3.433 to 4.187
+
+   Attempt B left only 65 MHz above 4.10 GHz at slow and was dropped. A2 was kept because the larger coupling MIMs restored Kvco at tt to 123 MHz/V and add overlap margin. The worst pair is codes 1 and 2, near the top of the span, not the MSB transition.
+
 Divider
 -------
 
@@ -77,3 +102,18 @@ Current read in short pulses
 
 Weak preset switch
    A 4/8 um transmission gate was slow at mid-rail at slow. It is 20/40 um and settles within 128 ns from a stiff vmid.
+
+Output buffer and supply-jitter bench
+-------------------------------------
+
+Kit deep n-well diode slowed the bench
+   The p-well to deep n-well diode on the buffer pair more than doubled the Newton iterations of the whole bench. The pair's body is on vss, and the delay and input capacitance change with vdd stay negligible (0.008 ps and 0.03% for 20 mV).
+
+Error message at the start of each run
+   The varactor model overflows ``cosh`` when the operating point starts with plain Newton steps, and ngspice prints an error that the bench must treat as a failure. ``.option noopiter`` goes straight to gmin stepping.
+
+A single run could not show the ripple
+   Without ripple, one run read 4.8 to 5.2 ps peak-to-peak after a straight-line fit, because the varactor bias (about 40 ns) and the bias filters (about 1.6 us) are still settling. The bench runs a quiet and a rippled deck from the same start and judges the edge-by-edge difference, whose residue after removing the 10 and 20 MHz parts is 0.13 ps.
+
+Whole divider too slow in the bench
+   div16 added about 45% to each run. The bench keeps div_input and div2_tspc as transistors and loads div2_tspc with 10 fF in place of div16's clock input.
