@@ -117,3 +117,64 @@ A single run could not show the ripple
 
 Whole divider too slow in the bench
    div16 added about 45% to each run. The bench keeps div_input and div2_tspc as transistors and loads div2_tspc with 10 fF in place of div16's clock input.
+
+Closed loop
+-----------
+
+The loop was first closed on behavioural blocks (a phase-integrator oscillator of 125 MHz/V, XSPICE phase detector and divider), and each block was then replaced by its transistor cell. The figures are from runs of the loop bench at tt, each started 1 ns from lock.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Lock error (ps)
+     - Wander (ps)
+     - Settled after (ns)
+     - Run time
+   * - behavioural blocks
+     - 3.6
+     - 5.0
+     - 648
+     - 18 s for 1.2 us
+   * - filter on transistors
+     - 3.6
+     - 5.0
+     - 656
+     - 29 s
+   * - pump on transistors
+     - 13.1
+     - 7.1
+     - 672
+     - 204 s
+   * - phase detector on transistors
+     - 36.2
+     - 5.0
+     - 592
+     - 382 s for 1.0 us
+   * - divider on transistors
+     - 8.9
+     - 3.0
+     - 552
+     - 954 s for 1.0 us
+   * - oscillator, bias and buffer on transistors (every block)
+     - 7.1
+     - 9.7
+     - 504
+     - 1924 s for 0.7 us
+
+The wander of the behavioural steps comes from the XSPICE bridges, which round edges to the 5 ps step. From the phase detector on, the cycle mean of vctrl moves by about 20 mV from one cycle to the next, because each pump event puts its charge on C2.
+
+Preset source stalled the filter run
+   With the control pins driven by ideal DC sources, the run stopped at 971 ns with "timestep too small" on the preset source. Every control pin is driven through 1 kohm, as a logic output would drive it.
+
+Timestep too small in the varactor
+   The first all-transistor run stopped at 51 ns inside the kit varactor after 0.5 V kicks of vctrl (1.5 mA for 1 ns into the 1.5 pF C2). A larger ``itl4`` alone did not help, and trapezoidal damping (``xmu=0.45``) failed earlier inside a div_input resistor. ``abstol=1e-10 vntol=1e-5 itl4=100`` with plain trap runs through.
+
+Wander at the slow corner
+   At slow the offset is still falling at 0.8 us (from -63 to -49 ps over the last 90 ns, Kvco 109 MHz/V), and the wander over the last 16 cycles is 19.5 ps against the specification's 10 ps. The loop settles more slowly there than at tt, and a run long enough to settle would exceed the run-time budget. The row stands in the pending list.
+
+Transistor run time
+   The all-transistor deck takes about 7.6 Newton iterations and 13.7 ms a time point, and a 0.8 us run about 31 minutes a corner, against the plan's 15. The oscillator blocks take about 45% of the device evaluation time, and the kit varactor a quarter of that. The KLU solver saved only 10% on a 30 ns test, so it is not used.
+
+Alternating cycles at fast
+   At the fast corner the offset and vctrl alternate every other reference cycle by about 1.3 ps and 26 mV. The cause is not found yet.
