@@ -7,7 +7,7 @@ CONFIG := signoff/tinmere.toml
 cells := $(patsubst cells/%.sch,%,$(wildcard cells/*.sch))
 netlists := $(patsubst %,build/cells/%.spice,$(cells))
 
-.PHONY: all netlists check-tools unit test loop plots clean
+.PHONY: all netlists unit test loop plots clean
 
 all: netlists
 
@@ -36,7 +36,7 @@ loop: all
 	signoff sim $(CONFIG) loop --corner tt
 
 plots: all
-	tclsh scripts/plots.tcl
+	tclsh scripts/plots.tcl $(RUNS)
 
 clean:
 	rm -rf build

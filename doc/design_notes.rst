@@ -174,7 +174,7 @@ Wander at the slow corner
    At slow the offset is still falling at 0.8 us (from -63 to -49 ps over the last 90 ns, Kvco 109 MHz/V), and the wander over the last 16 cycles is 19.5 ps against the specification's 10 ps. The loop settles more slowly there than at tt, and a run long enough to settle would exceed the run-time budget. The row stands in the pending list.
 
 Transistor run time
-   The all-transistor deck takes about 7.6 Newton iterations and 13.7 ms a time point, and a 0.8 us run about 31 minutes a corner, against the plan's 15. The oscillator blocks take about 45% of the device evaluation time, and the kit varactor a quarter of that. The KLU solver saved only 10% on a 30 ns test, so it is not used.
+   The all-transistor deck takes about 7.6 Newton iterations and 13.7 ms a time point, and a 0.8 us run about 31 minutes a corner on a quiet machine, against the plan's 15. In a whole signoff run, where the three corners share 8 cores with the other benches, the lock runs took 48 to 51 minutes, so the loop bench has ``minutes = 60``. The oscillator blocks take about 45% of the device evaluation time, and the kit varactor a quarter of that. The KLU solver saved only 10% on a 30 ns test, so it is not used.
 
 Alternating cycles at fast
    At the fast corner the offset and vctrl alternate every other reference cycle by about 1.3 ps and 26 mV. The cause is not found yet.

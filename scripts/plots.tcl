@@ -1,11 +1,25 @@
-# Draws doc/tuning_tt.png and doc/lock_tt.png with gnuplot from the run folders of
-# `signoff sim signoff/tinmere.toml vco --corner tt` and `... loop --corner tt`.
+# Draws doc/tuning_tt.png and doc/lock_tt.png with gnuplot from the tt run folders of
+# benches vco and loop, left by `signoff run` (make test) or by `signoff sim ... --corner tt`.
+# An argument names another folder that holds vco/tt and loop/tt.
 source [file join [file dirname [info script]] .. benches lib measure.tcl]
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 set runs [file join $root build signoff]
-set points [file join $runs tinmere.sim.vco spec vco tt vco_points.txt]
-set transient [file join $runs tinmere.sim.loop spec loop tt lock_transient.txt]
+if {$argc > 0} {
+    set folders [list [file normalize [lindex $argv 0]]]
+} else {
+    set folders [list [file join $runs tinmere spec] [file join $runs tinmere.sim.vco spec] [file join $runs tinmere.sim.loop spec]]
+}
+proc find {folders tail} {
+    foreach folder $folders {
+        if {[file exists [file join $folder {*}$tail]]} {
+            return [file join $folder {*}$tail]
+        }
+    }
+    return [file join [lindex $folders 0] {*}$tail]
+}
+set points [find $folders {vco tt vco_points.txt}]
+set transient [find $folders {loop tt lock_transient.txt}]
 set scratch [file join $root build plots]
 file mkdir $scratch
 
@@ -15,8 +29,8 @@ proc need {path command} {
         exit 1
     }
 }
-need $points "signoff sim signoff/tinmere.toml vco --corner tt"
-need $transient "signoff sim signoff/tinmere.toml loop --corner tt"
+need $points "make test or signoff sim signoff/tinmere.toml vco --corner tt"
+need $transient "make test or signoff sim signoff/tinmere.toml loop --corner tt"
 if {[auto_execok gnuplot] eq ""} {
     puts stderr "plots: gnuplot is missing (apt-get install gnuplot-nox)"
     exit 1
