@@ -73,24 +73,28 @@ proc measure::frequency {edges} {
     return [expr {($count - 1) / $span}]
 }
 
-# nearest ref edge by bisection, since both lists are sorted
+# indices of the sorted edges either side of a time, by bisection
+proc measure::bracket {edges time} {
+    set low 0
+    set high [expr {[llength $edges] - 1}]
+    while {$high - $low > 1} {
+        set middle [expr {($low + $high) / 2}]
+        if {[lindex $edges $middle] <= $time} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    return [list $low $high]
+}
+
 proc measure::edge_offsets {ref fb} {
     if {[llength $ref] == 0 || [llength $fb] == 0} {
         error "measure: edge_offsets needs edges on both inputs"
     }
-    set last [expr {[llength $ref] - 1}]
     set offsets {}
     foreach edge $fb {
-        set low 0
-        set high $last
-        while {$high - $low > 1} {
-            set middle [expr {($low + $high) / 2}]
-            if {[lindex $ref $middle] <= $edge} {
-                set low $middle
-            } else {
-                set high $middle
-            }
-        }
+        lassign [bracket $ref $edge] low high
         set best [lindex $ref $low]
         if {abs([lindex $ref $high] - $edge) < abs($best - $edge)} {
             set best [lindex $ref $high]
@@ -308,16 +312,7 @@ proc measure::phase_at {edges time} {
     if {$time < [lindex $edges 0] || $time >= [lindex $edges end]} {
         return {}
     }
-    set low 0
-    set high $last
-    while {$high - $low > 1} {
-        set middle [expr {($low + $high) / 2}]
-        if {[lindex $edges $middle] <= $time} {
-            set low $middle
-        } else {
-            set high $middle
-        }
-    }
+    lassign [bracket $edges $time] low high
     set before [lindex $edges $low]
     set after [lindex $edges $high]
     return [expr {$low + ($time - $before) / ($after - $before)}]
