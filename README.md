@@ -34,6 +34,8 @@ Every figure below was printed by `signoff run signoff/tinmere.toml` in `.ci/run
 
 Kvco at the band nearest 4.0 GHz is 123 MHz/V at tt, 100 at slow and 128 at fast (bench vco). Every unmet or unbuilt row stands in `signoff/pending` with its reason, so the run ends in SIGNOFF OPEN.
 
+The two plots below are drawn by `scripts/plots.tcl` from the tt runs of benches vco and loop in that same signoff run.
+
 ![Band ends at tt](doc/tuning_tt.png)
 
 ![Lock transient at tt](doc/lock_tt.png)
