@@ -1,12 +1,11 @@
 source [file join [file dirname [info script]] lib measure.tcl]
+source [file join [file dirname [info script]] lib bench.tcl]
+
+bench::setup dj
+lappend bench::failures error
 
 namespace eval dj {
-    variable root [pwd]
-    variable work $::env(SIGNOFF_DIR)
-    variable header $::env(SIGNOFF_HEADER)
-    variable netlist $::env(SIGNOFF_NETLIST)
-    variable corner $::env(SIGNOFF_CORNER)
-    variable vdd $::env(SIGNOFF_VDD)
+    variable vdd $bench::vdd
 
     variable levels {spice/coil.spice spice/vco.spice}
 
@@ -25,6 +24,7 @@ namespace eval dj {
     variable search_settle 5e-9
     variable search_stop 15e-9
     variable tune_step 0.2
+    variable tune_tolerance 2e6
 
     variable jitter_step 1.25e-12
     variable jitter_settle 10e-9
@@ -32,46 +32,6 @@ namespace eval dj {
 
     variable searched
     array set searched {}
-}
-
-proc dj::fail {message} {
-    puts stderr "dj: $message"
-    exit 1
-}
-
-proc dj::note {message} {
-    variable corner
-    puts "dj $corner: $message"
-}
-
-proc dj::volts {level} {
-    return [format %.6g $level]
-}
-
-# filter nodes that sit at vctrl when no current flows: vctrl and the far end of
-# every resistor on it inside loop_filter
-proc dj::filter_nodes {} {
-    variable netlist
-    set handle [open $netlist r]
-    set lines [split [string map {"\n+" " "} [read $handle]] \n]
-    close $handle
-    set first [lsearch -regexp -nocase $lines {^\.subckt\s+loop_filter\s}]
-    if {$first < 0} {
-        fail "no loop_filter subcircuit in $netlist"
-    }
-    set nodes {vctrl}
-    foreach line [lrange $lines [expr {$first + 1}] end] {
-        if {[regexp -nocase {^\.ends} $line]} break
-        set fields [regexp -all -inline {\S+} $line]
-        if {[llength $fields] < 4 || ![regexp -nocase {__res_} $line]} continue
-        lassign $fields name a b
-        if {$a eq "vctrl" && $b ni $nodes} {
-            lappend nodes $b
-        } elseif {$b eq "vctrl" && $a ni $nodes} {
-            lappend nodes $a
-        }
-    }
-    return $nodes
 }
 
 # source amplitude that leaves the wanted ripple across the decoupling at the die
@@ -92,9 +52,6 @@ proc dj::source_amplitude {} {
 }
 
 proc dj::deck {title band vctrl amplitude step stop} {
-    variable root
-    variable header
-    variable netlist
     variable levels
     variable vdd
     variable ripple_frequency
@@ -103,21 +60,15 @@ proc dj::deck {title band vctrl amplitude step stop} {
     variable decouple_c
     variable decouple_esr
 
-    set text "* $title\n"
-    append text ".include $header\n"
-    append text ".include $netlist\n"
-    foreach level $levels {
-        append text ".include [file join $root $level]\n"
-    }
     # the plain newton start of the operating point overflows cosh in the varactor
     # model and prints an error, so go straight to gmin stepping
-    append text ".option num_threads=1 method=trap noopiter\n\n"
+    set text [bench::deck_head $title $levels "method=trap noopiter"]
 
     # supply
-    append text "vsupply supply 0 sin({vdd} [volts $amplitude] [volts $ripple_frequency] 0 0 0)\n"
-    append text "rpackage supply package [volts $package_r]\n"
-    append text "lpackage package vdd [volts $package_l]\n"
-    append text "resr vdd decouple [volts $decouple_esr]\n"
+    append text "vsupply supply 0 sin({vdd} [bench::volts $amplitude] [bench::volts $ripple_frequency] 0 0 0)\n"
+    append text "rpackage supply package [bench::volts $package_r]\n"
+    append text "lpackage package vdd [bench::volts $package_l]\n"
+    append text "resr vdd decouple [bench::volts $decouple_esr]\n"
     # 30 um squares of MIM, 1.82 pF each
     set units [expr {round($decouple_c / 1.82e-12)}]
     append text "xdecouple decouple vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=$units m=$units\n"
@@ -164,12 +115,12 @@ proc dj::deck {title band vctrl amplitude step stop} {
     append text "cwibias ibias vss 10f\n\n"
 
     # vctrl held on the filter, tank started off balance
-    set conditions [list "v(tank_p)=[volts [expr {$vdd + 0.02}]]" "v(tank_n)=[volts [expr {$vdd - 0.02}]]"]
-    foreach node [filter_nodes] {
+    set conditions [list "v(tank_p)=[bench::volts [expr {$vdd + 0.02}]]" "v(tank_n)=[bench::volts [expr {$vdd - 0.02}]]"]
+    foreach node [bench::filter_nodes $bench::netlist] {
         if {$node eq "vctrl"} {
-            lappend conditions "v(vctrl)=[volts $vctrl]"
+            lappend conditions "v(vctrl)=[bench::volts $vctrl]"
         } else {
-            lappend conditions "v(xfilter.$node)=[volts $vctrl]"
+            lappend conditions "v(xfilter.$node)=[bench::volts $vctrl]"
         }
     }
     append text ".ic [join $conditions]\n"
@@ -177,7 +128,7 @@ proc dj::deck {title band vctrl amplitude step stop} {
     append text "\n.control\n"
     append text "set num_threads=1\n"
     append text "set wr_singlescale\n"
-    append text "tran [volts $step] [volts $stop] 0 [volts $step]\n"
+    append text "tran [bench::volts $step] [bench::volts $stop] 0 [bench::volts $step]\n"
     append text "let clock = v(clk_p) - v(clk_n)\n"
     append text "wrdata @data@ clock v(vdd)\n"
     append text "quit\n"
@@ -185,129 +136,41 @@ proc dj::deck {title band vctrl amplitude step stop} {
     return $text
 }
 
-proc dj::simulate {name text stop} {
-    variable work
-    set deck [file join $work $name.sp]
-    set log [file join $work $name.log]
-    file delete -force [file join $work $name.txt]
-    set handle [open $deck w]
-    puts -nonewline $handle [string map [list @data@ [file join $work $name.txt]] $text]
-    close $handle
-    if {[catch {exec ngspice -b $deck >& $log} message]} {
-        fail "ngspice failed on $name.sp ($message), see $log"
-    }
-    return [check_run $name $stop]
-}
-
-proc dj::check_run {name stop} {
-    variable work
-    set log [file join $work $name.log]
-    set data [file join $work $name.txt]
-    set handle [open $log r]
-    set output [read $handle]
-    close $handle
-    foreach pattern {{timestep too small} {simulation(s) aborted} {no such vector} {error}} {
-        if {[string match -nocase "*$pattern*" $output]} {
-            fail "$name.sp reports '$pattern', see $log"
-        }
-    }
-    if {![file exists $data] || [file size $data] == 0} {
-        fail "$name.sp wrote no data, see $log"
-    }
-    if {[catch {measure::read_table $data 3} table]} {
-        fail $table
-    }
-    set last [lindex $table 0 end]
-    if {$last < 0.999 * $stop} {
-        fail "$name.sp stopped at $last s of $stop s, see $log"
-    }
-    return $table
-}
-
 proc dj::band_frequency {band vctrl} {
     variable searched
     variable search_step
     variable search_settle
     variable search_stop
-    set key "$band,[volts $vctrl]"
+    set key "$band,[bench::volts $vctrl]"
     if {[info exists searched($key)]} {
         return $searched($key)
     }
     set name [format "search_b%02d_%s" $band [string map {. p} [format %.4f $vctrl]]]
     set text [deck "tinmere dj search, band $band" $band $vctrl 0 $search_step $search_stop]
-    lassign [simulate $name $text $search_stop] times clock
+    lassign [bench::simulate $name $text $search_stop 3] times clock
     set edges [measure::after [measure::crossings $times $clock 0 rise] $search_settle]
     if {[llength $edges] < 20} {
-        fail "band $band at $vctrl V gives [llength $edges] clock edges, the oscillator did not start"
+        bench::fail "band $band at $vctrl V gives [llength $edges] clock edges, the oscillator did not start"
     }
     set searched($key) [measure::frequency $edges]
-    note [format "band %d at %.4f V runs at %.4f GHz" $band $vctrl [expr {$searched($key) / 1e9}]]
+    bench::note [format "band %d at %.4f V runs at %.4f GHz" $band $vctrl [expr {$searched($key) / 1e9}]]
     return $searched($key)
 }
 
-# code 0 is the highest band, so a bit stays set while the band is still fast
 proc dj::operating_point {} {
     variable vdd
     variable target
     variable tune_step
+    variable tune_tolerance
 
     set vmid [expr {$vdd / 2}]
-    set code 0
-    foreach bit {8 4 2 1} {
-        set trial [expr {$code | $bit}]
-        if {[band_frequency $trial $vmid] > $target} {
-            set code $trial
-        }
+    set band [bench::search_band dj::band_frequency $vmid $target]
+    if {[catch {bench::tune dj::band_frequency $band $vmid $tune_step $target $tune_tolerance 0.4 [expr {$vdd - 0.4}] 3} result]} {
+        bench::fail $result
     }
-    set band $code
-    if {$code < 15} {
-        set above [expr {abs([band_frequency $code $vmid] - $target)}]
-        set below [expr {abs([band_frequency [expr {$code + 1}] $vmid] - $target)}]
-        if {$below < $above} {
-            set band [expr {$code + 1}]
-        }
-    }
-
-    set f0 [band_frequency $band $vmid]
-    set v1 [expr {$f0 < $target ? $vmid + $tune_step : $vmid - $tune_step}]
-    set f1 [band_frequency $band $v1]
-    if {$f1 == $f0} {
-        fail "band $band does not tune between $vmid V and $v1 V"
-    }
-    set vctrl [expr {$vmid + ($target - $f0) * ($v1 - $vmid) / ($f1 - $f0)}]
-    set low 0.4
-    set high [expr {$vdd - 0.4}]
-    if {$vctrl < $low || $vctrl > $high} {
-        fail [format "band %d needs vctrl %.3f V for the target, outside %.1f to %.2f V" $band $vctrl $low $high]
-    }
-    set kvco [expr {($f1 - $f0) / ($v1 - $vmid)}]
-    note [format "band %d, vctrl %.4f V, Kvco %.1f MHz/V" $band $vctrl [expr {$kvco / 1e6}]]
+    lassign $result vctrl kvco
+    bench::note [format "band %d, vctrl %.4f V, Kvco %.1f MHz/V" $band $vctrl [expr {$kvco / 1e6}]]
     return [list $band $vctrl]
-}
-
-# run decks side by side and return their tables in the same order
-proc dj::simulate_all {runs} {
-    variable work
-    set pipes {}
-    foreach {name text stop} $runs {
-        set deck [file join $work $name.sp]
-        set log [file join $work $name.log]
-        file delete -force [file join $work $name.txt]
-        set handle [open $deck w]
-        puts -nonewline $handle [string map [list @data@ [file join $work $name.txt]] $text]
-        close $handle
-        lappend pipes [open "|ngspice -b $deck >& $log" w]
-    }
-    foreach pipe $pipes {name text stop} $runs {
-        if {[catch {close $pipe} message]} {
-            fail "ngspice failed on $name.sp ($message), see [file join $work $name.log]"
-        }
-    }
-    set tables {}
-    foreach {name text stop} $runs {
-        lappend tables [check_run $name $stop]
-    }
-    return $tables
 }
 
 # the varactor bias and the bias filters keep settling for microseconds after
@@ -323,8 +186,8 @@ proc dj::jitter {band vctrl} {
         lappend runs $name [deck "tinmere dj $name, band $band" $band $vctrl $amplitude $jitter_step $stop] $stop
     }
     set started [clock seconds]
-    lassign [simulate_all $runs] quiet ripple
-    note "quiet and rippled runs took [expr {[clock seconds] - $started}] s"
+    lassign [bench::simulate_all $runs 3] quiet ripple
+    bench::note "quiet and rippled runs took [expr {[clock seconds] - $started}] s"
     return [compare $quiet $ripple]
 }
 
@@ -347,32 +210,31 @@ proc dj::compare {quiet ripple} {
             lappend kept $time
         }
         if {[llength $shifts] < $cycles} {
-            fail "the runs give [llength $shifts] $dir edges in the window"
+            bench::fail "the runs give [llength $shifts] $dir edges in the window"
         }
         if {abs([lindex $shifts 0]) > 0.25 / $target} {
-            fail "the rippled run is [lindex $shifts 0] s off the quiet one at the window start"
+            bench::fail "the rippled run is [lindex $shifts 0] s off the quiet one at the window start"
         }
         set worst [expr {max($worst, [measure::tie_pp $shifts])}]
         if {$dir eq "rise"} {
-            note [format "quiet run alone %.3f ps peak-to-peak after a straight-line fit" \
+            bench::note [format "quiet run alone %.3f ps peak-to-peak after a straight-line fit" \
                 [expr {[measure::tie_pp $kept] * 1e12}]]
         }
     }
     set frequency [measure::frequency [measure::after [measure::crossings [lindex $ripple 0] [lindex $ripple 1] 0 rise] $jitter_settle]]
     variable ripple_frequency
     if {[catch {measure::tone_amplitude [lindex $ripple 0] [lindex $ripple 2] $jitter_settle $ripple_frequency} die]} {
-        fail $die
+        bench::fail $die
     }
     return [list $worst $frequency $die]
 }
 
 proc dj::main {} {
-    variable work
-    cd $work
+    cd $bench::work
 
     lassign [operating_point] band vctrl
     lassign [jitter $band $vctrl] tie frequency die
-    note [format "ripple at the die %.2f mV peak" [expr {$die * 1e3}]]
+    bench::note [format "ripple at the die %.2f mV peak" [expr {$die * 1e3}]]
 
     puts [format "dj_pp_ps = %.3f" [expr {$tie * 1e12}]]
     puts [format "dj_band = %d" $band]

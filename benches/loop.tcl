@@ -1,12 +1,10 @@
 source [file join [file dirname [info script]] lib measure.tcl]
+source [file join [file dirname [info script]] lib bench.tcl]
+
+bench::setup loop
 
 namespace eval loop {
-    variable root [pwd]
-    variable work $::env(SIGNOFF_DIR)
-    variable header $::env(SIGNOFF_HEADER)
-    variable netlist $::env(SIGNOFF_NETLIST)
-    variable corner $::env(SIGNOFF_CORNER)
-    variable vdd $::env(SIGNOFF_VDD)
+    variable vdd $bench::vdd
 
     variable levels {spice/coil.spice spice/vco.spice spice/divider.spice spice/tinmere.spice}
 
@@ -27,38 +25,17 @@ namespace eval loop {
 
     variable searched
     array set searched {}
-}
-
-proc loop::fail {message} {
-    puts stderr "loop: $message"
-    exit 1
-}
-
-proc loop::note {message} {
-    variable corner
-    puts "loop $corner: $message"
-}
-
-proc loop::volts {level} {
-    return [format %.6g $level]
+    variable checked
+    array set checked {}
 }
 
 # includes, options and supply
 proc loop::deck_head {title} {
-    variable root
-    variable header
-    variable netlist
     variable levels
 
-    set text "* $title\n"
-    append text ".include $header\n"
-    append text ".include $netlist\n"
-    foreach level $levels {
-        append text ".include [file join $root $level]\n"
-    }
     # with the default tolerances newton stalls on the series resistor inside the
     # kit varactor when vctrl is kicked, and the run ends with timestep too small
-    append text ".option num_threads=1 method=trap abstol=1e-10 vntol=1e-5 itl4=100\n\n"
+    set text [bench::deck_head $title $levels "method=trap abstol=1e-10 vntol=1e-5 itl4=100"]
     append text "vsupply vdd 0 {vdd}\n"
     append text "vground vss 0 0\n"
     append text "iibias vdd ibias 20u\n\n"
@@ -74,7 +51,7 @@ proc loop::pins {band settings} {
         lappend levels b$bit [expr {($band >> $bit) & 1 ? "{vdd}" : "0"}]
     }
     lappend levels en "{vdd}" fast 0
-    lappend levels rst_n "pwl(0 0 [volts $release] 0 [volts [expr {$release + $edge}]] {vdd})"
+    lappend levels rst_n "pwl(0 0 [bench::volts $release] 0 [bench::volts [expr {$release + $edge}]] {vdd})"
     set text ""
     foreach {pin level} [concat $levels $settings] {
         append text "v$pin ${pin}_drive 0 $level\n"
@@ -89,45 +66,11 @@ proc loop::control {stop saved vectors} {
     append text "set num_threads=1\n"
     append text "set wr_singlescale\n"
     append text "save $saved\n"
-    append text "tran [volts $step] [volts $stop] 0 [volts $step]\n"
+    append text "tran [bench::volts $step] [bench::volts $stop] 0 [bench::volts $step]\n"
     append text "wrdata @data@ $vectors\n"
     append text "quit\n"
     append text ".endc\n.end\n"
     return $text
-}
-
-# run one deck and return its table
-proc loop::simulate {name text stop columns} {
-    variable work
-    set deck [file join $work $name.sp]
-    set log [file join $work $name.log]
-    set data [file join $work $name.txt]
-    file delete -force $data
-    set handle [open $deck w]
-    puts -nonewline $handle [string map [list @data@ $data] $text]
-    close $handle
-
-    if {[catch {exec ngspice -b $deck >& $log} message]} {
-        fail "ngspice failed on $name.sp ($message), see $log"
-    }
-    set handle [open $log r]
-    set output [read $handle]
-    close $handle
-    foreach pattern {{timestep too small} {simulation(s) aborted} {no such vector} {incomplete or empty netlist} {unknown subckt}} {
-        if {[string match -nocase "*$pattern*" $output]} {
-            fail "$name.sp reports '$pattern', see $log"
-        }
-    }
-    if {![file exists $data] || [file size $data] == 0} {
-        fail "$name.sp wrote no data, see $log"
-    }
-
-    set table [measure::read_table $data $columns]
-    set last [lindex $table 0 end]
-    if {$last < 0.999 * $stop} {
-        fail "$name.sp stopped at $last s of $stop s, see $log"
-    }
-    return $table
 }
 
 # oscillator with bias, buffer and divider, vctrl held by a source
@@ -137,9 +80,9 @@ proc loop::oscillator_deck {band vctrl stop} {
     append text "xoscillator vdd vss ibias vctrl vmid tank_p tank_n clk_p clk_n fb_clk b0 b1 b2 b3 en fast rst_n tinmere_oscillator\n"
     append text "cload_p clk_p vss 150f\n"
     append text "cload_n clk_n vss 150f\n"
-    append text "vhold vctrl 0 [volts $vctrl]\n\n"
+    append text "vhold vctrl 0 [bench::volts $vctrl]\n\n"
     append text [pins $band {}]
-    append text ".ic v(tank_p)=[volts [expr {$vdd + 0.02}]] v(tank_n)=[volts [expr {$vdd - 0.02}]]\n"
+    append text ".ic v(tank_p)=[bench::volts [expr {$vdd + 0.02}]] v(tank_n)=[bench::volts [expr {$vdd - 0.02}]]\n"
     append text [control $stop "v(tank_p) v(tank_n) v(fb_clk)" "v(tank_p)-v(tank_n) v(fb_clk)"]
     return $text
 }
@@ -149,12 +92,12 @@ proc loop::oscillator {band vctrl stop} {
     variable release
     variable search_settle
     set name [format "oscillator_b%02d_%s" $band [string map {. p} [format %.4f $vctrl]]]
-    set table [simulate $name [oscillator_deck $band $vctrl $stop] $stop 3]
+    set table [bench::simulate $name [oscillator_deck $band $vctrl $stop] $stop 3]
     lassign $table times tank fb
 
     set edges [measure::after [measure::crossings $times $tank 0 rise] $search_settle]
     if {[llength $edges] < 20} {
-        fail "band $band at $vctrl V gives [llength $edges] tank cycles, the oscillator did not start"
+        bench::fail "band $band at $vctrl V gives [llength $edges] tank cycles, the oscillator did not start"
     }
     set frequency [measure::frequency $edges]
     set fb_edges [measure::after [measure::crossings $times $fb [expr {$vdd / 2}] rise] $release]
@@ -164,10 +107,10 @@ proc loop::oscillator {band vctrl stop} {
 proc loop::band_frequency {band vctrl} {
     variable searched
     variable search_stop
-    set key "$band,$vctrl"
+    set key "$band,[bench::volts $vctrl]"
     if {![info exists searched($key)]} {
         set searched($key) [lindex [oscillator $band $vctrl $search_stop] 0]
-        note [format "band %d at %.4f V runs at %.4f GHz" $band $vctrl [expr {$searched($key) / 1e9}]]
+        bench::note [format "band %d at %.4f V runs at %.4f GHz" $band $vctrl [expr {$searched($key) / 1e9}]]
     }
     return $searched($key)
 }
@@ -181,48 +124,33 @@ proc loop::find_operating_point {} {
     variable check_stop
 
     set vmid [expr {$vdd / 2}]
-    set code 0
-    foreach bit {8 4 2 1} {
-        set trial [expr {$code | $bit}]
-        if {[band_frequency $trial $vmid] > $target} {
-            set code $trial
-        }
+    set band [bench::search_band loop::band_frequency $vmid $target]
+    if {[catch {bench::tune loop::check_frequency $band $vmid $tune_step $target $tune_tolerance 0.4 [expr {$vdd - 0.4}] 3} result]} {
+        bench::fail $result
     }
-    set band $code
-    if {$code < 15} {
-        set above [expr {abs([band_frequency $code $vmid] - $target)}]
-        set below [expr {abs([band_frequency [expr {$code + 1}] $vmid] - $target)}]
-        if {$below < $above} {
-            set band [expr {$code + 1}]
-        }
+    lassign $result vctrl kvco
+    variable checked
+    set key "$band,[bench::volts $vctrl]"
+    if {![info exists checked($key)]} {
+        set checked($key) [lindex [oscillator $band $vctrl $check_stop] 1]
     }
+    return [list $band $vctrl $checked($key) $kvco]
+}
 
-    set v0 $vmid
-    set f0 [band_frequency $band $v0]
-    set v1 [expr {$f0 < $target ? $vmid + $tune_step : $vmid - $tune_step}]
-    set f1 [band_frequency $band $v1]
-    set low 0.4
-    set high [expr {$vdd - 0.4}]
-    for {set round 0} {$round < 3} {incr round} {
-        if {$f1 == $f0} {
-            fail "band $band does not tune between $v0 V and $v1 V"
-        }
-        set vctrl [expr {$v1 + ($target - $f1) * ($v1 - $v0) / ($f1 - $f0)}]
-        if {$vctrl < $low || $vctrl > $high} {
-            fail [format "band %d needs vctrl %.3f V for the target, outside %.1f to %.2f V" $band $vctrl $low $high]
-        }
-        lassign [oscillator $band $vctrl $check_stop] frequency fb_edges
-        note [format "band %d at %.4f V runs at %.4f GHz (check)" $band $vctrl [expr {$frequency / 1e9}]]
-        if {abs($frequency - $target) < $tune_tolerance} {
-            set kvco [expr {($f1 - $f0) / ($v1 - $v0)}]
-            return [list $band $vctrl $fb_edges $kvco]
-        }
-        set v0 $v1
-        set f0 $f1
-        set v1 $vctrl
-        set f1 $frequency
+# the first two points of the secant come from the search's short runs, the
+# estimates from longer check runs whose feedback edges set the reference phase
+proc loop::check_frequency {band vctrl} {
+    variable searched
+    variable checked
+    variable check_stop
+    set key "$band,[bench::volts $vctrl]"
+    if {[info exists searched($key)]} {
+        return $searched($key)
     }
-    fail "vctrl for [expr {$target / 1e9}] GHz in band $band did not converge"
+    lassign [oscillator $band $vctrl $check_stop] frequency fb_edges
+    set checked($key) $fb_edges
+    bench::note [format "band %d at %.4f V runs at %.4f GHz (check)" $band $vctrl [expr {$frequency / 1e9}]]
+    return $frequency
 }
 
 # closed loop from the preset band and vctrl, reference through a 50 ohm source
@@ -238,12 +166,13 @@ proc loop::lock_deck {band vctrl ref_delay} {
     append text [pins $band {preset 0 pump_en "{vdd}" trim0 "{vdd}" trim1 0}]
 
     set high [expr {$ref_period / 2 - $edge}]
-    append text "vref ref_source 0 pulse(0 {vdd} [volts $ref_delay] [volts $edge] [volts $edge] [volts $high] [volts $ref_period])\n"
+    append text "vref ref_source 0 pulse(0 {vdd} [bench::volts $ref_delay] [bench::volts $edge] [bench::volts $edge] [bench::volts $high] [bench::volts $ref_period])\n"
     append text "rref ref_source ref_clk 50\n\n"
 
-    set conditions [list "v(xtop.tank_p)=[volts [expr {$vdd + 0.02}]]" "v(xtop.tank_n)=[volts [expr {$vdd - 0.02}]]"]
-    foreach node [filter_nodes] {
-        lappend conditions "v(xtop.$node)=[volts $vctrl]"
+    set conditions [list "v(xtop.tank_p)=[bench::volts [expr {$vdd + 0.02}]]" "v(xtop.tank_n)=[bench::volts [expr {$vdd - 0.02}]]"]
+    lappend conditions "v(xtop.vctrl)=[bench::volts $vctrl]"
+    foreach node [lrange [bench::filter_nodes $bench::netlist] 1 end] {
+        lappend conditions "v(xtop.xfilter.$node)=[bench::volts $vctrl]"
     }
     append text ".ic [join $conditions]\n"
     set vectors "v(ref_clk) v(fb_clk) v(xtop.vctrl) i(vsupply)"
@@ -251,45 +180,16 @@ proc loop::lock_deck {band vctrl ref_delay} {
     return $text
 }
 
-# vctrl and every filter node tied to it by a resistor, which all sit at vctrl
-# when no current flows
-proc loop::filter_nodes {} {
-    variable netlist
-    set handle [open $netlist r]
-    set text [string map {"\n+" " "} [read $handle]]
-    close $handle
-    set inside 0
-    set nodes {vctrl}
-    foreach line [split $text \n] {
-        if {[regexp -nocase {^\.subckt\s+loop_filter\s} $line]} {
-            set inside 1
-        } elseif {$inside && [regexp -nocase {^\.ends} $line]} {
-            break
-        } elseif {$inside && [regexp -nocase {^x\S*\s+(\S+)\s+(\S+)\s+\S+\s+sky130_fd_pr__res_} $line -> first second]} {
-            if {$first eq "vctrl"} {
-                lappend nodes xfilter.$second
-            } elseif {$second eq "vctrl"} {
-                lappend nodes xfilter.$first
-            }
-        }
-    }
-    if {[llength $nodes] < 2} {
-        fail "no resistor on vctrl in loop_filter of $netlist"
-    }
-    return $nodes
-}
-
 proc loop::measure_lock {table} {
     variable vdd
     variable window
     variable settle_band
-    variable work
     lassign $table times ref fb vctrl current
 
     set ref_edges [measure::crossings $times $ref [expr {$vdd / 2}] rise]
     set fb_edges [measure::crossings $times $fb [expr {$vdd / 2}] rise]
     if {[llength $ref_edges] < 2 * $window || [llength $fb_edges] < 2 * $window} {
-        fail "lock run has [llength $ref_edges] reference and [llength $fb_edges] feedback edges"
+        bench::fail "lock run has [llength $ref_edges] reference and [llength $fb_edges] feedback edges"
     }
     set fb_edges [measure::after $fb_edges [lindex $ref_edges 0]]
     set offsets [measure::edge_offsets $ref_edges $fb_edges]
@@ -314,7 +214,7 @@ proc loop::measure_lock {table} {
     set level [measure::average $times $vctrl $window_start]
 
     set cycle_vctrl [measure::cycle_means $times $vctrl $fb_edges]
-    set handle [open [file join $work lock_transient.txt] w]
+    set handle [open [file join $bench::work lock_transient.txt] w]
     foreach time [lrange $fb_edges 1 end] offset [lrange $offsets 1 end] level_at $cycle_vctrl {
         puts $handle [format "%.6e %.6e %.6f" $time $offset $level_at]
     }
@@ -325,24 +225,23 @@ proc loop::measure_lock {table} {
 }
 
 proc loop::main {} {
-    variable work
     variable start_error
     variable edge
     variable lock_stop
-    cd $work
+    cd $bench::work
 
     lassign [find_operating_point] band vctrl fb_edges kvco
     if {[llength $fb_edges] < 2} {
-        fail "the divider gave [llength $fb_edges] edges in the check run"
+        bench::fail "the divider gave [llength $fb_edges] edges in the check run"
     }
-    note [format "preset band %d, vctrl %.4f V, Kvco %.1f MHz/V, first feedback edge at %.3f ns" \
+    bench::note [format "preset band %d, vctrl %.4f V, Kvco %.1f MHz/V, first feedback edge at %.3f ns" \
         $band $vctrl [expr {$kvco / 1e6}] [expr {[lindex $fb_edges 0] * 1e9}]]
 
     # reference edge midpoint one start_error ahead of the first feedback edge
     set ref_delay [expr {[lindex $fb_edges 0] - $start_error - $edge / 2}]
     set started [clock seconds]
-    set table [simulate lock [lock_deck $band $vctrl $ref_delay] $lock_stop 5]
-    note "lock run took [expr {[clock seconds] - $started}] s"
+    set table [bench::simulate lock [lock_deck $band $vctrl $ref_delay] $lock_stop 5]
+    bench::note "lock run took [expr {[clock seconds] - $started}] s"
     set result [measure_lock $table]
 
     puts [format "lock_error_ps = %.2f" [expr {[dict get $result error] * 1e12}]]

@@ -1,0 +1,213 @@
+namespace eval bench {
+    variable root [pwd]
+    variable name bench
+    variable work ""
+    variable header ""
+    variable netlist ""
+    variable corner ""
+    variable vdd ""
+
+    # log lines that void a run; a bench whose decks start without plain newton
+    # steps adds "error"
+    variable failures {{timestep too small} {simulation(s) aborted} {no such vector} {incomplete or empty netlist} {unknown subckt}}
+}
+
+# signoff's command-bench environment
+proc bench::setup {bench_name} {
+    variable name
+    variable work
+    variable header
+    variable netlist
+    variable corner
+    variable vdd
+    set name $bench_name
+    foreach {variable key} {work SIGNOFF_DIR header SIGNOFF_HEADER netlist SIGNOFF_NETLIST corner SIGNOFF_CORNER vdd SIGNOFF_VDD} {
+        if {![info exists ::env($key)] || $::env($key) eq ""} {
+            fail "$key is not set"
+        }
+        set $variable $::env($key)
+    }
+    if {![string is double -strict $vdd]} {
+        fail "SIGNOFF_VDD is '$vdd', not a number"
+    }
+}
+
+proc bench::fail {message} {
+    variable name
+    puts stderr "$name: $message"
+    exit 1
+}
+
+proc bench::note {message} {
+    variable name
+    variable corner
+    puts "$name $corner: $message"
+}
+
+proc bench::volts {level} {
+    return [format %.6g $level]
+}
+
+proc bench::deck_head {title levels options} {
+    variable root
+    variable header
+    variable netlist
+    set text "* $title\n"
+    append text ".include $header\n"
+    append text ".include $netlist\n"
+    foreach level $levels {
+        append text ".include [file join $root $level]\n"
+    }
+    append text ".option num_threads=1 $options\n\n"
+    return $text
+}
+
+# vctrl and the far end of every resistor on it inside loop_filter, which all
+# sit at vctrl when no current flows
+proc bench::filter_nodes {path} {
+    if {[catch {open $path r} handle]} {
+        error "bench: cannot read $path"
+    }
+    set lines [split [string map {"\n+" " "} [read $handle]] \n]
+    close $handle
+    set first [lsearch -regexp -nocase $lines {^\.subckt\s+loop_filter\s}]
+    if {$first < 0} {
+        error "bench: no loop_filter subcircuit in $path"
+    }
+    set nodes {vctrl}
+    foreach line [lrange $lines [expr {$first + 1}] end] {
+        if {[regexp -nocase {^\.ends} $line]} break
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] < 4 || ![regexp -nocase {__res_} $line]} continue
+        lassign $fields device a b
+        if {$a eq "vctrl" && $b ni $nodes} {
+            lappend nodes $b
+        } elseif {$b eq "vctrl" && $a ni $nodes} {
+            lappend nodes $a
+        }
+    }
+    if {[llength $nodes] < 2} {
+        error "bench: no resistor on vctrl in loop_filter of $path"
+    }
+    return $nodes
+}
+
+proc bench::write_deck {run text} {
+    variable work
+    set deck [file join $work $run.sp]
+    file delete -force [file join $work $run.txt]
+    set handle [open $deck w]
+    puts -nonewline $handle [string map [list @data@ [file join $work $run.txt]] $text]
+    close $handle
+    return $deck
+}
+
+# a run passes only with a clean log and data up to its stop time
+proc bench::check_run {run stop columns} {
+    variable work
+    variable failures
+    set log [file join $work $run.log]
+    set data [file join $work $run.txt]
+    if {[catch {open $log r} handle]} {
+        fail "$run.sp left no log"
+    }
+    set output [read $handle]
+    close $handle
+    foreach pattern $failures {
+        if {[string match -nocase "*$pattern*" $output]} {
+            fail "$run.sp reports '$pattern', see $log"
+        }
+    }
+    if {![file exists $data] || [file size $data] == 0} {
+        fail "$run.sp wrote no data, see $log"
+    }
+    if {[catch {measure::read_table $data $columns} table]} {
+        fail $table
+    }
+    set last [lindex $table 0 end]
+    if {$last < 0.999 * $stop} {
+        fail "$run.sp stopped at $last s of $stop s, see $log"
+    }
+    return $table
+}
+
+proc bench::simulate {run text stop columns} {
+    variable work
+    set deck [write_deck $run $text]
+    if {[catch {exec ngspice -b $deck >& [file join $work $run.log]} message]} {
+        fail "ngspice failed on $run.sp ($message), see [file join $work $run.log]"
+    }
+    return [check_run $run $stop $columns]
+}
+
+# decks side by side, one ngspice each; tables come back in the order given
+proc bench::simulate_all {runs columns} {
+    variable work
+    set pipes {}
+    foreach {run text stop} $runs {
+        set deck [write_deck $run $text]
+        lappend pipes [open "|ngspice -b $deck >& [file join $work $run.log]" w]
+    }
+    foreach pipe $pipes {run text stop} $runs {
+        if {[catch {close $pipe} message]} {
+            fail "ngspice failed on $run.sp ($message), see [file join $work $run.log]"
+        }
+    }
+    set tables {}
+    foreach {run text stop} $runs {
+        lappend tables [check_run $run $stop $columns]
+    }
+    return $tables
+}
+
+# code 0 is the highest band, so a bit stays set while the band is still fast.
+# measure is a command prefix that gives the frequency of a band at a vctrl
+proc bench::search_band {measure vmid target} {
+    set code 0
+    foreach bit {8 4 2 1} {
+        set trial [expr {$code | $bit}]
+        if {[{*}$measure $trial $vmid] > $target} {
+            set code $trial
+        }
+    }
+    set band $code
+    if {$code < 15} {
+        set above [expr {abs([{*}$measure $code $vmid] - $target)}]
+        set below [expr {abs([{*}$measure [expr {$code + 1}] $vmid] - $target)}]
+        if {$below < $above} {
+            set band [expr {$code + 1}]
+        }
+    }
+    return $band
+}
+
+# vctrl for the target in one band by secant steps, each estimate measured;
+# returns vctrl and the first secant's slope
+proc bench::tune {measure band vmid step target tolerance low high rounds} {
+    set v0 $vmid
+    set f0 [{*}$measure $band $v0]
+    set v1 [expr {$f0 < $target ? $vmid + $step : $vmid - $step}]
+    set f1 [{*}$measure $band $v1]
+    set slope ""
+    for {set round 0} {$round < $rounds} {incr round} {
+        if {$f1 == $f0} {
+            error "bench: band $band does not tune between $v0 V and $v1 V"
+        }
+        if {$slope eq ""} {
+            set slope [expr {($f1 - $f0) / ($v1 - $v0)}]
+        }
+        set vctrl [expr {$v1 + ($target - $f1) * ($v1 - $v0) / ($f1 - $f0)}]
+        if {$vctrl < $low || $vctrl > $high} {
+            error [format "bench: band %d needs vctrl %.3f V for the target, outside %.2f to %.2f V" $band $vctrl $low $high]
+        }
+        set frequency [{*}$measure $band $vctrl]
+        if {abs($frequency - $target) < $tolerance} {
+            return [list $vctrl $slope]
+        }
+        set v0 $v1
+        set f0 $f1
+        set v1 $vctrl
+        set f1 $frequency
+    }
+    error "bench: vctrl for $target Hz in band $band did not converge in $rounds rounds"
+}
