@@ -226,7 +226,7 @@ C {devices/lab_pin.sym} 0 2370 0 0 {name=l158 lab=vss}
 C {devices/capa.sym} 340 2340 0 0 {name=Cw_b3 m=1 value=5f}
 C {devices/lab_pin.sym} 340 2310 0 0 {name=l159 lab=b3}
 C {devices/lab_pin.sym} 340 2370 0 0 {name=l160 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 680 2340 0 0 {name=Cf model=cap_mim_m3_1 W=19.2 L=19.2 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 680 2340 0 0 {name=Cf model=cap_mim_m3_1 W=19.0 L=19.0 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 680 2310 0 0 {name=l161 lab=tank_p}
 C {devices/lab_pin.sym} 680 2370 0 0 {name=l162 lab=tank_n}
 T {fixed differential MIM, sets code 0 near 4.37 GHz at tt so that the slow ceiling and the fast floor clear the lock window by similar margins} 620 2400 0 0 0.2 0.2 {}

@@ -158,7 +158,7 @@ C {sky130_fd_pr/res_xhigh_po.sym} 1360 1300 0 0 {name=R5 W=0.35 L=11 model=res_x
 C {devices/lab_pin.sym} 1360 1270 0 0 {name=l106 lab=raw_sw}
 C {devices/lab_pin.sym} 1360 1330 0 0 {name=l107 lab=vsw}
 C {devices/lab_pin.sym} 1340 1300 0 0 {name=l108 lab=vss}
-T {75 k and 20 pF, 100 kHz. The large C holds the sag to a few percent when the MSB opens} 1300 1360 0 0 0.2 0.2 {}
+T {75 k and 20 pF, 100 kHz. The C is sized against the off units' MIM, up to 2.3 pF, which couples the tank and so vdd into vsw. A larger R does not help there, and 20 pF holds vsw to 10% of the ripple at code 0 and the sag to 10% when the MSB opens} 1300 1360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1700 1300 0 0 {name=C5 model=cap_mim_m3_1 W=100 L=100 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1700 1270 0 0 {name=l109 lab=vsw}
 C {devices/lab_pin.sym} 1700 1330 0 0 {name=l110 lab=vss}
