@@ -58,6 +58,15 @@ Band overlap at the slow corner
 
    Attempt B left only 65 MHz above 4.10 GHz at slow and was dropped. A2 was kept because the larger coupling MIMs restored Kvco at tt to 123 MHz/V and add overlap margin. The worst pair is codes 1 and 2, near the top of the span, not the MSB transition.
 
+vsw filter capacitor kept at 20 pF
+   A 750 kohm and 2 pF filter, with the same corner in a tenth of the area, let 45% of a 10 MHz supply ripple onto vsw at code 0, where 20 pF lets 10% through. It also let the MSB opening pull vsw down by 39%, where 20 pF holds the sag to 10%. The off units' MIM, up to 2.3 pF, couples the tank's common mode, and so vdd, into vsw, and only the capacitor to vss divides it down. The resistor takes no part at 10 MHz (vco_bias alone passes at most 0.2% of the ripple to vsw with either filter), so the 20 pF stays. These figures are from a plain ngspice deck of vco_bias and band_bank at tt, with the tank held at vdd and 20 mV at 10 MHz on vdd.
+
+Off inner nodes above their ripple budget
+   An off inner node carries more than the 8% of the supply ripple that the band bank is allowed (Tinmere architecture, Blocks and Budgets). At code 0 the deck of the note above reads 16.7% at tt, 12.0% at slow and 72% at fast. Two causes add. At tt and slow the 20 pF on vsw passes about 10% by itself, and the release PMOS, whose gate-source voltage is vsw, is nearly off at fast, where vsw is 0.70 V, so the node follows the tank through its MIM. Twice the filter capacitor brings tt only to 15.3%. With vsw near 1.0 V at fast (R4 at 8.3 um) the deck reads 11.3% at fast and 10.7% at tt. Meeting the budget therefore needs both a higher and a stiffer vsw, after which the bank's steps must be measured again. No fix is in place. Bench dj, which includes this path, reads 1.12, 0.81 and 0.33 ps at tt, slow and fast against the specification's 3 ps.
+
+vsw slow to charge at enable
+   While fast is high, vsw charges from the 20 uA mirror through R4 alone, about 40 kohm against the 20 pF and the off units. At code 0 it reaches 95% of its level 3.1 us after enable at tt (4.0 us at slow, 2.9 us at fast), not within 1 us. After the sequencer's 0.5 us of fast it stands at 63% of its level when the tail is enabled 2 us after the bias (53% at slow, 77% at fast). No fix is in place. A mirror leg of three times the current into a resistor of a third of R4, both switched in by fast, would hold the same level from about 10 kohm and, by estimate, settle within 1 us. The figures are from the deck of the notes above with en and fast stepped.
+
 Divider
 -------
 

@@ -10,10 +10,11 @@
 * file. To substrate, met5 area 6.32 aF/um2 over 15960 um2 is 101 fF and
 * perimeter 38.85 aF/um over 2280 um is 89 fF, 190 fF in all. Each half
 * puts half of its 95 fF at the port and half at the centre tap.
-* Between the halves, the turn sidewall (155 aF/um over 2.5 um, 62 aF/um
-* along 500 um) is 31 fF and the crossing (met5 over met4, 196 um2 at
-* 68.33 aF/um2 and 56 um of edge) is 17 fF. Both sit at half the
-* differential swing, so they count a quarter across the ports.
+* Between the halves, the sidewall of the two turns (155 aF/um over the
+* 2 um gap plus its 0.5 um offset, 62 aF/um along 500 um of facing edge)
+* is 31 fF and the crossing (met5 over met4, 196 um2 at 68.33 aF/um2 and
+* 56 um of edge) is 17 fF. Both see half the differential swing, so a
+* quarter of their 48 fF appears across the ports.
 * The kit's maximum corner adds 9 fF at each port, about 8 MHz at the
 * slow corner's ceiling, which the model leaves out.
 
