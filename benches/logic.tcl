@@ -1,0 +1,109 @@
+namespace eval logic {
+    variable root [pwd]
+    variable work [expr {[info exists ::env(SIGNOFF_DIR)] ? $::env(SIGNOFF_DIR) : [file join [pwd] build logic]}]
+    variable rtl {rtl/tinmere_ctrl.sv}
+    variable bench {benches/logic/loop_model.sv benches/logic/tb_logic.sv}
+    variable reset {benches/logic/tb_reset.sv}
+    variable cases tests/cases/logic.cases
+}
+
+proc logic::fail {message} {
+    puts stderr "logic: $message"
+    exit 1
+}
+
+proc logic::compile {name sources} {
+    variable work
+    set image [file join $work $name.vvp]
+    if {[catch {exec iverilog -g2012 -o $image {*}$sources 2>@1} message]} {
+        fail "iverilog failed on $name:\n$message"
+    }
+    return $image
+}
+
+# run one image and return its log; a run that does not finish is a crash
+proc logic::simulate {image name arguments} {
+    variable work
+    set log [file join $work $name.log]
+    if {[catch {exec vvp -n $image {*}$arguments > $log 2>@1} message]} {
+        fail "vvp failed on $name: $message (log $log)"
+    }
+    set handle [open $log r]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+proc logic::read_cases {} {
+    variable cases
+    set handle [open $cases r]
+    set lines [split [read $handle] \n]
+    close $handle
+    set list {}
+    foreach line $lines {
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} {
+            continue
+        }
+        lappend list [lindex $line 0] [lrange $line 1 end]
+    }
+    if {[llength $list] == 0} {
+        fail "no cases in $cases"
+    }
+    return $list
+}
+
+proc logic::main {} {
+    variable work
+    variable rtl
+    variable bench
+    variable reset
+    file mkdir $work
+
+    # reset test
+    set image [compile reset [concat $reset $rtl]]
+    set text [simulate $image reset {}]
+    if {![regexp {unknown output bits after reset: (\d+)} $text -> unknowns]} {
+        fail "reset test printed no count of unknown bits"
+    }
+    puts "reset test: $unknowns unknown output bits"
+
+    # cases against the loop model
+    set image [compile logic [concat $bench $rtl]]
+    set checks 0
+    set failed {}
+    foreach {name arguments} [read_cases] {
+        set start [clock milliseconds]
+        set text [simulate $image $name $arguments]
+        if {![regexp -line "^done (\\S+): (\\d+) checks, (\\d+) failed$" $text -> done count misses]} {
+            fail "case $name did not finish"
+        }
+        if {$done ne $name || $count == 0} {
+            fail "case $name ran as $done with $count checks"
+        }
+        set case_failed {}
+        foreach line [split $text \n] {
+            if {[regexp {^FAIL (.*)$} $line -> what]} {
+                lappend case_failed $what
+            } elseif {[regexp {^(note|cold start) } $line]} {
+                puts "  $line"
+            }
+        }
+        if {[llength $case_failed] != $misses} {
+            fail "case $name counted $misses failures and listed [llength $case_failed]"
+        }
+        set seconds [expr {([clock milliseconds] - $start) / 1000.0}]
+        puts [format "case %-24s %4d checks, %3d failed, %.1f s" $name $count $misses $seconds]
+        incr checks $count
+        lappend failed {*}$case_failed
+    }
+
+    puts "[llength $failed] of $checks checks failed"
+    foreach what $failed {
+        puts "failed: $what"
+    }
+    puts "failures = [llength $failed]"
+    puts "reset_unknowns = $unknowns"
+}
+
+logic::main
