@@ -7,7 +7,7 @@ CONFIG := signoff/tinmere.toml
 cells := $(patsubst cells/%.sch,%,$(wildcard cells/*.sch))
 netlists := $(patsubst %,build/cells/%.spice,$(cells))
 
-.PHONY: all netlists unit test loop plots clean
+.PHONY: all netlists unit test loop logic plots clean
 
 all: netlists
 
@@ -34,6 +34,11 @@ test: all unit
 
 loop: all
 	signoff sim $(CONFIG) loop --corner tt
+
+logic:
+	verilator --lint-only -Wall rtl/tinmere_ctrl.sv
+	yosys -q -p "read_slang rtl/tinmere_ctrl.sv; synth -top tinmere_ctrl"
+	signoff sim $(CONFIG) logic --corner tt
 
 plots: all
 	tclsh scripts/plots.tcl $(RUNS)

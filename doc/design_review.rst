@@ -16,12 +16,12 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - Band search windows of 64 cycles resolve 62.5 MHz, more than a band step. With code 8 at vmid 55 MHz above the target, the search can end one band off and leave the target out of reach, or lock on the flat end of the varactor at half the bandwidth.
      - serious
      - Windows of 128, 128, 256 and 256 cycles, a 512-cycle check that steps the code while the count stays on one side, and the nearer of the last two codes. Lock lands within 36 MHz of the band's vmid frequency.
-     - Logic bench against the model, band grid slid across one step in 2 MHz increments at 8 phases. Not built yet.
+     - Bench logic against its behavioural loop, band grid slid across one step in 2 MHz increments at 8 phases, on the tt band table and on a 56 MHz step (cases slide_tt and slide_step56).
    * - R2
      - A lock detector that compares counts within one count over 64 cycles stays locked with the loop held at a rail 0.3 MHz off, so recalibration never starts.
      - serious
      - Accumulate the feedback-minus-reference edge difference. Lock within one count for four windows, loss of lock at a move of two from the value at lock.
-     - Logic bench with the bands shifted 1.5 steps after lock, and a target beyond code 15 for cal_fail. Not built yet.
+     - Bench logic with the bands shifted 1.5 steps after lock (case band_shift), and targets 0.9 of a step beyond code 15 and code 0 for cal_fail (cases beyond_low and beyond_high).
    * - R3
      - At the slow corner the up and dn overlap of kit flip-flops reaches 1.45 ns, and a 10% pump current error gives 161 ps of static phase error before mismatch.
      - serious
@@ -46,7 +46,7 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - A missing reference freezes the logic with lock still high while dn drives vctrl to a rail.
      - moderate
      - A watchdog on fb_clk clears lock after 4 cycles without a reference edge and sets a sticky flag.
-     - Logic bench with the reference stopped for 1 us after lock. Not built yet.
+     - Bench logic with the reference stopped for 1 us after lock (case reference_stop).
    * - R8
      - The plan's CPU time came to 32 to 42 minutes on 8 cores, and a 35-minute loop run exceeded the run limit of signoff.
      - moderate
@@ -71,7 +71,7 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - After a reference gap with auto recalibration off, an accumulator that is never cleared stays near 10 and lock never returns on a good clock. Cleared after every loss instead, an oscillator stuck 5 MHz off gains only 0.32 count in 256 cycles and lock toggles.
      - serious
      - After a loss the accumulator is cleared at each new attempt, lock is asserted again only after 4096 cycles within one count, and the time-out of cal_fail is longer than that.
-     - Logic bench with both cases. Not built yet.
+     - Bench logic with both cases (reference_gap_manual, held_cold, held_after_loss and held_after_loss_manual).
    * - S3
      - The plan puts the extracted band bank into the vco bench alone, so the loop and dj benches would lock a different code and tank from the drawn one, and the model would be fitted to another oscillator.
      - moderate

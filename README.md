@@ -43,11 +43,12 @@ The two plots below are drawn by `scripts/plots.tcl` from the tt runs of benches
 
 ## Running it
 
-The project needs the machine's own tools: ngspice 45, xschem, the sky130A PDK under `PDK_ROOT` and `signoff`, the sign-off command that judges every row. Only a run whose last line reads SIGNOFF PASS is signed off; SIGNOFF OPEN means that every miss stands in `signoff/pending`.
+The project needs the machine's own tools: ngspice 45, xschem, Icarus Verilog 13, the sky130A PDK under `PDK_ROOT` and `signoff`, the sign-off command that judges every row. Only a run whose last line reads SIGNOFF PASS is signed off; SIGNOFF OPEN means that every miss stands in `signoff/pending`.
 
 | Command | What it does |
 |---|---|
 | `make loop` | builds the netlists and runs the transistor loop at the typical corner |
+| `make logic` | lints and synthesises the controller, then runs its self-checking bench (Icarus Verilog) |
 | `make test` | builds, runs the measurement tests, then `signoff run signoff/tinmere.toml` whole and prints `signoff/pending` |
 | `make plots` | redraws the two plots in `doc/` with `scripts/plots.tcl` from the tt runs of benches vco and loop that `make test` leaves (needs gnuplot; `RUNS=folder` names another run) |
 
@@ -59,7 +60,8 @@ The project needs the machine's own tools: ngspice 45, xschem, the sky130A PDK u
 |---|---|
 | `cells/` | leaf cells as xschem schematics |
 | `spice/` | the coil model and the levels above the leaf cells (`vco`, `divider`, `tinmere`) |
-| `benches/` | the benches that signoff runs, and `benches/lib/measure.tcl`, the measurement code |
+| `rtl/` | the controller `tinmere_ctrl` in SystemVerilog |
+| `benches/` | the benches that signoff runs, `benches/lib/measure.tcl`, the measurement code, and `benches/logic/`, the controller's testbench and behavioural loop |
 | `signoff/` | the configuration, the locked limits and the pending list |
-| `tests/` | tests of the measurement code |
+| `tests/` | tests of the measurement code, the logic bench's cases and band tables (`tests/cases/`) and the planted faults (`tests/faults/`) |
 | `doc/` | datasheet, design review, design notes and plots |
