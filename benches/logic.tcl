@@ -76,7 +76,7 @@ proc logic::main {} {
         set start [clock milliseconds]
         set text [simulate $image $name $arguments]
         if {![regexp -line "^done (\\S+): (\\d+) checks, (\\d+) failed$" $text -> done count misses]} {
-            fail "case $name did not finish"
+            fail "case $name did not finish:\n[join [lrange [split [string trim $text] \n] end-4 end] \n]"
         }
         if {$done ne $name || $count == 0} {
             fail "case $name ran as $done with $count checks"

@@ -179,6 +179,7 @@ module tb_logic;
         real released;
         real offset;
         real slide;
+        logic [7:0] data;
         bit ok;
         string name;
         nearest = 0;
@@ -194,11 +195,13 @@ module tb_logic;
                 cold_start((phase + 0.5) / 8.0, released);
                 wait_until_lock(40000.0, ok);
                 offset = ok ? lock_offset() : 1e12;
+                reg_read(STATUS, data);
                 if (offset < 0.0) offset = -offset;
                 if (offset > worst) worst = offset;
                 if (ok) begin
-                    check(name, offset <= LOCK_WINDOW,
-                          $sformatf("band %0d, lock point %.1f MHz from its vmid frequency", band, lock_offset() / 1e6));
+                    check(name, offset <= LOCK_WINDOW && data[2:1] == 2'b00,
+                          $sformatf("band %0d, lock point %.1f MHz from its vmid frequency, STATUS 0x%02h",
+                                    band, lock_offset() / 1e6, data));
                 end else begin
                     check(name, 1'b0, "no lock in 40 us");
                 end
@@ -236,6 +239,8 @@ module tb_logic;
         reg_read(COUNT, data);
         check("register COUNT after search", $signed(data) >= -8 && $signed(data) <= 8,
               $sformatf("last count error %0d", $signed(data)));
+        reg_read(STATUS, data);
+        check("cold start status", data == 8'h91, $sformatf("STATUS 0x%02h, locked with no sticky flag", data));
         $display("note cold start: search %.2f us, lock asserted %.2f us after reset release",
                  (pump_start - released) / 1000.0, (locked - released) / 1000.0);
         $display("cold start %.2f us", (locked - released) / 1000.0);
