@@ -65,7 +65,7 @@ Ports
      - input
      - oscillator enable, bias filter bypass, vctrl preset to vmid, pump enable, pump trim, divider reset
 
-The controller that drives the control inputs is not built yet (see the controller description). The analog top level ``tinmere`` in ``spice/tinmere.spice`` brings them out.
+The controller ``tinmere_ctrl`` drives these inputs (see the controller description). The analog top level ``tinmere`` in ``spice/tinmere.spice`` brings them out, but it does not yet bring out the ``wide`` signal of the phase detector that the controller's lock detector takes, and no bench yet joins the controller to the transistor loop.
 
 Results
 -------

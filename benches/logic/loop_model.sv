@@ -1,10 +1,8 @@
 `timescale 1ns / 1fs
 
-// Behavioural loop around the controller: band table and Kvco for the
-// oscillator, divide by 32, a tri-state phase detector, and a charge pump
-// into R, C1 and C2. Frequency is held constant between events, the pump
-// charge of each interval goes on C1 and C2 at its end, and the charge through
-// R is given to the oscillator as a phase kick at the end of each pulse.
+// Frequency is held constant between events, so the run needs no time step.
+// The pump charge of each interval goes on C1 and C2 at its end, and the charge
+// through R reaches the oscillator as a phase kick when the pulse ends.
 module loop_model (
     input  logic       ref_clk,
     input  logic [3:0] band,
@@ -103,7 +101,9 @@ module loop_model (
         end
     endtask
 
-    // next half period of fb_clk, rescheduled whenever the frequency may change
+    // next half period of fb_clk, rescheduled whenever the frequency may change.
+    // A wake-up scheduled before the last change carries an older generation
+    // and is ignored.
     task automatic reschedule();
         real wait_time;
         generation = generation + 1;
