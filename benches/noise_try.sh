@@ -1,0 +1,23 @@
+#!/bin/sh
+# temporary command bench for model/noise_budget.py, with the lock point that
+# bench dj finds at each corner
+set -e
+case "$SIGNOFF_CORNER" in
+  tt) band=7; vctrl=1.0460 ;;
+  *) echo "noise_try: no lock point known for corner $SIGNOFF_CORNER" >&2; exit 1 ;;
+esac
+loop="$SIGNOFF_DIR/loop.txt"
+cat > "$loop" <<END
+kvco_hz_per_v = 125e6
+icp_a = 1.5e-3
+r_ohm = 4650
+c1_f = 46e-12
+c2_f = 1.5e-12
+delay_s = 6e-9
+fref_hz = 125e6
+divide = 32
+band = $band
+vctrl_v = $vctrl
+overlap_s = 300e-12
+END
+exec python3 model/noise_budget.py --loop "$loop" --work "$SIGNOFF_DIR/noise" --plot "$SIGNOFF_DIR/phase_noise.png"
