@@ -7,7 +7,7 @@ CONFIG := signoff/tinmere.toml
 cells := $(patsubst cells/%.sch,%,$(wildcard cells/*.sch))
 netlists := $(patsubst %,build/cells/%.spice,$(cells))
 
-.PHONY: all netlists unit test loop plots clean
+.PHONY: all netlists unit model-unit test loop plots clean
 
 all: netlists
 
@@ -24,8 +24,11 @@ build/cells/%.spice: cells/%.sch | build/xschem/.xschem
 build/xschem/.xschem:
 	mkdir -p $@ build/cells
 
-unit:
+unit: model-unit
 	tclsh tests/all.tcl
+
+model-unit:
+	python3 -m unittest discover -s tests -p 'test_*.py'
 
 test: all unit
 	signoff run $(CONFIG)

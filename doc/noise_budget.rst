@@ -1,0 +1,72 @@
+Noise budget
+============
+
+The random jitter row is an estimate built by ``model/noise_budget.py`` from transistor-level noise and the fitted loop. ngspice has no periodic noise analysis and its devices are silent in a transient, so the jitter of a noiseless run is never random jitter. The script instead takes each source's noise from ``.noise`` at a frozen operating point, shapes it by the loop's transfer functions, and integrates the output phase noise from 10 kHz to 62.5 MHz. The rms phase is divided by 2π times 4 GHz to give ``rj_ps``.
+
+Method
+------
+
+The oscillator is run twice at the locked band and control voltage, biased by ``vco_bias`` and loaded by the buffer and the first divider stages as in the supply-jitter testbench. The first run is quiet. The second carries 32 kicks of 20 fC across the tank, one every 11 cycles at evenly spread phases of the cycle. The shift of the settled zero crossings against the quiet run gives the phase step per unit charge at each kick, which is the impulse sensitivity function over qmax, and a fit of six harmonics smooths it. The tank voltages of the quiet run are sampled at 24 points of one cycle. At each point both tank nodes are held by sources, the rest of the circuit is solved for its operating point, and ``.noise`` reads every device's noise current into the tank, differentially, near the carrier and at the offsets. Hajimiri's formula then gives the free oscillator's phase noise. The noise modulating function of a device is the square root of its own noise density at each point, so every harmonic but dc uses the density near the carrier, while the dc term uses the density at the offset, which carries the flicker noise.
+
+The charge pump is held at the lock voltage with up and dn both asserted, and ``.noise`` of its output current is scaled by the overlap duty (overlap time times the reference frequency). The loop filter's open-circuit noise at vctrl comes from ``.noise`` of ``loop_filter`` with the preset off.
+
+.. list-table:: Sources and their transfer to the output phase
+   :header-rows: 1
+
+   * - Source
+     - Noise
+     - Transfer
+   * - oscillator
+     - ISF and ``.noise`` at 24 bias points
+     - \|1/(1+G)\|²
+   * - charge pump
+     - ``.noise`` of the output current, up and dn on, times the overlap duty
+     - \|Z·2πKvco/s/(1+G)\|²
+   * - loop filter
+     - ``.noise`` of vctrl, open circuit
+     - \|2πKvco/s/(1+G)\|²
+   * - reference
+     - −150 dBc/Hz at 125 MHz, assumed
+     - N²·\|G/(1+G)\|²
+   * - divider and PFD
+     - −155 dBc/Hz referred to 125 MHz, assumed
+     - N²·\|G/(1+G)\|²
+
+The open loop is G(s) = Icp·Z(s)·Kvco/(N·s)·exp(−s·delay), where Z(s) is R in series with C1, in parallel with C2. Icp, R, C1, C2, Kvco, the delay and the lock point come from the loop fit at each corner.
+
+Limits of the estimate
+----------------------
+
+- The reference and the divider with PFD floors are assumptions, not simulations.
+- The noise modulating function is a magnitude, so a device whose transfer to the tank changes sign within the cycle has its flicker upconversion misestimated. The varactor's AM-to-FM conversion of low-frequency bias noise is covered only as far as it reaches the tank as current.
+- The overlap duty scales the whole pump spectrum. For noise slower than the reference the duty squared would apply, so the pump's flicker share reads high.
+- The internal nodes at each bias point come from an operating point, not from the waveform, so charge stored on them within the cycle is ignored.
+
+Results
+-------
+
+The figures below come from ``signoff sim signoff/tinmere.toml noise --corner tt``, a temporary command testbench that wrote the loop file with Kvco 125 MHz/V, Icp 1.5 mA, R 4650 Ω, C1 46 pF, C2 1.5 pF, a 6 ns delay, band 7 and vctrl 1.0460 V (the lock point of testbench dj at tt) and an overlap of 300 ps (testbench pfdcp at tt, no mismatch samples).
+
+.. list-table:: Random jitter at tt, 10 kHz to 62.5 MHz
+   :header-rows: 1
+
+   * - Source
+     - Jitter (fs rms)
+   * - oscillator
+     - 62.4
+   * - charge pump
+     - 475.5
+   * - loop filter
+     - 29.0
+   * - reference
+     - 176.3
+   * - divider and PFD
+     - 99.2
+   * - total
+     - 521.3
+
+The pump dominates, and within it the NMOS of the replica branch, whose noise reaches the up source, ten times its size, through the replica amplifier. In the same run the free oscillator reads −116.2 dBc/Hz at 1 MHz and the loop crosses unity at 4.21 MHz with 60.8° of phase margin. The run took under 5 minutes on one thread.
+
+.. figure:: noise_tt.png
+
+   Output phase noise by source at tt, from the same run.
