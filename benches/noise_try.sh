@@ -1,9 +1,10 @@
 #!/bin/sh
 # temporary command bench for model/noise_budget.py, with the lock point that
-# bench dj finds at each corner
+# bench dj finds and the overlap that bench pfdcp finds at each corner
 set -e
 case "$SIGNOFF_CORNER" in
-  tt) band=7; vctrl=1.0460 ;;
+  tt) band=7; vctrl=1.0460; overlap=300e-12 ;;
+  slow) band=3; vctrl=0.9460; overlap=400e-12 ;;
   *) echo "noise_try: no lock point known for corner $SIGNOFF_CORNER" >&2; exit 1 ;;
 esac
 loop="$SIGNOFF_DIR/loop.txt"
@@ -18,6 +19,6 @@ fref_hz = 125e6
 divide = 32
 band = $band
 vctrl_v = $vctrl
-overlap_s = 300e-12
+overlap_s = $overlap
 END
 exec python3 model/noise_budget.py --loop "$loop" --work "$SIGNOFF_DIR/noise" --plot "$SIGNOFF_DIR/phase_noise.png"

@@ -68,7 +68,7 @@ def read_loop(path):
             continue
         match = re.fullmatch(r"([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)", text)
         if not match:
-            raise BudgetError(f"{path}:{number}: not a 'key = value' line: {line.strip()}")
+            raise BudgetError(f"{path}:{number}: not a line of one key, an equals sign and one value")
         key, word = match.groups()
         if key not in LOOP_KEYS:
             raise BudgetError(f"{path}:{number}: unknown key {key}")
@@ -184,11 +184,10 @@ def rising(time, signal):
 
 
 def isf_samples(quiet, kicked, kicks, charge, window, spacing):
-    """Phase shift per unit charge and cycle phase of every kick.
+    """Cycle phase of every kick and its phase step per unit charge.
 
-    quiet and kicked hold the zero crossings of the tank in the quiet and the
-    kicked run, paired by index; quiet_rising holds the quiet run's rising
-    crossings for the cycle phase.
+    quiet holds every zero crossing of the quiet run and its rising ones,
+    kicked every zero crossing of the kicked run, paired by index.
     """
     quiet_all, quiet_rising = quiet
     count = min(len(quiet_all), len(kicked))

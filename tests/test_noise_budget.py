@@ -50,7 +50,7 @@ class LoopFile(unittest.TestCase):
             budget.read_loop(self.write(loop_text(LOOP).replace("4650", "4k65")))
 
     def test_garbled_line(self):
-        with self.assertRaisesRegex(budget.BudgetError, "not a 'key = value' line"):
+        with self.assertRaisesRegex(budget.BudgetError, "not a line of one key"):
             budget.read_loop(self.write(loop_text(LOOP) + "icp 1.5e-3\n"))
 
     def test_repeated_key(self):
