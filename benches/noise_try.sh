@@ -5,6 +5,7 @@ set -e
 case "$SIGNOFF_CORNER" in
   tt) band=7; vctrl=1.0460; overlap=300e-12 ;;
   slow) band=3; vctrl=0.9460; overlap=400e-12 ;;
+  fast) band=11; vctrl=0.8344; overlap=235e-12 ;;
   *) echo "noise_try: no lock point known for corner $SIGNOFF_CORNER" >&2; exit 1 ;;
 esac
 loop="$SIGNOFF_DIR/loop.txt"
