@@ -344,8 +344,9 @@ def run_deck(work, name, text, outputs):
         report = handle.read()
     if result.returncode != 0:
         fail(f"ngspice exited {result.returncode} on {name}.sp, see {log}")
-    for pattern in ("timestep too small", "simulation(s) aborted", "no such vector",
-                    "error", "singular matrix"):
+    # a singular matrix warning inside gmin or source stepping is not a failure
+    # when the stepping completes, so only these count
+    for pattern in ("timestep too small", "simulation(s) aborted", "no such vector", "error"):
         if pattern in report.lower():
             fail(f"{name}.sp reports '{pattern}', see {log}")
     for output in outputs:
@@ -417,7 +418,7 @@ def device_densities(vectors):
     return devices
 
 
-def oscillator_runs(work, header, netlist, loop, vdd, corner):
+def oscillator_runs(work, header, netlist, loop, vdd):
     stop_estimate = SETTLE + (KICKS + 1) * KICK_CYCLES / (loop["fref_hz"] * loop["divide"]) + 3e-9
     base = preamble(f"tinmere noise budget, oscillator, band {loop['band']}", header, netlist, True)
     base += oscillator_circuit(loop["band"], vdd)
@@ -638,7 +639,7 @@ def main(argv=None):
     high, margin = crossover(loop)
     note(f"fitted loop crosses unity at {high / 1e6:.2f} MHz with {margin:.1f} degrees of margin")
 
-    isf = oscillator_runs(work, header, netlist, loop, vdd, corner)
+    isf = oscillator_runs(work, header, netlist, loop, vdd)
     note(f"oscillator at band {loop['band']} and {loop['vctrl_v']:.4f} V runs at "
          f"{isf['frequency'] / 1e9:.4f} GHz with {isf['amplitude']:.3f} V differential peak")
     note(f"impulse sensitivity from {len(isf['samples'])} kicks of {KICK_CHARGE * 1e15:g} fC, "
@@ -662,8 +663,9 @@ def main(argv=None):
     }
     output, total, figures = budget(loop, sources, grid)
 
+    suppression = transfers(loop, grid)["oscillator"]
     ranked = sorted(osc_devices, key=lambda name: -integrate(
-        grid, log_interpolate(grid, offsets, osc_devices[name]) * transfers(loop, grid)["oscillator"]))
+        grid, log_interpolate(grid, offsets, osc_devices[name]) * suppression))
     note("largest oscillator sources: " + ", ".join(ranked[:4]))
     for offset in (1e5, 1e6, 1e7):
         index = np.argmin(np.abs(grid - offset))

@@ -65,6 +65,12 @@ class LoopFile(unittest.TestCase):
         with self.assertRaisesRegex(budget.BudgetError, "cannot read"):
             budget.read_loop("/nonexistent/loop")
 
+    def test_missing_environment(self):
+        saved = {name: os.environ.pop(name) for name in list(os.environ) if name.startswith("SIGNOFF_")}
+        self.addCleanup(os.environ.update, saved)
+        with self.assertRaisesRegex(budget.BudgetError, "SIGNOFF_HEADER"):
+            budget.environment()
+
     def test_script_exits_non_zero(self):
         path = self.write(loop_text(LOOP).replace("1.046", "one"))
         with tempfile.TemporaryDirectory() as work:
