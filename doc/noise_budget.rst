@@ -6,7 +6,7 @@ The random jitter row is an estimate built by ``model/noise_budget.py`` from tra
 Method
 ------
 
-The oscillator is run twice at the locked band and control voltage, biased by ``vco_bias`` and loaded by the buffer and the first divider stages as in the supply-jitter testbench. The first run is quiet. The second carries 32 kicks of 20 fC across the tank, one every 11 cycles at evenly spread phases of the cycle. The shift of the settled zero crossings against the quiet run gives the phase step per unit charge at each kick, which is the impulse sensitivity function over qmax, and a fit of six harmonics smooths it. The tank voltages of the quiet run are sampled at 24 points of one cycle. At each point both tank nodes are held by sources, the rest of the circuit is solved for its operating point, and ``.noise`` reads every device's noise current into the tank, differentially, near the carrier and at the offsets. Hajimiri's formula then gives the free oscillator's phase noise. The noise modulating function of a device is the square root of its own noise density at each point, so every harmonic but dc uses the density near the carrier, while the dc term uses the density at the offset, which carries the flicker noise.
+The oscillator is run twice at the locked band and control voltage, biased by ``vco_bias`` and loaded by the buffer and the first divider stages as in the supply-jitter testbench. The first run is quiet. The second carries 24 kicks of 20 fC across the tank, one every 10 cycles at evenly spread phases of the cycle. The shift of the settled zero crossings against the quiet run gives the phase step per unit charge at each kick, which is the impulse sensitivity function over qmax, and a fit of six harmonics smooths it. The tank voltages of the quiet run are sampled at 24 points of one cycle. At each point both tank nodes are held by sources, the rest of the circuit is solved for its operating point, and ``.noise`` reads every device's noise current into the tank, differentially, near the carrier and at the offsets. Hajimiri's formula then gives the free oscillator's phase noise. The noise modulating function of a device is the square root of its own noise density at each point, so every harmonic but dc uses the density near the carrier, while the dc term uses the density at the offset, which carries the flicker noise.
 
 The charge pump is held at the lock voltage with up and dn both asserted, and ``.noise`` of its output current is scaled by the overlap duty (overlap time times the reference frequency). The loop filter's open-circuit noise at vctrl comes from ``.noise`` of ``loop_filter`` with the preset off.
 
@@ -45,27 +45,61 @@ Limits of the estimate
 Results
 -------
 
-The figures below come from ``signoff sim signoff/tinmere.toml noise --corner tt``, a temporary command testbench that wrote the loop file with Kvco 125 MHz/V, Icp 1.5 mA, R 4650 Ω, C1 46 pF, C2 1.5 pF, a 6 ns delay, band 7 and vctrl 1.0460 V (the lock point of testbench dj at tt) and an overlap of 300 ps (testbench pfdcp at tt, no mismatch samples).
+The figures below come from ``signoff sim signoff/tinmere.toml noise --corner C`` at commit de7ab8d, in which a command testbench that is not kept wrote the loop file and called the script. The loop file held Kvco 125 MHz/V, Icp 1.5 mA, R 4650 Ω, C1 46 pF, C2 1.5 pF and a 6 ns delay at every corner, with the lock point of testbench dj and the overlap of testbench pfdcp (no mismatch samples) at each corner.
 
-.. list-table:: Random jitter at tt, 10 kHz to 62.5 MHz
+.. list-table:: Lock point and overlap used at each corner
+   :header-rows: 1
+
+   * - Corner
+     - Band
+     - vctrl (V)
+     - Overlap (ps)
+   * - tt
+     - 7
+     - 1.0460
+     - 300
+   * - slow
+     - 3
+     - 0.9460
+     - 400
+   * - fast
+     - 11
+     - 0.8344
+     - 235
+
+.. list-table:: Random jitter, 10 kHz to 62.5 MHz (fs rms)
    :header-rows: 1
 
    * - Source
-     - Jitter (fs rms)
+     - tt
+     - slow
+     - fast
    * - oscillator
-     - 62.4
+     - 58.9
+     - 80.2
+     - 49.6
    * - charge pump
      - 475.5
+     - 479.2
+     - 497.2
    * - loop filter
      - 29.0
+     - 35.3
+     - 23.9
    * - reference
+     - 176.3
+     - 176.3
      - 176.3
    * - divider and PFD
      - 99.2
+     - 99.2
+     - 99.2
    * - total
-     - 521.3
+     - 520.9
+     - 527.5
+     - 539.6
 
-The pump dominates, and within it the NMOS of the replica branch, whose noise reaches the up source, ten times its size, through the replica amplifier. In the same run the free oscillator reads −116.2 dBc/Hz at 1 MHz and the loop crosses unity at 4.21 MHz with 60.8° of phase margin. The run took under 5 minutes on one thread.
+The estimate stays below the specification's limit at every corner. The pump dominates at every corner. At tt most of its noise comes from the NMOS of the replica branch, whose noise reaches the up source, ten times its size, through the replica amplifier. The free oscillator reads −116.8 dBc/Hz at 1 MHz at tt, and the fitted loop crosses unity at 4.21 MHz with 60.8° of phase margin. A corner took 3.6 to 4.5 minutes on one thread.
 
 .. figure:: noise_tt.png
 
