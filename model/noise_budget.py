@@ -309,7 +309,7 @@ def preamble(title, header, netlist, oscillator=False):
     return text
 
 
-def oscillator_circuit(band, vdd):
+def oscillator_circuit(band):
     bits = " ".join("vdd" if (band >> bit) & 1 else "vss" for bit in range(4))
     return (
         f"xvco tank_p tank_n vctrl {bits} vtg vvar_a vvar_b vvar_c vsw vdd vdd vss vco\n"
@@ -421,7 +421,7 @@ def device_densities(vectors):
 def oscillator_runs(work, header, netlist, loop, vdd):
     stop_estimate = SETTLE + (KICKS + 1) * KICK_CYCLES / (loop["fref_hz"] * loop["divide"]) + 3e-9
     base = preamble(f"tinmere noise budget, oscillator, band {loop['band']}", header, netlist, True)
-    base += oscillator_circuit(loop["band"], vdd)
+    base += oscillator_circuit(loop["band"])
     base += f"vtune vctrl 0 {loop['vctrl_v']:.6g}\n"
     start = f".ic v(tank_p)={vdd + 0.02:.6g} v(tank_n)={vdd - 0.02:.6g}\n"
 
@@ -489,7 +489,7 @@ def oscillator_runs(work, header, netlist, loop, vdd):
 def oscillator_noise(work, header, netlist, loop, vdd, isf):
     text = preamble(f"tinmere noise budget, oscillator noise at bias points, band {loop['band']}",
                     header, netlist, True)
-    text += oscillator_circuit(loop["band"], vdd)
+    text += oscillator_circuit(loop["band"])
     text += f"vtune vctrl 0 {loop['vctrl_v']:.6g}\n"
     text += f"vhold_p tank_p 0 dc {isf['bias_p'][0]:.6g} ac 1\n"
     text += f"vhold_n tank_n 0 dc {isf['bias_n'][0]:.6g}\n"
