@@ -7,7 +7,6 @@ CONFIG := signoff/tinmere.toml
 cells := $(patsubst cells/%.sch,%,$(wildcard cells/*.sch))
 netlists := $(patsubst %,build/cells/%.spice,$(cells))
 
-
 .PHONY: all netlists unit model-unit test loop logic plots clean
 
 all: netlists
