@@ -160,9 +160,11 @@ proc loop::lock_deck {band vctrl ref_delay} {
     variable ref_period
     variable lock_stop
     set text [deck_head "tinmere closed loop, band $band"]
-    append text "xtop vdd vss ref_clk ibias clk_p clk_n fb_clk b0 b1 b2 b3 en fast preset pump_en trim0 trim1 rst_n tinmere\n"
+    append text "xtop vdd vss ref_clk ibias clk_p clk_n fb_clk b0 b1 b2 b3 en fast preset pump_en trim0 trim1 rst_n wide tinmere\n"
     append text "cload_p clk_p vss 150f\n"
-    append text "cload_n clk_n vss 150f\n\n"
+    append text "cload_n clk_n vss 150f\n"
+    append text "xsyncp sync wide vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.65\n"
+    append text "xsyncn sync wide vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42\n\n"
     append text [pins $band {preset 0 pump_en "{vdd}" trim0 "{vdd}" trim1 0}]
 
     set high [expr {$ref_period / 2 - $edge}]

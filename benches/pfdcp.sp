@@ -1,4 +1,4 @@
-* pfd, charge pump and loop filter: static phase error at both ends of the control range
+* pfd, charge pump and loop filter: static phase error at both ends of the control range, lock window
 .option num_threads=1 method=trap
 .param shift=0 upper=0 ref_delay=0 fb_delay=0
 .param step=80p period=8n edge=80p
@@ -27,9 +27,13 @@ vtrim1 trim1 0 0
 vpreset preset 0 0
 
 * blocks
-xpfd ref fb up upb dn dnb vdd vss pfd
+xpfd ref fb up upb dn dnb wide vdd vss pfd
 xpump up upb dn dnb en trim0 trim1 vmid vctrl vdd vss charge_pump
 xfilter vctrl preset vmid vdd vss loop_filter
+
+* input stage of the synchroniser flop that reads wide in the logic
+xsyncp sync wide vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.65
+xsyncn sync wide 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.42
 
 * vctrl held at one end of the control range, pump charge measured through the source
 vhold vctrl 0 {0.4 + upper*(vdd-0.8)}
@@ -39,6 +43,7 @@ set num_threads=1
 echo > charge.dat
 echo > current.dat
 echo > aligned.dat
+echo > window.dat
 
 * charge per reference cycle in the fifth cycle, fb at -1, 0 and +1 steps
 foreach end 0 1
@@ -64,6 +69,53 @@ foreach end 0 1
     end
   end
 end
+
+* window output, read in the third cycle at fixed offsets and then bisected on each side
+* the loop's vectors sit in the const plot, because each tran leaves a new current plot
+alterparam upper = 0
+alterparam shift = 0
+foreach sign 1 -1
+  setplot const
+  let inside = 0.5e-9
+  let outside = 4e-9
+  let count = 0
+  while count < 12
+    let offset = (inside + outside) / 2
+    if count = 0
+      let offset = 1e-9
+    end
+    if count = 1
+      let offset = 3e-9
+    end
+    if $sign = 1
+      alterparam ref_delay = 0
+      alterparam fb_delay = $&offset
+    else
+      alterparam ref_delay = $&offset
+      alterparam fb_delay = 0
+    end
+    reset
+    tran 20p 26n
+    let half = v(vdd)[0] / 2
+    meas tran level find v(wide) at=25n
+    meas tran up_width trig v(up) val=$&half rise=3 targ v(up) val=$&half fall=3
+    meas tran dn_width trig v(dn) val=$&half rise=3 targ v(dn) val=$&half fall=3
+    set flagged = "$&level"
+    set halfway = "$&half"
+    echo $sign $&offset $&level $&up_width $&dn_width >> window.dat
+    setplot const
+    if count > 1
+      if $flagged > $halfway
+        let outside = offset
+      else
+        let inside = offset
+      end
+    end
+    let count = count + 1
+  end
+end
+alterparam ref_delay = 0
+alterparam fb_delay = 0
 
 * up and dn currents, settled in a single edge that the other clock never answers
 alterparam shift = 0

@@ -36,8 +36,9 @@ proc pick {ends keys values end key} {
 lassign [rows charge.dat 4] charge_end charge_level charge_shift charge
 lassign [rows current.dat 4] current_end current_level current_sign current
 lassign [rows aligned.dat 3] aligned_end overlap nominal
-if {[llength $charge] != 6 || [llength $current] != 4 || [llength $overlap] != 2} {
-    fail "short results: [llength $charge] charges, [llength $current] currents, [llength $overlap] overlaps"
+lassign [rows window.dat 5] window_sign window_offset window_level window_up window_dn
+if {[llength $charge] != 6 || [llength $current] != 4 || [llength $overlap] != 2 || [llength $window_level] != 24} {
+    fail "short results: [llength $charge] charges, [llength $current] currents, [llength $overlap] overlaps, [llength $window_level] window runs"
 }
 
 # zero of the net charge against the fb offset
@@ -96,4 +97,34 @@ dict set figures spe_ps [measure::worst $results]
 
 dict for {name value} $figures {
     puts [format "%s = %.4g" $name $value]
+}
+
+# window output: the first two runs of each side sit at 1 and 3 ns, the rest bisect the flip
+foreach side {1 -1} {
+    set widths {}
+    set flags {}
+    set fixed {}
+    foreach sign $window_sign offset $window_offset level $window_level up $window_up dn $window_dn {
+        if {$sign != $side} continue
+        set width [expr {$side == 1 ? $up : $dn}]
+        if {$width <= 0 || $width > 6e-9} {
+            fail "pulse width $width s at offset $offset s on side $side"
+        }
+        if {[catch {measure::logic_level $level $env(SIGNOFF_VDD)} flag]} {
+            fail "window flag at offset $offset s on side $side: $flag"
+        }
+        lappend widths $width
+        lappend flags $flag
+        lappend fixed [list $offset $flag]
+    }
+    lassign [lrange $fixed 0 1] inside outside
+    if {abs([lindex $inside 0] - 1e-9) > 1e-15 || abs([lindex $outside 0] - 3e-9) > 1e-15} {
+        fail "the first window runs on side $side are not at 1 and 3 ns"
+    }
+    if {[catch {measure::flip_width $widths $flags 10e-12} window]} {
+        fail "side $side: $window"
+    }
+    puts [format "wide_inside = %d" [lindex $inside 1]]
+    puts [format "wide_outside = %d" [lindex $outside 1]]
+    puts [format "window_ns = %.4g" [expr {$window * 1e9}]]
 }

@@ -64,6 +64,9 @@ Ports
    * - en, fast, preset, pump_en, trim0, trim1, rst_n
      - input
      - oscillator enable, bias filter bypass, vctrl preset to vmid, pump enable, pump trim, divider reset
+   * - wide
+     - output
+     - lock window flag of the phase detector, high from about 2 ns after a cycle's first edge to the same point of the next cycle when that cycle's up or dn pulse outlasted the window (2.09 ns at tt, 2.82 at slow, 1.61 at fast, bench pfdcp), read by the controller on ref_clk through a synchroniser
 
 The controller that drives the control inputs is not built yet (see the controller description). The analog top level ``tinmere`` in ``spice/tinmere.spice`` brings them out.
 

@@ -100,6 +100,9 @@ First mismatch run missed
 Current read in short pulses
    Currents taken in 2 ns one-sided pulses collapsed the dummy node, which the amplifier can feed with only about 20 uA, and read up and dn 11% apart at slow although they matched within 0.4% at DC. The bench reads the currents after one unanswered edge has settled. The dummy node still collapses in long one-sided pulses, which occur during acquisition.
 
+Window output spread over the corners
+   The window flag samples the OR of up and dn with a clock made from a start latch and an RC delay. The latch is set by the first edge of the cycle and cleared only after the pulse has ended, so a short pulse still clocks the flag and a long one clocks it once. With a 130 fF MIM capacitor the window ran from about 1.4 ns at fast to about 3.1 ns at slow (the cell alone, phase offsets stepped by 0.2 ns), because the poly resistor and the MIM both read high at slow. An NMOS gate as the capacitor narrowed the spread, and the window is 2.09 ns at tt, 2.82 ns at slow and 1.61 ns at fast (bench pfdcp, nominal runs at each corner). The NAND that forms the OR loads upb and dnb with under 2 fF each and moved the static phase error by at most 1.5 ps (bench pfdcp, nominal runs).
+
 Weak preset switch
    A 4/8 um transmission gate was slow at mid-rail at slow. It is 20/40 um and settles within 128 ns from a stiff vmid.
 

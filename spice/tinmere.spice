@@ -1,10 +1,10 @@
 * tinmere analog top level
 
-.subckt tinmere vdd vss ref_clk ibias clk_p clk_n fb_clk b0 b1 b2 b3 en fast preset pump_en trim0 trim1 rst_n
+.subckt tinmere vdd vss ref_clk ibias clk_p clk_n fb_clk b0 b1 b2 b3 en fast preset pump_en trim0 trim1 rst_n wide
 xoscillator vdd vss ibias vctrl vmid tank_p tank_n clk_p clk_n fb_clk b0 b1 b2 b3 en fast rst_n tinmere_oscillator
 
 * phase detector, pump and filter
-xpfd ref_clk fb_clk up upb dn dnb vdd vss pfd
+xpfd ref_clk fb_clk up upb dn dnb wide vdd vss pfd
 xpump up upb dn dnb pump_en trim0 trim1 vmid vctrl vdd vss charge_pump
 xfilter vctrl preset vmid vdd vss loop_filter
 

@@ -249,3 +249,36 @@ test phase_at-uneven {phase follows the local period} -body {
 test phase_at-outside {a time outside the edges has no phase} -body {
     list [measure::phase_at {1 2 3} 0.5] [measure::phase_at {1 2 3} 3.5]
 } -result {{} {}}
+
+# logic_level and flip_width
+test logic_level-both {levels near the rails read as 0 and 1} -body {
+    list [measure::logic_level 0.02 1.8] [measure::logic_level 1.79 1.8]
+} -result {0 1}
+
+test logic_level-garbled {a level between the rails fails} -body {
+    measure::logic_level 0.9 1.8
+} -returnCodes error -match glob -result {*between the rails*}
+
+test flip_width-known {the flip lies midway between the last 0 and the first 1} -body {
+    near [measure::flip_width {1.2e-9 3.2e-9 2.2e-9 2.0e-9 2.004e-9} {0 1 1 0 1} 10e-12] 2.002e-9 1e-15
+} -result 1
+
+test flip_width-order {the order of the runs does not matter} -body {
+    near [measure::flip_width {2.004e-9 2.0e-9 2.2e-9 3.2e-9 1.2e-9} {1 0 1 1 0} 10e-12] 2.002e-9 1e-15
+} -result 1
+
+test flip_width-never-on {a flag that never turns on fails} -body {
+    measure::flip_width {1e-9 2e-9} {0 0} 10e-12
+} -returnCodes error -match glob -result {*never turns both off and on}
+
+test flip_width-overlap {a flag on below a width where it is off fails} -body {
+    measure::flip_width {1e-9 2e-9 1.5e-9} {0 0 1} 10e-12
+} -returnCodes error -match glob -result {*not monotonic*}
+
+test flip_width-wide-bracket {an unresolved flip fails} -body {
+    measure::flip_width {1e-9 3e-9} {0 1} 10e-12
+} -returnCodes error -match glob -result {*wider than*}
+
+test flip_width-lengths {unequal lists fail} -body {
+    measure::flip_width {1e-9 3e-9} {0} 10e-12
+} -returnCodes error -match glob -result {*2 widths against 1 flags*}

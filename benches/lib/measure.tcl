@@ -317,3 +317,46 @@ proc measure::phase_at {edges time} {
     set after [lindex $edges $high]
     return [expr {$low + ($time - $before) / ($after - $before)}]
 }
+
+# a flag's level as 0 or 1; a level between the rails is garbled
+proc measure::logic_level {level vdd} {
+    if {$vdd <= 0} {
+        error "measure: supply of $vdd V"
+    }
+    if {$level < 0.2 * $vdd} {
+        return 0
+    }
+    if {$level > 0.8 * $vdd} {
+        return 1
+    }
+    error "measure: level $level V lies between the rails of a $vdd V supply"
+}
+
+# pulse width at which a flag turns on: midway between the widest pulse read
+# as 0 and the narrowest read as 1, which must not overlap or lie far apart
+proc measure::flip_width {widths flags tolerance} {
+    if {[llength $widths] != [llength $flags]} {
+        error "measure: [llength $widths] widths against [llength $flags] flags"
+    }
+    set widest_off {}
+    set narrowest_on {}
+    foreach width $widths flag $flags {
+        if {$flag} {
+            if {$narrowest_on eq "" || $width < $narrowest_on} {
+                set narrowest_on $width
+            }
+        } elseif {$widest_off eq "" || $width > $widest_off} {
+            set widest_off $width
+        }
+    }
+    if {$widest_off eq "" || $narrowest_on eq ""} {
+        error "measure: the flag never turns both off and on"
+    }
+    if {$widest_off >= $narrowest_on} {
+        error "measure: the flag is off at $widest_off and on at $narrowest_on, not monotonic in the width"
+    }
+    if {$narrowest_on - $widest_off > $tolerance} {
+        error "measure: the flip lies between $widest_off and $narrowest_on, wider than $tolerance"
+    }
+    return [expr {($widest_off + $narrowest_on) / 2.0}]
+}
