@@ -100,6 +100,12 @@ First mismatch run missed
 Current read in short pulses
    Currents taken in 2 ns one-sided pulses collapsed the dummy node, which the amplifier can feed with only about 20 uA, and read up and dn 11% apart at slow although they matched within 0.4% at DC. The bench reads the currents after one unanswered edge has settled. The dummy node still collapses in long one-sided pulses, which occur during acquisition.
 
+Matching loop oscillated
+   The matching amplifier, the up source and the replica node form a loop with two high-impedance nodes: vbp, which carries about 10 pF with the source gates, and the replica node between the two replica sources. Its loop gain crossed unity at 84 MHz with no phase margin (AC loop gain broken at the amplifier inputs, tt, vctrl held at 0.9 V). With both clocks stopped and vctrl held, a 20 mV step of vctrl started a limit cycle of 21 mV peak-to-peak on vbp at 36 MHz at slow, 47 MHz at tt and 77 MHz at fast, bounded by the amplifier's 20 uA output. It swung the replica node by about 1 V and the dummy node by 0.3 V, so the charge shared from the source nodes into vctrl changed from cycle to cycle. In the loop the oscillation locks to a sub-multiple of the reference, which is the sub-reference pattern of the first loop (see Sub-reference pattern in lock). A series 18.6 kohm and 5 pF from the replica node to vdd now sets the dominant pole on that node with a zero below the crossover. The loop then crosses unity at 21 to 34 MHz with 54 to 58 degrees at the lock level and at least 52 degrees at 0.4 V and 1.3 V, at every corner. The pump current, its matching and the filter are unchanged. With the fix, bench pfdcp reads a static phase error of 41.4 ps at tt, 45.0 ps at slow and 37.1 ps at fast (nominal runs), and 12.5 to 72.6 ps as mean and three sigma of 20 samples at tt.
+
+Dummy node held by the current balance
+   The buffer that drives the dummy node has a loop gain of only 2 to 5 dB, because the two 1.5 mA sources load the node heavily. The dummy node therefore sits where the idle up and dn currents balance, which the matching loop places 6 to 22 mV from vctrl in lock (reduced loop below). After a long one-sided pulse the 20 uA buffer still needs tens of nanoseconds to restore it, which affects acquisition only.
+
 Window output spread over the corners
    The window flag samples the OR of up and dn with a clock made from a start latch and an RC delay. The latch is set by the first edge of the cycle and cleared only after the pulse has ended, so a short pulse still clocks the flag and a long one clocks it once. With a 130 fF MIM capacitor the window ran from about 1.4 ns at fast to about 3.1 ns at slow (the cell alone, phase offsets stepped by 0.2 ns), because the poly resistor and the MIM both read high at slow. An NMOS gate as the capacitor narrowed the spread, and the window is 2.09 ns at tt, 2.82 ns at slow and 1.61 ns at fast (bench pfdcp, nominal runs at each corner). The NAND that forms the OR loads upb and dnb with under 2 fF each and moved the static phase error by at most 1.5 ps (bench pfdcp, nominal runs).
 
@@ -179,5 +185,31 @@ Wander at the slow corner
 Transistor run time
    The all-transistor deck takes about 7.6 Newton iterations and 13.7 ms a time point, and a 0.8 us run about 31 minutes a corner on a quiet machine, against the plan's 15. In a whole signoff run, where the three corners share 8 cores with the other benches, the lock runs took 48 to 51 minutes, so the loop bench has ``minutes = 60``. The oscillator blocks take about 45% of the device evaluation time, and the kit varactor a quarter of that. The KLU solver saved only 10% on a 30 ns test, so it is not used.
 
-Alternating cycles at fast
-   At the fast corner the offset and vctrl alternate every other reference cycle by about 1.3 ps and 26 mV. The cause is not found yet.
+Sub-reference pattern in lock
+   In the first loop the edge offset and vctrl repeated every other reference cycle at fast and about every third cycle at tt and slow, with sidebands of -35 to -37 dBc between 36 and 62.5 MHz from the carrier. The cause was the pump's matching loop, which oscillated by itself (see Matching loop oscillated). The pattern was reproduced and cleared on a reduced loop: the phase detector, pump and filter on transistors, a behavioural oscillator of 125 MHz/V (100 at slow, 128 at fast) around 4 GHz, divided by 32 as a continuous waveform into a kit inverter, and the reference through 50 ohm. Each run starts at the lock level of vctrl and lasts 1.0 us before the fix and 1.2 us after it. The spur is the largest tone below the reference in the last 48 edge offsets after a quadratic fit is removed, taken as 20 log10(pi 4 GHz dt) for a peak deviation dt.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - Spur before (dBc)
+        - Spur after (dBc)
+        - vctrl cycle means before (V)
+        - vctrl cycle means after (V)
+      * - tt
+        - -31.3 at 46.9 MHz
+        - -86.5
+        - 0.886 to 0.914
+        - 0.900, within 0.1 mV
+      * - slow
+        - -31.5 at 36.5 MHz
+        - -64.7
+        - 0.840 to 0.870
+        - 0.855, within 0.4 mV
+      * - fast
+        - -34.7 at 59.9 MHz
+        - -89.1
+        - 0.828 to 0.854
+        - 0.840, within 0.1 mV
+
+   After the fix the largest remaining tone lies in the lowest bins (2.6 and 5.2 MHz) and is the tail of the settling. The tones before the fix sit at the oscillation frequencies of the matching loop alone at slow and tt, and at fast the 77 MHz oscillation is pulled near half the reference (59.9 MHz in the reduced loop, exactly every other cycle in the first whole loop). The whole transistor loop has not been rerun with the fixed pump.
