@@ -101,10 +101,10 @@ Current read in short pulses
    Currents taken in 2 ns one-sided pulses collapsed the dummy node, which the amplifier can feed with only about 20 uA, and read up and dn 11% apart at slow although they matched within 0.4% at DC. The bench reads the currents after one unanswered edge has settled. The dummy node still collapses in long one-sided pulses, which occur during acquisition.
 
 Matching loop oscillated
-   The matching amplifier, the up source and the replica node form a loop with two high-impedance nodes: vbp, which carries about 10 pF with the source gates, and the replica node between the two replica sources. Its loop gain crossed unity at 84 MHz with no phase margin (AC loop gain broken at the amplifier inputs, tt, vctrl held at 0.9 V). With both clocks stopped and vctrl held, a 20 mV step of vctrl started a limit cycle of 21 mV peak-to-peak on vbp at 36 MHz at slow, 47 MHz at tt and 77 MHz at fast, bounded by the amplifier's 20 uA output. It swung the replica node by about 1 V and the dummy node by 0.3 V, so the charge shared from the source nodes into vctrl changed from cycle to cycle. In the loop the oscillation locks to a sub-multiple of the reference, which is the sub-reference pattern of the first loop (see Sub-reference pattern in lock). A series 18.6 kohm and 5 pF from the replica node to vdd now sets the dominant pole on that node with a zero below the crossover. The loop then crosses unity at 21 to 34 MHz with 54 to 58 degrees at the lock level and at least 52 degrees at 0.4 V and 1.3 V, at every corner. The pump current, its matching and the filter are unchanged. With the fix, bench pfdcp reads a static phase error of 41.4 ps at tt, 45.0 ps at slow and 37.1 ps at fast (nominal runs), and 12.5 to 72.6 ps as mean and three sigma of 20 samples at tt.
+   The matching amplifier, the up source and the replica node form a loop with two high-impedance nodes: vbp, which carries about 10 pF with the source gates, and the replica node between the two replica sources. Its loop gain crossed unity at 84 MHz with no phase margin (AC loop gain broken at the amplifier inputs, tt, vctrl held at 0.9 V). With both clocks stopped and vctrl held, a 20 mV step of vctrl started a limit cycle of 21 mV peak-to-peak on vbp at 36 MHz at slow, 47 MHz at tt and 77 MHz at fast, bounded by the amplifier's 20 uA output. It swung the replica node by about 1 V and the dummy node by 0.3 V, so the charge shared from the source nodes into vctrl changed from cycle to cycle. In the loop the oscillation locks to a sub-multiple of the reference, which is the sub-reference pattern of the first loop (see Sub-reference pattern in lock). A series 18.6 kohm and 5 pF from the replica node to vdd now sets the dominant pole on that node with a zero below the crossover. The loop then crosses unity at 21 to 34 MHz with 54 to 58 degrees at the lock level and at least 52 degrees at 0.4 V and 1.3 V, at every corner. The pump current, its matching and the filter are unchanged. With the fix, bench pfdcp reads a static phase error of 41.4 ps at tt, 45.0 ps at slow and 37.1 ps at fast (nominal runs), and 12.5 to 72.6 ps as mean and three sigma of 20 samples at tt. The same mismatch run with the window output and the uncompensated pump gave 12.8 to 72.0 ps, so the wider spread than the first pump's 17.5 to 61.7 ps came with the window output. Its gates do not touch the pump, yet the pump's own current mismatch went from 0.74% to 1.03% sigma, which points to the 20 samples drawing differently once the phase detector holds more devices.
 
 Dummy node held by the current balance
-   The buffer that drives the dummy node has a loop gain of only 2 to 5 dB, because the two 1.5 mA sources load the node heavily. The dummy node therefore sits where the idle up and dn currents balance, which the matching loop places 6 to 22 mV from vctrl in lock (reduced loop below). After a long one-sided pulse the 20 uA buffer still needs tens of nanoseconds to restore it, which affects acquisition only.
+   The buffer that drives the dummy node has a loop gain of only 2 to 5 dB (AC loop gain broken at the buffer inputs, every corner), because the two 1.5 mA sources load the node heavily. The dummy node therefore sits where the idle up and dn currents balance, which the matching loop places 6 to 22 mV below vctrl in lock (reduced loop, see Sub-reference pattern in lock). While the matching loop oscillated, the dummy node followed it.
 
 Window output spread over the corners
    The window flag samples the OR of up and dn with a clock made from a start latch and an RC delay. The latch is set by the first edge of the cycle and cleared only after the pulse has ended, so a short pulse still clocks the flag and a long one clocks it once. With a 130 fF MIM capacitor the window ran from about 1.4 ns at fast to about 3.1 ns at slow (the cell alone, phase offsets stepped by 0.2 ns), because the poly resistor and the MIM both read high at slow. An NMOS gate as the capacitor narrowed the spread, and the window is 2.09 ns at tt, 2.82 ns at slow and 1.61 ns at fast (bench pfdcp, nominal runs at each corner). The NAND that forms the OR loads upb and dnb with under 2 fF each and moved the static phase error by at most 1.5 ps (bench pfdcp, nominal runs).
@@ -171,7 +171,7 @@ The loop was first closed on behavioural blocks (a phase-integrator oscillator o
      - 504
      - 1924 s for 0.7 us
 
-The wander of the behavioural steps comes from the XSPICE bridges, which round edges to the 5 ps step. From the phase detector on, the cycle mean of vctrl moves by about 20 mV from one cycle to the next, because each pump event puts its charge on C2.
+The wander of the behavioural steps comes from the XSPICE bridges, which round edges to the 5 ps step. From the phase detector on, the cycle mean of vctrl moves by about 20 mV from one cycle to the next. This is the oscillation of the pump's matching loop, found later (see Sub-reference pattern in lock).
 
 Preset source stalled the filter run
    With the control pins driven by ideal DC sources, the run stopped at 971 ns with "timestep too small" on the preset source. Every control pin is driven through 1 kohm, as a logic output would drive it.
