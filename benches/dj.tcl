@@ -7,11 +7,18 @@ lappend bench::failures error
 namespace eval dj {
     variable vdd $bench::vdd
 
-    variable levels {spice/coil.spice spice/vco.spice}
+    variable levels {spice/coil.spice spice/vco.spice spice/divider.spice}
 
     variable target 4.0e9
     variable ripple 0.020
     variable ripple_frequency 10e6
+
+    # reference clock as the loop bench drives it
+    variable ref_period 8e-9
+    variable ref_edge 70e-12
+    variable ref_delay 1e-9
+    variable ref_source_r 50
+    variable release 2e-9
 
     # bond wire, package and grid in series with on-die decoupling across the
     # die. They resonate near 350 MHz, well above the ripple.
@@ -78,6 +85,19 @@ proc dj::deck {title band vctrl amplitude step stop} {
     append text "iref vss ibias 20u\n"
     append text "rref ibias vdd 5meg\n\n"
 
+    # quiet reference clock through its source impedance, and the divider
+    # reset released as the logic drives it
+    variable ref_period
+    variable ref_edge
+    variable ref_delay
+    variable ref_source_r
+    variable release
+    set width [expr {$ref_period / 2 - $ref_edge}]
+    append text "vreference reference 0 pulse(0 {vdd} [bench::volts $ref_delay] [bench::volts $ref_edge] [bench::volts $ref_edge] [bench::volts $width] [bench::volts $ref_period])\n"
+    append text "rreference reference ref_clk [bench::volts $ref_source_r]\n"
+    append text "vreset reset 0 pwl(0 0 [bench::volts $release] 0 [bench::volts [expr {$release + $ref_edge}]] {vdd})\n"
+    append text "rreset reset rst_n 1k\n\n"
+
     # blocks
     set bits {}
     for {set bit 0} {$bit < 4} {incr bit} {
@@ -86,13 +106,12 @@ proc dj::deck {title band vctrl amplitude step stop} {
     append text "xvco tank_p tank_n vctrl $bits vtg vvar_a vvar_b vvar_c vsw vdd vdd vss vco\n"
     append text "xbias ibias vdd vss vtg vvar_a vvar_b vvar_c vsw vmid vdd vss vco_bias\n"
     append text "xbuffer tank_p tank_n clk_p clk_n vtg vdd vss cml_buffer\n"
-    # only the divider's first two stages, with the clock input of div16 as their
-    # load. The rest of div16 never reaches the tank and would add half again to
-    # the run time.
-    append text "xinput tank_p tank_n clk_tank vdd vss div_input\n"
-    append text "xprescaler clk_tank clk_half clk_half_b vdd vss div2_tspc\n"
-    append text "ccounter clk_half vss 10f\n"
-    append text "xpump vss vdd vss vdd vss vss vss vmid vctrl vdd vss charge_pump\n"
+    append text "xdivider tank_p tank_n rst_n fb_clk vdd vss divider\n"
+    append text "xrefpath ref_clk ref_pfd vdd vss ref_path\n"
+    append text "xpfd ref_pfd fb_clk up upb dn dnb vdd vss pfd\n"
+    # the pump's switches load the phase detector, with the pump disabled so
+    # that vctrl stays held
+    append text "xpump up upb dn dnb vss vss vss vmid vctrl vdd vss charge_pump\n"
     append text "xfilter vctrl vss vmid vdd vss loop_filter\n\n"
 
     # loads and wiring
@@ -102,9 +121,12 @@ proc dj::deck {title band vctrl amplitude step stop} {
     append text "cwclk_n clk_n vss 20f\n"
     append text "cwtank_p tank_p vss 20f\n"
     append text "cwtank_n tank_n vss 20f\n"
-    append text "cwclk_tank clk_tank vss 3f\n"
-    append text "cwclk_half clk_half vss 3f\n"
-    append text "cwclk_half_b clk_half_b vss 1f\n"
+    append text "cwfb fb_clk vss 15f\n"
+    append text "cwref ref_clk vss 10f\n"
+    append text "cwref_pfd ref_pfd vss 15f\n"
+    foreach net {up upb dn dnb} {
+        append text "cw$net $net vss 4f\n"
+    }
     append text "cwvctrl vctrl vss 10f\n"
     append text "cwvtg vtg vss 15f\n"
     foreach net {vvar_a vvar_b vvar_c} {
@@ -130,7 +152,10 @@ proc dj::deck {title band vctrl amplitude step stop} {
     append text "set wr_singlescale\n"
     append text "tran [bench::volts $step] [bench::volts $stop] 0 [bench::volts $step]\n"
     append text "let clock = v(clk_p) - v(clk_n)\n"
-    append text "wrdata @data@ clock v(vdd)\n"
+    append text "let tank = v(tank_p) - v(tank_n)\n"
+    append text "let feedback = v(fb_clk) - v(vdd) / 2\n"
+    append text "let detector_ref = v(ref_pfd) - v(vdd) / 2\n"
+    append text "wrdata @data@ clock v(vdd) tank feedback detector_ref v(ref_clk)\n"
     append text "quit\n"
     append text ".endc\n.end\n"
     return $text
@@ -147,7 +172,7 @@ proc dj::band_frequency {band vctrl} {
     }
     set name [format "search_b%02d_%s" $band [string map {. p} [format %.4f $vctrl]]]
     set text [deck "tinmere dj search, band $band" $band $vctrl 0 $search_step $search_stop]
-    lassign [bench::simulate $name $text $search_stop 3] times clock
+    lassign [bench::simulate $name $text $search_stop 7] times clock
     set edges [measure::after [measure::crossings $times $clock 0 rise] $search_settle]
     if {[llength $edges] < 20} {
         bench::fail "band $band at $vctrl V gives [llength $edges] clock edges, the oscillator did not start"
@@ -186,7 +211,7 @@ proc dj::jitter {band vctrl} {
         lappend runs $name [deck "tinmere dj $name, band $band" $band $vctrl $amplitude $jitter_step $stop] $stop
     }
     set started [clock seconds]
-    lassign [bench::simulate_all $runs 3] quiet ripple
+    lassign [bench::simulate_all $runs 7] quiet ripple
     bench::note "quiet and rippled runs took [expr {[clock seconds] - $started}] s"
     return [compare $quiet $ripple]
 }
@@ -226,17 +251,64 @@ proc dj::compare {quiet ripple} {
     if {[catch {measure::tone_amplitude [lindex $ripple 0] [lindex $ripple 2] $jitter_settle $ripple_frequency} die]} {
         bench::fail $die
     }
-    return [list $worst $frequency $die]
+    return [list $worst $frequency $die [feedback $quiet $ripple $frequency]]
+}
+
+# feedback edge against the tank edge before it, less the reference path's
+# delay from the ref_clk pin, both at the phase detector's inputs
+proc dj::feedback {quiet ripple frequency} {
+    variable vdd
+    variable jitter_settle
+    variable jitter_window
+    variable ref_period
+    foreach run {quiet ripple} {
+        lassign [set $run] times clock supply tank feedback detector_ref pin
+        set edges($run,tank) [measure::crossings $times $tank 0 rise]
+        set edges($run,fb) [measure::crossings $times $feedback 0 rise]
+        set edges($run,ref) [measure::crossings $times $detector_ref 0 rise]
+        set edges($run,pin) [measure::crossings $times $pin [expr {$vdd / 2}] rise]
+    }
+
+    # the divider must give exactly 32 tank periods a feedback period
+    set fb_edges [measure::after $edges(quiet,fb) $jitter_settle]
+    if {[llength $fb_edges] < 0.75 * $jitter_window / $ref_period} {
+        bench::fail "the quiet run gives [llength $fb_edges] feedback edges in the window"
+    }
+    set ratio [expr {$frequency / [measure::frequency $fb_edges]}]
+    if {abs($ratio - 32) > 0.01} {
+        bench::fail [format "the divider divides by %.3f, not 32" $ratio]
+    }
+
+    foreach path {fb ref} from {tank pin} {
+        if {[catch {measure::path_shifts $edges(quiet,$from) $edges(quiet,$path) $edges(ripple,$from) $edges(ripple,$path)} result]} {
+            bench::fail $result
+        }
+        lassign $result all_times all_shifts
+        set times($path) {}
+        set shifts($path) {}
+        foreach time $all_times shift $all_shifts {
+            if {$time < $jitter_settle} continue
+            lappend times($path) $time
+            lappend shifts($path) $shift
+        }
+        if {[llength $shifts($path)] < 0.75 * $jitter_window / $ref_period} {
+            bench::fail "the runs give [llength $shifts($path)] $path edges in the window"
+        }
+        bench::note [format "%s path alone moves %.3f ps peak-to-peak" $path [expr {[measure::peak_to_peak $shifts($path)] * 1e12}]]
+    }
+    set relative [measure::relative_shifts $times(fb) $shifts(fb) $times(ref) $shifts(ref)]
+    return [measure::peak_to_peak $relative]
 }
 
 proc dj::main {} {
     cd $bench::work
 
     lassign [operating_point] band vctrl
-    lassign [jitter $band $vctrl] tie frequency die
+    lassign [jitter $band $vctrl] tie frequency die feedback
     bench::note [format "ripple at the die %.2f mV peak" [expr {$die * 1e3}]]
 
     puts [format "dj_pp_ps = %.3f" [expr {$tie * 1e12}]]
+    puts [format "fb_pp_ps = %.3f" [expr {$feedback * 1e12}]]
     puts [format "dj_band = %d" $band]
     puts [format "dj_vctrl = %.4f" $vctrl]
     puts [format "dj_freq_ghz = %.4f" [expr {$frequency / 1e9}]]

@@ -1,13 +1,28 @@
-* feedback divider, tank to fb_clk
+* feedback divider, tank to fb_clk, and the matching reference path
 
 .subckt divider in_p in_n rst_n out vdd vss
 xinput in_p in_n clk_tank vdd vss div_input
 xprescaler clk_tank clk_half clk_half_b vdd vss div2_tspc
-xcounter clk_half rst_n out vdd vss div16
+xcounter clk_half rst_n count vdd vss stage1 div16
+
+* the counter's edge is resynced through the first stage and the half-rate
+* clock, then released by a tank clock edge
+xretime stage1 count clk_half synced vdd vss div_retime
+xedge clk_tank synced out vdd vss edge_latch
 
 * wire loads
-* the three cells abut, so the runs between them are short
+* the cells abut, so the runs between them are short
 cw_tank clk_tank vss 3f
 cw_half clk_half vss 3f
 cw_half_b clk_half_b vss 1f
-.ends
+cw_count count vss 2f
+cw_stage1 stage1 vss 2f
+.ends divider
+
+* ref_clk to the phase detector through the same edge latch as fb_clk. The
+* input chain copies the divider input's last stages and its clock load, so
+* both edges move alike with vdd.
+.subckt ref_path in out vdd vss
+xinput in ref_tank vdd vss ref_input
+xedge ref_tank ref_tank out vdd vss edge_latch
+.ends ref_path

@@ -3,8 +3,9 @@
 .subckt tinmere vdd vss ref_clk ibias clk_p clk_n fb_clk b0 b1 b2 b3 en fast preset pump_en trim0 trim1 rst_n
 xoscillator vdd vss ibias vctrl vmid tank_p tank_n clk_p clk_n fb_clk b0 b1 b2 b3 en fast rst_n tinmere_oscillator
 
-* phase detector, pump and filter
-xpfd ref_clk fb_clk up upb dn dnb vdd vss pfd
+* reference path, phase detector, pump and filter
+xrefpath ref_clk ref_pfd vdd vss ref_path
+xpfd ref_pfd fb_clk up upb dn dnb vdd vss pfd
 xpump up upb dn dnb pump_en trim0 trim1 vmid vctrl vdd vss charge_pump
 xfilter vctrl preset vmid vdd vss loop_filter
 
@@ -12,6 +13,9 @@ xfilter vctrl preset vmid vdd vss loop_filter
 * vctrl counts against the 100 fF allowed to ground, so its route is kept short
 Cwvctrl vctrl vss 10f
 Cwref ref_clk vss 10f
+* the reference path sits beside the divider's output, so its route to the
+* phase detector matches fb_clk's
+Cwref_pfd ref_pfd vss 15f
 Cwup up vss 4f
 Cwupb upb vss 4f
 Cwdn dn vss 4f

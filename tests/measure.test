@@ -249,3 +249,59 @@ test phase_at-uneven {phase follows the local period} -body {
 test phase_at-outside {a time outside the edges has no phase} -body {
     list [measure::phase_at {1 2 3} 0.5] [measure::phase_at {1 2 3} 3.5]
 } -result {{} {}}
+
+# path shifts, ripple run minus quiet run
+test path_shifts-known {a target edge 2 ps later in the rippled run shifts by 2 ps} -body {
+    lassign [measure::path_shifts {0 250e-12 500e-12} {300e-12 550e-12} {0 250e-12 500e-12} {302e-12 549e-12}] times shifts
+    list $times [near [lindex $shifts 0] 2e-12 1e-18] [near [lindex $shifts 1] -1e-12 1e-18]
+} -result {{300e-12 550e-12} 1 1}
+
+test path_shifts-source-moves {a source edge that moves with its target gives no shift} -body {
+    lassign [measure::path_shifts {0 250e-12 500e-12} {300e-12} {0 253e-12 500e-12} {303e-12}] times shifts
+    near [lindex $shifts 0] 0.0 1e-18
+} -result 1
+
+test path_shifts-same-index {the source edge keeps its quiet index when the target slips past the next one} -body {
+    lassign [measure::path_shifts {0 250e-12 500e-12} {495e-12} {0 250e-12 500e-12} {505e-12}] times shifts
+    near [lindex $shifts 0] 10e-12 1e-18
+} -result 1
+
+test path_shifts-before-first {target edges before the first source edge are left out} -body {
+    lassign [measure::path_shifts {100e-12 350e-12} {50e-12 400e-12} {100e-12 350e-12} {50e-12 401e-12}] times shifts
+    list $times [near [lindex $shifts 0] 1e-12 1e-18]
+} -result {400e-12 1}
+
+test path_shifts-empty {a run without target edges fails} -body {
+    measure::path_shifts {0 250e-12} {} {0 250e-12} {300e-12}
+} -returnCodes error -result {measure: path_shifts has no quiet_to edges}
+
+test path_shifts-lost-edge {a target edge moved by more than half a source period fails} -body {
+    measure::path_shifts {0 250e-12 500e-12} {300e-12} {0 250e-12 500e-12} {450e-12}
+} -returnCodes error -match glob -result {*more than half a source period}
+
+# feedback against reference
+test relative_shifts-known {each feedback shift less its nearest reference shift} -body {
+    set relative [measure::relative_shifts {8e-9 16e-9} {3e-12 -1e-12} {7.9e-9 16.2e-9} {1e-12 2e-12}]
+    list [near [lindex $relative 0] 2e-12 1e-18] [near [lindex $relative 1] -3e-12 1e-18]
+} -result {1 1}
+
+test relative_shifts-nearest {the nearer reference edge wins on either side} -body {
+    list [measure::relative_shifts {10e-9} {5} {2e-9 9e-9 20e-9} {1 2 3}] \
+        [measure::relative_shifts {10e-9} {5} {2e-9 11e-9 17e-9} {1 2 3}] \
+        [measure::relative_shifts {10e-9} {5} {0 6e-9 10.5e-9} {1 2 3}]
+} -result {3 3 2}
+
+test relative_shifts-lengths {a shift missing for an edge fails} -body {
+    measure::relative_shifts {8e-9 16e-9} {1e-12} {8e-9} {0}
+} -returnCodes error -result {measure: relative_shifts needs one shift for each edge}
+
+test relative_shifts-empty {no reference edges fails} -body {
+    measure::relative_shifts {8e-9} {1e-12} {} {}
+} -returnCodes error -result {measure: relative_shifts needs feedback and reference edges}
+
+test relative_shifts-pp {peak to peak of the difference removes a common shift} -body {
+    set relative [measure::relative_shifts {8e-9 16e-9 24e-9} {5e-12 7e-12 5e-12} {8e-9 16e-9 24e-9} {4e-12 6e-12 4e-12}]
+    near [measure::peak_to_peak $relative] 0.0 1e-18
+} -result 1
+
+cleanupTests

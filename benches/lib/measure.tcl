@@ -317,3 +317,60 @@ proc measure::phase_at {edges time} {
     set after [lindex $edges $high]
     return [expr {$low + ($time - $before) / ($after - $before)}]
 }
+
+# change of each target edge's delay from the source edge that preceded it in
+# the quiet run, rippled run minus quiet run. The source edge keeps its quiet
+# index in the rippled run, so a target edge that slips past a source edge is
+# still measured from the same one. Target edges before the first source edge
+# are left out. Returns the quiet target times and the shifts.
+proc measure::path_shifts {quiet_from quiet_to ripple_from ripple_to} {
+    foreach name {quiet_from quiet_to ripple_from ripple_to} {
+        if {[llength [set $name]] == 0} {
+            error "measure: path_shifts has no $name edges"
+        }
+    }
+    set count [expr {min([llength $quiet_to], [llength $ripple_to])}]
+    set times {}
+    set shifts {}
+    for {set index 0} {$index < $count} {incr index} {
+        set target [lindex $quiet_to $index]
+        if {$target < [lindex $quiet_from 0]} continue
+        lassign [bracket $quiet_from $target] low high
+        set source [expr {[lindex $quiet_from $high] <= $target ? $high : $low}]
+        if {$source >= [llength $ripple_from]} {
+            error "measure: the rippled run has no source edge $source"
+        }
+        set quiet_delay [expr {$target - [lindex $quiet_from $source]}]
+        set ripple_delay [expr {[lindex $ripple_to $index] - [lindex $ripple_from $source]}]
+        set shift [expr {$ripple_delay - $quiet_delay}]
+        if {$source > 0} {
+            set period [expr {[lindex $quiet_from $source] - [lindex $quiet_from [expr {$source - 1}]]}]
+            if {abs($shift) > 0.5 * $period} {
+                error "measure: target edge $index moved by $shift s, more than half a source period"
+            }
+        }
+        lappend times $target
+        lappend shifts $shift
+    }
+    return [list $times $shifts]
+}
+
+# each feedback shift less the shift of the reference edge nearest in time
+proc measure::relative_shifts {fb_times fb_shifts ref_times ref_shifts} {
+    if {[llength $fb_times] != [llength $fb_shifts] || [llength $ref_times] != [llength $ref_shifts]} {
+        error "measure: relative_shifts needs one shift for each edge"
+    }
+    if {[llength $fb_times] == 0 || [llength $ref_times] == 0} {
+        error "measure: relative_shifts needs feedback and reference edges"
+    }
+    set relative {}
+    foreach time $fb_times shift $fb_shifts {
+        lassign [bracket $ref_times $time] low high
+        set nearest $low
+        if {abs([lindex $ref_times $high] - $time) < abs([lindex $ref_times $low] - $time)} {
+            set nearest $high
+        }
+        lappend relative [expr {$shift - [lindex $ref_shifts $nearest]}]
+    }
+    return $relative
+}
