@@ -33,12 +33,16 @@ namespace eval dj {
     variable tune_step 0.2
     variable tune_tolerance 2e6
 
+    # one ripple period. The whole divider, the reference path and the phase
+    # detector triple the cost of a time step.
     variable jitter_step 1.25e-12
     variable jitter_settle 10e-9
-    variable jitter_window 200e-9
+    variable jitter_window 100e-9
 
     variable searched
     array set searched {}
+    variable ref_offsets
+    array set ref_offsets {}
 }
 
 # source amplitude that leaves the wanted ripple across the decoupling at the die
@@ -58,7 +62,7 @@ proc dj::source_amplitude {} {
     return [expr {$ripple / $gain}]
 }
 
-proc dj::deck {title band vctrl amplitude step stop} {
+proc dj::deck {title band vctrl amplitude step stop {delay ""}} {
     variable levels
     variable vdd
     variable ripple_frequency
@@ -90,10 +94,13 @@ proc dj::deck {title band vctrl amplitude step stop} {
     variable ref_period
     variable ref_edge
     variable ref_delay
+    if {$delay eq ""} {
+        set delay $ref_delay
+    }
     variable ref_source_r
     variable release
     set width [expr {$ref_period / 2 - $ref_edge}]
-    append text "vreference reference 0 pulse(0 {vdd} [bench::volts $ref_delay] [bench::volts $ref_edge] [bench::volts $ref_edge] [bench::volts $width] [bench::volts $ref_period])\n"
+    append text "vreference reference 0 pulse(0 {vdd} [bench::volts $delay] [bench::volts $ref_edge] [bench::volts $ref_edge] [bench::volts $width] [bench::volts $ref_period])\n"
     append text "rreference reference ref_clk [bench::volts $ref_source_r]\n"
     append text "vreset reset 0 pwl(0 0 [bench::volts $release] 0 [bench::volts [expr {$release + $ref_edge}]] {vdd})\n"
     append text "rreset reset rst_n 1k\n\n"
@@ -172,13 +179,28 @@ proc dj::band_frequency {band vctrl} {
     }
     set name [format "search_b%02d_%s" $band [string map {. p} [format %.4f $vctrl]]]
     set text [deck "tinmere dj search, band $band" $band $vctrl 0 $search_step $search_stop]
-    lassign [bench::simulate $name $text $search_stop 7] times clock
+    set table [bench::simulate $name $text $search_stop 7]
+    lassign $table times clock
     set edges [measure::after [measure::crossings $times $clock 0 rise] $search_settle]
     if {[llength $edges] < 20} {
         bench::fail "band $band at $vctrl V gives [llength $edges] clock edges, the oscillator did not start"
     }
     set searched($key) [measure::frequency $edges]
     bench::note [format "band %d at %.4f V runs at %.4f GHz" $band $vctrl [expr {$searched($key) / 1e9}]]
+
+    # how far the reference edge at the phase detector trails the last
+    # feedback edge, so that the jitter runs can align them as in lock
+    variable ref_offsets
+    variable release
+    variable ref_period
+    lassign $table times clock supply tank feedback detector_ref
+    set fb [measure::after [measure::crossings $times $feedback 0 rise] [expr {$release + 4e-9}]]
+    set ref [measure::crossings $times $detector_ref 0 rise]
+    if {[llength $fb] == 0 || [llength $ref] == 0} {
+        bench::fail "band $band at $vctrl V gives no feedback or reference edge in the search run"
+    }
+    set offset [expr {fmod([lindex $ref end] - [lindex $fb end], $ref_period)}]
+    set ref_offsets($key) [expr {$offset < 0 ? $offset + $ref_period : $offset}]
     return $searched($key)
 }
 
@@ -206,9 +228,16 @@ proc dj::jitter {band vctrl} {
     variable jitter_settle
     variable jitter_window
     set stop [expr {$jitter_settle + $jitter_window}]
+
+    # the reference edge moved onto the feedback edge
+    variable ref_offsets
+    variable ref_delay
+    variable ref_period
+    set delay [expr {fmod($ref_delay - $ref_offsets($band,[bench::volts $vctrl]) + $ref_period, $ref_period)}]
+
     set runs {}
     foreach {name amplitude} [list quiet 0 ripple [source_amplitude]] {
-        lappend runs $name [deck "tinmere dj $name, band $band" $band $vctrl $amplitude $jitter_step $stop] $stop
+        lappend runs $name [deck "tinmere dj $name, band $band" $band $vctrl $amplitude $jitter_step $stop $delay] $stop
     }
     set started [clock seconds]
     lassign [bench::simulate_all $runs 7] quiet ripple
@@ -240,7 +269,9 @@ proc dj::compare {quiet ripple} {
         if {abs([lindex $shifts 0]) > 0.25 / $target} {
             bench::fail "the rippled run is [lindex $shifts 0] s off the quiet one at the window start"
         }
-        set worst [expr {max($worst, [measure::tie_pp $shifts])}]
+        # the window holds a single ripple period, where a straight-line fit
+        # would take up part of the ripple, so the drift stays in
+        set worst [expr {max($worst, [measure::peak_to_peak $shifts])}]
         if {$dir eq "rise"} {
             bench::note [format "quiet run alone %.3f ps peak-to-peak after a straight-line fit" \
                 [expr {[measure::tie_pp $kept] * 1e12}]]
@@ -284,19 +315,19 @@ proc dj::feedback {quiet ripple frequency} {
             bench::fail $result
         }
         lassign $result all_times all_shifts
-        set times($path) {}
-        set shifts($path) {}
+        set path_times($path) {}
+        set path_shifts($path) {}
         foreach time $all_times shift $all_shifts {
             if {$time < $jitter_settle} continue
-            lappend times($path) $time
-            lappend shifts($path) $shift
+            lappend path_times($path) $time
+            lappend path_shifts($path) $shift
         }
-        if {[llength $shifts($path)] < 0.75 * $jitter_window / $ref_period} {
-            bench::fail "the runs give [llength $shifts($path)] $path edges in the window"
+        if {[llength $path_shifts($path)] < 0.75 * $jitter_window / $ref_period} {
+            bench::fail "the runs give [llength $path_shifts($path)] $path edges in the window"
         }
-        bench::note [format "%s path alone moves %.3f ps peak-to-peak" $path [expr {[measure::peak_to_peak $shifts($path)] * 1e12}]]
+        bench::note [format "%s path alone moves %.3f ps peak-to-peak" $path [expr {[measure::peak_to_peak $path_shifts($path)] * 1e12}]]
     }
-    set relative [measure::relative_shifts $times(fb) $shifts(fb) $times(ref) $shifts(ref)]
+    set relative [measure::relative_shifts $path_times(fb) $path_shifts(fb) $path_times(ref) $path_shifts(ref)]
     return [measure::peak_to_peak $relative]
 }
 

@@ -15,7 +15,7 @@ C {devices/lab_pin.sym} 20 -30 0 0 {name=l1 lab=vdd}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=divided}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l3 lab=a_x1}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l4 lab=vdd}
-T {resync to the first stage clock, a whole 4 tank periods of setup} 50 -60 0 0 0.2 0.2 {}
+T {resync on the first counter stage, four tank periods of setup} 50 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 0 0 0 {name=Mpa2 L=0.15 W=1 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 -30 0 0 {name=l5 lab=a_x1}
 C {devices/lab_pin.sym} 380 0 0 0 {name=l6 lab=stage1}

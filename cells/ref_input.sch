@@ -56,7 +56,7 @@ C {devices/lab_pin.sym} 820 270 0 0 {name=l33 lab=vss}
 C {devices/lab_pin.sym} 780 300 0 0 {name=l34 lab=out}
 C {devices/lab_pin.sym} 820 330 0 0 {name=l35 lab=vss}
 C {devices/lab_pin.sym} 820 300 0 0 {name=l36 lab=vss}
-T {dummy gates make up the prescaler's clock load, less the edge latch's data input} 850 240 0 0 0.2 0.2 {}
+T {dummy gates load the chain as the prescaler loads the divider input} 850 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 300 0 0 {name=Mpd L=0.15 W=2.5 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 270 0 0 {name=l37 lab=vdd}
 C {devices/lab_pin.sym} 1180 300 0 0 {name=l38 lab=out}

@@ -73,8 +73,51 @@ First div16 stage divided by three at slow
 Reset glitch
    With a NAND reset in both latches, the slave disagreed with the forced output while the clock was high, and every stage fell at release off the clock. The master uses a NAND on rst_n and the slave a NOR on rst, which agree in both clock phases.
 
-Divider delay moves with vdd
-   The delay from tank edge to fb_clk falls by 0.97 ps/mV at tt (1.19 at slow, 0.70 at fast), so 20 mV of ripple moves fb_clk by about 19 ps peak-to-peak at tt. A hand estimate of the closed-loop transfer at 10 MHz (0.52) puts about 10 ps peak-to-peak on the output, well above the specification's 3 ps. Bench dj holds vctrl and cannot see it. No fix is in place. Retiming fb_clk with clk_half, a matched delay in the reference path, or a filtered supply for the divider and phase detector are the candidates, and the item stands in the pending list.
+Feedback and reference edges
+   The counter no longer times fb_clk. Its output is resynced on the first counter stage (four tank periods of setup) and on the half-rate clock (div_retime), and edge_latch releases fb_clk on a tank clock edge delayed by ten equal stages. The enable latch inside edge_latch is open while the delayed clock, two stages ahead of the gate, is low, so the resynced data can only open the gate between edges. The timed path runs from the tank through div_input and edge_latch. ref_clk reaches the phase detector through ref_input, whose last three stages copy div_input's output chain, and through a second edge_latch whose data input is its own clock, so that both edges pass through the same stages with equal loads.
+
+   The delay change from a fixed 4 GHz tank drive (common mode on vdd) to fb_clk, and from ref_clk (50 ohm, 70 ps edges) to the phase detector's reference input, was read at the corner's supply and 10 mV either side in a block testbench:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - Feedback path (ps/mV)
+        - Reference path (ps/mV)
+        - Feedback less reference (ps/mV)
+        - First divider (ps/mV)
+      * - tt
+        - -0.486
+        - -0.470
+        - -0.016
+        - -0.99
+      * - slow
+        - -0.591
+        - -0.613
+        - +0.022
+        - -1.21
+      * - fast
+        - -0.352
+        - -0.330
+        - -0.022
+        -
+
+   The resynced data reaches the edge latch 10 ps before the delayed clock edge at tt and slow and 5 ps before it at fast, so it waits for the next opening, and the enable settles 132 to 143 ps before the gate. Bench dj measures the whole path on the rippling supply (row feedback_supply_jitter).
+
+Counter held by a port swap
+   When the first counter stage was brought out as a port of div16, the divider instance listed it ahead of vdd and vss, and the counter sat at 1.5 V. The instance follows the subcircuit's port order (clk rst_n out vdd vss q1).
+
+Enable arrived with the tank clock
+   In the first retimed version the enable latch and the gate ran on the undelayed tank clock. The half-rate resync lands about 265 ps after a tank edge at tt, on top of the next one, so the gate opened on the enable and fb_clk moved 0.31 ps/mV against 0.23 for the reference path. The edge latch now delays its clock so that the resynced data arrives while the enable latch is shut.
+
+Enable latch too slow at slow
+   With a six-stage clock delay and the enable latch opened by the delayed clock itself, the latch took 104 ps at slow and settled 23 ps before the gate. fb_clk again followed the enable (0.93 ps/mV against 0.54 for the reference path). The latch is clocked two stages ahead of the gate.
+
+Clock delay line moved less at tank rate
+   With the latch fixed, the two paths still differed by 0.073 ps/mV at slow. The six-stage delay line, sized 0.65 to 2 um with fanouts up to three, changed by 0.136 ps/mV when it carried the tank clock and by 0.255 ps/mV when it carried one edge per reference period, because its nodes did not settle within a tank half period. A chain of equal 2/4 um stages reads 0.203 and 0.210 ps/mV in the two cases, and the delay line is built that way.
+
+Resynced data at the latch's closing at slow
+   With eight equal stages the resynced data reached the enable latch 73 ps before it closed at slow and passed only in the next opening. Ten stages move the data to just before the delayed clock edge at every corner, where the latch is already shut.
 
 Phase detector, pump and filter
 -------------------------------
@@ -115,8 +158,8 @@ Error message at the start of each run
 A single run could not show the ripple
    Without ripple, one run read 4.8 to 5.2 ps peak-to-peak after a straight-line fit, because the varactor bias (about 40 ns) and the bias filters (about 1.6 us) are still settling. The bench runs a quiet and a rippled deck from the same start and judges the edge-by-edge difference, whose residue after removing the 10 and 20 MHz parts is 0.13 ps.
 
-Whole divider too slow in the bench
-   div16 added about 45% to each run. The bench keeps div_input and div2_tspc as transistors and loads div2_tspc with 10 fF in place of div16's clock input.
+Whole divider in the bench
+   The bench holds the whole divider, the reference path, the phase detector and the disabled pump as the detector's load. Together they make a time step about three times as costly as with div_input and div2_tspc alone (the pump switches a third of that), so the jitter runs cover one ripple period (100 ns after 10 ns of settling) in place of two. The search runs give the reference edge's offset from the feedback edge, and the jitter runs move the reference onto the feedback edge so that the phase detector works as in lock.
 
 Closed loop
 -----------
