@@ -177,8 +177,6 @@ test band_span-ends {the span runs from the lowest floor to the highest top} -bo
     measure::band_span {4.2 4.0 3.8} {4.4 4.1 3.95}
 } -result {3.8 4.4}
 
-cleanupTests
-
 # zero crossing
 test zero_crossing-rising {a rising line crosses zero where it should} -body {
     near [measure::zero_crossing {-80e-12 0 80e-12} {-3e-12 1e-12 5e-12}] -20e-12 1e-18

@@ -359,6 +359,7 @@ proc measure::flip_width {widths flags tolerance} {
         error "measure: the flip lies between $widest_off and $narrowest_on, wider than $tolerance"
     }
     return [expr {($widest_off + $narrowest_on) / 2.0}]
+}
 
 # change of each target edge's delay from the source edge that preceded it in
 # the quiet run, rippled run minus quiet run. The source edge keeps its quiet
