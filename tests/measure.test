@@ -36,6 +36,10 @@ test read_table-garbled {a word in a number column fails} -body {
     measure::read_table [write_case garbled.txt "0 1\n1 oops\n"] 2
 } -returnCodes error -match glob -result {*line 2: 'oops' is not a number}
 
+test read_table-nan {a nan that ngspice wrote fails} -body {
+    measure::read_table [write_case nan.txt "0 1\n1 nan\n"] 2
+} -returnCodes error -match glob -result {*line 2: 'nan' is not a number}
+
 test read_table-short-row {a row with a missing field fails} -body {
     measure::read_table [write_case short.txt "0 1\n1\n"] 2
 } -returnCodes error -match glob -result {*line 2 has 1 fields, expected 2}

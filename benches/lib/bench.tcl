@@ -10,6 +10,13 @@ namespace eval bench {
     # log lines that void a run; a bench whose decks start without plain newton
     # steps adds "error"
     variable failures {{timestep too small} {simulation(s) aborted} {no such vector} {incomplete or empty netlist} {unknown subckt}}
+
+    # bond wire, package and grid in series with on-die decoupling across the
+    # die. They resonate near 350 MHz, well above the ripple.
+    variable package_r 0.1
+    variable package_l 1e-9
+    variable decouple_c 200e-12
+    variable decouple_esr 0.5
 }
 
 # signoff's command-bench environment
@@ -140,22 +147,32 @@ proc bench::simulate {run text stop columns} {
     return [check_run $run $stop $columns]
 }
 
-# decks side by side, one ngspice each; tables come back in the order given
-proc bench::simulate_all {runs columns} {
+# decks side by side, one ngspice each; tables come back in the order given.
+# With columns given, runs are run, text and stop; without, each run adds its own
+# column count.
+proc bench::simulate_all {runs {columns ""}} {
     variable work
+    set entries {}
+    if {$columns eq ""} {
+        set entries $runs
+    } else {
+        foreach {run text stop} $runs {
+            lappend entries $run $text $stop $columns
+        }
+    }
     set pipes {}
-    foreach {run text stop} $runs {
+    foreach {run text stop count} $entries {
         set deck [write_deck $run $text]
         lappend pipes [open "|ngspice -b $deck >& [file join $work $run.log]" w]
     }
-    foreach pipe $pipes {run text stop} $runs {
+    foreach pipe $pipes {run text stop count} $entries {
         if {[catch {close $pipe} message]} {
             fail "ngspice failed on $run.sp ($message), see [file join $work $run.log]"
         }
     }
     set tables {}
-    foreach {run text stop} $runs {
-        lappend tables [check_run $run $stop $columns]
+    foreach {run text stop count} $entries {
+        lappend tables [check_run $run $stop $count]
     }
     return $tables
 }
@@ -210,4 +227,36 @@ proc bench::tune {measure band vmid step target tolerance low high rounds} {
         set f1 $frequency
     }
     error "bench: vctrl for $target Hz in band $band did not converge in $rounds rounds"
+}
+
+# source amplitude that leaves the wanted ripple across the decoupling at the die
+proc bench::ripple_source {ripple frequency} {
+    variable package_r
+    variable package_l
+    variable decouple_c
+    variable decouple_esr
+    set omega [expr {2 * acos(-1) * $frequency}]
+    set shunt_im [expr {-1.0 / ($omega * $decouple_c)}]
+    set total_re [expr {$decouple_esr + $package_r}]
+    set total_im [expr {$shunt_im + $omega * $package_l}]
+    set gain [expr {hypot($decouple_esr, $shunt_im) / hypot($total_re, $total_im)}]
+    return [expr {$ripple / $gain}]
+}
+
+# supply through the package to vdd at the die, with a source sine of the given
+# amplitude (zero for a quiet run through the same network)
+proc bench::supply_network {amplitude frequency} {
+    variable package_r
+    variable package_l
+    variable decouple_c
+    variable decouple_esr
+    set text "vsupply supply 0 sin({vdd} [volts $amplitude] [volts $frequency] 0 0 0)\n"
+    append text "rpackage supply package [volts $package_r]\n"
+    append text "lpackage package vdd [volts $package_l]\n"
+    append text "resr vdd decouple [volts $decouple_esr]\n"
+    # 30 um squares of MIM, 1.82 pF each
+    set units [expr {round($decouple_c / 1.82e-12)}]
+    append text "xdecouple decouple vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=$units m=$units\n"
+    append text "vground vss 0 0\n"
+    return $text
 }

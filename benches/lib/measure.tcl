@@ -1,5 +1,10 @@
 namespace eval measure {}
 
+# a number that is neither nan nor infinite, as ngspice writes them on failure
+proc measure::finite {text} {
+    return [expr {[string is double -strict $text] && ![regexp -nocase {nan|inf} $text]}]
+}
+
 proc measure::read_table {path ncols} {
     if {![file exists $path]} {
         error "measure: no file $path"
@@ -19,7 +24,7 @@ proc measure::read_table {path ncols} {
         }
         set column 0
         foreach field $fields {
-            if {![string is double -strict $field]} {
+            if {![finite $field]} {
                 close $handle
                 error "measure: $path line $number: '$field' is not a number"
             }
@@ -316,4 +321,189 @@ proc measure::phase_at {edges time} {
     set before [lindex $edges $low]
     set after [lindex $edges $high]
     return [expr {$low + ($time - $before) / ($after - $before)}]
+}
+
+proc measure::mean {values} {
+    if {[llength $values] == 0} {
+        error "measure: mean of no values"
+    }
+    set sum 0.0
+    foreach value $values {
+        set sum [expr {$sum + $value}]
+    }
+    return [expr {$sum / [llength $values]}]
+}
+
+# residual of a least-squares polynomial of the given order against index
+proc measure::detrend {values order} {
+    set count [llength $values]
+    if {$count <= $order + 1} {
+        error "measure: detrend of order $order needs more than [expr {$order + 1}] values, got $count"
+    }
+    set size [expr {$order + 1}]
+    set middle [expr {($count - 1) / 2.0}]
+
+    # normal equations on a centred, scaled index
+    for {set row 0} {$row < $size} {incr row} {
+        for {set column 0} {$column <= $size} {incr column} {
+            set matrix($row,$column) 0.0
+        }
+    }
+    set index 0
+    foreach value $values {
+        set x [expr {($index - $middle) / ($middle + 1)}]
+        for {set row 0} {$row < $size} {incr row} {
+            for {set column 0} {$column < $size} {incr column} {
+                set matrix($row,$column) [expr {$matrix($row,$column) + pow($x, $row + $column)}]
+            }
+            set matrix($row,$size) [expr {$matrix($row,$size) + $value * pow($x, $row)}]
+        }
+        incr index
+    }
+
+    # gaussian elimination with partial pivoting
+    for {set pivot 0} {$pivot < $size} {incr pivot} {
+        set best $pivot
+        for {set row $pivot} {$row < $size} {incr row} {
+            if {abs($matrix($row,$pivot)) > abs($matrix($best,$pivot))} {
+                set best $row
+            }
+        }
+        for {set column 0} {$column <= $size} {incr column} {
+            set swap $matrix($pivot,$column)
+            set matrix($pivot,$column) $matrix($best,$column)
+            set matrix($best,$column) $swap
+        }
+        for {set row 0} {$row < $size} {incr row} {
+            if {$row == $pivot} continue
+            set factor [expr {$matrix($row,$pivot) / $matrix($pivot,$pivot)}]
+            for {set column $pivot} {$column <= $size} {incr column} {
+                set matrix($row,$column) [expr {$matrix($row,$column) - $factor * $matrix($pivot,$column)}]
+            }
+        }
+    }
+    set residuals {}
+    set index 0
+    foreach value $values {
+        set x [expr {($index - $middle) / ($middle + 1)}]
+        set fit 0.0
+        for {set row 0} {$row < $size} {incr row} {
+            set fit [expr {$fit + $matrix($row,$size) / $matrix($row,$row) * pow($x, $row)}]
+        }
+        lappend residuals [expr {$value - $fit}]
+        incr index
+    }
+    return $residuals
+}
+
+# largest tone in a sequence sampled once a cycle, as bin and peak amplitude,
+# over the bins from one cycle in the record up to half the sample rate
+proc measure::largest_tone {values} {
+    set count [llength $values]
+    if {$count < 4} {
+        error "measure: largest_tone needs four values or more, got $count"
+    }
+    set pi [expr {acos(-1)}]
+    set best_bin 0
+    set best 0.0
+    for {set bin 1} {2 * $bin <= $count} {incr bin} {
+        set real 0.0
+        set imaginary 0.0
+        set index 0
+        foreach value $values {
+            set angle [expr {2 * $pi * $bin * $index / $count}]
+            set real [expr {$real + $value * cos($angle)}]
+            set imaginary [expr {$imaginary - $value * sin($angle)}]
+            incr index
+        }
+        set scale [expr {2 * $bin == $count ? 1.0 : 2.0}]
+        set amplitude [expr {$scale * hypot($real, $imaginary) / $count}]
+        if {$amplitude > $best} {
+            set best $amplitude
+            set best_bin $bin
+        }
+    }
+    return [list $best_bin $best]
+}
+
+# sideband of a carrier phase modulated by a tone of peak time deviation
+proc measure::time_tone_dbc {carrier deviation} {
+    if {$deviation <= 0 || $carrier <= 0} {
+        error "measure: a sideband needs a positive carrier and deviation, got $carrier and $deviation"
+    }
+    return [expr {20 * log10(acos(-1) * $carrier * $deviation)}]
+}
+
+# sideband of a carrier frequency modulated at rate by a control ripple of peak
+# amplitude through the oscillator gain
+proc measure::control_tone_dbc {gain amplitude rate} {
+    if {$gain <= 0 || $amplitude <= 0 || $rate <= 0} {
+        error "measure: a sideband needs positive gain, amplitude and rate, got $gain, $amplitude and $rate"
+    }
+    return [expr {20 * log10($gain * $amplitude / (2 * $rate))}]
+}
+
+# largest spur below the sampling rate from edge offsets, one a cycle, after a
+# quadratic trend is removed; returns dBc and the spur's offset from the carrier
+proc measure::subref_spur {offsets carrier rate} {
+    lassign [largest_tone [detrend $offsets 2]] bin deviation
+    return [list [time_tone_dbc $carrier $deviation] [expr {$rate * $bin / [llength $offsets]}]]
+}
+
+# cycles whose charge moves the control voltage against the phase error; both
+# are differences from an unstepped run, and a late feedback edge (positive
+# error) needs charge that raises vctrl. Errors below floor are left unjudged.
+proc measure::wrong_sign {errors charges floor} {
+    if {[llength $errors] != [llength $charges]} {
+        error "measure: [llength $errors] phase errors against [llength $charges] charges"
+    }
+    if {[llength $errors] == 0} {
+        error "measure: wrong_sign of no cycles"
+    }
+    set wrong 0
+    set judged 0
+    foreach error $errors charge $charges {
+        foreach value [list $error $charge] {
+            if {![finite $value]} {
+                error "measure: '$value' is not a number"
+            }
+        }
+        if {abs($error) < $floor} continue
+        incr judged
+        if {$error * $charge <= 0} {
+            incr wrong
+        }
+    }
+    return [list $wrong $judged]
+}
+
+# feedback periods that do not span the expected count of tank periods, read as
+# interpolated tank phase
+proc measure::miscounts {tank_edges feedback_edges expected} {
+    if {[llength $feedback_edges] < 2} {
+        error "measure: miscounts needs two feedback edges or more, got [llength $feedback_edges]"
+    }
+    set wrong 0
+    set previous ""
+    foreach edge $feedback_edges {
+        set phase [phase_at $tank_edges $edge]
+        if {$phase eq ""} {
+            error "measure: feedback edge at $edge s lies outside the tank edges"
+        }
+        if {$previous ne "" && abs($phase - $previous - $expected) > 0.5} {
+            incr wrong
+        }
+        set previous $phase
+    }
+    return $wrong
+}
+
+# change between the means of the last two windows of a sequence
+proc measure::window_drift {values size} {
+    if {[llength $values] < 2 * $size} {
+        error "measure: window_drift needs [expr {2 * $size}] values, got [llength $values]"
+    }
+    set last [mean [lrange $values end-[expr {$size - 1}] end]]
+    set before [mean [lrange $values end-[expr {2 * $size - 1}] end-$size]]
+    return [expr {$last - $before}]
 }

@@ -1,0 +1,533 @@
+namespace eval loop {
+    variable levels {spice/coil.spice spice/vco.spice spice/divider.spice spice/tinmere.spice}
+
+    variable target 4.0e9
+    variable ref_period 8e-9
+    variable division 32
+    variable step 5e-12
+    variable edge 70e-12
+    variable release 5e-9
+    variable search_settle 4e-9
+    variable search_stop 14e-9
+    variable check_stop 24e-9
+    variable tune_step 0.15
+    variable tune_tolerance 1e6
+    variable gain_step 0.05
+
+    # lock run: a few hundred ps keeps the pump linear, and 96 cycles are about
+    # seven of the slow tail's time constants for a 4 MHz, 60 degree loop
+    variable start_error 300e-12
+    variable lock_cycles 96
+    variable window 16
+    variable settle_band 10e-12
+    variable drift_window 12
+    variable drift_limit 1e-12
+    variable spur_cycles 48
+
+    # short runs: ten cycles from lock, stepped and unstepped
+    variable short_cycles 10
+    variable short_step 200e-12
+    variable sign_floor 0.5e-12
+
+    variable searched
+    array set searched {}
+    variable checked
+    array set checked {}
+}
+
+# includes, options, supply and the die's reference current. The rippled supply
+# of bench ripple feeds ibias from a mirror on the same rail.
+proc loop::deck_head {title {supply ""}} {
+    variable levels
+
+    # with the default tolerances newton stalls on the series resistor inside the
+    # kit varactor when vctrl is kicked, and the run ends with timestep too small
+    set text [bench::deck_head $title $levels "method=trap abstol=1e-10 vntol=1e-5 itl4=100"]
+    if {$supply eq ""} {
+        append text "vsupply vdd 0 {vdd}\n"
+        append text "vground vss 0 0\n"
+        append text "iibias vdd ibias 20u\n\n"
+    } else {
+        append text $supply
+        append text "iref vss ibias 20u\n"
+        append text "rref ibias vdd 5meg\n\n"
+    }
+    return $text
+}
+
+# control pins as the logic drives them, through 1 kohm
+proc loop::pins {band settings} {
+    variable release
+    variable edge
+    set levels {}
+    for {set bit 0} {$bit < 4} {incr bit} {
+        lappend levels b$bit [expr {($band >> $bit) & 1 ? "{vdd}" : "0"}]
+    }
+    lappend levels en "{vdd}" fast 0
+    lappend levels rst_n "pwl(0 0 [bench::volts $release] 0 [bench::volts [expr {$release + $edge}]] {vdd})"
+    set text ""
+    foreach {pin level} [concat $levels $settings] {
+        append text "v$pin ${pin}_drive 0 $level\n"
+        append text "r$pin ${pin}_drive $pin 1k\n"
+    }
+    return "$text\n"
+}
+
+proc loop::control {stop saved vectors {step ""} {after ""}} {
+    if {$step eq ""} {
+        set step $loop::step
+    }
+    set text "\n.control\n"
+    append text "set num_threads=1\n"
+    append text "set wr_singlescale\n"
+    append text "save $saved\n"
+    append text "tran [bench::volts $step] [bench::volts $stop] 0 [bench::volts $step]\n"
+    append text "wrdata @data@ $vectors\n"
+    append text $after
+    append text "quit\n"
+    append text ".endc\n.end\n"
+    return $text
+}
+
+# oscillator with bias, buffer and divider, vctrl held by a source
+proc loop::oscillator_deck {band vctrl stop} {
+    set vdd $bench::vdd
+    set text [deck_head "tinmere oscillator, band $band"]
+    append text "xoscillator vdd vss ibias vctrl vmid tank_p tank_n clk_p clk_n fb_clk b0 b1 b2 b3 en fast rst_n tinmere_oscillator\n"
+    append text "cload_p clk_p vss 150f\n"
+    append text "cload_n clk_n vss 150f\n"
+    append text "vhold vctrl 0 [bench::volts $vctrl]\n\n"
+    append text [pins $band {}]
+    append text ".ic v(tank_p)=[bench::volts [expr {$vdd + 0.02}]] v(tank_n)=[bench::volts [expr {$vdd - 0.02}]]\n"
+    append text [control $stop "v(tank_p) v(tank_n) v(fb_clk)" "v(tank_p)-v(tank_n) v(fb_clk)"]
+    return $text
+}
+
+proc loop::oscillator_name {band vctrl} {
+    return [format "oscillator_b%02d_%s" $band [string map {. p - m} [format %.4f $vctrl]]]
+}
+
+# tank frequency and feedback edges of an oscillator run
+proc loop::oscillator_result {band vctrl table} {
+    variable release
+    variable search_settle
+    lassign $table times tank fb
+    set edges [measure::after [measure::crossings $times $tank 0 rise] $search_settle]
+    if {[llength $edges] < 20} {
+        bench::fail "band $band at $vctrl V gives [llength $edges] tank cycles, the oscillator did not start"
+    }
+    set fb_edges [measure::after [measure::crossings $times $fb [expr {$bench::vdd / 2}] rise] $release]
+    return [list [measure::frequency $edges] $fb_edges]
+}
+
+proc loop::oscillator {band vctrl stop} {
+    set table [bench::simulate [oscillator_name $band $vctrl] [oscillator_deck $band $vctrl $stop] $stop 3]
+    return [oscillator_result $band $vctrl $table]
+}
+
+proc loop::band_frequency {band vctrl} {
+    variable searched
+    variable search_stop
+    set key "$band,[bench::volts $vctrl]"
+    if {![info exists searched($key)]} {
+        set searched($key) [lindex [oscillator $band $vctrl $search_stop] 0]
+        bench::note [format "band %d at %.4f V runs at %.4f GHz" $band $vctrl [expr {$searched($key) / 1e9}]]
+    }
+    return $searched($key)
+}
+
+# the first two points of the secant come from the search's short runs, the
+# estimates from longer check runs whose feedback edges set the reference phase
+proc loop::check_frequency {band vctrl} {
+    variable searched
+    variable checked
+    variable check_stop
+    set key "$band,[bench::volts $vctrl]"
+    if {[info exists searched($key)]} {
+        return $searched($key)
+    }
+    lassign [oscillator $band $vctrl $check_stop] frequency fb_edges
+    set checked($key) $fb_edges
+    bench::note [format "band %d at %.4f V runs at %.4f GHz (check)" $band $vctrl [expr {$frequency / 1e9}]]
+    return $frequency
+}
+
+# band by successive approximation at vmid as the band search does, then vctrl
+# by secant; returns band, vctrl and the feedback edges of the check run there
+proc loop::find_operating_point {} {
+    variable target
+    variable tune_step
+    variable tune_tolerance
+    variable check_stop
+    variable checked
+    set vdd $bench::vdd
+
+    set vmid [expr {$vdd / 2}]
+    set band [bench::search_band loop::band_frequency $vmid $target]
+    if {[catch {bench::tune loop::check_frequency $band $vmid $tune_step $target $tune_tolerance 0.4 [expr {$vdd - 0.4}] 3} result]} {
+        bench::fail $result
+    }
+    set vctrl [lindex $result 0]
+    set key "$band,[bench::volts $vctrl]"
+    if {![info exists checked($key)]} {
+        set checked($key) [lindex [oscillator $band $vctrl $check_stop] 1]
+    }
+    set fb_edges $checked($key)
+    if {[llength $fb_edges] < 2} {
+        bench::fail "the divider gave [llength $fb_edges] edges in the check run"
+    }
+    return [list $band $vctrl $fb_edges]
+}
+
+# capacitors of loop_filter as instance, filter-side node and vdd-side node
+proc loop::filter_capacitors {path} {
+    if {[catch {open $path r} handle]} {
+        error "loop: cannot read $path"
+    }
+    set lines [split [string map {"\n+" " "} [read $handle]] \n]
+    close $handle
+    set first [lsearch -regexp -nocase $lines {^\.subckt\s+loop_filter\s}]
+    if {$first < 0} {
+        error "loop: no loop_filter subcircuit in $path"
+    }
+    set capacitors {}
+    foreach line [lrange $lines [expr {$first + 1}] end] {
+        if {[regexp -nocase {^\.ends} $line]} break
+        if {![regexp -nocase {cap_mim} $line]} continue
+        lassign [regexp -all -inline {\S+} $line] name a b
+        if {$b eq "vdd"} {
+            lappend capacitors [string tolower $name] $a vdd
+        } elseif {$a eq "vdd"} {
+            lappend capacitors [string tolower $name] $b vdd
+        } else {
+            error "loop: filter capacitor $name returns to $a and $b, not vdd"
+        }
+    }
+    if {[llength $capacitors] == 0} {
+        error "loop: no MIM capacitor in loop_filter of $path"
+    }
+    return $capacitors
+}
+
+proc loop::filter_path {node} {
+    return [expr {$node eq "vctrl" ? "xtop.vctrl" : "xtop.xfilter.$node"}]
+}
+
+# whole loop from the preset band, vctrl and filter nodes, reference through a
+# 50 ohm source; supply is empty for the quiet rail of the loop bench
+proc loop::closed_deck {title band vctrl ref_delay stop saved vectors {supply ""} {step ""} {after ""}} {
+    variable edge
+    variable ref_period
+    set vdd $bench::vdd
+    set text [deck_head $title $supply]
+    append text "xtop vdd vss ref_clk ibias clk_p clk_n fb_clk b0 b1 b2 b3 en fast preset pump_en trim0 trim1 rst_n tinmere\n"
+    append text "cload_p clk_p vss 150f\n"
+    append text "cload_n clk_n vss 150f\n\n"
+    append text [pins $band {preset 0 pump_en "{vdd}" trim0 "{vdd}" trim1 0}]
+
+    set high [expr {$ref_period / 2 - $edge}]
+    append text "vref ref_source 0 pulse(0 {vdd} [bench::volts $ref_delay] [bench::volts $edge] [bench::volts $edge] [bench::volts $high] [bench::volts $ref_period])\n"
+    append text "rref_source ref_source ref_clk 50\n\n"
+
+    set conditions [list "v(xtop.tank_p)=[bench::volts [expr {$vdd + 0.02}]]" "v(xtop.tank_n)=[bench::volts [expr {$vdd - 0.02}]]"]
+    foreach node [bench::filter_nodes $bench::netlist] {
+        lappend conditions "v([filter_path $node])=[bench::volts $vctrl]"
+    }
+    append text ".ic [join $conditions]\n"
+    append text [control $stop $saved $vectors $step $after]
+    return $text
+}
+
+# reference edge midpoint a given time ahead of the check run's first feedback edge
+proc loop::reference_delay {fb_edges ahead} {
+    variable edge
+    return [expr {[lindex $fb_edges 0] - $ahead - $edge / 2}]
+}
+
+proc loop::lock_stop {fb_edges ahead} {
+    variable ref_period
+    variable lock_cycles
+    return [expr {[reference_delay $fb_edges $ahead] + $lock_cycles * $ref_period + $ref_period / 2}]
+}
+
+proc loop::lock_deck {band vctrl fb_edges} {
+    variable start_error
+    set vectors "v(ref_clk) v(fb_clk) v(xtop.vctrl) i(vsupply)"
+    return [closed_deck "tinmere closed loop, band $band" $band $vctrl \
+        [reference_delay $fb_edges $start_error] [lock_stop $fb_edges $start_error] $vectors $vectors]
+}
+
+proc loop::short_stop {fb_edges} {
+    variable ref_period
+    variable short_cycles
+    return [expr {[lindex $fb_edges 0] + $short_cycles * $ref_period + 2e-9}]
+}
+
+# short run from lock with the reference a given time early; saves the tank,
+# the clocks and each filter capacitor's voltage, and prints the capacitances
+proc loop::short_deck {name band vctrl fb_edges ahead capacitors} {
+    set saved "v(ref_clk) v(fb_clk) v(xtop.tank_p) v(xtop.tank_n) v(vdd)"
+    set vectors "v(ref_clk) v(fb_clk) v(xtop.tank_p)-v(xtop.tank_n)"
+    set printed {}
+    foreach {capacitor node return} $capacitors {
+        set path [filter_path $node]
+        append saved " v($path)"
+        append vectors " v($path)-v($return)"
+        lappend printed "@c.xtop.xfilter.$capacitor.c1\[capacitance\]"
+    }
+    set after "print [join $printed] > [file join $bench::work $name.caps]\n"
+    return [closed_deck "tinmere ten cycles from lock, $name" $band $vctrl \
+        [reference_delay $fb_edges $ahead] [short_stop $fb_edges] $saved $vectors "" "" $after]
+}
+
+proc loop::read_capacitances {path capacitors} {
+    if {[catch {open $path r} handle]} {
+        error "loop: no capacitances in $path"
+    }
+    set text [read $handle]
+    close $handle
+    set values {}
+    foreach {capacitor node return} $capacitors {
+        if {![regexp -nocase "@c\\.xtop\\.xfilter\\.$capacitor\\.c1\\\[capacitance\\\]\\s*=\\s*(\\S+)" $text -> value]
+            || ![measure::finite $value] || $value <= 0} {
+            error "loop: $path gives no capacitance for $capacitor"
+        }
+        lappend values $value
+    }
+    return $values
+}
+
+# filter charge, referred to vdd, at each time
+proc loop::filter_charge {times columns capacitances instants} {
+    set charges {}
+    foreach instant $instants {
+        lassign [measure::bracket $times $instant] low high
+        set t0 [lindex $times $low]
+        set t1 [lindex $times $high]
+        set share [expr {$t1 > $t0 ? ($instant - $t0) / ($t1 - $t0) : 0.0}]
+        set charge 0.0
+        foreach column $columns capacitance $capacitances {
+            set v0 [lindex $column $low]
+            set v1 [lindex $column $high]
+            set charge [expr {$charge + $capacitance * ($v0 + $share * ($v1 - $v0))}]
+        }
+        lappend charges $charge
+    }
+    return $charges
+}
+
+# per reference cycle of a short run: feedback offsets and the filter charge
+# sampled half a period after each reference edge, and once before the first
+proc loop::short_cycles {table capacitances ref_edges} {
+    variable ref_period
+    variable short_cycles
+    set columns [lrange $table 4 end]
+    set times [lindex $table 0]
+    set fb_edges [measure::crossings $times [lindex $table 2] [expr {$bench::vdd / 2}] rise]
+    set fb_edges [measure::after $fb_edges [expr {[lindex $ref_edges 0] - $ref_period / 2}]]
+    if {[llength $fb_edges] < $short_cycles} {
+        bench::fail "a short run has [llength $fb_edges] feedback edges, expected $short_cycles"
+    }
+    set offsets [lrange [measure::edge_offsets $ref_edges $fb_edges] 0 [expr {$short_cycles - 1}]]
+    set instants [list [expr {[lindex $ref_edges 0] - $ref_period / 4}]]
+    foreach reference [lrange $ref_edges 0 [expr {$short_cycles - 1}]] {
+        lappend instants [expr {$reference + $ref_period / 2}]
+    }
+    return [list $offsets [filter_charge $times $columns $capacitances $instants] $fb_edges]
+}
+
+# the unstepped run counts tank periods; the difference of the runs gives the
+# phase error and net pump charge of every cycle
+proc loop::measure_short {plain stepped capacitances} {
+    variable short_cycles
+    variable short_step
+    variable division
+    variable sign_floor
+    set vdd $bench::vdd
+
+    set ref_edges [measure::crossings [lindex $plain 0] [lindex $plain 1] [expr {$vdd / 2}] rise]
+    if {[llength $ref_edges] < $short_cycles} {
+        bench::fail "the unstepped short run has [llength $ref_edges] reference edges, expected $short_cycles"
+    }
+    set stepped_edges [measure::crossings [lindex $stepped 0] [lindex $stepped 1] [expr {$vdd / 2}] rise]
+    if {[llength $stepped_edges] < $short_cycles} {
+        bench::fail "the stepped short run has [llength $stepped_edges] reference edges, expected $short_cycles"
+    }
+    lassign [short_cycles $plain $capacitances $ref_edges] plain_offsets plain_charge fb_edges
+    lassign [short_cycles $stepped $capacitances $stepped_edges] stepped_offsets stepped_charge
+
+    set tank_edges [measure::crossings [lindex $plain 0] [lindex $plain 3] 0 rise]
+    set counted [lrange $fb_edges 0 $short_cycles]
+    if {[llength $counted] < $short_cycles + 1} {
+        bench::fail "the unstepped short run has [llength $counted] feedback edges, expected [expr {$short_cycles + 1}]"
+    }
+    if {[catch {measure::miscounts $tank_edges $counted $division} miscounts]} {
+        bench::fail $miscounts
+    }
+
+    set errors {}
+    set charges {}
+    for {set cycle 0} {$cycle < $short_cycles} {incr cycle} {
+        lappend errors [expr {[lindex $stepped_offsets $cycle] - [lindex $plain_offsets $cycle]}]
+        set next [expr {$cycle + 1}]
+        set moved [expr {[lindex $stepped_charge $next] - [lindex $stepped_charge $cycle]}]
+        set still [expr {[lindex $plain_charge $next] - [lindex $plain_charge $cycle]}]
+        lappend charges [expr {$moved - $still}]
+    }
+    if {abs([lindex $errors 0] - $short_step) > 0.25 * $short_step} {
+        bench::fail [format "the stepped run starts %.1f ps from the unstepped one, not %.0f ps" \
+            [expr {[lindex $errors 0] * 1e12}] [expr {$short_step * 1e12}]]
+    }
+    if {[catch {measure::wrong_sign $errors $charges $sign_floor} result]} {
+        bench::fail $result
+    }
+    lassign $result wrong judged
+    set line {}
+    foreach error $errors charge $charges {
+        lappend line [format "%.1f ps %.1f fC" [expr {$error * 1e12}] [expr {$charge * 1e15}]]
+    }
+    bench::note "short runs, error and net charge by cycle: [join $line {, }]"
+    if {$judged < $short_cycles} {
+        bench::note "[expr {$short_cycles - $judged}] cycles had less than [expr {$sign_floor * 1e12}] ps of error and were not judged for sign"
+    }
+    return [dict create miscounts $miscounts wrong_sign $wrong]
+}
+
+proc loop::measure_lock {table kvco} {
+    variable window
+    variable settle_band
+    variable drift_window
+    variable drift_limit
+    variable spur_cycles
+    variable ref_period
+    variable target
+    variable lock_cycles
+    set vdd $bench::vdd
+    lassign $table times ref fb vctrl current
+
+    set ref_edges [measure::crossings $times $ref [expr {$vdd / 2}] rise]
+    set fb_edges [measure::crossings $times $fb [expr {$vdd / 2}] rise]
+    if {[llength $ref_edges] < $lock_cycles || [llength $fb_edges] < $lock_cycles} {
+        bench::fail "lock run has [llength $ref_edges] reference and [llength $fb_edges] feedback edges, expected $lock_cycles"
+    }
+    set fb_edges [measure::after $fb_edges [expr {[lindex $ref_edges 0] - $ref_period / 2}]]
+    set offsets [measure::edge_offsets $ref_edges $fb_edges]
+    set last [lrange $offsets end-[expr {$window - 1}] end]
+
+    # settled or nothing
+    set drift [measure::window_drift $offsets $drift_window]
+    if {abs($drift) > $drift_limit} {
+        bench::fail [format "the offset has not settled in %d reference cycles: the mean of the last %d cycles moved %.2f ps from the %d before" \
+            $lock_cycles $drift_window [expr {$drift * 1e12}] $drift_window]
+    }
+
+    set error [expr {abs([measure::worst $last])}]
+    set wander [measure::peak_to_peak $last]
+    set final [measure::mean $last]
+    set settled [lindex $fb_edges 0]
+    foreach time $fb_edges offset $offsets {
+        if {abs($offset - $final) > $settle_band} {
+            set settled $time
+        }
+    }
+
+    set window_start [lindex $ref_edges end-$window]
+    set supply [expr {-$vdd * [measure::average $times $current $window_start]}]
+    set level [measure::average $times $vctrl $window_start]
+
+    set cycle_vctrl [measure::cycle_means $times $vctrl $fb_edges]
+    set transient [file join $bench::work lock_transient.txt]
+    set handle [open $transient w]
+    foreach time [lrange $fb_edges 1 end] offset [lrange $offsets 1 end] level_at $cycle_vctrl {
+        puts $handle [format "%.6e %.6e %.6f" $time $offset $level_at]
+    }
+    close $handle
+
+    # spurs below and at the reference
+    if {[llength $offsets] < $spur_cycles} {
+        bench::fail "lock run has [llength $offsets] offsets, the spur needs $spur_cycles"
+    }
+    if {[catch {measure::subref_spur [lrange $offsets end-[expr {$spur_cycles - 1}] end] $target [expr {1.0 / $ref_period}]} spur]} {
+        bench::fail $spur
+    }
+    lassign $spur subref subref_offset
+    # whole reference periods, so the mean does not leak into the tone
+    set window_times {}
+    set window_vctrl {}
+    foreach time $times value $vctrl {
+        if {$time > [lindex $ref_edges end]} break
+        lappend window_times $time
+        lappend window_vctrl $value
+    }
+    set ripple [measure::tone_amplitude $window_times $window_vctrl $window_start [expr {1.0 / $ref_period}]]
+    if {[catch {measure::control_tone_dbc $kvco $ripple [expr {1.0 / $ref_period}]} reference_spur]} {
+        bench::fail $reference_spur
+    }
+    bench::note [format "largest spur below the reference %.2f dBc at %.2f MHz from the carrier, vctrl ripple at the reference %.2f mV peak" \
+        $subref [expr {$subref_offset / 1e6}] [expr {$ripple * 1e3}]]
+
+    return [dict create error $error wander $wander power $supply vctrl $level \
+        settle [expr {$settled - [lindex $ref_edges 0]}] drift $drift \
+        subref_spur $subref ref_spur $reference_spur transient $transient]
+}
+
+# the whole transistor part: operating point, then the lock run, both short runs
+# and the two gain points side by side
+proc loop::run {} {
+    variable start_error
+    variable short_step
+    variable gain_step
+    variable search_stop
+    cd $bench::work
+
+    lassign [find_operating_point] band vctrl fb_edges
+    if {[catch {filter_capacitors $bench::netlist} capacitors]} {
+        bench::fail $capacitors
+    }
+    bench::note [format "preset band %d, vctrl %.4f V, first feedback edge at %.3f ns" \
+        $band $vctrl [expr {[lindex $fb_edges 0] * 1e9}]]
+
+    set low [expr {$vctrl - $gain_step}]
+    set high [expr {$vctrl + $gain_step}]
+    set runs [list lock [lock_deck $band $vctrl $fb_edges] [lock_stop $fb_edges $start_error] 5]
+    lappend runs short_plain [short_deck short_plain $band $vctrl $fb_edges 0 $capacitors] [short_stop $fb_edges] [expr {4 + [llength $capacitors] / 3}]
+    lappend runs short_stepped [short_deck short_stepped $band $vctrl $fb_edges $short_step $capacitors] [short_stop $fb_edges] [expr {4 + [llength $capacitors] / 3}]
+    foreach level [list $low $high] {
+        lappend runs [oscillator_name $band $level] [oscillator_deck $band $level $search_stop] $search_stop 3
+    }
+    set started [clock seconds]
+    lassign [bench::simulate_all $runs] lock plain stepped low_table high_table
+    set seconds [expr {[clock seconds] - $started}]
+    bench::note "lock run, short runs and gain points took $seconds s side by side"
+
+    set kvco [expr {([lindex [oscillator_result $band $high $high_table] 0] - [lindex [oscillator_result $band $low $low_table] 0]) / ($high - $low)}]
+    bench::note [format "Kvco %.1f MHz/V between %.4f and %.4f V" [expr {$kvco / 1e6}] $low $high]
+
+    if {[catch {read_capacitances [file join $bench::work short_plain.caps] $capacitors} capacitances]} {
+        bench::fail $capacitances
+    }
+    set short [measure_short $plain $stepped $capacitances]
+    set result [measure_lock $lock $kvco]
+    dict set result short_miscounts [dict get $short miscounts]
+    dict set result short_wrong_sign [dict get $short wrong_sign]
+    dict set result band $band
+    dict set result preset_vctrl $vctrl
+    dict set result start_error $start_error
+    dict set result kvco $kvco
+    dict set result seconds $seconds
+    return $result
+}
+
+proc loop::report {result} {
+    puts [format "lock_error_ps = %.2f" [expr {[dict get $result error] * 1e12}]]
+    puts [format "lock_wander_ps = %.2f" [expr {[dict get $result wander] * 1e12}]]
+    puts [format "power_mw = %.3f" [expr {[dict get $result power] * 1e3}]]
+    puts [format "lock_band = %d" [dict get $result band]]
+    puts [format "lock_vctrl_v = %.4f" [dict get $result vctrl]]
+    puts [format "lock_settle_ns = %.1f" [expr {[dict get $result settle] * 1e9}]]
+    puts [format "short_miscounts = %d" [dict get $result short_miscounts]]
+    puts [format "short_wrong_sign = %d" [dict get $result short_wrong_sign]]
+    puts [format "subref_spur_dbc = %.2f" [dict get $result subref_spur]]
+    puts [format "ref_spur_dbc = %.2f" [dict get $result ref_spur]]
+    puts [format "lock_kvco_mhz_per_v = %.1f" [expr {[dict get $result kvco] / 1e6}]]
+}

@@ -1,0 +1,123 @@
+source [file join [file dirname [info script]] lib measure.tcl]
+source [file join [file dirname [info script]] lib bench.tcl]
+source [file join [file dirname [info script]] lib transistor_loop.tcl]
+
+bench::setup ripple
+
+namespace eval ripple {
+    variable ripple 0.020
+    variable frequency 10e6
+
+    # the first one and a half ripple periods hold the loop's answer to the
+    # ripple's onset and are left out; three periods follow
+    variable onset_periods 1.5
+    variable periods 3
+    variable step 2.5e-12
+}
+
+proc ripple::deck {name band vctrl fb_edges amplitude} {
+    variable frequency
+    variable onset_periods
+    variable periods
+    variable step
+    set stop [expr {($onset_periods + $periods) / $frequency}]
+    set saved "v(ref_clk) v(fb_clk) v(clk_p) v(clk_n) v(vdd)"
+    set vectors "v(ref_clk) v(fb_clk) v(clk_p)-v(clk_n) v(vdd)"
+    set supply [bench::supply_network $amplitude $frequency]
+    return [loop::closed_deck "tinmere whole loop, $name supply, band $band" $band $vctrl \
+        [loop::reference_delay $fb_edges 0] $stop $saved $vectors $supply $step]
+}
+
+# edge-by-edge difference of the runs from the window start, after a
+# straight-line fit, as peak-to-peak
+proc ripple::difference_pp {calm moved start limit what} {
+    set calm [measure::after $calm $start]
+    set moved [measure::after $moved [expr {$start - $limit}]]
+    if {[llength $moved] > 0 && abs([lindex $moved 0] - [lindex $calm 0]) > $limit && [llength $moved] > 1} {
+        set moved [lrange $moved 1 end]
+    }
+    set count [expr {min([llength $calm], [llength $moved])}]
+    if {$count < 3} {
+        bench::fail "the runs give $count $what in the window"
+    }
+    set shifts {}
+    for {set index 0} {$index < $count} {incr index} {
+        lappend shifts [expr {[lindex $moved $index] - [lindex $calm $index]}]
+    }
+    if {abs([lindex $shifts 0]) > $limit} {
+        bench::fail "the rippled run's $what are [lindex $shifts 0] s off the quiet run's at the window start"
+    }
+    return [measure::tie_pp $shifts]
+}
+
+proc ripple::compare {quiet rippled} {
+    variable frequency
+    variable onset_periods
+    set vdd $bench::vdd
+    set start [expr {$onset_periods / $frequency}]
+    set period [expr {1.0 / $loop::target}]
+
+    # output clock, both edges
+    set worst 0.0
+    foreach dir {rise fall} {
+        set calm [measure::crossings [lindex $quiet 0] [lindex $quiet 3] 0 $dir]
+        set moved [measure::crossings [lindex $rippled 0] [lindex $rippled 3] 0 $dir]
+        set worst [expr {max($worst, [difference_pp $calm $moved $start [expr {$period / 4}] "$dir output edges"])}]
+    }
+
+    # feedback against reference at the phase detector
+    set changes {}
+    foreach table [list $quiet $rippled] {
+        set ref_edges [measure::crossings [lindex $table 0] [lindex $table 1] [expr {$vdd / 2}] rise]
+        set fb_edges [measure::after [measure::crossings [lindex $table 0] [lindex $table 2] [expr {$vdd / 2}] rise] $start]
+        if {[llength $ref_edges] < 2 || [llength $fb_edges] < 3} {
+            bench::fail "a run gives [llength $ref_edges] reference and [llength $fb_edges] feedback edges"
+        }
+        lappend changes [measure::edge_offsets $ref_edges $fb_edges]
+    }
+    lassign $changes calm moved
+    set count [expr {min([llength $calm], [llength $moved])}]
+    set shifts {}
+    for {set index 0} {$index < $count} {incr index} {
+        lappend shifts [expr {[lindex $moved $index] - [lindex $calm $index]}]
+    }
+    if {[catch {measure::tie_pp $shifts} feedback]} {
+        bench::fail $feedback
+    }
+
+    if {[catch {measure::tone_amplitude [lindex $rippled 0] [lindex $rippled 4] $start $frequency} die]} {
+        bench::fail $die
+    }
+    return [list $worst $feedback $die]
+}
+
+proc ripple::main {} {
+    variable ripple
+    variable frequency
+    variable onset_periods
+    variable periods
+    cd $bench::work
+
+    lassign [loop::find_operating_point] band vctrl fb_edges
+    bench::note [format "preset band %d, vctrl %.4f V, phase aligned at %.3f ns" \
+        $band $vctrl [expr {[lindex $fb_edges 0] * 1e9}]]
+
+    set stop [expr {($onset_periods + $periods) / $frequency}]
+    set runs {}
+    foreach {name amplitude} [list quiet 0 rippled [bench::ripple_source $ripple $frequency]] {
+        lappend runs $name [deck $name $band $vctrl $fb_edges $amplitude] $stop
+    }
+    set started [clock seconds]
+    lassign [bench::simulate_all $runs 5] quiet rippled
+    bench::note "quiet and rippled whole-loop runs took [expr {[clock seconds] - $started}] s side by side"
+
+    lassign [compare $quiet $rippled] output feedback die
+    bench::note [format "ripple at the die %.2f mV peak" [expr {$die * 1e3}]]
+
+    puts [format "dj_pp_ps = %.3f" [expr {$output * 1e12}]]
+    puts [format "fb_pp_ps = %.3f" [expr {$feedback * 1e12}]]
+    puts [format "ripple_band = %d" $band]
+    puts [format "ripple_vctrl_v = %.4f" $vctrl]
+}
+
+ripple::main

@@ -1,0 +1,195 @@
+package require tcltest 2
+namespace import tcltest::*
+set here [file dirname [file normalize [info script]]]
+source [file join $here .. benches lib measure.tcl]
+source [file join $here .. benches lib bench.tcl]
+source [file join $here .. benches lib transistor_loop.tcl]
+
+proc near {value expected tolerance} {
+    expr {abs($value - $expected) <= $tolerance}
+}
+
+# offsets once a reference cycle: a tone of given cycles per period and peak,
+# on a static error and a quadratic drift
+proc offsets {count period peak {second_period 0} {second_peak 0}} {
+    set pi [expr {acos(-1)}]
+    set values {}
+    for {set index 0} {$index < $count} {incr index} {
+        set value [expr {12e-12 + 0.2e-12 * $index - 4e-15 * $index * $index}]
+        set value [expr {$value + $peak * sin(2 * $pi * $index / $period + 0.4)}]
+        if {$second_period > 0} {
+            set value [expr {$value + $second_peak * sin(2 * $pi * $index / $second_period + 1.1)}]
+        }
+        lappend values $value
+    }
+    return $values
+}
+
+# spur below the reference
+test subref-third {1 ps at a third of the reference gives 20log10(pi 4 GHz 1 ps) at 41.7 MHz} -body {
+    lassign [measure::subref_spur [offsets 48 3 1e-12] 4e9 125e6] dbc offset
+    list [near $dbc -38.016 0.05] [near $offset 41.667e6 1e3]
+} -result {1 1}
+
+test subref-alternate {2 ps peak every other cycle reads 6 dB above 1 ps, at 62.5 MHz} -body {
+    set values {}
+    foreach value [offsets 48 3 0] index [lsearch -all [offsets 48 3 0] *] {
+        lappend values [expr {$value + ($index % 2 ? 2e-12 : -2e-12)}]
+    }
+    lassign [measure::subref_spur $values 4e9 125e6] dbc offset
+    list [near $dbc -31.995 0.1] [near $offset 62.5e6 1e3]
+} -result {1 1}
+
+test subref-larger {the larger of two tones wins, in both orders} -body {
+    lassign [measure::subref_spur [offsets 48 3 1e-12 4 0.5e-12] 4e9 125e6] first
+    lassign [measure::subref_spur [offsets 48 4 1e-12 3 0.5e-12] 4e9 125e6] second at
+    list [near $first -38.016 0.1] [near $second -38.016 0.1] [near $at 31.25e6 1e3]
+} -result {1 1 1}
+
+test subref-trend {a quadratic drift alone leaves no spur} -body {
+    lassign [measure::subref_spur [offsets 48 3 0] 4e9 125e6] dbc
+    expr {$dbc < -150}
+} -result 1
+
+test subref-short {three offsets are too few} -body {
+    measure::subref_spur {1e-12 2e-12 3e-12} 4e9 125e6
+} -returnCodes error -match glob -result {measure: detrend*}
+
+test subref-garbled {a word among the offsets fails} -body {
+    measure::subref_spur [lreplace [offsets 48 3 1e-12] 5 5 nan_ps] 4e9 125e6
+} -returnCodes error -result * -match glob
+
+test detrend-quadratic {a quadratic is removed exactly} -body {
+    set residuals [measure::detrend {1 4 9 16 25 36} 2]
+    expr {[measure::peak_to_peak $residuals] < 1e-9}
+} -result 1
+
+# spur at the reference
+test reference-spur {1 mV at 125 MHz through 125 MHz/V gives 20log10(125e3 / 250e6)} -body {
+    near [measure::control_tone_dbc 125e6 1e-3 125e6] -66.021 0.01
+} -result 1
+
+test reference-spur-zero {no ripple has no sideband in dB and fails} -body {
+    measure::control_tone_dbc 125e6 0 125e6
+} -returnCodes error -match glob -result {measure: a sideband needs*}
+
+# charge against error
+test wrong_sign-right {late feedback with charge up and early with charge down are right} -body {
+    measure::wrong_sign {200e-12 80e-12 -30e-12 -5e-12} {3e-13 1e-13 -4e-14 -1e-14} 0.5e-12
+} -result {0 4}
+
+test wrong_sign-late {late feedback with charge down is wrong} -body {
+    measure::wrong_sign {200e-12 80e-12} {3e-13 -1e-14} 0.5e-12
+} -result {1 2}
+
+test wrong_sign-early {early feedback with charge up is wrong} -body {
+    measure::wrong_sign {-200e-12 -80e-12 -10e-12} {-3e-13 2e-14 1e-14} 0.5e-12
+} -result {2 3}
+
+test wrong_sign-none {no charge at all on an error is wrong} -body {
+    measure::wrong_sign {50e-12} {0.0} 0.5e-12
+} -result {1 1}
+
+test wrong_sign-floor {an error below the floor is left unjudged} -body {
+    measure::wrong_sign {100e-12 0.2e-12} {1e-13 -1e-15} 0.5e-12
+} -result {0 1}
+
+test wrong_sign-lengths {unequal lists fail} -body {
+    measure::wrong_sign {1e-12 2e-12} {1e-15} 0
+} -returnCodes error -match glob -result {*2 phase errors against 1 charges}
+
+test wrong_sign-garbled {a word among the charges fails} -body {
+    measure::wrong_sign {1e-12 2e-12} {1e-15 lots} 0
+} -returnCodes error -match glob -result {measure: 'lots' is not a number}
+
+test wrong_sign-empty {no cycles fail} -body {
+    measure::wrong_sign {} {} 0
+} -returnCodes error -match glob -result {*of no cycles}
+
+# feedback period counts
+proc tank {count} {
+    set edges {}
+    for {set index 0} {$index < $count} {incr index} {
+        lappend edges [expr {$index * 250e-12 + 1e-9}]
+    }
+    return $edges
+}
+
+test miscounts-clean {feedback every 32 tank periods, off the tank edges, counts right} -body {
+    measure::miscounts [tank 400] {2.1e-9 10.1e-9 18.1e-9 26.1e-9} 32
+} -result 0
+
+test miscounts-slip {one edge a tank period late spoils the periods either side} -body {
+    measure::miscounts [tank 400] {2.1e-9 10.1e-9 18.35e-9 26.1e-9 34.1e-9} 32
+} -result 2
+
+test miscounts-on-edge {an edge on a tank edge is read as phase, not as 31 or 33} -body {
+    measure::miscounts [tank 400] {2.0e-9 10.0e-9 18.0e-9} 32
+} -result 0
+
+test miscounts-outside {a feedback edge beyond the tank edges fails} -body {
+    measure::miscounts [tank 40] {2.1e-9 10.1e-9 18.1e-9} 32
+} -returnCodes error -match glob -result {*outside the tank edges}
+
+test miscounts-one {one feedback edge fails} -body {
+    measure::miscounts [tank 400] {2.1e-9} 32
+} -returnCodes error -match glob -result {*two feedback edges or more*}
+
+# settling
+test window_drift-settled {a flat sequence with a period-3 pattern does not drift} -body {
+    near [measure::window_drift [offsets 48 3 2e-12] 12] 0.0 1e-12
+} -result 0
+test window_drift-tail {a falling tail drifts by the change of its window means} -body {
+    near [measure::window_drift {5 5 5 5 3 3 3 3} 4] -2.0 1e-12
+} -result 1
+
+test window_drift-short {too few values fail} -body {
+    measure::window_drift {1 2 3} 2
+} -returnCodes error -match glob -result {*needs 4 values*}
+
+# filter capacitors and charge
+test filter_capacitors-vdd {capacitors return to vdd, either way round} -body {
+    set path [makeFile ".subckt loop_filter vctrl preset vmid vdd vss\nXRzero c1_top vctrl vdd sky130_fd_pr__res_high_po W=1 L=13\nXC1 c1_top vdd sky130_fd_pr__cap_mim_m3_1 W=30 L=30\n+ MF=25 m=25\nXC2 vdd vctrl sky130_fd_pr__cap_mim_m3_1 W=27 L=27\n.ends\n" filter.spice]
+    loop::filter_capacitors $path
+} -result {xc1 c1_top vdd xc2 vctrl vdd}
+
+test filter_capacitors-ground {a capacitor to ground fails} -body {
+    set path [makeFile ".subckt loop_filter vctrl preset vmid vdd vss\nXC2 vctrl vss sky130_fd_pr__cap_mim_m3_1 W=27 L=27\n.ends\n" ground.spice]
+    loop::filter_capacitors $path
+} -returnCodes error -match glob -result {*returns to vctrl and vss, not vdd}
+
+test filter_capacitors-none {a filter without MIM fails} -body {
+    set path [makeFile ".subckt loop_filter vctrl preset vmid vdd vss\nR1 vctrl vdd 1k\n.ends\n" bare.spice]
+    loop::filter_capacitors $path
+} -returnCodes error -match glob -result {*no MIM capacitor*}
+
+test read_capacitances-values {printed capacitances come back in order} -body {
+    set path [makeFile "@c.xtop.xfilter.xc1.c1\[capacitance\] = 4.650508e-11\n@c.xtop.xfilter.xc2.c1\[capacitance\] = 1.519586e-12\n" caps.txt]
+    loop::read_capacitances $path {xc1 c1_top vdd xc2 vctrl vdd}
+} -result {4.650508e-11 1.519586e-12}
+
+test read_capacitances-garbled {a capacitance that is not a number fails} -body {
+    set path [makeFile "@c.xtop.xfilter.xc1.c1\[capacitance\] = nan\n@c.xtop.xfilter.xc2.c1\[capacitance\] = 1.5e-12\n" nan.txt]
+    loop::read_capacitances $path {xc1 c1_top vdd xc2 vctrl vdd}
+} -returnCodes error -match glob -result {*no capacitance for xc1}
+
+test read_capacitances-missing {no file fails} -body {
+    loop::read_capacitances [file join [temporaryDirectory] none.caps] {xc1 c1_top vdd}
+} -returnCodes error -match glob -result {loop: no capacitances*}
+
+test filter_charge-sum {charge sums each capacitor's voltage, interpolated in time} -body {
+    set charge [loop::filter_charge {0 1 2} {{0.0 0.1 0.2} {0.0 -0.1 -0.2}} {10.0 1.0} {0.5 2.0}]
+    list [near [lindex $charge 0] 0.45 1e-12] [near [lindex $charge 1] 1.8 1e-12]
+} -result {1 1}
+
+# package network
+test ripple_source-gain {the package passes almost all of 20 mV at 10 MHz} -body {
+    near [bench::ripple_source 0.020 10e6] 0.019985 2e-6
+} -result 1
+
+test supply_network-lines {the network holds the source, package and 110 units of MIM} -body {
+    set text [bench::supply_network 0.02 10e6]
+    list [regexp {sin\(\{vdd\} 0.02 1e\+07 0 0 0\)} $text] [regexp {lpackage package vdd 1e-09} $text] [regexp {m=110} $text]
+} -result {1 1 1}
+
+cleanupTests
