@@ -177,10 +177,36 @@ test read_capacitances-missing {no file fails} -body {
     loop::read_capacitances [file join [temporaryDirectory] none.caps] {xc1 c1_top vdd}
 } -returnCodes error -match glob -result {loop: no capacitances*}
 
-test filter_charge-sum {charge sums each capacitor's voltage, interpolated in time} -body {
-    set charge [loop::filter_charge {0 1 2} {{0.0 0.1 0.2} {0.0 -0.1 -0.2}} {10.0 1.0} {0.5 2.0}]
-    list [near [lindex $charge 0] 0.45 1e-12] [near [lindex $charge 1] 1.8 1e-12]
+test filter_charge-sum {charge sums each capacitor's voltage over whole tank periods} -body {
+    # two capacitors, one ramping and one with a ripple at twice the tank rate
+    set times {}
+    set ramp {}
+    set ripple {}
+    for {set index 0} {$index <= 400} {incr index} {
+        set time [expr {$index * 5e-12}]
+        lappend times $time
+        lappend ramp [expr {$time * 1e8}]
+        lappend ripple [expr {0.5 + 0.007 * sin(2 * acos(-1) * 8e9 * $time)}]
+    }
+    set tank {}
+    for {set index 0} {$index < 8} {incr index} {
+        lappend tank [expr {0.1e-9 + $index * 0.25e-9}]
+    }
+    set charge [loop::filter_charge $times [list $ramp $ripple] {2e-12 1e-12} {0.05e-9 0.3e-9} $tank 4]
+    list [near [lindex $charge 0] [expr {2e-12 * 0.6e-9 * 1e8 + 0.5e-12}] 1e-16] [near [lindex $charge 1] [expr {2e-12 * 0.85e-9 * 1e8 + 0.5e-12}] 1e-16]
 } -result {1 1}
+
+test filter_charge-short {too few tank periods after an instant fail} -body {
+    loop::filter_charge {0 1e-9 2e-9} {{0 0 0}} {1e-12} {0.5e-9} {0.6e-9 0.85e-9} 4
+} -returnCodes error -match glob -result {loop: no 4 tank periods*}
+
+test window_mean-ramp {the mean of a ramp over a window between samples is its middle} -body {
+    near [measure::window_mean {0 1 2 3} {0 10 20 30} 0.5 2.5] 15.0 1e-12
+} -result 1
+
+test window_mean-outside {a window beyond the samples fails} -body {
+    measure::window_mean {0 1 2} {0 1 2} 1 3
+} -returnCodes error -match glob -result {*outside the samples}
 
 # package network
 test ripple_source-gain {the package passes almost all of 20 mV at 10 MHz} -body {

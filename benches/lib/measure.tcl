@@ -507,3 +507,30 @@ proc measure::window_drift {values size} {
     set before [mean [lrange $values end-[expr {2 * $size - 1}] end-$size]]
     return [expr {$last - $before}]
 }
+
+# time average between two instants, trapezoidal, ends interpolated
+proc measure::window_mean {times values start stop} {
+    if {$stop <= $start} {
+        error "measure: window from $start to $stop is empty"
+    }
+    if {$start < [lindex $times 0] || $stop > [lindex $times end]} {
+        error "measure: window from $start to $stop lies outside the samples"
+    }
+    set first [lindex [bracket $times $start] 0]
+    set last [lindex [bracket $times $stop] 1]
+    set sum 0.0
+    for {set index $first} {$index < $last} {incr index} {
+        set t0 [lindex $times $index]
+        set t1 [lindex $times $index+1]
+        set v0 [lindex $values $index]
+        set v1 [lindex $values $index+1]
+        set low [expr {max($t0, $start)}]
+        set high [expr {min($t1, $stop)}]
+        if {$high <= $low || $t1 <= $t0} continue
+        set slope [expr {($v1 - $v0) / ($t1 - $t0)}]
+        set a [expr {$v0 + $slope * ($low - $t0)}]
+        set b [expr {$v0 + $slope * ($high - $t0)}]
+        set sum [expr {$sum + 0.5 * ($a + $b) * ($high - $low)}]
+    }
+    return [expr {$sum / ($stop - $start)}]
+}

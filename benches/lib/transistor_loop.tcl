@@ -28,6 +28,7 @@ namespace eval loop {
     variable short_cycles 10
     variable short_step 200e-12
     variable sign_floor 0.5e-12
+    variable charge_periods 8
 
     variable searched
     array set searched {}
@@ -297,30 +298,40 @@ proc loop::read_capacitances {path capacitors} {
     return $values
 }
 
-# filter charge, referred to vdd, at each time
-proc loop::filter_charge {times columns capacitances instants} {
+# filter charge, referred to vdd, averaged over whole tank periods from each
+# instant. The varactors put about 15 mV peak-to-peak at twice the tank frequency
+# on vctrl, and the two runs' tank phases differ, so a point sample would not do.
+proc loop::filter_charge {times columns capacitances instants tank_edges periods} {
+    set charge {}
+    foreach time $times {
+        lappend charge 0.0
+    }
+    foreach column $columns capacitance $capacitances {
+        set summed {}
+        foreach value $column total $charge {
+            lappend summed [expr {$total + $capacitance * $value}]
+        }
+        set charge $summed
+    }
     set charges {}
     foreach instant $instants {
-        lassign [measure::bracket $times $instant] low high
-        set t0 [lindex $times $low]
-        set t1 [lindex $times $high]
-        set share [expr {$t1 > $t0 ? ($instant - $t0) / ($t1 - $t0) : 0.0}]
-        set charge 0.0
-        foreach column $columns capacitance $capacitances {
-            set v0 [lindex $column $low]
-            set v1 [lindex $column $high]
-            set charge [expr {$charge + $capacitance * ($v0 + $share * ($v1 - $v0))}]
+        lassign [measure::bracket $tank_edges $instant] low high
+        set first [expr {[lindex $tank_edges $low] >= $instant ? $low : $high}]
+        set last [expr {$first + $periods}]
+        if {$last >= [llength $tank_edges] || [lindex $tank_edges $first] < $instant} {
+            error "loop: no $periods tank periods after $instant s"
         }
-        lappend charges $charge
+        lappend charges [measure::window_mean $times $charge [lindex $tank_edges $first] [lindex $tank_edges $last]]
     }
     return $charges
 }
 
 # per reference cycle of a short run: feedback offsets and the filter charge
-# sampled half a period after each reference edge, and once before the first
-proc loop::short_cycles {table capacitances ref_edges} {
+# between cycles, at instants common to both runs
+proc loop::short_cycles {table capacitances ref_edges instants} {
     variable ref_period
     variable short_cycles
+    variable charge_periods
     set columns [lrange $table 4 end]
     set times [lindex $table 0]
     set fb_edges [measure::crossings $times [lindex $table 2] [expr {$bench::vdd / 2}] rise]
@@ -329,16 +340,17 @@ proc loop::short_cycles {table capacitances ref_edges} {
         bench::fail "a short run has [llength $fb_edges] feedback edges, expected $short_cycles"
     }
     set offsets [lrange [measure::edge_offsets $ref_edges $fb_edges] 0 [expr {$short_cycles - 1}]]
-    set instants [list [expr {[lindex $ref_edges 0] - $ref_period / 4}]]
-    foreach reference [lrange $ref_edges 0 [expr {$short_cycles - 1}]] {
-        lappend instants [expr {$reference + $ref_period / 2}]
+    set tank_edges [measure::crossings $times [lindex $table 3] 0 rise]
+    if {[catch {filter_charge $times $columns $capacitances $instants $tank_edges $charge_periods} charges]} {
+        bench::fail $charges
     }
-    return [list $offsets [filter_charge $times $columns $capacitances $instants] $fb_edges]
+    return [list $offsets $charges $fb_edges $tank_edges]
 }
 
 # the unstepped run counts tank periods; the difference of the runs gives the
 # phase error and net pump charge of every cycle
 proc loop::measure_short {plain stepped capacitances} {
+    variable ref_period
     variable short_cycles
     variable short_step
     variable division
@@ -353,10 +365,13 @@ proc loop::measure_short {plain stepped capacitances} {
     if {[llength $stepped_edges] < $short_cycles} {
         bench::fail "the stepped short run has [llength $stepped_edges] reference edges, expected $short_cycles"
     }
-    lassign [short_cycles $plain $capacitances $ref_edges] plain_offsets plain_charge fb_edges
-    lassign [short_cycles $stepped $capacitances $stepped_edges] stepped_offsets stepped_charge
-
-    set tank_edges [measure::crossings [lindex $plain 0] [lindex $plain 3] 0 rise]
+    # charge sampled 3 ns before the first edge, then half a period after each
+    set instants [list [expr {[lindex $ref_edges 0] - 3e-9}]]
+    foreach reference [lrange $ref_edges 0 [expr {$short_cycles - 1}]] {
+        lappend instants [expr {$reference + $ref_period / 2}]
+    }
+    lassign [short_cycles $plain $capacitances $ref_edges $instants] plain_offsets plain_charge fb_edges tank_edges
+    lassign [short_cycles $stepped $capacitances $stepped_edges $instants] stepped_offsets stepped_charge
     set counted [lrange $fb_edges 0 $short_cycles]
     if {[llength $counted] < $short_cycles + 1} {
         bench::fail "the unstepped short run has [llength $counted] feedback edges, expected [expr {$short_cycles + 1}]"
