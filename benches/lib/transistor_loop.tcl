@@ -14,10 +14,12 @@ namespace eval loop {
     variable tune_tolerance 1e6
     variable gain_step 0.05
 
-    # lock run: a few hundred ps keeps the pump linear, and 96 cycles are about
-    # seven of the slow tail's time constants for a 4 MHz, 60 degree loop
+    # lock run: a few hundred ps keeps the pump linear. The offset undershoots by
+    # about a fifth of the start and comes back with the filter zero's time
+    # constant, about 22 reference cycles at tt and 30 at slow, so the run is
+    # counted long enough for that tail to fall below 1 ps.
     variable start_error 300e-12
-    variable lock_cycles 96
+    variable lock_cycles 144
     variable window 16
     variable settle_band 10e-12
     variable drift_window 12
