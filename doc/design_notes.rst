@@ -170,8 +170,14 @@ Preset source stalled the filter run
 Timestep too small in the varactor
    The first all-transistor run stopped at 51 ns inside the kit varactor after 0.5 V kicks of vctrl (1.5 mA for 1 ns into the 1.5 pF C2). A larger ``itl4`` alone did not help, and trapezoidal damping (``xmu=0.45``) failed earlier inside a div_input resistor. ``abstol=1e-10 vntol=1e-5 itl4=100`` with plain trap runs through.
 
-Wander at the slow corner
-   At slow the offset is still falling at 0.8 us (from -63 to -49 ps over the last 90 ns, Kvco 109 MHz/V), and the wander over the last 16 cycles is 19.5 ps against the specification's 10 ps. The loop settles more slowly there than at tt, and a run long enough to settle would exceed the run-time budget. The row stands in the pending list.
+Lock run from 300 ps
+   A 1 ns start kicks vctrl by about 1 V and leaves a long nonlinear tail, so at slow the first loop had not settled in 0.8 us. The lock run now starts with the reference 300 ps ahead of the first feedback edge and runs for a fixed count of reference cycles. The offset undershoots by about a fifth of the start error and returns with the filter zero's time constant. A first count of 96 cycles left the mean offset of the last 12 cycles 1.13 ps from the 12 before at tt and 3.74 ps at slow (bench loop), where an exponential fit gives a time constant of 25 cycles. The count is 144 cycles, and the bench fails without figures when that change exceeds 1 ps.
+
+Charge read from the filter capacitors
+   The short runs take the net pump charge of each cycle from the voltages of C1 and C2 to vdd, with the capacitances that ngspice reports for the kit MIM at the corner. The varactors put about 15 mV peak-to-peak at twice the tank frequency on vctrl, and the stepped and unstepped runs differ in tank phase, so point samples differed by up to 20 fC between the runs. The charge is averaged over eight tank periods from half a reference period after each edge.
+
+Charge against the error after acquisition
+   In the ten-cycle runs from lock, one cycle at every corner moves vctrl against the phase error (bench loop, stepped 200 ps). The net charge per event alternates from cycle to cycle by 20 to 50 fC in both runs, and the alternation does not cancel in their difference because its phase follows each run's history. At tt the tenth cycle has 8.7 ps of error and -7.9 fC of net charge, at slow the tenth has 51.7 ps and -15.0 fC, and at fast the eighth has 13.2 ps and -27.5 fC. This is the alternation of the offset and vctrl that was first seen at fast, and it stands in the pending list with the subreference spur.
 
 Transistor run time
    The all-transistor deck takes about 7.6 Newton iterations and 13.7 ms a time point, and a 0.8 us run about 31 minutes a corner on a quiet machine, against the plan's 15. In a whole signoff run, where the three corners share 8 cores with the other benches, the lock runs took 48 to 51 minutes, so the loop bench has ``minutes = 60``. The oscillator blocks take about 45% of the device evaluation time, and the kit varactor a quarter of that. The KLU solver saved only 10% on a 30 ns test, so it is not used.
