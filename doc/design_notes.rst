@@ -180,7 +180,13 @@ Charge against the error after acquisition
    In the ten-cycle runs from lock, one cycle at every corner moves vctrl against the phase error (bench loop, stepped 200 ps). The net charge per event alternates from cycle to cycle by 20 to 50 fC in both runs, and the alternation does not cancel in their difference because its phase follows each run's history. At tt the tenth cycle has 8.7 ps of error and -7.9 fC of net charge, at slow the tenth has 51.7 ps and -15.0 fC, and at fast the eighth has 13.2 ps and -27.5 fC. This is the alternation of the offset and vctrl that was first seen at fast, and it stands in the pending list with the subreference spur.
 
 Transistor run time
-   The all-transistor deck takes about 7.6 Newton iterations and 13.7 ms a time point, and a 0.8 us run about 31 minutes a corner on a quiet machine, against the plan's 15. In a whole signoff run, where the three corners share 8 cores with the other benches, the lock runs took 48 to 51 minutes, so the loop bench has ``minutes = 60``. The oscillator blocks take about 45% of the device evaluation time, and the kit varactor a quarter of that. The KLU solver saved only 10% on a 30 ns test, so it is not used.
+   The all-transistor deck takes about 7.6 Newton iterations and 13.7 ms a time point on a quiet machine. The 1.15 us lock run of 144 cycles took about 23 CPU-minutes at each corner, and 47 minutes at tt, 34 at slow and 45 at fast of wall time beside other runs on a shared 8-core machine, together with the two short runs and the two gain points side by side. The loop bench has ``minutes = 75`` for a whole signoff run. The oscillator blocks take about 45% of the device evaluation time, and the kit varactor a quarter of that. The KLU solver saved only 10% on a 30 ns test, so it is not used.
 
-Alternating cycles at fast
-   At the fast corner the offset and vctrl alternate every other reference cycle by about 1.3 ps and 26 mV. The cause is not found yet.
+Subreference spur
+   The alternation puts spurs below the reference on the output. From the last 48 edge offsets of each lock run, with a quadratic trend removed, the largest spur is -37.19 dBc at 46.9 MHz from the carrier at tt and -33.92 dBc at 36.5 MHz at slow (bench loop), against the project's limit of -42 dBc. The spur at the reference, from the vctrl ripple at 125 MHz through the Kvco measured at the lock point, is -67.79 dBc at tt and -65.99 dBc at slow. The loop bench reads Kvco between vctrl 50 mV either side of the lock point, 139.3 MHz/V at tt, 107.8 at slow and 158.7 at fast.
+
+Supply ripple in the closed loop
+   Bench ripple runs the whole transistor loop twice from the same preset at the lock point, quiet and with 20 mV at 10 MHz on the die through the package network of bench dj, for 450 ns at a 2.5 ps step. After a straight-line fit, the output edges of the two runs differ by 21.06 ps peak-to-peak at tt and fb_clk against ref_clk by 57.24 ps (bench ripple, tt, 1188 s side by side). The project's limit is 3 ps. The divider delay moves about 1 ps/mV, and the loop passes about half of the feedback edge's movement to the output at 10 MHz.
+
+Alternating cycles and a slow beat at fast
+   At every corner the offset and the cycle mean of vctrl alternate from one reference cycle to the next, with a period of two cycles at fast and a mix of two and three at tt and slow. At fast the alternation's amplitude beats with a period of about 35 cycles, and the mean offset follows it by about 2 ps. The fast lock run of 144 cycles therefore failed as unsettled, with the mean of the last 12 cycles 2.49 ps from the 12 before (bench loop, fast). The offsets of that run read 17.4 ps of error and 5.39 ps of wander over the last 16 cycles, and a largest spur below the reference of -34.8 dBc at 59.9 MHz, but the bench printed no figures. The cause of the alternation is not found yet.
