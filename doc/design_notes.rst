@@ -171,7 +171,39 @@ Timestep too small in the varactor
    The first all-transistor run stopped at 51 ns inside the kit varactor after 0.5 V kicks of vctrl (1.5 mA for 1 ns into the 1.5 pF C2). A larger ``itl4`` alone did not help, and trapezoidal damping (``xmu=0.45``) failed earlier inside a div_input resistor. ``abstol=1e-10 vntol=1e-5 itl4=100`` with plain trap runs through.
 
 Lock run from 300 ps
-   A 1 ns start kicks vctrl by about 1 V and leaves a long nonlinear tail, so at slow the first loop had not settled in 0.8 us. The lock run now starts with the reference 300 ps ahead of the first feedback edge and runs for a fixed count of reference cycles. The offset undershoots by about a fifth of the start error and returns with the filter zero's time constant. A first count of 96 cycles left the mean offset of the last 12 cycles 1.13 ps from the 12 before at tt and 3.74 ps at slow (bench loop), where an exponential fit gives a time constant of 25 cycles. The count is 144 cycles, and the bench fails without figures when that change exceeds 1 ps.
+   A 1 ns start kicks vctrl by about 1 V and leaves a long nonlinear tail, so at slow the first loop had not settled in 0.8 us. The lock run now starts with the reference 300 ps ahead of the first feedback edge and runs for a fixed count of reference cycles. The offset undershoots by about a fifth of the start error and returns with the filter zero's time constant. A first count of 96 cycles left the mean offset of the last 12 cycles 1.13 ps from the 12 before at tt and 3.74 ps at slow (bench loop), where an exponential fit gives a time constant of 25 cycles. The count is 144 cycles, and the bench fails without figures when that change exceeds 1 ps. With 144 cycles it is 0.36 ps at tt and 0.55 ps at slow.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Bench loop, 144 cycles from 300 ps
+        - tt
+        - slow
+        - fast
+      * - lock error, last 16 cycles (ps)
+        - 20.15
+        - 30.22
+        - not printed (unsettled)
+      * - wander, last 16 cycles (ps)
+        - 2.95
+        - 3.54
+        - not printed
+      * - settled within 10 ps after (ns)
+        - 432
+        - 608
+        - not printed
+      * - power (mW)
+        - 19.03
+        - 17.31
+        - not printed
+      * - lock band, vctrl (V)
+        - 7, 1.0528
+        - 3, 0.9496
+        - 11, not printed
+      * - short runs, miscounts and wrong-sign cycles
+        - 0, 1
+        - 0, 1
+        - not printed
 
 Charge read from the filter capacitors
    The short runs take the net pump charge of each cycle from the voltages of C1 and C2 to vdd, with the capacitances that ngspice reports for the kit MIM at the corner. The varactors put about 15 mV peak-to-peak at twice the tank frequency on vctrl, and the stepped and unstepped runs differ in tank phase, so point samples differed by up to 20 fC between the runs. The charge is averaged over eight tank periods from half a reference period after each edge.

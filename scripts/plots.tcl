@@ -71,7 +71,7 @@ set grid
 set object 1 rect from graph 0, first 3.9 to graph 1, first 4.1 fc rgb '#dddddd' fs solid 0.5 behind
 plot '[file join $scratch bands.txt]' using 2:3 with linespoints lw 1.5 pt 7 ps 0.6
 set output '[file join $root doc lock_tt.png]'
-set title 'Transistor loop at tt from a 1 ns preset error, bench loop (schematic)'
+set title 'Transistor loop at tt from a 300 ps preset error, bench loop (schematic)'
 set xlabel 'time (ns)'
 set ylabel 'fb minus ref edge (ps)'
 set y2label 'vctrl, cycle mean (V)'
