@@ -16,7 +16,7 @@ namespace eval loop {
 
     # lock run: a few hundred ps keeps the pump linear. The offset undershoots by
     # about a fifth of the start and comes back with the filter zero's time
-    # constant, about 22 reference cycles at tt and 30 at slow, so the run is
+    # constant, about 22 reference cycles at tt and 25 at slow, so the run is
     # counted long enough for that tail to fall below 1 ps.
     variable start_error 300e-12
     variable lock_cycles 144
