@@ -28,26 +28,11 @@ proc ripple::deck {name band vctrl fb_edges amplitude} {
         [loop::reference_delay $fb_edges 0] $stop $saved $vectors $supply $step]
 }
 
-# edge-by-edge difference of the runs from the window start, after a
-# straight-line fit, as peak-to-peak
 proc ripple::difference_pp {calm moved start limit what} {
-    set calm [measure::after $calm $start]
-    set moved [measure::after $moved [expr {$start - $limit}]]
-    if {[llength $moved] > 0 && abs([lindex $moved 0] - [lindex $calm 0]) > $limit && [llength $moved] > 1} {
-        set moved [lrange $moved 1 end]
+    if {[catch {measure::shift_pp $calm $moved $start $limit} result]} {
+        bench::fail "$what: $result"
     }
-    set count [expr {min([llength $calm], [llength $moved])}]
-    if {$count < 3} {
-        bench::fail "the runs give $count $what in the window"
-    }
-    set shifts {}
-    for {set index 0} {$index < $count} {incr index} {
-        lappend shifts [expr {[lindex $moved $index] - [lindex $calm $index]}]
-    }
-    if {abs([lindex $shifts 0]) > $limit} {
-        bench::fail "the rippled run's $what are [lindex $shifts 0] s off the quiet run's at the window start"
-    }
-    return [measure::tie_pp $shifts]
+    return $result
 }
 
 proc ripple::compare {quiet rippled} {

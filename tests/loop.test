@@ -208,6 +208,32 @@ test window_mean-outside {a window beyond the samples fails} -body {
     measure::window_mean {0 1 2} {0 1 2} 1 3
 } -returnCodes error -match glob -result {*outside the samples}
 
+# edge shifts between runs; a cosine over whole periods leaves the fitted line flat
+proc clock_edges {count period deviation frequency {delay 0.0}} {
+    set edges {}
+    for {set index 0} {$index < $count} {incr index} {
+        set time [expr {$index * $period}]
+        lappend edges [expr {$time + $delay + $deviation * cos(2 * acos(-1) * $frequency * $time)}]
+    }
+    return $edges
+}
+
+test shift_pp-sine {1 ps of 10 MHz shift on a 4 GHz clock gives 2 ps peak-to-peak} -body {
+    set calm [clock_edges 4000 250e-12 0 10e6]
+    set moved [clock_edges 4000 250e-12 1e-12 10e6 0.3e-12]
+    near [measure::shift_pp $calm $moved 100e-9 62.5e-12] 2e-12 0.01e-12
+} -result 1
+
+test shift_pp-slip {runs a whole period apart at the start fail} -body {
+    set calm [clock_edges 100 250e-12 0 10e6]
+    set moved [clock_edges 100 250e-12 0 10e6 120e-12]
+    measure::shift_pp $calm $moved 5e-9 62.5e-12
+} -returnCodes error -match glob -result {*apart at*}
+
+test shift_pp-short {a window with two edges fails} -body {
+    measure::shift_pp {1e-9 2e-9} {1e-9 2e-9} 0 1e-10
+} -returnCodes error -match glob -result {*2 edge pairs*}
+
 # package network
 test ripple_source-gain {the package passes almost all of 20 mV at 10 MHz} -body {
     near [bench::ripple_source 0.020 10e6] 0.019985 2e-6

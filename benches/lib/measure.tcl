@@ -534,3 +534,25 @@ proc measure::window_mean {times values start stop} {
     }
     return [expr {$sum / ($stop - $start)}]
 }
+
+# edge-by-edge shift of one run's edges against another's from a start time,
+# peak-to-peak after a straight-line fit; the first pair must lie within limit
+proc measure::shift_pp {calm moved start limit} {
+    set calm [after $calm $start]
+    set moved [after $moved [expr {$start - $limit}]]
+    if {[llength $calm] > 0 && [llength $moved] > 1 && abs([lindex $moved 0] - [lindex $calm 0]) > $limit} {
+        set moved [lrange $moved 1 end]
+    }
+    set count [expr {min([llength $calm], [llength $moved])}]
+    if {$count < 3} {
+        error "measure: shift_pp has $count edge pairs after $start s"
+    }
+    set shifts {}
+    for {set index 0} {$index < $count} {incr index} {
+        lappend shifts [expr {[lindex $moved $index] - [lindex $calm $index]}]
+    }
+    if {abs([lindex $shifts 0]) > $limit} {
+        error "measure: the edges are [lindex $shifts 0] s apart at $start s, more than $limit s"
+    }
+    return [tie_pp $shifts]
+}
