@@ -59,7 +59,7 @@ The project needs the machine's own tools: ngspice 45, xschem, the sky130A PDK u
 |---|---|
 | `cells/` | leaf cells as xschem schematics |
 | `spice/` | the coil model and the levels above the leaf cells (`vco`, `divider`, `tinmere`) |
-| `benches/` | the benches that signoff runs, and `benches/lib/measure.tcl`, the measurement code |
+| `benches/` | the benches that signoff runs, and in `benches/lib/` the measurement code (`measure.tcl`), the shared deck head, band search and package network (`bench.tcl`) and the transistor loop shared by benches loop and ripple (`transistor_loop.tcl`) |
 | `signoff/` | the configuration, the locked limits and the pending list |
 | `tests/` | tests of the measurement code |
 | `doc/` | datasheet, design review, design notes and plots |
