@@ -231,11 +231,49 @@ Preset source stalled the filter run
 Timestep too small in the varactor
    The first all-transistor run stopped at 51 ns inside the kit varactor after 0.5 V kicks of vctrl (1.5 mA for 1 ns into the 1.5 pF C2). A larger ``itl4`` alone did not help, and trapezoidal damping (``xmu=0.45``) failed earlier inside a div_input resistor. ``abstol=1e-10 vntol=1e-5 itl4=100`` with plain trap runs through.
 
-Wander at the slow corner
-   At slow the offset is still falling at 0.8 us (from -63 to -49 ps over the last 90 ns, Kvco 109 MHz/V), and the wander over the last 16 cycles is 19.5 ps against the specification's 10 ps. The loop settles more slowly there than at tt, and a run long enough to settle would exceed the run-time budget. The row stands in the pending list.
+Lock run from 300 ps
+   A 1 ns start kicks vctrl by about 1 V and leaves a long nonlinear tail, so at slow the first loop had not settled in 0.8 us. The lock run now starts with the reference 300 ps ahead of the first feedback edge and runs for a fixed count of reference cycles. The offset undershoots by about a fifth of the start error and returns with the filter zero's time constant. A first count of 96 cycles left the mean offset of the last 12 cycles 1.13 ps from the 12 before at tt and 3.74 ps at slow (bench loop), where an exponential fit gives a time constant of 25 cycles. The count is 144 cycles, and the bench fails without figures when that change exceeds 1 ps. With 144 cycles it is 0.36 ps at tt and 0.55 ps at slow.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Bench loop, 144 cycles from 300 ps
+        - tt
+        - slow
+        - fast
+      * - lock error, last 16 cycles (ps)
+        - 20.15
+        - 30.22
+        - not printed (unsettled)
+      * - wander, last 16 cycles (ps)
+        - 2.95
+        - 3.54
+        - not printed
+      * - settled within 10 ps after (ns)
+        - 432
+        - 608
+        - not printed
+      * - power (mW)
+        - 19.03
+        - 17.31
+        - not printed
+      * - lock band, vctrl (V)
+        - 7, 1.0528
+        - 3, 0.9496
+        - 11, not printed
+      * - short runs, miscounts and wrong-sign cycles
+        - 0, 1
+        - 0, 1
+        - not printed
+
+Charge read from the filter capacitors
+   The short runs take the net pump charge of each cycle from the voltages of C1 and C2 to vdd, with the capacitances that ngspice reports for the kit MIM at the corner. The varactors put about 15 mV peak-to-peak at twice the tank frequency on vctrl, and the stepped and unstepped runs differ in tank phase, so point samples differed by up to 20 fC between the runs. The charge is averaged over eight tank periods from half a reference period after each edge.
+
+Charge against the error after acquisition
+   In the ten-cycle runs from lock, one cycle at every corner moves vctrl against the phase error (bench loop, stepped 200 ps). The net charge per event alternates from cycle to cycle by 20 to 50 fC in both runs, and the alternation does not cancel in their difference because its phase follows each run's history. At tt the tenth cycle has 8.7 ps of error and -7.9 fC of net charge, at slow the tenth has 51.7 ps and -15.0 fC, and at fast the eighth has 13.2 ps and -27.5 fC. This is the alternation of the offset and vctrl that was first seen at fast, and it stands in the pending list with the subreference spur.
 
 Transistor run time
-   The all-transistor deck takes about 7.6 Newton iterations and 13.7 ms a time point, and a 0.8 us run about 31 minutes a corner on a quiet machine, against the plan's 15. In a whole signoff run, where the three corners share 8 cores with the other benches, the lock runs took 48 to 51 minutes, so the loop bench has ``minutes = 60``. The oscillator blocks take about 45% of the device evaluation time, and the kit varactor a quarter of that. The KLU solver saved only 10% on a 30 ns test, so it is not used.
+   The all-transistor deck takes about 7.6 Newton iterations and 13.7 ms a time point on a quiet machine. The 1.15 us lock run of 144 cycles took about 23 CPU-minutes at each corner, and 47 minutes at tt, 34 at slow and 45 at fast of wall time beside other runs on a shared 8-core machine, together with the two short runs and the two gain points side by side. The loop bench has ``minutes = 75`` for a whole signoff run. The oscillator blocks take about 45% of the device evaluation time, and the kit varactor a quarter of that. The KLU solver saved only 10% on a 30 ns test, so it is not used.
 
 Sub-reference pattern in lock
    In the first loop the edge offset and vctrl repeated every other reference cycle at fast and about every third cycle at tt and slow, with sidebands of -35 to -37 dBc between 36 and 62.5 MHz from the carrier. The cause was the pump's matching loop, which oscillated by itself (see Matching loop oscillated). The pattern was reproduced and cleared on a reduced loop: the phase detector, pump and filter on transistors, a behavioural oscillator of 125 MHz/V (100 at slow, 128 at fast) around 4 GHz, divided by 32 as a continuous waveform into a kit inverter, and the reference through 50 ohm. Each run starts at the lock level of vctrl and lasts 1.0 us before the fix and 1.2 us after it. The spur is the largest tone below the reference in the last 48 edge offsets after a quadratic fit is removed, taken as 20 log10(pi 4 GHz dt) for a peak deviation dt.
@@ -265,3 +303,12 @@ Sub-reference pattern in lock
         - 0.840, within 0.1 mV
 
    After the fix the largest remaining tone lies in the lowest bins (2.6 and 5.2 MHz) and is the tail of the settling. The tones before the fix sit at the oscillation frequencies of the matching loop alone at slow and tt, and at fast the 77 MHz oscillation is pulled near half the reference (59.9 MHz in the reduced loop, exactly every other cycle in the first whole loop). The whole transistor loop has not been rerun with the fixed pump.
+
+Subreference spur
+   The alternation puts spurs below the reference on the output. From the last 48 edge offsets of each lock run, with a quadratic trend removed, the largest spur is -37.19 dBc at 46.9 MHz from the carrier at tt and -33.92 dBc at 36.5 MHz at slow (bench loop), against the project's limit of -42 dBc. The spur at the reference, from the vctrl ripple at 125 MHz through the Kvco measured at the lock point, is -67.79 dBc at tt and -65.99 dBc at slow. The loop bench reads Kvco between vctrl 50 mV either side of the lock point, 139.3 MHz/V at tt, 107.8 at slow and 158.7 at fast.
+
+Supply ripple in the closed loop
+   Bench ripple runs the whole transistor loop twice from the same preset at the lock point, quiet and with 20 mV at 10 MHz on the die through the package network of bench dj, for 450 ns at a 2.5 ps step. After a straight-line fit, the output edges of the two runs differ by 21.06 ps peak-to-peak at tt and fb_clk against ref_clk by 57.24 ps (bench ripple, tt, 1188 s side by side). The project's limit is 3 ps. The divider delay moves about 1 ps/mV, and the loop passes about half of the feedback edge's movement to the output at 10 MHz.
+
+Alternating cycles and a slow beat at fast
+   At every corner the offset and the cycle mean of vctrl alternate from one reference cycle to the next, with a period of two cycles at fast and a mix of two and three at tt and slow. At fast the alternation's amplitude beats with a period of about 35 cycles, and the mean offset follows it by about 2 ps. The fast lock run of 144 cycles therefore failed as unsettled, with the mean of the last 12 cycles 2.49 ps from the 12 before (bench loop, fast). The offsets of that run read 17.4 ps of error and 5.39 ps of wander over the last 16 cycles, and a largest spur below the reference of -34.8 dBc at 59.9 MHz, but the bench printed no figures. The cause of the alternation is not found yet.

@@ -62,6 +62,7 @@ The project needs the machine's own tools: ngspice 45, xschem, Icarus Verilog 13
 | `spice/` | the coil model and the levels above the leaf cells (`vco`, `divider`, `tinmere`) |
 | `rtl/` | the controller `tinmere_ctrl` in SystemVerilog |
 | `benches/` | the benches that signoff runs, `benches/lib/measure.tcl`, the measurement code, and `benches/logic/`, the controller's testbench and behavioural loop |
+| `benches/` | the benches that signoff runs, and in `benches/lib/` the measurement code (`measure.tcl`), the shared deck head, band search and package network (`bench.tcl`) and the transistor loop shared by benches loop and ripple (`transistor_loop.tcl`) |
 | `signoff/` | the configuration, the locked limits and the pending list |
 | `tests/` | tests of the measurement code, the logic bench's cases and band tables (`tests/cases/`) and the planted faults (`tests/faults/`) |
 | `doc/` | datasheet, design review, design notes and plots |
