@@ -21,8 +21,8 @@ proc ripple::deck {name band vctrl fb_edges amplitude} {
     variable periods
     variable step
     set stop [expr {($onset_periods + $periods) / $frequency}]
-    set saved "v(ref_clk) v(fb_clk) v(clk_p) v(clk_n) v(vdd)"
-    set vectors "v(ref_clk) v(fb_clk) v(clk_p)-v(clk_n) v(vdd)"
+    set saved "v(xtop.ref_pfd) v(fb_clk) v(clk_p) v(clk_n) v(vdd)"
+    set vectors "v(xtop.ref_pfd) v(fb_clk) v(clk_p)-v(clk_n) v(vdd)"
     set supply [bench::supply_network $amplitude $frequency]
     return [loop::closed_deck "tinmere whole loop, $name supply, band $band" $band $vctrl \
         [loop::reference_delay $fb_edges 0] $stop $saved $vectors $supply $step]

@@ -32,6 +32,9 @@ namespace eval loop {
     variable sign_floor 0.5e-12
     variable charge_periods 8
 
+    # ref_clk port to the phase detector's ref input, measured at the corner
+    variable path_delay 0.0
+
     variable searched
     array set searched {}
     variable checked
@@ -179,7 +182,37 @@ proc loop::find_operating_point {} {
     if {[llength $fb_edges] < 2} {
         bench::fail "the divider gave [llength $fb_edges] edges in the check run"
     }
+    variable path_delay [reference_path_delay]
+    bench::note [format "reference path delay %.1f ps" [expr {$path_delay * 1e12}]]
     return [list $band $vctrl $fb_edges]
+}
+
+# the reference path loaded by the phase detector's ref input, with the top
+# level's wire loads, driven as the closed decks drive ref_clk
+proc loop::reference_path_delay {} {
+    variable edge
+    variable ref_period
+    set vdd $bench::vdd
+    set stop [expr {3 * $ref_period}]
+    set text [bench::deck_head "tinmere reference path delay" {spice/divider.spice} "method=trap"]
+    append text "vsupply vdd 0 {vdd}\n"
+    append text "vground vss 0 0\n"
+    set high [expr {$ref_period / 2 - $edge}]
+    append text "vref ref_source 0 pulse(0 {vdd} 2n [bench::volts $edge] [bench::volts $edge] [bench::volts $high] [bench::volts $ref_period])\n"
+    append text "rref_source ref_source ref_clk 50\n"
+    append text "xrefpath ref_clk ref_pfd vdd vss ref_path\n"
+    append text "xpfd ref_pfd vss up upb dn dnb wide vdd vss pfd\n"
+    append text "cwref ref_clk vss 10f\n"
+    append text "cwref_pfd ref_pfd vss 15f\n"
+    append text [control $stop "v(ref_clk) v(ref_pfd)" "v(ref_clk) v(ref_pfd)"]
+    set table [bench::simulate reference_path $text $stop 3]
+    lassign $table times port detector
+    set sent [measure::crossings $times $port [expr {$vdd / 2}] rise]
+    set arrived [measure::crossings $times $detector [expr {$vdd / 2}] rise]
+    if {[llength $sent] < 2 || [llength $arrived] < 2} {
+        bench::fail "the reference path gave [llength $arrived] edges for [llength $sent]"
+    }
+    return [expr {[lindex $arrived 1] - [lindex $sent 1]}]
 }
 
 # capacitors of loop_filter as instance, filter-side node and vdd-side node
@@ -244,10 +277,12 @@ proc loop::closed_deck {title band vctrl ref_delay stop saved vectors {supply ""
     return $text
 }
 
-# reference edge midpoint a given time ahead of the check run's first feedback edge
+# reference edge midpoint at the phase detector a given time ahead of the check
+# run's first feedback edge
 proc loop::reference_delay {fb_edges ahead} {
     variable edge
-    return [expr {[lindex $fb_edges 0] - $ahead - $edge / 2}]
+    variable path_delay
+    return [expr {[lindex $fb_edges 0] - $ahead - $path_delay - $edge / 2}]
 }
 
 proc loop::lock_stop {fb_edges ahead} {
@@ -258,7 +293,7 @@ proc loop::lock_stop {fb_edges ahead} {
 
 proc loop::lock_deck {band vctrl fb_edges} {
     variable start_error
-    set vectors "v(ref_clk) v(fb_clk) v(xtop.vctrl) i(vsupply)"
+    set vectors "v(xtop.ref_pfd) v(fb_clk) v(xtop.vctrl) i(vsupply)"
     return [closed_deck "tinmere closed loop, band $band" $band $vctrl \
         [reference_delay $fb_edges $start_error] [lock_stop $fb_edges $start_error] $vectors $vectors]
 }
@@ -272,8 +307,8 @@ proc loop::short_stop {fb_edges} {
 # short run from lock with the reference a given time early; saves the tank,
 # the clocks and each filter capacitor's voltage, and prints the capacitances
 proc loop::short_deck {name band vctrl fb_edges ahead capacitors} {
-    set saved "v(ref_clk) v(fb_clk) v(xtop.tank_p) v(xtop.tank_n) v(vdd)"
-    set vectors "v(ref_clk) v(fb_clk) v(xtop.tank_p)-v(xtop.tank_n)"
+    set saved "v(xtop.ref_pfd) v(fb_clk) v(xtop.tank_p) v(xtop.tank_n) v(vdd)"
+    set vectors "v(xtop.ref_pfd) v(fb_clk) v(xtop.tank_p)-v(xtop.tank_n)"
     set printed {}
     foreach {capacitor node return} $capacitors {
         set path [filter_path $node]
