@@ -6,10 +6,11 @@ CONFIG := signoff/tinmere.toml
 
 cells := $(patsubst cells/%.sch,%,$(wildcard cells/*.sch))
 netlists := $(patsubst %,build/cells/%.spice,$(cells))
+models := $(patsubst model/%.va,build/model/%.osdi,$(wildcard model/*.va))
 
-.PHONY: all netlists unit test loop plots clean
+.PHONY: all netlists model unit test loop plots clean
 
-all: netlists
+all: netlists model
 
 netlists: $(netlists)
 
@@ -20,6 +21,12 @@ build/cells/%.spice: cells/%.sch | build/xschem/.xschem
 	  -o build/cells -N $*.spice $<
 	@test -s $@ || { echo "xschem wrote no netlist for $*"; exit 1; }
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt line"; exit 1; }
+
+model: $(models)
+
+build/model/%.osdi: model/%.va
+	@mkdir -p build/model
+	openvaf $< -o $@
 
 build/xschem/.xschem:
 	mkdir -p $@ build/cells

@@ -1,0 +1,341 @@
+namespace eval model {
+    variable pi [expr {acos(-1)}]
+    variable root [file normalize [file join [file dirname [info script]] .. ..]]
+
+    # first reference edge of a model run, late enough for the first feedback
+    # edge to land before it or after it
+    variable first_reference 6e-9
+    variable pump_edge 20e-12
+}
+
+proc model::number {value what} {
+    if {![string is double -strict $value]} {
+        error "model: $what is '$value', not a number"
+    }
+    return $value
+}
+
+# solve a small dense system by elimination with partial pivoting
+proc model::solve {matrix vector} {
+    set size [llength $vector]
+    for {set row 0} {$row < $size} {incr row} {
+        lset matrix $row [concat [lindex $matrix $row] [lindex $vector $row]]
+    }
+    for {set column 0} {$column < $size} {incr column} {
+        set pivot $column
+        for {set row $column} {$row < $size} {incr row} {
+            if {abs([lindex $matrix $row $column]) > abs([lindex $matrix $pivot $column])} {
+                set pivot $row
+            }
+        }
+        if {abs([lindex $matrix $pivot $column]) < 1e-300} {
+            error "model: singular system in a fit"
+        }
+        set swap [lindex $matrix $pivot]
+        lset matrix $pivot [lindex $matrix $column]
+        lset matrix $column $swap
+        for {set row 0} {$row < $size} {incr row} {
+            if {$row == $column} continue
+            set factor [expr {[lindex $matrix $row $column] / [lindex $matrix $column $column]}]
+            set updated {}
+            foreach a [lindex $matrix $row] b [lindex $matrix $column] {
+                lappend updated [expr {$a - $factor * $b}]
+            }
+            lset matrix $row $updated
+        }
+    }
+    set result {}
+    for {set row 0} {$row < $size} {incr row} {
+        lappend result [expr {[lindex $matrix $row end] / [lindex $matrix $row $row]}]
+    }
+    return $result
+}
+
+# tank capacitance from frequency for a fixed inductance
+proc model::capacitance_at {inductance frequency} {
+    variable pi
+    return [expr {1.0 / (pow(2 * $pi * $frequency, 2) * $inductance)}]
+}
+
+# least-squares cubic C(x) = c0 + c1 x + c2 x^2 + c3 x^3, x = vctrl - vmid
+proc model::fit_band {inductance vmid vctrls frequencies} {
+    if {[llength $vctrls] != [llength $frequencies]} {
+        error "model: [llength $vctrls] control voltages against [llength $frequencies] frequencies"
+    }
+    if {[llength $vctrls] < 4} {
+        error "model: a cubic needs four tuning points or more, got [llength $vctrls]"
+    }
+    set normal {{0 0 0 0} {0 0 0 0} {0 0 0 0} {0 0 0 0}}
+    set right {0 0 0 0}
+    foreach vctrl $vctrls frequency $frequencies {
+        number $vctrl "a control voltage"
+        if {[number $frequency "a frequency"] <= 0} {
+            error "model: frequency $frequency at $vctrl V"
+        }
+        set x [expr {$vctrl - $vmid}]
+        # scaled to pF to keep the normal equations well conditioned
+        set y [expr {1e12 * [capacitance_at $inductance $frequency]}]
+        set powers [list 1.0 $x [expr {$x * $x}] [expr {$x * $x * $x}]]
+        for {set i 0} {$i < 4} {incr i} {
+            for {set j 0} {$j < 4} {incr j} {
+                lset normal $i $j [expr {[lindex $normal $i $j] + [lindex $powers $i] * [lindex $powers $j]}]
+            }
+            lset right $i [expr {[lindex $right $i] + [lindex $powers $i] * $y}]
+        }
+    }
+    set coefficients {}
+    foreach value [solve $normal $right] {
+        lappend coefficients [expr {$value * 1e-12}]
+    }
+    return $coefficients
+}
+
+proc model::capacitance {coefficients x} {
+    lassign $coefficients c0 c1 c2 c3
+    return [expr {$c0 + $x * ($c1 + $x * ($c2 + $x * $c3))}]
+}
+
+proc model::frequency {inductance coefficients vmid vctrl} {
+    variable pi
+    set capacitance [capacitance $coefficients [expr {$vctrl - $vmid}]]
+    if {$capacitance <= 0} {
+        error "model: fitted capacitance is $capacitance F at $vctrl V"
+    }
+    return [expr {1.0 / (2 * $pi * sqrt($inductance * $capacitance))}]
+}
+
+# df/dv = -f/(2C) dC/dv
+proc model::kvco {inductance coefficients vmid vctrl} {
+    lassign $coefficients c0 c1 c2 c3
+    set x [expr {$vctrl - $vmid}]
+    set slope [expr {$c1 + 2 * $c2 * $x + 3 * $c3 * $x * $x}]
+    set frequency [frequency $inductance $coefficients $vmid $vctrl]
+    return [expr {-$frequency * $slope / (2 * [capacitance $coefficients $x])}]
+}
+
+# vctrl for a frequency within low to high, by bisection on the fitted curve
+proc model::vctrl_for {inductance coefficients vmid target low high} {
+    set f_low [expr {[frequency $inductance $coefficients $vmid $low] - $target}]
+    set f_high [expr {[frequency $inductance $coefficients $vmid $high] - $target}]
+    if {$f_low * $f_high > 0} {
+        error [format "model: %.4f GHz lies outside the fitted band between %.3f and %.3f V" [expr {$target / 1e9}] $low $high]
+    }
+    for {set round 0} {$round < 60} {incr round} {
+        set middle [expr {0.5 * ($low + $high)}]
+        set f_middle [expr {[frequency $inductance $coefficients $vmid $middle] - $target}]
+        if {$f_middle * $f_low > 0} {
+            set low $middle
+            set f_low $f_middle
+        } else {
+            set high $middle
+        }
+    }
+    return [expr {0.5 * ($low + $high)}]
+}
+
+# open-loop gain of the pump, filter, oscillator and divider with a pure delay,
+# as magnitude and phase in degrees at an angular frequency
+proc model::open_loop {loop omega} {
+    variable pi
+    dict with loop {}
+    set ctotal [expr {$c1 + $c2}]
+    set cseries [expr {$c1 * $c2 / $ctotal}]
+    set magnitude [expr {$icp * $kvco / ($divide * $omega * $omega * $ctotal)
+        * hypot(1.0, $omega * $r * $c1) / hypot(1.0, $omega * $r * $cseries)}]
+    set phase [expr {-180.0 + (atan($omega * $r * $c1) - atan($omega * $r * $cseries) - $omega * $delay) * 180 / $pi}]
+    return [list $magnitude $phase]
+}
+
+# unity-gain frequency in Hz and phase margin in degrees; the magnitude falls
+# monotonically, so bisection on a log scale finds the one crossing
+proc model::bandwidth_margin {loop} {
+    variable pi
+    foreach key {kvco icp r c1 c2 delay divide} {
+        if {![dict exists $loop $key]} {
+            error "model: the loop has no $key"
+        }
+        if {[number [dict get $loop $key] $key] < 0 || ($key ne "delay" && [dict get $loop $key] == 0)} {
+            error "model: loop $key is [dict get $loop $key]"
+        }
+    }
+    set low [expr {2 * $pi * 1e3}]
+    set high [expr {2 * $pi * 1e10}]
+    if {[lindex [open_loop $loop $low] 0] < 1 || [lindex [open_loop $loop $high] 0] > 1} {
+        error "model: loop gain does not cross unity between 1 kHz and 10 GHz"
+    }
+    for {set round 0} {$round < 100} {incr round} {
+        set middle [expr {sqrt($low * $high)}]
+        if {[lindex [open_loop $loop $middle] 0] > 1} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    set omega [expr {sqrt($low * $high)}]
+    return [list [expr {$omega / (2 * $pi)}] [expr {180.0 + [lindex [open_loop $loop $omega] 1]}]]
+}
+
+# a vctrl ripple of amplitude A at fref gives sidebands of Kvco A / (2 fref)
+proc model::spur_dbc {kvco amplitude fref} {
+    foreach {value what} [list $kvco Kvco $amplitude "ripple amplitude" $fref fref] {
+        if {[number $value $what] <= 0} {
+            error "model: $what is $value"
+        }
+    }
+    return [expr {20 * log10($kvco * $amplitude / (2 * $fref))}]
+}
+
+# edge time, offset and cycle-mean vctrl, one line per feedback edge
+proc model::read_transient {path} {
+    if {[catch {measure::read_table $path 3} columns]} {
+        error "model: $columns"
+    }
+    lassign $columns times offsets levels
+    if {[llength $times] < 20} {
+        error "model: $path holds [llength $times] edges, too few for a settling time"
+    }
+    foreach earlier [lrange $times 0 end-1] later [lrange $times 1 end] {
+        if {$later <= $earlier} {
+            error "model: edge times in $path do not increase at $later s"
+        }
+    }
+    return [list $times $offsets $levels]
+}
+
+# times after the first edge at which the offset, taken from its settled mean
+# over the last window edges, first falls within each fraction of its start
+proc model::settle_times {times offsets fractions {window 16}} {
+    if {[llength $times] != [llength $offsets] || [llength $times] < 2 * $window} {
+        error "model: settling needs [expr {2 * $window}] edges or more with one offset each"
+    }
+    set settled 0.0
+    foreach offset [lrange $offsets end-[expr {$window - 1}] end] {
+        set settled [expr {$settled + $offset / $window}]
+    }
+    set start [expr {abs([lindex $offsets 0] - $settled)}]
+    if {$start < 1e-12} {
+        error "model: the run starts at its settled offset, no step to follow"
+    }
+    set origin [lindex $times 0]
+    set result {}
+    foreach fraction $fractions {
+        set level [expr {$fraction * $start}]
+        set found ""
+        set previous_time $origin
+        set previous $start
+        foreach time $times offset $offsets {
+            set error [expr {abs($offset - $settled)}]
+            if {$error <= $level} {
+                # linear between the last edge above the level and this one
+                set found [expr {$previous_time + ($time - $previous_time) * ($previous - $level) / ($previous - $error)}]
+                break
+            }
+            set previous_time $time
+            set previous $error
+        }
+        if {$found eq ""} {
+            error [format "model: the error never falls to %.2f of its %.1f ps start" $fraction [expr {$start * 1e12}]]
+        }
+        lappend result [expr {$found - $origin}]
+    }
+    return $result
+}
+
+# larger relative difference of the model's settling times from the transistors'
+proc model::agreement_pct {model_times transistor_times} {
+    if {[llength $model_times] != [llength $transistor_times] || [llength $model_times] == 0} {
+        error "model: [llength $model_times] model times against [llength $transistor_times] transistor times"
+    }
+    set worst 0.0
+    foreach ours $model_times theirs $transistor_times {
+        if {[number $theirs "a transistor settling time"] <= 0} {
+            error "model: transistor settling time $theirs"
+        }
+        number $ours "a model settling time"
+        set worst [expr {max($worst, abs($ours - $theirs) / $theirs)}]
+    }
+    return [expr {100.0 * $worst}]
+}
+
+# the fitted loop's deck from a band, a preset vctrl and a start offset of
+# fb minus ref at the first feedback edge
+proc model::step_deck {fit state stop step} {
+    variable first_reference
+    variable pump_edge
+    variable root
+    dict with state {}
+    set fref [dict get $fit fref]
+    set period [expr {1.0 / $fref}]
+    set crossing [expr {$first_reference + $start_error - [dict get $fit divider_delay]}]
+    set phase0 [expr {-$fref * $crossing - floor(-$fref * $crossing)}]
+
+    set text "* tinmere behavioural loop, band $band from [format %.4f $vctrl] V, start offset [format %.1f [expr {$start_error * 1e12}]] ps\n"
+    append text ".option num_threads=1 method=trap\n"
+    set parameters [list phase0 $phase0 pump_edge $pump_edge]
+    foreach key {inductance vdd vmid fref divide centre r c1 c2 i_up i_dn up_delay dn_delay overlap divider_delay} {
+        lappend parameters $key [dict get $fit $key]
+    }
+    foreach name {below fitted above} {
+        foreach index {0 1 2 3} value [dict get $fit $name] {
+            lappend parameters $name$index $value
+        }
+    }
+    foreach {name value} $parameters {
+        append text ".param $name=[format %.10g $value]\n"
+    }
+    append text ".include [file join $root model loop.sp]\n\n"
+
+    append text "vsupply vdd 0 {vdd}\n"
+    for {set bit 0} {$bit < 4} {incr bit} {
+        append text "vb$bit b$bit 0 [expr {($band >> $bit) & 1 ? "{vdd}" : "0"}]\n"
+    }
+    append text "vpreset preset 0 0\nvpump_en pump_en 0 {vdd}\n"
+    set high [expr {$period / 2 - 1e-12}]
+    append text "vref ref 0 pulse(0 {vdd} [format %.6g [expr {$first_reference - 0.5e-12}]] 1p 1p [format %.6g $high] [format %.6g $period])\n"
+    append text ".ic v(vctrl)=[format %.6g $vctrl] v(c1_top)=[format %.6g $vctrl]\n"
+
+    append text "\n.control\n"
+    foreach module {vco loop_filter charge_pump} {
+        append text "pre_osdi [file join $root build model $module.osdi]\n"
+    }
+    append text "set num_threads=1\nset wr_singlescale\nsave v(ref) v(fb) v(vctrl)\n"
+    append text "tran [format %.6g $step] [format %.6g $stop] 0 [format %.6g $step]\n"
+    append text "wrdata @data@ v(ref) v(fb) v(vctrl)\nquit\n.endc\n.end\n"
+    return $text
+}
+
+# feedback edges of a model run as the transient file lists them: the divided
+# phase's crossing plus the divider's delay, against the nearest reference edge
+proc model::step_edges {table vdd divider_delay} {
+    lassign $table times ref fb levels
+    set half [expr {$vdd / 2}]
+    set ref_edges [measure::crossings $times $ref $half rise]
+    set fb_edges {}
+    foreach edge [measure::crossings $times $fb $half rise] {
+        lappend fb_edges [expr {$edge + $divider_delay}]
+    }
+    set fb_edges [measure::after $fb_edges [lindex $ref_edges 0]]
+    if {[llength $fb_edges] < 2} {
+        error "model: the model run gave [llength $fb_edges] feedback edges"
+    }
+    set offsets [measure::edge_offsets $ref_edges $fb_edges]
+    set means [measure::cycle_means $times $levels $fb_edges]
+    return [list [lrange $fb_edges 1 end] [lrange $offsets 1 end] $means]
+}
+
+# the fitted model from the transistor run's start state against that run's
+# transient file; returns the larger relative difference in percent and the
+# times to a half and a fifth of both
+proc model::agreement {fit state path step} {
+    lassign [read_transient $path] times offsets levels
+    set span [expr {[lindex $times end] - [lindex $times 0]}]
+    set stop [expr {$model::first_reference + $span + 3.0 / [dict get $fit fref]}]
+    set table [bench::simulate model_step [step_deck $fit $state $stop $step] $stop 4]
+    lassign [step_edges $table [dict get $fit vdd] [dict get $fit divider_delay]] model_times model_offsets
+    set model_times [lrange $model_times 0 [expr {[llength $times] - 1}]]
+    set model_offsets [lrange $model_offsets 0 [expr {[llength $times] - 1}]]
+
+    set model_settling [settle_times $model_times $model_offsets {0.5 0.2}]
+    set transistor_settling [settle_times $times $offsets {0.5 0.2}]
+    return [list [agreement_pct $model_settling $transistor_settling] $model_settling $transistor_settling]
+}

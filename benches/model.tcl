@@ -1,0 +1,558 @@
+source [file join [file dirname [info script]] lib measure.tcl]
+source [file join [file dirname [info script]] lib bench.tcl]
+source [file join [file dirname [info script]] lib model.tcl]
+
+set mode [lindex $argv 0]
+if {[llength $argv] != 1 || $mode ni {model loop}} {
+    puts stderr "usage: tclsh benches/model.tcl model|loop"
+    exit 1
+}
+bench::setup $mode
+
+namespace eval blocks {
+    variable vdd $bench::vdd
+    variable vmid [expr {$bench::vdd / 2}]
+    variable levels {spice/coil.spice spice/vco.spice spice/divider.spice spice/tinmere.spice}
+
+    variable target 4.0e9
+    variable fref 125e6
+    variable ref_period 8e-9
+    variable divide 32
+    variable inductance 1.2e-9
+    variable step 5e-12
+    variable edge 70e-12
+    variable release 5e-9
+    variable settle 4e-9
+    variable search_stop 14e-9
+    variable divider_stop 24e-9
+    variable tuning_points {-0.4 -0.2 0.0 0.2 0.4}
+    variable range 0.4
+    variable lock_window 36e6
+
+    variable pump_step 80e-12
+    variable pump_edge 80e-12
+    variable ripple_cycles 8
+
+    variable parallel 1
+
+    variable frequencies
+    array set frequencies {}
+}
+
+# decks side by side, at most parallel at once; tables in the order given
+proc blocks::simulate_batches {runs columns} {
+    variable parallel
+    set tables {}
+    while {[llength $runs] > 0} {
+        set batch [lrange $runs 0 [expr {3 * $parallel - 1}]]
+        set runs [lrange $runs [expr {3 * $parallel}] end]
+        lappend tables {*}[bench::simulate_all $batch $columns]
+    }
+    return $tables
+}
+
+proc blocks::deck_head {title} {
+    variable levels
+    set text [bench::deck_head $title $levels "method=trap abstol=1e-10 vntol=1e-5 itl4=100"]
+    append text "vsupply vdd 0 {vdd}\n"
+    append text "vground vss 0 0\n"
+    append text "iibias vdd ibias 20u\n\n"
+    return $text
+}
+
+proc blocks::control {analysis saved vectors} {
+    set text "\n.control\n"
+    append text "set num_threads=1\n"
+    append text "set wr_singlescale\n"
+    append text "save $saved\n"
+    append text "$analysis\n"
+    append text "wrdata @data@ $vectors\n"
+    append text "quit\n"
+    append text ".endc\n.end\n"
+    return $text
+}
+
+# band pins, enable and divider reset as the logic drives them, through 1 kohm
+proc blocks::pins {band} {
+    variable release
+    variable edge
+    set levels {}
+    for {set bit 0} {$bit < 4} {incr bit} {
+        lappend levels b$bit [expr {($band >> $bit) & 1 ? "{vdd}" : "0"}]
+    }
+    lappend levels en "{vdd}" fast 0
+    lappend levels rst_n "pwl(0 0 [bench::volts $release] 0 [bench::volts [expr {$release + $edge}]] {vdd})"
+    set text ""
+    foreach {pin level} $levels {
+        append text "v$pin ${pin}_drive 0 $level\n"
+        append text "r$pin ${pin}_drive $pin 1k\n"
+    }
+    return "$text\n"
+}
+
+# oscillator with bias, buffer and divider, vctrl held, at the loop's 5 ps step
+proc blocks::oscillator_deck {band vctrl stop vectors} {
+    variable vdd
+    variable step
+    set text [deck_head "tinmere oscillator, band $band at [bench::volts $vctrl] V"]
+    append text "xoscillator vdd vss ibias vctrl vmid tank_p tank_n clk_p clk_n fb_clk b0 b1 b2 b3 en fast rst_n tinmere_oscillator\n"
+    append text "cload_p clk_p vss 150f\n"
+    append text "cload_n clk_n vss 150f\n"
+    append text "vhold vctrl 0 [bench::volts $vctrl]\n\n"
+    append text [pins $band]
+    append text ".ic v(tank_p)=[bench::volts [expr {$vdd + 0.02}]] v(tank_n)=[bench::volts [expr {$vdd - 0.02}]]\n"
+    set analysis "tran [bench::volts $step] [bench::volts $stop] 0 [bench::volts $step]"
+    set saved [lsearch -all -inline -not -exact [concat {v(tank_p) v(tank_n)} $vectors] "v(tank_p)-v(tank_n)"]
+    append text [control $analysis [join $saved] [join $vectors]]
+    return $text
+}
+
+proc blocks::tank_frequency {table} {
+    variable settle
+    lassign $table times tank
+    set edges [measure::after [measure::crossings $times $tank 0 rise] $settle]
+    if {[llength $edges] < 20} {
+        bench::fail "[llength $edges] tank cycles, the oscillator did not start"
+    }
+    return [measure::frequency $edges]
+}
+
+proc blocks::run_name {band vctrl} {
+    return [format "oscillator_b%02d_%s" $band [string map {. p - m} [format %.4f $vctrl]]]
+}
+
+# tuning points two at a time, each run once
+proc blocks::measure_points {points} {
+    variable frequencies
+    variable search_stop
+    set missing {}
+    foreach {band vctrl} $points {
+        set key "$band,[format %.4f $vctrl]"
+        if {![info exists frequencies($key)] && $key ni $missing} {
+            lappend missing $key
+        }
+    }
+    set runs {}
+    foreach key $missing {
+        lassign [split $key ,] band vctrl
+        lappend runs [run_name $band $vctrl] [oscillator_deck $band $vctrl $search_stop {"v(tank_p)-v(tank_n)"}] $search_stop
+    }
+    foreach key $missing table [simulate_batches $runs 2] {
+        set frequencies($key) [tank_frequency $table]
+        lassign [split $key ,] band vctrl
+        bench::note [format "band %d at %.4f V runs at %.4f GHz" $band $vctrl [expr {$frequencies($key) / 1e9}]]
+    }
+}
+
+proc blocks::band_frequency {band vctrl} {
+    variable frequencies
+    measure_points [list $band $vctrl]
+    return $frequencies($band,[format %.4f $vctrl])
+}
+
+# the locked band as the search finds it, and the cubic of it and its neighbours
+proc blocks::tuning {} {
+    variable vmid
+    variable target
+    variable tuning_points
+    variable inductance
+    variable frequencies
+    set band [bench::search_band blocks::band_frequency $vmid $target]
+    set centre [expr {min(max($band, 1), 14)}]
+
+    set points {}
+    foreach code [list [expr {$centre - 1}] $centre [expr {$centre + 1}]] {
+        foreach offset $tuning_points {
+            lappend points $code [expr {$vmid + $offset}]
+        }
+    }
+    measure_points $points
+
+    set fits [dict create band $band centre $centre]
+    foreach code [list [expr {$centre - 1}] $centre [expr {$centre + 1}]] name {below fitted above} {
+        set vctrls {}
+        set measured {}
+        foreach offset $tuning_points {
+            set vctrl [expr {$vmid + $offset}]
+            lappend vctrls $vctrl
+            lappend measured $frequencies($code,[format %.4f $vctrl])
+        }
+        if {[catch {model::fit_band $inductance $vmid $vctrls $measured} coefficients]} {
+            bench::fail $coefficients
+        }
+        set residual 0.0
+        foreach vctrl $vctrls frequency $measured {
+            set residual [expr {max($residual, abs([model::frequency $inductance $coefficients $vmid $vctrl] - $frequency))}]
+        }
+        bench::note [format "band %d fitted with C %.4f pF at vmid, worst residual %.3f MHz" \
+            $code [expr {[lindex $coefficients 0] * 1e12}] [expr {$residual / 1e6}]]
+        dict set fits $name $coefficients
+    }
+    return $fits
+}
+
+# delay of each stage from its input crossing to its output edge, summed from
+# the tank to fb_clk; a stage's delay must stay below half its input period
+proc blocks::divider_delay {band vctrl} {
+    variable vdd
+    variable divider_stop
+    variable release
+    set nodes {xoscillator.xdivider.clk_tank xoscillator.xdivider.clk_half}
+    foreach stage {q1 q2 q3 q4} {
+        lappend nodes xoscillator.xdivider.xcounter.$stage
+    }
+    lappend nodes fb_clk
+    set saved [list "v(tank_p)-v(tank_n)"]
+    foreach node $nodes {
+        lappend saved "v($node)"
+    }
+    set table [bench::simulate divider [oscillator_deck $band $vctrl $divider_stop $saved] $divider_stop [expr {[llength $saved] + 1}]]
+    set times [lindex $table 0]
+
+    set inputs [measure::crossings $times [lindex $table 1] 0 rise]
+    set inputs [lsort -real [concat $inputs [measure::crossings $times [lindex $table 1] 0 fall]]]
+    set total 0.0
+    set column 2
+    foreach node $nodes {
+        set values [lindex $table $column]
+        set outputs [measure::after [measure::crossings $times $values [expr {$vdd / 2}] rise] [expr {$release + 2e-9}]]
+        if {[llength $outputs] < 2} {
+            bench::fail "divider node $node has [llength $outputs] rising edges after reset"
+        }
+        set delays {}
+        foreach output $outputs {
+            lassign [measure::bracket $inputs $output] low high
+            set before [expr {[lindex $inputs $high] <= $output ? [lindex $inputs $high] : [lindex $inputs $low]}]
+            if {$before > $output} continue
+            lappend delays [expr {$output - $before}]
+        }
+        set stage_delay [expr {[tcl::mathop::+ {*}$delays] / [llength $delays]}]
+        set total [expr {$total + $stage_delay}]
+        set inputs [lsort -real [concat [measure::crossings $times $values [expr {$vdd / 2}] rise] \
+            [measure::crossings $times $values [expr {$vdd / 2}] fall]]]
+        incr column
+    }
+    bench::note [format "divider delay from the tank to fb_clk %.1f ps" [expr {$total * 1e12}]]
+    return $total
+}
+
+# phase detector and pump fed through 1 kohm, vmid from the bias cell
+proc blocks::pump_head {title} {
+    set text [deck_head $title]
+    append text "xbias ibias en fast vtg vvar_a vvar_b vvar_c vsw vmid vdd vss vco_bias\n"
+    append text "xpfd ref fb up upb dn dnb vdd vss pfd\n"
+    append text "xpump up upb dn dnb en trim0 trim1 vmid vctrl vdd vss charge_pump\n"
+    append text "ven en 0 {vdd}\nvfast fast 0 0\nvtrim0 trim0 0 {vdd}\nvtrim1 trim1 0 0\nvpreset preset 0 0\n"
+    return $text
+}
+
+proc blocks::clocks {ref_delay fb_delay period} {
+    variable pump_edge
+    set high [expr {$period / 2 - $pump_edge}]
+    set text ""
+    foreach {name delay} [list ref $ref_delay fb $fb_delay] {
+        append text "v${name}clk ${name}_source 0 pulse(0 {vdd} [bench::volts $delay] [bench::volts $pump_edge] [bench::volts $pump_edge] [bench::volts $high] [bench::volts $period])\n"
+        append text "r${name}clk ${name}_source $name 1k\n"
+    }
+    return $text
+}
+
+# net pump charge in the fifth cycle against the fb offset, with vctrl held
+proc blocks::charge_deck {vctrl shift} {
+    variable ref_period
+    variable pump_step
+    set text [pump_head "tinmere phase detector and pump, fb shifted $shift steps"]
+    append text [clocks 2e-9 [expr {2e-9 + $shift * $pump_step}] $ref_period]
+    append text "xfilter vctrl preset vmid vdd vss loop_filter\n"
+    append text "vhold vctrl 0 [bench::volts $vctrl]\n"
+    set stop [expr {4.8 * $ref_period}]
+    append text [control "tran 5p [bench::volts $stop] 0 5p" "v(ref) v(fb) v(up) v(dn) i(vhold)" "v(ref) v(fb) v(up) v(dn) i(vhold)"]
+    return $text
+}
+
+proc blocks::current_deck {vctrl sign} {
+    set late [expr {300e-9 * (1 + $sign)}]
+    set early [expr {300e-9 * (1 - $sign)}]
+    set text [pump_head "tinmere pump current, [expr {$sign > 0 ? "up" : "dn"}] alone"]
+    append text [clocks [expr {$early + 2e-9}] [expr {$late + 2e-9}] 1e-6]
+    append text "xfilter vctrl preset vmid vdd vss loop_filter\n"
+    append text "vhold vctrl 0 [bench::volts $vctrl]\n"
+    append text [control "tran 1n 200n" "i(vhold)" "i(vhold)"]
+    return $text
+}
+
+proc blocks::pump {vctrl} {
+    variable vdd
+    variable ref_period
+    variable pump_step
+
+    set runs {}
+    foreach shift {-1 0 1} {
+        lappend runs charge_$shift [charge_deck $vctrl $shift] [expr {4.8 * $ref_period}]
+    }
+    set tables [simulate_batches $runs 6]
+    set offsets {}
+    set charges {}
+    set start [expr {3.75 * $ref_period}]
+    foreach shift {-1 0 1} table $tables {
+        lassign $table times ref fb up dn current
+        set charge 0.0
+        foreach t0 [lrange $times 0 end-1] t1 [lrange $times 1 end] i0 [lrange $current 0 end-1] i1 [lrange $current 1 end] {
+            if {$t0 < $start} continue
+            set charge [expr {$charge + 0.5 * ($i0 + $i1) * ($t1 - $t0)}]
+        }
+        lappend offsets [expr {$shift * $pump_step}]
+        lappend charges $charge
+        if {$shift == 0} {
+            set half [expr {$vdd / 2}]
+            set after [expr {3 * $ref_period}]
+            foreach {name wave direction} [list ref $ref rise fb $fb rise up_rise $up rise up_fall $up fall dn_rise $dn rise dn_fall $dn fall] {
+                set edges [measure::after [measure::crossings $times $wave $half $direction] $after]
+                if {[llength $edges] == 0} {
+                    bench::fail "phase detector run shows no $name edge after [expr {$after * 1e9}] ns"
+                }
+                set at($name) [lindex $edges 0]
+            }
+        }
+    }
+    lassign $charges q0 q1 q2
+    if {!($q0 < $q1 && $q1 < $q2)} {
+        bench::fail "net pump charge does not rise with the fb delay: $q0 $q1 $q2"
+    }
+    if {[catch {measure::zero_crossing $offsets $charges} static]} {
+        bench::fail $static
+    }
+
+    set runs {}
+    foreach sign {1 -1} {
+        lappend runs current_$sign [current_deck $vctrl $sign] 200e-9
+    }
+    set currents {}
+    foreach table [simulate_batches $runs 2] {
+        lassign $table times current
+        lappend currents [measure::average $times $current 150e-9]
+    }
+    # vhold sinks up's current and sources dn's
+    set up [lindex $currents 0]
+    set down [expr {-[lindex $currents 1]}]
+    if {$up <= 0 || $down <= 0} {
+        bench::fail "pump current has the wrong sign at $vctrl V: up $up A, dn $down A"
+    }
+
+    set result [dict create i_up $up i_dn $down static $static \
+        up_delay [expr {$at(up_rise) - $at(ref)}] dn_delay [expr {$at(dn_rise) - $at(fb)}] \
+        overlap [expr {min($at(up_fall), $at(dn_fall)) - max($at(up_rise), $at(dn_rise))}]]
+    bench::note [format "pump at %.3f V: up %.3f mA, dn %.3f mA, mismatch %.2f %%, static offset %.1f ps" \
+        $vctrl [expr {$up * 1e3}] [expr {$down * 1e3}] [expr {200 * ($up - $down) / ($up + $down)}] [expr {$static * 1e12}]]
+    bench::note [format "phase detector: ref to up %.1f ps, fb to dn %.1f ps, overlap %.1f ps" \
+        [expr {[dict get $result up_delay] * 1e12}] [expr {[dict get $result dn_delay] * 1e12}] [expr {[dict get $result overlap] * 1e12}]]
+    return $result
+}
+
+# admittance of loop_filter from vctrl to the supplies; C1 + C2 at 1 kHz,
+# C2 at 1 GHz, then R and C1 from 1/(Y - jwC2) = R + 1/(jwC1) at the zero
+proc blocks::filter {vctrl} {
+    variable vdd
+    set text [deck_head "tinmere loop filter admittance"]
+    append text "xfilter vctrl preset vmid vdd vss loop_filter\n"
+    append text "vpreset preset 0 0\nvmid vmid 0 [bench::volts [expr {$vdd / 2}]]\n"
+    append text "vtest vctrl 0 dc [bench::volts $vctrl] ac 1\n"
+    append text [control "ac dec 20 1k 1g" "i(vtest)" "real(i(vtest)) imag(i(vtest))"]
+    set table [bench::simulate filter $text 1e9 3]
+    lassign $table frequencies real_part imaginary_part
+    set pi [expr {acos(-1)}]
+
+    set total [expr {-[lindex $imaginary_part 0] / (2 * $pi * [lindex $frequencies 0])}]
+    set c2 [expr {-[lindex $imaginary_part end] / (2 * $pi * [lindex $frequencies end])}]
+    set result ""
+    foreach frequency $frequencies g $real_part b $imaginary_part {
+        set omega [expr {2 * $pi * $frequency}]
+        # the current into vtest is -Y
+        set g [expr {-$g}]
+        set b [expr {-$b - $omega * $c2}]
+        set magnitude [expr {$g * $g + $b * $b}]
+        set resistance [expr {$g / $magnitude}]
+        set reactance [expr {-$b / $magnitude}]
+        set c1 [expr {1.0 / ($omega * $reactance)}]
+        # nearest point to the zero, where both parts are best resolved
+        set distance [expr {abs(log($omega * $resistance * $c1))}]
+        if {$result eq "" || $distance < [lindex $result 0]} {
+            set result [list $distance $resistance $c1]
+        }
+    }
+    lassign $result distance r c1
+    if {$r <= 0 || $c1 <= 0 || $c2 <= 0 || abs($c1 + $c2 - $total) > 0.05 * $total} {
+        bench::fail [format "filter fit is inconsistent: R %.4g, C1 %.4g, C2 %.4g, C1 + C2 at 1 kHz %.4g" $r $c1 $c2 $total]
+    }
+    bench::note [format "loop filter: R %.3f kohm, C1 %.2f pF, C2 %.3f pF" [expr {$r / 1e3}] [expr {$c1 * 1e12}] [expr {$c2 * 1e12}]]
+    return [dict create r $r c1 $c1 c2 $c2]
+}
+
+# vctrl free on the filter and the varactor's wells, fb at the static offset;
+# the amplitude at fref after a straight line through the cycles is removed
+proc blocks::ripple {vctrl static} {
+    variable vdd
+    variable ref_period
+    variable ripple_cycles
+    variable fref
+    set text [pump_head "tinmere pump and filter ripple in lock"]
+    append text [clocks 2e-9 [expr {2e-9 + $static}] $ref_period]
+    append text "xfilter vctrl preset vmid vdd vss loop_filter\n"
+    append text "xvaractor tank_p tank_n vctrl vvar_a vvar_b vvar_c vss vco_varactor\n"
+    append text "xcoil tank_p tank_n vdd vss coil\n"
+    append text "cwvctrl vctrl vss 20f\n"
+    set conditions [list "v(vctrl)=[bench::volts $vctrl]"]
+    foreach node [lrange [bench::filter_nodes $bench::netlist] 1 end] {
+        lappend conditions "v(xfilter.$node)=[bench::volts $vctrl]"
+    }
+    append text ".ic [join $conditions]\n"
+    append text ".nodeset v(xvaractor.gate_p_a)={vdd-1.1} v(xvaractor.gate_n_a)={vdd-1.1}\n"
+    append text ".nodeset v(xvaractor.gate_p_b)={vdd-0.7} v(xvaractor.gate_n_b)={vdd-0.7}\n"
+    append text ".nodeset v(xvaractor.gate_p_c)={vdd-0.3} v(xvaractor.gate_n_c)={vdd-0.3}\n"
+    set stop [expr {$ripple_cycles * $ref_period + 2e-9}]
+    append text [control "tran 5p [bench::volts $stop] 0 5p" "v(vctrl)" "v(vctrl)"]
+    set table [bench::simulate ripple $text $stop 2]
+    lassign $table times level
+
+    set start [expr {$stop - 4 * $ref_period}]
+    set kept_times {}
+    set kept {}
+    foreach time $times value $level {
+        if {$time >= $start} {
+            lappend kept_times $time
+            lappend kept $value
+        }
+    }
+    set first [lindex $kept 0]
+    set slope [expr {([lindex $kept end] - $first) / ([lindex $kept_times end] - [lindex $kept_times 0])}]
+    set flat {}
+    foreach time $kept_times value $kept {
+        lappend flat [expr {$value - $slope * ($time - $start)}]
+    }
+    set amplitude [measure::tone_amplitude $kept_times $flat $start $fref]
+    bench::note [format "vctrl ripple at fref %.3f mV, drift %.2f mV per cycle" [expr {$amplitude * 1e3}] [expr {$slope * $ref_period * 1e3}]]
+    return $amplitude
+}
+
+proc blocks::measure {} {
+    variable vmid
+    variable range
+    variable target
+    variable inductance
+    variable lock_window
+    variable ref_period
+    variable fref
+    variable divide
+
+    set fits [tuning]
+    set band [dict get $fits band]
+    set centre [dict get $fits centre]
+    set curve [dict get $fits [expr {$band < $centre ? "below" : $band > $centre ? "above" : "fitted"}]]
+    set low [expr {$vmid - $range}]
+    set high [expr {$vmid + $range}]
+    if {[catch {model::vctrl_for $inductance $curve $vmid $target $low $high} vctrl]} {
+        bench::fail $vctrl
+    }
+    set kvco [model::kvco $inductance $curve $vmid $vctrl]
+    bench::note [format "lock in band %d at %.4f V, Kvco %.1f MHz/V" $band $vctrl [expr {$kvco / 1e6}]]
+
+    # ends of the window that the search leaves lock in, about the band's vmid frequency
+    set middle [model::frequency $inductance $curve $vmid $vmid]
+    set points [list lock $vctrl]
+    foreach side {-1 1} name {low high} {
+        set edge [expr {$middle + $side * $lock_window}]
+        if {[catch {model::vctrl_for $inductance $curve $vmid $edge $low $high} end]} {
+            bench::fail $end
+        }
+        lappend points $name $end
+    }
+
+    set pump [pump $vctrl]
+    set filter [filter $vctrl]
+    set divider [divider_delay $band $vctrl]
+    set ripple [ripple $vctrl [dict get $pump static]]
+
+    set fit [dict merge $pump $filter [dict create \
+        inductance $inductance vdd $bench::vdd vmid $vmid fref $fref divide $divide \
+        band $band centre $centre vctrl $vctrl kvco $kvco divider_delay $divider \
+        below [dict get $fits below] fitted [dict get $fits fitted] above [dict get $fits above] \
+        points $points ripple $ripple]]
+    dict set fit delay [expr {$ref_period / 2 + $divider + ([dict get $pump up_delay] + [dict get $pump dn_delay]) / 2}]
+    return $fit
+}
+
+# bandwidth and phase margin at the lock point and both ends of the window
+proc blocks::stability {fit} {
+    set loop [dict create icp [expr {([dict get $fit i_up] + [dict get $fit i_dn]) / 2}] \
+        divide [dict get $fit divide] delay [dict get $fit delay] \
+        r [dict get $fit r] c1 [dict get $fit c1] c2 [dict get $fit c2]]
+    set result {}
+    foreach {name vctrl} [dict get $fit points] {
+        set curve [dict get $fit [dict get $fit curve_name]]
+        dict set loop kvco [model::kvco [dict get $fit inductance] $curve [dict get $fit vmid] $vctrl]
+        if {[catch {model::bandwidth_margin $loop} figures]} {
+            bench::fail $figures
+        }
+        lassign $figures bandwidth margin
+        bench::note [format "%s at %.4f V: Kvco %.1f MHz/V, bandwidth %.3f MHz, phase margin %.1f deg, loop delay %.2f ns" \
+            $name $vctrl [expr {[dict get $loop kvco] / 1e6}] [expr {$bandwidth / 1e6}] $margin [expr {[dict get $fit delay] * 1e9}]]
+        lappend result $name $bandwidth $margin
+    }
+    return $result
+}
+
+proc blocks::noise_budget {fit} {
+    set script [file join $bench::root model noise_budget.py]
+    if {![file exists $script]} {
+        bench::fail "no $script, so the random jitter cannot be estimated"
+    }
+    set path [file join $bench::work loop_parameters.txt]
+    set handle [open $path w]
+    foreach {key value} [list kvco_hz_per_v [dict get $fit kvco] \
+            icp_a [expr {([dict get $fit i_up] + [dict get $fit i_dn]) / 2}] \
+            r_ohm [dict get $fit r] c1_f [dict get $fit c1] c2_f [dict get $fit c2] \
+            delay_s [dict get $fit delay] fref_hz [dict get $fit fref] divide [dict get $fit divide] \
+            band [dict get $fit band] vctrl_v [dict get $fit vctrl] overlap_s [dict get $fit overlap]] {
+        puts $handle "$key = $value"
+    }
+    close $handle
+    set folder [file join $bench::work noise]
+    file mkdir $folder
+    if {[catch {exec python3 $script --loop $path --work $folder 2>@1} output]} {
+        bench::fail "noise budget failed: $output"
+    }
+    set found 0
+    foreach line [split $output \n] {
+        if {[regexp {^\s*(\w+)\s*=\s*(\S+)\s*$} $line -> name value] && [string is double -strict $value]} {
+            puts "$name = $value"
+            if {$name eq "rj_ps"} {
+                set found 1
+            }
+        }
+    }
+    if {!$found} {
+        bench::fail "noise budget printed no rj_ps"
+    }
+}
+
+proc blocks::main {mode} {
+    cd $bench::work
+    set fit [measure]
+    set band [dict get $fit band]
+    set centre [dict get $fit centre]
+    dict set fit curve_name [expr {$band < $centre ? "below" : $band > $centre ? "above" : "fitted"}]
+
+    if {$mode eq "model"} {
+        foreach {name bandwidth margin} [stability $fit] {
+            puts [format "bw_mhz = %.3f" [expr {$bandwidth / 1e6}]]
+            puts [format "pm_deg = %.2f" $margin]
+        }
+        if {[catch {model::spur_dbc [dict get $fit kvco] [dict get $fit ripple] [dict get $fit fref]} spur]} {
+            bench::fail $spur
+        }
+        puts [format "spur_dbc = %.2f" $spur]
+        noise_budget $fit
+    }
+}
+
+blocks::main $mode

@@ -1,0 +1,221 @@
+package require tcltest 2
+namespace import tcltest::*
+
+source [file join [file dirname [info script]] .. benches lib measure.tcl]
+source [file join [file dirname [info script]] .. benches lib model.tcl]
+
+proc near {value expected tolerance} {
+    return [expr {abs($value - $expected) <= $tolerance}]
+}
+
+# a varactor-like cubic about vmid 0.9 V on the 1.2 nH coil
+set coil 1.2e-9
+set cubic {1.32e-12 -0.11e-12 0.02e-12 0.015e-12}
+set vctrls {0.5 0.7 0.9 1.1 1.3}
+set tuning {}
+foreach vctrl $vctrls {
+    lappend tuning [model::frequency $coil $cubic 0.9 $vctrl]
+}
+
+test fit-cubic {the fit gives back a known C(v) from its frequencies} -body {
+    set found [model::fit_band $coil 0.9 $vctrls $tuning]
+    set close 1
+    foreach a $found b $cubic {
+        set close [expr {$close && [near $a $b 1e-18]}]
+    }
+    set close
+} -result 1
+
+test fit-inductance {the capacitance at a frequency undoes f = 1/(2 pi sqrt(LC))} -body {
+    set frequency [expr {1.0 / (2 * acos(-1) * sqrt($coil * 1.32e-12))}]
+    list [format %.4f [expr {$frequency / 1e9}]] [format %.4f [expr {[model::capacitance_at $coil $frequency] * 1e12}]]
+} -result {3.9989 1.3200}
+
+test fit-short {a cubic from three points fails} -body {
+    model::fit_band $coil 0.9 {0.7 0.9 1.1} [lrange $tuning 1 3]
+} -returnCodes error -match glob -result {*four tuning points*}
+
+test fit-garbled {a frequency that is not a number fails} -body {
+    model::fit_band $coil 0.9 $vctrls [lreplace $tuning 2 2 4.0GHz]
+} -returnCodes error -match glob -result {*not a number*}
+
+test fit-lengths {unequal lists fail} -body {
+    model::fit_band $coil 0.9 $vctrls [lrange $tuning 0 3]
+} -returnCodes error -match glob -result {*against*}
+
+test kvco-slope {Kvco matches the slope of the fitted curve} -body {
+    set numeric [expr {([model::frequency $coil $cubic 0.9 0.9001] - [model::frequency $coil $cubic 0.9 0.8999]) / 0.0002}]
+    near [model::kvco $coil $cubic 0.9 0.9] $numeric 1e3
+} -result 1
+
+test vctrl-for {the control voltage for a frequency on the curve} -body {
+    format %.4f [model::vctrl_for $coil $cubic 0.9 [lindex $tuning 3] 0.5 1.3]
+} -result 1.1000
+
+test vctrl-for-outside {a frequency beyond the band fails} -body {
+    model::vctrl_for $coil $cubic 0.9 4.5e9 0.5 1.3
+} -returnCodes error -match glob -result {*outside the fitted band*}
+
+# with C2 negligible and the zero far below crossover, |G| = Icp Kvco R / (N w),
+# so fc = 1e-3 * 100e6 * 10e3 / (2 pi 32) = 4.9736 MHz; the margin is
+# atan(wc R C1) - wc delay = 89.817 - 17.905 = 71.91 deg for 10 ns
+set hand {kvco 100e6 icp 1e-3 r 10e3 c1 1e-9 c2 1e-18 delay 10e-9 divide 32}
+
+test loop-hand {bandwidth and margin of a loop worked by hand} -body {
+    lassign [model::bandwidth_margin $hand] bandwidth margin
+    list [format %.3f [expr {$bandwidth / 1e6}]] [format %.1f $margin]
+} -result {4.974 71.9}
+
+test loop-plan {the nominal loop gives 4.2 MHz and 61 deg with 6 ns of delay} -body {
+    lassign [model::bandwidth_margin {kvco 125e6 icp 1.5e-3 r 4650 c1 46e-12 c2 1.5e-12 delay 6e-9 divide 32}] bandwidth margin
+    list [format %.1f [expr {$bandwidth / 1e6}]] [format %.0f $margin]
+} -result {4.2 61}
+
+test loop-current {twice the pump current moves the crossover up by twice} -body {
+    lassign [model::bandwidth_margin $hand] single
+    lassign [model::bandwidth_margin [dict replace $hand icp 2e-3]] double
+    format %.3f [expr {$double / $single}]
+} -result 2.000
+
+test loop-delay {delay costs margin and never adds it} -body {
+    lassign [model::bandwidth_margin [dict replace $hand delay 0]] bandwidth without
+    lassign [model::bandwidth_margin $hand] bandwidth with
+    format %.2f [expr {$without - $with}]
+} -result 17.91
+
+test loop-missing {a loop without a pump current fails} -body {
+    model::bandwidth_margin [dict remove $hand icp]
+} -returnCodes error -match glob -result {*no icp*}
+
+test loop-garbled {a loop gain that is not a number fails} -body {
+    model::bandwidth_margin [dict replace $hand kvco fast]
+} -returnCodes error -match glob -result {*not a number*}
+
+# 125 MHz/V and 1 mV at 125 MHz: 20 log10(125e6 * 1e-3 / 250e6) = -66.02 dBc
+test spur-formula {the spur of a known ripple} -body {
+    format %.2f [model::spur_dbc 125e6 1e-3 125e6]
+} -result -66.02
+
+test spur-amplitude {ten times the ripple is 20 dB more} -body {
+    format %.2f [expr {[model::spur_dbc 125e6 1e-2 125e6] - [model::spur_dbc 125e6 1e-3 125e6]}]
+} -result 20.00
+
+test spur-zero {a zero ripple fails} -body {
+    model::spur_dbc 125e6 0 125e6
+} -returnCodes error -match glob -result {*ripple amplitude is 0*}
+
+test spur-garbled {a ripple that is not a number fails} -body {
+    model::spur_dbc 125e6 {} 125e6
+} -returnCodes error -match glob -result {*not a number*}
+
+# offsets fall by 10 ps an edge from 330 ps to the settled 30 ps, so the error
+# is half its start at edge 15 (120 ns) and a fifth at edge 24 (192 ns)
+proc ramp {start settled {edges 60}} {
+    set times {}
+    set offsets {}
+    set error [expr {$start - $settled}]
+    for {set edge 0} {$edge < $edges} {incr edge} {
+        lappend times [expr {100e-9 + 8e-9 * $edge}]
+        set left [expr {$error * max(0.0, 1 - $edge / 30.0)}]
+        lappend offsets [expr {$settled + $left}]
+    }
+    return [list $times $offsets]
+}
+
+test settle-ramp {half and fifth times of a known ramp, relative to the settled offset} -body {
+    lassign [ramp 330e-12 30e-12] times offsets
+    lmap time [model::settle_times $times $offsets {0.5 0.2}] {format %.1f [expr {$time * 1e9}]}
+} -result {120.0 192.0}
+
+test settle-negative {a negative start settles the same way} -body {
+    lassign [ramp -270e-12 30e-12] times offsets
+    lmap time [model::settle_times $times $offsets {0.5 0.2}] {format %.1f [expr {$time * 1e9}]}
+} -result {120.0 192.0}
+
+test settle-between {a level between edges is interpolated} -body {
+    lassign [ramp 330e-12 30e-12] times offsets
+    format %.1f [expr {[model::settle_times $times $offsets 0.55] * 1e9}]
+} -result 108.0
+
+test settle-never {an error that never falls to a fifth fails} -body {
+    # from edge 20 on the offset swings 150 ps either side of zero
+    lassign [ramp 330e-12 0] times offsets
+    set offsets [lreplace $offsets 20 end {*}[lrepeat 20 150e-12 -150e-12]]
+    model::settle_times $times $offsets {0.5 0.2}
+} -returnCodes error -match glob -result {*never falls*}
+
+test settle-short {too few edges fail} -body {
+    lassign [ramp 330e-12 30e-12 20] times offsets
+    model::settle_times $times $offsets 0.5
+} -returnCodes error -match glob -result {*edges or more*}
+
+test agreement-half {the half time sets the figure when it is the worse} -body {
+    format %.1f [model::agreement_pct {132e-9 196e-9} {120e-9 192e-9}]
+} -result 10.0
+
+test agreement-fifth {the fifth time sets the figure when it is the worse} -body {
+    format %.1f [model::agreement_pct {126e-9 211.2e-9} {120e-9 192e-9}]
+} -result 10.0
+
+test agreement-fast {a model faster than the transistors counts the same} -body {
+    format %.1f [model::agreement_pct {108e-9 192e-9} {120e-9 192e-9}]
+} -result 10.0
+
+test agreement-zero {a zero transistor time fails} -body {
+    model::agreement_pct {120e-9 192e-9} {0 192e-9}
+} -returnCodes error -match glob -result {*settling time 0*}
+
+test agreement-lengths {unequal lists fail} -body {
+    model::agreement_pct {120e-9} {120e-9 192e-9}
+} -returnCodes error -match glob -result {*against*}
+
+proc write_transient {name lines} {
+    return [makeFile [join $lines \n] $name]
+}
+
+test transient-read {a transient file gives its three columns} -body {
+    lassign [ramp 330e-12 30e-12] times offsets
+    set lines {}
+    foreach time $times offset $offsets {
+        lappend lines [format "%.6e %.6e %.6f" $time $offset 0.9]
+    }
+    lassign [model::read_transient [write_transient good.txt $lines]] read_times read_offsets levels
+    list [llength $read_times] [format %.1f [expr {[lindex $read_offsets 0] * 1e12}]] [lindex $levels end]
+} -result {60 330.0 0.900000}
+
+test transient-missing {a missing transient file fails} -body {
+    model::read_transient [file join [temporaryDirectory] absent.txt]
+} -returnCodes error -match glob -result {*no file*}
+
+test transient-garbled {a line that is not numbers fails} -body {
+    set lines {}
+    for {set edge 0} {$edge < 30} {incr edge} {
+        lappend lines [format "%.6e %.6e %.6f" [expr {8e-9 * $edge}] 1e-12 0.9]
+    }
+    lset lines 10 "1.2e-7 nan? 0.9"
+    model::read_transient [write_transient garbled.txt $lines]
+} -returnCodes error -match glob -result {*not a number*}
+
+test transient-columns {a line with two columns fails} -body {
+    set lines {}
+    for {set edge 0} {$edge < 30} {incr edge} {
+        lappend lines [format "%.6e %.6e %.6f" [expr {8e-9 * $edge}] 1e-12 0.9]
+    }
+    lset lines 5 "4e-8 1e-12"
+    model::read_transient [write_transient columns.txt $lines]
+} -returnCodes error -match glob -result {*2 fields, expected 3*}
+
+test transient-order {edge times that go back fail} -body {
+    set lines {}
+    for {set edge 0} {$edge < 30} {incr edge} {
+        lappend lines [format "%.6e %.6e %.6f" [expr {8e-9 * $edge}] 1e-12 0.9]
+    }
+    lset lines 12 "1e-9 1e-12 0.9"
+    model::read_transient [write_transient order.txt $lines]
+} -returnCodes error -match glob -result {*do not increase*}
+
+test transient-short {a transient of a few edges fails} -body {
+    model::read_transient [write_transient few.txt {"1e-8 1e-12 0.9" "2e-8 1e-12 0.9"}]
+} -returnCodes error -match glob -result {*too few*}
+
+cleanupTests
