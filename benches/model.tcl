@@ -28,6 +28,7 @@ namespace eval blocks {
     variable tuning_points {-0.4 -0.2 0.0 0.2 0.4}
     variable range 0.4
     variable lock_window 36e6
+    variable model_step 2e-12
 
     variable pump_step 80e-12
     variable pump_edge 80e-12
@@ -371,14 +372,17 @@ proc blocks::filter {vctrl} {
         set g [expr {-$g}]
         set b [expr {-$b - $omega * $c2}]
         set magnitude [expr {$g * $g + $b * $b}]
+        if {$g <= 0 || $b <= 0} continue
         set resistance [expr {$g / $magnitude}]
-        set reactance [expr {-$b / $magnitude}]
-        set c1 [expr {1.0 / ($omega * $reactance)}]
+        set c1 [expr {$magnitude / ($omega * $b)}]
         # nearest point to the zero, where both parts are best resolved
         set distance [expr {abs(log($omega * $resistance * $c1))}]
         if {$result eq "" || $distance < [lindex $result 0]} {
             set result [list $distance $resistance $c1]
         }
+    }
+    if {$result eq ""} {
+        bench::fail "the filter's admittance gives no positive R and C1 at any frequency"
     }
     lassign $result distance r c1
     if {$r <= 0 || $c1 <= 0 || $c2 <= 0 || abs($c1 + $c2 - $total) > 0.05 * $total} {
@@ -535,7 +539,51 @@ proc blocks::noise_budget {fit} {
     }
 }
 
+# the transistor loop from benches/lib/transistor_loop.tcl, then the fitted model
+# from the same start state against its lock transient
+proc blocks::loop {fit} {
+    variable model_step
+    set library [file join $bench::root benches lib transistor_loop.tcl]
+    if {![file exists $library]} {
+        bench::fail "no $library, so the transistor loop cannot run"
+    }
+    source $library
+    if {[catch {loop::run} result]} {
+        bench::fail "transistor loop: $result"
+    }
+    foreach key {band vctrl start_error} {
+        if {![dict exists $result $key] || ![string is double -strict [dict get $result $key]]} {
+            bench::fail "the transistor loop gave no number for $key"
+        }
+    }
+    if {[dict exists $result figures]} {
+        dict for {name value} [dict get $result figures] {
+            if {![string is double -strict $value]} {
+                bench::fail "the transistor loop's $name is '$value', not a number"
+            }
+            puts "$name = $value"
+        }
+    }
+
+    set state [dict create band [dict get $result band] vctrl [dict get $result vctrl] start_error [dict get $result start_error]]
+    set transient [file join $bench::work lock_transient.txt]
+    set bench::work [file join $bench::work model]
+    if {[catch {model::agreement $fit $state $transient $model_step} agreement]} {
+        bench::fail $agreement
+    }
+    lassign $agreement error model_times transistor_times
+    bench::note [format "to a half and a fifth of the start error: model %.1f and %.1f ns, transistors %.1f and %.1f ns" \
+        {*}[lmap time [concat $model_times $transistor_times] {expr {$time * 1e9}}]]
+    puts [format "model_error_pct = %.2f" $error]
+}
+
 proc blocks::main {mode} {
+    set folder $bench::work
+    if {$mode eq "loop"} {
+        # block and model runs in a folder of their own, apart from the transistor loop's
+        set bench::work [file join $folder model]
+        file mkdir $bench::work
+    }
     cd $bench::work
     set fit [measure]
     set band [dict get $fit band]
@@ -552,6 +600,10 @@ proc blocks::main {mode} {
         }
         puts [format "spur_dbc = %.2f" $spur]
         noise_budget $fit
+    } else {
+        set bench::work $folder
+        cd $folder
+        loop $fit
     }
 }
 

@@ -1,8 +1,9 @@
-* tinmere behavioural loop: the parameters, drivers of b0 to b3, pump_en and preset,
-* the reference source and the analysis come from the bench
+* tinmere behavioural loop. The bench gives the parameters, the reference, the
+* analysis, and drivers of b0 to b3, preset, pump_en, trim0, trim1 and the
+* event node divider_enable.
 
 * oscillator and feedback divider
-nvco vctrl b0 b1 b2 b3 fb vco
+nvco vctrl b0 b1 b2 b3 fb excess vco
 .model vco vco_model inductance={inductance} vdd={vdd} vmid={vmid} fref={fref} divide={divide}
 + phase0={phase0} centre={centre}
 + below0={below0} below1={below1} below2={below2} below3={below3}
@@ -12,24 +13,27 @@ nvco vctrl b0 b1 b2 b3 fb vco
 * filter and pump
 nfilter vctrl c1_top preset vmid vdd filter
 .model filter loop_filter_model r={r} c1={c1} c2={c2} threshold={vdd/2}
-npump up dn pump_en vctrl vdd 0 pump
+npump up dn pump_en trim0 trim1 vctrl vdd 0 pump
 .model pump charge_pump_model i_up={i_up} i_dn={i_dn} threshold={vdd/2}
 vmid vmid 0 {vmid}
 
 * clocks into the event domain; the divider's delay follows the divided phase
 aclocks [ref fb] [ref_d fb_phase] clock_in
-.model clock_in adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1e-15 fall_delay=1e-15)
-adivider fb_phase fb_d divider_delay
-.model divider_delay d_buffer(rise_delay={divider_delay} fall_delay={divider_delay})
+.model clock_in adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1e-12 fall_delay=1e-12)
+adivider fb_phase fb_divided divider_delay
+aenable [fb_divided divider_enable] fb_d divider_gate
+.model divider_gate d_and(rise_delay=1e-12 fall_delay=1e-12)
+.model divider_delay d_buffer(rise_delay={divider_delay-1e-12} fall_delay={divider_delay-1e-12})
 
 * tri-state phase detector; the reset path sets the up and dn overlap
 aone one high
 .model high d_pullup(load=0)
 aup one ref_d null reset up_d null up_flop
-.model up_flop d_dff(clk_delay={up_delay} reset_delay=1e-15 rise_delay=1e-15 fall_delay=1e-15 ic=0)
+.model up_flop d_dff(clk_delay={up_delay-1e-12} reset_delay=1e-12 rise_delay=1e-12 fall_delay=1e-12 ic=0)
 adn one fb_d null reset dn_d null dn_flop
-.model dn_flop d_dff(clk_delay={dn_delay} reset_delay=1e-15 rise_delay=1e-15 fall_delay=1e-15 ic=0)
+.model dn_flop d_dff(clk_delay={dn_delay-1e-12} reset_delay=1e-12 rise_delay=1e-12 fall_delay=1e-12 ic=0)
 areset [up_d dn_d] reset reset_gate
-.model reset_gate d_and(rise_delay={overlap} fall_delay=1e-15)
+.model reset_gate d_and(rise_delay={overlap-2e-12} fall_delay=1e-12)
 apump [up_d dn_d] [up dn] pump_drive
 .model pump_drive dac_bridge(out_low=0 out_high=1 t_rise={pump_edge} t_fall={pump_edge})
+

@@ -4,11 +4,12 @@
 // LC oscillator seen through the feedback divider. The tank capacitance is a
 // cubic in (vctrl - vmid) for the codes centre - 1, centre and centre + 1, and
 // other codes take the nearest fitted curve shifted by whole band steps.
-module vco_model(vctrl, b0, b1, b2, b3, fb);
+// The excess phase is a terminal so that the deck can start it at zero.
+module vco_model(vctrl, b0, b1, b2, b3, fb, excess);
     input vctrl, b0, b1, b2, b3;
     output fb;
-    electrical vctrl, b0, b1, b2, b3, fb;
-    electrical excess;
+    inout excess;
+    electrical vctrl, b0, b1, b2, b3, fb, excess;
 
     parameter real inductance = 1.2e-9 from (0:inf);
     parameter real vdd = 1.8 from (0:inf);

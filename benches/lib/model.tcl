@@ -2,9 +2,6 @@ namespace eval model {
     variable pi [expr {acos(-1)}]
     variable root [file normalize [file join [file dirname [info script]] .. ..]]
 
-    # first reference edge of a model run, late enough for the first feedback
-    # edge to land before it or after it
-    variable first_reference 6e-9
     variable pump_edge 20e-12
 }
 
@@ -257,19 +254,11 @@ proc model::agreement_pct {model_times transistor_times} {
     return [expr {100.0 * $worst}]
 }
 
-# the fitted loop's deck from a band, a preset vctrl and a start offset of
-# fb minus ref at the first feedback edge
-proc model::step_deck {fit state stop step} {
-    variable first_reference
+# title, options, fitted parameters and the loop's netlist
+proc model::deck_head {title fit phase0} {
     variable pump_edge
     variable root
-    dict with state {}
-    set fref [dict get $fit fref]
-    set period [expr {1.0 / $fref}]
-    set crossing [expr {$first_reference + $start_error - [dict get $fit divider_delay]}]
-    set phase0 [expr {-$fref * $crossing - floor(-$fref * $crossing)}]
-
-    set text "* tinmere behavioural loop, band $band from [format %.4f $vctrl] V, start offset [format %.1f [expr {$start_error * 1e12}]] ps\n"
+    set text "* $title\n"
     append text ".option num_threads=1 method=trap\n"
     set parameters [list phase0 $phase0 pump_edge $pump_edge]
     foreach key {inductance vdd vmid fref divide centre r c1 c2 i_up i_dn up_delay dn_delay overlap divider_delay} {
@@ -284,23 +273,60 @@ proc model::step_deck {fit state stop step} {
         append text ".param $name=[format %.10g $value]\n"
     }
     append text ".include [file join $root model loop.sp]\n\n"
-
     append text "vsupply vdd 0 {vdd}\n"
+    return $text
+}
+
+proc model::reference {fit first} {
+    set period [expr {1.0 / [dict get $fit fref]}]
+    set high [expr {$period / 2 - 1e-12}]
+    return "vref ref 0 pulse(0 {vdd} [format %.6g [expr {$first - 0.5e-12}]] 1p 1p [format %.6g $high] [format %.6g $period])\n"
+}
+
+# the first divided crossing 2 ns into the run, with fb low and ref low at
+# the start, so that neither flop of the phase detector sees an edge at t = 0
+proc model::first_reference {fit start_error} {
+    set first [expr {[dict get $fit divider_delay] - $start_error + 2e-9}]
+    while {$first < 1e-9} {
+        set first [expr {$first + 1.0 / [dict get $fit fref]}]
+    }
+    return $first
+}
+
+proc model::control {stop step vectors} {
+    variable root
+    set text "\n.control\n"
+    foreach module {vco loop_filter charge_pump} {
+        set path [file join $root build model $module.osdi]
+        if {![file exists $path]} {
+            error "model: no $path, build it with make model"
+        }
+        append text "pre_osdi $path\n"
+    }
+    append text "set num_threads=1\nset wr_singlescale\nsave $vectors\n"
+    append text "tran [format %.6g $step] [format %.6g $stop] 0 [format %.6g $step]\n"
+    append text "wrdata @data@ $vectors\nquit\n.endc\n.end\n"
+    return $text
+}
+
+# the fitted loop from a band, a preset vctrl and a start offset of fb minus
+# ref at the first feedback edge, pump on at trim code 1
+proc model::step_deck {fit state stop step} {
+    dict with state {}
+    set fref [dict get $fit fref]
+    set first [first_reference $fit $start_error]
+    set crossing [expr {$first + $start_error - [dict get $fit divider_delay]}]
+    set phase0 [expr {-$fref * $crossing - floor(-$fref * $crossing)}]
+
+    set text [deck_head "tinmere behavioural loop, band $band from [format %.4f $vctrl] V, start offset [format %.1f [expr {$start_error * 1e12}]] ps" $fit $phase0]
     for {set bit 0} {$bit < 4} {incr bit} {
         append text "vb$bit b$bit 0 [expr {($band >> $bit) & 1 ? "{vdd}" : "0"}]\n"
     }
-    append text "vpreset preset 0 0\nvpump_en pump_en 0 {vdd}\n"
-    set high [expr {$period / 2 - 1e-12}]
-    append text "vref ref 0 pulse(0 {vdd} [format %.6g [expr {$first_reference - 0.5e-12}]] 1p 1p [format %.6g $high] [format %.6g $period])\n"
-    append text ".ic v(vctrl)=[format %.6g $vctrl] v(c1_top)=[format %.6g $vctrl]\n"
-
-    append text "\n.control\n"
-    foreach module {vco loop_filter charge_pump} {
-        append text "pre_osdi [file join $root build model $module.osdi]\n"
-    }
-    append text "set num_threads=1\nset wr_singlescale\nsave v(ref) v(fb) v(vctrl)\n"
-    append text "tran [format %.6g $step] [format %.6g $stop] 0 [format %.6g $step]\n"
-    append text "wrdata @data@ v(ref) v(fb) v(vctrl)\nquit\n.endc\n.end\n"
+    append text "vpreset preset 0 0\nvpump_en pump_en 0 {vdd}\nvtrim0 trim0 0 {vdd}\nvtrim1 trim1 0 0\n"
+    append text "adivider_enable divider_enable high\n"
+    append text [reference $fit $first]
+    append text ".ic v(vctrl)=[format %.6g $vctrl] v(c1_top)=[format %.6g $vctrl] v(excess)=0\n"
+    append text [control $stop $step "v(ref) v(fb) v(vctrl)"]
     return $text
 }
 
@@ -329,7 +355,7 @@ proc model::step_edges {table vdd divider_delay} {
 proc model::agreement {fit state path step} {
     lassign [read_transient $path] times offsets levels
     set span [expr {[lindex $times end] - [lindex $times 0]}]
-    set stop [expr {$model::first_reference + $span + 3.0 / [dict get $fit fref]}]
+    set stop [expr {[first_reference $fit [dict get $state start_error]] + $span + 3.0 / [dict get $fit fref]}]
     set table [bench::simulate model_step [step_deck $fit $state $stop $step] $stop 4]
     lassign [step_edges $table [dict get $fit vdd] [dict get $fit divider_delay]] model_times model_offsets
     set model_times [lrange $model_times 0 [expr {[llength $times] - 1}]]
