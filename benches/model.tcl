@@ -34,7 +34,7 @@ namespace eval blocks {
     variable pump_edge 80e-12
     variable ripple_cycles 8
 
-    variable parallel 1
+    variable parallel 2
 
     variable frequencies
     array set frequencies {}

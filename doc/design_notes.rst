@@ -178,3 +178,23 @@ Transistor run time
 
 Alternating cycles at fast
    At the fast corner the offset and vctrl alternate every other reference cycle by about 1.3 ps and 26 mV. The cause is not found yet.
+
+Model
+-----
+
+The figures below are from bench model and from the model's phase-step run against a transistor loop run at tt, as each note says.
+
+Excess phase started anywhere
+   The oscillator's excess phase was first an internal node. Its equation has no DC solution, so the operating point left it at whatever gmin gave, and the first divided crossing came 2.1 ns later than the phase offset asked for. The node is a terminal of the module and each deck sets it to zero with ``.ic``.
+
+Phase detector saw an edge at time zero
+   The first deck started with fb high, and the event bridge took the level at t = 0 as a rising edge. The dn flop stayed set until the first reference edge 6 ns later and drove vctrl to −2.3 V. The decks now place the first divided crossing 2 ns into the run, so fb and ref both start low.
+
+Time step stalled on femtosecond delays
+   With 1 fs delays in the gates and flops, a phase-step run stopped advancing at 693.9 ns and printed the same time point until it was killed. Every such delay is now 1 ps, and the measured delays are reduced by the same amount so that each path keeps its fitted delay.
+
+Agreement from a 1 ns start
+   Against the transistor lock run at tt that starts 1 ns from lock (the loop bench of the first loop, band 7, vctrl 1.043 V), the model reached a half of the start error after 43.1 ns and a fifth after 70.8 ns, where the transistors took 54.5 and 88.5 ns, so the figure was 21.0%, above the specification's 20%. In the first ten cycles the model's cycle-mean vctrl sat at 1.43 to 1.44 V and the transistors' at 1.39 to 1.41 V, so the model's pump delivered more charge per cycle while its output was near the top rail. The pump's headroom in the model (0.2 V) is not fitted. The loop bench starts a few hundred ps from lock, where that kick stays inside the control range.
+
+Cold start under the controller
+   The controller was co-simulated in Icarus through d_cosim on the model. While the event delays were 1 fs, the runs stalled at 3.244 us, or reported "XSPICE time is behind vtime" and ended with "timestep too small" at 4.71 us. With 1 ps delays, one run reached 30 us but the search kept every bit it tried (codes 8, 12, 14 and 15), as if the oscillator read fast at every step, although code 8 runs below 4.0 GHz at vmid. The search then failed and lock was never asserted. The same deck with four more nodes saved through a bridge ended with "timestep too small" at 1.09 us. The cause is not found, so bench model prints no cold-start figure and the row stands in the pending list.

@@ -31,7 +31,7 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - Lock can sit where Kvco is half its nominal, poly resistance moves +21% and -16% over the corners, and the loop delay costs 8 to 11 degrees, which leaves 2.7 MHz and 47.5 degrees at the extremes.
      - serious
      - Staggered varactor biases for a flat Kvco, pump current from vdd/2 across a resistor of the filter's kind, C1/C2 of 31 and a loop designed with 6 ns of delay.
-     - Bench model at every corner at the locked band and its neighbours. Not built yet. Kvco flatness is printed by bench vco.
+     - Bench model at every corner, with bandwidth and phase margin at the lock point and at both ends of the search's lock window, from tuning curves of the locked band and its neighbours.
    * - R5
      - A core sized for start-up has drain junctions worth 7.2 MHz/V, and bank off nodes follow a quarter of the ripple, so the supply pushing reaches 2.5 ps plus 0.6 ps in the buffer.
      - moderate
@@ -61,7 +61,7 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - Cold start sums to about 19 us before oscillator and bank settling, near the 20 us stretch row.
      - minor
      - Shorter bias wait and a 16-cycle bank settle, estimate 16 to 20 us.
-     - Cold start of the model at every corner. Not built yet.
+     - Cold start of the model under the controller at every corner. Not running yet (design notes, Model).
    * - S1
      - The supply-jitter bench of the plan leaves out div_input and the idle pump. The self-biased inverters of div_input change their input capacitance with vdd (10 fF/V per side is 7.6 MHz/V, 1.2 ps), and the pump output is the largest part of the capacitance from vctrl to ground, so a passing bench could hide a product above 3 ps.
      - serious
@@ -77,3 +77,8 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - moderate
      - Once the bank is drawn, its extracted netlist serves the vco, dj and loop benches alike, and each bench finds its own code on that netlist.
      - Benches vco, dj and loop on the extracted bank. Not built yet, since the bank is not drawn.
+   * - D5
+     - Kvco flatness was last measured on the first cut of the varactor, and the loop bench's secant Kvco read 140 MHz/V at tt and 159 at fast where bench vco read 123 and 128.
+     - moderate
+     - Tuning curves of the locked band and its neighbours measured by the model bench at each corner, at the loop's 5 ps step, and the loop judged at the lock point and at both ends of the search's lock window.
+     - Bench model at every corner.

@@ -1,0 +1,94 @@
+Behavioural loop model
+======================
+
+The model is an ngspice deck of the whole loop in which the oscillator, the filter and the pump are Verilog-A and the phase detector and divider delay are XSPICE event models. Every parameter is measured on transistors at the corner being judged, by bench model, in the same run that uses it. The model gives the bandwidth, phase margin and reference spur rows, and it is compared with the transistor loop on the response to a phase step (row model_agreement, bench loop).
+
+The Verilog-A sources are in ``model/`` and are compiled by ``make model`` (part of ``make all``) into ``build/model/*.osdi`` with OpenVAF. The loop's netlist is ``model/loop.sp``. The bench writes the parameters, the drivers and the analysis around it.
+
+Oscillator
+----------
+
+The oscillator (``vco_model``) computes
+
+.. math::
+
+   f = \frac{1}{2\pi\sqrt{L\,C(b, v_{ctrl})}}
+
+with L = 1.2 nH, the coil's differential inductance. For the locked code and its two neighbours, C is a cubic in x = vctrl − vmid, fitted per band. Other codes take the nearest fitted cubic, shifted by the mean band step (half the difference of the neighbours' capacitance at vmid). Because code 0 is the highest band, capacitance rises with the code.
+
+The output is the divided phase as a sine, fb = vdd/2 · (1 + sin 2π(fref·t + θ + θ0)). The excess phase θ (in cycles of the divided clock) is the integral of f/32 − fref, held on a terminal of the module so that the deck can start it at zero. Keeping the phase relative to fref keeps the state small over long runs. Only continuous-time constructs are used, because OpenVAF compiles ``idtmod``, ``cross`` and ``absdelay`` into wrong code.
+
+Filter and pump
+---------------
+
+``loop_filter_model`` is R in series with C1, and C2 in parallel, both returned to vdd. The C1 node is a terminal so that ``.ic`` can preset it. A preset input pulls vctrl and the C1 node to vmid through 1 kohm, which is not fitted.
+
+``charge_pump_model`` sources i_up into vctrl while up is high and sinks i_dn while dn is high. The currents are those measured at trim code 1, and the trim inputs scale them by (3 + trim0 + 2·trim1)/4 as the mirrors do. Each current falls off as tanh of its headroom over 0.2 V. That headroom is not fitted and matters only for kicks that drive vctrl near a rail.
+
+Phase detector and divider
+--------------------------
+
+The reference and the divided phase enter the event domain through ``adc_bridge`` at vdd/2. The divider's delay is a ``d_buffer`` on the divided phase, and two ``d_dff`` with a ``d_and`` in their reset form the tri-state detector. The clock-to-output delays are the measured ref-to-up and fb-to-dn delays, and the reset path delay is the measured up and dn overlap. Every other event delay is 1 ps, because delays of 1 fs stalled ngspice's time step (see the design notes). A ``dac_bridge`` drives the pump with 20 ps edges.
+
+An event is seen at the first analog time point past the threshold, so the time step bounds the edge error. The phase-step run uses a 2 ps step.
+
+Fitting
+-------
+
+Bench model measures these blocks on transistors through the corner's header and netlist:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Run
+     - How it is taken
+   * - locked band
+     - oscillator, bias, buffer and divider, vctrl held at vmid, 14 ns
+     - the successive-approximation search that the loop bench uses
+   * - C(b, v)
+     - the same run, for the locked band and both neighbours at vmid − 0.4 V to vmid + 0.4 V in steps of 0.2 V
+     - tank frequency from interpolated zero crossings at the loop's 5 ps step, C = 1/((2πf)²L), least-squares cubic
+   * - lock vctrl, Kvco
+     - fitted curve
+     - vctrl where the locked band gives 4.0 GHz, and df/dv there
+   * - i_up, i_dn
+     - pfd, charge_pump and loop_filter, vctrl held at the lock point, 1 µs reference period
+     - mean current over 150 to 200 ns with one clock held back
+   * - up_delay, dn_delay, overlap, static offset
+     - the same cells, 8 ns period, fb shifted by −80, 0 and +80 ps
+     - edge times at vdd/2 in the fifth cycle, and the zero of net charge against the shift
+   * - R, C1, C2
+     - loop_filter alone, AC from vctrl to the supplies, 1 kHz to 1 GHz
+     - C1 + C2 from the admittance at 1 kHz, C2 at 1 GHz, then R and C1 from 1/(Y − jωC2) = R + 1/(jωC1) at the frequency nearest the zero
+   * - divider_delay
+     - oscillator run of 24 ns at the lock point, with the divider's inner nodes saved
+     - sum of each stage's delay from the latest crossing of its input to its output edge (tank, clk_tank, clk_half, q1 to q4, fb_clk)
+   * - vctrl ripple A
+     - pfd, charge_pump, loop_filter, vco_bias, coil and vco_varactor, vctrl free, fb at the static offset, 8 cycles
+     - amplitude at fref over the last 4 cycles after a straight line through them is removed
+
+Figures
+-------
+
+The open-loop gain is
+
+.. math::
+
+   G(s) = \frac{I_{cp} K_{vco}}{N s} \cdot \frac{1 + sRC_1}{s (C_1 + C_2)(1 + sRC_s)} \cdot e^{-s\tau}, \qquad C_s = \frac{C_1 C_2}{C_1 + C_2}
+
+with Icp the mean of i_up and i_dn, N = 32 and τ = Tref/2 + divider_delay + (up_delay + dn_delay)/2. ``bw_mhz`` is the unity-gain frequency and ``pm_deg`` is 180° plus the phase of G there. Both are printed at the lock point and at the two ends of the window in which the band search can leave lock, where the locked band's fitted curve is 36 MHz above and below its vmid frequency, with Kvco taken at each point. Each of the three pairs is judged.
+
+The reference spur is 20·log10(Kvco·A/(2·fref)) for a vctrl ripple of amplitude A at fref.
+
+``rj_ps`` comes from ``model/noise_budget.py``, which is given the fitted loop (Kvco, Icp, R, C1, C2, τ, fref, N, band, lock vctrl and overlap). The bench fails when that script is missing or fails.
+
+Phase-step agreement
+--------------------
+
+Bench loop runs the transistor loop and then the fitted model from the same band, preset vctrl and start offset (fb minus ref at the first feedback edge). Both runs list one offset per feedback edge, and the first edge is dropped from each as the transistor bench drops it. For each run the settled offset is the mean of the last 16 offsets. The times, counted from the first listed edge, at which the error from the settled offset first falls to a half and to a fifth of its first listed value are interpolated linearly between edges. ``model_error_pct`` is the larger of the two relative differences of the model's times from the transistors'.
+
+Limits of the model
+-------------------
+
+The model has no noise and no supply. Bands more than one code from the locked one are extrapolated, so a search across the whole bank is only indicative. The pump currents are measured at the lock vctrl alone. The cold start under the controller is not simulated yet (see the design notes).
