@@ -25,8 +25,7 @@ namespace eval blocks {
     variable settle 4e-9
     variable search_stop 14e-9
     variable divider_stop 24e-9
-    variable tuning_points {-0.4 -0.2 0.0 0.2 0.4}
-    variable range 0.4
+    variable headroom 0.4
     variable lock_window 36e6
     variable model_step 2e-12
 
@@ -152,10 +151,17 @@ proc blocks::band_frequency {band vctrl} {
 }
 
 # the locked band as the search finds it, and the cubic of it and its neighbours
+# the control range from headroom above vss to headroom below vdd, in five points
+proc blocks::tuning_points {} {
+    variable vdd
+    variable vmid
+    variable headroom
+    return [list $headroom [expr {$vmid - 0.2}] $vmid [expr {$vmid + 0.2}] [expr {$vdd - $headroom}]]
+}
+
 proc blocks::tuning {} {
     variable vmid
     variable target
-    variable tuning_points
     variable inductance
     variable frequencies
     set band [bench::search_band blocks::band_frequency $vmid $target]
@@ -163,19 +169,17 @@ proc blocks::tuning {} {
 
     set points {}
     foreach code [list [expr {$centre - 1}] $centre [expr {$centre + 1}]] {
-        foreach offset $tuning_points {
-            lappend points $code [expr {$vmid + $offset}]
+        foreach vctrl [tuning_points] {
+            lappend points $code $vctrl
         }
     }
     measure_points $points
 
     set fits [dict create band $band centre $centre]
     foreach code [list [expr {$centre - 1}] $centre [expr {$centre + 1}]] name {below fitted above} {
-        set vctrls {}
+        set vctrls [tuning_points]
         set measured {}
-        foreach offset $tuning_points {
-            set vctrl [expr {$vmid + $offset}]
-            lappend vctrls $vctrl
+        foreach vctrl $vctrls {
             lappend measured $frequencies($code,[format %.4f $vctrl])
         }
         if {[catch {model::fit_band $inductance $vmid $vctrls $measured} coefficients]} {
@@ -439,8 +443,9 @@ proc blocks::ripple {vctrl static} {
 }
 
 proc blocks::measure {} {
+    variable vdd
     variable vmid
-    variable range
+    variable headroom
     variable target
     variable inductance
     variable lock_window
@@ -452,21 +457,25 @@ proc blocks::measure {} {
     set band [dict get $fits band]
     set centre [dict get $fits centre]
     set curve [dict get $fits [expr {$band < $centre ? "below" : $band > $centre ? "above" : "fitted"}]]
-    set low [expr {$vmid - $range}]
-    set high [expr {$vmid + $range}]
+    set low $headroom
+    set high [expr {$vdd - $headroom}]
     if {[catch {model::vctrl_for $inductance $curve $vmid $target $low $high} vctrl]} {
         bench::fail $vctrl
     }
     set kvco [model::kvco $inductance $curve $vmid $vctrl]
     bench::note [format "lock in band %d at %.4f V, Kvco %.1f MHz/V" $band $vctrl [expr {$kvco / 1e6}]]
 
-    # ends of the window that the search leaves lock in, about the band's vmid frequency
+    # ends of the window that the search leaves lock in, about the band's vmid
+    # frequency; an end that the band cannot reach is judged at the end of the
+    # control range, where the band runs out
     set middle [model::frequency $inductance $curve $vmid $vmid]
     set points [list lock $vctrl]
     foreach side {-1 1} name {low high} {
         set edge [expr {$middle + $side * $lock_window}]
         if {[catch {model::vctrl_for $inductance $curve $vmid $edge $low $high} end]} {
-            bench::fail $end
+            set end [expr {$side < 0 ? $low : $high}]
+            bench::note [format "the window's %s end at %.4f GHz lies beyond band %d's reach, taken at %.3f V" \
+                $name [expr {$edge / 1e9}] $band $end]
         }
         lappend points $name $end
     }

@@ -193,8 +193,29 @@ Phase detector saw an edge at time zero
 Time step stalled on femtosecond delays
    With 1 fs delays in the gates and flops, a phase-step run stopped advancing at 693.9 ns and printed the same time point until it was killed. Every such delay is now 1 ps, and the measured delays are reduced by the same amount so that each path keeps its fitted delay.
 
-Agreement from a 1 ns start
-   Against the transistor lock run at tt that starts 1 ns from lock (the loop bench of the first loop, band 7, vctrl 1.043 V), the model reached a half of the start error after 43.1 ns and a fifth after 70.8 ns, where the transistors took 54.5 and 88.5 ns, so the figure was 21.0%, above the specification's 20%. In the first ten cycles the model's cycle-mean vctrl sat at 1.43 to 1.44 V and the transistors' at 1.39 to 1.41 V, so the model's pump delivered more charge per cycle while its output was near the top rail. The pump's headroom in the model (0.2 V) is not fitted. The loop bench starts a few hundred ps from lock, where that kick stays inside the control range.
+Bandwidth at the top of the slow corner's band
+   At slow the locked band 3 runs from 3.930 GHz at 0.40 V to 4.026 GHz at 1.31 V, and it gains only 15 MHz over the last 0.25 V. The search window's high end (36 MHz above the band's 3.990 GHz at vmid) lies just beyond its reach, so bench model judges it at 1.31 V, where the fitted Kvco is 26.7 MHz/V and the bandwidth 0.98 MHz against the specification's 3 MHz. At the lock point (0.94 V, 105.8 MHz/V) it is 3.38 MHz. The tuning points first stopped at vmid + 0.4 V, and the bench failed there because the window's end lay outside the fitted range. The row stands in the pending list.
+
+Model faster than the transistors after a phase step
+   The model was run against two transistor lock runs at tt, both in band 7 from vctrl 1.043 V: the loop bench of the first loop, started 1 ns from lock, and the same deck started 300 ps from lock (the loop bench with its start error changed, run outside signoff on the tt header and netlist). The model's parameters were those that bench model fitted at tt (Kvco 137.6 MHz/V at lock, up 1.545 mA, dn 1.517 mA, R 4.651 kohm, C1 46.51 pF, C2 1.529 pF, divider 914 ps).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Start
+        - Model, half and fifth (ns)
+        - Transistors, half and fifth (ns)
+        - Figure (%)
+      * - 1 ns
+        - 43.1, 70.8
+        - 54.5, 88.5
+        - 21.0
+      * - 300 ps
+        - 20.5, 37.6
+        - 33.5, 58.8
+        - 38.7
+
+   Both exceed the specification's 20%. From 300 ps the first cycles agree (the offset falls by 49 and 47 ps a cycle in the model, 42 and 40 ps in the transistors), but the transistors keep falling by 35 to 40 ps a cycle down to an undershoot of 49 ps below their settled offset, where the model slows early and undershoots by 16 ps. The transistor loop is less damped than the fitted linear loop although every fitted block matches its own bench. The static tuning curve may miss a slow part of the oscillator's response to vctrl, for example through the varactor gates' 100 kohm bias, but no run has shown it yet. The row stands in the pending list.
 
 Cold start under the controller
    The controller was co-simulated in Icarus through d_cosim on the model. While the event delays were 1 fs, the runs stalled at 3.244 us, or reported "XSPICE time is behind vtime" and ended with "timestep too small" at 4.71 us. With 1 ps delays, one run reached 30 us but the search kept every bit it tried (codes 8, 12, 14 and 15), as if the oscillator read fast at every step, although code 8 runs below 4.0 GHz at vmid. The search then failed and lock was never asserted. The same deck with four more nodes saved through a bridge ended with "timestep too small" at 1.09 us. The cause is not found, so bench model prints no cold-start figure and the row stands in the pending list.

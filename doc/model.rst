@@ -47,7 +47,7 @@ Bench model measures these blocks on transistors through the corner's header and
      - oscillator, bias, buffer and divider, vctrl held at vmid, 14 ns
      - the successive-approximation search that the loop bench uses
    * - C(b, v)
-     - the same run, for the locked band and both neighbours at vmid − 0.4 V to vmid + 0.4 V in steps of 0.2 V
+     - the same run, for the locked band and both neighbours at 0.4 V, vmid − 0.2 V, vmid, vmid + 0.2 V and vdd − 0.4 V
      - tank frequency from interpolated zero crossings at the loop's 5 ps step, C = 1/((2πf)²L), least-squares cubic
    * - lock vctrl, Kvco
      - fitted curve
@@ -77,7 +77,7 @@ The open-loop gain is
 
    G(s) = \frac{I_{cp} K_{vco}}{N s} \cdot \frac{1 + sRC_1}{s (C_1 + C_2)(1 + sRC_s)} \cdot e^{-s\tau}, \qquad C_s = \frac{C_1 C_2}{C_1 + C_2}
 
-with Icp the mean of i_up and i_dn, N = 32 and τ = Tref/2 + divider_delay + (up_delay + dn_delay)/2. ``bw_mhz`` is the unity-gain frequency and ``pm_deg`` is 180° plus the phase of G there. Both are printed at the lock point and at the two ends of the window in which the band search can leave lock, where the locked band's fitted curve is 36 MHz above and below its vmid frequency, with Kvco taken at each point. Each of the three pairs is judged.
+with Icp the mean of i_up and i_dn, N = 32 and τ = Tref/2 + divider_delay + (up_delay + dn_delay)/2. ``bw_mhz`` is the unity-gain frequency and ``pm_deg`` is 180° plus the phase of G there. Both are printed at the lock point and at the two ends of the window in which the band search can leave lock, where the locked band's fitted curve is 36 MHz above and below its vmid frequency, with Kvco taken at each point. An end that the band cannot reach within the control range (0.4 V to vdd − 0.4 V) is taken at the end of that range, and the bench says so. Each of the three pairs is judged.
 
 The reference spur is 20·log10(Kvco·A/(2·fref)) for a vctrl ripple of amplitude A at fref.
 

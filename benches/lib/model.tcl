@@ -340,7 +340,15 @@ proc model::step_edges {table vdd divider_delay} {
     foreach edge [measure::crossings $times $fb $half rise] {
         lappend fb_edges [expr {$edge + $divider_delay}]
     }
-    set fb_edges [measure::after $fb_edges [lindex $ref_edges 0]]
+    # only feedback edges with a reference edge on either side can be paired
+    set last [expr {[lindex $ref_edges end] + 0.5 * ([lindex $ref_edges end] - [lindex $ref_edges end-1])}]
+    set paired {}
+    foreach edge [measure::after $fb_edges [lindex $ref_edges 0]] {
+        if {$edge < $last} {
+            lappend paired $edge
+        }
+    }
+    set fb_edges $paired
     if {[llength $fb_edges] < 2} {
         error "model: the model run gave [llength $fb_edges] feedback edges"
     }
@@ -355,9 +363,12 @@ proc model::step_edges {table vdd divider_delay} {
 proc model::agreement {fit state path step} {
     lassign [read_transient $path] times offsets levels
     set span [expr {[lindex $times end] - [lindex $times 0]}]
-    set stop [expr {[first_reference $fit [dict get $state start_error]] + $span + 3.0 / [dict get $fit fref]}]
+    set stop [expr {[first_reference $fit [dict get $state start_error]] + $span + 4.0 / [dict get $fit fref]}]
     set table [bench::simulate model_step [step_deck $fit $state $stop $step] $stop 4]
     lassign [step_edges $table [dict get $fit vdd] [dict get $fit divider_delay]] model_times model_offsets
+    if {[llength $model_times] < [llength $times]} {
+        error "model: the model run gave [llength $model_times] feedback edges against the transistors' [llength $times]"
+    }
     set model_times [lrange $model_times 0 [expr {[llength $times] - 1}]]
     set model_offsets [lrange $model_offsets 0 [expr {[llength $times] - 1}]]
 
