@@ -88,6 +88,57 @@ Phase-step agreement
 
 Bench loop runs the transistor loop and then the fitted model from the same band, preset vctrl and start offset (fb minus ref at the first feedback edge). Both runs list one offset per feedback edge, and the first edge is dropped from each as the transistor bench drops it. For each run the settled offset is the mean of the last 16 offsets. The times, counted from the first listed edge, at which the error from the settled offset first falls to a half and to a fifth of its first listed value are interpolated linearly between edges. ``model_error_pct`` is the larger of the two relative differences of the model's times from the transistors'.
 
+Results
+-------
+
+The figures below come from the model, fitted by bench model at each corner in runs of ``signoff sim signoff/tinmere.toml model --corner CORNER`` with the bench of commit e2718cc. Those runs stopped with an error after the spur, because ``model/noise_budget.py`` is not in the tree yet, so they print no random jitter.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - locked band, lock vctrl (V)
+     - 7, 1.040
+     - 3, 0.940
+     - 11, 0.831
+   * - Kvco at lock (MHz/V)
+     - 137.2
+     - 105.8
+     - 151.8
+   * - up and dn current (mA)
+     - 1.545, 1.517
+     - 1.207, 1.204
+     - 1.848, 1.894
+   * - R (kohm), C1 (pF), C2 (pF)
+     - 4.651, 46.51, 1.529
+     - 5.535, 52.18, 1.716
+     - 3.908, 41.14, 1.353
+   * - loop delay (ns)
+     - 5.16
+     - 5.35
+     - 4.91
+   * - bandwidth at lock, low end, high end (MHz)
+     - 4.667, 5.096, 4.169
+     - 3.380, 4.331, 0.982
+     - 5.357, 5.069, 5.102
+   * - phase margin at lock, low end, high end (deg)
+     - 60.95, 59.87, 62.02
+     - 63.18, 60.35, 55.56
+     - 60.29, 60.74, 60.69
+   * - vctrl ripple at fref (mV)
+     - 1.293
+     - 0.830
+     - 3.694
+   * - reference spur (dBc)
+     - −62.98
+     - −69.08
+     - −52.98
+
+At slow the window's high end lies beyond the band's reach and is judged at 1.31 V, where the bandwidth misses the specification's 3 MHz (see the design notes). With the pump's reference resistor drawn as res_xhigh_po (the planted fault), a tt run of an earlier form of the bench, whose tuning points spanned vmid ± 0.4 V, gave pump currents of 0.275 and 0.254 mA, 0.93 to 1.08 MHz and 47.7 to 51.1 degrees.
+
 Limits of the model
 -------------------
 

@@ -47,6 +47,7 @@ The project needs the machine's own tools: ngspice 45, xschem, the sky130A PDK u
 
 | Command | What it does |
 |---|---|
+| `make model` | compiles the Verilog-A of the behavioural loop model into `build/model/` with OpenVAF (part of `make all`) |
 | `make loop` | builds the netlists and runs the transistor loop at the typical corner |
 | `make test` | builds, runs the measurement tests, then `signoff run signoff/tinmere.toml` whole and prints `signoff/pending` |
 | `make plots` | redraws the two plots in `doc/` with `scripts/plots.tcl` from the tt runs of benches vco and loop that `make test` leaves (needs gnuplot; `RUNS=folder` names another run) |
@@ -59,6 +60,7 @@ The project needs the machine's own tools: ngspice 45, xschem, the sky130A PDK u
 |---|---|
 | `cells/` | leaf cells as xschem schematics |
 | `spice/` | the coil model and the levels above the leaf cells (`vco`, `divider`, `tinmere`) |
+| `model/` | the behavioural loop model: Verilog-A oscillator, filter and pump, and the loop's netlist, described in the reference manual Behavioural loop model |
 | `benches/` | the benches that signoff runs, and `benches/lib/measure.tcl`, the measurement code |
 | `signoff/` | the configuration, the locked limits and the pending list |
 | `tests/` | tests of the measurement code |
