@@ -218,4 +218,37 @@ test transient-short {a transient of a few edges fails} -body {
     model::read_transient [write_transient few.txt {"1e-8 1e-12 0.9" "2e-8 1e-12 0.9"}]
 } -returnCodes error -match glob -result {*too few*}
 
+# clocks sampled every 10 ps with 20 ps edges; fb crosses 0.9 ns before its
+# edge at the phase detector, which lands 150 ps after each reference edge
+proc clock_wave {times first period} {
+    set values {}
+    foreach time $times {
+        set phase [expr {fmod($time - $first + 100 * $period, $period)}]
+        if {$phase < 10e-12} {
+            set level [expr {0.9 + 0.9 * $phase / 10e-12}]
+        } elseif {$phase < $period / 2 - 10e-12} {
+            set level 1.8
+        } elseif {$phase < $period / 2 + 10e-12} {
+            set level [expr {0.9 - 0.9 * ($phase - $period / 2) / 10e-12}]
+        } elseif {$phase > $period - 10e-12} {
+            set level [expr {0.9 * ($phase - $period + 10e-12) / 10e-12}]
+        } else {
+            set level 0.0
+        }
+        lappend values $level
+    }
+    return $values
+}
+
+test step-edges {model edges pair with their reference edge and carry the divider delay} -body {
+    set times {}
+    for {set index 0} {$index <= 8000} {incr index} {
+        lappend times [expr {$index * 10e-12}]
+    }
+    set ref [clock_wave $times 2e-9 8e-9]
+    set fb [clock_wave $times 1.25e-9 8e-9]
+    lassign [model::step_edges [list $times $ref $fb [lrepeat [llength $times] 1.0]] 1.8 0.9e-9] edges offsets levels
+    list [llength $edges] [lsort -unique [lmap offset $offsets {format %.1f [expr {$offset * 1e12}]}]] [lindex $levels 0]
+} -result {9 150.0 1.0}
+
 cleanupTests
