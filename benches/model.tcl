@@ -556,7 +556,7 @@ proc blocks::loop {fit} {
     if {![file exists $library]} {
         bench::fail "no $library, so the transistor loop cannot run"
     }
-    source $library
+    uplevel #0 [list source $library]
     if {[catch {loop::run} result]} {
         bench::fail "transistor loop: $result"
     }
