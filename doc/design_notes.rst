@@ -197,7 +197,7 @@ Bandwidth at the top of the slow corner's band
    At slow the locked band 3 runs from 3.930 GHz at 0.40 V to 4.026 GHz at 1.31 V, and it gains only 15 MHz over the last 0.25 V. The search window's high end (36 MHz above the band's 3.990 GHz at vmid) lies just beyond its reach, so bench model judges it at 1.31 V, where the fitted Kvco is 26.7 MHz/V and the bandwidth 0.98 MHz against the specification's 3 MHz. At the lock point (0.94 V, 105.8 MHz/V) it is 3.38 MHz. The tuning points first stopped at vmid + 0.4 V, and the bench failed there because the window's end lay outside the fitted range. The row stands in the pending list.
 
 Model faster than the transistors after a phase step
-   The model was run against two transistor lock runs at tt, both in band 7 from vctrl 1.043 V: the loop bench of the first loop, started 1 ns from lock, and the same deck started 300 ps from lock (the loop bench with its start error changed, run outside signoff on the tt header and netlist). The model's parameters were those that bench model fitted at tt (Kvco 137.6 MHz/V at lock, up 1.545 mA, dn 1.517 mA, R 4.651 kohm, C1 46.51 pF, C2 1.529 pF, divider 914 ps).
+   The model was run against two transistor lock runs at tt, both in band 7 from vctrl 1.043 V: the loop bench of the first loop, started 1 ns from lock, and the same deck started 300 ps from lock (the loop bench with its start error changed, run outside signoff on the tt header and netlist). The 300 ps case went through the loop mode of the model bench, with a stand-in for the transistor loop library that hands over that run, and the 1 ns case through ``model::agreement`` on the fit of an earlier form of the bench whose tuning points spanned vmid ± 0.4 V. Both fits gave Kvco 137 MHz/V at lock, up 1.545 mA, dn 1.517 mA, R 4.651 kohm, C1 46.51 pF, C2 1.529 pF and a divider delay of 914 ps.
 
    .. list-table::
       :header-rows: 1
@@ -211,9 +211,9 @@ Model faster than the transistors after a phase step
         - 54.5, 88.5
         - 21.0
       * - 300 ps
-        - 20.5, 37.6
+        - 20.8, 38.1
         - 33.5, 58.8
-        - 38.7
+        - 37.8
 
    Both exceed the specification's 20%. From 300 ps the first cycles agree (the offset falls by 49 and 47 ps a cycle in the model, 42 and 40 ps in the transistors), but the transistors keep falling by 35 to 40 ps a cycle down to an undershoot of 49 ps below their settled offset, where the model slows early and undershoots by 16 ps. The transistor loop is less damped than the fitted linear loop although every fitted block matches its own bench. The static tuning curve may miss a slow part of the oscillator's response to vctrl, for example through the varactor gates' 100 kohm bias, but no run has shown it yet. The row stands in the pending list.
 
