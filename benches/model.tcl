@@ -514,6 +514,39 @@ proc blocks::stability {fit} {
     return $result
 }
 
+# reset released at 100 ns, lock awaited for 30 us at a 20 ps step; the run is
+# held to 10 minutes because a stalled co-simulation never ends by itself
+proc blocks::coldstart {fit} {
+    set source [file join $bench::root rtl tinmere_ctrl.sv]
+    if {![file exists $source]} {
+        bench::fail "no $source, so the cold start cannot run"
+    }
+    set compiled [file join $bench::work tinmere_ctrl]
+    if {[catch {exec iverilog -g2012 -o $compiled $source 2>@1} message]} {
+        bench::fail "iverilog failed on $source: $message"
+    }
+    if {[catch {model::controller_ports $source} ports]} {
+        bench::fail $ports
+    }
+    set release 100e-9
+    set stop 30e-6
+    if {[catch {model::coldstart_deck $fit $compiled $ports $release $stop 20e-12} text]} {
+        bench::fail $text
+    }
+    set deck [bench::write_deck coldstart $text]
+    set log [file join $bench::work coldstart.log]
+    if {[catch {exec timeout 600 ngspice -b $deck >& $log} message]} {
+        bench::fail "ngspice failed on coldstart.sp ($message), see $log"
+    }
+    lassign [bench::check_run coldstart $stop 3] times lock
+    set edges [measure::crossings $times $lock [expr {$bench::vdd / 2}] rise]
+    if {[llength $edges] == 0} {
+        bench::note [format "lock was not asserted within %.0f us of reset in the model" [expr {($stop - $release) * 1e6}]]
+        return
+    }
+    puts [format "coldstart_us = %.2f" [expr {([lindex $edges 0] - $release) * 1e6}]]
+}
+
 proc blocks::noise_budget {fit} {
     set script [file join $bench::root model noise_budget.py]
     if {![file exists $script]} {
@@ -608,6 +641,7 @@ proc blocks::main {mode} {
             bench::fail $spur
         }
         puts [format "spur_dbc = %.2f" $spur]
+        coldstart $fit
         noise_budget $fit
     } else {
         set bench::work $folder

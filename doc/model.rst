@@ -1,7 +1,7 @@
 Behavioural loop model
 ======================
 
-The model is an ngspice deck of the whole loop in which the oscillator, the filter and the pump are Verilog-A and the phase detector and divider delay are XSPICE event models. Every parameter is measured on transistors at the corner being judged, by bench model, in the same run that uses it. The model gives the bandwidth, phase margin and reference spur rows, and it is compared with the transistor loop on the response to a phase step (row model_agreement, bench loop).
+The model is an ngspice deck of the whole loop in which the oscillator, the filter and the pump are Verilog-A and the phase detector and divider delay are XSPICE event models. Every parameter is measured on transistors at the corner being judged, by bench model, in the same run that uses it. The model gives the bandwidth, phase margin, reference spur and cold start rows, and it is compared with the transistor loop on the response to a phase step (row model_agreement, bench loop).
 
 The Verilog-A sources are in ``model/`` and are compiled by ``make model`` (part of ``make all``) into ``build/model/*.osdi`` with OpenVAF. The loop's netlist is ``model/loop.sp``. The bench writes the parameters, the drivers and the analysis around it.
 
@@ -83,6 +83,11 @@ The reference spur is 20·log10(Kvco·A/(2·fref)) for a vctrl ripple of amplitu
 
 ``rj_ps`` comes from ``model/noise_budget.py``, which is given the fitted loop (Kvco, Icp, R, C1, C2, τ, fref, N, band, lock vctrl and overlap). The bench fails when that script is missing or fails.
 
+Cold start
+----------
+
+``coldstart_us`` is the time from the release of rst_n (100 ns into the run) to lock asserted, with ``rtl/tinmere_ctrl.sv`` compiled by Icarus and co-simulated through d_cosim (``simulation="ivlng"``). The controller drives b0 to b3, preset, pump_en, trim0 and trim1 through ``dac_bridge``, and its fb_clk is the divided phase after the divider's delay. The phase detector's fb input is that phase gated by div_rst_n and en. Its wide input is the model's window flag: up still high 2 ns after the reference edge, or dn 2 ns after the feedback edge. The register port is held idle. The run lasts 30 us at a 20 ps step and is stopped after 10 minutes. When lock is not asserted within it, the bench says so and prints no figure.
+
 Phase-step agreement
 --------------------
 
@@ -142,4 +147,4 @@ At slow the window's high end lies beyond the band's reach and is judged at 1.31
 Limits of the model
 -------------------
 
-The model has no noise and no supply. Bands more than one code from the locked one are extrapolated, so a search across the whole bank is only indicative. The pump currents are measured at the lock vctrl alone. The cold start under the controller is not simulated yet (see the design notes).
+The model has no noise and no supply. Bands more than one code from the locked one are extrapolated, so a search across the whole bank is only indicative. The pump currents are measured at the lock vctrl alone.

@@ -37,3 +37,13 @@ areset [up_d dn_d] reset reset_gate
 apump [up_d dn_d] [up dn] pump_drive
 .model pump_drive dac_bridge(out_low=0 out_high=1 t_rise={pump_edge} t_fall={pump_edge})
 
+* window flag for the controller: up still high 2 ns after the reference edge,
+* or dn 2 ns after the feedback edge, held until the next such edge
+areference_late ref_d ref_late window_delay
+adivided_late fb_d fb_late window_delay
+.model window_delay d_buffer(rise_delay=2e-9 fall_delay=2e-9)
+awide_up up_d ref_late null null wide_up null window_flop
+awide_dn dn_d fb_late null null wide_dn null window_flop
+.model window_flop d_dff(clk_delay=1e-12 rise_delay=1e-12 fall_delay=1e-12 ic=0)
+awide [wide_up wide_dn] wide window_or
+.model window_or d_or(rise_delay=1e-12 fall_delay=1e-12)

@@ -251,4 +251,39 @@ test step-edges {model edges pair with their reference edge and carry the divide
     list [llength $edges] [lsort -unique [lmap offset $offsets {format %.1f [expr {$offset * 1e12}]}]] [lindex $levels 0]
 } -result {9 150.0 1.0}
 
+set controller [join {
+    {`timescale 1ns / 1ps}
+    {module tinmere_ctrl (}
+    {    input  logic ref_clk, // reference}
+    {    input  logic [2:0] reg_addr,}
+    {    /* bus */}
+    {    output logic [3:0] band,}
+    {    output logic lock}
+    {);}
+    {endmodule}
+} \n]
+
+test controller-ports {ports in order with their widths, comments dropped} -body {
+    model::controller_ports [makeFile $controller ctrl.sv]
+} -result {input ref_clk 1 input reg_addr 3 output band 4 output lock 1}
+
+test controller-bits {a bus becomes its bits, most significant first} -body {
+    model::port_nodes band 4
+} -result {band3 band2 band1 band0}
+
+test controller-missing {a missing controller file fails} -body {
+    model::controller_ports [file join [temporaryDirectory] absent.sv]
+} -returnCodes error -match glob -result {*cannot read*}
+
+test controller-garbled {a port that cannot be read fails} -body {
+    model::controller_ports [makeFile [string map {"output logic lock" "output logic lock = 1"} $controller] garbled.sv]
+} -returnCodes error -match glob -result {*cannot read the port*}
+
+test controller-outputs {a controller without a lock output fails} -body {
+    model::coldstart_deck {inductance 1.2e-9 vdd 1.8 vmid 0.9 fref 125e6 divide 32 centre 7 r 4651 c1 46.5e-12 c2 1.53e-12
+        i_up 1.5e-3 i_dn 1.5e-3 up_delay 260e-12 dn_delay 240e-12 overlap 300e-12 divider_delay 0.9e-9
+        below {1.30e-12 0 0 0} fitted {1.33e-12 0 0 0} above {1.36e-12 0 0 0}} compiled \
+        {input ref_clk 1 output band 4 output preset 1} 100e-9 1e-6 20e-12
+} -returnCodes error -match glob -result {*no output pump_en*}
+
 cleanupTests

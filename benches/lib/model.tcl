@@ -330,6 +330,82 @@ proc model::step_deck {fit state stop step} {
     return $text
 }
 
+# ports of the controller in declaration order, as direction, name and width
+proc model::controller_ports {path} {
+    if {[catch {open $path r} handle]} {
+        error "model: cannot read $path"
+    }
+    set text [read $handle]
+    close $handle
+    regsub -all {//[^\n]*} $text {} text
+    regsub -all {/\*([^*]|\*+[^*/])*\*+/} $text {} text
+    if {![regexp {module\s+tinmere_ctrl\s*\(([^;]*)\);} $text -> header]} {
+        error "model: no tinmere_ctrl module header in $path"
+    }
+    set ports {}
+    foreach item [split $header ,] {
+        set item [string trim $item]
+        if {![regexp {^(input|output)\s+(?:logic|wire|reg)?\s*(?:\[(\d+):(\d+)\])?\s*(\w+)$} $item -> direction msb lsb name]} {
+            error "model: cannot read the port '$item' of tinmere_ctrl"
+        }
+        set width [expr {$msb eq "" ? 1 : abs($msb - $lsb) + 1}]
+        lappend ports $direction $name $width
+    }
+    return $ports
+}
+
+# event nodes of a port, most significant bit first as d_cosim takes them
+proc model::port_nodes {name width} {
+    if {$width == 1} {
+        return [list $name]
+    }
+    set nodes {}
+    for {set bit [expr {$width - 1}]} {$bit >= 0} {incr bit -1} {
+        lappend nodes ${name}$bit
+    }
+    return $nodes
+}
+
+# the controller in Icarus through d_cosim, from reset to lock. The divider
+# runs while div_rst_n and en are high, but the controller counts the divided
+# phase before that gate: gated by its own outputs, it counted extra edges.
+proc model::coldstart_deck {fit compiled ports release stop step} {
+    set text [deck_head "tinmere behavioural loop, cold start under tinmere_ctrl" $fit 0]
+    set inputs {}
+    set outputs {}
+    set drivers {ref_clk ref_d rst_n rst_n_d fb_clk fb_divided wide wide}
+    foreach {direction name width} $ports {
+        set nodes [port_nodes control_$name $width]
+        if {$direction eq "output"} {
+            lappend outputs {*}$nodes
+        } elseif {[dict exists $drivers $name]} {
+            lappend inputs [dict get $drivers $name]
+        } elseif {[string match reg_* $name]} {
+            lappend inputs {*}[lrepeat $width idle]
+        } else {
+            error "model: no driver for the controller input $name"
+        }
+    }
+    foreach needed {band3 band2 band1 band0 preset pump_en trim1 trim0 div_rst_n en lock} {
+        if {"control_$needed" ni $outputs} {
+            error "model: the controller has no output $needed"
+        }
+    }
+    append text "acontroller \[[join $inputs]\] \[[join $outputs]\] controller\n"
+    append text ".model controller d_cosim simulation=\"ivlng\" sim_args=\[\"$compiled\"\]\n"
+    append text "aidle idle low\n.model low d_pulldown(load=0)\n"
+    append text "arelease \[reset_n\] \[rst_n_d\] release_bridge\n"
+    append text ".model release_bridge adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1e-12 fall_delay=1e-12)\n"
+    append text "vreset reset_n 0 pwl(0 0 [format %.6g $release] 0 [format %.6g [expr {$release + 1e-12}]] {vdd})\n"
+    append text "adivider_enable \[control_div_rst_n control_en\] divider_enable divider_gate\n"
+    append text "acontrols \[control_band0 control_band1 control_band2 control_band3 control_preset control_pump_en control_trim0 control_trim1 control_lock\] \[b0 b1 b2 b3 preset pump_en trim0 trim1 lock\] control_levels\n"
+    append text ".model control_levels dac_bridge(out_low=0 out_high={vdd} t_rise=10e-12 t_fall=10e-12)\n"
+    append text [reference $fit 4e-9]
+    append text ".ic v(vctrl)={vmid} v(c1_top)={vmid} v(excess)=0\n"
+    append text [control $stop $step "v(lock) v(vctrl)"]
+    return $text
+}
+
 # feedback edges of a model run as the transient file lists them: the divided
 # phase's crossing plus the divider's delay, against the nearest reference edge
 proc model::step_edges {table vdd divider_delay} {
