@@ -96,7 +96,7 @@ Bench loop runs the transistor loop and then the fitted model from the same band
 Results
 -------
 
-The figures below come from the model, fitted by bench model at each corner in runs of ``signoff sim signoff/tinmere.toml model --corner CORNER`` with the bench of commit e2718cc. Those runs stopped with an error after the spur, because ``model/noise_budget.py`` is not in the tree yet, so they print no random jitter.
+The figures below come from the model, fitted by bench model at each corner in runs of ``signoff sim signoff/tinmere.toml model --corner CORNER`` with the bench of commit e2718cc, and the cold start from runs with the bench of commit a65648e and a copy of the controller's source placed at ``rtl/tinmere_ctrl.sv``. Those runs stopped with an error at the noise budget, because ``model/noise_budget.py`` is not in the tree yet, so they print no random jitter.
 
 .. list-table::
    :header-rows: 1
@@ -141,8 +141,12 @@ The figures below come from the model, fitted by bench model at each corner in r
      - −62.98
      - −69.08
      - −52.98
+   * - cold start (us)
+     - 21.59
+     - 21.46
+     - 21.48
 
-At slow the window's high end lies beyond the band's reach and is judged at 1.31 V, where the bandwidth misses the specification's 3 MHz (see the design notes). With the pump's reference resistor drawn as res_xhigh_po (the planted fault), a tt run of an earlier form of the bench, whose tuning points spanned vmid ± 0.4 V, gave pump currents of 0.275 and 0.254 mA, 0.93 to 1.08 MHz and 47.7 to 51.1 degrees.
+The cold start misses the specification's 20 us stretch target at every corner run. At slow the window's high end lies beyond the band's reach and is judged at 1.31 V, where the bandwidth misses the specification's 3 MHz (see the design notes). With the pump's reference resistor drawn as res_xhigh_po (the planted fault), a tt run of an earlier form of the bench, whose tuning points spanned vmid ± 0.4 V, gave pump currents of 0.275 and 0.254 mA, 0.93 to 1.08 MHz and 47.7 to 51.1 degrees.
 
 Limits of the model
 -------------------
