@@ -278,6 +278,29 @@ Transistor run time
 Sub-reference pattern in lock
    In the first loop the edge offset and vctrl repeated every other reference cycle at fast and about every third cycle at tt and slow, with sidebands of -35 to -37 dBc between 36 and 62.5 MHz from the carrier. The cause was the pump's matching loop, which oscillated by itself (see Matching loop oscillated). The pattern was reproduced and cleared on a reduced loop: the phase detector, pump and filter on transistors, a behavioural oscillator of 125 MHz/V (100 at slow, 128 at fast) around 4 GHz, divided by 32 as a continuous waveform into a kit inverter, and the reference through 50 ohm. Each run starts at the lock level of vctrl and lasts 1.0 us before the fix and 1.2 us after it. The spur is the largest tone below the reference in the last 48 edge offsets after a quadratic fit is removed, taken as 20 log10(pi 4 GHz dt) for a peak deviation dt.
 
+Alternating cycles at fast
+   At the fast corner the offset and vctrl alternate every other reference cycle by about 1.3 ps and 26 mV. The cause is not found yet.
+
+Model
+-----
+
+The figures below are from bench model and from the model's phase-step run against a transistor loop run at tt, as each note says.
+
+Excess phase started anywhere
+   The oscillator's excess phase was first an internal node. Its equation has no DC solution, so the operating point left it at whatever gmin gave, and the first divided crossing came 2.1 ns later than the phase offset asked for. The node is a terminal of the module and each deck sets it to zero with ``.ic``.
+
+Phase detector saw an edge at time zero
+   The first deck started with fb high, and the event bridge took the level at t = 0 as a rising edge. The dn flop stayed set until the first reference edge 6 ns later and drove vctrl to −2.3 V. The decks now place the first divided crossing 2 ns into the run, so fb and ref both start low.
+
+Time step stalled on femtosecond delays
+   With 1 fs delays in the gates and flops, a phase-step run stopped advancing at 693.9 ns and printed the same time point until it was killed. Every such delay is now 1 ps, and the measured delays are reduced by the same amount so that each path keeps its fitted delay.
+
+Bandwidth at the top of the slow corner's band
+   At slow the locked band 3 runs from 3.930 GHz at 0.40 V to 4.026 GHz at 1.31 V, and it gains only 15 MHz over the last 0.25 V. The search window's high end (36 MHz above the band's 3.990 GHz at vmid) lies just beyond its reach, so bench model judges it at 1.31 V, where the fitted Kvco is 26.7 MHz/V and the bandwidth 0.98 MHz against the specification's 3 MHz. At the lock point (0.94 V, 105.8 MHz/V) it is 3.38 MHz. The tuning points first stopped at vmid + 0.4 V, and the bench failed there because the window's end lay outside the fitted range. The row stands in the pending list.
+
+Model faster than the transistors after a phase step
+   The model was run against two transistor lock runs at tt, both in band 7 from vctrl 1.043 V: the loop bench of the first loop, started 1 ns from lock, and the same deck started 300 ps from lock (the loop bench with its start error changed, run outside signoff on the tt header and netlist). The 300 ps case went through the loop mode of the model bench, with a stand-in for the transistor loop library that hands over that run, and the 1 ns case through ``model::agreement`` on the fit of an earlier form of the bench whose tuning points spanned vmid ± 0.4 V. Both fits gave Kvco 137 MHz/V at lock, up 1.545 mA, dn 1.517 mA, R 4.651 kohm, C1 46.51 pF, C2 1.529 pF and a divider delay of 914 ps.
+
    .. list-table::
       :header-rows: 1
 
@@ -312,3 +335,21 @@ Supply ripple in the closed loop
 
 Alternating cycles and a slow beat at fast
    At every corner the offset and the cycle mean of vctrl alternate from one reference cycle to the next, with a period of two cycles at fast and a mix of two and three at tt and slow. At fast the alternation's amplitude beats with a period of about 35 cycles, and the mean offset follows it by about 2 ps. The fast lock run of 144 cycles therefore failed as unsettled, with the mean of the last 12 cycles 2.49 ps from the 12 before (bench loop, fast). The offsets of that run read 17.4 ps of error and 5.39 ps of wander over the last 16 cycles, and a largest spur below the reference of -34.8 dBc at 59.9 MHz, but the bench printed no figures. The cause of the alternation is not found yet.
+
+      * - Start
+        - Model, half and fifth (ns)
+        - Transistors, half and fifth (ns)
+        - Figure (%)
+      * - 1 ns
+        - 43.1, 70.8
+        - 54.5, 88.5
+        - 21.0
+      * - 300 ps
+        - 20.8, 38.1
+        - 33.5, 58.8
+        - 37.8
+
+   Both exceed the specification's 20%. From 300 ps the first cycles agree (the offset falls by 49 and 47 ps a cycle in the model, 42 and 40 ps in the transistors), but the transistors keep falling by 35 to 40 ps a cycle down to an undershoot of 49 ps below their settled offset, where the model slows early and undershoots by 16 ps. The transistor loop is less damped than the fitted linear loop although every fitted block matches its own bench. Two suspects were cleared. The oscillator deck of bench model at tt (band 7), run for 120 ns outside signoff with vctrl stepped by 100 mV through 10 ohm at 20 ns, moved by 11.4 MHz within 16 tank cycles and by 0.7 MHz more over the next 100 ns, so a slow part of the tuning is about 6%. The net pump charge of the tt charge runs rises by 1.54 mA times the fb shift, equal to the measured currents. The cause is not found, and the row stands in the pending list.
+
+Cold start under the controller
+   The controller is co-simulated in Icarus through d_cosim on the model. While the event delays were 1 fs, the runs stalled at 3.244 us, or reported "XSPICE time is behind vtime" and ended with "timestep too small" at 4.71 us. With 1 ps delays the run went through, but the search kept every bit it tried (codes 8, 12, 14 and 15) as if the oscillator were fast, although code 8 runs at 123 MHz after the divider. The cause was the controller's fb_clk, taken after the divider gate (an AND of the divided phase with the controller's own div_rst_n and en), where it counted extra edges. Fed with the divided phase before the gate, the same deck searched 8, 4, 6 as it should. The gate still holds the phase detector's fb input. From reset release to lock asserted the model then took 21.59 us at tt, 21.46 at slow and 21.48 at fast (bench model, with a copy of the controller's source in place), above the 20 us stretch target.

@@ -47,6 +47,7 @@ The project needs the machine's own tools: ngspice 45, xschem, Icarus Verilog 13
 
 | Command | What it does |
 |---|---|
+| `make model` | compiles the Verilog-A of the behavioural loop model into `build/model/` with OpenVAF (part of `make all`) |
 | `make loop` | builds the netlists and runs the transistor loop at the typical corner |
 | `make logic` | lints and synthesises the controller, then runs its self-checking bench (Icarus Verilog) |
 | `make test` | builds, runs the measurement tests, then `signoff run signoff/tinmere.toml` whole and prints `signoff/pending` |
@@ -63,6 +64,8 @@ The project needs the machine's own tools: ngspice 45, xschem, Icarus Verilog 13
 | `rtl/` | the controller `tinmere_ctrl` in SystemVerilog |
 | `benches/` | the benches that signoff runs, `benches/lib/measure.tcl`, the measurement code, and `benches/logic/`, the controller's testbench and behavioural loop |
 | `benches/` | the benches that signoff runs, and in `benches/lib/` the measurement code (`measure.tcl`), the shared deck head, band search and package network (`bench.tcl`) and the transistor loop shared by benches loop and ripple (`transistor_loop.tcl`) |
+| `model/` | the behavioural loop model: Verilog-A oscillator, filter and pump, and the loop's netlist, described in the reference manual Behavioural loop model |
+| `benches/` | the benches that signoff runs, and `benches/lib/measure.tcl`, the measurement code |
 | `signoff/` | the configuration, the locked limits and the pending list |
 | `tests/` | tests of the measurement code, the logic bench's cases and band tables (`tests/cases/`) and the planted faults (`tests/faults/`) |
 | `doc/` | datasheet, design review, design notes and plots |
