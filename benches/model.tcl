@@ -593,22 +593,15 @@ proc blocks::loop {fit} {
     if {[catch {loop::run} result]} {
         bench::fail "transistor loop: $result"
     }
-    foreach key {band vctrl start_error} {
-        if {![dict exists $result $key] || ![string is double -strict [dict get $result $key]]} {
-            bench::fail "the transistor loop gave no number for $key"
+    foreach key {band preset_vctrl start_error step_transient} {
+        if {![dict exists $result $key]} {
+            bench::fail "the transistor loop gave no $key"
         }
     }
-    if {[dict exists $result figures]} {
-        dict for {name value} [dict get $result figures] {
-            if {![string is double -strict $value]} {
-                bench::fail "the transistor loop's $name is '$value', not a number"
-            }
-            puts "$name = $value"
-        }
-    }
+    loop::report $result
 
-    set state [dict create band [dict get $result band] vctrl [dict get $result vctrl] start_error [dict get $result start_error]]
-    set transient [file join $bench::work lock_transient.txt]
+    set state [dict create band [dict get $result band] vctrl [dict get $result preset_vctrl] start_error [dict get $result start_error]]
+    set transient [dict get $result step_transient]
     set bench::work [file join $bench::work model]
     if {[catch {model::agreement $fit $state $transient $model_step} agreement]} {
         bench::fail $agreement

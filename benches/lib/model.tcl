@@ -201,13 +201,15 @@ proc model::read_transient {path} {
 
 # times after the first edge at which the offset, taken from its settled mean
 # over the last window edges, first falls within each fraction of its start
-proc model::settle_times {times offsets fractions {window 16}} {
+proc model::settle_times {times offsets fractions {window 16} {settled ""}} {
     if {[llength $times] != [llength $offsets] || [llength $times] < 2 * $window} {
         error "model: settling needs [expr {2 * $window}] edges or more with one offset each"
     }
-    set settled 0.0
-    foreach offset [lrange $offsets end-[expr {$window - 1}] end] {
-        set settled [expr {$settled + $offset / $window}]
+    if {$settled eq ""} {
+        set settled 0.0
+        foreach offset [lrange $offsets end-[expr {$window - 1}] end] {
+            set settled [expr {$settled + $offset / $window}]
+        }
     }
     set start [expr {abs([lindex $offsets 0] - $settled)}]
     if {$start < 1e-12} {
@@ -436,19 +438,33 @@ proc model::step_edges {table vdd divider_delay} {
 # the fitted model from the transistor run's start state against that run's
 # transient file; returns the larger relative difference in percent and the
 # times to a half and a fifth of both
+# the step answer of the model, as of the transistors, is the stepped run less
+# a run started aligned from the same state, so both settle towards zero
 proc model::agreement {fit state path step} {
-    lassign [read_transient $path] times offsets levels
-    set span [expr {[lindex $times end] - [lindex $times 0]}]
-    set stop [expr {[first_reference $fit [dict get $state start_error]] + $span + 4.0 / [dict get $fit fref]}]
-    set table [bench::simulate model_step [step_deck $fit $state $stop $step] $stop 4]
-    lassign [step_edges $table [dict get $fit vdd] [dict get $fit divider_delay]] model_times model_offsets
-    if {[llength $model_times] < [llength $times]} {
-        error "model: the model run gave [llength $model_times] feedback edges against the transistors' [llength $times]"
+    if {[catch {measure::read_table $path 2} columns]} {
+        error "model: $columns"
     }
-    set model_times [lrange $model_times 0 [expr {[llength $times] - 1}]]
-    set model_offsets [lrange $model_offsets 0 [expr {[llength $times] - 1}]]
+    lassign $columns times differences
+    if {[llength $times] < 20} {
+        error "model: $path holds [llength $times] edges, too few for a settling time"
+    }
+    set span [expr {[lindex $times end] - [lindex $times 0]}]
+    set answers {}
+    foreach {name start} [list model_step [dict get $state start_error] model_aligned 0.0] {
+        set run [dict replace $state start_error $start]
+        set stop [expr {[first_reference $fit $start] + $span + 4.0 / [dict get $fit fref]}]
+        set table [bench::simulate $name [step_deck $fit $run $stop $step] $stop 4]
+        lassign [step_edges $table [dict get $fit vdd] [dict get $fit divider_delay]] edges offsets
+        if {[llength $edges] < [llength $times]} {
+            error "model: the model run gave [llength $edges] feedback edges against the transistors' [llength $times]"
+        }
+        lappend answers [lrange $edges 0 [expr {[llength $times] - 1}]] [lrange $offsets 0 [expr {[llength $times] - 1}]]
+    }
+    lassign $answers model_times stepped aligned_times aligned
+    set model_differences [lmap a $stepped b $aligned {expr {$a - $b}}]
 
-    set model_settling [settle_times $model_times $model_offsets {0.5 0.2}]
-    set transistor_settling [settle_times $times $offsets {0.5 0.2}]
+    set window [expr {[llength $times] / 2}]
+    set model_settling [settle_times $model_times $model_differences {0.5 0.2} $window 0.0]
+    set transistor_settling [settle_times $times $differences {0.5 0.2} $window 0.0]
     return [list [agreement_pct $model_settling $transistor_settling] $model_settling $transistor_settling]
 }

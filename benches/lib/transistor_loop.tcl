@@ -26,6 +26,10 @@ namespace eval loop {
     variable drift_limit 1e-12
     variable spur_cycles 48
 
+    # the phase step's answer is the lock run less a run started aligned from the
+    # same preset, so the varactor and bias settling common to both cancels
+    variable step_cycles 40
+
     # short runs: ten cycles from lock, stepped and unstepped
     variable short_cycles 10
     variable short_step 200e-12
@@ -298,6 +302,49 @@ proc loop::lock_deck {band vctrl fb_edges} {
         [reference_delay $fb_edges $start_error] [lock_stop $fb_edges $start_error] $vectors $vectors]
 }
 
+proc loop::aligned_stop {fb_edges} {
+    variable ref_period
+    variable step_cycles
+    return [expr {[reference_delay $fb_edges 0] + $step_cycles * $ref_period + $ref_period / 2}]
+}
+
+proc loop::aligned_deck {band vctrl fb_edges} {
+    set vectors "v(xtop.ref_pfd) v(fb_clk)"
+    return [closed_deck "tinmere closed loop from lock, band $band" $band $vctrl \
+        [reference_delay $fb_edges 0] [aligned_stop $fb_edges] $vectors $vectors]
+}
+
+# offset of the lock run less that of the aligned run, feedback edge by edge,
+# written as the step answer: edge time in s, offset difference in s
+proc loop::measure_step {lock aligned} {
+    variable ref_period
+    variable step_cycles
+    set vdd $bench::vdd
+    set runs {}
+    foreach table [list $lock $aligned] {
+        set ref_edges [measure::crossings [lindex $table 0] [lindex $table 1] [expr {$vdd / 2}] rise]
+        set fb_edges [measure::crossings [lindex $table 0] [lindex $table 2] [expr {$vdd / 2}] rise]
+        if {[llength $ref_edges] < $step_cycles || [llength $fb_edges] < $step_cycles} {
+            bench::fail "a step run has [llength $ref_edges] reference and [llength $fb_edges] feedback edges, expected $step_cycles"
+        }
+        set fb_edges [measure::after $fb_edges [expr {[lindex $ref_edges 0] - $ref_period / 2}]]
+        lappend runs $fb_edges [measure::edge_offsets $ref_edges $fb_edges]
+    }
+    lassign $runs stepped_edges stepped aligned_edges aligned
+    set count [expr {min($step_cycles, [llength $stepped], [llength $aligned])}]
+    set path [file join $bench::work step_transient.txt]
+    set handle [open $path w]
+    for {set index 1} {$index < $count} {incr index} {
+        if {abs([lindex $stepped_edges $index] - [lindex $aligned_edges $index]) > $ref_period / 2} {
+            close $handle
+            bench::fail "feedback edge $index of the lock and aligned runs lie a half period apart"
+        }
+        puts $handle [format "%.6e %.6e" [lindex $stepped_edges $index] [expr {[lindex $stepped $index] - [lindex $aligned $index]}]]
+    }
+    close $handle
+    return $path
+}
+
 proc loop::short_stop {fb_edges} {
     variable ref_period
     variable short_cycles
@@ -545,13 +592,14 @@ proc loop::run {} {
     set low [expr {$vctrl - $gain_step}]
     set high [expr {$vctrl + $gain_step}]
     set runs [list lock [lock_deck $band $vctrl $fb_edges] [lock_stop $fb_edges $start_error] 5]
+    lappend runs aligned [aligned_deck $band $vctrl $fb_edges] [aligned_stop $fb_edges] 3
     lappend runs short_plain [short_deck short_plain $band $vctrl $fb_edges 0 $capacitors] [short_stop $fb_edges] [expr {4 + [llength $capacitors] / 3}]
     lappend runs short_stepped [short_deck short_stepped $band $vctrl $fb_edges $short_step $capacitors] [short_stop $fb_edges] [expr {4 + [llength $capacitors] / 3}]
     foreach level [list $low $high] {
         lappend runs [oscillator_name $band $level] [oscillator_deck $band $level $search_stop] $search_stop 3
     }
     set started [clock seconds]
-    lassign [bench::simulate_all $runs] lock plain stepped low_table high_table
+    lassign [bench::simulate_all $runs] lock aligned plain stepped low_table high_table
     set seconds [expr {[clock seconds] - $started}]
     bench::note "lock run, short runs and gain points took $seconds s side by side"
 
@@ -568,6 +616,7 @@ proc loop::run {} {
     dict set result band $band
     dict set result preset_vctrl $vctrl
     dict set result start_error $start_error
+    dict set result step_transient [measure_step $lock $aligned]
     dict set result kvco $kvco
     dict set result seconds $seconds
     return $result
