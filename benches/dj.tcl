@@ -115,7 +115,8 @@ proc dj::deck {title band vctrl amplitude step stop {delay ""}} {
     append text "xbuffer tank_p tank_n clk_p clk_n vtg vdd vss cml_buffer\n"
     append text "xdivider tank_p tank_n rst_n fb_clk vdd vss divider\n"
     append text "xrefpath ref_clk ref_pfd vdd vss ref_path\n"
-    append text "xpfd ref_pfd fb_clk up upb dn dnb vdd vss pfd\n"
+    append text "xpfd ref_pfd fb_clk up upb dn dnb wide vdd vss pfd\n"
+    append text [bench::window_load wide]
     # the pump's switches load the phase detector, with the pump disabled so
     # that vctrl stays held
     append text "xpump up upb dn dnb vss vss vss vmid vctrl vdd vss charge_pump\n"

@@ -245,7 +245,8 @@ proc blocks::divider_delay {band vctrl} {
 proc blocks::pump_head {title} {
     set text [deck_head $title]
     append text "xbias ibias en fast vtg vvar_a vvar_b vvar_c vsw vmid vdd vss vco_bias\n"
-    append text "xpfd ref fb up upb dn dnb vdd vss pfd\n"
+    append text "xpfd ref fb up upb dn dnb wide vdd vss pfd\n"
+    append text [bench::window_load wide]
     append text "xpump up upb dn dnb en trim0 trim1 vmid vctrl vdd vss charge_pump\n"
     append text "ven en 0 {vdd}\nvfast fast 0 0\nvtrim0 trim0 0 {vdd}\nvtrim1 trim1 0 0\nvpreset preset 0 0\n"
     return $text

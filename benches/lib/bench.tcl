@@ -69,6 +69,14 @@ proc bench::deck_head {title levels options} {
     return $text
 }
 
+# first stage of the controller's synchroniser, the load of the phase
+# detector's window flag
+proc bench::window_load {flag} {
+    set text "xsyncp ${flag}_sync $flag vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.65\n"
+    append text "xsyncn ${flag}_sync $flag vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42\n"
+    return $text
+}
+
 # vctrl and the far end of every resistor on it inside loop_filter, which all
 # sit at vctrl when no current flows
 proc bench::filter_nodes {path} {

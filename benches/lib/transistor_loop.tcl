@@ -206,6 +206,7 @@ proc loop::reference_path_delay {} {
     append text "rref_source ref_source ref_clk 50\n"
     append text "xrefpath ref_clk ref_pfd vdd vss ref_path\n"
     append text "xpfd ref_pfd vss up upb dn dnb wide vdd vss pfd\n"
+    append text [bench::window_load wide]
     append text "cwref ref_clk vss 10f\n"
     append text "cwref_pfd ref_pfd vss 15f\n"
     append text [control $stop "v(ref_clk) v(ref_pfd)" "v(ref_clk) v(ref_pfd)"]
@@ -263,9 +264,7 @@ proc loop::closed_deck {title band vctrl ref_delay stop saved vectors {supply ""
     append text "xtop vdd vss ref_clk ibias clk_p clk_n fb_clk b0 b1 b2 b3 en fast preset pump_en trim0 trim1 rst_n wide tinmere\n"
     append text "cload_p clk_p vss 150f\n"
     append text "cload_n clk_n vss 150f\n"
-    # first stage of the controller's synchroniser on the window flag
-    append text "xsyncp sync wide vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.65\n"
-    append text "xsyncn sync wide vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42\n\n"
+    append text "[bench::window_load wide]\n"
     append text [pins $band {preset 0 pump_en "{vdd}" trim0 "{vdd}" trim1 0}]
 
     set high [expr {$ref_period / 2 - $edge}]
