@@ -218,7 +218,29 @@ Subreference spur
    The alternation puts spurs below the reference on the output. From the last 48 edge offsets of each lock run, with a quadratic trend removed, the largest spur is -37.19 dBc at 46.9 MHz from the carrier at tt and -33.92 dBc at 36.5 MHz at slow (bench loop), against the project's limit of -42 dBc. The spur at the reference, from the vctrl ripple at 125 MHz through the Kvco measured at the lock point, is -67.79 dBc at tt and -65.99 dBc at slow. The loop bench reads Kvco between vctrl 50 mV either side of the lock point, 139.3 MHz/V at tt, 107.8 at slow and 158.7 at fast.
 
 Supply ripple in the closed loop
-   Bench ripple runs the whole transistor loop twice from the same preset at the lock point, quiet and with 20 mV at 10 MHz on the die through the package network of bench dj, for 450 ns at a 2.5 ps step. After a straight-line fit, the output edges of the two runs differ by 21.06 ps peak-to-peak at tt and fb_clk against ref_clk by 57.24 ps (bench ripple, tt, 1188 s side by side). The project's limit is 3 ps. The divider delay moves about 1 ps/mV, and the loop passes about half of the feedback edge's movement to the output at 10 MHz.
+   Bench ripple runs the whole transistor loop twice from the same preset at the lock point, quiet and with 20 mV at 10 MHz on the die through the package network of bench dj, for 450 ns at a 2.5 ps step. After a straight-line fit, the two runs differ as below (bench ripple, at each corner), against the project's limit of 3 ps at the output.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Bench ripple
+        - tt
+        - slow
+        - fast
+      * - output edges, clk_p minus clk_n (ps peak-to-peak)
+        - 21.06
+        - 19.06
+        - 24.36
+      * - fb_clk against ref_clk (ps peak-to-peak)
+        - 57.24
+        - 69.04
+        - 42.65
+      * - run time, both runs side by side (s)
+        - 1188
+        - 865
+        - 911
+
+   The divider delay moves about 1 ps/mV, and the loop passes about half of the feedback edge's movement to the output at 10 MHz.
 
 Alternating cycles and a slow beat at fast
    At every corner the offset and the cycle mean of vctrl alternate from one reference cycle to the next, with a period of two cycles at fast and a mix of two and three at tt and slow. At fast the alternation's amplitude beats with a period of about 35 cycles, and the mean offset follows it by about 2 ps. The fast lock run of 144 cycles therefore failed as unsettled, with the mean of the last 12 cycles 2.49 ps from the 12 before (bench loop, fast). The offsets of that run read 17.4 ps of error and 5.39 ps of wander over the last 16 cycles, and a largest spur below the reference of -34.8 dBc at 59.9 MHz, but the bench printed no figures. The cause of the alternation is not found yet.
