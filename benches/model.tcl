@@ -198,47 +198,58 @@ proc blocks::tuning {} {
 
 # delay of each stage from its input crossing to its output edge, summed from
 # the tank to fb_clk; a stage's delay must stay below half its input period
+# the counter and its retiming only choose which tank edge releases fb_clk, so
+# the loop sees the divider input's delay and the edge latch's, measured apart
 proc blocks::divider_delay {band vctrl} {
     variable vdd
     variable divider_stop
     variable release
-    set nodes {xoscillator.xdivider.clk_tank xoscillator.xdivider.clk_half}
-    foreach stage {q1 q2 q3 q4} {
-        lappend nodes xoscillator.xdivider.xcounter.$stage
+    set saved [list "v(tank_p)-v(tank_n)" "v(xoscillator.xdivider.clk_tank)"]
+    set table [bench::simulate divider [oscillator_deck $band $vctrl $divider_stop $saved] $divider_stop 3]
+    lassign $table times tank clock
+    # three inversions from in_n, so clk_tank rises with the tank's rising crossing
+    set inputs [measure::crossings $times $tank 0 rise]
+    set outputs [measure::after [measure::crossings $times $clock [expr {$vdd / 2}] rise] [expr {$release + 2e-9}]]
+    if {[llength $outputs] < 2} {
+        bench::fail "the divider input gave [llength $outputs] rising edges"
     }
-    lappend nodes fb_clk
-    set saved [list "v(tank_p)-v(tank_n)"]
-    foreach node $nodes {
-        lappend saved "v($node)"
+    set delays {}
+    foreach output $outputs {
+        lassign [measure::bracket $inputs $output] low high
+        set before [expr {[lindex $inputs $high] <= $output ? [lindex $inputs $high] : [lindex $inputs $low]}]
+        if {$before > $output} continue
+        lappend delays [expr {$output - $before}]
     }
-    set table [bench::simulate divider [oscillator_deck $band $vctrl $divider_stop $saved] $divider_stop [expr {[llength $saved] + 1}]]
-    set times [lindex $table 0]
+    set input [measure::mean $delays]
+    set latch [latch_delay]
+    bench::note [format "divider delay from the tank to fb_clk %.1f ps (input %.1f ps, edge latch %.1f ps)" \
+        [expr {($input + $latch) * 1e12}] [expr {$input * 1e12}] [expr {$latch * 1e12}]]
+    return [expr {$input + $latch}]
+}
 
-    set inputs [measure::crossings $times [lindex $table 1] 0 rise]
-    set inputs [lsort -real [concat $inputs [measure::crossings $times [lindex $table 1] 0 fall]]]
-    set total 0.0
-    set column 2
-    foreach node $nodes {
-        set values [lindex $table $column]
-        set outputs [measure::after [measure::crossings $times $values [expr {$vdd / 2}] rise] [expr {$release + 2e-9}]]
-        if {[llength $outputs] < 2} {
-            bench::fail "divider node $node has [llength $outputs] rising edges after reset"
-        }
-        set delays {}
-        foreach output $outputs {
-            lassign [measure::bracket $inputs $output] low high
-            set before [expr {[lindex $inputs $high] <= $output ? [lindex $inputs $high] : [lindex $inputs $low]}]
-            if {$before > $output} continue
-            lappend delays [expr {$output - $before}]
-        }
-        set stage_delay [expr {[tcl::mathop::+ {*}$delays] / [llength $delays]}]
-        set total [expr {$total + $stage_delay}]
-        set inputs [lsort -real [concat [measure::crossings $times $values [expr {$vdd / 2}] rise] \
-            [measure::crossings $times $values [expr {$vdd / 2}] fall]]]
-        incr column
+# one clock edge into the edge latch with its data long high, as the retimed
+# count arrives; the clock comes with the divider input's edge through 50 ohm
+proc blocks::latch_delay {} {
+    variable vdd
+    variable step
+    set stop 6e-9
+    set text [bench::deck_head "tinmere edge latch delay" {} "method=trap"]
+    append text "vsupply vdd 0 {vdd}\nvground vss 0 0\n"
+    append text "vdata data_source 0 pwl(0 0 1n 0 1.03n {vdd})\n"
+    append text "rdata data_source data 50\n"
+    append text "vclock clock_source 0 pwl(0 0 3n 0 3.03n {vdd})\n"
+    append text "rclock clock_source clock 50\n"
+    append text "xlatch clock data out vdd vss edge_latch\n"
+    append text "cwout out vss 15f\n"
+    append text [control "tran [bench::volts $step] [bench::volts $stop] 0 [bench::volts $step]" "v(clock) v(out)" "v(clock) v(out)"]
+    set table [bench::simulate latch $text $stop 3]
+    lassign $table times clock out
+    set edge [measure::crossings $times $clock [expr {$vdd / 2}] rise]
+    set released [measure::crossings $times $out [expr {$vdd / 2}] rise]
+    if {[llength $edge] != 1 || [llength $released] != 1} {
+        bench::fail "the edge latch gave [llength $released] output edges for [llength $edge] clock edges"
     }
-    bench::note [format "divider delay from the tank to fb_clk %.1f ps" [expr {$total * 1e12}]]
-    return $total
+    return [expr {[lindex $released 0] - [lindex $edge 0]}]
 }
 
 # phase detector and pump fed through 1 kohm, vmid from the bias cell
