@@ -375,3 +375,7 @@ Alternating cycles and a slow beat at fast
 
 Cold start under the controller
    The controller is co-simulated in Icarus through d_cosim on the model. While the event delays were 1 fs, the runs stalled at 3.244 us, or reported "XSPICE time is behind vtime" and ended with "timestep too small" at 4.71 us. With 1 ps delays the run went through, but the search kept every bit it tried (codes 8, 12, 14 and 15) as if the oscillator were fast, although code 8 runs at 123 MHz after the divider. The cause was the controller's fb_clk, taken after the divider gate (an AND of the divided phase with the controller's own div_rst_n and en), where it counted extra edges. Fed with the divided phase before the gate, the same deck searched 8, 4, 6 as it should. The gate still holds the phase detector's fb input. From reset release to lock asserted the model then took 21.59 us at tt, 21.46 at slow and 21.48 at fast (bench model, with a copy of the controller's source in place), above the 20 us stretch target.
+
+   After the fix the largest remaining tone lies in the lowest bins (2.6 and 5.2 MHz) and is the tail of the settling. The tones before the fix sit at the oscillation frequencies of the matching loop alone at slow and tt, and at fast the 77 MHz oscillation is pulled near half the reference (59.9 MHz in the reduced loop, exactly every other cycle in the first whole loop).
+
+   The whole transistor loop was rerun with the fixed pump at tt and fast (bench loop, started 1 ns from lock, 0.8 us). The offset now changes smoothly from cycle to cycle. In the last 48 offsets the tones from 36 to 62.5 MHz are at -62.4 dBc at tt and -63.9 dBc at fast, against -35 to -37 dBc before. The largest tone below the reference is still -39.0 dBc at 5.2 MHz at tt and -48.8 dBc at 2.6 MHz at fast, because the offset is still settling over those 48 cycles (by 30 ps at tt and 18 ps at fast) and a quadratic fit does not remove the whole tail. Lock error and wander are 12.0 and 6.0 ps at tt and 3.6 and 1.7 ps at fast. The slow corner was not rerun.
