@@ -122,6 +122,7 @@ C {devices/lab_pin.sym} 1220 870 0 0 {name=l85 lab=l_p}
 C {devices/lab_pin.sym} 1180 900 0 0 {name=l86 lab=k8}
 C {devices/lab_pin.sym} 1220 930 0 0 {name=l87 lab=latched}
 C {devices/lab_pin.sym} 1220 900 0 0 {name=l88 lab=vdd}
+T {clocked two stages ahead of the gate, so the enable settles before it opens} 1250 840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 900 0 0 {name=Mnl2 L=0.15 W=2 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 870 0 0 {name=l89 lab=latched}
 C {devices/lab_pin.sym} 1580 900 0 0 {name=l90 lab=k7}

@@ -76,7 +76,7 @@ Reset glitch
 Feedback and reference edges
    The counter no longer times fb_clk. Its output is resynced on the first counter stage (four tank periods of setup) and on the half-rate clock (div_retime), and edge_latch releases fb_clk on a tank clock edge delayed by ten equal stages. The enable latch inside edge_latch is open while the delayed clock, two stages ahead of the gate, is low, so the resynced data can only open the gate between edges. The timed path runs from the tank through div_input and edge_latch. ref_clk reaches the phase detector through ref_input, whose last three stages copy div_input's output chain, and through a second edge_latch whose data input is its own clock, so that both edges pass through the same stages with equal loads.
 
-   The delay change from a fixed 4 GHz tank drive (common mode on vdd) to fb_clk, and from ref_clk (50 ohm, 70 ps edges) to the phase detector's reference input, was read at the corner's supply and 10 mV either side in a block testbench:
+   The delay change from a fixed 4 GHz tank drive (common mode on vdd) to fb_clk, and from ref_clk (50 ohm, 70 ps edges) to the phase detector's reference input, was read at 10 mV either side of the corner's supply in a block testbench, outside the product benches:
 
    .. list-table::
       :header-rows: 1
@@ -159,7 +159,7 @@ A single run could not show the ripple
    Without ripple, one run read 4.8 to 5.2 ps peak-to-peak after a straight-line fit, because the varactor bias (about 40 ns) and the bias filters (about 1.6 us) are still settling. The bench runs a quiet and a rippled deck from the same start and judges the edge-by-edge difference, whose residue after removing the 10 and 20 MHz parts is 0.13 ps.
 
 Whole divider in the bench
-   The bench holds the whole divider, the reference path, the phase detector and the disabled pump as the detector's load. Together they make a time step about three times as costly as with div_input and div2_tspc alone (the pump switches a third of that), so the jitter runs cover one ripple period (100 ns after 10 ns of settling) in place of two. The search runs give the reference edge's offset from the feedback edge, and the jitter runs move the reference onto the feedback edge so that the phase detector works as in lock.
+   The bench holds the whole divider, the reference path, the phase detector and the disabled pump as the detector's load. Together they make a time step about three times as costly as with div_input and div2_tspc alone (the pump switches a third of that), so the jitter runs cover one ripple period (100 ns after 10 ns of settling) in place of two. Over a single period a straight-line fit takes up part of the ripple (0.49 against 0.86 ps at tt), so dj_pp_ps is now the plain peak-to-peak of the edge-by-edge difference, drift included. The search runs give the reference edge's offset from the feedback edge, and the jitter runs move the reference onto the feedback edge so that the phase detector works as in lock.
 
 Closed loop
 -----------
