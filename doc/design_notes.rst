@@ -102,7 +102,9 @@ Feedback and reference edges
         - -0.022
         -
 
-   The resynced data reaches the edge latch 10 ps before the delayed clock edge at tt and slow and 5 ps before it at fast, so it waits for the next opening, and the enable settles 132 to 143 ps before the gate. Bench dj measures the whole path on the rippling supply (row feedback_supply_jitter).
+   The resynced data reaches the edge latch 10 ps before the delayed clock edge at tt and slow and 5 ps before it at fast, so it waits for the next opening, and the enable settles 132 to 143 ps before the gate.
+
+   Bench dj holds the whole path on the rippling supply (``signoff sim signoff/tinmere.toml dj`` at each corner, commit ee7d5e3 design). For 20 mV at 10 MHz the feedback path alone moves 19.6, 23.0 and 14.2 ps peak-to-peak at tt, slow and fast, the reference path 18.7, 24.4 and 13.1 ps, and the feedback edge relative to the reference edge (fb_pp_ps) 1.01, 1.57 and 1.13 ps against the project's 1.8 ps. dj_pp_ps reads 0.86, 1.39 and 1.22 ps. The divider and reference path together draw 2.25 mA at tt from a 4 GHz tank drive, 1.23 mA more than the first divider (block testbench), which puts lock power near 21 mW. The loop bench has not been rerun on this divider.
 
 Counter held by a port swap
    When the first counter stage was brought out as a port of div16, the divider instance listed it ahead of vdd and vss, and the counter sat at 1.5 V. The instance follows the subcircuit's port order (clk rst_n out vdd vss q1).
