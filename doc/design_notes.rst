@@ -214,4 +214,4 @@ Sub-reference pattern in lock
 
    After the fix the largest remaining tone lies in the lowest bins (2.6 and 5.2 MHz) and is the tail of the settling. The tones before the fix sit at the oscillation frequencies of the matching loop alone at slow and tt, and at fast the 77 MHz oscillation is pulled near half the reference (59.9 MHz in the reduced loop, exactly every other cycle in the first whole loop).
 
-   The whole transistor loop was rerun with the fixed pump at tt and fast (bench loop, started 1 ns from lock, 0.8 us). The offset now changes smoothly from cycle to cycle. In the last 48 offsets the tones from 36 to 62.5 MHz are at -62.4 dBc at tt and -63.9 dBc at fast, against -35 to -37 dBc before. The largest tone below the reference is still -39.0 dBc at 5.2 MHz at tt and -48.8 dBc at 2.6 MHz at fast, because the offset is still settling over those 48 cycles (by 30 ps at tt and 18 ps at fast) and a quadratic fit does not remove the whole tail. Lock error and wander are 12.0 and 6.0 ps at tt and 3.6 and 1.7 ps at fast. The slow corner was not rerun.
+   The whole transistor loop was rerun with the fixed pump at tt and fast (bench loop, started 1 ns from lock, 0.8 us). The offset now changes smoothly from cycle to cycle. In the last 48 offsets the tones from 36 to 62.5 MHz are at -62.4 dBc at tt and -63.9 dBc at fast, against -35 to -37 dBc before. The largest tone below the reference is still -39.0 dBc at 5.2 MHz at tt and -48.8 dBc at 2.6 MHz at fast, because the offset is still settling over those 48 cycles (by 30 ps at tt and 18 ps at fast) and a quadratic fit does not remove the whole tail. Lock error and wander are 12.0 and 6.0 ps at tt and 3.6 and 1.7 ps at fast. At slow (same bench) the offset is still falling from -121 to -34 ps over the last 48 cycles, smoothly from cycle to cycle, and the wander over the last 16 cycles is 23.4 ps against 19.5 ps in the first loop. The tones from 36 to 62.5 MHz there are at -48.7 dBc or below and come from that unsettled tail, so the slow corner needs the settled run of the lock bench before its spur can be judged.
