@@ -140,7 +140,7 @@ Duplicate device names
    ngspice ignores case and stopped with "device already exists" on MPr1 and MPR1. Every device name is unique.
 
 Pump reference without headroom
-   A diode-connected ``pfet_01v8`` reference (|Vt| near 1 V) left the reference node at 0.54 V and the pump at 0.88 mA. An lvt PMOS driven straight from the amplifier replaced it.
+   A diode-connected ``pfet_01v8`` reference (threshold near -1 V) left the reference node at 0.54 V and the pump at 0.88 mA. An lvt PMOS driven straight from the amplifier replaced it.
 
 Matching amplifier could not reach its output
    With summed five-transistor stages, the PMOS source gate could not reach about 0.6 V with vctrl near 1.4 V, giving 2.7% up and dn mismatch at the top of the range. Two mirror-output amplifiers with NMOS and PMOS inputs and tied outputs give a rail-to-rail output.
