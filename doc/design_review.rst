@@ -56,12 +56,12 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - MIM capacitance moves +15% and -14%, which leaves 49 MHz below 3.90 GHz at the fast corner, and the reference's jitter share is 170 to 190 fs.
      - minor
      - Span moved to 3.58 to 4.55 GHz, jitter budget of 470 fs.
-     - Bench vco at every corner. The noise budget is not built yet.
+     - Bench vco at every corner, and the noise budget by source in bench model.
    * - R10
      - Cold start sums to about 19 us before oscillator and bank settling, near the 20 us stretch row.
      - minor
      - Shorter bias wait and a 16-cycle bank settle, estimate 16 to 20 us.
-     - Cold start of the model under the controller at every corner. Not running yet (design notes, Model).
+     - Cold start of the model under the controller at every corner, printed as the stretch row cold_start.
    * - S1
      - The supply-jitter bench of the plan leaves out div_input and the idle pump. The self-biased inverters of div_input change their input capacitance with vdd (10 fF/V per side is 7.6 MHz/V, 1.2 ps), and the pump output is the largest part of the capacitance from vctrl to ground, so a passing bench could hide a product above 3 ps.
      - serious
@@ -77,8 +77,58 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - moderate
      - Once the bank is drawn, its extracted netlist serves the vco, dj and loop benches alike, and each bench finds its own code on that netlist.
      - Benches vco, dj and loop on the extracted bank. Not built yet, since the bank is not drawn.
+
+Review of the first loop
+------------------------
+
+The first loop on transistors was reviewed by reading its netlists, benches, design notes and lock runs, and by rerunning parts of it. Each finding below lists what was done about it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 9 26 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - The divider's delay moved about 1 ps/mV (0.97 at tt, 1.19 at slow), about 40 ps peak-to-peak on fb_clk for 20 mV at 10 MHz. A whole loop at tt, quiet and rippled from the same preset, gave 20.4 ps peak-to-peak at the output against the 3 ps the product is bought for. The supply_jitter row holds vctrl and cannot see it.
+     - serious
+     - Fixed. The counter's edge is resynchronised on the half-rate clock and released by a tank-rate edge latch, and ref_clk reaches the phase detector through a copy of the divider input's last stages and a second edge latch, so both edges move alike with vdd. The paths move -0.486 and -0.470 ps/mV at tt, -0.591 and -0.613 at slow, -0.352 and -0.330 at fast (block testbench with a fixed 4 GHz tank drive).
+     - Own rows feedback_supply_jitter (bench dj, at most 1.8 ps at every corner) and loop_supply_jitter (bench ripple, at most 3 ps at every corner).
+   * - D2
+     - In lock the edge offset and vctrl moved with a period of two or three reference cycles, with sidebands of -35 to -37 dBc between 36 and 62.5 MHz that the reference_spur row does not see.
+     - serious
+     - Fixed. The pump's matching loop (amplifier, up source and replica node) crossed unity at 84 MHz with no phase margin and oscillated by itself at 36 to 77 MHz, which locked to a sub-multiple of the reference. A series 18.6 kohm and 5 pF on the replica node gives it 54 to 58 degrees at every corner. The divider's kickback was ruled out on a reduced loop with a behavioural divider.
+     - Own row subreference_spur (bench loop, at most -42 dBc at every corner), and the sign row lock_corners_sign.
+   * - D3
+     - At slow the loop had not settled in 0.8 us, because the 1 ns start error kicked vctrl by about 1 V.
+     - serious
+     - Fixed. Every corner starts 300 ps from lock at the phase detector (the reference path's delay is measured at each corner and taken out) and runs 144 reference cycles, and the bench fails rather than report an unsettled run. Ten cycles on transistors alone, stepped 200 ps and unstepped, run beside it at every corner. The whole transistor run takes about 23 CPU-minutes a corner, so the two-run scheme is not needed.
+     - Rows lock_corners, lock_corners_wander, lock_corners_count and lock_corners_sign.
+   * - D4
+     - Bench dj loaded div2_tspc with 10 fF in place of div16.
+     - moderate
+     - Fixed. Bench dj holds the whole divider, its retiming, the reference path, the phase detector and the disabled pump as the detector's load.
+     - Bench dj at every corner.
    * - D5
      - Kvco flatness was last measured on the first cut of the varactor, and the loop bench's secant Kvco read 140 MHz/V at tt and 159 at fast where bench vco read 123 and 128.
      - moderate
-     - Tuning curves of the locked band and its neighbours measured by the model bench at each corner, at the loop's 5 ps step, and the loop judged at the lock point and at both ends of the search's lock window.
-     - Bench model at every corner.
+     - Built. Bench model measures the tuning curves of the locked band and its neighbours at the loop's 5 ps step, and judges bandwidth and phase margin at the lock point and at both ends of the search's lock window. At slow the window's high end lies beyond band 3's reach, where Kvco falls to 27 MHz/V and the bandwidth to 0.98 MHz, so the varactor's flatness at slow is still open.
+     - Bench model at every corner (rows loop_bandwidth and phase_margin).
+   * - D6
+     - The coil's shunt capacitance of 40 fF a side had no stated origin, with 88 MHz of ceiling margin at slow.
+     - minor
+     - Fixed. An octagonal two-turn coil on met5 (202 um outer, 14 um wide) and the kit's area and fringe capacitance give 47 fF at each port, 95 fF at the centre tap and 12 fF across the ports. The fixed MIM was re-centred, leaving 92 MHz above 4.10 GHz at slow and 94 MHz below 3.90 GHz at fast.
+     - Bench vco at every corner.
+   * - D7
+     - The vsw filter's capacitor of about 20 pF looked ten times larger than a bias node needs.
+     - minor
+     - Wrong. With the bank attached, the off units' MIM couple the tank, and so vdd, into vsw, and only the capacitor to vss divides that at 10 MHz. At tt and code 0, vsw carries 9.8% of the ripple with 75 kohm and 20 pF and 45% with 750 kohm and 2 pF (plain deck of vco_bias and band_bank with the tank held at vdd), so the capacitor is kept. The same deck shows the off inner nodes above the plan's 8% and vsw charging in about 3 us, both listed as open.
+     - Bench dj at every corner (row supply_jitter).
+   * - D8
+     - Band search, deck head and filter-node reader were copied in benches dj and loop.
+     - minor
+     - Fixed. One copy in the benches' library serves benches dj, loop, ripple and model.
+     - The benches that use it, and the library's own tests.
