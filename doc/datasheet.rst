@@ -1,7 +1,7 @@
 Tinmere datasheet
 =================
 
-Tinmere is a 4.0 GHz integer-N charge-pump PLL for SKY130 at 1.8 V. It multiplies a 125 MHz reference by 32 and drives the clock divider of a pipelined ADC through a CML buffer. The coil's centre tap, the varactor biases and the loop filter capacitors return to vdd, so supply ripple appears as common mode across the tank's voltage-dependent capacitances.
+Tinmere is a 4.0 GHz integer-N charge-pump PLL for SKY130 at 1.8 V. It multiplies a 125 MHz reference by 32 and drives the clock divider of a pipelined ADC through a CML buffer. The coil's centre tap, the varactor biases and the loop filter capacitors return to vdd, so supply ripple appears as common mode across the tank's voltage-dependent capacitances. The feedback edge is released by a tank-rate edge latch and the reference passes a copy of the same stages, so both edges at the phase detector move alike with vdd. The controller ``tinmere_ctrl`` starts the loop, searches the band and qualifies lock on count and phase.
 
 Operating conditions
 --------------------
@@ -37,43 +37,72 @@ Operating conditions
 Ports
 -----
 
+The analog top level ``tinmere`` (``spice/tinmere.spice``) and the controller ``tinmere_ctrl`` (``rtl/tinmere_ctrl.sv``) are joined as the table shows. Every controller output comes from a flip-flop on ref_clk, and ``wide`` is synchronised inside the controller.
+
 .. list-table::
    :header-rows: 1
 
    * - Port
+     - Block
      - Direction
      - Description
    * - vdd, vss
+     - tinmere
      - supply
      - 1.8 V supply and ground
-   * - ref_clk
-     - input
-     - 125 MHz CMOS reference
    * - ibias
+     - tinmere
      - input
      - 20 uA into the IP from the die's reference
+   * - ref_clk
+     - both
+     - input
+     - 125 MHz CMOS reference, clock of the controller
    * - clk_p, clk_n
+     - tinmere
      - output
      - 4.0 GHz differential clock, 150 fF load each side
    * - fb_clk
-     - output
+     - tinmere to tinmere_ctrl
+     - output, input
      - divided clock, 125 MHz in lock
-   * - b0 to b3
-     - input
-     - band code, code 0 is the highest band
-   * - en, fast, preset, pump_en, trim0, trim1, rst_n
-     - input
-     - oscillator enable, bias filter bypass, vctrl preset to vmid, pump enable, pump trim, divider reset
    * - wide
+     - tinmere to tinmere_ctrl
+     - output, input
+     - lock window flag, high for a cycle whose up or dn pulse outlasted the window (2.09 ns at tt, 2.82 at slow, 1.61 at fast, bench pfdcp)
+   * - b0 to b3
+     - tinmere_ctrl band[3:0] to tinmere
+     - output, input
+     - band code, code 0 is the highest band
+   * - en, fast, preset, pump_en
+     - tinmere_ctrl to tinmere
+     - output, input
+     - bias and oscillator enable, bias filter bypass, vctrl preset to vmid, pump enable
+   * - trim0, trim1
+     - tinmere_ctrl trim[1:0] to tinmere
+     - output, input
+     - pump current trim
+   * - rst_n (tinmere)
+     - tinmere_ctrl div_rst_n to tinmere
+     - output, input
+     - divider reset, active low
+   * - rst_n (tinmere_ctrl)
+     - tinmere_ctrl
+     - input
+     - asynchronous reset of the controller, active low
+   * - lock
+     - tinmere_ctrl
      - output
-     - lock window flag of the phase detector, high from about 2 ns after a cycle's first edge to the same point of the next cycle when that cycle's up or dn pulse outlasted the window (2.09 ns at tt, 2.82 at slow, 1.61 at fast, bench pfdcp), read by the controller on ref_clk through a synchroniser
-
-The controller ``tinmere_ctrl`` drives these inputs (see the controller description). The analog top level ``tinmere`` in ``spice/tinmere.spice`` brings them out, but it does not yet bring out the ``wide`` signal of the phase detector that the controller's lock detector takes, and no bench yet joins the controller to the transistor loop.
+     - lock flag, qualified on count and phase
+   * - reg_we, reg_addr[2:0], reg_wdata[7:0], reg_rdata[7:0]
+     - tinmere_ctrl
+     - input, output
+     - register port synchronous to ref_clk (registers CTRL, BAND, STATUS and COUNT, see the controller description)
 
 Results
 -------
 
-Every figure is from ``signoff run signoff/tinmere.toml`` in ``.ci/run`` on a clean clone of commit ea9585d, run on 2026-12-21. Every figure comes from the schematic, simulated with junction areas and estimated wire loads. None comes from an extracted layout or from the model, because neither exists yet.
+Every figure in this section is from ``signoff run signoff/tinmere.toml`` in ``.ci/run`` on a clean clone of commit 1f9c041, run on 2026-12-22, unless its row names another run. Transistor figures come from the schematic, simulated with junction areas and estimated wire loads. Model figures come from the behavioural loop fitted at each corner to block runs on the same schematic. No figure comes from an extracted layout, because the band bank is not drawn yet. Rows that are not met stand in ``signoff/pending`` with their reasons.
 
 .. list-table::
    :header-rows: 1
@@ -86,20 +115,20 @@ Every figure is from ``signoff run signoff/tinmere.toml`` in ``.ci/run`` on a cl
      - Source
    * - lowest band floor (GHz)
      - at most 3.90
-     - 3.608
-     - 3.433
-     - 3.808
+     - 3.607
+     - 3.435
+     - 3.806
      - schematic, bench vco
    * - highest band ceiling (GHz)
      - at least 4.10
-     - 4.377
-     - 4.188
-     - 4.559
+     - 4.378
+     - 4.192
+     - 4.556
      - schematic, bench vco
    * - least overlap of adjacent bands (%)
      - at least 30
      - 53.8
-     - 38.6
+     - 38.9
      - 57.7
      - schematic, bench vco
    * - divider miscounts over the band sweep
@@ -108,103 +137,237 @@ Every figure is from ``signoff run signoff/tinmere.toml`` in ``.ci/run`` on a cl
      - 0
      - 0
      - schematic, bench vco
-   * - Kvco at the band nearest 4.0 GHz (MHz/V)
-     - none
-     - 123.4
-     - 99.8
-     - 128.1
-     - schematic, bench vco
-   * - deterministic jitter, 20 mV at 10 MHz on vdd (ps p-p)
+   * - deterministic jitter, vctrl held, 20 mV at 10 MHz (ps p-p)
      - at most 3.0
-     - 1.14
-     - 0.82
-     - 0.39
+     - 0.83
+     - 1.44
+     - 1.24
+     - schematic, bench dj
+   * - feedback against reference edge at the phase detector, 20 mV at 10 MHz (ps p-p)
+     - at most 1.8 (own row)
+     - 1.01
+     - 1.66
+     - 1.12
      - schematic, bench dj
    * - static phase error, worst end of the control range (ps)
      - -150 to 150
-     - 40.9
-     - 44.7
-     - 36.7
+     - 41.4
+     - 45.0
+     - 37.1
      - schematic, bench pfdcp
-   * - static phase error with mismatch, mean plus and minus 3 sigma (ps)
+   * - static phase error with mismatch, mean minus and plus 3 sigma (ps)
      - -150 to 150
-     - 17.5 to 61.7
-     - not run
-     - not run
-     - schematic, bench pfdcp, 20 samples
-   * - lock error over the last 16 reference cycles (ps)
+     - 12.5 to 72.6
+     - not judged
+     - not judged
+     - schematic, bench pfdcp, 20 samples at tt
+   * - lock window of the phase detector (ns)
+     - 1.5 to 3 (own row)
+     - 2.09
+     - 2.81
+     - 1.61
+     - schematic, bench pfdcp
+   * - loop bandwidth, lock point and window ends (MHz)
+     - 3 to 6
+     - 4.13 to 5.05
+     - 0.97 to 4.33
+     - 5.13 to 5.45
+     - model, bench model
+   * - phase margin, least of the three points (deg)
+     - at least 55
+     - 60.6
+     - 55.4
+     - 60.6
+     - model, bench model
+   * - random jitter, 10 kHz to 62.5 MHz, estimate (ps rms)
+     - at most 1.5
+     - 0.552
+     - 0.623
+     - 0.498
+     - model and noise budget, bench model
+   * - reference spur (dBc)
+     - at most -42
+     - -70.9
+     - -71.6
+     - -69.2
+     - model, bench model
+   * - cold start to lock (us)
+     - 20, stretch
+     - 21.58
+     - 22.26
+     - 21.35
+     - model with the controller, bench model
+   * - lock error, last 16 cycles (ps)
      - at most 150
-     - 29.0
-     - 68.9
-     - 15.2
+     - 26.46
+     - not printed (unsettled lock run)
+     - 20.22
      - schematic, bench loop
-   * - lock wander over the last 16 reference cycles (ps)
+   * - lock wander, last 16 cycles (ps)
      - at most 10
-     - 7.30
-     - 19.45
-     - 4.23
+     - 0.37
+     - not printed (unsettled lock run)
+     - 0.03
      - schematic, bench loop
+   * - feedback miscounts in ten cycles from lock
+     - 0
+     - 0
+     - not printed (unsettled lock run)
+     - 0
+     - schematic, bench loop
+   * - wrong-sign cycles, 200 ps step from lock
+     - 0
+     - 0
+     - not printed (unsettled lock run)
+     - 0
+     - schematic, bench loop
+   * - largest spur below the reference (dBc)
+     - at most -42 (own row)
+     - -69.4
+     - not printed (unsettled lock run)
+     - -79.8
+     - schematic, bench loop
+   * - whole-loop supply jitter, 20 mV at 10 MHz (ps p-p)
+     - at most 3.0 (own row)
+     - 6.08
+     - 7.95
+     - 6.91
+     - schematic, bench ripple
+   * - model against transistors after a phase step (%)
+     - at most 20
+     - 56.1
+     - not printed (unsettled lock run)
+     - 29.3
+     - model and schematic, bench loop
    * - supply power in lock (mW)
-     - at most 36
-     - 19.07
+     - at most 36, tt
+     - 21.28
      - not judged
      - not judged
      - schematic, bench loop
-   * - loop bandwidth, phase margin, random jitter, reference spur, cold start
-     - 3 to 6 MHz, 55 deg, 1.5 ps, -42 dBc, 20 us
-     - not built
-     - not built
-     - not built
-     - model
-   * - model agreement on a phase step
-     - at most 20%
-     - not built
-     - not built
-     - not built
-     - model and schematic
+   * - failed checks of the logic bench
+     - 0
+     - 0
+     - not judged
+     - not judged
+     - RTL, bench logic
+   * - controller outputs unknown after reset
+     - 0
+     - 0
+     - not judged
+     - not judged
+     - RTL, bench logic
 
-Rows that are not met or not built stand in ``signoff/pending`` with their reasons.
+Bandwidth and phase margin are judged at the lock point and at both ends of the search's lock window (36 MHz either side of the band's vmid frequency), and the table gives the worst of the three. Random jitter is an estimate from the noise budget: ngspice has no periodic noise analysis and its devices are silent in a transient (Noise budget). Cold start is a stretch row and gates nothing.
+
+Loop
+----
+
+.. list-table:: Fitted loop at the lock point (bench model)
+   :header-rows: 1
+
+   * - Parameter
+     - tt
+     - slow
+     - fast
+   * - lock band and vctrl (V)
+     - 7, 1.0400
+     - 3, 0.9141
+     - 11, 0.8485
+   * - Kvco at lock (MHz/V)
+     - 137.3
+     - 109.8
+     - 152.4
+   * - pump up and dn current (mA)
+     - 1.513, 1.516
+     - 1.200, 1.203
+     - 1.896, 1.898
+   * - pump mismatch (%)
+     - -0.24
+     - -0.28
+     - -0.10
+   * - R (kohm), C1 and C2 (pF)
+     - 4.651, 46.51, 1.529
+     - 5.535, 52.18, 1.716
+     - 3.908, 41.14, 1.353
+   * - divider delay (ps)
+     - 563.9
+     - 705.1
+     - 449.8
+   * - loop delay (ns)
+     - 4.81
+     - 5.02
+     - 4.65
+   * - bandwidth at lock (MHz)
+     - 4.624
+     - 3.489
+     - 5.447
+   * - phase margin at lock (deg)
+     - 61.6
+     - 63.3
+     - 60.6
 
 Supply pushing
 --------------
 
-The budget below lists the paths by which vdd moves the oscillator at 10 MHz. The loads on the tank were measured in block benches at tt, and the whole is measured by bench dj, which holds the oscillator, bias, buffer, loop filter, the divider's input stages and the idle pump on the rippling supply.
+The budget below lists the paths by which vdd moves the output edges at 10 MHz. The oscillator's paths are measured together by bench dj, which holds the oscillator, bias, buffer, loop filter, the whole divider with its retiming, the reference path, the phase detector and the disabled pump on the rippling supply, with vctrl held. The feedback path is measured there as the feedback edge against the reference edge at the phase detector. The whole loop is measured by bench ripple.
 
 .. list-table::
    :header-rows: 1
 
    * - Path
-     - Budget (MHz/V)
+     - Budget
      - Measured or estimated
    * - vctrl tracking error (capacitance from vctrl to ground against C2 and R)
-     - 3.5
+     - 3.5 MHz/V
      - about 80 fF to ground on vctrl (pump 33, filter 10, varactor wells 35, estimated)
    * - core junctions
-     - 0.5
+     - 0.5 MHz/V
      - not measured apart
    * - band bank off-state junctions
-     - 1.5
+     - 1.5 MHz/V
      - not measured apart
    * - tail current and amplitude
-     - 2.0
+     - 2.0 MHz/V
      - not measured apart
    * - div_input input capacitance
-     - 0.5
-     - 0.2 fF/V per side, under 0.15 MHz/V (divider block bench)
+     - 0.5 MHz/V
+     - 0.2 fF/V per side, under 0.15 MHz/V (divider block testbench)
    * - CML buffer input capacitance
-     - 0.5
-     - 0.03% for 20 mV, about 0.2 MHz/V (buffer block bench)
-   * - total pushing, as peak-to-peak jitter for 20 mV
-     - 8.5 (1.4 ps)
-     - see the deterministic jitter below
+     - 0.5 MHz/V
+     - 0.03% for 20 mV, about 0.2 MHz/V (buffer block testbench)
    * - CML buffer delay modulation
      - 0.6 ps
-     - 0.008 ps for 20 mV (buffer block bench)
-   * - deterministic jitter
-     - 2.0 ps
-     - 1.14 ps at tt, 0.82 at slow, 0.39 at fast (bench dj)
+     - 0.008 ps for 20 mV (buffer block testbench)
+   * - oscillator, bias and buffer with vctrl held, 20 mV
+     - 1.8 ps
+     - 0.83, 1.44, 1.24 ps at tt, slow and fast (bench dj, row supply_jitter)
+   * - divider and its retiming, feedback edge against reference edge at the phase detector, 20 mV
+     - 1.8 ps
+     - 1.01, 1.66, 1.12 ps at tt, slow and fast (bench dj, row feedback_supply_jitter); the paths alone move 0.35 to 0.61 ps/mV and differ by 0.016 to 0.022 ps/mV (block testbench with a fixed 4 GHz tank drive)
+   * - whole loop, output edges, 20 mV
+     - 3.0 ps
+     - 6.08, 7.95, 6.91 ps at tt, slow and fast (bench ripple, row loop_supply_jitter, not met)
+
+Plots
+-----
+
+The tuning plot and the lock transient are drawn by ``scripts/plots.tcl`` from the tt runs of benches vco and loop in the signoff run named under Results. The phase noise plot is drawn by ``model/noise_budget.py --plot`` from its own run at tt on commit de7ab8d, before the pump's matching loop was compensated.
+
+.. image:: tuning_tt.png
+
+.. image:: lock_tt.png
+
+.. image:: phase_noise_tt.png
 
 Known limitations
 -----------------
 
-The delay of the feedback divider falls by 0.97 ps per mV of vdd at tt. By hand estimate this puts about 10 ps peak-to-peak on the closed-loop output for 20 mV of ripple at 10 MHz, which the supply-jitter row does not see because its bench holds vctrl. At the slow corner the transistor loop has not settled within the 0.8 us run, and its wander exceeds 10 ps.
+The following are open and stand in ``signoff/pending``:
+
+* At slow the search's lock window reaches beyond the top of band 3, where Kvco falls to about 26 MHz/V and the bandwidth to about 0.97 MHz. The varactor's flatness at slow must be improved.
+* The whole loop moves its output edges by 6 to 8 ps peak-to-peak for 20 mV of supply ripple at 10 MHz, against 3 ps. The oscillator with vctrl held and the feedback path are each within their budgets, so the remainder enters through the pump and the filter.
+* The lock runs of bench loop start with a kick: the edge latch raises fb_clk about 1 ns into the run and the pump, enabled from the start in the bench, pulls vctrl to about 0 V before the first reference edge. At slow the run then fails the bench's settling test, so its loop rows print nothing there, and the model's agreement compares unlike starts. The bench must enable the pump as the controller does.
+* The model settles faster than the transistors after a phase step (56% at tt, 29% at fast). For errors under about 100 ps the transistor pump delivers well under its DC current.
+* The band bank's off inner nodes carry more than 8% of a 10 MHz ripple, and vsw takes about 3 us to charge at enable.
+* The band bank is not drawn yet, the controller has not been through the OpenROAD flow, and the crossings outside CI have not been run.

@@ -225,7 +225,7 @@ The loop was first closed on behavioural blocks (a phase-integrator oscillator o
      - 504
      - 1924 s for 0.7 us
 
-The wander of the behavioural steps comes from the XSPICE bridges, which round edges to the 5 ps step. From the phase detector on, the cycle mean of vctrl moves by about 20 mV from one cycle to the next. This is the oscillation of the pump's matching loop, found later (see Sub-reference pattern in lock).
+The wander of the behavioural steps comes from the XSPICE bridges, which round edges to the 5 ps step. From the phase detector on, the cycle mean of vctrl moved by about 20 mV from one cycle to the next. This was the oscillation of the pump's matching loop (see Sub-reference pattern in lock).
 
 Preset source stalled the filter run
    With the control pins driven by ideal DC sources, the run stopped at 971 ns with "timestep too small" on the preset source. Every control pin is driven through 1 kohm, as a logic output would drive it.
@@ -234,74 +234,22 @@ Timestep too small in the varactor
    The first all-transistor run stopped at 51 ns inside the kit varactor after 0.5 V kicks of vctrl (1.5 mA for 1 ns into the 1.5 pF C2). A larger ``itl4`` alone did not help, and trapezoidal damping (``xmu=0.45``) failed earlier inside a div_input resistor. ``abstol=1e-10 vntol=1e-5 itl4=100`` with plain trap runs through.
 
 Lock run from 300 ps
-   A 1 ns start kicks vctrl by about 1 V and leaves a long nonlinear tail, so at slow the first loop had not settled in 0.8 us. The lock run now starts with the reference 300 ps ahead of the first feedback edge and runs for a fixed count of reference cycles. The offset undershoots by about a fifth of the start error and returns with the filter zero's time constant. A first count of 96 cycles left the mean offset of the last 12 cycles 1.13 ps from the 12 before at tt and 3.74 ps at slow (bench loop), where an exponential fit gives a time constant of 25 cycles. The count is 144 cycles, and the bench fails without figures when that change exceeds 1 ps. With 144 cycles it is 0.36 ps at tt and 0.55 ps at slow.
+   A 1 ns start kicks vctrl by about 1 V and leaves a long nonlinear tail, so at slow the first loop had not settled in 0.8 us. The lock run now starts with the reference 300 ps ahead of the first feedback edge and runs for a fixed count of reference cycles. The offset undershoots by about a fifth of the start error and returns with the filter zero's time constant. A first count of 96 cycles left the mean offset of the last 12 cycles 1.13 ps from the 12 before at tt and 3.74 ps at slow (bench loop, uncompensated pump), where an exponential fit gives a time constant of 25 cycles. The count is 144 cycles, and the bench fails without figures when that change exceeds 1 ps.
 
-   .. list-table::
-      :header-rows: 1
+Start error moved by the reference path
+   The retimed divider brought a reference path of about 0.6 ns between the ref_clk port and the phase detector (621.6 ps at tt, 790.3 ps at slow). Placed from the port, the reference would have reached the detector after the feedback edge, so the loop would have started from the wrong side. The loop and ripple benches measure the path's delay at each corner in a short run of the reference path loaded by the detector, place the reference from it, and read every offset at the detector's inputs.
 
-      * - Bench loop, 144 cycles from 300 ps
-        - tt
-        - slow
-        - fast
-      * - lock error, last 16 cycles (ps)
-        - 20.15
-        - 30.22
-        - not printed (unsettled)
-      * - wander, last 16 cycles (ps)
-        - 2.95
-        - 3.54
-        - not printed
-      * - settled within 10 ps after (ns)
-        - 432
-        - 608
-        - not printed
-      * - power (mW)
-        - 19.03
-        - 17.31
-        - not printed
-      * - lock band, vctrl (V)
-        - 7, 1.0528
-        - 3, 0.9496
-        - 11, not printed
-      * - short runs, miscounts and wrong-sign cycles
-        - 0, 1
-        - 0, 1
-        - not printed
+Window flag missing from the bench decks
+   The phase detector's new ``wide`` output left the decks of benches dj and model one node short, and ngspice stopped with "too few parameters for subcircuit type pfd". Every deck that holds the detector now connects the flag and loads it with the first stage of the controller's synchroniser.
 
 Charge read from the filter capacitors
    The short runs take the net pump charge of each cycle from the voltages of C1 and C2 to vdd, with the capacitances that ngspice reports for the kit MIM at the corner. The varactors put about 15 mV peak-to-peak at twice the tank frequency on vctrl, and the stepped and unstepped runs differ in tank phase, so point samples differed by up to 20 fC between the runs. The charge is averaged over eight tank periods from half a reference period after each edge.
 
 Charge against the error after acquisition
-   In the ten-cycle runs from lock, one cycle at every corner moves vctrl against the phase error (bench loop, stepped 200 ps). The net charge per event alternates from cycle to cycle by 20 to 50 fC in both runs, and the alternation does not cancel in their difference because its phase follows each run's history. At tt the tenth cycle has 8.7 ps of error and -7.9 fC of net charge, at slow the tenth has 51.7 ps and -15.0 fC, and at fast the eighth has 13.2 ps and -27.5 fC. This is the alternation of the offset and vctrl that was first seen at fast, and it stands in the pending list with the subreference spur.
-
-Transistor run time
-   The all-transistor deck takes about 7.6 Newton iterations and 13.7 ms a time point on a quiet machine. The 1.15 us lock run of 144 cycles took about 23 CPU-minutes at each corner, and 47 minutes at tt, 34 at slow and 45 at fast of wall time beside other runs on a shared 8-core machine, together with the two short runs and the two gain points side by side. The loop bench has ``minutes = 75`` for a whole signoff run. The oscillator blocks take about 45% of the device evaluation time, and the kit varactor a quarter of that. The KLU solver saved only 10% on a 30 ns test, so it is not used.
+   With the uncompensated pump, one cycle in ten at every corner moved vctrl against the phase error in the ten-cycle runs (bench loop, stepped 200 ps): at tt the tenth cycle had 8.7 ps of error and -7.9 fC of net charge, at slow 51.7 ps and -15.0 fC, and at fast the eighth 13.2 ps and -27.5 fC. The net charge alternated from cycle to cycle by 20 to 50 fC, which was the matching loop's oscillation. With the compensated pump no cycle has the wrong sign (signoff sim of bench loop at tt on commit 56b8083, and the signoff run of the table below).
 
 Sub-reference pattern in lock
-   In the first loop the edge offset and vctrl repeated every other reference cycle at fast and about every third cycle at tt and slow, with sidebands of -35 to -37 dBc between 36 and 62.5 MHz from the carrier. The cause was the pump's matching loop, which oscillated by itself (see Matching loop oscillated). The pattern was reproduced and cleared on a reduced loop: the phase detector, pump and filter on transistors, a behavioural oscillator of 125 MHz/V (100 at slow, 128 at fast) around 4 GHz, divided by 32 as a continuous waveform into a kit inverter, and the reference through 50 ohm. Each run starts at the lock level of vctrl and lasts 1.0 us before the fix and 1.2 us after it. The spur is the largest tone below the reference in the last 48 edge offsets after a quadratic fit is removed, taken as 20 log10(pi 4 GHz dt) for a peak deviation dt.
-
-Alternating cycles at fast
-   At the fast corner the offset and vctrl alternate every other reference cycle by about 1.3 ps and 26 mV. The cause is not found yet.
-
-Model
------
-
-The figures below are from bench model and from the model's phase-step run against a transistor loop run at tt, as each note says.
-
-Excess phase started anywhere
-   The oscillator's excess phase was first an internal node. Its equation has no DC solution, so the operating point left it at whatever gmin gave, and the first divided crossing came 2.1 ns later than the phase offset asked for. The node is a terminal of the module and each deck sets it to zero with ``.ic``.
-
-Phase detector saw an edge at time zero
-   The first deck started with fb high, and the event bridge took the level at t = 0 as a rising edge. The dn flop stayed set until the first reference edge 6 ns later and drove vctrl to −2.3 V. The decks now place the first divided crossing 2 ns into the run, so fb and ref both start low.
-
-Time step stalled on femtosecond delays
-   With 1 fs delays in the gates and flops, a phase-step run stopped advancing at 693.9 ns and printed the same time point until it was killed. Every such delay is now 1 ps, and the measured delays are reduced by the same amount so that each path keeps its fitted delay.
-
-Bandwidth at the top of the slow corner's band
-   At slow the locked band 3 runs from 3.930 GHz at 0.40 V to 4.026 GHz at 1.31 V, and it gains only 15 MHz over the last 0.25 V. The search window's high end (36 MHz above the band's 3.990 GHz at vmid) lies just beyond its reach, so bench model judges it at 1.31 V, where the fitted Kvco is 26.7 MHz/V and the bandwidth 0.98 MHz against the specification's 3 MHz. At the lock point (0.94 V, 105.8 MHz/V) it is 3.38 MHz. The tuning points first stopped at vmid + 0.4 V, and the bench failed there because the window's end lay outside the fitted range. The row stands in the pending list.
-
-Model faster than the transistors after a phase step
-   The model was run against two transistor lock runs at tt, both in band 7 from vctrl 1.043 V: the loop bench of the first loop, started 1 ns from lock, and the same deck started 300 ps from lock (the loop bench with its start error changed, run outside signoff on the tt header and netlist). The 300 ps case went through the loop mode of the model bench, with a stand-in for the transistor loop library that hands over that run, and the 1 ns case through ``model::agreement`` on the fit of an earlier form of the bench whose tuning points spanned vmid ± 0.4 V. Both fits gave Kvco 137 MHz/V at lock, up 1.545 mA, dn 1.517 mA, R 4.651 kohm, C1 46.51 pF, C2 1.529 pF and a divider delay of 914 ps.
+   In the first loop the edge offset and vctrl repeated every other reference cycle at fast and about every third cycle at tt and slow, with sidebands of -35 to -37 dBc between 36 and 62.5 MHz from the carrier. At fast the alternation's amplitude beat with a period of about 35 cycles and moved the mean offset by about 2 ps, so the 144-cycle lock run there failed as unsettled. The cause was the pump's matching loop, which oscillated by itself (see Matching loop oscillated). The pattern was reproduced and cleared on a reduced loop: the phase detector, pump and filter on transistors, a behavioural oscillator of 125 MHz/V (100 at slow, 128 at fast) around 4 GHz, divided by 32 as a continuous waveform into a kit inverter, and the reference through 50 ohm. Each run starts at the lock level of vctrl and lasts 1.0 us before the fix and 1.2 us after it. The spur is the largest tone below the reference in the last 48 edge offsets after a quadratic fit is removed, taken as 20 log10(pi 4 GHz dt) for a peak deviation dt.
 
    .. list-table::
       :header-rows: 1
@@ -327,13 +275,53 @@ Model faster than the transistors after a phase step
         - 0.828 to 0.854
         - 0.840, within 0.1 mV
 
-   After the fix the largest remaining tone lies in the lowest bins (2.6 and 5.2 MHz) and is the tail of the settling. The tones before the fix sit at the oscillation frequencies of the matching loop alone at slow and tt, and at fast the 77 MHz oscillation is pulled near half the reference (59.9 MHz in the reduced loop, exactly every other cycle in the first whole loop). The whole transistor loop has not been rerun with the fixed pump.
+   The tones before the fix sit at the oscillation frequencies of the matching loop alone at slow and tt, and at fast the 77 MHz oscillation is pulled near half the reference (59.9 MHz in the reduced loop, exactly every other cycle in the first whole loop).
 
-Subreference spur
-   The alternation puts spurs below the reference on the output. From the last 48 edge offsets of each lock run, with a quadratic trend removed, the largest spur is -37.19 dBc at 46.9 MHz from the carrier at tt and -33.92 dBc at 36.5 MHz at slow (bench loop), against the project's limit of -42 dBc. The spur at the reference, from the vctrl ripple at 125 MHz through the Kvco measured at the lock point, is -67.79 dBc at tt and -65.99 dBc at slow. The loop bench reads Kvco between vctrl 50 mV either side of the lock point, 139.3 MHz/V at tt, 107.8 at slow and 158.7 at fast.
+Whole loop on the final design
+   The table gives bench loop on the merged design (retimed divider, matched reference path, compensated pump, window output), 144 cycles from 300 ps at the phase detector, from the signoff run in ``.ci/run`` on a clean clone of commit 1f9c041. The first lines of the start are not the intended step (see Start kick from the retimed divider).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Bench loop, 144 cycles from 300 ps
+        - tt
+        - slow
+        - fast
+      * - lock error, last 16 cycles (ps)
+        - 26.46
+        - not printed (unsettled)
+        - 20.22
+      * - wander, last 16 cycles (ps)
+        - 0.37
+        - not printed
+        - 0.03
+      * - settled within 10 ps after (ns)
+        - 520
+        - not printed
+        - 320
+      * - power (mW)
+        - 21.28
+        - not printed
+        - 23.53
+      * - lock band, vctrl (V)
+        - 7, 1.0525
+        - 3, not printed
+        - 11, 0.8578
+      * - short runs, miscounts and wrong-sign cycles
+        - 0, 0
+        - not printed
+        - 0, 0
+      * - largest spur below the reference (dBc)
+        - -69.37
+        - not printed
+        - -79.83
+      * - spur at the reference (dBc)
+        - -76.43
+        - not printed
+        - -93.36
 
 Supply ripple in the closed loop
-   Bench ripple runs the whole transistor loop twice from the same preset at the lock point, quiet and with 20 mV at 10 MHz on the die through the package network of bench dj, for 450 ns at a 2.5 ps step. After a straight-line fit, the two runs differ as below (bench ripple, at each corner), against the project's limit of 3 ps at the output.
+   Bench ripple runs the whole transistor loop twice from the same preset at the lock point, quiet and with 20 mV at 10 MHz on the die through the package network of bench dj, for 450 ns at a 2.5 ps step, and compares the output edges after a straight-line fit. The retimed feedback path took the output from about 20 ps to 6 to 8 ps peak-to-peak, which still misses the project's limit of 3 ps.
 
    .. list-table::
       :header-rows: 1
@@ -342,42 +330,79 @@ Supply ripple in the closed loop
         - tt
         - slow
         - fast
-      * - output edges, clk_p minus clk_n (ps peak-to-peak)
+      * - first loop, output edges (ps peak-to-peak)
         - 21.06
         - 19.06
         - 24.36
-      * - fb_clk against ref_clk (ps peak-to-peak)
+      * - first loop, fb_clk against ref_clk (ps peak-to-peak)
         - 57.24
         - 69.04
         - 42.65
-      * - run time, both runs side by side (s)
-        - 1188
-        - 865
-        - 911
+      * - retimed divider, output edges (ps peak-to-peak)
+        - 6.09
+        - 7.95
+        - 6.91
+      * - retimed divider, feedback against reference at the detector, loop closed (ps peak-to-peak)
+        - 5.93
+        - 6.46
+        - 6.16
 
-   The divider delay moves about 1 ps/mV, and the loop passes about half of the feedback edge's movement to the output at 10 MHz.
+   With vctrl held, the oscillator moves 0.83 to 1.44 ps (bench dj, row supply_jitter) and the feedback edge against the reference 1.01 to 1.66 ps (row feedback_supply_jitter). Through the loop's transfer these add to about 3 ps at most, so a further 3 to 5 ps enters the closed loop by a path that vctrl held cannot show: the pump, whose current is vdd/2 across its reference resistor, the dummy node and the matching loop, and the filter's returns to vdd. The paths are not separated yet, and the row stands in the pending list with these figures as its first recorded attempt.
 
-Alternating cycles and a slow beat at fast
-   At every corner the offset and the cycle mean of vctrl alternate from one reference cycle to the next, with a period of two cycles at fast and a mix of two and three at tt and slow. At fast the alternation's amplitude beats with a period of about 35 cycles, and the mean offset follows it by about 2 ps. The fast lock run of 144 cycles therefore failed as unsettled, with the mean of the last 12 cycles 2.49 ps from the 12 before (bench loop, fast). The offsets of that run read 17.4 ps of error and 5.39 ps of wander over the last 16 cycles, and a largest spur below the reference of -34.8 dBc at 59.9 MHz, but the bench printed no figures. The cause of the alternation is not found yet.
+Start kick from the retimed divider
+   The lock run was meant to start 300 ps from lock. On the merged design it does not. The edge latch drives fb_clk high about 1 ns into the run, before the divider's reset is released, and the phase detector's dn stays set until the first reference edge at 11.2 ns. The pump, enabled from the start in the bench, pulls vctrl from the preset 1.043 V to about 0.03 V within 3 ns and holds it there (bench loop at tt, signoff run of the table above, read from the run's saved vctrl and fb_clk). The loop then reacquires from an offset of about 700 ps with vctrl swinging to 1.38 V, which is far from the linear step the run was meant to be. This kick explains why the offset at slow still creeps after 144 cycles (the mean of the last 12 cycles moved 1.19 ps from the 12 before, against the bench's 1 ps, with 6-cycle means rising from 24.7 to 29.7 ps over cycles 109 to 144), and it spoils the model's agreement, whose model run starts from a clean 300 ps. The first divider raised fb_clk only after its reset, so the first loop did not show it. The fix is to drive pump_en as the controller does, low until a clean comparison has reset the phase detector, in the lock, aligned, short and ripple decks alike. It is not in place, and the rows it spoils stand in the pending list. Benches ripple and the short runs start the same way, but each compares two runs that share the kick, so their differences cancel most of it.
 
-      * - Start
+Transistor run time
+   The all-transistor deck takes about 7.6 Newton iterations a time point. The 1.15 us lock run of 144 cycles took about 23 CPU-minutes a corner with the first divider and about 34 with the retimed divider and the reference path (signoff sim of bench loop at tt on commit 56b8083). That is over the 30 minutes past which the specification's two-run scheme serves. The whole run is kept at every corner, and the two-run scheme is not built. Beside the other benches of a whole signoff run on 8 cores its wall time is longer (2683 s at tt and 2641 s at slow for the lock run with the short runs beside it, in the signoff run of the table above). The oscillator blocks take about 45% of the device evaluation time, and the kit varactor a quarter of that. The KLU solver saved only 10% on a 30 ns test, so it is not used.
+
+Model
+-----
+
+The figures below are from bench model and from the model's phase-step run against a transistor loop run, as each note says.
+
+Excess phase started anywhere
+   The oscillator's excess phase was first an internal node. Its equation has no DC solution, so the operating point left it at whatever gmin gave, and the first divided crossing came 2.1 ns later than the phase offset asked for. The node is a terminal of the module and each deck sets it to zero with ``.ic``.
+
+Phase detector saw an edge at time zero
+   The first deck started with fb high, and the event bridge took the level at t = 0 as a rising edge. The dn flop stayed set until the first reference edge 6 ns later and drove vctrl to -2.3 V. The decks now place the first divided crossing 2 ns into the run, so fb and ref both start low.
+
+Time step stalled on femtosecond delays
+   With 1 fs delays in the gates and flops, a phase-step run stopped advancing at 693.9 ns and printed the same time point until it was killed. Every such delay is now 1 ps, and the measured delays are reduced by the same amount so that each path keeps its fitted delay.
+
+Divider delay of the retimed divider
+   The divider delay was first the sum of the stage delays from the tank through div_input, div2_tspc and the four div16 stages, each read from the nearest preceding edge. With the retimed divider the counter only chooses which tank edge releases fb_clk, and the stage nodes it read no longer existed ("no such vector"). The loop now sees the divider input's delay, read from the rising tank crossing that clk_tank follows, and the edge latch's delay, read in a run of the latch alone from one clock edge with its data long high. Bench model gives 439 ps at tt (before the input was read from its own polarity), 705 ps at slow and 450 ps at fast.
+
+Bandwidth at the top of the slow corner's band
+   At slow the locked band 3 runs from 3.930 GHz at 0.40 V to 4.026 GHz at 1.31 V, and it gains only 15 MHz over the last 0.25 V. The search window's high end (36 MHz above the band's 3.990 GHz at vmid) lies just beyond its reach, so bench model judges it at 1.31 V, where the fitted Kvco is 26.3 MHz/V and the bandwidth 0.97 MHz against the specification's 3 MHz. At the lock point (0.91 V, 109.8 MHz/V) it is 3.49 MHz. The tuning points first stopped at vmid + 0.4 V, and the bench failed there because the window's end lay outside the fitted range. A flatter varactor at slow is the fix, and the row stands in the pending list.
+
+Model faster than the transistors after a phase step
+   The specification asks the model to agree with the transistors within 20% on the loop's response to a phase step. Three comparisons have been recorded, each at tt in band 7 from vctrl 1.043 V, and each missed.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Attempt
+        - Method
         - Model, half and fifth (ns)
         - Transistors, half and fifth (ns)
         - Figure (%)
-      * - 1 ns
+      * - 1
+        - lock run of the first loop started 1 ns from lock, error taken from its own settled offset
         - 43.1, 70.8
         - 54.5, 88.5
         - 21.0
-      * - 300 ps
+      * - 2
+        - the same deck started 300 ps from lock
         - 20.8, 38.1
         - 33.5, 58.8
         - 37.8
+      * - 3
+        - lock run less a run started aligned from the same preset, for transistors and model alike, so that the varactor and bias settling common to both runs cancels (signoff run of the table in Closed loop)
+        - 20.8, 38.4
+        - 31.5, 87.5
+        - 56.1
 
-   Both exceed the specification's 20%. From 300 ps the first cycles agree (the offset falls by 49 and 47 ps a cycle in the model, 42 and 40 ps in the transistors), but the transistors keep falling by 35 to 40 ps a cycle down to an undershoot of 49 ps below their settled offset, where the model slows early and undershoots by 16 ps. The transistor loop is less damped than the fitted linear loop although every fitted block matches its own bench. Two suspects were cleared. The oscillator deck of bench model at tt (band 7), run for 120 ns outside signoff with vctrl stepped by 100 mV through 10 ohm at 20 ns, moved by 11.4 MHz within 16 tank cycles and by 0.7 MHz more over the next 100 ns, so a slow part of the tuning is about 6%. The net pump charge of the tt charge runs rises by 1.54 mA times the fb shift, equal to the measured currents. The cause is not found, and the row stands in the pending list.
+   Attempts 1 and 2 used the first loop (uncompensated pump, first divider) and the fits of that design: Kvco 137 MHz/V at lock, up 1.545 mA, dn 1.517 mA, R 4.651 kohm, C1 46.51 pF and C2 1.529 pF. From 300 ps the first cycles agreed, and then the transistors kept falling to an undershoot of 49 ps below their settled offset where the model slowed early and undershot by 16 ps. Two suspects were cleared: the oscillator deck of bench model at tt moved by 11.4 MHz within 16 tank cycles of a 100 mV step of vctrl and by only 0.7 MHz more over the next 100 ns, and the net pump charge of the tt charge runs rises by 1.54 mA times the fb shift, equal to the measured currents. Attempt 3 takes out whatever drift both transistor runs share, but both of its transistor runs start with the kick described under Start kick from the retimed divider, which the difference does not remove because the loop is far from linear during it. Attempt 3 therefore does not yet compare like with like, and it is to be repeated once the bench enables the pump as the controller does. The ten-cycle runs of bench loop at tt (stepped 200 ps less unstepped, commit 56b8083) point at the cause that remains: the net charge per cycle follows 1.5 mA times the error near 130 to 160 ps (199.5 fC at 131.5 ps), but between 85 and 54 ps of error it is only 26 to 43 fC, where 1.5 mA would give 80 to 128 fC. The transistor pump delivers well under its DC current for errors below about 100 ps, so the loop's small-signal gain lies below the fitted model's. The short pulses against the compensated matching loop and the dummy node are the next things to examine, and the row stands in the pending list.
 
 Cold start under the controller
-   The controller is co-simulated in Icarus through d_cosim on the model. While the event delays were 1 fs, the runs stalled at 3.244 us, or reported "XSPICE time is behind vtime" and ended with "timestep too small" at 4.71 us. With 1 ps delays the run went through, but the search kept every bit it tried (codes 8, 12, 14 and 15) as if the oscillator were fast, although code 8 runs at 123 MHz after the divider. The cause was the controller's fb_clk, taken after the divider gate (an AND of the divided phase with the controller's own div_rst_n and en), where it counted extra edges. Fed with the divided phase before the gate, the same deck searched 8, 4, 6 as it should. The gate still holds the phase detector's fb input. From reset release to lock asserted the model then took 21.59 us at tt, 21.46 at slow and 21.48 at fast (bench model, with a copy of the controller's source in place), above the 20 us stretch target.
-
-   After the fix the largest remaining tone lies in the lowest bins (2.6 and 5.2 MHz) and is the tail of the settling. The tones before the fix sit at the oscillation frequencies of the matching loop alone at slow and tt, and at fast the 77 MHz oscillation is pulled near half the reference (59.9 MHz in the reduced loop, exactly every other cycle in the first whole loop).
-
-   The whole transistor loop was rerun with the fixed pump at tt and fast (bench loop, started 1 ns from lock, 0.8 us). The offset now changes smoothly from cycle to cycle. In the last 48 offsets the tones from 36 to 62.5 MHz are at -62.4 dBc at tt and -63.9 dBc at fast, against -35 to -37 dBc before. The largest tone below the reference is still -39.0 dBc at 5.2 MHz at tt and -48.8 dBc at 2.6 MHz at fast, because the offset is still settling over those 48 cycles (by 30 ps at tt and 18 ps at fast) and a quadratic fit does not remove the whole tail. Lock error and wander are 12.0 and 6.0 ps at tt and 3.6 and 1.7 ps at fast. At slow (same bench) the offset is still falling from -121 to -34 ps over the last 48 cycles, smoothly from cycle to cycle, and the wander over the last 16 cycles is 23.4 ps against 19.5 ps in the first loop. The tones from 36 to 62.5 MHz there are at -48.7 dBc or below and come from that unsettled tail, so the slow corner needs the settled run of the lock bench before its spur can be judged.
+   The controller is co-simulated in Icarus through d_cosim on the model. While the event delays were 1 fs, the runs stalled at 3.244 us, or reported "XSPICE time is behind vtime" and ended with "timestep too small" at 4.71 us. With 1 ps delays the run went through, but the search kept every bit it tried (codes 8, 12, 14 and 15) as if the oscillator were fast, although code 8 runs at 123 MHz after the divider. The cause was the controller's fb_clk, taken after the divider gate (an AND of the divided phase with the controller's own div_rst_n and en), where it counted extra edges. Fed with the divided phase before the gate, the same deck searched 8, 4, 6 as it should. The gate still holds the phase detector's fb input. From reset release to lock asserted the model takes about 21.5 us at every corner (bench model), above the 20 us stretch target, because two 512-cycle check windows and the 512-cycle lock run follow the search.

@@ -105,7 +105,7 @@ The first loop on transistors was reviewed by reading its netlists, benches, des
    * - D3
      - At slow the loop had not settled in 0.8 us, because the 1 ns start error kicked vctrl by about 1 V.
      - serious
-     - Fixed. Every corner starts 300 ps from lock at the phase detector (the reference path's delay is measured at each corner and taken out) and runs 144 reference cycles, and the bench fails rather than report an unsettled run. Ten cycles on transistors alone, stepped 200 ps and unstepped, run beside it at every corner. The whole transistor run takes about 23 CPU-minutes a corner, so the two-run scheme is not needed.
+     - Partly fixed. Every corner starts 300 ps from lock at the phase detector (the reference path's delay is measured at each corner and taken out) and runs 144 reference cycles, and the bench fails rather than report an unsettled run. Ten cycles on transistors alone, stepped 200 ps and unstepped, run beside it at every corner. Still open: at slow the merged design's offset creeps by 1.19 ps between the last two 12-cycle windows, so the run fails as unsettled there, and the whole run takes about 34 CPU-minutes a corner, over the 30 minutes past which the two-run scheme serves, which is not built.
      - Rows lock_corners, lock_corners_wander, lock_corners_count and lock_corners_sign.
    * - D4
      - Bench dj loaded div2_tspc with 10 fF in place of div16.

@@ -45,7 +45,7 @@ Limits of the estimate
 Results
 -------
 
-The figures below come from ``signoff sim signoff/tinmere.toml noise --corner C`` at commit de7ab8d, in which a command testbench that is not kept wrote the loop file and called the script. The loop file held Kvco 125 MHz/V, Icp 1.5 mA, R 4650 Ω, C1 46 pF, C2 1.5 pF and a 6 ns delay at every corner, with the lock point of testbench dj and the overlap of testbench pfdcp (no mismatch samples) at each corner.
+The figures below come from ``signoff sim signoff/tinmere.toml noise --corner C`` at commit de7ab8d, in which a command testbench that is not kept wrote the loop file and called the script. The loop file held Kvco 125 MHz/V, Icp 1.5 mA, R 4650 Ω, C1 46 pF, C2 1.5 pF and a 6 ns delay at every corner, with the lock point of testbench dj and the overlap of testbench pfdcp (no mismatch samples) at each corner. Bench model now writes the loop file from its own fit at each corner, and the figures it prints are in the datasheet.
 
 .. list-table:: Lock point and overlap used at each corner
    :header-rows: 1
@@ -101,6 +101,6 @@ The figures below come from ``signoff sim signoff/tinmere.toml noise --corner C`
 
 The estimate stays below the specification's limit at every corner. The pump dominates at every corner. At tt most of its noise comes from the NMOS of the replica branch, whose noise reaches the up source, ten times its size, through the replica amplifier. The free oscillator reads −116.8 dBc/Hz at 1 MHz at tt, and the fitted loop crosses unity at 4.21 MHz with 60.8° of phase margin. A corner took 3.6 to 4.5 minutes on one thread.
 
-.. figure:: noise_tt.png
+.. figure:: phase_noise_tt.png
 
    Output phase noise by source at tt, from the same run.

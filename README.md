@@ -1,71 +1,82 @@
 # Tinmere
 
-Tinmere is a 4.0 GHz integer-N charge-pump PLL on SKY130 at 1.8 V. It multiplies a 125 MHz reference by 32 and clocks the clock divider of a pipelined ADC through a CML buffer. A busy digital block shares the die, so the design is built around supply-induced jitter: the coil's centre tap, the varactor biases and both loop filter capacitors return to vdd, and a ripple on vdd appears as common mode across every voltage-dependent capacitance of the tank.
+Tinmere is a 4.0 GHz integer-N charge-pump PLL on SKY130 at 1.8 V. It multiplies a 125 MHz reference by 32 and clocks the clock divider of a pipelined ADC through a CML buffer. A busy digital block shares the die, so the design is built around supply-induced jitter. The coil's centre tap, the varactor biases and both loop filter capacitors return to vdd, so a ripple on vdd appears as common mode across every voltage-dependent capacitance of the tank. The feedback edge is released by a tank-rate edge latch, and the reference passes a copy of the same stages, so the two edges at the phase detector move alike with vdd. A SystemVerilog controller sequences start-up, searches the band and qualifies lock on count and phase.
 
 ```
-ref_clk --> pfd --up/dn--> charge_pump --vctrl--+--> vco (core, varactor, band_bank, coil) --tank--+--> cml_buffer --> clk_p/n
-              ^                                 |            ^ b[3:0]                               |
-              |                     loop_filter (R, C1, C2 to vdd)                                  +--> div_input --> div2_tspc --> div16 --+
-              +-------------------------------------------------------------------- fb_clk <---------------------------------------------+
+ref_clk --> ref_path --> pfd --up/dn--> charge_pump --vctrl--+--> vco (core, varactor, band_bank, coil) --tank--+--> cml_buffer --> clk_p/n
+                          ^  |wide                           |            ^ b[3:0]                               |
+                          |  v                    loop_filter (R, C1, C2 to vdd)                                  +--> div_input --> div2_tspc --> div16
+                          |  tinmere_ctrl (ref_clk): sequencer, band search, lock detect, registers                |                              |
+                          |                                                                                       +-- clk_tank --> edge_latch <-- div_retime
+                          +---------------------------------------------- fb_clk <-----------------------------------------------+
 vco_bias: ibias --> tail gate vtg (RC to vss), vvar_a/b/c (RC to vdd), vsw (RC to vss), vmid
 ```
 
 ## Results
 
-Every figure below was printed by `signoff run signoff/tinmere.toml` in `.ci/run` on a clean clone of commit ea9585d (run of 2026-12-21). Every row is simulated on the schematic with junction areas and estimated wire loads. No block is drawn yet, so no figure comes from an extracted layout, and the behavioural model does not exist yet.
+Every figure below was printed by `signoff run signoff/tinmere.toml` in `.ci/run` on a clean clone of commit 1f9c041 (run of 2026-12-22). Transistor rows are simulated on the schematic with junction areas and estimated wire loads, model rows on the behavioural loop fitted at each corner to block runs on the same schematic. No figure comes from an extracted layout, because the band bank is not drawn yet. Every unmet or unbuilt row stands in `signoff/pending` with its reason. That run itself ended in SIGNOFF FAIL, because the rows of bench loop at slow, where the lock run fails its own settling test, were not yet in the pending list; they are listed now, with no other change to what is simulated. The lock runs start with a kick that the retimed divider brought (design notes, Start kick from the retimed divider), so the loop rows at tt and fast come from a start further from lock than the intended 300 ps. The datasheet (`doc/datasheet.rst`) gives the same rows with the loop's fitted parameters and the supply-pushing budget.
 
-| Row | Limit | tt | slow | fast | View | Status |
+| Row | Limit | tt | slow | fast | Source | Status |
 |---|---|---|---|---|---|---|
-| band floor (GHz) | at most 3.90 | 3.608 | 3.433 | 3.808 | schematic, bench vco | met |
-| band ceiling (GHz) | at least 4.10 | 4.377 | 4.188 | 4.559 | schematic, bench vco | met |
-| band overlap (%) | at least 30 | 53.8 | 38.6 | 57.7 | schematic, bench vco | met |
-| divider miscounts | 0 | 0 | 0 | 0 | schematic, bench vco | met |
-| supply-induced jitter (ps p-p) | at most 3.0 | 1.14 | 0.82 | 0.39 | schematic, bench dj | met |
-| static phase error (ps) | within 150 | 40.9 | 44.7 | 36.7 | schematic, bench pfdcp | met |
-| static phase error with mismatch, mean and 3 sigma (ps) | within 150 | 17.5 to 61.7 | | | schematic, bench pfdcp, 20 samples | met |
-| lock error, typical (ps) | at most 150 | 29.0 | | | schematic, bench loop | met |
-| lock wander, typical (ps) | at most 10 | 7.30 | | | schematic, bench loop | met |
-| lock error, every corner (ps) | at most 150 | 29.0 | 68.9 | 15.2 | schematic, bench loop | met |
-| lock wander, every corner (ps) | at most 10 | 7.30 | 19.45 | 4.23 | schematic, bench loop | missed at slow, pending |
-| power in lock (mW) | at most 36 | 19.07 | | | schematic, bench loop | met |
-| loop bandwidth, phase margin, random jitter, reference spur, cold start | | | | | model | not built |
-| model agreement | at most 20% | | | | model and transistors | not built |
-| logic failures, reset unknowns, flow violations and slack | | | | | RTL and OpenROAD | not built |
+| lowest band floor (GHz) | at most 3.90 | 3.607 | 3.435 | 3.806 | schematic, bench vco | met |
+| highest band ceiling (GHz) | at least 4.10 | 4.378 | 4.192 | 4.556 | schematic, bench vco | met |
+| least overlap of adjacent bands (%) | at least 30 | 53.8 | 38.9 | 57.7 | schematic, bench vco | met |
+| divider miscounts over the band sweep | 0 | 0 | 0 | 0 | schematic, bench vco | met |
+| deterministic jitter, vctrl held, 20 mV at 10 MHz (ps p-p) | at most 3.0 | 0.83 | 1.44 | 1.24 | schematic, bench dj | met |
+| feedback against reference edge at the phase detector, 20 mV at 10 MHz (ps p-p) | at most 1.8 (own row) | 1.01 | 1.66 | 1.12 | schematic, bench dj | met |
+| static phase error, worst end of the control range (ps) | -150 to 150 | 41.4 | 45.0 | 37.1 | schematic, bench pfdcp | met |
+| static phase error with mismatch, mean minus and plus 3 sigma (ps) | -150 to 150 | 12.5 to 72.6 | not judged | not judged | schematic, bench pfdcp, 20 samples at tt | met |
+| lock window of the phase detector (ns) | 1.5 to 3 (own row) | 2.09 | 2.81 | 1.61 | schematic, bench pfdcp | met |
+| loop bandwidth, lock point and window ends (MHz) | 3 to 6 | 4.13 to 5.05 | 0.97 to 4.33 | 5.13 to 5.45 | model, bench model | missed at slow, pending |
+| phase margin, least of the three points (deg) | at least 55 | 60.6 | 55.4 | 60.6 | model, bench model | met |
+| random jitter, 10 kHz to 62.5 MHz, estimate (ps rms) | at most 1.5 | 0.552 | 0.623 | 0.498 | model and noise budget, bench model | met |
+| reference spur (dBc) | at most -42 | -70.9 | -71.6 | -69.2 | model, bench model | met |
+| cold start to lock (us) | 20, stretch | 21.58 | 22.26 | 21.35 | model with the controller, bench model | missed, stretch |
+| lock error, last 16 cycles (ps) | at most 150 | 26.46 | not printed (unsettled lock run) | 20.22 | schematic, bench loop | met at tt and fast, pending at slow |
+| lock wander, last 16 cycles (ps) | at most 10 | 0.37 | not printed (unsettled lock run) | 0.03 | schematic, bench loop | met at tt and fast, pending at slow |
+| feedback miscounts in ten cycles from lock | 0 | 0 | not printed (unsettled lock run) | 0 | schematic, bench loop | met at tt and fast, pending at slow |
+| wrong-sign cycles, 200 ps step from lock | 0 | 0 | not printed (unsettled lock run) | 0 | schematic, bench loop | met at tt and fast, pending at slow |
+| largest spur below the reference (dBc) | at most -42 (own row) | -69.4 | not printed (unsettled lock run) | -79.8 | schematic, bench loop | met at tt and fast, pending at slow |
+| whole-loop supply jitter, 20 mV at 10 MHz (ps p-p) | at most 3.0 (own row) | 6.08 | 7.95 | 6.91 | schematic, bench ripple | missed, pending |
+| model against transistors after a phase step (%) | at most 20 | 56.1 | not printed (unsettled lock run) | 29.3 | model and schematic, bench loop | missed, pending |
+| supply power in lock (mW) | at most 36, tt | 21.28 | not judged | not judged | schematic, bench loop | met |
+| failed checks of the logic bench | 0 | 0 | not judged | not judged | RTL, bench logic | met |
+| controller outputs unknown after reset | 0 | 0 | not judged | not judged | RTL, bench logic | met |
 
-Kvco at the band nearest 4.0 GHz is 123 MHz/V at tt, 100 at slow and 128 at fast (bench vco). Every unmet or unbuilt row stands in `signoff/pending` with its reason, so the run ends in SIGNOFF OPEN.
-
-The two plots below are drawn by `scripts/plots.tcl` from the tt runs of benches vco and loop in that same signoff run.
+The two plots below are drawn by `scripts/plots.tcl` from the tt runs of benches vco and loop in that same signoff run. The lock transient shows the start kick in its first cycles.
 
 ![Band ends at tt](doc/tuning_tt.png)
 
 ![Lock transient at tt](doc/lock_tt.png)
 
-
 ## Running it
 
-The project needs the machine's own tools: ngspice 45, xschem, Icarus Verilog 13, the sky130A PDK under `PDK_ROOT` and `signoff`, the sign-off command that judges every row. Only a run whose last line reads SIGNOFF PASS is signed off; SIGNOFF OPEN means that every miss stands in `signoff/pending`.
+The project needs the machine's own tools: ngspice 45, xschem, Icarus Verilog 13, OpenVAF, Yosys, the sky130A PDK under `PDK_ROOT`, Python 3 with NumPy, and `signoff`, the sign-off command that judges every row. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every miss stands in `signoff/pending`.
+
+On a fresh machine the whole job, build, tests and sign-off, is
+
+    bash .ci/run
+
+which installs what it needs and calls `make test`. The tests of the measurement code, the model and the noise budget alone are `make all unit`.
 
 | Command | What it does |
 |---|---|
-| `make model` | compiles the Verilog-A of the behavioural loop model into `build/model/` with OpenVAF (part of `make all`) |
-| `make loop` | builds the netlists and runs the transistor loop at the typical corner |
-| `make logic` | lints and synthesises the controller, then runs its self-checking bench (Icarus Verilog) |
-| `make test` | builds, runs the measurement tests, then `signoff run signoff/tinmere.toml` whole and prints `signoff/pending` |
-| `make plots` | redraws the two plots in `doc/` with `scripts/plots.tcl` from the tt runs of benches vco and loop that `make test` leaves (needs gnuplot; `RUNS=folder` names another run) |
-
-`.ci/run` installs what it needs and calls `make test`.
+| `make all` | netlists every cell from xschem and compiles the Verilog-A of the behavioural model into `build/` |
+| `make unit` | runs the tests of the measurement code (tcltest) and of the noise budget (Python unittest) |
+| `make test` | builds, runs the tests, then `signoff run signoff/tinmere.toml` whole and prints `signoff/pending` |
+| `make loop` | runs the transistor loop bench at the typical corner |
+| `make logic` | lints and synthesises the controller, then runs its self-checking bench |
+| `make plots` | redraws `doc/tuning_tt.png` and `doc/lock_tt.png` with `scripts/plots.tcl` from the tt runs that `make test` leaves (needs gnuplot; `RUNS=folder` names another run) |
 
 ## Layout of the project
 
 | Folder | Contents |
 |---|---|
 | `cells/` | leaf cells as xschem schematics |
-| `spice/` | the coil model and the levels above the leaf cells (`vco`, `divider`, `tinmere`) |
+| `spice/` | the coil model and the levels above the leaf cells (`vco`, `divider` with `ref_path`, `tinmere`) |
 | `rtl/` | the controller `tinmere_ctrl` in SystemVerilog |
-| `benches/` | the benches that signoff runs, `benches/lib/measure.tcl`, the measurement code, and `benches/logic/`, the controller's testbench and behavioural loop |
-| `benches/` | the benches that signoff runs, and in `benches/lib/` the measurement code (`measure.tcl`), the shared deck head, band search and package network (`bench.tcl`) and the transistor loop shared by benches loop and ripple (`transistor_loop.tcl`) |
-| `model/` | the behavioural loop model: Verilog-A oscillator, filter and pump, and the loop's netlist, described in the reference manual Behavioural loop model |
-| `benches/` | the benches that signoff runs, and `benches/lib/measure.tcl`, the measurement code |
+| `model/` | the behavioural loop model (Verilog-A oscillator, filter and pump, the loop's netlist) and the noise budget |
+| `benches/` | the benches that signoff runs; `benches/lib/` holds the measurement code (`measure.tcl`), the shared deck head, band search and supply network (`bench.tcl`), the transistor loop (`transistor_loop.tcl`) and the model's fitting (`model.tcl`); `benches/logic/` holds the controller's testbench and its behavioural loop |
 | `signoff/` | the configuration, the locked limits and the pending list |
-| `tests/` | tests of the measurement code, the logic bench's cases and band tables (`tests/cases/`) and the planted faults (`tests/faults/`) |
-| `doc/` | datasheet, design review, design notes and plots |
+| `tests/` | tests of the measurement code, the model and the noise budget, the controller's cases (`tests/cases/`) and the planted faults (`tests/faults/`) |
+| `doc/` | datasheet, controller, model and noise budget manuals, design review, design notes and plots |
