@@ -321,7 +321,7 @@ Whole loop on the final design
         - -93.36
 
 Pump dead after a late enable
-   A first try of that fix held pump_en low until 20 ns, after one clean comparison, in every closed deck (bench loop at slow, run on a side copy of the tree and not kept). The pump then delivered no net charge through the ten short cycles (0.3 to 1.4 fC a cycle for 200 ps of error, then -0.7 to -24 fC), and the lock run drifted 601 ps between its last two 12-cycle windows, so the loop never took hold. The pump's enable leaves the compensated matching loop and the dummy node far from their operating point, and they had not recovered 60 ns after pump_en rose. The pump's start-up from pump_en must be fixed before the bench can enable it late, and the controller's sequence, which enables the pump after the search, meets the same start-up.
+   A first try of that fix held pump_en low until 20 ns, after one clean comparison, in every closed deck (bench loop at slow, run on a side copy of the tree and not kept). The pump then delivered no net charge through the ten short cycles (0.3 to 1.4 fC a cycle for 200 ps of error, then -0.7 to -24 fC), and the lock run still drifted 601 ps between its last two 12-cycle windows at 1.15 us, so the loop never took hold. Held off, the pump's compensated matching loop and dummy node are left far from their operating point, and the run shows no recovery within 1.1 us of pump_en rising. The cause inside the pump is not examined yet. The pump's start-up from pump_en must be fixed before the bench can enable it late, and the controller's sequence, which enables the pump after the search, meets the same start-up.
 
 Supply ripple in the closed loop
    Bench ripple runs the whole transistor loop twice from the same preset at the lock point, quiet and with 20 mV at 10 MHz on the die through the package network of bench dj, for 450 ns at a 2.5 ps step, and compares the output edges after a straight-line fit. The retimed feedback path took the output from about 20 ps to 6 to 8 ps peak-to-peak, which still misses the project's limit of 3 ps.
