@@ -72,24 +72,6 @@ proc blocks::control {analysis saved vectors} {
     return $text
 }
 
-# band pins, enable and divider reset as the logic drives them, through 1 kohm
-proc blocks::pins {band} {
-    variable release
-    variable edge
-    set levels {}
-    for {set bit 0} {$bit < 4} {incr bit} {
-        lappend levels b$bit [expr {($band >> $bit) & 1 ? "{vdd}" : "0"}]
-    }
-    lappend levels en "{vdd}" fast 0
-    lappend levels rst_n "pwl(0 0 [bench::volts $release] 0 [bench::volts [expr {$release + $edge}]] {vdd})"
-    set text ""
-    foreach {pin level} $levels {
-        append text "v$pin ${pin}_drive 0 $level\n"
-        append text "r$pin ${pin}_drive $pin 1k\n"
-    }
-    return "$text\n"
-}
-
 # oscillator with bias, buffer and divider, vctrl held, at the loop's 5 ps step
 proc blocks::oscillator_deck {band vctrl stop vectors} {
     variable vdd
@@ -99,7 +81,7 @@ proc blocks::oscillator_deck {band vctrl stop vectors} {
     append text "cload_p clk_p vss 150f\n"
     append text "cload_n clk_n vss 150f\n"
     append text "vhold vctrl 0 [bench::volts $vctrl]\n\n"
-    append text [pins $band]
+    append text [bench::pins $band $blocks::release $blocks::edge {}]
     append text ".ic v(tank_p)=[bench::volts [expr {$vdd + 0.02}]] v(tank_n)=[bench::volts [expr {$vdd - 0.02}]]\n"
     set analysis "tran [bench::volts $step] [bench::volts $stop] 0 [bench::volts $step]"
     set saved [lsearch -all -inline -not -exact [concat {v(tank_p) v(tank_n)} $vectors] "v(tank_p)-v(tank_n)"]

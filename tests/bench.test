@@ -61,4 +61,15 @@ test filter_nodes-no-file {a missing netlist fails} -body {
     bench::filter_nodes [file join [tcltest::temporaryDirectory] absent.spice]
 } -returnCodes error -match glob -result {*cannot read*}
 
+test pins-band {band 5 drives b0 and b2 high through 1 kohm, and the reset rises at its release} -body {
+    set text [bench::pins 5 5e-9 70e-12 {}]
+    list [regexp {vb0 b0_drive 0 \{vdd\}} $text] [regexp {vb1 b1_drive 0 0\n} $text] [regexp {vb2 b2_drive 0 \{vdd\}} $text] \
+        [regexp {rb3 b3_drive b3 1k} $text] [regexp {pwl\(0 0 5e-09 0 5.07e-09 \{vdd\}\)} $text]
+} -result {1 1 1 1 1}
+
+test pins-settings {extra pins follow the band pins} -body {
+    set text [bench::pins 0 5e-9 70e-12 {pump_en 0}]
+    regexp {vpump_en pump_en_drive 0 0\nrpump_en pump_en_drive pump_en 1k} $text
+} -result 1
+
 cleanupTests

@@ -69,6 +69,23 @@ proc bench::deck_head {title levels options} {
     return $text
 }
 
+# control pins as the logic drives them, through 1 kohm; the divider's reset
+# is released at a given time with a given edge
+proc bench::pins {band release edge settings} {
+    set levels {}
+    for {set bit 0} {$bit < 4} {incr bit} {
+        lappend levels b$bit [expr {($band >> $bit) & 1 ? "{vdd}" : "0"}]
+    }
+    lappend levels en "{vdd}" fast 0
+    lappend levels rst_n "pwl(0 0 [volts $release] 0 [volts [expr {$release + $edge}]] {vdd})"
+    set text ""
+    foreach {pin level} [concat $levels $settings] {
+        append text "v$pin ${pin}_drive 0 $level\n"
+        append text "r$pin ${pin}_drive $pin 1k\n"
+    }
+    return "$text\n"
+}
+
 # first stage of the controller's synchroniser, the load of the phase
 # detector's window flag
 proc bench::window_load {flag} {

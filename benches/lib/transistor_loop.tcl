@@ -65,24 +65,6 @@ proc loop::deck_head {title {supply ""}} {
     return $text
 }
 
-# control pins as the logic drives them, through 1 kohm
-proc loop::pins {band settings} {
-    variable release
-    variable edge
-    set levels {}
-    for {set bit 0} {$bit < 4} {incr bit} {
-        lappend levels b$bit [expr {($band >> $bit) & 1 ? "{vdd}" : "0"}]
-    }
-    lappend levels en "{vdd}" fast 0
-    lappend levels rst_n "pwl(0 0 [bench::volts $release] 0 [bench::volts [expr {$release + $edge}]] {vdd})"
-    set text ""
-    foreach {pin level} [concat $levels $settings] {
-        append text "v$pin ${pin}_drive 0 $level\n"
-        append text "r$pin ${pin}_drive $pin 1k\n"
-    }
-    return "$text\n"
-}
-
 proc loop::control {stop saved vectors {step ""} {after ""}} {
     if {$step eq ""} {
         set step $loop::step
@@ -107,7 +89,7 @@ proc loop::oscillator_deck {band vctrl stop} {
     append text "cload_p clk_p vss 150f\n"
     append text "cload_n clk_n vss 150f\n"
     append text "vhold vctrl 0 [bench::volts $vctrl]\n\n"
-    append text [pins $band {}]
+    append text [bench::pins $band $loop::release $loop::edge {}]
     append text ".ic v(tank_p)=[bench::volts [expr {$vdd + 0.02}]] v(tank_n)=[bench::volts [expr {$vdd - 0.02}]]\n"
     append text [control $stop "v(tank_p) v(tank_n) v(fb_clk)" "v(tank_p)-v(tank_n) v(fb_clk)"]
     return $text
@@ -265,7 +247,7 @@ proc loop::closed_deck {title band vctrl ref_delay stop saved vectors {supply ""
     append text "cload_p clk_p vss 150f\n"
     append text "cload_n clk_n vss 150f\n"
     append text "[bench::window_load wide]\n"
-    append text [pins $band {preset 0 pump_en "{vdd}" trim0 "{vdd}" trim1 0}]
+    append text [bench::pins $band $loop::release $loop::edge {preset 0 pump_en "{vdd}" trim0 "{vdd}" trim1 0}]
 
     set high [expr {$ref_period / 2 - $edge}]
     append text "vref ref_source 0 pulse(0 {vdd} [bench::volts $ref_delay] [bench::volts $edge] [bench::volts $edge] [bench::volts $high] [bench::volts $ref_period])\n"
