@@ -7,6 +7,7 @@ E {}
 C {devices/ipin.sym} 0 -300 0 0 {name=p1 lab=stage1}
 C {devices/ipin.sym} 120 -300 0 0 {name=p2 lab=divided}
 C {devices/ipin.sym} 240 -300 0 0 {name=p3 lab=half}
+C {devices/ipin.sym} 720 -300 0 0 {name=p7 lab=rst_n}
 C {devices/opin.sym} 360 -300 0 0 {name=p4 lab=synced}
 C {devices/iopin.sym} 480 -300 0 0 {name=p5 lab=vdd}
 C {devices/iopin.sym} 600 -300 0 0 {name=p6 lab=vss}
@@ -109,9 +110,9 @@ C {devices/lab_pin.sym} 20 870 0 0 {name=l73 lab=synced}
 C {devices/lab_pin.sym} -20 900 0 0 {name=l74 lab=b_qb}
 C {devices/lab_pin.sym} 20 930 0 0 {name=l75 lab=vss}
 C {devices/lab_pin.sym} 20 900 0 0 {name=l76 lab=vss}
-T {static drive for the run to the edge latch} 50 840 0 0 0.2 0.2 {}
+T {static drive for the run to the edge latch, a nor with the start latch} 50 840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 900 0 0 {name=Mps L=0.15 W=2 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 420 870 0 0 {name=l77 lab=vdd}
+C {devices/lab_pin.sym} 420 870 0 0 {name=l77 lab=synced_p}
 C {devices/lab_pin.sym} 380 900 0 0 {name=l78 lab=b_qb}
 C {devices/lab_pin.sym} 420 930 0 0 {name=l79 lab=synced}
 C {devices/lab_pin.sym} 420 900 0 0 {name=l80 lab=vdd}
@@ -167,3 +168,83 @@ C {devices/capa.sym} 0 1800 0 0 {name=Cw_synced m=1 value=2f}
 C {devices/lab_pin.sym} 0 1770 0 0 {name=l105 lab=synced}
 C {devices/lab_pin.sym} 0 1830 0 0 {name=l106 lab=vss}
 T {run to the edge latch} 50 1740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 900 0 0 {name=Mpsa L=0.15 W=4 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 820 870 0 0 {name=l201 lab=vdd}
+C {devices/lab_pin.sym} 780 900 0 0 {name=l202 lab=armed_b}
+C {devices/lab_pin.sym} 820 930 0 0 {name=l203 lab=synced_p}
+C {devices/lab_pin.sym} 820 900 0 0 {name=l204 lab=vdd}
+T {twice Mps, as it sits in series} 850 840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 900 0 0 {name=Mnsa L=0.15 W=0.42 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 870 0 0 {name=l205 lab=synced}
+C {devices/lab_pin.sym} 1180 900 0 0 {name=l206 lab=armed_b}
+C {devices/lab_pin.sym} 1220 930 0 0 {name=l207 lab=vss}
+C {devices/lab_pin.sym} 1220 900 0 0 {name=l208 lab=vss}
+T {holds synced low until the start} 1250 840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 900 0 0 {name=Mpar L=0.15 W=0.42 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1620 870 0 0 {name=l209 lab=vdd}
+C {devices/lab_pin.sym} 1580 900 0 0 {name=l210 lab=rst_n}
+C {devices/lab_pin.sym} 1620 930 0 0 {name=l211 lab=a_qb}
+C {devices/lab_pin.sym} 1620 900 0 0 {name=l212 lab=vdd}
+T {a_qb is dynamic while stage1 is held, so reset sets the low-count state} 1650 840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 2100 0 0 {name=Mpr1 L=0.15 W=0.42 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 2070 0 0 {name=l213 lab=vdd}
+C {devices/lab_pin.sym} -20 2100 0 0 {name=l214 lab=rst_n}
+C {devices/lab_pin.sym} 20 2130 0 0 {name=l215 lab=armed_b}
+C {devices/lab_pin.sym} 20 2100 0 0 {name=l216 lab=vdd}
+T {start latch, cleared by reset and set by the first high count} 50 2040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 2100 0 0 {name=Mpr2 L=0.15 W=0.42 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 420 2070 0 0 {name=l217 lab=vdd}
+C {devices/lab_pin.sym} 380 2100 0 0 {name=l218 lab=armed}
+C {devices/lab_pin.sym} 420 2130 0 0 {name=l219 lab=armed_p}
+C {devices/lab_pin.sym} 420 2100 0 0 {name=l220 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 800 2100 0 0 {name=Mpr3 L=0.15 W=0.42 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 820 2070 0 0 {name=l221 lab=armed_p}
+C {devices/lab_pin.sym} 780 2100 0 0 {name=l222 lab=b_qb}
+C {devices/lab_pin.sym} 820 2130 0 0 {name=l223 lab=armed_b}
+C {devices/lab_pin.sym} 820 2100 0 0 {name=l224 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 2100 0 0 {name=Mnr1 L=0.15 W=0.42 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 2070 0 0 {name=l225 lab=armed_b}
+C {devices/lab_pin.sym} 1180 2100 0 0 {name=l226 lab=b_qb}
+C {devices/lab_pin.sym} 1220 2130 0 0 {name=l227 lab=armed_n}
+C {devices/lab_pin.sym} 1220 2100 0 0 {name=l228 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 2100 0 0 {name=Mnr2 L=0.15 W=0.42 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1620 2070 0 0 {name=l229 lab=armed_b}
+C {devices/lab_pin.sym} 1580 2100 0 0 {name=l230 lab=armed}
+C {devices/lab_pin.sym} 1620 2130 0 0 {name=l231 lab=armed_n}
+C {devices/lab_pin.sym} 1620 2100 0 0 {name=l232 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 2100 0 0 {name=Mnr3 L=0.15 W=0.42 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2020 2070 0 0 {name=l233 lab=armed_n}
+C {devices/lab_pin.sym} 1980 2100 0 0 {name=l234 lab=rst_n}
+C {devices/lab_pin.sym} 2020 2130 0 0 {name=l235 lab=vss}
+C {devices/lab_pin.sym} 2020 2100 0 0 {name=l236 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 0 2400 0 0 {name=Mpi L=0.15 W=0.84 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 2370 0 0 {name=l237 lab=vdd}
+C {devices/lab_pin.sym} -20 2400 0 0 {name=l238 lab=armed_b}
+C {devices/lab_pin.sym} 20 2430 0 0 {name=l239 lab=armed}
+C {devices/lab_pin.sym} 20 2400 0 0 {name=l240 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 400 2400 0 0 {name=Mni L=0.15 W=0.42 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 420 2370 0 0 {name=l241 lab=armed}
+C {devices/lab_pin.sym} 380 2400 0 0 {name=l242 lab=armed_b}
+C {devices/lab_pin.sym} 420 2430 0 0 {name=l243 lab=vss}
+C {devices/lab_pin.sym} 420 2400 0 0 {name=l244 lab=vss}
+C {devices/capa.sym} 400 1800 0 0 {name=Cw_synced_p m=1 value=1f}
+C {devices/lab_pin.sym} 400 1770 0 0 {name=l245 lab=synced_p}
+C {devices/lab_pin.sym} 400 1830 0 0 {name=l246 lab=vss}
+T {local net} 450 1740 0 0 0.2 0.2 {}
+C {devices/capa.sym} 0 2700 0 0 {name=Cw_armed_b m=1 value=1f}
+C {devices/lab_pin.sym} 0 2670 0 0 {name=l247 lab=armed_b}
+C {devices/lab_pin.sym} 0 2730 0 0 {name=l248 lab=vss}
+T {local net} 50 2640 0 0 0.2 0.2 {}
+C {devices/capa.sym} 400 2700 0 0 {name=Cw_armed m=1 value=1f}
+C {devices/lab_pin.sym} 400 2670 0 0 {name=l249 lab=armed}
+C {devices/lab_pin.sym} 400 2730 0 0 {name=l250 lab=vss}
+T {local net} 450 2640 0 0 0.2 0.2 {}
+C {devices/capa.sym} 800 2700 0 0 {name=Cw_armed_p m=1 value=1f}
+C {devices/lab_pin.sym} 800 2670 0 0 {name=l251 lab=armed_p}
+C {devices/lab_pin.sym} 800 2730 0 0 {name=l252 lab=vss}
+T {local net} 850 2640 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1200 2700 0 0 {name=Cw_armed_n m=1 value=1f}
+C {devices/lab_pin.sym} 1200 2670 0 0 {name=l253 lab=armed_n}
+C {devices/lab_pin.sym} 1200 2730 0 0 {name=l254 lab=vss}
+T {local net} 1250 2640 0 0 0.2 0.2 {}
+

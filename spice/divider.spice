@@ -6,8 +6,10 @@ xprescaler clk_tank clk_half clk_half_b vdd vss div2_tspc
 xcounter clk_half rst_n count vdd vss stage1 div16
 
 * the counter's edge is resynced through the first stage and the half-rate
-* clock, then released by a tank clock edge
-xretime stage1 count clk_half synced vdd vss div_retime
+* clock, then released by a tank clock edge. The counter sits at a low count
+* in reset, which the resync would pass on as an early fb_clk, so rst_n also
+* holds synced low until the first high count has come through.
+xretime stage1 count clk_half rst_n synced vdd vss div_retime
 xedge clk_tank synced out vdd vss edge_latch
 
 * wire loads
@@ -17,6 +19,7 @@ cw_half clk_half vss 3f
 cw_half_b clk_half_b vss 1f
 cw_count count vss 2f
 cw_stage1 stage1 vss 2f
+cw_rst_n rst_n vss 2f
 .ends divider
 
 * ref_clk to the phase detector through the same edge latch as fb_clk. The
