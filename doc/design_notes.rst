@@ -111,7 +111,7 @@ Feedback and reference edges
         - -0.022
         -
 
-   The resynced data reaches the edge latch 10 ps before the delayed clock edge at tt and slow and 5 ps before it at fast, so it waits for the next opening, and the enable settles 132 to 143 ps before the gate.
+   The resynced data reached the edge latch 10 ps before the delayed clock edge at tt and slow and 5 ps before it at fast, so it waited for the next opening, and the enable settles 132 to 143 ps before the gate. The reset gating of the resync moved the data later (see fb_clk high during reset).
 
    Bench dj holds the whole path on the rippling supply (``signoff sim signoff/tinmere.toml dj`` at each corner, commit ee7d5e3 design). For 20 mV at 10 MHz the feedback path alone moves 19.6, 23.0 and 14.2 ps peak-to-peak at tt, slow and fast, the reference path 18.7, 24.4 and 13.1 ps, and the feedback edge relative to the reference edge (fb_pp_ps) 1.01, 1.57 and 1.13 ps against the project's 1.8 ps. dj_pp_ps reads 0.86, 1.39 and 1.22 ps. The divider and reference path together draw 2.25 mA at tt from a 4 GHz tank drive, 1.23 mA more than the first divider (block testbench), which puts lock power near 21 mW. The loop bench has not been rerun on this divider.
 
@@ -180,6 +180,37 @@ A single run could not show the ripple
 
 Whole divider in the bench
    The bench holds the whole divider, the reference path, the phase detector and the disabled pump as the detector's load. Together they make a time step about three times as costly as with div_input and div2_tspc alone (the pump switches a third of that), so the jitter runs cover one ripple period (100 ns after 10 ns of settling) in place of two. Over a single period a straight-line fit takes up part of the ripple (0.49 against 0.86 ps at tt), so dj_pp_ps is now the plain peak-to-peak of the edge-by-edge difference, drift included. The search runs give the reference edge's offset from the feedback edge, and the jitter runs move the reference onto the feedback edge so that the phase detector works as in lock.
+
+fb_clk high during reset
+   In reset the counter is held at a low count and its first stage is held low. A low count is the state in which the resync opens the edge latch, so fb_clk rose 0.98 ns into the closed-loop run at tt, before rst_n was released at 5 ns, and fell only at 7.6 ns when the first high count came through. At the operating point the first resync stage held a_qb at 1.66 V on its dynamic node, b_qb followed on the half-rate clock within 0.5 ns, and synced and the enable rose at 0.54 and 0.65 ns. Clearing synced in reset alone is not enough, because the first edge of the first counter stage after release still samples the low count and would give a fb_clk pulse of about 1.2 ns.
+
+   div_retime holds a start latch, which rst_n clears and which the first high count sets at the half-rate stage (b_qb high). synced is a NOR of b_qb and the cleared latch, so fb_clk stays low in reset and its first edge is the one the counter times. A PMOS on rst_n sets a_qb to the low-count state in reset, so that no level left on the dynamic node can set the latch at release. The edge latch and its clock path are unchanged, and the reference path still uses the same cell.
+
+   The NOR's series PMOS delays synced by about 20 ps. It now reaches the edge latch after the delayed clock edge, where the enable latch is shut, and fb_clk fires on the same tank edge as before. The table comes from 40 ns runs of the closed-loop deck of bench loop at a fixed band and preset, with the reference about 0.35 ns (tt and slow) or 0.6 ns (fast) after the first counter edge (plain ngspice, commit 01ca8be and its parent). The pump is enabled from the start as in the bench. The tt timing of synced comes from a second pair of runs with the pump held off, so that vctrl stays at the preset before and after the fix. In that pair fb_clk rose at 11.478 ns both times, to within 0.2 ps.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner, band, preset
+        - First fb_clk edge (ns)
+        - synced after the delayed clock edge (ps)
+        - vctrl mean, 2 to 4 ns and 8 to 10 ns (V)
+      * - tt, 7, 1.043 V, before the fix
+        - 0.98
+        - -12.4
+        - 0.205, 0.122
+      * - tt, 7, 1.043 V
+        - 11.478
+        - 7.3
+        - 1.0467, 1.0451
+      * - slow, 3, 0.950 V
+        - 11.610
+        - 16.4
+        - 0.9524, 0.9515
+      * - fast, 11, 0.860 V
+        - 11.101
+        - 10.6
+        - 0.8650, 0.8626
 
 Closed loop
 -----------
