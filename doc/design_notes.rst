@@ -384,7 +384,7 @@ Supply ripple in the closed loop
    With vctrl held, the oscillator moves 0.83 to 1.44 ps (bench dj, row supply_jitter) and the feedback edge against the reference 1.01 to 1.66 ps (row feedback_supply_jitter). Through the loop's transfer these add to about 3 ps at most, so a further 3 to 5 ps enters the closed loop by a path that vctrl held cannot show: the pump, whose current is vdd/2 across its reference resistor, the dummy node and the matching loop, and the filter's returns to vdd. The paths are not separated yet, and the row stands in the pending list with these figures as its first recorded attempt.
 
 Start kick from the retimed divider
-   The lock run was meant to start 300 ps from lock. On the merged design it does not. The edge latch drives fb_clk high about 1 ns into the run, before the divider's reset is released, and the phase detector's dn stays set until the first reference edge at 11.2 ns. The pump, enabled from the start in the bench, pulls vctrl from the preset 1.043 V to about 0.03 V within 3 ns and holds it there (bench loop at tt, signoff run of the table above, read from the run's saved vctrl and fb_clk). The loop then reacquires from an offset of about 700 ps with vctrl swinging to 1.38 V, which is far from the linear step the run was meant to be. This kick explains why the offset at slow still creeps after 144 cycles (the mean of the last 12 cycles moved 1.19 ps from the 12 before, against the bench's 1 ps, with 6-cycle means rising from 24.7 to 29.7 ps over cycles 109 to 144), and it spoils the model's agreement, whose model run starts from a clean 300 ps. The first divider raised fb_clk only after its reset, so the first loop did not show it. The cause was in the divider and is fixed there (see fb_clk high during reset), so the decks still enable the pump from the start. With the fix, bench loop on commit 01ca8be (signoff sim at slow and tt) shows fb_clk low until the counter's first edge, vctrl within 3 mV of the preset on average until the first comparison, and a first offset of 330 ps at slow and 325 ps at tt. The lock run at slow now settles within the bench's test (the mean of the last 12 cycles moved 0.60 ps, against 1.19 ps before). Bench ripple was not rerun.
+   The lock run was meant to start 300 ps from lock. On the merged design it does not. The edge latch drives fb_clk high about 1 ns into the run, before the divider's reset is released, and the phase detector's dn stays set until the first reference edge at 11.2 ns. The pump, enabled from the start in the bench, pulls vctrl from the preset 1.043 V to about 0.03 V within 3 ns and holds it there (bench loop at tt, signoff run of the table above, read from the run's saved vctrl and fb_clk). The loop then reacquires from an offset of about 700 ps with vctrl swinging to 1.38 V, which is far from the linear step the run was meant to be. This kick explains why the offset at slow still creeps after 144 cycles (the mean of the last 12 cycles moved 1.19 ps from the 12 before, against the bench's 1 ps, with 6-cycle means rising from 24.7 to 29.7 ps over cycles 109 to 144), and it spoils the model's agreement, whose model run starts from a clean 300 ps. The first divider raised fb_clk only after its reset, so the first loop did not show it. The cause was in the divider and is fixed there (see fb_clk high during reset), so the decks still enable the pump from the start. With the fix, bench loop on commit 01ca8be (signoff sim) shows fb_clk low until the counter's first edge, vctrl within 4 mV of the preset on average until the first comparison, and a first offset of 330, 325 and 320 ps at slow, tt and fast. The lock run at slow now settles within the bench's test (the mean of the last 12 cycles moved 0.60 ps, against 1.19 ps before). Bench ripple was not rerun.
 
 Transistor run time
    The all-transistor deck takes about 7.6 Newton iterations a time point. The 1.15 us lock run of 144 cycles took about 23 CPU-minutes a corner with the first divider and about 34 with the retimed divider and the reference path (signoff sim of bench loop at tt on commit 56b8083). That is over the 30 minutes past which the specification's two-run scheme serves. The whole run is kept at every corner, and the two-run scheme is not built. Beside the other benches of a whole signoff run on 8 cores its wall time is longer (2683 s at tt and 2641 s at slow for the lock run with the short runs beside it, in the signoff run of the table above). The oscillator blocks take about 45% of the device evaluation time, and the kit varactor a quarter of that. The KLU solver saved only 10% on a 30 ns test, so it is not used.
