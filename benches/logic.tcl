@@ -5,7 +5,12 @@ namespace eval logic {
     variable bench {benches/logic/loop_model.sv benches/logic/tb_logic.sv}
     variable reset {benches/logic/tb_reset.sv}
     variable cases tests/cases/logic.cases
+    variable model_cases tests/cases/logic_model.cases
+    variable model_fit tests/cases/model_tt.fit
 }
+
+source [file join [file dirname [info script]] lib model.tcl]
+source [file join [file dirname [info script]] logic model_cases.tcl]
 
 proc logic::fail {message} {
     puts stderr "logic: $message"
@@ -53,6 +58,65 @@ proc logic::read_cases {} {
     return $list
 }
 
+proc logic::run_model_cases {} {
+    variable root
+    variable work
+    variable rtl
+    variable model_cases
+    variable model_fit
+    if {[catch {cosim::read_fit $model_fit} fit]} {
+        fail $fit
+    }
+    if {[catch {cosim::read_cases $model_cases} cases]} {
+        fail $cases
+    }
+    set osdi {}
+    foreach module {vco loop_filter charge_pump} {
+        set path [file join $root build model $module.osdi]
+        if {![file exists $path]} {
+            fail "no $path, build it with make model"
+        }
+        lappend osdi $path
+    }
+    set compiled [compile tinmere_ctrl $rtl]
+    if {[catch {model::controller_ports $rtl} ports]} {
+        fail $ports
+    }
+    set nominal [expr {[dict get $fit fref] * [dict get $fit divide]}]
+
+    set checks 0
+    set failed {}
+    foreach {name settings} $cases {
+        set start [clock milliseconds]
+        set stop [expr {[dict get $settings cycles] * $cosim::period}]
+        if {[catch {cosim::deck $fit $compiled $ports $name $settings $osdi [file join $work $name.vcd]} deck]} {
+            fail $deck
+        }
+        if {[catch {cosim::simulate $work $name $deck $stop} changes]} {
+            fail $changes
+        }
+        if {[catch {cosim::judge $name $settings $changes $nominal} result]} {
+            fail "case $name: $result"
+        }
+        lassign $result case_checks notes
+        set misses 0
+        foreach {what ok detail} $case_checks {
+            incr checks
+            if {!$ok} {
+                incr misses
+                lappend failed "$what: $detail"
+            }
+            puts "  [expr {$ok ? "pass" : "FAIL"}] $what: $detail"
+        }
+        foreach note $notes {
+            puts "  note $name: $note"
+        }
+        set seconds [expr {([clock milliseconds] - $start) / 1000.0}]
+        puts [format "model case %-18s %4d checks, %3d failed, %.1f s" $name [expr {[llength $case_checks] / 3}] $misses $seconds]
+    }
+    return [list $checks $failed]
+}
+
 proc logic::main {} {
     variable work
     variable rtl
@@ -97,6 +161,11 @@ proc logic::main {} {
         incr checks $count
         lappend failed {*}$case_failed
     }
+
+    # cases in the ngspice model through d_cosim
+    lassign [run_model_cases] model_checks model_failed
+    incr checks $model_checks
+    lappend failed {*}$model_failed
 
     puts "[llength $failed] of $checks checks failed"
     foreach what $failed {

@@ -368,13 +368,16 @@ proc model::port_nodes {name width} {
     return $nodes
 }
 
-# the controller in Icarus through d_cosim, from reset to lock. The divider
-# runs while div_rst_n and en are high, but the controller counts the divided
-# phase before that gate: gated by its own outputs, it counted extra edges.
-proc model::coldstart_deck {fit compiled ports release stop step} {
-    set text [deck_head "tinmere behavioural loop, cold start under tinmere_ctrl" $fit 0]
+# the controller in Icarus through d_cosim on the model, with rst_n released at
+# a given time. The divider runs while div_rst_n and en are high, but the
+# controller counts the divided phase before that gate: gated by its own
+# outputs, it counted extra edges. A register input bit (reg_we, reg_addr2 and
+# so on) follows the event node that registers gives it, and is held low
+# otherwise.
+proc model::controller_netlist {compiled ports release {registers {}}} {
     set inputs {}
     set outputs {}
+    set register_bits {}
     set drivers {ref_clk ref_d rst_n rst_n_d fb_clk fb_divided wide wide}
     foreach {direction name width} $ports {
         set nodes [port_nodes control_$name $width]
@@ -383,7 +386,10 @@ proc model::coldstart_deck {fit compiled ports release stop step} {
         } elseif {[dict exists $drivers $name]} {
             lappend inputs [dict get $drivers $name]
         } elseif {[string match reg_* $name]} {
-            lappend inputs {*}[lrepeat $width idle]
+            foreach bit [port_nodes $name $width] {
+                lappend register_bits $bit
+                lappend inputs [expr {[dict exists $registers $bit] ? [dict get $registers $bit] : "idle"}]
+            }
         } else {
             error "model: no driver for the controller input $name"
         }
@@ -393,7 +399,12 @@ proc model::coldstart_deck {fit compiled ports release stop step} {
             error "model: the controller has no output $needed"
         }
     }
-    append text "acontroller \[[join $inputs]\] \[[join $outputs]\] controller\n"
+    foreach bit [dict keys $registers] {
+        if {$bit ni $register_bits} {
+            error "model: the controller has no register input $bit"
+        }
+    }
+    set text "acontroller \[[join $inputs]\] \[[join $outputs]\] controller\n"
     append text ".model controller d_cosim simulation=\"ivlng\" sim_args=\[\"$compiled\"\]\n"
     append text "aidle idle low\n.model low d_pulldown(load=0)\n"
     append text "arelease \[reset_n\] \[rst_n_d\] release_bridge\n"
@@ -402,6 +413,13 @@ proc model::coldstart_deck {fit compiled ports release stop step} {
     append text "adivider_enable \[control_div_rst_n control_en\] divider_enable divider_gate\n"
     append text "acontrols \[control_band0 control_band1 control_band2 control_band3 control_preset control_pump_en control_trim0 control_trim1 control_lock\] \[b0 b1 b2 b3 preset pump_en trim0 trim1 lock\] control_levels\n"
     append text ".model control_levels dac_bridge(out_low=0 out_high={vdd} t_rise=10e-12 t_fall=10e-12)\n"
+    return $text
+}
+
+# cold start from reset to lock with the register port idle
+proc model::coldstart_deck {fit compiled ports release stop step} {
+    set text [deck_head "tinmere behavioural loop, cold start under tinmere_ctrl" $fit 0]
+    append text [controller_netlist $compiled $ports $release]
     append text [reference $fit 4e-9]
     append text ".ic v(vctrl)={vmid} v(c1_top)={vmid} v(excess)=0\n"
     append text [control $stop $step "v(lock) v(vctrl)"]
