@@ -239,11 +239,50 @@ test judge-held-relock {a lock asserted after the loss fails} -body {
     lindex $checks [expr {[lsearch -exact $checks "held never locks"] + 1}]
 } -result 0
 
-test judge-no-lock {a run that never locks fails its first check and stops there} -body {
+test judge-no-lock {a run that never locks fails every check of its case} -body {
     lassign [held_run 4.005e9] settings changes
     dict set changes control_lock {0.0 0}
     lassign [cosim::judge held $settings $changes 4e9] checks
-    list [expr {[llength $checks] / 3}] [lindex $checks 1]
-} -result {1 0}
+    list [expr {[llength $checks] / 3}] [lsort -unique [lmap {name ok detail} $checks {set ok}]] [lindex $checks end]
+} -result {6 0 {not judged, since lock never asserted}}
+
+# shift run: lock in band 7, lost, a search, then lock in a new band
+proc shift_run {side new_band} {
+    set period 8e-9
+    set stop [expr {11000 * $period}]
+    set relock 75e-6
+    set changes [dict create control_lock [list 0.0 0 21e-6 1 26e-6 0 $relock 1] side_held [list 0.0 0 23.9e-6 $side] \
+        fb_divided {0.0 0} ref_d {0.0 0} control_pump_en [list 0.0 0 18e-6 1 26e-6 0 [expr {$relock - 4096 * $period}] 1] @end $stop]
+    set status {0.0 0x00 21e-6 0x91 26e-6 0x32 28e-6 0x42 40e-6 0x82 75e-6 0x93}
+    set bands [list 0.0 7 30e-6 $new_band]
+    foreach bit {3 2 1 0} {
+        dict set changes control_band$bit [concat {*}[lmap {time value} $bands {list $time [expr {($value >> $bit) & 1}]}]]
+    }
+    for {set bit 0} {$bit < 8} {incr bit} {
+        dict set changes control_reg_rdata$bit [concat {*}[lmap {time value} $status {list $time [expr {($value >> $bit) & 1}]}]]
+    }
+    return $changes
+}
+
+set shift_settings {cycles 11000 at 3000 shift 1.5 auto_recal 1 kind shift}
+
+foreach {name side new_band expected} {
+    above-down 1 6 1
+    above-two 1 5 1
+    above-three 1 4 0
+    above-wrong 1 8 0
+    below-up 0 8 1
+    below-wrong 0 6 0
+} {
+    test judge-band-$name "the band must move 1 or 2 codes against the shift ($name)" -body {
+        lassign [cosim::judge shift $shift_settings [shift_run $side $new_band] 4e9] checks
+        lindex $checks [expr {[lsearch -exact $checks "shift band moved"] + 1}]
+    } -result $expected
+}
+
+test judge-shift-pass {a shift run with a loss, a search and a late relock passes every check} -body {
+    lassign [cosim::judge shift $shift_settings [shift_run 1 6] 4e9] checks
+    lsearch -all -exact [lmap {name ok detail} $checks {set ok}] 0
+} -result {}
 
 cleanupTests

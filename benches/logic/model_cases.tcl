@@ -409,9 +409,41 @@ proc cosim::us {time} {
     return [format %.2f [expr {$time * 1e6}]]
 }
 
+# checks of each kind of case, in the order judged
+proc cosim::check_names {settings} {
+    switch [dict get $settings kind] {
+        shift {
+            return {{first lock} loss {sticky loss} relock {search reruns} {band moved} {relock run}}
+        }
+        hold {
+            return {{first lock} loss {sticky loss} {never locks} cal_fail {held frequency}}
+        }
+    }
+    if {[dict get $settings auto_recal]} {
+        return {{first lock} {lock falls} {sticky flags} relock {search follows}}
+    }
+    return {{first lock} {lock falls} {sticky flags} relock {no search} {relock run} {auto_recal off}}
+}
+
 # checks of a case's run as {name pass detail ...}, and its notes; nominal is
-# the oscillator's frequency in lock
+# the oscillator's frequency in lock. Checks left behind by an earlier failure
+# count as failed.
 proc cosim::judge {name settings changes nominal} {
+    lassign [judge_run $name $settings $changes $nominal] checks notes
+    set judged [lmap {what ok detail} $checks {set what}]
+    set reason [lindex $checks end]
+    foreach check [check_names $settings] {
+        if {"$name $check" ni $judged} {
+            lappend checks "$name $check" 0 "not judged, since $reason"
+        }
+    }
+    if {[llength $checks] != 3 * [llength [check_names $settings]]} {
+        error "cosim: case $name judged [expr {[llength $checks] / 3}] checks"
+    }
+    return [list $checks $notes]
+}
+
+proc cosim::judge_run {name settings changes nominal} {
     variable period
     variable release
     variable relock_run
