@@ -7,6 +7,7 @@ namespace eval logic {
     variable cases tests/cases/logic.cases
     variable model_cases tests/cases/logic_model.cases
     variable model_fit tests/cases/model_tt.fit
+    variable model_misses tests/cases/logic_misses.txt
 }
 
 source [file join [file dirname [info script]] lib model.tcl]
@@ -64,8 +65,12 @@ proc logic::run_model_cases {} {
     variable rtl
     variable model_cases
     variable model_fit
+    variable model_misses
     if {[catch {cosim::read_fit $model_fit} fit]} {
         fail $fit
+    }
+    if {[catch {cosim::read_misses $model_misses} listed]} {
+        fail $listed
     }
     if {[catch {cosim::read_cases $model_cases} cases]} {
         fail $cases
@@ -84,8 +89,15 @@ proc logic::run_model_cases {} {
     }
     set nominal [expr {[dict get $fit fref] * [dict get $fit divide]}]
 
+    foreach name [dict keys $listed] {
+        if {![dict exists $cases $name]} {
+            fail "$model_misses lists $name, which is not a case"
+        }
+    }
+
     set checks 0
     set failed {}
+    set misses_listed {}
     foreach {name settings} $cases {
         set start [clock milliseconds]
         set stop [expr {[dict get $settings cycles] * $cosim::period}]
@@ -104,9 +116,21 @@ proc logic::run_model_cases {} {
             incr checks
             if {!$ok} {
                 incr misses
-                lappend failed "$what: $detail"
+                if {[dict exists $listed $name]} {
+                    lappend misses_listed "$what: $detail"
+                } else {
+                    lappend failed "$what: $detail"
+                }
             }
             puts "  [expr {$ok ? "pass" : "FAIL"}] $what: $detail"
+        }
+        # a listed case that passes whole must leave the list
+        if {[dict exists $listed $name]} {
+            if {$misses == 0} {
+                lappend failed "$name: listed as a miss in $model_misses but passed every check"
+            } else {
+                puts "  listed miss $name: [dict get $listed $name]"
+            }
         }
         foreach note $notes {
             puts "  note $name: $note"
@@ -114,7 +138,7 @@ proc logic::run_model_cases {} {
         set seconds [expr {([clock milliseconds] - $start) / 1000.0}]
         puts [format "model case %-18s %4d checks, %3d failed, %.1f s" $name [expr {[llength $case_checks] / 3}] $misses $seconds]
     }
-    return [list $checks $failed]
+    return [list $checks $failed $misses_listed]
 }
 
 proc logic::main {} {
@@ -163,13 +187,16 @@ proc logic::main {} {
     }
 
     # cases in the ngspice model through d_cosim
-    lassign [run_model_cases] model_checks model_failed
+    lassign [run_model_cases] model_checks model_failed model_listed
     incr checks $model_checks
     lappend failed {*}$model_failed
 
-    puts "[llength $failed] of $checks checks failed"
+    puts "[llength $failed] of $checks checks failed, besides [llength $model_listed] in listed misses"
     foreach what $failed {
         puts "failed: $what"
+    }
+    foreach what $model_listed {
+        puts "listed miss: $what"
     }
     puts "failures = [llength $failed]"
     puts "reset_unknowns = $unknowns"

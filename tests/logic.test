@@ -285,4 +285,17 @@ test judge-shift-pass {a shift run with a loss, a search and a late relock passe
     lsearch -all -exact [lmap {name ok detail} $checks {set ok}] 0
 } -result {}
 
+test misses-read {listed misses come back with their reasons, comments skipped} -body {
+    set listed [cosim::read_misses [makeFile "# case reason\nband_shift  holds lock below its fitted range\n\nhold_case second reason\n" misses.txt]]
+    list [dict keys $listed] [dict get $listed band_shift]
+} -result {{band_shift hold_case} {holds lock below its fitted range}}
+
+test misses-no-reason {a listed case without its reason fails} -body {
+    cosim::read_misses [makeFile "band_shift\n" misses.txt]
+} -returnCodes error -match glob -result {*no reason given*}
+
+test misses-missing-file {a missing list fails} -body {
+    cosim::read_misses /nonexistent/misses.txt
+} -returnCodes error -match glob -result {cannot read*}
+
 cleanupTests
