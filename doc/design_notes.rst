@@ -354,6 +354,8 @@ Whole loop on the final design
 Pump dead after a late enable
    A first try of that fix held pump_en low until 20 ns, after one clean comparison, in every closed deck (bench loop at slow, run on a side copy of the tree and not kept). The pump then delivered no net charge through the ten short cycles (0.3 to 1.4 fC a cycle for 200 ps of error, then -0.7 to -24 fC), and the lock run still drifted 601 ps between its last two 12-cycle windows at 1.15 us, so the loop never took hold. Held off, the pump's compensated matching loop and dummy node are left far from their operating point, and the run shows no recovery within 1.1 us of pump_en rising. The cause inside the pump is not examined yet. The pump's start-up from pump_en must be fixed before the bench can enable it late, and the controller's sequence, which enables the pump after the search, meets the same start-up.
 
+   The cause is the enable itself. While en is low, vbn is pulled to vss and vbp to vdd, and on enable the matching amplifier must slew vbp about 1.2 V with its 20 uA output, which takes about 190 ns at tt, while the down source runs alone and the dummy node falls to vss. A block deck of a pump whose biases, matching loop and dummy node run all the time, with en steering the sources into the dummy node through make-before-break switches, settled within 3% of its enabled charge 33 to 41 ns after enable at tt, slow and fast. A first version without the bypass into the dummy node threw that node 0.5 V high and was still 10% off after 200 ns. The disabled pump then draws its idle current of about 3 mA, and bench pfdcp gave 49.0, 52.3 and 44.4 ps of static phase error against 41.0, 44.7 and 36.7 ps before, not yet explained. The change is not yet in the pump cell.
+
 Supply ripple in the closed loop
    Bench ripple runs the whole transistor loop twice from the same preset at the lock point, quiet and with 20 mV at 10 MHz on the die through the package network of bench dj, for 450 ns at a 2.5 ps step, and compares the output edges after a straight-line fit. The retimed feedback path took the output from about 20 ps to 6 to 8 ps peak-to-peak, which still misses the project's limit of 3 ps.
 
@@ -383,6 +385,8 @@ Supply ripple in the closed loop
 
    With vctrl held, the oscillator moves 0.83 to 1.44 ps (bench dj, row supply_jitter) and the feedback edge against the reference 1.01 to 1.66 ps (row feedback_supply_jitter). Through the loop's transfer these add to about 3 ps at most, so a further 3 to 5 ps enters the closed loop by a path that vctrl held cannot show: the pump, whose current is vdd/2 across its reference resistor, the dummy node and the matching loop, and the filter's returns to vdd. The paths are not separated yet, and the row stands in the pending list with these figures as its first recorded attempt.
 
+   A second attempt separated the paths in a block deck of the phase detector, pump and loop filter at tt, with the clocks through 1 kohm, fb 35 ps late and vdd through the package network of bench dj carrying 20 mV at 10 MHz. The net charge per reference cycle, rippled less quiet, divided by 1.5 mA gives an equivalent phase of 7.38 ps peak-to-peak with every pin rippled, and 5.07 ps with the pump reference vref rippled alone. vref is vdd/2 from an unfiltered divider, so the down current follows the ripple while the up current follows it only through the slower matching loop. A 200 kohm and 5 pF filter on vref (a pole near 160 kHz) brought the deck to 3.08 ps. The filter is not yet in the pump cell, and bench ripple has not run on it, so the row stays open.
+
 Start kick from the retimed divider
    The lock run was meant to start 300 ps from lock. On the merged design it does not. The edge latch drives fb_clk high about 1 ns into the run, before the divider's reset is released, and the phase detector's dn stays set until the first reference edge at 11.2 ns. The pump, enabled from the start in the bench, pulls vctrl from the preset 1.043 V to about 0.03 V within 3 ns and holds it there (bench loop at tt, signoff run of the table above, read from the run's saved vctrl and fb_clk). The loop then reacquires from an offset of about 700 ps with vctrl swinging to 1.38 V, which is far from the linear step the run was meant to be. This kick explains why the offset at slow still creeps after 144 cycles (the mean of the last 12 cycles moved 1.19 ps from the 12 before, against the bench's 1 ps, with 6-cycle means rising from 24.7 to 29.7 ps over cycles 109 to 144), and it spoils the model's agreement, whose model run starts from a clean 300 ps. The first divider raised fb_clk only after its reset, so the first loop did not show it. The cause was in the divider and is fixed there (see fb_clk high during reset), so the decks still enable the pump from the start. With the fix, bench loop on commit 01ca8be (signoff sim) shows fb_clk low until the counter's first edge, vctrl within 4 mV of the preset on average until the first comparison, and a first offset of 330, 325 and 320 ps at slow, tt and fast. The lock run at slow now settles within the bench's test (the mean of the last 12 cycles moved 0.60 ps, against 1.19 ps before). Bench ripple was not rerun.
 
@@ -407,7 +411,29 @@ Divider delay of the retimed divider
    The divider delay was first the sum of the stage delays from the tank through div_input, div2_tspc and the four div16 stages, each read from the nearest preceding edge. With the retimed divider the counter only chooses which tank edge releases fb_clk, and the stage nodes it read no longer existed ("no such vector"). The loop now sees the divider input's delay, read from the rising tank crossing that clk_tank follows, and the edge latch's delay, read in a run of the latch alone from one clock edge with its data long high. Bench model gives 439 ps at tt (before the input was read from its own polarity), 705 ps at slow and 450 ps at fast.
 
 Bandwidth at the top of the slow corner's band
-   At slow the locked band 3 runs from 3.930 GHz at 0.40 V to 4.026 GHz at 1.31 V, and it gains only 15 MHz over the last 0.25 V. The search window's high end (36 MHz above the band's 3.990 GHz at vmid) lies just beyond its reach, so bench model judges it at 1.31 V, where the fitted Kvco is 26.3 MHz/V and the bandwidth 0.97 MHz against the specification's 3 MHz. At the lock point (0.91 V, 109.8 MHz/V) it is 3.49 MHz. The tuning points first stopped at vmid + 0.4 V, and the bench failed there because the window's end lay outside the fitted range. A flatter varactor at slow is the fix, and the row stands in the pending list.
+   At slow the locked band 3 runs from 3.930 GHz at 0.40 V to 4.026 GHz at 1.31 V, and it gains only 15 MHz over the last 0.25 V. The search window's high end (36 MHz above the band's 3.990 GHz at vmid) lies just beyond its reach, so bench model judges it at 1.31 V, where the fitted Kvco is 26.3 MHz/V and the bandwidth 0.97 MHz against the specification's 3 MHz. At the lock point (0.91 V, 109.8 MHz/V) it is 3.49 MHz. The tuning points first stopped at vmid + 0.4 V, and the bench failed there because the window's end lay outside the fitted range.
+
+   The cause is in the varactor. With the stagger at 0.39, 0.61 and 0.84 of vdd, a plain ngspice deck of tinmere_oscillator with vctrl held (14 ns runs, slope between neighbouring points) gives band 3 at slow 140 MHz/V between 0.40 and 0.55 V and 43 MHz/V between 1.20 and 1.31 V, while band 7 at tt and band 11 at fast peak between 0.7 and 0.95 V at 150 to 157 MHz/V. The C-V transitions sit lowest at slow, so segment c has turned before the top of the control range there. Three attempts were judged at slow by bench vco and bench model, each from the tree at 773e121 with only the change listed.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Attempt
+        - Change
+        - Bandwidth at low end, lock, high end (MHz)
+        - band_floor (GHz)
+        - band_ceiling (GHz)
+        - band_overlap (%)
+      * - 1
+        - stagger at 0.39, 0.67 and 0.99 of vdd (R2a to R2d 13.13, 9.5, 10.65 and 0.5 um), varactor units 9.8 um wide
+        - 3.949, 3.644, 3.142
+        - 3.418
+        - 4.159
+        - 35.8
+
+   In attempt 1 the search locks band 2 at 0.728 V (115.5 MHz/V), and the window's high end falls at 1.204 V, inside the band, with Kvco 98.6 MHz/V. Phase margin is at least 62.1 degrees. In the same plain deck the wider stagger alone flattened band 3 at slow to 92 to 115 MHz/V, close to the 94 MHz/V at which the bandwidth reaches 3 MHz, so the units were also widened from 8.3 to 9.8 um.
+
+   Attempt 1 also keeps the other corners (runs of 2026-12-22 on the same tree). Bench vco gives floor, ceiling and overlap of 3.587 GHz, 4.331 GHz and 47.1% at tt and 3.780 GHz, 4.505 GHz and 51.9% at fast, with no divider miscount at any corner. Bench model gives 4.146 to 4.528 MHz and at least 61.8 degrees at tt (band 6), and 4.633 to 4.925 MHz and at least 61.4 degrees at fast (band 10). Bench dj at slow, however, rose from 0.83 to 1.99 ps (band 2 at 0.728 V) and fb_pp_ps to 3.128 ps against the project's 1.8 ps, so the change was not kept and the row stays in the pending list. Attempt 2, the wider stagger with the 8.3 um units, gave 3.599, 2.918 and 2.862 MHz at slow (lock in band 3 at 1.127 V) and band_floor, band_ceiling and band_overlap of 3.430 GHz, 4.172 GHz and 30.8%. That bench model run printed these points and then stopped on a missing compiled model before its noise step. Attempt 3, attempt 1 with the units weighted 8.3, 9.8 and 11.3 um from segment a to c, has not been run on the benches.
 
 Model faster than the transistors after a phase step
    The specification asks the model to agree with the transistors within 20% on the loop's response to a phase step. Three comparisons have been recorded, each at tt in band 7 from vctrl 1.043 V, and each missed.
