@@ -464,5 +464,7 @@ Model faster than the transistors after a phase step
 
    Attempts 1 and 2 used the first loop (uncompensated pump, first divider) and the fits of that design: Kvco 137 MHz/V at lock, up 1.545 mA, dn 1.517 mA, R 4.651 kohm, C1 46.51 pF and C2 1.529 pF. From 300 ps the first cycles agreed, and then the transistors kept falling to an undershoot of 49 ps below their settled offset where the model slowed early and undershot by 16 ps. Two suspects were cleared: the oscillator deck of bench model at tt moved by 11.4 MHz within 16 tank cycles of a 100 mV step of vctrl and by only 0.7 MHz more over the next 100 ns, and the net pump charge of the tt charge runs rises by 1.54 mA times the fb shift, equal to the measured currents. Attempt 3 takes out whatever drift both transistor runs share, but both of its transistor runs start with the kick described under Start kick from the retimed divider, which the difference does not remove because the loop is far from linear during it. Attempt 3 therefore does not yet compare like with like, and it is to be repeated once the bench enables the pump as the controller does. The ten-cycle runs of bench loop at tt (stepped 200 ps less unstepped, commit 56b8083) point at the cause that remains: the net charge per cycle follows 1.5 mA times the error near 130 to 160 ps (199.5 fC at 131.5 ps), but between 85 and 54 ps of error it is only 26 to 43 fC, where 1.5 mA would give 80 to 128 fC. The transistor pump delivers well under its DC current for errors below about 100 ps, so the loop's small-signal gain lies below the fitted model's. The short pulses against the compensated matching loop and the dummy node are the next things to examine, and the row stands in the pending list.
 
+   With the divider resync reset in place, the transistor runs start a clean 320 to 330 ps from lock. The model's part of bench loop was then run on the saved lock and aligned runs of bench loop at each corner (commit 01ca8be), with the fits measured again at that corner, because those bench runs had stopped before it. The model took 21.0 and 38.7 ns to a half and a fifth at tt against the transistors' 23.9 and 38.5 ns (12.38%), 30.6 and 55.9 against 34.0 and 52.8 ns at slow (9.84%), and 14.7 and 28.2 against 17.4 and 28.0 ns at fast (15.43%), inside the specification's 20%. Bench loop itself has not yet printed these figures.
+
 Cold start under the controller
    The controller is co-simulated in Icarus through d_cosim on the model. While the event delays were 1 fs, the runs stalled at 3.244 us, or reported "XSPICE time is behind vtime" and ended with "timestep too small" at 4.71 us. With 1 ps delays the run went through, but the search kept every bit it tried (codes 8, 12, 14 and 15) as if the oscillator were fast, although code 8 runs at 123 MHz after the divider. The cause was the controller's fb_clk, taken after the divider gate (an AND of the divided phase with the controller's own div_rst_n and en), where it counted extra edges. Fed with the divided phase before the gate, the same deck searched 8, 4, 6 as it should. The gate still holds the phase detector's fb input. From reset release to lock asserted the model takes about 21.5 us at every corner (bench model), above the 20 us stretch target, because two 512-cycle check windows and the 512-cycle lock run follow the search.
