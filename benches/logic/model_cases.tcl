@@ -588,19 +588,12 @@ proc cosim::simulate {work name deck stop} {
 
 # case name, then the reason it is a known miss
 proc cosim::read_misses {path} {
-    if {[catch {open $path r} handle]} {
-        error "cannot read $path"
-    }
     set listed {}
-    foreach line [split [read $handle] \n] {
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "#"} continue
+    foreach line [read_lines $path] {
         if {![regexp {^(\S+)\s+(\S.*)$} $line -> name reason]} {
-            close $handle
             error "$path: no reason given for '$line'"
         }
         dict set listed $name $reason
     }
-    close $handle
     return $listed
 }
