@@ -296,6 +296,6 @@ test misses-no-reason {a listed case without its reason fails} -body {
 
 test misses-missing-file {a missing list fails} -body {
     cosim::read_misses /nonexistent/misses.txt
-} -returnCodes error -match glob -result {cannot read*}
+} -returnCodes error -match glob -result {*cannot read*}
 
 cleanupTests
