@@ -385,7 +385,29 @@ Supply ripple in the closed loop
 
    With vctrl held, the oscillator moves 0.83 to 1.44 ps (bench dj, row supply_jitter) and the feedback edge against the reference 1.01 to 1.66 ps (row feedback_supply_jitter). Through the loop's transfer these add to about 3 ps at most, so a further 3 to 5 ps enters the closed loop by a path that vctrl held cannot show: the pump, whose current is vdd/2 across its reference resistor, the dummy node and the matching loop, and the filter's returns to vdd. The paths are not separated yet, and the row stands in the pending list with these figures as its first recorded attempt.
 
-   A second attempt separated the paths in a block deck of the phase detector, pump and loop filter at tt, with the clocks through 1 kohm, fb 35 ps late and vdd through the package network of bench dj carrying 20 mV at 10 MHz. The net charge per reference cycle, rippled less quiet, divided by 1.5 mA gives an equivalent phase of 7.38 ps peak-to-peak with every pin rippled, and 5.07 ps with the pump reference vref rippled alone. vref is vdd/2 from an unfiltered divider, so the down current follows the ripple while the up current follows it only through the slower matching loop. A 200 kohm and 5 pF filter on vref (a pole near 160 kHz) brought the deck to 3.08 ps. The filter is not yet in the pump cell, and bench ripple has not run on it, so the row stays open.
+   A second attempt separated the paths in a block deck of the phase detector, pump and loop filter at tt, with the clocks through 1 kohm, fb 35 ps late and vdd through the package network of bench dj carrying 20 mV at 10 MHz. The net charge per reference cycle, rippled less quiet, divided by 1.5 mA gives an equivalent phase of 7.38 ps peak-to-peak with every pin rippled, and 5.07 ps with the pump reference vref rippled alone. vref is vdd/2 from an unfiltered divider, so the down current follows the ripple while the up current follows it only through the slower matching loop. A 200 kohm and 5 pF filter on vref (a pole near 160 kHz) brought the deck to 3.08 ps.
+
+   The filter is now in the pump cell (Rvref, a 200 um high-resistance poly strip, and Cvref, 50 by 50 um of MIM to vss, since the reference resistor returns to vss). The gate it feeds draws no current, so the pump's DC current is unchanged, and bench pfdcp at slow reads the same static phase error as without it (45.01 ps, signoff sim on commit afb9689 and on 54250cd). Bench ripple on commit afb9689 (signoff sim, one corner a run) meets the row at every corner.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Bench ripple, filtered pump reference
+        - tt
+        - slow
+        - fast
+      * - output edges (ps peak-to-peak)
+        - 0.891
+        - 0.928
+        - 2.128
+      * - feedback against reference at the detector, loop closed (ps peak-to-peak)
+        - 0.623
+        - 2.029
+        - 2.151
+      * - band, vctrl (V)
+        - 7, 1.043
+        - 3, 0.919
+        - 11, 0.848
 
 Start kick from the retimed divider
    The lock run was meant to start 300 ps from lock. On the merged design it does not. The edge latch drives fb_clk high about 1 ns into the run, before the divider's reset is released, and the phase detector's dn stays set until the first reference edge at 11.2 ns. The pump, enabled from the start in the bench, pulls vctrl from the preset 1.043 V to about 0.03 V within 3 ns and holds it there (bench loop at tt, signoff run of the table above, read from the run's saved vctrl and fb_clk). The loop then reacquires from an offset of about 700 ps with vctrl swinging to 1.38 V, which is far from the linear step the run was meant to be. This kick explains why the offset at slow still creeps after 144 cycles (the mean of the last 12 cycles moved 1.19 ps from the 12 before, against the bench's 1 ps, with 6-cycle means rising from 24.7 to 29.7 ps over cycles 109 to 144), and it spoils the model's agreement, whose model run starts from a clean 300 ps. The first divider raised fb_clk only after its reset, so the first loop did not show it. The cause was in the divider and is fixed there (see fb_clk high during reset), so the decks still enable the pump from the start. With the fix, bench loop on commit 01ca8be (signoff sim) shows fb_clk low until the counter's first edge, vctrl within 4 mV of the preset on average until the first comparison, and a first offset of 330, 325 and 320 ps at slow, tt and fast. The lock run at slow now settles within the bench's test (the mean of the last 12 cycles moved 0.60 ps, against 1.19 ps before). Bench ripple was not rerun.
