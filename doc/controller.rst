@@ -235,9 +235,9 @@ The controller starts by itself when reset is released, since CTRL.enable resets
 
 The search is a 4-step successive approximation with vctrl held at vmid. The first trial is code 8. At each step the bank settles for 16 cycles and fb_clk is counted over 128, 128, 256 and 256 cycles for bits 3 to 0. A count above the window means the oscillator is fast, so the bit is kept and the code moves to a lower band. A count equal to the window or below clears the bit.
 
-A check then counts 512 cycles on the resulting code. While the count stays above 512 the code steps to code+1 (the next lower band), and while it stays below, to code-1. When the count crosses to the other side, the one of the last two codes whose count lies nearer 512 is chosen (on a tie, the last one). A count of exactly 512 ends the check on that code. If the check must step beyond code 15 while fast, or beyond code 0 while slow, cal_fail is set and the sequencer holds. One count of the 512-cycle window is 7.8 MHz of oscillator frequency, so the chosen band's vmid frequency lies within half a band step plus 7.8 MHz of the target, 35.8 MHz for a 56 MHz step.
+A check then counts 512 cycles on the resulting code. One count of this window is 7.8 MHz of oscillator frequency. A count within 3 of 512 keeps the code, because its vmid frequency then lies less than 31.3 MHz from the target, which is about half a band step. Otherwise the code steps to code+1 (the next lower band) while the count stays above 512, and to code-1 while it stays below, and each new code is counted again. A count that falls within 3 of 512 ends the check on its code. When the count crosses to the other side, the one of the last two codes whose count lies nearer 512 is chosen (on a tie, the last one), so the chosen band's vmid frequency lies within half a band step plus 7.8 MHz of the target, 35.8 MHz for a 56 MHz step. If the check must step beyond code 15 while fast, or beyond code 0 while slow, cal_fail is set and the sequencer holds.
 
-Preset then opens and the pump is enabled. A cold start with the check ending after two windows reaches the pump 17.3 us after reset release and asserts lock 21.6 us after it (bench logic, case cold_start). The 512-cycle lock run alone is 4.1 us, so the lock flag comes later than the 16 to 20 us estimated in the plan for the whole cold start.
+Preset then opens and the pump is enabled. When the first check window keeps the code, a cold start reaches the pump 12.9 us after reset release and asserts lock 17.0 us after it (bench logic, case cold_start). Each further check window adds 4.2 us. The 512-cycle lock run alone is 4.1 us.
 
 Lock detection
 --------------

@@ -28,6 +28,9 @@ module tinmere_ctrl (
     localparam int BIAS_WAIT_CYCLES = 188;
     localparam int SETTLE_CYCLES = 16;
     localparam int CHECK_WINDOW = 512;
+    // One count of the check window is 7.8 MHz, so a count within 3 of the
+    // window leaves the vmid frequency less than 31.3 MHz from the target.
+    localparam int CHECK_DEAD_BAND = 3;
     localparam int LOCK_RUN = 512;
     localparam int RELOCK_RUN = 4096;
     localparam int TIMEOUT_CYCLES = 8192;
@@ -381,7 +384,8 @@ module tinmere_ctrl (
                         end
                     end
 
-                    // step while the count stays on one side, then take the nearer code
+                    // keep a code inside the dead band, otherwise step while the
+                    // count stays on one side and then take the nearer code
                     S_CHECK_COUNT: begin
                         if (ref_loss_event) begin
                             start_search();
@@ -389,7 +393,7 @@ module tinmere_ctrl (
                             timer <= timer - 10'd1;
                         end else begin
                             count_error <= saturate(error);
-                            if (error == 0) begin
+                            if (distance <= 10'(CHECK_DEAD_BAND)) begin
                                 finish_search(code);
                             end else if (!check_first && (error > 0) != check_fast) begin
                                 finish_search(distance < previous_distance ? code : previous_code);
