@@ -141,6 +141,14 @@ proc blocks::tuning_points {} {
     return [list $headroom [expr {$vmid - 0.2}] $vmid [expr {$vmid + 0.2}] [expr {$vdd - $headroom}]]
 }
 
+# beyond that range two points on each side, out to the rails that the pump
+# can drive vctrl to
+proc blocks::outside_points {} {
+    variable vdd
+    variable headroom
+    return [list 0.0 [expr {$headroom / 2}] [expr {$vdd - $headroom / 2}] $vdd]
+}
+
 proc blocks::tuning {} {
     variable vmid
     variable target
@@ -151,7 +159,7 @@ proc blocks::tuning {} {
 
     set points {}
     foreach code [list [expr {$centre - 1}] $centre [expr {$centre + 1}]] {
-        foreach vctrl [tuning_points] {
+        foreach vctrl [concat [tuning_points] [outside_points]] {
             lappend points $code $vctrl
         }
     }
@@ -174,6 +182,8 @@ proc blocks::tuning {} {
         bench::note [format "band %d fitted with C %.4f pF at vmid, worst residual %.3f MHz" \
             $code [expr {[lindex $coefficients 0] * 1e12}] [expr {$residual / 1e6}]]
         dict set fits $name $coefficients
+        dict set fits ${name}_outside [lmap vctrl [outside_points] {
+            model::capacitance_at $inductance $frequencies($code,[format %.4f $vctrl])}]
     }
     return $fits
 }
@@ -280,6 +290,12 @@ proc blocks::current_deck {vctrl sign} {
     return $text
 }
 
+# output levels of the pump's compliance runs, closer together near the rails
+proc blocks::pump_levels {} {
+    variable vdd
+    return [list 0.0 0.1 0.2 0.3 0.5 [expr {$vdd - 0.5}] [expr {$vdd - 0.3}] [expr {$vdd - 0.2}] [expr {$vdd - 0.1}] $vdd]
+}
+
 proc blocks::pump {vctrl} {
     variable vdd
     variable ref_period
@@ -322,23 +338,41 @@ proc blocks::pump {vctrl} {
         bench::fail $static
     }
 
+    # the lock point first, then each level of the compliance runs
+    set levels [pump_levels]
     set runs {}
-    foreach sign {1 -1} {
-        lappend runs current_$sign [current_deck $vctrl $sign] 200e-9
+    foreach level [concat [list $vctrl] $levels] {
+        foreach sign {1 -1} {
+            lappend runs [format "current_%s_%s" [string map {. p} [format %.3f $level]] [expr {$sign > 0 ? "up" : "dn"}]] \
+                [current_deck $level $sign] 200e-9
+        }
     }
-    set currents {}
-    foreach table [simulate_batches $runs 2] {
-        lassign $table times current
-        lappend currents [measure::average $times $current 150e-9]
+    set ups {}
+    set downs {}
+    foreach {up_table down_table} [simulate_batches $runs 2] {
+        # vhold sinks up's current and sources dn's
+        lappend ups [measure::average {*}$up_table 150e-9]
+        lappend downs [expr {-[measure::average {*}$down_table 150e-9]}]
     }
-    # vhold sinks up's current and sources dn's
-    set up [lindex $currents 0]
-    set down [expr {-[lindex $currents 1]}]
+    set up [lindex $ups 0]
+    set down [lindex $downs 0]
     if {$up <= 0 || $down <= 0} {
         bench::fail "pump current has the wrong sign at $vctrl V: up $up A, dn $down A"
     }
 
-    set result [dict create i_up $up i_dn $down static $static \
+    # each current as a share of its value at the lock point, read off the same
+    # straight lines between the levels that the model follows
+    set ups [lrange $ups 1 end]
+    set downs [lrange $downs 1 end]
+    set up_scale [model::interpolate $levels $ups $vctrl]
+    set down_scale [model::interpolate $levels $downs $vctrl]
+    set up_share [lmap current $ups {expr {$current / $up_scale}}]
+    set dn_share [lmap current $downs {expr {$current / $down_scale}}]
+    foreach level $levels a $ups b $downs {
+        bench::note [format "pump at %.3f V: up %.3f mA, dn %.3f mA" $level [expr {$a * 1e3}] [expr {$b * 1e3}]]
+    }
+
+    set result [dict create i_up $up i_dn $down static $static pump_level $levels up_share $up_share dn_share $dn_share \
         up_delay [expr {$at(up_rise) - $at(ref)}] dn_delay [expr {$at(dn_rise) - $at(fb)}] \
         overlap [expr {min($at(up_fall), $at(dn_fall)) - max($at(up_rise), $at(dn_rise))}]]
     bench::note [format "pump at %.3f V: up %.3f mA, dn %.3f mA, mismatch %.2f %%, static offset %.1f ps" \
@@ -482,8 +516,8 @@ proc blocks::measure {} {
     set fit [dict merge $pump $filter [dict create \
         inductance $inductance vdd $bench::vdd vmid $vmid fref $fref divide $divide \
         band $band centre $centre vctrl $vctrl kvco $kvco divider_delay $divider \
-        below [dict get $fits below] fitted [dict get $fits fitted] above [dict get $fits above] \
-        points $points ripple $ripple]]
+        cubic_low $low cubic_high $high outside [outside_points] \
+        points $points ripple $ripple] [dict remove $fits band centre]]
     dict set fit delay [expr {$ref_period / 2 + $divider + ([dict get $pump up_delay] + [dict get $pump dn_delay]) / 2}]
     return $fit
 }
@@ -618,6 +652,11 @@ proc blocks::main {mode} {
     set band [dict get $fit band]
     set centre [dict get $fit centre]
     dict set fit curve_name [expr {$band < $centre ? "below" : $band > $centre ? "above" : "fitted"}]
+
+    # the fit as the logic bench reads it, for scripts/model_fit.tcl to copy
+    set handle [open [file join $bench::work fit.txt] w]
+    puts -nonewline $handle [model::fit_text $fit]
+    close $handle
 
     if {$mode eq "model"} {
         foreach {name bandwidth margin} [stability $fit] {

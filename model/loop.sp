@@ -9,12 +9,23 @@ nvco vctrl b0 b1 b2 b3 fb excess vco
 + below0={below0} below1={below1} below2={below2} below3={below3}
 + fitted0={fitted0} fitted1={fitted1} fitted2={fitted2} fitted3={fitted3}
 + above0={above0} above1={above1} above2={above2} above3={above3}
++ cubic_low={cubic_low} cubic_high={cubic_high}
++ outside0={outside0} outside1={outside1} outside2={outside2} outside3={outside3}
++ below_outside0={below_outside0} below_outside1={below_outside1} below_outside2={below_outside2} below_outside3={below_outside3}
++ fitted_outside0={fitted_outside0} fitted_outside1={fitted_outside1} fitted_outside2={fitted_outside2} fitted_outside3={fitted_outside3}
++ above_outside0={above_outside0} above_outside1={above_outside1} above_outside2={above_outside2} above_outside3={above_outside3}
 
 * filter and pump
 nfilter vctrl c1_top preset vmid vdd filter
 .model filter loop_filter_model r={r} c1={c1} c2={c2} threshold={vdd/2}
 npump up dn pump_en trim0 trim1 vctrl vdd 0 pump
 .model pump charge_pump_model i_up={i_up} i_dn={i_dn} threshold={vdd/2}
++ level0={pump_level0} level1={pump_level1} level2={pump_level2} level3={pump_level3} level4={pump_level4}
++ level5={pump_level5} level6={pump_level6} level7={pump_level7} level8={pump_level8} level9={pump_level9}
++ up_share0={up_share0} up_share1={up_share1} up_share2={up_share2} up_share3={up_share3} up_share4={up_share4}
++ up_share5={up_share5} up_share6={up_share6} up_share7={up_share7} up_share8={up_share8} up_share9={up_share9}
++ dn_share0={dn_share0} dn_share1={dn_share1} dn_share2={dn_share2} dn_share3={dn_share3} dn_share4={dn_share4}
++ dn_share5={dn_share5} dn_share6={dn_share6} dn_share7={dn_share7} dn_share8={dn_share8} dn_share9={dn_share9}
 vmid vmid 0 {vmid}
 
 * clocks into the event domain; the divider's delay follows the divided phase

@@ -2,8 +2,11 @@
 `include "constants.vams"
 
 // LC oscillator seen through the feedback divider. The tank capacitance is a
-// cubic in (vctrl - vmid) for the codes centre - 1, centre and centre + 1, and
-// other codes take the nearest fitted curve shifted by whole band steps.
+// cubic in (vctrl - vmid) from cubic_low to cubic_high for the codes
+// centre - 1, centre and centre + 1, and other codes take the nearest fitted
+// curve shifted by whole band steps. Below cubic_low and above cubic_high the
+// capacitance runs straight between the cubic's end and the two measured
+// points on that side, and stays at the last point beyond them.
 // The excess phase is a terminal so that the deck can start it at zero.
 module vco_model(vctrl, b0, b1, b2, b3, fb, excess);
     input vctrl, b0, b1, b2, b3;
@@ -21,20 +24,57 @@ module vco_model(vctrl, b0, b1, b2, b3, fb, excess);
     parameter real below0 = 1.33e-12, below1 = 0, below2 = 0, below3 = 0;
     parameter real fitted0 = 1.35e-12, fitted1 = 0, fitted2 = 0, fitted3 = 0;
     parameter real above0 = 1.37e-12, above1 = 0, above2 = 0, above3 = 0;
+    parameter real cubic_low = 0.4, cubic_high = 1.4;
+    parameter real outside0 = 0, outside1 = 0.2, outside2 = 1.6, outside3 = 1.8;
+    parameter real below_outside0 = 1.33e-12, below_outside1 = 1.33e-12, below_outside2 = 1.33e-12, below_outside3 = 1.33e-12;
+    parameter real fitted_outside0 = 1.35e-12, fitted_outside1 = 1.35e-12, fitted_outside2 = 1.35e-12, fitted_outside3 = 1.35e-12;
+    parameter real above_outside0 = 1.37e-12, above_outside1 = 1.37e-12, above_outside2 = 1.37e-12, above_outside3 = 1.37e-12;
 
-    real x, code, step, capacitance, frequency;
+    real x, code, step, offset, capacitance, frequency, level, joint;
+    real a0, a1, a2, a3, k0, k1, k2, k3;
 
     analog begin
         code = (V(b0) > vdd / 2) + 2 * (V(b1) > vdd / 2) + 4 * (V(b2) > vdd / 2) + 8 * (V(b3) > vdd / 2);
-        x = V(vctrl) - vmid;
         step = (above0 - below0) / 2;
 
-        if (code < centre)
-            capacitance = below0 + x * (below1 + x * (below2 + x * below3)) + (code - centre + 1) * step;
-        else if (code > centre)
-            capacitance = above0 + x * (above1 + x * (above2 + x * above3)) + (code - centre - 1) * step;
-        else
-            capacitance = fitted0 + x * (fitted1 + x * (fitted2 + x * fitted3));
+        if (code < centre) begin
+            a0 = below0; a1 = below1; a2 = below2; a3 = below3;
+            k0 = below_outside0; k1 = below_outside1; k2 = below_outside2; k3 = below_outside3;
+            offset = (code - centre + 1) * step;
+        end else if (code > centre) begin
+            a0 = above0; a1 = above1; a2 = above2; a3 = above3;
+            k0 = above_outside0; k1 = above_outside1; k2 = above_outside2; k3 = above_outside3;
+            offset = (code - centre - 1) * step;
+        end else begin
+            a0 = fitted0; a1 = fitted1; a2 = fitted2; a3 = fitted3;
+            k0 = fitted_outside0; k1 = fitted_outside1; k2 = fitted_outside2; k3 = fitted_outside3;
+            offset = 0;
+        end
+
+        level = V(vctrl);
+        if (level < cubic_low) begin
+            x = cubic_low - vmid;
+            joint = a0 + x * (a1 + x * (a2 + x * a3));
+            if (level <= outside0)
+                capacitance = k0;
+            else if (level <= outside1)
+                capacitance = k0 + (k1 - k0) * (level - outside0) / (outside1 - outside0);
+            else
+                capacitance = k1 + (joint - k1) * (level - outside1) / (cubic_low - outside1);
+        end else if (level > cubic_high) begin
+            x = cubic_high - vmid;
+            joint = a0 + x * (a1 + x * (a2 + x * a3));
+            if (level >= outside3)
+                capacitance = k3;
+            else if (level >= outside2)
+                capacitance = k2 + (k3 - k2) * (level - outside2) / (outside3 - outside2);
+            else
+                capacitance = joint + (k2 - joint) * (level - cubic_high) / (outside2 - cubic_high);
+        end else begin
+            x = level - vmid;
+            capacitance = a0 + x * (a1 + x * (a2 + x * a3));
+        end
+        capacitance = capacitance + offset;
 
         frequency = 1 / (2 * `M_PI * sqrt(inductance * capacitance));
 

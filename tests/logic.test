@@ -16,7 +16,12 @@ set fit_text [join [list \
     "inductance 1.2e-9" "vdd 1.8" "vmid 0.9" "fref 125e6" "divide 32" "centre 7" \
     "r 4651" "c1 46.5e-12" "c2 1.53e-12" "i_up 1.5e-3" "i_dn 1.5e-3" \
     "up_delay 260e-12" "dn_delay 240e-12" "overlap 300e-12" "divider_delay 560e-12" \
-    "below [tank 4.05e9] 0 0 0" "fitted [tank 4.0e9] 0 0 0" "above [tank 3.95e9] 0 0 0"] \n]
+    "cubic_low 0.4" "cubic_high 1.4" \
+    "below [tank 4.05e9] 0 0 0" "fitted [tank 4.0e9] 0 0 0" "above [tank 3.95e9] 0 0 0" \
+    "outside 0 0.2 1.6 1.8" "below_outside [lrepeat 4 [tank 4.05e9]]" \
+    "fitted_outside [lrepeat 4 [tank 4.0e9]]" "above_outside [lrepeat 4 [tank 3.95e9]]" \
+    "pump_level 0 0.1 0.2 0.3 0.5 1.3 1.5 1.6 1.7 1.8" \
+    "up_share 0.3 0.5 0.8 0.9 1 1 1 1 0.6 0" "dn_share 0 0.6 0.9 1 1 1 1 1 1 1"] \n]
 
 test fit-read {scalars and cubic terms come back by name} -body {
     set fit [cosim::read_fit [makeFile $fit_text fit.txt]]
@@ -41,7 +46,19 @@ test fit-garbled {a value that is not a number fails} -body {
 
 test fit-cubic-terms {a curve with three terms fails} -body {
     cosim::read_fit [makeFile [string map [list "fitted [tank 4.0e9] 0 0 0" "fitted [tank 4.0e9] 0 0"] $fit_text] terms.txt]
-} -returnCodes error -match glob -result {*four cubic terms*}
+} -returnCodes error -match glob -result {*takes 4 values*}
+
+test fit-shares {the pump's shares come back as ten values} -body {
+    set fit [cosim::read_fit [makeFile $fit_text fit.txt]]
+    list [llength [dict get $fit up_share]] [lindex [dict get $fit dn_share] 0] [dict get $fit cubic_low]
+} -result {10 0 0.4}
+
+test fit-round-trip {a fit written by model::fit_text reads back the same} -body {
+    set fit [cosim::read_fit [makeFile $fit_text fit.txt]]
+    set again [cosim::read_fit [makeFile [model::fit_text $fit] again.txt]]
+    list [dict get $again pump_level] [dict get $again r] \
+        [format %.6g [expr {[lindex [dict get $again above_outside] 3] / [lindex [dict get $fit above_outside] 3]}]]
+} -result {{0 0.1 0.2 0.3 0.5 1.3 1.5 1.6 1.7 1.8} 4651 1}
 
 test cases-read {settings by case, auto_recal on unless given} -body {
     set cases [cosim::read_cases [makeFile "# cases\nstop cycles=7600 at=3000 gap=125 auto_recal=0\nshift cycles=100 at=30 shift=1.5\n" cases.txt]]

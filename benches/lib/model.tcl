@@ -3,6 +3,12 @@ namespace eval model {
     variable root [file normalize [file join [file dirname [info script]] .. ..]]
 
     variable pump_edge 20e-12
+
+    # fitted parameters of the loop: scalars, then lists with their lengths
+    variable scalars {inductance vdd vmid fref divide centre r c1 c2 i_up i_dn up_delay dn_delay overlap
+        divider_delay cubic_low cubic_high}
+    variable lists {below 4 fitted 4 above 4 outside 4 below_outside 4 fitted_outside 4 above_outside 4
+        pump_level 10 up_share 10 dn_share 10}
 }
 
 proc model::number {value what} {
@@ -108,6 +114,27 @@ proc model::kvco {inductance coefficients vmid vctrl} {
     set slope [expr {$c1 + 2 * $c2 * $x + 3 * $c3 * $x * $x}]
     set frequency [frequency $inductance $coefficients $vmid $vctrl]
     return [expr {-$frequency * $slope / (2 * [capacitance $coefficients $x])}]
+}
+
+# straight between the points, held at the end values beyond them
+proc model::interpolate {points values x} {
+    if {[llength $points] != [llength $values] || [llength $points] < 2} {
+        error "model: [llength $points] points against [llength $values] values"
+    }
+    foreach x0 [lrange $points 0 end-1] x1 [lrange $points 1 end] {
+        if {$x1 <= $x0} {
+            error "model: points do not rise at $x1"
+        }
+    }
+    if {$x <= [lindex $points 0]} {
+        return [lindex $values 0]
+    }
+    foreach x0 [lrange $points 0 end-1] x1 [lrange $points 1 end] y0 [lrange $values 0 end-1] y1 [lrange $values 1 end] {
+        if {$x <= $x1} {
+            return [expr {$y0 + ($y1 - $y0) * ($x - $x0) / ($x1 - $x0)}]
+        }
+    }
+    return [lindex $values end]
 }
 
 # vctrl for a frequency within low to high, by bisection on the fitted curve
@@ -256,19 +283,40 @@ proc model::agreement_pct {model_times transistor_times} {
     return [expr {100.0 * $worst}]
 }
 
+# the fitted parameters as a file, one name a line with its value or values
+proc model::fit_text {fit} {
+    variable scalars
+    variable lists
+    set text ""
+    foreach key $scalars {
+        append text [format "%-15s %.10g\n" $key [dict get $fit $key]]
+    }
+    foreach {name length} $lists {
+        append text [format "%-15s %s\n" $name [join [lmap value [dict get $fit $name] {format %.10g $value}]]]
+    }
+    return $text
+}
+
 # title, options, fitted parameters and the loop's netlist
 proc model::deck_head {title fit phase0} {
     variable pump_edge
     variable root
     set text "* $title\n"
     append text ".option num_threads=1 method=trap\n"
+    variable scalars
+    variable lists
     set parameters [list phase0 $phase0 pump_edge $pump_edge]
-    foreach key {inductance vdd vmid fref divide centre r c1 c2 i_up i_dn up_delay dn_delay overlap divider_delay} {
+    foreach key $scalars {
         lappend parameters $key [dict get $fit $key]
     }
-    foreach name {below fitted above} {
-        foreach index {0 1 2 3} value [dict get $fit $name] {
+    foreach {name length} $lists {
+        if {[llength [dict get $fit $name]] != $length} {
+            error "model: $name holds [llength [dict get $fit $name]] values, not $length"
+        }
+        set index 0
+        foreach value [dict get $fit $name] {
             lappend parameters $name$index $value
+            incr index
         }
     }
     foreach {name value} $parameters {

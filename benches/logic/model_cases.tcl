@@ -8,8 +8,6 @@ namespace eval cosim {
     # pull of the held phase on the oscillator's excess phase, in siemens
     variable hold_conductance 1.0
 
-    variable scalars {inductance vdd vmid fref divide centre r c1 c2 i_up i_dn up_delay dn_delay overlap divider_delay}
-    variable curves {below fitted above}
     variable disturbances {shift gap hold}
 
     variable address {CTRL 0 BAND 1 STATUS 2 COUNT 3}
@@ -39,10 +37,9 @@ proc cosim::read_lines {path} {
     return $lines
 }
 
-# fitted model parameters, one name a line with its value or its four cubic terms
+# fitted model parameters, one name a line with its value or its list, as
+# model::fit_text writes them
 proc cosim::read_fit {path} {
-    variable scalars
-    variable curves
     set fit [dict create]
     foreach line [read_lines $path] {
         set fields [regexp -all -inline {\S+} $line]
@@ -51,13 +48,13 @@ proc cosim::read_fit {path} {
         if {[dict exists $fit $name]} {
             error "cosim: $name is given twice in $path"
         }
-        if {$name in $scalars} {
+        if {$name in $model::scalars} {
             if {[llength $values] != 1} {
                 error "cosim: $name takes one value in $path, got [llength $values]"
             }
-        } elseif {$name in $curves} {
-            if {[llength $values] != 4} {
-                error "cosim: $name takes four cubic terms in $path, got [llength $values]"
+        } elseif {[dict exists $model::lists $name]} {
+            if {[llength $values] != [dict get $model::lists $name]} {
+                error "cosim: $name takes [dict get $model::lists $name] values in $path, got [llength $values]"
             }
         } else {
             error "cosim: unknown parameter $name in $path"
@@ -65,9 +62,9 @@ proc cosim::read_fit {path} {
         foreach value $values {
             number $value "$name in $path"
         }
-        dict set fit $name [expr {[llength $values] == 1 ? [lindex $values 0] : $values}]
+        dict set fit $name [expr {[llength $values] == 1 && $name in $model::scalars ? [lindex $values 0] : $values}]
     }
-    foreach name [concat $scalars $curves] {
+    foreach name [concat $model::scalars [dict keys $model::lists]] {
         if {![dict exists $fit $name]} {
             error "cosim: $path gives no $name"
         }
