@@ -14,7 +14,7 @@ The oscillator (``vco_model``) computes
 
    f = \frac{1}{2\pi\sqrt{L\,C(b, v_{ctrl})}}
 
-with L = 1.2 nH, the coil's differential inductance. For the locked code and its two neighbours, C is a cubic in x = vctrl − vmid, fitted per band. Other codes take the nearest fitted cubic, shifted by the mean band step (half the difference of the neighbours' capacitance at vmid). Because code 0 is the highest band, capacitance rises with the code.
+with L = 1.2 nH, the coil's differential inductance. For the locked code and its two neighbours, C is a cubic in x = vctrl − vmid, fitted per band from 0.4 V to vdd − 0.4 V. Below 0.4 V, C runs straight from the cubic's value there to the capacitances measured at 0.2 V and 0 V, and above vdd − 0.4 V to those measured at vdd − 0.2 V and vdd. It holds the end value beyond the rails. Other codes take the nearest fitted curve, shifted by the mean band step (half the difference of the neighbours' capacitance at vmid). Because code 0 is the highest band, capacitance rises with the code.
 
 The output is the divided phase as a sine, fb = vdd/2 · (1 + sin 2π(fref·t + θ + θ0)). The excess phase θ (in cycles of the divided clock) is the integral of f/32 − fref, held on a terminal of the module so that the deck can start it at zero. Keeping the phase relative to fref keeps the state small over long runs. Only continuous-time constructs are used, because OpenVAF compiles ``idtmod``, ``cross`` and ``absdelay`` into wrong code.
 
@@ -23,7 +23,7 @@ Filter and pump
 
 ``loop_filter_model`` is R in series with C1, and C2 in parallel, both returned to vdd. The C1 node is a terminal so that ``.ic`` can preset it. A preset input pulls vctrl and the C1 node to vmid through 1 kohm, which is not fitted.
 
-``charge_pump_model`` sources i_up into vctrl while up is high and sinks i_dn while dn is high. The currents are those measured at trim code 1, and the trim inputs scale them by (3 + trim0 + 2·trim1)/4 as the mirrors do. Each current falls off as tanh of its headroom over 0.2 V. That headroom is not fitted and matters only for kicks that drive vctrl near a rail.
+``charge_pump_model`` sources i_up into vctrl while up is high and sinks i_dn while dn is high. The currents are those measured at trim code 1 at the lock point, and the trim inputs scale them by (3 + trim0 + 2·trim1)/4 as the mirrors do. Each current is multiplied by its measured share of the lock point's current at the present vctrl, taken straight between ten output levels from 0 V to vdd (0, 0.1, 0.2, 0.3 and 0.5 V, and the same distances below vdd). The dn current falls to zero at 0 V and the up current at vdd, so the pump's compliance is modelled as measured. At tt the up current also falls near 0 V, to 0.36 mA at 0.05 V, because the matching loop pulls it after the dn side.
 
 Phase detector and divider
 --------------------------
@@ -47,14 +47,17 @@ Bench model measures these blocks on transistors through the corner's header and
      - oscillator, bias, buffer and divider, vctrl held at vmid, 14 ns
      - the successive-approximation search that the loop bench uses
    * - C(b, v)
-     - the same run, for the locked band and both neighbours at 0.4 V, vmid − 0.2 V, vmid, vmid + 0.2 V and vdd − 0.4 V
-     - tank frequency from interpolated zero crossings at the loop's 5 ps step, C = 1/((2πf)²L), least-squares cubic
+     - the same run, for the locked band and both neighbours at 0.4 V, vmid − 0.2 V, vmid, vmid + 0.2 V and vdd − 0.4 V, and beyond them at 0 V, 0.2 V, vdd − 0.2 V and vdd
+     - tank frequency from interpolated zero crossings at the loop's 5 ps step, C = 1/((2πf)²L), least-squares cubic over the first five points, measured capacitances at the other four
    * - lock vctrl, Kvco
      - fitted curve
      - vctrl where the locked band gives 4.0 GHz, and df/dv there
    * - i_up, i_dn
      - pfd, charge_pump and loop_filter, vctrl held at the lock point, 1 µs reference period
      - mean current over 150 to 200 ns with one clock held back
+   * - pump shares
+     - the same runs with vctrl held at each of the ten output levels
+     - each current over its value at the lock point, read off the straight lines between the levels
    * - up_delay, dn_delay, overlap, static offset
      - the same cells, 8 ns period, fb shifted by −80, 0 and +80 ps
      - edge times at vdd/2 in the fifth cycle, and the zero of net charge against the shift
@@ -67,6 +70,8 @@ Bench model measures these blocks on transistors through the corner's header and
    * - vctrl ripple A
      - pfd, charge_pump, loop_filter, vco_bias, coil and vco_varactor, vctrl free, fb at the static offset, 8 cycles
      - amplitude at fref over the last 4 cycles after a straight line through them is removed
+
+The bench writes the fitted parameters to ``fit.txt`` in its run folder. ``tests/cases/model_tt.fit``, on which bench logic runs its model cases, is that file from a tt run, copied by ``tclsh scripts/model_fit.tcl`` with the commit of the run in its first line. Without arguments the script runs bench model at tt on the committed tree itself. It must be run again whenever the blocks, the model or the bench change.
 
 Figures
 -------
@@ -151,4 +156,4 @@ The cold start misses the specification's 20 us stretch target at every corner r
 Limits of the model
 -------------------
 
-The model has no noise and no supply. Bands more than one code from the locked one are extrapolated, so a search across the whole bank is only indicative. The pump currents are measured at the lock vctrl alone.
+The model has no noise and no supply. Bands more than one code from the locked one are extrapolated, so a search across the whole bank is only indicative. Outside the cubic's range the tuning curve is straight between points 0.2 V apart, so its slope there is a mean over each 0.2 V (see the design notes for its error at tt). The pump's share of current is taken with vctrl held, so the matching loop has settled at each level.
