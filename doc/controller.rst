@@ -289,26 +289,28 @@ The band tables are in ``tests/cases/``. ``bands_tt.txt`` follows the band ends 
    * - held_after_loss, held_after_loss_manual
      - oscillator held 5 MHz off after lock, with auto_recal on and off: lock falls and is never asserted again in 100 us, cal_fail set
 
+The bench then runs the cases of ``tests/cases/logic_model.cases`` (band shifts of 1.5 and 2.5 steps, reference stop and gap, oscillator held off after lock) on the ngspice model through d_cosim, with the fixed tt fit of ``tests/cases/model_tt.fit`` (Behavioural loop model, section Fitting). A model case that fails and stays in is listed with its reason in ``tests/cases/logic_misses.txt``, and a listed case that passes fails the bench until it leaves the list. band_shift is listed, because at tt the shifted target stays within band 6's reach (see the design notes, section Model).
+
 A reset test (``benches/logic/tb_reset.sv``) asserts rst_n with fb_clk stopped, as the divider is held in reset, and counts the output bits that are X or Z in reset and six cycles after the release, reg_rdata at every address included.
 
-The bench prints each failed check by name, then ``failures`` and ``reset_unknowns``. A compile error, a case that does not finish or a missing band table makes it exit non-zero. The run takes about 70 s of one core.
+The bench prints each failed check by name, then ``failures`` and ``reset_unknowns``. A compile error, a case that does not finish or a missing band table makes it exit non-zero. The Icarus cases take about 70 s of one core and the model cases about 7 minutes.
 
-.. list-table:: Bench logic at tt
+.. list-table:: Bench logic at tt, commit 613cf27
    :header-rows: 1
    :widths: 60 40
 
    * - Figure
      - Result
    * - failed checks (specification's limit 0)
-     - 0 of 499
+     - 0 of 532, besides 6 in the listed model case band_shift
    * - unknown output bits after reset (specification's limit 0)
      - 0
    * - worst lock point from vmid, tt table (step 44.5 MHz)
-     - 24.8 MHz
+     - 30.8 MHz
    * - worst lock point from vmid, 56 MHz step
      - 30.0 MHz
    * - cold start, reset release to lock
-     - 21.6 us
+     - 17.0 us
    * - lock fall after the reference stops
      - 7 fb_clk cycles
 

@@ -468,3 +468,15 @@ Model faster than the transistors after a phase step
 
 Cold start under the controller
    The controller is co-simulated in Icarus through d_cosim on the model. While the event delays were 1 fs, the runs stalled at 3.244 us, or reported "XSPICE time is behind vtime" and ended with "timestep too small" at 4.71 us. With 1 ps delays the run went through, but the search kept every bit it tried (codes 8, 12, 14 and 15) as if the oscillator were fast, although code 8 runs at 123 MHz after the divider. The cause was the controller's fb_clk, taken after the divider gate (an AND of the divided phase with the controller's own div_rst_n and en), where it counted extra edges. Fed with the divided phase before the gate, the same deck searched 8, 4, 6 as it should. The gate still holds the phase detector's fb input. From reset release to lock asserted the model takes about 21.5 us at every corner (bench model), above the 20 us stretch target, because two 512-cycle check windows and the 512-cycle lock run follow the search.
+
+   The check stepped a band whenever its count differed from the window at all, so a second window followed even when the first code was already the nearest. It now keeps a code whose count lies within 3 of the window, less than 31.3 MHz from the target (Controller, section Sequence). Bench model at tt gives 17.30 us with this change (commit 6056d2a), against 21.58 us on the tree before it (commit afb9689), and bench logic's case cold_start gives 17.00 us.
+
+Band shift held below the fitted range
+   In the model case band_shift of bench logic, after the bands moved 1.5 steps up, the model loop held band 6 at vctrl 0.29 V and lock never fell. The tuning curve was then fitted only from 0.4 V to vdd − 0.4 V and extrapolated below, and the pump's current fell off as tanh of its headroom over an unfitted 0.2 V, which still gave 88% at 0.29 V. Neither part of the model was known to hold there, so the case could not be judged.
+
+   Bench model now measures each fitted band at 0 V, 0.2 V, vdd − 0.2 V and vdd as well, and the pump's up and dn currents at ten output levels from 0 V to vdd, and the model follows both (Behavioural loop model, sections Oscillator and Filter and pump). At tt (commit 6056d2a) band 6 runs at 3.9189 GHz at 0 V, 3.9278 GHz at 0.2 V and 3.9494 GHz at 0.4 V, and 4.0992 GHz at vdd, so it keeps 44 MHz/V between 0 and 0.2 V. The extrapolated cubic had given 3.9070 GHz at 0 V and 3.9352 GHz at 0.29 V. Plain runs of the bench's oscillator deck for bands 6 and 7 at 0.1 V and 0.3 V lie within 1.7 MHz of the straight lines that the model now draws between these points. The dn current is 0.835 mA at 0.1 V, 1.304 mA at 0.2 V and 1.427 mA at 0.3 V against 1.516 mA at the lock point, and the up current is 0.849 mA at vdd − 0.1 V. The up current also falls at low vctrl (0.743 mA at 0.1 V), because the matching loop pulls it after the dn side.
+
+   With the fit regenerated from that run, the case still fails, now on the transistors' own figures. Band 6 spans 180 MHz from 0 V to vdd at tt, about four band steps, so a 1.5-step shift leaves the target within its reach. The loop holds lock at 0.25 V, where the pump gives about 91% of its dn current (the case's deck rerun with vctrl written out, 88 us). The case stays in the list of model misses with this reason.
+
+Keyword as a variable in the oscillator model
+   OpenVAF refused ``vco.va`` because a variable was named ``edge``, which is a Verilog-AMS keyword. The variable is named ``joint``.
