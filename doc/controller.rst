@@ -233,7 +233,7 @@ Sequence
 
 The controller starts by itself when reset is released, since CTRL.enable resets to 1. en and fast rise together and fast falls after 63 reference cycles (0.504 us). After 188 more cycles (1.504 us) the divider is released and the band search begins. In the analog top level en drives both the bias and the oscillator core, so the tail starts with the bias and its gate settles through the filter during the wait.
 
-The search is a 4-step successive approximation with vctrl held at vmid. The first trial is code 8. At each step the bank settles for 16 cycles and fb_clk is counted over 128, 128, 256 and 256 cycles for bits 3 to 0. A count above the window means the oscillator is fast, so the bit is kept and the code moves to a lower band. A count equal to the window or below clears the bit.
+The search is a 4-step successive approximation with vctrl held at vmid. The first trial is code 8. At each step the bank settles for 16 cycles and fb_clk is counted over 128, 128, 256 and 256 cycles for bits 3 to 0. A count above the window means the oscillator is fast, so the bit is kept and the code moves to a lower band. A count equal to the window or below clears the bit, except at the last step, where only a count 2 or more below the 256-cycle window clears it. One count of that window is 15.6 MHz, so a code kept at that step while slow lies less than 31.3 MHz below the target, and the check usually keeps it, whereas the next faster code can lie a whole band step above the target.
 
 A check then counts 512 cycles on the resulting code. One count of this window is 7.8 MHz of oscillator frequency. A count within 3 of 512 keeps the code, because its vmid frequency then lies less than 31.3 MHz from the target, which is about half a band step. Otherwise the code steps to code+1 (the next lower band) while the count stays above 512, and to code-1 while it stays below, and each new code is counted again. A count that falls within 3 of 512 ends the check on its code. When the count crosses to the other side, the one of the last two codes whose count lies nearer 512 is chosen (on a tie, the last one), so the chosen band's vmid frequency lies within half a band step plus 7.8 MHz of the target, 35.8 MHz for a 56 MHz step. If the check must step beyond code 15 while fast, or beyond code 0 while slow, cal_fail is set and the sequencer holds.
 
@@ -253,7 +253,7 @@ The watchdog counts fb_clk cycles in which the synchronised ref_toggle has not c
 Implementation
 --------------
 
-``yosys -p "read_slang rtl/tinmere_ctrl.sv; synth -top tinmere_ctrl"`` maps it to 198 flip-flops (11 of them on the falling edge of ref_clk) and about 950 gates, and slang reports no warning. ``verilator --lint-only -Wall rtl/tinmere_ctrl.sv`` is clean. ``make logic`` runs both and then the bench. The fb_clk domain holds 31 flip-flops: the counter and its Gray copy, the watchdog and the reset synchroniser.
+``yosys -p "read_slang rtl/tinmere_ctrl.sv; synth -top tinmere_ctrl"`` maps it to 198 flip-flops (11 of them on the falling edge of ref_clk) and about 980 gates, and slang reports no warning. ``verilator --lint-only -Wall rtl/tinmere_ctrl.sv`` is clean. ``make logic`` runs both and then the bench. The fb_clk domain holds 31 flip-flops: the counter and its Gray copy, the watchdog and the reset synchroniser.
 
 Verification
 ------------

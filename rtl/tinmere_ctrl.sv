@@ -243,9 +243,12 @@ module tinmere_ctrl (
         error = $signed({1'b0, count}) - $signed({1'b0, window});
         distance = error < 0 ? 10'(-error) : 10'(error);
 
+        // The last step keeps its bit unless the count is 2 or more below the
+        // window, so a trial code up to 31.3 MHz slow goes to the check
+        // rather than a faster code that may lie a whole band step away.
         bit_mask = 4'b1000 >> step;
         kept_code = code;
-        if (error <= 0) begin
+        if (step == 2'd3 ? error < -11'sd1 : error <= 0) begin
             kept_code = code & ~bit_mask;
         end
         if (step != 2'd3) begin
