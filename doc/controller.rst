@@ -289,7 +289,7 @@ The band tables are in ``tests/cases/``. ``bands_tt.txt`` follows the band ends 
    * - held_after_loss, held_after_loss_manual
      - oscillator held 5 MHz off after lock, with auto_recal on and off: lock falls and is never asserted again in 100 us, cal_fail set
 
-The bench then runs the cases of ``tests/cases/logic_model.cases`` (band shifts of 1.5 and 2.5 steps, reference stop and gap, oscillator held off after lock) on the ngspice model through d_cosim, with the fixed tt fit of ``tests/cases/model_tt.fit`` (Behavioural loop model, section Fitting). A model case that fails and stays in is listed with its reason in ``tests/cases/logic_misses.txt``, and a listed case that passes fails the bench until it leaves the list. band_shift is listed, because at tt the shifted target stays within band 6's reach (see the design notes, section Model).
+The bench then runs the cases of ``tests/cases/logic_model.cases`` (band shifts of 1.5 and 2.5 steps, reference stop and gap, oscillator held off after lock) on the ngspice model through d_cosim, with the fixed tt fit of ``tests/cases/model_tt.fit`` (Behavioural loop model, section Fitting). A model case that fails and stays in is listed with its reason in ``tests/cases/logic_misses.txt``, and a listed case that passes fails the bench until it leaves the list. No case is listed at present.
 
 A reset test (``benches/logic/tb_reset.sv``) asserts rst_n with fb_clk stopped, as the divider is held in reset, and counts the output bits that are X or Z in reset and six cycles after the release, reg_rdata at every address included.
 
