@@ -471,12 +471,16 @@ Cold start under the controller
 
    The check stepped a band whenever its count differed from the window at all, so a second window followed even when the first code was already the nearest. It now keeps a code whose count lies within 3 of the window, less than 31.3 MHz from the target (Controller, section Sequence). Bench model at tt gives 17.30 us with this change (commit 6056d2a), against 21.58 us on the tree before it (commit afb9689), and bench logic's case cold_start gives 17.00 us.
 
+   At slow the dead band alone still gave 21.87 us (commit 613cf27). The search ended on band 2, which runs 46 MHz above the target at vmid (4.0461 GHz), because its last trial, band 3 at 3.9930 GHz, counted a little slow and cleared its bit. The check then needed a second window to step to band 3. The last search step now keeps its bit unless the count lies 2 or more below its 256-cycle window (Controller, section Sequence). Bench model then gives 17.00 us at slow and 17.00 us at tt (commit 7058cac). Fast was not run with this change, and gave 17.35 us with the dead band alone (commit 0bce9f2).
+
 Band shift held below the fitted range
    In the model case band_shift of bench logic, after the bands moved 1.5 steps up, the model loop held band 6 at vctrl 0.29 V and lock never fell. The tuning curve was then fitted only from 0.4 V to vdd − 0.4 V and extrapolated below, and the pump's current fell off as tanh of its headroom over an unfitted 0.2 V, which still gave 88% at 0.29 V. Neither part of the model was known to hold there, so the case could not be judged.
 
    Bench model now measures each fitted band at 0 V, 0.2 V, vdd − 0.2 V and vdd as well, and the pump's up and dn currents at ten output levels from 0 V to vdd, and the model follows both (Behavioural loop model, sections Oscillator and Filter and pump). At tt (commit 6056d2a) band 6 runs at 3.9189 GHz at 0 V, 3.9278 GHz at 0.2 V and 3.9494 GHz at 0.4 V, and 4.0992 GHz at vdd, so it keeps 44 MHz/V between 0 and 0.2 V. The extrapolated cubic had given 3.9070 GHz at 0 V and 3.9352 GHz at 0.29 V. Plain runs of the bench's oscillator deck for bands 6 and 7 at 0.1 V and 0.3 V lie within 1.7 MHz of the straight lines that the model now draws between these points. The dn current is 0.835 mA at 0.1 V, 1.304 mA at 0.2 V and 1.427 mA at 0.3 V against 1.516 mA at the lock point, and the up current is 0.849 mA at vdd − 0.1 V. The up current also falls at low vctrl (0.743 mA at 0.1 V), because the matching loop pulls it after the dn side.
 
-   With the fit regenerated from that run, the case still fails, now on the transistors' own figures. Band 6 spans 180 MHz from 0 V to vdd at tt, about four band steps, so a 1.5-step shift leaves the target within its reach. The loop holds lock at 0.25 V, where the pump gives about 91% of its dn current (the case's deck rerun with vctrl written out, 88 us). The case stays in the list of model misses with this reason.
+   With the fit regenerated from that run, the case still failed at commit 613cf27, now on the transistors' own figures. The first lock was in band 6 at 0.74 V, below vmid, so the bands moved up. Band 6 spans 180 MHz from 0 V to vdd at tt, about four band steps, so a 1.5-step shift left the target within its reach. The loop held lock at 0.25 V, where the pump gives about 91% of its dn current (the case's deck rerun with vctrl written out, 88 us).
+
+   After the change to the search's last step (see Cold start under the controller), the model's cold start locks band 7 at 1.04 V, above vmid, so the bands move down, and band 7 reaches only 4.0539 GHz at vdd. Lock falls 3.18 us after the shift, the search reruns and lock returns in band 5, so the case passes every check and has left the list of model misses (bench logic at tt, commit c6008aa). A lock point 0.16 V below vmid still rides out a 1.5-step shift, because each band spans about four band steps.
 
 Keyword as a variable in the oscillator model
    OpenVAF refused ``vco.va`` because a variable was named ``edge``, which is a Verilog-AMS keyword. The variable is named ``joint``.

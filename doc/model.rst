@@ -101,7 +101,7 @@ Bench loop runs the transistor loop and then the fitted model from the same band
 Results
 -------
 
-The figures below come from the model, fitted by bench model at each corner in runs of ``signoff sim signoff/tinmere.toml model --corner CORNER`` with the bench of commit e2718cc, and the cold start from runs with the bench of commit a65648e and a copy of the controller's source placed at ``rtl/tinmere_ctrl.sv``. Those runs stopped with an error at the noise budget, because ``model/noise_budget.py`` is not in the tree yet, so they print no random jitter.
+The figures below come from runs of ``signoff sim signoff/tinmere.toml model --corner CORNER``: tt at commit 6056d2a, slow at commit 613cf27 and fast at commit 0bce9f2. The blocks, the model and the bench are the same in all three. The cold start depends on the controller and is given for each commit that was run.
 
 .. list-table::
    :header-rows: 1
@@ -112,46 +112,62 @@ The figures below come from the model, fitted by bench model at each corner in r
      - fast
    * - locked band, lock vctrl (V)
      - 7, 1.040
-     - 3, 0.940
-     - 11, 0.831
+     - 3, 0.914
+     - 11, 0.849
    * - Kvco at lock (MHz/V)
-     - 137.2
-     - 105.8
-     - 151.8
-   * - up and dn current (mA)
-     - 1.545, 1.517
-     - 1.207, 1.204
-     - 1.848, 1.894
+     - 137.3
+     - 109.8
+     - 152.4
+   * - up and dn current at lock (mA)
+     - 1.513, 1.516
+     - 1.200, 1.203
+     - 1.896, 1.898
+   * - dn current at 0.1 and 0.2 V (mA)
+     - 0.835, 1.304
+     - 0.602, 0.986
+     - 1.141, 1.683
+   * - up current at vdd − 0.2 and vdd − 0.1 V (mA)
+     - 1.509, 0.849
+     - 1.207, 0.719
+     - 1.869, 1.008
    * - R (kohm), C1 (pF), C2 (pF)
      - 4.651, 46.51, 1.529
      - 5.535, 52.18, 1.716
      - 3.908, 41.14, 1.353
    * - loop delay (ns)
-     - 5.16
-     - 5.35
-     - 4.91
+     - 4.81
+     - 5.02
+     - 4.65
    * - bandwidth at lock, low end, high end (MHz)
-     - 4.667, 5.096, 4.169
-     - 3.380, 4.331, 0.982
-     - 5.357, 5.069, 5.102
+     - 4.624, 5.048, 4.133
+     - 3.489, 4.325, 0.967
+     - 5.447, 5.128, 5.165
    * - phase margin at lock, low end, high end (deg)
-     - 60.95, 59.87, 62.02
-     - 63.18, 60.35, 55.56
-     - 60.29, 60.74, 60.69
+     - 61.63, 60.64, 62.60
+     - 63.33, 60.90, 55.39
+     - 60.64, 61.12, 61.06
    * - vctrl ripple at fref (mV)
-     - 1.293
-     - 0.830
-     - 3.694
+     - 0.522
+     - 0.599
+     - 0.569
    * - reference spur (dBc)
-     - −62.98
-     - −69.08
-     - −52.98
-   * - cold start (us)
-     - 21.59
-     - 21.46
-     - 21.48
+     - −70.86
+     - −71.60
+     - −69.19
+   * - random jitter (ps)
+     - 0.5517
+     - 0.6230
+     - 0.4979
+   * - cold start with the check's dead band (us)
+     - 17.30
+     - 21.87
+     - 17.35
+   * - cold start with the last search step changed as well, commit 7058cac (us)
+     - 17.00
+     - 17.00
+     - not run
 
-The cold start misses the specification's 20 us stretch target at every corner run. At slow the window's high end lies beyond the band's reach and is judged at 1.31 V, where the bandwidth misses the specification's 3 MHz (see the design notes). With the pump's reference resistor drawn as res_xhigh_po (the planted fault), a tt run of an earlier form of the bench, whose tuning points spanned vmid ± 0.4 V, gave pump currents of 0.275 and 0.254 mA, 0.93 to 1.08 MHz and 47.7 to 51.1 degrees.
+At slow the window's high end lies beyond the band's reach and is judged at 1.31 V, where the bandwidth misses the specification's 3 MHz (see the design notes). Band 3 at slow does reach that end above 1.31 V (4.0333 GHz at 1.51 V), but it gains only 4.6 MHz over those 0.2 V. With the pump's reference resistor drawn as res_xhigh_po (the planted fault), a tt run of an earlier form of the bench, whose tuning points spanned vmid ± 0.4 V, gave pump currents of 0.275 and 0.254 mA, 0.93 to 1.08 MHz and 47.7 to 51.1 degrees.
 
 Limits of the model
 -------------------
