@@ -293,20 +293,20 @@ The bench then runs the cases of ``tests/cases/logic_model.cases`` (band shifts 
 
 A reset test (``benches/logic/tb_reset.sv``) asserts rst_n with fb_clk stopped, as the divider is held in reset, and counts the output bits that are X or Z in reset and six cycles after the release, reg_rdata at every address included.
 
-The bench prints each failed check by name, then ``failures`` and ``reset_unknowns``. A compile error, a case that does not finish or a missing band table makes it exit non-zero. The Icarus cases take about 70 s of one core and the model cases about 7 minutes.
+The bench prints each failed check by name, then ``failures`` and ``reset_unknowns``. A compile error, a case that does not finish or a missing band table makes it exit non-zero. The Icarus cases take about 70 s of one core and the model cases about 5 minutes.
 
-.. list-table:: Bench logic at tt, commit 613cf27
+.. list-table:: Bench logic at tt, commit dd41d7e
    :header-rows: 1
    :widths: 60 40
 
    * - Figure
      - Result
    * - failed checks (specification's limit 0)
-     - 0 of 532, besides 6 in the listed model case band_shift
+     - 0 of 532
    * - unknown output bits after reset (specification's limit 0)
      - 0
    * - worst lock point from vmid, tt table (step 44.5 MHz)
-     - 30.8 MHz
+     - 26.8 MHz
    * - worst lock point from vmid, 56 MHz step
      - 30.0 MHz
    * - cold start, reset release to lock

@@ -480,7 +480,7 @@ Band shift held below the fitted range
 
    With the fit regenerated from that run, the case still failed at commit 613cf27, now on the transistors' own figures. The first lock was in band 6 at 0.74 V, below vmid, so the bands moved up. Band 6 spans 180 MHz from 0 V to vdd at tt, about four band steps, so a 1.5-step shift left the target within its reach. The loop held lock at 0.25 V, where the pump gives about 91% of its dn current (the case's deck rerun with vctrl written out, 88 us).
 
-   After the change to the search's last step (see Cold start under the controller), the model's cold start locks band 7 at 1.04 V, above vmid, so the bands move down, and band 7 reaches only 4.0539 GHz at vdd. Lock falls 3.18 us after the shift, the search reruns and lock returns in band 5, so the case passes every check and has left the list of model misses (bench logic at tt, commit c6008aa). A lock point 0.16 V below vmid still rides out a 1.5-step shift, because each band spans about four band steps.
+   After the change to the search's last step (see Cold start under the controller), the model's cold start locks band 7 at 1.04 V, above vmid, so the bands move down, and band 7 reaches only 4.0539 GHz at vdd. Lock falls 3.18 us after the shift, the search reruns and lock returns in band 5, so the case passes every check and has left the list of model misses (bench logic at tt, commit dd41d7e). A lock point 0.16 V below vmid still rides out a 1.5-step shift, because each band spans about four band steps.
 
 Keyword as a variable in the oscillator model
    OpenVAF refused ``vco.va`` because a variable was named ``edge``, which is a Verilog-AMS keyword. The variable is named ``joint``.
