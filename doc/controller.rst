@@ -233,11 +233,11 @@ Sequence
 
 The controller starts by itself when reset is released, since CTRL.enable resets to 1. en and fast rise together and fast falls after 63 reference cycles (0.504 us). After 188 more cycles (1.504 us) the divider is released and the band search begins. In the analog top level en drives both the bias and the oscillator core, so the tail starts with the bias and its gate settles through the filter during the wait.
 
-The search is a 4-step successive approximation with vctrl held at vmid. The first trial is code 8. At each step the bank settles for 16 cycles and fb_clk is counted over 128, 128, 256 and 256 cycles for bits 3 to 0. A count above the window means the oscillator is fast, so the bit is kept and the code moves to a lower band. A count equal to the window or below clears the bit.
+The search is a 4-step successive approximation with vctrl held at vmid. The first trial is code 8. At each step the bank settles for 16 cycles and fb_clk is counted over 128, 128, 256 and 256 cycles for bits 3 to 0. A count above the window means the oscillator is fast, so the bit is kept and the code moves to a lower band. A count equal to the window or below clears the bit, except at the last step, where only a count 2 or more below the 256-cycle window clears it. One count of that window is 15.6 MHz, so a code kept at that step while slow lies less than 31.3 MHz below the target, and the check usually keeps it, whereas the next faster code can lie a whole band step above the target.
 
-A check then counts 512 cycles on the resulting code. While the count stays above 512 the code steps to code+1 (the next lower band), and while it stays below, to code-1. When the count crosses to the other side, the one of the last two codes whose count lies nearer 512 is chosen (on a tie, the last one). A count of exactly 512 ends the check on that code. If the check must step beyond code 15 while fast, or beyond code 0 while slow, cal_fail is set and the sequencer holds. One count of the 512-cycle window is 7.8 MHz of oscillator frequency, so the chosen band's vmid frequency lies within half a band step plus 7.8 MHz of the target, 35.8 MHz for a 56 MHz step.
+A check then counts 512 cycles on the resulting code. One count of this window is 7.8 MHz of oscillator frequency. A count within 3 of 512 keeps the code, because its vmid frequency then lies less than 31.3 MHz from the target, which is about half a band step. Otherwise the code steps to code+1 (the next lower band) while the count stays above 512, and to code-1 while it stays below, and each new code is counted again. A count that falls within 3 of 512 ends the check on its code. When the count crosses to the other side, the one of the last two codes whose count lies nearer 512 is chosen (on a tie, the last one), so the chosen band's vmid frequency lies within half a band step plus 7.8 MHz of the target, 35.8 MHz for a 56 MHz step. If the check must step beyond code 15 while fast, or beyond code 0 while slow, cal_fail is set and the sequencer holds.
 
-Preset then opens and the pump is enabled. A cold start with the check ending after two windows reaches the pump 17.3 us after reset release and asserts lock 21.6 us after it (bench logic, case cold_start). The 512-cycle lock run alone is 4.1 us, so the lock flag comes later than the 16 to 20 us estimated in the plan for the whole cold start.
+Preset then opens and the pump is enabled. When the first check window keeps the code, a cold start reaches the pump 12.9 us after reset release and asserts lock 17.0 us after it (bench logic, case cold_start). Each further check window adds 4.2 us. The 512-cycle lock run alone is 4.1 us.
 
 Lock detection
 --------------
@@ -253,7 +253,7 @@ The watchdog counts fb_clk cycles in which the synchronised ref_toggle has not c
 Implementation
 --------------
 
-``yosys -p "read_slang rtl/tinmere_ctrl.sv; synth -top tinmere_ctrl"`` maps it to 198 flip-flops (11 of them on the falling edge of ref_clk) and about 950 gates, and slang reports no warning. ``verilator --lint-only -Wall rtl/tinmere_ctrl.sv`` is clean. ``make logic`` runs both and then the bench. The fb_clk domain holds 31 flip-flops: the counter and its Gray copy, the watchdog and the reset synchroniser.
+``yosys -p "read_slang rtl/tinmere_ctrl.sv; synth -top tinmere_ctrl"`` maps it to 198 flip-flops (11 of them on the falling edge of ref_clk) and about 980 gates, and slang reports no warning. ``verilator --lint-only -Wall rtl/tinmere_ctrl.sv`` is clean. ``make logic`` runs both and then the bench. The fb_clk domain holds 31 flip-flops: the counter and its Gray copy, the watchdog and the reset synchroniser.
 
 Verification
 ------------
@@ -289,26 +289,28 @@ The band tables are in ``tests/cases/``. ``bands_tt.txt`` follows the band ends 
    * - held_after_loss, held_after_loss_manual
      - oscillator held 5 MHz off after lock, with auto_recal on and off: lock falls and is never asserted again in 100 us, cal_fail set
 
+The bench then runs the cases of ``tests/cases/logic_model.cases`` (band shifts of 1.5 and 2.5 steps, reference stop and gap, oscillator held off after lock) on the ngspice model through d_cosim, with the fixed tt fit of ``tests/cases/model_tt.fit`` (Behavioural loop model, section Fitting). A model case that fails and stays in is listed with its reason in ``tests/cases/logic_misses.txt``, and a listed case that passes fails the bench until it leaves the list. No case is listed at present.
+
 A reset test (``benches/logic/tb_reset.sv``) asserts rst_n with fb_clk stopped, as the divider is held in reset, and counts the output bits that are X or Z in reset and six cycles after the release, reg_rdata at every address included.
 
-The bench prints each failed check by name, then ``failures`` and ``reset_unknowns``. A compile error, a case that does not finish or a missing band table makes it exit non-zero. The run takes about 70 s of one core.
+The bench prints each failed check by name, then ``failures`` and ``reset_unknowns``. A compile error, a case that does not finish or a missing band table makes it exit non-zero. The Icarus cases take about 70 s of one core and the model cases about 5 minutes.
 
-.. list-table:: Bench logic at tt
+.. list-table:: Bench logic at tt, commit dd41d7e
    :header-rows: 1
    :widths: 60 40
 
    * - Figure
      - Result
    * - failed checks (specification's limit 0)
-     - 0 of 499
+     - 0 of 532
    * - unknown output bits after reset (specification's limit 0)
      - 0
    * - worst lock point from vmid, tt table (step 44.5 MHz)
-     - 24.8 MHz
+     - 26.8 MHz
    * - worst lock point from vmid, 56 MHz step
      - 30.0 MHz
    * - cold start, reset release to lock
-     - 21.6 us
+     - 17.0 us
    * - lock fall after the reference stops
      - 7 fb_clk cycles
 
