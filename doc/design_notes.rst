@@ -158,7 +158,7 @@ Matching loop oscillated
    The matching amplifier, the up source and the replica node form a loop with two high-impedance nodes: vbp, which carries about 10 pF with the source gates, and the replica node between the two replica sources. Its loop gain crossed unity at 84 MHz with no phase margin (AC loop gain broken at the amplifier inputs, tt, vctrl held at 0.9 V). With both clocks stopped and vctrl held, a 20 mV step of vctrl started a limit cycle of 21 mV peak-to-peak on vbp at 36 MHz at slow, 47 MHz at tt and 77 MHz at fast, bounded by the amplifier's 20 uA output. It swung the replica node by about 1 V and the dummy node by 0.3 V, so the charge shared from the source nodes into vctrl changed from cycle to cycle. In the loop the oscillation locks to a sub-multiple of the reference, which is the sub-reference pattern of the first loop (see Sub-reference pattern in lock). A series 18.6 kohm and 5 pF from the replica node to vdd now sets the dominant pole on that node with a zero below the crossover. The loop then crosses unity at 21 to 34 MHz with 54 to 58 degrees at the lock level and at least 52 degrees at 0.4 V and 1.3 V, at every corner. The pump current, its matching and the filter are unchanged. With the fix, bench pfdcp reads a static phase error of 41.4 ps at tt, 45.0 ps at slow and 37.1 ps at fast (nominal runs), and 12.5 to 72.6 ps as mean and three sigma of 20 samples at tt. The same mismatch run with the window output and the uncompensated pump gave 12.8 to 72.0 ps, so the wider spread than the first pump's 17.5 to 61.7 ps came with the window output. Its gates do not touch the pump, yet the pump's own current mismatch went from 0.74% to 1.03% sigma, which points to the 20 samples drawing differently once the phase detector holds more devices.
 
 Dummy node held by the current balance
-   The buffer that drives the dummy node has a loop gain of only 2 to 5 dB (AC loop gain broken at the buffer inputs, every corner), because the two 1.5 mA sources load the node heavily. The dummy node therefore sits where the idle up and dn currents balance, which the matching loop places 6 to 22 mV below vctrl in lock (reduced loop, see Sub-reference pattern in lock). While the matching loop oscillated, the dummy node followed it.
+   The buffer that drives the dummy node has a loop gain of only 2 to 5 dB (AC loop gain broken at the buffer inputs, every corner), because the two 1.5 mA sources load the node heavily. The dummy node therefore sits where the idle up and dn currents balance, which the matching loop places 6 to 22 mV below vctrl in lock (reduced loop, see Sub-reference pattern in lock). While the matching loop oscillated, the dummy node followed it. The buffer was later given 20-unit outputs and shorter mirrors (see Dummy node out of step with vctrl).
 
 Window output spread over the corners
    The window flag samples the OR of up and dn with a clock made from a start latch and an RC delay. The latch is set by the first edge of the cycle and cleared only after the pulse has ended, so a short pulse still clocks the flag and a long one clocks it once. With a 130 fF MIM capacitor the window ran from about 1.4 ns at fast to about 3.1 ns at slow (the cell alone, phase offsets stepped by 0.2 ns), because the poly resistor and the MIM both read high at slow. An NMOS gate as the capacitor narrowed the spread, and the window is 2.09 ns at tt, 2.82 ns at slow and 1.61 ns at fast (bench pfdcp, nominal runs at each corner). The NAND that forms the OR loads upb and dnb with under 2 fF each and moved the static phase error by at most 1.5 ps (bench pfdcp, nominal runs).
@@ -277,7 +277,93 @@ Charge read from the filter capacitors
    The short runs take the net pump charge of each cycle from the voltages of C1 and C2 to vdd, with the capacitances that ngspice reports for the kit MIM at the corner. The varactors put about 15 mV peak-to-peak at twice the tank frequency on vctrl, and the stepped and unstepped runs differ in tank phase, so point samples differed by up to 20 fC between the runs. The charge is averaged over eight tank periods from half a reference period after each edge.
 
 Charge against the error after acquisition
-   With the uncompensated pump, one cycle in ten at every corner moved vctrl against the phase error in the ten-cycle runs (bench loop, stepped 200 ps): at tt the tenth cycle had 8.7 ps of error and -7.9 fC of net charge, at slow 51.7 ps and -15.0 fC, and at fast the eighth 13.2 ps and -27.5 fC. The net charge alternated from cycle to cycle by 20 to 50 fC, which was the matching loop's oscillation. With the compensated pump no cycle has the wrong sign (signoff sim of bench loop at tt on commit 56b8083, and the signoff run of the table below).
+   With the uncompensated pump, one cycle in ten at every corner moved vctrl against the phase error in the ten-cycle runs (bench loop, stepped 200 ps): at tt the tenth cycle had 8.7 ps of error and -7.9 fC of net charge, at slow 51.7 ps and -15.0 fC, and at fast the eighth 13.2 ps and -27.5 fC. The net charge alternated from cycle to cycle by 20 to 50 fC, which was the matching loop's oscillation. With the compensated pump no cycle has the wrong sign (signoff sim of bench loop at tt on commit 56b8083, and the signoff run of the table below). Both of those runs started with the start kick (see Start kick from the retimed divider). From a clean start on commit 01ca8be the count was 1, 2 and 1 at slow, tt and fast (see Dummy node out of step with vctrl).
+
+Dummy node out of step with vctrl
+   On commit 01ca8be the ten-cycle runs of bench loop counted 1, 2 and 1 cycles at slow, tt and fast whose net charge moved vctrl against the error, each just after the error crossed zero. At tt cycle 9 had -25.2 ps of error and +9.8 fC, where 1.5 mA times the error gives -38 fC.
+
+   The phase detector and pump have no dead zone while vctrl is held. In a block deck of pfd, charge_pump and loop_filter at tt (clocks through 1 kohm with 80 ps edges as in bench pfdcp, vctrl held at 1.05 V, charge of the fifth cycle, commit afb9689), the net charge crosses zero at +28 ps of fb offset and rises at 1.49 to 1.53 mA within 20 ps of the crossing (10 ps steps), falling to 1.10 mA at the ends of the range from -150 to +250 ps. The gain is highest where the loop runs. The fault appears only once vctrl moves. The same deck was run with the filter free from the lock level of vctrl (1.05 V at tt, 0.855 V at slow, 0.84 V at fast) and fb following, cycle by cycle, a sequence of errors like that of the loop runs, less a run without the errors. The pump charge of each cycle is read by a series probe at the pump output.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Error (ps)
+        - tt before (fC)
+        - tt after (fC)
+        - slow before (fC)
+        - slow after (fC)
+        - fast before (fC)
+        - fast after (fC)
+      * - 200
+        - 252.3
+        - 253.0
+        - 201.4
+        - 203.0
+        - 299.7
+        - 303.2
+      * - 110
+        - 218.7
+        - 185.7
+        - 172.0
+        - 171.0
+        - 289.4
+        - 215.7
+      * - 60
+        - 163.2
+        - 103.7
+        - 144.5
+        - 99.4
+        - 186.6
+        - 114.4
+      * - 35
+        - 122.6
+        - 62.3
+        - 120.5
+        - 63.3
+        - 120.4
+        - 65.9
+      * - 10
+        - 75.6
+        - 20.0
+        - 90.1
+        - 26.0
+        - 50.9
+        - 18.0
+      * - -10
+        - 30.4
+        - -15.7
+        - 60.1
+        - -6.0
+        - -8.7
+        - -22.1
+      * - -25
+        - -10.8
+        - -43.1
+        - 31.5
+        - -31.1
+        - -56.3
+        - -52.9
+      * - -30, fourth cycle
+        - -77.1
+        - -54.8
+        - -32.8
+        - -48.4
+        - -106.0
+        - -63.1
+
+   The errors run 200, 170, 140, 110, 85, 60, 35, 10, -10 and -25 ps, then -30 ps for four cycles. Before is commit afb9689 and after is commit 92493d1. Before the fix the charge of each cycle followed the errors of earlier cycles more than its own, and at slow it kept the wrong sign for three cycles after the crossing.
+
+   The cause is the dummy node. During an up-only interval the dn source alone draws on it, and during a dn-only interval the up source alone feeds it, so each pulse throws the 1.8 pF node by the pump current times the error (0.15 V for 200 ps at tt). The buffer that holds it at vctrl could deliver only 20 uA through mirrors 2 um long. The node took several cycles to return, overshot vctrl, and swung from -130 to +167 mV about vctrl at tt, from -136 to +199 mV at slow and from -164 to +308 mV at fast (read 2 ns before each reference edge). The source nodes move between the dummy level and vctrl at every switching, so the sources' currents and the charge they share with the filter followed that swing.
+
+   The buffer's mirrors are now 0.5 um long and its four output devices have 20 units each, so it idles at 200 uA in each output branch and can drive up to 400 uA into the node. Its input pairs, tails and the 1.8 pF capacitor are unchanged. With the fix the dummy node stays within -28 to +75 mV of vctrl at tt, -17 to +87 mV at slow and -9 to +53 mV at fast in the same runs, and no cycle of the table has the wrong sign. Three other versions were not kept. Four times the capacitor with the new buffer changed the tt column by at most 8 fC and made the cycle at 10 ps worse (24.0 fC), and 1 um mirrors let the node swing to 124 mV above vctrl. Scaling the whole buffer by 20, input pairs included, gave about the same column as the output devices alone and would have put more gate on vctrl.
+
+   What remains after the fix is the matching loop, which follows vctrl with the lag of its compensation. With vbp held at its settled level in the same deck, the fixed pump gives 14.9 fC at 10 ps, -14.9 fC at -10 ps and -37.5 fC at -25 ps, which is 1.5 mA times the error. The excess over 1.5 mA times the error, up to 23 fC in the tt column, has the sign of the recent errors, so it raises the loop's gain for a few cycles rather than reversing it.
+
+   Bench pfdcp on commit 92493d1 gives a static phase error of 45.49 ps at tt, 49.95 ps at slow and 40.69 ps at fast (nominal runs), 23.7 to 68.0 ps as mean and three sigma of 20 samples at tt, and a lock window of 2.089, 2.835 and 1.606 ns. With the short mirrors the dummy node sits about 37 mV above vctrl at the low end of the control range, against 2 mV before (block deck with vctrl held at 0.4 V, tt), and the zero crossing there moved from 24.0 to 7.5 ps (40.9 to 45.1 ps at 1.4 V).
+
+   Bench loop at tt on commit 92493d1 (signoff sim) counts no cycle against the error and no miscount. Its ten cycles give, as error and net charge, 200.0 ps and 235.8 fC, 179.2 and 257.6, 148.3 and 244.7, 114.3 and 199.9, 81.8 and 151.2, 53.4 and 104.3, 29.7 and 62.2, 11.0 and 27.6, -3.0 and -0.2, and -12.9 ps and -20.3 fC. The same run gives a lock error of 24.94 ps, a wander of 0.11 ps, a largest spur below the reference of -76.64 dBc, a model error of 11.46% and 21.71 mW. Bench loop has not been run at slow and fast on the fix.
+
+   Cycle 8 passes with little margin, and the rest of the shortfall lies in the measurement. The two ten-cycle decks of that run were rerun as plain ngspice decks with a series probe at the pump output. The probe moved the timing slightly, and cycle 8 then read -2.3 ps with +1.0 fC from the filter capacitors, while the pump delivered -3.8 fC (1.5 mA times the error gives -3.4 fC). The filter reading less the pump charge runs from -28.2 fC in cycle 0 to between +4.1 and +6.2 fC in cycles 4 to 9. Within 1.1 fC it equals 347 fF times the fall of vctrl between the sampling instants, which is the capacitance on vctrl outside C1 and C2 (varactors, pump and buffer inputs, wiring). That charge is taken up while the step raises vctrl and handed back to C1 and C2 as vctrl falls, so just after the crossing it adds about 5 fC to each cycle's reading while the pump itself has the right sign.
 
 Sub-reference pattern in lock
    In the first loop the edge offset and vctrl repeated every other reference cycle at fast and about every third cycle at tt and slow, with sidebands of -35 to -37 dBc between 36 and 62.5 MHz from the carrier. At fast the alternation's amplitude beat with a period of about 35 cycles and moved the mean offset by about 2 ps, so the 144-cycle lock run there failed as unsettled. The cause was the pump's matching loop, which oscillated by itself (see Matching loop oscillated). The pattern was reproduced and cleared on a reduced loop: the phase detector, pump and filter on transistors, a behavioural oscillator of 125 MHz/V (100 at slow, 128 at fast) around 4 GHz, divided by 32 as a continuous waveform into a kit inverter, and the reference through 50 ohm. Each run starts at the lock level of vctrl and lasts 1.0 us before the fix and 1.2 us after it. The spur is the largest tone below the reference in the last 48 edge offsets after a quadratic fit is removed, taken as 20 log10(pi 4 GHz dt) for a peak deviation dt.
@@ -464,7 +550,7 @@ Model faster than the transistors after a phase step
 
    Attempts 1 and 2 used the first loop (uncompensated pump, first divider) and the fits of that design: Kvco 137 MHz/V at lock, up 1.545 mA, dn 1.517 mA, R 4.651 kohm, C1 46.51 pF and C2 1.529 pF. From 300 ps the first cycles agreed, and then the transistors kept falling to an undershoot of 49 ps below their settled offset where the model slowed early and undershot by 16 ps. Two suspects were cleared: the oscillator deck of bench model at tt moved by 11.4 MHz within 16 tank cycles of a 100 mV step of vctrl and by only 0.7 MHz more over the next 100 ns, and the net pump charge of the tt charge runs rises by 1.54 mA times the fb shift, equal to the measured currents. Attempt 3 takes out whatever drift both transistor runs share, but both of its transistor runs start with the kick described under Start kick from the retimed divider, which the difference does not remove because the loop is far from linear during it. Attempt 3 therefore does not yet compare like with like, and it is to be repeated once the bench enables the pump as the controller does. The ten-cycle runs of bench loop at tt (stepped 200 ps less unstepped, commit 56b8083) point at the cause that remains: the net charge per cycle follows 1.5 mA times the error near 130 to 160 ps (199.5 fC at 131.5 ps), but between 85 and 54 ps of error it is only 26 to 43 fC, where 1.5 mA would give 80 to 128 fC. The transistor pump delivers well under its DC current for errors below about 100 ps, so the loop's small-signal gain lies below the fitted model's. The short pulses against the compensated matching loop and the dummy node are the next things to examine, and the row stands in the pending list.
 
-   With the divider resync reset in place, the transistor runs start a clean 320 to 330 ps from lock. The model's part of bench loop was then run on the saved lock and aligned runs of bench loop at each corner (commit 01ca8be), with the fits measured again at that corner, because those bench runs had stopped before it. The model took 21.0 and 38.7 ns to a half and a fifth at tt against the transistors' 23.9 and 38.5 ns (12.38%), 30.6 and 55.9 against 34.0 and 52.8 ns at slow (9.84%), and 14.7 and 28.2 against 17.4 and 28.0 ns at fast (15.43%), inside the specification's 20%. Bench loop itself has not yet printed these figures.
+   With the divider resync reset in place, the transistor runs start a clean 320 to 330 ps from lock. The model's part of bench loop was then run on the saved lock and aligned runs of bench loop at each corner (commit 01ca8be), with the fits measured again at that corner, because those bench runs had stopped before it. The model took 21.0 and 38.7 ns to a half and a fifth at tt against the transistors' 23.9 and 38.5 ns (12.38%), 30.6 and 55.9 against 34.0 and 52.8 ns at slow (9.84%), and 14.7 and 28.2 against 17.4 and 28.0 ns at fast (15.43%), inside the specification's 20%. Bench loop at tt on commit 92493d1 printed 11.46% (model 20.8 and 38.5 ns, transistors 23.5 and 39.9 ns, see Dummy node out of step with vctrl).
 
 Cold start under the controller
    The controller is co-simulated in Icarus through d_cosim on the model. While the event delays were 1 fs, the runs stalled at 3.244 us, or reported "XSPICE time is behind vtime" and ended with "timestep too small" at 4.71 us. With 1 ps delays the run went through, but the search kept every bit it tried (codes 8, 12, 14 and 15) as if the oscillator were fast, although code 8 runs at 123 MHz after the divider. The cause was the controller's fb_clk, taken after the divider gate (an AND of the divided phase with the controller's own div_rst_n and en), where it counted extra edges. Fed with the divided phase before the gate, the same deck searched 8, 4, 6 as it should. The gate still holds the phase detector's fb input. From reset release to lock asserted the model takes about 21.5 us at every corner (bench model), above the 20 us stretch target, because two 512-cycle check windows and the 512-cycle lock run follow the search.
