@@ -50,20 +50,20 @@ C {devices/lab_pin.sym} 660 260 0 0 {name=l31 lab=fast}
 C {devices/lab_pin.sym} 700 290 0 0 {name=l32 lab=vtg}
 C {devices/lab_pin.sym} 700 260 0 0 {name=l33 lab=vss}
 T {bypass while fast} 620 320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po.sym} 1020 260 0 0 {name=R2a W=0.35 L=33.7 model=res_xhigh_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po.sym} 1020 260 0 0 {name=R2a W=0.35 L=5.25 model=res_xhigh_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1020 230 0 0 {name=l34 lab=raw_a}
 C {devices/lab_pin.sym} 1020 290 0 0 {name=l35 lab=chain}
 C {devices/lab_pin.sym} 1000 260 0 0 {name=l36 lab=vss}
-T {segments a and b take fixed fractions of the diode voltage on track, and c sits three quarters of the way from track to vdd. Only ratios of like resistors set the stagger, so the resistor corner drops out} 960 320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po.sym} 1360 260 0 0 {name=R2b W=0.35 L=18.8 model=res_xhigh_po spiceprefix=X mult=1}
+T {divider from vdd sets the varactor stagger as fractions of vdd, so it tracks vmid over supply and poly corners} 960 320 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_xhigh_po.sym} 1360 260 0 0 {name=R2b W=0.35 L=2.93 model=res_xhigh_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1360 230 0 0 {name=l37 lab=raw_b}
 C {devices/lab_pin.sym} 1360 290 0 0 {name=l38 lab=raw_a}
 C {devices/lab_pin.sym} 1340 260 0 0 {name=l39 lab=vss}
-C {sky130_fd_pr/res_xhigh_po.sym} 1700 260 0 0 {name=R2c W=0.35 L=11.5 model=res_xhigh_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1700 230 0 0 {name=l40 lab=track}
+C {sky130_fd_pr/res_xhigh_po.sym} 1700 260 0 0 {name=R2c W=0.35 L=3.15 model=res_xhigh_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1700 230 0 0 {name=l40 lab=raw_c}
 C {devices/lab_pin.sym} 1700 290 0 0 {name=l41 lab=raw_b}
 C {devices/lab_pin.sym} 1680 260 0 0 {name=l42 lab=vss}
-C {sky130_fd_pr/res_xhigh_po.sym} 0 520 0 0 {name=R2d W=0.35 L=13.5 model=res_xhigh_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po.sym} 0 520 0 0 {name=R2d W=0.35 L=2.18 model=res_xhigh_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 490 0 0 {name=l43 lab=vdd}
 C {devices/lab_pin.sym} 0 550 0 0 {name=l44 lab=raw_c}
 C {devices/lab_pin.sym} -20 520 0 0 {name=l45 lab=vss}
@@ -208,47 +208,14 @@ C {devices/lab_pin.sym} 1700 1850 0 0 {name=l138 lab=vss}
 C {devices/capa.sym} 0 2080 0 0 {name=Cw_vmid m=1 value=20f}
 C {devices/lab_pin.sym} 0 2050 0 0 {name=l139 lab=vmid}
 C {devices/lab_pin.sym} 0 2110 0 0 {name=l140 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 340 2080 0 0 {name=M14 L=1 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 360 2110 0 0 {name=l141 lab=track}
-C {devices/lab_pin.sym} 320 2080 0 0 {name=l142 lab=track_mirror}
-C {devices/lab_pin.sym} 360 2050 0 0 {name=l143 lab=vdd}
-C {devices/lab_pin.sym} 360 2080 0 0 {name=l144 lab=vdd}
-T {10 uA into the diode} 280 2140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 680 2080 0 0 {name=M15 L=8 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 700 2050 0 0 {name=l145 lab=track}
-C {devices/lab_pin.sym} 660 2080 0 0 {name=l146 lab=track}
-C {devices/lab_pin.sym} 700 2110 0 0 {name=l147 lab=chain}
-C {devices/lab_pin.sym} 700 2080 0 0 {name=l148 lab=vss}
-T {long diode, about 0.8 V of overdrive at 1.37 V. Overdrive dominates, so track rises about 0.12 V at slow and falls 0.10 V at fast, with the varactor's C-V transition} 620 2140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po.sym} 1020 2080 0 0 {name=R2e W=0.35 L=40.5 model=res_xhigh_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1020 2050 0 0 {name=l149 lab=raw_c}
-C {devices/lab_pin.sym} 1020 2110 0 0 {name=l150 lab=track}
-C {devices/lab_pin.sym} 1000 2080 0 0 {name=l151 lab=vss}
-C {devices/capa.sym} 1360 2080 0 0 {name=Cw_track m=1 value=2f}
-C {devices/lab_pin.sym} 1360 2050 0 0 {name=l152 lab=track}
-C {devices/lab_pin.sym} 1360 2110 0 0 {name=l153 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 0 2340 0 0 {name=M16 L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 2310 0 0 {name=l154 lab=track_mirror}
-C {devices/lab_pin.sym} -20 2340 0 0 {name=l155 lab=ibias}
-C {devices/lab_pin.sym} 20 2370 0 0 {name=l156 lab=vss}
-C {devices/lab_pin.sym} 20 2340 0 0 {name=l157 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 340 2340 0 0 {name=M17 L=1 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 360 2370 0 0 {name=l158 lab=track_mirror}
-C {devices/lab_pin.sym} 320 2340 0 0 {name=l159 lab=track_mirror}
-C {devices/lab_pin.sym} 360 2310 0 0 {name=l160 lab=vdd}
-C {devices/lab_pin.sym} 360 2340 0 0 {name=l161 lab=vdd}
-T {a mirror of its own, 16 um wide for a low overdrive, so that M14 stays saturated with track 0.22 V below vdd at slow} 280 2400 0 0 0.2 0.2 {}
-C {devices/capa.sym} 680 2340 0 0 {name=Cw_track_mirror m=1 value=2f}
-C {devices/lab_pin.sym} 680 2310 0 0 {name=l162 lab=track_mirror}
-C {devices/lab_pin.sym} 680 2370 0 0 {name=l163 lab=vss}
-C {devices/ipin.sym} 0 2640 0 0 {name=p1 lab=ibias}
-C {devices/ipin.sym} 120 2640 0 0 {name=p2 lab=en}
-C {devices/ipin.sym} 240 2640 0 0 {name=p3 lab=fast}
-C {devices/opin.sym} 360 2640 0 0 {name=p4 lab=vtg}
-C {devices/opin.sym} 480 2640 0 0 {name=p5 lab=vvar_a}
-C {devices/opin.sym} 600 2640 0 0 {name=p6 lab=vvar_b}
-C {devices/opin.sym} 720 2640 0 0 {name=p7 lab=vvar_c}
-C {devices/opin.sym} 840 2640 0 0 {name=p8 lab=vsw}
-C {devices/opin.sym} 960 2640 0 0 {name=p9 lab=vmid}
-C {devices/iopin.sym} 1080 2640 0 0 {name=p10 lab=vdd}
-C {devices/iopin.sym} 1200 2640 0 0 {name=p11 lab=vss}
+C {devices/ipin.sym} 0 2380 0 0 {name=p1 lab=ibias}
+C {devices/ipin.sym} 120 2380 0 0 {name=p2 lab=en}
+C {devices/ipin.sym} 240 2380 0 0 {name=p3 lab=fast}
+C {devices/opin.sym} 360 2380 0 0 {name=p4 lab=vtg}
+C {devices/opin.sym} 480 2380 0 0 {name=p5 lab=vvar_a}
+C {devices/opin.sym} 600 2380 0 0 {name=p6 lab=vvar_b}
+C {devices/opin.sym} 720 2380 0 0 {name=p7 lab=vvar_c}
+C {devices/opin.sym} 840 2380 0 0 {name=p8 lab=vsw}
+C {devices/opin.sym} 960 2380 0 0 {name=p9 lab=vmid}
+C {devices/iopin.sym} 1080 2380 0 0 {name=p10 lab=vdd}
+C {devices/iopin.sym} 1200 2380 0 0 {name=p11 lab=vss}

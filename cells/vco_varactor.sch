@@ -42,11 +42,11 @@ T {bias line} 620 320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1020 260 0 0 {name=Ccbp model=cap_mim_m3_1 W=15.5 L=15.5 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1020 230 0 0 {name=l23 lab=tank_p}
 C {devices/lab_pin.sym} 1020 290 0 0 {name=l24 lab=gate_p_b}
-C {sky130_fd_pr/cap_var_lvt.sym} 1360 260 0 0 {name=Cvbp model=cap_var_lvt W=9.8 L=0.5 VM=2 spiceprefix=X}
+C {sky130_fd_pr/cap_var_lvt.sym} 1360 260 0 0 {name=Cvbp model=cap_var_lvt W=8.3 L=0.5 VM=2 spiceprefix=X}
 C {devices/lab_pin.sym} 1360 230 0 0 {name=l25 lab=gate_p_b}
 C {devices/lab_pin.sym} 1360 290 0 0 {name=l26 lab=vctrl}
 C {devices/lab_pin.sym} 1320 280 0 0 {name=l27 lab=vss}
-T {segment b, gate on the tank side, well on vctrl. Units 9.8 um} 1300 320 0 0 0.2 0.2 {}
+T {segment b, gate on the tank side, well on vctrl} 1300 320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_xhigh_po.sym} 1700 260 0 0 {name=Rbp W=0.35 L=14 model=res_xhigh_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1700 230 0 0 {name=l28 lab=gate_p_b}
 C {devices/lab_pin.sym} 1700 290 0 0 {name=l29 lab=vvar_b}
@@ -57,7 +57,7 @@ C {devices/lab_pin.sym} 0 550 0 0 {name=l32 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 340 520 0 0 {name=Ccbn model=cap_mim_m3_1 W=15.5 L=15.5 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 340 490 0 0 {name=l33 lab=tank_n}
 C {devices/lab_pin.sym} 340 550 0 0 {name=l34 lab=gate_n_b}
-C {sky130_fd_pr/cap_var_lvt.sym} 680 520 0 0 {name=Cvbn model=cap_var_lvt W=9.8 L=0.5 VM=2 spiceprefix=X}
+C {sky130_fd_pr/cap_var_lvt.sym} 680 520 0 0 {name=Cvbn model=cap_var_lvt W=8.3 L=0.5 VM=2 spiceprefix=X}
 C {devices/lab_pin.sym} 680 490 0 0 {name=l35 lab=gate_n_b}
 C {devices/lab_pin.sym} 680 550 0 0 {name=l36 lab=vctrl}
 C {devices/lab_pin.sym} 640 540 0 0 {name=l37 lab=vss}
@@ -74,11 +74,11 @@ C {devices/lab_pin.sym} 1700 550 0 0 {name=l44 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 780 0 0 {name=Cccp model=cap_mim_m3_1 W=15.5 L=15.5 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 750 0 0 {name=l45 lab=tank_p}
 C {devices/lab_pin.sym} 0 810 0 0 {name=l46 lab=gate_p_c}
-C {sky130_fd_pr/cap_var_lvt.sym} 340 780 0 0 {name=Cvcp model=cap_var_lvt W=11.3 L=0.5 VM=2 spiceprefix=X}
+C {sky130_fd_pr/cap_var_lvt.sym} 340 780 0 0 {name=Cvcp model=cap_var_lvt W=8.3 L=0.5 VM=2 spiceprefix=X}
 C {devices/lab_pin.sym} 340 750 0 0 {name=l47 lab=gate_p_c}
 C {devices/lab_pin.sym} 340 810 0 0 {name=l48 lab=vctrl}
 C {devices/lab_pin.sym} 300 800 0 0 {name=l49 lab=vss}
-T {segment c, gate on the tank side, well on vctrl. Units 11.3 um, the widest, because c turns at the top of the control range, where the b flank has faded} 280 840 0 0 0.2 0.2 {}
+T {segment c, gate on the tank side, well on vctrl} 280 840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_xhigh_po.sym} 680 780 0 0 {name=Rcp W=0.35 L=14 model=res_xhigh_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 680 750 0 0 {name=l50 lab=gate_p_c}
 C {devices/lab_pin.sym} 680 810 0 0 {name=l51 lab=vvar_c}
@@ -89,7 +89,7 @@ C {devices/lab_pin.sym} 1020 810 0 0 {name=l54 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1360 780 0 0 {name=Cccn model=cap_mim_m3_1 W=15.5 L=15.5 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1360 750 0 0 {name=l55 lab=tank_n}
 C {devices/lab_pin.sym} 1360 810 0 0 {name=l56 lab=gate_n_c}
-C {sky130_fd_pr/cap_var_lvt.sym} 1700 780 0 0 {name=Cvcn model=cap_var_lvt W=11.3 L=0.5 VM=2 spiceprefix=X}
+C {sky130_fd_pr/cap_var_lvt.sym} 1700 780 0 0 {name=Cvcn model=cap_var_lvt W=8.3 L=0.5 VM=2 spiceprefix=X}
 C {devices/lab_pin.sym} 1700 750 0 0 {name=l57 lab=gate_n_c}
 C {devices/lab_pin.sym} 1700 810 0 0 {name=l58 lab=vctrl}
 C {devices/lab_pin.sym} 1660 800 0 0 {name=l59 lab=vss}

@@ -413,7 +413,7 @@ Divider delay of the retimed divider
 Bandwidth at the top of the slow corner's band
    At slow the locked band 3 runs from 3.930 GHz at 0.40 V to 4.026 GHz at 1.31 V, and it gains only 15 MHz over the last 0.25 V. The search window's high end (36 MHz above the band's 3.990 GHz at vmid) lies just beyond its reach, so bench model judges it at 1.31 V, where the fitted Kvco is 26.3 MHz/V and the bandwidth 0.97 MHz against the specification's 3 MHz. At the lock point (0.91 V, 109.8 MHz/V) it is 3.49 MHz. The tuning points first stopped at vmid + 0.4 V, and the bench failed there because the window's end lay outside the fitted range.
 
-   The cause is in the varactor. With the stagger at 0.39, 0.61 and 0.84 of vdd, a plain ngspice deck of tinmere_oscillator with vctrl held (14 ns runs, slope between neighbouring points) gives band 3 at slow 140 MHz/V between 0.40 and 0.55 V and 43 MHz/V between 1.20 and 1.31 V, while band 7 at tt and band 11 at fast peak between 0.7 and 0.95 V at 150 to 157 MHz/V. The C-V transitions sit lowest at slow, so segment c has turned before the top of the control range there. Three attempts were judged at slow by bench vco and bench model, each from the tree at 773e121 with only the change listed.
+   The cause is in the varactor. With the stagger at 0.39, 0.61 and 0.84 of vdd, a plain ngspice deck of tinmere_oscillator with vctrl held (14 ns runs, slope between neighbouring points) gives band 3 at slow 140 MHz/V between 0.40 and 0.55 V and 43 MHz/V between 1.20 and 1.31 V, while band 7 at tt and band 11 at fast peak between 0.7 and 0.95 V at 150 to 157 MHz/V. The C-V transitions sit lowest at slow, so segment c has turned before the top of the control range there. Each attempt was judged at slow by bench vco and bench model, attempts 1 and 2 on the tree at 773e121 with only the change listed and attempt 3 on commit 548710c, where bench dj was run as well.
 
    .. list-table::
       :header-rows: 1
@@ -424,16 +424,64 @@ Bandwidth at the top of the slow corner's band
         - band_floor (GHz)
         - band_ceiling (GHz)
         - band_overlap (%)
+        - dj_pp_ps and fb_pp_ps (ps)
       * - 1
         - stagger at 0.39, 0.67 and 0.99 of vdd (R2a to R2d 13.13, 9.5, 10.65 and 0.5 um), varactor units 9.8 um wide
         - 3.949, 3.644, 3.142
         - 3.418
         - 4.159
         - 35.8
+        - 1.99, 3.128
+      * - 2
+        - stagger of attempt 1, units 8.3 um
+        - 3.599, 2.918, 2.862
+        - 3.430
+        - 4.172
+        - 30.8
+        - not run
+      * - 3
+        - a and b at fixed fractions of a long NMOS diode's voltage, c three quarters of the way from it to vdd, units 8.3, 9.8 and 11.3 um from a to c
+        - 4.301, 4.360, 3.717
+        - 3.408
+        - 4.157
+        - 44.2
+        - 2.32, 3.495
 
    In attempt 1 the search locks band 2 at 0.728 V (115.5 MHz/V), and the window's high end falls at 1.204 V, inside the band, with Kvco 98.6 MHz/V. Phase margin is at least 62.1 degrees. In the same plain deck the wider stagger alone flattened band 3 at slow to 92 to 115 MHz/V, close to the 94 MHz/V at which the bandwidth reaches 3 MHz, so the units were also widened from 8.3 to 9.8 um.
 
-   Attempt 1 also keeps the other corners (runs of 2026-12-22 on the same tree). Bench vco gives floor, ceiling and overlap of 3.587 GHz, 4.331 GHz and 47.1% at tt and 3.780 GHz, 4.505 GHz and 51.9% at fast, with no divider miscount at any corner. Bench model gives 4.146 to 4.528 MHz and at least 61.8 degrees at tt (band 6), and 4.633 to 4.925 MHz and at least 61.4 degrees at fast (band 10). Bench dj at slow, however, rose from 0.83 to 1.99 ps (band 2 at 0.728 V) and fb_pp_ps to 3.128 ps against the project's 1.8 ps, so the change was not kept and the row stays in the pending list. Attempt 2, the wider stagger with the 8.3 um units, gave 3.599, 2.918 and 2.862 MHz at slow (lock in band 3 at 1.127 V) and band_floor, band_ceiling and band_overlap of 3.430 GHz, 4.172 GHz and 30.8%. That bench model run printed these points and then stopped on a missing compiled model before its noise step. Attempt 3, attempt 1 with the units weighted 8.3, 9.8 and 11.3 um from segment a to c, has not been run on the benches.
+   Attempt 1 also keeps the other corners (runs of 2026-12-22 on the same tree). Bench vco gives floor, ceiling and overlap of 3.587 GHz, 4.331 GHz and 47.1% at tt and 3.780 GHz, 4.505 GHz and 51.9% at fast, with no divider miscount at any corner. Bench model gives 4.146 to 4.528 MHz and at least 61.8 degrees at tt (band 6), and 4.633 to 4.925 MHz and at least 61.4 degrees at fast (band 10). Bench dj at slow, however, rose from 0.83 to 1.99 ps (band 2 at 0.728 V) and fb_pp_ps to 3.128 ps against the project's 1.8 ps, so the change was not kept and the row stays in the pending list. Attempt 2, the wider stagger with the 8.3 um units, gave 3.599, 2.918 and 2.862 MHz at slow (lock in band 3 at 1.127 V) and band_floor, band_ceiling and band_overlap of 3.430 GHz, 4.172 GHz and 30.8%. That bench model run printed these points and then stopped on a missing compiled model before its noise step.
+
+   Attempt 3 moves the biases with the varactor rather than with vdd. The kit shifts the varactor's C-V by process alone, with no temperature term. A plain ngspice AC deck of one segment (four 8.3 by 0.5 um units) puts the midpoint of its small-signal C-V at 0.275 V of gate over well at tt, 0.39 V at slow and 0.14 V at fast. A fixed fraction of vdd moves the other way, because vdd is lowest at slow. In vco_bias of commit 548710c, M14 drives 10 uA from a mirror of its own (M16 and M17, 16 um wide) into track, the gate of a long NMOS diode (M15, 8 um long and 1 um wide). At tt 0.82 V of its 1.36 V gate-source voltage is overdrive. At slow the threshold falls by 75 mV but the overdrive grows by 0.19 V with the lower mobility, and at fast the overdrive shrinks by 0.14 V. Segments a and b take 0.53 and 0.82 of track through R2a to R2c. Segment c sits three quarters of the way from track to vdd (R2d and R2e), so that it turns near the top of the control range at slow, where the rail leaves no room for the full shift. Only ratios of like resistors set the levels. The units are weighted 8.3, 9.8 and 11.3 um from a to c, because at slow the top of the range is held by the upper flank of b and the lower flank of c alone. The operating point of vco_bias alone on commit 548710c gives these levels (the previous stagger in parentheses):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - track (V)
+        - vvar_a (V)
+        - vvar_b (V)
+        - vvar_c (V)
+      * - tt
+        - 1.376
+        - 0.730 (0.713)
+        - 1.131 (1.099)
+        - 1.694 (1.514)
+      * - slow
+        - 1.492
+        - 0.793 (0.681)
+        - 1.227 (1.046)
+        - 1.656 (1.439)
+      * - fast
+        - 1.277
+        - 0.677 (0.747)
+        - 1.049 (1.152)
+        - 1.737 (1.589)
+
+   In the plain deck of the oscillator, the slope between neighbouring points of the locked band and its neighbour stays within 113 to 143 MHz/V at slow (bands 2 and 3), 121 to 158 MHz/V at tt (bands 6 and 7) and 106 to 162 MHz/V at fast (bands 10 and 11), from 0.4 V to vdd - 0.4 V. The previous stagger fell to 40 MHz/V over the top 0.11 V of band 3 at slow. These sweeps ran on a first form in which M14 hung on the shared mirror, with M11 and M12 widened from 4 to 16 um so that M14 stays saturated with track 0.22 V below vdd at slow. Its track and vvar levels agree with the committed form within 1 mV. That form was dropped because a plain operating point of vco_bias alone at tt settled on a false solution, with 12.8 mA in M12 and vsw at 19.7 V. The committed form leaves M11 and M12 at 4 um, so vsw keeps its levels, and its operating point converges at every corner. In the same deck with vctrl held on the loop filter, a 100 mV step of vdd moved band 2 at 0.805 V by 0.22 MHz at slow, the same as band 3 at 0.93 V with the previous stagger and close to attempt 1's band 2 at 0.728 V (0.25 MHz), so this deck does not show what raised bench dj in attempt 1.
+
+   Bench model at slow locks band 2 at 0.808 V with Kvco 139.5 MHz/V. The window's ends fall inside the band at 0.597 and 1.132 V (137.5 and 117.6 MHz/V), and phase margin is at least 60.8 degrees. The same run gives 0.700 ps of random jitter, a reference spur of -71.6 dBc and a cold start of 17.15 us. Bench vco at slow reads 112.4 MHz/V at vmid in band 2 with no divider miscount, and at tt it gives band_floor, band_ceiling and band_overlap of 3.584 GHz, 4.333 GHz and 49.8% with no miscount.
+
+   Bench dj at slow, however, also locks band 2 (0.807 V) and gives 2.32 ps of dj_pp_ps, within the specification's 3 ps but up from 0.83 ps, and 3.495 ps of fb_pp_ps against the project's 1.8 ps. The feedback path alone moves 21.1 ps and the reference path 24.4 ps. Attempt 3 therefore misses feedback_supply_jitter as attempt 1 did, and it was not kept, so the cells are back at the previous stagger and the row stays in the pending list. The bench's own quiet and rippled decks, run in plain ngspice with band 3 in place of band 2 at the same 0.807 V (3.951 GHz), give 3.26 ps at the clock output, so the locked band is not the cause. The same decks with the tracking biases and 8.3 um units in every segment, band 3 at 0.93 V (3.983 GHz), give 2.25 ps, so the larger units are not the whole cause either. Both decks ran on the netlists of commit 548710c at slow. Attempts 1 and 3 share segment c biased within 0.06 V of vdd at slow, where the previous stagger kept it at 0.84 of vdd. That is the next suspect, and it has not been examined yet. Bench model and bench dj at tt and fast, and bench vco at fast, were not run on attempt 3.
 
 Model faster than the transistors after a phase step
    The specification asks the model to agree with the transistors within 20% on the loop's response to a phase step. Three comparisons have been recorded, each at tt in band 7 from vctrl 1.043 V, and each missed.
