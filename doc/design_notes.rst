@@ -361,7 +361,7 @@ Dummy node out of step with vctrl
 
    Bench pfdcp on commit 92493d1 gives a static phase error of 45.49 ps at tt, 49.95 ps at slow and 40.69 ps at fast (nominal runs), 23.7 to 68.0 ps as mean and three sigma of 20 samples at tt, and a lock window of 2.089, 2.835 and 1.606 ns. With the short mirrors the dummy node sits about 37 mV above vctrl at the low end of the control range, against 2 mV before (block deck with vctrl held at 0.4 V, tt), and the zero crossing there moved from 24.0 to 7.5 ps (40.9 to 45.1 ps at 1.4 V).
 
-   Bench loop at tt on commit 92493d1 (signoff sim) counts no cycle against the error and no miscount. Its ten cycles give, as error and net charge, 200.0 ps and 235.8 fC, 179.2 and 257.6, 148.3 and 244.7, 114.3 and 199.9, 81.8 and 151.2, 53.4 and 104.3, 29.7 and 62.2, 11.0 and 27.6, -3.0 and -0.2, and -12.9 ps and -20.3 fC. The same run gives a lock error of 24.94 ps, a wander of 0.11 ps, a largest spur below the reference of -76.64 dBc, a model error of 11.46% and 21.71 mW. Bench loop has not been run at slow and fast on the fix.
+   Bench loop at tt on commit 92493d1 (signoff sim) counts no cycle against the error and no miscount. Its ten cycles give, as error and net charge, 200.0 ps and 235.8 fC, 179.2 and 257.6, 148.3 and 244.7, 114.3 and 199.9, 81.8 and 151.2, 53.4 and 104.3, 29.7 and 62.2, 11.0 and 27.6, -3.0 and -0.2, and -12.9 ps and -20.3 fC. The same run gives a lock error of 24.94 ps, a wander of 0.11 ps, a largest spur below the reference of -76.64 dBc, a model error of 11.46% and 21.71 mW. On the same cells with the model of commit 6014fc1, bench loop at slow and fast (signoff sim, one corner a run) also counts no cycle against the error and no miscount, so the row lock_corners_sign is met at every corner (see Whole loop with the filtered reference and the dummy buffer).
 
    Cycle 8 passes with little margin, and the rest of the shortfall lies in the measurement. The two ten-cycle decks of that run were rerun as plain ngspice decks with a series probe at the pump output. The probe moved the timing slightly, and cycle 8 then read -2.3 ps with +1.0 fC from the filter capacitors, while the pump delivered -3.8 fC (1.5 mA times the error gives -3.4 fC). The filter reading less the pump charge runs from -28.2 fC in cycle 0 to between +4.1 and +6.2 fC in cycles 4 to 9. Within 1.1 fC it equals 347 fF times the fall of vctrl between the sampling instants, which is the capacitance on vctrl outside C1 and C2 (varactors, pump and buffer inputs, wiring). That charge is taken up while the step raises vctrl and handed back to C1 and C2 as vctrl falls, so just after the crossing it adds about 5 fC to each cycle's reading while the pump itself has the right sign.
 
@@ -437,6 +437,57 @@ Whole loop on the final design
         - not printed
         - -93.36
 
+Whole loop with the filtered reference and the dummy buffer
+   The table gives bench loop on commit 6014fc1, whose cells, benches and model are those of the final design, one corner a run with ``signoff sim``. Each lock run starts 320 to 330 ps from lock at the phase detector and runs 144 reference cycles.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Bench loop, 144 cycles from about 300 ps
+        - tt
+        - slow
+        - fast
+      * - lock error, last 16 cycles (ps)
+        - 24.94
+        - 28.17
+        - 18.92
+      * - wander, last 16 cycles (ps)
+        - 0.11
+        - 0.47
+        - 0.02
+      * - settled within 10 ps after (ns)
+        - 344
+        - 472
+        - 272
+      * - power (mW)
+        - 21.71
+        - 19.70
+        - 24.19
+      * - lock band, vctrl (V)
+        - 7, 1.0525
+        - 3, 0.9245
+        - 11, 0.8577
+      * - short runs, miscounts and wrong-sign cycles
+        - 0, 0
+        - 0, 0
+        - 0, 0
+      * - largest spur below the reference (dBc)
+        - -76.64
+        - -77.91
+        - -85.05
+      * - spur at the reference (dBc)
+        - -75.88
+        - -70.15
+        - -88.27
+      * - model against transistors after the step (%)
+        - 14.20
+        - 8.65
+        - 19.07
+      * - run time of the bench (s), three corners side by side with other benches
+        - 3206
+        - 2803
+        - 3333
+
 Pump dead after a late enable
    A first try of that fix held pump_en low until 20 ns, after one clean comparison, in every closed deck (bench loop at slow, run on a side copy of the tree and not kept). The pump then delivered no net charge through the ten short cycles (0.3 to 1.4 fC a cycle for 200 ps of error, then -0.7 to -24 fC), and the lock run still drifted 601 ps between its last two 12-cycle windows at 1.15 us, so the loop never took hold. Held off, the pump's compensated matching loop and dummy node are left far from their operating point, and the run shows no recovery within 1.1 us of pump_en rising. The cause inside the pump is not examined yet. The pump's start-up from pump_en must be fixed before the bench can enable it late, and the controller's sequence, which enables the pump after the search, meets the same start-up.
 
@@ -494,6 +545,8 @@ Supply ripple in the closed loop
         - 7, 1.043
         - 3, 0.919
         - 11, 0.848
+
+   With the stronger dummy buffer as well (see Dummy node out of step with vctrl), bench ripple on commit 6014fc1 gives 0.490, 1.509 and 1.338 ps on the output edges at tt, slow and fast, and 1.349, 3.000 and 1.923 ps on the feedback edge against the reference at the detector.
 
 Start kick from the retimed divider
    The lock run was meant to start 300 ps from lock. On the merged design it does not. The edge latch drives fb_clk high about 1 ns into the run, before the divider's reset is released, and the phase detector's dn stays set until the first reference edge at 11.2 ns. The pump, enabled from the start in the bench, pulls vctrl from the preset 1.043 V to about 0.03 V within 3 ns and holds it there (bench loop at tt, signoff run of the table above, read from the run's saved vctrl and fb_clk). The loop then reacquires from an offset of about 700 ps with vctrl swinging to 1.38 V, which is far from the linear step the run was meant to be. This kick explains why the offset at slow still creeps after 144 cycles (the mean of the last 12 cycles moved 1.19 ps from the 12 before, against the bench's 1 ps, with 6-cycle means rising from 24.7 to 29.7 ps over cycles 109 to 144), and it spoils the model's agreement, whose model run starts from a clean 300 ps. The first divider raised fb_clk only after its reset, so the first loop did not show it. The cause was in the divider and is fixed there (see fb_clk high during reset), so the decks still enable the pump from the start. With the fix, bench loop on commit 01ca8be (signoff sim) shows fb_clk low until the counter's first edge, vctrl within 4 mV of the preset on average until the first comparison, and a first offset of 330, 325 and 320 ps at slow, tt and fast. The lock run at slow now settles within the bench's test (the mean of the last 12 cycles moved 0.60 ps, against 1.19 ps before). Bench ripple was not rerun.
@@ -620,7 +673,7 @@ Model faster than the transistors after a phase step
 
    Attempts 1 and 2 used the first loop (uncompensated pump, first divider) and the fits of that design: Kvco 137 MHz/V at lock, up 1.545 mA, dn 1.517 mA, R 4.651 kohm, C1 46.51 pF and C2 1.529 pF. From 300 ps the first cycles agreed, and then the transistors kept falling to an undershoot of 49 ps below their settled offset where the model slowed early and undershot by 16 ps. Two suspects were cleared: the oscillator deck of bench model at tt moved by 11.4 MHz within 16 tank cycles of a 100 mV step of vctrl and by only 0.7 MHz more over the next 100 ns, and the net pump charge of the tt charge runs rises by 1.54 mA times the fb shift, equal to the measured currents. Attempt 3 takes out whatever drift both transistor runs share, but both of its transistor runs start with the kick described under Start kick from the retimed divider, which the difference does not remove because the loop is far from linear during it. Attempt 3 therefore does not yet compare like with like, and it is to be repeated once the bench enables the pump as the controller does. The ten-cycle runs of bench loop at tt (stepped 200 ps less unstepped, commit 56b8083) point at the cause that remains: the net charge per cycle follows 1.5 mA times the error near 130 to 160 ps (199.5 fC at 131.5 ps), but between 85 and 54 ps of error it is only 26 to 43 fC, where 1.5 mA would give 80 to 128 fC. The transistor pump delivers well under its DC current for errors below about 100 ps, so the loop's small-signal gain lies below the fitted model's. The short pulses against the compensated matching loop and the dummy node are the next things to examine, and the row stands in the pending list.
 
-   With the divider resync reset in place, the transistor runs start a clean 320 to 330 ps from lock. The model's part of bench loop was then run on the saved lock and aligned runs of bench loop at each corner (commit 01ca8be), with the fits measured again at that corner, because those bench runs had stopped before it. The model took 21.0 and 38.7 ns to a half and a fifth at tt against the transistors' 23.9 and 38.5 ns (12.38%), 30.6 and 55.9 against 34.0 and 52.8 ns at slow (9.84%), and 14.7 and 28.2 against 17.4 and 28.0 ns at fast (15.43%), inside the specification's 20%. Bench loop at tt on commit 92493d1 printed 11.46% (model 20.8 and 38.5 ns, transistors 23.5 and 39.9 ns, see Dummy node out of step with vctrl).
+   With the divider resync reset in place, the transistor runs start a clean 320 to 330 ps from lock. The model's part of bench loop was then run on the saved lock and aligned runs of bench loop at each corner (commit 01ca8be), with the fits measured again at that corner, because those bench runs had stopped before it. The model took 21.0 and 38.7 ns to a half and a fifth at tt against the transistors' 23.9 and 38.5 ns (12.38%), 30.6 and 55.9 against 34.0 and 52.8 ns at slow (9.84%), and 14.7 and 28.2 against 17.4 and 28.0 ns at fast (15.43%), inside the specification's 20%. Bench loop at tt on commit 92493d1 printed 11.46% (model 20.8 and 38.5 ns, transistors 23.5 and 39.9 ns, see Dummy node out of step with vctrl). Bench loop at each corner on commit 6014fc1, with the model's pump and tuning curve over the whole control range, printed 14.20% at tt, 8.65% at slow and 19.07% at fast (see Whole loop with the filtered reference and the dummy buffer). The fast corner lies within 1 point of the specification's 20%.
 
 Cold start under the controller
    The controller is co-simulated in Icarus through d_cosim on the model. While the event delays were 1 fs, the runs stalled at 3.244 us, or reported "XSPICE time is behind vtime" and ended with "timestep too small" at 4.71 us. With 1 ps delays the run went through, but the search kept every bit it tried (codes 8, 12, 14 and 15) as if the oscillator were fast, although code 8 runs at 123 MHz after the divider. The cause was the controller's fb_clk, taken after the divider gate (an AND of the divided phase with the controller's own div_rst_n and en), where it counted extra edges. Fed with the divided phase before the gate, the same deck searched 8, 4, 6 as it should. The gate still holds the phase detector's fb input. From reset release to lock asserted the model takes about 21.5 us at every corner (bench model), above the 20 us stretch target, because two 512-cycle check windows and the 512-cycle lock run follow the search.

@@ -95,17 +95,17 @@ The first loop on transistors was reviewed by reading its netlists, benches, des
    * - D1
      - The divider's delay moved about 1 ps/mV (0.97 at tt, 1.19 at slow), about 40 ps peak-to-peak on fb_clk for 20 mV at 10 MHz. A whole loop at tt, quiet and rippled from the same preset, gave 20.4 ps peak-to-peak at the output against the 3 ps the product is bought for. The supply_jitter row holds vctrl and cannot see it.
      - serious
-     - Fixed. The counter's edge is resynchronised on the half-rate clock and released by a tank-rate edge latch, and ref_clk reaches the phase detector through a copy of the divider input's last stages and a second edge latch, so both edges move alike with vdd. The paths move -0.486 and -0.470 ps/mV at tt, -0.591 and -0.613 at slow, -0.352 and -0.330 at fast (block testbench with a fixed 4 GHz tank drive).
+     - Fixed. The counter's edge is resynchronised on the half-rate clock and released by a tank-rate edge latch, and ref_clk reaches the phase detector through a copy of the divider input's last stages and a second edge latch, so both edges move alike with vdd. The paths move -0.486 and -0.470 ps/mV at tt, -0.591 and -0.613 at slow, -0.352 and -0.330 at fast (block testbench with a fixed 4 GHz tank drive). That left 6 to 8 ps in the closed loop, most of it through the pump's reference, which was vdd/2 from an unfiltered divider, so the down current followed the ripple. The reference now reaches the pump through 200 kohm and 5 pF, and bench ripple gives 0.49, 1.51 and 1.34 ps at tt, slow and fast (commit 6014fc1).
      - Own rows feedback_supply_jitter (bench dj, at most 1.8 ps at every corner) and loop_supply_jitter (bench ripple, at most 3 ps at every corner).
    * - D2
      - In lock the edge offset and vctrl moved with a period of two or three reference cycles, with sidebands of -35 to -37 dBc between 36 and 62.5 MHz that the reference_spur row does not see.
      - serious
      - Fixed. The pump's matching loop (amplifier, up source and replica node) crossed unity at 84 MHz with no phase margin and oscillated by itself at 36 to 77 MHz, which locked to a sub-multiple of the reference. A series 18.6 kohm and 5 pF on the replica node gives it 54 to 58 degrees at every corner. The divider's kickback was ruled out on a reduced loop with a behavioural divider.
-     - Own row subreference_spur (bench loop, at most -42 dBc at every corner), and the sign row lock_corners_sign.
+     - Own row subreference_spur (bench loop, at most -42 dBc at every corner), and the sign row lock_corners_sign. The sign row later also caught the pump's dummy node swinging 0.13 to 0.3 V with each pulse and holding charge into later cycles, fixed by a stronger dummy buffer (design notes, Dummy node out of step with vctrl).
    * - D3
      - At slow the loop had not settled in 0.8 us, because the 1 ns start error kicked vctrl by about 1 V.
      - serious
-     - Partly fixed. Every corner starts 300 ps from lock at the phase detector (the reference path's delay is measured at each corner and taken out) and runs 144 reference cycles, and the bench fails rather than report an unsettled run. Ten cycles on transistors alone, stepped 200 ps and unstepped, run beside it at every corner. Still open: at slow the merged design's offset creeps by 1.19 ps between the last two 12-cycle windows, so the run fails as unsettled there, and the whole run takes about 34 CPU-minutes a corner, over the 30 minutes past which the two-run scheme serves, which is not built.
+     - Partly fixed. Every corner starts 300 ps from lock at the phase detector (the reference path's delay is measured at each corner and taken out) and runs 144 reference cycles, and the bench fails rather than report an unsettled run. Ten cycles on transistors alone, stepped 200 ps and unstepped, run beside it at every corner. The creep at slow came from a start kick of the retimed divider, fixed in the divider's reset, and every corner now settles within the bench's test. Still open: the whole run takes about 34 CPU-minutes a corner, over the 30 minutes past which the two-run scheme serves, which is not built.
      - Rows lock_corners, lock_corners_wander, lock_corners_count and lock_corners_sign.
    * - D4
      - Bench dj loaded div2_tspc with 10 fF in place of div16.
@@ -115,7 +115,7 @@ The first loop on transistors was reviewed by reading its netlists, benches, des
    * - D5
      - Kvco flatness was last measured on the first cut of the varactor, and the loop bench's secant Kvco read 140 MHz/V at tt and 159 at fast where bench vco read 123 and 128.
      - moderate
-     - Built. Bench model measures the tuning curves of the locked band and its neighbours at the loop's 5 ps step, and judges bandwidth and phase margin at the lock point and at both ends of the search's lock window. At slow the window's high end lies beyond band 3's reach, where Kvco falls to 27 MHz/V and the bandwidth to 0.98 MHz, so the varactor's flatness at slow is still open.
+     - Built. Bench model measures the tuning curves of the locked band and its neighbours at the loop's 5 ps step, and judges bandwidth and phase margin at the lock point and at both ends of the search's lock window. At slow the window's high end lies beyond band 3's reach, where Kvco falls to 27 MHz/V and the bandwidth to 0.98 MHz, so the varactor's flatness at slow is still open. Three recorded attempts (design notes, Bandwidth at the top of the slow corner's band) met the bandwidth at slow only by raising feedback_supply_jitter at slow above its 1.8 ps, so the row stands as out of reach with its best figure of 0.97 MHz.
      - Bench model at every corner (rows loop_bandwidth and phase_margin).
    * - D6
      - The coil's shunt capacitance of 40 fF a side had no stated origin, with 88 MHz of ceiling margin at slow.
