@@ -102,7 +102,7 @@ The analog top level ``tinmere`` (``spice/tinmere.spice``) and the controller ``
 Results
 -------
 
-Every figure in this section is from ``signoff run signoff/tinmere.toml`` in ``.ci/run`` on a clean clone of commit 1f9c041, run on 2026-12-22, unless its row names another run. Transistor figures come from the schematic, simulated with junction areas and estimated wire loads. Model figures come from the behavioural loop fitted at each corner to block runs on the same schematic. No figure comes from an extracted layout, because the band bank is not drawn yet. Rows that are not met stand in ``signoff/pending`` with their reasons.
+Every figure in this section is from ``signoff run signoff/tinmere.toml`` in ``.ci/run`` on a clean clone of commit 0bf87e9, run on 2026-12-22, which ended in SIGNOFF OPEN. Transistor figures come from the schematic, simulated with junction areas and estimated wire loads. Model figures come from the behavioural loop fitted at each corner to block runs on the same schematic. No figure comes from an extracted layout, because the band bank is not drawn yet. Rows that are not met stand in ``signoff/pending`` with their reasons.
 
 .. list-table::
    :header-rows: 1
@@ -115,15 +115,15 @@ Every figure in this section is from ``signoff run signoff/tinmere.toml`` in ``.
      - Source
    * - lowest band floor (GHz)
      - at most 3.90
-     - 3.607
-     - 3.435
-     - 3.806
+     - 3.6075
+     - 3.4353
+     - 3.8057
      - schematic, bench vco
    * - highest band ceiling (GHz)
      - at least 4.10
-     - 4.378
-     - 4.192
-     - 4.556
+     - 4.3780
+     - 4.1921
+     - 4.5563
      - schematic, bench vco
    * - least overlap of adjacent bands (%)
      - at least 30
@@ -139,111 +139,111 @@ Every figure in this section is from ``signoff run signoff/tinmere.toml`` in ``.
      - schematic, bench vco
    * - deterministic jitter, vctrl held, 20 mV at 10 MHz (ps p-p)
      - at most 3.0
-     - 0.83
-     - 1.44
-     - 1.24
+     - 0.935
+     - 0.680
+     - 0.840
      - schematic, bench dj
    * - feedback against reference edge at the phase detector, 20 mV at 10 MHz (ps p-p)
      - at most 1.8 (own row)
-     - 1.01
-     - 1.66
-     - 1.12
+     - 0.986
+     - 1.552
+     - 1.120
      - schematic, bench dj
    * - static phase error, worst end of the control range (ps)
      - -150 to 150
-     - 41.4
-     - 45.0
-     - 37.1
+     - 45.49
+     - 49.95
+     - 40.69
      - schematic, bench pfdcp
    * - static phase error with mismatch, mean minus and plus 3 sigma (ps)
      - -150 to 150
-     - 12.5 to 72.6
+     - 23.7 to 68.0
      - not judged
      - not judged
      - schematic, bench pfdcp, 20 samples at tt
    * - lock window of the phase detector (ns)
      - 1.5 to 3 (own row)
-     - 2.09
-     - 2.81
-     - 1.61
+     - 2.089 to 2.111
+     - 2.808 to 2.835
+     - 1.606 to 1.627
      - schematic, bench pfdcp
    * - loop bandwidth, lock point and window ends (MHz)
      - 3 to 6
-     - 4.13 to 5.05
-     - 0.97 to 4.33
-     - 5.13 to 5.45
+     - 4.134 to 5.049
+     - 0.968 to 4.326
+     - 5.128 to 5.447
      - model, bench model
    * - phase margin, least of the three points (deg)
      - at least 55
-     - 60.6
-     - 55.4
-     - 60.6
+     - 60.64
+     - 55.39
+     - 60.64
      - model, bench model
    * - random jitter, 10 kHz to 62.5 MHz, estimate (ps rms)
      - at most 1.5
-     - 0.552
-     - 0.623
-     - 0.498
+     - 0.5518
+     - 0.6230
+     - 0.4979
      - model and noise budget, bench model
    * - reference spur (dBc)
      - at most -42
-     - -70.9
-     - -71.6
-     - -69.2
+     - -72.67
+     - -71.39
+     - -73.44
      - model, bench model
    * - cold start to lock (us)
      - 20, stretch
-     - 21.58
-     - 22.26
-     - 21.35
+     - 17.00
+     - 17.00
+     - 17.35
      - model with the controller, bench model
    * - lock error, last 16 cycles (ps)
      - at most 150
-     - 26.46
-     - not printed (unsettled lock run)
-     - 20.22
+     - 24.94
+     - 28.17
+     - 18.92
      - schematic, bench loop
    * - lock wander, last 16 cycles (ps)
      - at most 10
-     - 0.37
-     - not printed (unsettled lock run)
-     - 0.03
+     - 0.11
+     - 0.47
+     - 0.02
      - schematic, bench loop
    * - feedback miscounts in ten cycles from lock
      - 0
      - 0
-     - not printed (unsettled lock run)
+     - 0
      - 0
      - schematic, bench loop
    * - wrong-sign cycles, 200 ps step from lock
      - 0
      - 0
-     - not printed (unsettled lock run)
+     - 0
      - 0
      - schematic, bench loop
    * - largest spur below the reference (dBc)
      - at most -42 (own row)
-     - -69.4
-     - not printed (unsettled lock run)
-     - -79.8
+     - -76.64
+     - -77.91
+     - -85.05
      - schematic, bench loop
    * - whole-loop supply jitter, 20 mV at 10 MHz (ps p-p)
      - at most 3.0 (own row)
-     - 6.08
-     - 7.95
-     - 6.91
+     - 0.490
+     - 1.509
+     - 1.338
      - schematic, bench ripple
    * - model against transistors after a phase step (%)
      - at most 20
-     - 56.1
-     - not printed (unsettled lock run)
-     - 29.3
+     - 14.20
+     - 8.65
+     - 19.07
      - model and schematic, bench loop
    * - supply power in lock (mW)
      - at most 36, tt
-     - 21.28
-     - not judged
-     - not judged
+     - 21.710
+     - 19.697
+     - 24.188
      - schematic, bench loop
    * - failed checks of the logic bench
      - 0
@@ -283,9 +283,9 @@ Loop
      - 1.200, 1.203
      - 1.896, 1.898
    * - pump mismatch (%)
-     - -0.24
-     - -0.28
-     - -0.10
+     - -0.21
+     - -0.25
+     - -0.09
    * - R (kohm), C1 and C2 (pF)
      - 4.651, 46.51, 1.529
      - 5.535, 52.18, 1.716
@@ -299,8 +299,8 @@ Loop
      - 5.02
      - 4.65
    * - bandwidth at lock (MHz)
-     - 4.624
-     - 3.489
+     - 4.625
+     - 3.490
      - 5.447
    * - phase margin at lock (deg)
      - 61.6
@@ -341,13 +341,16 @@ The budget below lists the paths by which vdd moves the output edges at 10 MHz. 
      - 0.008 ps for 20 mV (buffer block testbench)
    * - oscillator, bias and buffer with vctrl held, 20 mV
      - 1.8 ps
-     - 0.83, 1.44, 1.24 ps at tt, slow and fast (bench dj, row supply_jitter)
+     - 0.94, 0.68, 0.84 ps at tt, slow and fast (bench dj, row supply_jitter)
    * - divider and its retiming, feedback edge against reference edge at the phase detector, 20 mV
      - 1.8 ps
-     - 1.01, 1.66, 1.12 ps at tt, slow and fast (bench dj, row feedback_supply_jitter); the paths alone move 0.35 to 0.61 ps/mV and differ by 0.016 to 0.022 ps/mV (block testbench with a fixed 4 GHz tank drive)
+     - 0.99, 1.55, 1.12 ps at tt, slow and fast (bench dj, row feedback_supply_jitter); the paths alone move 0.35 to 0.61 ps/mV and differ by 0.016 to 0.022 ps/mV (block testbench with a fixed 4 GHz tank drive)
+   * - pump current through its vdd/2 reference, filtered by 200 kohm and 5 pF (about 160 kHz)
+     - within the whole loop's 3.0 ps
+     - 7.38 ps equivalent phase unfiltered, 3.08 ps filtered (block testbench of detector, pump and filter at tt)
    * - whole loop, output edges, 20 mV
      - 3.0 ps
-     - 6.08, 7.95, 6.91 ps at tt, slow and fast (bench ripple, row loop_supply_jitter, not met)
+     - 0.49, 1.51, 1.34 ps at tt, slow and fast (bench ripple, row loop_supply_jitter)
 
 Plots
 -----
@@ -365,9 +368,8 @@ Known limitations
 
 The following are open and stand in ``signoff/pending``:
 
-* At slow the search's lock window reaches beyond the top of band 3, where Kvco falls to about 26 MHz/V and the bandwidth to about 0.97 MHz. The varactor's flatness at slow must be improved.
-* The whole loop moves its output edges by 6 to 8 ps peak-to-peak for 20 mV of supply ripple at 10 MHz, against 3 ps. The oscillator with vctrl held and the feedback path are each within their budgets, so the remainder enters through the pump and the filter.
-* The lock runs of bench loop start with a kick: the edge latch raises fb_clk about 1 ns into the run and the pump, enabled from the start in the bench, pulls vctrl to about 0 V before the first reference edge. At slow the run then fails the bench's settling test, so its loop rows print nothing there, and the model's agreement compares unlike starts. The bench must enable the pump as the controller does.
-* The model settles faster than the transistors after a phase step (56% at tt, 29% at fast). For errors under about 100 ps the transistor pump delivers well under its DC current.
+* At slow the search's lock window reaches beyond the top of band 3, where Kvco falls to about 26 MHz/V and the bandwidth to 0.97 MHz against 3 MHz. Three recorded attempts on the varactor's biases and units met the bandwidth at slow only by raising feedback_supply_jitter at slow to 3.1 to 3.5 ps against 1.8 ps, so the row stands as out of reach with that best figure (design notes, Bandwidth at the top of the slow corner's band).
+* The pump starts slowly from pump_en. While disabled its biases are pulled to the rails, and after enable the matching amplifier needs about 190 ns to bring them back, so the benches enable the pump from the start of each run.
+* The whole transistor lock run takes about 34 CPU-minutes a corner, over the 30 minutes past which the specification's two-run scheme serves. The whole run is kept at every corner and the two-run scheme is not built.
 * The band bank's off inner nodes carry more than 8% of a 10 MHz ripple, and vsw takes about 3 us to charge at enable.
 * The band bank is not drawn yet, the controller has not been through the OpenROAD flow, and the crossings outside CI have not been run.

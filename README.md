@@ -14,36 +14,36 @@ vco_bias: ibias --> tail gate vtg (RC to vss), vvar_a/b/c (RC to vdd), vsw (RC t
 
 ## Results
 
-Every figure below was printed by `signoff run signoff/tinmere.toml` in `.ci/run` on a clean clone of commit 1f9c041 (run of 2026-12-22). Transistor rows are simulated on the schematic with junction areas and estimated wire loads, model rows on the behavioural loop fitted at each corner to block runs on the same schematic. No figure comes from an extracted layout, because the band bank is not drawn yet. Every unmet or unbuilt row stands in `signoff/pending` with its reason. That run itself ended in SIGNOFF FAIL, because the rows of bench loop at slow, where the lock run fails its own settling test, were not yet in the pending list; they are listed now, with no other change to what is simulated. The lock runs start with a kick that the retimed divider brought (design notes, Start kick from the retimed divider), so the loop rows at tt and fast come from a start further from lock than the intended 300 ps. The datasheet (`doc/datasheet.rst`) gives the same rows with the loop's fitted parameters and the supply-pushing budget.
+Every figure below was printed by `signoff run signoff/tinmere.toml` in `.ci/run` on a clean clone of commit 0bf87e9 (run of 2026-12-22), which ended in SIGNOFF OPEN. Transistor rows are simulated on the schematic with junction areas and estimated wire loads, model rows on the behavioural loop fitted at each corner to block runs on the same schematic. No figure comes from an extracted layout, because the band bank is not drawn yet. Every row is met except the loop bandwidth at slow, which three recorded attempts show out of reach, and the three rows of the controller's OpenROAD flow, which is not built yet. Both stand in `signoff/pending` with the other parts not yet built. The datasheet (`doc/datasheet.rst`) gives the same rows with the loop's fitted parameters and the supply-pushing budget.
 
 | Row | Limit | tt | slow | fast | Source | Status |
 |---|---|---|---|---|---|---|
-| lowest band floor (GHz) | at most 3.90 | 3.607 | 3.435 | 3.806 | schematic, bench vco | met |
-| highest band ceiling (GHz) | at least 4.10 | 4.378 | 4.192 | 4.556 | schematic, bench vco | met |
+| lowest band floor (GHz) | at most 3.90 | 3.6075 | 3.4353 | 3.8057 | schematic, bench vco | met |
+| highest band ceiling (GHz) | at least 4.10 | 4.3780 | 4.1921 | 4.5563 | schematic, bench vco | met |
 | least overlap of adjacent bands (%) | at least 30 | 53.8 | 38.9 | 57.7 | schematic, bench vco | met |
 | divider miscounts over the band sweep | 0 | 0 | 0 | 0 | schematic, bench vco | met |
-| deterministic jitter, vctrl held, 20 mV at 10 MHz (ps p-p) | at most 3.0 | 0.83 | 1.44 | 1.24 | schematic, bench dj | met |
-| feedback against reference edge at the phase detector, 20 mV at 10 MHz (ps p-p) | at most 1.8 (own row) | 1.01 | 1.66 | 1.12 | schematic, bench dj | met |
-| static phase error, worst end of the control range (ps) | -150 to 150 | 41.4 | 45.0 | 37.1 | schematic, bench pfdcp | met |
-| static phase error with mismatch, mean minus and plus 3 sigma (ps) | -150 to 150 | 12.5 to 72.6 | not judged | not judged | schematic, bench pfdcp, 20 samples at tt | met |
-| lock window of the phase detector (ns) | 1.5 to 3 (own row) | 2.09 | 2.81 | 1.61 | schematic, bench pfdcp | met |
-| loop bandwidth, lock point and window ends (MHz) | 3 to 6 | 4.13 to 5.05 | 0.97 to 4.33 | 5.13 to 5.45 | model, bench model | missed at slow, pending |
-| phase margin, least of the three points (deg) | at least 55 | 60.6 | 55.4 | 60.6 | model, bench model | met |
-| random jitter, 10 kHz to 62.5 MHz, estimate (ps rms) | at most 1.5 | 0.552 | 0.623 | 0.498 | model and noise budget, bench model | met |
-| reference spur (dBc) | at most -42 | -70.9 | -71.6 | -69.2 | model, bench model | met |
-| cold start to lock (us) | 20, stretch | 21.58 | 22.26 | 21.35 | model with the controller, bench model | missed, stretch |
-| lock error, last 16 cycles (ps) | at most 150 | 26.46 | not printed (unsettled lock run) | 20.22 | schematic, bench loop | met at tt and fast, pending at slow |
-| lock wander, last 16 cycles (ps) | at most 10 | 0.37 | not printed (unsettled lock run) | 0.03 | schematic, bench loop | met at tt and fast, pending at slow |
-| feedback miscounts in ten cycles from lock | 0 | 0 | not printed (unsettled lock run) | 0 | schematic, bench loop | met at tt and fast, pending at slow |
-| wrong-sign cycles, 200 ps step from lock | 0 | 0 | not printed (unsettled lock run) | 0 | schematic, bench loop | met at tt and fast, pending at slow |
-| largest spur below the reference (dBc) | at most -42 (own row) | -69.4 | not printed (unsettled lock run) | -79.8 | schematic, bench loop | met at tt and fast, pending at slow |
-| whole-loop supply jitter, 20 mV at 10 MHz (ps p-p) | at most 3.0 (own row) | 6.08 | 7.95 | 6.91 | schematic, bench ripple | missed, pending |
-| model against transistors after a phase step (%) | at most 20 | 56.1 | not printed (unsettled lock run) | 29.3 | model and schematic, bench loop | missed, pending |
-| supply power in lock (mW) | at most 36, tt | 21.28 | not judged | not judged | schematic, bench loop | met |
+| deterministic jitter, vctrl held, 20 mV at 10 MHz (ps p-p) | at most 3.0 | 0.935 | 0.680 | 0.840 | schematic, bench dj | met |
+| feedback against reference edge at the phase detector, 20 mV at 10 MHz (ps p-p) | at most 1.8 (own row) | 0.986 | 1.552 | 1.120 | schematic, bench dj | met |
+| static phase error, worst end of the control range (ps) | -150 to 150 | 45.49 | 49.95 | 40.69 | schematic, bench pfdcp | met |
+| lock window of the phase detector (ns) | 1.5 to 3 (own row) | 2.089 to 2.111 | 2.808 to 2.835 | 1.606 to 1.627 | schematic, bench pfdcp | met |
+| loop bandwidth, lock point and window ends (MHz) | 3 to 6 | 4.134 to 5.049 | 0.968 to 4.326 | 5.128 to 5.447 | model, bench model | missed at slow, out of reach after three attempts, pending |
+| phase margin, least of the three points (deg) | at least 55 | 60.64 | 55.39 | 60.64 | model, bench model | met |
+| random jitter, 10 kHz to 62.5 MHz, estimate (ps rms) | at most 1.5 | 0.5518 | 0.6230 | 0.4979 | model and noise budget, bench model | met |
+| reference spur (dBc) | at most -42 | -72.67 | -71.39 | -73.44 | model, bench model | met |
+| cold start to lock (us) | 20, stretch | 17.00 | 17.00 | 17.35 | model with the controller, bench model | met |
+| lock error, last 16 cycles (ps) | at most 150 | 24.94 | 28.17 | 18.92 | schematic, bench loop | met |
+| lock wander, last 16 cycles (ps) | at most 10 | 0.11 | 0.47 | 0.02 | schematic, bench loop | met |
+| feedback miscounts in ten cycles from lock | 0 | 0 | 0 | 0 | schematic, bench loop | met |
+| wrong-sign cycles, 200 ps step from lock | 0 | 0 | 0 | 0 | schematic, bench loop | met |
+| largest spur below the reference (dBc) | at most -42 (own row) | -76.64 | -77.91 | -85.05 | schematic, bench loop | met |
+| whole-loop supply jitter, 20 mV at 10 MHz (ps p-p) | at most 3.0 (own row) | 0.490 | 1.509 | 1.338 | schematic, bench ripple | met |
+| model against transistors after a phase step (%) | at most 20 | 14.20 | 8.65 | 19.07 | model and schematic, bench loop | met |
+| supply power in lock (mW) | at most 36, tt | 21.710 | 19.697 | 24.188 | schematic, bench loop | met |
+| static phase error with mismatch, mean minus and plus 3 sigma (ps) | -150 to 150 | 23.7 to 68.0 | not judged | not judged | schematic, bench pfdcp, 20 samples at tt | met |
 | failed checks of the logic bench | 0 | 0 | not judged | not judged | RTL, bench logic | met |
 | controller outputs unknown after reset | 0 | 0 | not judged | not judged | RTL, bench logic | met |
 
-The two plots below are drawn by `scripts/plots.tcl` from the tt runs of benches vco and loop in that same signoff run. The lock transient shows the start kick in its first cycles.
+The bandwidth at slow is judged at the search window's high end, which lies beyond band 3's reach, so it is taken at the top of the control range where Kvco falls to about 26 MHz/V. The two plots below are drawn by `scripts/plots.tcl` from the tt runs of benches vco and loop in that same signoff run.
 
 ![Band ends at tt](doc/tuning_tt.png)
 
