@@ -263,7 +263,7 @@ Bandwidth and phase margin are judged at the lock point and at both ends of the 
 Loop
 ----
 
-.. list-table:: Fitted loop at the lock point (bench model)
+.. list-table:: Fitted loop at the lock point (bench model, signoff run of commit 0bf87e9)
    :header-rows: 1
 
    * - Parameter
@@ -341,16 +341,16 @@ The budget below lists the paths by which vdd moves the output edges at 10 MHz. 
      - 0.008 ps for 20 mV (buffer block testbench)
    * - oscillator, bias and buffer with vctrl held, 20 mV
      - 1.8 ps
-     - 0.94, 0.68, 0.84 ps at tt, slow and fast (bench dj, row supply_jitter)
+     - 0.94, 0.68, 0.84 ps at tt, slow and fast (bench dj, row supply_jitter, signoff run of commit 0bf87e9)
    * - divider and its retiming, feedback edge against reference edge at the phase detector, 20 mV
      - 1.8 ps
-     - 0.99, 1.55, 1.12 ps at tt, slow and fast (bench dj, row feedback_supply_jitter); the paths alone move 0.35 to 0.61 ps/mV and differ by 0.016 to 0.022 ps/mV (block testbench with a fixed 4 GHz tank drive)
+     - 0.99, 1.55, 1.12 ps at tt, slow and fast (bench dj, row feedback_supply_jitter, signoff run of commit 0bf87e9); the paths alone move 0.35 to 0.61 ps/mV and differ by 0.016 to 0.022 ps/mV (block testbench with a fixed 4 GHz tank drive)
    * - pump current through its vdd/2 reference, filtered by 200 kohm and 5 pF (about 160 kHz)
      - within the whole loop's 3.0 ps
-     - 7.38 ps equivalent phase unfiltered, 3.08 ps filtered (block testbench of detector, pump and filter at tt)
+     - 7.38 ps equivalent phase unfiltered, 3.08 ps filtered (block testbench of detector, pump and filter at tt, design notes, Supply ripple in the closed loop)
    * - whole loop, output edges, 20 mV
      - 3.0 ps
-     - 0.49, 1.51, 1.34 ps at tt, slow and fast (bench ripple, row loop_supply_jitter)
+     - 0.49, 1.51, 1.34 ps at tt, slow and fast (bench ripple, row loop_supply_jitter, signoff run of commit 0bf87e9)
 
 Plots
 -----
