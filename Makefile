@@ -8,7 +8,7 @@ cells := $(patsubst cells/%.sch,%,$(wildcard cells/*.sch))
 netlists := $(patsubst %,build/cells/%.spice,$(cells))
 models := $(patsubst model/%.va,build/model/%.osdi,$(wildcard model/*.va))
 
-.PHONY: all netlists model unit model-unit test loop logic plots clean
+.PHONY: all netlists model unit model-unit test loop logic paths-mismatch-slow plots clean
 
 all: netlists model
 
@@ -44,6 +44,10 @@ test: all unit
 
 loop: all
 	signoff sim $(CONFIG) loop --corner tt
+
+# a long run outside CI, two samples at a time
+paths-mismatch-slow: all
+	signoff sim $(CONFIG) paths --corner slow --samples 20 -j 2 --out build/signoff/paths-mismatch-slow
 
 logic:
 	verilator --lint-only -Wall rtl/tinmere_ctrl.sv

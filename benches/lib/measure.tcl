@@ -656,3 +656,71 @@ proc measure::shift_pp {calm moved start limit} {
     }
     return [tie_pp $shifts]
 }
+
+# each edge's offset from a grid of the given period, taken on the side of the
+# first edge so that offsets near a grid line do not wrap
+proc measure::grid_offsets {edges period} {
+    if {$period <= 0} {
+        error "measure: grid period must be positive, not $period"
+    }
+    if {[llength $edges] == 0} {
+        error "measure: grid_offsets has no edges"
+    }
+    set first [lindex $edges 0]
+    set offsets {}
+    foreach edge $edges {
+        lappend offsets [expr {$edge - $period * round(($edge - $first) / $period)}]
+    }
+    return $offsets
+}
+
+# intervals between successive edges that are off the period by more than the
+# tolerance, as a miscounting divider leaves them
+proc measure::off_period {edges period tolerance} {
+    if {[llength $edges] < 2} {
+        error "measure: off_period needs two edges or more, got [llength $edges]"
+    }
+    set count 0
+    foreach previous [lrange $edges 0 end-1] edge [lrange $edges 1 end] {
+        if {abs($edge - $previous - $period) > $tolerance} {
+            incr count
+        }
+    }
+    return $count
+}
+
+# change of an edge's delay per volt of supply between a window at one supply
+# level and a window at another. Windows are {start stop}. The edges of each
+# window must agree within spread, to show that the delay had settled.
+proc measure::step_sensitivity {edges period times supply low high spread} {
+    set means {}
+    set levels {}
+    foreach window [list $low $high] {
+        lassign $window start stop
+        set kept {}
+        foreach edge $edges {
+            if {$edge >= $start && $edge <= $stop} {
+                lappend kept $edge
+            }
+        }
+        if {[llength $kept] < 2} {
+            error "measure: [llength $kept] edges between $start and $stop s, two or more needed"
+        }
+        set offsets [grid_offsets $kept $period]
+        if {[peak_to_peak $offsets] > $spread} {
+            error "measure: edges between $start and $stop s spread by [peak_to_peak $offsets] s, more than $spread s"
+        }
+        lappend means [mean $offsets]
+        lappend levels [window_mean $times $supply $start $stop]
+    }
+    lassign $means before after
+    lassign $levels level_before level_after
+    # the two windows may not sit on the same side of a grid line
+    set shift [expr {$after - $before}]
+    set shift [expr {$shift - $period * round($shift / $period)}]
+    set change [expr {$level_after - $level_before}]
+    if {abs($change) < 1e-3} {
+        error "measure: the supply moved by $change V between the windows, less than 1 mV"
+    }
+    return [expr {$shift / $change}]
+}
