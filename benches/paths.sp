@@ -1,6 +1,9 @@
 paths bench: feedback and reference edge delays at the phase detector against a 20 mV supply step
 .include ../spice/divider.spice
 .option num_threads=1 method=trap
+
+* the tank amplitude of tt at every corner. ref_delay brings the reference
+* edge to the phase detector with the feedback edge, as in lock.
 .param swing=0.37 ref_delay=7.69n step_at=27n
 
 * die supply, 10 mV below the corner's level and then 10 mV above it
@@ -30,7 +33,7 @@ xpfd ref_pfd fb_clk up upb dn dnb wide vdd vss pfd
 * the pump's switches and the synchroniser's first stage load the phase detector
 ven en 0 {vdd}
 xpump up upb dn dnb en vss vss vmid vctrl vdd vss charge_pump
-vctrl vctrl 0 {vdd/2}
+vhold vctrl 0 {vdd/2}
 rmid_top vdd vmid 20k
 rmid_bottom vmid vss 20k
 cmid vmid vss 1p

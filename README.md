@@ -65,6 +65,7 @@ which installs what it needs and calls `make test`. The tests of the measurement
 | `make unit` | runs the tests of the measurement code (tcltest) and of the noise budget (Python unittest) |
 | `make test` | builds, runs the tests, then `signoff run signoff/tinmere.toml` whole and prints `signoff/pending` |
 | `make loop` | runs the transistor loop bench at the typical corner |
+| `make paths-mismatch-slow` | runs bench paths with 20 mismatch samples at the slow corner, a long run outside CI (about 16 minutes on two cores) |
 | `make logic` | lints and synthesises the controller, then runs its self-checking bench |
 | `make plots` | redraws `doc/tuning_tt.png` and `doc/lock_tt.png` with `scripts/plots.tcl` from the tt runs that `make test` leaves (needs gnuplot; `RUNS=folder` names another run) |
 
