@@ -39,9 +39,11 @@ foreach path {fb ref} wave [list $feedback $reference] {
     }
 }
 
-set lead [measure::mean [measure::grid_offsets [measure::after $edges(fb) [lindex $low 0]] $period]]
-set lag [measure::mean [measure::grid_offsets [measure::after $edges(ref) [lindex $low 0]] $period]]
-set offset [expr {$lead - $lag}]
+# how far the edges lie apart, as the phase detector sees them
+foreach path {fb ref} {
+    set mean($path) [measure::mean [measure::grid_offsets [measure::after $edges($path) [lindex $low 0]] $period]]
+}
+set offset [expr {$mean(fb) - $mean(ref)}]
 set offset [expr {$offset - $period * round($offset / $period)}]
 puts [format "paths_post: feedback edge %.1f ps after the reference edge at the phase detector" [expr {$offset * 1e12}]]
 

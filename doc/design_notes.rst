@@ -130,6 +130,38 @@ Clock delay line moved less at tank rate
 Resynced data at the latch's closing at slow
    With eight equal stages the resynced data reached the enable latch 73 ps before it closed at slow and passed only in the next opening. Ten stages move the data to just before the delayed clock edge at every corner, where the latch is already shut.
 
+Path match left to cancellation
+   Each path moves about 0.5 ps/mV and the two differ by about 5% of that, so local mismatch could undo the feedback edge's supply rejection where no nominal bench would see it. Bench paths holds the match in CI. It contains the divider with its retiming and edge latch, the reference path and the phase detector, which is loaded by the enabled pump (vctrl held at vdd/2) and by the synchroniser's first stage. The tank drive is 0.37 V peak a side at 4 GHz, the amplitude that bench vco reads at tt, through 160 ohm a side (half the tank's parallel resistance) with its common mode on vdd. ref_clk comes from a quiet 125 MHz source through 50 ohm with 70 ps edges, placed so that the two edges reach the phase detector within 25 ps of each other at every corner, as in lock. In one 42 ns run vdd steps from 10 mV below the corner's level to 10 mV above it, and the change of each edge's delay at the phase detector is read from the two edges before the step and the two after it. Rows path_match (every corner) and path_match_mismatch (20 samples at tt, three sigma about the mean) hold the feedback path's change less the reference path's within 0.045 ps/mV, which is the 1.8 ps of feedback_supply_jitter for 20 mV peak.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Bench paths (ps/mV)
+        - tt
+        - slow
+        - fast
+      * - feedback path
+        - -0.4928
+        - -0.5926
+        - -0.3578
+      * - reference path
+        - -0.4692
+        - -0.6136
+        - -0.3295
+      * - feedback less reference
+        - -0.0237
+        - +0.0210
+        - -0.0282
+
+   The table is from ``signoff sim signoff/tinmere.toml paths --samples 0`` at each corner on commit c27a216. Over 20 mismatch samples at tt (``--samples 20`` on the same commit) the difference has a mean of -0.0232 ps/mV and a sigma of 0.0068 ps/mV, so the mean less three sigma is -0.0437 against -0.045 and the row is met with 0.0013 ps/mV to spare. The feedback path spreads more than the reference path (sigma 0.0053 against 0.0032 ps/mV), because div_input is in it alone. SLOWMISMATCH
+
+   No cell was changed, because every row is met. The thin margin at tt means that a change to div_input, div_retime, edge_latch or ref_input must be checked against the mismatch row, and the first step there is to lower each path's own sensitivity, of which the edge latch's ten-stage clock delay carries about 0.2 ps/mV at tt.
+
+   The feedback path also depends on the drive's amplitude, through the slope of the tank's crossing at div_input. At 0.5 V a side the difference read -0.016 ps/mV at tt against -0.023 at 0.37 V, while the reference path stayed within 0.001 ps/mV (plain ngspice runs of the bench's deck at a 1 ps step). The bench drives every corner at the tt amplitude.
+
+Paths bench too slow for 20 samples
+   The first version of the bench ran 104 ns at a 1 ps step and took 5.9 CPU-minutes at tt, too long for a row of 20 samples. The edges settle within one reference period of the step (the first edge after it lies within 0.2 fs of the later ones), so the run was cut to 42 ns with two edges in each window and the time step raised to 2 ps. Over the same 50 ns at tt the 2 ps step gave -0.0237 ps/mV against -0.0233 at 1 ps (plain ngspice runs of the bench's deck). A run now takes about 80 s of CPU time.
+
 Phase detector, pump and filter
 -------------------------------
 
