@@ -153,9 +153,9 @@ Path match left to cancellation
         - +0.0210
         - -0.0282
 
-   The table is from ``signoff sim signoff/tinmere.toml paths --samples 0`` at each corner on commit c27a216. Over 20 mismatch samples at tt (``--samples 20`` on the same commit) the difference has a mean of -0.0232 ps/mV and a sigma of 0.0068 ps/mV, so the mean less three sigma is -0.0437 against -0.045 and the row is met with 0.0013 ps/mV to spare. The feedback path spreads more than the reference path (sigma 0.0053 against 0.0032 ps/mV), because div_input is in it alone. SLOWMISMATCH
+   The table is from ``signoff sim signoff/tinmere.toml paths --samples 0`` at each corner on commit c27a216. Over 20 mismatch samples at tt (``--samples 20`` on the same commit) the difference has a mean of -0.0232 ps/mV and a sigma of 0.0068 ps/mV, so the mean less three sigma is -0.0437 against -0.045 and the row is met with 0.0013 ps/mV to spare. The feedback path spreads more than the reference path (sigma 0.0053 against 0.0032 ps/mV), because div_input is in it alone. The 20 samples at slow (``make paths-mismatch-slow`` on commit c27a216, a long run outside CI) miss. There the difference has a mean of +0.0236 ps/mV and a sigma of 0.0140 ps/mV, so the mean plus three sigma is +0.0657 against +0.045, and one sample (+0.0551) lies outside the limit by itself. The feedback path spreads by 0.0123 ps/mV at slow and the reference path by 0.0046, so nearly all of the spread lies in the parts that the feedback path has alone. The two extreme samples at slow were rerun in plain ngspice from their signoff decks with the edge latch's nodes probed. In both, the enable settles 97 to 108 ps before the gate fires, so the resynced data is not the cause. The tank drive to the gate's delayed clock moved by 7.2 ps for the 20 mV in the sample at +0.0551 and by 8.5 ps in the sample at +0.0052, so the spread lies in the timed clock path (div_input and the delay line). How it divides between the two was not resolved.
 
-   No cell was changed, because every row is met. The thin margin at tt means that a change to div_input, div_retime, edge_latch or ref_input must be checked against the mismatch row, and the first step there is to lower each path's own sensitivity, of which the edge latch's ten-stage clock delay carries about 0.2 ps/mV at tt.
+   No cell was changed, because every row of CI is met, and the miss at slow stands in the pending list. The fix is to lower each path's own sensitivity rather than trim the match, because the spread grows with it. The edge latch's ten-stage clock delay carries about 0.2 ps/mV of each path at tt. The thin margin at tt also means that any change to div_input, div2_tspc, div16, div_retime, edge_latch or ref_input must be checked against the mismatch row.
 
    The feedback path also depends on the drive's amplitude, through the slope of the tank's crossing at div_input. At 0.5 V a side the difference read -0.016 ps/mV at tt against -0.023 at 0.37 V, while the reference path stayed within 0.001 ps/mV (plain ngspice runs of the bench's deck at a 1 ps step). The bench drives every corner at the tt amplitude.
 
