@@ -382,6 +382,62 @@ proc blocks::pump {vctrl} {
     return $result
 }
 
+# pump enabled 2 ns after a reference edge with vctrl held at the lock point,
+# fb 400 ps late and then early; the pump has its own enable node because en
+# also starts the bias cell that gives vmid
+proc blocks::pump_enable {vctrl} {
+    variable vdd
+    variable ref_period
+    variable pump_edge
+    set enable_at 12e-9
+    set stop 105e-9
+    set first 1e-9
+    set runs {}
+    foreach shift {400e-12 -400e-12} name {up dn} {
+        set text [string map {"xpump up upb dn dnb en " "xpump up upb dn dnb pump_en "} \
+            [pump_head "tinmere pump enabled late, $name side"]]
+        append text "vpump_en pump_en_source 0 pwl(0 0 [bench::volts $enable_at] 0 [bench::volts [expr {$enable_at + $pump_edge}]] {vdd})\n"
+        append text "rpump_en pump_en_source pump_en 1k\n"
+        append text [clocks 2e-9 [expr {2e-9 + $shift}] $ref_period]
+        append text "xfilter vctrl preset vmid vdd vss loop_filter\n"
+        append text "vhold vctrl 0 [bench::volts $vctrl]\n"
+        append text [control "tran 20p [bench::volts $stop]" "v(pump_en) i(vhold)" "v(pump_en) i(vhold)"]
+        lappend runs enable_$name $text $stop
+    }
+
+    # charge of each cycle from 1 ns before its reference edge
+    set count [expr {int(($stop - $first) / $ref_period)}]
+    set delays {}
+    foreach table [simulate_batches $runs 3] sign {1 -1} name {up dn} {
+        lassign $table times level current
+        set rise [measure::crossings $times $level [expr {$vdd / 2}] rise]
+        if {[llength $rise] != 1} {
+            bench::fail "pump_en crossed mid-rail [llength $rise] times in the $name enable run"
+        }
+        set charges [lrepeat $count 0.0]
+        foreach t0 [lrange $times 0 end-1] t1 [lrange $times 1 end] i0 [lrange $current 0 end-1] i1 [lrange $current 1 end] {
+            set bin [expr {int(floor((0.5 * ($t0 + $t1) - $first) / $ref_period))}]
+            if {$bin < 0 || $bin >= $count} continue
+            lset charges $bin [expr {[lindex $charges $bin] + 0.5 * ($i0 + $i1) * ($t1 - $t0)}]
+        }
+        set starts {}
+        for {set index 0} {$index < $count} {incr index} {
+            lappend starts [expr {$first + $index * $ref_period}]
+        }
+        if {$sign * [lindex $charges end] <= 0} {
+            bench::fail "net charge [lindex $charges end] C has the wrong sign in the $name enable run"
+        }
+        if {[catch {measure::enable_time [lindex $rise 0] $starts $charges 0.03} delay]} {
+            bench::fail "$name enable run: $delay"
+        }
+        lappend delays $delay
+    }
+    set delay [measure::worst $delays]
+    bench::note [format "pump enable: within 3%% of its settled charge %.1f ns after pump_en (up %.1f ns, dn %.1f ns)" \
+        [expr {$delay * 1e9}] [expr {[lindex $delays 0] * 1e9}] [expr {[lindex $delays 1] * 1e9}]]
+    return $delay
+}
+
 # admittance of loop_filter from vctrl to the supplies; C1 + C2 at 1 kHz,
 # C2 at 1 GHz, then R and C1 from 1/(Y - jwC2) = R + 1/(jwC1) at the zero
 proc blocks::filter {vctrl} {
@@ -509,6 +565,7 @@ proc blocks::measure {} {
     }
 
     set pump [pump $vctrl]
+    dict set pump pump_enable [pump_enable $vctrl]
     set filter [filter $vctrl]
     set divider [divider_delay $band $vctrl]
     set ripple [ripple $vctrl [dict get $pump static]]

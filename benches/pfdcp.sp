@@ -1,6 +1,6 @@
 * pfd, charge pump and loop filter: static phase error at both ends of the control range, lock window
 .option num_threads=1 method=trap
-.param shift=0 upper=0 ref_delay=0 fb_delay=0
+.param shift=0 upper=0 ref_delay=0 fb_delay=0 enabled=1 enable_at=12n
 .param step=80p period=8n edge=80p
 
 * supplies and references
@@ -21,7 +21,8 @@ rrefclk refsource ref 1k
 rfbclk fbsource fb 1k
 
 * controls
-ven en 0 {vdd}
+ven en_source 0 pwl(0 {enabled*vdd} {enable_at} {enabled*vdd} {enable_at+edge} {vdd})
+ren en_source en 1k
 vtrim0 trim0 0 {vdd}
 vtrim1 trim1 0 0
 vpreset preset 0 0
@@ -44,6 +45,8 @@ echo > charge.dat
 echo > current.dat
 echo > aligned.dat
 echo > window.dat
+echo > enable.dat
+echo > cycles.dat
 
 * charge per reference cycle in the fifth cycle, fb at -1, 0 and +1 steps
 foreach end 0 1
@@ -116,6 +119,28 @@ foreach sign 1 -1
 end
 alterparam ref_delay = 0
 alterparam fb_delay = 0
+
+* pump enabled 2 ns after a reference edge, fb 400 ps late and then early, vctrl mid-range;
+* each cycle's charge is taken from 1 ns before its reference edge
+alterparam upper = 0.5
+alterparam enabled = 0
+foreach shift 5 -5
+  alterparam shift = $shift
+  reset
+  tran 20p 105n
+  let half = v(vdd)[0] / 2
+  meas tran enable_rise when v(en)=$&half rise=1
+  echo $shift $&enable_rise >> enable.dat
+  let cycle = 0
+  while cycle < 13
+    let from = 1e-9 + 8e-9 * cycle
+    let to = from + 8e-9
+    meas tran cycle_charge integ i(vhold) from=$&from to=$&to
+    echo $shift $&from $&cycle_charge >> cycles.dat
+    let cycle = cycle + 1
+  end
+end
+alterparam enabled = 1
 
 * up and dn currents, settled in a single edge that the other clock never answers
 alterparam shift = 0

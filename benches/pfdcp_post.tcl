@@ -37,8 +37,12 @@ lassign [rows charge.dat 4] charge_end charge_level charge_shift charge
 lassign [rows current.dat 4] current_end current_level current_sign current
 lassign [rows aligned.dat 3] aligned_end overlap nominal
 lassign [rows window.dat 5] window_sign window_offset window_level window_up window_dn
-if {[llength $charge] != 6 || [llength $current] != 4 || [llength $overlap] != 2 || [llength $window_level] != 24} {
-    fail "short results: [llength $charge] charges, [llength $current] currents, [llength $overlap] overlaps, [llength $window_level] window runs"
+lassign [rows enable.dat 2] enable_shift enable_rise
+lassign [rows cycles.dat 3] cycle_shift cycle_start cycle_charge
+if {[llength $charge] != 6 || [llength $current] != 4 || [llength $overlap] != 2 || [llength $window_level] != 24
+        || [llength $enable_rise] != 2 || [llength $cycle_charge] != 26} {
+    fail "short results: [llength $charge] charges, [llength $current] currents, [llength $overlap] overlaps,\
+        [llength $window_level] window runs, [llength $enable_rise] enable runs, [llength $cycle_charge] enable cycles"
 }
 
 # zero of the net charge against the fb offset
@@ -94,6 +98,32 @@ foreach end {0 1} name {low high} {
     dict set figures overlap_${name}_ps [expr {$both * 1e12}]
 }
 dict set figures spe_ps [measure::worst $results]
+
+# pump enabled 12 ns in, fb late (up) and then early (dn); the charge must
+# settle to the sign of its side
+set delays {}
+foreach shift {5 -5} sign {1 -1} {
+    set rise [pick $enable_shift [lrepeat 2 0] $enable_rise $shift 0]
+    if {$rise < 12e-9 || $rise > 13e-9} {
+        fail "pump_en crossed mid-rail at $rise s, expected just after 12 ns"
+    }
+    set starts {}
+    set charges {}
+    foreach side $cycle_shift start $cycle_start value $cycle_charge {
+        if {$side == $shift} {
+            lappend starts $start
+            lappend charges $value
+        }
+    }
+    if {$sign * [lindex $charges end] <= 0} {
+        fail "net charge [lindex $charges end] C has the wrong sign with fb shifted $shift steps"
+    }
+    if {[catch {measure::enable_time $rise $starts $charges 0.03} delay]} {
+        fail "enable with fb shifted $shift steps: $delay"
+    }
+    lappend delays $delay
+}
+dict set figures enable_ns [expr {[measure::worst $delays] * 1e9}]
 
 dict for {name value} $figures {
     puts [format "%s = %.4g" $name $value]

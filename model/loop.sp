@@ -18,7 +18,7 @@ nvco vctrl b0 b1 b2 b3 fb excess vco
 * filter and pump
 nfilter vctrl c1_top preset vmid vdd filter
 .model filter loop_filter_model r={r} c1={c1} c2={c2} threshold={vdd/2}
-npump up dn pump_en trim0 trim1 vctrl vdd 0 pump
+npump up dn pump_on trim0 trim1 vctrl vdd 0 pump
 .model pump charge_pump_model i_up={i_up} i_dn={i_dn} threshold={vdd/2}
 + level0={pump_level0} level1={pump_level1} level2={pump_level2} level3={pump_level3} level4={pump_level4}
 + level5={pump_level5} level6={pump_level6} level7={pump_level7} level8={pump_level8} level9={pump_level9}
@@ -27,6 +27,14 @@ npump up dn pump_en trim0 trim1 vctrl vdd 0 pump
 + dn_share0={dn_share0} dn_share1={dn_share1} dn_share2={dn_share2} dn_share3={dn_share3} dn_share4={dn_share4}
 + dn_share5={dn_share5} dn_share6={dn_share6} dn_share7={dn_share7} dn_share8={dn_share8} dn_share9={dn_share9}
 vmid vmid 0 {vmid}
+
+* the pump delivers its charge the measured enable time after pump_en rises
+apump_enable [pump_en] [pump_en_d] enable_in
+.model enable_in adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1e-12 fall_delay=1e-12)
+apump_enable_delay pump_en_d pump_on_d enable_delay
+.model enable_delay d_buffer(rise_delay={pump_enable-2e-12} fall_delay=1e-12)
+apump_on [pump_on_d] [pump_on] enable_out
+.model enable_out dac_bridge(out_low=0 out_high={vdd} t_rise=1e-12 t_fall=1e-12)
 
 * clocks into the event domain; the divider's delay follows the divided phase
 aclocks [ref fb] [ref_d fb_phase] clock_in

@@ -16,7 +16,7 @@ set fit_text [join [list \
     "inductance 1.2e-9" "vdd 1.8" "vmid 0.9" "fref 125e6" "divide 32" "centre 7" \
     "r 4651" "c1 46.5e-12" "c2 1.53e-12" "i_up 1.5e-3" "i_dn 1.5e-3" \
     "up_delay 260e-12" "dn_delay 240e-12" "overlap 300e-12" "divider_delay 560e-12" \
-    "cubic_low 0.4" "cubic_high 1.4" \
+    "cubic_low 0.4" "cubic_high 1.4" "pump_enable 5e-9" \
     "below [tank 4.05e9] 0 0 0" "fitted [tank 4.0e9] 0 0 0" "above [tank 3.95e9] 0 0 0" \
     "outside 0 0.2 1.6 1.8" "below_outside [lrepeat 4 [tank 4.05e9]]" \
     "fitted_outside [lrepeat 4 [tank 4.0e9]]" "above_outside [lrepeat 4 [tank 3.95e9]]" \

@@ -339,4 +339,73 @@ test relative_shifts-pp {peak to peak of the difference removes a common shift} 
     near [measure::peak_to_peak $relative] 0.0 1e-18
 } -result 1
 
+# enable time
+proc enable_cycles {charges} {
+    set starts {}
+    set index 0
+    foreach charge $charges {
+        lappend starts [expr {1e-9 + 8e-9 * $index}]
+        incr index
+    }
+    return $starts
+}
+
+test enable_time-known {settled from the cycle after the last one outside 3%} -body {
+    set charges {0 0 300e-15 550e-15 590e-15 600e-15 600e-15 600e-15 600e-15 600e-15}
+    set delay [measure::enable_time 12e-9 [enable_cycles $charges] $charges 0.03]
+    near $delay 21e-9 1e-15
+} -result 1
+
+test enable_time-dn {a negative charge settles the same way} -body {
+    set charges {0 0 -300e-15 -550e-15 -590e-15 -600e-15 -600e-15 -600e-15 -600e-15 -600e-15}
+    set delay [measure::enable_time 12e-9 [enable_cycles $charges] $charges 0.03]
+    near $delay 21e-9 1e-15
+} -result 1
+
+test enable_time-at-once {a pump settled in its first cycle gives the wait for that cycle} -body {
+    set charges {0 0 600e-15 600e-15 600e-15 600e-15 600e-15}
+    set delay [measure::enable_time 12e-9 [enable_cycles $charges] $charges 0.03]
+    near $delay 5e-9 1e-15
+} -result 1
+
+test enable_time-before {cycles before the enable edge are not judged} -body {
+    set charges {900e-15 -400e-15 600e-15 600e-15 600e-15 600e-15 600e-15}
+    set delay [measure::enable_time 12e-9 [enable_cycles $charges] $charges 0.03]
+    near $delay 5e-9 1e-15
+} -result 1
+
+test enable_time-late-dip {a cycle outside the band after settling restarts the count} -body {
+    set charges {0 0 600e-15 600e-15 560e-15 600e-15 600e-15 600e-15 600e-15 600e-15}
+    set delay [measure::enable_time 12e-9 [enable_cycles $charges] $charges 0.03]
+    near $delay 29e-9 1e-15
+} -result 1
+
+test enable_time-unsettled {a charge still rising at the end fails} -body {
+    set charges {0 0 100e-15 200e-15 300e-15 400e-15 500e-15 600e-15}
+    measure::enable_time 12e-9 [enable_cycles $charges] $charges 0.03
+} -returnCodes error -match glob -result {*still moves at the end of the run*}
+
+test enable_time-dead {a pump that delivers nothing fails} -body {
+    set charges {0 0 0 0 0 0 0 0}
+    measure::enable_time 12e-9 [enable_cycles $charges] $charges 0.03
+} -returnCodes error -result {measure: no settled charge after the enable edge}
+
+test enable_time-short {too few cycles after the edge fails} -body {
+    set charges {0 0 600e-15 600e-15 600e-15}
+    measure::enable_time 12e-9 [enable_cycles $charges] $charges 0.03
+} -returnCodes error -match glob -result {*only 3 cycles after the enable edge*}
+
+test enable_time-garbled {a word among the charges fails} -body {
+    set charges {0 0 600e-15 oops 600e-15 600e-15 600e-15 600e-15}
+    measure::enable_time 12e-9 [enable_cycles $charges] $charges 0.03
+} -returnCodes error -match glob -result {*is not a number}
+
+test enable_time-lengths {a charge missing for a cycle fails} -body {
+    measure::enable_time 12e-9 {1e-9 9e-9} {0} 0.03
+} -returnCodes error -result {measure: enable_time needs one charge for each cycle}
+
+test enable_time-worst {the later side is the worst in either order} -body {
+    list [measure::worst {5e-9 21e-9}] [measure::worst {21e-9 5e-9}]
+} -result {21e-9 21e-9}
+
 cleanupTests

@@ -294,7 +294,7 @@ test controller-garbled {a port that cannot be read fails} -body {
 test controller-outputs {a controller without a lock output fails} -body {
     model::coldstart_deck {inductance 1.2e-9 vdd 1.8 vmid 0.9 fref 125e6 divide 32 centre 7 r 4651 c1 46.5e-12 c2 1.53e-12
         i_up 1.5e-3 i_dn 1.5e-3 up_delay 260e-12 dn_delay 240e-12 overlap 300e-12 divider_delay 0.9e-9
-        below {1.30e-12 0 0 0} fitted {1.33e-12 0 0 0} above {1.36e-12 0 0 0} cubic_low 0.4 cubic_high 1.4
+        below {1.30e-12 0 0 0} fitted {1.33e-12 0 0 0} above {1.36e-12 0 0 0} cubic_low 0.4 cubic_high 1.4 pump_enable 5e-9
         outside {0 0.2 1.6 1.8} below_outside {1.31e-12 1.31e-12 1.29e-12 1.29e-12}
         fitted_outside {1.34e-12 1.34e-12 1.32e-12 1.32e-12} above_outside {1.37e-12 1.37e-12 1.35e-12 1.35e-12}
         pump_level {0 0.1 0.2 0.3 0.5 1.3 1.5 1.6 1.7 1.8} up_share {1 1 1 1 1 1 1 1 0.5 0}

@@ -255,6 +255,48 @@ proc measure::average {times values start} {
     return [expr {$sum / ($previous_time - $begin)}]
 }
 
+# time from an enable edge to the start of the first cycle from which every
+# cycle's charge stays within a fraction of the settled charge, the mean of the
+# last four cycles. Cycles that start before the edge are left out, and a run
+# whose last four cycles still move by more than the fraction fails.
+proc measure::enable_time {enable starts charges fraction} {
+    if {[llength $starts] != [llength $charges]} {
+        error "measure: enable_time needs one charge for each cycle"
+    }
+    set kept_starts {}
+    set kept {}
+    foreach start $starts charge $charges {
+        if {![string is double -strict $start] || ![string is double -strict $charge]} {
+            error "measure: cycle at '$start' with charge '$charge' is not a number"
+        }
+        if {[llength $kept_starts] > 0 && $start <= [lindex $kept_starts end]} {
+            error "measure: cycle starts do not increase at $start"
+        }
+        if {$start >= $enable} {
+            lappend kept_starts $start
+            lappend kept $charge
+        }
+    }
+    if {[llength $kept] < 5} {
+        error "measure: only [llength $kept] cycles after the enable edge, at least 5 needed"
+    }
+    set settled [mean [lrange $kept end-3 end]]
+    set band [expr {$fraction * abs($settled)}]
+    if {$band <= 0} {
+        error "measure: no settled charge after the enable edge"
+    }
+    foreach charge [lrange $kept end-3 end] {
+        if {abs($charge - $settled) > $band} {
+            error "measure: charge still moves at the end of the run ($charge against $settled)"
+        }
+    }
+    set first [expr {[llength $kept] - 4}]
+    while {$first > 0 && abs([lindex $kept [expr {$first - 1}]] - $settled) <= $band} {
+        incr first -1
+    }
+    return [expr {[lindex $kept_starts $first] - $enable}]
+}
+
 # mean of a waveform over each interval between successive edges
 proc measure::cycle_means {times values edges} {
     set means {}

@@ -6,7 +6,7 @@ namespace eval model {
 
     # fitted parameters of the loop: scalars, then lists with their lengths
     variable scalars {inductance vdd vmid fref divide centre r c1 c2 i_up i_dn up_delay dn_delay overlap
-        divider_delay cubic_low cubic_high}
+        divider_delay cubic_low cubic_high pump_enable}
     variable lists {below 4 fitted 4 above 4 outside 4 below_outside 4 fitted_outside 4 above_outside 4
         pump_level 10 up_share 10 dn_share 10}
 }
