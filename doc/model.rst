@@ -25,6 +25,8 @@ Filter and pump
 
 ``charge_pump_model`` sources i_up into vctrl while up is high and sinks i_dn while dn is high. The currents are those measured at trim code 1 at the lock point, and the trim inputs scale them by (3 + trim0 + 2·trim1)/4 as the mirrors do. Each current is multiplied by its measured share of the lock point's current at the present vctrl, taken straight between ten output levels from 0 V to vdd (0, 0.1, 0.2, 0.3 and 0.5 V, and the same distances below vdd). The dn current falls to zero at 0 V and the up current at vdd, so the pump's compliance is modelled as measured. At tt the up current also falls near 0 V, to 0.36 mA at 0.05 V, because the matching loop pulls it after the dn side.
 
+The pump's en input is pump_en delayed by pump_enable, the time that the transistor pump takes to deliver a settled charge after pump_en rises. The delay is a ``d_buffer`` between an ``adc_bridge`` at vdd/2 and a ``dac_bridge``, on the rising edge only, so a cold start under the controller includes it. The measured time counts to the start of a reference cycle, so a pump that settles at once still gets up to one cycle of delay (about 5 ns).
+
 Phase detector and divider
 --------------------------
 
@@ -61,6 +63,9 @@ Bench model measures these blocks on transistors through the corner's header and
    * - up_delay, dn_delay, overlap, static offset
      - the same cells, 8 ns period, fb shifted by −80, 0 and +80 ps
      - edge times at vdd/2 in the fifth cycle, and the zero of net charge against the shift
+   * - pump_enable
+     - the same cells with vctrl held at the lock point, pump_en raised through 1 kohm 2 ns after a reference edge, fb 400 ps late and then 400 ps early, 105 ns
+     - net charge of each cycle from 1 ns before its reference edge; the time from pump_en at vdd/2 to the first cycle from which every cycle stays within 3% of the mean of the last four, the later of the two runs
    * - R, C1, C2
      - loop_filter alone, AC from vctrl to the supplies, 1 kHz to 1 GHz
      - C1 + C2 from the admittance at 1 kHz, C2 at 1 GHz, then R and C1 from 1/(Y − jωC2) = R + 1/(jωC1) at the frequency nearest the zero
