@@ -166,6 +166,45 @@ Window output spread over the corners
 Weak preset switch
    A 4/8 um transmission gate was slow at mid-rail at slow. It is 20/40 um and settles within 128 ns from a stiff vmid.
 
+Pump enabled on its switch drives
+   The pump used to pull vbn to vss and vbp to vdd while en was low, so it took about 190 ns to deliver charge after enable (see Pump dead after a late enable). Its biases, matching loop, replica and dummy buffer now run whatever the level of en, and en acts only on the gates of the four steering switches. Each of up, upb, dn and dnb reaches its switch through a transmission gate that en opens. While en is low, small hold devices keep both output switches off and both dummy switches on, so the two sources run into the dummy node and draw their idle current of about 3 mA. Between pulses the held levels are those the phase detector gives (up and dn low), so en moves no switch there. The up side's pass gates are 4 and 8 um for the 40 um PMOS switches and the dn side's half that, to keep the two sides' gate RC alike.
+
+   Bench pfdcp raises pump_en through 1 kohm 2 ns after a reference edge, with vctrl held at vdd/2 and fb 400 ps late and then early. Every cycle after enable lies within 1.4% of the settled charge at every corner, so the row pump_enable reads the wait for the first cycle, 4.93 ns at every corner. The model's pump starts that time after pump_en (Behavioural loop model, section Filter and pump).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Bench pfdcp
+        - tt
+        - slow
+        - fast
+      * - enable_ns (ns)
+        - 4.932
+        - 4.933
+        - 4.932
+      * - static phase error, new pump (ps)
+        - 39.41
+        - 52.46
+        - 33.68
+      * - static phase error, previous pump (ps)
+        - 45.49
+        - 49.95
+        - 40.69
+      * - 20 samples, mean less and plus three sigma (ps)
+        - 25.37 to 53.40
+        - 32.89 to 71.34
+        - 22.99 to 45.33
+      * - lock window (ns)
+        - 2.085
+        - 2.810
+        - 1.598
+
+   The new pump's figures are from signoff sim of bench pfdcp at each corner on commit 0a8e1f2 (the tt run started on an uncommitted tree equal to it). At fast the first run timed out at 10 minutes under a machine load near 30, and the figures are from a rerun on commit e1e035f, whose cell and bench are the same.
+
+   Bench model at tt on commit 0a8e1f2, run by ``scripts/model_fit.tcl``, measured 4.93 ns of enable time and gave 4.134 to 5.049 MHz of bandwidth and 60.61 to 62.59 degrees of phase margin over the lock point and the window's ends, and a cold start of 17.00 us, as before the change. Bench logic at tt on the fit from that run (commit e1e035f) passed all 532 checks.
+
+   The try recorded in Pump dead after a late enable raised the static phase error by about 8 ps at every corner. Its deck was not kept, so that rise cannot be traced to a device, and the pump as built does not show it at tt and fast. The pass gates move the zero in two ways (block deck of pfd, charge_pump and loop_filter, vctrl at vdd − 0.4 V, fb at −80, 0 and +80 ps). They take the switch gates off the phase detector's outputs, so the up and dn overlap there is shorter (367.7 against 384.9 ps at slow). They also delay every switch edge by 54 to 64 ps at slow, and the net charge at zero offset went from −64.6 to −86.0 fC there, which moves the zero from 49.6 to 52.5 ps. At tt and fast the first effect is the larger. A variant with enable switches in series with the output switches and bypass switches into the dummy node, all as wide as the output switches, still gave −43 fC at +80 ps at tt, so an enable in the current path would cost far more.
+
 Output buffer and supply-jitter bench
 -------------------------------------
 
