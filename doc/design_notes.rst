@@ -201,7 +201,7 @@ Pump enabled on its switch drives
 
    The new pump's figures are from signoff sim of bench pfdcp at each corner on commit 0a8e1f2 (the tt run started on an uncommitted tree equal to it). At fast the first run timed out at 10 minutes under a machine load near 30, and the figures are from a rerun on commit e1e035f, whose cell and bench are the same.
 
-   Bench model at tt on commit 0a8e1f2, run by ``scripts/model_fit.tcl``, measured 4.93 ns of enable time and gave 4.134 to 5.049 MHz of bandwidth and 60.61 to 62.59 degrees of phase margin over the lock point and the window's ends, and a cold start of 17.00 us, as before the change. Bench logic at tt on the fit from that run (commit e1e035f) passed all 532 checks.
+   Bench model at tt on commit 0a8e1f2, run by ``scripts/model_fit.tcl``, measured 4.93 ns of enable time and gave 4.134 to 5.049 MHz of bandwidth and 60.61 to 62.59 degrees of phase margin over the lock point and the window's ends, and a cold start of 17.00 us, the same as on commit 7058cac. Bench logic at tt on the fit from that run (commit e1e035f) passed all 532 checks.
 
    The try recorded in Pump dead after a late enable raised the static phase error by about 8 ps at every corner. Its deck was not kept, so that rise cannot be traced to a device, and the pump as built does not show it at tt and fast. The pass gates move the zero in two ways (block deck of pfd, charge_pump and loop_filter, vctrl at vdd − 0.4 V, fb at −80, 0 and +80 ps). They take the switch gates off the phase detector's outputs, so the up and dn overlap there is shorter (367.7 against 384.9 ps at slow). They also delay every switch edge by 54 to 64 ps at slow, and the net charge at zero offset went from −64.6 to −86.0 fC there, which moves the zero from 49.6 to 52.5 ps. At tt and fast the first effect is the larger. A variant with enable switches in series with the output switches and bypass switches into the dummy node, all as wide as the output switches, still gave −43 fC at +80 ps at tt, so an enable in the current path would cost far more.
 
