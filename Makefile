@@ -8,7 +8,7 @@ cells := $(patsubst cells/%.sch,%,$(wildcard cells/*.sch))
 netlists := $(patsubst %,build/cells/%.spice,$(cells))
 models := $(patsubst model/%.va,build/model/%.osdi,$(wildcard model/*.va))
 
-.PHONY: all netlists model unit model-unit test loop logic plots clean
+.PHONY: all netlists model unit model-unit test loop loop-whole logic plots clean
 
 all: netlists model
 
@@ -44,6 +44,11 @@ test: all unit
 
 loop: all
 	signoff sim $(CONFIG) loop --corner tt
+
+# the whole transistor lock run at slow and fast, where CI runs the settling
+# run and ten transistor cycles in its place; both corners run side by side
+loop-whole: all
+	TINMERE_WHOLE_LOOP=1 signoff sim $(CONFIG) loop --corner slow,fast --out build/signoff/loop-whole
 
 logic:
 	verilator --lint-only -Wall rtl/tinmere_ctrl.sv

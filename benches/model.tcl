@@ -3,8 +3,8 @@ source [file join [file dirname [info script]] lib bench.tcl]
 source [file join [file dirname [info script]] lib model.tcl]
 
 set mode [lindex $argv 0]
-if {[llength $argv] != 1 || $mode ni {model loop}} {
-    puts stderr "usage: tclsh benches/model.tcl model|loop"
+if {[llength $argv] != 1 || $mode ni {model loop gain}} {
+    puts stderr "usage: tclsh benches/model.tcl model|loop|gain"
     exit 1
 }
 bench::setup $mode
@@ -149,7 +149,8 @@ proc blocks::outside_points {} {
     return [list 0.0 [expr {$headroom / 2}] [expr {$vdd - $headroom / 2}] $vdd]
 }
 
-proc blocks::tuning {} {
+# without outside, the points beyond the control range are left out
+proc blocks::tuning {{outside 1}} {
     variable vmid
     variable target
     variable inductance
@@ -159,7 +160,7 @@ proc blocks::tuning {} {
 
     set points {}
     foreach code [list [expr {$centre - 1}] $centre [expr {$centre + 1}]] {
-        foreach vctrl [concat [tuning_points] [outside_points]] {
+        foreach vctrl [concat [tuning_points] [expr {$outside ? [outside_points] : {}}]] {
             lappend points $code $vctrl
         }
     }
@@ -182,8 +183,10 @@ proc blocks::tuning {} {
         bench::note [format "band %d fitted with C %.4f pF at vmid, worst residual %.3f MHz" \
             $code [expr {[lindex $coefficients 0] * 1e12}] [expr {$residual / 1e6}]]
         dict set fits $name $coefficients
-        dict set fits ${name}_outside [lmap vctrl [outside_points] {
-            model::capacitance_at $inductance $frequencies($code,[format %.4f $vctrl])}]
+        if {$outside} {
+            dict set fits ${name}_outside [lmap vctrl [outside_points] {
+                model::capacitance_at $inductance $frequencies($code,[format %.4f $vctrl])}]
+        }
     }
     return $fits
 }
@@ -609,40 +612,134 @@ proc blocks::noise_budget {fit} {
     }
 }
 
-# the transistor loop from benches/lib/transistor_loop.tcl, then the fitted model
-# from the same start state against its lock transient
-proc blocks::loop {fit} {
+# the whole transistor run at tt, and at slow and fast the settling run with
+# the ten transistor cycles in its place; TINMERE_WHOLE_LOOP set to 1 or 0
+# chooses the whole run or the settling run at every corner
+proc blocks::whole_run {} {
+    if {![info exists ::env(TINMERE_WHOLE_LOOP)] || $::env(TINMERE_WHOLE_LOOP) eq ""} {
+        return [expr {$bench::corner eq "tt"}]
+    }
+    if {$::env(TINMERE_WHOLE_LOOP) ni {0 1}} {
+        bench::fail "TINMERE_WHOLE_LOOP is '$::env(TINMERE_WHOLE_LOOP)', not 0 or 1"
+    }
+    return $::env(TINMERE_WHOLE_LOOP)
+}
+
+# the transistor runs that start wrote, or the settling run in place of the
+# whole run, then the fitted model from the state at the step against the
+# step answer
+proc blocks::loop {fit started} {
     variable model_step
-    set library [file join $bench::root benches lib transistor_loop.tcl]
-    if {![file exists $library]} {
-        bench::fail "no $library, so the transistor loop cannot run"
+    set result [loop::collect $started]
+    set whole [dict get $started whole]
+    if {!$whole} {
+        if {[dict get $result band] != [dict get $fit band]} {
+            bench::note "the transistor search found band [dict get $result band], the fits band [dict get $fit band]"
+        }
+        set result [dict merge $result [settling::run $fit]]
+        dict set result band [dict get $fit band]
+        bench::note "lock, wander, spur and model figures from the settling run (behavioural oscillator and divider), counts and signs from ten transistor cycles"
+    } else {
+        bench::note "every figure from the whole transistor run"
     }
-    uplevel #0 [list source $library]
-    if {[catch {loop::run} result]} {
-        bench::fail "transistor loop: $result"
-    }
-    foreach key {band preset_vctrl start_error step_transient} {
+    dict set result whole $whole
+    foreach key {band step_edge start_error aligned_error step_transient aligned} {
         if {![dict exists $result $key]} {
-            bench::fail "the transistor loop gave no $key"
+            bench::fail "the loop runs gave no $key"
         }
     }
     loop::report $result
 
-    set state [dict create band [dict get $result band] vctrl [dict get $result preset_vctrl] start_error [dict get $result start_error]]
+    # the model starts where the step's feedback edge is 2 ns and the divider's
+    # delay ahead of it
+    set time [expr {[dict get $result step_edge] - [dict get $fit divider_delay] - 2e-9}]
+    lassign [loop::filter_state [dict get $result aligned] $time] vctrl c1_top
+    set state [dict create band [dict get $result band] vctrl $vctrl c1_top $c1_top \
+        start_error [dict get $result start_error] aligned_error [dict get $result aligned_error]]
+    bench::note [format "model from vctrl %.4f V, c1_top %.4f V, offsets %.1f ps stepped and %.1f ps aligned" \
+        $vctrl $c1_top [expr {[dict get $state start_error] * 1e12}] [expr {[dict get $state aligned_error] * 1e12}]]
     set transient [dict get $result step_transient]
     set bench::work [file join $bench::work model]
     if {[catch {model::agreement $fit $state $transient $model_step} agreement]} {
         bench::fail $agreement
     }
     lassign $agreement error model_times transistor_times
-    bench::note [format "to a half and a fifth of the start error: model %.1f and %.1f ns, transistors %.1f and %.1f ns" \
-        {*}[lmap time [concat $model_times $transistor_times] {expr {$time * 1e9}}]]
+    bench::note [format "to a half and a fifth of the step: model %.1f and %.1f ns, %s %.1f and %.1f ns" \
+        {*}[lmap time $model_times {expr {$time * 1e9}}] [expr {$whole ? "transistors" : "settling run"}] \
+        {*}[lmap time $transistor_times {expr {$time * 1e9}}]]
     puts [format "model_error_pct = %.2f" $error]
 }
 
+# bandwidth and phase margin from the fits they need alone, the short bench of
+# a fault that must move a model row
+proc blocks::gain {} {
+    variable vdd
+    variable vmid
+    variable headroom
+    variable target
+    variable inductance
+    variable lock_window
+    variable ref_period
+    variable divide
+
+    set fits [tuning 0]
+    set band [dict get $fits band]
+    set centre [dict get $fits centre]
+    set name [expr {$band < $centre ? "below" : $band > $centre ? "above" : "fitted"}]
+    set curve [dict get $fits $name]
+    set low $headroom
+    set high [expr {$vdd - $headroom}]
+    if {[catch {model::vctrl_for $inductance $curve $vmid $target $low $high} vctrl]} {
+        bench::fail $vctrl
+    }
+    set points [list lock $vctrl]
+    set middle [model::frequency $inductance $curve $vmid $vmid]
+    foreach side {-1 1} end_name {low high} {
+        set edge [expr {$middle + $side * $lock_window}]
+        if {[catch {model::vctrl_for $inductance $curve $vmid $edge $low $high} end]} {
+            set end [expr {$side < 0 ? $low : $high}]
+        }
+        lappend points $end_name $end
+    }
+
+    set pump [pump $vctrl]
+    set filter [filter $vctrl]
+    set divider [divider_delay $band $vctrl]
+    set fit [dict merge $pump $filter $fits [dict create inductance $inductance vmid $vmid divide $divide \
+        points $points curve_name $name]]
+    dict set fit delay [expr {$ref_period / 2 + $divider + ([dict get $pump up_delay] + [dict get $pump dn_delay]) / 2}]
+    foreach {point bandwidth margin} [stability $fit] {
+        puts [format "bw_mhz = %.3f" [expr {$bandwidth / 1e6}]]
+        puts [format "pm_deg = %.2f" $margin]
+    }
+}
+
 proc blocks::main {mode} {
+    variable parallel
     set folder $bench::work
+    if {$mode eq "gain"} {
+        cd $folder
+        gain
+        return
+    }
     if {$mode eq "loop"} {
+        foreach library {transistor_loop.tcl settling_loop.tcl} {
+            set path [file join $bench::root benches lib $library]
+            if {![file exists $path]} {
+                bench::fail "no $path, so the loop cannot run"
+            }
+            uplevel #0 [list source $path]
+        }
+
+        # the transistor runs start first and the fits run beside them; beside
+        # the whole run the fits take fewer cores, because the lock run is the
+        # longest path
+        set whole [whole_run]
+        if {$whole} {
+            set parallel 1
+        }
+        set started [loop::start $whole]
+
         # block and model runs in a folder of their own, apart from the transistor loop's
         set bench::work [file join $folder model]
         file mkdir $bench::work
@@ -672,7 +769,7 @@ proc blocks::main {mode} {
     } else {
         set bench::work $folder
         cd $folder
-        loop $fit
+        loop $fit $started
     }
 }
 

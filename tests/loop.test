@@ -234,6 +234,161 @@ test shift_pp-short {a window with two edges fails} -body {
     measure::shift_pp {1e-9 2e-9} {1e-9 2e-9} 0 1e-10
 } -returnCodes error -match glob -result {*2 edge pairs*}
 
+# release and step of the lock run
+proc pwl_rises {text} {
+    regexp {pwl\((.*)\)} [string map {"\n+" " "} $text] -> body
+    set values [regexp -all -inline {\S+} $body]
+    set rises {}
+    foreach {time level} [lrange $values 2 end] {next_time next_level} [lrange $values 4 end] {
+        if {$level eq "0" && $next_level eq "{vdd}"} {
+            lappend rises $time
+        }
+    }
+    return $rises
+}
+
+test stepped_reference-edges {edges a period apart from the first, 300 ps late from the step on} -body {
+    set rises [pwl_rises [loop::stepped_reference 2e-9 6 4 300e-12]]
+    set gaps {}
+    foreach earlier [lrange $rises 0 end-1] later [lrange $rises 1 end] {
+        lappend gaps [format %.1f [expr {($later - $earlier) * 1e12}]]
+    }
+    list [llength $rises] [format %.1f [expr {[lindex $rises 0] * 1e12}]] $gaps
+} -result {6 2000.0 {8000.0 8000.0 8000.0 8300.0 8000.0}}
+
+test stepped_reference-none {without a step the edges stay a period apart} -body {
+    set rises [pwl_rises [loop::stepped_reference 1e-9 4 4 300e-12]]
+    format %.1f [expr {([lindex $rises end] - [lindex $rises 0]) * 1e12}]
+} -result 24000.0
+
+test stepped_reference-zero {a reference rising at time zero fails} -body {
+    loop::stepped_reference 0 4 2 0.0
+} -returnCodes error -match glob -result {loop: the reference would rise at*}
+
+test release_plan-aligned {the release edge meets feedback edge 2 at the detector} -body {
+    set loop::path_delay 600e-12
+    lassign [loop::release_plan {10e-9 18e-9 26.05e-9}] first release
+    list [format %.3f [expr {$first * 1e9}]] [format %.3f [expr {$release * 1e9}]] \
+        [format %.3f [expr {($first + 2 * 8e-9 + 35e-12 + 600e-12) * 1e9}]]
+} -result {9.415 25.450 26.050}
+
+test release_plan-early {a feedback edge too early for two reference cycles fails} -body {
+    set loop::path_delay 600e-12
+    loop::release_plan {1e-9 9e-9 16.5e-9}
+} -returnCodes error -match glob -result {loop: the reference would start at*}
+
+test release_plan-short {too few feedback edges fail} -body {
+    loop::release_plan {10e-9 18e-9}
+} -returnCodes error -match glob -result {loop: 2 feedback edges*}
+
+test step_index-late {the first edge that moves by the step is found} -body {
+    loop::step_index {8e-9 16e-9 24.3e-9 32.3e-9} {8e-9 16.001e-9 24e-9 32e-9} 300e-12
+} -result 2
+
+test step_index-wrong {an edge that moves by half the step fails} -body {
+    loop::step_index {8e-9 16e-9 24.15e-9} {8e-9 16e-9 24e-9} 300e-12
+} -returnCodes error -match glob -result {loop: reference edge 2 moved 150.0 ps, not 300 ps}
+
+test step_index-early {an edge that moves the other way fails} -body {
+    loop::step_index {8e-9 15.7e-9} {8e-9 16e-9} 300e-12
+} -returnCodes error -match glob -result {loop: reference edge 1 moved -300.0 ps*}
+
+test step_index-none {runs without a step fail} -body {
+    loop::step_index {8e-9 16e-9} {8e-9 16e-9} 300e-12
+} -returnCodes error -result {loop: the stepped run's reference never steps}
+
+# square waves through the given rising edges, sampled 1 ps either side
+proc wave {times rises period} {
+    upvar $times points
+    set values {}
+    foreach rise $rises {
+        foreach {time level} [list [expr {$rise - 1e-12}] 0.0 [expr {$rise + 1e-12}] 1.8 \
+                [expr {$rise + $period / 2 - 1e-12}] 1.8 [expr {$rise + $period / 2 + 1e-12}] 0.0] {
+            lappend points $time
+            lappend values $level
+        }
+    }
+    return $values
+}
+
+# reference every 8 ns with the step at edge 12; feedback 20 ps late in the
+# aligned run, and in the stepped run 300 ps early at the step, then 0.8 of
+# that each cycle
+proc step_runs {} {
+    set aligned_ref {}
+    set stepped_ref {}
+    set aligned_fb {}
+    set stepped_fb {}
+    for {set cycle 0} {$cycle < 60} {incr cycle} {
+        set edge [expr {5e-9 + $cycle * 8e-9}]
+        lappend aligned_ref $edge
+        lappend aligned_fb [expr {$edge + 20e-12}]
+        if {$cycle < 12} {
+            lappend stepped_ref $edge
+            lappend stepped_fb [expr {$edge + 20e-12}]
+        } else {
+            lappend stepped_ref [expr {$edge + 300e-12}]
+            lappend stepped_fb [expr {$edge + 300e-12 + 20e-12 - 300e-12 * pow(0.8, $cycle - 12)}]
+        }
+    }
+    set tables {}
+    foreach ref [list $stepped_ref $aligned_ref] fb [list $stepped_fb $aligned_fb] {
+        set ref_times {}
+        set fb_times {}
+        set ref_values [wave ref_times $ref 8e-9]
+        set fb_values [wave fb_times $fb 8e-9]
+        # one time base: the union, each wave held between its own samples
+        set times [lsort -real -unique [concat $ref_times $fb_times]]
+        set table [list $times]
+        foreach own [list $ref_times $fb_times] values [list $ref_values $fb_values] {
+            set column {}
+            set index 0
+            set level 0.0
+            foreach time $times {
+                while {$index < [llength $own] && [lindex $own $index] <= $time} {
+                    set level [lindex $values $index]
+                    incr index
+                }
+                lappend column $level
+            }
+            lappend table $column
+        }
+        lappend tables $table
+    }
+    return $tables
+}
+
+test measure_release_step-answer {the step answer starts a cycle after the step at 0.8 of 300 ps} -setup {
+    set bench::vdd 1.8
+    set bench::work [temporaryDirectory]
+} -body {
+    lassign [step_runs] stepped aligned
+    set step [loop::measure_release_step $stepped $aligned]
+    lassign [measure::read_table [dict get $step step_transient] 2] times differences
+    list [llength $times] [format %.1f [expr {[lindex $differences 0] * 1e12}]] \
+        [format %.1f [expr {[lindex $differences 1] * 1e12}]] \
+        [format %.3f [expr {[dict get $step step_edge] * 1e9}]] \
+        [format %.1f [expr {[dict get $step start_error] * 1e12}]] \
+        [format %.1f [expr {[dict get $step aligned_error] * 1e12}]] \
+        [format %.3f [expr {[dict get $step release_edge] * 1e9}]]
+} -cleanup {
+    file delete [file join [temporaryDirectory] step_transient.txt]
+} -result {39 -240.0 -192.0 101.020 -280.0 20.0 37.000}
+
+test filter_state-means {vctrl and c1_top are read as means over 2 ns, from columns 3 and 5} -body {
+    set times {}
+    set ramp {}
+    set flat {}
+    for {set index 0} {$index <= 100} {incr index} {
+        set time [expr {$index * 0.1e-9}]
+        lappend times $time
+        lappend ramp [expr {0.9 + 1e7 * $time}]
+        lappend flat [expr {1.0 + ($index % 2 ? 0.01 : -0.01)}]
+    }
+    lassign [loop::filter_state [list $times {} {} $ramp {} $flat] 5e-9] vctrl c1_top
+    list [format %.4f $vctrl] [format %.3f $c1_top]
+} -result {0.9500 1.000}
+
 # package network
 test ripple_source-gain {the package passes almost all of 20 mV at 10 MHz} -body {
     near [bench::ripple_source 0.020 10e6] 0.019985 2e-6

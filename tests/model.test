@@ -122,6 +122,27 @@ test spur-garbled {a ripple that is not a number fails} -body {
 
 # offsets fall by 10 ps an edge from 330 ps to the settled 30 ps, so the error
 # is half its start at edge 15 (120 ns) and a fifth at edge 24 (192 ns)
+# the fitted oscillator written into a deck
+set card_fit [dict create inductance 1.2e-9 vdd 1.8 vmid 0.9 fref 125e6 divide 32 centre 7 \
+    cubic_low 0.4 cubic_high 1.4 below {1.30e-12 -1e-13 2e-14 3e-14} fitted {1.33e-12 -9.9e-14 2.3e-14 3.7e-14} \
+    above {1.36e-12 -1e-13 2.2e-14 3.7e-14} outside {0 0.2 1.6 1.8} below_outside {1.37e-12 1.36e-12 1.25e-12 1.25e-12} \
+    fitted_outside {1.4e-12 1.39e-12 1.28e-12 1.28e-12} above_outside {1.43e-12 1.42e-12 1.31e-12 1.31e-12}]
+
+test vco_card-values {the card names the instance's nodes and carries each value} -body {
+    set text [model::vco_card $card_fit 0.25 "vctrl b0 b1 b2 b3 phase excess"]
+    list [regexp {^nvco vctrl b0 b1 b2 b3 phase excess vco\n\.model vco vco_model} $text] \
+        [regexp {\+ fitted1=-9.9e-14\n} $text] [regexp {\+ phase0=0.25\n} $text] \
+        [regexp {\+ above_outside3=1.31e-12\n} $text] [regexp -all {\n\+ } $text]
+} -result {1 1 1 1 37}
+
+test vco_card-short {a curve of three coefficients fails} -body {
+    model::vco_card [dict replace $card_fit fitted {1.33e-12 -9.9e-14 2.3e-14}] 0 "vctrl b0 b1 b2 b3 fb excess"
+} -returnCodes error -result {model: fitted holds 3 values, not 4}
+
+test vco_card-garbled {a value that is not a number fails} -body {
+    model::vco_card [dict replace $card_fit divide many] 0 "vctrl b0 b1 b2 b3 fb excess"
+} -returnCodes error -result {model: divide is 'many', not a number}
+
 proc ramp {start settled {edges 60}} {
     set times {}
     set offsets {}

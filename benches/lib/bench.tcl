@@ -17,6 +17,9 @@ namespace eval bench {
     variable package_l 1e-9
     variable decouple_c 200e-12
     variable decouple_esr 0.5
+
+    # ngspice runs started in the background, ended if the bench fails
+    variable running {}
 }
 
 # signoff's command-bench environment
@@ -41,7 +44,11 @@ proc bench::setup {bench_name} {
 
 proc bench::fail {message} {
     variable name
+    variable running
     puts stderr "$name: $message"
+    foreach process $running {
+        catch {exec kill $process}
+    }
     exit 1
 }
 
@@ -199,6 +206,44 @@ proc bench::simulate_all {runs {columns ""}} {
     foreach {run text stop count} $entries {
         lappend tables [check_run $run $stop $count]
     }
+    return $tables
+}
+
+# decks started in the background, one ngspice each, in the folder of the
+# moment; finish waits for them and checks them there
+proc bench::start {runs} {
+    variable work
+    variable running
+    set pipes {}
+    foreach {run text stop count} $runs {
+        set deck [write_deck $run $text]
+        set pipe [open "|ngspice -b $deck >& [file join $work $run.log]" w]
+        lappend running {*}[pid $pipe]
+        lappend pipes $pipe
+    }
+    return [list $work $runs $pipes]
+}
+
+proc bench::finish {started} {
+    variable work
+    variable running
+    lassign $started folder runs pipes
+    foreach pipe $pipes {run text stop count} $runs {
+        set processes [pid $pipe]
+        if {[catch {close $pipe} message]} {
+            fail "ngspice failed on $run.sp ($message), see [file join $folder $run.log]"
+        }
+        foreach process $processes {
+            set running [lsearch -all -inline -not -exact $running $process]
+        }
+    }
+    set here $work
+    set work $folder
+    set tables {}
+    foreach {run text stop count} $runs {
+        lappend tables [check_run $run $stop $count]
+    }
+    set work $here
     return $tables
 }
 

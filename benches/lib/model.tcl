@@ -359,8 +359,9 @@ proc model::control {stop step vectors} {
     return $text
 }
 
-# the fitted loop from a band, a preset vctrl and a start offset of fb minus
-# ref at the first feedback edge, pump on at trim code 1
+# the fitted loop from a band, a preset vctrl (and c1_top, if given) and a
+# start offset of fb minus ref at the first feedback edge, pump on at trim
+# code 1
 proc model::step_deck {fit state stop step} {
     dict with state {}
     set fref [dict get $fit fref]
@@ -375,9 +376,33 @@ proc model::step_deck {fit state stop step} {
     append text "vpreset preset 0 0\nvpump_en pump_en 0 {vdd}\nvtrim0 trim0 0 {vdd}\nvtrim1 trim1 0 0\n"
     append text "adivider_enable divider_enable high\n"
     append text [reference $fit $first]
-    append text ".ic v(vctrl)=[format %.6g $vctrl] v(c1_top)=[format %.6g $vctrl] v(excess)=0\n"
+    set top [expr {[info exists c1_top] ? $c1_top : $vctrl}]
+    append text ".ic v(vctrl)=[format %.6g $vctrl] v(c1_top)=[format %.6g $top] v(excess)=0\n"
     append text [control $stop $step "v(ref) v(fb) v(vctrl)"]
     return $text
+}
+
+# the fitted oscillator and divided phase of loop.sp as an instance with its
+# values written in, for decks that hold the kit's own parameters
+proc model::vco_card {fit phase0 nodes} {
+    set values [list inductance [dict get $fit inductance] vdd [dict get $fit vdd] vmid [dict get $fit vmid] \
+        fref [dict get $fit fref] divide [dict get $fit divide] phase0 $phase0 centre [dict get $fit centre] \
+        cubic_low [dict get $fit cubic_low] cubic_high [dict get $fit cubic_high]]
+    foreach name {below fitted above outside below_outside fitted_outside above_outside} {
+        if {[llength [dict get $fit $name]] != 4} {
+            error "model: $name holds [llength [dict get $fit $name]] values, not 4"
+        }
+        set index 0
+        foreach value [dict get $fit $name] {
+            lappend values $name$index $value
+            incr index
+        }
+    }
+    set text "nvco $nodes vco\n.model vco vco_model"
+    foreach {name value} $values {
+        append text "\n+ $name=[format %.10g [number $value $name]]"
+    }
+    return "$text\n"
 }
 
 # ports of the controller in declaration order, as direction, name and width
@@ -505,7 +530,8 @@ proc model::step_edges {table vdd divider_delay} {
 # transient file; returns the larger relative difference in percent and the
 # times to a half and a fifth of both
 # the step answer of the model, as of the transistors, is the stepped run less
-# a run started aligned from the same state, so both settle towards zero
+# a run started from the same state with the aligned run's offset (zero unless
+# the state gives aligned_error), so both settle towards zero
 proc model::agreement {fit state path step} {
     if {[catch {measure::read_table $path 2} columns]} {
         error "model: $columns"
@@ -516,7 +542,8 @@ proc model::agreement {fit state path step} {
     }
     set span [expr {[lindex $times end] - [lindex $times 0]}]
     set answers {}
-    foreach {name start} [list model_step [dict get $state start_error] model_aligned 0.0] {
+    set aligned_start [expr {[dict exists $state aligned_error] ? [dict get $state aligned_error] : 0.0}]
+    foreach {name start} [list model_step [dict get $state start_error] model_aligned $aligned_start] {
         set run [dict replace $state start_error $start]
         set stop [expr {[first_reference $fit $start] + $span + 4.0 / [dict get $fit fref]}]
         set table [bench::simulate $name [step_deck $fit $run $stop $step] $stop 4]

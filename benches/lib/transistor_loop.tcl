@@ -14,11 +14,16 @@ namespace eval loop {
     variable tune_tolerance 1e6
     variable gain_step 0.05
 
-    # lock run: a few hundred ps keeps the pump linear. The offset undershoots by
-    # about a fifth of the start and comes back with the filter zero's time
-    # constant, about 22 reference cycles at tt and 25 at slow, so the run is
-    # counted long enough for that tail to fall below 1 ps.
-    variable start_error 300e-12
+    # lock run as the controller leaves the search: preset held and the pump off
+    # until a reference edge that meets a feedback edge, where both are
+    # released. Eight cycles later, once the pump's enable has settled, the
+    # reference steps 300 ps late; a few hundred ps keeps the pump linear. The
+    # offset undershoots by about a fifth of the step and comes back with the
+    # filter zero's time constant, about 22 reference cycles at tt and 25 at
+    # slow, so the run is counted long enough for that tail to fall below 1 ps.
+    variable hold_cycles 2
+    variable step_after 8
+    variable reference_step 300e-12
     variable lock_cycles 144
     variable window 16
     variable settle_band 10e-12
@@ -26,8 +31,8 @@ namespace eval loop {
     variable drift_limit 1e-12
     variable spur_cycles 48
 
-    # the phase step's answer is the lock run less a run started aligned from the
-    # same preset, so the varactor and bias settling common to both cancels
+    # the phase step's answer is the lock run less the same run without the
+    # step, so the acquisition from vmid common to both cancels
     variable step_cycles 40
 
     # short runs: ten cycles from lock, stepped and unstepped
@@ -144,19 +149,22 @@ proc loop::check_frequency {band vctrl} {
     return $frequency
 }
 
-# band by successive approximation at vmid as the band search does, then vctrl
-# by secant; returns band, vctrl and the feedback edges of the check run there
-proc loop::find_operating_point {} {
+# band by successive approximation at vmid as the band search does
+proc loop::find_band {} {
+    variable target
+    return [bench::search_band loop::band_frequency [expr {$bench::vdd / 2}] $target]
+}
+
+# vctrl for the target in a band by secant, and the feedback edges of the
+# check run there
+proc loop::tune_band {band} {
     variable target
     variable tune_step
     variable tune_tolerance
     variable check_stop
     variable checked
     set vdd $bench::vdd
-
-    set vmid [expr {$vdd / 2}]
-    set band [bench::search_band loop::band_frequency $vmid $target]
-    if {[catch {bench::tune loop::check_frequency $band $vmid $tune_step $target $tune_tolerance 0.4 [expr {$vdd - 0.4}] 3} result]} {
+    if {[catch {bench::tune loop::check_frequency $band [expr {$vdd / 2}] $tune_step $target $tune_tolerance 0.4 [expr {$vdd - 0.4}] 3} result]} {
         bench::fail $result
     }
     set vctrl [lindex $result 0]
@@ -168,6 +176,14 @@ proc loop::find_operating_point {} {
     if {[llength $fb_edges] < 2} {
         bench::fail "the divider gave [llength $fb_edges] edges in the check run"
     }
+    return [list $vctrl $fb_edges]
+}
+
+# band, then vctrl; returns band, vctrl and the feedback edges of the check run
+# there
+proc loop::find_operating_point {} {
+    set band [find_band]
+    lassign [tune_band $band] vctrl fb_edges
     variable path_delay [reference_path_delay]
     bench::note [format "reference path delay %.1f ps" [expr {$path_delay * 1e12}]]
     return [list $band $vctrl $fb_edges]
@@ -270,60 +286,205 @@ proc loop::reference_delay {fb_edges ahead} {
     return [expr {[lindex $fb_edges 0] - $ahead - $path_delay - $edge / 2}]
 }
 
-proc loop::lock_stop {fb_edges ahead} {
+# reference rising from a first time once a period, the edges from index on
+# late by step; the pulse of closed_deck, written out edge by edge
+proc loop::stepped_reference {first count index step} {
+    variable edge
     variable ref_period
+    if {$first <= 0} {
+        error "loop: the reference would rise at $first s"
+    }
+    set points {}
+    for {set cycle 0} {$cycle < $count} {incr cycle} {
+        set rise [expr {$first + $cycle * $ref_period + ($cycle >= $index ? $step : 0.0)}]
+        set fall [expr {$rise + $ref_period / 2}]
+        lappend points "[bench::volts $rise] 0 [bench::volts [expr {$rise + $edge}]] {vdd} [bench::volts $fall] {vdd} [bench::volts [expr {$fall + $edge}]] 0"
+    }
+    set text "vref ref_source 0 pwl(0 0\n"
+    foreach line $points {
+        append text "+ $line\n"
+    }
+    append text "+ )\nrref_source ref_source ref_clk 50\n\n"
+    return $text
+}
+
+# preset held and pump_en low until release, then both change together
+proc loop::release_pins {release} {
+    variable edge
+    set start [bench::volts $release]
+    set end [bench::volts [expr {$release + $edge}]]
+    return [list preset "pwl(0 {vdd} $start {vdd} $end 0)" pump_en "pwl(0 0 $start 0 $end {vdd})" trim0 "{vdd}" trim1 0]
+}
+
+# whole loop with the filter preset to vmid, as the search leaves it
+proc loop::release_deck {title band reference pins stop saved vectors} {
+    set vdd $bench::vdd
+    set text [deck_head $title]
+    append text "xtop vdd vss ref_clk ibias clk_p clk_n fb_clk b0 b1 b2 b3 en fast preset pump_en trim0 trim1 rst_n wide tinmere\n"
+    append text "cload_p clk_p vss 150f\n"
+    append text "cload_n clk_n vss 150f\n"
+    append text "[bench::window_load wide]\n"
+    append text [bench::pins $band $loop::release $loop::edge $pins]
+    append text $reference
+    set conditions [list "v(xtop.tank_p)=[bench::volts [expr {$vdd + 0.02}]]" "v(xtop.tank_n)=[bench::volts [expr {$vdd - 0.02}]]"]
+    foreach node [bench::filter_nodes $bench::netlist] {
+        lappend conditions "v([filter_path $node])=[bench::volts [expr {$vdd / 2}]]"
+    }
+    append text ".ic [join $conditions]\n"
+    append text [control $stop $saved $vectors]
+    return $text
+}
+
+# feedback edges with the preset held throughout, from the divider's release
+proc loop::preset_edges {band} {
+    variable hold_cycles
+    variable ref_period
+    variable release
+    set stop [expr {$release + ($hold_cycles + 2) * $ref_period}]
+    set count [expr {$hold_cycles + 3}]
+    set reference [stepped_reference 2e-9 $count $count 0.0]
+    set pins {preset "{vdd}" pump_en 0 trim0 "{vdd}" trim1 0}
+    set text [release_deck "tinmere closed loop held at preset, band $band" $band $reference $pins $stop "v(fb_clk)" "v(fb_clk)"]
+    lassign [bench::simulate preset $text $stop 2] times fb
+    set edges [measure::after [measure::crossings $times $fb [expr {$bench::vdd / 2}] rise] $release]
+    if {[llength $edges] <= $hold_cycles} {
+        bench::fail "the divider gave [llength $edges] edges with the preset held"
+    }
+    return $edges
+}
+
+# first reference rise and release time that put the release edge on the
+# feedback edge at the phase detector
+proc loop::release_plan {fb_edges} {
+    variable hold_cycles
+    variable ref_period
+    variable path_delay
+    variable edge
+    if {[llength $fb_edges] <= $hold_cycles} {
+        error "loop: [llength $fb_edges] feedback edges, the release needs [expr {$hold_cycles + 1}]"
+    }
+    set first [expr {[lindex $fb_edges $hold_cycles] - $path_delay - $edge / 2 - $hold_cycles * $ref_period}]
+    if {$first < 0.5e-9} {
+        error [format "loop: the reference would start at %.3f ns to meet feedback edge %d" [expr {$first * 1e9}] $hold_cycles]
+    }
+    return [list $first [expr {$first + $hold_cycles * $ref_period + $edge / 2}]]
+}
+
+# reference cycles of the lock and aligned runs, and their stop times
+proc loop::release_cycles {stepped} {
+    variable hold_cycles
+    variable step_after
+    variable step_cycles
     variable lock_cycles
-    return [expr {[reference_delay $fb_edges $ahead] + $lock_cycles * $ref_period + $ref_period / 2}]
+    return [expr {$stepped ? $hold_cycles + $lock_cycles : $hold_cycles + $step_after + $step_cycles}]
 }
 
-proc loop::lock_deck {band vctrl fb_edges} {
-    variable start_error
+proc loop::release_stop {first stepped} {
+    variable ref_period
+    return [expr {$first + [release_cycles $stepped] * $ref_period + $ref_period / 2}]
+}
+
+proc loop::release_vectors {} {
     set vectors "v(xtop.ref_pfd) v(fb_clk) v(xtop.vctrl) i(vsupply)"
-    return [closed_deck "tinmere closed loop, band $band" $band $vctrl \
-        [reference_delay $fb_edges $start_error] [lock_stop $fb_edges $start_error] $vectors $vectors]
+    foreach node [lrange [bench::filter_nodes $bench::netlist] 1 end] {
+        append vectors " v([filter_path $node])"
+    }
+    return $vectors
 }
 
-proc loop::aligned_stop {fb_edges} {
+proc loop::stepped_deck {band first release stepped} {
+    variable hold_cycles
+    variable step_after
+    variable reference_step
+    set count [expr {[release_cycles $stepped] + 1}]
+    set reference [stepped_reference $first $count [expr {$hold_cycles + $step_after}] [expr {$stepped ? $reference_step : 0.0}]]
+    set vectors [release_vectors]
+    set title [expr {$stepped ? "tinmere closed loop from preset, reference stepped, band $band" : "tinmere closed loop from preset, band $band"}]
+    return [release_deck $title $band $reference [release_pins $release] [release_stop $first $stepped] $vectors $vectors]
+}
+
+# the step answer: offset of the stepped run less that of the aligned run,
+# feedback edge by edge from the step on, written as edge time in s and offset
+# difference in s; returns the file, the aligned run's feedback edge and both
+# runs' offsets there
+proc loop::measure_release_step {stepped aligned} {
     variable ref_period
     variable step_cycles
-    return [expr {[reference_delay $fb_edges 0] + $step_cycles * $ref_period + $ref_period / 2}]
-}
-
-proc loop::aligned_deck {band vctrl fb_edges} {
-    set vectors "v(xtop.ref_pfd) v(fb_clk)"
-    return [closed_deck "tinmere closed loop from lock, band $band" $band $vctrl \
-        [reference_delay $fb_edges 0] [aligned_stop $fb_edges] $vectors $vectors]
-}
-
-# offset of the lock run less that of the aligned run, feedback edge by edge,
-# written as the step answer: edge time in s, offset difference in s
-proc loop::measure_step {lock aligned} {
-    variable ref_period
-    variable step_cycles
+    variable reference_step
     set vdd $bench::vdd
     set runs {}
-    foreach table [list $lock $aligned] {
+    foreach table [list $stepped $aligned] {
         set ref_edges [measure::crossings [lindex $table 0] [lindex $table 1] [expr {$vdd / 2}] rise]
         set fb_edges [measure::crossings [lindex $table 0] [lindex $table 2] [expr {$vdd / 2}] rise]
         if {[llength $ref_edges] < $step_cycles || [llength $fb_edges] < $step_cycles} {
             bench::fail "a step run has [llength $ref_edges] reference and [llength $fb_edges] feedback edges, expected $step_cycles"
         }
         set fb_edges [measure::after $fb_edges [expr {[lindex $ref_edges 0] - $ref_period / 2}]]
-        lappend runs $fb_edges [measure::edge_offsets $ref_edges $fb_edges]
+        lappend runs $ref_edges $fb_edges [measure::edge_offsets $ref_edges $fb_edges]
     }
-    lassign $runs stepped_edges stepped aligned_edges aligned
-    set count [expr {min($step_cycles, [llength $stepped], [llength $aligned])}]
+    lassign $runs stepped_ref stepped_edges stepped_offsets aligned_ref aligned_edges aligned_offsets
+    if {[catch {step_index $stepped_ref $aligned_ref $reference_step} step]} {
+        bench::fail $step
+    }
+    set stepped_at [lindex $stepped_ref $step]
+    lassign [measure::bracket $stepped_edges $stepped_at] low high
+    set first [expr {abs([lindex $stepped_edges $low] - $stepped_at) <= abs([lindex $stepped_edges $high] - $stepped_at) ? $low : $high}]
+    set last [expr {$first + $step_cycles - 1}]
+    if {$last >= [llength $stepped_offsets] || $last >= [llength $aligned_offsets]} {
+        bench::fail "the step runs end [expr {$last - min([llength $stepped_offsets], [llength $aligned_offsets]) + 1}] feedback edges short of $step_cycles after the step"
+    }
+    set start [expr {[lindex $stepped_offsets $first] - [lindex $aligned_offsets $first]}]
+    if {abs($start + $reference_step) > 0.25 * $reference_step} {
+        bench::fail [format "the stepped run starts %.1f ps from the aligned one at the step, not %.0f ps" \
+            [expr {$start * 1e12}] [expr {-$reference_step * 1e12}]]
+    }
     set path [file join $bench::work step_transient.txt]
     set handle [open $path w]
-    for {set index 1} {$index < $count} {incr index} {
+    for {set index [expr {$first + 1}]} {$index <= $last} {incr index} {
         if {abs([lindex $stepped_edges $index] - [lindex $aligned_edges $index]) > $ref_period / 2} {
             close $handle
-            bench::fail "feedback edge $index of the lock and aligned runs lie a half period apart"
+            bench::fail "feedback edge $index of the stepped and aligned runs lie a half period apart"
         }
-        puts $handle [format "%.6e %.6e" [lindex $stepped_edges $index] [expr {[lindex $stepped $index] - [lindex $aligned $index]}]]
+        puts $handle [format "%.6e %.6e" [lindex $stepped_edges $index] [expr {[lindex $stepped_offsets $index] - [lindex $aligned_offsets $index]}]]
     }
     close $handle
-    return $path
+    return [dict create step_transient $path step_edge [lindex $aligned_edges $first] \
+        start_error [lindex $stepped_offsets $first] aligned_error [lindex $aligned_offsets $first] \
+        release_edge [lindex $aligned_ref [expr {max(0, $step - $loop::step_after)}]]]
+}
+
+# first reference edge of the stepped run that lies a step from the aligned
+# run's; every edge before it must agree within a tenth of the step
+proc loop::step_index {stepped aligned step} {
+    set count [expr {min([llength $stepped], [llength $aligned])}]
+    for {set index 0} {$index < $count} {incr index} {
+        set moved [expr {[lindex $stepped $index] - [lindex $aligned $index]}]
+        if {abs($moved) <= 0.1 * $step} continue
+        if {abs($moved - $step) > 0.1 * $step} {
+            error [format "loop: reference edge %d moved %.1f ps, not %.0f ps" $index [expr {$moved * 1e12}] [expr {$step * 1e12}]]
+        }
+        return $index
+    }
+    error "loop: the stepped run's reference never steps"
+}
+
+# vctrl and the filter's other nodes at an instant, each the mean over 2 ns
+# about it to take out the varactors' ripple at twice the tank frequency;
+# columns 3 and 5 on of a lock or aligned run
+proc loop::filter_state {table time} {
+    set times [lindex $table 0]
+    set state {}
+    set columns [list 3]
+    for {set column 5} {$column < [llength $table]} {incr column} {
+        lappend columns $column
+    }
+    foreach column $columns {
+        if {[catch {measure::window_mean $times [lindex $table $column] [expr {$time - 1e-9}] [expr {$time + 1e-9}]} level]} {
+            bench::fail $level
+        }
+        lappend state $level
+    }
+    return $state
 }
 
 proc loop::short_stop {fb_edges} {
@@ -476,7 +637,8 @@ proc loop::measure_short {plain stepped capacitances} {
     return [dict create miscounts $miscounts wrong_sign $wrong]
 }
 
-proc loop::measure_lock {table kvco} {
+# settling time counts from origin, the first reference edge if none is given
+proc loop::measure_lock {table kvco {origin ""}} {
     variable window
     variable settle_band
     variable drift_window
@@ -507,7 +669,10 @@ proc loop::measure_lock {table kvco} {
     set error [expr {abs([measure::worst $last])}]
     set wander [measure::peak_to_peak $last]
     set final [measure::mean $last]
-    set settled [lindex $fb_edges 0]
+    if {$origin eq ""} {
+        set origin [lindex $ref_edges 0]
+    }
+    set settled $origin
     foreach time $fb_edges offset $offsets {
         if {abs($offset - $final) > $settle_band} {
             set settled $time
@@ -550,63 +715,100 @@ proc loop::measure_lock {table kvco} {
         $subref [expr {$subref_offset / 1e6}] [expr {$ripple * 1e3}]]
 
     return [dict create error $error wander $wander power $supply vctrl $level \
-        settle [expr {$settled - [lindex $ref_edges 0]}] drift $drift \
+        settle [expr {$settled - $origin}] drift $drift \
         subref_spur $subref ref_spur $reference_spur transient $transient]
 }
 
-# the whole transistor part: operating point, then the lock run, both short runs
-# and the two gain points side by side
-proc loop::run {} {
-    variable start_error
-    variable short_step
+# the transistor runs, each started in the background once its operating point
+# is known: for the whole run the lock and aligned runs from the preset as soon
+# as the band is found, then the short runs and, with them, the gain points
+proc loop::start {whole} {
     variable gain_step
     variable search_stop
+    variable short_step
     cd $bench::work
+    set started [dict create whole $whole seconds [clock seconds]]
 
-    lassign [find_operating_point] band vctrl fb_edges
+    set band [find_band]
+    variable path_delay [reference_path_delay]
+    bench::note [format "reference path delay %.1f ps" [expr {$path_delay * 1e12}]]
+    dict set started band $band
+    if {$whole} {
+        if {[catch {release_plan [preset_edges $band]} plan]} {
+            bench::fail $plan
+        }
+        lassign $plan first release
+        bench::note [format "preset band %d, reference from %.3f ns, preset and pump_en released at %.3f ns" \
+            $band [expr {$first * 1e9}] [expr {$release * 1e9}]]
+        set columns [expr {1 + [llength [release_vectors]]}]
+        set runs [list lock [stepped_deck $band $first $release 1] [release_stop $first 1] $columns]
+        lappend runs aligned [stepped_deck $band $first $release 0] [release_stop $first 0] $columns
+        dict set started release [bench::start $runs]
+    }
+
+    lassign [tune_band $band] vctrl fb_edges
     if {[catch {filter_capacitors $bench::netlist} capacitors]} {
         bench::fail $capacitors
     }
-    bench::note [format "preset band %d, vctrl %.4f V, first feedback edge at %.3f ns" \
+    bench::note [format "short runs in band %d from vctrl %.4f V, first feedback edge at %.3f ns" \
         $band $vctrl [expr {[lindex $fb_edges 0] * 1e9}]]
-
-    set low [expr {$vctrl - $gain_step}]
-    set high [expr {$vctrl + $gain_step}]
-    set runs [list lock [lock_deck $band $vctrl $fb_edges] [lock_stop $fb_edges $start_error] 5]
-    lappend runs aligned [aligned_deck $band $vctrl $fb_edges] [aligned_stop $fb_edges] 3
-    lappend runs short_plain [short_deck short_plain $band $vctrl $fb_edges 0 $capacitors] [short_stop $fb_edges] [expr {4 + [llength $capacitors] / 3}]
-    lappend runs short_stepped [short_deck short_stepped $band $vctrl $fb_edges $short_step $capacitors] [short_stop $fb_edges] [expr {4 + [llength $capacitors] / 3}]
-    foreach level [list $low $high] {
-        lappend runs [oscillator_name $band $level] [oscillator_deck $band $level $search_stop] $search_stop 3
+    set columns [expr {4 + [llength $capacitors] / 3}]
+    set runs [list short_plain [short_deck short_plain $band $vctrl $fb_edges 0 $capacitors] [short_stop $fb_edges] $columns]
+    lappend runs short_stepped [short_deck short_stepped $band $vctrl $fb_edges $short_step $capacitors] [short_stop $fb_edges] $columns
+    if {$whole} {
+        foreach level [list [expr {$vctrl - $gain_step}] [expr {$vctrl + $gain_step}]] {
+            lappend runs [oscillator_name $band $level] [oscillator_deck $band $level $search_stop] $search_stop 3
+        }
     }
-    set started [clock seconds]
-    lassign [bench::simulate_all $runs] lock aligned plain stepped low_table high_table
-    set seconds [expr {[clock seconds] - $started}]
-    bench::note "lock run, short runs and gain points took $seconds s side by side"
+    dict set started short [bench::start $runs]
+    dict set started vctrl $vctrl
+    dict set started capacitors $capacitors
+    return $started
+}
 
-    set kvco [expr {([lindex [oscillator_result $band $high $high_table] 0] - [lindex [oscillator_result $band $low $low_table] 0]) / ($high - $low)}]
-    bench::note [format "Kvco %.1f MHz/V between %.4f and %.4f V" [expr {$kvco / 1e6}] $low $high]
+# waits for the runs of start and measures them in the folder they ran in
+proc loop::collect {started} {
+    variable gain_step
+    set band [dict get $started band]
+    set vctrl [dict get $started vctrl]
+    set folder [lindex [dict get $started short] 0]
+    set here $bench::work
+    set bench::work $folder
 
-    if {[catch {read_capacitances [file join $bench::work short_plain.caps] $capacitors} capacitances]} {
+    set tables [bench::finish [dict get $started short]]
+    lassign $tables plain stepped low_table high_table
+    if {[catch {read_capacitances [file join $folder short_plain.caps] [dict get $started capacitors]} capacitances]} {
         bench::fail $capacitances
     }
     set short [measure_short $plain $stepped $capacitances]
-    set result [measure_lock $lock $kvco]
-    dict set result short_miscounts [dict get $short miscounts]
-    dict set result short_wrong_sign [dict get $short wrong_sign]
-    dict set result band $band
-    dict set result preset_vctrl $vctrl
-    dict set result start_error $start_error
-    dict set result step_transient [measure_step $lock $aligned]
-    dict set result kvco $kvco
-    dict set result seconds $seconds
+    set result [dict create band $band preset_vctrl $vctrl \
+        short_miscounts [dict get $short miscounts] short_wrong_sign [dict get $short wrong_sign]]
+
+    if {[dict get $started whole]} {
+        set low [expr {$vctrl - $gain_step}]
+        set high [expr {$vctrl + $gain_step}]
+        set kvco [expr {([lindex [oscillator_result $band $high $high_table] 0] - [lindex [oscillator_result $band $low $low_table] 0]) / ($high - $low)}]
+        bench::note [format "Kvco %.1f MHz/V between %.4f and %.4f V" [expr {$kvco / 1e6}] $low $high]
+        lassign [bench::finish [dict get $started release]] lock aligned
+        bench::note "transistor runs done [expr {[clock seconds] - [dict get $started seconds]}] s after the bench started"
+        set step [measure_release_step $lock $aligned]
+        set result [dict merge $result [measure_lock $lock $kvco [dict get $step release_edge]] $step]
+        dict set result kvco $kvco
+        dict set result aligned $aligned
+    }
+    set bench::work $here
     return $result
 }
 
+# the figures of the whole run, or of the ten transistor cycles and the
+# settling run in its place; power is the whole die's only in the whole run
 proc loop::report {result} {
+    puts [format "whole_run = %d" [dict get $result whole]]
     puts [format "lock_error_ps = %.2f" [expr {[dict get $result error] * 1e12}]]
     puts [format "lock_wander_ps = %.2f" [expr {[dict get $result wander] * 1e12}]]
-    puts [format "power_mw = %.3f" [expr {[dict get $result power] * 1e3}]]
+    if {[dict get $result whole]} {
+        puts [format "power_mw = %.3f" [expr {[dict get $result power] * 1e3}]]
+    }
     puts [format "lock_band = %d" [dict get $result band]]
     puts [format "lock_vctrl_v = %.4f" [dict get $result vctrl]]
     puts [format "lock_settle_ns = %.1f" [expr {[dict get $result settle] * 1e9}]]
