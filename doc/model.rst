@@ -96,7 +96,7 @@ Cold start
 Phase-step agreement
 --------------------
 
-Bench loop runs the transistor loop and then the fitted model from the same band, preset vctrl and start offset (fb minus ref at the first feedback edge). Both runs list one offset per feedback edge, and the first edge is dropped from each as the transistor bench drops it. For each run the settled offset is the mean of the last 16 offsets. The times, counted from the first listed edge, at which the error from the settled offset first falls to a half and to a fifth of its first listed value are interpolated linearly between edges. ``model_error_pct`` is the larger of the two relative differences of the model's times from the transistors'.
+Bench loop releases the loop from the preset as the controller leaves it after the search, and steps the reference 300 ps late eight reference cycles later. The step answer is the offset of that run less the offset of the same run without the step, feedback edge by edge from the step on. The model runs twice from the state of the loop at the step: vctrl and c1_top, each the mean over 2 ns taken 2 ns and the divider's delay ahead of the step's feedback edge, and the offsets (fb minus ref) of the stepped and of the unstepped run at that edge. Its step answer is the difference of its two runs. At tt the loop is the whole transistor run, and at slow and fast it is the settling run, whose oscillator and divider are those of the model (Design notes, Closed loop, note Two-run scheme at slow and fast). The first edge is dropped from each answer. The times, counted from the first listed edge, at which the answer first falls to a half and to a fifth of its first listed value are interpolated linearly between edges. ``model_error_pct`` is the larger of the two relative differences of the model's times from those of the loop run.
 
 Results
 -------

@@ -261,6 +261,12 @@ test stepped_reference-none {without a step the edges stay a period apart} -body
     format %.1f [expr {([lindex $rises end] - [lindex $rises 0]) * 1e12}]
 } -result 24000.0
 
+test stepped_reference-late {edges a microsecond in keep their times to the femtosecond} -body {
+    set rises [pwl_rises [loop::stepped_reference 1.000012345678e-6 3 2 300e-12]]
+    list [format %.3f [expr {([lindex $rises 1] - [lindex $rises 0]) * 1e12}]] \
+        [format %.3f [expr {([lindex $rises 2] - [lindex $rises 1]) * 1e12}]]
+} -result {8000.000 8300.000}
+
 test stepped_reference-zero {a reference rising at time zero fails} -body {
     loop::stepped_reference 0 4 2 0.0
 } -returnCodes error -match glob -result {loop: the reference would rise at*}

@@ -294,11 +294,13 @@ proc loop::stepped_reference {first count index step} {
     if {$first <= 0} {
         error "loop: the reference would rise at $first s"
     }
+    # times to 1 fs, because six digits would round a microsecond to 10 ps
     set points {}
     for {set cycle 0} {$cycle < $count} {incr cycle} {
         set rise [expr {$first + $cycle * $ref_period + ($cycle >= $index ? $step : 0.0)}]
         set fall [expr {$rise + $ref_period / 2}]
-        lappend points "[bench::volts $rise] 0 [bench::volts [expr {$rise + $edge}]] {vdd} [bench::volts $fall] {vdd} [bench::volts [expr {$fall + $edge}]] 0"
+        set times [lmap time [list $rise [expr {$rise + $edge}] $fall [expr {$fall + $edge}]] {format %.15f $time}]
+        lappend points [format "%s 0 %s {vdd} %s {vdd} %s 0" {*}[lmap time $times {string trimright $time 0}]]
     }
     set text "vref ref_source 0 pwl(0 0\n"
     foreach line $points {

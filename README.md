@@ -65,6 +65,7 @@ which installs what it needs and calls `make test`. The tests of the measurement
 | `make unit` | runs the tests of the measurement code (tcltest) and of the noise budget (Python unittest) |
 | `make test` | builds, runs the tests, then `signoff run signoff/tinmere.toml` whole and prints `signoff/pending` |
 | `make loop` | runs the transistor loop bench at the typical corner |
+| `make loop-whole` | runs the whole transistor lock run at slow and fast side by side, where CI runs the settling run and ten transistor cycles in its place (about an hour) |
 | `make logic` | lints and synthesises the controller, then runs its self-checking bench |
 | `make plots` | redraws `doc/tuning_tt.png` and `doc/lock_tt.png` with `scripts/plots.tcl` from the tt runs that `make test` leaves (needs gnuplot; `RUNS=folder` names another run) |
 
@@ -76,7 +77,7 @@ which installs what it needs and calls `make test`. The tests of the measurement
 | `spice/` | the coil model and the levels above the leaf cells (`vco`, `divider` with `ref_path`, `tinmere`) |
 | `rtl/` | the controller `tinmere_ctrl` in SystemVerilog |
 | `model/` | the behavioural loop model (Verilog-A oscillator, filter and pump, the loop's netlist) and the noise budget |
-| `benches/` | the benches that signoff runs; `benches/lib/` holds the measurement code (`measure.tcl`), the shared deck head, band search and supply network (`bench.tcl`), the transistor loop (`transistor_loop.tcl`) and the model's fitting (`model.tcl`); `benches/logic/` holds the controller's testbench and its behavioural loop |
+| `benches/` | the benches that signoff runs; `benches/lib/` holds the measurement code (`measure.tcl`), the shared deck head, band search and supply network (`bench.tcl`), the transistor loop (`transistor_loop.tcl`), the settling run of slow and fast (`settling_loop.tcl`) and the model's fitting (`model.tcl`); `benches/logic/` holds the controller's testbench and its behavioural loop |
 | `signoff/` | the configuration, the locked limits and the pending list |
 | `tests/` | tests of the measurement code, the model and the noise budget, the controller's cases (`tests/cases/`) and the planted faults (`tests/faults/`) |
 | `doc/` | datasheet, controller, model and noise budget manuals, design review, design notes and plots |
