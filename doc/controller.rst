@@ -1,7 +1,7 @@
 Controller
 ==========
 
-The controller ``tinmere_ctrl`` (``rtl/tinmere_ctrl.sv``) is synthesisable SystemVerilog. Nearly all of it runs on ref_clk. Only a feedback edge counter and a reference watchdog run on fb_clk, which is 125 MHz nominal and at most 150 MHz. rst_n clears every flip-flop asynchronously, and its release is synchronised by two flip-flops in each clock domain. The transistor loop bench starts from preset codes and voltages, so no logic acts during its run.
+The controller ``tinmere_ctrl`` (``rtl/tinmere_ctrl.sv``) is synthesisable SystemVerilog. Nearly all of it runs on ref_clk. Only a feedback edge counter and a reference watchdog run on fb_clk, which is 125 MHz nominal and at most 150 MHz. rst_n clears every flip-flop asynchronously, and its release is synchronised by two flip-flops in each clock domain. The transistor loop bench starts from the state in which the controller leaves the search (band set, preset high, pump_en low) and releases preset and pump_en together on a reference edge as the controller does, so no logic is simulated during its run.
 
 Clock domain crossings
 ----------------------

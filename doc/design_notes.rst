@@ -554,6 +554,99 @@ Start kick from the retimed divider
 Transistor run time
    The all-transistor deck takes about 7.6 Newton iterations a time point. The 1.15 us lock run of 144 cycles took about 23 CPU-minutes a corner with the first divider and about 34 with the retimed divider and the reference path (signoff sim of bench loop at tt on commit 56b8083). That is over the 30 minutes past which the specification's two-run scheme serves. The whole run is kept at every corner, and the two-run scheme is not built. Beside the other benches of a whole signoff run on 8 cores its wall time is longer (2683 s at tt and 2641 s at slow for the lock run with the short runs beside it, in the signoff run of the table above). The oscillator blocks take about 45% of the device evaluation time, and the kit varactor a quarter of that. The KLU solver saved only 10% on a 30 ns test, so it is not used.
 
+Lock run released from the preset
+   The lock run now starts as the controller leaves the loop after the search (Controller, section Sequence). preset is high, so the filter's switches hold vctrl and c1_top at vmid, and pump_en is low. A 37 ns run of the same deck with the preset held throughout gives the feedback edges, and the reference is placed so that its third edge meets the third feedback edge after the divider's release at the phase detector. Preset and pump_en are released together from that reference edge at the ref_clk port, through 1 kohm with 70 ps edges. Eight reference cycles later, once the pump's enable has settled, every further reference edge comes 300 ps late, and the run goes on for 144 reference cycles from the release. The aligned run is the same deck without the step, 40 cycles past it. The step answer that model_agreement times is the stepped run's offset less the aligned run's from the step on, so neither the pump's enable nor the acquisition from vmid enters it. The model starts from vctrl and c1_top of the aligned run, each the mean over 2 ns taken 2 ns and the divider's delay ahead of the step's feedback edge, and from the offsets of both runs at that edge. The ten-cycle count and sign runs keep the pump enabled from their start at the lock point.
+
+   The first release was tried in the settling run (see Two-run scheme at slow and fast) on the pump cell of commit 593fcc8, in a plain run of the bench code at tt with the model fit of ``tests/cases/model_tt.fit``. Released aligned within 0.2 ps, the loop ran away: the offset grew from 40 ps at the first cycle after the release to 1072 ps eleven cycles later, and vctrl fell from 0.90 to 0.40 V, although the feedback edge was late throughout. This is the pump that is dead after a late enable (see Pump dead after a late enable), whose down source runs alone while the matching amplifier slews vbp. With the pump cell whose biases, matching loop and dummy node run while disabled (commit 6b348a7 on this branch), the same settling deck acquires: released 0.7 ps from aligned, vctrl rises from vmid to 1.05 V over eight cycles and the offset stays within 0 to 142 ps until the step. A 12-cycle trial of the whole transistor deck at tt (the bench's own code with shortened counts) released 0.6 ps from aligned and raised vctrl from 0.89 to 1.08 V over eight cycles as the feedback edge lagged by up to 158 ps, then took the step.
+
+   The acquisition from vmid is not over when the step comes. In both trials at tt the aligned offset at the step was 140 to 157 ps, because band 7 runs 20 MHz below the target at vmid. The step answer is a difference of two runs, so this offset cancels while the pump stays linear, and the model starts from both offsets. The acquisition also adds a slow tail to the lock run. The fitted model of ``tests/cases/model_tt.fit`` released aligned from vmid settles to a change of 0.28 ps between the last two 12-cycle windows after 146 cycles, within the bench's 1 ps, at a 1 ps step. At the model's own 5 ps step the same run read 2.16 ps, which is the rounding of its XSPICE bridges, not the loop.
+
+   The reference of these runs is written edge by edge as a PWL. Its times were first written to six digits, which rounds times past 1 us to 10 ps, so the late edges of the lock run would have wandered by up to 10 ps. They are written to 1 fs.
+
+Two-run scheme at slow and fast
+   The whole lock run takes about 34 CPU-minutes a corner, over the 30 minutes past which the specification lets two runs serve in its place, so bench loop runs it at tt alone and prints ``whole_run = 1``. At slow and fast it prints ``whole_run = 0`` and runs the settling run and the ten transistor cycles instead. The settling run has the reference path, phase detector, pump, filter and bias on transistors, and vctrl is loaded by the varactor, whose tank the coil holds at vdd. The oscillator and divider are the model's (``model/vco.va``) with the tuning curves and divider delay that the same bench fits at that corner. The divided phase is delayed by the fitted divider delay on a matched line and squared by a tanh source into a 70 ps edge, which drives fb_clk through 50 ohm. The squaring is used rather than an XSPICE bridge, because a bridge rounds each edge to the time step (the 5 ps of wander of the behavioural loop in the first table). The settling run is held at preset, released, stepped and compared with its aligned run as the whole run is. lock_error_ps, lock_wander_ps, subref_spur_dbc, ref_spur_dbc and model_error_pct at slow and fast come from it, with the fitted Kvco at lock for the reference spur. short_miscounts and short_wrong_sign come from the ten transistor cycles, which run at every corner. power_mw is printed from the whole run alone. With TINMERE_WHOLE_LOOP set to 1 the bench runs the whole run at every corner (``make loop-whole``), and with 0 the settling run at every corner.
+
+   The table gives bench loop on commit 015d36e (the released lock run on the new pump cell), one ``signoff sim`` a corner with the bench's own folder (``--out``). The runs shared the machine with the other work of the day, about 20 to 30 runnable processes on 8 cores, so their times are far above those of a quiet machine.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Bench loop, commit 015d36e
+        - tt
+        - slow
+        - fast
+      * - run that gives the lock, spur and model figures
+        - whole transistor run
+        - settling run
+        - settling run
+      * - lock error, last 16 cycles (ps)
+        - 14.47
+        - 43.28
+        - 13.51
+      * - wander, last 16 cycles (ps)
+        - 0.41
+        - 0.75
+        - 0.00
+      * - settled within 10 ps after the release (ns)
+        - 568.3
+        - 576.4
+        - 136.3
+      * - lock band, vctrl (V)
+        - 7, 1.0599
+        - 3, 0.9143
+        - 11, 0.8485
+      * - largest spur below the reference (dBc)
+        - -67.60
+        - -69.97
+        - -101.87
+      * - spur at the reference (dBc)
+        - -77.38
+        - -71.28
+        - -93.33
+      * - power (mW)
+        - 21.735
+        - not printed
+        - not printed
+      * - offsets at the step, aligned and stepped (ps)
+        - 152.8, -147.2
+        - 92.3, -207.7
+        - -59.4, -359.4
+      * - to a half and a fifth of the step, model (ns)
+        - 14.8, 29.2
+        - 20.8, 40.0
+        - 14.1, 26.4
+      * - to a half and a fifth of the step, loop run (ns)
+        - 17.0, 29.3
+        - 20.5, 32.8
+        - 19.2, 32.9
+      * - model against the loop run (%)
+        - 12.58
+        - 21.89
+        - 26.54
+      * - ten transistor cycles, miscounts and wrong-sign cycles
+        - 0, 1
+        - 0, 1
+        - 0, 1
+      * - wall and CPU time of the bench (min)
+        - 71.3, 72.6
+        - 27.3, 32.2
+        - 30.4, 36.8
+
+Model agreement missed at slow and fast
+   On the settling runs of the table above the model misses the specification's 20% at slow (21.89%) and fast (26.54%), while the whole run at tt meets it (12.58%). At slow the half times agree within 2% and the model is slow to the fifth. The model was rerun offline on the saved slow settling runs and the slow fit of the same bench run. Started from the same vctrl and c1_top but with the idealised offsets of 0 and -300 ps, it gives 10.79%, and with c1_top set to vctrl it gives 29.69%. The model therefore departs from the transistor phase detector and pump when the step falls on an acquisition still under way (aligned offset 92 ps at slow, -59 ps at fast), and the filter's state at the step matters. The cause inside the pump or the model is not examined yet, and the row stands in the pending list.
+
+Wrong-sign cycle at the crossing with the new pump
+   With the pump cell of commit 6b348a7 the ten-cycle runs count one cycle against the error at every corner, each the first cycle past the zero crossing: -0.9 ps with +7.7 fC at tt, -6.5 ps with +0.1 fC at slow and -5.5 ps with +0.8 fC at fast (bench loop, commit 015d36e, runs of the table above). The ten-cycle runs themselves are as before. The suspect is the charge on the capacitance at vctrl outside C1 and C2, which goes back into C1 and C2 as vctrl falls and adds about 5 fC to the reading just after the crossing (see Dummy node out of step with vctrl). It has not been checked with a probe on the new pump, and row lock_corners_sign stands in the pending list.
+
+Bench loop's critical path
+   Bench loop used to fit its blocks and then start its lock run, one after the other. It now searches the band on transistors, measures the reference path and runs the 37 ns preset deck, and then starts the lock and aligned runs in the background. It tunes vctrl, starts the short runs and gain points in the background, and fits its blocks beside them, on three cores rather than six beside the whole run. Each run keeps its log check when it ends, and a failed run or fit fails the bench, which then ends the runs still going. In the tt run of the table the lock run started 4.7 minutes into the bench, and the transistor runs were done 4269 s after the bench started. At slow and fast the fits come first in the path, and the two settling runs took 711 s (slow) and 683 s (fast) side by side after them. None of these runs was made on a quiet machine, so the 40 minutes that bench loop at tt must keep beside the other benches is not shown yet.
+
+Model-row fault on a short bench
+   The fault pump_reference_resistor failed row phase_margin, so it reran the whole of bench model at every corner (fits, cold start and noise budget). It now fails row gain_phase_margin of bench gain, which runs only the fits that bandwidth and phase margin need (the tuning points within the control range, the pump, the filter and the divider delay) and prints bw_mhz and pm_deg. Bench gain at tt took 9.4 minutes of wall time and 5.8 CPU-minutes on commit 2e409ed with the previous pump cell (signoff sim, beside the other runs), and gave 4.134 to 5.049 MHz and 60.64 to 62.60 degrees, the figures of bench model at tt on that cell. The fault itself was not run against bench gain.
+
+Whole runs at slow and fast
+   ``make loop-whole`` runs the whole transistor run at slow and fast side by side, with TINMERE_WHOLE_LOOP set to 1. It was started on commit 015d36e and stopped after 12 minutes, in its lock runs, to leave the shared machine to the runs of the table, so no whole run at slow or fast has been recorded on the released lock run.
+
 Model
 -----
 
