@@ -8,7 +8,7 @@ cells := $(patsubst cells/%.sch,%,$(wildcard cells/*.sch))
 netlists := $(patsubst %,build/cells/%.spice,$(cells))
 models := $(patsubst model/%.va,build/model/%.osdi,$(wildcard model/*.va))
 
-.PHONY: all netlists model unit model-unit test loop logic paths-mismatch-slow plots clean
+.PHONY: all netlists model unit model-unit test loop loop-whole logic paths-mismatch-slow plots clean
 
 all: netlists model
 
@@ -48,6 +48,11 @@ loop: all
 # a long run outside CI, two samples at a time
 paths-mismatch-slow: all
 	signoff sim $(CONFIG) paths --corner slow --samples 20 -j 2 --out build/signoff/paths-mismatch-slow
+
+# the whole transistor lock run at slow and fast, where CI runs the settling
+# run and ten transistor cycles in its place; both corners run side by side
+loop-whole: all
+	TINMERE_WHOLE_LOOP=1 signoff sim $(CONFIG) loop --corner slow,fast --out build/signoff/loop-whole
 
 logic:
 	verilator --lint-only -Wall rtl/tinmere_ctrl.sv
