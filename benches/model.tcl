@@ -595,17 +595,25 @@ proc blocks::noise_budget {fit} {
     if {[catch {exec python3 $script --loop $path --work $folder 2>@1} output]} {
         bench::fail "noise budget failed: $output"
     }
-    set found 0
+    set found {}
     foreach line [split $output \n] {
         if {[regexp {^\s*(\w+)\s*=\s*(\S+)\s*$} $line -> name value] && [string is double -strict $value]} {
             puts "$name = $value"
-            if {$name eq "rj_ps"} {
-                set found 1
-            }
+            lappend found $name
+        } elseif {[string trim $line] ne ""} {
+            puts $line
         }
     }
-    if {!$found} {
-        bench::fail "noise budget printed no rj_ps"
+    foreach name {rj_ps osc_pn_1mhz_dbc} {
+        if {$name ni $found} {
+            bench::fail "noise budget printed no $name"
+        }
+    }
+
+    # phase noise by source, for scripts/plots.tcl
+    set table [file join $folder phase_noise.txt]
+    if {[catch {measure::read_table $table 8} columns]} {
+        bench::fail "noise budget: $columns"
     }
 }
 

@@ -568,51 +568,43 @@ def check_devices(netlist):
             fail("the netlist holds a g5v0d10v5 device, whose noise the kit models wrongly")
 
 
-# plot
+# phase noise by source
 
-def plot(path, frequency, output, total, corner, work):
-    labels = {"osc": "oscillator", "pump": "charge pump", "filter": "loop filter",
-              "ref": "reference (assumed)", "divider": "divider and PFD (assumed)"}
-    single = {name: 10 * np.log10(np.maximum(density / 2, 1e-30)) for name, density in output.items()}
-    everything = 10 * np.log10(np.maximum(total / 2, 1e-30))
-    try:
-        import matplotlib
-        matplotlib.use("Agg")
-        import matplotlib.pyplot as pyplot
-    except ImportError:
-        pyplot = None
-    if pyplot is not None:
-        figure, axes = pyplot.subplots(figsize=(6.4, 4.0), dpi=90)
-        for name, curve in single.items():
-            axes.semilogx(frequency, curve, label=labels[name])
-        axes.semilogx(frequency, everything, "k", linewidth=2, label="total")
-        axes.set_xlabel("offset (Hz)")
-        axes.set_ylabel("phase noise at 4 GHz (dBc/Hz)")
-        axes.set_title(f"Phase noise by source, {corner} (estimate)")
-        axes.grid(True, which="both", alpha=0.3)
-        axes.legend(fontsize=8)
-        figure.tight_layout()
-        figure.savefig(path)
-        return
-    data = os.path.join(work, "phase_noise.dat")
-    with open(data, "w") as handle:
-        for index, value in enumerate(frequency):
-            row = [value] + [single[name][index] for name in labels] + [everything[index]]
-            handle.write(" ".join(f"{item:.6g}" for item in row) + "\n")
-    lines = [f"'{data}' using 1:{column + 2} with lines title '{labels[name]}'"
-             for column, name in enumerate(labels)]
-    lines.append(f"'{data}' using 1:{len(labels) + 2} with lines lw 2 lc rgb 'black' title 'total'")
-    script = (
-        f"set terminal pngcairo size 640,400 font ',9'\nset output '{path}'\n"
-        "set logscale x\nset format x '10^{%L}'\nset grid\n"
-        "set xlabel 'offset (Hz)'\nset ylabel 'phase noise at 4 GHz (dBc/Hz)'\n"
-        f"set title 'Phase noise by source, {corner} (estimate)'\nset key bottom left\n"
-        "plot " + ", \\\n     ".join(lines) + "\n"
-    )
-    try:
-        subprocess.run(["gnuplot"], input=script, text=True, check=True, capture_output=True)
-    except (OSError, subprocess.CalledProcessError) as error:
-        fail(f"no plot: neither matplotlib nor a working gnuplot ({error})")
+SOURCES = ("osc", "pump", "filter", "ref", "divider")
+PHASE_NOISE_FILE = "phase_noise.txt"
+
+
+def single_sideband(density):
+    """dBc/Hz of a single-sided phase noise density in rad^2/Hz."""
+    return 10 * np.log10(np.maximum(np.asarray(density, dtype=float) / 2, 1e-30))
+
+
+def free_running(offsets, density, offset):
+    """Free oscillator's phase noise at one offset, dBc/Hz, interpolated on log axes."""
+    offsets = np.asarray(offsets, dtype=float)
+    if not offsets[0] <= offset <= offsets[-1]:
+        fail(f"the oscillator noise sweep from {offsets[0]:g} to {offsets[-1]:g} Hz misses {offset:g} Hz")
+    return float(single_sideband(log_interpolate(offset, offsets, density)))
+
+
+def shares(output, total, frequency, offset):
+    """Each source's part of the output phase noise at one offset, in percent."""
+    axis = np.log(np.asarray(frequency, dtype=float))
+    whole = np.interp(np.log(offset), axis, total)
+    if not axis[0] <= np.log(offset) <= axis[-1] or whole <= 0:
+        fail(f"no output phase noise at {offset:g} Hz")
+    return {name: 100 * float(np.interp(np.log(offset), axis, output[name]) / whole) for name in SOURCES}
+
+
+def write_phase_noise(path, frequency, free, output, total):
+    """One line an offset: offset in Hz, then dBc/Hz of the free oscillator,
+    of each source at the loop output in the order of SOURCES, and of the total."""
+    columns = [np.asarray(frequency, dtype=float), single_sideband(free)]
+    columns += [single_sideband(output[name]) for name in SOURCES]
+    columns.append(single_sideband(total))
+    with open(path, "w") as handle:
+        for row in zip(*columns):
+            handle.write(" ".join(f"{value:.6g}" for value in row) + "\n")
 
 
 # main
@@ -621,7 +613,6 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="random jitter estimate of the Tinmere loop")
     parser.add_argument("--loop", required=True)
     parser.add_argument("--work", required=True)
-    parser.add_argument("--plot")
     arguments = parser.parse_args(argv)
 
     loop = read_loop(arguments.loop)
@@ -676,10 +667,13 @@ def main(argv=None):
          f"{DIVIDER_FLOOR_DBC:g} dBc/Hz are assumptions; pump noise is scaled by the "
          f"overlap duty {duty:.4f}")
 
-    if arguments.plot:
-        plot(arguments.plot, grid, output, total, corner, work)
+    parts = shares(output, total, grid, 1e6)
+    note("shares of the output phase noise at 1 MHz: " + ", ".join(
+        f"{name} {parts[name]:.1f} percent" for name in SOURCES))
+    write_phase_noise(os.path.join(work, PHASE_NOISE_FILE), grid, sources["osc"], output, total)
 
     print(f"rj_ps = {figures['total'] * 1e12:.4f}")
+    print(f"osc_pn_1mhz_dbc = {free_running(offsets, osc_total, 1e6):.2f}")
     print(f"rj_osc_fs = {figures['osc'] * 1e15:.2f}")
     print(f"rj_pump_fs = {figures['pump'] * 1e15:.2f}")
     print(f"rj_filter_fs = {figures['filter'] * 1e15:.2f}")

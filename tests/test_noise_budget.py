@@ -225,5 +225,54 @@ class RawFiles(unittest.TestCase):
             budget.device_densities(vectors)
 
 
+class PhaseNoise(unittest.TestCase):
+
+    def test_free_running_at_one_megahertz(self):
+        # 1/f^2 through -120 dBc/Hz at 1 MHz, single-sided 2e-12 rad^2/Hz there
+        offsets = np.logspace(4, 8, 21)
+        density = 2e-12 * (1e6 / offsets) ** 2
+        self.assertAlmostEqual(budget.free_running(offsets, density, 1e6), -120.0, places=6)
+        self.assertAlmostEqual(budget.free_running(offsets, density, 3e6), -120.0 - 20 * math.log10(3), places=6)
+
+    def test_free_running_outside_sweep(self):
+        offsets = np.logspace(4, 5, 6)
+        with self.assertRaisesRegex(budget.BudgetError, "misses"):
+            budget.free_running(offsets, np.full(6, 1e-12), 1e6)
+
+    def test_shares_either_order(self):
+        frequency = budget.band_grid()
+        for first, second in ((3e-14, 1e-14), (1e-14, 3e-14)):
+            output = {name: np.zeros_like(frequency) for name in budget.SOURCES}
+            output["osc"] = np.full_like(frequency, first)
+            output["pump"] = np.full_like(frequency, second)
+            total = sum(output.values())
+            parts = budget.shares(output, total, frequency, 1e6)
+            self.assertAlmostEqual(parts["osc"], 100 * first / (first + second), places=9)
+            self.assertAlmostEqual(parts["pump"], 100 * second / (first + second), places=9)
+            self.assertEqual(parts["ref"], 0)
+
+    def test_shares_need_noise(self):
+        frequency = budget.band_grid()
+        output = {name: np.zeros_like(frequency) for name in budget.SOURCES}
+        with self.assertRaises(budget.BudgetError):
+            budget.shares(output, np.zeros_like(frequency), frequency, 1e6)
+
+    def test_table_by_source(self):
+        frequency = np.array([1e5, 1e6])
+        output = {name: np.full(2, 2e-13) for name in budget.SOURCES}
+        output["pump"] = np.array([2e-11, 2e-12])
+        total = sum(output.values())
+        with tempfile.TemporaryDirectory() as work:
+            path = os.path.join(work, budget.PHASE_NOISE_FILE)
+            budget.write_phase_noise(path, frequency, np.array([2e-8, 2e-10]), output, total)
+            table = np.loadtxt(path, ndmin=2)
+        self.assertEqual(table.shape, (2, 8))
+        np.testing.assert_allclose(table[:, 0], frequency)
+        np.testing.assert_allclose(table[:, 1], [-80, -100], atol=1e-4)
+        np.testing.assert_allclose(table[:, 3], [-110, -120], atol=1e-4)
+        np.testing.assert_allclose(table[:, 2], [-130, -130], atol=1e-4)
+        np.testing.assert_allclose(table[:, 7], 10 * np.log10(total / 2), atol=1e-3)
+
+
 if __name__ == "__main__":
     unittest.main()
