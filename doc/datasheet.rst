@@ -355,7 +355,7 @@ The budget below lists the paths by which vdd moves the output edges at 10 MHz. 
 Plots
 -----
 
-The tuning plot and the lock transient are drawn by ``scripts/plots.tcl`` from the tt runs of benches vco and loop in the signoff run named under Results. The phase noise plot is drawn by ``model/noise_budget.py --plot`` from its own run at tt on commit de7ab8d, before the pump's matching loop was compensated.
+The tuning plot and the lock transient are drawn by ``scripts/plots.tcl`` from the tt runs of benches vco and loop in the signoff run named under Results. The phase noise plot is drawn by the same script from the table of phase noise by source that bench model leaves in its tt run folder, so it is redrawn from a signoff run's folder without simulating. The plot below comes from bench model at tt (signoff sim on commit d0286a9), whose random jitter estimate equals the signoff run's 0.5518 ps. The free oscillator reads −116.69 dBc/Hz at 1 MHz in that run.
 
 .. image:: tuning_tt.png
 

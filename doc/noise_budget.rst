@@ -34,6 +34,25 @@ The charge pump is held at the lock voltage with up and dn both asserted, and ``
 
 The open loop is G(s) = Icp·Z(s)·Kvco/(N·s)·exp(−s·delay), where Z(s) is R in series with C1, in parallel with C2. Icp, R, C1, C2, Kvco, the delay and the lock point come from the loop fit at each corner.
 
+Outputs
+-------
+
+Besides ``rj_ps`` and each source's part of it (``rj_osc_fs`` and the like), the script prints the free oscillator's phase noise at 1 MHz offset as ``osc_pn_1mhz_dbc``, read from the oscillator's own sweep on log axes, and notes each source's share of the output phase noise at 1 MHz. It also leaves ``phase_noise.txt`` in its work folder, which bench model places at ``noise/`` in its run folder. ``scripts/plots.tcl`` draws the phase noise plot from that file alone, so a signoff run's folder is enough to redraw it. The file holds one line an offset, from 10 kHz to 62.5 MHz on 600 log-spaced points, with single-sideband phase noise in dBc/Hz:
+
+.. list-table:: Columns of phase_noise.txt
+   :header-rows: 1
+
+   * - Column
+     - Contents
+   * - 1
+     - offset from the carrier (Hz)
+   * - 2
+     - free oscillator
+   * - 3 to 7
+     - oscillator, charge pump, loop filter, reference and divider with PFD, each at the loop output
+   * - 8
+     - total at the loop output
+
 Limits of the estimate
 ----------------------
 
@@ -103,4 +122,4 @@ The estimate stays below the specification's limit at every corner. The pump dom
 
 .. figure:: phase_noise_tt.png
 
-   Output phase noise by source at tt, from the same run.
+   Output phase noise by source and the free oscillator's phase noise at tt, from bench model at tt (signoff sim on commit d0286a9), whose estimate of 0.5518 ps differs from the table above because the loop is the fitted one.

@@ -119,7 +119,7 @@ set ylabel 'phase noise at 4 GHz (dBc/Hz)'
 set logscale x
 set format x '10^{%L}'
 set grid
-set key bottom left
+set key top right
 plot '[file join $scratch phase_noise.txt]' using 1:2 with lines lw 1.5 dt 2 lc rgb 'gray40' title 'free oscillator', \\
      '' using 1:3 with lines lw 1.5 title 'oscillator', \\
      '' using 1:4 with lines lw 1.5 title 'charge pump', \\

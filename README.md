@@ -66,7 +66,7 @@ which installs what it needs and calls `make test`. The tests of the measurement
 | `make test` | builds, runs the tests, then `signoff run signoff/tinmere.toml` whole and prints `signoff/pending` |
 | `make loop` | runs the transistor loop bench at the typical corner |
 | `make logic` | lints and synthesises the controller, then runs its self-checking bench |
-| `make plots` | redraws `doc/tuning_tt.png` and `doc/lock_tt.png` with `scripts/plots.tcl` from the tt runs that `make test` leaves (needs gnuplot; `RUNS=folder` names another run) |
+| `make plots` | redraws `doc/tuning_tt.png`, `doc/lock_tt.png` and `doc/phase_noise_tt.png` with `scripts/plots.tcl` from the tt runs of benches vco, loop and model that `make test` leaves, without simulating (needs gnuplot; `RUNS=folder` names another run, such as a signoff run's `build/signoff/tinmere/spec`) |
 
 ## Layout of the project
 
