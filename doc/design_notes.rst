@@ -693,3 +693,22 @@ Band shift held below the fitted range
 
 Keyword as a variable in the oscillator model
    OpenVAF refused ``vco.va`` because a variable was named ``edge``, which is a Verilog-AMS keyword. The variable is named ``joint``.
+
+Phase noise plot older than the random jitter row
+   The phase noise plot had been drawn on commit de7ab8d by the noise budget's own plot option, before the pump's matching loop was compensated, while the random jitter row comes from each signoff run. The noise budget now leaves its phase noise by source, with the free oscillator's, in ``noise/phase_noise.txt`` of bench model's run folder, and ``scripts/plots.tcl`` draws the plot from that table, so a signoff run's folder is enough to redraw it. The budget also prints the free oscillator's phase noise at 1 MHz as ``osc_pn_1mhz_dbc``. Bench model at tt (signoff sim on commit d0286a9) gives −116.69 dBc/Hz and the same random jitter as the signoff run of commit 0bf87e9 (0.5518 ps), and the plot in the manuals is drawn from that run. At 1 MHz the loop output reads −108.7 dBc/Hz, shared as below. Bench model was not run at slow or fast with this change.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Source at the loop output, 1 MHz, tt
+        - Share (%)
+      * - charge pump
+        - 86.8
+      * - reference (assumed floor)
+        - 9.4
+      * - divider and PFD (assumed floor)
+        - 3.0
+      * - oscillator
+        - 0.6
+      * - loop filter
+        - 0.2

@@ -122,4 +122,4 @@ The estimate stays below the specification's limit at every corner. The pump dom
 
 .. figure:: phase_noise_tt.png
 
-   Output phase noise by source and the free oscillator's phase noise at tt, from bench model at tt (signoff sim on commit d0286a9), whose estimate of 0.5518 ps differs from the table above because the loop is the fitted one.
+   Output phase noise by source and the free oscillator's phase noise at tt, from bench model at tt (signoff sim on commit d0286a9), whose estimate of 0.5518 ps comes from the fitted loop of the present design rather than from the loop file above.
