@@ -9,9 +9,10 @@ namespace eval ripple {
     variable frequency 10e6
 
     # the first one and a half ripple periods hold the loop's answer to the
-    # ripple's onset and are left out; three periods follow
+    # ripple's onset and are left out; one and a half periods follow, over which
+    # the straight-line fit cannot shrink a lone tone's peak-to-peak
     variable onset_periods 1.5
-    variable periods 3
+    variable periods 1.5
     variable step 2.5e-12
 }
 

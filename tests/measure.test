@@ -138,6 +138,21 @@ test tie_pp-modulated {1 ps of sinusoidal time error gives 2 ps peak to peak} -b
     near [measure::tie_pp $edges] 2e-12 0.02e-12
 } -result 1
 
+test tie_pp-window {over one and a half periods of a tone the line takes up none of it, at any phase} -body {
+    set pi [expr {acos(-1)}]
+    set least 1.0
+    for {set step 0} {$step < 12} {incr step} {
+        set phase [expr {$step * $pi / 6}]
+        set edges {}
+        for {set index 0} {$index < 600} {incr index} {
+            set ideal [expr {$index * 250e-12}]
+            lappend edges [expr {$ideal + 1e-12 * sin(2 * $pi * 10e6 * $ideal + $phase)}]
+        }
+        set least [expr {min($least, [measure::tie_pp $edges])}]
+    }
+    near $least 2e-12 0.02e-12
+} -result 1
+
 test tie_pp-offset-frequency {a clean clock off frequency has no time error} -body {
     set edges {}
     for {set index 0} {$index < 100} {incr index} {
