@@ -8,6 +8,14 @@ namespace eval logic {
     variable model_cases tests/cases/logic_model.cases
     variable model_fit tests/cases/model_tt.fit
     variable model_misses tests/cases/logic_misses.txt
+
+    # cases side by side, each in a folder of its own
+    variable parallel 4
+    variable running 0
+    variable outcomes
+    array set outcomes {}
+    variable output
+    array set output {}
 }
 
 source [file join [file dirname [info script]] lib model.tcl]
@@ -40,6 +48,49 @@ proc logic::simulate {image name arguments} {
     return $text
 }
 
+# commands side by side, at most parallel at once. Each job is a name, a
+# command and a log; each outcome is the exit status, the output and seconds.
+proc logic::run_jobs {jobs} {
+    variable parallel
+    variable running
+    variable outcomes
+    variable output
+    array unset outcomes
+    array unset output
+    set queue $jobs
+    while {[llength $queue] > 0 || $running > 0} {
+        while {$running < $parallel && [llength $queue] > 0} {
+            set queue [lassign $queue name command log]
+            if {[catch {open |[concat $command [list 2>@1]] r} pipe]} {
+                fail "cannot start $name: $pipe"
+            }
+            set output($name) ""
+            fconfigure $pipe -blocking 0
+            fileevent $pipe readable [list logic::collect $pipe $name $log [clock milliseconds]]
+            incr running
+        }
+        vwait ::logic::running
+    }
+    return [array get outcomes]
+}
+
+proc logic::collect {pipe name log started} {
+    variable running
+    variable outcomes
+    variable output
+    append output($name) [read $pipe]
+    if {![eof $pipe]} {
+        return
+    }
+    fconfigure $pipe -blocking 1
+    set status [catch {close $pipe}]
+    set handle [open $log w]
+    puts -nonewline $handle $output($name)
+    close $handle
+    set outcomes($name) [list $status $output($name) [expr {([clock milliseconds] - $started) / 1000.0}]]
+    incr running -1
+}
+
 proc logic::read_cases {} {
     variable cases
     set handle [open $cases r]
@@ -59,9 +110,9 @@ proc logic::read_cases {} {
     return $list
 }
 
-proc logic::run_model_cases {} {
+# what every model case needs, read afresh by each case's own process
+proc logic::model_inputs {} {
     variable root
-    variable work
     variable rtl
     variable model_cases
     variable model_fit
@@ -83,65 +134,95 @@ proc logic::run_model_cases {} {
         }
         lappend osdi $path
     }
-    set compiled [compile tinmere_ctrl $rtl]
     if {[catch {model::controller_ports $rtl} ports]} {
         fail $ports
     }
-    set nominal [expr {[dict get $fit fref] * [dict get $fit divide]}]
-
     foreach name [dict keys $listed] {
         if {![dict exists $cases $name]} {
             fail "$model_misses lists $name, which is not a case"
         }
     }
+    return [dict create fit $fit listed $listed cases $cases osdi $osdi ports $ports]
+}
 
-    set checks 0
+proc logic::model_folder {name} {
+    variable work
+    return [file join $work model_cases $name]
+}
+
+# one model case in its own folder, run as a process of its own by main; prints
+# its checks and leaves the counts in result.txt
+proc logic::model_case {name compiled} {
+    variable model_misses
+    set inputs [model_inputs]
+    dict with inputs {}
+    if {![dict exists $cases $name]} {
+        fail "no model case $name"
+    }
+    set settings [dict get $cases $name]
+    set folder [model_folder $name]
+    file mkdir $folder
+    set nominal [expr {[dict get $fit fref] * [dict get $fit divide]}]
+
+    set stop [expr {[dict get $settings cycles] * $cosim::period}]
+    if {[catch {cosim::deck $fit $compiled $ports $name $settings $osdi [file join $folder $name.vcd]} deck]} {
+        fail $deck
+    }
+    if {[catch {cosim::simulate $folder $name $deck $stop} changes]} {
+        fail $changes
+    }
+    if {[catch {cosim::judge $name $settings $changes $nominal} result]} {
+        fail "case $name: $result"
+    }
+    lassign $result case_checks notes
     set failed {}
     set misses_listed {}
-    foreach {name settings} $cases {
-        set start [clock milliseconds]
-        set stop [expr {[dict get $settings cycles] * $cosim::period}]
-        if {[catch {cosim::deck $fit $compiled $ports $name $settings $osdi [file join $work $name.vcd]} deck]} {
-            fail $deck
-        }
-        if {[catch {cosim::simulate $work $name $deck $stop} changes]} {
-            fail $changes
-        }
-        if {[catch {cosim::judge $name $settings $changes $nominal} result]} {
-            fail "case $name: $result"
-        }
-        lassign $result case_checks notes
-        set misses 0
-        foreach {what ok detail} $case_checks {
-            incr checks
-            if {!$ok} {
-                incr misses
-                if {[dict exists $listed $name]} {
-                    lappend misses_listed "$what: $detail"
-                } else {
-                    lappend failed "$what: $detail"
-                }
-            }
-            puts "  [expr {$ok ? "pass" : "FAIL"}] $what: $detail"
-        }
-        # a listed case that passes whole must leave the list
-        if {[dict exists $listed $name]} {
-            if {$misses == 0} {
-                lappend failed "$name: listed as a miss in $model_misses but passed every check"
+    foreach {what ok detail} $case_checks {
+        if {!$ok} {
+            if {[dict exists $listed $name]} {
+                lappend misses_listed "$what: $detail"
             } else {
-                puts "  listed miss $name: [dict get $listed $name]"
+                lappend failed "$what: $detail"
             }
         }
-        foreach note $notes {
-            puts "  note $name: $note"
-        }
-        set seconds [expr {([clock milliseconds] - $start) / 1000.0}]
-        puts [format "model case %-18s %4d checks, %3d failed, %.1f s" $name [expr {[llength $case_checks] / 3}] $misses $seconds]
+        puts "  [expr {$ok ? "pass" : "FAIL"}] $what: $detail"
     }
-    return [list $checks $failed $misses_listed]
+    set misses [expr {[llength $failed] + [llength $misses_listed]}]
+
+    # a listed case that passes whole must leave the list
+    if {[dict exists $listed $name]} {
+        if {$misses == 0} {
+            lappend failed "$name: listed as a miss in $model_misses but passed every check"
+        } else {
+            puts "  listed miss $name: [dict get $listed $name]"
+        }
+    }
+    foreach note $notes {
+        puts "  note $name: $note"
+    }
+    set handle [open [file join $folder result.txt] w]
+    puts $handle [list checks [expr {[llength $case_checks] / 3}] misses $misses failed $failed listed $misses_listed]
+    close $handle
+}
+
+# counts left by a model case's process
+proc logic::model_result {name} {
+    set path [file join [model_folder $name] result.txt]
+    if {[catch {open $path r} handle]} {
+        fail "model case $name left no $path"
+    }
+    set result [string trim [read $handle]]
+    close $handle
+    if {[catch {dict size $result} size] || $size != 4
+            || ![string is integer -strict [dict get $result checks]] || [dict get $result checks] == 0
+            || ![string is integer -strict [dict get $result misses]]} {
+        fail "model case $name left a garbled $path"
+    }
+    return $result
 }
 
 proc logic::main {} {
+    variable root
     variable work
     variable rtl
     variable bench
@@ -156,13 +237,37 @@ proc logic::main {} {
     }
     puts "reset test: $unknowns unknown output bits"
 
-    # cases against the loop model
+    # every case side by side, the longest model cases first
     set image [compile logic [concat $bench $rtl]]
+    set compiled [compile tinmere_ctrl $rtl]
+    set model_cases [dict get [model_inputs] cases]
+    set jobs {}
+    foreach {name settings} [lsort -stride 2 -index 1 -decreasing -command logic::longer $model_cases] {
+        file mkdir [model_folder $name]
+        file delete -force [file join [model_folder $name] result.txt]
+        lappend jobs model:$name [list [info nameofexecutable] [file join $root benches logic.tcl] model_case $name $compiled] \
+            [file join [model_folder $name] case.log]
+    }
+    set logic_cases [read_cases]
+    foreach {name arguments} $logic_cases {
+        set folder [file join $work cases $name]
+        file mkdir $folder
+        lappend jobs case:$name [concat [list vvp -n $image] $arguments] [file join $folder $name.log]
+    }
+    set started [clock milliseconds]
+    array set outcomes [run_jobs $jobs]
+    puts [format "%d cases, at most %d at once, took %.1f s" [expr {[llength $jobs] / 3}] $logic::parallel \
+        [expr {([clock milliseconds] - $started) / 1000.0}]]
+
+    # cases against the loop model
     set checks 0
     set failed {}
-    foreach {name arguments} [read_cases] {
-        set start [clock milliseconds]
-        set text [simulate $image $name $arguments]
+    foreach {name arguments} $logic_cases {
+        lassign $outcomes(case:$name) status text seconds
+        set log [file join $work cases $name $name.log]
+        if {$status} {
+            fail "vvp failed on $name (log $log)"
+        }
         if {![regexp -line "^done (\\S+): (\\d+) checks, (\\d+) failed$" $text -> done count misses]} {
             fail "case $name did not finish:\n[join [lrange [split [string trim $text] \n] end-4 end] \n]"
         }
@@ -180,16 +285,26 @@ proc logic::main {} {
         if {[llength $case_failed] != $misses} {
             fail "case $name counted $misses failures and listed [llength $case_failed]"
         }
-        set seconds [expr {([clock milliseconds] - $start) / 1000.0}]
         puts [format "case %-24s %4d checks, %3d failed, %.1f s" $name $count $misses $seconds]
         incr checks $count
         lappend failed {*}$case_failed
     }
 
     # cases in the ngspice model through d_cosim
-    lassign [run_model_cases] model_checks model_failed model_listed
-    incr checks $model_checks
-    lappend failed {*}$model_failed
+    set model_listed {}
+    foreach {name settings} $model_cases {
+        lassign $outcomes(model:$name) status text seconds
+        if {$status} {
+            fail "model case $name failed:\n[join [lrange [split [string trim $text] \n] end-4 end] \n]"
+        }
+        puts -nonewline $text
+        set result [model_result $name]
+        puts [format "model case %-18s %4d checks, %3d failed, %.1f s" $name [dict get $result checks] \
+            [dict get $result misses] $seconds]
+        incr checks [dict get $result checks]
+        lappend failed {*}[dict get $result failed]
+        lappend model_listed {*}[dict get $result listed]
+    }
 
     puts "[llength $failed] of $checks checks failed, besides [llength $model_listed] in listed misses"
     foreach what $failed {
@@ -202,4 +317,15 @@ proc logic::main {} {
     puts "reset_unknowns = $unknowns"
 }
 
-logic::main
+proc logic::longer {first second} {
+    return [expr {[dict get $first cycles] - [dict get $second cycles]}]
+}
+
+if {[lindex $argv 0] eq "model_case"} {
+    if {[llength $argv] != 3} {
+        logic::fail "usage: tclsh benches/logic.tcl model_case NAME COMPILED"
+    }
+    logic::model_case [lindex $argv 1] [lindex $argv 2]
+} else {
+    logic::main
+}

@@ -212,6 +212,32 @@ fb_clk high during reset
         - 10.6
         - 0.8650, 0.8626
 
+Bench ripple judged over one and a half ripple periods
+   Bench ripple ran its quiet and rippled whole-loop decks for 450 ns at a 2.5 ps step, left out the first 1.5 ripple periods as the loop's answer to the onset, and judged the three periods after them. It now judges 1.5 periods, so each deck runs 300 ns (120,000 steps in place of 180,000) and the onset is kept. A straight-line fit over 1.5 periods cannot lower the peak-to-peak of a single tone at any phase (over three periods it can raise it by up to 16%), so the shorter window does not ease the row. At slow, the corner with the largest figure, the output edges move 1.486 ps and the feedback edge against the reference 2.825 ps, against 1.509 and 3.000 ps over three periods in the signoff run of commit 0bf87e9 (signoff sim at slow with the bench of commit 0e13508, on the design of 0bf87e9). The shorter window was not run at tt or fast.
+
+   The tool notes ask for 200 steps a cycle for jitter, 1.25 ps at 4 GHz, and the bench runs 100. Its two decks at slow, rerun in plain ngspice at 1.25 ps, give 1.568 ps on the output edges and 2.976 ps on the feedback edge against 1.486 and 2.825 ps at 2.5 ps, so the finer step reads about 5% higher and the row (3 ps) still holds with 1.43 ps to spare. The bench keeps the 2.5 ps step.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Run
+        - Wall time
+        - CPU time
+      * - tt, 450 ns at 2.5 ps (signoff sim, commit 593fcc8)
+        - 29 min 55 s
+        - 42 min 17 s
+      * - slow, 300 ns at 2.5 ps (signoff sim, bench of commit 0e13508)
+        - 29 min 5 s
+        - 32 min 4 s
+      * - slow, 300 ns at 1.25 ps, quiet and rippled decks (plain ngspice, side by side)
+        - 27 min 40 s
+        - 40 min 47 s
+
+   Each run shared the machine's 8 cores with other runs at a load average of 15 to 29, so the wall times show the load more than the bench. The search and operating point take about 100 s of the bench, and the two decks the rest. No run of the same corner was made both before and after.
+
+Run time of bench dj
+   Bench dj at tt (signoff sim on commit 593fcc8) took 21 min 46 s of wall time and 25 min 53 s of CPU time, and gave the signoff run's 0.935 and 0.986 ps. Its six search runs (15 ns at 5 ps, one after another) took 173 s, and the quiet and rippled jitter runs (110 ns at 1.25 ps, side by side) 1130 s. The jitter runs already cover a single ripple period after 10 ns of settling, at the 200 steps a cycle that jitter needs, so no window can be shortened without losing the peak-to-peak of the ripple. Only a coarser step is left, which would need its own comparison at each corner, because fb_pp_ps at slow (1.552 ps) lies within 0.25 ps of the project's 1.8 ps. The bench is unchanged.
+
 Closed loop
 -----------
 
