@@ -293,7 +293,7 @@ The bench then runs the cases of ``tests/cases/logic_model.cases`` (band shifts 
 
 A reset test (``benches/logic/tb_reset.sv``) asserts rst_n with fb_clk stopped, as the divider is held in reset, and counts the output bits that are X or Z in reset and six cycles after the release, reg_rdata at every address included.
 
-The bench prints each failed check by name, then ``failures`` and ``reset_unknowns``. A compile error, a case that does not finish or a missing band table makes it exit non-zero. The Icarus cases take about 70 s of one core and the model cases about 5 minutes.
+The bench prints each failed check by name, then ``failures`` and ``reset_unknowns``. A compile error, a case that does not finish or a missing band table makes it exit non-zero. The Icarus cases take about 70 s of one core and the model cases about 5 minutes. Every case runs as a process of its own, at most four at once, with its log in a folder of its own (``cases/NAME`` and ``model_cases/NAME`` in the run folder). The whole bench took 1 min 35 s of wall time with the cases side by side (signoff sim, commit f952d05) against 5 min 19 s one after another (signoff sim, commit 593fcc8), both runs made at the same time.
 
 .. list-table:: Bench logic at tt, commit dd41d7e
    :header-rows: 1
