@@ -50,24 +50,24 @@ C {devices/lab_pin.sym} 660 260 0 0 {name=l31 lab=fast}
 C {devices/lab_pin.sym} 700 290 0 0 {name=l32 lab=vtg}
 C {devices/lab_pin.sym} 700 260 0 0 {name=l33 lab=vss}
 T {bypass while fast} 620 320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po.sym} 1020 260 0 0 {name=R2a W=0.35 L=5.25 model=res_xhigh_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po.sym} 1020 260 0 0 {name=R2a W=0.35 L=5.25 model=res_xhigh_po spiceprefix=X mult=4}
 C {devices/lab_pin.sym} 1020 230 0 0 {name=l34 lab=raw_a}
 C {devices/lab_pin.sym} 1020 290 0 0 {name=l35 lab=chain}
 C {devices/lab_pin.sym} 1000 260 0 0 {name=l36 lab=vss}
-T {divider from vdd sets the varactor stagger as fractions of vdd, so it tracks vmid over supply and poly corners} 960 320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po.sym} 1360 260 0 0 {name=R2b W=0.35 L=2.93 model=res_xhigh_po spiceprefix=X mult=1}
+T {divider from vdd sets the varactor stagger as fractions of vdd, so it tracks vmid over supply and poly corners. Four in parallel, about 90 uA, so that the bypassed filters charge within the fast phase} 960 320 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_xhigh_po.sym} 1360 260 0 0 {name=R2b W=0.35 L=2.93 model=res_xhigh_po spiceprefix=X mult=4}
 C {devices/lab_pin.sym} 1360 230 0 0 {name=l37 lab=raw_b}
 C {devices/lab_pin.sym} 1360 290 0 0 {name=l38 lab=raw_a}
 C {devices/lab_pin.sym} 1340 260 0 0 {name=l39 lab=vss}
-C {sky130_fd_pr/res_xhigh_po.sym} 1700 260 0 0 {name=R2c W=0.35 L=3.15 model=res_xhigh_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po.sym} 1700 260 0 0 {name=R2c W=0.35 L=3.15 model=res_xhigh_po spiceprefix=X mult=4}
 C {devices/lab_pin.sym} 1700 230 0 0 {name=l40 lab=raw_c}
 C {devices/lab_pin.sym} 1700 290 0 0 {name=l41 lab=raw_b}
 C {devices/lab_pin.sym} 1680 260 0 0 {name=l42 lab=vss}
-C {sky130_fd_pr/res_xhigh_po.sym} 0 520 0 0 {name=R2d W=0.35 L=2.18 model=res_xhigh_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po.sym} 0 520 0 0 {name=R2d W=0.35 L=2.18 model=res_xhigh_po spiceprefix=X mult=4}
 C {devices/lab_pin.sym} 0 490 0 0 {name=l43 lab=vdd}
 C {devices/lab_pin.sym} 0 550 0 0 {name=l44 lab=raw_c}
 C {devices/lab_pin.sym} -20 520 0 0 {name=l45 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 340 520 0 0 {name=M8 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 340 520 0 0 {name=M8 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 360 490 0 0 {name=l46 lab=chain}
 C {devices/lab_pin.sym} 320 520 0 0 {name=l47 lab=en}
 C {devices/lab_pin.sym} 360 550 0 0 {name=l48 lab=vss}
@@ -148,24 +148,24 @@ C {devices/lab_pin.sym} 700 1330 0 0 {name=l99 lab=raw_sw}
 C {devices/lab_pin.sym} 660 1300 0 0 {name=l100 lab=mirror}
 C {devices/lab_pin.sym} 700 1270 0 0 {name=l101 lab=vdd}
 C {devices/lab_pin.sym} 700 1300 0 0 {name=l102 lab=vdd}
-T {20 uA into the vsw resistor} 620 1360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po.sym} 1020 1300 0 0 {name=R4 W=0.35 L=5.8 model=res_xhigh_po spiceprefix=X mult=1}
+T {20 uA into the vsw reference} 620 1360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_xhigh_po.sym} 1020 1300 0 0 {name=R4 W=0.35 L=2.2 model=res_xhigh_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1020 1270 0 0 {name=l103 lab=raw_sw}
 C {devices/lab_pin.sym} 1020 1330 0 0 {name=l104 lab=vss}
 C {devices/lab_pin.sym} 1000 1300 0 0 {name=l105 lab=vss}
-T {about 0.8 V, keeps the off inner nodes above vss under the tank swing} 960 1360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po.sym} 1360 1300 0 0 {name=R5 W=0.35 L=11 model=res_xhigh_po spiceprefix=X mult=1}
+T {about 0.3 V, the follower adds its own threshold} 960 1360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_xhigh_po.sym} 1360 1300 0 0 {name=R5 W=0.35 L=17.5 model=res_xhigh_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1360 1270 0 0 {name=l106 lab=raw_sw}
-C {devices/lab_pin.sym} 1360 1330 0 0 {name=l107 lab=vsw}
+C {devices/lab_pin.sym} 1360 1330 0 0 {name=l107 lab=ref_sw}
 C {devices/lab_pin.sym} 1340 1300 0 0 {name=l108 lab=vss}
-T {75 k and 20 pF, 100 kHz. The C is sized against the off units' MIM, up to 2.3 pF, which couples the tank and so vdd into vsw. A larger R does not help there, and 20 pF holds vsw to 10% of the ripple at code 0 and the sag to 10% when the MSB opens} 1300 1360 0 0 0.2 0.2 {}
+T {100 k and 3.2 pF keep the drain capacitance of M12, which couples vdd into raw_sw, off the follower gate} 1300 1360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1700 1300 0 0 {name=C5 model=cap_mim_m3_1 W=100 L=100 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1700 1270 0 0 {name=l109 lab=vsw}
 C {devices/lab_pin.sym} 1700 1330 0 0 {name=l110 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1560 0 0 {name=M13 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 1530 0 0 {name=l111 lab=raw_sw}
 C {devices/lab_pin.sym} -20 1560 0 0 {name=l112 lab=fast}
-C {devices/lab_pin.sym} 20 1590 0 0 {name=l113 lab=vsw}
+C {devices/lab_pin.sym} 20 1590 0 0 {name=l113 lab=ref_sw}
 C {devices/lab_pin.sym} 20 1560 0 0 {name=l114 lab=vss}
 T {bypass while fast} -60 1620 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_xhigh_po.sym} 340 1560 0 0 {name=R6 W=1 L=2.5 model=res_xhigh_po spiceprefix=X mult=1}
@@ -219,3 +219,56 @@ C {devices/opin.sym} 840 2380 0 0 {name=p8 lab=vsw}
 C {devices/opin.sym} 960 2380 0 0 {name=p9 lab=vmid}
 C {devices/iopin.sym} 1080 2380 0 0 {name=p10 lab=vdd}
 C {devices/iopin.sym} 1200 2380 0 0 {name=p11 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 2640 0 0 {name=C6 model=cap_mim_m3_1 W=40 L=40 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 0 2610 0 0 {name=l141 lab=ref_sw}
+C {devices/lab_pin.sym} 0 2670 0 0 {name=l142 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 340 2640 0 0 {name=M14 L=0.5 W=10 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 360 2610 0 0 {name=l143 lab=vsw}
+C {devices/lab_pin.sym} 320 2640 0 0 {name=l144 lab=ref_sw}
+C {devices/lab_pin.sym} 360 2670 0 0 {name=l145 lab=vss}
+C {devices/lab_pin.sym} 360 2640 0 0 {name=l146 lab=vsw}
+T {vsw follower. Its threshold tracks the release PMOS of the band bank, which then sees ref_sw as overdrive at every corner. 1/gm and the capacitance on vsw hold the off units' MIM current from the tank} 280 2700 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 680 2640 0 0 {name=M15 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 700 2610 0 0 {name=l147 lab=vdd}
+C {devices/lab_pin.sym} 660 2640 0 0 {name=l148 lab=en_b}
+C {devices/lab_pin.sym} 700 2670 0 0 {name=l149 lab=top}
+C {devices/lab_pin.sym} 700 2640 0 0 {name=l150 lab=vdd}
+C {sky130_fd_pr/res_xhigh_po.sym} 1020 2640 0 0 {name=R8 W=0.35 L=1.4 model=res_xhigh_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1020 2610 0 0 {name=l151 lab=top}
+C {devices/lab_pin.sym} 1020 2670 0 0 {name=l152 lab=vsw}
+C {devices/lab_pin.sym} 1000 2640 0 0 {name=l153 lab=vss}
+T {follower load, about 60 uA. A resistor, not a mirror, because with a current source on vsw the operating point lands on a false solution with the bank's pull nodes hundreds of volts off} 960 2700 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1360 2640 0 0 {name=M16 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1380 2610 0 0 {name=l154 lab=vdd}
+C {devices/lab_pin.sym} 1340 2640 0 0 {name=l155 lab=fast_b}
+C {devices/lab_pin.sym} 1380 2670 0 0 {name=l156 lab=vsw}
+C {devices/lab_pin.sym} 1380 2640 0 0 {name=l157 lab=vdd}
+T {charging leg while fast. vsw overshoots to the follower's level at about 0.3 mA and the follower pulls it back within 0.5 us} 1300 2700 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1700 2640 0 0 {name=M17 L=4 W=5 nf=1 mult=500 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1720 2610 0 0 {name=l158 lab=vss}
+C {devices/lab_pin.sym} 1680 2640 0 0 {name=l159 lab=vsw}
+C {devices/lab_pin.sym} 1720 2670 0 0 {name=l160 lab=vss}
+C {devices/lab_pin.sym} 1720 2640 0 0 {name=l161 lab=vss}
+T {MOS capacitor, about 80 pF, placed under C5} 1640 2700 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 2900 0 0 {name=M18a L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 2870 0 0 {name=l162 lab=vvar_a}
+C {devices/lab_pin.sym} -20 2900 0 0 {name=l163 lab=fast}
+C {devices/lab_pin.sym} 20 2930 0 0 {name=l164 lab=raw_a}
+C {devices/lab_pin.sym} 20 2900 0 0 {name=l165 lab=vss}
+T {NMOS halves of the fast bypasses. The PMOS alone turns off near 1 V and left vvar_a 40 mV high at the first count window} -60 2960 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 340 2900 0 0 {name=M18b L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 360 2870 0 0 {name=l166 lab=vvar_b}
+C {devices/lab_pin.sym} 320 2900 0 0 {name=l167 lab=fast}
+C {devices/lab_pin.sym} 360 2930 0 0 {name=l168 lab=raw_b}
+C {devices/lab_pin.sym} 360 2900 0 0 {name=l169 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 680 2900 0 0 {name=M18c L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 700 2870 0 0 {name=l170 lab=vvar_c}
+C {devices/lab_pin.sym} 660 2900 0 0 {name=l171 lab=fast}
+C {devices/lab_pin.sym} 700 2930 0 0 {name=l172 lab=raw_c}
+C {devices/lab_pin.sym} 700 2900 0 0 {name=l173 lab=vss}
+C {devices/capa.sym} 1020 2900 0 0 {name=Cw_ref_sw m=1 value=2f}
+C {devices/lab_pin.sym} 1020 2870 0 0 {name=l174 lab=ref_sw}
+C {devices/lab_pin.sym} 1020 2930 0 0 {name=l175 lab=vss}
+C {devices/capa.sym} 1360 2900 0 0 {name=Cw_top m=1 value=1f}
+C {devices/lab_pin.sym} 1360 2870 0 0 {name=l176 lab=top}
+C {devices/lab_pin.sym} 1360 2930 0 0 {name=l177 lab=vss}
