@@ -8,7 +8,7 @@ cells := $(patsubst cells/%.sch,%,$(wildcard cells/*.sch))
 netlists := $(patsubst %,build/cells/%.spice,$(cells))
 models := $(patsubst model/%.va,build/model/%.osdi,$(wildcard model/*.va))
 
-.PHONY: all netlists model unit model-unit test loop logic plots clean
+.PHONY: all netlists model unit model-unit test loop logic dj-code0 plots clean
 
 all: netlists model
 
@@ -49,6 +49,16 @@ logic:
 	verilator --lint-only -Wall rtl/tinmere_ctrl.sv
 	yosys -q -p "read_slang rtl/tinmere_ctrl.sv; synth -top tinmere_ctrl"
 	signoff sim $(CONFIG) logic --corner tt
+
+# bench dj with the bank held at code 0, where every unit is off, at slow and
+# fast; outside CI, one corner after the other
+dj-code0: all
+	@mkdir -p build/dj-code0
+	set -o pipefail; status=0; \
+	for corner in slow fast; do \
+	  DJ_BAND=0 signoff sim $(CONFIG) dj --corner $$corner --out build/dj-code0/$$corner \
+	    2>&1 | tee build/dj-code0/$$corner.log || status=1; \
+	done; exit $$status
 
 plots: all
 	tclsh scripts/plots.tcl $(RUNS)

@@ -212,6 +212,19 @@ proc dj::operating_point {} {
     variable tune_tolerance
 
     set vmid [expr {$vdd / 2}]
+
+    # DJ_BAND holds the bank at one code and vctrl at vmid, for runs outside
+    # CI at the codes that leave most units off
+    if {[info exists ::env(DJ_BAND)] && $::env(DJ_BAND) ne ""} {
+        set band $::env(DJ_BAND)
+        if {![string is integer -strict $band] || $band < 0 || $band > 15} {
+            bench::fail "DJ_BAND is '$band', not a code from 0 to 15"
+        }
+        band_frequency $band $vmid
+        bench::note [format "band %d held, vctrl at vmid %.4f V" $band $vmid]
+        return [list $band $vmid]
+    }
+
     set band [bench::search_band dj::band_frequency $vmid $target]
     if {[catch {bench::tune dj::band_frequency $band $vmid $tune_step $target $tune_tolerance 0.4 [expr {$vdd - 0.4}] 3} result]} {
         bench::fail $result

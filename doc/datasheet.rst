@@ -371,5 +371,4 @@ The following are open and stand in ``signoff/pending``:
 * At slow the search's lock window reaches beyond the top of band 3, where Kvco falls to about 26 MHz/V and the bandwidth to 0.97 MHz against 3 MHz. Three recorded attempts on the varactor's biases and units met the bandwidth at slow only by raising feedback_supply_jitter at slow to 3.1 to 3.5 ps against 1.8 ps, so the row stands as out of reach with that best figure (design notes, Bandwidth at the top of the slow corner's band).
 * The pump starts slowly from pump_en. While disabled its biases are pulled to the rails, and after enable the matching amplifier needs about 190 ns to bring them back, so the benches enable the pump from the start of each run.
 * The whole transistor lock run takes about 34 CPU-minutes a corner, over the 30 minutes past which the specification's two-run scheme serves. The whole run is kept at every corner and the two-run scheme is not built.
-* The band bank's off inner nodes carry more than 8% of a 10 MHz ripple, and vsw takes about 3 us to charge at enable.
 * The band bank is not drawn yet, the controller has not been through the OpenROAD flow, and the crossings outside CI have not been run.
