@@ -231,7 +231,7 @@ COUNT holds the last count minus its window from the band search or check, as a 
 Sequence
 --------
 
-The controller starts by itself when reset is released, since CTRL.enable resets to 1. en and fast rise together and fast falls after 63 reference cycles (0.504 us). After 188 more cycles (1.504 us) the divider is released and the band search begins. In the analog top level en drives both the bias and the oscillator core, so the tail starts with the bias and its gate settles through the filter during the wait.
+The controller starts by itself when reset is released, since CTRL.enable resets to 1. en and fast rise together and fast falls after 63 reference cycles (0.504 us). After 188 more cycles (1.504 us) the divider is released and the band search begins. In the analog top level en drives both the bias and the oscillator core, so the tail starts with the bias and its gate settles through the filter during the wait. The first count window opens 266 cycles (2.128 us) after en rises. Every bias that the bank and the varactor see has settled by then, because fast bypasses each bias filter and switches in a charging leg for vsw, so the fast phase is not lengthened (bench bias, row bias_settling).
 
 The search is a 4-step successive approximation with vctrl held at vmid. The first trial is code 8. At each step the bank settles for 16 cycles and fb_clk is counted over 128, 128, 256 and 256 cycles for bits 3 to 0. A count above the window means the oscillator is fast, so the bit is kept and the code moves to a lower band. A count equal to the window or below clears the bit, except at the last step, where only a count 2 or more below the 256-cycle window clears it. One count of that window is 15.6 MHz, so a code kept at that step while slow lies less than 31.3 MHz below the target, and the check usually keeps it, whereas the next faster code can lie a whole band step above the target.
 

@@ -9,7 +9,7 @@ ref_clk --> ref_path --> pfd --up/dn--> charge_pump --vctrl--+--> vco (core, var
                           |  tinmere_ctrl (ref_clk): sequencer, band search, lock detect, registers                |                              |
                           |                                                                                       +-- clk_tank --> edge_latch <-- div_retime
                           +---------------------------------------------- fb_clk <-----------------------------------------------+
-vco_bias: ibias --> tail gate vtg (RC to vss), vvar_a/b/c (RC to vdd), vsw (RC to vss), vmid
+vco_bias: ibias --> tail gate vtg (RC to vss), vvar_a/b/c (RC to vdd), vsw (follower and C to vss), vmid
 ```
 
 ## Results
