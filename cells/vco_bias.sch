@@ -149,11 +149,11 @@ C {devices/lab_pin.sym} 660 1300 0 0 {name=l100 lab=mirror}
 C {devices/lab_pin.sym} 700 1270 0 0 {name=l101 lab=vdd}
 C {devices/lab_pin.sym} 700 1300 0 0 {name=l102 lab=vdd}
 T {20 uA into the vsw reference} 620 1360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po.sym} 1020 1300 0 0 {name=R4 W=0.35 L=2.2 model=res_xhigh_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po.sym} 1020 1300 0 0 {name=R4 W=0.35 L=0.4 model=res_xhigh_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1020 1270 0 0 {name=l103 lab=raw_sw}
 C {devices/lab_pin.sym} 1020 1330 0 0 {name=l104 lab=vss}
 C {devices/lab_pin.sym} 1000 1300 0 0 {name=l105 lab=vss}
-T {about 0.3 V, the follower adds its own threshold} 960 1360 0 0 0.2 0.2 {}
+T {about 0.05 V, so vsw sits one follower threshold above vss. With 0.3 V here feedback_supply_jitter at slow rose to 1.98 ps} 960 1360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_xhigh_po.sym} 1360 1300 0 0 {name=R5 W=0.35 L=17.5 model=res_xhigh_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1360 1270 0 0 {name=l106 lab=raw_sw}
 C {devices/lab_pin.sym} 1360 1330 0 0 {name=l107 lab=ref_sw}
