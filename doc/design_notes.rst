@@ -67,6 +67,21 @@ Off inner nodes above their ripple budget
 vsw slow to charge at enable
    While fast is high, vsw charges from the 20 uA mirror through R4 alone, about 40 kohm against the 20 pF and the off units. At code 0 it reaches 95% of its level 3.1 us after enable at tt (4.0 us at slow, 2.9 us at fast), not within 1 us. After the sequencer's 0.5 us of fast it stands at 63% of its level when the tail is enabled 2 us after the bias (53% at slow, 77% at fast). No fix is in place. A mirror leg of three times the current into a resistor of a third of R4, both switched in by fast, would hold the same level from about 10 kohm and, by estimate, settle within 1 us. The figures are from the deck of the notes above with en and fast stepped.
 
+vsw held by a follower
+   vsw is now the source of a PMOS follower (M14) whose gate sits at 20 uA across R4, about 0.05 V, behind R5 and C6. The follower's threshold tracks that of the bank's release PMOS, so the release switch sees the gate voltage plus the follower's small overdrive at every corner. vsw settles at 1.15 V at tt, 1.01 V at slow and 1.25 V at fast, where the release switch was nearly off at 0.69 V before. The follower's 1/gm, C5 and an 80 pF MOS capacitor placed under C5 (M17) hold vsw to about 3% of a 10 MHz ripple at code 0. The largest share on an off inner node over every code, always at code 0, is 3.96% at tt, 5.67% at slow and 2.78% at fast (signoff sim of bench bias at each corner on commit b447889). The same bench script, run by hand on the previous vco_bias with the tt and fast corner settings, read 17.3% and 72.8%. With the release switch on, the bank at code 0 draws 0.57 mS at 4 GHz at tt where it drew 0.14 mS, about a sixth of the tank's loss at Q 10 (plain AC deck of the bank alone with vsw held at 1.25 and 0.8 V).
+
+False operating point with a mirror on vsw
+   The first form fed the follower from a 100 uA PMOS mirror. A plain operating point of vco_bias and band_bank at slow then settled on a false solution with vsw at 3.9 V and a pull node of the bank at -220 V, where the voltage coefficients of res_xhigh_po no longer describe a resistor. A bleeder of 114 kohm to vss cured it in that deck, but a later variant fell onto it again. The committed form loads the follower with R8 from vdd, switched off with en, and converges from a plain start at every corner. The false solution still exists, so a deck that gives vsw a nodeset must keep it near its level.
+
+Varactor biases unsettled at the first count window
+   Each varactor bias filter was bypassed while fast by a PMOS alone, which turns off as vvar_a falls toward 0.71 V, and the divider behind the bypasses had about 20 kohm of output resistance against three 1.6 pF filter capacitors. vvar_a stood 73 mV above its level when the first count window opened at tt, and with vvar_b 21 mV high the band error at code 0 was 11.3 MHz, vsw included (bench bias script on the previous vco_bias, as above). An NMOS beside each PMOS bypass (M18a to M18c) and the divider at four times its current (R2a to R2d four in parallel, about 90 uA, with M8 at 4 um so that its share of the divider stays put) let the filters settle within the fast phase. The remaining departures come from the bypasses' charge injection and are at most 3.1 mV (vvar_b at slow).
+
+vsw settles within the fast phase
+   While fast is high, M16 charges vsw from vdd. vsw overshoots to the follower's level at the leg's current, and the follower pulls it back when fast falls. The controller's timing is unchanged. At the first count window the band error is 0.20 MHz at tt, 0.47 MHz at slow and 0.06 MHz at fast against 2 MHz, led by vvar_b and vvar_c at slow (signoff sim of bench bias at each corner on commit b447889). With the gate at 0.3 V, when all 15 units opened at once, vsw dipped 44 mV at tt and recovers through R8 with a time constant near 0.8 us, so it was still 24 mV low after a 16-cycle bank settle (plain deck of vco_bias and band_bank at tt with the code stepped from 15 to 0). At code 0 vsw moves the tank by about 16 MHz/V, so the dip is worth about 0.4 MHz against 7.8 MHz for one count of the check window.
+
+Feedback against reference at slow with a higher vsw
+   With the follower's gate at 0.3 V, vsw sat at 1.26 V at slow, and bench dj read fb_pp_ps 1.977 ps at slow against 1.8 ps, where it had read 1.552 ps (signoff sim of bench dj at slow on commit 7943ee1, with 1.133 ps at tt and 1.151 ps at fast). The bank's loss at 4 GHz and its off capacitance both follow vsw, so the slow corner's tank moved from the operating point at which the two paths had been matched. The gate was brought down to about 0.05 V, which puts vsw at 1.01 V at slow, near its previous 0.91 V, and bench dj then read fb_pp_ps 1.663 ps and dj_pp_ps 0.626 ps at slow (signoff sim of bench dj at slow on the cells of commit b447889). Bench vco on the same cells reads floors of 3.6077, 3.4354 and 3.8058 GHz, ceilings of 4.3841, 4.1941 and 4.5755 GHz and least overlaps of 61.1%, 39.2% and 67.9% at tt, slow and fast, with no divider miscount. Bench dj at tt and fast and bench dj at code 0 have not been run on these cells yet.
+
 Divider
 -------
 
