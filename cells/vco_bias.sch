@@ -237,7 +237,7 @@ C {sky130_fd_pr/res_xhigh_po.sym} 1020 2640 0 0 {name=R8 W=0.35 L=1.4 model=res_
 C {devices/lab_pin.sym} 1020 2610 0 0 {name=l151 lab=top}
 C {devices/lab_pin.sym} 1020 2670 0 0 {name=l152 lab=vsw}
 C {devices/lab_pin.sym} 1000 2640 0 0 {name=l153 lab=vss}
-T {follower load, about 60 uA. A resistor, not a mirror, because with a current source on vsw the operating point lands on a false solution with the bank's pull nodes hundreds of volts off} 960 2700 0 0 0.2 0.2 {}
+T {follower load, about 80 uA at tt. A resistor, not a mirror, because with a current source on vsw the operating point lands on a false solution with the bank's pull nodes hundreds of volts off} 960 2700 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1360 2640 0 0 {name=M16 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1380 2610 0 0 {name=l154 lab=vdd}
 C {devices/lab_pin.sym} 1340 2640 0 0 {name=l155 lab=fast_b}
