@@ -369,4 +369,8 @@ Known limitations
 The following are open and stand in ``signoff/pending``:
 
 * At slow the search's lock window reaches beyond the top of band 3, where Kvco falls to about 26 MHz/V and the bandwidth to 0.97 MHz against 3 MHz. Three recorded attempts on the varactor's biases and units met the bandwidth at slow only by raising feedback_supply_jitter at slow to 3.1 to 3.5 ps against 1.8 ps, so the row stands as out of reach with that best figure (design notes, Bandwidth at the top of the slow corner's band).
+* With the pump that starts from pump_en, the ten transistor cycles count one cycle whose net charge reads against the error at every corner, each the first cycle past the zero crossing, with 0.9 to 6.5 ps of error (row lock_corners_sign).
+* At slow and fast, the model's step answer differs from the settling run's by 21.89% and 26.54% against 20% (row model_agreement). At tt, against the whole transistor run, it meets.
+* The feedback and reference paths meet their match under 20 samples of mismatch at tt, but not in the 20 samples at slow run outside CI (mean plus three sigma +0.0657 ps/mV against 0.045).
+* Benches ripple and dj size their ripple source from the nominal decoupling, so at slow the die sees 18.19 mV in place of 20 mV.
 * The band bank is not drawn yet, the controller has not been through the OpenROAD flow, and the crossings outside CI have not been run.

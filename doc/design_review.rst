@@ -132,3 +132,53 @@ The first loop on transistors was reviewed by reading its netlists, benches, des
      - minor
      - Fixed. One copy in the benches' library serves benches dj, loop, ripple and model.
      - The benches that use it, and the library's own tests.
+
+Review of logic, model and corners
+----------------------------------
+
+The controller, the model with its noise budget and the loop at three corners were reviewed by reading the netlists, benches, design notes and datasheet, by a whole signoff run on a clean clone, by recomputing bandwidth and phase margin from the datasheet's fitted loop, and by runs of the feedback and reference paths at tt with and without local mismatch. A second reading of the fixes against the specification added the points folded into E1, E2, E3, E4 and E6 below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 9 26 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - Raised 20 ns into a slow lock run, the pump delivered no net charge for 1 us, because while disabled its biases sat at the rails and the matching amplifier then slewed vbp for about 190 ns. The controller enables the pump as the preset opens after the search, so every cold start met this, while every transistor bench enabled the pump from the start.
+     - serious
+     - Fixed. The biases, the matching loop and the dummy buffer run all the time, and pump_en acts only on the drives of the four steering switches, through pass gates with hold devices that keep both sources running into the dummy node while disabled. The charge of the first cycle after pump_en is within 1.4% of the settled charge at every corner, so enable_ns reads 4.93 ns, the wait to the next reference edge (bench pfdcp on commit 0a8e1f2 at tt and slow and e1e035f at fast). The 8 ps rise of static phase error of the earlier block deck is not seen. The static phase error is 39.4, 52.5 and 33.7 ps at tt, slow and fast, and the 2.5 ps rise at slow comes from the pass gates' 54 to 64 ps on every switch edge. The whole lock run now starts with preset held and pump_en low, releases both on one reference edge with the loop aligned, and steps the reference 300 ps late eight cycles later, and the model starts from the state at the step. The model's pump takes the enable delay measured by bench model. Still open: with this pump, the ten-cycle runs count one cycle against the error at every corner, the first cycle past the zero crossing (design notes, Closed loop).
+     - Own row pump_enable (bench pfdcp, at most 50 ns at every corner), the lock run of bench loop, and cold_start of bench model. Row lock_corners_sign stands in the pending list.
+   * - E2
+     - vsw reached 95% of its level 3.1 us after enable at tt and stood at 53 to 77% of it when the tail was enabled, while the first count window opens about 2.1 us after the bias, so the search's first bits were decided on band capacitances still moving.
+     - serious
+     - Fixed. vsw is the source of a PMOS follower, charged from vdd by a leg that fast switches in, and every varactor bias filter is bypassed by an NMOS and a PMOS while fast, from a divider at four times its former current. The controller's timing is unchanged. At the first count window the frequency error from the biases is 0.20, 0.47 and 0.06 MHz at tt, slow and fast (bench bias on commit b447889).
+     - Own row bias_settling (bench bias, at most 2 MHz at every corner).
+   * - E3
+     - The bank's off inner nodes carried 16.7%, 12.0% and 72% of a 10 MHz ripple at code 0, against 8%, because vsw sat at 0.70 V at fast where the release PMOS is nearly off. Bench dj holds only the locked band.
+     - moderate
+     - Fixed. The follower's threshold tracks the release PMOS, so vsw settles at 1.15, 1.01 and 1.25 V at tt, slow and fast, and its 1/gm with an 80 pF MOS capacitor under the 20 pF MIM holds vsw at 10 MHz. The largest share on an off inner node over every code, always at code 0, is 3.96%, 5.67% and 2.78% (bench bias on commit b447889). Bench dj at code 0 at slow and fast (make dj-code0) is built but not yet run, and stands in the pending list.
+     - Own row bank_off_ripple (bench bias, at most 8% at every corner).
+   * - E4
+     - The feedback path's rejection rests on cancellation of two paths that each move 0.35 to 0.61 ps/mV. Three sigma of local mismatch at tt is 0.38 ps of fb_pp_ps, more than the 0.25 ps that slow had left, and no mismatch run of the paths was in CI.
+     - serious
+     - Built, partly met. Bench paths drives the divider, the reference path and the phase detector from fixed sources and steps vdd by 20 mV. The paths differ by -0.0237, +0.0210 and -0.0282 ps/mV at tt, slow and fast, and 20 samples at tt give a mean of -0.0232 and a sigma of 0.0068 ps/mV, so mean - 3 sigma is -0.0437 against -0.045 (bench paths on commit c27a216). The 20 samples at slow outside CI (make paths-mismatch-slow) give mean + 3 sigma of +0.0657 ps/mV, a miss. The feedback path spreads 0.0123 ps/mV there against 0.0046 for the reference path. Each path's own sensitivity is not lowered yet, and the slow run stands in the pending list.
+     - Own rows path_match (every corner) and path_match_mismatch (20 samples at tt), both within 0.045 ps/mV.
+   * - E5
+     - The phase noise plot was drawn before the pump's matching loop was compensated, while random_jitter comes from the signoff run.
+     - minor
+     - Fixed. Bench model prints the free oscillator's phase noise at 1 MHz (osc_pn_1mhz_dbc, -116.69 dBc/Hz at tt on commit d0286a9) and leaves the phase noise by source in its run folder, from which scripts/plots.tcl draws the plot without rerunning a simulation.
+     - Bench model at every corner, and the plot named by its run in the datasheet.
+   * - E6
+     - A whole signoff run took 102 minutes on 8 cores, against an aim of 30 minutes and a limit of 120, with bench loop about 60 minutes a corner and 20 minutes of faults after the rows.
+     - serious
+     - Built. At slow and fast bench loop runs the specification's two runs: a settling run with the fitted behavioural oscillator and divider on the transistor reference path, phase detector, pump and filter, and the ten transistor cycles. The whole run stays at tt, and make loop-whole runs it at slow and fast. Transistor runs start as soon as the operating point is known, with the fits beside them. The model-row fault reruns bench gain, which holds only the fits for bandwidth and phase margin. Bench ripple judges one and a half ripple periods, 300 ns a deck in place of 450, and bench logic runs its cases side by side. Still open: at slow and fast, model_agreement on the settling run reads 21.89% and 26.54% against 20% (bench loop on commit 015d36e), and the whole runs at slow and fast are not yet recorded.
+     - The wall time of every landing's CI, with each bench's wall and CPU time. Row model_agreement stands in the pending list at slow and fast.
+   * - E7
+     - The bandwidth at slow misses at the search window's high end, 0.97 MHz where Kvco is 26 MHz/V at 1.31 V, and three recorded attempts met it only by raising fb_pp_ps at slow to 3.1 to 3.5 ps.
+     - serious, deferred
+     - Stays in the pending list as out of reach until the whole specification is built. The suspect that attempt 3 left unexamined is segment c of the varactor, biased within 0.06 V of vdd at slow. Its next attempt follows the path match of E4, which may free margin on fb_pp_ps.
+     - Bench model at slow (row loop_bandwidth).
