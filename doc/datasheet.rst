@@ -102,7 +102,7 @@ The analog top level ``tinmere`` (``spice/tinmere.spice``) and the controller ``
 Results
 -------
 
-Every figure in this section is from ``signoff run signoff/tinmere.toml`` in ``.ci/run`` on a clean clone of commit 0bf87e9, run on 2026-12-22, which ended in SIGNOFF OPEN. Transistor figures come from the schematic, simulated with junction areas and estimated wire loads. Model figures come from the behavioural loop fitted at each corner to block runs on the same schematic. No figure comes from an extracted layout, because the band bank is not drawn yet. Rows that are not met stand in ``signoff/pending`` with their reasons.
+Every figure in this section is from ``signoff run signoff/tinmere.toml`` in ``.ci/run`` on a clean clone of commit e7c2541, run on 2026-12-23. That run ended in SIGNOFF FAIL only because the pending list still held row lock_corners_sign, which it met at every corner; the row was then removed, with no simulated source changed. Transistor figures come from the schematic, simulated with junction areas and estimated wire loads. Model figures come from the behavioural loop fitted at each corner to block runs on the same schematic. No figure comes from an extracted layout, because the band bank is not drawn yet. Bench loop gives its lock, wander, sub-reference spur and agreement figures from the whole transistor run at tt and from the settling run at slow and fast (behavioural oscillator and divider fitted at that corner, transistor reference path, phase detector, pump and filter), and its count and sign figures from ten transistor cycles at every corner. Rows that are not met stand in ``signoff/pending`` with their reasons.
 
 .. list-table::
    :header-rows: 1
@@ -115,21 +115,21 @@ Every figure in this section is from ``signoff run signoff/tinmere.toml`` in ``.
      - Source
    * - lowest band floor (GHz)
      - at most 3.90
-     - 3.6075
-     - 3.4353
-     - 3.8057
+     - 3.608
+     - 3.435
+     - 3.806
      - schematic, bench vco
    * - highest band ceiling (GHz)
      - at least 4.10
-     - 4.3780
-     - 4.1921
-     - 4.5563
+     - 4.384
+     - 4.194
+     - 4.575
      - schematic, bench vco
    * - least overlap of adjacent bands (%)
      - at least 30
-     - 53.8
-     - 38.9
-     - 57.7
+     - 61.1
+     - 39.2
+     - 67.9
      - schematic, bench vco
    * - divider miscounts over the band sweep
      - 0
@@ -137,85 +137,121 @@ Every figure in this section is from ``signoff run signoff/tinmere.toml`` in ``.
      - 0
      - 0
      - schematic, bench vco
+   * - band error from the biases at the first count window (MHz)
+     - at most 2 (own row)
+     - 0.204
+     - 0.471
+     - 0.058
+     - schematic, bench bias
+   * - ripple on an off inner node of the bank, worst code (%)
+     - at most 8 (own row)
+     - 3.96
+     - 5.67
+     - 2.78
+     - schematic, bench bias
    * - deterministic jitter, vctrl held, 20 mV at 10 MHz (ps p-p)
      - at most 3.0
-     - 0.935
-     - 0.680
-     - 0.840
+     - 1.157
+     - 0.718
+     - 0.568
      - schematic, bench dj
    * - feedback against reference edge at the phase detector, 20 mV at 10 MHz (ps p-p)
      - at most 1.8 (own row)
-     - 0.986
-     - 1.552
-     - 1.120
+     - 1.046
+     - 1.677
+     - 1.143
      - schematic, bench dj
+   * - feedback less reference path delay per mV of supply (ps/mV)
+     - -0.045 to 0.045 (own row)
+     - -0.02368
+     - 0.02102
+     - -0.02824
+     - schematic, bench paths
+   * - the same with mismatch, mean minus and plus 3 sigma (ps/mV)
+     - -0.045 to 0.045 (own row)
+     - -0.04366 to -0.002879
+     - not judged
+     - not judged
+     - schematic, bench paths, 20 samples at tt
    * - static phase error, worst end of the control range (ps)
      - -150 to 150
-     - 45.49
-     - 49.95
-     - 40.69
+     - 39.41
+     - 52.46
+     - 33.68
      - schematic, bench pfdcp
    * - static phase error with mismatch, mean minus and plus 3 sigma (ps)
      - -150 to 150
-     - 23.7 to 68.0
+     - 25.37 to 53.4
      - not judged
      - not judged
      - schematic, bench pfdcp, 20 samples at tt
+   * - pump enable time (ns)
+     - at most 50 (own row)
+     - 4.932
+     - 4.933
+     - 4.932
+     - schematic, bench pfdcp
    * - lock window of the phase detector (ns)
      - 1.5 to 3 (own row)
-     - 2.089 to 2.111
-     - 2.808 to 2.835
-     - 1.606 to 1.627
+     - 2.085 to 2.087
+     - 2.803 to 2.81
+     - 1.598 to 1.603
      - schematic, bench pfdcp
    * - loop bandwidth, lock point and window ends (MHz)
      - 3 to 6
-     - 4.134 to 5.049
-     - 0.968 to 4.326
-     - 5.128 to 5.447
+     - 4.293 to 5.108
+     - 0.983 to 4.333
+     - 5.225 to 5.533
      - model, bench model
    * - phase margin, least of the three points (deg)
      - at least 55
-     - 60.64
-     - 55.39
-     - 60.64
+     - 60.46
+     - 55.7
+     - 60.47
      - model, bench model
+   * - phase margin from the loop-gain fits alone (deg)
+     - at least 55 (own row)
+     - 60.46
+     - 55.7
+     - 60.47
+     - model, bench gain
    * - random jitter, 10 kHz to 62.5 MHz, estimate (ps rms)
      - at most 1.5
-     - 0.5518
-     - 0.6230
-     - 0.4979
+     - 0.5386
+     - 0.612
+     - 0.4799
      - model and noise budget, bench model
    * - reference spur (dBc)
      - at most -42
-     - -72.67
-     - -71.39
-     - -73.44
+     - -67.01
+     - -69.13
+     - -68.42
      - model, bench model
    * - cold start to lock (us)
      - 20, stretch
-     - 17.00
-     - 17.00
      - 17.35
+     - 17.31
+     - 17.25
      - model with the controller, bench model
    * - lock error, last 16 cycles (ps)
      - at most 150
-     - 24.94
-     - 28.17
-     - 18.92
-     - schematic, bench loop
+     - 14.37
+     - 43.11
+     - 13.55
+     - bench loop: whole transistor run at tt, settling run at slow and fast
    * - lock wander, last 16 cycles (ps)
      - at most 10
-     - 0.11
-     - 0.47
-     - 0.02
-     - schematic, bench loop
-   * - feedback miscounts in ten cycles from lock
+     - 0.41
+     - 0.67
+     - 0
+     - bench loop: whole transistor run at tt, settling run at slow and fast
+   * - feedback miscounts in ten transistor cycles from lock
      - 0
      - 0
      - 0
      - 0
      - schematic, bench loop
-   * - wrong-sign cycles, 200 ps step from lock
+   * - wrong-sign cycles, 200 ps step from lock, ten transistor cycles
      - 0
      - 0
      - 0
@@ -223,28 +259,28 @@ Every figure in this section is from ``signoff run signoff/tinmere.toml`` in ``.
      - schematic, bench loop
    * - largest spur below the reference (dBc)
      - at most -42 (own row)
-     - -76.64
-     - -77.91
-     - -85.05
-     - schematic, bench loop
+     - -66.59
+     - -71.25
+     - -114.2
+     - bench loop: whole transistor run at tt, settling run at slow and fast
    * - whole-loop supply jitter, 20 mV at 10 MHz (ps p-p)
      - at most 3.0 (own row)
-     - 0.490
-     - 1.509
-     - 1.338
+     - 1.578
+     - 2.477
+     - 0.915
      - schematic, bench ripple
-   * - model against transistors after a phase step (%)
+   * - model against the loop run after a phase step (%)
      - at most 20
-     - 14.20
-     - 8.65
-     - 19.07
-     - model and schematic, bench loop
+     - 12.86
+     - 19.57
+     - 27.28
+     - bench loop: model against whole transistor run at tt, settling run at slow and fast
    * - supply power in lock (mW)
      - at most 36, tt
-     - 21.710
-     - 19.697
-     - 24.188
-     - schematic, bench loop
+     - 21.92
+     - not judged
+     - not judged
+     - schematic, bench loop, whole run
    * - failed checks of the logic bench
      - 0
      - 0
@@ -263,7 +299,7 @@ Bandwidth and phase margin are judged at the lock point and at both ends of the 
 Loop
 ----
 
-.. list-table:: Fitted loop at the lock point (bench model, signoff run of commit 0bf87e9)
+.. list-table:: Fitted loop at the lock point (bench model, signoff run of commit e7c2541)
    :header-rows: 1
 
    * - Parameter
@@ -271,17 +307,17 @@ Loop
      - slow
      - fast
    * - lock band and vctrl (V)
-     - 7, 1.0400
-     - 3, 0.9141
-     - 11, 0.8485
+     - 7, 1.0311
+     - 3, 0.9015
+     - 11, 0.8418
    * - Kvco at lock (MHz/V)
-     - 137.3
-     - 109.8
-     - 152.4
+     - 141.2
+     - 112.0
+     - 155.0
    * - pump up and dn current (mA)
      - 1.513, 1.516
      - 1.200, 1.203
-     - 1.896, 1.898
+     - 1.896, 1.897
    * - pump mismatch (%)
      - -0.21
      - -0.25
@@ -291,21 +327,21 @@ Loop
      - 5.535, 52.18, 1.716
      - 3.908, 41.14, 1.353
    * - divider delay (ps)
-     - 563.9
-     - 705.1
-     - 449.8
+     - 564.8
+     - 705.4
+     - 450.3
    * - loop delay (ns)
-     - 4.81
-     - 5.02
-     - 4.65
+     - 4.83
+     - 5.03
+     - 4.67
    * - bandwidth at lock (MHz)
-     - 4.625
-     - 3.490
-     - 5.447
+     - 4.748
+     - 3.555
+     - 5.533
    * - phase margin at lock (deg)
-     - 61.6
-     - 63.3
-     - 60.6
+     - 61.3
+     - 63.1
+     - 60.5
 
 Supply pushing
 --------------
@@ -341,21 +377,57 @@ The budget below lists the paths by which vdd moves the output edges at 10 MHz. 
      - 0.008 ps for 20 mV (buffer block testbench)
    * - oscillator, bias and buffer with vctrl held, 20 mV
      - 1.8 ps
-     - 0.94, 0.68, 0.84 ps at tt, slow and fast (bench dj, row supply_jitter, signoff run of commit 0bf87e9)
+     - 1.16, 0.72, 0.57 ps at tt, slow and fast (bench dj, row supply_jitter, signoff run of commit e7c2541)
    * - divider and its retiming, feedback edge against reference edge at the phase detector, 20 mV
      - 1.8 ps
-     - 0.99, 1.55, 1.12 ps at tt, slow and fast (bench dj, row feedback_supply_jitter, signoff run of commit 0bf87e9); the paths alone move 0.35 to 0.61 ps/mV and differ by 0.016 to 0.022 ps/mV (block testbench with a fixed 4 GHz tank drive)
+     - 1.05, 1.68, 1.14 ps at tt, slow and fast (bench dj, row feedback_supply_jitter, signoff run of commit e7c2541); the paths alone move 0.33 to 0.61 ps/mV and differ by -0.024, +0.021 and -0.028 ps/mV (bench paths, row path_match, same run)
    * - pump current through its vdd/2 reference, filtered by 200 kohm and 5 pF (about 160 kHz)
      - within the whole loop's 3.0 ps
      - 7.38 ps equivalent phase unfiltered, 3.08 ps filtered (block testbench of detector, pump and filter at tt, design notes, Supply ripple in the closed loop)
    * - whole loop, output edges, 20 mV
      - 3.0 ps
-     - 0.49, 1.51, 1.34 ps at tt, slow and fast (bench ripple, row loop_supply_jitter, signoff run of commit 0bf87e9)
+     - 1.58, 2.48, 0.92 ps at tt, slow and fast (bench ripple, row loop_supply_jitter, signoff run of commit e7c2541, judging one and a half ripple periods)
 
 Plots
 -----
 
-The tuning plot and the lock transient are drawn by ``scripts/plots.tcl`` from the tt runs of benches vco and loop in the signoff run named under Results. The phase noise plot is drawn by the same script from the table of phase noise by source that bench model leaves in its tt run folder, so it is redrawn from a signoff run's folder without simulating. The plot below comes from bench model at tt (signoff sim on commit d0286a9), whose random jitter estimate equals the signoff run's 0.5518 ps. The free oscillator reads −116.69 dBc/Hz at 1 MHz in that run.
+The tuning plot and the lock transient are drawn by ``scripts/plots.tcl`` from the tt runs of benches vco and loop in the signoff run named under Results. The phase noise plot is drawn by the same script from the table of phase noise by source that bench model leaves in its tt run folder, so it is redrawn from a signoff run's folder without simulating. The plots below come from the signoff run named under Results. The free oscillator's phase noise at 1 MHz and each source's share of the random jitter estimate are:
+
+.. list-table:: Phase noise and jitter by source (bench model, signoff run of commit e7c2541, estimates)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - free oscillator at 1 MHz (dBc/Hz)
+     - -116.08
+     - -113.52
+     - -117.77
+   * - oscillator (fs rms)
+     - 59.3
+     - 90.4
+     - 44.7
+   * - charge pump (fs rms)
+     - 490.6
+     - 576.9
+     - 416.4
+   * - loop filter (fs rms)
+     - 30.4
+     - 34.3
+     - 25.4
+   * - reference, assumed floor (fs rms)
+     - 184.9
+     - 157.0
+     - 202.9
+   * - divider and phase detector, assumed floor (fs rms)
+     - 104.0
+     - 88.3
+     - 114.1
+   * - random jitter, 10 kHz to 62.5 MHz (ps rms)
+     - 0.539
+     - 0.612
+     - 0.480
 
 .. image:: tuning_tt.png
 
@@ -369,8 +441,7 @@ Known limitations
 The following are open and stand in ``signoff/pending``:
 
 * At slow the search's lock window reaches beyond the top of band 3, where Kvco falls to about 26 MHz/V and the bandwidth to 0.97 MHz against 3 MHz. Three recorded attempts on the varactor's biases and units met the bandwidth at slow only by raising feedback_supply_jitter at slow to 3.1 to 3.5 ps against 1.8 ps, so the row stands as out of reach with that best figure (design notes, Bandwidth at the top of the slow corner's band).
-* With the pump that starts from pump_en, the ten transistor cycles count one cycle whose net charge reads against the error at every corner, each the first cycle past the zero crossing, with 0.9 to 6.5 ps of error (row lock_corners_sign).
-* At slow and fast, the model's step answer differs from the settling run's by 21.89% and 26.54% against 20% (row model_agreement). At tt, against the whole transistor run, it meets.
+* At fast the model's step answer differs from the settling run's by 27.28% against 20% (row model_agreement). At tt against the whole transistor run (12.86%) and at slow against the settling run (19.57%) it meets.
 * The feedback and reference paths meet their match under 20 samples of mismatch at tt, but not in the 20 samples at slow run outside CI (mean plus three sigma +0.0657 ps/mV against 0.045).
 * Benches ripple and dj size their ripple source from the nominal decoupling, so at slow the die sees 18.19 mV in place of 20 mV.
 * The band bank is not drawn yet, the controller has not been through the OpenROAD flow, and the crossings outside CI have not been run.

@@ -759,6 +759,9 @@ Model-row fault on a short bench
 Whole runs at slow and fast
    ``make loop-whole`` runs the whole transistor run at slow and fast side by side, with TINMERE_WHOLE_LOOP set to 1. It was started on commit 015d36e and stopped after 12 minutes, in its lock runs, to leave the shared machine to the runs of the table, so no whole run at slow or fast has been recorded on the released lock run.
 
+Whole signoff run on the merged design
+   A whole ``signoff run`` of commit e7c2541 in ``.ci/run`` on a clean clone took 84 minutes of wall time and 572 CPU-minutes on 8 cores: 77 minutes for the rows and 7 for the three faults, which ran side by side. Bench loop took 3940 s at tt, 2636 s at slow and 2338 s at fast (wall time from the run folders), ripple 1951 to 2061 s, dj 1662 to 1874 s and model 1475 to 1944 s, all side by side. Signoff takes the benches in the order of the locked rows, so bench loop started about 11 minutes into the run, after vco, dj, pfdcp and model, and its tt lock run was the critical path. The ten transistor cycles on the final cells count no cycle against the error at any corner (tightest at tt, -5.2 ps with -2.5 fC). model_agreement meets at tt (12.86%, whole run) and slow (19.57%, settling run) and misses at fast (27.28%, settling run), where the model reaches a half and a fifth of the step in 13.9 and 25.9 ns against 19.1 and 32.6 ns. Bench ripple reads 1.578, 2.477 and 0.915 ps at tt, slow and fast, against 0.490, 1.509 and 1.338 ps on commit 0bf87e9 before the pump and bias cells changed, so the slow corner has 0.5 ps left. The cause of the rise is not examined yet.
+
 Model
 -----
 

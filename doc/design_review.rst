@@ -150,8 +150,8 @@ The controller, the model with its noise budget and the loop at three corners we
    * - E1
      - Raised 20 ns into a slow lock run, the pump delivered no net charge for 1 us, because while disabled its biases sat at the rails and the matching amplifier then slewed vbp for about 190 ns. The controller enables the pump as the preset opens after the search, so every cold start met this, while every transistor bench enabled the pump from the start.
      - serious
-     - Fixed. The biases, the matching loop and the dummy buffer run all the time, and pump_en acts only on the drives of the four steering switches, through pass gates with hold devices that keep both sources running into the dummy node while disabled. The charge of the first cycle after pump_en is within 1.4% of the settled charge at every corner, so enable_ns reads 4.93 ns, the wait to the next reference edge (bench pfdcp on commit 0a8e1f2 at tt and slow and e1e035f at fast). The 8 ps rise of static phase error of the earlier block deck is not seen. The static phase error is 39.4, 52.5 and 33.7 ps at tt, slow and fast, and the 2.5 ps rise at slow comes from the pass gates' 54 to 64 ps on every switch edge. The whole lock run now starts with preset held and pump_en low, releases both on one reference edge with the loop aligned, and steps the reference 300 ps late eight cycles later, and the model starts from the state at the step. The model's pump takes the enable delay measured by bench model. Still open: with this pump, the ten-cycle runs count one cycle against the error at every corner, the first cycle past the zero crossing (design notes, Closed loop).
-     - Own row pump_enable (bench pfdcp, at most 50 ns at every corner), the lock run of bench loop, and cold_start of bench model. Row lock_corners_sign stands in the pending list.
+     - Fixed. The biases, the matching loop and the dummy buffer run all the time, and pump_en acts only on the drives of the four steering switches, through pass gates with hold devices that keep both sources running into the dummy node while disabled. The charge of the first cycle after pump_en is within 1.4% of the settled charge at every corner, so enable_ns reads 4.93 ns, the wait to the next reference edge (bench pfdcp on commit 0a8e1f2 at tt and slow and e1e035f at fast). The 8 ps rise of static phase error of the earlier block deck is not seen. The static phase error is 39.4, 52.5 and 33.7 ps at tt, slow and fast, and the 2.5 ps rise at slow comes from the pass gates' 54 to 64 ps on every switch edge. The whole lock run now starts with preset held and pump_en low, releases both on one reference edge with the loop aligned, and steps the reference 300 ps late eight cycles later, and the model starts from the state at the step. The model's pump takes the enable delay measured by bench model. With this pump and the bias cell of E2 before it, bench loop on commit 015d36e counted one cycle against the error at every corner, the first past the zero crossing. On the final cells the signoff run of commit e7c2541 counts none at any corner (tt: -5.2 ps with -2.5 fC in the tightest cycle).
+     - Own row pump_enable (bench pfdcp, at most 50 ns at every corner), the lock run of bench loop, row lock_corners_sign, and cold_start of bench model.
    * - E2
      - vsw reached 95% of its level 3.1 us after enable at tt and stood at 53 to 77% of it when the tail was enabled, while the first count window opens about 2.1 us after the bias, so the search's first bits were decided on band capacitances still moving.
      - serious
@@ -175,8 +175,8 @@ The controller, the model with its noise budget and the loop at three corners we
    * - E6
      - A whole signoff run took 102 minutes on 8 cores, against an aim of 30 minutes and a limit of 120, with bench loop about 60 minutes a corner and 20 minutes of faults after the rows.
      - serious
-     - Built. At slow and fast bench loop runs the specification's two runs: a settling run with the fitted behavioural oscillator and divider on the transistor reference path, phase detector, pump and filter, and the ten transistor cycles. The whole run stays at tt, and make loop-whole runs it at slow and fast. Transistor runs start as soon as the operating point is known, with the fits beside them. The model-row fault reruns bench gain, which holds only the fits for bandwidth and phase margin. Bench ripple judges one and a half ripple periods, 300 ns a deck in place of 450, and bench logic runs its cases side by side. Still open: at slow and fast, model_agreement on the settling run reads 21.89% and 26.54% against 20% (bench loop on commit 015d36e), and the whole runs at slow and fast are not yet recorded.
-     - The wall time of every landing's CI, with each bench's wall and CPU time. Row model_agreement stands in the pending list at slow and fast.
+     - Built. At slow and fast bench loop runs the specification's two runs: a settling run with the fitted behavioural oscillator and divider on the transistor reference path, phase detector, pump and filter, and the ten transistor cycles. The whole run stays at tt, and make loop-whole runs it at slow and fast. Transistor runs start as soon as the operating point is known, with the fits beside them. The model-row fault reruns bench gain, which holds only the fits for bandwidth and phase margin. Bench ripple judges one and a half ripple periods, 300 ns a deck in place of 450, and bench logic runs its cases side by side. The whole signoff run of commit e7c2541 on a clean clone took 84 minutes of wall time and 572 CPU-minutes on 8 cores, rows 77 minutes and faults 7, so the 60 minutes are not reached yet. Its critical path is bench loop at tt, 66 minutes of wall time, which signoff starts about 11 minutes into the run because it takes the benches in the order of the locked rows. Still open: model_agreement on the settling run meets at slow (19.57%) but reads 27.28% at fast against 20%, and the whole runs at slow and fast are not yet recorded.
+     - The wall time of every landing's CI, with each bench's wall and CPU time. Row model_agreement stands in the pending list at fast.
    * - E7
      - The bandwidth at slow misses at the search window's high end, 0.97 MHz where Kvco is 26 MHz/V at 1.31 V, and three recorded attempts met it only by raising fb_pp_ps at slow to 3.1 to 3.5 ps.
      - serious, deferred

@@ -14,32 +14,42 @@ vco_bias: ibias --> tail gate vtg (RC to vss), vvar_a/b/c (RC to vdd), vsw (foll
 
 ## Results
 
-Every figure below was printed by `signoff run signoff/tinmere.toml` in `.ci/run` on a clean clone of commit 0bf87e9 (run of 2026-12-22), which ended in SIGNOFF OPEN. Transistor rows are simulated on the schematic with junction areas and estimated wire loads, model rows on the behavioural loop fitted at each corner to block runs on the same schematic. No figure comes from an extracted layout, because the band bank is not drawn yet. Every row is met except the loop bandwidth at slow, which three recorded attempts show out of reach, and the three rows of the controller's OpenROAD flow, which is not built yet. Both stand in `signoff/pending` with the other parts not yet built. The datasheet (`doc/datasheet.rst`) gives the same rows with the loop's fitted parameters and the supply-pushing budget.
+Every figure below was printed by `signoff run signoff/tinmere.toml` in `.ci/run` on a clean clone of commit e7c2541 (run of 2026-12-23). That run ended in SIGNOFF FAIL for one reason only: the pending list still held row lock_corners_sign, which the run met at every corner, so signoff asked for the row to be removed. The row is removed in the following commit, and no simulated source changed. Transistor rows are simulated on the schematic with junction areas and estimated wire loads, and model rows on the behavioural loop fitted at each corner to block runs on the same schematic. No figure comes from an extracted layout, because the band bank is not drawn yet.
+
+Bench loop runs the whole transistor loop at tt. At slow and fast it runs the specification's two runs in its place: the settling run, with the oscillator and divider behavioural and fitted at that corner to the bench's own block runs, on the transistor reference path, phase detector, pump and loop filter, and ten reference cycles on transistors alone. Lock error, wander, the sub-reference spur and the model's agreement at slow and fast come from the settling run, and the count and sign rows from the ten transistor cycles. `make loop-whole` runs the whole transistor loop at slow and fast outside CI.
+
+Every row is met except three. The loop bandwidth at slow is out of reach after three recorded attempts. The model's agreement at fast is 27.28% against 20%. The three rows of the controller's OpenROAD flow are not built yet. All of them stand in `signoff/pending` with the other parts not yet built. The datasheet (`doc/datasheet.rst`) gives the same rows with the loop's fitted parameters and the supply-pushing budget.
 
 | Row | Limit | tt | slow | fast | Source | Status |
 |---|---|---|---|---|---|---|
-| lowest band floor (GHz) | at most 3.90 | 3.6075 | 3.4353 | 3.8057 | schematic, bench vco | met |
-| highest band ceiling (GHz) | at least 4.10 | 4.3780 | 4.1921 | 4.5563 | schematic, bench vco | met |
-| least overlap of adjacent bands (%) | at least 30 | 53.8 | 38.9 | 57.7 | schematic, bench vco | met |
+| lowest band floor (GHz) | at most 3.90 | 3.608 | 3.435 | 3.806 | schematic, bench vco | met |
+| highest band ceiling (GHz) | at least 4.10 | 4.384 | 4.194 | 4.575 | schematic, bench vco | met |
+| least overlap of adjacent bands (%) | at least 30 | 61.1 | 39.2 | 67.9 | schematic, bench vco | met |
 | divider miscounts over the band sweep | 0 | 0 | 0 | 0 | schematic, bench vco | met |
-| deterministic jitter, vctrl held, 20 mV at 10 MHz (ps p-p) | at most 3.0 | 0.935 | 0.680 | 0.840 | schematic, bench dj | met |
-| feedback against reference edge at the phase detector, 20 mV at 10 MHz (ps p-p) | at most 1.8 (own row) | 0.986 | 1.552 | 1.120 | schematic, bench dj | met |
-| static phase error, worst end of the control range (ps) | -150 to 150 | 45.49 | 49.95 | 40.69 | schematic, bench pfdcp | met |
-| lock window of the phase detector (ns) | 1.5 to 3 (own row) | 2.089 to 2.111 | 2.808 to 2.835 | 1.606 to 1.627 | schematic, bench pfdcp | met |
-| loop bandwidth, lock point and window ends (MHz) | 3 to 6 | 4.134 to 5.049 | 0.968 to 4.326 | 5.128 to 5.447 | model, bench model | missed at slow, out of reach after three attempts, pending |
-| phase margin, least of the three points (deg) | at least 55 | 60.64 | 55.39 | 60.64 | model, bench model | met |
-| random jitter, 10 kHz to 62.5 MHz, estimate (ps rms) | at most 1.5 | 0.5518 | 0.6230 | 0.4979 | model and noise budget, bench model | met |
-| reference spur (dBc) | at most -42 | -72.67 | -71.39 | -73.44 | model, bench model | met |
-| cold start to lock (us) | 20, stretch | 17.00 | 17.00 | 17.35 | model with the controller, bench model | met |
-| lock error, last 16 cycles (ps) | at most 150 | 24.94 | 28.17 | 18.92 | schematic, bench loop | met |
-| lock wander, last 16 cycles (ps) | at most 10 | 0.11 | 0.47 | 0.02 | schematic, bench loop | met |
-| feedback miscounts in ten cycles from lock | 0 | 0 | 0 | 0 | schematic, bench loop | met |
-| wrong-sign cycles, 200 ps step from lock | 0 | 0 | 0 | 0 | schematic, bench loop | met |
-| largest spur below the reference (dBc) | at most -42 (own row) | -76.64 | -77.91 | -85.05 | schematic, bench loop | met |
-| whole-loop supply jitter, 20 mV at 10 MHz (ps p-p) | at most 3.0 (own row) | 0.490 | 1.509 | 1.338 | schematic, bench ripple | met |
-| model against transistors after a phase step (%) | at most 20 | 14.20 | 8.65 | 19.07 | model and schematic, bench loop | met |
-| supply power in lock (mW) | at most 36, tt | 21.710 | 19.697 | 24.188 | schematic, bench loop | met |
-| static phase error with mismatch, mean minus and plus 3 sigma (ps) | -150 to 150 | 23.7 to 68.0 | not judged | not judged | schematic, bench pfdcp, 20 samples at tt | met |
+| band error from the biases at the first count window (MHz) | at most 2 (own row) | 0.204 | 0.471 | 0.058 | schematic, bench bias | met |
+| ripple on an off inner node of the bank, worst code (%) | at most 8 (own row) | 3.96 | 5.67 | 2.78 | schematic, bench bias | met |
+| deterministic jitter, vctrl held, 20 mV at 10 MHz (ps p-p) | at most 3.0 | 1.157 | 0.718 | 0.568 | schematic, bench dj | met |
+| feedback against reference edge at the phase detector, 20 mV at 10 MHz (ps p-p) | at most 1.8 (own row) | 1.046 | 1.677 | 1.143 | schematic, bench dj | met |
+| feedback less reference path delay per mV of supply (ps/mV) | -0.045 to 0.045 (own row) | -0.02368 | 0.02102 | -0.02824 | schematic, bench paths | met |
+| the same with mismatch, mean minus and plus 3 sigma (ps/mV) | -0.045 to 0.045 (own row) | -0.04366 to -0.002879 | not judged | not judged | schematic, bench paths, 20 samples at tt | met |
+| static phase error, worst end of the control range (ps) | -150 to 150 | 39.41 | 52.46 | 33.68 | schematic, bench pfdcp | met |
+| static phase error with mismatch, mean minus and plus 3 sigma (ps) | -150 to 150 | 25.37 to 53.4 | not judged | not judged | schematic, bench pfdcp, 20 samples at tt | met |
+| pump enable time (ns) | at most 50 (own row) | 4.932 | 4.933 | 4.932 | schematic, bench pfdcp | met |
+| lock window of the phase detector (ns) | 1.5 to 3 (own row) | 2.085 to 2.087 | 2.803 to 2.81 | 1.598 to 1.603 | schematic, bench pfdcp | met |
+| loop bandwidth, lock point and window ends (MHz) | 3 to 6 | 4.293 to 5.108 | 0.983 to 4.333 | 5.225 to 5.533 | model, bench model | missed at slow, out of reach after three attempts, pending |
+| phase margin, least of the three points (deg) | at least 55 | 60.46 | 55.7 | 60.47 | model, bench model | met |
+| phase margin from the loop-gain fits alone (deg) | at least 55 (own row) | 60.46 | 55.7 | 60.47 | model, bench gain | met |
+| random jitter, 10 kHz to 62.5 MHz, estimate (ps rms) | at most 1.5 | 0.5386 | 0.612 | 0.4799 | model and noise budget, bench model | met |
+| reference spur (dBc) | at most -42 | -67.01 | -69.13 | -68.42 | model, bench model | met |
+| cold start to lock (us) | 20, stretch | 17.35 | 17.31 | 17.25 | model with the controller, bench model | met |
+| lock error, last 16 cycles (ps) | at most 150 | 14.37 | 43.11 | 13.55 | bench loop: whole transistor run at tt, settling run at slow and fast | met |
+| lock wander, last 16 cycles (ps) | at most 10 | 0.41 | 0.67 | 0 | bench loop: whole transistor run at tt, settling run at slow and fast | met |
+| feedback miscounts in ten transistor cycles from lock | 0 | 0 | 0 | 0 | schematic, bench loop | met |
+| wrong-sign cycles, 200 ps step from lock, ten transistor cycles | 0 | 0 | 0 | 0 | schematic, bench loop | met |
+| largest spur below the reference (dBc) | at most -42 (own row) | -66.59 | -71.25 | -114.2 | bench loop: whole transistor run at tt, settling run at slow and fast | met |
+| whole-loop supply jitter, 20 mV at 10 MHz (ps p-p) | at most 3.0 (own row) | 1.578 | 2.477 | 0.915 | schematic, bench ripple | met |
+| model against the loop run after a phase step (%) | at most 20 | 12.86 | 19.57 | 27.28 | bench loop: model against whole transistor run at tt, settling run at slow and fast | missed at fast, pending |
+| supply power in lock (mW) | at most 36, tt | 21.92 | not judged | not judged | schematic, bench loop, whole run | met |
 | failed checks of the logic bench | 0 | 0 | not judged | not judged | RTL, bench logic | met |
 | controller outputs unknown after reset | 0 | 0 | not judged | not judged | RTL, bench logic | met |
 
