@@ -96,7 +96,7 @@ proc bias::settle_deck {code levels_file fast_cycles stop} {
 proc bias::ripple_deck {} {
     variable ripple_frequency
     set frequency [bench::volts $ripple_frequency]
-    set text [bench::deck_head "off inner nodes against a supply ripple" {} ""]
+    set text [bench::deck_head "off inner nodes against a supply ripple" {} "" sparse]
     append text [supplies " ac 1"]
     append text [code_pins 0]
     append text [pin en [bench::volts $bench::vdd]]
@@ -133,7 +133,7 @@ proc bias::capacitance_deck {levels} {
     variable nodes
     variable codes
     set frequency [bench::volts $tank_frequency]
-    set text [bench::deck_head "tank capacitance against the biases" {} ""]
+    set text [bench::deck_head "tank capacitance against the biases" {} "" sparse]
     append text "vdd vdd 0 [bench::volts $bench::vdd]\nvss vss 0 0\n"
     append text "vp tank_p vdd dc 0 ac 0.5\nvn tank_n vdd dc 0 ac 0.5 180\n"
     append text "ven en 0 [bench::volts $bench::vdd]\n"
@@ -290,3 +290,4 @@ proc bias::main {} {
 }
 
 bias::main
+bench::time_note

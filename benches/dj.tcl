@@ -360,3 +360,4 @@ proc dj::main {} {
 }
 
 dj::main
+bench::time_note

@@ -9,8 +9,9 @@ namespace eval logic {
     variable model_fit tests/cases/model_tt.fit
     variable model_misses tests/cases/logic_misses.txt
 
-    # cases side by side, each in a folder of its own
-    variable parallel 4
+    # cases side by side, each in a folder of its own; the logic fault reruns
+    # them alone after the rows, where the longest case sets the time
+    variable parallel 8
     variable running 0
     variable outcomes
     array set outcomes {}

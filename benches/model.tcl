@@ -22,8 +22,13 @@ namespace eval blocks {
     variable step 5e-12
     variable edge 70e-12
     variable release 5e-9
+    # a tuning point's frequency is read from its edges between 4 and 10 ns, 23
+    # or more tank cycles. The 152 oscillator runs of benches model, gain and
+    # loop in the signoff run of commit e7c2541 read between 3 kHz lower and
+    # 68 kHz higher there than over 4 to 14 ns at every corner, a common shift
+    # that moves no Kvco by 0.1%
     variable settle 4e-9
-    variable search_stop 14e-9
+    variable search_stop 10e-9
     variable divider_stop 24e-9
     variable headroom 0.4
     variable lock_window 36e6
@@ -51,9 +56,9 @@ proc blocks::simulate_batches {runs columns} {
     return $tables
 }
 
-proc blocks::deck_head {title} {
+proc blocks::deck_head {title {solver ""}} {
     variable levels
-    set text [bench::deck_head $title $levels "method=trap abstol=1e-10 vntol=1e-5 itl4=100"]
+    set text [bench::deck_head $title $levels "method=trap abstol=1e-10 vntol=1e-5 itl4=100" $solver]
     append text "vsupply vdd 0 {vdd}\n"
     append text "vground vss 0 0\n"
     append text "iibias vdd ibias 20u\n\n"
@@ -445,7 +450,7 @@ proc blocks::pump_enable {vctrl} {
 # C2 at 1 GHz, then R and C1 from 1/(Y - jwC2) = R + 1/(jwC1) at the zero
 proc blocks::filter {vctrl} {
     variable vdd
-    set text [deck_head "tinmere loop filter admittance"]
+    set text [deck_head "tinmere loop filter admittance" sparse]
     append text "xfilter vctrl preset vmid vdd vss loop_filter\n"
     append text "vpreset preset 0 0\nvmid vmid 0 [bench::volts [expr {$vdd / 2}]]\n"
     append text "vtest vctrl 0 dc [bench::volts $vctrl] ac 1\n"
@@ -782,7 +787,10 @@ proc blocks::gain {} {
 proc blocks::main {mode} {
     variable parallel
     set folder $bench::work
+    # bench gain is the short bench of a fault, which runs its three corners
+    # alone after the rows, so it takes more cores
     if {$mode eq "gain"} {
+        set parallel 3
         cd $folder
         gain
         return
@@ -839,3 +847,4 @@ proc blocks::main {mode} {
 }
 
 blocks::main $mode
+bench::time_note

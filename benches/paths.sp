@@ -1,6 +1,6 @@
 paths bench: feedback and reference edge delays at the phase detector against a 20 mV supply step
 .include ../spice/divider.spice
-.option num_threads=1 method=trap
+.option klu num_threads=1 method=trap
 
 * the tank amplitude of tt at every corner. ref_delay brings the reference
 * edge to the phase detector with the feedback edge, as in lock.

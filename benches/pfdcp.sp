@@ -1,5 +1,5 @@
 * pfd, charge pump and loop filter: static phase error at both ends of the control range, lock window
-.option num_threads=1 method=trap
+.option klu num_threads=1 method=trap
 .param shift=0 upper=0 ref_delay=0 fb_delay=0 enabled=1 enable_at=12n
 .param step=80p period=8n edge=80p
 

@@ -107,3 +107,4 @@ proc ripple::main {} {
 }
 
 ripple::main
+bench::time_note

@@ -255,6 +255,27 @@ test tone_amplitude-other {a tone at another frequency reads near zero} -body {
     expr {[measure::tone_amplitude $times $values 0 10e6] < 1e-4}
 } -result 1
 
+test tone_amplitude-part_periods {one and a half periods at any phase read the whole tone} -body {
+    set results {}
+    foreach phase {0.0 0.7 2.1} {
+        lassign [sine 10e6 0.02 1.8 0.1e-9 1501 $phase] times values
+        lappend results [near [measure::tone_amplitude $times $values 0 10e6] 0.02 1e-5]
+    }
+    set results
+} -result {1 1 1}
+
+test tone_amplitude-from_start {samples before start are left out} -body {
+    lassign [sine 10e6 0.02 1.8 0.1e-9 3001 0.3] times values
+    set times [concat {-1e-7 -0.5e-7} $times]
+    set values [concat {0.0 5.0} $values]
+    near [measure::tone_amplitude $times $values 0 10e6] 0.02 1e-5
+} -result 1
+
+test tone_amplitude-short {less than half a period fails} -body {
+    lassign [sine 10e6 0.02 1.8 0.1e-9 400] times values
+    measure::tone_amplitude $times $values 0 10e6
+} -returnCodes error -match glob -result {*less than half a period*}
+
 test phase_at-between {half way between edges 3 and 4 is 3.5 cycles} -body {
     near [measure::phase_at {0 1 2 3 4 5} 3.5] 3.5 1e-12
 } -result 1

@@ -20,6 +20,20 @@ namespace eval bench {
 
     # ngspice runs started in the background, ended if the bench fails
     variable running {}
+
+    # KLU is the direct solver of every transient deck written here: the same
+    # equations, about 16% faster on the whole-loop and jitter decks (10 ns of
+    # the lock deck and of bench dj's rippled deck at tt: 13.0 against 15.6 and
+    # 35.1 against 42.1 CPU-seconds, every saved node within 20 uV of the
+    # Sparse solver's). AC decks keep Sparse: under KLU the loop filter's sweep
+    # from 1 kHz read a negative C1 + C2. KLU breaks .noise, and the noise
+    # budget writes its own decks, without it
+    variable solver klu
+
+    # every run starts at a lower priority than bench loop's transistor runs,
+    # which are the longest path of a whole signoff run; the order changes no
+    # figure
+    variable priority 5
 }
 
 # signoff's command-bench environment
@@ -30,6 +44,7 @@ proc bench::setup {bench_name} {
     variable netlist
     variable corner
     variable vdd
+    variable began [clock seconds]
     set name $bench_name
     foreach {variable key} {work SIGNOFF_DIR header SIGNOFF_HEADER netlist SIGNOFF_NETLIST corner SIGNOFF_CORNER vdd SIGNOFF_VDD} {
         if {![info exists ::env($key)] || $::env($key) eq ""} {
@@ -62,17 +77,20 @@ proc bench::volts {level} {
     return [format %.6g $level]
 }
 
-proc bench::deck_head {title levels options} {
+proc bench::deck_head {title levels options {solver ""}} {
     variable root
     variable header
     variable netlist
+    if {$solver eq ""} {
+        set solver $bench::solver
+    }
     set text "* $title\n"
     append text ".include $header\n"
     append text ".include $netlist\n"
     foreach level $levels {
         append text ".include [file join $root $level]\n"
     }
-    append text ".option num_threads=1 $options\n\n"
+    append text ".option $solver num_threads=1 $options\n\n"
     return $text
 }
 
@@ -170,10 +188,34 @@ proc bench::check_run {run stop columns} {
     return $table
 }
 
+# ngspice on one deck, at a priority
+proc bench::ngspice {deck {level ""}} {
+    variable priority
+    if {$level eq ""} {
+        set level $priority
+    }
+    return [list nice -n $level ngspice -b $deck]
+}
+
+# CPU time of the bench's ended runs and everything they started, and its wall
+# time, as a note
+proc bench::time_note {} {
+    variable began
+    set handle [open /proc/[pid]/stat r]
+    set fields [split [lindex [split [read $handle] )] end]]
+    close $handle
+    if {[catch {exec getconf CLK_TCK} ticks] || ![string is integer -strict $ticks]} {
+        set ticks 100
+    }
+    # cutime and cstime, the 16th and 17th fields of the whole line
+    set children [expr {([lindex $fields 14] + [lindex $fields 15]) / double($ticks)}]
+    note [format "runs took %.0f CPU-seconds in %d s of wall time" $children [expr {[clock seconds] - $began}]]
+}
+
 proc bench::simulate {run text stop columns} {
     variable work
     set deck [write_deck $run $text]
-    if {[catch {exec ngspice -b $deck >& [file join $work $run.log]} message]} {
+    if {[catch {exec {*}[ngspice $deck] >& [file join $work $run.log]} message]} {
         fail "ngspice failed on $run.sp ($message), see [file join $work $run.log]"
     }
     return [check_run $run $stop $columns]
@@ -195,7 +237,7 @@ proc bench::simulate_all {runs {columns ""}} {
     set pipes {}
     foreach {run text stop count} $entries {
         set deck [write_deck $run $text]
-        lappend pipes [open "|ngspice -b $deck >& [file join $work $run.log]" w]
+        lappend pipes [open |[concat [ngspice $deck] [list >& [file join $work $run.log]]] w]
     }
     foreach pipe $pipes {run text stop count} $entries {
         if {[catch {close $pipe} message]} {
@@ -210,14 +252,14 @@ proc bench::simulate_all {runs {columns ""}} {
 }
 
 # decks started in the background, one ngspice each, in the folder of the
-# moment; finish waits for them and checks them there
-proc bench::start {runs} {
+# moment and at a priority; finish waits for them and checks them there
+proc bench::start {runs {priority ""}} {
     variable work
     variable running
     set pipes {}
     foreach {run text stop count} $runs {
         set deck [write_deck $run $text]
-        set pipe [open "|ngspice -b $deck >& [file join $work $run.log]" w]
+        set pipe [open |[concat [ngspice $deck $priority] [list >& [file join $work $run.log]]] w]
         lappend running {*}[pid $pipe]
         lappend pipes $pipe
     }

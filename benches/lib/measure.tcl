@@ -324,30 +324,78 @@ proc measure::cycle_means {times values edges} {
     return $means
 }
 
-# amplitude of the component at one frequency, over a window of whole periods
+# amplitude of the component at one frequency: the least-squares fit of a
+# level, a sine and a cosine over the samples from start, with each sample
+# weighted by its share of the time (trapezoids). The fit holds over any span
+# of half a period or more, where a plain projection on the sine and cosine is
+# wrong unless the span is a whole number of periods (it read 0.909 of the
+# tone over the one and a half periods that bench ripple judges)
 proc measure::tone_amplitude {times values start frequency} {
-    set mean [average $times $values $start]
     set omega [expr {2 * acos(-1) * $frequency}]
-    set span 0.0
-    set sine 0.0
-    set cosine 0.0
+    set basis_names {one sine cosine}
+    foreach a $basis_names {
+        set right($a) 0.0
+        foreach b $basis_names {
+            set normal($a,$b) 0.0
+        }
+    }
     set previous_time ""
     foreach time $times value $values {
         if {$time < $start} continue
-        set level [expr {$value - $mean}]
-        set s [expr {$level * sin($omega * $time)}]
-        set c [expr {$level * cos($omega * $time)}]
+        set phase [expr {$omega * $time}]
+        set basis(one) 1.0
+        set basis(sine) [expr {sin($phase)}]
+        set basis(cosine) [expr {cos($phase)}]
         if {$previous_time ne ""} {
-            set step [expr {$time - $previous_time}]
-            set span [expr {$span + $step}]
-            set sine [expr {$sine + 0.5 * ($s + $previous_s) * $step}]
-            set cosine [expr {$cosine + 0.5 * ($c + $previous_c) * $step}]
+            set half [expr {0.5 * ($time - $previous_time)}]
+            foreach a $basis_names {
+                set right($a) [expr {$right($a) + $half * ($basis($a) * $value + $previous_basis($a) * $previous)}]
+                foreach b $basis_names {
+                    set normal($a,$b) [expr {$normal($a,$b) + $half * ($basis($a) * $basis($b) + $previous_basis($a) * $previous_basis($b))}]
+                }
+            }
         }
         set previous_time $time
-        set previous_s $s
-        set previous_c $c
+        set previous $value
+        array set previous_basis [array get basis]
     }
-    return [expr {2 * hypot($sine, $cosine) / $span}]
+    if {$previous_time eq "" || $normal(one,one) <= 0.0} {
+        error "measure: no span of samples after $start"
+    }
+    if {$omega * $normal(one,one) < acos(-1)} {
+        error "measure: the samples after $start span less than half a period at [format %.4g $frequency] Hz"
+    }
+
+    # the three normal equations, by elimination
+    set rows {}
+    foreach a $basis_names {
+        set row {}
+        foreach b $basis_names {
+            lappend row $normal($a,$b)
+        }
+        lappend row $right($a)
+        lappend rows $row
+    }
+    for {set pivot 0} {$pivot < 3} {incr pivot} {
+        set pivot_row [lindex $rows $pivot]
+        set lead [lindex $pivot_row $pivot]
+        if {abs($lead) < 1e-30} {
+            error "measure: the tone fit at [format %.4g $frequency] Hz is singular"
+        }
+        for {set other 0} {$other < 3} {incr other} {
+            if {$other == $pivot} continue
+            set other_row [lindex $rows $other]
+            set factor [expr {[lindex $other_row $pivot] / $lead}]
+            set reduced {}
+            foreach x $other_row y $pivot_row {
+                lappend reduced [expr {$x - $factor * $y}]
+            }
+            lset rows $other $reduced
+        }
+    }
+    set sine [expr {[lindex $rows 1 3] / [lindex $rows 1 1]}]
+    set cosine [expr {[lindex $rows 2 3] / [lindex $rows 2 2]}]
+    return [expr {hypot($sine, $cosine)}]
 }
 
 # cycles of a clock elapsed at a time, interpolated between its edges

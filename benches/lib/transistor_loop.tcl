@@ -7,8 +7,10 @@ namespace eval loop {
     variable step 5e-12
     variable edge 70e-12
     variable release 5e-9
+    # band search and gain points read from 4 to 10 ns, as bench model's
+    # tuning points
     variable search_settle 4e-9
-    variable search_stop 14e-9
+    variable search_stop 10e-9
     variable check_stop 24e-9
     variable tune_step 0.15
     variable tune_tolerance 1e6
@@ -745,7 +747,8 @@ proc loop::start {whole} {
         set columns [expr {1 + [llength [release_vectors]]}]
         set runs [list lock [stepped_deck $band $first $release 1] [release_stop $first 1] $columns]
         lappend runs aligned [stepped_deck $band $first $release 0] [release_stop $first 0] $columns
-        dict set started release [bench::start $runs]
+        # at the normal priority, ahead of every other bench's runs
+        dict set started release [bench::start $runs 0]
     }
 
     lassign [tune_band $band] vctrl fb_edges
@@ -762,7 +765,7 @@ proc loop::start {whole} {
             lappend runs [oscillator_name $band $level] [oscillator_deck $band $level $search_stop] $search_stop 3
         }
     }
-    dict set started short [bench::start $runs]
+    dict set started short [bench::start $runs 0]
     dict set started vctrl $vctrl
     dict set started capacitors $capacitors
     return $started
