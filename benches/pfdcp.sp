@@ -39,8 +39,12 @@ xsyncn sync wide 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.42
 * vctrl held at one end of the control range, pump charge measured through the source
 vhold vctrl 0 {0.4 + upper*(vdd-0.8)}
 
+* the kit's mismatch switch, on in the mismatch samples alone
+.csparam mismatch={MC_MM_SWITCH}
+
 .control
 set num_threads=1
+echo $&mismatch > mismatch.dat
 echo > charge.dat
 echo > current.dat
 echo > aligned.dat
@@ -75,6 +79,9 @@ end
 
 * window output, read in the third cycle at fixed offsets and then bisected on each side
 * the loop's vectors sit in the const plot, because each tran leaves a new current plot
+* the samples judge the static phase error alone, so they leave out the window
+* and enable runs, three quarters of a run
+if mismatch = 0
 alterparam upper = 0
 alterparam shift = 0
 foreach sign 1 -1
@@ -141,6 +148,7 @@ foreach shift 5 -5
   end
 end
 alterparam enabled = 1
+end
 
 * up and dn currents, settled in a single edge that the other clock never answers
 alterparam shift = 0

@@ -33,16 +33,27 @@ proc pick {ends keys values end key} {
     return [lindex $found 0]
 }
 
+# a mismatch sample has no window or enable runs
+lassign [rows mismatch.dat 1] switch
+if {[llength $switch] != 1 || [lindex $switch 0] ni {0 1}} {
+    fail "mismatch.dat holds '$switch', not the kit's mismatch switch"
+}
+set sample [lindex $switch 0]
+
 lassign [rows charge.dat 4] charge_end charge_level charge_shift charge
 lassign [rows current.dat 4] current_end current_level current_sign current
 lassign [rows aligned.dat 3] aligned_end overlap nominal
-lassign [rows window.dat 5] window_sign window_offset window_level window_up window_dn
-lassign [rows enable.dat 2] enable_shift enable_rise
-lassign [rows cycles.dat 3] cycle_shift cycle_start cycle_charge
-if {[llength $charge] != 6 || [llength $current] != 4 || [llength $overlap] != 2 || [llength $window_level] != 24
-        || [llength $enable_rise] != 2 || [llength $cycle_charge] != 26} {
-    fail "short results: [llength $charge] charges, [llength $current] currents, [llength $overlap] overlaps,\
-        [llength $window_level] window runs, [llength $enable_rise] enable runs, [llength $cycle_charge] enable cycles"
+if {[llength $charge] != 6 || [llength $current] != 4 || [llength $overlap] != 2} {
+    fail "short results: [llength $charge] charges, [llength $current] currents, [llength $overlap] overlaps"
+}
+if {!$sample} {
+    lassign [rows window.dat 5] window_sign window_offset window_level window_up window_dn
+    lassign [rows enable.dat 2] enable_shift enable_rise
+    lassign [rows cycles.dat 3] cycle_shift cycle_start cycle_charge
+    if {[llength $window_level] != 24 || [llength $enable_rise] != 2 || [llength $cycle_charge] != 26} {
+        fail "short results: [llength $window_level] window runs, [llength $enable_rise] enable runs,\
+            [llength $cycle_charge] enable cycles"
+    }
 }
 
 # zero of the net charge against the fb offset
@@ -98,6 +109,13 @@ foreach end {0 1} name {low high} {
     dict set figures overlap_${name}_ps [expr {$both * 1e12}]
 }
 dict set figures spe_ps [measure::worst $results]
+
+if {$sample} {
+    dict for {name value} $figures {
+        puts [format "%s = %.4g" $name $value]
+    }
+    exit 0
+}
 
 # pump enabled 12 ns in, fb late (up) and then early (dn); the charge must
 # settle to the sign of its side
