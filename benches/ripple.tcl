@@ -4,6 +4,10 @@ source [file join [file dirname [info script]] lib transistor_loop.tcl]
 
 bench::setup ripple
 
+# the whole-loop runs start late in a signoff run and end it, so they run at
+# the priority of bench loop's transistor runs
+set bench::priority 0
+
 namespace eval ripple {
     variable ripple 0.020
     variable frequency 10e6

@@ -30,9 +30,9 @@ namespace eval bench {
     # budget writes its own decks, without it
     variable solver klu
 
-    # every run starts at a lower priority than bench loop's transistor runs,
-    # which are the longest path of a whole signoff run; the order changes no
-    # figure
+    # runs start at a lower priority than the whole-loop runs of benches loop
+    # and ripple, the longest paths of a whole signoff run; priority changes
+    # no figure
     variable priority 5
 }
 
