@@ -443,5 +443,4 @@ The following are open and stand in ``signoff/pending``:
 * At slow the search's lock window reaches beyond the top of band 3, where Kvco falls to about 26 MHz/V and the bandwidth to 0.97 MHz against 3 MHz. Three recorded attempts on the varactor's biases and units met the bandwidth at slow only by raising feedback_supply_jitter at slow to 3.1 to 3.5 ps against 1.8 ps, so the row stands as out of reach with that best figure (design notes, Bandwidth at the top of the slow corner's band).
 * At fast the model's step answer differs from the settling run's by 27.28% against 20% (row model_agreement). At tt against the whole transistor run (12.86%) and at slow against the settling run (19.57%) it meets.
 * The feedback and reference paths meet their match under 20 samples of mismatch at tt, but not in the 20 samples at slow run outside CI (mean plus three sigma +0.0657 ps/mV against 0.045).
-* Benches ripple and dj size their ripple source from the nominal decoupling, so at slow the die sees 18.19 mV in place of 20 mV.
 * The band bank is not drawn yet, the controller has not been through the OpenROAD flow, and the crossings outside CI have not been run.
