@@ -82,6 +82,9 @@ vsw settles within the fast phase
 Feedback against reference at slow with a higher vsw
    With the follower's gate at 0.3 V, vsw sat at 1.26 V at slow, and bench dj read fb_pp_ps 1.977 ps at slow against 1.8 ps, where it had read 1.552 ps (signoff sim of bench dj at slow on commit 7943ee1, with 1.133 ps at tt and 1.151 ps at fast). The bank's loss at 4 GHz and its off capacitance both follow vsw, so the slow corner's tank moved from the operating point at which the two paths had been matched. The gate was brought down to about 0.05 V, which puts vsw at 1.01 V at slow, near its previous 0.91 V, and bench dj then read fb_pp_ps 1.663 ps and dj_pp_ps 0.626 ps at slow (signoff sim of bench dj at slow on the cells of commit b447889). Bench vco on the same cells reads floors of 3.6077, 3.4354 and 3.8058 GHz, ceilings of 4.3841, 4.1941 and 4.5755 GHz and least overlaps of 61.1%, 39.2% and 67.9% at tt, slow and fast, with no divider miscount. Bench dj at tt and fast and bench dj at code 0 have not been run on these cells yet.
 
+Bench dj at code 0
+   ``make dj-code0`` holds the bank at code 0, where every unit is off, and vctrl at vmid, and runs bench dj at slow and fast (on commit 73d6fd4, whose cells are those of the signoff run of commit e7c2541). At fast the tank runs at 4.517 GHz, and the output edges move 1.468 ps peak-to-peak against 0.568 ps in the locked band 11, within the 3 ps of supply_jitter. The feedback edge against the reference edge moves 3.064 ps against 1.143 ps in band 11. Each path alone moves about 13 ps, as in band 11, but at 4.5 GHz the edge latch's delay line no longer matches the reference path, so that figure belongs to the run's frequency and not to an operating point. At slow the tank runs at 4.163 GHz and the bench failed. Four feedback edges in a row came two tank periods later in the rippled run than in the quiet run, then one, and then none, so the retiming chose another tank edge while the ripple pushed the resynced data across the edge latch's closing edge. The output edges of the two saved runs, measured afterwards with the bench's own crossing and peak-to-peak code, move 0.400 ps. The loop does not run there at slow, where the search ends in band 3 and lock lies within 36 MHz of 4 GHz, but the divider has little retiming margin near the top of the slow corner's range.
+
 Divider
 -------
 
