@@ -763,7 +763,48 @@ Model-row fault on a short bench
    The fault pump_reference_resistor failed row phase_margin, so it reran the whole of bench model at every corner (fits, cold start and noise budget). It now fails row gain_phase_margin of bench gain, which runs only the fits that bandwidth and phase margin need (the tuning points within the control range, the pump, the filter and the divider delay) and prints bw_mhz and pm_deg. Bench gain at tt took 9.4 minutes of wall time and 5.8 CPU-minutes on commit 2e409ed with the previous pump cell (signoff sim, beside the other runs), and gave 4.134 to 5.049 MHz and 60.64 to 62.60 degrees, the figures of bench model at tt on that cell. On commit 015d36e with the pump cell that starts from pump_en it took 3.0 minutes of wall time and 4.6 CPU-minutes in its own folder, and gave 4.134 to 5.049 MHz and 60.61 to 62.59 degrees. The fault itself was not run against bench gain.
 
 Whole runs at slow and fast
-   ``make loop-whole`` runs the whole transistor run at slow and fast side by side, with TINMERE_WHOLE_LOOP set to 1. It was started on commit 015d36e and stopped after 12 minutes, in its lock runs, to leave the shared machine to the runs of the table, so no whole run at slow or fast has been recorded on the released lock run.
+   ``make loop-whole`` runs the whole transistor run at slow and fast side by side, with TINMERE_WHOLE_LOOP set to 1. A run of 2026-12-23 on commit 73d6fd4, whose cells are those of the signoff run of commit e7c2541, at low priority beside other runs, took 2493 s of wall time at slow and 2730 s at fast. The lock runs took 2317 and 2494 s and the aligned runs 1151 and 1260 s, and the lock runs used about 36 CPU-minutes each. The table sets the whole runs against the settling runs of the signoff run of commit e7c2541.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - figure
+        - slow, whole run
+        - slow, settling run
+        - fast, whole run
+        - fast, settling run
+      * - lock error (ps)
+        - 26.02
+        - 43.11
+        - 7.36
+        - 13.55
+      * - lock wander (ps)
+        - 0.73
+        - 0.67
+        - 0.02
+        - 0
+      * - time to settle within 10 ps (ns)
+        - 576.3
+        - 544.4
+        - 136.3
+        - 136.3
+      * - largest spur below the reference (dBc)
+        - -70.89
+        - -71.25
+        - -130.09
+        - -114.19
+      * - model against the run (%)
+        - 9.41
+        - 19.57
+        - 31.31
+        - 27.28
+      * - power (mW)
+        - 19.888
+        - not measured
+        - 24.445
+        - not measured
+
+   Both whole runs lock in the band of the settling run (3 at slow, 11 at fast) and count no cycle against the error in their ten transistor cycles. At fast the whole run reaches a half and a fifth of the step in 20.3 and 34.3 ns and the settling run in 19.1 and 32.6 ns, while the model takes 14.0 and 26.1 ns. The settling run therefore stands in for the whole run within 6% there, and the miss of model_agreement at fast lies in the model.
 
 Whole signoff run on the merged design
    A whole ``signoff run`` of commit e7c2541 in ``.ci/run`` on a clean clone took 84 minutes of wall time and 572 CPU-minutes on 8 cores: 77 minutes for the rows and 7 for the three faults, which ran side by side. Bench loop took 3940 s at tt, 2636 s at slow and 2338 s at fast (wall time from the run folders), ripple 1951 to 2061 s, dj 1662 to 1874 s and model 1475 to 1944 s, all side by side. Signoff takes the benches in the order of the locked rows, so bench loop started about 11 minutes into the run, after vco, dj, pfdcp and model, and its tt lock run was the critical path. The ten transistor cycles on the final cells count no cycle against the error at any corner (tightest at tt, -5.2 ps with -2.5 fC). model_agreement meets at tt (12.86%, whole run) and slow (19.57%, settling run) and misses at fast (27.28%, settling run), where the model reaches a half and a fifth of the step in 13.9 and 25.9 ns against 19.1 and 32.6 ns. Bench ripple reads 1.578, 2.477 and 0.915 ps at tt, slow and fast, against 0.490, 1.509 and 1.338 ps on commit 0bf87e9 before the pump and bias cells changed, so the slow corner has 0.5 ps left. The cause of the rise is not examined yet.
