@@ -759,7 +759,7 @@ Wrong-sign cycle at the crossing with the new pump
 Bench loop's critical path
    Bench loop used to fit its blocks and then start its lock run, one after the other. It now searches the band on transistors, measures the reference path and runs the 37 ns preset deck, and then starts the lock and aligned runs in the background. It tunes vctrl, starts the short runs and gain points in the background, and fits its blocks beside them, on three cores rather than six beside the whole run. Each run keeps its log check when it ends, and a failed run or fit fails the bench, which then ends the runs still going. In the tt run of the table the lock run started 4.7 minutes into the bench, and the transistor runs were done 4269 s after the bench started. At slow and fast the fits come first in the path, and the two settling runs took 711 s (slow) and 683 s (fast) side by side after them. None of these runs was made on a quiet machine, so the 40 minutes that bench loop at tt must keep beside the other benches is not shown yet.
 
-   Bench loop at tt alone (``signoff sim`` on commit 156cca5, KLU as the solver, beside two to four runs of other work at a load average of 4 to 7) took 1551 s of wall time and 2705 CPU-seconds. The lock run started 80 s into the bench and took 1455 s, the aligned run 519 s and the two short runs 110 and 107 s. Its figures equal those of the signoff run of commit e7c2541 (lock error 14.37 ps, wander 0.41 ps, 21.916 mW) except model_agreement, 12.80% against 12.86%, because the tuning points are now read over 4 to 10 ns.
+   Bench loop at tt alone (``signoff sim`` on commit edafde1, KLU as the solver, beside two to four runs of other work at a load average of 4 to 7) took 1551 s of wall time and 2705 CPU-seconds. The lock run started 80 s into the bench and took 1455 s, the aligned run 519 s and the two short runs 110 and 107 s. Its figures equal those of the signoff run of commit e7c2541 (lock error 14.37 ps, wander 0.41 ps, 21.916 mW) except model_agreement, 12.80% against 12.86%, because the tuning points are now read over 4 to 10 ns.
 
 Model-row fault on a short bench
    The fault pump_reference_resistor failed row phase_margin, so it reran the whole of bench model at every corner (fits, cold start and noise budget). It now fails row gain_phase_margin of bench gain, which runs only the fits that bandwidth and phase margin need (the tuning points within the control range, the pump, the filter and the divider delay) and prints bw_mhz and pm_deg. Bench gain at tt took 9.4 minutes of wall time and 5.8 CPU-minutes on commit 2e409ed with the previous pump cell (signoff sim, beside the other runs), and gave 4.134 to 5.049 MHz and 60.64 to 62.60 degrees, the figures of bench model at tt on that cell. On commit 015d36e with the pump cell that starts from pump_en it took 3.0 minutes of wall time and 4.6 CPU-minutes in its own folder, and gave 4.134 to 5.049 MHz and 60.61 to 62.59 degrees. The fault itself was not run against bench gain.
