@@ -160,7 +160,7 @@ The controller, the model with its noise budget and the loop at three corners we
    * - E3
      - The bank's off inner nodes carried 16.7%, 12.0% and 72% of a 10 MHz ripple at code 0, against 8%, because vsw sat at 0.70 V at fast where the release PMOS is nearly off. Bench dj holds only the locked band.
      - moderate
-     - Fixed. The follower's threshold tracks the release PMOS, so vsw settles at 1.15, 1.01 and 1.25 V at tt, slow and fast, and its 1/gm with an 80 pF MOS capacitor under the 20 pF MIM holds vsw at 10 MHz. The largest share on an off inner node over every code, always at code 0, is 3.96%, 5.67% and 2.78% (bench bias on commit b447889). Bench dj at code 0 at slow and fast (make dj-code0) is built but not yet run, and stands in the pending list.
+     - Fixed. The follower's threshold tracks the release PMOS, so vsw settles at 1.15, 1.01 and 1.25 V at tt, slow and fast, and its 1/gm with an 80 pF MOS capacitor under the 20 pF MIM holds vsw at 10 MHz. The largest share on an off inner node over every code, always at code 0, is 3.96%, 5.67% and 2.78% (bench bias on commit b447889). Bench dj at code 0 (make dj-code0, on commit 73d6fd4) moves the output edges 1.468 ps at fast and 0.400 ps at slow, within the 3 ps of supply_jitter. At slow the bench itself failed, because at code 0 with vctrl at vmid the tank runs at 4.16 GHz and the retiming chose another tank edge for a few cycles under the ripple (design notes, Bench dj at code 0).
      - Own row bank_off_ripple (bench bias, at most 8% at every corner).
    * - E4
      - The feedback path's rejection rests on cancellation of two paths that each move 0.35 to 0.61 ps/mV. Three sigma of local mismatch at tt is 0.38 ps of fb_pp_ps, more than the 0.25 ps that slow had left, and no mismatch run of the paths was in CI.
