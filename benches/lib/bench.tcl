@@ -21,13 +21,14 @@ namespace eval bench {
     # ngspice runs started in the background, ended if the bench fails
     variable running {}
 
-    # KLU is the direct solver of every transient deck written here: the same
+    # KLU is the direct solver of the transient decks written here: the same
     # equations, about 16% faster on the whole-loop and jitter decks (10 ns of
     # the lock deck and of bench dj's rippled deck at tt: 13.0 against 15.6 and
     # 35.1 against 42.1 CPU-seconds, every saved node within 20 uV of the
-    # Sparse solver's). AC decks keep Sparse: under KLU the loop filter's sweep
-    # from 1 kHz read a negative C1 + C2. KLU breaks .noise, and the noise
-    # budget writes its own decks, without it
+    # Sparse solver's). A deck that KLU fails names sparse: the AC decks, where
+    # the loop filter's sweep from 1 kHz read a negative C1 + C2, and the
+    # oscillator decks of the model's fits, one of which stopped at fast. KLU
+    # breaks .noise, and the noise budget writes its own decks, without it
     variable solver klu
 
     # runs start at a lower priority than the whole-loop runs of benches loop
