@@ -36,6 +36,9 @@ namespace eval blocks {
 
     variable pump_step 80e-12
     variable pump_edge 80e-12
+    variable transfer_offsets {-500e-12 -300e-12 -200e-12 -120e-12 -60e-12 -30e-12 0 30e-12 60e-12 120e-12 200e-12 300e-12 500e-12}
+    variable slew_lead 3e-9
+    variable slew_step 0.15
     variable ripple_cycles 8
 
     variable parallel 2
@@ -390,6 +393,132 @@ proc blocks::pump {vctrl} {
     return $result
 }
 
+# net charge per cycle over the offsets of a phase step, and each switch alone
+# for 3 ns while vctrl is held and then moved with the pump, for the model's
+# charge transfer
+proc blocks::transfer {vctrl pump} {
+    variable vdd
+    variable ref_period
+    variable pump_step
+    variable transfer_offsets
+    variable slew_lead
+    variable slew_step
+
+    set runs {}
+    foreach offset $transfer_offsets {
+        lappend runs [format "transfer_%.0f" [expr {$offset * 1e12}]] [charge_deck $vctrl [expr {$offset / $pump_step}]] [expr {4.8 * $ref_period}]
+    }
+    foreach side {up dn} {
+        lappend runs slew_$side [slew_deck $vctrl $side] [expr {4.8 * $ref_period}]
+    }
+    set tables [simulate_batches $runs 6]
+
+    set start [expr {3.75 * $ref_period}]
+    set charges {}
+    foreach table [lrange $tables 0 end-2] {
+        lassign $table times ref fb up dn current
+        set charge 0.0
+        foreach t0 [lrange $times 0 end-1] t1 [lrange $times 1 end] i0 [lrange $current 0 end-1] i1 [lrange $current 1 end] {
+            if {$t0 < $start} continue
+            set charge [expr {$charge + 0.5 * ($i0 + $i1) * ($t1 - $t0)}]
+        }
+        lappend charges $charge
+    }
+    bench::note "charge transfer, fb offset and net charge by cycle: [join [lmap offset $transfer_offsets charge $charges \
+        {format "%.0f ps %.1f fC" [expr {$offset * 1e12}] [expr {$charge * 1e15}]}] ", "]"
+
+    # switch delay from the phase detector's edge to half the pump's current,
+    # and the charge that stays inside the pump per volt that vctrl moves
+    set result {}
+    set first [expr {2e-9 + 4 * $ref_period - $slew_lead}]
+    foreach side {up dn} sign {1 -1} table [lrange $tables end-1 end] {
+        lassign $table times ref fb up dn current
+        set drive [expr {$side eq "up" ? $up : $dn}]
+        set held [lmap value $current {expr {$sign * $value}}]
+        set edges [measure::after [measure::crossings $times $drive [expr {$vdd / 2}] rise] [expr {$first - $ref_period - 1e-9}]]
+        if {[llength $edges] == 0} {
+            bench::fail "the $side slew run shows no $side edge"
+        }
+        set edge [lindex $edges 0]
+        set half [expr {[dict get $pump i_$side] / 2}]
+        set rises [measure::after [measure::crossings $times $held $half rise] $edge]
+        if {[llength $rises] == 0 || [lindex $rises 0] > $edge + 1e-9} {
+            bench::fail "the $side current does not reach half its value within 1 ns of its switch edge"
+        }
+        dict set result ${side}_switch [expr {[lindex $rises 0] - $edge}]
+        if {[catch {
+            set moving [model::period_change $times $held [expr {$first + 0.4e-9}] [expr {$first + 1.2e-9}] $ref_period]
+            set quiet [model::period_change $times $held [expr {$first + 5.45e-9}] [expr {$first + 6.25e-9}] $ref_period]
+        } message]} {
+            bench::fail $message
+        }
+        dict set result ${side}_capacitance [expr {-($moving - $quiet) / $slew_step}]
+    }
+
+    set zero [expr {[dict get $pump up_delay] + [dict get $result up_switch] - [dict get $pump dn_delay] - [dict get $result dn_switch]}]
+    if {[catch {model::pulse_gains $transfer_offsets $charges $zero [dict get $pump i_up] [dict get $pump i_dn]} gains]} {
+        bench::fail $gains
+    }
+    set result [dict merge $result $gains]
+    bench::note [format "pump switches: up %.1f ps, dn %.1f ps to half current; charge left inside per volt moved: up %.3f pF, dn %.3f pF" \
+        [expr {[dict get $result up_switch] * 1e12}] [expr {[dict get $result dn_switch] * 1e12}] \
+        [expr {[dict get $result up_capacitance] * 1e12}] [expr {[dict get $result dn_capacitance] * 1e12}]]
+    bench::note [format "pulse gains from %.1f ps: up %s, dn %s" [expr {$zero * 1e12}] \
+        [join [lmap gain [dict get $result up_gain] {format %.3f $gain}]] [join [lmap gain [dict get $result dn_gain] {format %.3f $gain}]]]
+    return $result
+}
+
+# one switch on alone for 3 ns each cycle; in the fifth cycle vctrl moves 0.15
+# V with the pump over 0.5 ns while it is on, and again 5.5 ns later while both
+# are off
+proc blocks::slew_deck {vctrl side} {
+    variable ref_period
+    variable slew_lead
+    variable slew_step
+    set leading [expr {2e-9 + $ref_period - $slew_lead}]
+    set text [pump_head "tinmere pump, $side alone with vctrl moved"]
+    append text [expr {$side eq "up" ? [clocks $leading 2e-9 $ref_period] : [clocks 2e-9 $leading $ref_period]}]
+    append text "xfilter vctrl preset vmid vdd vss loop_filter\n"
+    set first [expr {$leading + 3 * $ref_period}]
+    set direction [expr {$side eq "up" ? 1 : -1}]
+    set points [list 0 $vctrl]
+    foreach {begin level} [list [expr {$first + 0.45e-9}] $vctrl [expr {$first + 0.95e-9}] [expr {$vctrl + $direction * $slew_step}] \
+            [expr {$first + 5.5e-9}] [expr {$vctrl + $direction * $slew_step}] [expr {$first + 6e-9}] [expr {$vctrl + 2 * $direction * $slew_step}]] {
+        lappend points [bench::volts $begin] [bench::volts $level]
+    }
+    append text "vhold vctrl 0 pwl([join $points])\n"
+    set stop [expr {4.8 * $ref_period}]
+    append text [control "tran 5p [bench::volts $stop] 0 5p" "v(ref) v(fb) v(up) v(dn) i(vhold)" "v(ref) v(fb) v(up) v(dn) i(vhold)"]
+    return $text
+}
+
+# capacitance at vctrl outside the filter at the lock point: the varactor's
+# wells with the tank held at vdd by the coil, the idle pump and wiring
+proc blocks::control_load {vctrl} {
+    set text [deck_head "tinmere control input load" sparse]
+    append text "ven en 0 {vdd}\nvfast fast 0 0\nvtrim0 trim0 0 {vdd}\nvtrim1 trim1 0 0\n"
+    append text "xbias ibias en fast vtg vvar_a vvar_b vvar_c vsw vmid vdd vss vco_bias\n"
+    append text "xvaractor tank_p tank_n vctrl vvar_a vvar_b vvar_c vss vco_varactor\n"
+    append text "xcoil tank_p tank_n vdd vss coil\n"
+    append text "xpump up upb dn dnb en trim0 trim1 vmid vctrl vdd vss charge_pump\n"
+    append text "vup up 0 0\nvupb upb 0 {vdd}\nvdn dn 0 0\nvdnb dnb 0 {vdd}\n"
+    foreach {node load} {vctrl 10f vvar_a 10f vvar_b 10f vvar_c 10f vmid 15f} {
+        append text "cw$node $node vss $load\n"
+    }
+    append text "vtest vctrl 0 dc [bench::volts $vctrl] ac 1\n"
+    foreach {segment level} {a 1.1 b 0.7 c 0.3} {
+        append text ".nodeset v(xvaractor.gate_p_$segment)={vdd-$level} v(xvaractor.gate_n_$segment)={vdd-$level}\n"
+    }
+    append text [control "ac lin 1 100meg 100meg" "i(vtest)" "real(i(vtest)) imag(i(vtest))"]
+    lassign [bench::simulate control_load $text 1e8 3] frequencies real_part imaginary_part
+    set capacitance [expr {-[lindex $imaginary_part 0] / (2 * acos(-1) * [lindex $frequencies 0])}]
+    if {![string is double -strict $capacitance] || $capacitance <= 0 || $capacitance > 5e-12} {
+        bench::fail "the control input's load reads $capacitance F"
+    }
+    bench::note [format "control input load at %.3f V: %.3f pF" $vctrl [expr {$capacitance * 1e12}]]
+    return $capacitance
+}
+
 # pump enabled 2 ns after a reference edge with vctrl held at the lock point,
 # fb 400 ps late and then early; the pump has its own enable node because en
 # also starts the bias cell that gives vmid
@@ -574,6 +703,8 @@ proc blocks::measure {} {
 
     set pump [pump $vctrl]
     dict set pump pump_enable [pump_enable $vctrl]
+    set pump [dict merge $pump [transfer $vctrl $pump]]
+    dict set pump vctrl_load [control_load $vctrl]
     set filter [filter $vctrl]
     set divider [divider_delay $band $vctrl]
     set ripple [ripple $vctrl [dict get $pump static]]

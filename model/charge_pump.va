@@ -5,10 +5,16 @@
 // mirrors add 1 and 2 units to the 3 that are always on. Each current follows
 // its measured share of the lock point's current across the output range,
 // straight between the ten levels and held beyond the end ones.
+// While one switch is on alone its current also follows a gain against the
+// time since it began alone, read off the measured charge per cycle against
+// the phase offset, so that the charge follows the transistor pump's from the
+// lock point to large offsets. While a switch is on, its share of charge that
+// stays on the pump's inner nodes as vctrl moves is a capacitance on out.
 module charge_pump_model(up, dn, en, trim0, trim1, out, vdd, vss);
     input up, dn, en, trim0, trim1;
     inout out, vdd, vss;
     electrical up, dn, en, trim0, trim1, out, vdd, vss;
+    electrical up_alone, dn_alone;
 
     parameter real i_up = 1.5e-3 from [0:inf);
     parameter real i_dn = 1.5e-3 from [0:inf);
@@ -19,11 +25,22 @@ module charge_pump_model(up, dn, en, trim0, trim1, out, vdd, vss);
     parameter real up_share5 = 1, up_share6 = 1, up_share7 = 1, up_share8 = 1, up_share9 = 1;
     parameter real dn_share0 = 1, dn_share1 = 1, dn_share2 = 1, dn_share3 = 1, dn_share4 = 1;
     parameter real dn_share5 = 1, dn_share6 = 1, dn_share7 = 1, dn_share8 = 1, dn_share9 = 1;
+    parameter real age0 = 0, age1 = 20e-12, age2 = 40e-12, age3 = 60e-12, age4 = 90e-12;
+    parameter real age5 = 120e-12, age6 = 180e-12, age7 = 260e-12, age8 = 360e-12, age9 = 450e-12;
+    parameter real up_gain0 = 1, up_gain1 = 1, up_gain2 = 1, up_gain3 = 1, up_gain4 = 1;
+    parameter real up_gain5 = 1, up_gain6 = 1, up_gain7 = 1, up_gain8 = 1, up_gain9 = 1;
+    parameter real dn_gain0 = 1, dn_gain1 = 1, dn_gain2 = 1, dn_gain3 = 1, dn_gain4 = 1;
+    parameter real dn_gain5 = 1, dn_gain6 = 1, dn_gain7 = 1, dn_gain8 = 1, dn_gain9 = 1;
+    parameter real up_capacitance = 0;
+    parameter real dn_capacitance = 0;
 
     real levels[0:9];
     real up_shares[0:9];
     real dn_shares[0:9];
-    real scale, output_level, up_share, dn_share, fraction;
+    real ages[0:9];
+    real up_gains[0:9];
+    real dn_gains[0:9];
+    real scale, output_level, up_share, dn_share, fraction, up_time, dn_time, up_gain, dn_gain;
     integer index;
 
     analog begin
@@ -35,6 +52,14 @@ module charge_pump_model(up, dn, en, trim0, trim1, out, vdd, vss);
         dn_shares[0] = dn_share0; dn_shares[1] = dn_share1; dn_shares[2] = dn_share2; dn_shares[3] = dn_share3;
         dn_shares[4] = dn_share4; dn_shares[5] = dn_share5; dn_shares[6] = dn_share6; dn_shares[7] = dn_share7;
         dn_shares[8] = dn_share8; dn_shares[9] = dn_share9;
+        ages[0] = age0; ages[1] = age1; ages[2] = age2; ages[3] = age3; ages[4] = age4;
+        ages[5] = age5; ages[6] = age6; ages[7] = age7; ages[8] = age8; ages[9] = age9;
+        up_gains[0] = up_gain0; up_gains[1] = up_gain1; up_gains[2] = up_gain2; up_gains[3] = up_gain3;
+        up_gains[4] = up_gain4; up_gains[5] = up_gain5; up_gains[6] = up_gain6; up_gains[7] = up_gain7;
+        up_gains[8] = up_gain8; up_gains[9] = up_gain9;
+        dn_gains[0] = dn_gain0; dn_gains[1] = dn_gain1; dn_gains[2] = dn_gain2; dn_gains[3] = dn_gain3;
+        dn_gains[4] = dn_gain4; dn_gains[5] = dn_gain5; dn_gains[6] = dn_gain6; dn_gains[7] = dn_gain7;
+        dn_gains[8] = dn_gain8; dn_gains[9] = dn_gain9;
 
         output_level = V(out, vss);
         up_share = up_shares[0];
@@ -47,8 +72,28 @@ module charge_pump_model(up, dn, en, trim0, trim1, out, vdd, vss);
             end
         end
 
+        // time alone in ns, cleared within 5 ps once the other switch closes
+        I(up_alone) <+ 1e-12 * ddt(V(up_alone));
+        I(up_alone) <+ -1e-3 * V(up) * (1 - V(dn)) + (1 - V(up) * (1 - V(dn))) * 0.2 * V(up_alone);
+        I(dn_alone) <+ 1e-12 * ddt(V(dn_alone));
+        I(dn_alone) <+ -1e-3 * V(dn) * (1 - V(up)) + (1 - V(dn) * (1 - V(up))) * 0.2 * V(dn_alone);
+
+        up_time = 1e-9 * V(up_alone);
+        dn_time = 1e-9 * V(dn_alone);
+        up_gain = up_gains[9];
+        dn_gain = dn_gains[9];
+        for (index = 9; index > 0; index = index - 1) begin
+            if (up_time < ages[index])
+                up_gain = up_gains[index - 1] + (up_gains[index] - up_gains[index - 1])
+                    * max(up_time - ages[index - 1], 0) / (ages[index] - ages[index - 1]);
+            if (dn_time < ages[index])
+                dn_gain = dn_gains[index - 1] + (dn_gains[index] - dn_gains[index - 1])
+                    * max(dn_time - ages[index - 1], 0) / (ages[index] - ages[index - 1]);
+        end
+
         scale = (V(en) > threshold) * (3 + (V(trim0) > threshold) + 2 * (V(trim1) > threshold)) / 4;
-        I(vdd, out) <+ scale * i_up * V(up) * up_share;
-        I(out, vss) <+ scale * i_dn * V(dn) * dn_share;
+        I(vdd, out) <+ scale * i_up * V(up) * up_share * ((1 - V(dn)) * up_gain + V(dn));
+        I(out, vss) <+ scale * i_dn * V(dn) * dn_share * ((1 - V(up)) * dn_gain + V(up));
+        I(out, vss) <+ (up_capacitance * V(up) + dn_capacitance * V(dn)) * ddt(V(out, vss));
     end
 endmodule

@@ -20,6 +20,13 @@ nfilter vctrl c1_top preset vmid vdd filter
 .model filter loop_filter_model r={r} c1={c1} c2={c2} threshold={vdd/2}
 npump up dn pump_on trim0 trim1 vctrl vdd 0 pump
 .model pump charge_pump_model i_up={i_up} i_dn={i_dn} threshold={vdd/2}
++ up_capacitance={up_capacitance} dn_capacitance={dn_capacitance}
++ age0={pulse_age0} age1={pulse_age1} age2={pulse_age2} age3={pulse_age3} age4={pulse_age4}
++ age5={pulse_age5} age6={pulse_age6} age7={pulse_age7} age8={pulse_age8} age9={pulse_age9}
++ up_gain0={up_gain0} up_gain1={up_gain1} up_gain2={up_gain2} up_gain3={up_gain3} up_gain4={up_gain4}
++ up_gain5={up_gain5} up_gain6={up_gain6} up_gain7={up_gain7} up_gain8={up_gain8} up_gain9={up_gain9}
++ dn_gain0={dn_gain0} dn_gain1={dn_gain1} dn_gain2={dn_gain2} dn_gain3={dn_gain3} dn_gain4={dn_gain4}
++ dn_gain5={dn_gain5} dn_gain6={dn_gain6} dn_gain7={dn_gain7} dn_gain8={dn_gain8} dn_gain9={dn_gain9}
 + level0={pump_level0} level1={pump_level1} level2={pump_level2} level3={pump_level3} level4={pump_level4}
 + level5={pump_level5} level6={pump_level6} level7={pump_level7} level8={pump_level8} level9={pump_level9}
 + up_share0={up_share0} up_share1={up_share1} up_share2={up_share2} up_share3={up_share3} up_share4={up_share4}
@@ -27,6 +34,9 @@ npump up dn pump_on trim0 trim1 vctrl vdd 0 pump
 + dn_share0={dn_share0} dn_share1={dn_share1} dn_share2={dn_share2} dn_share3={dn_share3} dn_share4={dn_share4}
 + dn_share5={dn_share5} dn_share6={dn_share6} dn_share7={dn_share7} dn_share8={dn_share8} dn_share9={dn_share9}
 vmid vmid 0 {vmid}
+
+* the oscillator's control input: varactor wells, the idle pump and wiring
+cload vctrl 0 {vctrl_load}
 
 * the pump delivers its charge the measured enable time after pump_en rises
 apump_enable [pump_en] [pump_en_d] enable_in
@@ -53,7 +63,12 @@ adn one fb_d null reset dn_d null dn_flop
 .model dn_flop d_dff(clk_delay={dn_delay-1e-12} reset_delay=1e-12 rise_delay=1e-12 fall_delay=1e-12 ic=0)
 areset [up_d dn_d] reset reset_gate
 .model reset_gate d_and(rise_delay={overlap-2e-12} fall_delay=1e-12)
-apump [up_d dn_d] [up dn] pump_drive
+* the pump's switches follow the phase detector's outputs after their own delays
+aup_switch up_d up_late up_switch
+.model up_switch d_buffer(rise_delay={up_switch-1e-12} fall_delay={up_switch-1e-12})
+adn_switch dn_d dn_late dn_switch
+.model dn_switch d_buffer(rise_delay={dn_switch-1e-12} fall_delay={dn_switch-1e-12})
+apump [up_late dn_late] [up dn] pump_drive
 .model pump_drive dac_bridge(out_low=0 out_high=1 t_rise={pump_edge} t_fall={pump_edge})
 
 * window flag for the controller: up still high 2 ns after the reference edge,

@@ -9,6 +9,12 @@ namespace eval model {
         divider_delay cubic_low cubic_high pump_enable}
     variable lists {below 4 fitted 4 above 4 outside 4 below_outside 4 fitted_outside 4 above_outside 4
         pump_level 10 up_share 10 dn_share 10}
+
+    # the pump's charge transfer and the control input's load, with values
+    # that leave the pump ideal for a fit that has none of them
+    variable pulse_ages {0 20e-12 40e-12 60e-12 90e-12 120e-12 180e-12 260e-12 360e-12 450e-12}
+    variable optional [list up_switch 2e-12 dn_switch 2e-12 up_capacitance 0 dn_capacitance 0 vctrl_load 0 \
+        pulse_age $pulse_ages up_gain [lrepeat 10 1] dn_gain [lrepeat 10 1]]
 }
 
 proc model::number {value what} {
@@ -294,6 +300,12 @@ proc model::fit_text {fit} {
     foreach {name length} $lists {
         append text [format "%-15s %s\n" $name [join [lmap value [dict get $fit $name] {format %.10g $value}]]]
     }
+    variable optional
+    foreach name [dict keys $optional] {
+        if {[dict exists $fit $name]} {
+            append text [format "%-15s %s\n" $name [join [lmap value [dict get $fit $name] {format %.10g $value}]]]
+        }
+    }
     return $text
 }
 
@@ -315,6 +327,22 @@ proc model::deck_head {title fit phase0} {
         }
         set index 0
         foreach value [dict get $fit $name] {
+            lappend parameters $name$index $value
+            incr index
+        }
+    }
+    variable optional
+    foreach {name default} $optional {
+        set values [expr {[dict exists $fit $name] ? [dict get $fit $name] : $default}]
+        if {[llength $default] == 1} {
+            lappend parameters $name $values
+            continue
+        }
+        if {[llength $values] != [llength $default]} {
+            error "model: $name holds [llength $values] values, not [llength $default]"
+        }
+        set index 0
+        foreach value $values {
             lappend parameters $name$index $value
             incr index
         }
@@ -509,10 +537,17 @@ proc model::step_edges {table vdd divider_delay} {
     foreach edge [measure::crossings $times $fb $half rise] {
         lappend fb_edges [expr {$edge + $divider_delay}]
     }
-    # only feedback edges with a reference edge on either side can be paired
+    # only feedback edges within half a period of a reference edge can be
+    # paired. The start edge is kept whichever side of the first reference
+    # edge it falls, and then dropped, so that both runs of a step answer
+    # begin at the same edge.
+    if {[llength $ref_edges] < 2} {
+        error "model: the model run gave [llength $ref_edges] reference edges"
+    }
+    set half_period [expr {0.5 * ([lindex $ref_edges 1] - [lindex $ref_edges 0])}]
     set last [expr {[lindex $ref_edges end] + 0.5 * ([lindex $ref_edges end] - [lindex $ref_edges end-1])}]
     set paired {}
-    foreach edge [measure::after $fb_edges [lindex $ref_edges 0]] {
+    foreach edge [measure::after $fb_edges [expr {[lindex $ref_edges 0] - $half_period}]] {
         if {$edge < $last} {
             lappend paired $edge
         }
@@ -560,4 +595,85 @@ proc model::agreement {fit state path step} {
     set model_settling [settle_times $model_times $model_differences {0.5 0.2} $window 0.0]
     set transistor_settling [settle_times $times $differences {0.5 0.2} $window 0.0]
     return [list [agreement_pct $model_settling $transistor_settling] $model_settling $transistor_settling]
+}
+
+# gain of each switch against its time alone: the slope of the measured net
+# charge per cycle against the fb offset, in units of its own current, taken
+# from the model's zero-charge offset outwards (later fb for up, earlier for dn)
+proc model::pulse_gains {offsets charges zero up_current dn_current} {
+    variable pulse_ages
+    if {[llength $offsets] != [llength $charges] || [llength $offsets] < 4} {
+        error "model: a charge transfer needs four offsets or more with one charge each"
+    }
+    foreach value [concat $offsets $charges [list $zero $up_current $dn_current]] {
+        number $value "a charge transfer value"
+    }
+    if {$up_current <= 0 || $dn_current <= 0} {
+        error "model: pump currents $up_current and $dn_current A"
+    }
+    set step 10e-12
+    set reach [expr {[lindex $pulse_ages end] + $step}]
+    if {$zero - $reach < [lindex $offsets 0] || $zero + $reach > [lindex $offsets end]} {
+        error [format "model: offsets from %.0f to %.0f ps do not reach %.0f ps either side of %.1f ps" \
+            [expr {[lindex $offsets 0] * 1e12}] [expr {[lindex $offsets end] * 1e12}] [expr {$reach * 1e12}] [expr {$zero * 1e12}]]
+    }
+    set up_gain {}
+    set dn_gain {}
+    foreach age $pulse_ages {
+        set low [expr {max($age - $step, 0.0)}]
+        set high [expr {$age + $step}]
+        set rise [expr {[interpolate $offsets $charges [expr {$zero + $high}]] - [interpolate $offsets $charges [expr {$zero + $low}]]}]
+        set fall [expr {[interpolate $offsets $charges [expr {$zero - $low}]] - [interpolate $offsets $charges [expr {$zero - $high}]]}]
+        lappend up_gain [expr {$rise / ($high - $low) / $up_current}]
+        lappend dn_gain [expr {$fall / ($high - $low) / $dn_current}]
+    }
+    foreach gain [concat $up_gain $dn_gain] {
+        if {$gain <= 0} {
+            error "model: net pump charge does not rise with the fb offset about $zero s"
+        }
+    }
+    return [dict create pulse_age $pulse_ages up_gain $up_gain dn_gain $dn_gain]
+}
+
+# charge of a window less that of the same window one period earlier, with
+# the samples taken straight between the points
+proc model::period_change {times values start stop period} {
+    if {[llength $times] != [llength $values] || [llength $times] < 2} {
+        error "model: a charge needs two samples or more with one value each"
+    }
+    if {$stop <= $start || $start - $period < [lindex $times 0] || $stop > [lindex $times end]} {
+        error "model: window from $start to $stop s and the period before lie outside the samples"
+    }
+    set count 400
+    set width [expr {($stop - $start) / $count}]
+    set total 0.0
+    for {set index 0} {$index <= $count} {incr index} {
+        set time [expr {$start + $index * $width}]
+        set weight [expr {$index == 0 || $index == $count ? 0.5 : 1.0}]
+        set total [expr {$total + $weight * $width * ([sample $times $values $time] - [sample $times $values [expr {$time - $period}]])}]
+    }
+    return $total
+}
+
+# a value at any time within the samples, straight between them
+proc model::sample {times values time} {
+    set low 0
+    set high [expr {[llength $times] - 1}]
+    if {$time < [lindex $times $low] || $time > [lindex $times $high]} {
+        error "model: $time s lies outside the samples"
+    }
+    while {$high - $low > 1} {
+        set middle [expr {($low + $high) / 2}]
+        if {[lindex $times $middle] <= $time} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    set t0 [lindex $times $low]
+    set t1 [lindex $times $high]
+    if {$t1 <= $t0} {
+        return [lindex $values $low]
+    }
+    return [expr {[lindex $values $low] + ([lindex $values $high] - [lindex $values $low]) * ($time - $t0) / ($t1 - $t0)}]
 }
