@@ -284,6 +284,104 @@ test step-edges {model edges pair with their reference edge and carry the divide
     list [llength $edges] [lsort -unique [lmap offset $offsets {format %.1f [expr {$offset * 1e12}]}]] [lindex $levels 0]
 } -result {9 150.0 1.0}
 
+test step-edges-early {a run that starts fb early begins at the same edge as one that starts it late} -body {
+    set times {}
+    for {set index 0} {$index <= 8000} {incr index} {
+        lappend times [expr {$index * 10e-12}]
+    }
+    set ref [clock_wave $times 2e-9 8e-9]
+    set runs {}
+    foreach start {1.25e-9 0.95e-9} {
+        set fb [clock_wave $times $start 8e-9]
+        lassign [model::step_edges [list $times $ref $fb [lrepeat [llength $times] 1.0]] 1.8 0.9e-9] edges offsets
+        lappend runs [llength $edges] [format %.2f [expr {[lindex $edges 0] * 1e9}]] [format %.1f [expr {[lindex $offsets 0] * 1e12}]]
+    }
+    set runs
+} -result {9 10.15 150.0 9 9.85 -150.0}
+
+# net charge of 1.5 mA a second of offset within 50 ps of zero and 1 mA beyond,
+# and half as much again on the dn side
+proc transfer_charges {offsets zero} {
+    set charges {}
+    foreach offset $offsets {
+        set error [expr {$offset - $zero}]
+        set size [expr {abs($error) <= 50e-12 ? 1.5e-3 * abs($error) : 75e-15 + 1e-3 * (abs($error) - 50e-12)}]
+        lappend charges [expr {$error < 0 ? -1.5 * $size : $size}]
+    }
+    return $charges
+}
+set transfer_offsets {-500e-12 -300e-12 -100e-12 -50e-12 0 50e-12 100e-12 300e-12 500e-12}
+
+test pulse-gains-known {gains against time alone from a known charge transfer} -body {
+    set gains [model::pulse_gains $transfer_offsets [transfer_charges $transfer_offsets 0.0] 0.0 1e-3 1e-3]
+    list [lmap gain [dict get $gains up_gain] {format %.2f $gain}] [lmap gain [dict get $gains dn_gain] {format %.2f $gain}]
+} -result {{1.50 1.50 1.50 1.00 1.00 1.00 1.00 1.00 1.00 1.00} {2.25 2.25 2.25 1.50 1.50 1.50 1.50 1.50 1.50 1.50}}
+
+test pulse-gains-zero {the gains are read from the given zero outwards} -body {
+    set shifted [lmap offset $transfer_offsets {expr {$offset + 20e-12}}]
+    set gains [model::pulse_gains $shifted [transfer_charges $shifted 20e-12] 20e-12 1e-3 1e-3]
+    lmap index {2 3} {format %.2f [lindex [dict get $gains up_gain] $index]}
+} -result {1.50 1.00}
+
+test pulse-gains-current {twice the current halves the gain} -body {
+    set gains [model::pulse_gains $transfer_offsets [transfer_charges $transfer_offsets 0.0] 0.0 2e-3 1e-3]
+    format %.2f [lindex [dict get $gains up_gain] 0]
+} -result 0.75
+
+test pulse-gains-reach {offsets that stop short of the longest time alone fail} -body {
+    model::pulse_gains [lrange $transfer_offsets 1 end-1] [lrange [transfer_charges $transfer_offsets 0.0] 1 end-1] 0.0 1e-3 1e-3
+} -returnCodes error -match glob -result {*do not reach*}
+
+test pulse-gains-sign {a charge that falls with the offset fails} -body {
+    model::pulse_gains $transfer_offsets [lmap charge [transfer_charges $transfer_offsets 0.0] {expr {-$charge}}] 0.0 1e-3 1e-3
+} -returnCodes error -match glob -result {*does not rise*}
+
+test pulse-gains-garbled {a charge that is not a number fails} -body {
+    model::pulse_gains $transfer_offsets [lreplace [transfer_charges $transfer_offsets 0.0] 2 2 1fC] 0.0 1e-3 1e-3
+} -returnCodes error -match glob -result {*not a number*}
+
+test period-change-known {a current that rises by 1 mA from one period to the next} -body {
+    set times {}
+    set values {}
+    for {set index 0} {$index <= 200} {incr index} {
+        lappend times [expr {$index * 1e-10}]
+        lappend values [expr {$index < 100 ? 1e-3 : 2e-3}]
+    }
+    list [format %.3f [expr {[model::period_change $times $values 12e-9 14e-9 8e-9] * 1e12}]] \
+        [format %.3f [expr {[model::period_change $times [lreverse $values] 12e-9 14e-9 8e-9] * 1e12}]]
+} -result {2.000 -2.000}
+
+test period-change-outside {a window whose earlier period lies before the samples fails} -body {
+    model::period_change {0 1e-9 2e-9} {0 0 0} 0.5e-9 1.5e-9 1e-9
+} -returnCodes error -match glob -result {*outside the samples*}
+
+set bare_fit {inductance 1.2e-9 vdd 1.8 vmid 0.9 fref 125e6 divide 32 centre 7 r 4651 c1 46.5e-12 c2 1.53e-12
+    i_up 1.5e-3 i_dn 1.5e-3 up_delay 260e-12 dn_delay 240e-12 overlap 300e-12 divider_delay 0.9e-9
+    below {1.30e-12 0 0 0} fitted {1.33e-12 0 0 0} above {1.36e-12 0 0 0} cubic_low 0.4 cubic_high 1.4 pump_enable 5e-9
+    outside {0 0.2 1.6 1.8} below_outside {1.31e-12 1.31e-12 1.29e-12 1.29e-12}
+    fitted_outside {1.34e-12 1.34e-12 1.32e-12 1.32e-12} above_outside {1.37e-12 1.37e-12 1.35e-12 1.35e-12}
+    pump_level {0 0.1 0.2 0.3 0.5 1.3 1.5 1.6 1.7 1.8} up_share {1 1 1 1 1 1 1 1 0.5 0}
+    dn_share {0 0.5 1 1 1 1 1 1 1 1}}
+
+test deck-ideal-pump {a fit without a charge transfer gives the ideal pump} -body {
+    set text [model::deck_head title $bare_fit 0]
+    list [regexp {\.param up_gain9=1\n} $text] [regexp {\.param dn_capacitance=0\n} $text] [regexp {\.param vctrl_load=0\n} $text] \
+        [regexp {\.param up_switch=2e-12\n} $text]
+} -result {1 1 1 1}
+
+test deck-transfer {a fit's charge transfer and load reach the deck and its file} -body {
+    set fit [dict merge $bare_fit {up_switch 50e-12 dn_switch 70e-12 up_capacitance 0.1e-12 dn_capacitance 0.4e-12
+        vctrl_load 0.5e-12 pulse_age {0 20e-12 40e-12 60e-12 90e-12 120e-12 180e-12 260e-12 360e-12 450e-12}
+        up_gain {1.5 1.4 1.3 1.2 1.1 1 1 1 0.95 0.95} dn_gain {1.4 1.3 1.2 1.1 1 1 1 1 0.9 0.9}}]
+    set text [model::deck_head title $fit 0]
+    list [regexp {\.param dn_switch=7e-11\n} $text] [regexp {\.param dn_gain8=0\.9\n} $text] [regexp {\.param vctrl_load=5e-13\n} $text] \
+        [regexp {\nup_gain +1\.5 1\.4 } [model::fit_text $fit]] [regexp {pulse_age} [model::fit_text $bare_fit]]
+} -result {1 1 1 1 0}
+
+test deck-transfer-short {a gain list of nine values fails} -body {
+    model::deck_head title [dict merge $bare_fit {up_gain {1 1 1 1 1 1 1 1 1}}] 0
+} -returnCodes error -match glob -result {*up_gain holds 9 values*}
+
 set controller [join {
     {`timescale 1ns / 1ps}
     {module tinmere_ctrl (}
