@@ -920,3 +920,120 @@ Phase noise plot older than the random jitter row
         - 0.6
       * - loop filter
         - 0.2
+
+Model agreement missed at fast
+   In the signoff run of commit e7c2541, model_agreement read 12.86% at tt, 19.57% at slow and 27.28% at fast (see Whole signoff run on the merged design). Two causes were found, one in the comparison and one in the model's pump.
+
+   The comparison paired the model's edges wrongly. The model's step answer took the feedback edges of each run that follow the first reference edge and then dropped one more as the start edge. A run that starts with fb early has its start edge before the first reference edge, so it lost the first edge after the step as well. At fast both model runs start early (−365.9 and −65.9 ps), so the model's answer began one cycle after the loop run's, at −178.1 ps where the loop run's began at −261.2 ps, and its times came out short. At tt and slow only the stepped run starts early, so the model's difference set the stepped run's second edge against the unstepped run's first. The start edge is now counted whichever side of the first reference edge it falls (Behavioural loop model, section Phase-step agreement).
+
+   The model's pump was ideal, a DC current for exactly the detector's output pulse. The settling decks of the signoff run of e7c2541 at fast were rerun to 200 ns in plain ngspice with zero-volt sources at the pump's output and the filter's input (1.6 minutes of wall time and CPU each, and 1.4 minutes each at slow). In the step cycle the pump delivered 618.7 fC at −364.8 ps against 184.0 fC at −64.7 ps in the unstepped run, 1.45 mA a second of the step, where the model's two runs differed by 1.87 mA. While the dn switch was on and vctrl fell at 0.75 V/ns, the dn current read 1.52 mA against 1.91 mA with vctrl held, and 64 fC of the cycle's charge went into 0.57 pF at vctrl outside the filter, the varactor's wells. Runs of the phase detector and pump with vctrl held and fb shifted from −500 to +500 ps show the same shape at every corner: within 30 ps of its zero the net charge per cycle rises at about 1.5 times the DC current, and beyond 300 ps at 0.92 to 0.96 of it. Its zero lies at 13.7, 24.1 and 8.5 ps at tt, slow and fast, where the detector's delays put the model's at 37.4, 42.3 and 31.8 ps. The pump's switches follow the detector's outputs after 72 and 99 ps at tt, 110 and 124 ps at slow and 49 and 74 ps at fast (up, dn, to half the DC current).
+
+   The model's pump now follows the measured charge per cycle through a gain against each switch's time alone, after the measured switch delays, with the charge that stays inside the pump as vctrl moves and the control input's load (Behavioural loop model, section Filter and pump). Bench model and loop take 15 more runs of the detector and pump for it (13 offsets and two moves of vctrl) and one AC run. Bandwidth, phase margin and the noise budget still use the DC currents and C2. With the fits of the signoff run of e7c2541 and the new parts measured by the bench's own code on that run's netlists, the gains near lock are 1.54 and 1.54 at tt, 1.49 and 1.54 at slow and 1.47 and 1.42 at fast (up, dn), the charge left inside per volt is 0.068 and 0.050 pF at tt, 0.263 and 0.169 pF at slow and −0.159 and 0.461 pF at fast, and the load is 0.389, 0.357 and 0.566 pF.
+
+   The tries below were model runs rerun in plain ngspice from the saved model decks of that signoff run, each a few seconds, against the saved step answers of its loop runs. Tries 1 to 14 were judged by the comparison as it stood, before the pairing fault was found. Tries 15 to 19 were judged with the pairing fixed, 15 and 19 by the bench's own code on commit 842f96a and the others by a plain script that repeats it.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Try
+        - Change to the model
+        - tt (%)
+        - slow (%)
+        - fast (%)
+      * - 1
+        - C2 raised to 1.82 pF for the load at vctrl
+        - not run
+        - not run
+        - 27.79
+      * - 2
+        - 0.48 pF on vctrl while a switch is on
+        - 33.79
+        - 56.32
+        - 6.94
+      * - 3
+        - as 2, with 0.58 pF of load on vctrl
+        - 23.11
+        - 46.96
+        - 10.40
+      * - 4
+        - each switch's current against its time on, measured on a 1.5 ns pulse, with the switch delays and the charge left inside from a first move of vctrl whose reference still held the turn-on surge at tt and slow
+        - 60.46
+        - 145.87
+        - 6.29
+      * - 5
+        - the currents of try 4 against time on, alone
+        - 18.83
+        - 12.94
+        - 28.79
+      * - 6
+        - the same from a 3 ns pulse
+        - 18.65
+        - 9.09
+        - 29.24
+      * - 7
+        - as 6, with the charge left inside from a move 1.3 ns after turn-on
+        - 10.63
+        - 18.79
+        - 17.84
+      * - 8
+        - as 7, with 0.6 pF of load on vctrl
+        - 10.33
+        - 17.33
+        - 20.97
+      * - 9
+        - as 7, with 0.3 pF of load on vctrl
+        - 10.99
+        - 17.85
+        - 20.33
+      * - 10
+        - as 6, with 0.6 pF of load on vctrl
+        - 15.84
+        - 10.53
+        - 28.82
+      * - 11
+        - as 6, with the charge left inside from a move 0.2 ns after turn-on
+        - 16.67
+        - 20.95
+        - 7.28
+      * - 12
+        - gains against time alone from the charge per cycle, with the switch delays
+        - 34.96
+        - 26.76
+        - 27.69
+      * - 13
+        - as 12, with the charge left inside of try 11
+        - 31.73
+        - 18.43
+        - 5.58
+      * - 14
+        - as 13, with 0.6 pF of load on vctrl
+        - 29.07
+        - 12.92
+        - 9.25
+      * - 15
+        - the pairing fixed, pump unchanged
+        - 12.78
+        - 34.33
+        - 15.11
+      * - 16
+        - the pairing fixed, with the pump of try 12 and 0.6 pF of load
+        - 11.39
+        - 5.23
+        - 10.18
+      * - 17
+        - the pairing fixed, with the pump of try 13 and 0.4 pF of load
+        - 11.80
+        - 12.14
+        - 14.86
+      * - 18
+        - the pairing fixed, with the pump of try 12 and the measured load
+        - 14.21
+        - 3.76
+        - 10.36
+      * - 19
+        - the pairing fixed, with the pump of try 13 and the measured load (commit 842f96a)
+        - 11.98
+        - 12.09
+        - 13.28
+
+   In try 19 the model reaches a half and a fifth of the step in 14.7 and 26.4 ns at tt (transistors 16.7 and 28.6 ns), 21.5 and 36.9 ns at slow (settling run 20.6 and 32.9 ns) and 20.7 and 36.9 ns at fast (settling run 19.1 and 32.6 ns). The pairing alone brings fast within the specification's 20% but moves slow to 34.33%, where the ideal pump's answer is too slow after the first cycles. Try 19 is kept.

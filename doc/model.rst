@@ -25,12 +25,18 @@ Filter and pump
 
 ``charge_pump_model`` sources i_up into vctrl while up is high and sinks i_dn while dn is high. The currents are those measured at trim code 1 at the lock point, and the trim inputs scale them by (3 + trim0 + 2·trim1)/4 as the mirrors do. Each current is multiplied by its measured share of the lock point's current at the present vctrl, taken straight between ten output levels from 0 V to vdd (0, 0.1, 0.2, 0.3 and 0.5 V, and the same distances below vdd). The dn current falls to zero at 0 V and the up current at vdd, so the pump's compliance is modelled as measured. At tt the up current also falls near 0 V, to 0.36 mA at 0.05 V, because the matching loop pulls it after the dn side.
 
+While one switch is on alone, its current is also multiplied by a gain against the time since it began alone, taken straight between ten times from 0 to 450 ps and held beyond them. The gains are the slope of the measured net charge per cycle against the fb offset, read outwards from the model's own zero of net charge and divided by that side's current, so that the model's charge per cycle follows the transistor pump's from the lock point to a 450 ps offset. Near lock each switch's turn-on surge gives about 1.5 times its DC current per second of offset, and beyond 300 ps the slope is 0.92 to 0.96 of it. During the reset overlap both currents take their DC values.
+
+While a switch is on, part of the charge that moves vctrl stays on the pump's inner nodes. The model gives each side a capacitance on out, switched by its up or dn level (up_capacitance and dn_capacitance). It is a charge per volt of movement and can be negative, as for up at fast, where the up current rises as vctrl moves up. The control input's own load (the varactor's wells with the tank held at vdd, the idle pump and the wiring) is a capacitor vctrl_load from vctrl to ground.
+
+A fit without these parameters (``tests/cases/model_tt.fit``) leaves the gains at 1, both capacitances and the load at zero, and both switch delays at 2 ps.
+
 The pump's en input is pump_en delayed by pump_enable, the time that the transistor pump takes to deliver a settled charge after pump_en rises. The delay is a ``d_buffer`` between an ``adc_bridge`` at vdd/2 and a ``dac_bridge``, on the rising edge only, so a cold start under the controller includes it. The measured time counts to the start of a reference cycle, so a pump that settles at once still gets up to one cycle of delay (about 5 ns).
 
 Phase detector and divider
 --------------------------
 
-The reference and the divided phase enter the event domain through ``adc_bridge`` at vdd/2. The divider's delay is a ``d_buffer`` on the divided phase, and two ``d_dff`` with a ``d_and`` in their reset form the tri-state detector. The clock-to-output delays are the measured ref-to-up and fb-to-dn delays, and the reset path delay is the measured up and dn overlap. Every other event delay is 1 ps, because delays of 1 fs stalled ngspice's time step (see the design notes). A ``dac_bridge`` drives the pump with 20 ps edges.
+The reference and the divided phase enter the event domain through ``adc_bridge`` at vdd/2. The divider's delay is a ``d_buffer`` on the divided phase, and two ``d_dff`` with a ``d_and`` in their reset form the tri-state detector. The clock-to-output delays are the measured ref-to-up and fb-to-dn delays, and the reset path delay is the measured up and dn overlap. Every other event delay is 1 ps, because delays of 1 fs stalled ngspice's time step (see the design notes). The pump's switches follow the detector's outputs after their own delays (up_switch and dn_switch, a ``d_buffer`` on each), and a ``dac_bridge`` drives the pump with 20 ps edges. The window flag and the reset path take the detector's outputs before those delays.
 
 An event is seen at the first analog time point past the threshold, so the time step bounds the edge error. The phase-step run uses a 2 ps step.
 
@@ -63,6 +69,15 @@ Bench model measures these blocks on transistors through the corner's header and
    * - up_delay, dn_delay, overlap, static offset
      - the same cells, 8 ns period, fb shifted by −80, 0 and +80 ps
      - edge times at vdd/2 in the fifth cycle, and the zero of net charge against the shift
+   * - up_gain, dn_gain
+     - the same cells, fb shifted by −500, −300, −200, −120, −60, −30, 0, 30, 60, 120, 200, 300 and 500 ps
+     - net charge in the fifth cycle, its slope over ±10 ps at each time alone from the model's zero of net charge, (up_delay + up_switch) − (dn_delay + dn_switch)
+   * - up_switch, dn_switch, up_capacitance, dn_capacitance
+     - the same cells with one clock 3 ns ahead of the other, vctrl held and, in the fifth cycle, moved 0.15 V with the pump over 0.5 ns while the switch is on and again while both are off
+     - time from the detector's output at vdd/2 to half the DC current in the fourth cycle; the charge over 0.8 ns about each move less that of the same window one period earlier, the difference of the two moves per volt
+   * - vctrl_load
+     - vco_bias, vco_varactor with the coil, charge_pump idle and the wiring loads of the settling run, AC at 100 MHz at the lock point
+     - capacitance from the admittance at vctrl
    * - pump_enable
      - the same cells with vctrl held at the lock point, pump_en raised through 1 kohm 2 ns after a reference edge, fb 400 ps late and then 400 ps early, 105 ns
      - net charge of each cycle from 1 ns before its reference edge; the time from pump_en at vdd/2 to the first cycle from which every cycle stays within 3% of the mean of the last four, the later of the two runs
@@ -101,7 +116,7 @@ Cold start
 Phase-step agreement
 --------------------
 
-Bench loop releases the loop from the preset as the controller leaves it after the search, and steps the reference 300 ps late eight reference cycles later. The step answer is the offset of that run less the offset of the same run without the step, feedback edge by edge from the step on. The model runs twice from the state of the loop at the step: vctrl and c1_top, each the mean over 2 ns taken 2 ns and the divider's delay ahead of the step's feedback edge, and the offsets (fb minus ref) of the stepped and of the unstepped run at that edge. Its step answer is the difference of its two runs. At tt the loop is the whole transistor run, and at slow and fast it is the settling run, whose oscillator and divider are those of the model (Design notes, Closed loop, note Two-run scheme at slow and fast). The first edge is dropped from each answer. The times, counted from the first listed edge, at which the answer first falls to a half and to a fifth of its first listed value are interpolated linearly between edges. ``model_error_pct`` is the larger of the two relative differences of the model's times from those of the loop run.
+Bench loop releases the loop from the preset as the controller leaves it after the search, and steps the reference 300 ps late eight reference cycles later. The step answer is the offset of that run less the offset of the same run without the step, feedback edge by edge from the step on. The model runs twice from the state of the loop at the step: vctrl and c1_top, each the mean over 2 ns taken 2 ns and the divider's delay ahead of the step's feedback edge, and the offsets (fb minus ref) of the stepped and of the unstepped run at that edge. Its step answer is the difference of its two runs. At tt the loop is the whole transistor run, and at slow and fast it is the settling run, whose oscillator and divider are those of the model (Design notes, Closed loop, note Two-run scheme at slow and fast). Each model run's feedback edges are paired with their nearest reference edge, counting the start edge whichever side of the first reference edge it falls, and the start edge is then dropped, so both runs and the loop run's answer begin at the first edge after the step. The times, counted from the first listed edge, at which the answer first falls to a half and to a fifth of its first listed value are interpolated linearly between edges. ``model_error_pct`` is the larger of the two relative differences of the model's times from those of the loop run.
 
 Results
 -------
@@ -177,4 +192,4 @@ At slow the window's high end lies beyond the band's reach and is judged at 1.31
 Limits of the model
 -------------------
 
-The model has no noise and no supply. Bands more than one code from the locked one are extrapolated, so a search across the whole bank is only indicative. Outside the cubic's range the tuning curve is straight between points 0.2 V apart, so its slope there is a mean over each 0.2 V (see the design notes for its error at tt). The pump's share of current is taken with vctrl held, so the matching loop has settled at each level.
+The model has no noise and no supply. Bands more than one code from the locked one are extrapolated, so a search across the whole bank is only indicative. Outside the cubic's range the tuning curve is straight between points 0.2 V apart, so its slope there is a mean over each 0.2 V (see the design notes for its error at tt). The pump's share of current is taken with vctrl held, so the matching loop has settled at each level. The charge transfer is also measured with vctrl held, and the charge left inside the pump at one rate of movement (0.3 V/ns) shortly after the switch turns on. The bandwidth, phase margin and noise budget use the DC currents and C2 alone.
