@@ -84,7 +84,9 @@ proc blocks::control {analysis saved vectors} {
 proc blocks::oscillator_deck {band vctrl stop vectors} {
     variable vdd
     variable step
-    set text [deck_head "tinmere oscillator, band $band at [bench::volts $vctrl] V"]
+    # under KLU band 11 at vdd stopped at fast on a time step too small, the
+    # kit varactor's cosh out of range, so these decks keep Sparse
+    set text [deck_head "tinmere oscillator, band $band at [bench::volts $vctrl] V" sparse]
     append text "xoscillator vdd vss ibias vctrl vmid tank_p tank_n clk_p clk_n fb_clk b0 b1 b2 b3 en fast rst_n tinmere_oscillator\n"
     append text "cload_p clk_p vss 150f\n"
     append text "cload_n clk_n vss 150f\n"
