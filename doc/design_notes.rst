@@ -745,7 +745,7 @@ Two-run scheme at slow and fast
         - 30.4, 36.8
 
 Model agreement missed at slow and fast
-   On the settling runs of the table above the model misses the specification's 20% at slow (21.89%) and fast (26.54%), while the whole run at tt meets it (12.58%). At slow the half times agree within 2% and the model is slow to the fifth. The model was rerun offline on the saved slow settling runs and the slow fit of the same bench run. Started from the same vctrl and c1_top but with the idealised offsets of 0 and -300 ps, it gives 10.79%, and with c1_top set to vctrl it gives 29.69%. The model therefore departs from the transistor phase detector and pump when the step falls on an acquisition still under way (aligned offset 92 ps at slow, -59 ps at fast), and the filter's state at the step matters. The cause inside the pump or the model is not examined yet, and the row stands in the pending list.
+   On the settling runs of the table above the model misses the specification's 20% at slow (21.89%) and fast (26.54%), while the whole run at tt meets it (12.58%). At slow the half times agree within 2% and the model is slow to the fifth. The model was rerun offline on the saved slow settling runs and the slow fit of the same bench run. Started from the same vctrl and c1_top but with the idealised offsets of 0 and -300 ps, it gives 10.79%, and with c1_top set to vctrl it gives 29.69%. The model therefore departs from the transistor phase detector and pump when the step falls on an acquisition still under way (aligned offset 92 ps at slow, -59 ps at fast), and the filter's state at the step matters. The cause inside the pump or the model is not examined yet, and the row stands in the pending list. The causes were found later in the comparison's pairing of edges and in the model's ideal pump (see Model agreement missed at fast).
 
 Wrong-sign cycle at the crossing with the new pump
    With the pump cell of commit 6b348a7 the ten-cycle runs count one cycle against the error at every corner, each the first cycle past the zero crossing: -0.9 ps with +7.7 fC at tt, -6.5 ps with +0.1 fC at slow and -5.5 ps with +0.8 fC at fast (bench loop, commit 015d36e, runs of the table above). The ten-cycle runs themselves are as before. The suspect is the charge on the capacitance at vctrl outside C1 and C2, which goes back into C1 and C2 as vctrl falls and adds about 5 fC to the reading just after the crossing (see Dummy node out of step with vctrl). It has not been checked with a probe on the new pump, and row lock_corners_sign stands in the pending list.
@@ -1037,3 +1037,8 @@ Model agreement missed at fast
         - 13.28
 
    In try 19 the model reaches a half and a fifth of the step in 14.7 and 26.4 ns at tt (transistors 16.7 and 28.6 ns), 21.5 and 36.9 ns at slow (settling run 20.6 and 32.9 ns) and 20.7 and 36.9 ns at fast (settling run 19.1 and 32.6 ns). The pairing alone brings fast within the specification's 20% but moves slow to 34.33%, where the ideal pump's answer is too slow after the first cycles. Try 19 is kept.
+
+   Bench loop then gave 12.08% at slow (model 21.5 and 36.9 ns, settling run 20.6 and 32.9 ns, signoff sim on commit 842f96a) and 11.76% at fast (model 20.5 and 36.5 ns, settling run 19.1 and 32.6 ns, signoff sim on commit c2a1dce). Their other figures lie within 0.4 mV (lock vctrl) and 0.03 dB (spurs) of the signoff run of e7c2541, except the spur below the reference at fast, −115.41 against −114.19 dBc, and power is printed from the whole run alone, so neither run measures it. The slow run took 15.2 minutes of wall time and 25.3 CPU-minutes, and the fast run 16.7 and 27.6. Bench loop at tt was not rerun, because its transistor run is unchanged and takes about an hour, so the tt figure is that of try 19.
+
+Oscillator fit stopped under KLU at fast
+   With every transient deck on KLU (commit fba50df), bench loop at fast stopped in its fits on the oscillator deck of band 11 with vctrl at vdd. The kit varactor's cosh went out of range (-1183.53) and the run ended on a time step too small at 5.16 ns (signoff sim of bench loop at fast on commit 842f96a, after 5.1 minutes). The same deck on Sparse ran through in 9.7 s. The oscillator decks of the model's fits stay on Sparse (commit c2a1dce).
