@@ -73,7 +73,7 @@ module charge_pump_model(up, dn, en, trim0, trim1, out, vdd, vss);
         end
 
         // time alone in ns, cleared with a 50 ps time constant once the other
-        // switch closes; clearing in 5 ps stalled the cold start at 16 ns
+        // switch closes
         I(up_alone) <+ 1e-12 * ddt(V(up_alone));
         I(up_alone) <+ -1e-3 * V(up) * (1 - V(dn)) + (1 - V(up) * (1 - V(dn))) * 0.02 * V(up_alone);
         I(dn_alone) <+ 1e-12 * ddt(V(dn_alone));
