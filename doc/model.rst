@@ -27,9 +27,9 @@ Filter and pump
 
 While one switch is on alone, its current is also multiplied by a gain against the time since it began alone, taken straight between ten times from 0 to 450 ps and held beyond them. The gains are the slope of the measured net charge per cycle against the fb offset, read outwards from the model's own zero of net charge and divided by that side's current, so that the model's charge per cycle follows the transistor pump's from the lock point to a 450 ps offset. Near lock each switch's turn-on surge gives about 1.5 times its DC current per second of offset, and beyond 300 ps the slope is 0.92 to 0.96 of it. During the reset overlap both currents take their DC values.
 
-While a switch is on, part of the charge that moves vctrl stays on the pump's inner nodes. The model gives each side a capacitance on out, switched by its up or dn level (up_capacitance and dn_capacitance). It is a charge per volt of movement and can be negative, as for up at fast, where the up current rises as vctrl moves up. The control input's own load (the varactor's wells with the tank held at vdd, the idle pump and the wiring) is a capacitor vctrl_load from vctrl to ground.
+While a switch is on, part of the charge that moves vctrl stays on the pump's inner nodes. The model gives each side a capacitance on out, switched by its up or dn level (up_capacitance and dn_capacitance), whose current takes the rate of vctrl from a copy that lags it by 10 ps. It is a charge per volt of movement and can be negative, as for up at fast, where the up current rises as vctrl moves up. The control input's own load (the varactor's wells with the tank held at vdd, the idle pump and the wiring) is a capacitor vctrl_load from vctrl to ground.
 
-A fit without these parameters (``tests/cases/model_tt.fit``) leaves the gains at 1, both capacitances and the load at zero, and both switch delays at 2 ps. The cold start deck leaves the gains at 1 in every case, because with them its co-simulated run stalled (see the design notes).
+A fit without these parameters (``tests/cases/model_tt.fit``) leaves the gains at 1, both capacitances and the load at zero, and both switch delays at 2 ps.
 
 The pump's en input is pump_en delayed by pump_enable, the time that the transistor pump takes to deliver a settled charge after pump_en rises. The delay is a ``d_buffer`` between an ``adc_bridge`` at vdd/2 and a ``dac_bridge``, on the rising edge only, so a cold start under the controller includes it. The measured time counts to the start of a reference cycle, so a pump that settles at once still gets up to one cycle of delay (about 5 ns).
 

@@ -14,7 +14,7 @@ module charge_pump_model(up, dn, en, trim0, trim1, out, vdd, vss);
     input up, dn, en, trim0, trim1;
     inout out, vdd, vss;
     electrical up, dn, en, trim0, trim1, out, vdd, vss;
-    electrical up_alone, dn_alone;
+    electrical up_alone, dn_alone, lag;
 
     parameter real i_up = 1.5e-3 from [0:inf);
     parameter real i_dn = 1.5e-3 from [0:inf);
@@ -95,6 +95,11 @@ module charge_pump_model(up, dn, en, trim0, trim1, out, vdd, vss);
         scale = (V(en) > threshold) * (3 + (V(trim0) > threshold) + 2 * (V(trim1) > threshold)) / 4;
         I(vdd, out) <+ scale * i_up * V(up) * up_share * ((1 - V(dn)) * up_gain + V(dn));
         I(out, vss) <+ scale * i_dn * V(dn) * dn_share * ((1 - V(up)) * dn_gain + V(up));
-        I(out, vss) <+ (up_capacitance * V(up) + dn_capacitance * V(dn)) * ddt(V(out, vss));
+
+        // the rate of vctrl from a copy that lags it by 10 ps, because a switched
+        // factor on ddt(V(out)) stalled the cold start under the controller
+        I(lag) <+ 1e-12 * ddt(V(lag));
+        I(lag) <+ -0.1 * (V(out, vss) - V(lag));
+        I(out, vss) <+ (up_capacitance * V(up) + dn_capacitance * V(dn)) * (V(out, vss) - V(lag)) / 10e-12;
     end
 endmodule

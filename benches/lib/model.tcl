@@ -517,11 +517,8 @@ proc model::controller_netlist {compiled ports release {registers {}}} {
     return $text
 }
 
-# cold start from reset to lock with the register port idle. The pump's gains
-# against time alone are left out, because with them the co-simulated run's
-# time step collapsed at 16 ns at fast, with up held on and the divider stopped
+# cold start from reset to lock with the register port idle
 proc model::coldstart_deck {fit compiled ports release stop step} {
-    set fit [dict remove $fit pulse_age up_gain dn_gain]
     set text [deck_head "tinmere behavioural loop, cold start under tinmere_ctrl" $fit 0]
     append text [controller_netlist $compiled $ports $release]
     append text [reference $fit 4e-9]
