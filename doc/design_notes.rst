@@ -930,7 +930,7 @@ Model agreement missed at fast
 
    The model's pump now follows the measured charge per cycle through a gain against each switch's time alone, after the measured switch delays, with the charge that stays inside the pump as vctrl moves and the control input's load (Behavioural loop model, section Filter and pump). Bench model and loop take 15 more runs of the detector and pump for it (13 offsets and two moves of vctrl) and one AC run. Bandwidth, phase margin and the noise budget still use the DC currents and C2. With the fits of the signoff run of e7c2541 and the new parts measured by the bench's own code on that run's netlists, the gains near lock are 1.54 and 1.54 at tt, 1.49 and 1.54 at slow and 1.47 and 1.42 at fast (up, dn), the charge left inside per volt is 0.068 and 0.050 pF at tt, 0.263 and 0.169 pF at slow and −0.159 and 0.461 pF at fast, and the load is 0.389, 0.357 and 0.566 pF.
 
-   The tries below were model runs rerun in plain ngspice from the saved model decks of that signoff run, each a few seconds, against the saved step answers of its loop runs. Tries 1 to 14 were judged by the comparison as it stood, before the pairing fault was found. Tries 15 to 20 were judged with the pairing fixed, 15, 19 and 20 by the bench's own code on the commits named and the others by a plain script that repeats it.
+   The tries below were model runs rerun in plain ngspice from the saved model decks of that signoff run, each a few seconds, against the saved step answers of its loop runs. Tries 1 to 14 were judged by the comparison as it stood, before the pairing fault was found. Tries 15 to 21 were judged with the pairing fixed, 15, 19, 20 and 21 by the bench's own code on the commits named and the others by a plain script that repeats it.
 
    .. list-table::
       :header-rows: 1
@@ -1036,5 +1036,22 @@ Model agreement missed at fast
         - 12.09
         - 13.28
       * - 20
-        - as 19, with the time alone cleared over 50 ps (commit ba85491, see Cold start stalled on the pump's time alone
-   With the charge transfer of try 19 (see Model agreement missed at fast), bench model at fast (signoff sim on commit c2a1dce) printed its bandwidth, phase margin and spur as before and then lost its cold start. The co-simulated run's time step collapsed at 16.07 ns, while up was held on with the divider stopped, and the bench ended the run after its 10 minutes. The pump's time alone was cleared with a 5 ps time constant. A plain run of the same deck to 40 ns went through with 50 ps, and with 5 ps but the gains left out, but bench model at fast on commit ba85491, with 50 ps, stopped at the same 16.07 ns on a time step too small. The cold start deck now leaves the gains at 1 and keeps the switch delays, the charge left inside and the load, so the cold start does not follow the pump's charge transfer. The cause of the stall is not found. The step answers move by at most 1.2 points with the 50 ps clearing (try 20), which is kept.
+        - as 19, with the time alone cleared over 50 ps (commit ba85491, see Cold start stalled on the pump's slew loss)
+        - 10.80
+        - 12.68
+        - 13.35
+      * - 21
+        - as 20, with the rate of vctrl from a copy that lags it by 10 ps (see the same note)
+        - 10.58
+        - 13.85
+        - 13.27
+
+   In try 19 the model reaches a half and a fifth of the step in 14.7 and 26.4 ns at tt (transistors 16.7 and 28.6 ns), 21.5 and 36.9 ns at slow (settling run 20.6 and 32.9 ns) and 20.7 and 36.9 ns at fast (settling run 19.1 and 32.6 ns). The pairing alone brings fast within the specification's 20% but moves slow to 34.33%, where the ideal pump's answer is too slow after the first cycles. Try 21 is kept.
+
+   Bench loop on try 19 gave 12.08% at slow (model 21.5 and 36.9 ns, settling run 20.6 and 32.9 ns, signoff sim on commit 842f96a) and 11.76% at fast (model 20.5 and 36.5 ns, settling run 19.1 and 32.6 ns, signoff sim on commit c2a1dce). Their other figures lie within 0.4 mV (lock vctrl) and 0.03 dB (spurs) of the signoff run of e7c2541, except the spur below the reference at fast, −115.41 against −114.19 dBc, and power is printed from the whole run alone, so neither run measures it. The slow run took 15.2 minutes of wall time and 25.3 CPU-minutes, and the fast run 16.7 and 27.6. Bench loop at tt was not rerun, because its transistor run is unchanged and takes about an hour, so the tt figure is that of try 21. Benches loop and model were not run on try 21.
+
+Oscillator fit stopped under KLU at fast
+   With every transient deck on KLU (commit fba50df), bench loop at fast stopped in its fits on the oscillator deck of band 11 with vctrl at vdd. The kit varactor's cosh went out of range (-1183.53) and the run ended on a time step too small at 5.16 ns (signoff sim of bench loop at fast on commit 842f96a, after 5.1 minutes). The same deck on Sparse ran through in 9.7 s. The oscillator decks of the model's fits stay on Sparse (commit c2a1dce).
+
+Cold start stalled on the pump's slew loss
+   With the charge transfer of try 19 (see Model agreement missed at fast), bench model at fast (signoff sim on commit c2a1dce) printed its bandwidth, phase margin and spur as before and then lost its cold start. The co-simulated run's time step collapsed at 16.07 ns, while up was held on with the divider stopped, and the bench ended the run after its 10 minutes. Clearing the pump's time alone over 50 ps in place of 5 ps did not help (bench model at fast on commit ba85491 stopped at the same time on a time step too small), and neither did the gains, the switch delays or the load left out of plain runs of the same deck. Plain runs of the same deck stalled with both of the pump's inside capacitances at zero and ran with their term taken out, so the cause was the term itself, a switched factor on ddt(V(out)). It now takes the rate of vctrl from a copy that lags it by 10 ps, and the same deck passes 15 us within 30 s. The step answers move by at most 1.8 points with both changes (try 21).
