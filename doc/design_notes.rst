@@ -751,7 +751,7 @@ Two-run scheme at slow and fast
         - 30.4, 36.8
 
 Model agreement missed at slow and fast
-   On the settling runs of the table above the model misses the specification's 20% at slow (21.89%) and fast (26.54%), while the whole run at tt meets it (12.58%). At slow the half times agree within 2% and the model is slow to the fifth. The model was rerun offline on the saved slow settling runs and the slow fit of the same bench run. Started from the same vctrl and c1_top but with the idealised offsets of 0 and -300 ps, it gives 10.79%, and with c1_top set to vctrl it gives 29.69%. The model therefore departs from the transistor phase detector and pump when the step falls on an acquisition still under way (aligned offset 92 ps at slow, -59 ps at fast), and the filter's state at the step matters. The cause inside the pump or the model is not examined yet, and the row stands in the pending list.
+   On the settling runs of the table above the model misses the specification's 20% at slow (21.89%) and fast (26.54%), while the whole run at tt meets it (12.58%). At slow the half times agree within 2% and the model is slow to the fifth. The model was rerun offline on the saved slow settling runs and the slow fit of the same bench run. Started from the same vctrl and c1_top but with the idealised offsets of 0 and -300 ps, it gives 10.79%, and with c1_top set to vctrl it gives 29.69%. The model therefore departs from the transistor phase detector and pump when the step falls on an acquisition still under way (aligned offset 92 ps at slow, -59 ps at fast), and the filter's state at the step matters. The cause inside the pump or the model is not examined yet, and the row stands in the pending list. The causes were found later in the comparison's pairing of edges and in the model's ideal pump (see Model agreement missed at fast).
 
 Wrong-sign cycle at the crossing with the new pump
    With the pump cell of commit 6b348a7 the ten-cycle runs count one cycle against the error at every corner, each the first cycle past the zero crossing: -0.9 ps with +7.7 fC at tt, -6.5 ps with +0.1 fC at slow and -5.5 ps with +0.8 fC at fast (bench loop, commit 015d36e, runs of the table above). The ten-cycle runs themselves are as before. The suspect is the charge on the capacitance at vctrl outside C1 and C2, which goes back into C1 and C2 as vctrl falls and adds about 5 fC to the reading just after the crossing (see Dummy node out of step with vctrl). It has not been checked with a probe on the new pump, and row lock_corners_sign stands in the pending list.
@@ -969,3 +969,138 @@ Phase noise plot older than the random jitter row
         - 0.6
       * - loop filter
         - 0.2
+
+Model agreement missed at fast
+   In the signoff run of commit e7c2541, model_agreement read 12.86% at tt, 19.57% at slow and 27.28% at fast (see Whole signoff run on the merged design). Two causes were found, one in the comparison and one in the model's pump.
+
+   The comparison paired the model's edges wrongly. The model's step answer took the feedback edges of each run that follow the first reference edge and then dropped one more as the start edge. A run that starts with fb early has its start edge before the first reference edge, so it lost the first edge after the step as well. At fast both model runs start early (−365.9 and −65.9 ps), so the model's answer began one cycle after the loop run's, at −178.1 ps where the loop run's began at −261.2 ps, and its times came out short. At tt and slow only the stepped run starts early, so the model's difference set the stepped run's second edge against the unstepped run's first. The start edge is now counted whichever side of the first reference edge it falls (Behavioural loop model, section Phase-step agreement).
+
+   The model's pump was ideal, a DC current for exactly the detector's output pulse. The settling decks of the signoff run of e7c2541 at fast were rerun to 200 ns in plain ngspice with zero-volt sources at the pump's output and the filter's input (1.6 minutes of wall time and CPU each, and 1.4 minutes each at slow). In the step cycle the pump delivered 618.7 fC at −364.8 ps against 184.0 fC at −64.7 ps in the unstepped run, 1.45 mA a second of the step, where the model's two runs differed by 1.87 mA. While the dn switch was on and vctrl fell at 0.75 V/ns, the dn current read 1.52 mA against 1.91 mA with vctrl held, and 64 fC of the cycle's charge went into 0.57 pF at vctrl outside the filter, the varactor's wells. Runs of the phase detector and pump with vctrl held and fb shifted from −500 to +500 ps show the same shape at every corner: within 30 ps of its zero the net charge per cycle rises at about 1.5 times the DC current, and beyond 300 ps at 0.92 to 0.96 of it. Its zero lies at 13.7, 24.1 and 8.5 ps at tt, slow and fast, where the detector's delays put the model's at 37.4, 42.3 and 31.8 ps. The pump's switches follow the detector's outputs after 72 and 99 ps at tt, 110 and 124 ps at slow and 49 and 74 ps at fast (up, dn, to half the DC current).
+
+   The model's pump now follows the measured charge per cycle through a gain against each switch's time alone, after the measured switch delays, with the charge that stays inside the pump as vctrl moves and the control input's load (Behavioural loop model, section Filter and pump). Bench model and loop take 15 more runs of the detector and pump for it (13 offsets and two moves of vctrl) and one AC run. Bandwidth, phase margin and the noise budget still use the DC currents and C2. With the fits of the signoff run of e7c2541 and the new parts measured by the bench's own code on that run's netlists, the gains near lock are 1.54 and 1.54 at tt, 1.49 and 1.54 at slow and 1.47 and 1.42 at fast (up, dn), the charge left inside per volt is 0.068 and 0.050 pF at tt, 0.263 and 0.169 pF at slow and −0.159 and 0.461 pF at fast, and the load is 0.389, 0.357 and 0.566 pF.
+
+   The tries below were model runs rerun in plain ngspice from the saved model decks of that signoff run, each a few seconds, against the saved step answers of its loop runs. Tries 1 to 14 were judged by the comparison as it stood, before the pairing fault was found. Tries 15 to 21 were judged with the pairing fixed, 15, 19, 20 and 21 by the bench's own code on the commits named and the others by a plain script that repeats it.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Try
+        - Change to the model
+        - tt (%)
+        - slow (%)
+        - fast (%)
+      * - 1
+        - C2 raised to 1.82 pF for the load at vctrl
+        - not run
+        - not run
+        - 27.79
+      * - 2
+        - 0.48 pF on vctrl while a switch is on
+        - 33.79
+        - 56.32
+        - 6.94
+      * - 3
+        - as 2, with 0.58 pF of load on vctrl
+        - 23.11
+        - 46.96
+        - 10.40
+      * - 4
+        - each switch's current against its time on, measured on a 1.5 ns pulse, with the switch delays and the charge left inside from a first move of vctrl whose reference still held the turn-on surge at tt and slow
+        - 60.46
+        - 145.87
+        - 6.29
+      * - 5
+        - the currents of try 4 against time on, alone
+        - 18.83
+        - 12.94
+        - 28.79
+      * - 6
+        - the same from a 3 ns pulse
+        - 18.65
+        - 9.09
+        - 29.24
+      * - 7
+        - as 6, with the charge left inside from a move 1.3 ns after turn-on
+        - 10.63
+        - 18.79
+        - 17.84
+      * - 8
+        - as 7, with 0.6 pF of load on vctrl
+        - 10.33
+        - 17.33
+        - 20.97
+      * - 9
+        - as 7, with 0.3 pF of load on vctrl
+        - 10.99
+        - 17.85
+        - 20.33
+      * - 10
+        - as 6, with 0.6 pF of load on vctrl
+        - 15.84
+        - 10.53
+        - 28.82
+      * - 11
+        - as 6, with the charge left inside from a move 0.2 ns after turn-on
+        - 16.67
+        - 20.95
+        - 7.28
+      * - 12
+        - gains against time alone from the charge per cycle, with the switch delays
+        - 34.96
+        - 26.76
+        - 27.69
+      * - 13
+        - as 12, with the charge left inside of try 11
+        - 31.73
+        - 18.43
+        - 5.58
+      * - 14
+        - as 13, with 0.6 pF of load on vctrl
+        - 29.07
+        - 12.92
+        - 9.25
+      * - 15
+        - the pairing fixed, pump unchanged
+        - 12.78
+        - 34.33
+        - 15.11
+      * - 16
+        - the pairing fixed, with the pump of try 12 and 0.6 pF of load
+        - 11.39
+        - 5.23
+        - 10.18
+      * - 17
+        - the pairing fixed, with the pump of try 13 and 0.4 pF of load
+        - 11.80
+        - 12.14
+        - 14.86
+      * - 18
+        - the pairing fixed, with the pump of try 12 and the measured load
+        - 14.21
+        - 3.76
+        - 10.36
+      * - 19
+        - the pairing fixed, with the pump of try 13 and the measured load (commit 842f96a)
+        - 11.98
+        - 12.09
+        - 13.28
+      * - 20
+        - as 19, with the time alone cleared over 50 ps (commit ba85491, see Cold start stalled on the pump's slew loss)
+        - 10.80
+        - 12.68
+        - 13.35
+      * - 21
+        - as 20, with the rate of vctrl from a copy that lags it by 10 ps (see the same note)
+        - 10.58
+        - 13.85
+        - 13.27
+
+   In try 19 the model reaches a half and a fifth of the step in 14.7 and 26.4 ns at tt (transistors 16.7 and 28.6 ns), 21.5 and 36.9 ns at slow (settling run 20.6 and 32.9 ns) and 20.7 and 36.9 ns at fast (settling run 19.1 and 32.6 ns). The pairing alone brings fast within the specification's 20% but moves slow to 34.33%, where the ideal pump's answer is too slow after the first cycles. Try 21 is kept.
+
+   Bench loop on try 19 gave 12.08% at slow (model 21.5 and 36.9 ns, settling run 20.6 and 32.9 ns, signoff sim on commit 842f96a) and 11.76% at fast (model 20.5 and 36.5 ns, settling run 19.1 and 32.6 ns, signoff sim on commit c2a1dce). Their other figures lie within 0.4 mV (lock vctrl) and 0.03 dB (spurs) of the signoff run of e7c2541, except the spur below the reference at fast, −115.41 against −114.19 dBc, and power is printed from the whole run alone, so neither run measures it. The slow run took 15.2 minutes of wall time and 25.3 CPU-minutes, and the fast run 16.7 and 27.6. Bench loop at tt was not rerun, because its transistor run is unchanged and takes about an hour, so the tt figure is that of try 21. Bench loop at fast on try 20 gave 12.68% (model 20.5 and 36.8 ns, settling run 19.1 and 32.6 ns, signoff sim on commit ba85491, 16.5 minutes of wall time and 27.6 CPU-minutes). Benches loop and model were not run on try 21.
+
+Oscillator fit stopped under KLU at fast
+   With every transient deck on KLU (commit fba50df), bench loop at fast stopped in its fits on the oscillator deck of band 11 with vctrl at vdd. The kit varactor's cosh went out of range (-1183.53) and the run ended on a time step too small at 5.16 ns (signoff sim of bench loop at fast on commit 842f96a, after 5.1 minutes). The same deck on Sparse ran through in 9.7 s. The oscillator decks of the model's fits stay on Sparse (commit c2a1dce).
+
+Cold start stalled on the pump's slew loss
+   With the charge transfer of try 19 (see Model agreement missed at fast), bench model at fast (signoff sim on commit c2a1dce) printed its bandwidth, phase margin and spur as before and then lost its cold start. The co-simulated run's time step collapsed at 16.07 ns, while up was held on with the divider stopped, and the bench ended the run after its 10 minutes. Clearing the pump's time alone over 50 ps in place of 5 ps did not help (bench model at fast on commit ba85491 stopped at the same time on a time step too small), and neither did the gains, the switch delays or the load left out of plain runs of the same deck. Plain runs of the same deck stalled with both of the pump's inside capacitances at zero and ran with their term taken out, so the cause was the term itself, a switched factor on ddt(V(out)). It now takes the rate of vctrl from a copy that lags it by 10 ps. The cold start deck that bench model wrote at fast, rerun in plain ngspice with the pump of commit 0508f74, locks 17.26 us after the release (17.25 us in the signoff run of e7c2541) in 1.1 minutes of wall time. Bench model itself was not rerun. The step answers move by at most 1.8 points with both changes (try 21).
