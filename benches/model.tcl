@@ -939,7 +939,9 @@ proc blocks::main {mode} {
 
         # the transistor runs start first and the fits run beside them; beside
         # the whole run the fits take fewer cores, because the lock run is the
-        # longest path
+        # longest path. The fits and the settling run lie on that path too, so
+        # every run of bench loop keeps the normal priority
+        set bench::priority 0
         set whole [whole_run]
         if {$whole} {
             set parallel 1

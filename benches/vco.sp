@@ -2,7 +2,7 @@ vco bench: band coverage, overlap and divider count, one transient through every
 .include ../spice/coil.spice
 .include ../spice/vco.spice
 .include ../spice/divider.spice
-.option klu num_threads=1 method=trap rshunt=1e12
+.option num_threads=1 method=trap rshunt=1e12
 
 * supplies, the oscillator on its own rail so its current can be read
 vdd vdd 0 {vdd}

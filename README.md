@@ -76,7 +76,8 @@ which installs what it needs and calls `make test`. The tests of the measurement
 | `make test` | builds, runs the tests, then `signoff run signoff/tinmere.toml` whole and prints `signoff/pending` |
 | `make loop` | runs the transistor loop bench at the typical corner |
 | `make paths-mismatch-slow` | runs bench paths with 20 mismatch samples at the slow corner, a long run outside CI (about 16 minutes on two cores) |
-| `make loop-whole` | runs the whole transistor lock run at slow and fast side by side, where CI runs the settling run and ten transistor cycles in its place (about an hour) |
+| `make loop-whole` | runs the whole transistor lock run at slow and fast side by side, where CI runs the settling run and ten transistor cycles in its place (42 and 46 minutes of wall time at slow and fast, beside other runs) |
+| `make dj-code0` | runs bench dj with the bank held at code 0 and vctrl at vmid at slow and fast, one after the other, outside CI |
 | `make logic` | lints and synthesises the controller, then runs its self-checking bench |
 | `make plots` | redraws `doc/tuning_tt.png`, `doc/lock_tt.png` and `doc/phase_noise_tt.png` with `scripts/plots.tcl` from the tt runs of benches vco, loop and model that `make test` leaves, without simulating (needs gnuplot; `RUNS=folder` names another run, such as a signoff run's `build/signoff/tinmere/spec`) |
 
