@@ -657,19 +657,10 @@ proc model::period_change {times values start stop period} {
 
 # a value at any time within the samples, straight between them
 proc model::sample {times values time} {
-    set low 0
-    set high [expr {[llength $times] - 1}]
-    if {$time < [lindex $times $low] || $time > [lindex $times $high]} {
+    if {$time < [lindex $times 0] || $time > [lindex $times end]} {
         error "model: $time s lies outside the samples"
     }
-    while {$high - $low > 1} {
-        set middle [expr {($low + $high) / 2}]
-        if {[lindex $times $middle] <= $time} {
-            set low $middle
-        } else {
-            set high $middle
-        }
-    }
+    lassign [measure::bracket $times $time] low high
     set t0 [lindex $times $low]
     set t1 [lindex $times $high]
     if {$t1 <= $t0} {
