@@ -1099,6 +1099,9 @@ Model agreement missed at fast
 
    Bench loop on try 19 gave 12.08% at slow (model 21.5 and 36.9 ns, settling run 20.6 and 32.9 ns, signoff sim on commit 842f96a) and 11.76% at fast (model 20.5 and 36.5 ns, settling run 19.1 and 32.6 ns, signoff sim on commit c2a1dce). Their other figures lie within 0.4 mV (lock vctrl) and 0.03 dB (spurs) of the signoff run of e7c2541, except the spur below the reference at fast, −115.41 against −114.19 dBc, and power is printed from the whole run alone, so neither run measures it. The slow run took 15.2 minutes of wall time and 25.3 CPU-minutes, and the fast run 16.7 and 27.6. Bench loop at tt was not rerun, because its transistor run is unchanged and takes about an hour, so the tt figure is that of try 21. Bench loop at fast on try 20 gave 12.68% (model 20.5 and 36.8 ns, settling run 19.1 and 32.6 ns, signoff sim on commit ba85491, 16.5 minutes of wall time and 27.6 CPU-minutes). Benches loop and model were not run on try 21.
 
+Bench vco stopped under KLU at tt
+   With its deck on KLU, bench vco at tt stopped at once in the signoff run of commit 8a9fd1a, on the kit varactor's cosh out of range (-1782.13), while slow and fast ran through with the figures of the Sparse solver. The deck is back on Sparse, and signoff sim of bench vco at tt on commit 51e9aa0 gives 3.6077 and 4.3841 GHz, 61.1% and no miscount, as before.
+
 Oscillator fit stopped under KLU at fast
    With every transient deck on KLU (commit fba50df), bench loop at fast stopped in its fits on the oscillator deck of band 11 with vctrl at vdd. The kit varactor's cosh went out of range (-1183.53) and the run ended on a time step too small at 5.16 ns (signoff sim of bench loop at fast on commit 842f96a, after 5.1 minutes). The same deck on Sparse ran through in 9.7 s. The oscillator decks of the model's fits stay on Sparse (commit c2a1dce).
 
