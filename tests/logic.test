@@ -60,6 +60,16 @@ test fit-round-trip {a fit written by model::fit_text reads back the same} -body
         [format %.6g [expr {[lindex [dict get $again above_outside] 3] / [lindex [dict get $fit above_outside] 3]}]]
 } -result {{0 0.1 0.2 0.3 0.5 1.3 1.5 1.6 1.7 1.8} 4651 1}
 
+test fit-pump-transfer {the pump's charge transfer and load read back with their lengths} -body {
+    set text "$fit_text\nup_switch 7.2e-11\nvctrl_load 3.89e-13\nup_gain [lrepeat 10 1.5]\n"
+    set fit [cosim::read_fit [makeFile $text transfer.txt]]
+    list [dict get $fit up_switch] [dict get $fit vctrl_load] [llength [dict get $fit up_gain]]
+} -result {7.2e-11 3.89e-13 10}
+
+test fit-pump-transfer-length {a gain list of the wrong length fails} -body {
+    cosim::read_fit [makeFile "$fit_text\ndn_gain 1 1 1\n" gains.txt]
+} -returnCodes error -match glob -result {*dn_gain takes 10 values*}
+
 test cases-read {settings by case, auto_recal on unless given} -body {
     set cases [cosim::read_cases [makeFile "# cases\nstop cycles=7600 at=3000 gap=125 auto_recal=0\nshift cycles=100 at=30 shift=1.5\n" cases.txt]]
     list [dict get $cases stop kind] [dict get $cases stop auto_recal] [dict get $cases shift kind] [dict get $cases shift auto_recal]

@@ -56,13 +56,21 @@ proc cosim::read_fit {path} {
             if {[llength $values] != [dict get $model::lists $name]} {
                 error "cosim: $name takes [dict get $model::lists $name] values in $path, got [llength $values]"
             }
+        } elseif {[dict exists $model::optional $name]} {
+            # the pump's charge transfer and the control input's load; the
+            # model leaves the pump ideal where a fit gives none of them
+            set length [llength [dict get $model::optional $name]]
+            if {[llength $values] != $length} {
+                error "cosim: $name takes $length values in $path, got [llength $values]"
+            }
         } else {
             error "cosim: unknown parameter $name in $path"
         }
         foreach value $values {
             number $value "$name in $path"
         }
-        dict set fit $name [expr {[llength $values] == 1 && $name in $model::scalars ? [lindex $values 0] : $values}]
+        dict set fit $name [expr {[llength $values] == 1 && ($name in $model::scalars
+            || [llength [dict get $model::optional $name]] == 1) ? [lindex $values 0] : $values}]
     }
     foreach name [concat $model::scalars [dict keys $model::lists]] {
         if {![dict exists $fit $name]} {
