@@ -89,6 +89,8 @@ def read_values(folder):
     values it was judged on)"""
     path = os.path.join(folder, "values.csv")
     values = {}
+    if not os.path.isfile(path):
+        raise SystemExit(f"no {path}")
     with open(path, newline="") as handle:
         for record in csv.DictReader(handle):
             for key in ("row", "where", "value"):
