@@ -1109,4 +1109,4 @@ Cold start stalled on the pump's slew loss
    With the charge transfer of try 19 (see Model agreement missed at fast), bench model at fast (signoff sim on commit c2a1dce) printed its bandwidth, phase margin and spur as before and then lost its cold start. The co-simulated run's time step collapsed at 16.07 ns, while up was held on with the divider stopped, and the bench ended the run after its 10 minutes. Clearing the pump's time alone over 50 ps in place of 5 ps did not help (bench model at fast on commit ba85491 stopped at the same time on a time step too small), and neither did the gains, the switch delays or the load left out of plain runs of the same deck. Plain runs of the same deck stalled with both of the pump's inside capacitances at zero and ran with their term taken out, so the cause was the term itself, a switched factor on ddt(V(out)). It now takes the rate of vctrl from a copy that lags it by 10 ps. The cold start deck that bench model wrote at fast, rerun in plain ngspice with the pump of commit 0508f74, locks 17.26 us after the release (17.25 us in the signoff run of e7c2541) in 1.1 minutes of wall time. Bench model itself was not rerun. The step answers move by at most 1.8 points with both changes (try 21).
 
 Logic bench on the ideal pump
-   The fit that bench logic reads, ``tests/cases/model_tt.fit``, was written before the model's pump took its charge transfer, switch delays, slew loss and vctrl load, and the cases' reader took only the older names, so the controller's cases closed their loops around an ideal pump (signoff sim of bench logic on commit 8679b4a: 0 failed checks, 0 unknown outputs after reset). The reader now takes the pump's names with their lengths, and the fit is written anew by ``scripts/model_fit.tcl`` from bench model at tt on commit 2690892 (signoff sim, 779 s of wall time and 832 CPU-seconds beside make loop-whole; the same bandwidth, phase margin, spur, cold start and random jitter as the signoff run of commit 8a9fd1a at tt). Bench logic on that fit (signoff sim at tt) passes all 532 checks of its 18 cases with no unknown output after reset, in 101 s of wall time.
+   The fit that bench logic reads, ``tests/cases/model_tt.fit``, was written before the model's pump took its charge transfer, switch delays, slew loss and vctrl load, so the model fills those in as an ideal pump and the controller's cases close their loops around the model of before (signoff sim of bench logic on commit 8679b4a: 0 failed checks, 0 unknown outputs after reset). The cases' reader now takes the pump's names with their lengths, and a fit with them was written by ``scripts/model_fit.tcl`` from bench model at tt on commit 2690892 (signoff sim, 779 s of wall time and 832 CPU-seconds beside make loop-whole, with the bandwidth, phase margin, spur, cold start and random jitter of the signoff run of commit 8a9fd1a at tt). On that fit bench logic passed all 532 checks of its 18 cases (signoff sim at tt, 101 s of wall time), but in the whole signoff run of commit 753e1a2 the fault logic_gray_decode was not caught: under the faulty controller the model case held_after_loss stopped on a time step too small at 31.81 us, with vctrl held at 0.08 mV above vss and the pump's dn switch pulsing each cycle, so the bench gave no figure. Plain runs of the saved deck ran through the whole case with the pump's gains set to 1 or with vctrl_load at 0, and with both inside capacitances at 0 they stalled at a fixed time, so the model's numerics at the lower rail are marginal with the measured pump and the cause is not found yet. The same deck ran through with the reference source's edges at 10 ps in place of 1 ps, and with the gear method it stopped the same way at 95.00 us. The older fit stands again: on it the fault fails 455 of 496 checks (signoff sim of the patched copy at tt), and the product passes all 532 (signoff sim at tt, 119 s of wall time). The logic bench therefore still runs its model cases on the ideal pump, and the model's step at the lower rail under the measured pump is open.

@@ -29,7 +29,7 @@ While one switch is on alone, its current is also multiplied by a gain against t
 
 While a switch is on, part of the charge that moves vctrl stays on the pump's inner nodes. The model gives each side a capacitance on out, switched by its up or dn level (up_capacitance and dn_capacitance), whose current takes the rate of vctrl from a copy that lags it by 10 ps. It is a charge per volt of movement and can be negative, as for up at fast, where the up current rises as vctrl moves up. The control input's own load (the varactor's wells with the tank held at vdd, the idle pump and the wiring) is a capacitor vctrl_load from vctrl to ground.
 
-A fit without these parameters, as written before the pump's charge transfer was measured, leaves the gains at 1, both capacitances and the load at zero, and both switch delays at 2 ps. The fit of ``tests/cases/model_tt.fit`` gives them all.
+A fit without these parameters, such as ``tests/cases/model_tt.fit``, leaves the gains at 1, both capacitances and the load at zero, and both switch delays at 2 ps.
 
 The pump's en input is pump_en delayed by pump_enable, the time that the transistor pump takes to deliver a settled charge after pump_en rises. The delay is a ``d_buffer`` between an ``adc_bridge`` at vdd/2 and a ``dac_bridge``, on the rising edge only, so a cold start under the controller includes it. The measured time counts to the start of a reference cycle, so a pump that settles at once still gets up to one cycle of delay (about 5 ns).
 
