@@ -102,7 +102,7 @@ The analog top level ``tinmere`` (``spice/tinmere.spice``) and the controller ``
 Results
 -------
 
-Every figure in this section is from ``signoff run signoff/tinmere.toml`` in ``.ci/run`` on a clean clone of commit e7c2541, run on 2026-12-23. That run ended in SIGNOFF FAIL only because the pending list still held row lock_corners_sign, which it met at every corner; the row was then removed, with no simulated source changed. Transistor figures come from the schematic, simulated with junction areas and estimated wire loads. Model figures come from the behavioural loop fitted at each corner to block runs on the same schematic. No figure comes from an extracted layout, because the band bank is not drawn yet. Bench loop gives its lock, wander, sub-reference spur and agreement figures from the whole transistor run at tt and from the settling run at slow and fast (behavioural oscillator and divider fitted at that corner, transistor reference path, phase detector, pump and filter), and its count and sign figures from ten transistor cycles at every corner. Rows that are not met stand in ``signoff/pending`` with their reasons.
+Every figure in this section is from ``signoff run signoff/tinmere.toml`` in ``.ci/run`` on a clean clone of commit 7a0f6db, run on 2026-12-23, which ended in SIGNOFF OPEN. Transistor figures come from the schematic, simulated with junction areas and estimated wire loads. Model figures come from the behavioural loop fitted at each corner to block runs on the same schematic. No figure comes from an extracted layout, because the band bank is not drawn yet. Bench loop gives its lock, wander, sub-reference spur and agreement figures from the whole transistor run at tt and from the settling run at slow and fast (behavioural oscillator and divider fitted at that corner, transistor reference path, phase detector, pump and filter), and its count and sign figures from ten transistor cycles at every corner. The whole transistor runs at slow and fast (``make loop-whole`` on commit 2690892, whose simulated sources are those of this run) gave a lock error of 26.02 and 7.36 ps, a wander of 0.73 and 0.02 ps, a sub-reference spur of -70.89 and -128.25 dBc, 19.888 and 24.445 mW, and the model within 4.92% and 7.62% of them. Rows that are not met stand in ``signoff/pending`` with their reasons. The table is printed by ``scripts/results_table.py`` from the values of the run; where a cell gives two figures they are the least and greatest of the lock point and the window's ends, of the two signs of the offset, or the mean minus and plus three sigma.
 
 .. list-table::
    :header-rows: 1
@@ -151,13 +151,13 @@ Every figure in this section is from ``signoff run signoff/tinmere.toml`` in ``.
      - schematic, bench bias
    * - deterministic jitter, vctrl held, 20 mV at 10 MHz (ps p-p)
      - at most 3.0
-     - 1.157
+     - 1.159
      - 0.718
      - 0.568
      - schematic, bench dj
    * - feedback against reference edge at the phase detector, 20 mV at 10 MHz (ps p-p)
      - at most 1.8 (own row)
-     - 1.046
+     - 1.048
      - 1.677
      - 1.143
      - schematic, bench dj
@@ -197,41 +197,53 @@ Every figure in this section is from ``signoff run signoff/tinmere.toml`` in ``.
      - 2.803 to 2.81
      - 1.598 to 1.603
      - schematic, bench pfdcp
+   * - window flags for a 1 ns offset, either sign
+     - 0 (own row)
+     - 0
+     - 0
+     - 0
+     - schematic, bench pfdcp
+   * - window flags for a 3 ns offset, either sign
+     - 1 (own row)
+     - 1
+     - 1
+     - 1
+     - schematic, bench pfdcp
    * - loop bandwidth, lock point and window ends (MHz)
      - 3 to 6
-     - 4.293 to 5.108
-     - 0.983 to 4.333
-     - 5.225 to 5.533
+     - 4.291 to 5.108
+     - 0.982 to 4.333
+     - 5.226 to 5.533
      - model, bench model
-   * - phase margin, least of the three points (deg)
+   * - phase margin, lock point and window ends (deg)
      - at least 55
-     - 60.46
-     - 55.7
-     - 60.47
+     - 60.46 to 62.3
+     - 55.67 to 63.14
+     - 60.47 to 60.95
      - model, bench model
    * - phase margin from the loop-gain fits alone (deg)
      - at least 55 (own row)
-     - 60.46
-     - 55.7
-     - 60.47
+     - 60.46 to 62.3
+     - 55.67 to 63.14
+     - 60.47 to 60.95
      - model, bench gain
    * - random jitter, 10 kHz to 62.5 MHz, estimate (ps rms)
      - at most 1.5
      - 0.5386
-     - 0.612
+     - 0.6121
      - 0.4799
      - model and noise budget, bench model
    * - reference spur (dBc)
      - at most -42
-     - -67.01
-     - -69.13
-     - -68.42
+     - -66.99
+     - -69.14
+     - -68.43
      - model, bench model
    * - cold start to lock (us)
      - 20, stretch
-     - 17.35
+     - 17.34
      - 17.31
-     - 17.25
+     - 17.26
      - model with the controller, bench model
    * - lock error, last 16 cycles (ps)
      - at most 150
@@ -259,21 +271,21 @@ Every figure in this section is from ``signoff run signoff/tinmere.toml`` in ``.
      - schematic, bench loop
    * - largest spur below the reference (dBc)
      - at most -42 (own row)
-     - -66.59
-     - -71.25
-     - -114.2
+     - -66.58
+     - -71.27
+     - -115.4
      - bench loop: whole transistor run at tt, settling run at slow and fast
    * - whole-loop supply jitter, 20 mV at 10 MHz (ps p-p)
      - at most 3.0 (own row)
      - 1.578
      - 2.477
-     - 0.915
+     - 0.919
      - schematic, bench ripple
    * - model against the loop run after a phase step (%)
      - at most 20
-     - 12.86
-     - 19.57
-     - 27.28
+     - 10.57
+     - 13.93
+     - 12.68
      - bench loop: model against whole transistor run at tt, settling run at slow and fast
    * - supply power in lock (mW)
      - at most 36, tt
@@ -299,7 +311,7 @@ Bandwidth and phase margin are judged at the lock point and at both ends of the 
 Loop
 ----
 
-.. list-table:: Fitted loop at the lock point (bench model, signoff run of commit e7c2541)
+.. list-table:: Fitted loop at the lock point (bench model, signoff run of commit 7a0f6db)
    :header-rows: 1
 
    * - Parameter
@@ -307,9 +319,9 @@ Loop
      - slow
      - fast
    * - lock band and vctrl (V)
-     - 7, 1.0311
-     - 3, 0.9015
-     - 11, 0.8418
+     - 7, 1.0308
+     - 3, 0.9014
+     - 11, 0.8414
    * - Kvco at lock (MHz/V)
      - 141.2
      - 112.0
@@ -336,7 +348,7 @@ Loop
      - 4.67
    * - bandwidth at lock (MHz)
      - 4.748
-     - 3.555
+     - 3.556
      - 5.533
    * - phase margin at lock (deg)
      - 61.3
@@ -377,23 +389,23 @@ The budget below lists the paths by which vdd moves the output edges at 10 MHz. 
      - 0.008 ps for 20 mV (buffer block testbench)
    * - oscillator, bias and buffer with vctrl held, 20 mV
      - 1.8 ps
-     - 1.16, 0.72, 0.57 ps at tt, slow and fast (bench dj, row supply_jitter, signoff run of commit e7c2541)
+     - 1.16, 0.72, 0.57 ps at tt, slow and fast (bench dj, row supply_jitter, signoff run of commit 7a0f6db)
    * - divider and its retiming, feedback edge against reference edge at the phase detector, 20 mV
      - 1.8 ps
-     - 1.05, 1.68, 1.14 ps at tt, slow and fast (bench dj, row feedback_supply_jitter, signoff run of commit e7c2541); the paths alone move 0.33 to 0.61 ps/mV and differ by -0.024, +0.021 and -0.028 ps/mV (bench paths, row path_match, same run)
+     - 1.05, 1.68, 1.14 ps at tt, slow and fast (bench dj, row feedback_supply_jitter, signoff run of commit 7a0f6db); the paths alone move 0.33 to 0.61 ps/mV and differ by -0.024, +0.021 and -0.028 ps/mV (bench paths, row path_match, same run)
    * - pump current through its vdd/2 reference, filtered by 200 kohm and 5 pF (about 160 kHz)
      - within the whole loop's 3.0 ps
      - 7.38 ps equivalent phase unfiltered, 3.08 ps filtered (block testbench of detector, pump and filter at tt, design notes, Supply ripple in the closed loop)
    * - whole loop, output edges, 20 mV
      - 3.0 ps
-     - 1.58, 2.48, 0.92 ps at tt, slow and fast (bench ripple, row loop_supply_jitter, signoff run of commit e7c2541, judging one and a half ripple periods)
+     - 1.58, 2.48, 0.92 ps at tt, slow and fast (bench ripple, row loop_supply_jitter, signoff run of commit 7a0f6db, judging one and a half ripple periods)
 
 Plots
 -----
 
 The tuning plot and the lock transient are drawn by ``scripts/plots.tcl`` from the tt runs of benches vco and loop in the signoff run named under Results. The phase noise plot is drawn by the same script from the table of phase noise by source that bench model leaves in its tt run folder, so it is redrawn from a signoff run's folder without simulating. The plots below come from the signoff run named under Results. The free oscillator's phase noise at 1 MHz and each source's share of the random jitter estimate are:
 
-.. list-table:: Phase noise and jitter by source (bench model, signoff run of commit e7c2541, estimates)
+.. list-table:: Phase noise and jitter by source (bench model, signoff run of commit 7a0f6db, estimates)
    :header-rows: 1
 
    * - Figure
@@ -440,7 +452,11 @@ Known limitations
 
 The following are open and stand in ``signoff/pending``:
 
-* At slow the search's lock window reaches beyond the top of band 3, where Kvco falls to about 26 MHz/V and the bandwidth to 0.97 MHz against 3 MHz. Three recorded attempts on the varactor's biases and units met the bandwidth at slow only by raising feedback_supply_jitter at slow to 3.1 to 3.5 ps against 1.8 ps, so the row stands as out of reach with that best figure (design notes, Bandwidth at the top of the slow corner's band).
-* At fast the model's step answer differs from the settling run's by 27.28% against 20% (row model_agreement). At tt against the whole transistor run (12.86%) and at slow against the settling run (19.57%) it meets.
+* At slow the search's lock window reaches beyond the top of band 3, where Kvco falls to about 27 MHz/V and the bandwidth to 0.98 MHz against 3 MHz. Three recorded attempts on the varactor's biases and units met the bandwidth at slow only by raising feedback_supply_jitter at slow to 3.1 to 3.5 ps against 1.8 ps, so the row stands as out of reach with that best figure (design notes, Bandwidth at the top of the slow corner's band).
 * The feedback and reference paths meet their match under 20 samples of mismatch at tt, but not in the 20 samples at slow run outside CI (mean plus three sigma +0.0657 ps/mV against 0.045).
 * The band bank is not drawn yet, the controller has not been through the OpenROAD flow, and the crossings outside CI have not been run.
+
+Also open, outside the pending list:
+
+* Bench logic runs the controller's model cases on a tt fit whose pump is ideal. With a fit that has the measured pump's charge transfer, the model stopped on a time step too small with vctrl at the lower rail under a faulty controller (design notes, Logic bench on the ideal pump). Bench model's cold start runs the controller on the measured pump at every corner.
+* Bench dj at code 0 at slow failed outside CI: at 4.16 GHz the retiming chose another tank edge for a few cycles under the ripple (design notes, Bench dj at code 0). The loop does not run there at slow.

@@ -765,7 +765,7 @@ Model-row fault on a short bench
    The fault pump_reference_resistor failed row phase_margin, so it reran the whole of bench model at every corner (fits, cold start and noise budget). It now fails row gain_phase_margin of bench gain, which runs only the fits that bandwidth and phase margin need (the tuning points within the control range, the pump, the filter and the divider delay) and prints bw_mhz and pm_deg. Bench gain at tt took 9.4 minutes of wall time and 5.8 CPU-minutes on commit 2e409ed with the previous pump cell (signoff sim, beside the other runs), and gave 4.134 to 5.049 MHz and 60.64 to 62.60 degrees, the figures of bench model at tt on that cell. On commit 015d36e with the pump cell that starts from pump_en it took 3.0 minutes of wall time and 4.6 CPU-minutes in its own folder, and gave 4.134 to 5.049 MHz and 60.61 to 62.59 degrees. The fault itself was not run against bench gain.
 
 Whole runs at slow and fast
-   ``make loop-whole`` runs the whole transistor run at slow and fast side by side, with TINMERE_WHOLE_LOOP set to 1. A run of 2026-12-23 on commit 73d6fd4, whose cells are those of the signoff run of commit e7c2541, at low priority beside other runs, took 2493 s of wall time at slow and 2730 s at fast. The lock runs took 2317 and 2494 s and the aligned runs 1151 and 1260 s, and the lock runs used about 36 CPU-minutes each. The table sets the whole runs against the settling runs of the signoff run of commit e7c2541.
+   ``make loop-whole`` runs the whole transistor run at slow and fast side by side, with TINMERE_WHOLE_LOOP set to 1. A first run on commit 73d6fd4, at low priority beside other runs, took 2493 s of wall time at slow and 2730 s at fast, and set the model of before its pump's charge transfer against the runs (9.41% at slow, 31.31% at fast). The run of 2026-12-23 on commit 2690892, whose simulated sources are those of the signoff runs of commits 753e1a2 and 7a0f6db, ran at normal priority beside bench model at tt and bench logic. It took 1284 s of wall time and 2402 CPU-seconds at slow and 1513 s and 2891 CPU-seconds at fast, 1515 s in all for the make target. The lock runs took 1201 and 1391 s and the aligned runs 452 and 527 s. The table sets the whole runs against the settling runs of the signoff run of commit 7a0f6db.
 
    .. list-table::
       :header-rows: 1
@@ -792,24 +792,128 @@ Whole runs at slow and fast
         - 136.3
       * - largest spur below the reference (dBc)
         - -70.89
-        - -71.25
-        - -130.09
-        - -114.19
+        - -71.27
+        - -128.25
+        - -115.41
       * - model against the run (%)
-        - 9.41
-        - 19.57
-        - 31.31
-        - 27.28
+        - 4.92
+        - 13.93
+        - 7.62
+        - 12.68
       * - power (mW)
         - 19.888
         - not measured
         - 24.445
         - not measured
 
-   Both whole runs lock in the band of the settling run (3 at slow, 11 at fast) and count no cycle against the error in their ten transistor cycles. At fast the whole run reaches a half and a fifth of the step in 20.3 and 34.3 ns and the settling run in 19.1 and 32.6 ns, while the model takes 14.0 and 26.1 ns. The settling run therefore stands in for the whole run within 6% there, and the miss of model_agreement at fast lies in the model.
+   Both whole runs lock in the band of the settling run (3 at slow, 11 at fast) and count no cycle against the error in their ten transistor cycles. To a half and a fifth of the step the whole run takes 22.4 and 35.9 ns at slow and 20.3 and 34.3 ns at fast, the settling run 20.6 and 32.9 ns and 19.1 and 32.6 ns, and the model 21.9 and 37.6 ns and 20.7 and 37.0 ns (from the state of each run at its step). The settling run reaches the step's fractions 1 to 3 ns sooner than the whole run, and the model agrees better with the whole run than with the settling run at both corners. Every figure of the whole runs meets its row.
 
 Whole signoff run on the merged design
    A whole ``signoff run`` of commit e7c2541 in ``.ci/run`` on a clean clone took 84 minutes of wall time and 572 CPU-minutes on 8 cores: 77 minutes for the rows and 7 for the three faults, which ran side by side. Bench loop took 3940 s at tt, 2636 s at slow and 2338 s at fast (wall time from the run folders), ripple 1951 to 2061 s, dj 1662 to 1874 s and model 1475 to 1944 s, all side by side. Signoff takes the benches in the order of the locked rows, so bench loop started about 11 minutes into the run, after vco, dj, pfdcp and model, and its tt lock run was the critical path. The ten transistor cycles on the final cells count no cycle against the error at any corner (tightest at tt, -5.2 ps with -2.5 fC). model_agreement meets at tt (12.86%, whole run) and slow (19.57%, settling run) and misses at fast (27.28%, settling run), where the model reaches a half and a fifth of the step in 13.9 and 25.9 ns against 19.1 and 32.6 ns. Bench ripple reads 1.578, 2.477 and 0.915 ps at tt, slow and fast, against 0.490, 1.509 and 1.338 ps on commit 0bf87e9 before the pump and bias cells changed, so the slow corner has 0.5 ps left. The cause of the rise is not examined yet.
+
+Whole signoff runs of one design
+   Two whole ``signoff run`` in ``.ci/run`` on clean clones, one after the other on the same 8-core machine, ran the same simulations. The run of commit 753e1a2 took 2870 s of wall time (47.8 minutes) and 360 CPU-minutes: rows 2551 s and faults 315 s. It ended in SIGNOFF FAIL, because the fault logic_gray_decode gave no figure (see Logic bench on the ideal pump). Commit 7a0f6db restores the logic bench's older fit and changes nothing else that is simulated. Its run took 3753 s (62.5 minutes) and 467 CPU-minutes: rows 3422 s and faults 325 s, every fault caught. It ended in SIGNOFF OPEN with figures equal to the earlier run's in every row. A CI run of commit 2690892, whose simulated sources are the same, was reported as passing in 3154 s.
+
+   Benches dj, loop and model took 1.15 to 1.73 times the CPU time of the earlier run for the same decks, while ripple, gain, paths and bias took about the same. The machine's steal time read 34 s since its boot, so its cores ran slower rather than being taken away. At 467 CPU-minutes the eight cores alone need 58 minutes. In both runs no more than eight bench runs were under way at once, each started as another ended, in the order of the locked rows (read from the run folders' file times). Bench dj, at low priority, held three of them for 40 to 46 minutes in the later run, so bench ripple started 36 to 41 minutes into the rows, and ripple at fast ended the rows. Every run of bench loop now keeps the normal priority, and loop at tt took 1627 and 2413 s of wall time.
+
+   The hour is therefore met on a fast day and missed on a slow one, and the extracted bank of the next change will add to every deck that holds the oscillator. Benches model and loop fit the same blocks at every corner, about 900 to 1300 CPU-seconds each, and bench dj runs its quiet and rippled decks for about 1100 to 1900 CPU-seconds a corner, so those are the places to cut. Wall and CPU time in seconds of each bench run (command benches from their own time note; deck benches, one ngspice thread each, from their files' times, CPU not recorded):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - bench run
+        - commit 753e1a2, wall and CPU
+        - commit 7a0f6db, wall and CPU
+      * - loop at tt
+        - 1627, 2621
+        - 2413, 4068
+      * - loop at slow
+        - 949, 1415
+        - 1313, 1930
+      * - loop at fast
+        - 1354, 1739
+        - 1408, 2002
+      * - ripple at tt
+        - 970, 1347
+        - 1014, 1493
+      * - ripple at slow
+        - 1012, 1428
+        - 982, 1452
+      * - ripple at fast
+        - 1040, 1503
+        - 995, 1532
+      * - dj at tt
+        - 1374, 1090
+        - 2463, 1886
+      * - dj at slow
+        - 1283, 1083
+        - 2427, 1877
+      * - dj at fast
+        - 1663, 1198
+        - 2787, 1982
+      * - model at tt
+        - 1336, 893
+        - 1921, 1296
+      * - model at slow
+        - 1301, 861
+        - 1828, 1237
+      * - model at fast
+        - 1536, 1033
+        - 2243, 1490
+      * - gain at tt
+        - 320, 299
+        - 226, 254
+      * - gain at slow
+        - 296, 278
+        - 205, 237
+      * - gain at fast
+        - 315, 329
+        - 228, 300
+      * - vco at tt
+        - 192, not recorded
+        - 248, not recorded
+      * - vco at slow
+        - 179, not recorded
+        - 236, not recorded
+      * - vco at fast
+        - 205, not recorded
+        - 259, not recorded
+      * - pfdcp at tt
+        - 65, not recorded
+        - 86, not recorded
+      * - pfdcp at slow
+        - 65, not recorded
+        - 87, not recorded
+      * - pfdcp at fast
+        - 67, not recorded
+        - 73, not recorded
+      * - paths at tt
+        - 82, not recorded
+        - 77, not recorded
+      * - paths at slow
+        - 86, not recorded
+        - 80, not recorded
+      * - paths at fast
+        - 103, not recorded
+        - 90, not recorded
+      * - bias at tt
+        - 10, 5
+        - 10, 6
+      * - bias at slow
+        - 10, 5
+        - 8, 5
+      * - bias at fast
+        - 21, 11
+        - 16, 11
+      * - logic
+        - 137 s for the 18 cases
+        - 140 s for the 18 cases
+      * - pfdcp samples, each
+        - 15 to 16
+        - 15 to 22
+      * - paths samples, each
+        - 80 to 103
+        - 74 to 110
 
 Model
 -----

@@ -175,10 +175,10 @@ The controller, the model with its noise budget and the loop at three corners we
    * - E6
      - A whole signoff run took 102 minutes on 8 cores, against an aim of 30 minutes and a limit of 120, with bench loop about 60 minutes a corner and 20 minutes of faults after the rows.
      - serious
-     - Built. At slow and fast bench loop runs the specification's two runs: a settling run with the fitted behavioural oscillator and divider on the transistor reference path, phase detector, pump and filter, and the ten transistor cycles. The whole run stays at tt, and make loop-whole runs it at slow and fast. Transistor runs start as soon as the operating point is known, with the fits beside them. The model-row fault reruns bench gain, which holds only the fits for bandwidth and phase margin. Bench ripple judges one and a half ripple periods, 300 ns a deck in place of 450, and bench logic runs its cases side by side. The whole signoff run of commit e7c2541 on a clean clone took 84 minutes of wall time and 572 CPU-minutes on 8 cores, rows 77 minutes and faults 7, so the 60 minutes are not reached yet. Its critical path is bench loop at tt, 66 minutes of wall time, which signoff starts about 11 minutes into the run because it takes the benches in the order of the locked rows. Still open: model_agreement on the settling run meets at slow (19.57%) but reads 27.28% at fast against 20%, and the whole runs at slow and fast are not yet recorded.
-     - The wall time of every landing's CI, with each bench's wall and CPU time. Row model_agreement stands in the pending list at fast.
+     - Built, not held with margin. At slow and fast bench loop runs the specification's two runs: a settling run with the fitted behavioural oscillator and divider on the transistor reference path, phase detector, pump and filter, and the ten transistor cycles. The whole run stays at tt, and make loop-whole runs it at slow and fast (on commit 2690892: every row met, the model within 4.92% and 7.62% of the whole runs). Transistor runs start as soon as the operating point is known, with the fits beside them, and every run of bench loop keeps the normal priority. The model-row fault reruns bench gain, which holds only the fits for bandwidth and phase margin. Bench ripple judges one and a half ripple periods, bench logic runs its cases side by side, the decks run on KLU where the kit's varactor allows it, and the pump's sample runs leave out what mismatch does not change. model_agreement meets at every corner (10.57%, 13.93% and 12.68%). Two whole runs of the same simulations took 47.8 minutes and 360 CPU-minutes (commit 753e1a2) and 62.5 minutes and 467 CPU-minutes (commit 7a0f6db), because benches dj, loop and model took up to 1.73 times the CPU time in the second, so the hour is met on a fast day and missed on a slow one (design notes, Whole signoff runs of one design). Still open: less CPU, first in the fits that benches model and loop both make and in bench dj's runs.
+     - The wall time of every landing's CI, with each bench's wall and CPU time from the bench's own time note.
    * - E7
-     - The bandwidth at slow misses at the search window's high end, 0.97 MHz where Kvco is 26 MHz/V at 1.31 V, and three recorded attempts met it only by raising fb_pp_ps at slow to 3.1 to 3.5 ps.
+     - The bandwidth at slow misses at the search window's high end, 0.98 MHz where Kvco is 27 MHz/V at 1.31 V, and three recorded attempts met it only by raising fb_pp_ps at slow to 3.1 to 3.5 ps.
      - serious, deferred
      - Stays in the pending list as out of reach until the whole specification is built. The suspect that attempt 3 left unexamined is segment c of the varactor, biased within 0.06 V of vdd at slow. Its next attempt follows the path match of E4, which may free margin on fb_pp_ps.
      - Bench model at slow (row loop_bandwidth).

@@ -50,7 +50,7 @@ ROWS = [
      "schematic, bench pfdcp"),
     (["loop_bandwidth"], "loop bandwidth, lock point and window ends (MHz)", "3 to 6",
      "model, bench model"),
-    (["phase_margin"], "phase margin, least of the three points (deg)", "at least 55",
+    (["phase_margin"], "phase margin, lock point and window ends (deg)", "at least 55",
      "model, bench model"),
     (["gain_phase_margin"], "phase margin from the loop-gain fits alone (deg)",
      "at least 55 (own row)", "model, bench gain"),
