@@ -6,8 +6,9 @@ figure at each corner, or the least and greatest where a corner gives several.
     python3 scripts/results_table.py build/signoff/tinmere/spec [--rst]
 
 Nothing is judged here; whether a row is met is signoff's verdict, in its own
-output. A row that the run printed no figure for stops the script, and so does
-a row of values.csv that the table does not know.
+output. A row that the run printed no figure for at a corner where it is
+judged stops the script, and so does a row of values.csv that the table does
+not know.
 """
 
 import csv
@@ -79,6 +80,11 @@ ROWS = [
 ]
 
 
+# rows that the specification judges at the typical corner alone
+TT_ONLY = {"path_match_mismatch", "static_phase_error_mismatch", "lock_typical",
+           "lock_typical_wander", "power", "logic_failures", "logic_reset"}
+
+
 def number(text):
     value = float(text)
     return f"{value:.4g}"
@@ -115,6 +121,9 @@ def cell(values, rows, corner):
             if numbers[0] == numbers[-1]:
                 return number(numbers[0])
             return f"{number(numbers[0])} to {number(numbers[-1])}"
+    judged = [row for row in rows if corner == "tt" or row not in TT_ONLY]
+    if judged:
+        raise SystemExit(f"no figure for {judged[0]} at {corner}")
     return "not judged"
 
 

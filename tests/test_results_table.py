@@ -63,6 +63,20 @@ class Table(unittest.TestCase):
         self.assertNotEqual(result.returncode, 0)
         self.assertIn("no figure for power", result.stderr)
 
+    def test_missing_corner_fails(self):
+        text = values_text().replace("band_floor,slow,2,ps,schematic\n", "")
+        result = run(text)
+        self.assertNotEqual(result.returncode, 0)
+        self.assertIn("no figure for band_floor at slow", result.stderr)
+
+    def test_typical_row_reads_not_judged_elsewhere(self):
+        text = "".join(line + "\n" for line in values_text().splitlines()
+                       if not (line.startswith("power,") and ",tt," not in line))
+        result = run(text)
+        self.assertEqual(result.returncode, 0, result.stderr)
+        line = [line for line in result.stdout.splitlines() if line.startswith("| supply power")][0]
+        self.assertIn("| 1.5 | not judged | not judged |", line)
+
     def test_unknown_row_fails(self):
         result = run(values_text(extra="jitter_new,tt,1,ps,schematic\n"))
         self.assertNotEqual(result.returncode, 0)

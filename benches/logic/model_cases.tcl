@@ -49,10 +49,12 @@ proc cosim::read_fit {path} {
             error "cosim: $name is given twice in $path"
         }
         if {$name in $model::scalars} {
+            set single 1
             if {[llength $values] != 1} {
                 error "cosim: $name takes one value in $path, got [llength $values]"
             }
         } elseif {[dict exists $model::lists $name]} {
+            set single 0
             if {[llength $values] != [dict get $model::lists $name]} {
                 error "cosim: $name takes [dict get $model::lists $name] values in $path, got [llength $values]"
             }
@@ -60,6 +62,7 @@ proc cosim::read_fit {path} {
             # the pump's charge transfer and the control input's load; the
             # model leaves the pump ideal where a fit gives none of them
             set length [llength [dict get $model::optional $name]]
+            set single [expr {$length == 1}]
             if {[llength $values] != $length} {
                 error "cosim: $name takes $length values in $path, got [llength $values]"
             }
@@ -69,8 +72,7 @@ proc cosim::read_fit {path} {
         foreach value $values {
             number $value "$name in $path"
         }
-        dict set fit $name [expr {[llength $values] == 1 && ($name in $model::scalars
-            || [llength [dict get $model::optional $name]] == 1) ? [lindex $values 0] : $values}]
+        dict set fit $name [expr {$single ? [lindex $values 0] : $values}]
     }
     foreach name [concat $model::scalars [dict keys $model::lists]] {
         if {![dict exists $fit $name]} {
