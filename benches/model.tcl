@@ -29,7 +29,7 @@ namespace eval blocks {
     # that moves no Kvco by 0.1%
     variable settle 4e-9
     variable search_stop 10e-9
-    variable divider_stop 24e-9
+    variable divider_stop 14e-9
     variable headroom 0.4
     variable lock_window 36e6
     variable model_step 2e-12
@@ -68,20 +68,29 @@ proc blocks::deck_head {title {solver ""}} {
     return $text
 }
 
-proc blocks::control {analysis saved vectors} {
+# with alters, the analysis is repeated after each, and every run is appended
+# to the same data file
+proc blocks::control {analysis saved vectors {alters {}}} {
     set text "\n.control\n"
     append text "set num_threads=1\n"
     append text "set wr_singlescale\n"
+    if {[llength $alters] > 0} {
+        append text "set appendwrite\n"
+    }
     append text "save $saved\n"
     append text "$analysis\n"
     append text "wrdata @data@ $vectors\n"
+    foreach alter $alters {
+        append text "$alter\n$analysis\n"
+        append text "wrdata @data@ $vectors\n"
+    }
     append text "quit\n"
     append text ".endc\n.end\n"
     return $text
 }
 
 # oscillator with bias, buffer and divider, vctrl held, at the loop's 5 ps step
-proc blocks::oscillator_deck {band vctrl stop vectors} {
+proc blocks::oscillator_deck {band vctrl stop vectors {more {}}} {
     variable vdd
     variable step
     # under KLU band 11 at vdd stopped at fast on a time step too small, the
@@ -95,7 +104,8 @@ proc blocks::oscillator_deck {band vctrl stop vectors} {
     append text ".ic v(tank_p)=[bench::volts [expr {$vdd + 0.02}]] v(tank_n)=[bench::volts [expr {$vdd - 0.02}]]\n"
     set analysis "tran [bench::volts $step] [bench::volts $stop] 0 [bench::volts $step]"
     set saved [lsearch -all -inline -not -exact [concat {v(tank_p) v(tank_n)} $vectors] "v(tank_p)-v(tank_n)"]
-    append text [control $analysis [join $saved] [join $vectors]]
+    set alters [lmap level $more {format "alter vhold dc = %s" [bench::volts $level]}]
+    append text [control $analysis [join $saved] [join $vectors] $alters]
     return $text
 }
 
@@ -113,26 +123,31 @@ proc blocks::run_name {band vctrl} {
     return [format "oscillator_b%02d_%s" $band [string map {. p - m} [format %.4f $vctrl]]]
 }
 
-# tuning points two at a time, each run once
+# each point run once; a band's points run one after another in one ngspice
+# run, which reads the kit's models once, and the bands side by side
 proc blocks::measure_points {points} {
     variable frequencies
     variable search_stop
     set missing {}
+    set bands {}
     foreach {band vctrl} $points {
         set key "$band,[format %.4f $vctrl]"
         if {![info exists frequencies($key)] && $key ni $missing} {
             lappend missing $key
+            dict lappend bands $band $vctrl
         }
     }
     set runs {}
-    foreach key $missing {
-        lassign [split $key ,] band vctrl
-        lappend runs [run_name $band $vctrl] [oscillator_deck $band $vctrl $search_stop {"v(tank_p)-v(tank_n)"}] $search_stop
+    dict for {band levels} $bands {
+        lappend runs [run_name $band [lindex $levels 0]] \
+            [oscillator_deck $band [lindex $levels 0] $search_stop {"v(tank_p)-v(tank_n)"} [lrange $levels 1 end]] $search_stop
     }
-    foreach key $missing table [simulate_batches $runs 2] {
-        set frequencies($key) [tank_frequency $table]
-        lassign [split $key ,] band vctrl
-        bench::note [format "band %d at %.4f V runs at %.4f GHz" $band $vctrl [expr {$frequencies($key) / 1e9}]]
+    foreach {band levels} $bands table [simulate_batches $runs 2] {
+        foreach vctrl $levels run [runs_of $table [llength $levels] $search_stop] {
+            set key "$band,[format %.4f $vctrl]"
+            set frequencies($key) [tank_frequency $run]
+            bench::note [format "band %d at %.4f V runs at %.4f GHz" $band $vctrl [expr {$frequencies($key) / 1e9}]]
+        }
     }
 }
 
@@ -159,8 +174,10 @@ proc blocks::outside_points {} {
     return [list 0.0 [expr {$headroom / 2}] [expr {$vdd - $headroom / 2}] $vdd]
 }
 
-# without outside, the points beyond the control range are left out
-proc blocks::tuning {{outside 1}} {
+# without outside, the points beyond the control range are left out, and
+# without neighbours the locked band's cubic is fitted alone, under the name
+# that its place about the centre gives it
+proc blocks::tuning {{outside 1} {neighbours 1}} {
     variable vmid
     variable target
     variable inductance
@@ -168,8 +185,14 @@ proc blocks::tuning {{outside 1}} {
     set band [bench::search_band blocks::band_frequency $vmid $target]
     set centre [expr {min(max($band, 1), 14)}]
 
+    set codes [list [expr {$centre - 1}] $centre [expr {$centre + 1}]]
+    set names {below fitted above}
+    if {!$neighbours} {
+        set names [lindex $names [lsearch -exact $codes $band]]
+        set codes [list $band]
+    }
     set points {}
-    foreach code [list [expr {$centre - 1}] $centre [expr {$centre + 1}]] {
+    foreach code $codes {
         foreach vctrl [concat [tuning_points] [expr {$outside ? [outside_points] : {}}]] {
             lappend points $code $vctrl
         }
@@ -177,7 +200,7 @@ proc blocks::tuning {{outside 1}} {
     measure_points $points
 
     set fits [dict create band $band centre $centre]
-    foreach code [list [expr {$centre - 1}] $centre [expr {$centre + 1}]] name {below fitted above} {
+    foreach code $codes name $names {
         set vctrls [tuning_points]
         set measured {}
         foreach vctrl $vctrls {
@@ -279,28 +302,58 @@ proc blocks::clocks {ref_delay fb_delay period} {
     return $text
 }
 
-# net pump charge in the fifth cycle against the fb offset, with vctrl held
-proc blocks::charge_deck {vctrl shift} {
+# the fb clock of clocks moved to a new delay, for a run after the first
+proc blocks::fb_alter {delay period} {
+    variable vdd
+    variable pump_edge
+    set high [expr {$period / 2 - $pump_edge}]
+    return "alter @vfbclk\[pulse\] = \[ 0 [bench::volts $vdd] [bench::volts $delay] [bench::volts $pump_edge] [bench::volts $pump_edge] [bench::volts $high] [bench::volts $period] \]"
+}
+
+# net pump charge in the fifth cycle against the fb offset, with vctrl held;
+# each shift of more is a further run of the same deck
+proc blocks::charge_deck {vctrl shift {more {}}} {
     variable ref_period
     variable pump_step
-    set text [pump_head "tinmere phase detector and pump, fb shifted $shift steps"]
+    set text [pump_head "tinmere phase detector and pump, fb shifted [join [concat $shift $more] {, }] steps"]
     append text [clocks 2e-9 [expr {2e-9 + $shift * $pump_step}] $ref_period]
     append text "xfilter vctrl preset vmid vdd vss loop_filter\n"
     append text "vhold vctrl 0 [bench::volts $vctrl]\n"
     set stop [expr {4.8 * $ref_period}]
-    append text [control "tran 5p [bench::volts $stop] 0 5p" "v(ref) v(fb) v(up) v(dn) i(vhold)" "v(ref) v(fb) v(up) v(dn) i(vhold)"]
+    set alters [lmap step $more {fb_alter [expr {2e-9 + $step * $pump_step}] $ref_period}]
+    append text [control "tran 5p [bench::volts $stop] 0 5p" "v(ref) v(fb) v(up) v(dn) i(vhold)" "v(ref) v(fb) v(up) v(dn) i(vhold)" $alters]
     return $text
 }
 
-proc blocks::current_deck {vctrl sign} {
+# one switch on alone with vctrl held at each level in turn
+proc blocks::current_deck {levels sign} {
     set late [expr {300e-9 * (1 + $sign)}]
     set early [expr {300e-9 * (1 - $sign)}]
     set text [pump_head "tinmere pump current, [expr {$sign > 0 ? "up" : "dn"}] alone"]
     append text [clocks [expr {$early + 2e-9}] [expr {$late + 2e-9}] 1e-6]
     append text "xfilter vctrl preset vmid vdd vss loop_filter\n"
-    append text "vhold vctrl 0 [bench::volts $vctrl]\n"
-    append text [control "tran 1n 200n" "i(vhold)" "i(vhold)"]
+    append text "vhold vctrl 0 [bench::volts [lindex $levels 0]]\n"
+    set alters [lmap level [lrange $levels 1 end] {format "alter vhold dc = %s" [bench::volts $level]}]
+    append text [control "tran 1n 200n" "i(vhold)" "i(vhold)" $alters]
     return $text
+}
+
+# the runs of a deck of several, one table each
+proc blocks::runs_of {table count stop} {
+    if {[catch {measure::split_runs $table $count $stop} tables]} {
+        bench::fail $tables
+    }
+    return $tables
+}
+
+# offsets in about equal groups, one deck each
+proc blocks::groups {items count} {
+    set size [expr {max(1, int(ceil([llength $items] / double($count))))}]
+    set result {}
+    for {set first 0} {$first < [llength $items]} {incr first $size} {
+        lappend result [lrange $items $first [expr {$first + $size - 1}]]
+    }
+    return $result
 }
 
 # output levels of the pump's compliance runs, closer together near the rails
@@ -309,20 +362,20 @@ proc blocks::pump_levels {} {
     return [list 0.0 0.1 0.2 0.3 0.5 [expr {$vdd - 0.5}] [expr {$vdd - 0.3}] [expr {$vdd - 0.2}] [expr {$vdd - 0.1}] $vdd]
 }
 
-proc blocks::pump {vctrl} {
+# without compliance, the currents and delays at the lock point alone, which
+# are all that bandwidth and phase margin need
+proc blocks::pump {vctrl {compliance 1}} {
     variable vdd
     variable ref_period
     variable pump_step
 
-    set runs {}
-    foreach shift {-1 0 1} {
-        lappend runs charge_$shift [charge_deck $vctrl $shift] [expr {4.8 * $ref_period}]
-    }
-    set tables [simulate_batches $runs 6]
+    set stop [expr {4.8 * $ref_period}]
+    set shifts [expr {$compliance ? {-1 0 1} : {0}}]
+    set tables [runs_of [bench::simulate charge [charge_deck $vctrl [lindex $shifts 0] [lrange $shifts 1 end]] $stop 6] [llength $shifts] $stop]
     set offsets {}
     set charges {}
     set start [expr {3.75 * $ref_period}]
-    foreach shift {-1 0 1} table $tables {
+    foreach shift $shifts table $tables {
         lassign $table times ref fb up dn current
         set charge 0.0
         foreach t0 [lrange $times 0 end-1] t1 [lrange $times 1 end] i0 [lrange $current 0 end-1] i1 [lrange $current 1 end] {
@@ -343,26 +396,28 @@ proc blocks::pump {vctrl} {
             }
         }
     }
-    lassign $charges q0 q1 q2
-    if {!($q0 < $q1 && $q1 < $q2)} {
-        bench::fail "net pump charge does not rise with the fb delay: $q0 $q1 $q2"
-    }
-    if {[catch {measure::zero_crossing $offsets $charges} static]} {
-        bench::fail $static
+    set static ""
+    if {$compliance} {
+        lassign $charges q0 q1 q2
+        if {!($q0 < $q1 && $q1 < $q2)} {
+            bench::fail "net pump charge does not rise with the fb delay: $q0 $q1 $q2"
+        }
+        if {[catch {measure::zero_crossing $offsets $charges} static]} {
+            bench::fail $static
+        }
     }
 
     # the lock point first, then each level of the compliance runs
-    set levels [pump_levels]
+    set levels [expr {$compliance ? [pump_levels] : {}}]
     set runs {}
-    foreach level [concat [list $vctrl] $levels] {
-        foreach sign {1 -1} {
-            lappend runs [format "current_%s_%s" [string map {. p} [format %.3f $level]] [expr {$sign > 0 ? "up" : "dn"}]] \
-                [current_deck $level $sign] 200e-9
-        }
+    foreach sign {1 -1} name {up dn} {
+        lappend runs current_$name [current_deck [concat [list $vctrl] $levels] $sign] 200e-9
     }
+    lassign [simulate_batches $runs 2] up_tables down_tables
+    set count [expr {[llength $levels] + 1}]
     set ups {}
     set downs {}
-    foreach {up_table down_table} [simulate_batches $runs 2] {
+    foreach up_table [runs_of $up_tables $count 200e-9] down_table [runs_of $down_tables $count 200e-9] {
         # vhold sinks up's current and sources dn's
         lappend ups [measure::average {*}$up_table 150e-9]
         lappend downs [expr {-[measure::average {*}$down_table 150e-9]}]
@@ -371,6 +426,16 @@ proc blocks::pump {vctrl} {
     set down [lindex $downs 0]
     if {$up <= 0 || $down <= 0} {
         bench::fail "pump current has the wrong sign at $vctrl V: up $up A, dn $down A"
+    }
+
+    set result [dict create i_up $up i_dn $down \
+        up_delay [expr {$at(up_rise) - $at(ref)}] dn_delay [expr {$at(dn_rise) - $at(fb)}] \
+        overlap [expr {min($at(up_fall), $at(dn_fall)) - max($at(up_rise), $at(dn_rise))}]]
+    bench::note [format "phase detector: ref to up %.1f ps, fb to dn %.1f ps, overlap %.1f ps" \
+        [expr {[dict get $result up_delay] * 1e12}] [expr {[dict get $result dn_delay] * 1e12}] [expr {[dict get $result overlap] * 1e12}]]
+    if {!$compliance} {
+        bench::note [format "pump at %.3f V: up %.3f mA, dn %.3f mA" $vctrl [expr {$up * 1e3}] [expr {$down * 1e3}]]
+        return $result
     }
 
     # each current as a share of its value at the lock point, read off the same
@@ -385,13 +450,12 @@ proc blocks::pump {vctrl} {
         bench::note [format "pump at %.3f V: up %.3f mA, dn %.3f mA" $level [expr {$a * 1e3}] [expr {$b * 1e3}]]
     }
 
-    set result [dict create i_up $up i_dn $down static $static pump_level $levels up_share $up_share dn_share $dn_share \
-        up_delay [expr {$at(up_rise) - $at(ref)}] dn_delay [expr {$at(dn_rise) - $at(fb)}] \
-        overlap [expr {min($at(up_fall), $at(dn_fall)) - max($at(up_rise), $at(dn_rise))}]]
+    dict set result static $static
+    dict set result pump_level $levels
+    dict set result up_share $up_share
+    dict set result dn_share $dn_share
     bench::note [format "pump at %.3f V: up %.3f mA, dn %.3f mA, mismatch %.2f %%, static offset %.1f ps" \
         $vctrl [expr {$up * 1e3}] [expr {$down * 1e3}] [expr {200 * ($up - $down) / ($up + $down)}] [expr {$static * 1e12}]]
-    bench::note [format "phase detector: ref to up %.1f ps, fb to dn %.1f ps, overlap %.1f ps" \
-        [expr {[dict get $result up_delay] * 1e12}] [expr {[dict get $result dn_delay] * 1e12}] [expr {[dict get $result overlap] * 1e12}]]
     return $result
 }
 
@@ -406,18 +470,26 @@ proc blocks::transfer {vctrl pump} {
     variable slew_lead
     variable slew_step
 
+    variable parallel
+    set stop [expr {4.8 * $ref_period}]
     set runs {}
-    foreach offset $transfer_offsets {
-        lappend runs [format "transfer_%.0f" [expr {$offset * 1e12}]] [charge_deck $vctrl [expr {$offset / $pump_step}]] [expr {4.8 * $ref_period}]
+    set groups [groups $transfer_offsets $parallel]
+    foreach group $groups {
+        set shifts [lmap offset $group {expr {$offset / $pump_step}}]
+        lappend runs [format "transfer_%.0f" [expr {[lindex $group 0] * 1e12}]] [charge_deck $vctrl [lindex $shifts 0] [lrange $shifts 1 end]] $stop
     }
     foreach side {up dn} {
-        lappend runs slew_$side [slew_deck $vctrl $side] [expr {4.8 * $ref_period}]
+        lappend runs slew_$side [slew_deck $vctrl $side] $stop
     }
     set tables [simulate_batches $runs 6]
+    set charge_tables {}
+    foreach group $groups table [lrange $tables 0 end-2] {
+        lappend charge_tables {*}[runs_of $table [llength $group] $stop]
+    }
 
     set start [expr {3.75 * $ref_period}]
     set charges {}
-    foreach table [lrange $tables 0 end-2] {
+    foreach table $charge_tables {
         lassign $table times ref fb up dn current
         set charge 0.0
         foreach t0 [lrange $times 0 end-1] t1 [lrange $times 1 end] i0 [lrange $current 0 end-1] i1 [lrange $current 1 end] {
@@ -665,7 +737,8 @@ proc blocks::ripple {vctrl static} {
     return $amplitude
 }
 
-proc blocks::measure {} {
+# the vctrl ripple feeds bench model's reference spur alone
+proc blocks::measure {{with_ripple 1}} {
     variable vdd
     variable vmid
     variable headroom
@@ -709,7 +782,7 @@ proc blocks::measure {} {
     dict set pump vctrl_load [control_load $vctrl]
     set filter [filter $vctrl]
     set divider [divider_delay $band $vctrl]
-    set ripple [ripple $vctrl [dict get $pump static]]
+    set ripple [expr {$with_ripple ? [ripple $vctrl [dict get $pump static]] : ""}]
 
     set fit [dict merge $pump $filter [dict create \
         inductance $inductance vdd $bench::vdd vmid $vmid fref $fref divide $divide \
@@ -885,7 +958,7 @@ proc blocks::gain {} {
     variable ref_period
     variable divide
 
-    set fits [tuning 0]
+    set fits [tuning 0 0]
     set band [dict get $fits band]
     set centre [dict get $fits centre]
     set name [expr {$band < $centre ? "below" : $band > $centre ? "above" : "fitted"}]
@@ -905,7 +978,7 @@ proc blocks::gain {} {
         lappend points $end_name $end
     }
 
-    set pump [pump $vctrl]
+    set pump [pump $vctrl 0]
     set filter [filter $vctrl]
     set divider [divider_delay $band $vctrl]
     set fit [dict merge $pump $filter $fits [dict create inductance $inductance vmid $vmid divide $divide \
@@ -953,7 +1026,7 @@ proc blocks::main {mode} {
         file mkdir $bench::work
     }
     cd $bench::work
-    set fit [measure]
+    set fit [measure [expr {$mode eq "model"}]]
     set band [dict get $fit band]
     set centre [dict get $fit centre]
     dict set fit curve_name [expr {$band < $centre ? "below" : $band > $centre ? "above" : "fitted"}]

@@ -444,4 +444,21 @@ test enable_time-worst {the later side is the worst in either order} -body {
     list [measure::worst {5e-9 21e-9}] [measure::worst {21e-9 5e-9}]
 } -result {21e-9 21e-9}
 
+test split_runs-two {two transients in one file come back apart, in order} -body {
+    set table {{0 1e-9 2e-9 0 1e-9 2e-9} {5 6 7 50 60 70}}
+    measure::split_runs $table 2 2e-9
+} -result {{{0 1e-9 2e-9} {5 6 7}} {{0 1e-9 2e-9} {50 60 70}}}
+
+test split_runs-count {one run fewer than expected fails} -body {
+    measure::split_runs {{0 1e-9 2e-9 0 1e-9 2e-9} {5 6 7 50 60 70}} 3 2e-9
+} -returnCodes error -result {measure: the file holds 2 runs, expected 3}
+
+test split_runs-short {a run that stopped early fails, even before a full one} -body {
+    measure::split_runs {{0 1e-9 0 1e-9 2e-9} {5 6 50 60 70}} 2 2e-9
+} -returnCodes error -match glob -result {*run 1 of 2 stopped at 1e-9 s*}
+
+test split_runs-one {a file of one run is that run} -body {
+    measure::split_runs {{0 1e-9 2e-9} {5 6 7}} 1 2e-9
+} -result {{{0 1e-9 2e-9} {5 6 7}}}
+
 cleanupTests

@@ -814,3 +814,36 @@ proc measure::step_sensitivity {edges period times supply low high spread} {
     }
     return [expr {$shift / $change}]
 }
+
+# transients of one deck written one after another to one file, split where
+# time starts again; every one of the count must reach its stop time
+proc measure::split_runs {table count stop} {
+    set times [lindex $table 0]
+    set starts {0}
+    set index 0
+    set previous ""
+    foreach time $times {
+        if {$previous ne "" && $time < $previous} {
+            lappend starts $index
+        }
+        set previous $time
+        incr index
+    }
+    lappend starts [llength $times]
+    if {[llength $starts] - 1 != $count} {
+        error "measure: the file holds [expr {[llength $starts] - 1}] runs, expected $count"
+    }
+    set runs {}
+    foreach first [lrange $starts 0 end-1] next [lrange $starts 1 end] {
+        set last [expr {$next - 1}]
+        if {[lindex $times $last] < 0.999 * $stop} {
+            error "measure: run [expr {[llength $runs] + 1}] of $count stopped at [lindex $times $last] s of $stop s"
+        }
+        set run {}
+        foreach column $table {
+            lappend run [lrange $column $first $last]
+        }
+        lappend runs $run
+    }
+    return $runs
+}
