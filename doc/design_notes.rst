@@ -1214,3 +1214,529 @@ Cold start stalled on the pump's slew loss
 
 Logic bench on the ideal pump
    The fit that bench logic reads, ``tests/cases/model_tt.fit``, was written before the model's pump took its charge transfer, switch delays, slew loss and vctrl load, so the model fills those in as an ideal pump and the controller's cases close their loops around the model of before (signoff sim of bench logic on commit 8679b4a: 0 failed checks, 0 unknown outputs after reset). The cases' reader now takes the pump's names with their lengths, and a fit with them was written by ``scripts/model_fit.tcl`` from bench model at tt on commit 2690892 (signoff sim, 779 s of wall time and 832 CPU-seconds beside make loop-whole, with the bandwidth, phase margin, spur, cold start and random jitter of the signoff run of commit 8a9fd1a at tt). On that fit bench logic passed all 532 checks of its 18 cases (signoff sim at tt, 101 s of wall time), but in the whole signoff run of commit 753e1a2 the fault logic_gray_decode was not caught: under the faulty controller the model case held_after_loss stopped on a time step too small at 31.81 us, with vctrl held at 0.08 mV above vss and the pump's dn switch pulsing each cycle, so the bench gave no figure. Plain runs of the saved deck ran through the whole case with the pump's gains set to 1 or with vctrl_load at 0, and with both inside capacitances at 0 they stalled at a fixed time, so the model's numerics at the lower rail are marginal with the measured pump and the cause is not found yet. The same deck ran through with the reference source's edges at 10 ps in place of 1 ps, and with the gear method it stopped the same way at 95.00 us. The older fit stands again: on it the fault fails 455 of 496 checks (signoff sim of the patched copy at tt), and the product passes all 532 (signoff sim at tt, 119 s of wall time). The logic bench therefore still runs its model cases on the ideal pump, and the model's step at the lower rail under the measured pump is open.
+
+Run time
+--------
+
+Fits in fewer ngspice runs
+   Benches loop, model and gain fit the same blocks at every corner, and a whole signoff run took about 440 CPU-minutes, so the fits were made cheaper on commit 6dbfd12. A band's tuning points run in one ngspice run, each as its own transient after an ``alter`` of the held control voltage. The transients are appended to one data file and split where time starts again (``measure::split_runs``). The pump's up and dn currents over the eleven levels run in one deck each, the three charge offsets of the static offset in one deck, and the thirteen transfer offsets in one deck for each run that the bench keeps side by side. Bench gain fits the locked band alone and measures the pump at the lock point alone, because bandwidth and phase margin read nothing else. The divider delay is averaged over the tank edges from 7 to 14 ns instead of 24 ns. Bench loop no longer runs the vctrl ripple deck, which feeds only bench model's reference spur. The fitted parameters in ``fit.txt`` equal those of commit e74c4dd within 3e-10 of each value at every corner, except the divider delay, which moves 0.022, 0.009 and 0.001 ps at tt, slow and fast.
+
+   Reading the kit's models turned out to cost only 0.5 to 1 CPU-second a run (a whole current run took 1.0 CPU-second), so merged decks save little. The cost lies in the transients themselves. A tuning point takes about 11 CPU-seconds for its 10 ns, a transfer or charge offset 11 to 16 for its 38 ns, the noise budget's impulse-sensitivity transient 115 and the cold start 69 (each ngspice run timed by ``/usr/bin/time`` in bench model at slow on commit e74c4dd and bench loop at tt on commit 6dbfd12). In bench loop at tt on commit 6dbfd12 the lock run took 2027 CPU-seconds, the aligned run 810, the two short runs 365 and the fits about 700.
+
+   Each bench run's CPU and wall time, from the bench's own time note. The runs of commit e74c4dd and 6dbfd12 were made with ``signoff sim`` in the run folders ``old_BENCH_CORNER`` and ``new2_BENCH_CORNER`` under ``/work/runs/fits``. They shared the machine with other work and were held to two ngspice processes at once between them, so a wall time includes waits for the others and compares only roughly. Where no run was made for this note, the figure is from the signoff run of commit 7a0f6db, whose benches loop, model and gain equal those of e74c4dd.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - bench run
+        - commit e74c4dd, CPU and wall (s)
+        - commit 6dbfd12, CPU and wall (s)
+      * - loop at tt
+        - 3758, 4914
+        - 4033, 2620
+      * - loop at slow
+        - 1930, 1313 (signoff run of 7a0f6db)
+        - not run
+      * - loop at fast
+        - 2002, 1408 (signoff run of 7a0f6db)
+        - not run
+      * - model at tt
+        - 1026, 2974
+        - 927, 1192
+      * - model at slow
+        - 1026, 3374
+        - 981, 1117
+      * - model at fast
+        - 1184, 2204
+        - 1126, 1537
+      * - gain at tt
+        - 254, 226 (signoff run of 7a0f6db)
+        - 122, 326
+      * - gain at slow
+        - 237, 205 (signoff run of 7a0f6db)
+        - 108, 297
+      * - gain at fast
+        - 300, 228 (signoff run of 7a0f6db)
+        - 150, 325
+
+   Bench gain meets its share of the whole run (at most about 400 CPU-seconds over its corners). Benches model and loop do not. The noise budget and the cold start, about 320 CPU-seconds of bench model a corner, are not fits and were left alone. In bench loop the whole run at tt holds about 70% of the bench's CPU time (see Whole run at tt kept at 144 cycles), and the neighbouring bands and the points beyond the control range, about 20 oscillator runs a corner, feed no figure of bench loop, because its model runs stay in the locked band and within the control range. Leaving them out of bench loop, running the charge decks for fewer reference cycles and starting the oscillator nearer its settled swing are the cuts left, and each needs its own comparison at every corner.
+
+Comparison of the cheaper fits
+   Every figure that the fits feed, from commit e74c4dd against commit 6dbfd12 at the same corner, with a quarter of that row's margin (the distance of the figure of e74c4dd from its limit). Bench gain's figures are set against bench model's of e74c4dd, which come from the same fits. Kvco has no row and is held within 1%, because slow's phase margin at the window's high end moves about 0.6 degree for each MHz/V there. Bandwidth at slow's high end misses its row on both commits (see Bandwidth at the top of the slow corner's band) and is accepted where it does not move by more than a quarter of its shortfall.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - figure
+        - corner
+        - e74c4dd
+        - 6dbfd12
+        - quarter of the margin
+        - accepted
+      * - model.bw_mhz at lock
+        - tt
+        - 4.748
+        - 4.748
+        - 0.313
+        - yes
+      * - model.pm_deg at lock
+        - tt
+        - 61.33
+        - 61.33
+        - 1.582
+        - yes
+      * - model.bw_mhz at low
+        - tt
+        - 5.108
+        - 5.108
+        - 0.223
+        - yes
+      * - model.pm_deg at low
+        - tt
+        - 60.46
+        - 60.46
+        - 1.365
+        - yes
+      * - model.bw_mhz at high
+        - tt
+        - 4.291
+        - 4.291
+        - 0.323
+        - yes
+      * - model.pm_deg at high
+        - tt
+        - 62.3
+        - 62.3
+        - 1.825
+        - yes
+      * - model.spur_dbc
+        - tt
+        - -66.99
+        - -66.99
+        - 6.247
+        - yes
+      * - model.coldstart_us
+        - tt
+        - 17.34
+        - 17.34
+        - 0.665
+        - yes
+      * - model.rj_ps
+        - tt
+        - 0.5386
+        - 0.5386
+        - 0.240
+        - yes
+      * - model Kvco (MHz/V) at lock
+        - tt
+        - 141.2
+        - 141.2
+        - 1%, 1.41
+        - yes
+      * - model Kvco (MHz/V) at low
+        - tt
+        - 152.6
+        - 152.6
+        - 1%, 1.53
+        - yes
+      * - model Kvco (MHz/V) at high
+        - tt
+        - 126.8
+        - 126.8
+        - 1%, 1.27
+        - yes
+      * - model.bw_mhz at lock
+        - slow
+        - 3.556
+        - 3.556
+        - 0.139
+        - yes
+      * - model.pm_deg at lock
+        - slow
+        - 63.14
+        - 63.14
+        - 2.035
+        - yes
+      * - model.bw_mhz at low
+        - slow
+        - 4.333
+        - 4.333
+        - 0.333
+        - yes
+      * - model.pm_deg at low
+        - slow
+        - 60.85
+        - 60.85
+        - 1.463
+        - yes
+      * - model.bw_mhz at high
+        - slow
+        - 0.982
+        - 0.982
+        - -0.504 (row unmet)
+        - yes
+      * - model.pm_deg at high
+        - slow
+        - 55.67
+        - 55.67
+        - 0.168
+        - yes
+      * - model.spur_dbc
+        - slow
+        - -69.14
+        - -69.14
+        - 6.785
+        - yes
+      * - model.coldstart_us
+        - slow
+        - 17.31
+        - 17.31
+        - 0.673
+        - yes
+      * - model.rj_ps
+        - slow
+        - 0.6121
+        - 0.6121
+        - 0.222
+        - yes
+      * - model Kvco (MHz/V) at lock
+        - slow
+        - 112
+        - 112
+        - 1%, 1.12
+        - yes
+      * - model Kvco (MHz/V) at low
+        - slow
+        - 138.3
+        - 138.3
+        - 1%, 1.38
+        - yes
+      * - model Kvco (MHz/V) at high
+        - slow
+        - 26.8
+        - 26.8
+        - 1%, 0.27
+        - yes
+      * - model.bw_mhz at lock
+        - fast
+        - 5.533
+        - 5.533
+        - 0.117
+        - yes
+      * - model.pm_deg at lock
+        - fast
+        - 60.47
+        - 60.47
+        - 1.367
+        - yes
+      * - model.bw_mhz at low
+        - fast
+        - 5.226
+        - 5.226
+        - 0.194
+        - yes
+      * - model.pm_deg at low
+        - fast
+        - 60.95
+        - 60.95
+        - 1.488
+        - yes
+      * - model.bw_mhz at high
+        - fast
+        - 5.335
+        - 5.335
+        - 0.166
+        - yes
+      * - model.pm_deg at high
+        - fast
+        - 60.79
+        - 60.79
+        - 1.447
+        - yes
+      * - model.spur_dbc
+        - fast
+        - -68.43
+        - -68.43
+        - 6.608
+        - yes
+      * - model.coldstart_us
+        - fast
+        - 17.26
+        - 17.26
+        - 0.685
+        - yes
+      * - model.rj_ps
+        - fast
+        - 0.4799
+        - 0.4799
+        - 0.255
+        - yes
+      * - model Kvco (MHz/V) at lock
+        - fast
+        - 155
+        - 155
+        - 1%, 1.55
+        - yes
+      * - model Kvco (MHz/V) at low
+        - fast
+        - 145.9
+        - 145.9
+        - 1%, 1.46
+        - yes
+      * - model Kvco (MHz/V) at high
+        - fast
+        - 149.1
+        - 149.1
+        - 1%, 1.49
+        - yes
+      * - gain.bw_mhz at lock
+        - tt
+        - 4.748
+        - 4.748
+        - 0.313
+        - yes
+      * - gain.pm_deg at lock
+        - tt
+        - 61.33
+        - 61.33
+        - 1.582
+        - yes
+      * - gain.bw_mhz at low
+        - tt
+        - 5.108
+        - 5.108
+        - 0.223
+        - yes
+      * - gain.pm_deg at low
+        - tt
+        - 60.46
+        - 60.46
+        - 1.365
+        - yes
+      * - gain.bw_mhz at high
+        - tt
+        - 4.291
+        - 4.291
+        - 0.323
+        - yes
+      * - gain.pm_deg at high
+        - tt
+        - 62.3
+        - 62.3
+        - 1.825
+        - yes
+      * - gain Kvco (MHz/V) at lock
+        - tt
+        - 141.2
+        - 141.2
+        - 1%, 1.41
+        - yes
+      * - gain Kvco (MHz/V) at low
+        - tt
+        - 152.6
+        - 152.6
+        - 1%, 1.53
+        - yes
+      * - gain Kvco (MHz/V) at high
+        - tt
+        - 126.8
+        - 126.8
+        - 1%, 1.27
+        - yes
+      * - gain.bw_mhz at lock
+        - slow
+        - 3.556
+        - 3.556
+        - 0.139
+        - yes
+      * - gain.pm_deg at lock
+        - slow
+        - 63.14
+        - 63.14
+        - 2.035
+        - yes
+      * - gain.bw_mhz at low
+        - slow
+        - 4.333
+        - 4.333
+        - 0.333
+        - yes
+      * - gain.pm_deg at low
+        - slow
+        - 60.85
+        - 60.85
+        - 1.463
+        - yes
+      * - gain.bw_mhz at high
+        - slow
+        - 0.982
+        - 0.982
+        - -0.504 (row unmet)
+        - yes
+      * - gain.pm_deg at high
+        - slow
+        - 55.67
+        - 55.67
+        - 0.168
+        - yes
+      * - gain Kvco (MHz/V) at lock
+        - slow
+        - 112
+        - 112
+        - 1%, 1.12
+        - yes
+      * - gain Kvco (MHz/V) at low
+        - slow
+        - 138.3
+        - 138.3
+        - 1%, 1.38
+        - yes
+      * - gain Kvco (MHz/V) at high
+        - slow
+        - 26.8
+        - 26.8
+        - 1%, 0.27
+        - yes
+      * - gain.bw_mhz at lock
+        - fast
+        - 5.533
+        - 5.533
+        - 0.117
+        - yes
+      * - gain.pm_deg at lock
+        - fast
+        - 60.47
+        - 60.47
+        - 1.367
+        - yes
+      * - gain.bw_mhz at low
+        - fast
+        - 5.226
+        - 5.226
+        - 0.194
+        - yes
+      * - gain.pm_deg at low
+        - fast
+        - 60.95
+        - 60.95
+        - 1.488
+        - yes
+      * - gain.bw_mhz at high
+        - fast
+        - 5.335
+        - 5.335
+        - 0.166
+        - yes
+      * - gain.pm_deg at high
+        - fast
+        - 60.79
+        - 60.79
+        - 1.447
+        - yes
+      * - gain Kvco (MHz/V) at lock
+        - fast
+        - 155
+        - 155
+        - 1%, 1.55
+        - yes
+      * - gain Kvco (MHz/V) at low
+        - fast
+        - 145.9
+        - 145.9
+        - 1%, 1.46
+        - yes
+      * - gain Kvco (MHz/V) at high
+        - fast
+        - 149.1
+        - 149.1
+        - 1%, 1.49
+        - yes
+      * - loop.lock_error_ps
+        - tt
+        - 14.37
+        - 14.37
+        - 33.907
+        - yes
+      * - loop.lock_wander_ps
+        - tt
+        - 0.41
+        - 0.41
+        - 2.397
+        - yes
+      * - loop.power_mw
+        - tt
+        - 21.916
+        - 21.916
+        - 3.521
+        - yes
+      * - loop.short_miscounts
+        - tt
+        - 0
+        - 0
+        - 0
+        - yes
+      * - loop.short_wrong_sign
+        - tt
+        - 0
+        - 0
+        - 0
+        - yes
+      * - loop.subref_spur_dbc
+        - tt
+        - -66.58
+        - -66.58
+        - 6.145
+        - yes
+      * - loop.lock_kvco_mhz_per_v
+        - tt
+        - 141.9
+        - 141.9
+        - 1%, 1.42
+        - yes
+      * - loop.model_error_pct
+        - tt
+        - 10.57
+        - 10.56
+        - 2.357
+        - yes
+
+   The figures of bench loop at tt are those of the same whole transistor run, so only model_agreement moves with the fit. Benches loop at slow and fast, whose settling runs carry the fitted oscillator and pump, were not run on either commit, so their lock, spur and model_agreement figures are not compared. The fitted parameters that those runs read were compared instead, in bench model's ``fit.txt`` at every corner (see the note above).
+
+Whole run at tt kept at 144 cycles
+   The lock rows read the last 16 to 48 reference cycles of the stepped run. After the release from the preset and the 300 ps step, the offset comes back with the filter zero's time constant (R C1 = 216 ns, 27 reference cycles at tt), from 130 ps at cycle 21 to 14 ps. The lock run of bench loop at tt on commit e74c4dd (``/work/runs/fits/old_loop_tt``) was cut to fewer cycles after the run and measured with the bench's own code:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - reference cycles
+        - lock_error_ps
+        - lock_wander_ps
+        - drift of the last 12 cycles (ps)
+        - subref_spur_dbc
+        - power_mw
+      * - 144
+        - 14.37
+        - 0.41
+        - −0.39
+        - −66.58
+        - 21.916
+      * - 136
+        - 14.71
+        - 0.57
+        - −0.53
+        - −64.26
+        - 21.920
+      * - 128
+        - 15.18
+        - 0.77
+        - −0.74
+        - −63.45
+        - 21.925
+      * - 120
+        - not read, the settling check failed
+        - not read
+        - −1.08
+        - not read
+        - not read
+
+   At 120 cycles the bench's own check that the offset has settled (at most 1 ps between the means of the last two 12-cycle windows) fails. At 128 cycles the check reads 0.74 ps and the lock run would be 11% shorter, but the settling runs at slow and fast, which take the same count, were not tried at it. The count stays at 144. On commit 6dbfd12 the lock and aligned runs took 2837 CPU-seconds and the lock run alone 2083 s of wall time, so bench loop at tt cannot end within 25 minutes of wall time on a loaded machine by a shorter count.
