@@ -27,17 +27,24 @@ namespace eval dj {
     variable decouple_c 200e-12
     variable decouple_esr 0.5
 
+    # band search and tuning read frequency alone, from 4 to 10 ns as bench
+    # loop's search does; the one feedback edge near 8.5 ns gives the reference
+    # offset
     variable search_step 5e-12
-    variable search_settle 5e-9
-    variable search_stop 15e-9
+    variable search_settle 4e-9
+    variable search_stop 10e-9
     variable tune_step 0.2
     variable tune_tolerance 2e6
 
-    # one ripple period. The whole divider, the reference path and the phase
-    # detector triple the cost of a time step.
-    variable jitter_step 1.25e-12
+    # the window closes a ripple period after the start, past the output
+    # shift's trough near 0.57 of a period and the feedback shift's last
+    # extreme near 0.8, so the figures read as over the whole period. The whole
+    # divider, the reference path and the phase detector triple the cost of a
+    # time step.
+    variable jitter_step 2.5e-12
     variable jitter_settle 10e-9
-    variable jitter_window 100e-9
+    variable jitter_periods 0.9
+    variable jitter_window [expr {$jitter_periods / $ripple_frequency}]
 
     variable searched
     array set searched {}
