@@ -12,11 +12,12 @@ namespace eval ripple {
     variable ripple 0.020
     variable frequency 10e6
 
-    # the first one and a half ripple periods hold the loop's answer to the
-    # ripple's onset and are left out; one and a half periods follow, over which
-    # the straight-line fit cannot shrink a lone tone's peak-to-peak
-    variable onset_periods 1.5
-    variable periods 1.5
+    # the first half ripple period holds most of the loop's answer to the
+    # ripple's onset and is left out. The whole period judged after it opens
+    # and closes near troughs of the output edges' shift, where a straight-line
+    # fit takes up almost none of the tone.
+    variable onset_periods 0.5
+    variable periods 1.0
     variable step 2.5e-12
 }
 
