@@ -12,11 +12,12 @@ namespace eval ripple {
     variable ripple 0.020
     variable frequency 10e6
 
-    # the first half ripple period holds most of the loop's answer to the
-    # ripple's onset and is left out. The whole period judged after it opens
-    # and closes near troughs of the output edges' shift, where a straight-line
-    # fit takes up almost none of the tone.
-    variable onset_periods 0.5
+    # the loop's answer to the ripple's onset is left out for 0.45 of a ripple
+    # period, and one whole period after it is judged. Over a single period the
+    # figure moves by up to 0.2 ps at slow as the span slides by a twentieth of
+    # a period, and this span reads within 0.05 ps of one and a half periods
+    # judged after one and a half at tt and slow.
+    variable onset_periods 0.45
     variable periods 1.0
     variable step 2.5e-12
 }
