@@ -1214,3 +1214,189 @@ Cold start stalled on the pump's slew loss
 
 Logic bench on the ideal pump
    The fit that bench logic reads, ``tests/cases/model_tt.fit``, was written before the model's pump took its charge transfer, switch delays, slew loss and vctrl load, so the model fills those in as an ideal pump and the controller's cases close their loops around the model of before (signoff sim of bench logic on commit 8679b4a: 0 failed checks, 0 unknown outputs after reset). The cases' reader now takes the pump's names with their lengths, and a fit with them was written by ``scripts/model_fit.tcl`` from bench model at tt on commit 2690892 (signoff sim, 779 s of wall time and 832 CPU-seconds beside make loop-whole, with the bandwidth, phase margin, spur, cold start and random jitter of the signoff run of commit 8a9fd1a at tt). On that fit bench logic passed all 532 checks of its 18 cases (signoff sim at tt, 101 s of wall time), but in the whole signoff run of commit 753e1a2 the fault logic_gray_decode was not caught: under the faulty controller the model case held_after_loss stopped on a time step too small at 31.81 us, with vctrl held at 0.08 mV above vss and the pump's dn switch pulsing each cycle, so the bench gave no figure. Plain runs of the saved deck ran through the whole case with the pump's gains set to 1 or with vctrl_load at 0, and with both inside capacitances at 0 they stalled at a fixed time, so the model's numerics at the lower rail are marginal with the measured pump and the cause is not found yet. The same deck ran through with the reference source's edges at 10 ps in place of 1 ps, and with the gear method it stopped the same way at 95.00 us. The older fit stands again: on it the fault fails 455 of 496 checks (signoff sim of the patched copy at tt), and the product passes all 532 (signoff sim at tt, 119 s of wall time). The logic bench therefore still runs its model cases on the ideal pump, and the model's step at the lower rail under the measured pump is open.
+
+Run time of benches dj and ripple
+---------------------------------
+
+The figures below come from signoff sim of each bench at one corner on this machine, before on commit e74c4dd and after on the benches named, all on the design of e74c4dd. Run folders are under the project's run area, named by bench, corner and before or after (for example old-dj-slow and new-dj-slow). The before runs repeat the signoff run of commit 7a0f6db to the last digit at every corner.
+
+Bench dj shortened
+   Bench dj took 1194 to 1634 CPU-seconds a corner. The quiet and rippled jitter runs (110 ns at 1.25 ps, side by side) took about seven eighths of it, and the seven search and tuning runs (15 ns at 5 ps, one after another) the rest.
+
+   The search and tuning runs now end at 10 ns and read frequency from 4 to 10 ns, as bench loop's search does. On the before runs that span reads within 0.14 MHz of the 5 to 15 ns span, against a tuning tolerance of 2 MHz, and the single feedback edge of each run (8.5 ns at tt, 8.9 ns at slow) still gives the reference offset. The tuned vctrl moved by 0.8 mV at tt and 0.7 mV at slow.
+
+   The jitter runs now end at 100 ns, 0.9 of a ripple period after the 10 ns of settling, and run at 2.5 ps (100 steps a cycle). The output edges' shift is largest near 0.57 of a ripple period, and its least value is the one at the start of the window. The last extreme of the feedback shift against the reference lies near 0.8 of a period at tt and fast and near 0.64 at slow. Cut at 100 ns, the before runs give the same dj_pp_ps and fb_pp_ps to the last digit at every corner, so the changes below come from the step and the tuned vctrl.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - Corner
+        - Before (ps)
+        - After (ps)
+        - Quarter of the margin (ps)
+        - Accepted
+      * - dj_pp_ps (supply_jitter)
+        - tt
+        - 1.159
+        - 1.159
+        - 0.460
+        - yes
+      * - dj_pp_ps (supply_jitter)
+        - slow
+        - 0.718
+        - 0.719
+        - 0.571
+        - yes
+      * - dj_pp_ps (supply_jitter)
+        - fast
+        - 0.568
+        - 0.573
+        - 0.608
+        - yes
+      * - fb_pp_ps (feedback_supply_jitter)
+        - tt
+        - 1.048
+        - 1.047
+        - 0.188
+        - yes
+      * - fb_pp_ps (feedback_supply_jitter)
+        - slow
+        - 1.677
+        - 1.653
+        - 0.031
+        - yes
+      * - fb_pp_ps (feedback_supply_jitter)
+        - fast
+        - 1.143
+        - 1.145
+        - 0.164
+        - yes
+
+   The before runs are old-dj-tt, old-dj-slow and old-dj-fast, and the after runs new-dj-tt, new-dj-slow and new-dj-fast (bench of commit f844bdd). fb_pp_ps at slow used 0.024 of its 0.031 ps. Edge by edge the feedback path's own shift agrees within 0.01 ps, and the least relative shift moved from −0.984 to −0.957 ps at 64.3 ns, which is the reference path's shift. The step and the lower vctrl were not run apart.
+
+   At fast the bench still takes 903 CPU-seconds, over the 800 aimed at, because its jitter runs cost about 1.5 times those at tt for the same span. A window of 0.8 of a period reads the same on the before runs at every corner and would save about a tenth more, which is not enough alone, and it was not run.
+
+Bench ripple shortened
+   Bench ripple took 1702 to 1880 CPU-seconds a corner, of which the operating point (band search, tuning and reference path delay) took about 100 s and the two 300 ns whole-loop decks the rest. The operating point is found once in the bench and both decks start from it, and each deck's DC solution takes about 5 s, so nothing more can be reused.
+
+   The decks now leave out 0.45 of a ripple period of onset and judge one period after it, 145 ns in all at the same 2.5 ps step. Over a single judged period a straight-line fit reads a lone tone at 0.92 to 1.14 of its peak-to-peak, depending on its phase, against 1.00 to 1.05 over one and a half periods. The loop's answer is not a lone tone either, so the figure moves as the judged span slides. The before decks, cut to shorter spans, give the table below (dj_pp_ps in ps, one period judged). The onset of 0.45 was chosen because both of its neighbours also hold at slow, the corner with the least margin. The after runs gave exactly the figures that the cut before decks predicted at every corner.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Onset (ripple periods)
+        - tt
+        - slow
+        - fast
+      * - 0.35
+        - 1.658
+        - 2.247
+        - 0.988
+      * - 0.40
+        - 1.701
+        - 2.458
+        - 0.908
+      * - 0.45
+        - 1.621
+        - 2.501
+        - 0.995
+      * - 0.50
+        - 1.572
+        - 2.354
+        - 1.020
+      * - 0.55
+        - 1.680
+        - 2.300
+        - 0.958
+      * - 0.60
+        - 1.693
+        - 2.505
+        - 0.840
+      * - 1.5, with 1.5 judged
+        - 1.578
+        - 2.477
+        - 0.919
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - Corner
+        - Before (ps)
+        - After (ps)
+        - Quarter of the margin (ps)
+        - Accepted
+      * - dj_pp_ps (loop_supply_jitter)
+        - tt
+        - 1.578
+        - 1.621
+        - 0.356
+        - yes
+      * - dj_pp_ps (loop_supply_jitter)
+        - slow
+        - 2.477
+        - 2.501
+        - 0.131
+        - yes
+      * - dj_pp_ps (loop_supply_jitter)
+        - fast
+        - 0.919
+        - 0.995
+        - 0.520
+        - yes
+
+   The before runs are old-ripple-tt, old-ripple-slow and old-ripple-fast, and the after runs new-ripple-tt, new-ripple-slow and new-ripple-fast (bench of commit 7c6efae). The bench's fb_pp_ps, which no row reads, moved from 2.133, 3.867 and 0.934 ps to 2.098, 3.254 and 0.799 ps.
+
+   The bench takes 816 and 823 CPU-seconds at slow and tt and 1084 at fast, over the 1000 aimed at. At fast the first 145 ns of the decks cost about 54% of the 300 ns decks, against 42% at tt, and the cause was not looked into.
+
+Run times before and after
+   Every bench ran its ngspice runs through a queue of two at a time, shared with the other bench of each pair, on 8 cores at a load average of 7 to 9. The wall times therefore hold the time each run waited for its turn, which is given beside them. Bench dj at tt before ran outside the queue.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Bench
+        - Corner
+        - CPU before (s)
+        - CPU after (s)
+        - Wall before, of it queued (s)
+        - Wall after, of it queued (s)
+      * - dj
+        - tt
+        - 1287
+        - 621
+        - 749, 0
+        - 610, 235
+      * - dj
+        - slow
+        - 1194
+        - 565
+        - 2024, 1335
+        - 567, 244
+      * - dj
+        - fast
+        - 1634
+        - 903
+        - 1579, 623
+        - 1247, 343
+      * - ripple
+        - tt
+        - 1807
+        - 823
+        - 988, 12
+        - 488, 44
+      * - ripple
+        - slow
+        - 1702
+        - 816
+        - 1363, 386
+        - 1598, 1146
+      * - ripple
+        - fast
+        - 1880
+        - 1084
+        - 1533, 520
+        - 1086, 481
+
+   The time-outs in the configuration are now 45 minutes for bench dj and 50 for bench ripple.
