@@ -52,7 +52,7 @@ Bench model measures these blocks on transistors through the corner's header and
      - Run
      - How it is taken
    * - locked band
-     - oscillator, bias, buffer and divider, vctrl held at vmid, 14 ns
+     - oscillator, bias, buffer and divider, vctrl held at vmid, 10 ns
      - the successive-approximation search that the loop bench uses
    * - C(b, v)
      - the same run, for the locked band and both neighbours at 0.4 V, vmid − 0.2 V, vmid, vmid + 0.2 V and vdd − 0.4 V, and beyond them at 0 V, 0.2 V, vdd − 0.2 V and vdd
@@ -85,7 +85,7 @@ Bench model measures these blocks on transistors through the corner's header and
      - loop_filter alone, AC from vctrl to the supplies, 1 kHz to 1 GHz
      - C1 + C2 from the admittance at 1 kHz, C2 at 1 GHz, then R and C1 from 1/(Y − jωC2) = R + 1/(jωC1) at the frequency nearest the zero
    * - divider_delay
-     - oscillator run of 24 ns at the lock point, with the divider's inner nodes saved
+     - oscillator run of 14 ns at the lock point, with the divider's inner nodes saved
      - sum of each stage's delay from the latest crossing of its input to its output edge (tank, clk_tank, clk_half, q1 to q4, fb_clk)
    * - vctrl ripple A
      - pfd, charge_pump, loop_filter, vco_bias, coil and vco_varactor, vctrl free, fb at the static offset, 8 cycles
