@@ -328,7 +328,7 @@ Ripple at the die read low over one and a half periods
    Bench ripple noted 18.19 mV of ripple at the die at every corner, against 20.00 mV in bench dj through the same package network, and the note was taken for a sizing error of the ripple source. The error was in the reading. The tone's amplitude was the projection of the die voltage on a sine and a cosine, which holds only over whole periods, and bench ripple judges one and a half. A least-squares fit of a level, a sine and a cosine to the rippled deck of the signoff run of commit e7c2541 at tt gives 19.99 mV at the die, and the projection over the same span gives 18.19 mV. The bench's figures never used the reading. The measurement code now fits by least squares, with tests over one and a half periods at three phases.
 
 Run time of bench dj
-   Bench dj at tt (signoff sim on commit 593fcc8) took 21 min 46 s of wall time and 25 min 53 s of CPU time, and gave the signoff run's 0.935 and 0.986 ps. Its six search runs (15 ns at 5 ps, one after another) took 173 s, and the quiet and rippled jitter runs (110 ns at 1.25 ps, side by side) 1130 s. The jitter runs already cover a single ripple period after 10 ns of settling, at the 200 steps a cycle that jitter needs, so no window can be shortened without losing the peak-to-peak of the ripple. Only a coarser step is left, which would need its own comparison at each corner, because fb_pp_ps at slow (1.552 ps) lies within 0.25 ps of the project's 1.8 ps. The bench is unchanged.
+   Bench dj at tt (signoff sim on commit 593fcc8) took 21 min 46 s of wall time and 25 min 53 s of CPU time, and gave the signoff run's 0.935 and 0.986 ps. Its six search runs (15 ns at 5 ps, one after another) took 173 s, and the quiet and rippled jitter runs (110 ns at 1.25 ps, side by side) 1130 s. The jitter runs already cover a single ripple period after 10 ns of settling, at the 200 steps a cycle that jitter needs, so no window can be shortened without losing the peak-to-peak of the ripple. Only a coarser step is left, which would need its own comparison at each corner, because fb_pp_ps at slow (1.552 ps) lies within 0.25 ps of the project's 1.8 ps. The bench is unchanged. This was wrong: the old runs of commit e74c4dd, cut short after they ran, read the same peak-to-peak down to a window of 0.75 of a ripple period at tt, and the window was later shortened (Run time of benches dj and ripple, below).
 
 Closed loop
 -----------
