@@ -8,7 +8,7 @@ cells := $(patsubst cells/%.sch,%,$(wildcard cells/*.sch))
 netlists := $(patsubst %,build/cells/%.spice,$(cells))
 models := $(patsubst model/%.va,build/model/%.osdi,$(wildcard model/*.va))
 
-.PHONY: all netlists model unit model-unit test loop loop-whole logic paths-mismatch-slow dj-code0 plots clean
+.PHONY: all netlists model unit model-unit test loop loop-whole logic paths-mismatch-slow dj-code0 ripple-split plots clean
 
 all: netlists model
 
@@ -68,6 +68,16 @@ dj-code0: all
 	  DJ_BAND=0 signoff sim $(CONFIG) dj --corner $$corner --out build/dj-code0/$$corner \
 	    2>&1 | tee build/dj-code0/$$corner.log || status=1; \
 	done; exit $$status
+
+# bench ripple at one corner with the vdd pins of the named top-level
+# instances on a quiet source (QUIET=xpump,xbias) or other netlists of their
+# cells (CELL=xpump=path); outside CI
+CORNER ?= tt
+QUIET ?=
+CELL ?=
+OUT ?= build/ripple-split/$(CORNER)
+ripple-split: all
+	RIPPLE_QUIET='$(QUIET)' RIPPLE_CELL='$(CELL)' signoff sim $(CONFIG) ripple --corner $(CORNER) --out $(OUT)
 
 plots: all
 	tclsh scripts/plots.tcl $(RUNS)

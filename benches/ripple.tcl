@@ -20,6 +20,102 @@ namespace eval ripple {
     variable step 2.5e-12
 }
 
+# RIPPLE_QUIET names instances of the top levels (xpump, xbias, xfilter, ...)
+# whose vdd pin moves to a quiet source at the corner's vdd through the
+# package's series resistance, and RIPPLE_CELL gives instance=netlist pairs
+# that swap in another netlist of the instance's cell. Both are for split runs
+# outside CI and leave the bench's own decks alone when unset.
+proc ripple::split_request {} {
+    set quiet {}
+    if {[info exists ::env(RIPPLE_QUIET)]} {
+        set quiet [split [string trim $::env(RIPPLE_QUIET)] " ,"]
+        set quiet [lsearch -all -inline -not -exact $quiet ""]
+    }
+    set cells {}
+    if {[info exists ::env(RIPPLE_CELL)]} {
+        foreach pair [split [string trim $::env(RIPPLE_CELL)] " ,"] {
+            if {$pair eq ""} continue
+            if {![regexp {^(x\w+)=(.+)$} $pair -> instance path]} {
+                bench::fail "RIPPLE_CELL entry '$pair' is not instance=netlist"
+            }
+            if {![file readable $path]} {
+                bench::fail "RIPPLE_CELL netlist $path cannot be read"
+            }
+            lappend cells $instance [file normalize $path]
+        }
+    }
+    return [list $quiet $cells]
+}
+
+# copies of the top levels with the requested instances rewired, and the extra
+# netlists, written into the run folder
+proc ripple::split_levels {quiet cells} {
+    set levels {}
+    set found {}
+    set extra {}
+    foreach level $loop::levels {
+        set source [file join $bench::root $level]
+        set handle [open $source r]
+        set lines [split [read $handle] \n]
+        close $handle
+        set changed 0
+        set output {}
+        foreach line $lines {
+            set fields [regexp -all -inline {\S+} $line]
+            set instance [string tolower [lindex $fields 0]]
+            if {$instance in $quiet || [dict exists $cells $instance]} {
+                if {[lindex $fields end-2] ne "vdd" || [lindex $fields end-1] ne "vss"} {
+                    bench::fail "instance $instance in $level does not end on vdd vss"
+                }
+                if {$instance in $quiet} {
+                    lset fields end-2 vdd_quiet
+                }
+                if {[dict exists $cells $instance]} {
+                    set cell [lindex $fields end]
+                    lset fields end ${cell}_restored
+                    lappend extra [list $cell [dict get $cells $instance]]
+                }
+                set line [join $fields]
+                lappend found $instance
+                set changed 1
+            }
+            lappend output $line
+        }
+        if {$changed} {
+            set copy [file join $bench::work split_[file tail $level]]
+            set handle [open $copy w]
+            puts -nonewline $handle [join $output \n]
+            close $handle
+            lappend levels $copy
+        } else {
+            lappend levels $source
+        }
+    }
+    foreach instance [concat $quiet [dict keys $cells]] {
+        if {$instance ni $found} {
+            bench::fail "no instance $instance in the top levels"
+        }
+    }
+
+    # each swapped cell under its own name, so the signoff netlist's stays
+    foreach entry [lsort -unique $extra] {
+        lassign $entry cell path
+        set handle [open $path r]
+        set text [read $handle]
+        close $handle
+        set pattern "(?in)^\\.subckt\\s+$cell\\s"
+        if {![regsub $pattern $text ".subckt ${cell}_restored " text]} {
+            bench::fail "$path holds no subcircuit $cell"
+        }
+        set copy [file join $bench::work restored_$cell.spice]
+        set handle [open $copy w]
+        puts -nonewline $handle $text
+        close $handle
+        lappend levels $copy
+    }
+    return $levels
+}
+
 proc ripple::deck {name band vctrl fb_edges amplitude} {
     variable frequency
     variable onset_periods
@@ -29,8 +125,22 @@ proc ripple::deck {name band vctrl fb_edges amplitude} {
     set saved "v(xtop.ref_pfd) v(fb_clk) v(clk_p) v(clk_n) v(vdd)"
     set vectors "v(xtop.ref_pfd) v(fb_clk) v(clk_p)-v(clk_n) v(vdd)"
     set supply [bench::supply_network $amplitude $frequency]
-    return [loop::closed_deck "tinmere whole loop, $name supply, band $band" $band $vctrl \
-        [loop::reference_delay $fb_edges 0] $stop $saved $vectors $supply $step]
+
+    lassign [split_request] quiet cells
+    if {[llength $quiet] == 0 && [llength $cells] == 0} {
+        return [loop::closed_deck "tinmere whole loop, $name supply, band $band" $band $vctrl \
+            [loop::reference_delay $fb_edges 0] $stop $saved $vectors $supply $step]
+    }
+
+    append supply ".global vdd_quiet\n"
+    append supply "vquiet quiet_source 0 {vdd}\n"
+    append supply "rquiet quiet_source vdd_quiet [bench::volts $bench::package_r]\n"
+    set kept $loop::levels
+    set loop::levels [split_levels $quiet $cells]
+    set text [loop::closed_deck "tinmere whole loop, $name supply, band $band, quiet [join $quiet ,]" \
+        $band $vctrl [loop::reference_delay $fb_edges 0] $stop $saved $vectors $supply $step]
+    set loop::levels $kept
+    return $text
 }
 
 proc ripple::difference_pp {calm moved start limit what} {
@@ -96,6 +206,17 @@ proc ripple::main {} {
     set runs {}
     foreach {name amplitude} [list quiet 0 rippled [bench::ripple_source $ripple $frequency]] {
         lappend runs $name [deck $name $band $vctrl $fb_edges $amplitude] $stop
+    }
+    lassign [split_request] quiet cells
+    if {[llength $quiet] || [llength $cells]} {
+        bench::note "split run: quiet vdd on [join $quiet {, }], cells swapped [join $cells {, }]"
+    }
+    if {[info exists ::env(RIPPLE_SOLVER)] && $::env(RIPPLE_SOLVER) ne ""} {
+        if {$::env(RIPPLE_SOLVER) ni {klu sparse}} {
+            bench::fail "RIPPLE_SOLVER is '$::env(RIPPLE_SOLVER)', not klu or sparse"
+        }
+        set bench::solver $::env(RIPPLE_SOLVER)
+        bench::note "whole-loop runs on $bench::solver"
     }
     set started [clock seconds]
     lassign [bench::simulate_all $runs 5] quiet rippled
