@@ -1,10 +1,10 @@
 * pfd, charge pump and loop filter: static phase error at both ends of the control range, lock window
 .option klu num_threads=1 method=trap
 .param shift=0 upper=0 ref_delay=0 fb_delay=0 enabled=1 enable_at=12n
-.param step=80p period=8n edge=80p
+.param step=80p period=8n edge=80p ripple=0
 
-* supplies and references
-vdd vdd 0 {vdd}
+* supplies and references; ripple is zero except in the supply runs
+vdd vdd 0 sin({vdd} {ripple} 10meg 0 0 0)
 vss vss 0 0
 rtop vdd vmid 20k
 rbottom vmid 0 20k
@@ -30,14 +30,16 @@ vpreset preset 0 0
 * blocks
 xpfd ref fb up upb dn dnb wide vdd vss pfd
 xpump up upb dn dnb en trim0 trim1 vmid vctrl vdd vss charge_pump
-xfilter vctrl preset vmid vdd vss loop_filter
+xfilter filter_in preset vmid vdd vss loop_filter
+vfilter vctrl filter_in 0
 
 * input stage of the synchroniser flop that reads wide in the logic
 xsyncp sync wide vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.65
 xsyncn sync wide 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.42
 
-* vctrl held at one end of the control range, pump charge measured through the source
-vhold vctrl 0 {0.4 + upper*(vdd-0.8)}
+* vctrl held from vdd, as the filter's capacitors hold it at 10 MHz, at one end
+* of the control range; pump charge measured through the source
+vhold vctrl vdd {0.4 + upper*(vdd-0.8) - vdd}
 
 * the kit's mismatch switch, on in the mismatch samples alone
 .csparam mismatch={MC_MM_SWITCH}
@@ -51,6 +53,8 @@ echo > aligned.dat
 echo > window.dat
 echo > enable.dat
 echo > cycles.dat
+echo > lock.dat
+echo > supply.dat
 
 * charge per reference cycle in the fifth cycle, fb at -1, 0 and +1 steps
 foreach end 0 1
@@ -148,6 +152,44 @@ foreach shift 5 -5
   end
 end
 alterparam enabled = 1
+
+* lock offset at mid-range from the charges at 0 and +1 steps, then 13 cycles
+* after five to settle, quiet and with 20 mV at 10 MHz on the supply, fb at
+* that offset. The filter's own current is added back, so the charge is the
+* detector and pump's alone.
+setplot const
+let lock_charge = vector(2)
+foreach shift 0 1
+  alterparam shift = $shift
+  reset
+  tran 20p 38.5n 0 10p
+  let pump = i(vhold) + i(vfilter)
+  meas tran charge integ pump from=30n to=38n
+  echo $shift $&charge >> lock.dat
+  set measured = "$&charge"
+  setplot const
+  let lock_charge[$shift] = $measured
+end
+let lock_offset = 80e-12 * lock_charge[0] / (lock_charge[0] - lock_charge[1])
+alterparam shift = 0
+alterparam fb_delay = $&lock_offset
+foreach level 0 0.02
+  alterparam ripple = $level
+  reset
+  tran 20p 145.5n 0 10p
+  let pump = i(vhold) + i(vfilter)
+  let cycle = 0
+  while cycle < 13
+    let from = 41e-9 + 8e-9 * cycle
+    let to = from + 8e-9
+    meas tran cycle_charge integ pump from=$&from to=$&to
+    echo $level $&from $&cycle_charge >> supply.dat
+    let cycle = cycle + 1
+  end
+end
+alterparam ripple = 0
+alterparam fb_delay = 0
+alterparam upper = 0
 end
 
 * up and dn currents, settled in a single edge that the other clock never answers
