@@ -71,13 +71,15 @@ dj-code0: all
 
 # bench ripple at one corner with the vdd pins of the named top-level
 # instances on a quiet source (QUIET=xpump,xbias) or other netlists of their
-# cells (CELL=xpump=path); outside CI
+# cells (CELL=xpump=path), SOLVER=sparse where KLU stops; outside CI
 CORNER ?= tt
 QUIET ?=
 CELL ?=
+SOLVER ?=
 OUT ?= build/ripple-split/$(CORNER)
 ripple-split: all
-	RIPPLE_QUIET='$(QUIET)' RIPPLE_CELL='$(CELL)' signoff sim $(CONFIG) ripple --corner $(CORNER) --out $(OUT)
+	RIPPLE_QUIET='$(QUIET)' RIPPLE_CELL='$(CELL)' RIPPLE_SOLVER='$(SOLVER)' \
+	  signoff sim $(CONFIG) ripple --corner $(CORNER) --out $(OUT)
 
 plots: all
 	tclsh scripts/plots.tcl $(RUNS)

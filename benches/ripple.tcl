@@ -116,6 +116,24 @@ proc ripple::split_levels {quiet cells} {
     return $levels
 }
 
+# RIPPLE_SOLVER=sparse is for split decks whose operating point KLU cannot find
+proc ripple::split_setup {} {
+    lassign [split_request] quiet cells
+    if {[llength $quiet]} {
+        bench::note "split run: quiet vdd on [join $quiet {, }]"
+    }
+    foreach {instance path} $cells {
+        bench::note "split run: $instance on $path"
+    }
+    if {[info exists ::env(RIPPLE_SOLVER)] && $::env(RIPPLE_SOLVER) ne ""} {
+        if {$::env(RIPPLE_SOLVER) ni {klu sparse}} {
+            bench::fail "RIPPLE_SOLVER is '$::env(RIPPLE_SOLVER)', not klu or sparse"
+        }
+        set bench::solver $::env(RIPPLE_SOLVER)
+        bench::note "whole-loop runs on $bench::solver"
+    }
+}
+
 proc ripple::deck {name band vctrl fb_edges amplitude} {
     variable frequency
     variable onset_periods
@@ -207,17 +225,7 @@ proc ripple::main {} {
     foreach {name amplitude} [list quiet 0 rippled [bench::ripple_source $ripple $frequency]] {
         lappend runs $name [deck $name $band $vctrl $fb_edges $amplitude] $stop
     }
-    lassign [split_request] quiet cells
-    if {[llength $quiet] || [llength $cells]} {
-        bench::note "split run: quiet vdd on [join $quiet {, }], cells swapped [join $cells {, }]"
-    }
-    if {[info exists ::env(RIPPLE_SOLVER)] && $::env(RIPPLE_SOLVER) ne ""} {
-        if {$::env(RIPPLE_SOLVER) ni {klu sparse}} {
-            bench::fail "RIPPLE_SOLVER is '$::env(RIPPLE_SOLVER)', not klu or sparse"
-        }
-        set bench::solver $::env(RIPPLE_SOLVER)
-        bench::note "whole-loop runs on $bench::solver"
-    }
+    split_setup
     set started [clock seconds]
     lassign [bench::simulate_all $runs 5] quiet rippled
     bench::note "quiet and rippled whole-loop runs took [expr {[clock seconds] - $started}] s side by side"
