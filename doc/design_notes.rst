@@ -1214,3 +1214,103 @@ Cold start stalled on the pump's slew loss
 
 Logic bench on the ideal pump
    The fit that bench logic reads, ``tests/cases/model_tt.fit``, was written before the model's pump took its charge transfer, switch delays, slew loss and vctrl load, so the model fills those in as an ideal pump and the controller's cases close their loops around the model of before (signoff sim of bench logic on commit 8679b4a: 0 failed checks, 0 unknown outputs after reset). The cases' reader now takes the pump's names with their lengths, and a fit with them was written by ``scripts/model_fit.tcl`` from bench model at tt on commit 2690892 (signoff sim, 779 s of wall time and 832 CPU-seconds beside make loop-whole, with the bandwidth, phase margin, spur, cold start and random jitter of the signoff run of commit 8a9fd1a at tt). On that fit bench logic passed all 532 checks of its 18 cases (signoff sim at tt, 101 s of wall time), but in the whole signoff run of commit 753e1a2 the fault logic_gray_decode was not caught: under the faulty controller the model case held_after_loss stopped on a time step too small at 31.81 us, with vctrl held at 0.08 mV above vss and the pump's dn switch pulsing each cycle, so the bench gave no figure. Plain runs of the saved deck ran through the whole case with the pump's gains set to 1 or with vctrl_load at 0, and with both inside capacitances at 0 they stalled at a fixed time, so the model's numerics at the lower rail are marginal with the measured pump and the cause is not found yet. The same deck ran through with the reference source's edges at 10 ps in place of 1 ps, and with the gear method it stopped the same way at 95.00 us. The older fit stands again: on it the fault fails 455 of 496 checks (signoff sim of the patched copy at tt), and the product passes all 532 (signoff sim at tt, 119 s of wall time). The logic bench therefore still runs its model cases on the ideal pump, and the model's step at the lower rail under the measured pump is open.
+
+Pump supply path
+----------------
+
+Supply ripple entered the loop through the pump's own vdd
+   With the pump of the enable repair (dummy node, biases and matching loop running while disabled), bench ripple rose to 1.578, 2.477 and 0.919 ps at tt, slow and fast in the signoff run of commit 7a0f6db. Bench pfdcp now holds the detector and pump on one supply carrying 20 mV at 10 MHz, with vctrl held from vdd and only the clocks quiet, and prints the net charge a reference cycle, rippled less quiet, over the pump current (``pump_supply_ps``). A plain source sets the supply, so the detector and pump see exactly the 20 mV of the row, and the filter's own current is added back, so the charge is the pump's alone. On that bench the pump of the repair gave 1.175, 1.449 and 0.767 ps against a limit of 0.7 ps, while the pump of commit 6014fc1 gave 0.516 ps at tt.
+
+   Plain runs of the bench's supply runs, with the vdd terminal of one group of the pump's devices at a time on a quiet source, located three terms at tt. The gate of the replica's on switch sat on bare vdd, so the ripple moved the replica node, and the matching loop passed it to vbp and the up current (0.75 ps with it, 0.24 ps with that gate quiet). The dummy capacitor returned to vss, so the buffer had to drive the dummy node after vctrl as vctrl rode the supply, which added a term in quadrature. The nmos halves of the enable pass gates took their gate from the quiet en pin while the pmos halves and the passed levels moved with vdd, so the switch edges moved in time with the ripple (0.42 ps with it, 0.25 ps with a local enable). Note that the pump tracks vdd by design through its switch drives and its up source. With the whole vdd pin of the pump quiet the bench read 1.09 ps, and with the detector quiet 6.4 ps, so the figure is a balance and no single pin can be quieted.
+
+   The replica switch's gate now sits on vdd through 200 kohm of res_high_po and 5 pF of MIM to vss, the dummy capacitor returns to vdd, and the nmos pass gates and the pmos holds take en again from an inverter on the pump's own vdd. The pump current, the static phase error and the enable time are unchanged.
+
+   .. list-table:: Bench pfdcp, signoff sim at each corner with ``--samples 0``
+      :header-rows: 1
+
+      * - Figure
+        - Commit
+        - tt
+        - slow
+        - fast
+      * - pump_supply_ps, before
+        - 69a7774 with the pump of d407315
+        - 1.175
+        - 1.449
+        - 0.767
+      * - pump_supply_ps, replica gate and dummy capacitor
+        - b570b20
+        - 0.362
+        - 0.127
+        - 0.212
+      * - pump_supply_ps, with the local enable
+        - bd65092
+        - 0.210
+        - 0.164
+        - 0.217
+      * - spe_ps, with the local enable
+        - bd65092
+        - 39.47
+        - 52.57
+        - 33.68
+      * - enable_ns, with the local enable
+        - bd65092
+        - 4.943
+        - 4.943
+        - 4.943
+
+   The step of the supply runs is held at 10 ps. With a free step the same deck at slow read 1.18 ps in one run and 1.52 ps in a plain rerun, and at 10 ps and 5 ps it read 1.706 and 1.697 ps.
+
+   Bench ripple was run as built and with the pump's vdd pin on a quiet source (``make ripple-split CORNER=... QUIET=xpump``, which leaves the bench's own decks unchanged when QUIET and CELL are empty). The quiet-pump run at tt gave 0.362 ps both before and after the first change, so it was not repeated after the second.
+
+   .. list-table:: Bench ripple, dj_pp_ps (ps)
+      :header-rows: 1
+
+      * - Corner
+        - Pump
+        - As built
+        - Pump quiet
+        - Difference
+        - Runs
+      * - tt
+        - before
+        - 1.578
+        - 0.362
+        - 1.216
+        - signoff run of 7a0f6db; make ripple-split on d407315
+      * - slow
+        - before
+        - 2.477
+        - 2.181
+        - 0.296
+        - signoff run of 7a0f6db; make ripple-split on d407315
+      * - fast
+        - before
+        - 0.919
+        - 1.081
+        - −0.162
+        - signoff run of 7a0f6db; Design review, Review of the repairs
+      * - tt
+        - replica gate and dummy capacitor
+        - 1.201
+        - 0.362
+        - 0.839
+        - make ripple-split on b570b20 and cfda4a2
+      * - slow
+        - replica gate and dummy capacitor
+        - 2.054
+        - not run
+        -
+        - make ripple-split on cfda4a2
+      * - tt
+        - with the local enable
+        - 1.130
+        - not rerun
+        - 0.768
+        - make ripple-split on bd65092
+
+   Each run took 1590 to 1970 CPU-seconds in 950 to 1120 s of wall time.
+
+   Two targets are still open at tt. The whole loop puts 0.77 ps on the pump's vdd pin against 0.5 ps allowed, while the bench predicts 0.21 ps at the detector, about 0.12 ps at the output through the closed-loop transfer of 0.583. The bench and the loop therefore disagree on this path by a factor of about six, and the cause is not found. Quieting the whole pump raises the bench figure but lowers the loop's, so the loop carries a term of the pump's supply that the bench does not hold. The aim of 1.5 ps at slow is also not reached (2.054 ps).
+
+   The location runs at slow with the pump and bias cells of commit 6014fc1 put back one at a time (``make ripple-split CORNER=slow CELL=xpump=...`` and ``CELL=xbias=...``) were not run. The pump of commit 6014fc1 reads 0.516 ps on bench pfdcp at tt, a plain ngspice run of the deck with that netlist, whose enable runs fail because that pump has no dummy node.
