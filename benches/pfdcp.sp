@@ -3,7 +3,7 @@
 .param shift=0 upper=0 ref_delay=0 fb_delay=0 enabled=1 enable_at=12n
 .param step=80p period=8n edge=80p ripple=0
 
-* supplies and references; ripple is zero except in the supply runs
+* supplies and references, with ripple only in the supply runs
 vdd vdd 0 sin({vdd} {ripple} 10meg 0 0 0)
 vss vss 0 0
 rtop vdd vmid 20k
@@ -37,8 +37,8 @@ vfilter vctrl filter_in 0
 xsyncp sync wide vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.65
 xsyncn sync wide 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.42
 
-* vctrl held from vdd, as the filter's capacitors hold it at 10 MHz, at one end
-* of the control range; pump charge measured through the source
+* vctrl held from vdd at one end of the control range, as the filter's
+* capacitors hold it at 10 MHz, pump charge measured through the source
 vhold vctrl vdd {0.4 + upper*(vdd-0.8) - vdd}
 
 * the kit's mismatch switch, on in the mismatch samples alone
