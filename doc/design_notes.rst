@@ -1308,9 +1308,17 @@ Supply ripple entered the loop through the pump's own vdd
         - not rerun
         - 0.768
         - make ripple-split on bd65092
+      * - fast
+        - with the local enable
+        - 1.321
+        - not rerun
+        - 0.240 against the quiet run before
+        - make ripple-split on bd65092
 
    Each run took 1590 to 1970 CPU-seconds in 950 to 1120 s of wall time.
 
-   Two targets are still open at tt. The whole loop puts 0.77 ps on the pump's vdd pin against 0.5 ps allowed, while the bench predicts 0.21 ps at the detector, about 0.12 ps at the output through the closed-loop transfer of 0.583. The bench and the loop therefore disagree on this path by a factor of about six, and the cause is not found. Quieting the whole pump raises the bench figure but lowers the loop's, so the loop carries a term of the pump's supply that the bench does not hold. The aim of 1.5 ps at slow is also not reached (2.054 ps).
+   At fast the as-built figure rose from 0.919 to 1.321 ps, although the pump's own figure on bench pfdcp fell from 0.767 to 0.217 ps. At fast the pump's terms had partly cancelled another part of the loop, so the whole loop moved away from a balance. The figure stays within the 1.77 ps that path mismatch allows there, but the aim of 1.5 ps holds with 0.18 ps to spare.
+
+   Two targets are still open. At tt the whole loop puts 0.77 ps on the pump's vdd pin against 0.5 ps allowed, while the bench predicts 0.21 ps at the detector, about 0.12 ps at the output through the closed-loop transfer of 0.583. The bench and the loop therefore disagree on this path by a factor of about six, and the cause is not found. Quieting the whole pump raises the bench figure but lowers the loop's, so the loop carries a term of the pump's supply that the bench does not hold. The aim of 1.5 ps at slow is also not reached (2.054 ps).
 
    The location runs at slow with the pump and bias cells of commit 6014fc1 put back one at a time (``make ripple-split CORNER=slow CELL=xpump=...`` and ``CELL=xbias=...``) were not run. The pump of commit 6014fc1 reads 0.516 ps on bench pfdcp at tt, a plain ngspice run of the deck with that netlist, whose enable runs fail because that pump has no dummy node.
