@@ -116,24 +116,24 @@ C {devices/lab_pin.sym} 820 870 0 0 {name=l81 lab=vdd}
 C {devices/lab_pin.sym} 780 900 0 0 {name=l82 lab=data}
 C {devices/lab_pin.sym} 820 930 0 0 {name=l83 lab=l_p}
 C {devices/lab_pin.sym} 820 900 0 0 {name=l84 lab=vdd}
-T {clocked inverter, lvt pull-down so the enable settles early at slow} 850 840 0 0 0.2 0.2 {}
+T {clocked inverter} 850 840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 900 0 0 {name=Mpl2 L=0.15 W=3 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 870 0 0 {name=l85 lab=l_p}
 C {devices/lab_pin.sym} 1180 900 0 0 {name=l86 lab=k8}
 C {devices/lab_pin.sym} 1220 930 0 0 {name=l87 lab=latched}
 C {devices/lab_pin.sym} 1220 900 0 0 {name=l88 lab=vdd}
 T {clocked two stages ahead of the gate, so the enable settles before it opens} 1250 840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 900 0 0 {name=Mnl2 L=0.15 W=2 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 900 0 0 {name=Mnl2 L=0.15 W=2 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 870 0 0 {name=l89 lab=latched}
 C {devices/lab_pin.sym} 1580 900 0 0 {name=l90 lab=k7}
 C {devices/lab_pin.sym} 1620 930 0 0 {name=l91 lab=l_n}
 C {devices/lab_pin.sym} 1620 900 0 0 {name=l92 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2000 900 0 0 {name=Mnl1 L=0.15 W=2 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 900 0 0 {name=Mnl1 L=0.15 W=2 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2020 870 0 0 {name=l93 lab=l_n}
 C {devices/lab_pin.sym} 1980 900 0 0 {name=l94 lab=data}
 C {devices/lab_pin.sym} 2020 930 0 0 {name=l95 lab=vss}
 C {devices/lab_pin.sym} 2020 900 0 0 {name=l96 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1200 0 0 {name=Mne L=0.15 W=2 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1200 0 0 {name=Mne L=0.15 W=2 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 1170 0 0 {name=l97 lab=enable}
 C {devices/lab_pin.sym} -20 1200 0 0 {name=l98 lab=latched}
 C {devices/lab_pin.sym} 20 1230 0 0 {name=l99 lab=vss}
@@ -143,13 +143,13 @@ C {devices/lab_pin.sym} 420 1170 0 0 {name=l101 lab=vdd}
 C {devices/lab_pin.sym} 380 1200 0 0 {name=l102 lab=latched}
 C {devices/lab_pin.sym} 420 1230 0 0 {name=l103 lab=enable}
 C {devices/lab_pin.sym} 420 1200 0 0 {name=l104 lab=vdd}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 1200 0 0 {name=Mng1 L=0.15 W=4 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 800 1200 0 0 {name=Mng1 L=0.15 W=2 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 1170 0 0 {name=l105 lab=set_n}
 C {devices/lab_pin.sym} 780 1200 0 0 {name=l106 lab=clock_late}
 C {devices/lab_pin.sym} 820 1230 0 0 {name=l107 lab=g_mid}
 C {devices/lab_pin.sym} 820 1200 0 0 {name=l108 lab=vss}
 T {clock input on top of the stack for the fast edge} 850 1140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 1200 0 0 {name=Mng2 L=0.15 W=4 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 1200 0 0 {name=Mng2 L=0.15 W=2 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 1170 0 0 {name=l109 lab=g_mid}
 C {devices/lab_pin.sym} 1180 1200 0 0 {name=l110 lab=enable}
 C {devices/lab_pin.sym} 1220 1230 0 0 {name=l111 lab=vss}
@@ -180,7 +180,7 @@ C {devices/lab_pin.sym} 820 1470 0 0 {name=l129 lab=vdd}
 C {devices/lab_pin.sym} 780 1500 0 0 {name=l130 lab=set_n}
 C {devices/lab_pin.sym} 820 1530 0 0 {name=l131 lab=q}
 C {devices/lab_pin.sym} 820 1500 0 0 {name=l132 lab=vdd}
-T {carries the timed edge. The set side, predriver and driver are lvt, whose delay moves about half as much with vdd} 850 1440 0 0 0.2 0.2 {}
+T {carries the timed edge. lvt from here to the output, whose delay moves less with vdd. The gate and the enable latch stay regular, because speeding them up moved the feedback edge alone} 850 1440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 1500 0 0 {name=Mps2 L=0.15 W=0.65 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 1470 0 0 {name=l133 lab=vdd}
 C {devices/lab_pin.sym} 1180 1500 0 0 {name=l134 lab=qb}
