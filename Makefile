@@ -45,7 +45,7 @@ test: all unit
 loop: all
 	signoff sim $(CONFIG) loop --corner tt
 
-# a long run outside CI, two samples at a time
+# the slow corner's 20 samples of path_match_mismatch alone, two at a time
 paths-mismatch-slow: all
 	signoff sim $(CONFIG) paths --corner slow --samples 20 -j 2 --out build/signoff/paths-mismatch-slow
 

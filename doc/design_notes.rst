@@ -1214,3 +1214,54 @@ Cold start stalled on the pump's slew loss
 
 Logic bench on the ideal pump
    The fit that bench logic reads, ``tests/cases/model_tt.fit``, was written before the model's pump took its charge transfer, switch delays, slew loss and vctrl load, so the model fills those in as an ideal pump and the controller's cases close their loops around the model of before (signoff sim of bench logic on commit 8679b4a: 0 failed checks, 0 unknown outputs after reset). The cases' reader now takes the pump's names with their lengths, and a fit with them was written by ``scripts/model_fit.tcl`` from bench model at tt on commit 2690892 (signoff sim, 779 s of wall time and 832 CPU-seconds beside make loop-whole, with the bandwidth, phase margin, spur, cold start and random jitter of the signoff run of commit 8a9fd1a at tt). On that fit bench logic passed all 532 checks of its 18 cases (signoff sim at tt, 101 s of wall time), but in the whole signoff run of commit 753e1a2 the fault logic_gray_decode was not caught: under the faulty controller the model case held_after_loss stopped on a time step too small at 31.81 us, with vctrl held at 0.08 mV above vss and the pump's dn switch pulsing each cycle, so the bench gave no figure. Plain runs of the saved deck ran through the whole case with the pump's gains set to 1 or with vctrl_load at 0, and with both inside capacitances at 0 they stalled at a fixed time, so the model's numerics at the lower rail are marginal with the measured pump and the cause is not found yet. The same deck ran through with the reference source's edges at 10 ps in place of 1 ps, and with the gear method it stopped the same way at 95.00 us. The older fit stands again: on it the fault fails 455 of 496 checks (signoff sim of the patched copy at tt), and the product passes all 532 (signoff sim at tt, 119 s of wall time). The logic bench therefore still runs its model cases on the ideal pump, and the model's step at the lower rail under the measured pump is open.
+
+Paths against the supply
+------------------------
+
+What sets each path's change
+   Each path's change with vdd is the sum of its stages' changes, and the match is what is left of two sums of about 0.5 ps/mV. Bench paths' own deck, run in plain ngspice with the inner nodes written, gives the change at each stage's output (rising edges, on the cells of commit e74c4dd). The tank-rate delay line, the gate and the enable latch carry the tank clock in the feedback path and one edge a reference period in the reference path. The stages after the gate carry one edge a reference period in both.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Stages (ps/mV)
+        - feedback, tt
+        - reference, tt
+        - feedback, slow
+        - reference, slow
+      * - div_input or ref_input
+        - -0.095
+        - -0.067
+        - -0.092
+        - -0.083
+      * - ten-stage clock delay
+        - -0.238
+        - -0.246
+        - -0.285
+        - -0.326
+      * - gate and set side
+        - -0.059
+        - -0.056
+        - -0.093
+        - -0.075
+      * - predriver and driver
+        - -0.101
+        - -0.100
+        - -0.122
+        - -0.129
+      * - whole path
+        - -0.493
+        - -0.469
+        - -0.592
+        - -0.613
+
+   The clock delay is the largest term at every corner. At slow it moves 0.041 ps/mV less with the tank clock than with single edges, because its nodes do not settle within a tank half period there, and the gate and set side move 0.018 ps/mV more in the feedback path, so the match at slow is a balance of those two terms. The stages after the gate took about 120 ps at tt to drive about 25 fF (the phase detector's input and its route), because the predriver was 1/2 um.
+
+Delay line on lvt devices
+   Regular devices change their delay by about 0.85%/10 mV at tt, and lvt devices (pfet_01v8_lvt at its least length of 0.35 um) by about 0.47%, in a ten-stage chain on a 4 GHz clock (plain ngspice at each corner). A delay line of lvt stages with the same total delay was tried, so that the data keeps its place against the latch. Two faults ended it. With 2/4 um lvt stages, rising edges were slower than falling ones, so the enable latch's tap stayed high for 105 of the 250 ps at slow. The latch then pulled latched only down to 1.0 V, the enable rose a period late in the gate's open phase, and fb_clk followed it (-0.90 ps/mV at slow). With 2/6 um lvt stages and the last two stages regular, the timing held, but the lvt stages settled even less at the tank rate. The feedback path then read -0.420 ps/mV and the reference path -0.491 at slow, so the match moved to +0.071 ps/mV. The delay line is unchanged.
+
+Faster gate moved the feedback edge alone
+   With the gate, the enable latch's pull-down, the set pull-up, the predriver and the driver all on lvt devices, each path moved about 0.067 ps/mV less at tt in bench paths (-0.426 and -0.402 ps/mV, commit 17eec94), and the match held at every corner there. Bench dj at slow, however, gave fb_pp_ps 1.887 ps against the 1.677 ps of the cells before (signoff sim on commit 17eec94, feedback path alone 20.04 ps and reference path 21.77 ps peak-to-peak). Bench dj's tank swings 0.31 V a side at slow, and bench paths' deck at that drive reproduced the rise in plain ngspice (+0.047 against +0.042 ps/mV). The enable latch's lvt pull-down alone gave the same +0.047, so the feedback edge still depends on when the enable rose, although the enable settles about 100 ps before the gate. The gate and the enable latch are back on their regular devices.
+
+Stages after the gate on lvt devices
+   The set pull-up (pfet_01v8_lvt, 4 um), the predriver (2 and 3 um) and the driver (3 and 8 um) are lvt now, sized up from 2, 1/2 and 2/4 um. These stages carry one edge a reference period in both paths, so the change is common to both paths. At the 0.31 V drive of bench dj at slow the deck reads -0.529 and -0.572 ps/mV against -0.571 and -0.613 before, and the match stays at +0.043 against +0.042.
