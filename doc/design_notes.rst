@@ -1265,3 +1265,67 @@ Faster gate moved the feedback edge alone
 
 Stages after the gate on lvt devices
    The set pull-up (pfet_01v8_lvt, 4 um), the predriver (2 and 3 um) and the driver (3 and 8 um) are lvt now, sized up from 2, 1/2 and 2/4 um. These stages carry one edge a reference period in both paths, so the change is common to both paths. At the 0.31 V drive of bench dj at slow the deck reads -0.529 and -0.572 ps/mV against -0.571 and -0.613 before, and the match stays at +0.043 against +0.042.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Bench paths (ps/mV)
+        - tt before
+        - tt now
+        - slow before
+        - slow now
+        - fast before
+        - fast now
+      * - feedback path
+        - -0.4928
+        - -0.4412
+        - -0.5926
+        - -0.5472
+        - -0.3578
+        - -0.3124
+      * - reference path
+        - -0.4692
+        - -0.4176
+        - -0.6136
+        - -0.5716
+        - -0.3295
+        - -0.2847
+      * - feedback less reference
+        - -0.0237
+        - -0.0236
+        - +0.0210
+        - +0.0244
+        - -0.0282
+        - -0.0276
+      * - 20 samples, mean
+        - -0.0232
+        - -0.0226
+        - +0.0236
+        - +0.0267
+        -
+        -
+      * - 20 samples, sigma
+        - 0.0068
+        - 0.0040
+        - 0.0140
+        - 0.0100
+        -
+        -
+      * - feedback path, sigma
+        - 0.0053
+        - 0.0040
+        - 0.0123
+        - 0.0106
+        -
+        -
+      * - reference path, sigma
+        - 0.0032
+        - 0.0032
+        - 0.0046
+        - 0.0046
+        -
+        -
+
+   The figures before are those of commit c27a216 (see Path match left to cancellation). The figures now are from ``signoff sim signoff/tinmere.toml paths --samples 20 -j 2`` on commit 977394a (nominal runs at every corner, 20 samples at tt and at slow, run folder ``final_paths``), which took 3269 s of run time for its 43 runs. At tt the mean less three sigma is -0.0346 ps/mV, so row path_match_mismatch holds with 0.0104 ps/mV to spare. At slow the mean plus three sigma is +0.0568 ps/mV against +0.045, and one sample (+0.0540) lies outside the limit by itself, so the row still misses at slow. Bench dj at slow on the same cells gives fb_pp_ps 1.674 ps and dj_pp_ps 0.727 ps (signoff sim, band 3, feedback path alone 21.17 ps and reference path 22.73 ps peak-to-peak).
+
+   Each path now moves 0.04 to 0.05 ps/mV less, but the spread at slow sits where it was, in the parts that the feedback path has alone. Those are div_input and the tank-rate behaviour of the clock delay, whose nodes do not settle within a tank half period at slow. Neither was changed. A delay that keeps its place against the resynced data with fewer gate delays, or a retiming that needs no delay, is the next step, together with a look at how div_input's cross-coupled halves spread.
