@@ -1219,7 +1219,7 @@ Paths against the supply
 ------------------------
 
 What sets each path's change
-   Each path's change with vdd is the sum of its stages' changes, and the match is what is left of two sums of about 0.5 ps/mV. Bench paths' own deck, run in plain ngspice with the inner nodes written, gives the change at each stage's output (rising edges, on the cells of commit e74c4dd). The tank-rate delay line, the gate and the enable latch carry the tank clock in the feedback path and one edge a reference period in the reference path. The stages after the gate carry one edge a reference period in both.
+   Each path's change with vdd is the sum of its stages' changes, and the match is what is left of two sums of about 0.5 ps/mV. Bench paths' own deck, run in plain ngspice with the inner nodes written, gives the change at each stage's output (rising edges, on the cells of commit e74c4dd). The clock delay, the gate and the enable latch carry the tank clock in the feedback path and one edge a reference period in the reference path. The stages after the gate carry one edge a reference period in both.
 
    .. list-table::
       :header-rows: 1
@@ -1258,7 +1258,7 @@ What sets each path's change
    The clock delay is the largest term at every corner. At slow it moves 0.041 ps/mV less with the tank clock than with single edges, because its nodes do not settle within a tank half period there, and the gate and set side move 0.018 ps/mV more in the feedback path, so the match at slow is a balance of those two terms. The stages after the gate took about 120 ps at tt to drive about 25 fF (the phase detector's input and its route), because the predriver was 1/2 um.
 
 Delay line on lvt devices
-   Regular devices change their delay by about 0.85%/10 mV at tt, and lvt devices (pfet_01v8_lvt at its least length of 0.35 um) by about 0.47%, in a ten-stage chain on a 4 GHz clock (plain ngspice at each corner). A delay line of lvt stages with the same total delay was tried, so that the data keeps its place against the latch. Two faults ended it. With 2/4 um lvt stages, rising edges were slower than falling ones, so the enable latch's tap stayed high for 105 of the 250 ps at slow. The latch then pulled latched only down to 1.0 V, the enable rose a period late in the gate's open phase, and fb_clk followed it (-0.90 ps/mV at slow). With 2/6 um lvt stages and the last two stages regular, the timing held, but the lvt stages settled even less at the tank rate. The feedback path then read -0.420 ps/mV and the reference path -0.491 at slow, so the match moved to +0.071 ps/mV. The delay line is unchanged.
+   Regular devices change their delay by about 0.85%/10 mV at tt, and lvt devices (pfet_01v8_lvt at its least length of 0.35 um) by about 0.47%, in a ten-stage chain on a 4 GHz clock (plain ngspice at each corner). A delay line of lvt stages with the same total delay was tried, so that the data keeps its place against the latch. Two faults ended it. With 2/4 um lvt stages, rising edges were slower than falling ones, so the enable latch's tap stayed high for 105 of the 250 ps at slow. The latch then pulled latched only down to 1.0 V, the enable rose in the gate's open phase, and fb_clk followed it (-0.90 ps/mV at slow). With 2/6 um lvt stages and the last two stages regular, the timing held, but the lvt stages settled even less at the tank rate. The feedback path then read -0.420 ps/mV and the reference path -0.491 at slow, so the match moved to +0.071 ps/mV. The delay line is unchanged.
 
 Faster gate moved the feedback edge alone
    With the gate, the enable latch's pull-down, the set pull-up, the predriver and the driver all on lvt devices, each path moved about 0.067 ps/mV less at tt in bench paths (-0.426 and -0.402 ps/mV, commit 17eec94), and the match held at every corner there. Bench dj at slow, however, gave fb_pp_ps 1.887 ps against the 1.677 ps of the cells before (signoff sim on commit 17eec94, feedback path alone 20.04 ps and reference path 21.77 ps peak-to-peak). Bench dj's tank swings 0.31 V a side at slow, and bench paths' deck at that drive reproduced the rise in plain ngspice (+0.047 against +0.042 ps/mV). The enable latch's lvt pull-down alone gave the same +0.047, so the feedback edge still depends on when the enable rose, although the enable settles about 100 ps before the gate. The gate and the enable latch are back on their regular devices.
@@ -1328,4 +1328,4 @@ Stages after the gate on lvt devices
 
    The figures before are those of commit c27a216 (see Path match left to cancellation). The figures now are from ``signoff sim signoff/tinmere.toml paths --samples 20 -j 2`` on commit 977394a (nominal runs at every corner, 20 samples at tt and at slow, run folder ``final_paths``), which took 3269 s of run time for its 43 runs. At tt the mean less three sigma is -0.0346 ps/mV, so row path_match_mismatch holds with 0.0104 ps/mV to spare. At slow the mean plus three sigma is +0.0568 ps/mV against +0.045, and one sample (+0.0540) lies outside the limit by itself, so the row still misses at slow. Bench dj at slow on the same cells gives fb_pp_ps 1.674 ps and dj_pp_ps 0.727 ps (signoff sim, band 3, feedback path alone 21.17 ps and reference path 22.73 ps peak-to-peak).
 
-   Each path now moves 0.04 to 0.05 ps/mV less, but the spread at slow sits where it was, in the parts that the feedback path has alone. Those are div_input and the tank-rate behaviour of the clock delay, whose nodes do not settle within a tank half period at slow. Neither was changed. A delay that keeps its place against the resynced data with fewer gate delays, or a retiming that needs no delay, is the next step, together with a look at how div_input's cross-coupled halves spread.
+   Each path now moves 0.04 to 0.05 ps/mV less, but the spread of the difference at slow fell only from 0.0140 to 0.0100 ps/mV, and most of it lies in the parts that the feedback path has alone. Those are div_input and the tank-rate behaviour of the clock delay, whose nodes do not settle within a tank half period at slow. Neither was changed. A delay that keeps its place against the resynced data with fewer gate delays, or a retiming that needs no delay, is the next step, together with a look at how div_input's cross-coupled halves spread.
