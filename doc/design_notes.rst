@@ -2034,3 +2034,118 @@ Supply ripple entered the loop through the pump's own vdd
    Two targets are still open. At tt the whole loop puts 0.77 ps on the pump's vdd pin against 0.5 ps allowed, while the bench predicts 0.21 ps at the detector, about 0.12 ps at the output through the closed-loop transfer of 0.583. The bench and the loop therefore disagree on this path by a factor of about six, and the cause is not found. Quieting the whole pump raises the bench figure but lowers the loop's, so the loop carries a term of the pump's supply that the bench does not hold. The aim of 1.5 ps at slow is also not reached (2.054 ps).
 
    The location runs at slow with the pump and bias cells of commit 6014fc1 put back one at a time (``make ripple-split CORNER=slow CELL=xpump=...`` and ``CELL=xbias=...``) were not run. The pump of commit 6014fc1 reads 0.516 ps on bench pfdcp at tt, a plain ngspice run of the deck with that netlist, whose enable runs fail because that pump has no dummy node.
+
+Paths against the supply
+------------------------
+
+What sets each path's change
+   Each path's change with vdd is the sum of its stages' changes, and the match is what is left of two sums of about 0.5 ps/mV. Bench paths' own deck, run in plain ngspice with the inner nodes written, gives the change at each stage's output (rising edges, on the cells of commit e74c4dd). The clock delay, the gate and the enable latch carry the tank clock in the feedback path and one edge a reference period in the reference path. The stages after the gate carry one edge a reference period in both.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Stages (ps/mV)
+        - feedback, tt
+        - reference, tt
+        - feedback, slow
+        - reference, slow
+      * - div_input or ref_input
+        - -0.095
+        - -0.067
+        - -0.092
+        - -0.083
+      * - ten-stage clock delay
+        - -0.238
+        - -0.246
+        - -0.285
+        - -0.326
+      * - gate and set side
+        - -0.059
+        - -0.056
+        - -0.093
+        - -0.075
+      * - predriver and driver
+        - -0.101
+        - -0.100
+        - -0.122
+        - -0.129
+      * - whole path
+        - -0.493
+        - -0.469
+        - -0.592
+        - -0.613
+
+   The clock delay is the largest term at every corner. At slow it moves 0.041 ps/mV less with the tank clock than with single edges, because its nodes do not settle within a tank half period there, and the gate and set side move 0.018 ps/mV more in the feedback path, so the match at slow is a balance of those two terms. The stages after the gate took about 120 ps at tt to drive about 25 fF (the phase detector's input and its route), because the predriver was 1/2 um.
+
+Delay line on lvt devices
+   Regular devices change their delay by about 0.85%/10 mV at tt, and lvt devices (pfet_01v8_lvt at its least length of 0.35 um) by about 0.47%, in a ten-stage chain on a 4 GHz clock (plain ngspice at each corner). A delay line of lvt stages with the same total delay was tried, so that the data keeps its place against the latch. Two faults ended it. With 2/4 um lvt stages, rising edges were slower than falling ones, so the enable latch's tap stayed high for 105 of the 250 ps at slow. The latch then pulled latched only down to 1.0 V, the enable rose in the gate's open phase, and fb_clk followed it (-0.90 ps/mV at slow). With 2/6 um lvt stages and the last two stages regular, the timing held, but the lvt stages settled even less at the tank rate. The feedback path then read -0.420 ps/mV and the reference path -0.491 at slow, so the match moved to +0.071 ps/mV. The delay line is unchanged.
+
+Faster gate moved the feedback edge alone
+   With the gate, the enable latch's pull-down, the set pull-up, the predriver and the driver all on lvt devices, each path moved about 0.067 ps/mV less at tt in bench paths (-0.426 and -0.402 ps/mV, commit 17eec94), and the match held at every corner there. Bench dj at slow, however, gave fb_pp_ps 1.887 ps against the 1.677 ps of the cells before (signoff sim on commit 17eec94, feedback path alone 20.04 ps and reference path 21.77 ps peak-to-peak). Bench dj's tank swings 0.31 V a side at slow, and bench paths' deck at that drive reproduced the rise in plain ngspice (+0.047 against +0.042 ps/mV). The enable latch's lvt pull-down alone gave the same +0.047, so the feedback edge still depends on when the enable rose, although the enable settles about 100 ps before the gate. The gate and the enable latch are back on their regular devices.
+
+Stages after the gate on lvt devices
+   The set pull-up (pfet_01v8_lvt, 4 um), the predriver (2 and 3 um) and the driver (3 and 8 um) are lvt now, sized up from 2, 1/2 and 2/4 um. These stages carry one edge a reference period in both paths, so the change is common to both paths. At the 0.31 V drive of bench dj at slow the deck reads -0.529 and -0.572 ps/mV against -0.571 and -0.613 before, and the match stays at +0.043 against +0.042.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Bench paths (ps/mV)
+        - tt before
+        - tt now
+        - slow before
+        - slow now
+        - fast before
+        - fast now
+      * - feedback path
+        - -0.4928
+        - -0.4412
+        - -0.5926
+        - -0.5472
+        - -0.3578
+        - -0.3124
+      * - reference path
+        - -0.4692
+        - -0.4176
+        - -0.6136
+        - -0.5716
+        - -0.3295
+        - -0.2847
+      * - feedback less reference
+        - -0.0237
+        - -0.0236
+        - +0.0210
+        - +0.0244
+        - -0.0282
+        - -0.0276
+      * - 20 samples, mean
+        - -0.0232
+        - -0.0226
+        - +0.0236
+        - +0.0267
+        -
+        -
+      * - 20 samples, sigma
+        - 0.0068
+        - 0.0040
+        - 0.0140
+        - 0.0100
+        -
+        -
+      * - feedback path, sigma
+        - 0.0053
+        - 0.0040
+        - 0.0123
+        - 0.0106
+        -
+        -
+      * - reference path, sigma
+        - 0.0032
+        - 0.0032
+        - 0.0046
+        - 0.0046
+        -
+        -
+
+   The figures before are those of commit c27a216 (see Path match left to cancellation). The figures now are from ``signoff sim signoff/tinmere.toml paths --samples 20 -j 2`` on commit 977394a (nominal runs at every corner, 20 samples at tt and at slow, run folder ``final_paths``), which took 3269 s of run time for its 43 runs. At tt the mean less three sigma is -0.0346 ps/mV, so row path_match_mismatch holds with 0.0104 ps/mV to spare. At slow the mean plus three sigma is +0.0568 ps/mV against +0.045, and one sample (+0.0540) lies outside the limit by itself, so the row still misses at slow. Bench dj at slow on the same cells gives fb_pp_ps 1.674 ps and dj_pp_ps 0.727 ps (signoff sim, band 3, feedback path alone 21.17 ps and reference path 22.73 ps peak-to-peak).
+
+   Each path now moves 0.04 to 0.05 ps/mV less, but the spread of the difference at slow fell only from 0.0140 to 0.0100 ps/mV, and most of it lies in the parts that the feedback path has alone. Those are div_input and the tank-rate behaviour of the clock delay, whose nodes do not settle within a tank half period at slow. Neither was changed. A delay that keeps its place against the resynced data with fewer gate delays, or a retiming that needs no delay, is the next step, together with a look at how div_input's cross-coupled halves spread.
