@@ -175,12 +175,12 @@ C {devices/lab_pin.sym} 420 1470 0 0 {name=l125 lab=s_mid}
 C {devices/lab_pin.sym} 380 1500 0 0 {name=l126 lab=qb}
 C {devices/lab_pin.sym} 420 1530 0 0 {name=l127 lab=vss}
 C {devices/lab_pin.sym} 420 1500 0 0 {name=l128 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 1500 0 0 {name=Mps1 L=0.35 W=4 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 800 1500 0 0 {name=Mps1 L=0.15 W=2 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 1470 0 0 {name=l129 lab=vdd}
 C {devices/lab_pin.sym} 780 1500 0 0 {name=l130 lab=set_n}
 C {devices/lab_pin.sym} 820 1530 0 0 {name=l131 lab=q}
 C {devices/lab_pin.sym} 820 1500 0 0 {name=l132 lab=vdd}
-T {carries the timed edge. lvt from here to the output, whose delay moves less with vdd. The gate and the enable latch stay regular, because speeding them up moved the feedback edge alone} 850 1440 0 0 0.2 0.2 {}
+T {carries the timed edge} 850 1440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 1500 0 0 {name=Mps2 L=0.15 W=0.65 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 1470 0 0 {name=l133 lab=vdd}
 C {devices/lab_pin.sym} 1180 1500 0 0 {name=l134 lab=qb}
@@ -208,24 +208,24 @@ C {devices/lab_pin.sym} 420 1770 0 0 {name=l149 lab=vdd}
 C {devices/lab_pin.sym} 380 1800 0 0 {name=l150 lab=q}
 C {devices/lab_pin.sym} 420 1830 0 0 {name=l151 lab=qb}
 C {devices/lab_pin.sym} 420 1800 0 0 {name=l152 lab=vdd}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 1800 0 0 {name=Mnd1 L=0.15 W=2 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 800 1800 0 0 {name=Mnd1 L=0.15 W=1 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 1770 0 0 {name=l153 lab=drive}
 C {devices/lab_pin.sym} 780 1800 0 0 {name=l154 lab=q}
 C {devices/lab_pin.sym} 820 1830 0 0 {name=l155 lab=vss}
 C {devices/lab_pin.sym} 820 1800 0 0 {name=l156 lab=vss}
 T {predriver} 850 1740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 1800 0 0 {name=Mpd1 L=0.35 W=3 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 1800 0 0 {name=Mpd1 L=0.15 W=2 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 1770 0 0 {name=l157 lab=vdd}
 C {devices/lab_pin.sym} 1180 1800 0 0 {name=l158 lab=q}
 C {devices/lab_pin.sym} 1220 1830 0 0 {name=l159 lab=drive}
 C {devices/lab_pin.sym} 1220 1800 0 0 {name=l160 lab=vdd}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 1800 0 0 {name=Mnd2 L=0.15 W=3 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 1800 0 0 {name=Mnd2 L=0.15 W=2 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 1770 0 0 {name=l161 lab=out}
 C {devices/lab_pin.sym} 1580 1800 0 0 {name=l162 lab=drive}
 C {devices/lab_pin.sym} 1620 1830 0 0 {name=l163 lab=vss}
 C {devices/lab_pin.sym} 1620 1800 0 0 {name=l164 lab=vss}
 T {drives the phase detector input and its route} 1650 1740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 1800 0 0 {name=Mpd2 L=0.35 W=8 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 1800 0 0 {name=Mpd2 L=0.15 W=4 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2020 1770 0 0 {name=l165 lab=vdd}
 C {devices/lab_pin.sym} 1980 1800 0 0 {name=l166 lab=drive}
 C {devices/lab_pin.sym} 2020 1830 0 0 {name=l167 lab=out}
