@@ -2084,7 +2084,7 @@ Faster gate moved the feedback edge alone
    With the gate, the enable latch's pull-down, the set pull-up, the predriver and the driver all on lvt devices, each path moved about 0.067 ps/mV less at tt in bench paths (-0.426 and -0.402 ps/mV, commit 17eec94), and the match held at every corner there. Bench dj at slow, however, gave fb_pp_ps 1.887 ps against the 1.677 ps of the cells before (signoff sim on commit 17eec94, feedback path alone 20.04 ps and reference path 21.77 ps peak-to-peak). Bench dj's tank swings 0.31 V a side at slow, and bench paths' deck at that drive reproduced the rise in plain ngspice (+0.047 against +0.042 ps/mV). The enable latch's lvt pull-down alone gave the same +0.047, so the feedback edge still depends on when the enable rose, although the enable settles about 100 ps before the gate. The gate and the enable latch are back on their regular devices.
 
 Stages after the gate on lvt devices
-   The set pull-up (pfet_01v8_lvt, 4 um), the predriver (2 and 3 um) and the driver (3 and 8 um) are lvt now, sized up from 2, 1/2 and 2/4 um. These stages carry one edge a reference period in both paths, so the change is common to both paths. At the 0.31 V drive of bench dj at slow the deck reads -0.529 and -0.572 ps/mV against -0.571 and -0.613 before, and the match stays at +0.043 against +0.042.
+   On commit 977394a the set pull-up (pfet_01v8_lvt, 4 um), the predriver (2 and 3 um) and the driver (3 and 8 um) were made lvt, sized up from 2, 1/2 and 2/4 um. They were later taken out again (Lvt stages taken out, below). These stages carry one edge a reference period in both paths, so the change is common to both paths. At the 0.31 V drive of bench dj at slow the deck reads -0.529 and -0.572 ps/mV against -0.571 and -0.613 before, and the match stays at +0.043 against +0.042.
 
    .. list-table::
       :header-rows: 1
@@ -2149,3 +2149,6 @@ Stages after the gate on lvt devices
    The figures before are those of commit c27a216 (see Path match left to cancellation). The figures now are from ``signoff sim signoff/tinmere.toml paths --samples 20 -j 2`` on commit 977394a (nominal runs at every corner, 20 samples at tt and at slow, run folder ``final_paths``), which took 3269 s of run time for its 43 runs. At tt the mean less three sigma is -0.0346 ps/mV, so row path_match_mismatch holds with 0.0104 ps/mV to spare. At slow the mean plus three sigma is +0.0568 ps/mV against +0.045, and one sample (+0.0540) lies outside the limit by itself, so the row still misses at slow. Bench dj at slow on the same cells gives fb_pp_ps 1.674 ps and dj_pp_ps 0.727 ps (signoff sim, band 3, feedback path alone 21.17 ps and reference path 22.73 ps peak-to-peak). At tt it gives fb_pp_ps 1.014 ps and dj_pp_ps 1.191 ps (band 7), and at fast 1.090 ps and 0.573 ps (band 11).
 
    Each path now moves 0.04 to 0.05 ps/mV less, but the spread of the difference at slow fell only from 0.0140 to 0.0100 ps/mV, and most of it lies in the parts that the feedback path has alone. Those are div_input and the tank-rate behaviour of the clock delay, whose nodes do not settle within a tank half period at slow. Neither was changed. A delay that keeps its place against the resynced data with fewer gate delays, or a retiming that needs no delay, is the next step, together with a look at how div_input's cross-coupled halves spread.
+
+Lvt stages taken out
+   With the lvt stages after the gate, the first oscillator run of bench ripple at fast (band 8, vctrl 0.945 V) could not start. Its operating point was reached only by source stepping, and the transient stopped at 0.69 ns on a time step too small, with the varactor's expression out of range (signoff sim of bench ripple at fast on the merged cells of commit 35f9e62, twice, and plain ngspice runs of that deck under the same start-up file with each edge latch). With the edge latch of commit e74c4dd the same deck runs through. Benches loop, model, gain and ripple hold the same oscillator deck at every corner, so the edge latch is back on the regular devices of commit e74c4dd (commit 1988161), and the columns marked now in the table above are not the product's. The row at slow, path_match_mismatch_slow, stands open in the pending list. The next step is the one named above, with the oscillator deck at fast run on every change of the edge latch.
