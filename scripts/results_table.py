@@ -35,14 +35,17 @@ ROWS = [
      "at most 1.8 (own row)", "schematic, bench dj"),
     (["path_match"], "feedback less reference path delay per mV of supply (ps/mV)",
      "-0.045 to 0.045 (own row)", "schematic, bench paths"),
-    (["path_match_mismatch"], "the same with mismatch, mean minus and plus 3 sigma (ps/mV)",
-     "-0.045 to 0.045 (own row)", "schematic, bench paths, 20 samples at tt"),
+    (["path_match_mismatch", "path_match_mismatch_slow"],
+     "the same with mismatch, mean minus and plus 3 sigma (ps/mV)",
+     "-0.045 to 0.045 (own rows)", "schematic, bench paths, 20 samples at tt and at slow"),
     (["static_phase_error"], "static phase error, worst end of the control range (ps)",
      "-150 to 150", "schematic, bench pfdcp"),
     (["static_phase_error_mismatch"],
      "static phase error with mismatch, mean minus and plus 3 sigma (ps)",
      "-150 to 150", "schematic, bench pfdcp, 20 samples at tt"),
     (["pump_enable"], "pump enable time (ns)", "at most 50 (own row)", "schematic, bench pfdcp"),
+    (["pump_supply"], "pump's equivalent phase for 20 mV at 10 MHz on its supply (ps p-p)",
+     "at most 0.7 (own row)", "schematic, bench pfdcp"),
     (["lock_window"], "lock window of the phase detector (ns)", "1.5 to 3 (own row)",
      "schematic, bench pfdcp"),
     (["lock_window_inside"], "window flags for a 1 ns offset, either sign", "0 (own row)",
@@ -80,9 +83,11 @@ ROWS = [
 ]
 
 
-# rows that the specification judges at the typical corner alone
-TT_ONLY = {"path_match_mismatch", "static_phase_error_mismatch", "lock_typical",
-           "lock_typical_wander", "power", "logic_failures", "logic_reset"}
+# rows judged at some corners alone; every other row is judged at every corner
+JUDGED_AT = {row: {"tt"} for row in (
+    "path_match_mismatch", "static_phase_error_mismatch", "lock_typical",
+    "lock_typical_wander", "power", "logic_failures", "logic_reset")}
+JUDGED_AT["path_match_mismatch_slow"] = {"slow"}
 
 
 def number(text):
@@ -121,7 +126,7 @@ def cell(values, rows, corner):
             if numbers[0] == numbers[-1]:
                 return number(numbers[0])
             return f"{number(numbers[0])} to {number(numbers[-1])}"
-    judged = [row for row in rows if corner == "tt" or row not in TT_ONLY]
+    judged = [row for row in rows if corner in JUDGED_AT.get(row, CORNERS)]
     if judged:
         raise SystemExit(f"no figure for {judged[0]} at {corner}")
     return "not judged"

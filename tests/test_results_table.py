@@ -77,6 +77,24 @@ class Table(unittest.TestCase):
         line = [line for line in result.stdout.splitlines() if line.startswith("| supply power")][0]
         self.assertIn("| 1.5 | not judged | not judged |", line)
 
+    def test_slow_row_stands_at_slow_alone(self):
+        text = "".join(line + "\n" for line in values_text().splitlines()
+                       if not (line.startswith("path_match_mismatch,") and ",tt," not in line)
+                       and not (line.startswith("path_match_mismatch_slow,") and ",slow," not in line))
+        text = text.replace("path_match_mismatch_slow,slow,2,", "path_match_mismatch_slow,slow,0.05,")
+        result = run(text)
+        self.assertEqual(result.returncode, 0, result.stderr)
+        line = [line for line in result.stdout.splitlines() if line.startswith("| the same with mismatch")][0]
+        self.assertIn("| 1.5 | 0.05 | not judged |", line)
+
+    def test_slow_row_missing_at_slow_fails(self):
+        text = "".join(line + "\n" for line in values_text().splitlines()
+                       if not line.startswith("path_match_mismatch_slow,")
+                       and not (line.startswith("path_match_mismatch,") and ",tt," not in line))
+        result = run(text)
+        self.assertNotEqual(result.returncode, 0)
+        self.assertIn("no figure for path_match_mismatch_slow", result.stderr)
+
     def test_unknown_row_fails(self):
         result = run(values_text(extra="jitter_new,tt,1,ps,schematic\n"))
         self.assertNotEqual(result.returncode, 0)
