@@ -45,7 +45,7 @@ test: all unit
 loop: all
 	signoff sim $(CONFIG) loop --corner tt
 
-# the slow corner's 20 samples of path_match_mismatch alone, two at a time
+# the 20 samples of path_match_mismatch_slow alone, two at a time
 paths-mismatch-slow: all
 	signoff sim $(CONFIG) paths --corner slow --samples 20 -j 2 --out build/signoff/paths-mismatch-slow
 

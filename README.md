@@ -79,8 +79,9 @@ which installs what it needs and calls `make test`. The tests of the measurement
 | `make unit` | runs the tests of the measurement code (tcltest) and of the noise budget (Python unittest) |
 | `make test` | builds, runs the tests, then `signoff run signoff/tinmere.toml` whole and prints `signoff/pending` |
 | `make loop` | runs the transistor loop bench at the typical corner |
-| `make paths-mismatch-slow` | runs bench paths with 20 mismatch samples at the slow corner, a long run outside CI (about 16 minutes on two cores) |
+| `make paths-mismatch-slow` | runs bench paths with the 20 mismatch samples of row path_match_mismatch_slow alone, two at a time |
 | `make loop-whole` | runs the whole transistor lock run at slow and fast side by side, where CI runs the settling run and ten transistor cycles in its place (21 and 25 minutes of wall time at slow and fast on commit 2690892, beside bench model at tt) |
+| `make ripple-split CORNER=tt QUIET=xpump` | runs bench ripple with the vdd pins of the named top-level instances on a quiet source at the corner's vdd through the package resistance (`CELL=xpump=netlist` swaps in another netlist of an instance's cell, `OUT=` names the folder), outside CI |
 | `make dj-code0` | runs bench dj with the bank held at code 0 and vctrl at vmid at slow and fast, one after the other, outside CI |
 | `make logic` | lints and synthesises the controller, then runs its self-checking bench |
 | `make plots` | redraws `doc/tuning_tt.png`, `doc/lock_tt.png` and `doc/phase_noise_tt.png` with `scripts/plots.tcl` from the tt runs of benches vco, loop and model that `make test` leaves, without simulating (needs gnuplot; `RUNS=folder` names another run, such as a signoff run's `build/signoff/tinmere/spec`) |
