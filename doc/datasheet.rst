@@ -102,7 +102,7 @@ The analog top level ``tinmere`` (``spice/tinmere.spice``) and the controller ``
 Results
 -------
 
-Every figure in this section is from ``signoff run signoff/tinmere.toml`` in ``.ci/run`` on a clean clone of commit 7a0f6db, run on 2026-12-23, which ended in SIGNOFF OPEN. Transistor figures come from the schematic, simulated with junction areas and estimated wire loads. Model figures come from the behavioural loop fitted at each corner to block runs on the same schematic. No figure comes from an extracted layout, because the band bank is not drawn yet. Bench loop gives its lock, wander, sub-reference spur and agreement figures from the whole transistor run at tt and from the settling run at slow and fast (behavioural oscillator and divider fitted at that corner, transistor reference path, phase detector, pump and filter), and its count and sign figures from ten transistor cycles at every corner. The whole transistor runs at slow and fast (``make loop-whole`` on commit 2690892, whose simulated sources are those of this run) gave a lock error of 26.02 and 7.36 ps, a wander of 0.73 and 0.02 ps, a sub-reference spur of -70.89 and -128.25 dBc, 19.888 and 24.445 mW, and the model within 4.92% and 7.62% of them. Rows that are not met stand in ``signoff/pending`` with their reasons. The table is printed by ``scripts/results_table.py`` from the values of the run; where a cell gives two figures they are the least and greatest of the lock point and the window's ends, of the two signs of the offset, or the mean minus and plus three sigma.
+Every figure in this section is from ``signoff run signoff/tinmere.toml`` in ``.ci/run`` on a clean clone of commit c7379ae, run on 2026-12-24, which ended in SIGNOFF OPEN. Transistor figures come from the schematic, simulated with junction areas and estimated wire loads. Model figures come from the behavioural loop fitted at each corner to block runs on the same schematic. No figure comes from an extracted layout, because the band bank is not drawn yet. Bench loop gives its lock, wander, sub-reference spur and agreement figures from the whole transistor run at tt and from the settling run at slow and fast (behavioural oscillator and divider fitted at that corner, transistor reference path, phase detector, pump and filter), and its count and sign figures from ten transistor cycles at every corner. The whole transistor runs at slow and fast (``make loop-whole`` on commit 2690892, before the repair of the pump's supply path, and not rerun since) gave a lock error of 26.02 and 7.36 ps, a wander of 0.73 and 0.02 ps, a sub-reference spur of -70.89 and -128.25 dBc, 19.888 and 24.445 mW, and the model within 4.92% and 7.62% of them. Rows that are not met stand in ``signoff/pending`` with their reasons. The table is printed by ``scripts/results_table.py`` from the values of the run; where a cell gives two figures they are the least and greatest of the lock point and the window's ends, of the two signs of the offset, or the mean minus and plus three sigma.
 
 .. list-table::
    :header-rows: 1
@@ -151,15 +151,15 @@ Every figure in this section is from ``signoff run signoff/tinmere.toml`` in ``.
      - schematic, bench bias
    * - deterministic jitter, vctrl held, 20 mV at 10 MHz (ps p-p)
      - at most 3.0
-     - 1.159
-     - 0.718
-     - 0.568
+     - 1.158
+     - 0.716
+     - 0.574
      - schematic, bench dj
    * - feedback against reference edge at the phase detector, 20 mV at 10 MHz (ps p-p)
      - at most 1.8 (own row)
-     - 1.048
-     - 1.677
-     - 1.143
+     - 1.047
+     - 1.653
+     - 1.145
      - schematic, bench dj
    * - feedback less reference path delay per mV of supply (ps/mV)
      - -0.045 to 0.045 (own row)
@@ -168,28 +168,34 @@ Every figure in this section is from ``signoff run signoff/tinmere.toml`` in ``.
      - -0.02824
      - schematic, bench paths
    * - the same with mismatch, mean minus and plus 3 sigma (ps/mV)
-     - -0.045 to 0.045 (own row)
-     - -0.04366 to -0.002879
+     - -0.045 to 0.045 (own rows)
+     - -0.04377 to -0.002809
+     - -0.01843 to 0.06566
      - not judged
-     - not judged
-     - schematic, bench paths, 20 samples at tt
+     - schematic, bench paths, 20 samples at tt and at slow
    * - static phase error, worst end of the control range (ps)
      - -150 to 150
-     - 39.41
-     - 52.46
+     - 39.47
+     - 52.57
      - 33.68
      - schematic, bench pfdcp
    * - static phase error with mismatch, mean minus and plus 3 sigma (ps)
      - -150 to 150
-     - 25.37 to 53.4
+     - 25.43 to 53.46
      - not judged
      - not judged
      - schematic, bench pfdcp, 20 samples at tt
    * - pump enable time (ns)
      - at most 50 (own row)
-     - 4.932
-     - 4.933
-     - 4.932
+     - 4.943
+     - 4.943
+     - 4.943
+     - schematic, bench pfdcp
+   * - pump's equivalent phase for 20 mV at 10 MHz on its supply (ps p-p)
+     - at most 0.7 (own row)
+     - 0.2103
+     - 0.1641
+     - 0.2168
      - schematic, bench pfdcp
    * - lock window of the phase detector (ns)
      - 1.5 to 3 (own row)
@@ -217,27 +223,27 @@ Every figure in this section is from ``signoff run signoff/tinmere.toml`` in ``.
      - model, bench model
    * - phase margin, lock point and window ends (deg)
      - at least 55
-     - 60.46 to 62.3
+     - 60.46 to 62.29
      - 55.67 to 63.14
      - 60.47 to 60.95
      - model, bench model
    * - phase margin from the loop-gain fits alone (deg)
      - at least 55 (own row)
-     - 60.46 to 62.3
+     - 60.46 to 62.29
      - 55.67 to 63.14
      - 60.47 to 60.95
      - model, bench gain
    * - random jitter, 10 kHz to 62.5 MHz, estimate (ps rms)
      - at most 1.5
-     - 0.5386
-     - 0.6121
-     - 0.4799
+     - 0.5385
+     - 0.6116
+     - 0.4798
      - model and noise budget, bench model
    * - reference spur (dBc)
      - at most -42
-     - -66.99
-     - -69.14
-     - -68.43
+     - -66.81
+     - -69.11
+     - -68.16
      - model, bench model
    * - cold start to lock (us)
      - 20, stretch
@@ -247,9 +253,9 @@ Every figure in this section is from ``signoff run signoff/tinmere.toml`` in ``.
      - model with the controller, bench model
    * - lock error, last 16 cycles (ps)
      - at most 150
-     - 14.37
-     - 43.11
-     - 13.55
+     - 14.41
+     - 43.22
+     - 13.53
      - bench loop: whole transistor run at tt, settling run at slow and fast
    * - lock wander, last 16 cycles (ps)
      - at most 10
@@ -271,21 +277,21 @@ Every figure in this section is from ``signoff run signoff/tinmere.toml`` in ``.
      - schematic, bench loop
    * - largest spur below the reference (dBc)
      - at most -42 (own row)
-     - -66.58
-     - -71.27
-     - -115.4
+     - -66.59
+     - -71.34
+     - -115.5
      - bench loop: whole transistor run at tt, settling run at slow and fast
    * - whole-loop supply jitter, 20 mV at 10 MHz (ps p-p)
      - at most 3.0 (own row)
-     - 1.578
-     - 2.477
-     - 0.919
+     - 1.109
+     - 2.047
+     - 1.286
      - schematic, bench ripple
    * - model against the loop run after a phase step (%)
      - at most 20
-     - 10.57
-     - 13.93
-     - 12.68
+     - 10.75
+     - 13.68
+     - 12.39
      - bench loop: model against whole transistor run at tt, settling run at slow and fast
    * - supply power in lock (mW)
      - at most 36, tt
@@ -311,7 +317,7 @@ Bandwidth and phase margin are judged at the lock point and at both ends of the 
 Loop
 ----
 
-.. list-table:: Fitted loop at the lock point (bench model, signoff run of commit 7a0f6db)
+.. list-table:: Fitted loop at the lock point (bench model, signoff run of commit c7379ae)
    :header-rows: 1
 
    * - Parameter
@@ -389,23 +395,26 @@ The budget below lists the paths by which vdd moves the output edges at 10 MHz. 
      - 0.008 ps for 20 mV (buffer block testbench)
    * - oscillator, bias and buffer with vctrl held, 20 mV
      - 1.8 ps
-     - 1.16, 0.72, 0.57 ps at tt, slow and fast (bench dj, row supply_jitter, signoff run of commit 7a0f6db)
+     - 1.16, 0.72, 0.57 ps at tt, slow and fast (bench dj, row supply_jitter, signoff run of commit c7379ae)
    * - divider and its retiming, feedback edge against reference edge at the phase detector, 20 mV
      - 1.8 ps
-     - 1.05, 1.68, 1.14 ps at tt, slow and fast (bench dj, row feedback_supply_jitter, signoff run of commit 7a0f6db); the paths alone move 0.33 to 0.61 ps/mV and differ by -0.024, +0.021 and -0.028 ps/mV (bench paths, row path_match, same run)
+     - 1.05, 1.65, 1.15 ps at tt, slow and fast (bench dj, row feedback_supply_jitter, signoff run of commit c7379ae); the paths alone move 0.33 to 0.61 ps/mV and differ by -0.024, +0.021 and -0.028 ps/mV (bench paths, row path_match, same run)
    * - pump current through its vdd/2 reference, filtered by 200 kohm and 5 pF (about 160 kHz)
      - within the whole loop's 3.0 ps
      - 7.38 ps equivalent phase unfiltered, 3.08 ps filtered (block testbench of detector, pump and filter at tt, design notes, Supply ripple in the closed loop)
+   * - detector and pump on their own supply, vctrl held from vdd, 20 mV, equivalent phase
+     - 0.7 ps (0.5 ps at the output over the largest closed-loop transfer at 10 MHz)
+     - 0.21, 0.16, 0.22 ps at tt, slow and fast (bench pfdcp, row pump_supply, signoff run of commit c7379ae)
    * - whole loop, output edges, 20 mV
      - 3.0 ps
-     - 1.58, 2.48, 0.92 ps at tt, slow and fast (bench ripple, row loop_supply_jitter, signoff run of commit 7a0f6db, judging one and a half ripple periods)
+     - 1.11, 2.05, 1.29 ps at tt, slow and fast (bench ripple, row loop_supply_jitter, signoff run of commit c7379ae, judging one ripple period)
 
 Plots
 -----
 
 The tuning plot and the lock transient are drawn by ``scripts/plots.tcl`` from the tt runs of benches vco and loop in the signoff run named under Results. The phase noise plot is drawn by the same script from the table of phase noise by source that bench model leaves in its tt run folder, so it is redrawn from a signoff run's folder without simulating. The plots below come from the signoff run named under Results. The free oscillator's phase noise at 1 MHz and each source's share of the random jitter estimate are:
 
-.. list-table:: Phase noise and jitter by source (bench model, signoff run of commit 7a0f6db, estimates)
+.. list-table:: Phase noise and jitter by source (bench model, signoff run of commit c7379ae, estimates)
    :header-rows: 1
 
    * - Figure
@@ -421,8 +430,8 @@ The tuning plot and the lock transient are drawn by ``scripts/plots.tcl`` from t
      - 90.4
      - 44.7
    * - charge pump (fs rms)
-     - 490.6
-     - 576.9
+     - 490.4
+     - 576.5
      - 416.4
    * - loop filter (fs rms)
      - 30.4
@@ -453,7 +462,8 @@ Known limitations
 The following are open and stand in ``signoff/pending``:
 
 * At slow the search's lock window reaches beyond the top of band 3, where Kvco falls to about 27 MHz/V and the bandwidth to 0.98 MHz against 3 MHz. Three recorded attempts on the varactor's biases and units met the bandwidth at slow only by raising feedback_supply_jitter at slow to 3.1 to 3.5 ps against 1.8 ps, so the row stands as out of reach with that best figure (design notes, Bandwidth at the top of the slow corner's band).
-* The feedback and reference paths meet their match under 20 samples of mismatch at tt, but not in the 20 samples at slow run outside CI (mean plus three sigma +0.0657 ps/mV against 0.045).
+* The feedback and reference paths meet their match under 20 samples of mismatch at tt, but not under the 20 samples at slow (row path_match_mismatch_slow, mean plus three sigma +0.0657 ps/mV against 0.045).
+* In bench ripple at tt the pump's vdd pin carries about 0.79 ps of the 1.11 ps (with the pump's vdd on a quiet source the loop reads 0.32 ps), against 0.5 ps for its share, although bench pfdcp gives the pump 0.21 ps at the detector (design notes, Pump supply path).
 * The band bank is not drawn yet, the controller has not been through the OpenROAD flow, and the crossings outside CI have not been run.
 
 Also open, outside the pending list:

@@ -2035,6 +2035,38 @@ Supply ripple entered the loop through the pump's own vdd
 
    The location runs at slow with the pump and bias cells of commit 6014fc1 put back one at a time (``make ripple-split CORNER=slow CELL=xpump=...`` and ``CELL=xbias=...``) were not run. The pump of commit 6014fc1 reads 0.516 ps on bench pfdcp at tt, a plain ngspice run of the deck with that netlist, whose enable runs fail because that pump has no dummy node.
 
+Split runs on the merged design
+   After the repair of the pump, the shorter runs of bench ripple (one ripple period judged after 0.45 of one) and the edge latch of commit e74c4dd were merged, bench ripple was run as built in the signoff run of commit c7379ae and with the pump's vdd pin on a quiet source with ``make ripple-split`` on the same commit. The quiet-pump runs shared the machine with the signoff run's faults.
+
+   .. list-table:: Bench ripple on commit c7379ae, dj_pp_ps (ps)
+      :header-rows: 1
+
+      * - Corner
+        - As built
+        - Pump quiet
+        - Difference
+        - Split run, CPU and wall (s)
+      * - tt
+        - 1.109
+        - 0.318
+        - 0.791
+        - 989, 671
+      * - slow
+        - 2.047
+        - 2.174
+        - -0.127
+        - 1020, 683
+      * - fast
+        - 1.286
+        - 1.151
+        - 0.135
+        - 1092, 750
+
+   At slow and fast the pump's share is within 0.5 ps. At tt it is 0.79 ps, as on the pump's own branch, so the term that the block bench does not hold is still there.
+
+Rise at slow located in the pump cell
+   Bench ripple at slow was run on commit c7379ae with one cell at a time put back to its netlist of commit 6014fc1 (``make ripple-split CORNER=slow CELL=xpump=...`` and ``CELL=xbias=...``, the netlists built from that commit's schematics with the Makefile's xschem command). With the pump of 6014fc1 the figure is 1.632 ps (952 CPU-seconds in 647 s), and with the bias cell of 6014fc1 it is 2.269 ps (1024 CPU-seconds in 693 s), against 2.047 ps as built. The pump cell of the enable repair therefore carries about 0.42 ps of the rise at slow, while its vdd pin does not (2.174 ps with it quiet), so the term lies in what the pump does with the loop's own signals, such as its dummy node, its enable pass gates on the switch drives or its output's charge sharing, rather than in its supply. It is not removed yet.
+
 Paths against the supply
 ------------------------
 
@@ -2152,3 +2184,44 @@ Stages after the gate on lvt devices
 
 Lvt stages taken out
    With the lvt stages after the gate, the first oscillator run of bench ripple at fast (band 8, vctrl 0.945 V) could not start. Its operating point was reached only by source stepping, and the transient stopped at 0.69 ns on a time step too small, with the varactor's expression out of range (signoff sim of bench ripple at fast on the merged cells of commit 35f9e62, twice, and plain ngspice runs of that deck under the same start-up file with each edge latch). With the edge latch of commit e74c4dd the same deck runs through. Benches loop, model, gain and ripple hold the same oscillator deck at every corner, so the edge latch is back on the regular devices of commit e74c4dd (commit 1988161), and the columns marked now in the table above are not the product's. The row at slow, path_match_mismatch_slow, stands open in the pending list. The next step is the one named above, with the oscillator deck at fast run on every change of the edge latch.
+
+Whole signoff run of commit c7379ae
+   The signoff run in ``.ci/run`` on a clean clone of commit c7379ae took 3949 s, 3126 s for the rows and 817 s for the faults. The faults shared the machine with five runs of bench ripple outside CI, so their time is high. Each bench's own time note gives its CPU and wall time (seconds). Benches vco, pfdcp and paths are plain decks with no time note, so the span of each run folder's files is given for them, which bounds their CPU time from above.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Bench
+        - tt
+        - slow
+        - fast
+      * - loop
+        - 4126 in 2677
+        - 1905 in 1416
+        - 2189 in 1604
+      * - model
+        - 1158 in 1698
+        - 1101 in 1650
+        - 1321 in 1710
+      * - gain
+        - 138 in 139
+        - 116 in 118
+        - 159 in 161
+      * - dj
+        - 948 in 1577
+        - 919 in 1507
+        - 1119 in 1853
+      * - ripple
+        - 975 in 607
+        - 1039 in 642
+        - 1054 in 677
+      * - bias
+        - 6 in 5
+        - 5 in 4
+        - 12 in 9
+      * - vco, pfdcp and paths, file spans
+        - 1517 for vco's three corners, 938 for pfdcp's 23 runs, 3523 for paths' 43 runs
+        -
+        -
+
+   The project's own benches took 18290 CPU-seconds (305 CPU-minutes), against about 23850 for the same five benches before (loop 8200, dj 5440, ripple 5260, model 3870, gain 1080). The rows with the deck benches took up to about 410 CPU-minutes, including the 20 samples at slow that are new, so the aim of 250 CPU-minutes and 40 minutes is not met. The lock run of bench loop at tt started 2.5 minutes into the run and ended after about 45 minutes of wall time under a load of 12 to 16, so it alone is the serial path. Bench ripple started 26 minutes and bench paths 36 minutes into the run (the first file of each run folder), because signoff starts benches in the order of the rows and their rows are the project's own, after the locked rows. The remaining levers are the lock run at tt (which cannot be shortened by count, see above), the fits' runs that no figure reads (neighbouring bands and points beyond the control range), the noise budget's transients of bench model, and bench paths at about 80 CPU-seconds a sample.

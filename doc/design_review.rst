@@ -182,3 +182,48 @@ The controller, the model with its noise budget and the loop at three corners we
      - serious, deferred
      - Stays in the pending list as out of reach until the whole specification is built. The suspect that attempt 3 left unexamined is segment c of the varactor, biased within 0.06 V of vdd at slow. Its next attempt follows the path match of E4, which may free margin on fb_pp_ps.
      - Bench model at slow (row loop_bandwidth).
+
+Review of the repairs
+---------------------
+
+The repairs E1 to E6 were reviewed by reading the netlists, benches, design notes and datasheet, and by a whole signoff run on a clean clone of commit e6842d5, which reproduced every figure of the README. Split runs of bench ripple's own decks, with one block's vdd pin moved to a quiet source at the corner's vdd through 0.1 ohm, located where the supply enters the closed loop.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 9 26 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - With the pump and bias cells of E1 and E2, bench ripple rose from 0.490, 1.509 and 1.338 ps at tt, slow and fast (commit 6014fc1) to 1.578, 2.477 and 0.919 ps, while the open-loop rows barely moved. At tt the pump on a quiet supply gives 0.300 ps, and 0.302 ps with its vdd/2 reference quiet as well, so about 1.3 ps entered through the pump's own supply pin. At slow the pump was not the path (2.432 ps with it quiet), and the bias and filter returns are designed tracking, so the slow figure is a balance of large terms. At fast the quiet pump gave 1.081 ps.
+     - serious
+     - Partly fixed. Bench pfdcp now holds the phase detector and pump on one supply carrying 20 mV at 10 MHz, with vctrl held from vdd and only the clocks quiet, and prints the pump's equivalent phase. It found three terms in the pump: the gate of the replica's on switch sat on bare vdd, so the matching loop passed the ripple to vbp, the dummy capacitor returned to vss, and the nmos enable pass gates took the quiet en pin while their pmos halves moved with vdd. The replica gate now sits on vdd through 200 kohm and 5 pF to vss, the dummy capacitor returns to vdd, and the pass gates and holds take en from an inverter on the pump's own vdd. The pump's figure fell from 1.175, 1.449 and 0.767 ps to 0.210, 0.164 and 0.217 ps at tt, slow and fast, with the static phase error and the enable time unchanged, and bench ripple reads 1.109, 2.047 and 1.286 ps (signoff run of commit c7379ae). Still open: in the split runs the pump's vdd pin carries 0.79 ps at tt against 0.5 ps, although bench pfdcp gives the pump about 0.12 ps at the output, and slow is above the aim of 1.5 ps. Bench ripple at slow with the cells of commit 6014fc1 put back one at a time locates about 0.42 ps of the rise at slow in the pump cell of E1, not in its supply pin, and that term is not removed yet (design notes, Pump supply path).
+     - Own row pump_supply (bench pfdcp, at most 0.7 ps at every corner), row loop_supply_jitter (bench ripple), and the split runs of bench ripple (make ripple-split) recorded in the design notes.
+   * - G2
+     - Under mismatch at slow, 20 samples of bench paths gave mean + 3 sigma of +0.0657 ps/mV against 0.045 (one sample alone at +0.0551), because each path moves 0.33 to 0.61 ps/mV and the match is the difference of two large numbers. The feedback path spread 0.0123 ps/mV and the reference path 0.0046. 0.0657 ps/mV is 2.6 ps peak-to-peak at the phase detector for 20 mV peak.
+     - serious
+     - Not fixed. Lvt stages after the edge latch's gate lowered each path by about 0.045 ps/mV and the slow statistic to +0.0568 ps/mV, still a miss, and were taken out because the oscillator deck at fast could not start with them. A delay line on lvt devices failed on its timing against the enable latch. The spread lies in div_input and in the clock delay at the tank rate, which the feedback path has alone, and the next attempt goes there. The signoff run of commit c7379ae gives mean + 3 sigma of +0.0657 ps/mV at slow (design notes, Paths against the supply).
+     - Own rows path_match (every corner), path_match_mismatch (20 samples at tt) and path_match_mismatch_slow (20 samples at slow in CI, open in the pending list).
+   * - G3
+     - CI is CPU-bound. The benches' own time notes summed to about 440 CPU-minutes (bench loop 4084, 2129 and 1986 CPU-seconds at tt, slow and fast, dj and ripple about 1800 and 1750 a corner, model 1200 to 1420, gain 330 to 400, paths about 80 a sample), so 8 cores needed 55 minutes for the rows whatever the order, and runs took 47.8 to 66 minutes.
+     - serious for landing
+     - Partly fixed. Bench dj's search runs end at 10 ns and its jitter runs at 100 ns with a 2.5 ps step, and bench ripple judges one ripple period after 0.45 of one, each compared with the longer run at every corner and accepted within a quarter of the row's margin. A band's tuning points, the pump's currents and its charge offsets each run in one deck, and bench gain fits the locked band alone, with every fitted parameter unchanged. Benches dj and ripple take about half their former CPU time, and the fits about a tenth less. The whole transistor run at tt keeps its 144 cycles, because the offset settles with the filter zero's 216 ns and the bench's own settling check fails at 120. The signoff run of commit c7379ae took 52.1 minutes for its rows and about 305 CPU-minutes in the project's own benches and up to about 410 with the deck benches and the new samples at slow, 65.8 minutes in all with the faults, against 40 minutes and 250 CPU-minutes, so the target is not met (design notes, Run time).
+     - Each bench's wall and CPU time in every landing's closing note, and the comparisons in the design notes.
+   * - G4
+     - With the measured pump in the model, the controller's case held_after_loss stopped on a time step too small with vctrl at the lower rail, so bench logic went back to a fit of the ideal pump. The controller's cases no longer run on the pump as built, and a model driven into a rail (loss of lock, a missing reference) meets the same stall.
+     - moderate
+     - Open, part of the release work. The model pump's current is to fall smoothly to zero at the rails as the transistor pump's does, measured down to 0 V and up to vdd, with no switched factor on a derivative.
+     - Bench logic on the fit of the measured pump, every case run through, with logic_gray_decode still caught (not built yet).
+   * - G5
+     - The tuning plot joins each band's two end points with a straight line, which hides Kvco's shape over the control range, the cause of E7.
+     - minor
+     - Open, part of the release work. Tuning curves at seven or more control voltages a band, for all 16 bands at every corner, as a make target outside CI, with Kvco against vctrl at the locked bands.
+     - The datasheet's plots, from the run they name (not built yet).
+   * - G6
+     - benches/model.tcl runs three benches, loop, model and gain, in 985 lines, and the loop bench is not where a reader looks for it.
+     - minor
+     - Open, part of the release work. One file a bench, with shared code in benches/lib/.
+     - The configuration's commands (not built yet).
