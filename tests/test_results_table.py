@@ -27,6 +27,14 @@ def values_text(drop=(), extra=""):
     return "\n".join(lines) + "\n" + extra
 
 
+def only_at(text, kept):
+    """values.csv text with each row in kept left only at its given corners"""
+    def wanted(line):
+        row, corner = (line.split(",") + [""])[:2]
+        return row not in kept or corner in kept[row]
+    return "".join(line + "\n" for line in text.splitlines() if wanted(line))
+
+
 def run(text, *options):
     with tempfile.TemporaryDirectory() as folder:
         with open(os.path.join(folder, "values.csv"), "w") as handle:
@@ -70,17 +78,14 @@ class Table(unittest.TestCase):
         self.assertIn("no figure for band_floor at slow", result.stderr)
 
     def test_typical_row_reads_not_judged_elsewhere(self):
-        text = "".join(line + "\n" for line in values_text().splitlines()
-                       if not (line.startswith("power,") and ",tt," not in line))
+        text = only_at(values_text(), {"power": {"tt"}})
         result = run(text)
         self.assertEqual(result.returncode, 0, result.stderr)
         line = [line for line in result.stdout.splitlines() if line.startswith("| supply power")][0]
         self.assertIn("| 1.5 | not judged | not judged |", line)
 
     def test_slow_row_stands_at_slow_alone(self):
-        text = "".join(line + "\n" for line in values_text().splitlines()
-                       if not (line.startswith("path_match_mismatch,") and ",tt," not in line)
-                       and not (line.startswith("path_match_mismatch_slow,") and ",slow," not in line))
+        text = only_at(values_text(), {"path_match_mismatch": {"tt"}, "path_match_mismatch_slow": {"slow"}})
         text = text.replace("path_match_mismatch_slow,slow,2,", "path_match_mismatch_slow,slow,0.05,")
         result = run(text)
         self.assertEqual(result.returncode, 0, result.stderr)
@@ -88,9 +93,7 @@ class Table(unittest.TestCase):
         self.assertIn("| 1.5 | 0.05 | not judged |", line)
 
     def test_slow_row_missing_at_slow_fails(self):
-        text = "".join(line + "\n" for line in values_text().splitlines()
-                       if not line.startswith("path_match_mismatch_slow,")
-                       and not (line.startswith("path_match_mismatch,") and ",tt," not in line))
+        text = only_at(values_text(), {"path_match_mismatch": {"tt"}, "path_match_mismatch_slow": set()})
         result = run(text)
         self.assertNotEqual(result.returncode, 0)
         self.assertIn("no figure for path_match_mismatch_slow", result.stderr)
