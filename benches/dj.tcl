@@ -36,14 +36,14 @@ namespace eval dj {
     variable tune_step 0.2
     variable tune_tolerance 2e6
 
-    # the window closes a ripple period after the start, past the output
-    # shift's trough near 0.57 of a period and the feedback shift's last
+    # the window closes 0.85 of a ripple period after the start, past the
+    # output shift's trough near 0.57 of a period and the feedback shift's last
     # extreme near 0.8, so the figures read as over the whole period. The whole
     # divider, the reference path and the phase detector triple the cost of a
-    # time step.
-    variable jitter_step 2.5e-12
-    variable jitter_settle 10e-9
-    variable jitter_periods 0.9
+    # time step, so the runs take 80 steps a tank cycle.
+    variable jitter_step 3.125e-12
+    variable jitter_settle 5e-9
+    variable jitter_periods 0.8
     variable jitter_window [expr {$jitter_periods / $ripple_frequency}]
 
     variable searched
