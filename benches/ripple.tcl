@@ -12,14 +12,13 @@ namespace eval ripple {
     variable ripple 0.020
     variable frequency 10e6
 
-    # the loop's answer to the ripple's onset is left out for 0.45 of a ripple
+    # the loop's answer to the ripple's onset is left out for 0.35 of a ripple
     # period, and one whole period after it is judged. Over a single period the
-    # figure moves by up to 0.2 ps at slow as the span slides by a twentieth of
-    # a period, and this span reads within 0.05 ps of one and a half periods
-    # judged after one and a half at tt and slow.
-    variable onset_periods 0.45
+    # figure moves by up to 0.25 ps at slow as the span slides by a twentieth of
+    # a period, so neither the onset nor the judged span can be cut further.
+    variable onset_periods 0.35
     variable periods 1.0
-    variable step 2.5e-12
+    variable step 3.125e-12
 }
 
 # RIPPLE_QUIET names instances of the top levels (xpump, xbias, xfilter, ...)
