@@ -13,12 +13,12 @@ ven en 0 {vdd}
 vfast fast 0 0
 vrst rst_n 0 pwl(0 0 1n 0 1.1n {vdd})
 
-* each segment is 7 ns, the first starts at 6 ns after start-up
-vb0 b0 0 pwl(0 0 20n 0 20.1n {vdd} 34n {vdd} 34.1n 0 48n 0 48.1n {vdd} 62n {vdd} 62.1n 0 76n 0 76.1n {vdd} 90n {vdd} 90.1n 0 104n 0 104.1n {vdd} 118n {vdd} 118.1n 0 132n 0 132.1n {vdd} 146n {vdd} 146.1n 0 160n 0 160.1n {vdd} 174n {vdd} 174.1n 0 188n 0 188.1n {vdd} 202n {vdd} 202.1n 0 216n 0 216.1n {vdd})
-vb1 b1 0 pwl(0 0 34n 0 34.1n {vdd} 62n {vdd} 62.1n 0 90n 0 90.1n {vdd} 118n {vdd} 118.1n 0 146n 0 146.1n {vdd} 174n {vdd} 174.1n 0 202n 0 202.1n {vdd})
-vb2 b2 0 pwl(0 0 62n 0 62.1n {vdd} 118n {vdd} 118.1n 0 174n 0 174.1n {vdd})
-vb3 b3 0 pwl(0 0 118n 0 118.1n {vdd})
-vctl vctrl 0 pwl(0 0.4 13n 0.4 13.1n {vdd-0.4} 27n {vdd-0.4} 27.1n 0.4 41n 0.4 41.1n {vdd-0.4} 55n {vdd-0.4} 55.1n 0.4 69n 0.4 69.1n {vdd-0.4} 83n {vdd-0.4} 83.1n 0.4 97n 0.4 97.1n {vdd-0.4} 111n {vdd-0.4} 111.1n 0.4 125n 0.4 125.1n {vdd-0.4} 139n {vdd-0.4} 139.1n 0.4 153n 0.4 153.1n {vdd-0.4} 167n {vdd-0.4} 167.1n 0.4 181n 0.4 181.1n {vdd-0.4} 195n {vdd-0.4} 195.1n 0.4 209n 0.4 209.1n {vdd-0.4} 223n {vdd-0.4} 223.1n 0.4)
+* each segment is 4 ns, the first starts at 6 ns after start-up and is 3 ns longer
+vb0 b0 0 pwl(0 0 17n 0 17.1n {vdd} 25n {vdd} 25.1n 0 33n 0 33.1n {vdd} 41n {vdd} 41.1n 0 49n 0 49.1n {vdd} 57n {vdd} 57.1n 0 65n 0 65.1n {vdd} 73n {vdd} 73.1n 0 81n 0 81.1n {vdd} 89n {vdd} 89.1n 0 97n 0 97.1n {vdd} 105n {vdd} 105.1n 0 113n 0 113.1n {vdd} 121n {vdd} 121.1n 0 129n 0 129.1n {vdd})
+vb1 b1 0 pwl(0 0 25n 0 25.1n {vdd} 41n {vdd} 41.1n 0 57n 0 57.1n {vdd} 73n {vdd} 73.1n 0 89n 0 89.1n {vdd} 105n {vdd} 105.1n 0 121n 0 121.1n {vdd})
+vb2 b2 0 pwl(0 0 41n 0 41.1n {vdd} 73n {vdd} 73.1n 0 105n 0 105.1n {vdd})
+vb3 b3 0 pwl(0 0 73n 0 73.1n {vdd})
+vctl vctrl 0 pwl(0 0.4 13n 0.4 13.1n {vdd-0.4} 21n {vdd-0.4} 21.1n 0.4 29n 0.4 29.1n {vdd-0.4} 37n {vdd-0.4} 37.1n 0.4 45n 0.4 45.1n {vdd-0.4} 53n {vdd-0.4} 53.1n 0.4 61n 0.4 61.1n {vdd-0.4} 69n {vdd-0.4} 69.1n 0.4 77n 0.4 77.1n {vdd-0.4} 85n {vdd-0.4} 85.1n 0.4 93n 0.4 93.1n {vdd-0.4} 101n {vdd-0.4} 101.1n 0.4 109n 0.4 109.1n {vdd-0.4} 117n {vdd-0.4} 117.1n 0.4 125n 0.4 125.1n {vdd-0.4} 133n {vdd-0.4} 133.1n 0.4)
 
 xbias ibias en fast vtg vvar_a vvar_b vvar_c vsw vmid vdd vss vco_bias
 xvco tank_p tank_n vctrl b0 b1 b2 b3 vtg vvar_a vvar_b vvar_c vsw en vdd_vco vss vco
@@ -49,12 +49,18 @@ shell rm -f vco_points.txt vco_kvco.txt
 set wr_singlescale
 unset wr_vecnames
 let first = 6n
-* 16 tank periods after the settle must fit in a segment, which holds down to 3.2 GHz
-let segment = 7n
+* the sixth rising crossing after the settle must fall inside the segment, which
+* holds down to 3.2 GHz
+let segment = 4n
 let settle = 2n
+* the divider count starts at the first window, so the first point is checked
+* only if a divided edge falls inside its window, which must therefore last
+* longer than half a divided period
+let lead = 3n
 
-* sweep
-tran 5p 230n 0 5p
+* sweep, run 3 ns past the last segment so that a divided edge falls after
+* the last point opens
+tran 5p 140n 0 5p
 let vd = v(tank_p) - v(tank_n)
 let divided = v(div_out)
 wrdata vco_sweep.txt vd divided
@@ -66,17 +72,20 @@ let previous = 0
 let index = 0
 while index < 32
   let code = floor(index / 2)
-  let start = first + index * segment
+  let start = first + index * segment + lead
+  if index = 0
+    let start = first
+  end
   let window = start + settle
-  let stop = start + segment
+  let stop = first + (index + 1) * segment + lead
   set window_text = "$&window"
   let period = 0
-  meas tran period trig vd val=0 rise=1 td=$window_text targ vd val=0 rise=17 td=$window_text > /dev/null
+  meas tran period trig vd val=0 rise=1 td=$window_text targ vd val=0 rise=6 td=$window_text > /dev/null
   if period <= 0
     echo "vco bench: no oscillation in segment $&index"
     quit 1
   end
-  let ftank = 16 / period
+  let ftank = 5 / period
   let level = 0
   meas tran level find v(vctrl) at=$window_text > /dev/null
   echo "$&code $&level $&start $&window $&stop $&ftank" >> vco_points.txt
