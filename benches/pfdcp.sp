@@ -56,22 +56,23 @@ echo > cycles.dat
 echo > lock.dat
 echo > supply.dat
 
-* charge per reference cycle in the fifth cycle, fb at -1, 0 and +1 steps
+* charge per reference cycle in the third cycle, fb at -1, 0 and +1 steps;
+* the third cycle reads within 1 fC of the fifth
 foreach end 0 1
   alterparam upper = $end
   foreach shift -1 0 1
     alterparam shift = $shift
     reset
-    tran 20p 38.5n
+    tran 20p 22.5n
     let level = v(vctrl)[0]
     let half = v(vdd)[0] / 2
-    meas tran charge integ i(vhold) from=30n to=38n
+    meas tran charge integ i(vhold) from=14n to=22n
     echo $end $&level $shift $&charge >> charge.dat
     if $shift = 0
-      meas tran up_rise when v(up)=$&half rise=1 td=33n
-      meas tran up_fall when v(up)=$&half fall=1 td=33n
-      meas tran dn_rise when v(dn)=$&half rise=1 td=33n
-      meas tran dn_fall when v(dn)=$&half fall=1 td=33n
+      meas tran up_rise when v(up)=$&half rise=1 td=17n
+      meas tran up_fall when v(up)=$&half fall=1 td=17n
+      meas tran dn_rise when v(dn)=$&half rise=1 td=17n
+      meas tran dn_fall when v(dn)=$&half fall=1 td=17n
       let first_fall = (up_fall + dn_fall - abs(up_fall - dn_fall)) / 2
       let last_rise = (up_rise + dn_rise + abs(up_rise - dn_rise)) / 2
       let overlap = first_fall - last_rise
@@ -81,10 +82,10 @@ foreach end 0 1
   end
 end
 
-* window output, read in the third cycle at fixed offsets and then bisected on each side
+* window output, read in the second cycle at fixed offsets and then bisected on each side
 * the loop's vectors sit in the const plot, because each tran leaves a new current plot
 * the samples judge the static phase error alone, so they leave out the window
-* and enable runs, three quarters of a run
+* and enable runs, most of a run
 if mismatch = 0
 alterparam upper = 0
 alterparam shift = 0
@@ -109,11 +110,11 @@ foreach sign 1 -1
       alterparam fb_delay = 0
     end
     reset
-    tran 20p 26n
+    tran 20p 18n
     let half = v(vdd)[0] / 2
-    meas tran level find v(wide) at=25n
-    meas tran up_width trig v(up) val=$&half rise=3 targ v(up) val=$&half fall=3
-    meas tran dn_width trig v(dn) val=$&half rise=3 targ v(dn) val=$&half fall=3
+    meas tran level find v(wide) at=17n
+    meas tran up_width trig v(up) val=$&half rise=2 targ v(up) val=$&half fall=2
+    meas tran dn_width trig v(dn) val=$&half rise=2 targ v(dn) val=$&half fall=2
     set flagged = "$&level"
     set halfway = "$&half"
     echo $sign $&offset $&level $&up_width $&dn_width >> window.dat
@@ -162,9 +163,9 @@ let lock_charge = vector(2)
 foreach shift 0 1
   alterparam shift = $shift
   reset
-  tran 20p 38.5n 0 10p
+  tran 20p 22.5n 0 10p
   let pump = i(vhold) + i(vfilter)
-  meas tran charge integ pump from=30n to=38n
+  meas tran charge integ pump from=14n to=22n
   echo $shift $&charge >> lock.dat
   set measured = "$&charge"
   setplot const
