@@ -14,8 +14,8 @@ namespace eval ripple {
 
     # the loop's answer to the ripple's onset is left out for 0.35 of a ripple
     # period, and one whole period after it is judged. Over a single period the
-    # figure moves by up to 0.25 ps at slow as the span slides by a twentieth of
-    # a period, so neither the onset nor the judged span can be cut further.
+    # figure moves by up to 0.26 ps at slow as the span slides by a twentieth of
+    # a period, and a shorter onset or span reads low there.
     variable onset_periods 0.35
     variable periods 1.0
     variable step 3.125e-12
