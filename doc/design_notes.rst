@@ -2225,3 +2225,422 @@ Whole signoff run of commit c7379ae
         -
 
    The project's own benches took 18290 CPU-seconds (305 CPU-minutes), against about 23850 for the same five benches before (loop 8200, dj 5440, ripple 5260, model 3870, gain 1080). The rows with the deck benches took up to about 410 CPU-minutes, including the 20 samples at slow that are new, so the aim of 250 CPU-minutes and 40 minutes is not met. The lock run of bench loop at tt started 2.5 minutes into the run and ended after about 45 minutes of wall time under a load of 12 to 16, so it alone is the serial path. Bench ripple started 26 minutes and bench paths 36 minutes into the run (the first file of each run folder), because signoff starts benches in the order of the rows and their rows are the project's own, after the locked rows. The remaining levers are the lock run at tt (which cannot be shortened by count, see above), the fits' runs that no figure reads (neighbouring bands and points beyond the control range), the noise budget's transients of bench model, and bench paths at about 80 CPU-seconds a sample.
+
+Run time of benches dj, ripple, vco and pfdcp
+---------------------------------------------
+
+The before figures below are those of the signoff run of commit c7379ae, read from its run folder and not rerun, because no bench or cell has changed since and the benches repeat that run to the last digit. The after figures come from ``signoff sim`` of each bench at one corner on the benches of commits 380cba4 to 3e1b1a6, whose cells are those of c7379ae. The run folders are under the project's run area, named by bench and corner: dj-tt, ripple-slow and so on for benches dj and ripple, vco3-tt, vco3-slow and vco3-fast for bench vco, and pfdcp2-tt, pfdcp2-slow and pfdcp2-fast for bench pfdcp, with its 20 samples in pfdcp. A change is accepted at a corner when the figure moved by at most a quarter of its margin there, the margin being the distance of the before figure from its limit. The shorter spans of benches dj and ripple were chosen by cutting the waveforms of the before runs, which gives what a shorter run of the same deck gives, because those runs take fixed steps.
+
+Bench dj shortened
+   The jitter runs' window now opens 5 ns after the start and closes 0.8 of a ripple period later, at 85 ns in place of 100 ns, and the runs take 3.125 ps steps (80 a tank cycle) in place of 2.5 ps. Cut to that span, the before runs give the same fb_pp_ps at every corner, because the feedback shift's last extreme lies between 80 and 83 ns at tt and fast and before 74 ns at slow. dj_pp_ps rises by 0.045 ps at tt and 0.032 ps at slow, because the least output shift lies at the window's opening and an earlier opening reads it closer to the ripple's start. A window of 0.75 of a period loses the feedback extreme at tt and fast. The search and tuning runs are unchanged.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - Corner
+        - Before (ps)
+        - After (ps)
+        - Quarter of the margin (ps)
+        - Accepted
+      * - dj_pp_ps (supply_jitter)
+        - tt
+        - 1.158
+        - 1.210
+        - 0.461
+        - yes
+      * - dj_pp_ps (supply_jitter)
+        - slow
+        - 0.716
+        - 0.753
+        - 0.571
+        - yes
+      * - dj_pp_ps (supply_jitter)
+        - fast
+        - 0.574
+        - 0.574
+        - 0.607
+        - yes
+      * - fb_pp_ps (feedback_supply_jitter)
+        - tt
+        - 1.047
+        - 1.040
+        - 0.188
+        - yes
+      * - fb_pp_ps (feedback_supply_jitter)
+        - slow
+        - 1.653
+        - 1.632
+        - 0.037
+        - yes
+      * - fb_pp_ps (feedback_supply_jitter)
+        - fast
+        - 1.145
+        - 1.144
+        - 0.164
+        - yes
+
+   fb_pp_ps at slow used 0.021 of its 0.037 ps, all of it from the step, since the cut before runs read 1.653 ps over the new window.
+
+Bench ripple shortened
+   The whole-loop decks now leave out 0.35 of a ripple period of onset in place of 0.45, judge one period after it as before, and take 3.125 ps steps in place of 2.5 ps, so they end at 135 ns in place of 145 ns. The operating point, the split facility (``RIPPLE_QUIET``, ``RIPPLE_CELL`` and ``RIPPLE_SOLVER``) and the judging are unchanged. The before decks, cut to other spans, give dj_pp_ps as follows (ps, one period judged unless stated).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Onset (ripple periods)
+        - tt
+        - slow
+        - fast
+      * - 0.45 (before)
+        - 1.109
+        - 2.047
+        - 1.286
+      * - 0.40
+        - 1.233
+        - 2.096
+        - 1.345
+      * - 0.35
+        - 1.231
+        - 1.982
+        - 1.411
+      * - 0.30
+        - 1.162
+        - 1.782
+        - 1.370
+      * - 0.45, with 0.8 of a period judged
+        - 1.024
+        - 1.562
+        - 1.160
+
+   An onset of 0.30 falls by 0.265 ps at slow, beyond its quarter margin of 0.238 ps, and judging less than a period reads low at every corner, so 0.35 with one period is the shortest span that holds. The coarser step added 0.11 ps at slow against the cut before deck (1.982 to 2.092 ps).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - Corner
+        - Before (ps)
+        - After (ps)
+        - Quarter of the margin (ps)
+        - Accepted
+      * - dj_pp_ps (loop_supply_jitter)
+        - tt
+        - 1.109
+        - 1.256
+        - 0.473
+        - yes
+      * - dj_pp_ps (loop_supply_jitter)
+        - slow
+        - 2.047
+        - 2.092
+        - 0.238
+        - yes
+      * - dj_pp_ps (loop_supply_jitter)
+        - fast
+        - 1.286
+        - 1.437
+        - 0.429
+        - yes
+
+   The bench's fb_pp_ps, which no row reads, moved from 1.829, 2.904 and 1.213 ps to 1.927, 2.246 and 0.856 ps.
+
+Bench vco shortened
+   The band sweep now holds each of its 32 points for 4 ns in place of 7 ns and reads the tank frequency over 5 periods in place of 16, after the same 2 ns of settling. The first point is held for 7 ns and the sweep runs 3 ns past the last point (see Divider count missed at the ends of the sweep), so it ends at 140 ns in place of 230 ns. The Kvco run is unchanged. On the before sweeps, reading 5 periods in place of 16 from the same 2 ns moves the band ends by at most 0.8 MHz and the least overlap by up to 0.76% (at slow), because the frequency still drifts after each step.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - Corner
+        - Before
+        - After
+        - Quarter of the margin
+        - Accepted
+      * - band_floor_ghz (band_floor), GHz
+        - tt
+        - 3.6077
+        - 3.6077
+        - 0.0731
+        - yes
+      * - band_floor_ghz (band_floor), GHz
+        - slow
+        - 3.4354
+        - 3.4358
+        - 0.1162
+        - yes
+      * - band_floor_ghz (band_floor), GHz
+        - fast
+        - 3.8058
+        - 3.8057
+        - 0.0236
+        - yes
+      * - band_ceiling_ghz (band_ceiling), GHz
+        - tt
+        - 4.3841
+        - 4.3835
+        - 0.0710
+        - yes
+      * - band_ceiling_ghz (band_ceiling), GHz
+        - slow
+        - 4.1941
+        - 4.1939
+        - 0.0235
+        - yes
+      * - band_ceiling_ghz (band_ceiling), GHz
+        - fast
+        - 4.5755
+        - 4.5747
+        - 0.1189
+        - yes
+      * - overlap_min_pct (band_overlap), %
+        - tt
+        - 61.1
+        - 60.8
+        - 7.78
+        - yes
+      * - overlap_min_pct (band_overlap), %
+        - slow
+        - 39.2
+        - 38.7
+        - 2.30
+        - yes
+      * - overlap_min_pct (band_overlap), %
+        - fast
+        - 67.9
+        - 67.8
+        - 9.48
+        - yes
+      * - divider_miscounts (divider_count)
+        - tt, slow, fast
+        - 0
+        - 0
+        - 0
+        - yes
+
+Divider count missed at the ends of the sweep
+   The first sweep of 4 ns points gave divider_miscounts = 1 at tt (run folder vco-tt), although no divided period was off 32 tank periods. The count starts at the first point's window, and a point counts as checked only when a divided period ends after the point opens and starts before it closes. With 4 ns points the first window (8 to 10 ns) was shorter than half a divided period, and at tt the first rising edge fell at 7.63 ns and the first falling edge at 11.38 ns, so no period began inside it. With the first point held for 7 ns, the same happened to the last point at fast (run folder vco-fast), whose last divided edge fell at 132.92 ns, just before the point opened at 133 ns, and the sweep ended at 137 ns before the next. The first point now lasts 7 ns and the sweep runs 3 ns past the last point, so each end holds more than half of the longest divided period.
+
+Bench pfdcp shortened
+   The charge runs, whose zero gives the static phase error, now read the third reference cycle in place of the fifth and end at 22.5 ns in place of 38.5 ns. The lock runs that place fb for the supply runs do the same. The window runs read the flag and the pulse widths in the second cycle and end at 18 ns in place of 26 ns. A plain ngspice run of the bench's deck at tt with each cycle written (run folder pfdcp-probe) gave charges within 1 fC of the fifth cycle's from the second cycle on, and the same flag in the second and third cycles at every offset from 1 to 3 ns, with pulse widths within 2.2 ps. The enable runs, the supply runs and the current runs are unchanged, as are the counts of runs, so the post script is unchanged.
+
+   Starting the supply runs' 13 judged cycles at 25 ns in place of 41 ns was tried in the same run (run folder pfdcp). pump_supply_ps at slow rose from 0.164 to 0.248 ps, within its quarter margin of 0.134 ps, but the quiet run was still settling over the first three judged cycles and the rippled run differed from it by 0.2 fC in the first, so the supply runs keep their 41 ns start. Its 20 samples at tt hold no supply runs, so they give the after figure of the row with mismatch, and the other after figures come from runs of the deck as kept (run folders pfdcp2-tt, pfdcp2-slow and pfdcp2-fast).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - Corner
+        - Before
+        - After
+        - Quarter of the margin
+        - Accepted
+      * - spe_ps (static_phase_error), ps
+        - tt
+        - 39.47
+        - 39.79
+        - 27.63
+        - yes
+      * - spe_ps (static_phase_error), ps
+        - slow
+        - 52.57
+        - 52.91
+        - 24.36
+        - yes
+      * - spe_ps (static_phase_error), ps
+        - fast
+        - 33.68
+        - 33.90
+        - 29.08
+        - yes
+      * - spe_ps, mean less three sigma (static_phase_error_mismatch), ps
+        - tt, 20 samples
+        - 25.427
+        - 25.625
+        - 43.86
+        - yes
+      * - spe_ps, mean plus three sigma (static_phase_error_mismatch), ps
+        - tt, 20 samples
+        - 53.459
+        - 53.850
+        - 24.14
+        - yes
+      * - enable_ns (pump_enable), ns
+        - tt
+        - 4.943
+        - 4.943
+        - 11.26
+        - yes
+      * - enable_ns (pump_enable), ns
+        - slow
+        - 4.943
+        - 4.943
+        - 11.26
+        - yes
+      * - enable_ns (pump_enable), ns
+        - fast
+        - 4.943
+        - 4.943
+        - 11.26
+        - yes
+      * - window_ns, fb late (lock_window), ns
+        - tt
+        - 2.085
+        - 2.082
+        - 0.146
+        - yes
+      * - window_ns, fb early (lock_window), ns
+        - tt
+        - 2.087
+        - 2.085
+        - 0.147
+        - yes
+      * - window_ns, fb late (lock_window), ns
+        - slow
+        - 2.810
+        - 2.810
+        - 0.048
+        - yes
+      * - window_ns, fb early (lock_window), ns
+        - slow
+        - 2.803
+        - 2.803
+        - 0.049
+        - yes
+      * - window_ns, fb late (lock_window), ns
+        - fast
+        - 1.598
+        - 1.598
+        - 0.025
+        - yes
+      * - window_ns, fb early (lock_window), ns
+        - fast
+        - 1.603
+        - 1.603
+        - 0.026
+        - yes
+      * - wide_inside (lock_window_inside)
+        - tt, slow, fast
+        - 0
+        - 0
+        - 0
+        - yes
+      * - wide_outside (lock_window_outside)
+        - tt, slow, fast
+        - 1
+        - 1
+        - 0
+        - yes
+      * - pump_supply_ps (pump_supply), ps
+        - tt
+        - 0.2103
+        - 0.2091
+        - 0.1224
+        - yes
+      * - pump_supply_ps (pump_supply), ps
+        - slow
+        - 0.1641
+        - 0.1637
+        - 0.1340
+        - yes
+      * - pump_supply_ps (pump_supply), ps
+        - fast
+        - 0.2168
+        - 0.2161
+        - 0.1208
+        - yes
+
+Run times before and after
+   The before times are those of the signoff run of commit c7379ae, where the benches shared 8 cores with the whole run at a load average of 12 to 16. The after times are those of the runs above, each bench alone in its ``signoff sim`` but on the same 8 cores as other work at a load average of 7 to 15, so the two columns are close but not equal in conditions. Benches dj and ripple give their own time notes. Benches vco and pfdcp are plain decks, so the span of each run folder's files is given, which bounds the CPU time from above because a deck runs one ngspice.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Bench
+        - Corner
+        - CPU before (s)
+        - CPU after (s)
+        - Wall before (s)
+        - Wall after (s)
+      * - dj
+        - tt
+        - 948
+        - 537
+        - 1577
+        - 350
+      * - dj
+        - slow
+        - 919
+        - 437
+        - 1507
+        - 286
+      * - dj
+        - fast
+        - 1119
+        - 743
+        - 1853
+        - 521
+      * - ripple
+        - tt
+        - 975
+        - 824
+        - 607
+        - 519
+      * - ripple
+        - slow
+        - 1039
+        - 799
+        - 642
+        - 459
+      * - ripple
+        - fast
+        - 1054
+        - 826
+        - 677
+        - 531
+      * - vco (file span)
+        - tt
+        - 530
+        - 214
+        -
+        -
+      * - vco (file span)
+        - slow
+        - 465
+        - 198
+        -
+        -
+      * - vco (file span)
+        - fast
+        - 521
+        - 236
+        -
+        -
+      * - pfdcp (file span)
+        - tt
+        - 189
+        - 134
+        -
+        -
+      * - pfdcp (file span)
+        - slow
+        - 185
+        - 121
+        -
+        -
+      * - pfdcp (file span)
+        - fast
+        - 159
+        - 146
+        -
+        -
+      * - pfdcp (file span), 20 samples in all
+        - tt
+        - 406
+        - 323
+        -
+        -
+
+   Plain ngspice runs of the decks that signoff wrote at tt, before and after, one beside the other on the same machine under ``/usr/bin/time`` (run folder timing), took 233.2 and 148.1 CPU-seconds for bench vco and 168.7 and 149.0 CPU-seconds for bench pfdcp. In bench pfdcp the charge runs went from 25 to 18 s and the window runs from 72 to 56 s, less than their lengths, because each run also pays its reset and operating point. The supply runs (about 51 s) and the enable runs (about 20 s) now take most of a nominal run.
+
+   Bench vco now spans about 200 to 240 s a corner, within the 300 s aimed at, and its CPU time at tt is 148 s. Bench dj takes 437 and 537 CPU-seconds at slow and tt, and 743 at fast, where the same runs cost about 1.4 times as much as at tt, so fast is still over the 700 aimed at. Bench ripple takes 799 to 826 CPU-seconds, over the 700 aimed at. Its operating point (about 100 s) is found by the whole-loop library and is unchanged, and its decks cannot be shortened further by count without reading low at slow (see the table of onsets above). A coarser step than 3.125 ps was not tried. Bench pfdcp takes about 23% less over its 23 runs. Most of what is left lies in the enable and supply runs. The enable runs must reach more than 50 ns past the enable and still leave four cycles to settle, and the supply runs need their five cycles of settling (see above) and a whole ripple period. The time-outs in the configuration are now 30 minutes for bench dj, 40 for ripple, 20 for vco and 15 for pfdcp.
