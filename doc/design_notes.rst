@@ -2225,3 +2225,110 @@ Whole signoff run of commit c7379ae
         -
 
    The project's own benches took 18290 CPU-seconds (305 CPU-minutes), against about 23850 for the same five benches before (loop 8200, dj 5440, ripple 5260, model 3870, gain 1080). The rows with the deck benches took up to about 410 CPU-minutes, including the 20 samples at slow that are new, so the aim of 250 CPU-minutes and 40 minutes is not met. The lock run of bench loop at tt started 2.5 minutes into the run and ended after about 45 minutes of wall time under a load of 12 to 16, so it alone is the serial path. Bench ripple started 26 minutes and bench paths 36 minutes into the run (the first file of each run folder), because signoff starts benches in the order of the rows and their rows are the project's own, after the locked rows. The remaining levers are the lock run at tt (which cannot be shortened by count, see above), the fits' runs that no figure reads (neighbouring bands and points beyond the control range), the noise budget's transients of bench model, and bench paths at about 80 CPU-seconds a sample.
+
+Detector and pump charge in the whole loop
+------------------------------------------
+
+Replay of the loop's own clocks and supply
+   The whole-loop pair of bench ripple at tt from the signoff run of commit c7379ae was rerun as plain ngspice decks with a 0 V source in the pump's output and the pump's inner nodes saved (``/work/runs/s3/pump/probe_tt``). The pump's net charge a reference cycle, rippled less quiet, swings by 1.9 ps of pump current, and after the loop's own change of phase at the detector's inputs is taken off, about 1.2 ps remains. Bench pfdcp gives 0.21 ps for the same pins. The pump's inner nodes carry the same 10 MHz terms in the loop and in a copy of the pfdcp supply deck (vbp 0.32 mV, the replica 1.8 mV from vctrl, the dummy node 0.8 to 0.9 mV from vctrl), so the pump is not driven differently.
+
+   A replay deck holds the detector, pump and filter alone and drives them with the loop's saved die supply, vmid and clocks, the clocks of the quiet run in both runs (``/work/runs/s3/pump/replay``). It gives 1.16 ps at tt with nearly the phase of the loop's remainder, and each run takes about one CPU-minute, so the variants below were compared on it. The held deck is the supply part of bench pfdcp with fb at its lock offset or a given distance from it (``/work/runs/s3/pump/offset``).
+
+Cause at tt
+   Bench ripple presets vctrl and aligns the phases, while the detector and pump balance only at their static phase error. In the judged period the loop sits roughly 15 to 25 ps from its lock point and the pump delivers about -37 fC a cycle (-48 to -27 fC in the loop). Away from lock the detector and pump's supply term grows, and it grows further with a free filter instead of a held vctrl. The held deck reads 0.25 ps at lock, 0.35 and 0.37 ps at 20 and 40 ps from it, and with the filter free 0.17 ps at lock and 0.90 ps at 30 ps from it. Bench pfdcp judges the pump at lock, which is why it predicts a sixth of the loop's term. Starting the loop 20 ps nearer its lock point (reference 20 ps earlier) does not help, because the loop returns to the same path within about 60 ns (1.222 ps, ``/work/runs/s3/pump/lock20_tt``).
+
+   The charge at aligned phases comes mostly from the detector's skew. With equal input edges its dn output rises 37 ps before up at tt, because the up and upb inputs carry the pmos switches (40 um) through their pass gates and the dn inputs the nmos switches (20 um). The pass gates of the enable repair add a term of their own, and bypassing them lowers the term to 0.75 ps. Moving the vdd of the pump's bias pair (Rbias and MPbias) to a quiet source in the replay shifts the aligned charge from -37 to +1.5 fC and the term to 0.49 ps, so the pump's balance is also very sensitive to the tails of its two rail-to-rail amplifiers. An ideal 18.5 uA into nbias in place of Rbias, or 1 pF on nbias and pbias, changes nothing.
+
+   .. list-table:: Replay at tt, detector and pump charge, rippled less quiet (peak-to-peak in ps of pump current) and the quiet charge a cycle
+      :header-rows: 1
+
+      * - Pump
+        - Term (ps)
+        - Charge (fC)
+      * - as built (c7379ae)
+        - 1.157
+        - -36.9
+      * - vmid quiet
+        - 1.174
+        - -36.9
+      * - pump's vdd quiet
+        - 1.375
+        - -36.3
+      * - detector's vdd quiet
+        - 6.625
+        - -37.4
+      * - detector's and pump's vdd quiet
+        - 5.298
+        - -36.8
+      * - pump of commit 6014fc1
+        - 0.615
+        - -47.6
+      * - switches driven from the detector, pass gates bypassed
+        - 0.753
+        - -50.8
+      * - replica switch gate on bare vdd
+        - 2.003
+        - -36.9
+      * - dummy capacitor to vss
+        - 1.250
+        - -36.9
+      * - pass gates twice as wide
+        - 2.577
+        - -92.6
+      * - pass gates four times as wide
+        - 5.247
+        - -266.8
+      * - dn pass gates twice as wide
+        - 1.411
+        - -24.5
+      * - nmos gate load (20 um, four fingers) on dn and dnb
+        - 1.069
+        - 26.5
+      * - 30 fF on dn and dnb
+        - 0.640
+        - 40.1
+      * - 60 fF on dn and dnb
+        - 1.691
+        - 138.3
+      * - 4 by 4 um MIM on dn and dnb
+        - 0.520
+        - 53.3
+      * - Rbias and MPbias on a quiet vdd
+        - 0.487
+        - 1.5
+      * - 1 pF MIM on nbias and pbias
+        - 1.142
+        - -36.9
+      * - ideal 18.5 uA into nbias
+        - 1.148
+        - -36.9
+
+Load on the dn inputs, tried and taken out
+   A 4 by 4 um MIM to vss on each of dn and dnb (commit 34df818) cut bench ripple at tt to 0.275 ps, but bench pfdcp then read pump_supply_ps 2.472 ps at tt and 3.701 ps at slow against 0.7 ps, with spe_ps -30.4 and -31.89 and enable_ns 4.943 (``signoff sim`` with ``--samples 0``, ``/work/runs/s3/pump/pfdcp_tt`` and ``pfdcp_slow``, 163 s each). Each load tried on dn and dnb raised the held deck's figure at lock (1.93 ps with 30 fF, 1.20 ps with the nmos gate load), so the skew cannot be balanced by load alone. The loads were taken out again (commit b629445), so the pump is that of commit c7379ae.
+
+   .. list-table:: Bench ripple at tt, dj_pp_ps (ps), plain ngspice runs of the bench's decks from the signoff run of commit c7379ae
+      :header-rows: 1
+
+      * - Pump
+        - As built
+        - Pump quiet
+        - Difference
+        - Runs
+      * - c7379ae
+        - 1.109
+        - 0.318
+        - 0.791
+        - signoff run and make ripple-split on c7379ae
+      * - MIM on dn and dnb (34df818)
+        - 0.275
+        - 1.959
+        - -1.684
+        - ``/work/runs/s3/pump/loop_mim4_tt`` and ``loop_mim4_tt_pq``
+
+   Each pair took 300 to 400 s of wall time on two processes. With the loads, quieting the pump's vdd raised the figure, so the split was a balance and not a share.
+
+Slow corner
+   The replay with the slow corner's saved supply and clocks from the signoff run of commit c7379ae (vmid taken as half the die supply, since vmid had no effect at tt) gives the detector and pump 0.358 ps as built and 1.055 ps with the pump of commit 6014fc1. The pump of the enable repair therefore puts less supply term into the loop at slow than the older pump. The 0.42 ps by which bench ripple rose at slow is the loss of a term of the older pump that cancelled part of the other blocks' terms, which agrees with the quiet-pump run (2.174 against 2.047 ps). No change was made for it, because restoring that cancellation would tune the pump against the other blocks at one corner.
+
+Open
+   The pump's term in bench ripple at tt is still 0.79 ps (pump_share_tt), and bench ripple at slow still reads 2.047 ps (ripple_slow_pump_term). Removing the term needs either a detector and pump whose charge stays balanced with equal input edges (balanced input loads with drives whose delay tracks the supply alike on both sides, in place of the pass gates) or a bench ripple that judges the loop at its lock point.
