@@ -2237,7 +2237,7 @@ Replay of the loop's own clocks and supply
 Cause at tt
    Bench ripple presets vctrl and aligns the phases, while the detector and pump balance only at their static phase error. In the judged period the loop sits roughly 15 to 25 ps from its lock point and the pump delivers about -37 fC a cycle (-48 to -27 fC in the loop). Away from lock the detector and pump's supply term grows, and it grows further with a free filter instead of a held vctrl. The held deck reads 0.25 ps at lock, 0.35 and 0.37 ps at 20 and 40 ps from it, and with the filter free 0.17 ps at lock and 0.90 ps at 30 ps from it. Bench pfdcp judges the pump at lock, which is why it predicts a sixth of the loop's term. Starting the loop 20 ps nearer its lock point (reference 20 ps earlier) does not help, because the loop returns to the same path within about 60 ns (1.222 ps, ``/work/runs/s3/pump/lock20_tt``).
 
-   The charge at aligned phases comes mostly from the detector's skew. With equal input edges its dn output rises 37 ps before up at tt, because the up and upb inputs carry the pmos switches (40 um) through their pass gates and the dn inputs the nmos switches (20 um). The pass gates of the enable repair add a term of their own, and bypassing them lowers the term to 0.75 ps. Moving the vdd of the pump's bias pair (Rbias and MPbias) to a quiet source in the replay shifts the aligned charge from -37 to +1.5 fC and lowers the term to 0.49 ps. Moving that source's level by 0.7 mV either way leaves the aligned charge unchanged to 0.01 fC, so the shift comes from the die supply's fast noise reaching the tails of the pump's two amplifiers, not from their bias level. No quiet supply exists on the die, so this is a location and not a fix. An ideal 18.5 uA into nbias in place of Rbias, or 1 pF on nbias and pbias, changes nothing.
+   The charge at aligned phases comes mostly from the detector's skew. With equal input edges its dn output rises 37 ps before up at tt, because the up and upb inputs carry the pmos switches (40 um) through their pass gates and the dn inputs the nmos switches (20 um). The pass gates of the enable repair add a term of their own, and bypassing them lowers the term to 0.75 ps. Moving the vdd of the pump's bias pair (Rbias and MPbias) to a quiet source in the replay shifts the aligned charge from -37 to +1.5 fC and lowers the term to 0.49 ps. Moving that source's level by 0.7 mV either way leaves the aligned charge unchanged to 0.01 fC, so the shift comes from the die supply's fast noise on the bias pair and not from its level. A 1 pF MIM from pbias to vss does not reproduce it, so the path through the bias pair is not found. No quiet supply exists on the die, so this is a location and not a fix. An ideal 18.5 uA into nbias in place of Rbias, or 1 pF from nbias to vss and from pbias to vdd, changes nothing.
 
    .. list-table:: Replay at tt, detector and pump charge, rippled less quiet (peak-to-peak in ps of pump current) and the quiet charge a cycle
       :header-rows: 1
@@ -2301,6 +2301,9 @@ Cause at tt
         - -36.9
       * - ideal 18.5 uA into nbias
         - 1.148
+        - -36.9
+      * - 1 pF MIM from pbias to vss
+        - 1.125
         - -36.9
 
 Load on the dn inputs, tried and taken out
