@@ -22,13 +22,13 @@ namespace eval blocks {
     variable step 5e-12
     variable edge 70e-12
     variable release 5e-9
-    # a tuning point's frequency is read from its edges between 4 and 10 ns, 23
-    # or more tank cycles. The 152 oscillator runs of benches model, gain and
-    # loop in the signoff run of commit e7c2541 read between 3 kHz lower and
-    # 68 kHz higher there than over 4 to 14 ns at every corner, a common shift
-    # that moves no Kvco by 0.1%
-    variable settle 4e-9
-    variable search_stop 10e-9
+    # a tuning point's frequency is read from its edges between 3 and 8 ns, 18
+    # or more tank cycles. The tank swings within 5% of its settled amplitude
+    # 2 ns after its start, and the points of bench model at tt on commit
+    # 5217728 read between 23 kHz lower and 9 kHz higher there than over 4 to
+    # 10 ns, a common shift that moves no Kvco by 0.1%
+    variable settle 3e-9
+    variable search_stop 8e-9
     variable divider_stop 14e-9
     variable headroom 0.4
     variable lock_window 36e6
@@ -36,6 +36,12 @@ namespace eval blocks {
 
     variable pump_step 80e-12
     variable pump_edge 80e-12
+    # the charge decks read the last of their reference cycles, which differs
+    # from the cycle after it by at most 0.5% of its charge. The slew decks
+    # keep five cycles, because they read the cycle before the last as well,
+    # and in a four-cycle run that cycle is still settling
+    variable pump_cycles 4
+    variable slew_cycles 5
     variable transfer_offsets {-500e-12 -300e-12 -200e-12 -120e-12 -60e-12 -30e-12 0 30e-12 60e-12 120e-12 200e-12 300e-12 500e-12}
     variable slew_lead 3e-9
     variable slew_step 0.15
@@ -113,7 +119,7 @@ proc blocks::tank_frequency {table} {
     variable settle
     lassign $table times tank
     set edges [measure::after [measure::crossings $times $tank 0 rise] $settle]
-    if {[llength $edges] < 20} {
+    if {[llength $edges] < 15} {
         bench::fail "[llength $edges] tank cycles, the oscillator did not start"
     }
     return [measure::frequency $edges]
@@ -123,11 +129,12 @@ proc blocks::run_name {band vctrl} {
     return [format "oscillator_b%02d_%s" $band [string map {. p - m} [format %.4f $vctrl]]]
 }
 
-# each point run once; a band's points run one after another in one ngspice
-# run, which reads the kit's models once, and the bands side by side
+# each point run once; a band's points run one after another in at most
+# parallel ngspice runs, side by side with the other bands
 proc blocks::measure_points {points} {
     variable frequencies
     variable search_stop
+    variable parallel
     set missing {}
     set bands {}
     foreach {band vctrl} $points {
@@ -137,12 +144,18 @@ proc blocks::measure_points {points} {
             dict lappend bands $band $vctrl
         }
     }
-    set runs {}
+    set decks {}
     dict for {band levels} $bands {
+        foreach group [groups $levels $parallel] {
+            lappend decks $band $group
+        }
+    }
+    set runs {}
+    foreach {band levels} $decks {
         lappend runs [run_name $band [lindex $levels 0]] \
             [oscillator_deck $band [lindex $levels 0] $search_stop {"v(tank_p)-v(tank_n)"} [lrange $levels 1 end]] $search_stop
     }
-    foreach {band levels} $bands table [simulate_batches $runs 2] {
+    foreach {band levels} $decks table [simulate_batches $runs 2] {
         foreach vctrl $levels run [runs_of $table [llength $levels] $search_stop] {
             set key "$band,[format %.4f $vctrl]"
             set frequencies($key) [tank_frequency $run]
@@ -176,7 +189,9 @@ proc blocks::outside_points {} {
 
 # without outside, the points beyond the control range are left out, and
 # without neighbours the locked band's cubic is fitted alone, under the name
-# that its place about the centre gives it
+# that its place about the centre gives it. A neighbour is measured at vmid
+# alone and takes the locked band's curve moved to that point, because the
+# model meets the neighbours only in the band search at vmid
 proc blocks::tuning {{outside 1} {neighbours 1}} {
     variable vmid
     variable target
@@ -187,38 +202,53 @@ proc blocks::tuning {{outside 1} {neighbours 1}} {
 
     set codes [list [expr {$centre - 1}] $centre [expr {$centre + 1}]]
     set names {below fitted above}
+    set locked [lindex $names [lsearch -exact $codes $band]]
     if {!$neighbours} {
-        set names [lindex $names [lsearch -exact $codes $band]]
+        set names [list $locked]
         set codes [list $band]
     }
+    set vctrls [tuning_points]
     set points {}
     foreach code $codes {
-        foreach vctrl [concat [tuning_points] [expr {$outside ? [outside_points] : {}}]] {
-            lappend points $code $vctrl
-        }
+        lappend points $code $vmid
+    }
+    foreach vctrl [concat $vctrls [expr {$outside ? [outside_points] : {}}]] {
+        lappend points $band $vctrl
     }
     measure_points $points
 
+    set measured {}
+    foreach vctrl $vctrls {
+        lappend measured $frequencies($band,[format %.4f $vctrl])
+    }
+    if {[catch {model::fit_band $inductance $vmid $vctrls $measured} coefficients]} {
+        bench::fail $coefficients
+    }
+    set residual 0.0
+    foreach vctrl $vctrls frequency $measured {
+        set residual [expr {max($residual, abs([model::frequency $inductance $coefficients $vmid $vctrl] - $frequency))}]
+    }
+    bench::note [format "band %d fitted with C %.4f pF at vmid, worst residual %.3f MHz" \
+        $band [expr {[lindex $coefficients 0] * 1e12}] [expr {$residual / 1e6}]]
+    if {$outside} {
+        set beyond [lmap vctrl [outside_points] {
+            model::capacitance_at $inductance $frequencies($band,[format %.4f $vctrl])}]
+    }
+
     set fits [dict create band $band centre $centre]
     foreach code $codes name $names {
-        set vctrls [tuning_points]
-        set measured {}
-        foreach vctrl $vctrls {
-            lappend measured $frequencies($code,[format %.4f $vctrl])
+        set curve $coefficients
+        if {$code != $band} {
+            if {[catch {model::shift_band $inductance $coefficients $frequencies($code,[format %.4f $vmid])} curve]} {
+                bench::fail $curve
+            }
+            bench::note [format "band %d taken as band %d's curve with C %.4f pF at vmid" \
+                $code $band [expr {[lindex $curve 0] * 1e12}]]
         }
-        if {[catch {model::fit_band $inductance $vmid $vctrls $measured} coefficients]} {
-            bench::fail $coefficients
-        }
-        set residual 0.0
-        foreach vctrl $vctrls frequency $measured {
-            set residual [expr {max($residual, abs([model::frequency $inductance $coefficients $vmid $vctrl] - $frequency))}]
-        }
-        bench::note [format "band %d fitted with C %.4f pF at vmid, worst residual %.3f MHz" \
-            $code [expr {[lindex $coefficients 0] * 1e12}] [expr {$residual / 1e6}]]
-        dict set fits $name $coefficients
+        dict set fits $name $curve
         if {$outside} {
-            dict set fits ${name}_outside [lmap vctrl [outside_points] {
-                model::capacitance_at $inductance $frequencies($code,[format %.4f $vctrl])}]
+            set shift [expr {[lindex $curve 0] - [lindex $coefficients 0]}]
+            dict set fits ${name}_outside [lmap capacitance $beyond {expr {$capacitance + $shift}}]
         }
     }
     return $fits
@@ -310,16 +340,17 @@ proc blocks::fb_alter {delay period} {
     return "alter @vfbclk\[pulse\] = \[ 0 [bench::volts $vdd] [bench::volts $delay] [bench::volts $pump_edge] [bench::volts $pump_edge] [bench::volts $high] [bench::volts $period] \]"
 }
 
-# net pump charge in the fifth cycle against the fb offset, with vctrl held;
+# net pump charge in the last cycle against the fb offset, with vctrl held;
 # each shift of more is a further run of the same deck
 proc blocks::charge_deck {vctrl shift {more {}}} {
     variable ref_period
     variable pump_step
+    variable pump_cycles
     set text [pump_head "tinmere phase detector and pump, fb shifted [join [concat $shift $more] {, }] steps"]
     append text [clocks 2e-9 [expr {2e-9 + $shift * $pump_step}] $ref_period]
     append text "xfilter vctrl preset vmid vdd vss loop_filter\n"
     append text "vhold vctrl 0 [bench::volts $vctrl]\n"
-    set stop [expr {4.8 * $ref_period}]
+    set stop [expr {($pump_cycles - 0.2) * $ref_period}]
     set alters [lmap step $more {fb_alter [expr {2e-9 + $step * $pump_step}] $ref_period}]
     append text [control "tran 5p [bench::volts $stop] 0 5p" "v(ref) v(fb) v(up) v(dn) i(vhold)" "v(ref) v(fb) v(up) v(dn) i(vhold)" $alters]
     return $text
@@ -368,13 +399,14 @@ proc blocks::pump {vctrl {compliance 1}} {
     variable vdd
     variable ref_period
     variable pump_step
+    variable pump_cycles
 
-    set stop [expr {4.8 * $ref_period}]
+    set stop [expr {($pump_cycles - 0.2) * $ref_period}]
     set shifts [expr {$compliance ? {-1 0 1} : {0}}]
     set tables [runs_of [bench::simulate charge [charge_deck $vctrl [lindex $shifts 0] [lrange $shifts 1 end]] $stop 6] [llength $shifts] $stop]
     set offsets {}
     set charges {}
-    set start [expr {3.75 * $ref_period}]
+    set start [expr {($pump_cycles - 1.25) * $ref_period}]
     foreach shift $shifts table $tables {
         lassign $table times ref fb up dn current
         set charge 0.0
@@ -386,7 +418,7 @@ proc blocks::pump {vctrl {compliance 1}} {
         lappend charges $charge
         if {$shift == 0} {
             set half [expr {$vdd / 2}]
-            set after [expr {3 * $ref_period}]
+            set after [expr {($pump_cycles - 2) * $ref_period}]
             foreach {name wave direction} [list ref $ref rise fb $fb rise up_rise $up rise up_fall $up fall dn_rise $dn rise dn_fall $dn fall] {
                 set edges [measure::after [measure::crossings $times $wave $half $direction] $after]
                 if {[llength $edges] == 0} {
@@ -466,20 +498,23 @@ proc blocks::transfer {vctrl pump} {
     variable vdd
     variable ref_period
     variable pump_step
+    variable pump_cycles
+    variable slew_cycles
     variable transfer_offsets
     variable slew_lead
     variable slew_step
 
     variable parallel
-    set stop [expr {4.8 * $ref_period}]
+    set stop [expr {($pump_cycles - 0.2) * $ref_period}]
     set runs {}
     set groups [groups $transfer_offsets $parallel]
     foreach group $groups {
         set shifts [lmap offset $group {expr {$offset / $pump_step}}]
         lappend runs [format "transfer_%.0f" [expr {[lindex $group 0] * 1e12}]] [charge_deck $vctrl [lindex $shifts 0] [lrange $shifts 1 end]] $stop
     }
+    set slew_stop [expr {($slew_cycles - 0.2) * $ref_period}]
     foreach side {up dn} {
-        lappend runs slew_$side [slew_deck $vctrl $side] $stop
+        lappend runs slew_$side [slew_deck $vctrl $side] $slew_stop
     }
     set tables [simulate_batches $runs 6]
     set charge_tables {}
@@ -487,7 +522,7 @@ proc blocks::transfer {vctrl pump} {
         lappend charge_tables {*}[runs_of $table [llength $group] $stop]
     }
 
-    set start [expr {3.75 * $ref_period}]
+    set start [expr {($pump_cycles - 1.25) * $ref_period}]
     set charges {}
     foreach table $charge_tables {
         lassign $table times ref fb up dn current
@@ -504,7 +539,7 @@ proc blocks::transfer {vctrl pump} {
     # switch delay from the phase detector's edge to half the pump's current,
     # and the charge that stays inside the pump per volt that vctrl moves
     set result {}
-    set first [expr {2e-9 + 4 * $ref_period - $slew_lead}]
+    set first [expr {2e-9 + ($slew_cycles - 1) * $ref_period - $slew_lead}]
     foreach side {up dn} sign {1 -1} table [lrange $tables end-1 end] {
         lassign $table times ref fb up dn current
         set drive [expr {$side eq "up" ? $up : $dn}]
@@ -542,18 +577,19 @@ proc blocks::transfer {vctrl pump} {
     return $result
 }
 
-# one switch on alone for 3 ns each cycle; in the fifth cycle vctrl moves 0.15
+# one switch on alone for 3 ns each cycle; in the last cycle vctrl moves 0.15
 # V with the pump over 0.5 ns while it is on, and again 5.5 ns later while both
 # are off
 proc blocks::slew_deck {vctrl side} {
     variable ref_period
+    variable slew_cycles
     variable slew_lead
     variable slew_step
     set leading [expr {2e-9 + $ref_period - $slew_lead}]
     set text [pump_head "tinmere pump, $side alone with vctrl moved"]
     append text [expr {$side eq "up" ? [clocks $leading 2e-9 $ref_period] : [clocks 2e-9 $leading $ref_period]}]
     append text "xfilter vctrl preset vmid vdd vss loop_filter\n"
-    set first [expr {$leading + 3 * $ref_period}]
+    set first [expr {$leading + ($slew_cycles - 2) * $ref_period}]
     set direction [expr {$side eq "up" ? 1 : -1}]
     set points [list 0 $vctrl]
     foreach {begin level} [list [expr {$first + 0.45e-9}] $vctrl [expr {$first + 0.95e-9}] [expr {$vctrl + $direction * $slew_step}] \
@@ -561,7 +597,7 @@ proc blocks::slew_deck {vctrl side} {
         lappend points [bench::volts $begin] [bench::volts $level]
     }
     append text "vhold vctrl 0 pwl([join $points])\n"
-    set stop [expr {4.8 * $ref_period}]
+    set stop [expr {($slew_cycles - 0.2) * $ref_period}]
     append text [control "tran 5p [bench::volts $stop] 0 5p" "v(ref) v(fb) v(up) v(dn) i(vhold)" "v(ref) v(fb) v(up) v(dn) i(vhold)"]
     return $text
 }
@@ -601,7 +637,7 @@ proc blocks::pump_enable {vctrl} {
     variable ref_period
     variable pump_edge
     set enable_at 12e-9
-    set stop 105e-9
+    set stop 65e-9
     set first 1e-9
     set runs {}
     foreach shift {400e-12 -400e-12} name {up dn} {
@@ -813,8 +849,9 @@ proc blocks::stability {fit} {
     return $result
 }
 
-# reset released at 100 ns, lock awaited for 30 us at a 20 ps step; the run is
-# held to 10 minutes because a stalled co-simulation never ends by itself
+# reset released at 100 ns, lock awaited for 25 us at a 20 ps step, which
+# still prints a lock that misses the 20 us limit; the run is held to 10
+# minutes because a stalled co-simulation never ends by itself
 proc blocks::coldstart {fit} {
     set source [file join $bench::root rtl tinmere_ctrl.sv]
     if {![file exists $source]} {
@@ -828,7 +865,7 @@ proc blocks::coldstart {fit} {
         bench::fail $ports
     }
     set release 100e-9
-    set stop 30e-6
+    set stop 25e-6
     if {[catch {model::coldstart_deck $fit $compiled $ports $release $stop 20e-12} text]} {
         bench::fail $text
     }

@@ -48,6 +48,18 @@ test kvco-slope {Kvco matches the slope of the fitted curve} -body {
     near [model::kvco $coil $cubic 0.9 0.9] $numeric 1e3
 } -result 1
 
+test shift-band {a shifted cubic keeps its slope and meets the new frequency at vmid} -body {
+    set frequency [model::frequency $coil $cubic 0.9 0.9]
+    set shifted [model::shift_band $coil $cubic [expr {$frequency + 100e6}]]
+    list [format %.1f [expr {([model::frequency $coil $shifted 0.9 0.9] - $frequency) / 1e6}]] \
+        [expr {[lrange $shifted 1 end] eq [lrange $cubic 1 end]}] [expr {[lindex $shifted 0] < [lindex $cubic 0]}]
+} -result {100.0 1 1}
+
+test shift-garbled {a frequency that is not a number or not positive fails} -body {
+    list [catch {model::shift_band $coil $cubic 4GHz}] [catch {model::shift_band $coil $cubic -4e9}] \
+        [catch {model::shift_band $coil [lrange $cubic 0 2] 4e9}]
+} -result {1 1 1}
+
 test interpolate-between {a value between two points lies on their line} -body {
     model::interpolate {0.0 0.1 0.3} {0.0 1.0 2.0} 0.2
 } -result 1.5

@@ -113,6 +113,19 @@ proc model::frequency {inductance coefficients vmid vctrl} {
     return [expr {1.0 / (2 * $pi * sqrt($inductance * $capacitance))}]
 }
 
+# a band's cubic moved by a constant capacitance so that it runs at frequency
+# at vmid, for a band measured there alone
+proc model::shift_band {inductance coefficients frequency} {
+    if {[llength $coefficients] != 4} {
+        error "model: a cubic holds [llength $coefficients] coefficients, not 4"
+    }
+    number $frequency "a band's frequency at vmid"
+    if {$frequency <= 0} {
+        error "model: a band's frequency at vmid is $frequency Hz"
+    }
+    return [lreplace $coefficients 0 0 [capacitance_at $inductance $frequency]]
+}
+
 # df/dv = -f/(2C) dC/dv
 proc model::kvco {inductance coefficients vmid vctrl} {
     lassign $coefficients c0 c1 c2 c3
