@@ -22,13 +22,13 @@ namespace eval blocks {
     variable step 5e-12
     variable edge 70e-12
     variable release 5e-9
-    # a tuning point's frequency is read from its edges between 3 and 8 ns, 18
-    # or more tank cycles. The tank swings within 5% of its settled amplitude
-    # 2 ns after its start, and the points of bench model at tt on commit
-    # 5217728 read between 23 kHz lower and 9 kHz higher there than over 4 to
-    # 10 ns, a common shift that moves no Kvco by 0.1%
-    variable settle 3e-9
-    variable search_stop 8e-9
+    # a tuning point's frequency is read from its edges between 4 and 10 ns, 23
+    # or more tank cycles. The 152 oscillator runs of benches model, gain and
+    # loop in the signoff run of commit e7c2541 read between 3 kHz lower and
+    # 68 kHz higher there than over 4 to 14 ns at every corner, a common shift
+    # that moves no Kvco by 0.1%
+    variable settle 4e-9
+    variable search_stop 10e-9
     variable divider_stop 14e-9
     variable headroom 0.4
     variable lock_window 36e6
@@ -36,8 +36,8 @@ namespace eval blocks {
 
     variable pump_step 80e-12
     variable pump_edge 80e-12
-    # the charge decks read the last of their reference cycles, which differs
-    # from the cycle after it by at most 0.5% of its charge. The slew decks
+    # the charge decks read the last of their reference cycles, whose charge
+    # differs from that of a fifth cycle by at most 4.2 fC. The slew decks
     # keep five cycles, because they read the cycle before the last as well,
     # and in a four-cycle run that cycle is still settling
     variable pump_cycles 4
@@ -119,7 +119,7 @@ proc blocks::tank_frequency {table} {
     variable settle
     lassign $table times tank
     set edges [measure::after [measure::crossings $times $tank 0 rise] $settle]
-    if {[llength $edges] < 15} {
+    if {[llength $edges] < 20} {
         bench::fail "[llength $edges] tank cycles, the oscillator did not start"
     }
     return [measure::frequency $edges]
@@ -129,12 +129,11 @@ proc blocks::run_name {band vctrl} {
     return [format "oscillator_b%02d_%s" $band [string map {. p - m} [format %.4f $vctrl]]]
 }
 
-# each point run once; a band's points run one after another in at most
-# parallel ngspice runs, side by side with the other bands
+# each point run once; a band's points run one after another in one ngspice
+# run, which reads the kit's models once, and the bands side by side
 proc blocks::measure_points {points} {
     variable frequencies
     variable search_stop
-    variable parallel
     set missing {}
     set bands {}
     foreach {band vctrl} $points {
@@ -144,18 +143,12 @@ proc blocks::measure_points {points} {
             dict lappend bands $band $vctrl
         }
     }
-    set decks {}
-    dict for {band levels} $bands {
-        foreach group [groups $levels $parallel] {
-            lappend decks $band $group
-        }
-    }
     set runs {}
-    foreach {band levels} $decks {
+    dict for {band levels} $bands {
         lappend runs [run_name $band [lindex $levels 0]] \
             [oscillator_deck $band [lindex $levels 0] $search_stop {"v(tank_p)-v(tank_n)"} [lrange $levels 1 end]] $search_stop
     }
-    foreach {band levels} $decks table [simulate_batches $runs 2] {
+    foreach {band levels} $bands table [simulate_batches $runs 2] {
         foreach vctrl $levels run [runs_of $table [llength $levels] $search_stop] {
             set key "$band,[format %.4f $vctrl]"
             set frequencies($key) [tank_frequency $run]
