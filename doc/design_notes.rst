@@ -2225,3 +2225,539 @@ Whole signoff run of commit c7379ae
         -
 
    The project's own benches took 18290 CPU-seconds (305 CPU-minutes), against about 23850 for the same five benches before (loop 8200, dj 5440, ripple 5260, model 3870, gain 1080). The rows with the deck benches took up to about 410 CPU-minutes, including the 20 samples at slow that are new, so the aim of 250 CPU-minutes and 40 minutes is not met. The lock run of bench loop at tt started 2.5 minutes into the run and ended after about 45 minutes of wall time under a load of 12 to 16, so it alone is the serial path. Bench ripple started 26 minutes and bench paths 36 minutes into the run (the first file of each run folder), because signoff starts benches in the order of the rows and their rows are the project's own, after the locked rows. The remaining levers are the lock run at tt (which cannot be shortened by count, see above), the fits' runs that no figure reads (neighbouring bands and points beyond the control range), the noise budget's transients of bench model, and bench paths at about 80 CPU-seconds a sample.
+
+Run time of benches model and gain
+----------------------------------
+
+Where bench model spent its time
+   Each ngspice run of bench model at tt was timed with ``/usr/bin/time`` on commit 5217728 (run folder ``/work/runs/s3/model/base_tt``, 896 CPU-seconds in 756 s, on a machine whose load rose from 0.4 to 9 during the run). The figures and ``fit.txt`` of that run equal those of the signoff run of commit c7379ae. A tuning point costs about 10 CPU-seconds, of which about 3 go to the operating point that every ``alter`` repeats, so a shorter transient saves less than its share of the run.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - runs at tt
+        - commit 5217728, CPU-seconds
+        - commit a5849b9, CPU-seconds
+      * - band search and tuning points
+        - 290 (7 runs)
+        - 133 (5 runs)
+      * - static offset charge (3 offsets)
+        - 35 (1 run)
+        - 26 (1 run)
+      * - pump current, up and dn
+        - 16 (2 runs)
+        - 17 (2 runs)
+      * - pump enable, up and dn
+        - 22 (2 runs)
+        - 14 (2 runs)
+      * - charge transfer (13 offsets)
+        - 147 (2 runs)
+        - 119 (2 runs)
+      * - slew, up and dn
+        - 22 (2 runs)
+        - 27 (2 runs)
+      * - other (filter, load, latch, pump and filter noise)
+        - 2 (5 runs)
+        - 2 (5 runs)
+      * - divider delay
+        - 13 (1 run)
+        - 16 (1 run)
+      * - vctrl ripple
+        - 22 (1 run)
+        - 30 (1 run)
+      * - cold start
+        - 70 (1 run)
+        - 71 (1 run)
+      * - impulse sensitivity, quiet and kicked
+        - 238 (2 runs)
+        - 188 (2 runs)
+      * - oscillator noise
+        - 16 (1 run)
+        - 15 (1 run)
+      * - every run
+        - 894
+        - 659
+
+   The runs of commit a5849b9 (run folder ``/work/runs/s3/model/new3_tt``) shared the machine at a load of 7 to 11. The decks that did not change (divider delay, vctrl ripple, slew) took 1.2 to 1.4 times their CPU time of the first run, so the two columns compare only roughly, and the cuts are larger than the totals show.
+
+Cuts
+   The changes of commits 389b025 and a5849b9 are these:
+
+   - The neighbouring bands are measured at vmid alone, and each takes the locked band's cubic and outside points moved by a constant capacitance to its own frequency there (``model::shift_band``). The controller meets a neighbouring band only during the band search and check, while the preset holds vctrl at vmid, and acquisition stays in the band it chose. The search measures most of those points anyway, so 16 of the 28 oscillator points are gone. Bands beyond the neighbours were already modelled by moving a fitted curve in ``vco.va``.
+   - The static-offset and charge-transfer decks run four reference cycles instead of five and read the fourth. In the transfer decks of the signoff run of commit c7379ae the charge of the fourth cycle differs from that of the fifth by at most 0.66 fC at tt, 0.38 fC at slow and 4.2 fC at fast (at the 500 ps offset, 0.45% of its charge). The slew decks keep five cycles, because they also read the cycle before the last, and with four cycles that cycle has not settled. A try with four cycles there moved the up switch delay by 6.6% and the charge per volt from 0.067 to 0.868 pF at tt (run folder ``/work/runs/s3/model/new1_tt``).
+   - The pump-enable decks stop at 65 ns instead of 105 ns. The settled charge is the mean of the last four cycles, which now start 21 ns or more after pump_en, against a settling time of 4.9 ns at every corner.
+   - The cold start awaits lock for 25 us instead of 30 us. A lock between 20 and 25 us still prints its time and misses the row, and a later one prints no figure, so the row fails in both cases as before.
+   - The noise budget kicks the tank 16 times instead of 24 (still 10 cycles apart and enough for its six harmonics) and starts them after 4 ns instead of 6 ns. The oscillator carries at most 1.5% of the output phase noise at 1 MHz at any corner.
+
+   Two more cuts were tried and left out. Tuning points read over 3 to 8 ns instead of 4 to 10 ns (the tank is within 5% of its settled swing 2 ns after the start) would save at most a fifth of each point's CPU time, but at slow they moved the fitted cubic enough to lower the bandwidth at the window's high end from 0.982 to 0.979 MHz and Kvco there from 26.8 to 26.7 MHz/V (commit 389b025, run folder ``/work/runs/s3/model/new2_slow``). That row is open and must not fall, so the tuning runs are those of commit 5217728 again. The charge-transfer decks were also tried at a 10 ps step with four cycles on the deck of commit 5217728 at tt. That run took 27 CPU-seconds against 54 s at 5 ps, but its charges differ from the 5 ps run by up to 0.9 fC and the slope between the 30 ps and 60 ps offsets by 1.1%, so the 5 ps step was kept. No run of these benches takes fewer steps a cycle than the 50 for frequency and 200 for jitter of the tool notes.
+
+Comparison with the signoff run of commit c7379ae
+   Every figure that these runs feed, from the signoff run of commit c7379ae against ``signoff sim`` on commit a5849b9 at the same corner (run folders ``new3_CORNER`` for bench model and ``gain3_CORNER`` for bench gain under ``/work/runs/s3/model``). The quarter of the margin is a quarter of the distance of the old figure from its limit. Kvco has no row and must hold within 1%. Bandwidth at slow's high end misses its row (see Bandwidth at the top of the slow corner's band) and must not fall.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - figure
+        - corner
+        - c7379ae
+        - new
+        - quarter of the margin
+        - accepted
+      * - model.bw_mhz at lock
+        - tt
+        - 4.748
+        - 4.748
+        - 0.313
+        - yes
+      * - model.pm_deg at lock
+        - tt
+        - 61.33
+        - 61.33
+        - 1.582
+        - yes
+      * - model.bw_mhz at low
+        - tt
+        - 5.108
+        - 5.108
+        - 0.223
+        - yes
+      * - model.pm_deg at low
+        - tt
+        - 60.46
+        - 60.46
+        - 1.365
+        - yes
+      * - model.bw_mhz at high
+        - tt
+        - 4.291
+        - 4.291
+        - 0.323
+        - yes
+      * - model.pm_deg at high
+        - tt
+        - 62.29
+        - 62.29
+        - 1.822
+        - yes
+      * - model Kvco (MHz/V) at lock
+        - tt
+        - 141.2
+        - 141.2
+        - 1%, 1.41
+        - yes
+      * - model Kvco (MHz/V) at low
+        - tt
+        - 152.6
+        - 152.6
+        - 1%, 1.53
+        - yes
+      * - model Kvco (MHz/V) at high
+        - tt
+        - 126.8
+        - 126.8
+        - 1%, 1.27
+        - yes
+      * - model.spur_dbc
+        - tt
+        - -66.81
+        - -66.81
+        - 6.203
+        - yes
+      * - model.coldstart_us
+        - tt
+        - 17.34
+        - 17.32
+        - 0.665
+        - yes
+      * - model.rj_ps
+        - tt
+        - 0.5385
+        - 0.5382
+        - 0.240
+        - yes
+      * - model.bw_mhz at lock
+        - slow
+        - 3.556
+        - 3.556
+        - 0.139
+        - yes
+      * - model.pm_deg at lock
+        - slow
+        - 63.14
+        - 63.14
+        - 2.035
+        - yes
+      * - model.bw_mhz at low
+        - slow
+        - 4.333
+        - 4.333
+        - 0.333
+        - yes
+      * - model.pm_deg at low
+        - slow
+        - 60.85
+        - 60.85
+        - 1.463
+        - yes
+      * - model.bw_mhz at high
+        - slow
+        - 0.982
+        - 0.982
+        - row unmet, must not fall
+        - yes
+      * - model.pm_deg at high
+        - slow
+        - 55.67
+        - 55.67
+        - 0.168
+        - yes
+      * - model Kvco (MHz/V) at lock
+        - slow
+        - 112
+        - 112.0
+        - 1%, 1.12
+        - yes
+      * - model Kvco (MHz/V) at low
+        - slow
+        - 138.3
+        - 138.3
+        - 1%, 1.38
+        - yes
+      * - model Kvco (MHz/V) at high
+        - slow
+        - 26.8
+        - 26.8
+        - 1%, 0.27
+        - yes
+      * - model.spur_dbc
+        - slow
+        - -69.11
+        - -69.48
+        - 6.777
+        - yes
+      * - model.coldstart_us
+        - slow
+        - 17.31
+        - 17.36
+        - 0.673
+        - yes
+      * - model.rj_ps
+        - slow
+        - 0.6116
+        - 0.6108
+        - 0.222
+        - yes
+      * - model.bw_mhz at lock
+        - fast
+        - 5.533
+        - 5.533
+        - 0.117
+        - yes
+      * - model.pm_deg at lock
+        - fast
+        - 60.47
+        - 60.47
+        - 1.367
+        - yes
+      * - model.bw_mhz at low
+        - fast
+        - 5.226
+        - 5.226
+        - 0.194
+        - yes
+      * - model.pm_deg at low
+        - fast
+        - 60.95
+        - 60.95
+        - 1.488
+        - yes
+      * - model.bw_mhz at high
+        - fast
+        - 5.335
+        - 5.335
+        - 0.166
+        - yes
+      * - model.pm_deg at high
+        - fast
+        - 60.79
+        - 60.79
+        - 1.447
+        - yes
+      * - model Kvco (MHz/V) at lock
+        - fast
+        - 155
+        - 155.0
+        - 1%, 1.55
+        - yes
+      * - model Kvco (MHz/V) at low
+        - fast
+        - 145.9
+        - 145.9
+        - 1%, 1.46
+        - yes
+      * - model Kvco (MHz/V) at high
+        - fast
+        - 149.1
+        - 149.1
+        - 1%, 1.49
+        - yes
+      * - model.spur_dbc
+        - fast
+        - -68.16
+        - -67.09
+        - 6.540
+        - yes
+      * - model.coldstart_us
+        - fast
+        - 17.26
+        - 17.33
+        - 0.685
+        - yes
+      * - model.rj_ps
+        - fast
+        - 0.4798
+        - 0.4797
+        - 0.255
+        - yes
+      * - gain.bw_mhz at lock
+        - tt
+        - 4.748
+        - 4.748
+        - 0.313
+        - yes
+      * - gain.pm_deg at lock
+        - tt
+        - 61.33
+        - 61.33
+        - 1.582
+        - yes
+      * - gain.bw_mhz at low
+        - tt
+        - 5.108
+        - 5.108
+        - 0.223
+        - yes
+      * - gain.pm_deg at low
+        - tt
+        - 60.46
+        - 60.46
+        - 1.365
+        - yes
+      * - gain.bw_mhz at high
+        - tt
+        - 4.291
+        - 4.291
+        - 0.323
+        - yes
+      * - gain.pm_deg at high
+        - tt
+        - 62.29
+        - 62.29
+        - 1.822
+        - yes
+      * - gain Kvco (MHz/V) at lock
+        - tt
+        - 141.2
+        - 141.2
+        - 1%, 1.41
+        - yes
+      * - gain Kvco (MHz/V) at low
+        - tt
+        - 152.6
+        - 152.6
+        - 1%, 1.53
+        - yes
+      * - gain Kvco (MHz/V) at high
+        - tt
+        - 126.8
+        - 126.8
+        - 1%, 1.27
+        - yes
+      * - gain.bw_mhz at lock
+        - slow
+        - 3.556
+        - 3.556
+        - 0.139
+        - yes
+      * - gain.pm_deg at lock
+        - slow
+        - 63.14
+        - 63.14
+        - 2.035
+        - yes
+      * - gain.bw_mhz at low
+        - slow
+        - 4.333
+        - 4.333
+        - 0.333
+        - yes
+      * - gain.pm_deg at low
+        - slow
+        - 60.85
+        - 60.85
+        - 1.463
+        - yes
+      * - gain.bw_mhz at high
+        - slow
+        - 0.982
+        - 0.982
+        - row unmet, must not fall
+        - yes
+      * - gain.pm_deg at high
+        - slow
+        - 55.67
+        - 55.67
+        - 0.168
+        - yes
+      * - gain Kvco (MHz/V) at lock
+        - slow
+        - 112
+        - 112.0
+        - 1%, 1.12
+        - yes
+      * - gain Kvco (MHz/V) at low
+        - slow
+        - 138.3
+        - 138.3
+        - 1%, 1.38
+        - yes
+      * - gain Kvco (MHz/V) at high
+        - slow
+        - 26.8
+        - 26.8
+        - 1%, 0.27
+        - yes
+      * - gain.bw_mhz at lock
+        - fast
+        - 5.533
+        - 5.533
+        - 0.117
+        - yes
+      * - gain.pm_deg at lock
+        - fast
+        - 60.47
+        - 60.47
+        - 1.367
+        - yes
+      * - gain.bw_mhz at low
+        - fast
+        - 5.226
+        - 5.226
+        - 0.194
+        - yes
+      * - gain.pm_deg at low
+        - fast
+        - 60.95
+        - 60.95
+        - 1.488
+        - yes
+      * - gain.bw_mhz at high
+        - fast
+        - 5.335
+        - 5.335
+        - 0.166
+        - yes
+      * - gain.pm_deg at high
+        - fast
+        - 60.79
+        - 60.79
+        - 1.447
+        - yes
+      * - gain Kvco (MHz/V) at lock
+        - fast
+        - 155
+        - 155.0
+        - 1%, 1.55
+        - yes
+      * - gain Kvco (MHz/V) at low
+        - fast
+        - 145.9
+        - 145.9
+        - 1%, 1.46
+        - yes
+      * - gain Kvco (MHz/V) at high
+        - fast
+        - 149.1
+        - 149.1
+        - 1%, 1.49
+        - yes
+
+   The fitted parameters in each ``fit.txt`` were compared value by value with those of commit c7379ae at every corner. The largest relative change of each parameter that moved by more than 1e-6 is given below, and every other parameter is equal to within 1e-6.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - parameter
+        - tt
+        - slow
+        - fast
+      * - up_delay
+        - 0.00477%
+        - 0.00616%
+        - 0.000934%
+      * - dn_delay
+        - 6.95e-05%
+        - 0.000303%
+        - 0.000687%
+      * - overlap
+        - 0.00509%
+        - 0.00582%
+        - 0.00123%
+      * - below
+        - 2.81%
+        - 3.6%
+        - 13.8%
+      * - above
+        - 2.39%
+        - 2.43%
+        - 17.3%
+      * - below_outside
+        - 0.0809%
+        - 0.0798%
+        - 0.0975%
+      * - above_outside
+        - 0.0501%
+        - 0.084%
+        - 0.0511%
+      * - up_gain
+        - 0.159%
+        - 0.0393%
+        - 0.569%
+      * - dn_gain
+        - 0.0522%
+        - 0.0304%
+        - 0.11%
+
+   The neighbouring bands' cubics (below and above) now share the locked band's slope and curvature terms, which move by up to 17% at fast, where the curvature term is small. Their capacitance at vmid moves by at most 0.04%. The reference spur moves most of the figures, by 1.07 dB at fast, because the static offset read from the four-cycle charge deck moves by 0.1 to 0.2 ps and the vctrl ripple deck runs fb at that offset (ripple at fref 0.630 mV before and 0.713 mV now at fast).
+
+   Bench loop was not run on commit a5849b9. It calls the same tuning, pump and transfer procedures, so its fits change as those of bench model do, and its neighbouring bands and points beyond the control range feed no figure of it (see Run time). Its figures at slow and fast, which come from a settling run of the fitted model, were not compared.
+
+Time of each bench run
+   Each bench run's own time note (CPU-seconds in seconds of wall time). The old figures are from the signoff run of commit c7379ae, under the load of a whole signoff run. The new ones are from ``signoff sim`` on commit a5849b9 at a load of 7 to 11 from other work on the machine.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - bench run
+        - commit c7379ae
+        - commit a5849b9
+      * - model at tt
+        - 1158 in 1698
+        - 661 in 619
+      * - model at slow
+        - 1101 in 1650
+        - 681 in 622
+      * - model at fast
+        - 1321 in 1710
+        - 755 in 708
+      * - gain at tt
+        - 138 in 139
+        - 128 in 128
+      * - gain at slow
+        - 116 in 118
+        - 125 in 124
+      * - gain at fast
+        - 159 in 161
+        - 164 in 163
+
+   Bench model took 2097 CPU-seconds over its three corners against 3580 in the signoff run of commit c7379ae, so the aim of about 1800 is not met in these runs. Bench gain took 417 CPU-seconds against 413 and the aim of 400. Its only change is the four-cycle charge deck, and its other runs (band search, the locked band's tuning points, pump currents and divider delay) are those of bench model, whose unchanged decks ran slower here. The time-outs in ``signoff/tinmere.toml`` are 50 minutes for bench model and 15 minutes for bench gain, about four and five times their longest wall time here.
