@@ -65,7 +65,7 @@ proc settling::deck {title fit band reference pins stop saved vectors} {
         bench::fail "no $osdi, build it with make model"
     }
     append text "\n.control\npre_osdi $osdi\n"
-    append text [string range [loop::control $stop $saved $vectors] [string length "\n.control\n"] end]
+    append text [string range [loop::control $stop $saved $vectors $loop::loop_step] [string length "\n.control\n"] end]
     return $text
 }
 

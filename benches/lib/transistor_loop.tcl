@@ -5,6 +5,10 @@ namespace eval loop {
     variable ref_period 8e-9
     variable division 32
     variable step 5e-12
+    # whole-loop runs of bench loop at 25 steps a tank cycle, half the
+    # oscillator runs' 50, because the maximum step binds nearly everywhere and
+    # sets their cost; see the design notes for the comparison at every corner
+    variable loop_step 10e-12
     variable edge 70e-12
     variable release 5e-9
     # band search and gain points read from 4 to 10 ns, as bench model's
@@ -335,7 +339,7 @@ proc loop::release_deck {title band reference pins stop saved vectors} {
         lappend conditions "v([filter_path $node])=[bench::volts [expr {$vdd / 2}]]"
     }
     append text ".ic [join $conditions]\n"
-    append text [control $stop $saved $vectors]
+    append text [control $stop $saved $vectors $loop::loop_step]
     return $text
 }
 
@@ -511,7 +515,7 @@ proc loop::short_deck {name band vctrl fb_edges ahead capacitors} {
     }
     set after "print [join $printed] > [file join $bench::work $name.caps]\n"
     return [closed_deck "tinmere ten cycles from lock, $name" $band $vctrl \
-        [reference_delay $fb_edges $ahead] [short_stop $fb_edges] $saved $vectors "" "" $after]
+        [reference_delay $fb_edges $ahead] [short_stop $fb_edges] $saved $vectors "" $loop::loop_step $after]
 }
 
 proc loop::read_capacitances {path capacitors} {
