@@ -14,7 +14,7 @@ proc settling::deck {title fit band reference pins stop saved vectors} {
     variable levels
     variable squaring
     set vdd $bench::vdd
-    set text [bench::deck_head $title $levels "method=trap abstol=1e-10 vntol=1e-5 itl4=100"]
+    set text [bench::deck_head $title $levels "method=trap abstol=1e-10 vntol=1e-5 itl4=100 $loop::loop_options"]
     append text "vsupply vdd 0 {vdd}\n"
     append text "vground vss 0 0\n"
     append text "iibias vdd ibias 20u\n\n"
