@@ -738,7 +738,7 @@ proc blocks::ripple {vctrl static} {
 }
 
 # the vctrl ripple feeds bench model's reference spur alone
-proc blocks::measure {{with_ripple 1}} {
+proc blocks::measure {{with_ripple 1} {neighbours 1}} {
     variable vdd
     variable vmid
     variable headroom
@@ -749,10 +749,23 @@ proc blocks::measure {{with_ripple 1}} {
     variable fref
     variable divide
 
-    set fits [tuning]
+    set fits [tuning 1 $neighbours]
     set band [dict get $fits band]
     set centre [dict get $fits centre]
-    set curve [dict get $fits [expr {$band < $centre ? "below" : $band > $centre ? "above" : "fitted"}]]
+    set name [expr {$band < $centre ? "below" : $band > $centre ? "above" : "fitted"}]
+    set curve [dict get $fits $name]
+
+    # bench loop holds the band pins at the locked code, so the model never
+    # reads the neighbouring curves. They take the locked band's to fill the card.
+    if {!$neighbours} {
+        foreach other {below fitted above} {
+            if {$other ne $name} {
+                dict set fits $other $curve
+                dict set fits ${other}_outside [dict get $fits ${name}_outside]
+            }
+        }
+        bench::note "neighbouring bands not run, the model's neighbours carry band $band's curve"
+    }
     set low $headroom
     set high [expr {$vdd - $headroom}]
     if {[catch {model::vctrl_for $inductance $curve $vmid $target $low $high} vctrl]} {
@@ -1026,7 +1039,7 @@ proc blocks::main {mode} {
         file mkdir $bench::work
     }
     cd $bench::work
-    set fit [measure [expr {$mode eq "model"}]]
+    set fit [measure [expr {$mode eq "model"}] [expr {$mode eq "model"}]]
     set band [dict get $fit band]
     set centre [dict get $fit centre]
     dict set fit curve_name [expr {$band < $centre ? "below" : $band > $centre ? "above" : "fitted"}]
