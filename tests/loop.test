@@ -379,7 +379,7 @@ test measure_release_step-answer {the step answer starts a cycle after the step 
         [format %.3f [expr {[dict get $step release_edge] * 1e9}]]
 } -cleanup {
     file delete [file join [temporaryDirectory] step_transient.txt]
-} -result {39 -240.0 -192.0 101.020 -280.0 20.0 37.000}
+} -result {23 -240.0 -192.0 101.020 -280.0 20.0 37.000}
 
 test filter_state-means {vctrl and c1_top are read as means over 2 ns, from columns 3 and 5} -body {
     set times {}

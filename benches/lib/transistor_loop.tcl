@@ -40,8 +40,10 @@ namespace eval loop {
     variable spur_cycles 48
 
     # the phase step's answer is the lock run less the same run without the
-    # step, so the acquisition from vmid common to both cancels
-    variable step_cycles 40
+    # step, so the acquisition from vmid common to both cancels. The model's
+    # half and fifth times fall within six cycles of the step, and it needs
+    # 20 edges.
+    variable step_cycles 24
 
     # short runs: ten cycles from lock, stepped and unstepped
     variable short_cycles 10
