@@ -14,7 +14,7 @@ proc settling::deck {title fit band reference pins stop saved vectors} {
     variable levels
     variable squaring
     set vdd $bench::vdd
-    set text [bench::deck_head $title $levels "method=trap abstol=1e-10 vntol=1e-5 itl4=100 $loop::loop_options"]
+    set text [bench::deck_head $title $levels "method=trap abstol=1e-10 vntol=1e-5 itl4=100"]
     append text "vsupply vdd 0 {vdd}\n"
     append text "vground vss 0 0\n"
     append text "iibias vdd ibias 20u\n\n"
@@ -65,7 +65,7 @@ proc settling::deck {title fit band reference pins stop saved vectors} {
         bench::fail "no $osdi, build it with make model"
     }
     append text "\n.control\npre_osdi $osdi\n"
-    append text [string range [loop::control $stop $saved $vectors $loop::loop_step] [string length "\n.control\n"] end]
+    append text [string range [loop::control $stop $saved $vectors] [string length "\n.control\n"] end]
     return $text
 }
 

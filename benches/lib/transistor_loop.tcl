@@ -5,12 +5,6 @@ namespace eval loop {
     variable ref_period 8e-9
     variable division 32
     variable step 5e-12
-    # whole-loop runs of bench loop at 40 steps a tank cycle and with device
-    # bypass, because the maximum step binds nearly everywhere and the devices'
-    # load sets the cost. At 10 ps the kit varactor's cosh left its range at the
-    # release and the run stopped on a time step too small.
-    variable loop_step 6.25e-12
-    variable loop_options "bypass=1"
     variable edge 70e-12
     variable release 5e-9
     # band search and gain points read from 4 to 10 ns, as bench model's
@@ -264,7 +258,7 @@ proc loop::filter_path {node} {
 
 # whole loop from the preset band, vctrl and filter nodes, reference through a
 # 50 ohm source; supply is empty for the quiet rail of the loop bench
-proc loop::closed_deck {title band vctrl ref_delay stop saved vectors {supply ""} {step ""} {after ""} {options ""}} {
+proc loop::closed_deck {title band vctrl ref_delay stop saved vectors {supply ""} {step ""} {after ""}} {
     variable edge
     variable ref_period
     set vdd $bench::vdd
@@ -284,9 +278,6 @@ proc loop::closed_deck {title band vctrl ref_delay stop saved vectors {supply ""
         lappend conditions "v([filter_path $node])=[bench::volts $vctrl]"
     }
     append text ".ic [join $conditions]\n"
-    if {$options ne ""} {
-        append text ".option $options\n"
-    }
     append text [control $stop $saved $vectors $step $after]
     return $text
 }
@@ -346,8 +337,7 @@ proc loop::release_deck {title band reference pins stop saved vectors} {
         lappend conditions "v([filter_path $node])=[bench::volts [expr {$vdd / 2}]]"
     }
     append text ".ic [join $conditions]\n"
-    append text ".option $loop::loop_options\n"
-    append text [control $stop $saved $vectors $loop::loop_step]
+    append text [control $stop $saved $vectors]
     return $text
 }
 
@@ -523,7 +513,7 @@ proc loop::short_deck {name band vctrl fb_edges ahead capacitors} {
     }
     set after "print [join $printed] > [file join $bench::work $name.caps]\n"
     return [closed_deck "tinmere ten cycles from lock, $name" $band $vctrl \
-        [reference_delay $fb_edges $ahead] [short_stop $fb_edges] $saved $vectors "" $loop::loop_step $after $loop::loop_options]
+        [reference_delay $fb_edges $ahead] [short_stop $fb_edges] $saved $vectors "" "" $after]
 }
 
 proc loop::read_capacitances {path capacitors} {
