@@ -2225,3 +2225,209 @@ Whole signoff run of commit c7379ae
         -
 
    The project's own benches took 18290 CPU-seconds (305 CPU-minutes), against about 23850 for the same five benches before (loop 8200, dj 5440, ripple 5260, model 3870, gain 1080). The rows with the deck benches took up to about 410 CPU-minutes, including the 20 samples at slow that are new, so the aim of 250 CPU-minutes and 40 minutes is not met. The lock run of bench loop at tt started 2.5 minutes into the run and ended after about 45 minutes of wall time under a load of 12 to 16, so it alone is the serial path. Bench ripple started 26 minutes and bench paths 36 minutes into the run (the first file of each run folder), because signoff starts benches in the order of the rows and their rows are the project's own, after the locked rows. The remaining levers are the lock run at tt (which cannot be shortened by count, see above), the fits' runs that no figure reads (neighbouring bands and points beyond the control range), the noise budget's transients of bench model, and bench paths at about 80 CPU-seconds a sample.
+
+Run time of bench loop
+----------------------
+
+Coarser step for the whole-loop runs
+   Every transistor run of bench loop runs at a 5 ps maximum step, which binds almost everywhere (238368 points in the 1183 ns lock run at tt). Slices of the first 80 ns of the lock deck of the signoff run of commit c7379ae at tt (preset released at 27 ns), run in plain ngspice under the start-up file that signoff writes and timed by ``rusage``, show where the time goes. Device evaluation takes about three quarters of the analysis time, at 3.7 Newton iterations a time point. The feedback edge at 75.6 ns and vctrl at 80 ns are given as the change from the 5 ps slice.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - slice
+        - time points
+        - Newton iterations
+        - feedback edge (ps)
+        - vctrl (mV)
+      * - 5 ps, as the bench
+        - 16128
+        - 59976
+        - 0
+        - 0
+      * - 5 ps, reltol 2e-3
+        - 16128
+        - 57795
+        - 0.00
+        - +0.01
+      * - 5 ps, device bypass
+        - 16128
+        - 60040
+        - −10.87
+        - −1.68
+      * - 6.25 ps
+        - 12928
+        - 51368
+        - +21.65
+        - +18.22
+      * - 7.5 ps
+        - 10789
+        - 43984
+        - +49.38
+        - +42.05
+      * - 8 ps
+        - 10127
+        - 41738
+        - +62.70
+        - +56.60
+
+   A looser reltol saves 4% of the iterations. Device bypass cut the device load time from 104 to 71 s with the same iterations, and a larger step cuts the points but not the iterations in proportion. Every larger step moves the loop's operating point, because trap's frequency error grows with the square of the step. The oscillator deck of the check run at tt (band 7, vctrl held at 1.05 V, 24 ns) reads 4002.19 MHz at 5 ps (the bench's own check read 4.0022 GHz), 4002.72 MHz at 5 ps with bypass and 3986.75 MHz at 10 ps, 15.4 MHz (0.39%) slower. At 6.25 ps the same deck stopped at 10.9 ns (11.6 ns with bypass) and at 7.5 ps at 8.6 ps, each on a time step too small at tank_p after the kit varactor's cosh left its range.
+
+   In bench loop at tt with the closed-loop runs at 10 ps (signoff sim on commit c3897f0, run folder ``/work/runs/s3/loop/tt10``), the lock and aligned runs stopped the same way at 27.13 ns, just after the release, and the unstepped short run at 56.2 ns. At 6.25 ps with device bypass (commit 22a7e45, ``/work/runs/s3/loop/tt625``) the lock run ran through with 191091 points in 38 minutes of wall time beside other runs, but it settled at vctrl 1.202 V against 1.050 V, with an offset of 21 ps against 14.0 ps that still wandered. The bench's settling check failed on it (the mean of the last 12 cycles moved −2.98 ps from the 12 before, measured afterwards with the bench's own code on its data). That bench was stopped in its fits. With bypass the 24 ns oscillator deck moved only 0.5 MHz and the 80 ns slice 1.7 mV, so the shift builds up in the locked loop over the run. Its cause was not examined further.
+
+   The whole-loop, short, preset and settling runs therefore stay at 5 ps with the default options (commit 939810f). No option tried brings the lock run near 1200 CPU-seconds without moving its operating point, so bench loop at tt keeps its serial path of about 2000 CPU-seconds for the lock run.
+
+Locked band alone in the fits of bench loop
+   Bench loop fitted the neighbouring bands as bench model does, nine oscillator points each, although its settling and model runs hold the band pins at the locked code. The oscillator model reads a neighbour's curve only for another code, so bench loop now runs the locked band alone with its points beyond the control range, and fills the neighbours' entries of the model card with the locked band's curve (commit ad877c7). Bench model still fits all three bands. In every run of bench loop on commit 939810f, every value of ``fit.txt`` other than ``below``, ``above``, ``below_outside`` and ``above_outside`` equals that of the signoff run of commit c7379ae to the last written digit at every corner. The points beyond the control range stay, because the fitted band's own entries beyond it are measured and cost one run. In the signoff run of c7379ae vctrl stayed between 0.476 and 1.135 V in every settling and model run of bench loop, within the cubic's 0.4 to 1.4 V.
+
+Step answer over 24 cycles
+   The aligned run and the settling run without the step ran 40 reference cycles past the step, and the lock run's step answer was read over them. The model's times to a half and a fifth of the step fall within 38 ns (five cycles) at every corner, and the model needs 20 edges, so the answer is now read over 24 cycles and the aligned runs end 16 cycles sooner (commit 070aaff). The lock run is unchanged.
+
+Comparison at every corner
+   Every figure of bench loop on commit 939810f (``signoff sim`` at each corner, run folders ``/work/runs/s3/loop/CORNER_5ps``) against the signoff run of commit c7379ae. The quarter of the margin is a quarter of the distance of the figure of c7379ae from its limit. power_mw comes from the whole run at tt alone.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - figure
+        - corner
+        - c7379ae
+        - 939810f
+        - quarter of the margin
+        - accepted
+      * - lock_error_ps
+        - tt
+        - 14.41
+        - 14.41
+        - 33.90
+        - yes
+      * - lock_wander_ps
+        - tt
+        - 0.41
+        - 0.41
+        - 2.40
+        - yes
+      * - power_mw
+        - tt
+        - 21.916
+        - 21.916
+        - 3.521
+        - yes
+      * - subref_spur_dbc
+        - tt
+        - −66.59
+        - −66.59
+        - 6.15
+        - yes
+      * - model_error_pct
+        - tt
+        - 10.75
+        - 10.75
+        - 2.31
+        - yes
+      * - short_miscounts
+        - tt
+        - 0
+        - 0
+        - 0
+        - yes
+      * - short_wrong_sign
+        - tt
+        - 0
+        - 0
+        - 0
+        - yes
+      * - lock_error_ps
+        - slow
+        - 43.22
+        - 43.22
+        - 26.70
+        - yes
+      * - lock_wander_ps
+        - slow
+        - 0.67
+        - 0.67
+        - 2.33
+        - yes
+      * - subref_spur_dbc
+        - slow
+        - −71.34
+        - −71.34
+        - 7.34
+        - yes
+      * - model_error_pct
+        - slow
+        - 13.68
+        - 13.68
+        - 1.58
+        - yes
+      * - short_miscounts
+        - slow
+        - 0
+        - 0
+        - 0
+        - yes
+      * - short_wrong_sign
+        - slow
+        - 0
+        - 0
+        - 0
+        - yes
+      * - lock_error_ps
+        - fast
+        - 13.53
+        - 13.53
+        - 34.12
+        - yes
+      * - lock_wander_ps
+        - fast
+        - 0.00
+        - 0.00
+        - 2.50
+        - yes
+      * - subref_spur_dbc
+        - fast
+        - −115.46
+        - −115.46
+        - 18.37
+        - yes
+      * - model_error_pct
+        - fast
+        - 12.39
+        - 12.39
+        - 1.90
+        - yes
+      * - short_miscounts
+        - fast
+        - 0
+        - 0
+        - 0
+        - yes
+      * - short_wrong_sign
+        - fast
+        - 0
+        - 0
+        - 0
+        - yes
+
+   Every other figure of the bench repeats too: at every corner the short runs give the same error and net charge in each of the ten cycles (at tt from 200.0 ps and 263.5 fC down to −22.7 ps and −52.3 fC), and lock_vctrl_v and lock_kvco_mhz_per_v read 1.0498 V and 141.9 MHz/V at tt, 0.9016 V and 112.0 MHz/V at slow and 0.8414 V and 155.0 MHz/V at fast, as before.
+
+   Each bench run's CPU and wall time (seconds) from the bench's own time note. The runs of 939810f shared the machine with other work, with at most three ngspice runs at once over the three corners, so their lock and settling runs waited for one another and their wall times do not compare with those of a whole run.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - corner
+        - signoff run of c7379ae, CPU and wall
+        - 939810f, CPU and wall
+      * - tt
+        - 4126, 2677
+        - 3531, 2728
+      * - slow
+        - 1905, 1416
+        - 1659, 2730
+      * - fast
+        - 2189, 1604
+        - 1936, 2913
+
+   Bench loop took 7126 CPU-seconds over its corners against 8220, still over the aim of about 4000. At tt the lock run is unchanged, so the bench's serial path in a whole run stays near the 2665 s that it took in the signoff run of c7379ae, and its time-out stays at 150 minutes. The aligned run at tt now has 34 reference cycles in place of 50, and the fits about 20 oscillator points fewer at each corner.
