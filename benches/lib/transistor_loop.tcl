@@ -35,7 +35,7 @@ namespace eval loop {
 
     # the phase step's answer is the lock run less the same run without the
     # step, so the acquisition from vmid common to both cancels. The model's
-    # half and fifth times fall within six cycles of the step, and it needs
+    # half and fifth times fall within five cycles of the step, and it needs
     # 20 edges.
     variable step_cycles 24
 
