@@ -2431,3 +2431,47 @@ Comparison at every corner
         - 1936, 2913
 
    Bench loop took 7126 CPU-seconds over its corners against 8220, still over the aim of about 4000. At tt the lock run is unchanged, so the bench's serial path in a whole run stays near the 2665 s that it took in the signoff run of c7379ae, and its time-out stays at 150 minutes. The aligned run at tt now has 34 reference cycles in place of 50, and the fits about 20 oscillator points fewer at each corner.
+
+Settling runs at a 10 ps step, not yet taken
+   The settling runs at slow and fast carry no transistor tank, so a coarser step was tried on them alone. Their lock and aligned decks from the runs of commit 939810f were rerun in plain ngspice at 10 ps (run folder ``/work/runs/s3/loop/settle10``) and measured afterwards with the bench's own code. The lock run took 284 CPU-seconds at slow and 320 at fast against 561 and 563 at 5 ps, with half the points.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - figure
+        - corner
+        - 5 ps
+        - 10 ps
+        - quarter of the margin
+      * - lock_error_ps
+        - slow
+        - 43.22
+        - 43.01
+        - 26.70
+      * - lock_wander_ps
+        - slow
+        - 0.67
+        - 0.67
+        - 2.33
+      * - subref_spur_dbc
+        - slow
+        - −71.34
+        - −68.63
+        - 7.34
+      * - lock_error_ps
+        - fast
+        - 13.53
+        - 13.43
+        - 34.12
+      * - lock_wander_ps
+        - fast
+        - 0.00
+        - 0.00
+        - 2.50
+      * - subref_spur_dbc
+        - fast
+        - −115.46
+        - −113.80
+        - 18.37
+
+   The settling run's times to a half and a fifth of the step moved from 20.61 and 32.92 ns to 20.64 and 32.96 ns at slow and from 19.07 and 32.62 ns to 19.07 and 32.63 ns at fast, and the offsets at the step by at most 0.4 ps. The model runs were not made on them, so model_error_pct at 10 ps is not measured, and the bench keeps 5 ps until a run of bench loop at slow and fast gives every figure.
