@@ -2234,12 +2234,6 @@ The before figures below are those of the signoff run of commit c7379ae, read fr
 Bench dj shortened
    The jitter runs' window now opens 5 ns after the start and closes 0.8 of a ripple period later, at 85 ns in place of 100 ns, and the runs take 3.125 ps steps (80 a tank cycle) in place of 2.5 ps. Cut to that span, the before runs give the same fb_pp_ps at every corner, because the feedback shift's last extreme lies between 80 and 83 ns at tt and fast and before 74 ns at slow. dj_pp_ps rises by 0.045 ps at tt and 0.032 ps at slow, because the least output shift lies at the window's opening and an earlier opening reads it closer to the ripple's start. A window of 0.75 of a period loses the feedback extreme at tt and fast. The search and tuning runs are unchanged.
 
-Run time of benches model and gain
-----------------------------------
-
-Where bench model spent its time
-   Each ngspice run of bench model at tt was timed with ``/usr/bin/time`` on commit 5217728 (run folder ``/work/runs/s3/model/base_tt``, 896 CPU-seconds in 756 s, on a machine whose load rose from 0.4 to 9 during the run). The figures and ``fit.txt`` of that run equal those of the signoff run of commit c7379ae. A tuning point costs about 10 CPU-seconds, of which about 3 go to the operating point that every ``alter`` repeats, so a shorter transient saves less than its share of the run.
-
    .. list-table::
       :header-rows: 1
 
@@ -2290,65 +2284,6 @@ Where bench model spent its time
 
 Bench ripple shortened
    The whole-loop decks now leave out 0.35 of a ripple period of onset in place of 0.45, judge one period after it as before, and take 3.125 ps steps in place of 2.5 ps, so they end at 135 ns in place of 145 ns. The operating point, the split facility (``RIPPLE_QUIET``, ``RIPPLE_CELL`` and ``RIPPLE_SOLVER``) and the judging are unchanged. The before decks, cut to other spans, give dj_pp_ps as follows (ps, one period judged unless stated).
-
-      * - runs at tt
-        - commit 5217728, CPU-seconds
-        - commit a5849b9, CPU-seconds
-      * - band search and tuning points
-        - 290 (7 runs)
-        - 133 (5 runs)
-      * - static offset charge (3 offsets)
-        - 35 (1 run)
-        - 26 (1 run)
-      * - pump current, up and dn
-        - 16 (2 runs)
-        - 17 (2 runs)
-      * - pump enable, up and dn
-        - 22 (2 runs)
-        - 14 (2 runs)
-      * - charge transfer (13 offsets)
-        - 147 (2 runs)
-        - 119 (2 runs)
-      * - slew, up and dn
-        - 22 (2 runs)
-        - 27 (2 runs)
-      * - other (filter, load, latch, pump and filter noise)
-        - 2 (5 runs)
-        - 2 (5 runs)
-      * - divider delay
-        - 13 (1 run)
-        - 16 (1 run)
-      * - vctrl ripple
-        - 22 (1 run)
-        - 30 (1 run)
-      * - cold start
-        - 70 (1 run)
-        - 71 (1 run)
-      * - impulse sensitivity, quiet and kicked
-        - 238 (2 runs)
-        - 188 (2 runs)
-      * - oscillator noise
-        - 16 (1 run)
-        - 15 (1 run)
-      * - every run
-        - 894
-        - 659
-
-   The runs of commit a5849b9 (run folder ``/work/runs/s3/model/new3_tt``) shared the machine at a load of 7 to 11. The decks that did not change (divider delay, vctrl ripple, slew) took 1.2 to 1.4 times their CPU time of the first run, so the two columns compare only roughly, and the cuts are larger than the totals show.
-
-Cuts
-   The changes of commits 389b025 and a5849b9 are these:
-
-   - The neighbouring bands are measured at vmid alone, and each takes the locked band's cubic and outside points moved by a constant capacitance to its own frequency there (``model::shift_band``). The controller meets a neighbouring band only during the band search and check, while the preset holds vctrl at vmid, and acquisition stays in the band it chose. The search measures most of those points anyway, so 16 of the 28 oscillator points are gone. Bands beyond the neighbours were already modelled by moving a fitted curve in ``vco.va``.
-   - The static-offset and charge-transfer decks run four reference cycles instead of five and read the fourth. In the transfer decks of the signoff run of commit c7379ae the charge of the fourth cycle differs from that of the fifth by at most 0.66 fC at tt, 0.38 fC at slow and 4.2 fC at fast (at the 500 ps offset, 0.45% of its charge). The slew decks keep five cycles, because they also read the cycle before the last, and with four cycles that cycle has not settled. A try with four cycles there moved the up switch delay by 6.6% and the charge per volt from 0.067 to 0.868 pF at tt (run folder ``/work/runs/s3/model/new1_tt``).
-   - The pump-enable decks stop at 65 ns instead of 105 ns. The settled charge is the mean of the last four cycles, which now start 21 ns or more after pump_en, against a settling time of 4.9 ns at every corner.
-   - The cold start awaits lock for 25 us instead of 30 us. A lock between 20 and 25 us still prints its time and misses the row, and a later one prints no figure, so the row fails in both cases as before.
-   - The noise budget kicks the tank 16 times instead of 24 (still 10 cycles apart and enough for its six harmonics) and starts them after 4 ns instead of 6 ns. The oscillator carries at most 1.5% of the output phase noise at 1 MHz at any corner.
-
-   Two more cuts were tried and left out. Tuning points read over 3 to 8 ns instead of 4 to 10 ns (the tank is within 5% of its settled swing 2 ns after the start) would save at most a fifth of each point's CPU time, but at slow they moved the fitted cubic enough to lower the bandwidth at the window's high end from 0.982 to 0.979 MHz and Kvco there from 26.8 to 26.7 MHz/V (commit 389b025, run folder ``/work/runs/s3/model/new2_slow``). That row is open and must not fall, so the tuning runs are those of commit 5217728 again. The charge-transfer decks were also tried at a 10 ps step with four cycles on the deck of commit 5217728 at tt. That run took 27 CPU-seconds against 54 s at 5 ps, but its charges differ from the 5 ps run by up to 0.9 fC and the slope between the 30 ps and 60 ps offsets by 1.1%, so the 5 ps step was kept. No run of these benches takes fewer steps a cycle than the 50 for frequency and 200 for jitter of the tool notes.
-
-Comparison with the signoff run of commit c7379ae
-   Every figure that these runs feed, from the signoff run of commit c7379ae against ``signoff sim`` on commit a5849b9 at the same corner (run folders ``new3_CORNER`` for bench model and ``gain3_CORNER`` for bench gain under ``/work/runs/s3/model``). The quarter of the margin is a quarter of the distance of the old figure from its limit. Kvco has no row and must hold within 1%. Bandwidth at slow's high end misses its row (see Bandwidth at the top of the slow corner's band) and must not fall.
 
    .. list-table::
       :header-rows: 1
@@ -2819,6 +2754,77 @@ Slow corner
 
 Open
    The pump's term in bench ripple at tt is still 0.79 ps (pump_share_tt), and bench ripple at slow still reads 2.047 ps (ripple_slow_pump_term). Removing the term needs either a detector and pump whose charge stays balanced with equal input edges (balanced input loads with drives whose delay tracks the supply alike on both sides, in place of the pass gates) or a bench ripple that judges the loop at its lock point.
+
+Run time of benches model and gain
+----------------------------------
+
+Where bench model spent its time
+   Each ngspice run of bench model at tt was timed with ``/usr/bin/time`` on commit 5217728 (run folder ``/work/runs/s3/model/base_tt``, 896 CPU-seconds in 756 s, on a machine whose load rose from 0.4 to 9 during the run). The figures and ``fit.txt`` of that run equal those of the signoff run of commit c7379ae. A tuning point costs about 10 CPU-seconds, of which about 3 go to the operating point that every ``alter`` repeats, so a shorter transient saves less than its share of the run.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - runs at tt
+        - commit 5217728, CPU-seconds
+        - commit a5849b9, CPU-seconds
+      * - band search and tuning points
+        - 290 (7 runs)
+        - 133 (5 runs)
+      * - static offset charge (3 offsets)
+        - 35 (1 run)
+        - 26 (1 run)
+      * - pump current, up and dn
+        - 16 (2 runs)
+        - 17 (2 runs)
+      * - pump enable, up and dn
+        - 22 (2 runs)
+        - 14 (2 runs)
+      * - charge transfer (13 offsets)
+        - 147 (2 runs)
+        - 119 (2 runs)
+      * - slew, up and dn
+        - 22 (2 runs)
+        - 27 (2 runs)
+      * - other (filter, load, latch, pump and filter noise)
+        - 2 (5 runs)
+        - 2 (5 runs)
+      * - divider delay
+        - 13 (1 run)
+        - 16 (1 run)
+      * - vctrl ripple
+        - 22 (1 run)
+        - 30 (1 run)
+      * - cold start
+        - 70 (1 run)
+        - 71 (1 run)
+      * - impulse sensitivity, quiet and kicked
+        - 238 (2 runs)
+        - 188 (2 runs)
+      * - oscillator noise
+        - 16 (1 run)
+        - 15 (1 run)
+      * - every run
+        - 894
+        - 659
+
+   The runs of commit a5849b9 (run folder ``/work/runs/s3/model/new3_tt``) shared the machine at a load of 7 to 11. The decks that did not change (divider delay, vctrl ripple, slew) took 1.2 to 1.4 times their CPU time of the first run, so the two columns compare only roughly, and the cuts are larger than the totals show.
+
+Cuts
+   The changes of commits 389b025 and a5849b9 are these:
+
+   - The neighbouring bands are measured at vmid alone, and each takes the locked band's cubic and outside points moved by a constant capacitance to its own frequency there (``model::shift_band``). The controller meets a neighbouring band only during the band search and check, while the preset holds vctrl at vmid, and acquisition stays in the band it chose. The search measures most of those points anyway, so 16 of the 28 oscillator points are gone. Bands beyond the neighbours were already modelled by moving a fitted curve in ``vco.va``.
+   - The static-offset and charge-transfer decks run four reference cycles instead of five and read the fourth. In the transfer decks of the signoff run of commit c7379ae the charge of the fourth cycle differs from that of the fifth by at most 0.66 fC at tt, 0.38 fC at slow and 4.2 fC at fast (at the 500 ps offset, 0.45% of its charge). The slew decks keep five cycles, because they also read the cycle before the last, and with four cycles that cycle has not settled. A try with four cycles there moved the up switch delay by 6.6% and the charge per volt from 0.067 to 0.868 pF at tt (run folder ``/work/runs/s3/model/new1_tt``).
+   - The pump-enable decks stop at 65 ns instead of 105 ns. The settled charge is the mean of the last four cycles, which now start 21 ns or more after pump_en, against a settling time of 4.9 ns at every corner.
+   - The cold start awaits lock for 25 us instead of 30 us. A lock between 20 and 25 us still prints its time and misses the row, and a later one prints no figure, so the row fails in both cases as before.
+   - The noise budget kicks the tank 16 times instead of 24 (still 10 cycles apart and enough for its six harmonics) and starts them after 4 ns instead of 6 ns. The oscillator carries at most 1.5% of the output phase noise at 1 MHz at any corner.
+
+   Two more cuts were tried and left out. Tuning points read over 3 to 8 ns instead of 4 to 10 ns (the tank is within 5% of its settled swing 2 ns after the start) would save at most a fifth of each point's CPU time, but at slow they moved the fitted cubic enough to lower the bandwidth at the window's high end from 0.982 to 0.979 MHz and Kvco there from 26.8 to 26.7 MHz/V (commit 389b025, run folder ``/work/runs/s3/model/new2_slow``). That row is open and must not fall, so the tuning runs are those of commit 5217728 again. The charge-transfer decks were also tried at a 10 ps step with four cycles on the deck of commit 5217728 at tt. That run took 27 CPU-seconds against 54 s at 5 ps, but its charges differ from the 5 ps run by up to 0.9 fC and the slope between the 30 ps and 60 ps offsets by 1.1%, so the 5 ps step was kept. No run of these benches takes fewer steps a cycle than the 50 for frequency and 200 for jitter of the tool notes.
+
+Comparison with the signoff run of commit c7379ae
+   Every figure that these runs feed, from the signoff run of commit c7379ae against ``signoff sim`` on commit a5849b9 at the same corner (run folders ``new3_CORNER`` for bench model and ``gain3_CORNER`` for bench gain under ``/work/runs/s3/model``). The quarter of the margin is a quarter of the distance of the old figure from its limit. Kvco has no row and must hold within 1%. Bandwidth at slow's high end misses its row (see Bandwidth at the top of the slow corner's band) and must not fall.
+
+   .. list-table::
+      :header-rows: 1
 
       * - figure
         - corner
