@@ -26,6 +26,9 @@ vreset reset 0 pwl(0 0 2n 0 2.07n {vdd-0.01} {step_at} {vdd-0.01} {step_at+1n} {
 rreset reset rst_n 1k
 
 * blocks
+* the prescaler starts in the same phase at every corner, so that the feedback
+* edge leaves the counter on the same tank edge and meets the reference edge
+.ic v(xdivider.xprescaler.qb)=0 v(xdivider.xprescaler.x)={vdd}
 xdivider tank_p tank_n rst_n fb_clk vdd vss divider
 xrefpath ref_clk ref_pfd vdd vss ref_path
 xpfd ref_pfd fb_clk up upb dn dnb wide vdd vss pfd
@@ -54,7 +57,7 @@ cwdnb dnb vss 4f
 .control
 set num_threads=1
 set wr_singlescale
-tran 2p 42n 0 2p
+tran 4p 41n 0 4p
 let feedback = v(fb_clk) - v(vdd) / 2
 let detector_ref = v(ref_pfd) - v(vdd) / 2
 wrdata paths_edges.txt v(vdd) feedback detector_ref
