@@ -2225,3 +2225,174 @@ Whole signoff run of commit c7379ae
         -
 
    The project's own benches took 18290 CPU-seconds (305 CPU-minutes), against about 23850 for the same five benches before (loop 8200, dj 5440, ripple 5260, model 3870, gain 1080). The rows with the deck benches took up to about 410 CPU-minutes, including the 20 samples at slow that are new, so the aim of 250 CPU-minutes and 40 minutes is not met. The lock run of bench loop at tt started 2.5 minutes into the run and ended after about 45 minutes of wall time under a load of 12 to 16, so it alone is the serial path. Bench ripple started 26 minutes and bench paths 36 minutes into the run (the first file of each run folder), because signoff starts benches in the order of the rows and their rows are the project's own, after the locked rows. The remaining levers are the lock run at tt (which cannot be shortened by count, see above), the fits' runs that no figure reads (neighbouring bands and points beyond the control range), the noise budget's transients of bench model, and bench paths at about 80 CPU-seconds a sample.
+
+Half-rate release of the feedback edge
+--------------------------------------
+
+Spread from the clock delay at the tank rate
+   Samples 3 and 11 of bench paths at slow (signoff run of commit c7379ae) were rerun in plain ngspice with the stage outputs written. Under the signoff start-up file the decks repeat that run's figures to the last digit. In sample 11 the feedback path moved 0.049 ps/mV less than in sample 3. There clk_tank's falling edge moved 0.126 ps/mV and its rising edge 0.080 ps/mV, against 0.106 and 0.103 in sample 3, so the mismatch in div_input made clk_tank's duty cycle follow vdd. The ten-stage clock delay, whose nodes do not settle within a tank half period at slow, turned that duty change into a delay change that grew from stage to stage, and clock_late's rising and falling edges ended 0.095 ps/mV apart. The reference path carries one edge a period and showed none of this.
+
+Release on the half-rate clock
+   On commit af37b63 the edge latch was clocked by clk_half_b instead of clk_tank. The counter's edge is resynced on clk_half, so the resynced data and the release shared one clock, and the clock delay fell from ten stages to four, running at half the tank rate. The timed edge passed the prescaler's clock-to-outb edge in place of six stages. ref_input ended in a copy of that prescaler stage (qb discharged on every reference edge and restored while the reference is low), whose output clocked the reference path's edge latch, with ref_tank as its data. Other changes came with it:
+
+   * The enable latch's nmos side was clocked by clock_late_b. Clocked by the first inverted stage, it shut before a rising count could pass at slow, and fb_clk came one half-rate period late.
+   * The resync's output nor (series pmos 4 and 8 um), its half-rate pull-down stack (2 um) and the enable latch's nmos stack (3 um) were widened. With the narrower devices the enable settled only 60 ps before the gate at slow, and the match there moved by 0.016 ps/mV with it. Widened, the enable settled 134 ps before the gate at slow.
+   * outb of the prescaler and of its copy went from 0.65/1.3 to 1/2 um. With the narrow outb the match at slow read +0.021 ps/mV, and 1 fF more on the copy's output moved the reference path by 0.008 ps/mV at tt.
+   * The set pull-up (3 um), the set stack (1.5 um), the predriver (2/4 um) and the driver (3/6 um) were widened on regular devices, which took about 0.025 ps/mV off each path at slow.
+   * The prescaler's start-up phase follows the operating point, and with the half-rate release the feedback edge then came 281 ps ahead of the reference edge at slow. Bench paths set qb low and x high at the start (``.ic``) on that commit.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Bench paths (ps/mV)
+        - tt, c7379ae
+        - tt, half-rate
+        - slow, c7379ae
+        - slow, half-rate
+        - fast, c7379ae
+        - fast, half-rate
+      * - feedback path
+        - -0.4928
+        - -0.4229
+        - -0.5926
+        - -0.5476
+        - -0.3578
+        - -0.3143
+      * - reference path
+        - -0.4692
+        - -0.4168
+        - -0.6136
+        - -0.5535
+        - -0.3295
+        - -0.2925
+      * - feedback less reference
+        - -0.0237
+        - -0.0061
+        - +0.0210
+        - +0.0059
+        - -0.0282
+        - -0.0218
+      * - 20 samples, mean and sigma
+        - -0.0233, 0.0068
+        - -0.0081, 0.0057
+        - +0.0236, 0.0140
+        - +0.0025, 0.0078
+        -
+        -
+      * - mean less and plus three sigma
+        - -0.0438, -0.0028
+        - -0.0251, +0.0091
+        - -0.0184, +0.0657
+        - -0.0209, +0.0260
+        -
+        -
+      * - feedback path, mean and sigma
+        - -0.4927, 0.0053
+        - -0.4232, 0.0037
+        - -0.5901, 0.0123
+        - -0.5480, 0.0070
+        -
+        -
+      * - reference path, mean and sigma
+        - -0.4694, 0.0031
+        - -0.4152, 0.0043
+        - -0.6137, 0.0046
+        - -0.5505, 0.0059
+        -
+        -
+      * - bench dj, fb_pp_ps (ps)
+        - 1.047
+        - 0.402
+        - 1.653
+        - 0.455
+        - 1.145
+        - 0.832
+      * - bench dj, dj_pp_ps (ps)
+        - 1.158
+        - 1.253
+        - 0.716
+        - 0.689
+        - 0.574
+        - 1.145
+
+   The c7379ae columns are from that commit's signoff run. The half-rate columns come from ``signoff sim`` on commit 1296458 (bench paths with 3 ps steps to 41 ns, ``--samples 20 -j 2`` at tt and slow, ``--samples 0`` at fast, run folders p-tt, p-slow and p-fast in the project's run area) and bench dj on the same commit (dj-tt, dj-slow and dj-fast). Rows path_match, path_match_mismatch and path_match_mismatch_slow were met, and each path moved 0.04 to 0.07 ps/mV less at every corner.
+
+Falling edges wandered at fast
+   Bench vco at fast on commit 1296458 counted 8 sweep points wrong (bands 5 to 9, 4.06 to 4.28 GHz). Every rising edge of the divided output came within 0.05 tank periods of 32 after the last, but the falling edges came 30.97 to 32.97 tank periods apart there, and the bench counts both edges. In the half-rate release the output clears when the enable falls, and the resynced count's falling edge is not tied to a tank edge as it is through the tank-rate latch. At slow bench vco counted none wrong. The oscillator deck of bench ripple at fast (band 8, vctrl 0.945 V) ran through on that commit in plain ngspice under the signoff start-up file. dj_pp_ps at fast rose from 0.574 to 1.145 ps, within the 3 ps of supply_jitter, and its cause was not traced.
+
+   The divider and reference path are back on the cells of commit c7379ae (commit d721579), and path_match_mismatch_slow stays open. A release on the half-rate clock needs an output that also clears on a clock edge, in both paths, before it can be taken up again.
+
+Bench paths shortened
+   A shorter bench paths was tried, stepping at most 3 ps instead of 2 ps and ending at 41 ns instead of 42 ns, where its last window ends. The settle before the step cannot lose a reference period, because in the signoff run of commit c7379ae the first feedback and reference edges differ from the later ones by up to 0.07 ps, more than the 0.05 ps that the bench allows within a window. At 4 ps steps the transient stopped at 11.69 ns on a time step too small at vhold.
+
+   The shorter bench was run with ``signoff sim`` on commit 27a1868, whose cells are those of commit c7379ae (run folders q-tt and q-slow in the project's run area, and at fast a plain ngspice run of the same deck under the signoff start-up file). The longer figures are those of the signoff run of commit c7379ae. The samples use the same seeds, and no sample's figure moved by more than 0.00073 ps/mV.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Bench paths (ps/mV)
+        - longer run
+        - shorter run
+        - a quarter of the row's margin
+      * - tt, feedback path
+        - -0.49284
+        - -0.49223
+        - 
+      * - tt, reference path
+        - -0.46915
+        - -0.46913
+        - 
+      * - tt, feedback less reference
+        - -0.02368
+        - -0.02309
+        - 0.0053
+      * - slow, feedback path
+        - -0.59259
+        - -0.59229
+        - 
+      * - slow, reference path
+        - -0.61360
+        - -0.61335
+        - 
+      * - slow, feedback less reference
+        - +0.02102
+        - +0.02107
+        - 0.0060
+      * - fast, feedback path
+        - -0.35776
+        - -0.35817
+        - 
+      * - fast, reference path
+        - -0.32952
+        - -0.32977
+        - 
+      * - fast, feedback less reference
+        - -0.02824
+        - -0.02840
+        - 0.0042
+      * - tt, 20 samples, mean
+        - -0.02329
+        - -0.02334
+        - 
+      * - tt, 20 samples, sigma
+        - 0.00683
+        - 0.00701
+        - 
+      * - tt, mean less and plus three sigma
+        - -0.04377, -0.00281
+        - -0.04438, -0.00230
+        - 0.0003
+      * - slow, 20 samples, mean
+        - +0.02362
+        - +0.02365
+        - 
+      * - slow, 20 samples, sigma
+        - 0.01401
+        - 0.01396
+        - 
+      * - slow, mean less and plus three sigma
+        - -0.01843, +0.06566
+        - -0.01823, +0.06552
+        - row missed by 0.0207
+
+   The shorter runs took 971 CPU-seconds in 511 s of wall time for the 21 runs at slow and 1034 CPU-seconds in 540 s for the 21 at tt, and 51 CPU-seconds at fast, about 2060 CPU-seconds for the 43 runs under a load of 14 to 22 on 8 cores (the time notes of ``/usr/bin/time``). Single runs in plain ngspice on the cells of commit af37b63 took 48 and 44 CPU-seconds at tt and slow with the shorter settings and 71 and 82 with the longer ones. At tt the statistic moved by 0.0006 ps/mV, more than a quarter of that row's 0.0012 ps/mV margin, so the shorter bench was not kept and bench paths is unchanged (commit 13577b3).
