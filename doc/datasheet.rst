@@ -102,7 +102,7 @@ The analog top level ``tinmere`` (``spice/tinmere.spice``) and the controller ``
 Results
 -------
 
-Every figure in this section is from ``signoff run signoff/tinmere.toml`` in ``.ci/run`` on a clean clone of commit c7379ae, run on 2026-12-24, which ended in SIGNOFF OPEN. Transistor figures come from the schematic, simulated with junction areas and estimated wire loads. Model figures come from the behavioural loop fitted at each corner to block runs on the same schematic. No figure comes from an extracted layout, because the band bank is not drawn yet. Bench loop gives its lock, wander, sub-reference spur and agreement figures from the whole transistor run at tt and from the settling run at slow and fast (behavioural oscillator and divider fitted at that corner, transistor reference path, phase detector, pump and filter), and its count and sign figures from ten transistor cycles at every corner. The whole transistor runs at slow and fast (``make loop-whole`` on commit 2690892, before the repair of the pump's supply path, and not rerun since) gave a lock error of 26.02 and 7.36 ps, a wander of 0.73 and 0.02 ps, a sub-reference spur of -70.89 and -128.25 dBc, 19.888 and 24.445 mW, and the model within 4.92% and 7.62% of them. Rows that are not met stand in ``signoff/pending`` with their reasons. The table is printed by ``scripts/results_table.py`` from the values of the run; where a cell gives two figures they are the least and greatest of the lock point and the window's ends, of the two signs of the offset, or the mean minus and plus three sigma.
+Every figure in this section is from ``signoff run signoff/tinmere.toml`` in ``.ci/run`` on a clean clone of commit e0cf139, run on 2026-12-24, which ended in SIGNOFF OPEN. Transistor figures come from the schematic, simulated with junction areas and estimated wire loads. Model figures come from the behavioural loop fitted at each corner to block runs on the same schematic. No figure comes from an extracted layout, because the band bank is not drawn yet. Bench loop gives its lock, wander, sub-reference spur and agreement figures from the whole transistor run at tt and from the settling run at slow and fast (behavioural oscillator and divider fitted at that corner, transistor reference path, phase detector, pump and filter), and its count and sign figures from ten transistor cycles at every corner. The whole transistor runs at slow and fast (``make loop-whole`` on commit 2690892, before the repair of the pump's supply path, and not rerun since) gave a lock error of 26.02 and 7.36 ps, a wander of 0.73 and 0.02 ps, a sub-reference spur of -70.89 and -128.25 dBc, 19.888 and 24.445 mW, and the model within 4.92% and 7.62% of them. Rows that are not met stand in ``signoff/pending`` with their reasons. The table is printed by ``scripts/results_table.py`` from the values of the run; where a cell gives two figures they are the least and greatest of the lock point and the window's ends, of the two signs of the offset, or the mean minus and plus three sigma.
 
 .. list-table::
    :header-rows: 1
@@ -116,20 +116,20 @@ Every figure in this section is from ``signoff run signoff/tinmere.toml`` in ``.
    * - lowest band floor (GHz)
      - at most 3.90
      - 3.608
-     - 3.435
+     - 3.436
      - 3.806
      - schematic, bench vco
    * - highest band ceiling (GHz)
      - at least 4.10
-     - 4.384
+     - 4.383
      - 4.194
      - 4.575
      - schematic, bench vco
    * - least overlap of adjacent bands (%)
      - at least 30
-     - 61.1
-     - 39.2
-     - 67.9
+     - 60.8
+     - 38.7
+     - 67.8
      - schematic, bench vco
    * - divider miscounts over the band sweep
      - 0
@@ -151,15 +151,15 @@ Every figure in this section is from ``signoff run signoff/tinmere.toml`` in ``.
      - schematic, bench bias
    * - deterministic jitter, vctrl held, 20 mV at 10 MHz (ps p-p)
      - at most 3.0
-     - 1.158
-     - 0.716
+     - 1.21
+     - 0.753
      - 0.574
      - schematic, bench dj
    * - feedback against reference edge at the phase detector, 20 mV at 10 MHz (ps p-p)
      - at most 1.8 (own row)
-     - 1.047
-     - 1.653
-     - 1.145
+     - 1.04
+     - 1.632
+     - 1.144
      - schematic, bench dj
    * - feedback less reference path delay per mV of supply (ps/mV)
      - -0.045 to 0.045 (own row)
@@ -175,13 +175,13 @@ Every figure in this section is from ``signoff run signoff/tinmere.toml`` in ``.
      - schematic, bench paths, 20 samples at tt and at slow
    * - static phase error, worst end of the control range (ps)
      - -150 to 150
-     - 39.47
-     - 52.57
-     - 33.68
+     - 39.79
+     - 52.91
+     - 33.9
      - schematic, bench pfdcp
    * - static phase error with mismatch, mean minus and plus 3 sigma (ps)
      - -150 to 150
-     - 25.43 to 53.46
+     - 25.63 to 53.85
      - not judged
      - not judged
      - schematic, bench pfdcp, 20 samples at tt
@@ -193,13 +193,13 @@ Every figure in this section is from ``signoff run signoff/tinmere.toml`` in ``.
      - schematic, bench pfdcp
    * - pump's equivalent phase for 20 mV at 10 MHz on its supply (ps p-p)
      - at most 0.7 (own row)
-     - 0.2103
-     - 0.1641
-     - 0.2168
+     - 0.2091
+     - 0.1637
+     - 0.2161
      - schematic, bench pfdcp
    * - lock window of the phase detector (ns)
      - 1.5 to 3 (own row)
-     - 2.085 to 2.087
+     - 2.082 to 2.085
      - 2.803 to 2.81
      - 1.598 to 1.603
      - schematic, bench pfdcp
@@ -235,21 +235,21 @@ Every figure in this section is from ``signoff run signoff/tinmere.toml`` in ``.
      - model, bench gain
    * - random jitter, 10 kHz to 62.5 MHz, estimate (ps rms)
      - at most 1.5
-     - 0.5385
-     - 0.6116
-     - 0.4798
+     - 0.5382
+     - 0.6108
+     - 0.4797
      - model and noise budget, bench model
    * - reference spur (dBc)
      - at most -42
      - -66.81
-     - -69.11
-     - -68.16
+     - -69.48
+     - -67.09
      - model, bench model
    * - cold start to lock (us)
      - 20, stretch
-     - 17.34
-     - 17.31
-     - 17.26
+     - 17.32
+     - 17.36
+     - 17.33
      - model with the controller, bench model
    * - lock error, last 16 cycles (ps)
      - at most 150
@@ -283,15 +283,15 @@ Every figure in this section is from ``signoff run signoff/tinmere.toml`` in ``.
      - bench loop: whole transistor run at tt, settling run at slow and fast
    * - whole-loop supply jitter, 20 mV at 10 MHz (ps p-p)
      - at most 3.0 (own row)
-     - 1.109
-     - 2.047
-     - 1.286
+     - 1.256
+     - 2.092
+     - 1.437
      - schematic, bench ripple
    * - model against the loop run after a phase step (%)
      - at most 20
-     - 10.75
-     - 13.68
-     - 12.39
+     - 10.77
+     - 13.69
+     - 12.44
      - bench loop: model against whole transistor run at tt, settling run at slow and fast
    * - supply power in lock (mW)
      - at most 36, tt
@@ -317,7 +317,7 @@ Bandwidth and phase margin are judged at the lock point and at both ends of the 
 Loop
 ----
 
-.. list-table:: Fitted loop at the lock point (bench model, signoff run of commit c7379ae)
+.. list-table:: Fitted loop at the lock point (bench model, signoff run of commit e0cf139)
    :header-rows: 1
 
    * - Parameter
@@ -395,26 +395,26 @@ The budget below lists the paths by which vdd moves the output edges at 10 MHz. 
      - 0.008 ps for 20 mV (buffer block testbench)
    * - oscillator, bias and buffer with vctrl held, 20 mV
      - 1.8 ps
-     - 1.16, 0.72, 0.57 ps at tt, slow and fast (bench dj, row supply_jitter, signoff run of commit c7379ae)
+     - 1.21, 0.75, 0.57 ps at tt, slow and fast (bench dj, row supply_jitter, signoff run of commit e0cf139)
    * - divider and its retiming, feedback edge against reference edge at the phase detector, 20 mV
      - 1.8 ps
-     - 1.05, 1.65, 1.15 ps at tt, slow and fast (bench dj, row feedback_supply_jitter, signoff run of commit c7379ae); the paths alone move 0.33 to 0.61 ps/mV and differ by -0.024, +0.021 and -0.028 ps/mV (bench paths, row path_match, same run)
+     - 1.04, 1.63, 1.14 ps at tt, slow and fast (bench dj, row feedback_supply_jitter, signoff run of commit e0cf139); the paths alone move 0.33 to 0.61 ps/mV and differ by -0.024, +0.021 and -0.028 ps/mV (bench paths, row path_match, same run)
    * - pump current through its vdd/2 reference, filtered by 200 kohm and 5 pF (about 160 kHz)
      - within the whole loop's 3.0 ps
      - 7.38 ps equivalent phase unfiltered, 3.08 ps filtered (block testbench of detector, pump and filter at tt, design notes, Supply ripple in the closed loop)
    * - detector and pump on their own supply, vctrl held from vdd, 20 mV, equivalent phase
      - 0.7 ps (0.5 ps at the output over the largest closed-loop transfer at 10 MHz)
-     - 0.21, 0.16, 0.22 ps at tt, slow and fast (bench pfdcp, row pump_supply, signoff run of commit c7379ae)
+     - 0.21, 0.16, 0.22 ps at tt, slow and fast (bench pfdcp, row pump_supply, signoff run of commit e0cf139)
    * - whole loop, output edges, 20 mV
      - 3.0 ps
-     - 1.11, 2.05, 1.29 ps at tt, slow and fast (bench ripple, row loop_supply_jitter, signoff run of commit c7379ae, judging one ripple period)
+     - 1.26, 2.09, 1.44 ps at tt, slow and fast (bench ripple, row loop_supply_jitter, signoff run of commit e0cf139, judging one ripple period after 0.35 of one)
 
 Plots
 -----
 
 The tuning plot and the lock transient are drawn by ``scripts/plots.tcl`` from the tt runs of benches vco and loop in the signoff run named under Results. The phase noise plot is drawn by the same script from the table of phase noise by source that bench model leaves in its tt run folder, so it is redrawn from a signoff run's folder without simulating. The plots below come from the signoff run named under Results. The free oscillator's phase noise at 1 MHz and each source's share of the random jitter estimate are:
 
-.. list-table:: Phase noise and jitter by source (bench model, signoff run of commit c7379ae, estimates)
+.. list-table:: Phase noise and jitter by source (bench model, signoff run of commit e0cf139, estimates)
    :header-rows: 1
 
    * - Figure
@@ -422,13 +422,13 @@ The tuning plot and the lock transient are drawn by ``scripts/plots.tcl`` from t
      - slow
      - fast
    * - free oscillator at 1 MHz (dBc/Hz)
-     - -116.08
-     - -113.52
-     - -117.77
+     - -116.59
+     - -114.21
+     - -118.22
    * - oscillator (fs rms)
-     - 59.3
-     - 90.4
-     - 44.7
+     - 56.6
+     - 84.6
+     - 43.2
    * - charge pump (fs rms)
      - 490.4
      - 576.5
@@ -446,8 +446,8 @@ The tuning plot and the lock transient are drawn by ``scripts/plots.tcl`` from t
      - 88.3
      - 114.1
    * - random jitter, 10 kHz to 62.5 MHz (ps rms)
-     - 0.539
-     - 0.612
+     - 0.538
+     - 0.611
      - 0.480
 
 .. image:: tuning_tt.png
@@ -462,8 +462,9 @@ Known limitations
 The following are open and stand in ``signoff/pending``:
 
 * At slow the search's lock window reaches beyond the top of band 3, where Kvco falls to about 27 MHz/V and the bandwidth to 0.98 MHz against 3 MHz. Three recorded attempts on the varactor's biases and units met the bandwidth at slow only by raising feedback_supply_jitter at slow to 3.1 to 3.5 ps against 1.8 ps, so the row stands as out of reach with that best figure (design notes, Bandwidth at the top of the slow corner's band).
-* The feedback and reference paths meet their match under 20 samples of mismatch at tt, but not under the 20 samples at slow (row path_match_mismatch_slow, mean plus three sigma +0.0657 ps/mV against 0.045).
-* In bench ripple at tt the pump's vdd pin carries about 0.79 ps of the 1.11 ps (with the pump's vdd on a quiet source the loop reads 0.32 ps), against 0.5 ps for its share, although bench pfdcp gives the pump 0.21 ps at the detector (design notes, Pump supply path).
+* The feedback and reference paths meet their match under 20 samples of mismatch at tt, but not under the 20 samples at slow (row path_match_mismatch_slow, mean plus three sigma +0.0657 ps/mV against 0.045). A release of the feedback edge from the half-rate clock met it but made bench vco miscount at fast, and was taken out (design notes, Half-rate release of the feedback edge).
+* In bench ripple at tt the pump's vdd pin carried about 0.79 ps of the 1.11 ps of commit c7379ae (with the pump's vdd on a quiet source the loop read 0.32 ps), against 0.5 ps for its share, although bench pfdcp gives the pump 0.21 ps at the detector. Bench ripple judges the loop 15 to 25 ps from its lock point, where the detector and pump's supply term is 3 to 5 times its value at lock (design notes, Detector and pump charge in the whole loop).
+* A whole signoff run takes about 46 minutes on 8 cores, over the aim of 40, because the lock run of bench loop at tt is its serial path (design notes, Run time of bench loop).
 * The band bank is not drawn yet, the controller has not been through the OpenROAD flow, and the crossings outside CI have not been run.
 
 Also open, outside the pending list:

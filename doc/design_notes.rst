@@ -3711,3 +3711,48 @@ Bench paths shortened
         - row missed by 0.0207
 
    The shorter runs took 971 CPU-seconds in 511 s of wall time for the 21 runs at slow and 1034 CPU-seconds in 540 s for the 21 at tt, and 51 CPU-seconds at fast, about 2060 CPU-seconds for the 43 runs under a load of 14 to 22 on 8 cores (the time notes of ``/usr/bin/time``). Single runs in plain ngspice on the cells of commit af37b63 took 48 and 44 CPU-seconds at tt and slow with the shorter settings and 71 and 82 with the longer ones. At tt the statistic moved by 0.0006 ps/mV, more than a quarter of that row's 0.0012 ps/mV margin, so the shorter bench was not kept and bench paths is unchanged (commit 13577b3).
+
+Whole signoff run of commit e0cf139
+   The signoff run in ``.ci/run`` on a clean clone of commit e0cf139, which carries the shorter runs of benches dj, ripple, vco, pfdcp, model, gain and loop above on the cells of commit c7379ae, took 2768 s: 2435 s for the rows and 328 s for the faults. Each bench's own time note gives its CPU and wall time (seconds). Benches vco, pfdcp and paths are plain decks with no time note, so the span of each run folder's files is given for them, which bounds their CPU time from above.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Bench
+        - tt
+        - slow
+        - fast
+      * - loop
+        - 3398 in 2326
+        - 1574 in 1288
+        - 1841 in 1417
+      * - model
+        - 762 in 1128
+        - 736 in 1081
+        - 848 in 1375
+      * - gain
+        - 119 in 121
+        - 110 in 111
+        - 143 in 144
+      * - dj
+        - 655 in 1018
+        - 616 in 993
+        - 849 in 1508
+      * - ripple
+        - 776 in 463
+        - 734 in 458
+        - 824 in 541
+      * - bias
+        - 6 in 4
+        - 6 in 4
+        - 12 in 8
+      * - vco, file span
+        - 217
+        - 165
+        - 256
+      * - pfdcp and paths, file spans
+        - 893 for pfdcp's 23 runs, 3226 for paths' 43 runs
+        -
+        -
+
+   The project's own benches took 14009 CPU-seconds (233 CPU-minutes), against 18290 in the run of commit c7379ae, and the deck benches up to about 4760 more, so the rows took up to about 315 CPU-minutes against the 250 aimed at. The lock run of bench loop at tt started 2 minutes into the run and took 2200 s of wall time, and the rows ended 2 minutes after it, when bench gain, the last to start, ended. The run is therefore over the 40 minutes aimed at by the lock run alone, whatever the other benches cost. Every figure of the run equals that of commit c7379ae or lies within a quarter of its row's margin of it. The benches' own comparisons above cover each change alone. This run covers them together, and model_agreement, the one figure that moved from the merge of the fits of benches model and loop, reads 10.77, 13.69 and 12.44% against 10.75, 13.68 and 12.39%, within 2.31, 1.58 and 1.90.

@@ -200,17 +200,17 @@ The repairs E1 to E6 were reviewed by reading the netlists, benches, design note
    * - G1
      - With the pump and bias cells of E1 and E2, bench ripple rose from 0.490, 1.509 and 1.338 ps at tt, slow and fast (commit 6014fc1) to 1.578, 2.477 and 0.919 ps, while the open-loop rows barely moved. At tt the pump on a quiet supply gives 0.300 ps, and 0.302 ps with its vdd/2 reference quiet as well, so about 1.3 ps entered through the pump's own supply pin. At slow the pump was not the path (2.432 ps with it quiet), and the bias and filter returns are designed tracking, so the slow figure is a balance of large terms. At fast the quiet pump gave 1.081 ps.
      - serious
-     - Partly fixed. Bench pfdcp now holds the phase detector and pump on one supply carrying 20 mV at 10 MHz, with vctrl held from vdd and only the clocks quiet, and prints the pump's equivalent phase. It found three terms in the pump: the gate of the replica's on switch sat on bare vdd, so the matching loop passed the ripple to vbp, the dummy capacitor returned to vss, and the nmos enable pass gates took the quiet en pin while their pmos halves moved with vdd. The replica gate now sits on vdd through 200 kohm and 5 pF to vss, the dummy capacitor returns to vdd, and the pass gates and holds take en from an inverter on the pump's own vdd. The pump's figure fell from 1.175, 1.449 and 0.767 ps to 0.210, 0.164 and 0.217 ps at tt, slow and fast, with the static phase error and the enable time unchanged, and bench ripple reads 1.109, 2.047 and 1.286 ps (signoff run of commit c7379ae). Still open: in the split runs the pump's vdd pin carries 0.79 ps at tt against 0.5 ps, although bench pfdcp gives the pump about 0.12 ps at the output, and slow is above the aim of 1.5 ps. Bench ripple at slow with the cells of commit 6014fc1 put back one at a time locates about 0.42 ps of the rise at slow in the pump cell of E1, not in its supply pin, and that term is not removed yet (design notes, Pump supply path).
+     - Partly fixed. Bench pfdcp now holds the phase detector and pump on one supply carrying 20 mV at 10 MHz, with vctrl held from vdd and only the clocks quiet, and prints the pump's equivalent phase. It found three terms in the pump: the gate of the replica's on switch sat on bare vdd, so the matching loop passed the ripple to vbp, the dummy capacitor returned to vss, and the nmos enable pass gates took the quiet en pin while their pmos halves moved with vdd. The replica gate now sits on vdd through 200 kohm and 5 pF to vss, the dummy capacitor returns to vdd, and the pass gates and holds take en from an inverter on the pump's own vdd. The pump's figure fell from 1.175, 1.449 and 0.767 ps to 0.210, 0.164 and 0.217 ps at tt, slow and fast, with the static phase error and the enable time unchanged, and bench ripple reads 1.109, 2.047 and 1.286 ps (signoff run of commit c7379ae). Still open: in the split runs the pump's vdd pin carries 0.79 ps at tt against 0.5 ps, although bench pfdcp gives the pump about 0.12 ps at the output, and slow is above the aim of 1.5 ps. Bench ripple at slow with the cells of commit 6014fc1 put back one at a time locates about 0.42 ps of the rise at slow in the pump cell of E1, not in its supply pin, and that term is not removed yet (design notes, Pump supply path). A replay of the loop's own supply and clocks on the detector, pump and filter then showed that bench ripple judges the loop 15 to 25 ps from its lock point, where the detector's dn output leads up by 37 ps and the detector and pump's supply term is 3 to 5 times its value at lock, the operating point that bench pfdcp judges. At slow the replay gives 0.358 ps with the pump as built against 1.055 ps with the pump of 6014fc1, so the rise there is the loss of a term that cancelled the other blocks' share. A load on the dn inputs that brought the whole loop at tt to 0.275 ps raised pump_supply to 2.47 ps and was taken out, and the split runs read it as a difference of -1.68 ps, so they measure a balance rather than a share (design notes, Detector and pump charge in the whole loop).
      - Own row pump_supply (bench pfdcp, at most 0.7 ps at every corner), row loop_supply_jitter (bench ripple), and the split runs of bench ripple (make ripple-split) recorded in the design notes.
    * - G2
      - Under mismatch at slow, 20 samples of bench paths gave mean + 3 sigma of +0.0657 ps/mV against 0.045 (one sample alone at +0.0551), because each path moves 0.33 to 0.61 ps/mV and the match is the difference of two large numbers. The feedback path spread 0.0123 ps/mV and the reference path 0.0046. 0.0657 ps/mV is 2.6 ps peak-to-peak at the phase detector for 20 mV peak.
      - serious
-     - Not fixed. Lvt stages after the edge latch's gate lowered each path by about 0.045 ps/mV and the slow statistic to +0.0568 ps/mV, still a miss, and were taken out because the oscillator deck at fast could not start with them. A delay line on lvt devices failed on its timing against the enable latch. The spread lies in div_input and in the clock delay at the tank rate, which the feedback path has alone, and the next attempt goes there. The signoff run of commit c7379ae gives mean + 3 sigma of +0.0657 ps/mV at slow (design notes, Paths against the supply).
+     - Not fixed. Lvt stages after the edge latch's gate lowered each path by about 0.045 ps/mV and the slow statistic to +0.0568 ps/mV, still a miss, and were taken out because the oscillator deck at fast could not start with them. A delay line on lvt devices failed on its timing against the enable latch. The spread lies in div_input and in the clock delay at the tank rate, which the feedback path has alone, and the next attempt goes there. The signoff run of commit c7379ae gives mean + 3 sigma of +0.0657 ps/mV at slow (design notes, Paths against the supply). Mismatch in div_input makes the tank clock's duty cycle follow vdd, and the edge latch's ten-stage delay at the tank rate, whose nodes do not settle at slow, turns it into a delay change. A release of the feedback edge from the half-rate clock through a four-stage delay, with a copy of the prescaler's stage in the reference path, gave -0.0209 to +0.0260 ps/mV at slow and fb_pp_ps of 0.40, 0.46 and 0.83 ps, but bench vco read 8 divider miscounts at fast, where the latch's falling edges wandered by up to a tank period, so it was taken out (design notes, Half-rate release of the feedback edge).
      - Own rows path_match (every corner), path_match_mismatch (20 samples at tt) and path_match_mismatch_slow (20 samples at slow in CI, open in the pending list).
    * - G3
      - CI is CPU-bound. The benches' own time notes summed to about 440 CPU-minutes (bench loop 4084, 2129 and 1986 CPU-seconds at tt, slow and fast, dj and ripple about 1800 and 1750 a corner, model 1200 to 1420, gain 330 to 400, paths about 80 a sample), so 8 cores needed 55 minutes for the rows whatever the order, and runs took 47.8 to 66 minutes.
      - serious for landing
-     - Partly fixed. Bench dj's search runs end at 10 ns and its jitter runs at 100 ns with a 2.5 ps step, and bench ripple judges one ripple period after 0.45 of one, each compared with the longer run at every corner and accepted within a quarter of the row's margin. A band's tuning points, the pump's currents and its charge offsets each run in one deck, and bench gain fits the locked band alone, with every fitted parameter unchanged. Benches dj and ripple take about half their former CPU time, and the fits about a tenth less. The whole transistor run at tt keeps its 144 cycles, because the offset settles with the filter zero's 216 ns and the bench's own settling check fails at 120. The signoff run of commit c7379ae took 52.1 minutes for its rows and about 305 CPU-minutes in the project's own benches and up to about 410 with the deck benches and the new samples at slow, 65.8 minutes in all with the faults, against 40 minutes and 250 CPU-minutes, so the target is not met (design notes, Run time).
+     - Partly fixed. A band's tuning points, the pump's currents and its charge offsets each run in one deck, bench gain fits the locked band alone, and bench dj's search runs end at 10 ns. Bench dj's jitter window now runs from 5 to 85 ns at 3.125 ps, bench ripple judges one period after 0.35 of one at 3.125 ps, bench vco's sweep points last 4 ns, bench pfdcp reads earlier cycles, bench model measures the neighbouring bands at vmid alone and runs shorter charge, enable, cold start and impulse decks, and bench loop fits the locked band alone and reads the step answer over 24 cycles, each compared at every corner. The signoff run of commit e0cf139 took 40.6 minutes for its rows and 46.1 in all, with 233 CPU-minutes in the project's own benches and up to about 315 with the deck benches, against 40 minutes and 250 CPU-minutes, so the target is not met. The lock run of bench loop at tt, 2200 s of wall time, is the serial path: a larger step moved its operating point or stopped the oscillator on the varactor's range, and its count is held by the settling check (design notes, Run time of bench loop and Whole signoff run of commit e0cf139).
      - Each bench's wall and CPU time in every landing's closing note, and the comparisons in the design notes.
    * - G4
      - With the measured pump in the model, the controller's case held_after_loss stopped on a time step too small with vctrl at the lower rail, so bench logic went back to a fit of the ideal pump. The controller's cases no longer run on the pump as built, and a model driven into a rail (loss of lock, a missing reference) meets the same stall.

@@ -14,7 +14,7 @@ vco_bias: ibias --> tail gate vtg (RC to vss), vvar_a/b/c (RC to vdd), vsw (foll
 
 ## Results
 
-Every figure below was printed by `signoff run signoff/tinmere.toml` in `.ci/run` on a clean clone of commit c7379ae (run of 2026-12-24), which ended in SIGNOFF OPEN after 65.8 minutes of wall time on 8 cores: 52.1 minutes for the rows and 13.6 for the faults, which shared the machine with five runs of bench ripple outside CI. That is over the aim of 40 minutes and the hour, because the rows took about 305 CPU-minutes in the project's own benches and up to 100 more in the deck benches, against 250 (design notes, Run time). Transistor rows are simulated on the schematic with junction areas and estimated wire loads, and model rows on the behavioural loop fitted at each corner to block runs on the same schematic. No figure comes from an extracted layout, because the band bank is not drawn yet.
+Every figure below was printed by `signoff run signoff/tinmere.toml` in `.ci/run` on a clean clone of commit e0cf139 (run of 2026-12-24), which ended in SIGNOFF OPEN after 46.1 minutes of wall time on 8 cores: 40.6 minutes for the rows and 5.5 for the faults. That is over the aim of 40 minutes. The project's own benches took about 233 CPU-minutes and the deck benches up to about 80 more, against 250 for the rows, and the lock run of bench loop at tt, about 2000 CPU-seconds of one ngspice run, is the run's serial path (design notes, Run time of bench loop). Transistor rows are simulated on the schematic with junction areas and estimated wire loads, and model rows on the behavioural loop fitted at each corner to block runs on the same schematic. No figure comes from an extracted layout, because the band bank is not drawn yet.
 
 Bench loop runs the whole transistor loop at tt. At slow and fast it runs the specification's two runs in its place: the settling run, with the oscillator and divider behavioural and fitted at that corner to the bench's own block runs, on the transistor reference path, phase detector, pump and loop filter, and ten reference cycles on transistors alone. Lock error, wander, the sub-reference spur and the model's agreement at slow and fast come from the settling run, and the count and sign rows from the ten transistor cycles. `make loop-whole` runs the whole transistor loop at slow and fast outside CI; on commit 2690892, before the repair of the pump's supply path and the shorter runs of benches dj and ripple, and not rerun since, it gave a lock error of 26.02 and 7.36 ps, a wander of 0.73 and 0.02 ps, 19.888 and 24.445 mW, and the model within 4.92% and 7.62% of the whole run at slow and fast (design notes, Whole runs at slow and fast).
 
@@ -24,36 +24,36 @@ The table is printed by `python3 scripts/results_table.py build/signoff/tinmere/
 
 | Row | Limit | tt | slow | fast | Source |
 |---|---|---|---|---|---|
-| lowest band floor (GHz) | at most 3.90 | 3.608 | 3.435 | 3.806 | schematic, bench vco |
-| highest band ceiling (GHz) | at least 4.10 | 4.384 | 4.194 | 4.575 | schematic, bench vco |
-| least overlap of adjacent bands (%) | at least 30 | 61.1 | 39.2 | 67.9 | schematic, bench vco |
+| lowest band floor (GHz) | at most 3.90 | 3.608 | 3.436 | 3.806 | schematic, bench vco |
+| highest band ceiling (GHz) | at least 4.10 | 4.383 | 4.194 | 4.575 | schematic, bench vco |
+| least overlap of adjacent bands (%) | at least 30 | 60.8 | 38.7 | 67.8 | schematic, bench vco |
 | divider miscounts over the band sweep | 0 | 0 | 0 | 0 | schematic, bench vco |
 | band error from the biases at the first count window (MHz) | at most 2 (own row) | 0.204 | 0.471 | 0.058 | schematic, bench bias |
 | ripple on an off inner node of the bank, worst code (%) | at most 8 (own row) | 3.96 | 5.67 | 2.78 | schematic, bench bias |
-| deterministic jitter, vctrl held, 20 mV at 10 MHz (ps p-p) | at most 3.0 | 1.158 | 0.716 | 0.574 | schematic, bench dj |
-| feedback against reference edge at the phase detector, 20 mV at 10 MHz (ps p-p) | at most 1.8 (own row) | 1.047 | 1.653 | 1.145 | schematic, bench dj |
+| deterministic jitter, vctrl held, 20 mV at 10 MHz (ps p-p) | at most 3.0 | 1.21 | 0.753 | 0.574 | schematic, bench dj |
+| feedback against reference edge at the phase detector, 20 mV at 10 MHz (ps p-p) | at most 1.8 (own row) | 1.04 | 1.632 | 1.144 | schematic, bench dj |
 | feedback less reference path delay per mV of supply (ps/mV) | -0.045 to 0.045 (own row) | -0.02368 | 0.02102 | -0.02824 | schematic, bench paths |
 | the same with mismatch, mean minus and plus 3 sigma (ps/mV) | -0.045 to 0.045 (own rows) | -0.04377 to -0.002809 | -0.01843 to 0.06566 | not judged | schematic, bench paths, 20 samples at tt and at slow |
-| static phase error, worst end of the control range (ps) | -150 to 150 | 39.47 | 52.57 | 33.68 | schematic, bench pfdcp |
-| static phase error with mismatch, mean minus and plus 3 sigma (ps) | -150 to 150 | 25.43 to 53.46 | not judged | not judged | schematic, bench pfdcp, 20 samples at tt |
+| static phase error, worst end of the control range (ps) | -150 to 150 | 39.79 | 52.91 | 33.9 | schematic, bench pfdcp |
+| static phase error with mismatch, mean minus and plus 3 sigma (ps) | -150 to 150 | 25.63 to 53.85 | not judged | not judged | schematic, bench pfdcp, 20 samples at tt |
 | pump enable time (ns) | at most 50 (own row) | 4.943 | 4.943 | 4.943 | schematic, bench pfdcp |
-| pump's equivalent phase for 20 mV at 10 MHz on its supply (ps p-p) | at most 0.7 (own row) | 0.2103 | 0.1641 | 0.2168 | schematic, bench pfdcp |
-| lock window of the phase detector (ns) | 1.5 to 3 (own row) | 2.085 to 2.087 | 2.803 to 2.81 | 1.598 to 1.603 | schematic, bench pfdcp |
+| pump's equivalent phase for 20 mV at 10 MHz on its supply (ps p-p) | at most 0.7 (own row) | 0.2091 | 0.1637 | 0.2161 | schematic, bench pfdcp |
+| lock window of the phase detector (ns) | 1.5 to 3 (own row) | 2.082 to 2.085 | 2.803 to 2.81 | 1.598 to 1.603 | schematic, bench pfdcp |
 | window flags for a 1 ns offset, either sign | 0 (own row) | 0 | 0 | 0 | schematic, bench pfdcp |
 | window flags for a 3 ns offset, either sign | 1 (own row) | 1 | 1 | 1 | schematic, bench pfdcp |
 | loop bandwidth, lock point and window ends (MHz) | 3 to 6 | 4.291 to 5.108 | 0.982 to 4.333 | 5.226 to 5.533 | model, bench model |
 | phase margin, lock point and window ends (deg) | at least 55 | 60.46 to 62.29 | 55.67 to 63.14 | 60.47 to 60.95 | model, bench model |
 | phase margin from the loop-gain fits alone (deg) | at least 55 (own row) | 60.46 to 62.29 | 55.67 to 63.14 | 60.47 to 60.95 | model, bench gain |
-| random jitter, 10 kHz to 62.5 MHz, estimate (ps rms) | at most 1.5 | 0.5385 | 0.6116 | 0.4798 | model and noise budget, bench model |
-| reference spur (dBc) | at most -42 | -66.81 | -69.11 | -68.16 | model, bench model |
-| cold start to lock (us) | 20, stretch | 17.34 | 17.31 | 17.26 | model with the controller, bench model |
+| random jitter, 10 kHz to 62.5 MHz, estimate (ps rms) | at most 1.5 | 0.5382 | 0.6108 | 0.4797 | model and noise budget, bench model |
+| reference spur (dBc) | at most -42 | -66.81 | -69.48 | -67.09 | model, bench model |
+| cold start to lock (us) | 20, stretch | 17.32 | 17.36 | 17.33 | model with the controller, bench model |
 | lock error, last 16 cycles (ps) | at most 150 | 14.41 | 43.22 | 13.53 | bench loop: whole transistor run at tt, settling run at slow and fast |
 | lock wander, last 16 cycles (ps) | at most 10 | 0.41 | 0.67 | 0 | bench loop: whole transistor run at tt, settling run at slow and fast |
 | feedback miscounts in ten transistor cycles from lock | 0 | 0 | 0 | 0 | schematic, bench loop |
 | wrong-sign cycles, 200 ps step from lock, ten transistor cycles | 0 | 0 | 0 | 0 | schematic, bench loop |
 | largest spur below the reference (dBc) | at most -42 (own row) | -66.59 | -71.34 | -115.5 | bench loop: whole transistor run at tt, settling run at slow and fast |
-| whole-loop supply jitter, 20 mV at 10 MHz (ps p-p) | at most 3.0 (own row) | 1.109 | 2.047 | 1.286 | schematic, bench ripple |
-| model against the loop run after a phase step (%) | at most 20 | 10.75 | 13.68 | 12.39 | bench loop: model against whole transistor run at tt, settling run at slow and fast |
+| whole-loop supply jitter, 20 mV at 10 MHz (ps p-p) | at most 3.0 (own row) | 1.256 | 2.092 | 1.437 | schematic, bench ripple |
+| model against the loop run after a phase step (%) | at most 20 | 10.77 | 13.69 | 12.44 | bench loop: model against whole transistor run at tt, settling run at slow and fast |
 | supply power in lock (mW) | at most 36, tt | 21.92 | not judged | not judged | schematic, bench loop, whole run |
 | failed checks of the logic bench | 0 | 0 | not judged | not judged | RTL, bench logic |
 | controller outputs unknown after reset | 0 | 0 | not judged | not judged | RTL, bench logic |
