@@ -26,6 +26,9 @@ vreset reset 0 pwl(0 0 2n 0 2.07n {vdd-0.01} {step_at} {vdd-0.01} {step_at+1n} {
 rreset reset rst_n 1k
 
 * blocks
+* the prescaler starts in the same phase at every corner, so that the feedback
+* edge leaves the counter on the same tank edge and meets the reference edge
+.ic v(xdivider.xprescaler.qb)=0 v(xdivider.xprescaler.x)={vdd}
 xdivider tank_p tank_n rst_n fb_clk vdd vss divider
 xrefpath ref_clk ref_pfd vdd vss ref_path
 xpfd ref_pfd fb_clk up upb dn dnb wide vdd vss pfd

@@ -63,13 +63,13 @@ C {devices/lab_pin.sym} 780 300 0 0 {name=l34 lab=y}
 C {devices/lab_pin.sym} 820 330 0 0 {name=l35 lab=vss}
 C {devices/lab_pin.sym} 820 300 0 0 {name=l36 lab=vss}
 T {stacked pull-down, as wide as Mn4} 850 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 300 0 0 {name=Mn6 L=0.15 W=0.65 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 300 0 0 {name=Mn6 L=0.15 W=1 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1220 270 0 0 {name=l37 lab=outb}
 C {devices/lab_pin.sym} 1180 300 0 0 {name=l38 lab=qb}
 C {devices/lab_pin.sym} 1220 330 0 0 {name=l39 lab=vss}
 C {devices/lab_pin.sym} 1220 300 0 0 {name=l40 lab=vss}
-T {small to keep the load on the dynamic qb low} 1250 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 300 0 0 {name=Mp6 L=0.15 W=1.3 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {small for the dynamic qb, large enough for the edge latch clock} 1250 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 300 0 0 {name=Mp6 L=0.15 W=2 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 270 0 0 {name=l41 lab=vdd}
 C {devices/lab_pin.sym} 1580 300 0 0 {name=l42 lab=qb}
 C {devices/lab_pin.sym} 1620 330 0 0 {name=l43 lab=outb}
@@ -118,7 +118,7 @@ T {local net} 450 840 0 0 0.2 0.2 {}
 C {devices/capa.sym} 800 900 0 0 {name=Cw_outb m=1 value=1f}
 C {devices/lab_pin.sym} 800 870 0 0 {name=l67 lab=outb}
 C {devices/lab_pin.sym} 800 930 0 0 {name=l68 lab=vss}
-T {spare output} 850 840 0 0 0.2 0.2 {}
+T {short run to the edge latch} 850 840 0 0 0.2 0.2 {}
 C {devices/capa.sym} 1200 900 0 0 {name=Cw_out m=1 value=2f}
 C {devices/lab_pin.sym} 1200 870 0 0 {name=l69 lab=out}
 C {devices/lab_pin.sym} 1200 930 0 0 {name=l70 lab=vss}

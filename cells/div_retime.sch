@@ -95,12 +95,12 @@ C {devices/lab_pin.sym} 1220 570 0 0 {name=l61 lab=vdd}
 C {devices/lab_pin.sym} 1180 600 0 0 {name=l62 lab=b_y}
 C {devices/lab_pin.sym} 1220 630 0 0 {name=l63 lab=b_qb}
 C {devices/lab_pin.sym} 1220 600 0 0 {name=l64 lab=vdd}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 600 0 0 {name=Mnb4 L=0.15 W=1 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 600 0 0 {name=Mnb4 L=0.15 W=2 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1620 570 0 0 {name=l65 lab=b_qb}
 C {devices/lab_pin.sym} 1580 600 0 0 {name=l66 lab=half}
 C {devices/lab_pin.sym} 1620 630 0 0 {name=l67 lab=b_q1}
 C {devices/lab_pin.sym} 1620 600 0 0 {name=l68 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2000 600 0 0 {name=Mnb5 L=0.15 W=1 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2000 600 0 0 {name=Mnb5 L=0.15 W=2 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2020 570 0 0 {name=l69 lab=b_q1}
 C {devices/lab_pin.sym} 1980 600 0 0 {name=l70 lab=b_y}
 C {devices/lab_pin.sym} 2020 630 0 0 {name=l71 lab=vss}
@@ -111,7 +111,7 @@ C {devices/lab_pin.sym} -20 900 0 0 {name=l74 lab=b_qb}
 C {devices/lab_pin.sym} 20 930 0 0 {name=l75 lab=vss}
 C {devices/lab_pin.sym} 20 900 0 0 {name=l76 lab=vss}
 T {static drive for the run to the edge latch, a nor with the start latch} 50 840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 900 0 0 {name=Mps L=0.15 W=2 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 400 900 0 0 {name=Mps L=0.15 W=4 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 870 0 0 {name=l77 lab=synced_p}
 C {devices/lab_pin.sym} 380 900 0 0 {name=l78 lab=b_qb}
 C {devices/lab_pin.sym} 420 930 0 0 {name=l79 lab=synced}
@@ -168,7 +168,7 @@ C {devices/capa.sym} 0 1800 0 0 {name=Cw_synced m=1 value=2f}
 C {devices/lab_pin.sym} 0 1770 0 0 {name=l105 lab=synced}
 C {devices/lab_pin.sym} 0 1830 0 0 {name=l106 lab=vss}
 T {run to the edge latch} 50 1740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 900 0 0 {name=Mpsa L=0.15 W=4 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 800 900 0 0 {name=Mpsa L=0.15 W=8 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 870 0 0 {name=l201 lab=vdd}
 C {devices/lab_pin.sym} 780 900 0 0 {name=l202 lab=armed_b}
 C {devices/lab_pin.sym} 820 930 0 0 {name=l203 lab=synced_p}
@@ -247,4 +247,3 @@ C {devices/capa.sym} 1200 2700 0 0 {name=Cw_armed_n m=1 value=1f}
 C {devices/lab_pin.sym} 1200 2670 0 0 {name=l253 lab=armed_n}
 C {devices/lab_pin.sym} 1200 2730 0 0 {name=l254 lab=vss}
 T {local net} 1250 2640 0 0 0.2 0.2 {}
-

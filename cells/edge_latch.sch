@@ -9,13 +9,13 @@ C {devices/ipin.sym} 120 -300 0 0 {name=p2 lab=data}
 C {devices/opin.sym} 240 -300 0 0 {name=p3 lab=out}
 C {devices/iopin.sym} 360 -300 0 0 {name=p4 lab=vdd}
 C {devices/iopin.sym} 480 -300 0 0 {name=p5 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=Mnk1 L=0.15 W=2 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=Mnk1 L=0.15 W=1 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 0 {name=l1 lab=k1}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=clock}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l3 lab=vss}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l4 lab=vss}
-T {ten equal stages delay the clock, equal so that every node settles within a tank half period} 50 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 0 0 0 {name=Mpk1 L=0.15 W=4 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {light first stage, the prescaler outb also drives its own output stage} 50 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 0 0 0 {name=Mpk1 L=0.15 W=2 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 -30 0 0 {name=l5 lab=vdd}
 C {devices/lab_pin.sym} 380 0 0 0 {name=l6 lab=clock}
 C {devices/lab_pin.sym} 420 30 0 0 {name=l7 lab=k1}
@@ -30,83 +30,23 @@ C {devices/lab_pin.sym} 1220 -30 0 0 {name=l13 lab=vdd}
 C {devices/lab_pin.sym} 1180 0 0 0 {name=l14 lab=k1}
 C {devices/lab_pin.sym} 1220 30 0 0 {name=l15 lab=k2}
 C {devices/lab_pin.sym} 1220 0 0 0 {name=l16 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 0 0 0 {name=Mnk3 L=0.15 W=2 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1620 -30 0 0 {name=l17 lab=k3}
-C {devices/lab_pin.sym} 1580 0 0 0 {name=l18 lab=k2}
-C {devices/lab_pin.sym} 1620 30 0 0 {name=l19 lab=vss}
-C {devices/lab_pin.sym} 1620 0 0 0 {name=l20 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 0 0 0 {name=Mpk3 L=0.15 W=4 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2020 -30 0 0 {name=l21 lab=vdd}
-C {devices/lab_pin.sym} 1980 0 0 0 {name=l22 lab=k2}
-C {devices/lab_pin.sym} 2020 30 0 0 {name=l23 lab=k3}
-C {devices/lab_pin.sym} 2020 0 0 0 {name=l24 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=Mnk4 L=0.15 W=2 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 270 0 0 {name=l25 lab=k4}
-C {devices/lab_pin.sym} -20 300 0 0 {name=l26 lab=k3}
-C {devices/lab_pin.sym} 20 330 0 0 {name=l27 lab=vss}
-C {devices/lab_pin.sym} 20 300 0 0 {name=l28 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 400 300 0 0 {name=Mpk4 L=0.15 W=4 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 420 270 0 0 {name=l29 lab=vdd}
-C {devices/lab_pin.sym} 380 300 0 0 {name=l30 lab=k3}
-C {devices/lab_pin.sym} 420 330 0 0 {name=l31 lab=k4}
-C {devices/lab_pin.sym} 420 300 0 0 {name=l32 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 800 300 0 0 {name=Mnk5 L=0.15 W=2 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 820 270 0 0 {name=l33 lab=k5}
-C {devices/lab_pin.sym} 780 300 0 0 {name=l34 lab=k4}
-C {devices/lab_pin.sym} 820 330 0 0 {name=l35 lab=vss}
-C {devices/lab_pin.sym} 820 300 0 0 {name=l36 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 300 0 0 {name=Mpk5 L=0.15 W=4 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1220 270 0 0 {name=l37 lab=vdd}
-C {devices/lab_pin.sym} 1180 300 0 0 {name=l38 lab=k4}
-C {devices/lab_pin.sym} 1220 330 0 0 {name=l39 lab=k5}
-C {devices/lab_pin.sym} 1220 300 0 0 {name=l40 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 300 0 0 {name=Mnk6 L=0.15 W=2 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1620 270 0 0 {name=l41 lab=k6}
-C {devices/lab_pin.sym} 1580 300 0 0 {name=l42 lab=k5}
-C {devices/lab_pin.sym} 1620 330 0 0 {name=l43 lab=vss}
-C {devices/lab_pin.sym} 1620 300 0 0 {name=l44 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 300 0 0 {name=Mpk6 L=0.15 W=4 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2020 270 0 0 {name=l45 lab=vdd}
-C {devices/lab_pin.sym} 1980 300 0 0 {name=l46 lab=k5}
-C {devices/lab_pin.sym} 2020 330 0 0 {name=l47 lab=k6}
-C {devices/lab_pin.sym} 2020 300 0 0 {name=l48 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=Mnk7 L=0.15 W=2 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 570 0 0 {name=l49 lab=k7}
-C {devices/lab_pin.sym} -20 600 0 0 {name=l50 lab=k6}
-C {devices/lab_pin.sym} 20 630 0 0 {name=l51 lab=vss}
-C {devices/lab_pin.sym} 20 600 0 0 {name=l52 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 400 600 0 0 {name=Mpk7 L=0.15 W=4 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 420 570 0 0 {name=l53 lab=vdd}
-C {devices/lab_pin.sym} 380 600 0 0 {name=l54 lab=k6}
-C {devices/lab_pin.sym} 420 630 0 0 {name=l55 lab=k7}
-C {devices/lab_pin.sym} 420 600 0 0 {name=l56 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 800 600 0 0 {name=Mnk8 L=0.15 W=2 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 820 570 0 0 {name=l57 lab=k8}
-C {devices/lab_pin.sym} 780 600 0 0 {name=l58 lab=k7}
-C {devices/lab_pin.sym} 820 630 0 0 {name=l59 lab=vss}
-C {devices/lab_pin.sym} 820 600 0 0 {name=l60 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 600 0 0 {name=Mpk8 L=0.15 W=4 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1220 570 0 0 {name=l61 lab=vdd}
-C {devices/lab_pin.sym} 1180 600 0 0 {name=l62 lab=k7}
-C {devices/lab_pin.sym} 1220 630 0 0 {name=l63 lab=k8}
-C {devices/lab_pin.sym} 1220 600 0 0 {name=l64 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 600 0 0 {name=Mnk9 L=0.15 W=2 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 600 0 0 {name=Mnk3 L=0.15 W=2 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 570 0 0 {name=l65 lab=clock_late_b}
-C {devices/lab_pin.sym} 1580 600 0 0 {name=l66 lab=k8}
+C {devices/lab_pin.sym} 1580 600 0 0 {name=l66 lab=k2}
 C {devices/lab_pin.sym} 1620 630 0 0 {name=l67 lab=vss}
 C {devices/lab_pin.sym} 1620 600 0 0 {name=l68 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 600 0 0 {name=Mpk9 L=0.15 W=4 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 600 0 0 {name=Mpk3 L=0.15 W=4 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2020 570 0 0 {name=l69 lab=vdd}
-C {devices/lab_pin.sym} 1980 600 0 0 {name=l70 lab=k8}
+C {devices/lab_pin.sym} 1980 600 0 0 {name=l70 lab=k2}
 C {devices/lab_pin.sym} 2020 630 0 0 {name=l71 lab=clock_late_b}
 C {devices/lab_pin.sym} 2020 600 0 0 {name=l72 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 0 900 0 0 {name=Mnk10 L=0.15 W=2 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 900 0 0 {name=Mnk4 L=0.15 W=2 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 870 0 0 {name=l73 lab=clock_late}
 C {devices/lab_pin.sym} -20 900 0 0 {name=l74 lab=clock_late_b}
 C {devices/lab_pin.sym} 20 930 0 0 {name=l75 lab=vss}
 C {devices/lab_pin.sym} 20 900 0 0 {name=l76 lab=vss}
 T {drives the gate} 50 840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 900 0 0 {name=Mpk10 L=0.15 W=4 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 400 900 0 0 {name=Mpk4 L=0.15 W=4 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 870 0 0 {name=l77 lab=vdd}
 C {devices/lab_pin.sym} 380 900 0 0 {name=l78 lab=clock_late_b}
 C {devices/lab_pin.sym} 420 930 0 0 {name=l79 lab=clock_late}
@@ -119,16 +59,16 @@ C {devices/lab_pin.sym} 820 900 0 0 {name=l84 lab=vdd}
 T {clocked inverter} 850 840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 900 0 0 {name=Mpl2 L=0.15 W=3 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 870 0 0 {name=l85 lab=l_p}
-C {devices/lab_pin.sym} 1180 900 0 0 {name=l86 lab=k8}
+C {devices/lab_pin.sym} 1180 900 0 0 {name=l86 lab=k2}
 C {devices/lab_pin.sym} 1220 930 0 0 {name=l87 lab=latched}
 C {devices/lab_pin.sym} 1220 900 0 0 {name=l88 lab=vdd}
-T {clocked two stages ahead of the gate, so the enable settles before it opens} 1250 840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 900 0 0 {name=Mnl2 L=0.15 W=2 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {open from the falling half-rate edge, so the count passes long before the gate opens} 1250 840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 900 0 0 {name=Mnl2 L=0.15 W=3 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 870 0 0 {name=l89 lab=latched}
-C {devices/lab_pin.sym} 1580 900 0 0 {name=l90 lab=k7}
+C {devices/lab_pin.sym} 1580 900 0 0 {name=l90 lab=clock_late_b}
 C {devices/lab_pin.sym} 1620 930 0 0 {name=l91 lab=l_n}
 C {devices/lab_pin.sym} 1620 900 0 0 {name=l92 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 900 0 0 {name=Mnl1 L=0.15 W=2 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 900 0 0 {name=Mnl1 L=0.15 W=3 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2020 870 0 0 {name=l93 lab=l_n}
 C {devices/lab_pin.sym} 1980 900 0 0 {name=l94 lab=data}
 C {devices/lab_pin.sym} 2020 930 0 0 {name=l95 lab=vss}
@@ -164,18 +104,18 @@ C {devices/lab_pin.sym} 2020 1170 0 0 {name=l117 lab=vdd}
 C {devices/lab_pin.sym} 1980 1200 0 0 {name=l118 lab=enable}
 C {devices/lab_pin.sym} 2020 1230 0 0 {name=l119 lab=set_n}
 C {devices/lab_pin.sym} 2020 1200 0 0 {name=l120 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1500 0 0 {name=Mns1 L=0.15 W=1 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1500 0 0 {name=Mns1 L=0.15 W=1.5 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 1470 0 0 {name=l121 lab=q}
 C {devices/lab_pin.sym} -20 1500 0 0 {name=l122 lab=set_n}
 C {devices/lab_pin.sym} 20 1530 0 0 {name=l123 lab=s_mid}
 C {devices/lab_pin.sym} 20 1500 0 0 {name=l124 lab=vss}
 T {set side of the latch} 50 1440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 1500 0 0 {name=Mns2 L=0.15 W=1 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 400 1500 0 0 {name=Mns2 L=0.15 W=1.5 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 1470 0 0 {name=l125 lab=s_mid}
 C {devices/lab_pin.sym} 380 1500 0 0 {name=l126 lab=qb}
 C {devices/lab_pin.sym} 420 1530 0 0 {name=l127 lab=vss}
 C {devices/lab_pin.sym} 420 1500 0 0 {name=l128 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 800 1500 0 0 {name=Mps1 L=0.15 W=2 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 800 1500 0 0 {name=Mps1 L=0.15 W=3 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 1470 0 0 {name=l129 lab=vdd}
 C {devices/lab_pin.sym} 780 1500 0 0 {name=l130 lab=set_n}
 C {devices/lab_pin.sym} 820 1530 0 0 {name=l131 lab=q}
@@ -189,10 +129,10 @@ C {devices/lab_pin.sym} 1220 1500 0 0 {name=l136 lab=vdd}
 T {holds q high} 1250 1440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 1500 0 0 {name=Mnc1 L=0.15 W=0.65 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 1470 0 0 {name=l137 lab=qb}
-C {devices/lab_pin.sym} 1580 1500 0 0 {name=l138 lab=enable}
+C {devices/lab_pin.sym} 1580 1500 0 0 {name=l138 lab=clear_n}
 C {devices/lab_pin.sym} 1620 1530 0 0 {name=l139 lab=c_mid}
 C {devices/lab_pin.sym} 1620 1500 0 0 {name=l140 lab=vss}
-T {clear side, not timed} 1650 1440 0 0 0.2 0.2 {}
+T {clear side} 1650 1440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2000 1500 0 0 {name=Mnc2 L=0.15 W=0.65 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2020 1470 0 0 {name=l141 lab=c_mid}
 C {devices/lab_pin.sym} 1980 1500 0 0 {name=l142 lab=q}
@@ -200,7 +140,7 @@ C {devices/lab_pin.sym} 2020 1530 0 0 {name=l143 lab=vss}
 C {devices/lab_pin.sym} 2020 1500 0 0 {name=l144 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 0 1800 0 0 {name=Mpc1 L=0.15 W=0.65 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 1770 0 0 {name=l145 lab=vdd}
-C {devices/lab_pin.sym} -20 1800 0 0 {name=l146 lab=enable}
+C {devices/lab_pin.sym} -20 1800 0 0 {name=l146 lab=clear_n}
 C {devices/lab_pin.sym} 20 1830 0 0 {name=l147 lab=qb}
 C {devices/lab_pin.sym} 20 1800 0 0 {name=l148 lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 400 1800 0 0 {name=Mpc2 L=0.15 W=0.65 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -208,24 +148,24 @@ C {devices/lab_pin.sym} 420 1770 0 0 {name=l149 lab=vdd}
 C {devices/lab_pin.sym} 380 1800 0 0 {name=l150 lab=q}
 C {devices/lab_pin.sym} 420 1830 0 0 {name=l151 lab=qb}
 C {devices/lab_pin.sym} 420 1800 0 0 {name=l152 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 800 1800 0 0 {name=Mnd1 L=0.15 W=1 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 800 1800 0 0 {name=Mnd1 L=0.15 W=2 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 1770 0 0 {name=l153 lab=drive}
 C {devices/lab_pin.sym} 780 1800 0 0 {name=l154 lab=q}
 C {devices/lab_pin.sym} 820 1830 0 0 {name=l155 lab=vss}
 C {devices/lab_pin.sym} 820 1800 0 0 {name=l156 lab=vss}
 T {predriver} 850 1740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 1800 0 0 {name=Mpd1 L=0.15 W=2 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 1800 0 0 {name=Mpd1 L=0.15 W=4 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 1770 0 0 {name=l157 lab=vdd}
 C {devices/lab_pin.sym} 1180 1800 0 0 {name=l158 lab=q}
 C {devices/lab_pin.sym} 1220 1830 0 0 {name=l159 lab=drive}
 C {devices/lab_pin.sym} 1220 1800 0 0 {name=l160 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 1800 0 0 {name=Mnd2 L=0.15 W=2 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 1800 0 0 {name=Mnd2 L=0.15 W=3 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 1770 0 0 {name=l161 lab=out}
 C {devices/lab_pin.sym} 1580 1800 0 0 {name=l162 lab=drive}
 C {devices/lab_pin.sym} 1620 1830 0 0 {name=l163 lab=vss}
 C {devices/lab_pin.sym} 1620 1800 0 0 {name=l164 lab=vss}
 T {drives the phase detector input and its route} 1650 1740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 1800 0 0 {name=Mpd2 L=0.15 W=4 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 1800 0 0 {name=Mpd2 L=0.15 W=6 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2020 1770 0 0 {name=l165 lab=vdd}
 C {devices/lab_pin.sym} 1980 1800 0 0 {name=l166 lab=drive}
 C {devices/lab_pin.sym} 2020 1830 0 0 {name=l167 lab=out}
@@ -238,30 +178,6 @@ C {devices/capa.sym} 400 2100 0 0 {name=Cw_k2 m=1 value=1f}
 C {devices/lab_pin.sym} 400 2070 0 0 {name=l171 lab=k2}
 C {devices/lab_pin.sym} 400 2130 0 0 {name=l172 lab=vss}
 T {local net} 450 2040 0 0 0.2 0.2 {}
-C {devices/capa.sym} 800 2100 0 0 {name=Cw_k3 m=1 value=1f}
-C {devices/lab_pin.sym} 800 2070 0 0 {name=l173 lab=k3}
-C {devices/lab_pin.sym} 800 2130 0 0 {name=l174 lab=vss}
-T {local net} 850 2040 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1200 2100 0 0 {name=Cw_k4 m=1 value=1f}
-C {devices/lab_pin.sym} 1200 2070 0 0 {name=l175 lab=k4}
-C {devices/lab_pin.sym} 1200 2130 0 0 {name=l176 lab=vss}
-T {local net} 1250 2040 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1600 2100 0 0 {name=Cw_k5 m=1 value=1f}
-C {devices/lab_pin.sym} 1600 2070 0 0 {name=l177 lab=k5}
-C {devices/lab_pin.sym} 1600 2130 0 0 {name=l178 lab=vss}
-T {local net} 1650 2040 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2000 2100 0 0 {name=Cw_k6 m=1 value=1f}
-C {devices/lab_pin.sym} 2000 2070 0 0 {name=l179 lab=k6}
-C {devices/lab_pin.sym} 2000 2130 0 0 {name=l180 lab=vss}
-T {local net} 2050 2040 0 0 0.2 0.2 {}
-C {devices/capa.sym} 0 2400 0 0 {name=Cw_k7 m=1 value=1f}
-C {devices/lab_pin.sym} 0 2370 0 0 {name=l181 lab=k7}
-C {devices/lab_pin.sym} 0 2430 0 0 {name=l182 lab=vss}
-T {local net} 50 2340 0 0 0.2 0.2 {}
-C {devices/capa.sym} 400 2400 0 0 {name=Cw_k8 m=1 value=1f}
-C {devices/lab_pin.sym} 400 2370 0 0 {name=l183 lab=k8}
-C {devices/lab_pin.sym} 400 2430 0 0 {name=l184 lab=vss}
-T {local net} 450 2340 0 0 0.2 0.2 {}
 C {devices/capa.sym} 800 2400 0 0 {name=Cw_clock_late_b m=1 value=1f}
 C {devices/lab_pin.sym} 800 2370 0 0 {name=l185 lab=clock_late_b}
 C {devices/lab_pin.sym} 800 2430 0 0 {name=l186 lab=vss}
@@ -318,3 +234,65 @@ C {devices/capa.sym} 1200 3000 0 0 {name=Cw_out m=1 value=2f}
 C {devices/lab_pin.sym} 1200 2970 0 0 {name=l211 lab=out}
 C {devices/lab_pin.sym} 1200 3030 0 0 {name=l212 lab=vss}
 T {output stub} 1250 2940 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 3300 0 0 {name=Mpm1 L=0.15 W=1 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 3270 0 0 {name=l300 lab=vdd}
+C {devices/lab_pin.sym} -20 3300 0 0 {name=l301 lab=data}
+C {devices/lab_pin.sym} 20 3330 0 0 {name=l302 lab=m_p}
+C {devices/lab_pin.sym} 20 3300 0 0 {name=l303 lab=vdd}
+T {clear sample, open while the clock is high, when the count is long settled} 50 3240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 3300 0 0 {name=Mpm2 L=0.15 W=1 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 420 3270 0 0 {name=l304 lab=m_p}
+C {devices/lab_pin.sym} 380 3300 0 0 {name=l305 lab=k1}
+C {devices/lab_pin.sym} 420 3330 0 0 {name=l306 lab=sampled}
+C {devices/lab_pin.sym} 420 3300 0 0 {name=l307 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 800 3300 0 0 {name=Mnm2 L=0.15 W=0.65 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 820 3270 0 0 {name=l308 lab=sampled}
+C {devices/lab_pin.sym} 780 3300 0 0 {name=l309 lab=k2}
+C {devices/lab_pin.sym} 820 3330 0 0 {name=l310 lab=m_n}
+C {devices/lab_pin.sym} 820 3300 0 0 {name=l311 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 3300 0 0 {name=Mnm1 L=0.15 W=0.65 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 3270 0 0 {name=l312 lab=m_n}
+C {devices/lab_pin.sym} 1180 3300 0 0 {name=l313 lab=data}
+C {devices/lab_pin.sym} 1220 3330 0 0 {name=l314 lab=vss}
+C {devices/lab_pin.sym} 1220 3300 0 0 {name=l315 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 0 3600 0 0 {name=Mnr1 L=0.15 W=1 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 3570 0 0 {name=l316 lab=clear_n}
+C {devices/lab_pin.sym} -20 3600 0 0 {name=l317 lab=clock_late_b}
+C {devices/lab_pin.sym} 20 3630 0 0 {name=l318 lab=r_mid}
+C {devices/lab_pin.sym} 20 3600 0 0 {name=l319 lab=vss}
+T {clear gate, open while the clock is low, so q falls on a clock edge in both paths} 50 3540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 3600 0 0 {name=Mnr2 L=0.15 W=1 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 420 3570 0 0 {name=l320 lab=r_mid}
+C {devices/lab_pin.sym} 380 3600 0 0 {name=l321 lab=sampled}
+C {devices/lab_pin.sym} 420 3630 0 0 {name=l322 lab=vss}
+C {devices/lab_pin.sym} 420 3600 0 0 {name=l323 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 800 3600 0 0 {name=Mpr1 L=0.15 W=0.65 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 820 3570 0 0 {name=l324 lab=vdd}
+C {devices/lab_pin.sym} 780 3600 0 0 {name=l325 lab=clock_late_b}
+C {devices/lab_pin.sym} 820 3630 0 0 {name=l326 lab=clear_n}
+C {devices/lab_pin.sym} 820 3600 0 0 {name=l327 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 3600 0 0 {name=Mpr2 L=0.15 W=0.65 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 3570 0 0 {name=l328 lab=vdd}
+C {devices/lab_pin.sym} 1180 3600 0 0 {name=l329 lab=sampled}
+C {devices/lab_pin.sym} 1220 3630 0 0 {name=l330 lab=clear_n}
+C {devices/lab_pin.sym} 1220 3600 0 0 {name=l331 lab=vdd}
+C {devices/capa.sym} 1600 3300 0 0 {name=Cw_m_p m=1 value=1f}
+C {devices/lab_pin.sym} 1600 3270 0 0 {name=l332 lab=m_p}
+C {devices/lab_pin.sym} 1600 3330 0 0 {name=l333 lab=vss}
+T {local net} 1650 3240 0 0 0.2 0.2 {}
+C {devices/capa.sym} 2000 3300 0 0 {name=Cw_sampled m=1 value=1f}
+C {devices/lab_pin.sym} 2000 3270 0 0 {name=l334 lab=sampled}
+C {devices/lab_pin.sym} 2000 3330 0 0 {name=l335 lab=vss}
+T {local net} 2050 3240 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1600 3600 0 0 {name=Cw_m_n m=1 value=1f}
+C {devices/lab_pin.sym} 1600 3570 0 0 {name=l336 lab=m_n}
+C {devices/lab_pin.sym} 1600 3630 0 0 {name=l337 lab=vss}
+T {local net} 1650 3540 0 0 0.2 0.2 {}
+C {devices/capa.sym} 2000 3600 0 0 {name=Cw_clear_n m=1 value=1f}
+C {devices/lab_pin.sym} 2000 3570 0 0 {name=l338 lab=clear_n}
+C {devices/lab_pin.sym} 2000 3630 0 0 {name=l339 lab=vss}
+T {local net} 2050 3540 0 0 0.2 0.2 {}
+C {devices/capa.sym} 0 3900 0 0 {name=Cw_r_mid m=1 value=1f}
+C {devices/lab_pin.sym} 0 3870 0 0 {name=l340 lab=r_mid}
+C {devices/lab_pin.sym} 0 3930 0 0 {name=l341 lab=vss}
+T {local net} 50 3840 0 0 0.2 0.2 {}
