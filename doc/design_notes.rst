@@ -2396,3 +2396,74 @@ Bench paths shortened
         - row missed by 0.0207
 
    The shorter runs took 971 CPU-seconds in 511 s of wall time for the 21 runs at slow and 1034 CPU-seconds in 540 s for the 21 at tt, and 51 CPU-seconds at fast, about 2060 CPU-seconds for the 43 runs under a load of 14 to 22 on 8 cores (the time notes of ``/usr/bin/time``). Single runs in plain ngspice on the cells of commit af37b63 took 48 and 44 CPU-seconds at tt and slow with the shorter settings and 71 and 82 with the longer ones. At tt the statistic moved by 0.0006 ps/mV, more than a quarter of that row's 0.0012 ps/mV margin, so the shorter bench was not kept and bench paths is unchanged (commit 13577b3).
+
+Half-rate release with a clocked clear
+--------------------------------------
+
+Why the falling edge wandered
+   Bench vco's deck was run in plain ngspice at fast on the cells of commit af37b63, with the divider's inner nodes written. The resync's output (synced) falls one stage later than it rises, because its falling edge passes the TSPC stage's precharged node before the output stage. At fast it fell 114 ps after clk_half rose and rose 55 ps after, and at tt the same runs gave 137 and 90 ps. The edge latch is open while clk_half is high, so a falling count had 145 to 190 ps at fast before the latch shut. Its two 3 um pull-up devices in series took latched only to 0.63 to 1.23 V in that time in every band, and latched and enable then sat near mid-rail until the latch opened again one tank period later. The output cleared when enable fell, so the falling edge came in the first or the second open phase depending on how far latched had risen, and that moved from band to band. The rising count passes the latch's pull-down and settled 156 to 201 ps before the gate at fast, so the rising edges held.
+
+First clear, on the rising clock edge
+   The first clear tried was timed by clock_late's rising edge, the same edge that sets the output, from latched. With the latch's pull-up doubled it counted every point right at fast, but at tt latched still hung at 0.9 to 1.5 V when the latch shut in the upper bands, and bench vco counted 8 points wrong at tt and 3 at slow (uncommitted cells, run folders vco-tt and vco-slow in the project's run area). The reference path's clock rises only while the reference is high, so that clear never fired there, and bench paths found no rising edges at the phase detector's reference input. The half-cycle path from clk_half's rising edge to the latch shutting cannot be closed for the falling count at tt and slow, so the clear was moved to the other clock phase.
+
+Clear on the falling clock edge
+   The edge latch now contains a second clocked inverter (Mpm1, Mpm2, Mnm1, Mnm2) that samples the data while the clock is high and holds the sample (sampled) while the clock is low. A nand of sampled and clock_late_b drives the clear side (qb) in place of enable, so the clear starts three stages after the clock's falling edge when the data was low as the high phase ended. The set side and the first latch are those of commit af37b63.
+
+   In the divider the count is launched on clk_half's rising edge, which is the clock's falling edge, and settles within the low phase, so it is sampled a whole half-rate period after it moved. The output then falls one half-rate period after the edge that launched the falling count, 32 tank periods after its last falling edge. In the reference path the clock falls only after the reference has fallen, so the sample is low and the output clears as before. The set and the clear do not act together, because clock_late and clock_late_b are complements. The sample must shut before synced moves after the clock's falling edge. Its pull-up, which passes a falling count, shuts one stage after that edge, while synced fell 114 ps after clk_half's rising edge at fast and 137 ps after it at tt, so the falling count has about 90 ps of hold margin at fast. A rising count moves sooner (55 ps at fast) and can reach the sample's pull-down before it shuts two stages after the edge. That can only weaken a clear of an output that is already low, and the next high phase samples the count afresh.
+
+   Bench paths sets the prescaler's phase at the start again (``.ic``), as on commit 96d922f, because the half-rate release needs it.
+
+Results
+   All figures are from ``signoff sim`` on commit be81b9a, with run folders in the project's run area. Benches vco and paths are plain decks with no time note, so the span of each run folder's files is given as their wall time.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - tt
+        - slow
+        - fast
+      * - divider_miscounts (vco2-tt, vco2-slow, vco2-fast)
+        - 0
+        - 0
+        - 0
+      * - band floor and ceiling (GHz), least overlap (%)
+        - 3.6077, 4.3841, 61.1
+        - 3.4354, 4.1941, 39.2
+        - 3.8058, 4.5755, 67.9
+      * - feedback path (ps/mV, paths2-tt, paths2-slow, paths2-fast)
+        - -0.42923
+        - -0.55659
+        - -0.31876
+      * - reference path (ps/mV)
+        - -0.42597
+        - -0.56556
+        - -0.29866
+      * - feedback less reference (ps/mV)
+        - -0.00326
+        - +0.00896
+        - -0.02010
+      * - bench dj, dj_pp_ps (ps, dj2-tt, dj2-slow, dj2-fast)
+        - 1.236
+        - 0.700
+        - 0.583
+      * - bench dj, fb_pp_ps (ps)
+        - 0.323
+        - 0.452
+        - 0.783
+      * - 20 samples, feedback less reference, mean and sigma (ps/mV, paths2-slow20)
+        -
+        - +0.00865, 0.00938
+        -
+      * - mean less and plus three sigma (ps/mV)
+        -
+        - -0.01951, +0.03680
+        -
+
+   The band rows repeat those of the signoff run of commit c7379ae to the last digit. Bench vco took 229, 226 and 252 s at tt, slow and fast, and bench paths 65, 81 and 87 s. Bench dj took 808, 860 and 821 CPU-seconds in 483, 499 and 510 s of wall time at tt, slow and fast. The 20 samples and the nominal run at slow took 1913 CPU-seconds in 1926 s of wall time on one core (``-j 1``, the time note of ``/usr/bin/time``). The samples ranged from -0.01208 to +0.01996 ps/mV, so row path_match_mismatch_slow is met with 0.0082 ps/mV to spare. On commit af37b63 bench dj gave dj_pp_ps 1.253, 0.689 and 1.145 ps and fb_pp_ps 0.402, 0.455 and 0.832 ps at tt, slow and fast (see Half-rate release of the feedback edge).
+
+Supply jitter at fast
+   On commit af37b63 bench dj at fast (band 11) gave dj_pp_ps 1.145 ps against 0.574 ps before, and on commit be81b9a it gives 0.583 ps. The two runs' written waveforms were compared. In the af37b63 run the feedback output's falling edge moved by 0.11 tank periods (about 28 ps) peak-to-peak between the quiet and the rippled run, because it followed the half-settled latch. The output shift then held a 10 MHz tone of 0.514 ps and 0.26 ps peak-to-peak that neither the tone nor a straight line explains. On commit be81b9a the falling edge moves 0.015 tank periods, and the output shift holds a tone of 0.239 ps with 0.017 ps left over. The switching current of the output driver at a supply-dependent time is taken as the cause. No run was made that isolates it.
+
+Other checks
+   The first oscillator run of bench ripple at fast (band 8, vctrl 0.945 V), which once failed on a change of the edge latch, was rerun in plain ngspice under the signoff start-up file with these cells in the signoff run's deck. Its operating point was reached by source stepping, as in that run, and it ran through its 10 ns at 4.1374 GHz (4.1364 GHz in the signoff run of commit c7379ae). Bench pfdcp was not run, because its deck does not hold the reference path and the load on the phase detector's inputs is unchanged. Benches loop, model, gain, ripple and bias were not run on these cells.
