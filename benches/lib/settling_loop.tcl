@@ -4,6 +4,11 @@ namespace eval settling {
     # tanh gain on the divided sine, which rises at about 0.7 V/ns through
     # vdd/2, for a 10 to 90% edge near 70 ps
     variable squaring 45.0
+
+    # the behavioural oscillator's phase sets the step here, and the varactor's
+    # tank is held at vdd, so these runs take 10 ps where the transistor runs
+    # keep 5 ps
+    variable step 10e-12
 }
 
 # the fitted oscillator and divided phase, delayed by the divider's fitted
@@ -13,6 +18,7 @@ namespace eval settling {
 proc settling::deck {title fit band reference pins stop saved vectors} {
     variable levels
     variable squaring
+    variable step
     set vdd $bench::vdd
     set text [bench::deck_head $title $levels "method=trap abstol=1e-10 vntol=1e-5 itl4=100"]
     append text "vsupply vdd 0 {vdd}\n"
@@ -65,7 +71,7 @@ proc settling::deck {title fit band reference pins stop saved vectors} {
         bench::fail "no $osdi, build it with make model"
     }
     append text "\n.control\npre_osdi $osdi\n"
-    append text [string range [loop::control $stop $saved $vectors] [string length "\n.control\n"] end]
+    append text [string range [loop::control $stop $saved $vectors $step] [string length "\n.control\n"] end]
     return $text
 }
 
