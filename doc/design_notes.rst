@@ -3756,3 +3756,137 @@ Whole signoff run of commit e0cf139
         -
 
    The project's own benches took 14009 CPU-seconds (233 CPU-minutes), against 18290 in the run of commit c7379ae, and the deck benches up to about 4760 more, so the rows took up to about 315 CPU-minutes against the 250 aimed at. The lock run of bench loop at tt started 2 minutes into the run and took 2200 s of wall time, and the rows ended 2 minutes after it, when bench gain, the last to start, ended. The run is therefore over the 40 minutes aimed at by the lock run alone, whatever the other benches cost. Every figure of the run equals that of commit c7379ae or lies within a quarter of its row's margin of it. The benches' own comparisons above cover each change alone. This run covers them together, and model_agreement, the one figure that moved from the merge of the fits of benches model and loop, reads 10.77, 13.69 and 12.44% against 10.75, 13.68 and 12.39%, within 2.31, 1.58 and 1.90.
+
+Settling runs of bench loop at 10 ps
+------------------------------------
+
+Step of the settling runs
+   The preset, lock and aligned decks of the settling run at slow and fast now step at most 10 ps (``settling::step``, commit 0db06b0), and every transistor run of bench loop keeps 5 ps. In these decks the oscillator and divider are the fitted model and the varactor's tank is held at vdd by the coil, so the model's phase sets the step. The model was checked in the settling run's oscillator model, divider line and squarer alone, with vctrl held at the lock_vctrl of the signoff run of commit e0cf139 and that run's model card (equal to that of the runs below), for 400 ns in plain ngspice (run folder ``/work/runs/s3/loop4/held``). The frequency is read from the rising edges from 40 ns on, times 32.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - corner
+        - vctrl (V)
+        - oscillator at 5 ps (MHz)
+        - oscillator at 10 ps (MHz)
+        - largest fb_clk edge shift (ps)
+      * - slow
+        - 0.9016
+        - 4000.0251
+        - 4000.0251
+        - 0.042
+      * - fast
+        - 0.8414
+        - 3999.9936
+        - 3999.9936
+        - 0.047
+
+   The model's phase crosses at the same times at both steps to within 0.0001 ps. The fb_clk edge shift is the largest difference over the 49 squared edges of the run and comes from the interpolation of the squared edge, not from the phase.
+
+Comparison at slow and fast
+   Bench loop was run with ``signoff sim`` on commit 0db06b0 at slow and fast (run folders ``/work/runs/s3/loop4/slow`` and ``/work/runs/s3/loop4/fast``), against the signoff run of commit e0cf139. The quarter of the margin is a quarter of the distance of the e0cf139 figure from its limit.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - figure
+        - corner
+        - e0cf139
+        - 0db06b0
+        - quarter of the margin
+        - accepted
+      * - lock_error_ps
+        - slow
+        - 43.22
+        - 43.01
+        - 26.70
+        - yes
+      * - lock_wander_ps
+        - slow
+        - 0.67
+        - 0.67
+        - 2.33
+        - yes
+      * - subref_spur_dbc
+        - slow
+        - −71.34
+        - −68.62
+        - 7.34
+        - yes
+      * - model_error_pct
+        - slow
+        - 13.69
+        - 13.49
+        - 1.58
+        - yes
+      * - short_miscounts
+        - slow
+        - 0
+        - 0
+        - 0
+        - yes
+      * - short_wrong_sign
+        - slow
+        - 0
+        - 0
+        - 0
+        - yes
+      * - lock_error_ps
+        - fast
+        - 13.53
+        - 13.43
+        - 34.12
+        - yes
+      * - lock_wander_ps
+        - fast
+        - 0.00
+        - 0.00
+        - 2.50
+        - yes
+      * - subref_spur_dbc
+        - fast
+        - −115.46
+        - −113.73
+        - 18.37
+        - yes
+      * - model_error_pct
+        - fast
+        - 12.44
+        - 12.44
+        - 1.89
+        - yes
+      * - short_miscounts
+        - fast
+        - 0
+        - 0
+        - 0
+        - yes
+      * - short_wrong_sign
+        - fast
+        - 0
+        - 0
+        - 0
+        - yes
+
+   The release plan, lock_band, lock_vctrl_v, lock_settle_ns and lock_kvco_mhz_per_v are unchanged at both corners (0.9016 V, 544.4 ns and 112.0 MHz/V at slow, 0.8414 V, 136.3 ns and 155.0 MHz/V at fast), as are the short runs, which stay at 5 ps. ref_spur_dbc reads −71.68 and −92.25 dBc against −71.74 and −93.58. The settling run's times to a half and a fifth of the step read 20.6 and 33.0 ns at slow against 20.6 and 32.9 ns, and 19.1 and 32.6 ns at fast as before. The model starts from vctrl 0.8959 and 0.8471 V against 0.8965 and 0.8474 V.
+
+   CPU and wall time (seconds) from the bench's own time notes, and the wall time of the settling runs side by side. The two runs of 0db06b0 ran at the same time beside other work, with at most three of their ngspice runs at once, so their wall times do not compare with those of a whole run.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - corner
+        - e0cf139, CPU and wall
+        - 0db06b0, CPU and wall
+        - settling runs, e0cf139 and 0db06b0
+      * - slow
+        - 1574, 1288
+        - 1303, 1060
+        - 731, 377
+      * - fast
+        - 1841, 1417
+        - 1438, 1052
+        - 719, 405
+
+   Bench loop at slow and fast took 2741 CPU-seconds against 3415, and its figures at both corners lie within a quarter of each row's margin of those of commit e0cf139. The lock and aligned runs write 120654 and 29042 points at slow against 238641 and 57429.
