@@ -249,20 +249,33 @@ proc blocks::tuning {{outside 1} {neighbours 1}} {
 
 # delay of each stage from its input crossing to its output edge, summed from
 # the tank to fb_clk; a stage's delay must stay below half its input period
-# the counter and its retiming only choose which tank edge releases fb_clk, so
-# the loop sees the divider input's delay and the edge latch's, measured apart
+# the counter and its retiming only choose which prescaler edge releases
+# fb_clk, so the loop sees the divider input's delay, the prescaler's clock to
+# clk_half_b and the edge latch's, measured apart
 proc blocks::divider_delay {band vctrl} {
     variable vdd
     variable divider_stop
     variable release
-    set saved [list "v(tank_p)-v(tank_n)" "v(xoscillator.xdivider.clk_tank)"]
-    set table [bench::simulate divider [oscillator_deck $band $vctrl $divider_stop $saved] $divider_stop 3]
-    lassign $table times tank clock
+    set saved [list "v(tank_p)-v(tank_n)" "v(xoscillator.xdivider.clk_tank)" "v(xoscillator.xdivider.clk_half_b)"]
+    set table [bench::simulate divider [oscillator_deck $band $vctrl $divider_stop $saved] $divider_stop 4]
+    lassign $table times tank clock half_b
     # three inversions from in_n, so clk_tank rises with the tank's rising crossing
     set inputs [measure::crossings $times $tank 0 rise]
-    set outputs [measure::after [measure::crossings $times $clock [expr {$vdd / 2}] rise] [expr {$release + 2e-9}]]
+    set clocks [measure::crossings $times $clock [expr {$vdd / 2}] rise]
+    set input [stage_delay $inputs [measure::after $clocks [expr {$release + 2e-9}]] "the divider input"]
+    # the prescaler's outb rises on every other rising clk_tank
+    set halves [measure::crossings $times $half_b [expr {$vdd / 2}] rise]
+    set prescaler [stage_delay $clocks [measure::after $halves [expr {$release + 2e-9}]] "the prescaler"]
+    set latch [latch_delay]
+    bench::note [format "divider delay from the tank to fb_clk %.1f ps (input %.1f ps, prescaler %.1f ps, edge latch %.1f ps)" \
+        [expr {($input + $prescaler + $latch) * 1e12}] [expr {$input * 1e12}] [expr {$prescaler * 1e12}] [expr {$latch * 1e12}]]
+    return [expr {$input + $prescaler + $latch}]
+}
+
+# mean delay from each output edge back to the input edge before it
+proc blocks::stage_delay {inputs outputs stage} {
     if {[llength $outputs] < 2} {
-        bench::fail "the divider input gave [llength $outputs] rising edges"
+        bench::fail "$stage gave [llength $outputs] rising edges"
     }
     set delays {}
     foreach output $outputs {
@@ -271,11 +284,10 @@ proc blocks::divider_delay {band vctrl} {
         if {$before > $output} continue
         lappend delays [expr {$output - $before}]
     }
-    set input [measure::mean $delays]
-    set latch [latch_delay]
-    bench::note [format "divider delay from the tank to fb_clk %.1f ps (input %.1f ps, edge latch %.1f ps)" \
-        [expr {($input + $latch) * 1e12}] [expr {$input * 1e12}] [expr {$latch * 1e12}]]
-    return [expr {$input + $latch}]
+    if {[llength $delays] == 0} {
+        bench::fail "$stage has no input edge before its output edges"
+    }
+    return [measure::mean $delays]
 }
 
 # one clock edge into the edge latch with its data long high, as the retimed

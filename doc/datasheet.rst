@@ -1,7 +1,7 @@
 Tinmere datasheet
 =================
 
-Tinmere is a 4.0 GHz integer-N charge-pump PLL for SKY130 at 1.8 V. It multiplies a 125 MHz reference by 32 and drives the clock divider of a pipelined ADC through a CML buffer. The coil's centre tap, the varactor biases and the loop filter capacitors return to vdd, so supply ripple appears as common mode across the tank's voltage-dependent capacitances. The feedback edge is released by a tank-rate edge latch and the reference passes a copy of the same stages, so both edges at the phase detector move alike with vdd. The controller ``tinmere_ctrl`` starts the loop, searches the band and qualifies lock on count and phase.
+Tinmere is a 4.0 GHz integer-N charge-pump PLL for SKY130 at 1.8 V. It multiplies a 125 MHz reference by 32 and drives the clock divider of a pipelined ADC through a CML buffer. The coil's centre tap, the varactor biases and the loop filter capacitors return to vdd, so supply ripple appears as common mode across the tank's voltage-dependent capacitances. The feedback edge is released by an edge latch on the prescaler's half-rate clock and the reference passes a copy of the same stages, so both edges at the phase detector move alike with vdd. The controller ``tinmere_ctrl`` starts the loop, searches the band and qualifies lock on count and phase.
 
 Operating conditions
 --------------------

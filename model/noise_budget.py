@@ -317,6 +317,9 @@ def oscillator_circuit(band):
         "xinput tank_p tank_n clk_tank vdd vss div_input\n"
         "xprescaler clk_tank clk_half clk_half_b vdd vss div2_tspc\n"
         "ccounter clk_half vss 10f\n"
+        # the feedback edge latch on clk_half_b, its data held low
+        "xlatch clk_half_b vss latch_out vdd vss edge_latch\n"
+        "cwlatch_out latch_out vss 15f\n"
         "cload_p clk_p vss 150f\ncload_n clk_n vss 150f\n"
         "cwclk_p clk_p vss 20f\ncwclk_n clk_n vss 20f\n"
         "cwtank_p tank_p vss 20f\ncwtank_n tank_n vss 20f\n"

@@ -1,6 +1,6 @@
 # Tinmere
 
-Tinmere is a 4.0 GHz integer-N charge-pump PLL on SKY130 at 1.8 V. It multiplies a 125 MHz reference by 32 and clocks the clock divider of a pipelined ADC through a CML buffer. A busy digital block shares the die, so the design is built around supply-induced jitter. The coil's centre tap, the varactor biases and both loop filter capacitors return to vdd, so a ripple on vdd appears as common mode across every voltage-dependent capacitance of the tank. The feedback edge is released by a tank-rate edge latch, and the reference passes a copy of the same stages, so the two edges at the phase detector move alike with vdd. A SystemVerilog controller sequences start-up, searches the band and qualifies lock on count and phase.
+Tinmere is a 4.0 GHz integer-N charge-pump PLL on SKY130 at 1.8 V. It multiplies a 125 MHz reference by 32 and clocks the clock divider of a pipelined ADC through a CML buffer. A busy digital block shares the die, so the design is built around supply-induced jitter. The coil's centre tap, the varactor biases and both loop filter capacitors return to vdd, so a ripple on vdd appears as common mode across every voltage-dependent capacitance of the tank. The feedback edge is released by an edge latch on the prescaler's half-rate clock, and the reference passes a copy of the same stages, so the two edges at the phase detector move alike with vdd. A SystemVerilog controller sequences start-up, searches the band and qualifies lock on count and phase.
 
 ```
 ref_clk --> ref_path --> pfd --up/dn--> charge_pump --vctrl--+--> vco (core, varactor, band_bank, coil) --tank--+--> cml_buffer --> clk_p/n
