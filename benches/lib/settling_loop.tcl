@@ -7,7 +7,8 @@ namespace eval settling {
 
     # the behavioural oscillator's phase sets the step here, and the varactor's
     # tank is held at vdd, so these runs take 10 ps where the transistor runs
-    # keep 5 ps
+    # keep 5 ps. Under KLU the kit varactor's cosh went out of range at 10 ps
+    # at fast, so these decks keep Sparse.
     variable step 10e-12
 }
 
@@ -20,7 +21,7 @@ proc settling::deck {title fit band reference pins stop saved vectors} {
     variable squaring
     variable step
     set vdd $bench::vdd
-    set text [bench::deck_head $title $levels "method=trap abstol=1e-10 vntol=1e-5 itl4=100"]
+    set text [bench::deck_head $title $levels "method=trap abstol=1e-10 vntol=1e-5 itl4=100" sparse]
     append text "vsupply vdd 0 {vdd}\n"
     append text "vground vss 0 0\n"
     append text "iibias vdd ibias 20u\n\n"

@@ -27,6 +27,10 @@ namespace eval loop {
     variable step_after 8
     variable reference_step 300e-12
     variable lock_cycles 144
+    # the whole transistor run at tt is the longest run of a signoff run, and
+    # its tail falls within the drift limit sooner than that of the settling
+    # runs at slow, so it is counted shorter
+    variable whole_cycles {tt 132}
     variable window 16
     variable settle_band 10e-12
     variable drift_window 12
@@ -734,6 +738,11 @@ proc loop::start {whole} {
     variable short_step
     cd $bench::work
     set started [dict create whole $whole seconds [clock seconds]]
+
+    variable whole_cycles
+    if {$whole && [dict exists $whole_cycles $bench::corner]} {
+        variable lock_cycles [dict get $whole_cycles $bench::corner]
+    }
 
     set band [find_band]
     variable path_delay [reference_path_delay]
