@@ -57,7 +57,7 @@ cwdnb dnb vss 4f
 .control
 set num_threads=1
 set wr_singlescale
-tran 2p 42n 0 2p
+tran 3p 41n 0 3p
 let feedback = v(fb_clk) - v(vdd) / 2
 let detector_ref = v(ref_pfd) - v(vdd) / 2
 wrdata paths_edges.txt v(vdd) feedback detector_ref

@@ -13,7 +13,7 @@ if {![info exists env(SIGNOFF_DIR)] || $env(SIGNOFF_DIR) eq ""} {
 set period 8e-9
 set tank_period 250e-12
 set low {10e-9 27e-9}
-set high {31e-9 42e-9}
+set high {31e-9 41e-9}
 set spread 0.05e-12
 
 if {[catch {measure::read_table [file join $env(SIGNOFF_DIR) paths_edges.txt] 4} table]} {
