@@ -3961,3 +3961,256 @@ Comparison at slow and fast
         - 719, 405
 
    Bench loop at slow and fast took 2741 CPU-seconds against 3415, and its figures at both corners lie within a quarter of each row's margin of those of commit e0cf139. The lock and aligned runs write 120654 and 29042 points at slow against 238641 and 57429.
+
+Half-rate release in the whole loop
+-----------------------------------
+
+Divider delay of the model
+   The model's divider delay was the divider input's delay plus the edge latch's, measured apart, because the counter only chose which tank edge released fb_clk. With the half-rate release the latch is clocked by the prescaler's clk_half_b, so bench model now also measures the prescaler from the rising clk_tank to the rising clk_half_b in the same oscillator run (``blocks::stage_delay``, commit 7557731). The noise budget's oscillator copy carries the edge latch on clk_half_b as its load. The delay fell from 564.8 to 503.3 ps at tt, from 705.4 to 628.5 ps at slow and from 450.3 to 403.0 ps at fast, because the latch's clock delay now has four stages where it had ten.
+
+   .. list-table:: Divider delay (ps), bench gain on commit e0cf139 against bench model on commit 7557731
+      :header-rows: 1
+
+      * - corner
+        - divider input
+        - prescaler
+        - edge latch
+        - total, e0cf139
+        - total, 7557731
+      * - tt
+        - 124.3
+        - 101.3
+        - 277.6
+        - 564.8
+        - 503.3
+      * - slow
+        - 143.3
+        - 128.8
+        - 356.4
+        - 705.4
+        - 628.5
+      * - fast
+        - 101.1
+        - 82.7
+        - 219.1
+        - 450.3
+        - 403.0
+
+Benches on commit 7557731
+   Each bench was run with ``signoff sim`` at one corner on commit 7557731 (run folders ``/work/runs/s4/BENCH-CORNER``), all at once on 8 cores with a load of up to 34, so the wall times say little. Bench gain at fast ran past its 30 minutes at that load and was run again alone (``gain-fast2``). Benches vco and bias were not run again, because their cells are those of commit be81b9a (see Half-rate release with a clocked clear), and bench pfdcp was not run again, because its deck holds neither the divider nor the reference path.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - figure
+        - e0cf139, tt / slow / fast
+        - 7557731, tt / slow / fast
+      * - ripple.dj_pp_ps (ps)
+        - 1.256 / 2.092 / 1.437
+        - 1.603 / 1.084 / 0.917
+      * - dj.dj_pp_ps (ps)
+        - 1.21 / 0.753 / 0.574
+        - 1.287 / 0.736 / 0.584
+      * - dj.fb_pp_ps (ps)
+        - 1.04 / 1.632 / 1.144
+        - 0.314 / 0.363 / 0.782
+      * - gain, phase margin (deg)
+        - 60.46 to 62.29 / 55.67 to 63.14 / 60.47 to 60.95
+        - 60.58 to 62.39 / 55.70 to 63.24 / 60.57 to 61.04
+      * - model, bandwidth (MHz)
+        - 4.291 to 5.108 / 0.982 to 4.333 / 5.226 to 5.533
+        - 4.291 to 5.108 / 0.982 to 4.333 / 5.226 to 5.533
+      * - model, random jitter (ps)
+        - 0.5382 / 0.6108 / 0.4797
+        - 0.5377 / 0.6103 / 0.4793
+      * - model, reference spur (dBc)
+        - -66.81 / -69.48 / -67.09
+        - -66.81 / -69.48 / -67.09
+      * - model, cold start (us)
+        - 17.32 / 17.36 / 17.33
+        - 17.31 / 17.35 / 17.33
+      * - loop at tt, lock error and wander (ps)
+        - 14.41, 0.41
+        - 14.23, 0.42
+      * - loop at tt, supply power (mW)
+        - 21.92
+        - 20.50
+      * - loop at tt, model against transistors (%)
+        - 10.77
+        - 10.94
+      * - paths at tt, 20 samples, mean less and plus three sigma (ps/mV)
+        - -0.04377 to -0.00281
+        - -0.02083 to +0.01344
+
+   The release at the half rate takes 1.4 mW less at tt, since the edge latch's clock delay toggles at 2 GHz. Bench ripple at tt rose from 1.256 to 1.603 ps, within the 1.95 ps that path mismatch at its own limit leaves, and at slow and fast it fell by 1.0 and 0.5 ps. The phase margin rose by about 0.1 degree at every corner with the shorter divider delay.
+
+Split runs on commit 7557731
+   Bench ripple with the pump's vdd on a quiet source (``make ripple-split QUIET=xpump``, run folders ``/work/runs/s4/split-CORNER``) against bench ripple as built:
+
+   .. list-table:: Bench ripple, dj_pp_ps (ps)
+      :header-rows: 1
+
+      * - corner
+        - as built
+        - pump quiet
+        - difference
+      * - tt
+        - 1.603
+        - 0.902
+        - 0.701
+      * - slow
+        - 1.084
+        - 1.883
+        - -0.799
+      * - fast
+        - 0.917
+        - 0.814
+        - 0.103
+
+   At tt the pump's vdd still carries about 0.7 ps, against the 0.5 ps its share may take. At slow the quiet pump raises the figure, so there the split reads a balance with the tracking terms and not a share.
+
+Whole run at tt counted shorter
+   The whole transistor run at tt is the longest run of a signoff run. Its lock run of commit 7557731 (``/work/runs/s4/loop-tt``) was cut at fewer reference cycles and measured again by bench loop's own ``loop::measure_lock``. A transient is causal, so the first N cycles of the 144-cycle run are the run of N cycles.
+
+   .. list-table:: Lock run at tt cut to N cycles
+      :header-rows: 1
+
+      * - cycles
+        - lock error (ps)
+        - wander (ps)
+        - drift of the last 12 cycles (ps)
+        - spur below the reference (dBc)
+        - power (mW)
+      * - 144
+        - 14.227
+        - 0.415
+        - -0.396
+        - -69.40
+        - 20.495
+      * - 136
+        - 14.581
+        - 0.581
+        - -0.552
+        - -65.88
+        - 20.500
+      * - 132
+        - 14.809
+        - 0.687
+        - -0.654
+        - -63.16
+        - 20.502
+      * - 128
+        - 15.088
+        - 0.821
+        - -0.777
+        - -61.05
+        - 20.504
+      * - 124
+        - 15.397
+        - 0.966
+        - -0.911
+        - -59.89
+        - 20.507
+      * - 120
+        - not settled
+        - 
+        - -1.07
+        - 
+        - 
+
+   The spur below the reference is read from the last 48 cycles and holds the end of the settling tail, so it moves most. A quarter of its margin at tt is 6.85 dB, which 132 cycles keep (6.24 dB) and 128 do not (8.35 dB). Every other figure moves far less than a quarter of its margin. The whole run at tt is therefore counted to 132 cycles (``loop::whole_cycles``, commit a7ea4bf), and the settling runs at slow and fast keep 144, because at slow the drift reached 0.99 ps at 128 cycles (see Run time of bench loop). The step answer is read over the 24 cycles after the step, so model_agreement does not move.
+
+Settling run at fast on Sparse
+   On commit 7557731 bench loop at fast stopped in its settling run at 228 ns on a time step too small, with the kit varactor's cosh out of range under KLU at the 10 ps step (``/work/runs/s4/loop-fast``). The same deck was run in plain ngspice under the signoff start-up file at 5 ps under KLU and at 10 ps under Sparse (``/work/runs/s4/settle-fast``). Both ran through, and the lock figures agree.
+
+   .. list-table:: Settling run at fast, 144 cycles
+      :header-rows: 1
+
+      * - run
+        - lock error (ps)
+        - wander (ps)
+        - spur below the reference (dBc)
+        - power of the run's own supply (mW)
+        - CPU-seconds
+      * - 5 ps, KLU
+        - 9.488
+        - 0.000
+        - -119.14
+        - 6.411
+        - 572
+      * - 10 ps, Sparse
+        - 9.342
+        - 0.001
+        - -114.47
+        - 6.411
+        - 382
+
+   The settling decks now run under Sparse at 10 ps (commit a7ea4bf), as bench model's oscillator decks do for the same reason.
+
+   Bench loop at slow and fast was run again with ``signoff sim`` on commit a7ea4bf (run folders ``/work/runs/s4/loop2-slow`` and ``loop2-fast``). At slow every figure equals that of the KLU run of commit 7557731 (``/work/runs/s4/loop-slow``) to the last digit.
+
+   .. list-table:: Bench loop at slow and fast
+      :header-rows: 1
+
+      * - figure
+        - e0cf139, slow / fast
+        - a7ea4bf, slow / fast
+      * - lock error (ps)
+        - 43.22 / 13.53
+        - 34.72 / 9.34
+      * - lock wander (ps)
+        - 0.67 / 0
+        - 0.66 / 0
+      * - spur below the reference (dBc)
+        - -71.34 / -115.46
+        - -71.91 / -114.47
+      * - model against the settling run (%)
+        - 13.69 / 12.44
+        - 13.51 / 12.87
+      * - miscounts and wrong-sign cycles, ten transistor cycles
+        - 0 and 0 / 0 and 0
+        - 0 and 0 / 0 and 0
+      * - CPU-seconds of the bench
+        - 1574 / 1841
+        - 1188 / 1430
+
+Bench paths shortened again
+   Bench paths was run again stepping at most 3 ps and ending at 41 ns, where its last window ends (commit 10d46c4), now on the cells of the half-rate release, whose match has more margin at tt. It was run with ``signoff sim`` (run folders ``/work/runs/s4/paths5-tt``, ``paths5-slow`` and ``paths5-fast``) against the 2 ps runs on the same cells (``/work/runs/s4/paths-tt20`` on commit 7557731, and ``paths2-slow20`` and ``paths2-fast`` of commit be81b9a in the project's run area). The samples use the same seeds.
+
+   .. list-table:: Bench paths, feedback less reference (ps/mV)
+      :header-rows: 1
+
+      * - figure
+        - 2 ps to 42 ns
+        - 3 ps to 41 ns
+        - a quarter of the row's margin
+      * - tt
+        - -0.00326
+        - -0.00328
+        - 0.0104
+      * - slow
+        - +0.00896
+        - +0.00841
+        - 0.0090
+      * - fast
+        - -0.02010
+        - -0.01969
+        - 0.0062
+      * - tt, 20 samples, mean less three sigma
+        - -0.02083
+        - -0.02096
+        - 0.0060
+      * - tt, 20 samples, mean plus three sigma
+        - +0.01344
+        - +0.01356
+        - 
+      * - slow, 20 samples, mean plus three sigma
+        - +0.03680
+        - +0.03738
+        - 0.0021
+      * - slow, 20 samples, mean less three sigma
+        - -0.01951
+        - -0.01991
+        - 
+
+   Every figure moved by less than a quarter of its row's margin, so the shorter bench is kept. The 21 runs at tt took 1091 CPU-seconds against 1638 at 2 ps, and the run at fast 50 against about 87.
