@@ -3961,3 +3961,209 @@ Comparison at slow and fast
         - 719, 405
 
    Bench loop at slow and fast took 2741 CPU-seconds against 3415, and its figures at both corners lie within a quarter of each row's margin of those of commit e0cf139. The lock and aligned runs write 120654 and 29042 points at slow against 238641 and 57429.
+
+Steering switch drives
+----------------------
+
+Cause
+   The detector's four outputs drive the pump's steering switches through the enable pass gates, with equal output drivers on both sides. The up and upb outputs carry the 40 um pmos switches and pass gates twice as wide as those of dn and dnb, so with equal input edges dn rises 37 ps before up and the pump delivers -36.9 fC a cycle (replay at tt). Sizing the detector's drivers alone balanced the charge but could not remove the supply term, because the term moved with the level of vctrl. With the ref-side output drivers at 5/2.5 um and the fb side at 3.2/1.6 um, the loop replay (vctrl 1.034 V, free filter) read 0.126 ps, while the same cells with vctrl held from vdd read 1.339 ps at 0.9 V and 0.132 ps at 1.034 V, and bench pfdcp read pump_supply_ps 1.361 ps at tt (uncommitted cells, ``/work/runs/s4/pump4/pfdcp-tt``). The pump as built read 1.157 ps in the replay and 0.170 ps held at 0.9 V. A switch turns on only once its gate passes its source, which sits near vctrl, plus a threshold, so the nmos switches turn on near the top of the swing and the pmos switches near the bottom, where one half of each transmission gate has cut off and the other carries the edge alone. That is taken as the reason for the dependence on vctrl. It was not isolated in a run of its own, but it went away once the pass gates were replaced by gates.
+
+Gates in place of the pass gates
+   In commit 9a41ce0 each switch gate was driven by a static gate on the pump's own vdd, which also carried the enable: upb_gate was a nand of up and enl, up_gate a nor of upb and enb, dn_gate a nor of dnb and enb, and dnb_gate a nand of dn and enl. While pump_en was low the output switches were off and both sources ran into the dummy node, as with the pass gates and holds. The gates of the up side were twice as wide as those of the down side (nand 4/4 um and nor 8/2 um against 2/2 um and 4/1 um, series devices at twice the unit). The detector's fb-side output drivers were 3/1.5 um against 4/2 um on the ref side, which balanced the charge with equal edges. Pump current, enable path and biases were unchanged.
+
+Runs
+   The variants were compared on the replay deck of the loop's saved die supply, vmid and clocks at tt (``/work/runs/s3/pump/replay``, decks copied to ``/work/runs/s4/pump4/replay``) and on a held deck with a 20 mV sine at 10 MHz on vdd, ideal clocks with fb at the reference edge and vctrl held at vdd - 0.9 V, the operating point of bench pfdcp (``/work/runs/s4/pump4/mix``). The term is the peak-to-peak of each cycle's charge, rippled less quiet, over 1.46 mA. Driver sizes are pmos/nmos in um. The held column was run only for the variants that it shows.
+
+   .. list-table:: Replay and held deck at tt
+      :header-rows: 1
+
+      * - Detector and pump
+        - Replay term (ps)
+        - Replay charge (fC)
+        - Held term (ps)
+        - Held charge (fC)
+      * - as built (7557731)
+        - 1.157
+        - -36.9
+        - 0.170
+        - -30.8
+      * - ref drivers 8/4
+        - 0.624
+        - -46.0
+        -
+        -
+      * - ref drivers, predriver and always-on pass gate doubled
+        - 0.476
+        - -40.3
+        -
+        -
+      * - fb drivers 2/1
+        - 0.273
+        - 103.3
+        -
+        -
+      * - fb drivers 3/1.5
+        - 1.160
+        - 5.8
+        -
+        -
+      * - fb drivers 3.2/1.6
+        - 1.180
+        - -6.0
+        -
+        -
+      * - fb pull-ups of dn and pull-downs of dnb halved
+        - 0.506
+        - 165.8
+        -
+        -
+      * - ref 6/3, fb 3/1.5
+        - 0.529
+        - 14.4
+        -
+        -
+      * - ref 6/3, fb 2.5/1.25
+        - 0.828
+        - 51.8
+        -
+        -
+      * - ref 5.3/2.65, fb 3.2/1.6
+        - 0.185
+        - 5.9
+        -
+        -
+      * - ref 5/2.5, fb 3.2/1.6
+        - 0.126
+        - 6.1
+        - 1.339 (fb 6.8 ps early)
+        - -1.7
+      * - gates, up unit 4, down unit 2, ref 8/4
+        - 0.889
+        - -0.5
+        - 0.832
+        - -0.6
+      * - gates, units 4 and 2
+        - 0.614
+        - -6.7
+        - 0.523
+        - -3.2
+      * - gates, units 4 and 2, ref 3/1.5
+        - 0.665
+        - -11.4
+        - 0.498
+        - -8.8
+      * - gates, units 4 and 2, fb 6/3
+        - 0.177
+        - 17.2
+        - 0.230
+        - 21.4
+      * - gates, units 2 and 1
+        - 0.115
+        - 14.9
+        - 0.091
+        - 20.9
+      * - gates, units 2 and 1.25
+        - 0.184
+        - 5.3
+        - 0.188
+        - 10.3
+      * - gates, units 2.5 and 1
+        - 0.216
+        - 14.8
+        - 0.103
+        - 21.2
+      * - gates, units 2 and 1, fb 3/1.5 (kept)
+        - 0.081
+        - 1.3
+        - 0.094
+        - 8.2
+
+   With the pass gates, the replay and the held deck disagree by up to 1.2 ps for the same cells. With the gates they agree within 0.15 ps for every variant, so the term did not depend on the level of vctrl. The ref 5/2.5 row was also run with the sine on the held deck at vctrl 1.034 V (0.132 ps) and with the filter free from 0.9 V (1.457 ps) and from 1.034 V (0.182 ps).
+
+Results
+   Bench pfdcp (``signoff sim`` with ``--samples 0`` on the cells of commit 9a41ce0, run folders ``/work/runs/s4/pump4/pfdcp-g-CORNER``) against the signoff run of commit e0cf139:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - tt, before and after
+        - slow, before and after
+        - fast, before and after
+      * - spe_ps
+        - 39.79, -20.64
+        - 52.91, -16.29
+        - 33.9, -22.86
+      * - pump_supply_ps
+        - 0.2091, 0.3701
+        - 0.1637, 0.2949
+        - 0.2161, 0.6511
+      * - enable_ns
+        - 4.943, 4.943
+        - 4.943, 4.943
+        - 4.943, 4.943
+      * - window_ns
+        - 2.08, 2.107
+        - 2.81, 2.831
+        - 1.60, 1.623
+
+   The pump currents read the same as before (1459 and 1521 uA up at the ends of the range at tt). The static phase error is worst at the low end of the control range, and at mid-range it is within a few picoseconds of zero. With the 20 mismatch samples at tt (``pfdcp-g-tt20``) it ranges from -40.37 to 6.44 ps, and the mean less and plus three sigma is -50.14 and 10.84 ps, against samples of 25.63 to 53.85 ps before. Bench gain gives a phase margin of 55.72 to 63.31 degrees at slow and 60.66 to 62.46 degrees at tt (``/work/runs/s4/pump4/gain-slow`` and ``gain-tt``), against 55.7 to 63.24 and 60.58 to 62.39 degrees on commit 7557731 (``/work/runs/s4/gain-slow`` and ``gain-tt``). pump_supply_ps at fast is 0.049 ps from its limit.
+
+   Bench ripple, dj_pp_ps in ps, with the pump's vdd pin on a quiet source (``make ripple-split CORNER=... QUIET=xpump``) and, at tt, with the detector's and the pump's pins both quiet (``QUIET="xpfd xpump"``). Before are the runs of commit 7557731 in ``/work/runs/s4/ripple-CORNER`` and ``/work/runs/s4/split-CORNER``, after those of commit 9a41ce0 in ``/work/runs/s4/pump4/ripple``.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - Cells
+        - As built
+        - Pump quiet
+        - Difference
+        - Run folders
+      * - tt
+        - 7557731
+        - 1.603
+        - 0.902
+        - 0.701
+        - ripple-tt, split-tt
+      * - slow
+        - 7557731
+        - 1.084
+        - 1.883
+        - -0.799
+        - ripple-slow, split-slow
+      * - fast
+        - 7557731
+        - 0.917
+        - 0.814
+        - 0.103
+        - ripple-fast, split-fast
+      * - tt
+        - 9a41ce0
+        - 0.613
+        - 5.973
+        - -5.360
+        - built-tt, quiet-tt
+      * - slow
+        - 9a41ce0
+        - 0.843
+        - 5.342
+        - -4.499
+        - built-slow, quiet-slow
+      * - fast
+        - 9a41ce0
+        - 0.829
+        - 5.434
+        - -4.605
+        - built-fast, quiet-fast
+      * - tt, detector and pump quiet
+        - 9a41ce0
+        - 0.613
+        - 3.465
+        - -2.852
+        - built-tt, pfdpump-tt
+
+   With the gates the loop's figure fell at every corner, to 0.613, 0.843 and 0.829 ps. Quieting the pump's pin alone raised it by 4.5 to 5.4 ps. The detector's outputs then swing on the rippled supply into gates whose thresholds sit on the quiet one, so the split adds a term between the two supplies that does not arise when they are one net, and it reads a balance rather than the pump's share. The replay, in which the detector and pump share the die supply, gives their own term as 0.081 ps against 1.157 ps as built. Quieting the detector as well still read 3.465 ps, so the detector and pump also balance terms of the rest of the loop. The split runs therefore differ by more than the 0.5 ps allowed at every corner, and the gates were taken out again (the revert of commit 9a41ce0), so the pump is that of commit 7557731. With the gates, 20 mV of ripple between the detector's and the pump's supplies moves the loop by about 5 ps, so the two would have to share one supply net.
+
+Open
+   The pump's term in the split runs of bench ripple is still that of the table's first three rows, 0.701, -0.799 and 0.103 ps at tt, slow and fast, and the slow corner's difference already exceeded 0.5 ps before this change. No detector and pump was found whose pump-quiet split stays within 0.5 ps. Both changes run through the split, the loads on dn and dnb and these gates, removed most of the detector and pump's own term and moved the split by more than they removed.
