@@ -205,8 +205,8 @@ The repairs E1 to E6 were reviewed by reading the netlists, benches, design note
    * - G2
      - Under mismatch at slow, 20 samples of bench paths gave mean + 3 sigma of +0.0657 ps/mV against 0.045 (one sample alone at +0.0551), because each path moves 0.33 to 0.61 ps/mV and the match is the difference of two large numbers. The feedback path spread 0.0123 ps/mV and the reference path 0.0046. 0.0657 ps/mV is 2.6 ps peak-to-peak at the phase detector for 20 mV peak.
      - serious
-     - Not fixed. Lvt stages after the edge latch's gate lowered each path by about 0.045 ps/mV and the slow statistic to +0.0568 ps/mV, still a miss, and were taken out because the oscillator deck at fast could not start with them. A delay line on lvt devices failed on its timing against the enable latch. The spread lies in div_input and in the clock delay at the tank rate, which the feedback path has alone, and the next attempt goes there. The signoff run of commit c7379ae gives mean + 3 sigma of +0.0657 ps/mV at slow (design notes, Paths against the supply). Mismatch in div_input makes the tank clock's duty cycle follow vdd, and the edge latch's ten-stage delay at the tank rate, whose nodes do not settle at slow, turns it into a delay change. A release of the feedback edge from the half-rate clock through a four-stage delay, with a copy of the prescaler's stage in the reference path, gave -0.0209 to +0.0260 ps/mV at slow and fb_pp_ps of 0.40, 0.46 and 0.83 ps, but bench vco read 8 divider miscounts at fast, where the latch's falling edges wandered by up to a tank period, so it was taken out (design notes, Half-rate release of the feedback edge).
-     - Own rows path_match (every corner), path_match_mismatch (20 samples at tt) and path_match_mismatch_slow (20 samples at slow in CI, open in the pending list).
+     - Fixed. Mismatch in div_input made the tank clock's duty cycle follow vdd, and the edge latch's ten-stage clock delay at the tank rate, whose nodes do not settle at slow, turned it into a delay change. The edge latch is now clocked by the prescaler's clk_half_b through a four-stage delay, so the resync and the release share one half-rate clock, and its output clears on the clock's falling edge from a sample taken while the clock is high. The reference path ends in a copy of the prescaler's stage. Bench vco counts no divider miscount at any corner. 20 samples of bench paths give -0.0199 to +0.0374 ps/mV at slow and -0.0210 to +0.0136 ps/mV at tt, and fb_pp_ps fell to 0.31, 0.36 and 0.78 ps at tt, slow and fast (design notes, Half-rate release with a clocked clear, and Half-rate release in the whole loop). Lvt stages after the gate and a first half-rate release whose output cleared with its enable were tried and taken out (design notes, Paths against the supply, and Half-rate release of the feedback edge).
+     - Own rows path_match (every corner), path_match_mismatch (20 samples at tt) and path_match_mismatch_slow (20 samples at slow), all in CI.
    * - G3
      - CI is CPU-bound. The benches' own time notes summed to about 440 CPU-minutes (bench loop 4084, 2129 and 1986 CPU-seconds at tt, slow and fast, dj and ripple about 1800 and 1750 a corner, model 1200 to 1420, gain 330 to 400, paths about 80 a sample), so 8 cores needed 55 minutes for the rows whatever the order, and runs took 47.8 to 66 minutes.
      - serious for landing
