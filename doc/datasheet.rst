@@ -102,7 +102,7 @@ The analog top level ``tinmere`` (``spice/tinmere.spice``) and the controller ``
 Results
 -------
 
-Every figure in this section is from ``signoff run signoff/tinmere.toml`` in ``.ci/run`` on a clean clone of commit e0cf139, run on 2026-12-24, which ended in SIGNOFF OPEN. Transistor figures come from the schematic, simulated with junction areas and estimated wire loads. Model figures come from the behavioural loop fitted at each corner to block runs on the same schematic. No figure comes from an extracted layout, because the band bank is not drawn yet. Bench loop gives its lock, wander, sub-reference spur and agreement figures from the whole transistor run at tt and from the settling run at slow and fast (behavioural oscillator and divider fitted at that corner, transistor reference path, phase detector, pump and filter), and its count and sign figures from ten transistor cycles at every corner. The whole transistor runs at slow and fast (``make loop-whole`` on commit 2690892, before the repair of the pump's supply path, and not rerun since) gave a lock error of 26.02 and 7.36 ps, a wander of 0.73 and 0.02 ps, a sub-reference spur of -70.89 and -128.25 dBc, 19.888 and 24.445 mW, and the model within 4.92% and 7.62% of them. Rows that are not met stand in ``signoff/pending`` with their reasons. The table is printed by ``scripts/results_table.py`` from the values of the run; where a cell gives two figures they are the least and greatest of the lock point and the window's ends, of the two signs of the offset, or the mean minus and plus three sigma.
+Every figure in this section is from ``signoff run signoff/tinmere.toml`` in ``.ci/run`` on a clean clone of commit 7fb4582, run on 2026-12-24, which ended in SIGNOFF OPEN. Transistor figures come from the schematic, simulated with junction areas and estimated wire loads. Model figures come from the behavioural loop fitted at each corner to block runs on the same schematic. No figure comes from an extracted layout, because the band bank is not drawn yet. Bench loop gives its lock, wander, sub-reference spur and agreement figures from the whole transistor run at tt and from the settling run at slow and fast (behavioural oscillator and divider fitted at that corner, transistor reference path, phase detector, pump and filter), and its count and sign figures from ten transistor cycles at every corner. The whole transistor runs at slow and fast (``make loop-whole`` on commit 2690892, before the repair of the pump's supply path, and not rerun since) gave a lock error of 26.02 and 7.36 ps, a wander of 0.73 and 0.02 ps, a sub-reference spur of -70.89 and -128.25 dBc, 19.888 and 24.445 mW, and the model within 4.92% and 7.62% of them. Rows that are not met stand in ``signoff/pending`` with their reasons. The table is printed by ``scripts/results_table.py`` from the values of the run; where a cell gives two figures they are the least and greatest of the lock point and the window's ends, of the two signs of the offset, or the mean minus and plus three sigma.
 
 .. list-table::
    :header-rows: 1
@@ -151,26 +151,26 @@ Every figure in this section is from ``signoff run signoff/tinmere.toml`` in ``.
      - schematic, bench bias
    * - deterministic jitter, vctrl held, 20 mV at 10 MHz (ps p-p)
      - at most 3.0
-     - 1.21
-     - 0.753
-     - 0.574
+     - 1.287
+     - 0.736
+     - 0.584
      - schematic, bench dj
    * - feedback against reference edge at the phase detector, 20 mV at 10 MHz (ps p-p)
      - at most 1.8 (own row)
-     - 1.04
-     - 1.632
-     - 1.144
+     - 0.314
+     - 0.363
+     - 0.782
      - schematic, bench dj
    * - feedback less reference path delay per mV of supply (ps/mV)
      - -0.045 to 0.045 (own row)
-     - -0.02368
-     - 0.02102
-     - -0.02824
+     - -0.00328
+     - 0.00841
+     - -0.01969
      - schematic, bench paths
    * - the same with mismatch, mean minus and plus 3 sigma (ps/mV)
      - -0.045 to 0.045 (own rows)
-     - -0.04377 to -0.002809
-     - -0.01843 to 0.06566
+     - -0.02096 to 0.01356
+     - -0.01991 to 0.03738
      - not judged
      - schematic, bench paths, 20 samples at tt and at slow
    * - static phase error, worst end of the control range (ps)
@@ -223,21 +223,21 @@ Every figure in this section is from ``signoff run signoff/tinmere.toml`` in ``.
      - model, bench model
    * - phase margin, lock point and window ends (deg)
      - at least 55
-     - 60.46 to 62.29
-     - 55.67 to 63.14
-     - 60.47 to 60.95
+     - 60.58 to 62.39
+     - 55.7 to 63.24
+     - 60.57 to 61.04
      - model, bench model
    * - phase margin from the loop-gain fits alone (deg)
      - at least 55 (own row)
-     - 60.46 to 62.29
-     - 55.67 to 63.14
-     - 60.47 to 60.95
+     - 60.58 to 62.39
+     - 55.7 to 63.24
+     - 60.57 to 61.04
      - model, bench gain
    * - random jitter, 10 kHz to 62.5 MHz, estimate (ps rms)
      - at most 1.5
-     - 0.5382
-     - 0.6108
-     - 0.4797
+     - 0.5377
+     - 0.6103
+     - 0.4793
      - model and noise budget, bench model
    * - reference spur (dBc)
      - at most -42
@@ -247,20 +247,20 @@ Every figure in this section is from ``signoff run signoff/tinmere.toml`` in ``.
      - model, bench model
    * - cold start to lock (us)
      - 20, stretch
-     - 17.32
-     - 17.36
+     - 17.31
+     - 17.35
      - 17.33
      - model with the controller, bench model
    * - lock error, last 16 cycles (ps)
      - at most 150
-     - 14.41
-     - 43.22
-     - 13.53
+     - 14.81
+     - 34.72
+     - 9.34
      - bench loop: whole transistor run at tt, settling run at slow and fast
    * - lock wander, last 16 cycles (ps)
      - at most 10
-     - 0.41
-     - 0.67
+     - 0.69
+     - 0.66
      - 0
      - bench loop: whole transistor run at tt, settling run at slow and fast
    * - feedback miscounts in ten transistor cycles from lock
@@ -277,25 +277,25 @@ Every figure in this section is from ``signoff run signoff/tinmere.toml`` in ``.
      - schematic, bench loop
    * - largest spur below the reference (dBc)
      - at most -42 (own row)
-     - -66.59
-     - -71.34
-     - -115.5
+     - -63.16
+     - -71.91
+     - -114.5
      - bench loop: whole transistor run at tt, settling run at slow and fast
    * - whole-loop supply jitter, 20 mV at 10 MHz (ps p-p)
      - at most 3.0 (own row)
-     - 1.256
-     - 2.092
-     - 1.437
+     - 1.603
+     - 1.084
+     - 0.917
      - schematic, bench ripple
    * - model against the loop run after a phase step (%)
      - at most 20
-     - 10.77
-     - 13.69
-     - 12.44
+     - 10.94
+     - 13.51
+     - 12.87
      - bench loop: model against whole transistor run at tt, settling run at slow and fast
    * - supply power in lock (mW)
      - at most 36, tt
-     - 21.92
+     - 20.5
      - not judged
      - not judged
      - schematic, bench loop, whole run
@@ -317,7 +317,7 @@ Bandwidth and phase margin are judged at the lock point and at both ends of the 
 Loop
 ----
 
-.. list-table:: Fitted loop at the lock point (bench model, signoff run of commit e0cf139)
+.. list-table:: Fitted loop at the lock point (bench model, signoff run of commit 7fb4582)
    :header-rows: 1
 
    * - Parameter
@@ -345,21 +345,21 @@ Loop
      - 5.535, 52.18, 1.716
      - 3.908, 41.14, 1.353
    * - divider delay (ps)
-     - 564.8
-     - 705.4
-     - 450.3
+     - 503.3
+     - 628.5
+     - 403.0
    * - loop delay (ns)
-     - 4.83
-     - 5.03
-     - 4.67
+     - 4.77
+     - 4.95
+     - 4.62
    * - bandwidth at lock (MHz)
      - 4.748
      - 3.556
      - 5.533
    * - phase margin at lock (deg)
-     - 61.3
-     - 63.1
-     - 60.5
+     - 61.4
+     - 63.2
+     - 60.6
 
 Supply pushing
 --------------
@@ -395,26 +395,26 @@ The budget below lists the paths by which vdd moves the output edges at 10 MHz. 
      - 0.008 ps for 20 mV (buffer block testbench)
    * - oscillator, bias and buffer with vctrl held, 20 mV
      - 1.8 ps
-     - 1.21, 0.75, 0.57 ps at tt, slow and fast (bench dj, row supply_jitter, signoff run of commit e0cf139)
+     - 1.29, 0.74, 0.58 ps at tt, slow and fast (bench dj, row supply_jitter, signoff run of commit 7fb4582)
    * - divider and its retiming, feedback edge against reference edge at the phase detector, 20 mV
      - 1.8 ps
-     - 1.04, 1.63, 1.14 ps at tt, slow and fast (bench dj, row feedback_supply_jitter, signoff run of commit e0cf139); the paths alone move 0.33 to 0.61 ps/mV and differ by -0.024, +0.021 and -0.028 ps/mV (bench paths, row path_match, same run)
+     - 0.31, 0.36, 0.78 ps at tt, slow and fast (bench dj, row feedback_supply_jitter, signoff run of commit 7fb4582); the paths alone move 0.30 to 0.57 ps/mV and differ by -0.003, +0.008 and -0.020 ps/mV (bench paths, row path_match, same run)
    * - pump current through its vdd/2 reference, filtered by 200 kohm and 5 pF (about 160 kHz)
      - within the whole loop's 3.0 ps
      - 7.38 ps equivalent phase unfiltered, 3.08 ps filtered (block testbench of detector, pump and filter at tt, design notes, Supply ripple in the closed loop)
    * - detector and pump on their own supply, vctrl held from vdd, 20 mV, equivalent phase
      - 0.7 ps (0.5 ps at the output over the largest closed-loop transfer at 10 MHz)
-     - 0.21, 0.16, 0.22 ps at tt, slow and fast (bench pfdcp, row pump_supply, signoff run of commit e0cf139)
+     - 0.21, 0.16, 0.22 ps at tt, slow and fast (bench pfdcp, row pump_supply, signoff run of commit 7fb4582)
    * - whole loop, output edges, 20 mV
      - 3.0 ps
-     - 1.26, 2.09, 1.44 ps at tt, slow and fast (bench ripple, row loop_supply_jitter, signoff run of commit e0cf139, judging one ripple period after 0.35 of one)
+     - 1.60, 1.08, 0.92 ps at tt, slow and fast (bench ripple, row loop_supply_jitter, signoff run of commit 7fb4582, judging one ripple period after 0.35 of one)
 
 Plots
 -----
 
 The tuning plot and the lock transient are drawn by ``scripts/plots.tcl`` from the tt runs of benches vco and loop in the signoff run named under Results. The phase noise plot is drawn by the same script from the table of phase noise by source that bench model leaves in its tt run folder, so it is redrawn from a signoff run's folder without simulating. The plots below come from the signoff run named under Results. The free oscillator's phase noise at 1 MHz and each source's share of the random jitter estimate are:
 
-.. list-table:: Phase noise and jitter by source (bench model, signoff run of commit e0cf139, estimates)
+.. list-table:: Phase noise and jitter by source (bench model, signoff run of commit 7fb4582, estimates)
    :header-rows: 1
 
    * - Figure
@@ -426,29 +426,29 @@ The tuning plot and the lock transient are drawn by ``scripts/plots.tcl`` from t
      - -114.21
      - -118.22
    * - oscillator (fs rms)
-     - 56.6
-     - 84.6
+     - 56.5
+     - 84.5
      - 43.2
    * - charge pump (fs rms)
-     - 490.4
-     - 576.5
-     - 416.4
+     - 490.0
+     - 576.0
+     - 416.1
    * - loop filter (fs rms)
-     - 30.4
-     - 34.3
+     - 30.3
+     - 34.2
      - 25.4
    * - reference, assumed floor (fs rms)
-     - 184.9
-     - 157.0
-     - 202.9
+     - 184.7
+     - 156.9
+     - 202.7
    * - divider and phase detector, assumed floor (fs rms)
-     - 104.0
-     - 88.3
-     - 114.1
+     - 103.9
+     - 88.2
+     - 114.0
    * - random jitter, 10 kHz to 62.5 MHz (ps rms)
      - 0.538
-     - 0.611
-     - 0.480
+     - 0.610
+     - 0.479
 
 .. image:: tuning_tt.png
 
@@ -462,9 +462,8 @@ Known limitations
 The following are open and stand in ``signoff/pending``:
 
 * At slow the search's lock window reaches beyond the top of band 3, where Kvco falls to about 27 MHz/V and the bandwidth to 0.98 MHz against 3 MHz. Three recorded attempts on the varactor's biases and units met the bandwidth at slow only by raising feedback_supply_jitter at slow to 3.1 to 3.5 ps against 1.8 ps, so the row stands as out of reach with that best figure (design notes, Bandwidth at the top of the slow corner's band).
-* The feedback and reference paths meet their match under 20 samples of mismatch at tt, but not under the 20 samples at slow (row path_match_mismatch_slow, mean plus three sigma +0.0657 ps/mV against 0.045). A release of the feedback edge from the half-rate clock met it but made bench vco miscount at fast, and was taken out (design notes, Half-rate release of the feedback edge).
-* In bench ripple at tt the pump's vdd pin carried about 0.79 ps of the 1.11 ps of commit c7379ae (with the pump's vdd on a quiet source the loop read 0.32 ps), against 0.5 ps for its share, although bench pfdcp gives the pump 0.21 ps at the detector. Bench ripple judges the loop 15 to 25 ps from its lock point, where the detector and pump's supply term is 3 to 5 times its value at lock (design notes, Detector and pump charge in the whole loop).
-* A whole signoff run takes about 46 minutes on 8 cores, over the aim of 40, because the lock run of bench loop at tt is its serial path (design notes, Run time of bench loop).
+* In bench ripple at tt the pump's vdd pin carries about 0.70 ps of the 1.60 ps (with the pump's vdd on a quiet source the loop reads 0.90 ps), against 0.5 ps for its share, although bench pfdcp gives the pump 0.21 ps at the detector. Bench ripple judges the loop 15 to 25 ps from its lock point, where the detector and pump's supply term is 3 to 5 times its value at lock. Gates that carry the enable to the steering switches removed the term in the loop but made the split a balance of -4.5 to -5.4 ps, and were taken out (design notes, Detector and pump charge in the whole loop, and Steering switch drives).
+* A whole signoff run takes about 44 minutes on 8 cores and about 300 CPU-minutes in its rows, over the aims of 40 minutes and 250 CPU-minutes, because the lock run of bench loop at tt is its serial path (design notes, Run time of bench loop, and Whole signoff run of commit 7fb4582).
 * The band bank is not drawn yet, the controller has not been through the OpenROAD flow, and the crossings outside CI have not been run.
 
 Also open, outside the pending list:

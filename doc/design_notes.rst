@@ -4420,3 +4420,58 @@ Results
 
 Open
    The pump's term in the split runs of bench ripple is still that of the table's first three rows, 0.701, -0.799 and 0.103 ps at tt, slow and fast, and the slow corner's difference already exceeded 0.5 ps before this change. No detector and pump was found whose pump-quiet split stays within 0.5 ps. Both changes run through the split, the loads on dn and dnb and these gates, removed most of the detector and pump's own term and moved the split by more than they removed.
+
+Whole signoff run of commit 7fb4582
+-----------------------------------
+
+   ``.ci/run`` was run on a clean clone of commit 7fb4582 with an empty HOME and CI set, on 8 cores. It ended in SIGNOFF OPEN after 2659 s (44.3 minutes): the rows took 2389 s and the three faults 267 s, each caught. ``times`` in ``.ci/run`` gives 311.6 user and 9.0 system CPU-minutes for the whole run, faults, unit tests and netlists included. Every figure equals that of the ``signoff sim`` runs of the same benches on commits 7557731 and a7ea4bf and of bench paths on commit 10d46c4 to the last digit.
+
+   .. list-table:: Benches of that run: start and end from the run's start (s, the bench folder's file times) and the bench's own time note
+      :header-rows: 1
+
+      * - bench and corner
+        - start
+        - end
+        - CPU-seconds
+      * - loop tt (whole transistor run, 132 cycles)
+        - 0
+        - 2233
+        - 3383
+      * - loop slow, fast
+        - 0, 0
+        - 1014, 1191
+        - 1288, 1566
+      * - dj tt, slow, fast
+        - 0, 0, 158
+        - 1153, 1017, 1873
+        - 770, 696, 982
+      * - model tt, slow, fast
+        - 650, 653, 1014
+        - 1981, 1924, 2389
+        - 831, 807, 872
+      * - ripple tt, slow, fast
+        - 1153, 1154, 1191
+        - 1698, 1673, 1794
+        - 887, 880, 954
+      * - gain tt, slow, fast
+        - 2172, 2179, 2192
+        - 2277, 2289, 2306
+        - 105, 109, 114
+      * - bias tt, slow, fast
+        - 2202, 2206, 2206
+        - 2206, 2211, 2215
+        - 5, 6, 12
+      * - vco tt, slow, fast (deck, no time note)
+        - 0
+        - 167, 158, 213
+        - 
+      * - pfdcp tt, slow, fast and 20 samples at tt (deck)
+        - 167
+        - 653
+        - 
+      * - paths, 43 runs (deck)
+        - 1673
+        - 2220
+        - 
+
+   The project's own benches took 14267 CPU-seconds (238 CPU-minutes). The deck benches' runs, read from each run folder's file times, add up to 538 s for vco, about 920 s for pfdcp and about 2200 s for the 43 runs of paths, about 61 minutes, so the rows took about 300 CPU-minutes against 250. The lock run at tt ran from 108 to 2219 s, 2111 s for 132 cycles against 2200 s for 144 in the signoff run of commit e0cf139, under a load that differed between the runs. The rows ended with bench model at fast, which started at 1014 s when a core came free and took 1375 s of wall time for 872 CPU-seconds, below the priority of the whole-loop runs. Bench loop at tt ended 156 s before it. The run's wall time is still set by the CPU that the rows need, about 37 minutes on 8 cores, and not by their order.

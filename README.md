@@ -6,19 +6,20 @@ Tinmere is a 4.0 GHz integer-N charge-pump PLL on SKY130 at 1.8 V. It multiplies
 ref_clk --> ref_path --> pfd --up/dn--> charge_pump --vctrl--+--> vco (core, varactor, band_bank, coil) --tank--+--> cml_buffer --> clk_p/n
                           ^  |wide                           |            ^ b[3:0]                               |
                           |  v                    loop_filter (R, C1, C2 to vdd)                                  +--> div_input --> div2_tspc --> div16
-                          |  tinmere_ctrl (ref_clk): sequencer, band search, lock detect, registers                |                              |
-                          |                                                                                       +-- clk_tank --> edge_latch <-- div_retime
-                          +---------------------------------------------- fb_clk <-----------------------------------------------+
+                          |  tinmere_ctrl (ref_clk): sequencer, band search, lock detect, registers                                    |             |
+                          |                                                                                                          clk_half_b --> edge_latch <-- div_retime
+                          |                                                                                                                             |
+                          +---------------------------------------------- fb_clk <---------------------------------------------------------------------+
 vco_bias: ibias --> tail gate vtg (RC to vss), vvar_a/b/c (RC to vdd), vsw (follower and C to vss), vmid
 ```
 
 ## Results
 
-Every figure below was printed by `signoff run signoff/tinmere.toml` in `.ci/run` on a clean clone of commit e0cf139 (run of 2026-12-24), which ended in SIGNOFF OPEN after 46.1 minutes of wall time on 8 cores: 40.6 minutes for the rows and 5.5 for the faults. That is over the aim of 40 minutes. The project's own benches took about 233 CPU-minutes and the deck benches up to about 80 more, against 250 for the rows, and the lock run of bench loop at tt, about 2000 CPU-seconds of one ngspice run, is the run's serial path (design notes, Run time of bench loop). Transistor rows are simulated on the schematic with junction areas and estimated wire loads, and model rows on the behavioural loop fitted at each corner to block runs on the same schematic. No figure comes from an extracted layout, because the band bank is not drawn yet.
+Every figure below was printed by `signoff run signoff/tinmere.toml` in `.ci/run` on a clean clone of commit 7fb4582 (run of 2026-12-24), which ended in SIGNOFF OPEN after 44.3 minutes of wall time on 8 cores: 39.8 minutes for the rows and 4.5 for the faults. That is over the aim of 40 minutes. The whole CI run took 320.6 CPU-minutes (`times` in `.ci/run`), about 300 of them in the rows, against 250, and the lock run of bench loop at tt, about 2100 s of one ngspice run from 2 minutes into the run, is its serial path (design notes, Run time of bench loop, and Whole signoff run of commit 7fb4582). Transistor rows are simulated on the schematic with junction areas and estimated wire loads, and model rows on the behavioural loop fitted at each corner to block runs on the same schematic. No figure comes from an extracted layout, because the band bank is not drawn yet.
 
 Bench loop runs the whole transistor loop at tt. At slow and fast it runs the specification's two runs in its place: the settling run, with the oscillator and divider behavioural and fitted at that corner to the bench's own block runs, on the transistor reference path, phase detector, pump and loop filter, and ten reference cycles on transistors alone. Lock error, wander, the sub-reference spur and the model's agreement at slow and fast come from the settling run, and the count and sign rows from the ten transistor cycles. `make loop-whole` runs the whole transistor loop at slow and fast outside CI; on commit 2690892, before the repair of the pump's supply path and the shorter runs of benches dj and ripple, and not rerun since, it gave a lock error of 26.02 and 7.36 ps, a wander of 0.73 and 0.02 ps, 19.888 and 24.445 mW, and the model within 4.92% and 7.62% of the whole run at slow and fast (design notes, Whole runs at slow and fast).
 
-Every row is met except the loop bandwidth at slow, which is out of reach after three recorded attempts, the path match with mismatch at slow, and the three rows of the controller's OpenROAD flow, which are not built yet. They stand in `signoff/pending` with the other parts not yet built. The datasheet (`doc/datasheet.rst`) gives the same rows with the loop's fitted parameters and the supply-pushing budget.
+Every row is met except the loop bandwidth at slow, which is out of reach after three recorded attempts, and the three rows of the controller's OpenROAD flow, which are not built yet. They stand in `signoff/pending` with the other parts not yet built. The datasheet (`doc/datasheet.rst`) gives the same rows with the loop's fitted parameters and the supply-pushing budget.
 
 The table is printed by `python3 scripts/results_table.py build/signoff/tinmere/spec` from the values that run left. Where a cell gives two figures, they are the least and greatest of the lock point and the window's two ends (bandwidth and phase margin), of the two signs of the offset (lock window), or the mean minus and plus three sigma (the mismatch rows). A row judged at tt alone reads 'not judged' at slow and fast.
 
@@ -30,10 +31,10 @@ The table is printed by `python3 scripts/results_table.py build/signoff/tinmere/
 | divider miscounts over the band sweep | 0 | 0 | 0 | 0 | schematic, bench vco |
 | band error from the biases at the first count window (MHz) | at most 2 (own row) | 0.204 | 0.471 | 0.058 | schematic, bench bias |
 | ripple on an off inner node of the bank, worst code (%) | at most 8 (own row) | 3.96 | 5.67 | 2.78 | schematic, bench bias |
-| deterministic jitter, vctrl held, 20 mV at 10 MHz (ps p-p) | at most 3.0 | 1.21 | 0.753 | 0.574 | schematic, bench dj |
-| feedback against reference edge at the phase detector, 20 mV at 10 MHz (ps p-p) | at most 1.8 (own row) | 1.04 | 1.632 | 1.144 | schematic, bench dj |
-| feedback less reference path delay per mV of supply (ps/mV) | -0.045 to 0.045 (own row) | -0.02368 | 0.02102 | -0.02824 | schematic, bench paths |
-| the same with mismatch, mean minus and plus 3 sigma (ps/mV) | -0.045 to 0.045 (own rows) | -0.04377 to -0.002809 | -0.01843 to 0.06566 | not judged | schematic, bench paths, 20 samples at tt and at slow |
+| deterministic jitter, vctrl held, 20 mV at 10 MHz (ps p-p) | at most 3.0 | 1.287 | 0.736 | 0.584 | schematic, bench dj |
+| feedback against reference edge at the phase detector, 20 mV at 10 MHz (ps p-p) | at most 1.8 (own row) | 0.314 | 0.363 | 0.782 | schematic, bench dj |
+| feedback less reference path delay per mV of supply (ps/mV) | -0.045 to 0.045 (own row) | -0.00328 | 0.00841 | -0.01969 | schematic, bench paths |
+| the same with mismatch, mean minus and plus 3 sigma (ps/mV) | -0.045 to 0.045 (own rows) | -0.02096 to 0.01356 | -0.01991 to 0.03738 | not judged | schematic, bench paths, 20 samples at tt and at slow |
 | static phase error, worst end of the control range (ps) | -150 to 150 | 39.79 | 52.91 | 33.9 | schematic, bench pfdcp |
 | static phase error with mismatch, mean minus and plus 3 sigma (ps) | -150 to 150 | 25.63 to 53.85 | not judged | not judged | schematic, bench pfdcp, 20 samples at tt |
 | pump enable time (ns) | at most 50 (own row) | 4.943 | 4.943 | 4.943 | schematic, bench pfdcp |
@@ -42,19 +43,19 @@ The table is printed by `python3 scripts/results_table.py build/signoff/tinmere/
 | window flags for a 1 ns offset, either sign | 0 (own row) | 0 | 0 | 0 | schematic, bench pfdcp |
 | window flags for a 3 ns offset, either sign | 1 (own row) | 1 | 1 | 1 | schematic, bench pfdcp |
 | loop bandwidth, lock point and window ends (MHz) | 3 to 6 | 4.291 to 5.108 | 0.982 to 4.333 | 5.226 to 5.533 | model, bench model |
-| phase margin, lock point and window ends (deg) | at least 55 | 60.46 to 62.29 | 55.67 to 63.14 | 60.47 to 60.95 | model, bench model |
-| phase margin from the loop-gain fits alone (deg) | at least 55 (own row) | 60.46 to 62.29 | 55.67 to 63.14 | 60.47 to 60.95 | model, bench gain |
-| random jitter, 10 kHz to 62.5 MHz, estimate (ps rms) | at most 1.5 | 0.5382 | 0.6108 | 0.4797 | model and noise budget, bench model |
+| phase margin, lock point and window ends (deg) | at least 55 | 60.58 to 62.39 | 55.7 to 63.24 | 60.57 to 61.04 | model, bench model |
+| phase margin from the loop-gain fits alone (deg) | at least 55 (own row) | 60.58 to 62.39 | 55.7 to 63.24 | 60.57 to 61.04 | model, bench gain |
+| random jitter, 10 kHz to 62.5 MHz, estimate (ps rms) | at most 1.5 | 0.5377 | 0.6103 | 0.4793 | model and noise budget, bench model |
 | reference spur (dBc) | at most -42 | -66.81 | -69.48 | -67.09 | model, bench model |
-| cold start to lock (us) | 20, stretch | 17.32 | 17.36 | 17.33 | model with the controller, bench model |
-| lock error, last 16 cycles (ps) | at most 150 | 14.41 | 43.22 | 13.53 | bench loop: whole transistor run at tt, settling run at slow and fast |
-| lock wander, last 16 cycles (ps) | at most 10 | 0.41 | 0.67 | 0 | bench loop: whole transistor run at tt, settling run at slow and fast |
+| cold start to lock (us) | 20, stretch | 17.31 | 17.35 | 17.33 | model with the controller, bench model |
+| lock error, last 16 cycles (ps) | at most 150 | 14.81 | 34.72 | 9.34 | bench loop: whole transistor run at tt, settling run at slow and fast |
+| lock wander, last 16 cycles (ps) | at most 10 | 0.69 | 0.66 | 0 | bench loop: whole transistor run at tt, settling run at slow and fast |
 | feedback miscounts in ten transistor cycles from lock | 0 | 0 | 0 | 0 | schematic, bench loop |
 | wrong-sign cycles, 200 ps step from lock, ten transistor cycles | 0 | 0 | 0 | 0 | schematic, bench loop |
-| largest spur below the reference (dBc) | at most -42 (own row) | -66.59 | -71.34 | -115.5 | bench loop: whole transistor run at tt, settling run at slow and fast |
-| whole-loop supply jitter, 20 mV at 10 MHz (ps p-p) | at most 3.0 (own row) | 1.256 | 2.092 | 1.437 | schematic, bench ripple |
-| model against the loop run after a phase step (%) | at most 20 | 10.77 | 13.69 | 12.44 | bench loop: model against whole transistor run at tt, settling run at slow and fast |
-| supply power in lock (mW) | at most 36, tt | 21.92 | not judged | not judged | schematic, bench loop, whole run |
+| largest spur below the reference (dBc) | at most -42 (own row) | -63.16 | -71.91 | -114.5 | bench loop: whole transistor run at tt, settling run at slow and fast |
+| whole-loop supply jitter, 20 mV at 10 MHz (ps p-p) | at most 3.0 (own row) | 1.603 | 1.084 | 0.917 | schematic, bench ripple |
+| model against the loop run after a phase step (%) | at most 20 | 10.94 | 13.51 | 12.87 | bench loop: model against whole transistor run at tt, settling run at slow and fast |
+| supply power in lock (mW) | at most 36, tt | 20.5 | not judged | not judged | schematic, bench loop, whole run |
 | failed checks of the logic bench | 0 | 0 | not judged | not judged | RTL, bench logic |
 | controller outputs unknown after reset | 0 | 0 | not judged | not judged | RTL, bench logic |
 
