@@ -44,8 +44,13 @@ ROWS = [
      "static phase error with mismatch, mean minus and plus 3 sigma (ps)",
      "-150 to 150", "schematic, bench pfdcp, 20 samples at tt"),
     (["pump_enable"], "pump enable time (ns)", "at most 50 (own row)", "schematic, bench pfdcp"),
-    (["pump_supply"], "pump's equivalent phase for 20 mV at 10 MHz on its supply (ps p-p)",
+    (["pump_supply"], "detector and pump's equivalent phase for 20 mV at 10 MHz, mid-range (ps p-p)",
      "at most 0.7 (own row)", "schematic, bench pfdcp"),
+    (["pump_supply_mismatch"], "the same with mismatch, mean minus and plus 3 sigma (ps p-p)",
+     "at most 0.7 (own row)", "schematic, bench pfdcp, 20 samples at tt"),
+    (["pump_supply_window", "pump_supply_window_slow"],
+     "the same at the lock window's two ends, worse end (ps p-p)", "at most 0.7 (own rows)",
+     "schematic, bench gain"),
     (["lock_window"], "lock window of the phase detector (ns)", "1.5 to 3 (own row)",
      "schematic, bench pfdcp"),
     (["lock_window_inside"], "window flags for a 1 ns offset, either sign", "0 (own row)",
@@ -75,6 +80,10 @@ ROWS = [
      "bench loop: whole transistor run at tt, settling run at slow and fast"),
     (["loop_supply_jitter"], "whole-loop supply jitter, 20 mV at 10 MHz (ps p-p)",
      "at most 3.0 (own row)", "schematic, bench ripple"),
+    (["ripple_start_range"], "quiet whole-loop run's offset range over the judged window (ps p-p)",
+     "at most 10 (own row)", "schematic, bench ripple"),
+    (["short_start_range"], "offset range of the ten transistor cycles from lock (ps p-p)",
+     "at most 10 (own row)", "schematic, bench loop"),
     (["model_agreement"], "model against the loop run after a phase step (%)", "at most 20",
      "bench loop: model against whole transistor run at tt, settling run at slow and fast"),
     (["power"], "supply power in lock (mW)", "at most 36, tt", "schematic, bench loop, whole run"),
@@ -85,9 +94,11 @@ ROWS = [
 
 # rows judged at some corners alone; every other row is judged at every corner
 JUDGED_AT = {row: {"tt"} for row in (
-    "path_match_mismatch", "static_phase_error_mismatch", "lock_typical",
+    "path_match_mismatch", "static_phase_error_mismatch", "pump_supply_mismatch", "lock_typical",
     "lock_typical_wander", "power", "logic_failures", "logic_reset")}
 JUDGED_AT["path_match_mismatch_slow"] = {"slow"}
+JUDGED_AT["pump_supply_window"] = {"tt", "fast"}
+JUDGED_AT["pump_supply_window_slow"] = {"slow"}
 
 
 def number(text):
