@@ -8,7 +8,7 @@ cells := $(patsubst cells/%.sch,%,$(wildcard cells/*.sch))
 netlists := $(patsubst %,build/cells/%.spice,$(cells))
 models := $(patsubst model/%.va,build/model/%.osdi,$(wildcard model/*.va))
 
-.PHONY: all netlists model unit model-unit test loop loop-whole logic paths-mismatch-slow dj-code0 ripple-split plots clean
+.PHONY: all netlists model unit model-unit test loop loop-whole logic paths-mismatch-slow dj-code0 ripple-split pump-supply-curve plots clean
 
 all: netlists model
 
@@ -80,6 +80,17 @@ OUT ?= build/ripple-split/$(CORNER)
 ripple-split: all
 	RIPPLE_QUIET='$(QUIET)' RIPPLE_CELL='$(CELL)' RIPPLE_SOLVER='$(SOLVER)' \
 	  signoff sim $(CONFIG) ripple --corner $(CORNER) --out $(OUT)
+
+# the detector and pump's supply term held at nine levels of the control
+# range, one corner after the other; outside CI. signoff sim finds no figures
+# for the rows of bench gain there, so its status is left out and the
+# tables of the three corners are required instead
+pump-supply-curve: all
+	@rm -rf build/pump-supply-curve
+	for corner in tt slow fast; do \
+	  TINMERE_PUMP_CURVE=1 signoff sim $(CONFIG) gain --corner $$corner --out build/pump-supply-curve/$$corner || true; \
+	done
+	tclsh scripts/pump_supply_curve.tcl build/pump-supply-curve "$$(git rev-parse --short HEAD)$$(git diff --quiet HEAD || echo ' with changes')"
 
 plots: all
 	tclsh scripts/plots.tcl $(RUNS)

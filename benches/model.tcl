@@ -1,6 +1,7 @@
 source [file join [file dirname [info script]] lib measure.tcl]
 source [file join [file dirname [info script]] lib bench.tcl]
 source [file join [file dirname [info script]] lib model.tcl]
+source [file join [file dirname [info script]] lib pump_supply.tcl]
 
 set mode [lindex $argv 0]
 if {[llength $argv] != 1 || $mode ni {model loop gain}} {
@@ -1033,9 +1034,18 @@ proc blocks::gain {} {
         lappend points $end_name $end
     }
 
+    # the supply term at the window's ends runs beside the fits
+    set ends [list [dict get $points low] [dict get $points high]]
+    set supply [pump_supply::start $ends window]
     set pump [pump $vctrl 0]
     set filter [filter $vctrl]
     set divider [divider_delay $band $vctrl]
+    set phases {}
+    foreach {level phase current} [pump_supply::finish $supply] end_name {low high} {
+        bench::note [format "detector and pump supply term at the window's %s end, %.4f V: %.3f ps over %.3f mA" \
+            $end_name $level [expr {$phase * 1e12}] [expr {$current * 1e3}]]
+        lappend phases $phase
+    }
     set fit [dict merge $pump $filter $fits [dict create inductance $inductance vmid $vmid divide $divide \
         points $points curve_name $name]]
     dict set fit delay [expr {$ref_period / 2 + $divider + ([dict get $pump up_delay] + [dict get $pump dn_delay]) / 2}]
@@ -1043,11 +1053,47 @@ proc blocks::gain {} {
         puts [format "bw_mhz = %.3f" [expr {$bandwidth / 1e6}]]
         puts [format "pm_deg = %.2f" $margin]
     }
+    puts [format "pump_supply_window_ps = %.4g" [expr {[measure::worst $phases] * 1e12}]]
+}
+
+# the supply term of the window runs over the control range, three runs at
+# a time, as a table of vctrl (V), term (ps) and current (mA) for
+# scripts/pump_supply_curve.tcl; no figures
+proc blocks::pump_supply_curve {} {
+    variable vdd
+    variable headroom
+    set count 9
+    set levels {}
+    for {set index 0} {$index < $count} {incr index} {
+        lappend levels [expr {$headroom + ($vdd - 2 * $headroom) * $index / ($count - 1)}]
+    }
+    set rows {}
+    for {set first 0} {$first < $count} {incr first 3} {
+        set started [pump_supply::start [lrange $levels $first [expr {$first + 2}]] curve]
+        foreach {level phase current} [pump_supply::finish $started] {
+            bench::note [format "detector and pump supply term at %.4f V: %.3f ps over %.3f mA" \
+                $level [expr {$phase * 1e12}] [expr {$current * 1e3}]]
+            lappend rows [format "%.4f %.4f %.4f" $level [expr {$phase * 1e12}] [expr {$current * 1e3}]]
+        }
+    }
+    set handle [open [file join $bench::work pump_supply_curve.txt] w]
+    puts $handle [join $rows \n]
+    close $handle
 }
 
 proc blocks::main {mode} {
     variable parallel
     set folder $bench::work
+
+    # TINMERE_PUMP_CURVE=1 runs the supply term's curve alone, outside CI
+    if {[info exists ::env(TINMERE_PUMP_CURVE)] && $::env(TINMERE_PUMP_CURVE) ne ""} {
+        if {$mode ne "gain" || $::env(TINMERE_PUMP_CURVE) ne "1"} {
+            bench::fail "TINMERE_PUMP_CURVE is '$::env(TINMERE_PUMP_CURVE)' in bench $mode, only 1 in bench gain"
+        }
+        cd $folder
+        pump_supply_curve
+        return
+    }
     # bench gain is the short bench of a fault, which runs its three corners
     # alone after the rows, so it takes more cores
     if {$mode eq "gain"} {

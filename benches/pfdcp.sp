@@ -84,8 +84,7 @@ end
 
 * window output, read in the second cycle at fixed offsets and then bisected on each side
 * the loop's vectors sit in the const plot, because each tran leaves a new current plot
-* the samples judge the static phase error alone, so they leave out the window
-* and enable runs, most of a run
+* the samples leave out the window and enable runs, most of a run
 if mismatch = 0
 alterparam upper = 0
 alterparam shift = 0
@@ -153,11 +152,14 @@ foreach shift 5 -5
   end
 end
 alterparam enabled = 1
+alterparam upper = 0
+end
 
 * lock offset at mid-range from the charges at 0 and +1 steps, then 13 cycles
 * after five to settle, quiet and with 20 mV at 10 MHz on the supply, fb at
 * that offset. The filter's own current is added back, so the charge is the
 * detector and pump's alone.
+alterparam upper = 0.5
 setplot const
 let lock_charge = vector(2)
 foreach shift 0 1
@@ -191,7 +193,6 @@ end
 alterparam ripple = 0
 alterparam fb_delay = 0
 alterparam upper = 0
-end
 
 * up and dn currents, settled in a single edge that the other clock never answers
 alterparam shift = 0

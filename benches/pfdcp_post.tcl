@@ -1,4 +1,5 @@
 source [file join [file dirname [info script]] lib measure.tcl]
+source [file join [file dirname [info script]] lib pump_supply.tcl]
 
 proc fail {message} {
     puts stderr "pfdcp_post: $message"
@@ -50,58 +51,10 @@ if {!$sample} {
     lassign [rows window.dat 5] window_sign window_offset window_level window_up window_dn
     lassign [rows enable.dat 2] enable_shift enable_rise
     lassign [rows cycles.dat 3] cycle_shift cycle_start cycle_charge
-    lassign [rows lock.dat 2] lock_shift lock_charge
-    lassign [rows supply.dat 3] supply_level supply_start supply_charge
-    if {[llength $window_level] != 24 || [llength $enable_rise] != 2 || [llength $cycle_charge] != 26
-            || [llength $lock_charge] != 2 || [llength $supply_charge] != 26} {
+    if {[llength $window_level] != 24 || [llength $enable_rise] != 2 || [llength $cycle_charge] != 26} {
         fail "short results: [llength $window_level] window runs, [llength $enable_rise] enable runs,\
-            [llength $cycle_charge] enable cycles, [llength $lock_charge] lock runs, [llength $supply_charge] supply cycles"
+            [llength $cycle_charge] enable cycles"
     }
-}
-
-# equivalent phase of the supply ripple: each cycle's charge rippled less
-# quiet over the pump current; the quiet run must sit at the lock point
-proc supply_phase {current lock_shift lock_charge supply_level supply_start supply_charge} {
-    if {$current <= 0} {
-        fail "no pump current for the supply runs"
-    }
-    if {$lock_shift ne {0 1}} {
-        fail "lock runs at shifts $lock_shift, expected 0 1"
-    }
-    lassign $lock_charge q0 q1
-    if {$q1 <= $q0} {
-        fail "charge does not rise with the fb delay at mid-range: $q0 $q1"
-    }
-    set quiet {}
-    set rippled {}
-    foreach level $supply_level start $supply_start charge $supply_charge {
-        if {$level == 0} {
-            lappend quiet [list $start $charge]
-        } elseif {abs($level - 0.02) < 1e-9} {
-            lappend rippled [list $start $charge]
-        } else {
-            fail "supply run at $level V of ripple, expected 0 or 0.02"
-        }
-    }
-    if {[llength $quiet] != 13 || [llength $rippled] != 13} {
-        fail "supply runs give [llength $quiet] quiet and [llength $rippled] rippled cycles, expected 13 each"
-    }
-    set phases {}
-    set offsets {}
-    foreach calm $quiet moved $rippled {
-        lassign $calm start q
-        lassign $moved other r
-        if {abs($start - $other) > 1e-12} {
-            fail "supply cycles start at $start and $other s"
-        }
-        lappend offsets [expr {$q / $current}]
-        lappend phases [expr {($r - $q) / $current}]
-    }
-    set residual [measure::mean $offsets]
-    if {abs($residual) > 10e-12} {
-        fail "quiet supply run sits [expr {$residual * 1e12}] ps from the lock point"
-    }
-    return [measure::peak_to_peak $phases]
 }
 
 # zero of the net charge against the fb offset
@@ -158,6 +111,16 @@ foreach end {0 1} name {low high} {
 }
 dict set figures spe_ps [measure::worst $results]
 
+# supply term at mid-range over the mean of the currents at both ends
+set pump_current 0.0
+foreach name {icp_up_low_ua icp_dn_low_ua icp_up_high_ua icp_dn_high_ua} {
+    set pump_current [expr {$pump_current + 0.25e-6 * [dict get $figures $name]}]
+}
+if {[catch {pump_supply::from_tables $folder "" $pump_current} phase]} {
+    fail $phase
+}
+dict set figures pump_supply_ps [expr {$phase * 1e12}]
+
 if {$sample} {
     dict for {name value} $figures {
         puts [format "%s = %.4g" $name $value]
@@ -190,12 +153,6 @@ foreach shift {5 -5} sign {1 -1} {
     lappend delays $delay
 }
 dict set figures enable_ns [expr {[measure::worst $delays] * 1e9}]
-set pump_current 0.0
-foreach name {icp_up_low_ua icp_dn_low_ua icp_up_high_ua icp_dn_high_ua} {
-    set pump_current [expr {$pump_current + 0.25e-6 * [dict get $figures $name]}]
-}
-dict set figures pump_supply_ps [expr {1e12 * [supply_phase $pump_current $lock_shift $lock_charge \
-    $supply_level $supply_start $supply_charge]}]
 
 dict for {name value} $figures {
     puts [format "%s = %.4g" $name $value]

@@ -87,7 +87,7 @@ test pump_supply-off-lock {a quiet run 20 ps from the lock point fails} -body {
 
 test pump_supply-lock-falling {lock charges that fall with the fb delay fail} -body {
     run_post [results falling 1.5e-3 1.5e-3 0.0 {} {1.4e-13 -3e-14}]
-} -match glob -result {1 {*does not rise with the fb delay at mid-range*}}
+} -match glob -result {1 {*does not rise with the fb delay*}}
 
 test pump_supply-missing {a run that wrote no supply table fails} -body {
     set folder [results missing]
@@ -108,7 +108,7 @@ test pump_supply-short {a rippled run cut short fails} -body {
     close $handle
     write_rows $folder supply.dat $lines
     run_post $folder
-} -match glob -result {1 {*short results*25 supply cycles*}}
+} -match glob -result {1 {*13 quiet and 12 rippled cycles*}}
 
 test pump_supply-level {a supply run at another ripple fails} -body {
     set folder [results level]
@@ -120,5 +120,26 @@ test pump_supply-level {a supply run at another ripple fails} -body {
     close $handle
     run_post $folder
 } -match glob -result {1 {*0.01 V of ripple*}}
+
+# a mismatch sample has no window or enable runs but its own supply runs
+proc sample {name} {
+    set folder [results $name 1.5e-3 1.5e-3 0.0 {3 1.5e-15 9 -1.5e-15}]
+    foreach file {window.dat enable.dat cycles.dat} {
+        file delete [file join $folder $file]
+    }
+    write_rows $folder mismatch.dat {1}
+    return $folder
+}
+
+test pump_supply-sample {a mismatch sample prints its own supply term} -body {
+    lassign [run_post [sample sample]] code output
+    list $code [near [figure $output pump_supply_ps] 2.0 1e-3] [regexp {enable_ns|window_ns} $output]
+} -result {0 1 0}
+
+test pump_supply-sample-missing {a mismatch sample without supply runs fails} -body {
+    set folder [sample sample_missing]
+    file delete [file join $folder lock.dat]
+    run_post $folder
+} -match glob -result {1 {*no file*lock.dat*}}
 
 cleanupTests
