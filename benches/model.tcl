@@ -1040,18 +1040,19 @@ proc blocks::gain {} {
     set pump [pump $vctrl 0]
     set filter [filter $vctrl]
     set divider [divider_delay $band $vctrl]
-    set phases {}
-    foreach {level phase current} [pump_supply::finish $supply] end_name {low high} {
-        bench::note [format "detector and pump supply term at the window's %s end, %.4f V: %.3f ps over %.3f mA" \
-            $end_name $level [expr {$phase * 1e12}] [expr {$current * 1e3}]]
-        lappend phases $phase
-    }
     set fit [dict merge $pump $filter $fits [dict create inductance $inductance vmid $vmid divide $divide \
         points $points curve_name $name]]
     dict set fit delay [expr {$ref_period / 2 + $divider + ([dict get $pump up_delay] + [dict get $pump dn_delay]) / 2}]
     foreach {point bandwidth margin} [stability $fit] {
         puts [format "bw_mhz = %.3f" [expr {$bandwidth / 1e6}]]
         puts [format "pm_deg = %.2f" $margin]
+    }
+
+    set phases {}
+    foreach {level phase current} [pump_supply::finish $supply] end_name {low high} {
+        bench::note [format "detector and pump supply term at the window's %s end, %.4f V: %.3f ps over %.3f mA" \
+            $end_name $level [expr {$phase * 1e12}] [expr {$current * 1e3}]]
+        lappend phases $phase
     }
     puts [format "pump_supply_window_ps = %.4g" [expr {[measure::worst $phases] * 1e12}]]
 }
