@@ -41,15 +41,17 @@ puts $handle [join $rows \n]
 close $handle
 
 set plot [file join $root doc pump_supply.png]
+set shown [string map [list $root/ {}] $folder]
 set script [open [file join $folder plot.gp] w]
 puts $script "set terminal pngcairo size 720,480 font ',10'
 set output '$plot'
-set title 'Detector and pump supply term, 20 mV at 10 MHz, vctrl held (commit $commit, [file tail $folder])'
+set title 'Detector and pump supply term, vctrl held (commit $commit, $shown)'
 set xlabel 'vctrl (V)'
 set ylabel 'equivalent phase, peak-to-peak (ps)'
 set grid
 set key top left
 set arrow from graph 0, first 0.7 to graph 1, first 0.7 nohead dt 2 lc rgb 'gray40'
+set label 'limit 0.7 ps' at graph 0.02, first 1.0 tc rgb 'gray40'
 plot [join [lmap corner $corners {format "'%s' using 1:2 with linespoints lw 1.5 pt 7 ps 0.6 title '%s'" [file join $folder $corner.txt] $corner}] {, }]"
 close $script
 exec gnuplot [file join $folder plot.gp]

@@ -114,4 +114,38 @@ test deck-hold {the deck holds vctrl at the level below vdd and names its tables
         [regexp {>> /tmp/folder/run_current\.dat} $text]
 } -result {1 1 1 1 1}
 
+# the curve script needs the table of every corner, with seven levels or more
+set curve [file join [file dirname [file normalize [info script]]] .. scripts pump_supply_curve.tcl]
+
+proc curve_tables {name counts} {
+    set folder [makeDirectory $name]
+    foreach corner {tt slow fast} count $counts {
+        set path [file join $folder $corner spec gain $corner]
+        file mkdir $path
+        set rows {}
+        for {set index 0} {$index < $count} {incr index} {
+            lappend rows [list [expr {0.4 + 0.125 * $index}] 0.3 1.5]
+        }
+        write_rows $path pump_supply_curve.txt $rows
+    }
+    return $folder
+}
+
+test curve-missing {a corner without its table fails} -body {
+    set folder [curve_tables curve_missing {9 9 9}]
+    file delete [file join $folder slow spec gain slow pump_supply_curve.txt]
+    list [catch {exec tclsh $curve $folder test 2>@1} output] [string match "*no file*slow*" $output]
+} -result {1 1}
+
+test curve-short {a corner with fewer than seven levels fails} -body {
+    set folder [curve_tables curve_short {9 6 9}]
+    list [catch {exec tclsh $curve $folder test 2>@1} output] [string match "*6 levels, expected at least 7*" $output]
+} -result {1 1}
+
+test curve-garbled {a garbled table fails} -body {
+    set folder [curve_tables curve_garbled {9 9 9}]
+    write_rows [file join $folder fast spec gain fast] pump_supply_curve.txt {{0.4 nan 1.5}}
+    list [catch {exec tclsh $curve $folder test 2>@1} output] [string match "*'nan' is not a number*" $output]
+} -result {1 1}
+
 cleanupTests
