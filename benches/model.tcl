@@ -1048,13 +1048,23 @@ proc blocks::gain {} {
         puts [format "pm_deg = %.2f" $margin]
     }
 
+    # a supply run whose tables fail a check leaves its figure out, so that
+    # its row fails without voiding the margins; with a sixth of the pump
+    # current (the reference-resistor fault) the quiet run misses the lock
+    # point by 22 ps at tt
     set phases {}
     foreach {level phase current} [pump_supply::finish $supply] end_name {low high} {
+        if {$phase eq ""} {
+            bench::note "no supply term at the window's $end_name end: $current"
+            continue
+        }
         bench::note [format "detector and pump supply term at the window's %s end, %.4f V: %.3f ps over %.3f mA" \
             $end_name $level [expr {$phase * 1e12}] [expr {$current * 1e3}]]
         lappend phases $phase
     }
-    puts [format "pump_supply_window_ps = %.4g" [expr {[measure::worst $phases] * 1e12}]]
+    if {[llength $phases] == 2} {
+        puts [format "pump_supply_window_ps = %.4g" [expr {[measure::worst $phases] * 1e12}]]
+    }
 }
 
 # the supply term of the window runs over the control range, three runs at
@@ -1072,6 +1082,9 @@ proc blocks::pump_supply_curve {} {
     for {set first 0} {$first < $count} {incr first 3} {
         set started [pump_supply::start [lrange $levels $first [expr {$first + 2}]] curve]
         foreach {level phase current} [pump_supply::finish $started] {
+            if {$phase eq ""} {
+                bench::fail $current
+            }
             bench::note [format "detector and pump supply term at %.4f V: %.3f ps over %.3f mA" \
                 $level [expr {$phase * 1e12}] [expr {$current * 1e3}]]
             lappend rows [format "%.4f %.4f %.4f" $level [expr {$phase * 1e12}] [expr {$current * 1e3}]]

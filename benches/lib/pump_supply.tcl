@@ -169,8 +169,9 @@ quit
     return $text
 }
 
-# decks started in the background in the bench's folder, one a level, and
-# the equivalent phase of each once they end
+# decks started in the background in the bench's folder, one a level; finish
+# gives each level's phase and current, or an empty phase and the reason where
+# the runs ended cleanly but their tables fail a check
 proc pump_supply::start {levels name} {
     set runs {}
     foreach level $levels {
@@ -210,7 +211,8 @@ proc pump_supply::finish {started} {
             set current [current $folder ${run}_]
             set phase [from_tables $folder ${run}_ $current]
         } message]} {
-            bench::fail "$run.sp: $message"
+            lappend result $level "" "$run.sp: $message"
+            continue
         }
         lappend result $level $phase $current
     }
