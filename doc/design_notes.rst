@@ -4475,3 +4475,201 @@ Whole signoff run of commit 7fb4582
         - 
 
    The project's own benches took 14267 CPU-seconds (238 CPU-minutes). The deck benches' runs, read from each run folder's file times, add up to 538 s for vco, about 920 s for pfdcp and about 2200 s for the 43 runs of paths, about 61 minutes, so the rows took about 300 CPU-minutes against 250. The lock run at tt ran from 108 to 2219 s, 2111 s for 132 cycles against 2200 s for 144 in the signoff run of commit e0cf139, under a load that differed between the runs. The rows ended with bench model at fast, which started at 1014 s when a core came free and took 1375 s of wall time for 872 CPU-seconds, below the priority of the whole-loop runs. Bench loop at tt ended 156 s before it. The run's wall time is still set by the CPU that the rows need, about 37 minutes on 8 cores, and not by their order.
+
+Pump supply term over the lock window
+-------------------------------------
+
+Method
+   Row pump_supply judges the detector and pump's supply term with vctrl held at mid-range. The calibrated loop can lock anywhere in the band search's lock window, so the same term is also judged with vctrl held at the window's two ends, the levels at which the locked band's fitted tuning curve runs 36 MHz below and above its frequency at vmid (the ``low`` and ``high`` points of bench gain, clamped to 0.4 V and vdd - 0.4 V).
+
+   ``pump_supply::deck`` in ``benches/lib/pump_supply.tcl`` writes the supply runs of bench pfdcp for one level. The detector, pump and filter share one supply, vmid comes from a divider on it, the clocks pass through 1 kohm, and vctrl is held from vdd at the level, so it follows the ripple as the filter's capacitors make it. The net charge of the third reference cycle with fb at 0 and 80 ps gives the lock offset by a straight line. With fb at that offset, a quiet run and a run with 20 mV at 10 MHz on the supply each give the net charge of 13 reference cycles after five to settle, with the filter's own current added back. The up and dn currents are then measured at the level. The term is the peak-to-peak of each cycle's charge, rippled less quiet, over the mean of the up and dn currents at the level. The check that the quiet run sits within 10 ps of the lock point and the peak-to-peak are one procedure, ``pump_supply::phase``, which bench pfdcp's post script calls as well.
+
+   Bench pfdcp divides by the mean of the currents at both ends of the control range rather than at the level. Taken over the same current the two decks agree to 0.3%: at tt the generator reads 0.366 ps at 0.9 V over 1.512 mA, where bench pfdcp reads 0.3701 ps over 1.490 mA, and bench pfdcp's own deck held at the window's low end (0.6646 V) reads 0.3098 ps over 1.490 mA, where the generator reads 0.308 ps over 1.497 mA (``/work/runs/s5/pump/cpu-check/pfdcp-low``, a plain ngspice run of the deck of ``pfdcp-tt20`` with the supply runs' level changed).
+
+   Bench gain starts the two decks as soon as the tuning fit gives the window's ends and runs them beside its pump, filter and divider runs. It prints bandwidth and phase margin first and then ``pump_supply_window_ps``, the worse of the two ends. A deck whose ngspice run fails stops the bench. A deck whose tables fail a check leaves the figure out, so that its row fails while the margins stand. With the pump reference resistor fault the pump current falls to 0.25 mA and the quiet run at the high end misses the lock point by 22.5 ps, so the figure is left out and gain_phase_margin still fails at 47.57 degrees (tt, commit b452736, ``/work/runs/s5/pump/fault-gain-tt-2``).
+
+   In bench pfdcp the lock and supply runs now follow the window and enable runs and stand outside the nominal-only block, so every mismatch sample prints pump_supply_ps.
+
+   .. list-table:: Rows of the supply term
+      :header-rows: 1
+
+      * - Row
+        - Figure
+        - Limit
+        - Corners
+      * - pump_supply
+        - ``pfdcp.pump_supply_ps``
+        - at most 0.7 ps
+        - tt, slow, fast
+      * - pump_supply_mismatch
+        - ``pfdcp.pump_supply_ps``, 20 samples, mean plus three sigma
+        - at most 0.7 ps
+        - tt
+      * - pump_supply_window
+        - ``gain.pump_supply_window_ps``
+        - at most 0.7 ps
+        - tt, fast
+      * - pump_supply_window_slow
+        - ``gain.pump_supply_window_ps``
+        - at most 0.7 ps
+        - slow
+
+Bench pfdcp with the enable gates
+   ``signoff sim`` of bench pfdcp on commit 9d819b5, run folders ``/work/runs/s5/pump/pfdcp-tt20`` (tt with its 20 mismatch samples), ``pfdcp-slow`` and ``pfdcp-fast`` (``--samples 0``). The cells replaced are those of commit 7557731 in the signoff run of commit e0cf139 (Steering switch drives).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - tt, replaced and gates
+        - slow, replaced and gates
+        - fast, replaced and gates
+      * - spe_ps
+        - 39.79, -20.64
+        - 52.91, -16.29
+        - 33.9, -22.86
+      * - pump_supply_ps
+        - 0.2091, 0.3701
+        - 0.1637, 0.2949
+        - 0.2161, 0.6511
+      * - enable_ns
+        - 4.943, 4.943
+        - 4.943, 4.943
+        - 4.943, 4.943
+      * - window_ns
+        - 2.08; 2.107 and 2.111
+        - 2.81; 2.824 and 2.831
+        - 1.60; 1.623 and 1.626
+
+   The figures equal those of the runs of commit 9a41ce0 in Steering switch drives. The static phase error is worst at the low end of the range at every corner (high end -2.258, 11.94 and -12.62 ps), and window_ns is given for each side.
+
+   Over the 20 samples at tt spe_ps runs from -40.37 to 6.44 ps (sigma 10.2 ps), and the mean less and plus three sigma is -50.14 and 10.84 ps against the limit of 150 ps. pump_supply_ps runs from 0.108 to 1.597 ps with a mean of 0.577 ps and a sigma of 0.325 ps, so its mean plus three sigma is 1.552 ps and row pump_supply_mismatch misses the limit of 0.7 ps. Four samples are above 0.7 ps on their own (0.848, 0.874, 1.020 and 1.597 ps), and 15 of the 20 are above the nominal 0.370 ps. Which devices' mismatch carries the term was not run.
+
+Supply term at the window's ends
+   ``signoff sim`` of bench gain on commit 0bd7cbf, run folders ``/work/runs/s5/pump/gain-tt``, ``gain-slow`` and ``gain-fast``. The slow corner's high end lies beyond the band's reach and is taken at vdd - 0.4 V.
+
+   .. list-table:: Supply term at the window's ends, peak-to-peak (ps), over the current at the level
+      :header-rows: 1
+
+      * - Corner
+        - Low end
+        - High end
+        - pump_supply_window_ps
+      * - tt
+        - 0.308 at 0.6646 V
+        - 0.087 at 1.1562 V
+        - 0.3081
+      * - slow
+        - 1.892 at 0.5786 V
+        - 5.918 at 1.3100 V
+        - 5.918
+      * - fast
+        - 0.289 at 0.7105 V
+        - 0.501 at 1.1769 V
+        - 0.5012
+
+   Row pump_supply_window is met at tt and fast. Row pump_supply_window_slow misses at both ends. At slow the window spans 0.58 to 1.31 V, wider than at tt (0.66 to 1.16 V) and fast (0.71 to 1.18 V), because the band's tuning gain is lower there (112 MHz/V at lock against 141 at tt, and 26.8 MHz/V at the high end), and both ends lie where the term rises steeply (below).
+
+Supply term over the control range
+   ``make pump-supply-curve`` runs bench gain with ``TINMERE_PUMP_CURVE=1``, which runs the generator alone at nine levels from 0.4 V to vdd - 0.4 V, three at a time, one corner after the other. ``scripts/pump_supply_curve.tcl`` then writes ``build/pump-supply-curve/table.txt`` and draws ``doc/pump_supply.png``. The run of commit 0bd7cbf is kept in ``/work/runs/s5/pump/curve``.
+
+   .. list-table:: Supply term (ps) with vctrl held, over the current at the level
+      :header-rows: 1
+
+      * - tt (V)
+        - tt
+        - slow (V)
+        - slow
+        - fast (V)
+        - fast
+      * - 0.400
+        - 3.027
+        - 0.400
+        - 10.386
+        - 0.400
+        - 1.292
+      * - 0.525
+        - 1.459
+        - 0.514
+        - 3.555
+        - 0.536
+        - 1.254
+      * - 0.650
+        - 0.370
+        - 0.628
+        - 1.163
+        - 0.673
+        - 0.316
+      * - 0.775
+        - 0.243
+        - 0.741
+        - 0.391
+        - 0.809
+        - 0.419
+      * - 0.900
+        - 0.366
+        - 0.855
+        - 0.291
+        - 0.945
+        - 0.641
+      * - 1.025
+        - 0.293
+        - 0.969
+        - 0.426
+        - 1.081
+        - 0.654
+      * - 1.150
+        - 0.090
+        - 1.083
+        - 0.824
+        - 1.218
+        - 0.415
+      * - 1.275
+        - 0.479
+        - 1.196
+        - 1.737
+        - 1.354
+        - 0.169
+      * - 1.400
+        - 3.958
+        - 1.310
+        - 5.918
+        - 1.490
+        - 2.226
+
+   The term stays below 0.7 ps over about 0.65 to 1.28 V at tt, 0.74 to 0.97 V at slow and 0.67 to 1.35 V at fast, and rises steeply towards both ends of the range at every corner. The pump current changes by 4 to 5% over the range at each corner, so the rise is in the charge and not in the current it is divided by.
+
+.. figure:: pump_supply.png
+
+   Supply term against the held vctrl at tt, slow and fast (commit 0bd7cbf, ``build/pump-supply-curve``), with the limit of 0.7 ps dashed.
+
+Bandwidth and phase margin
+   The runs of bench gain above give the loop's figures at the lock point and the window's ends, against the cells of commit 7557731 (``/work/runs/s4/gain-tt`` and ``gain-slow``). At tt and slow they equal those of the runs of commit 9a41ce0 in Steering switch drives, and the run of commit ae84992 before this change gave the same figures (``/work/runs/s5/pump/gain-tt-before``).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - pm_deg, 7557731
+        - pm_deg, gates
+        - bw_mhz, gates
+      * - tt
+        - 60.58 to 62.39
+        - 60.66 to 62.46
+        - 4.291 to 5.108
+      * - slow
+        - 55.7 to 63.24
+        - 55.72 to 63.31
+        - 0.982 to 4.333
+      * - fast
+        - 
+        - 60.64 to 61.11
+        - 5.226 to 5.533
+
+Run time
+   The two window decks of bench gain each take 47 CPU-seconds at tt (a plain ngspice run of ``window_0p6646.sp`` of ``gain-tt``, ``/work/runs/s5/pump/cpu-check/window``). Bench gain at tt took 112 CPU-seconds in 111 s of wall time on commit ae84992 and 202 CPU-seconds in 126 s with the window decks (commit 9d819b5, ``/work/runs/s5/pump/gain-tt-try1``), so they add about 90 CPU-seconds and 15 s of wall time. The decks end 18 s after the fits there. The runs of commit 0bd7cbf took 242, 231 and 234 CPU-seconds in 542, 270 and 183 s at tt, slow and fast, with a load average between 15 and 20 on 8 cores. The time-out of 30 minutes stays above 1.5 times the longest of these.
+
+   A mismatch sample of bench pfdcp took 20.1 CPU-seconds before the supply runs joined it and 59.0 with them (plain ngspice runs of ``tt_sample_1`` of ``pfdcp-tt20-before`` and ``pfdcp-tt20``, ``/work/runs/s5/pump/cpu-check``), so the 20 samples add about 780 CPU-seconds. With bench gain's three corners and their rerun by the fault, a whole signoff run gains about 22 CPU-minutes.
+
+Open
+   Row pump_supply_mismatch misses at tt (1.552 ps) and row pump_supply_window_slow misses at slow (5.918 ps at the high end, 1.892 ps at the low end). Neither is fixed. The term rises steeply within about 0.3 V of both ends of the control range, and the slow corner's lock window reaches into both of those regions.
