@@ -4486,7 +4486,7 @@ Method
 
    Bench pfdcp divides by the mean of the currents at both ends of the control range rather than at the level. Taken over the same current the two decks agree to 0.3%: at tt the generator reads 0.366 ps at 0.9 V over 1.512 mA, where bench pfdcp reads 0.3701 ps over 1.490 mA, and bench pfdcp's own deck held at the window's low end (0.6646 V) reads 0.3098 ps over 1.490 mA, where the generator reads 0.308 ps over 1.497 mA (``/work/runs/s5/pump/cpu-check/pfdcp-low``, a plain ngspice run of the deck of ``pfdcp-tt20`` with the supply runs' level changed).
 
-   Bench gain starts the two decks as soon as the tuning fit gives the window's ends and runs them beside its pump, filter and divider runs. It prints bandwidth and phase margin first and then ``pump_supply_window_ps``, the worse of the two ends. A deck whose ngspice run fails stops the bench. A deck whose tables fail a check leaves the figure out, so that its row fails while the margins stand. With the pump reference resistor fault the pump current falls to 0.25 mA and the quiet run at the high end misses the lock point by 22.5 ps, so the figure is left out and gain_phase_margin still fails at 47.57 degrees (tt, commit b452736, ``/work/runs/s5/pump/fault-gain-tt-2``).
+   Bench gain starts the two decks as soon as the tuning fit gives the window's ends and runs them beside its pump, filter and divider runs. It prints bandwidth and phase margin first and then ``pump_supply_window_ps``, the worse of the two ends. A deck whose ngspice run fails stops the bench. A deck whose tables fail a check leaves the figure out, so that its row fails while the margins stand. With the pump reference resistor fault the pump current falls to about 0.25 mA and the quiet run at the high end misses the lock point by 22.5 ps at tt and 27.5 ps at fast, so the figure is left out there, and gain_phase_margin still fails at 47.57, 27.55 and 44.95 degrees at tt, slow and fast (``signoff sim`` on a patched copy of commit b452736, ``/work/runs/s5/pump/fault-gain-tt-2``, ``fault-gain-slow`` and ``fault-gain-fast``).
 
    In bench pfdcp the lock and supply runs now follow the window and enable runs and stand outside the nominal-only block, so every mismatch sample prints pump_supply_ps.
 
@@ -4546,7 +4546,7 @@ Bench pfdcp with the enable gates
    Over the 20 samples at tt spe_ps runs from -40.37 to 6.44 ps (sigma 10.2 ps), and the mean less and plus three sigma is -50.14 and 10.84 ps against the limit of 150 ps. pump_supply_ps runs from 0.108 to 1.597 ps with a mean of 0.577 ps and a sigma of 0.325 ps, so its mean plus three sigma is 1.552 ps and row pump_supply_mismatch misses the limit of 0.7 ps. Four samples are above 0.7 ps on their own (0.848, 0.874, 1.020 and 1.597 ps), and 15 of the 20 are above the nominal 0.370 ps. Which devices' mismatch carries the term was not run.
 
 Supply term at the window's ends
-   ``signoff sim`` of bench gain on commit 0bd7cbf, run folders ``/work/runs/s5/pump/gain-tt``, ``gain-slow`` and ``gain-fast``. The slow corner's high end lies beyond the band's reach and is taken at vdd - 0.4 V.
+   ``signoff sim`` of bench gain on commit 0bd7cbf, run folders ``/work/runs/s5/pump/gain-tt``, ``gain-slow`` and ``gain-fast``, and again on commit 5e583fa with the same figures to the last digit (``gain-final-tt``, ``gain-final-slow`` and ``gain-final-fast``). The slow corner's high end lies beyond the band's reach and is taken at vdd - 0.4 V.
 
    .. list-table:: Supply term at the window's ends, peak-to-peak (ps), over the current at the level
       :header-rows: 1
@@ -4667,7 +4667,7 @@ Bandwidth and phase margin
         - 5.226 to 5.533
 
 Run time
-   The two window decks of bench gain each take 47 CPU-seconds at tt (a plain ngspice run of ``window_0p6646.sp`` of ``gain-tt``, ``/work/runs/s5/pump/cpu-check/window``). Bench gain at tt took 112 CPU-seconds in 111 s of wall time on commit ae84992 and 202 CPU-seconds in 126 s with the window decks (commit 9d819b5, ``/work/runs/s5/pump/gain-tt-try1``), so they add about 90 CPU-seconds and 15 s of wall time. The decks end 18 s after the fits there. The runs of commit 0bd7cbf took 242, 231 and 234 CPU-seconds in 542, 270 and 183 s at tt, slow and fast, with a load average between 15 and 20 on 8 cores. The time-out of 30 minutes stays above 1.5 times the longest of these.
+   The two window decks of bench gain each take 47 CPU-seconds at tt (a plain ngspice run of ``window_0p6646.sp`` of ``gain-tt``, ``/work/runs/s5/pump/cpu-check/window``). Bench gain at tt took 112 CPU-seconds in 111 s of wall time on commit ae84992 and 202 CPU-seconds in 126 s with the window decks (commit 9d819b5, ``/work/runs/s5/pump/gain-tt-try1``), so they add about 90 CPU-seconds and 15 s of wall time. The decks end 18 s after the fits there. The runs of commit 0bd7cbf took 242, 231 and 234 CPU-seconds in 542, 270 and 183 s at tt, slow and fast, with a load average between 15 and 20 on 8 cores, and those of commit 5e583fa 222, 237 and 243 CPU-seconds in 139, 161 and 179 s. The time-out of 30 minutes stays above 1.5 times the longest of these.
 
    A mismatch sample of bench pfdcp took 20.1 CPU-seconds before the supply runs joined it and 59.0 with them (plain ngspice runs of ``tt_sample_1`` of ``pfdcp-tt20-before`` and ``pfdcp-tt20``, ``/work/runs/s5/pump/cpu-check``), so the 20 samples add about 780 CPU-seconds. With bench gain's three corners and their rerun by the fault, a whole signoff run gains about 22 CPU-minutes.
 
