@@ -4484,7 +4484,7 @@ Method
 
    ``pump_supply::deck`` in ``benches/lib/pump_supply.tcl`` writes the supply runs of bench pfdcp for one level. The detector, pump and filter share one supply, vmid comes from a divider on it, the clocks pass through 1 kohm, and vctrl is held from vdd at the level, so it follows the ripple as the filter's capacitors make it. The net charge of the third reference cycle with fb at 0 and 80 ps gives the lock offset by a straight line. With fb at that offset, a quiet run and a run with 20 mV at 10 MHz on the supply each give the net charge of 13 reference cycles after five to settle, with the filter's own current added back. The up and dn currents are then measured at the level. The term is the peak-to-peak of each cycle's charge, rippled less quiet, over the mean of the up and dn currents at the level. The check that the quiet run sits within 10 ps of the lock point and the peak-to-peak are one procedure, ``pump_supply::phase``, which bench pfdcp's post script calls as well.
 
-   Bench pfdcp divides by the mean of the currents at both ends of the control range rather than at the level. Taken over the same current the two decks agree to 0.3%: at tt the generator reads 0.366 ps at 0.9 V over 1.512 mA, where bench pfdcp reads 0.3701 ps over 1.490 mA, and bench pfdcp's own deck held at the window's low end (0.6646 V) reads 0.3098 ps over 1.490 mA, where the generator reads 0.308 ps over 1.497 mA (``/work/runs/s5/pump/cpu-check/pfdcp-low``, a plain ngspice run of the deck of ``pfdcp-tt20`` with the supply runs' level changed).
+   Bench pfdcp divides by the mean of the currents at both ends of the control range rather than at the level. Taken over the same current, the two decks agree to 0.3%. At tt the generator reads 0.366 ps at 0.9 V over 1.512 mA, where bench pfdcp reads 0.3701 ps over 1.490 mA, and bench pfdcp's own deck held at the window's low end (0.6646 V) reads 0.3098 ps over 1.490 mA, where the generator reads 0.308 ps over 1.497 mA (``/work/runs/s5/pump/cpu-check/pfdcp-low``, a plain ngspice run of the deck of ``pfdcp-tt20`` with the supply runs' level changed and the window and enable runs left out).
 
    Bench gain starts the two decks as soon as the tuning fit gives the window's ends and runs them beside its pump, filter and divider runs. It prints bandwidth and phase margin first and then ``pump_supply_window_ps``, the worse of the two ends. A deck whose ngspice run fails stops the bench. A deck whose tables fail a check leaves the figure out, so that its row fails while the margins stand. With the pump reference resistor fault the pump current falls to about 0.25 mA and the quiet run at the high end misses the lock point by 22.5 ps at tt and 27.5 ps at fast, so the figure is left out there, and gain_phase_margin still fails at 47.57, 27.55 and 44.95 degrees at tt, slow and fast (``signoff sim`` on a patched copy of commit b452736, ``/work/runs/s5/pump/fault-gain-tt-2``, ``fault-gain-slow`` and ``fault-gain-fast``).
 
@@ -4543,7 +4543,7 @@ Bench pfdcp with the enable gates
 
    The figures equal those of the runs of commit 9a41ce0 in Steering switch drives. The static phase error is worst at the low end of the range at every corner (high end -2.258, 11.94 and -12.62 ps), and window_ns is given for each side.
 
-   Over the 20 samples at tt spe_ps runs from -40.37 to 6.44 ps (sigma 10.2 ps), and the mean less and plus three sigma is -50.14 and 10.84 ps against the limit of 150 ps. pump_supply_ps runs from 0.108 to 1.597 ps with a mean of 0.577 ps and a sigma of 0.325 ps, so its mean plus three sigma is 1.552 ps and row pump_supply_mismatch misses the limit of 0.7 ps. Four samples are above 0.7 ps on their own (0.848, 0.874, 1.020 and 1.597 ps), and 15 of the 20 are above the nominal 0.370 ps. Which devices' mismatch carries the term was not run.
+   Over the 20 samples at tt spe_ps runs from -40.37 to 6.44 ps (sigma 10.2 ps), and the mean less and plus three sigma is -50.14 and 10.84 ps against the limit of 150 ps. pump_supply_ps runs from 0.108 to 1.597 ps with a mean of 0.577 ps and a sigma of 0.325 ps, so its mean plus three sigma is 1.552 ps and row pump_supply_mismatch misses the limit of 0.7 ps. Four samples are above 0.7 ps on their own (0.848, 0.874, 1.020 and 1.597 ps), and 15 of the 20 are above the nominal 0.370 ps. No run has isolated the devices whose mismatch carries the term.
 
 Supply term at the window's ends
    ``signoff sim`` of bench gain on commit 0bd7cbf, run folders ``/work/runs/s5/pump/gain-tt``, ``gain-slow`` and ``gain-fast``, and again on commit 5e583fa with the same figures to the last digit (``gain-final-tt``, ``gain-final-slow`` and ``gain-final-fast``). The slow corner's high end lies beyond the band's reach and is taken at vdd - 0.4 V.
