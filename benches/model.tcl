@@ -95,7 +95,8 @@ proc blocks::control {analysis saved vectors {alters {}}} {
     return $text
 }
 
-# oscillator with bias, buffer and divider, vctrl held, at the loop's 5 ps step
+# oscillator with bias, buffer and divider at the loop's 5 ps step, vctrl on
+# the loop filter and held through a resistor
 proc blocks::oscillator_deck {band vctrl stop vectors {more {}}} {
     variable vdd
     variable step
@@ -105,8 +106,16 @@ proc blocks::oscillator_deck {band vctrl stop vectors {more {}}} {
     append text "xoscillator vdd vss ibias vctrl vmid tank_p tank_n clk_p clk_n fb_clk b0 b1 b2 b3 en fast rst_n tinmere_oscillator\n"
     append text "cload_p clk_p vss 150f\n"
     append text "cload_n clk_n vss 150f\n"
-    append text "vhold vctrl 0 [bench::volts $vctrl]\n\n"
-    append text [bench::pins $band $blocks::release $blocks::edge {}]
+
+    # the varactors' ripple at twice the tank frequency must stay on vctrl as
+    # the filter's C2 leaves it in the loop. A source on vctrl itself shorts
+    # the ripple and reads the tank 0.58 MHz fast at tt. Through 1 kohm, far
+    # above C2's 13 ohm at 8 GHz, the source sets the mean within 2 ns.
+    append text "xfilter vctrl preset vmid vdd vss loop_filter\n"
+    append text "cwvctrl vctrl vss 10f\n"
+    append text "vhold hold 0 [bench::volts $vctrl]\n"
+    append text "rhold hold vctrl 1k\n\n"
+    append text [bench::pins $band $blocks::release $blocks::edge {preset 0}]
     append text ".ic v(tank_p)=[bench::volts [expr {$vdd + 0.02}]] v(tank_n)=[bench::volts [expr {$vdd - 0.02}]]\n"
     set analysis "tran [bench::volts $step] [bench::volts $stop] 0 [bench::volts $step]"
     set saved [lsearch -all -inline -not -exact [concat {v(tank_p) v(tank_n)} $vectors] "v(tank_p)-v(tank_n)"]
