@@ -109,8 +109,9 @@ proc blocks::oscillator_deck {band vctrl stop vectors {more {}}} {
 
     # the varactors' ripple at twice the tank frequency must stay on vctrl as
     # the filter's C2 leaves it in the loop. A source on vctrl itself shorts
-    # the ripple and reads the tank 0.58 MHz fast at tt. Through 1 kohm, far
-    # above C2's 13 ohm at 8 GHz, the source sets the mean within 2 ns.
+    # the ripple and reads the tank 0.4 to 1.3 MHz fast at tt. Through 1 kohm,
+    # far above C2's 13 ohm at 8 GHz, the source still sets the mean within
+    # 0.2 mV from 4 ns on.
     append text "xfilter vctrl preset vmid vdd vss loop_filter\n"
     append text "cwvctrl vctrl vss 10f\n"
     append text "vhold hold 0 [bench::volts $vctrl]\n"

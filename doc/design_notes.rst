@@ -4475,3 +4475,229 @@ Whole signoff run of commit 7fb4582
         - 
 
    The project's own benches took 14267 CPU-seconds (238 CPU-minutes). The deck benches' runs, read from each run folder's file times, add up to 538 s for vco, about 920 s for pfdcp and about 2200 s for the 43 runs of paths, about 61 minutes, so the rows took about 300 CPU-minutes against 250. The lock run at tt ran from 108 to 2219 s, 2111 s for 132 cycles against 2200 s for 144 in the signoff run of commit e0cf139, under a load that differed between the runs. The rows ended with bench model at fast, which started at 1014 s when a core came free and took 1375 s of wall time for 872 CPU-seconds, below the priority of the whole-loop runs. Bench loop at tt ended 156 s before it. The run's wall time is still set by the CPU that the rows need, about 37 minutes on 8 cores, and not by their order.
+
+Oscillator-alone decks against the closed loop
+----------------------------------------------
+
+The band search, the model's tuning points and the check runs of benches loop and ripple run the oscillator, bias, buffer and divider alone, read the tank frequency from 4 ns to the end of the run (10 ns for the model's points, 24 ns for the check runs) and, before this change, held vctrl with a source on the node itself. At tt the check run put 4 GHz at 1.0343 V, while the whole transistor loop was reported to lock at 1.0501 V, 16 mV or about 2.2 MHz higher at the band's 142 MHz/V. Both use trap at 5 ps.
+
+Runs
+   Every run is a plain ngspice deck at tt in band 7 on the cells of commit ae84992, with the header, cells and start-up file of a ``signoff sim`` run of bench gain, written by ``probe.py`` in run folder ``/work/runs/s5/osc/probe`` (one deck, log and ``.time`` file of ``/usr/bin/time`` for each run). The tank frequency is read from the rising zero crossings of tank_p − tank_n, and the mean vctrl over the same tank periods. A frequency is moved to 1.0501 V at 142 MHz/V, the slope between the check runs at 1.0343 and 1.0500 V (3.99998 and 4.00222 GHz, bench ripple at tt on these cells, run folder ``/work/runs/s5/start/ripple-tt``, whose oscillator decks equal those of bench loop). Runs marked KLU used the loop decks' solver, the others Sparse, and the two differ by 0.03 MHz on the same deck.
+
+Start-up file
+   The first runs, made outside a signoff run folder, lacked signoff's start-up file (``ngbehavior=hsa`` among others) and read the tank 0.58 MHz low: the deck of the check run at 1.0500 V gave 4.001637 GHz without it and 4.002217 GHz with it, the figure of the bench run (folders ``noinit`` and ``init``). Every run below has the file in its folder.
+
+Frequency against each change
+   All runs start from the operating point with the tank kicked by 40 mV, and are read over the check run's window, 4 to 24 ns. The change is against the run with vctrl on a source and the same solver.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Deck (run)
+        - Mean vctrl (V)
+        - Frequency (GHz)
+        - At 1.0501 V (GHz)
+        - Change (MHz)
+        - CPU (s)
+      * - oscillator alone, source on vctrl, KLU (a_held, 300 ns)
+        - 1.0501
+        - 4.002235
+        - 4.002235
+        -
+        - 380
+      * - the same on Sparse (h_held_long, 600 ns)
+        - 1.0501
+        - 4.002205
+        - 4.002205
+        -
+        - 596
+      * - oscillator alone with loop_filter and the top level's 10 fF on vctrl, no source, filter nodes set by ``.ic`` (b_float, Sparse, 300 ns)
+        - 1.05145
+        - 4.001809
+        - 4.001617
+        - −0.59
+        - 291
+      * - the same held through 1 kohm from a source (i_rhold1k, Sparse, 50 ns)
+        - 1.05017
+        - 4.001658
+        - 4.001648
+        - −0.56
+        - 56
+      * - whole top level with detector, pump, reference path and wire loads, pump_en low, reference running, no source, filter nodes set by ``.ic`` (c_top_float, KLU, 300 ns)
+        - 1.05170
+        - 4.001881
+        - 4.001654
+        - −0.58
+        - 387
+
+   The source on vctrl accounts for 0.56 to 0.59 MHz (about 4 mV). The varactors put 14 to 19 mV peak-to-peak at twice the tank frequency on vctrl, and a source on the node removes it. The detector, pump, reference path, the top level's wire loads and the filter's other nodes together move the frequency by less than 0.04 MHz (the last three rows). They were not run apart. The supply and ibias feeds are the same ideal sources in both decks (``loop::deck_head``), and the top levels differ only in what hangs on vmid, fb_clk and vctrl.
+
+Settling and the closed loop
+   Longer runs show how the frequency moves after the check run's window. The first is the oscillator on a source at 1.0501 V. The second is the whole top level with the filter set to 1.0501 V, pump_en raised at 15 ns and the reference placed on the feedback edges of a run with the pump off (g_long, Sparse). The third is the lock run of bench loop, written by ``loop::stepped_deck`` of commit ae84992 for band 7 with a reference path of 610 ps (whole/lock, 132 cycles). KLU stopped that deck at 2.6 ns on the kit varactor's ``cosh``, so it ran on Sparse. Its frequency is 32 times that of the feedback edges. The runs took 596 CPU-seconds for 600 ns (h_held_long), 2452 for 1.2 us (g_long) and 2231 for 1.087 us (whole/lock). A first 400 ns run of g_long's deck (g_closed, 724 CPU-seconds) gave the same figures to 400 ns.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Run
+        - Window (ns)
+        - Mean vctrl (V)
+        - Frequency (GHz)
+      * - oscillator alone on a source (h_held_long)
+        - 4 to 24
+        - 1.0501
+        - 4.002205
+      * -
+        - 100 to 150
+        - 1.0501
+        - 4.001801
+      * -
+        - 550 to 600
+        - 1.0501
+        - 4.001691
+      * - closed loop from 1.0501 V (g_long)
+        - 131 to 259
+        - 1.03969
+        - 3.999857
+      * -
+        - 515 to 643
+        - 1.04133
+        - 3.999984
+      * -
+        - 1027 to 1155
+        - 1.04217
+        - 4.000000
+      * - lock run from the preset (whole/lock)
+        - 780 to 908
+        - 1.05041
+        - 4.000075
+      * -
+        - 908 to 1036
+        - 1.04994
+        - 4.000037
+      * -
+        - last 16 reference cycles
+        - 1.04980
+        -
+
+   With vctrl held, the frequency falls 0.40 MHz over the first 150 ns, as the varactor gates' mean settles to vvar through their 80 kohm (gate_p_a moves from 0.698 to 0.709 V against vvar_a at 0.711 V). It then falls another 0.01 MHz in every 50 ns while the core's tail bias vtg drifts down (0.8751 to 0.8744 V by 600 ns). No 10 or 24 ns run sees either, so the check runs and the model's points read 0.5 to 0.6 MHz (about 4 mV) above the oscillator that the loop holds after 1 us. The closed loop started from 1.0501 V reaches 4 GHz at 1.0422 V at 1.1 us, 7.9 mV (1.12 MHz) above the check run, which the source on vctrl (0.58 MHz) and the settling (about 0.55 MHz) account for. It still rises 0.17 mV in every 128 ns with vtg.
+
+Time step
+   The whole top level with the pump off and vctrl on the filter (the deck of c_top_float, KLU, 50 ns) was run at three steps and read over 24 to 50 ns, with each frequency moved to the 1.05044 V of the two shorter steps. Trap's phase error of (ωh)²/12 gives the expected shift.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Step (ps)
+        - Run
+        - Frequency (GHz)
+        - Above 5 ps (MHz)
+        - (ωh)²/12 below the true frequency (MHz)
+        - CPU (s)
+      * - 5
+        - d_top_fb
+        - 4.001502
+        -
+        - 5.26
+        - 70
+      * - 3.125
+        - e_top_3p125
+        - 4.004668
+        - 3.17
+        - 2.06
+        - 95
+      * - 2
+        - f_top_2p
+        - 4.005876
+        - 4.37
+        - 0.84
+        - 133
+
+   The shifts agree with trap's error within 0.05 MHz, so the tank without step error would run near 4.0068 GHz there. At 142 MHz/V a vctrl found at 5 ps is 22 mV off in a deck at 3.125 ps, so no vctrl may be carried between decks of different steps.
+
+Cause and fix
+   The oscillator-alone decks held vctrl with a source on the node, which shorts the varactors' ripple at twice the tank frequency and reads the tank 0.58 MHz fast at 1.05 V at tt. ``blocks::oscillator_deck``, which serves the band search, the tuning points and the divider delay of benches model, loop and gain, now places loop_filter (preset low through 1 kohm) and the top level's 10 fF on vctrl and holds vctrl from the source through 1 kohm. At 8 GHz the resistor stands far above C2's 13 ohm, so the ripple stays as on the filter alone (i_rhold1k against b_float, within 0.03 MHz), and the source brings the mean back within 0.2 mV over 4 to 10 ns (1.05028 V against 1.0501 V). The operating point sets every filter node to the source's level, so ``alter`` still moves one deck from point to point. The step and the run lengths are unchanged. The settling of the varactor gates and of vtg is left in the decks, because a 10 ns point cannot wait for it.
+
+   Bench gain was run at each corner from the same worktree, first with the previous deck (commit ae84992) and then with the new one (the benches of commit b2b435e), one ``signoff sim`` a corner with its own folder under ``/work/runs/s5/osc``. The tuning points moved by −1.3 MHz at 0.4 V to −0.4 MHz at 1.4 V at tt, and by −1.0 to −0.3 MHz at slow and −1.2 to −0.2 MHz at fast.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Bench gain
+        - tt, before
+        - tt, after
+        - slow, before
+        - slow, after
+        - fast, before
+        - fast, after
+      * - run folder
+        - gain-tt-base
+        - gain-tt
+        - gain-slow-base
+        - gain-slow
+        - gain-fast-base
+        - gain-fast
+      * - fitted lock vctrl (V)
+        - 1.0308
+        - 1.0348
+        - 0.9014
+        - 0.9074
+        - 0.8414
+        - 0.8451
+      * - Kvco at lock (MHz/V)
+        - 141.2
+        - 141.7
+        - 112.0
+        - 111.8
+        - 155.0
+        - 156.7
+      * - bw_mhz at lock, low end, high end
+        - 4.748, 5.108, 4.291
+        - 4.765, 5.149, 4.321
+        - 3.556, 4.333, 0.982
+        - 3.552, 4.351, 1.052
+        - 5.533, 5.226, 5.335
+        - 5.589, 5.285, 5.365
+      * - pm_deg at lock, low end, high end
+        - 61.51, 60.66, 62.46
+        - 61.47, 60.56, 62.40
+        - 63.31, 61.05, 55.72
+        - 63.32, 60.99, 57.02
+        - 60.64, 61.11, 60.95
+        - 60.55, 61.03, 60.91
+      * - wall and CPU time (s)
+        - 102, 102
+        - 224, 141
+        - 111, 112
+        - 233, 130
+        - 208, 171
+        - 444, 192
+
+   The fitted lock vctrl rises by 4.0 mV at tt, 6.0 mV at slow and 3.7 mV at fast. At slow the phase margin at the window's high end rises from 55.72 to 57.02 degrees, a move of 1.30 degrees against the row's 0.72 degrees of margin (gain_phase_margin, at least 55), far more than a quarter of it. The cause is that the window's high end, 36 MHz above band 3's vmid frequency, lay just beyond the band's reach with the source on vctrl and is now reached at 1.3062 V, short of the 1.31 V end of the control range, where the cubic's slope is 29.1 against 26.8 MHz/V. The bandwidth there reads 1.052 against 0.982 MHz. Every other figure moves by less than a quarter of its row's margin. Bench model, which judges loop_bandwidth and phase_margin from the same fits, was not run, and the pending row of loop_bandwidth still quotes 0.98 MHz at 1.31 V from the previous deck. The wall times after the change were taken under a load of 11 to 16 on 8 cores and those before under 1 to 12.
+
+Lock point that depends on the path of vctrl
+   The lock run, which starts from the preset at vmid, reads 1.0498 V over its last 16 cycles, still falling 0.5 mV in every 128 ns, while the closed loop started at 1.0501 V sits 7.8 mV lower at the same time. To separate the oscillator from the loop, two oscillator-alone decks on a source were run for 300 ns on Sparse, one at 1.0501 V throughout (k_flat, 365 CPU-seconds) and one held at 0.9 V to 30 ns and ramped to 1.0501 V by 50 ns (k_step, 378 CPU-seconds).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Window (ns)
+        - k_flat (GHz)
+        - k_step (GHz)
+        - gate_p_c, k_flat and k_step (V)
+      * - 60 to 100
+        - 4.001851
+        - 3.999813
+        - 1.5057, 1.5262
+      * - 150 to 200
+        - 4.001778
+        - 4.000365
+        - 1.5097, 1.5242
+      * - 250 to 300
+        - 4.001752
+        - 4.000427
+        - 1.5108, 1.5242
+
+   At the same vctrl and time the oscillator that came from 0.9 V runs 1.33 MHz (about 9 mV) slower. vsw, vtg and the off unit's inner node (inner_p3) agree within 0.5 mV between the runs, and gate_p_a within 4.3 mV. The gates of the third varactor segment (vvar_c at 1.514 V, in accumulation at this vctrl) stand 13 mV apart and k_step's shows no return over 250 ns. The kit varactor is a charge-defined capacitor in series with a resistor whose value follows the capacitor's voltage (``cg`` and ``rg`` of ``sky130_fd_pr__cap_var_lvt``), which can rectify the tank's swing. Why the gate does not return to its bias through 80 kohm has not been found. The closed loop's lock point therefore carries a memory of how vctrl reached it, and the 1.0501 V of the lock run belongs to a loop that came up from vmid and has not settled in its 132 cycles. No oscillator-alone deck started from its operating point reproduces it, and the change above moves the model's points only by what the source on vctrl took out.
+
+Check runs of benches loop and ripple
+   ``loop::oscillator_deck`` and bench ripple's oscillator decks still hold vctrl with a source on the node and were not changed here. The same change there replaces ``vhold vctrl 0`` by loop_filter on vctrl with preset low through 1 kohm, 10 fF from vctrl to vss, and the source on a node of its own joined to vctrl through 1 kohm. It would raise the check runs' vctrl by about 4 mV at tt, but they would still stand about 4 mV below a closed loop started near lock and about 12 mV below the lock run from vmid, so a start taken from the closed deck itself, at its own step, is needed for any run that must begin in lock.

@@ -52,7 +52,7 @@ Bench model measures these blocks on transistors through the corner's header and
      - Run
      - How it is taken
    * - locked band
-     - oscillator, bias, buffer and divider, vctrl held at vmid, 10 ns
+     - oscillator, bias, buffer and divider with the loop filter on vctrl, vctrl held at vmid through 1 kohm, 10 ns
      - the successive-approximation search that the loop bench uses
    * - C(b, v)
      - the same run, for the locked band and both neighbours at 0.4 V, vmid − 0.2 V, vmid, vmid + 0.2 V and vdd − 0.4 V, and beyond them at 0 V, 0.2 V, vdd − 0.2 V and vdd
