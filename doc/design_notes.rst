@@ -4673,3 +4673,175 @@ Run time
 
 Open
    Row pump_supply_mismatch misses at tt (1.552 ps) and row pump_supply_window_slow misses at slow (5.918 ps at the high end, 1.892 ps at the low end). Neither is fixed. The term rises steeply within about 0.3 V of both ends of the control range, and the slow corner's lock window reaches into both of those regions.
+
+Pump supply term under mismatch
+-------------------------------
+
+Per-sample data
+   The 20 samples of ``/work/runs/s5/pump/pfdcp-tt20`` (commit 9d819b5, whose cells equal those of commit e62ad45) were read from each sample's lock, supply, charge and aligned tables. In most samples each cycle's charge, rippled less quiet, follows the 10 MHz sine as it does at nominal, but its size and sign change from sample to sample (sample 13 swings 2.43 fC peak-to-peak, sample 2 0.18 fC, and samples 1, 5, 11 and 17 have the sign opposite to nominal). Over the samples, pump_supply_ps correlates only loosely with the sample's figures: -0.47 with the lock offset, -0.60 with the quiet run's offset from the lock point, -0.49 with the up and dn overlap, and 0.09 and -0.23 with the current mismatch at the low and high ends. No single figure of the bench explains the spread.
+
+Detector or pump
+   The lock and supply runs of bench pfdcp were rerun alone for five samples with the kit's mismatch left on in one cell only. The other cell's devices were given copies of the kit's device subcircuits in which the mismatch term is multiplied by zero. The copies still draw their random numbers, so the cell that keeps its mismatch gets the same draws as in the bench (checked on printed thresholds), and each full run repeats the bench's figure within 3% (divided by 1.49 mA). These runs need the ``.spiceinit`` of ``signoff sim`` (``ngbehavior=hsa``), because without it the same seed gives other draws. Decks and results are in ``/work/runs/s5/mismatch/split`` (``sN-full``, ``sN-pumpquiet``, ``sN-pfdquiet``).
+
+   .. list-table:: Supply term (ps over 1.49 mA) with the mismatch in one cell
+      :header-rows: 1
+
+      * - Sample
+        - Both cells
+        - Detector alone
+        - Pump alone
+      * - 13
+        - 1.632
+        - 1.335
+        - 0.623
+      * - 19
+        - 1.015
+        - 0.955
+        - 0.505
+      * - 15
+        - 0.900
+        - 0.920
+        - 0.416
+      * - 7
+        - 0.845
+        - 0.869
+        - 0.466
+      * - 2
+        - 0.110
+        - 0.587
+        - 0.709
+
+   The detector's mismatch carries the spread. With the pump's mismatch alone the term stays between 0.42 and 0.71 ps with the sign of nominal, and in sample 2 the two cells' terms have opposite signs and cancel.
+
+Devices
+   Each transistor of the detector outside the window logic and each of the pump's enable gates was given, in turn and without mismatch, a threshold shift of one sigma of the kit's mismatch for its size, through a copy of the kit's subcircuit with an added shift (``/work/runs/s5/mismatch/split/sens``, 66 runs at tt, ``sens_report.py``). The term's change is projected on the nominal cycle shape (0.444 ps norm) to give a signed amplitude per sigma.
+
+   .. list-table:: Largest shares of the term's variance, one sigma each
+      :header-rows: 1
+
+      * - Device
+        - W/L (um)
+        - Amplitude (ps)
+        - Share
+      * - pfd MNref1 (ref_armed reset)
+        - 1/0.15
+        - 0.353
+        - 12.4%
+      * - pfd MNref5 (ref_pulse inverter)
+        - 1/0.15
+        - 0.299
+        - 8.9%
+      * - pfd MNfb5 (fb_pulse inverter)
+        - 1/0.15
+        - -0.277
+        - 7.6%
+      * - pfd MPref5
+        - 2/0.15
+        - 0.276
+        - 7.6%
+      * - pfd MNfb9 (dnb driver)
+        - 1.5/0.15
+        - 0.248
+        - 6.1%
+      * - pfd MNfb6
+        - 1/0.15
+        - 0.233
+        - 5.4%
+      * - pfd MPfb4
+        - 2/0.15
+        - 0.224
+        - 5.0%
+      * - pfd MPfb9
+        - 3/0.15
+        - 0.216
+        - 4.7%
+
+   The rest is spread thinly over the detector's other stages, and the pump's dn-side gates (nor nmos 2.7%, nand nmos 2.5%) are the largest of the pump. The common reset delay chain takes under 0.5%. A linear sum of these sensitivities over random draws reads a mean plus three sigma of 2.07 ps against 1.552 ps in the bench, so it overstates the spread, and it does not predict resized cells, whose sensitivities change with the sizes (below).
+
+Steering switch timing
+   The waveforms of sample 13 at its lock offset (``split/wave-s13``, quiet and rippled, crossings at vdd/2 from the reference edge) show that the up side is make-before-break at both edges, while the dn side is break-before-make. At the start of a pulse dnb_gate falls at 322 ps, turning the dummy off, and dn_gate rises at 366 ps, so both dn switches are off for 43 ps. At the end dn_gate falls 8 ps before dnb_gate rises. The dn source's drain floats during these gaps, and the charge that it returns depends on the gap, which is the difference of two path delays that move with vdd and with the detector's mismatch. This was not checked at nominal.
+
+Block checks
+   Candidates were first run on the lock and supply runs alone (``/work/runs/s5/mismatch/quick/NAME``, uncommitted cells on commit e62ad45, term over 1.49 mA at every corner, so slow and fast read about 26% high and 20% low against bench pfdcp).
+
+   .. list-table:: Block checks, term (ps over 1.49 mA)
+      :header-rows: 1
+
+      * - Change
+        - tt
+        - slow
+        - fast
+        - Sample 13
+      * - as built
+        - 0.371
+        - 
+        - 
+        - 1.632
+      * - detector at four times the width, window logic unchanged (x4w)
+        - 0.829
+        - 0.527
+        - 1.532
+        - 1.523
+      * - detector's inner stages at twice the width (int2)
+        - 0.455
+        - 0.187
+        - 0.688
+        - 1.724
+      * - nmos of stages 1, 5 and 6 at 3 um (n3)
+        - 1.317
+        - 0.461
+        - 1.148
+        - 2.499
+      * - dn gates skewed, nand 1/4 and nor 8/0.5 um (mbb)
+        - 1.187
+        - 1.394
+        - 1.191
+        - 0.287
+      * - dn gates, nand nmos 1.5 and nor pmos 6 um (mbbhalf)
+        - 0.737
+        - 0.858
+        - 0.506
+        - 0.456
+
+   Larger detector devices do not lower the spread, because the term is a balance of the up and dn paths' supply sensitivities, and any resizing moves that balance by more than it lowers the mismatch. Skewing the pump's dn gates toward make-before-break turns the nominal term's sign and lowers sample 13 to 0.29 ps.
+
+Attempt 1, detector's inner stages at twice the width
+   Commit dc85ed0 doubled the width of every detector transistor in the arm, pulse, drive, pass and reset stages, leaving the output drivers and the window logic, to lower their threshold spread by about 0.55 (nmos) and 0.71 (pmos). ``signoff sim`` runs ``/work/runs/s5/mismatch/attempt1-tt20``, ``attempt1-slow`` and ``attempt1-fast``.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - tt
+        - slow
+        - fast
+      * - pump_supply_ps, as built
+        - 0.3701
+        - 0.2949
+        - 0.6511
+      * - pump_supply_ps
+        - 0.4547
+        - 0.2352
+        - 0.5472
+      * - pump_supply_ps, 20 samples, mean plus three sigma
+        - 1.571 (0.194 to 1.688, sigma 0.339)
+        - 
+        - 
+      * - spe_ps
+        - -13.45 (samples -40.44 and 15.11 at three sigma)
+        - -12.83
+        - -15.42
+      * - overlap_low_ps
+        - 287.7
+        - 373.5
+        - 219.2
+      * - window_ns
+        - 2.100 and 2.110
+        - 2.824 and 2.838
+        - 1.611 and 1.618
+      * - enable_ns
+        - 4.943
+        - 4.943
+        - 4.943
+
+   The nominal term rose at tt and the spread did not fall, so the change was reverted (commit 0dba61d). Bench gain was not run.
