@@ -4845,3 +4845,40 @@ Attempt 1, detector's inner stages at twice the width
         - 4.943
 
    The nominal term rose at tt and the spread did not fall, so the change was reverted (commit 0dba61d). Bench gain was not run.
+
+Attempt 2, the dn switch made before its dummy breaks
+   Commit 57adb6b set the pump's dn-side nand pull-downs to 1.8 um (from 2) and its nor pull-ups to 5 um (from 4), to delay dnb_gate's fall and advance dn_gate's rise, so that the 43 ps in which both dn switches are off at the start of a pulse closes. The sizes were taken between the as-built cells and the mbbhalf block check, where the nominal term changes sign. ``signoff sim`` runs ``/work/runs/s5/mismatch/attempt2-tt20``, ``attempt2-slow`` and ``attempt2-fast``.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - tt
+        - slow
+        - fast
+      * - pump_supply_ps
+        - 0.4411
+        - 0.8597
+        - 0.1461
+      * - pump_supply_ps, 20 samples, mean plus three sigma
+        - 1.618 (0.202 to 1.244, sigma 0.329)
+        - 
+        - 
+      * - spe_ps
+        - 14.58 (samples -41.44 and 54.87 at three sigma)
+        - 27.91
+        - -11.12
+      * - overlap_low_ps
+        - 314.6
+        - 412.1
+        - 250.5
+      * - window_ns
+        - 2.102 and 2.114
+        - 2.820 and 2.831
+        - 1.619 and 1.626
+      * - enable_ns
+        - 4.943
+        - 4.943
+        - 4.943
+
+   The largest sample fell from 1.597 to 1.244 ps, but the mean rose to 0.631 ps, the nominal term rose at tt, and row pump_supply missed at slow, so the change was reverted (commit 794be77). Bench gain was not run. The skew moves the three corners' nominal terms by different amounts, so the corners cannot all be balanced by this lever alone.
