@@ -4882,3 +4882,43 @@ Attempt 2, the dn switch made before its dummy breaks
         - 4.943
 
    The largest sample fell from 1.597 to 1.244 ps, but the mean rose to 0.631 ps, the nominal term rose at tt, and row pump_supply missed at slow, so the change was reverted (commit 794be77). Bench gain was not run. The skew moves the three corners' nominal terms by different amounts, so the corners cannot all be balanced by this lever alone.
+
+Attempt 3, a smaller skew of the dn-side gates
+   Commit 674b139 set the dn-side nand pull-downs to 1.9 um and the nor pull-ups to 4.5 um, half the skew of attempt 2, where a block check (``quick/small``) read 0.081 ps at tt. ``signoff sim`` runs ``/work/runs/s5/mismatch/attempt3-tt20``, ``attempt3-slow`` and ``attempt3-fast``.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - tt
+        - slow
+        - fast
+      * - pump_supply_ps
+        - 0.0815
+        - 0.6397
+        - 0.1893
+      * - pump_supply_ps, 20 samples, mean plus three sigma
+        - 1.408 (0.074 to 1.245, sigma 0.302)
+        - 
+        - 
+      * - spe_ps
+        - -12.32 (samples -54.56 and 41.98 at three sigma)
+        - 21.23
+        - -16.14
+      * - overlap_low_ps
+        - 314.9
+        - 412.5
+        - 250.7
+      * - window_ns
+        - 2.107 and 2.114
+        - 2.824 and 2.831
+        - 1.619 and 1.626
+      * - enable_ns
+        - 4.943
+        - 4.943
+        - 4.943
+
+   Every row of bench pfdcp holds except pump_supply_mismatch, and the spread fell from 1.552 to 1.408 ps with the nominal term at tt down to 0.081 ps. The nominal term at slow rose from 0.295 to 0.640 ps, 0.06 ps from its limit, so the change was reverted (commit 2d5da51). Bench gain was not run.
+
+Open
+   Row pump_supply_mismatch still misses at tt. The spread comes from the threshold mismatch of many small detector devices acting through the balance of the up and dn paths' supply sensitivities, and from the dn steering switches, which are both off for about 43 ps at the start of each pulse. Neither area in the detector nor a skew of the pump's dn gates alone met the row, and the skew that lowers the spread raises the term at slow. A dn side that makes before it breaks at every corner and mismatch sample needs a delay of its own rather than a sizing balance, and the detector and pump would then need their drives balanced again. No attempt was kept, so the pump and detector are those of commit e62ad45 and bench ripple needs no new run. If a dn-gate skew is taken up again, bench ripple should be read at slow, where the skew moves the term most, with the detector and pump on one supply.
