@@ -4899,3 +4899,252 @@ Lock point that depends on the path of vctrl
 
 Check runs of benches loop and ripple
    ``loop::oscillator_deck`` and bench ripple's oscillator decks still hold vctrl with a source on the node and were not changed here. The same change there replaces ``vhold vctrl 0`` by loop_filter on vctrl with preset low through 1 kohm, 10 fF from vctrl to vss, and the source on a node of its own joined to vctrl through 1 kohm. It would raise the check runs' vctrl by about 4 mV at tt, but they would still stand about 4 mV below a closed loop started near lock and about 12 mV below the lock run from vmid, so a start taken from the closed deck itself, at its own step, is needed for any run that must begin in lock.
+
+Pump supply term under mismatch
+-------------------------------
+
+Per-sample data
+   The 20 samples of ``/work/runs/s5/pump/pfdcp-tt20`` (commit 9d819b5, whose cells equal those of commit e62ad45) were read from each sample's lock, supply, charge and aligned tables. In most samples each cycle's charge, rippled less quiet, follows the 10 MHz sine as it does at nominal, but its size and sign change from sample to sample (sample 13 swings 2.43 fC peak-to-peak, sample 2 0.18 fC, and samples 1, 5, 11 and 17 have the sign opposite to nominal). Over the samples, pump_supply_ps correlates only loosely with the sample's figures: -0.47 with the lock offset, -0.60 with the quiet run's offset from the lock point, -0.49 with the up and dn overlap, and 0.09 and -0.23 with the current mismatch at the low and high ends. No single figure of the bench explains the spread.
+
+Detector or pump
+   The lock and supply runs of bench pfdcp were rerun alone for five samples with the kit's mismatch left on in one cell only. The other cell's devices were given copies of the kit's device subcircuits in which the mismatch term is multiplied by zero. The copies still draw their random numbers, so the cell that keeps its mismatch gets the same draws as in the bench (checked on printed thresholds), and each full run repeats the bench's figure within 3% (divided by 1.49 mA). These runs need the ``.spiceinit`` of ``signoff sim`` (``ngbehavior=hsa``), because without it the same seed gives other draws. Decks and results are in ``/work/runs/s5/mismatch/split`` (``sN-full``, ``sN-pumpquiet``, ``sN-pfdquiet``).
+
+   .. list-table:: Supply term (ps over 1.49 mA) with the mismatch in one cell
+      :header-rows: 1
+
+      * - Sample
+        - Both cells
+        - Detector alone
+        - Pump alone
+      * - 13
+        - 1.632
+        - 1.335
+        - 0.623
+      * - 19
+        - 1.015
+        - 0.955
+        - 0.505
+      * - 15
+        - 0.900
+        - 0.920
+        - 0.416
+      * - 7
+        - 0.845
+        - 0.869
+        - 0.466
+      * - 2
+        - 0.110
+        - 0.587
+        - 0.709
+
+   The detector's mismatch carries the spread. With the pump's mismatch alone the term stays between 0.42 and 0.71 ps with the sign of nominal, and in sample 2 the two cells' terms have opposite signs and cancel.
+
+Devices
+   Each transistor of the detector outside the window logic and each of the pump's enable gates was given, in turn and without mismatch, a threshold shift of one sigma of the kit's mismatch for its size, through a copy of the kit's subcircuit with an added shift (``/work/runs/s5/mismatch/split/sens``, 66 runs at tt, ``sens_report.py``). The term's change is projected on the nominal cycle shape (0.444 ps norm) to give a signed amplitude per sigma.
+
+   .. list-table:: Largest shares of the term's variance, one sigma each
+      :header-rows: 1
+
+      * - Device
+        - W/L (um)
+        - Amplitude (ps)
+        - Share
+      * - pfd MNref1 (ref_armed reset)
+        - 1/0.15
+        - 0.353
+        - 12.4%
+      * - pfd MNref5 (ref_pulse inverter)
+        - 1/0.15
+        - 0.299
+        - 8.9%
+      * - pfd MNfb5 (fb_pulse inverter)
+        - 1/0.15
+        - -0.277
+        - 7.6%
+      * - pfd MPref5
+        - 2/0.15
+        - 0.276
+        - 7.6%
+      * - pfd MNfb9 (dnb driver)
+        - 1.5/0.15
+        - 0.248
+        - 6.1%
+      * - pfd MNfb6
+        - 1/0.15
+        - 0.233
+        - 5.4%
+      * - pfd MPfb4
+        - 2/0.15
+        - 0.224
+        - 5.0%
+      * - pfd MPfb9
+        - 3/0.15
+        - 0.216
+        - 4.7%
+
+   The rest is spread thinly over the detector's other stages, and the pump's dn-side gates (nor nmos 2.7%, nand nmos 2.5%) are the largest of the pump. The common reset delay chain takes under 0.5%. A linear sum of these sensitivities over random draws reads a mean plus three sigma of 2.07 ps against 1.552 ps in the bench, so it overstates the spread, and it does not predict resized cells, whose sensitivities change with the sizes (below).
+
+Steering switch timing
+   The waveforms of sample 13 at its lock offset (``split/wave-s13``, quiet and rippled, crossings at vdd/2 from the reference edge) show that the up side is make-before-break at both edges, while the dn side is break-before-make. At the start of a pulse dnb_gate falls at 322 ps, turning the dummy off, and dn_gate rises at 366 ps, so both dn switches are off for 43 ps. At the end dn_gate falls 8 ps before dnb_gate rises. The dn source's drain floats during these gaps, and the charge that it returns depends on the gap, which is the difference of two path delays that move with vdd and with the detector's mismatch. This was not checked at nominal.
+
+Block checks
+   Candidates were first run on the lock and supply runs alone (``/work/runs/s5/mismatch/quick/NAME``, uncommitted cells on commit e62ad45, term over 1.49 mA at every corner, so slow and fast read about 26% high and 20% low against bench pfdcp).
+
+   .. list-table:: Block checks, term (ps over 1.49 mA)
+      :header-rows: 1
+
+      * - Change
+        - tt
+        - slow
+        - fast
+        - Sample 13
+      * - as built
+        - 0.371
+        - 
+        - 
+        - 1.632
+      * - detector at four times the width, window logic unchanged (x4w)
+        - 0.829
+        - 0.527
+        - 1.532
+        - 1.523
+      * - detector's inner stages at twice the width (int2)
+        - 0.455
+        - 0.187
+        - 0.688
+        - 1.724
+      * - nmos of stages 1, 5 and 6 at 3 um (n3)
+        - 1.317
+        - 0.461
+        - 1.148
+        - 2.499
+      * - dn gates skewed, nand 1/4 and nor 8/0.5 um (mbb)
+        - 1.187
+        - 1.394
+        - 1.191
+        - 0.287
+      * - dn gates, nand nmos 1.5 and nor pmos 6 um (mbbhalf)
+        - 0.737
+        - 0.858
+        - 0.506
+        - 0.456
+
+   Larger detector devices do not lower the spread, because the term is a balance of the up and dn paths' supply sensitivities, and any resizing moves that balance by more than it lowers the mismatch. Skewing the pump's dn gates toward make-before-break turns the nominal term's sign and lowers sample 13 to 0.29 ps.
+
+Attempt 1, detector's inner stages at twice the width
+   Commit dc85ed0 doubled the width of every detector transistor in the arm, pulse, drive, pass and reset stages, leaving the output drivers and the window logic, to lower their threshold spread by about 0.55 (nmos) and 0.71 (pmos). ``signoff sim`` runs ``/work/runs/s5/mismatch/attempt1-tt20``, ``attempt1-slow`` and ``attempt1-fast``.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - tt
+        - slow
+        - fast
+      * - pump_supply_ps, as built
+        - 0.3701
+        - 0.2949
+        - 0.6511
+      * - pump_supply_ps
+        - 0.4547
+        - 0.2352
+        - 0.5472
+      * - pump_supply_ps, 20 samples, mean plus three sigma
+        - 1.571 (0.194 to 1.688, sigma 0.339)
+        - 
+        - 
+      * - spe_ps
+        - -13.45 (samples -40.44 and 15.11 at three sigma)
+        - -12.83
+        - -15.42
+      * - overlap_low_ps
+        - 287.7
+        - 373.5
+        - 219.2
+      * - window_ns
+        - 2.100 and 2.110
+        - 2.824 and 2.838
+        - 1.611 and 1.618
+      * - enable_ns
+        - 4.943
+        - 4.943
+        - 4.943
+
+   The nominal term rose at tt and the spread did not fall, so the change was reverted (commit 0dba61d). Bench gain was not run.
+
+Attempt 2, the dn switch made before its dummy breaks
+   Commit 57adb6b set the pump's dn-side nand pull-downs to 1.8 um (from 2) and its nor pull-ups to 5 um (from 4), to delay dnb_gate's fall and advance dn_gate's rise, so that the 43 ps in which both dn switches are off at the start of a pulse closes. The sizes were taken between the as-built cells and the mbbhalf block check, where the nominal term changes sign. ``signoff sim`` runs ``/work/runs/s5/mismatch/attempt2-tt20``, ``attempt2-slow`` and ``attempt2-fast``.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - tt
+        - slow
+        - fast
+      * - pump_supply_ps
+        - 0.4411
+        - 0.8597
+        - 0.1461
+      * - pump_supply_ps, 20 samples, mean plus three sigma
+        - 1.618 (0.202 to 1.244, sigma 0.329)
+        - 
+        - 
+      * - spe_ps
+        - 14.58 (samples -41.44 and 54.87 at three sigma)
+        - 27.91
+        - -11.12
+      * - overlap_low_ps
+        - 314.6
+        - 412.1
+        - 250.5
+      * - window_ns
+        - 2.102 and 2.114
+        - 2.820 and 2.831
+        - 1.619 and 1.626
+      * - enable_ns
+        - 4.943
+        - 4.943
+        - 4.943
+
+   The largest sample fell from 1.597 to 1.244 ps, but the mean rose to 0.631 ps, the nominal term rose at tt, and row pump_supply missed at slow, so the change was reverted (commit 794be77). Bench gain was not run. The skew moves the three corners' nominal terms by different amounts, so the corners cannot all be balanced by this lever alone.
+
+Attempt 3, a smaller skew of the dn-side gates
+   Commit 674b139 set the dn-side nand pull-downs to 1.9 um and the nor pull-ups to 4.5 um, half the skew of attempt 2, where a block check (``quick/small``) read 0.081 ps at tt. ``signoff sim`` runs ``/work/runs/s5/mismatch/attempt3-tt20``, ``attempt3-slow`` and ``attempt3-fast``.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - tt
+        - slow
+        - fast
+      * - pump_supply_ps
+        - 0.0815
+        - 0.6397
+        - 0.1893
+      * - pump_supply_ps, 20 samples, mean plus three sigma
+        - 1.408 (0.074 to 1.245, sigma 0.302)
+        - 
+        - 
+      * - spe_ps
+        - -12.32 (samples -54.56 and 41.98 at three sigma)
+        - 21.23
+        - -16.14
+      * - overlap_low_ps
+        - 314.9
+        - 412.5
+        - 250.7
+      * - window_ns
+        - 2.107 and 2.114
+        - 2.824 and 2.831
+        - 1.619 and 1.626
+      * - enable_ns
+        - 4.943
+        - 4.943
+        - 4.943
+
+   Every row of bench pfdcp holds except pump_supply_mismatch, and the spread fell from 1.552 to 1.408 ps with the nominal term at tt down to 0.081 ps. The nominal term at slow rose from 0.295 to 0.640 ps, 0.06 ps from its limit, so the change was reverted (commit 2d5da51). Bench gain was not run.
+
+Open
+   Row pump_supply_mismatch still misses at tt. The spread comes from the threshold mismatch of many small detector devices acting through the balance of the up and dn paths' supply sensitivities, and from the dn steering switches, which are both off for about 43 ps at the start of each pulse. Neither area in the detector nor a skew of the pump's dn gates alone met the row, and the skew that lowers the spread raises the term at slow. A dn side that makes before it breaks at every corner and mismatch sample needs a delay of its own rather than a sizing balance, and the detector and pump would then need their drives balanced again. No attempt was kept, so the pump and detector are those of commit e62ad45 and bench ripple needs no new run. If a dn-gate skew is taken up again, bench ripple should be read at slow, where the skew moves the term most, with the detector and pump on one supply.
