@@ -49,6 +49,10 @@ namespace eval blocks {
 
     variable parallel 2
 
+    # corners whose lock run, from near lock, keeps within 30 CPU-minutes
+    # inside a whole signoff run and so runs in CI
+    variable whole_corners {tt}
+
     variable frequencies
     array set frequencies {}
 }
@@ -943,12 +947,13 @@ proc blocks::noise_budget {fit} {
     }
 }
 
-# the whole transistor run at tt, and at slow and fast the settling run with
-# the ten transistor cycles in its place; TINMERE_WHOLE_LOOP set to 1 or 0
-# chooses the whole run or the settling run at every corner
+# the whole transistor run at the corners of whole_corners, and elsewhere the
+# settling run with the ten transistor cycles in its place; TINMERE_WHOLE_LOOP
+# set to 1 or 0 chooses the whole run or the settling run at every corner
 proc blocks::whole_run {} {
+    variable whole_corners
     if {![info exists ::env(TINMERE_WHOLE_LOOP)] || $::env(TINMERE_WHOLE_LOOP) eq ""} {
-        return [expr {$bench::corner eq "tt"}]
+        return [expr {$bench::corner in $whole_corners}]
     }
     if {$::env(TINMERE_WHOLE_LOOP) ni {0 1}} {
         bench::fail "TINMERE_WHOLE_LOOP is '$::env(TINMERE_WHOLE_LOOP)', not 0 or 1"

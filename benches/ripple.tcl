@@ -135,20 +135,17 @@ proc ripple::split_setup {} {
     }
 }
 
-proc ripple::deck {name band vctrl fb_edges amplitude} {
+# the whole loop on the package's supply network with a source sine of the
+# given amplitude, and the split's rewiring when one is asked for; the start
+# is found on the quiet deck by the same command
+proc ripple::closed {band amplitude title vctrl reference release stop saved vectors after} {
     variable frequency
-    variable onset_periods
-    variable periods
     variable step
-    set stop [expr {($onset_periods + $periods) / $frequency}]
-    set saved "v(xtop.ref_pfd) v(fb_clk) v(clk_p) v(clk_n) v(vdd)"
-    set vectors "v(xtop.ref_pfd) v(fb_clk) v(clk_p)-v(clk_n) v(vdd)"
     set supply [bench::supply_network $amplitude $frequency]
-
     lassign [split_request] quiet cells
     if {[llength $quiet] == 0 && [llength $cells] == 0} {
-        return [loop::closed_deck "tinmere whole loop, $name supply, band $band" $band $vctrl \
-            [loop::reference_delay $fb_edges 0] $stop $saved $vectors $supply $step]
+        return [loop::closed_deck "$title, band $band" $band $vctrl $reference $release $stop \
+            $saved $vectors $supply $step $after]
     }
 
     append supply ".global vdd_quiet\n"
@@ -156,10 +153,23 @@ proc ripple::deck {name band vctrl fb_edges amplitude} {
     append supply "rquiet quiet_source vdd_quiet [bench::volts $bench::package_r]\n"
     set kept $loop::levels
     set loop::levels [split_levels $quiet $cells]
-    set text [loop::closed_deck "tinmere whole loop, $name supply, band $band, quiet [join $quiet ,]" \
-        $band $vctrl [loop::reference_delay $fb_edges 0] $stop $saved $vectors $supply $step]
+    set text [loop::closed_deck "$title, band $band, quiet [join $quiet ,]" $band $vctrl $reference $release \
+        $stop $saved $vectors $supply $step $after]
     set loop::levels $kept
     return $text
+}
+
+proc ripple::deck {name band start amplitude} {
+    variable frequency
+    variable onset_periods
+    variable periods
+    set stop [expr {($onset_periods + $periods) / $frequency}]
+    set saved "v(xtop.ref_pfd) v(fb_clk) v(clk_p) v(clk_n) v(vdd)"
+    set vectors "v(xtop.ref_pfd) v(fb_clk) v(clk_p)-v(clk_n) v(vdd)"
+    set count [expr {int(ceil($stop / $loop::ref_period)) + 2}]
+    lassign [loop::start_reference [dict get $start edges] [dict get $start ahead] $count] reference release
+    return [closed $band $amplitude "tinmere whole loop, $name supply" [dict get $start vctrl] $reference $release \
+        $stop $saved $vectors ""]
 }
 
 proc ripple::difference_pp {calm moved start limit what} {
@@ -185,6 +195,12 @@ proc ripple::compare {quiet rippled} {
     }
 
     # feedback against reference at the phase detector
+    set quiet_ref [measure::crossings [lindex $quiet 0] [lindex $quiet 1] [expr {$vdd / 2}] rise]
+    set quiet_fb [measure::crossings [lindex $quiet 0] [lindex $quiet 2] [expr {$vdd / 2}] rise]
+    if {[catch {loop::offset_range $quiet_ref $quiet_fb $start} range]} {
+        bench::fail "quiet run: $range"
+    }
+
     set changes {}
     foreach table [list $quiet $rippled] {
         set ref_edges [measure::crossings [lindex $table 0] [lindex $table 1] [expr {$vdd / 2}] rise]
@@ -207,7 +223,7 @@ proc ripple::compare {quiet rippled} {
     if {[catch {measure::tone_amplitude [lindex $rippled 0] [lindex $rippled 4] $start $frequency} die]} {
         bench::fail $die
     }
-    return [list $worst $feedback $die]
+    return [list $worst $feedback $die $range]
 }
 
 proc ripple::main {} {
@@ -217,27 +233,34 @@ proc ripple::main {} {
     variable periods
     cd $bench::work
 
-    lassign [loop::find_operating_point] band vctrl fb_edges
-    bench::note [format "preset band %d, vctrl %.4f V, phase aligned at %.3f ns" \
-        $band $vctrl [expr {[lindex $fb_edges 0] * 1e9}]]
+    split_setup
+    lassign [loop::find_operating_point] band checked
+    if {[catch {loop::filter_capacitors $bench::netlist} capacitors]} {
+        bench::fail $capacitors
+    }
+    set start [loop::find_start ripple [list ripple::closed $band 0] $checked $capacitors]
+    bench::note [format "start in band %d from vctrl %.4f V, reference %.2f ps ahead of the held feedback edge for a lock offset of %.2f ps" \
+        $band [dict get $start vctrl] [expr {[dict get $start ahead] * 1e12}] [expr {[dict get $start offset] * 1e12}]]
 
     set stop [expr {($onset_periods + $periods) / $frequency}]
     set runs {}
     foreach {name amplitude} [list quiet 0 rippled [bench::ripple_source $ripple $frequency]] {
-        lappend runs $name [deck $name $band $vctrl $fb_edges $amplitude] $stop
+        lappend runs $name [deck $name $band $start $amplitude] $stop
     }
-    split_setup
     set started [clock seconds]
     lassign [bench::simulate_all $runs 5] quiet rippled
     bench::note "quiet and rippled whole-loop runs took [expr {[clock seconds] - $started}] s side by side"
 
-    lassign [compare $quiet $rippled] output feedback die
+    lassign [compare $quiet $rippled] output feedback die range
     bench::note [format "ripple at the die %.2f mV peak" [expr {$die * 1e3}]]
 
     puts [format "dj_pp_ps = %.3f" [expr {$output * 1e12}]]
     puts [format "fb_pp_ps = %.3f" [expr {$feedback * 1e12}]]
     puts [format "ripple_band = %d" $band]
-    puts [format "ripple_vctrl_v = %.4f" $vctrl]
+    puts [format "ripple_vctrl_v = %.4f" [dict get $start vctrl]]
+    puts [format "ripple_lock_offset_ps = %.2f" [expr {[dict get $start offset] * 1e12}]]
+    puts [format "start_range_ps = %.3f" [expr {$range * 1e12}]]
+    puts [format "start_cpu_s = %.0f" [dict get $start cpu]]
 }
 
 ripple::main

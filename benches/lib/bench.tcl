@@ -198,10 +198,8 @@ proc bench::ngspice {deck {level ""}} {
     return [list nice -n $level ngspice -b $deck]
 }
 
-# CPU time of the bench's ended runs and everything they started, and its wall
-# time, as a note
-proc bench::time_note {} {
-    variable began
+# CPU time of the bench's ended runs and everything they started
+proc bench::cpu_seconds {} {
     set handle [open /proc/[pid]/stat r]
     set fields [split [lindex [split [read $handle] )] end]]
     close $handle
@@ -209,8 +207,13 @@ proc bench::time_note {} {
         set ticks 100
     }
     # cutime and cstime, the 16th and 17th fields of the whole line
-    set children [expr {([lindex $fields 14] + [lindex $fields 15]) / double($ticks)}]
-    note [format "runs took %.0f CPU-seconds in %d s of wall time" $children [expr {[clock seconds] - $began}]]
+    return [expr {([lindex $fields 14] + [lindex $fields 15]) / double($ticks)}]
+}
+
+# that CPU time and the bench's wall time, as a note
+proc bench::time_note {} {
+    variable began
+    note [format "runs took %.0f CPU-seconds in %d s of wall time" [cpu_seconds] [expr {[clock seconds] - $began}]]
 }
 
 proc bench::simulate {run text stop columns} {

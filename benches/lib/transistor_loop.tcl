@@ -43,6 +43,20 @@ namespace eval loop {
     # 20 edges.
     variable step_cycles 24
 
+    # start of the closed decks, found in each deck at its own step and supply:
+    # two runs with the pump held off, from the check run's vctrl and a span
+    # above it, then two released at offsets 40 ps apart for start_cycles
+    # cycles, whose net charge after the release cycle gives the lock offset
+    variable start_span 0.02
+    variable start_offsets {0.0 40e-12}
+    variable start_cycles 5
+    variable start_separation 5e-12
+
+    # the whole run's reference meets the feedback edge this far ahead at its
+    # release, and each corner's count of reference cycles from there
+    variable release_error 200e-12
+    variable near_cycles {tt 120 slow 120 fast 120}
+
     # short runs: ten cycles from lock, stepped and unstepped
     variable short_cycles 10
     variable short_step 200e-12
@@ -260,22 +274,19 @@ proc loop::filter_path {node} {
     return [expr {$node eq "vctrl" ? "xtop.vctrl" : "xtop.xfilter.$node"}]
 }
 
-# whole loop from the preset band, vctrl and filter nodes, reference through a
-# 50 ohm source; supply is empty for the quiet rail of the loop bench
-proc loop::closed_deck {title band vctrl ref_delay stop saved vectors {supply ""} {step ""} {after ""}} {
-    variable edge
-    variable ref_period
+# whole loop from the preset band with the filter free from vctrl at every node
+# and pump_en low until release, or throughout when release is empty; the
+# reference is the text of its source. supply is empty for the quiet rail of
+# the loop bench
+proc loop::closed_deck {title band vctrl reference release stop saved vectors {supply ""} {step ""} {after ""}} {
     set vdd $bench::vdd
     set text [deck_head $title $supply]
     append text "xtop vdd vss ref_clk ibias clk_p clk_n fb_clk b0 b1 b2 b3 en fast preset pump_en trim0 trim1 rst_n wide tinmere\n"
     append text "cload_p clk_p vss 150f\n"
     append text "cload_n clk_n vss 150f\n"
     append text "[bench::window_load wide]\n"
-    append text [bench::pins $band $loop::release $loop::edge {preset 0 pump_en "{vdd}" trim0 "{vdd}" trim1 0}]
-
-    set high [expr {$ref_period / 2 - $edge}]
-    append text "vref ref_source 0 pulse(0 {vdd} [bench::volts $ref_delay] [bench::volts $edge] [bench::volts $edge] [bench::volts $high] [bench::volts $ref_period])\n"
-    append text "rref_source ref_source ref_clk 50\n\n"
+    append text [bench::pins $band $loop::release $loop::edge [start_pins $release]]
+    append text $reference
 
     set conditions [list "v(xtop.tank_p)=[bench::volts [expr {$vdd + 0.02}]]" "v(xtop.tank_n)=[bench::volts [expr {$vdd - 0.02}]]"]
     foreach node [bench::filter_nodes $bench::netlist] {
@@ -286,12 +297,31 @@ proc loop::closed_deck {title band vctrl ref_delay stop saved vectors {supply ""
     return $text
 }
 
-# reference edge midpoint at the phase detector a given time ahead of the check
-# run's first feedback edge
-proc loop::reference_delay {fb_edges ahead} {
+proc loop::start_pins {release} {
+    variable edge
+    if {$release eq ""} {
+        set enable 0
+    } else {
+        set enable "pwl(0 0 [bench::volts $release] 0 [bench::volts [expr {$release + $edge}]] {vdd})"
+    }
+    return [list preset 0 pump_en $enable trim0 "{vdd}" trim1 0]
+}
+
+proc loop::held_reference {} {
+    return "vref ref_source 0 0\nrref_source ref_source ref_clk 50\n\n"
+}
+
+# first reference rise at the port that brings reference edge index to the
+# detector a given time ahead of a feedback edge, and the release on that edge
+proc loop::reference_plan {fb_edge index ahead} {
     variable edge
     variable path_delay
-    return [expr {[lindex $fb_edges 0] - $ahead - $path_delay - $edge / 2}]
+    variable ref_period
+    set first [expr {$fb_edge - $ahead - $path_delay - $edge / 2 - $index * $ref_period}]
+    if {$first < 0.5e-9} {
+        error [format "loop: the reference would start at %.3f ns to meet feedback edge %d" [expr {$first * 1e9}] $index]
+    }
+    return [list $first [expr {$first + $index * $ref_period + $edge / 2}]]
 }
 
 # reference rising from a first time once a period, the edges from index on
@@ -413,6 +443,35 @@ proc loop::stepped_deck {band first release stepped} {
     return [release_deck $title $band $reference [release_pins $release] [release_stop $first $stepped] $vectors $vectors]
 }
 
+# the lock and aligned runs from the start: the filter free from the start's
+# vctrl, and the pump released on a reference edge release_error ahead of the
+# feedback edge
+proc loop::near_deck {band start stepped} {
+    variable hold_cycles
+    variable step_after
+    variable reference_step
+    variable release_error
+    set count [expr {[release_cycles $stepped] + 1}]
+    lassign [start_reference [dict get $start edges] $release_error $count [expr {$hold_cycles + $step_after}] \
+        [expr {$stepped ? $reference_step : 0.0}]] reference release first
+    set vectors [release_vectors]
+    set title [expr {$stepped ? "tinmere closed loop near lock, reference stepped, band $band" : "tinmere closed loop near lock, band $band"}]
+    set stop [release_stop $first $stepped]
+    return [list [closed_deck $title $band [dict get $start vctrl] $reference $release $stop $vectors $vectors] $stop $release]
+}
+
+# where the whole run starts: near, from the start found in its deck, or vmid,
+# acquiring from the preset as the search leaves the loop
+proc loop::lock_start {} {
+    if {![info exists ::env(TINMERE_LOOP_START)] || $::env(TINMERE_LOOP_START) eq ""} {
+        return near
+    }
+    if {$::env(TINMERE_LOOP_START) ni {near vmid}} {
+        bench::fail "TINMERE_LOOP_START is '$::env(TINMERE_LOOP_START)', not near or vmid"
+    }
+    return $::env(TINMERE_LOOP_START)
+}
+
 # the step answer: offset of the stepped run less that of the aligned run,
 # feedback edge by edge from the step on, written as edge time in s and offset
 # difference in s; returns the file, the aligned run's feedback edge and both
@@ -497,27 +556,31 @@ proc loop::filter_state {table time} {
     return $state
 }
 
-proc loop::short_stop {fb_edges} {
+proc loop::short_stop {release} {
     variable ref_period
     variable short_cycles
-    return [expr {[lindex $fb_edges 0] + $short_cycles * $ref_period + 2e-9}]
+    return [expr {$release + $short_cycles * $ref_period + 2e-9}]
 }
 
-# short run from lock with the reference a given time early; saves the tank,
-# the clocks and each filter capacitor's voltage, and prints the capacitances
-proc loop::short_deck {name band vctrl fb_edges ahead capacitors} {
-    set saved "v(xtop.ref_pfd) v(fb_clk) v(xtop.tank_p) v(xtop.tank_n) v(vdd)"
-    set vectors "v(xtop.ref_pfd) v(fb_clk) v(xtop.tank_p)-v(xtop.tank_n)"
-    set printed {}
-    foreach {capacitor node return} $capacitors {
-        set path [filter_path $node]
-        append saved " v($path)"
-        append vectors " v($path)-v($return)"
-        lappend printed "@c.xtop.xfilter.$capacitor.c1\[capacitance\]"
-    }
-    set after "print [join $printed] > [file join $bench::work $name.caps]\n"
-    return [closed_deck "tinmere ten cycles from lock, $name" $band $vctrl \
-        [reference_delay $fb_edges $ahead] [short_stop $fb_edges] $saved $vectors "" "" $after]
+# short run from the start with the reference a further time ahead; saves the
+# tank, the clocks and each filter capacitor's voltage, prints the
+# capacitances, and returns the deck and its release
+proc loop::short_deck {name band start extra capacitors} {
+    variable hold_cycles
+    variable short_cycles
+    lassign [start_vectors $capacitors] saved vectors printed
+    set after "$printed > [file join $bench::work $name.caps]\n"
+    set count [expr {$hold_cycles + $short_cycles + 2}]
+    lassign [start_reference [dict get $start edges] [expr {[dict get $start ahead] + $extra}] $count] reference release
+    set text [closed_deck "tinmere ten cycles from lock, $name" $band [dict get $start vctrl] $reference $release \
+        [short_stop $release] $saved $vectors "" "" $after]
+    return [list $text $release]
+}
+
+# the closed deck of bench loop on its quiet rail, as the start's finder
+# takes it
+proc loop::plain_deck {band title vctrl reference release stop saved vectors after} {
+    return [closed_deck "$title, band $band" $band $vctrl $reference $release $stop $saved $vectors "" "" $after]
 }
 
 proc loop::read_capacitances {path capacitors} {
@@ -565,6 +628,265 @@ proc loop::filter_charge {times columns capacitances instants tank_edges periods
     return $charges
 }
 
+# peak-to-peak of the offsets of the feedback edges from start on, how far a
+# loop moves over a judged window
+proc loop::offset_range {ref_edges fb_edges start} {
+    set fb_edges [measure::after $fb_edges $start]
+    if {[llength $fb_edges] < 2 || [llength $ref_edges] < 2} {
+        error "loop: [llength $fb_edges] feedback edges after $start s are too few for a range"
+    }
+    return [measure::peak_to_peak [measure::edge_offsets $ref_edges $fb_edges]]
+}
+
+# feedback edges after the divider's release in a run with the pump held off
+proc loop::free_edges {table} {
+    variable release
+    variable hold_cycles
+    lassign $table times fb
+    set edges [measure::after [measure::crossings $times $fb [expr {$bench::vdd / 2}] rise] $release]
+    if {[llength $edges] < $hold_cycles + 3} {
+        error "loop: the divider gave [llength $edges] feedback edges with the pump held off, expected [expr {$hold_cycles + 3}]"
+    }
+    return $edges
+}
+
+# vctrl for the target between two levels, from the period of the feedback
+# edges after the first, and the feedback edges there, each interpolated
+# between the two runs
+proc loop::start_level {levels edge_lists} {
+    variable target
+    variable division
+    lassign $levels low high
+    if {$high <= $low} {
+        error "loop: start levels $low and $high V do not rise"
+    }
+    set frequencies {}
+    foreach edges $edge_lists {
+        if {[llength $edges] < 3} {
+            error "loop: [llength $edges] feedback edges are too few for a frequency"
+        }
+        lappend frequencies [expr {$division * [measure::frequency [lrange $edges 1 end]]}]
+    }
+    lassign $frequencies f_low f_high
+    if {$f_high == $f_low} {
+        error "loop: the oscillator does not tune between $low and $high V"
+    }
+    set weight [expr {($target - $f_low) / ($f_high - $f_low)}]
+    if {$weight < -3 || $weight > 4} {
+        error [format "loop: %.4f and %.4f GHz at %.4f and %.4f V put the target too far outside" \
+            [expr {$f_low / 1e9}] [expr {$f_high / 1e9}] $low $high]
+    }
+    set vctrl [expr {$low + $weight * ($high - $low)}]
+    set count [expr {min([llength [lindex $edge_lists 0]], [llength [lindex $edge_lists 1]])}]
+    set edges {}
+    foreach early [lrange [lindex $edge_lists 0] 0 $count-1] late [lrange [lindex $edge_lists 1] 0 $count-1] {
+        if {abs($late - $early) > 1e-9} {
+            error "loop: feedback edges of the two start runs lie [format %.0f [expr {($late - $early) * 1e12}]] ps apart"
+        }
+        lappend edges [expr {$early + $weight * ($late - $early)}]
+    }
+    return [list $vctrl $edges $frequencies]
+}
+
+# offsets at the reference edges from the release on, and the filter charge
+# that each of those cycles adds, read from half a period before each edge to
+# half a period after it
+proc loop::released_cycles {table capacitances release count} {
+    variable ref_period
+    variable charge_periods
+    set vdd $bench::vdd
+    set times [lindex $table 0]
+    set ref_edges [measure::after [measure::crossings $times [lindex $table 1] [expr {$vdd / 2}] rise] $release]
+    if {[llength $ref_edges] < $count} {
+        error "loop: a released run has [llength $ref_edges] reference edges after its release, expected $count"
+    }
+    set ref_edges [lrange $ref_edges 0 $count-1]
+    set fb_edges [measure::after [measure::crossings $times [lindex $table 2] [expr {$vdd / 2}] rise] \
+        [expr {[lindex $ref_edges 0] - $ref_period / 2}]]
+    if {[llength $fb_edges] < $count} {
+        error "loop: a released run has [llength $fb_edges] feedback edges after its release, expected $count"
+    }
+    set offsets [lrange [measure::edge_offsets $ref_edges $fb_edges] 0 $count-1]
+    set instants [list [expr {[lindex $ref_edges 0] - $ref_period / 2}]]
+    foreach reference $ref_edges {
+        lappend instants [expr {$reference + $ref_period / 2}]
+    }
+    set tank_edges [measure::crossings $times [lindex $table 3] 0 rise]
+    set levels [filter_charge $times [lrange $table 4 end] $capacitances $instants $tank_edges $charge_periods]
+    set charges {}
+    foreach before [lrange $levels 0 end-1] after [lrange $levels 1 end] {
+        lappend charges [expr {$after - $before}]
+    }
+    return [list $offsets $charges]
+}
+
+# offset of zero net charge, cycle by cycle from two runs, averaged over the
+# cycles after the release cycle whose offsets lie far enough apart; the
+# release cycle carries the pump's enable and is left out
+proc loop::zero_offset {offset_lists charge_lists} {
+    variable start_separation
+    lassign $offset_lists first_offsets second_offsets
+    lassign $charge_lists first_charges second_charges
+    set count [llength $first_offsets]
+    foreach list [list $second_offsets $first_charges $second_charges] {
+        if {[llength $list] != $count} {
+            error "loop: the released runs give [llength $list] values against $count"
+        }
+    }
+    set zeros {}
+    set slopes {}
+    for {set cycle 1} {$cycle < $count} {incr cycle} {
+        set e1 [lindex $first_offsets $cycle]
+        set e2 [lindex $second_offsets $cycle]
+        set q1 [lindex $first_charges $cycle]
+        set q2 [lindex $second_charges $cycle]
+        foreach value [list $e1 $e2 $q1 $q2] {
+            if {![string is double -strict $value] || ![measure::finite $value]} {
+                error "loop: a released run gives '$value' for cycle $cycle"
+            }
+        }
+        if {abs($e2 - $e1) < $start_separation} continue
+        set slope [expr {($q2 - $q1) / ($e2 - $e1)}]
+        if {$slope <= 0} {
+            error [format "loop: cycle %d's net charge falls by %.2f fC/ps as the feedback edge comes later" \
+                $cycle [expr {-$slope * 1e3}]]
+        }
+        lappend zeros [expr {$e1 - $q1 / $slope}]
+        lappend slopes $slope
+    }
+    if {[llength $zeros] < 2} {
+        error "loop: [llength $zeros] cycles of the released runs lie [expr {$start_separation * 1e12}] ps apart or more, two are needed"
+    }
+    return [list [measure::mean $zeros] $zeros [measure::mean $slopes]]
+}
+
+# the start of a closed deck. deck is a command prefix that takes title,
+# vctrl, reference text, release, stop, saved and written vectors and control
+# lines; the runs are named from name. free_start gives vctrl for the target
+# and the feedback edges there with the pump held off
+proc loop::free_start {name deck vctrl} {
+    variable start_span
+    variable release
+    variable hold_cycles
+    variable ref_period
+    set stop [expr {$release + ($hold_cycles + 3) * $ref_period}]
+    set levels [list $vctrl [expr {$vctrl + $start_span}]]
+    set runs {}
+    foreach level $levels side {low high} {
+        set text [{*}$deck "tinmere closed loop, pump held off, from [format %.4f $level] V" $level [held_reference] "" \
+            $stop "v(fb_clk)" "v(fb_clk)" ""]
+        lappend runs ${name}_free_$side $text $stop
+    }
+    set edge_lists {}
+    foreach table [bench::simulate_all $runs 2] {
+        if {[catch {free_edges $table} edges]} {
+            bench::fail $edges
+        }
+        lappend edge_lists $edges
+    }
+    if {[catch {start_level $levels $edge_lists} result]} {
+        bench::fail $result
+    }
+    lassign $result level edges frequencies
+    bench::note [format "%s start: pump held off, %.4f and %.4f GHz at %.4f and %.4f V, the target at %.4f V with feedback edge %d at %.3f ns" \
+        $name {*}[lmap frequency $frequencies {expr {$frequency / 1e9}}] {*}$levels $level \
+        $hold_cycles [expr {[lindex $edges $hold_cycles] * 1e9}]]
+    return [list $level $edges]
+}
+
+# the reference text and release of a start, its reference ahead of feedback
+# edge hold_cycles by ahead and count edges long, with a later step
+proc loop::start_reference {edges ahead count {index ""} {step 0.0}} {
+    variable hold_cycles
+    if {$index eq ""} {
+        set index $count
+    }
+    if {[catch {reference_plan [lindex $edges $hold_cycles] $hold_cycles $ahead} plan]} {
+        bench::fail $plan
+    }
+    lassign $plan first release
+    return [list [stepped_reference $first $count $index $step] $release $first]
+}
+
+proc loop::start_vectors {capacitors} {
+    set saved "v(xtop.ref_pfd) v(fb_clk) v(xtop.tank_p) v(xtop.tank_n) v(vdd)"
+    set vectors "v(xtop.ref_pfd) v(fb_clk) v(xtop.tank_p)-v(xtop.tank_n)"
+    set printed {}
+    foreach {capacitor node return} $capacitors {
+        set path [filter_path $node]
+        append saved " v($path)"
+        append vectors " v($path)-v($return)"
+        lappend printed "@c.xtop.xfilter.$capacitor.c1\[capacitance\]"
+    }
+    return [list $saved $vectors "print [join $printed]"]
+}
+
+# lock offset at a start: the pump released on feedback edge hold_cycles
+# with the reference at each of start_offsets ahead of it; returns the offset
+# to place the reference ahead by so that the detector sees the lock offset,
+# and the lock offset
+proc loop::lock_offset {name deck vctrl edges capacitors} {
+    variable start_offsets
+    variable start_cycles
+    variable hold_cycles
+    variable ref_period
+    lassign [start_vectors $capacitors] saved vectors printed
+    set count [expr {$hold_cycles + $start_cycles + 1}]
+    set runs {}
+    set releases {}
+    foreach ahead $start_offsets side {early late} {
+        lassign [start_reference $edges $ahead $count] reference release
+        set stop [expr {$release + $start_cycles * $ref_period + 1e-9}]
+        set run ${name}_released_$side
+        set after "$printed > [file join $bench::work $run.caps]\n"
+        set text [{*}$deck "tinmere closed loop, pump released [format %.0f [expr {$ahead * 1e12}]] ps ahead" \
+            $vctrl $reference $release $stop $saved $vectors $after]
+        lappend runs $run $text $stop [expr {4 + [llength $capacitors] / 3}]
+        lappend releases $release
+    }
+    set tables [bench::simulate_all $runs]
+    set offset_lists {}
+    set charge_lists {}
+    set placements {}
+    foreach table $tables release $releases ahead $start_offsets {run text stop columns} $runs {
+        if {[catch {read_capacitances [file join $bench::work $run.caps] $capacitors} capacitances]} {
+            bench::fail $capacitances
+        }
+        if {[catch {released_cycles $table $capacitances $release $start_cycles} cycles]} {
+            bench::fail $cycles
+        }
+        lassign $cycles offsets charges
+        lappend offset_lists $offsets
+        lappend charge_lists $charges
+        lappend placements [expr {[lindex $offsets 0] - $ahead}]
+    }
+    if {[catch {zero_offset $offset_lists $charge_lists} result]} {
+        bench::fail $result
+    }
+    lassign $result offset zeros slope
+    set placement [measure::mean $placements]
+    set line {}
+    foreach offsets $offset_lists charges $charge_lists {
+        lappend line [join [lmap e $offsets q $charges {format "%.1f ps %.1f fC" [expr {$e * 1e12}] [expr {$q * 1e15}]}] ", "]
+    }
+    bench::note "$name start, released runs by cycle: [join $line {; }]"
+    bench::note [format "%s start: lock offset %.2f ps (cycles from %s ps, %.2f fC/ps), placed edges read %.2f ps late" \
+        $name [expr {$offset * 1e12}] [join [lmap zero $zeros {format %.1f [expr {$zero * 1e12}]}] /] \
+        [expr {$slope * 1e3}] [expr {$placement * 1e12}]]
+    return [list [expr {$offset - $placement}] $offset]
+}
+
+# both steps; returns vctrl, feedback edges, the reference's lead that gives
+# the lock offset, the lock offset and the CPU-seconds of the four runs
+proc loop::find_start {name deck vctrl capacitors} {
+    set before [bench::cpu_seconds]
+    lassign [free_start $name $deck $vctrl] level edges
+    lassign [lock_offset $name $deck $level $edges $capacitors] ahead offset
+    set cpu [expr {[bench::cpu_seconds] - $before}]
+    bench::note [format "%s start took %.0f CPU-seconds" $name $cpu]
+    return [dict create vctrl $level edges $edges ahead $ahead offset $offset cpu $cpu]
+}
+
 # per reference cycle of a short run: feedback offsets and the filter charge
 # between cycles, at instants common to both runs
 proc loop::short_cycles {table capacitances ref_edges instants} {
@@ -588,7 +910,7 @@ proc loop::short_cycles {table capacitances ref_edges instants} {
 
 # the unstepped run counts tank periods; the difference of the runs gives the
 # phase error and net pump charge of every cycle
-proc loop::measure_short {plain stepped capacitances} {
+proc loop::measure_short {plain stepped capacitances releases} {
     variable ref_period
     variable short_cycles
     variable short_step
@@ -596,11 +918,12 @@ proc loop::measure_short {plain stepped capacitances} {
     variable sign_floor
     set vdd $bench::vdd
 
-    set ref_edges [measure::crossings [lindex $plain 0] [lindex $plain 1] [expr {$vdd / 2}] rise]
+    lassign $releases plain_release stepped_release
+    set ref_edges [measure::after [measure::crossings [lindex $plain 0] [lindex $plain 1] [expr {$vdd / 2}] rise] $plain_release]
     if {[llength $ref_edges] < $short_cycles} {
         bench::fail "the unstepped short run has [llength $ref_edges] reference edges, expected $short_cycles"
     }
-    set stepped_edges [measure::crossings [lindex $stepped 0] [lindex $stepped 1] [expr {$vdd / 2}] rise]
+    set stepped_edges [measure::after [measure::crossings [lindex $stepped 0] [lindex $stepped 1] [expr {$vdd / 2}] rise] $stepped_release]
     if {[llength $stepped_edges] < $short_cycles} {
         bench::fail "the stepped short run has [llength $stepped_edges] reference edges, expected $short_cycles"
     }
@@ -644,7 +967,12 @@ proc loop::measure_short {plain stepped capacitances} {
     if {$judged < $short_cycles} {
         bench::note "[expr {$short_cycles - $judged}] cycles had less than [expr {$sign_floor * 1e12}] ps of error and were not judged for sign"
     }
-    return [dict create miscounts $miscounts wrong_sign $wrong]
+    if {[catch {offset_range $ref_edges [lrange $fb_edges 0 [expr {$short_cycles - 1}]] 0} range]} {
+        bench::fail $range
+    }
+    bench::note [format "unstepped short run, offsets by cycle: %s ps, %.2f ps peak-to-peak" \
+        [join [lmap offset $plain_offsets {format %.1f [expr {$offset * 1e12}]}] ", "] [expr {$range * 1e12}]]
+    return [dict create miscounts $miscounts wrong_sign $wrong start_range $range]
 }
 
 # settling time counts from origin, the first reference edge if none is given
@@ -730,32 +1058,37 @@ proc loop::measure_lock {table kvco {origin ""}} {
 }
 
 # the transistor runs, each started in the background once its operating point
-# is known: for the whole run the lock and aligned runs from the preset as soon
-# as the band is found, then the short runs and, with them, the gain points
+# is known: the whole run's lock and aligned runs as soon as the start's vctrl
+# is found (from vmid, as soon as the band is), then the short runs and, with
+# them, the gain points
 proc loop::start {whole} {
     variable gain_step
     variable search_stop
     variable short_step
-    cd $bench::work
-    set started [dict create whole $whole seconds [clock seconds]]
-
+    variable lock_cycles
     variable whole_cycles
-    if {$whole && [dict exists $whole_cycles $bench::corner]} {
-        variable lock_cycles [dict get $whole_cycles $bench::corner]
+    variable near_cycles
+    cd $bench::work
+    set from [expr {$whole ? [lock_start] : "none"}]
+    set started [dict create whole $whole from $from seconds [clock seconds]]
+    if {$from eq "vmid" && [dict exists $whole_cycles $bench::corner]} {
+        set lock_cycles [dict get $whole_cycles $bench::corner]
+    } elseif {$from eq "near"} {
+        set lock_cycles [dict get $near_cycles $bench::corner]
     }
 
     set band [find_band]
     variable path_delay [reference_path_delay]
     bench::note [format "reference path delay %.1f ps" [expr {$path_delay * 1e12}]]
     dict set started band $band
-    if {$whole} {
+    set columns [expr {1 + [llength [release_vectors]]}]
+    if {$from eq "vmid"} {
         if {[catch {release_plan [preset_edges $band]} plan]} {
             bench::fail $plan
         }
         lassign $plan first release
         bench::note [format "preset band %d, reference from %.3f ns, preset and pump_en released at %.3f ns" \
             $band [expr {$first * 1e9}] [expr {$release * 1e9}]]
-        set columns [expr {1 + [llength [release_vectors]]}]
         set runs [list lock [stepped_deck $band $first $release 1] [release_stop $first 1] $columns]
         lappend runs aligned [stepped_deck $band $first $release 0] [release_stop $first 0] $columns
         # at the normal priority, ahead of every other bench's runs
@@ -766,18 +1099,41 @@ proc loop::start {whole} {
     if {[catch {filter_capacitors $bench::netlist} capacitors]} {
         bench::fail $capacitors
     }
-    bench::note [format "short runs in band %d from vctrl %.4f V, first feedback edge at %.3f ns" \
-        $band $vctrl [expr {[lindex $fb_edges 0] * 1e9}]]
+    set deck [list loop::plain_deck $band]
+    set before [bench::cpu_seconds]
+    lassign [free_start short $deck $vctrl] level edges
+    set start [dict create vctrl $level edges $edges]
+    if {$from eq "near"} {
+        lassign [near_deck $band $start 1] text stop release
+        set runs [list lock $text $stop $columns]
+        lassign [near_deck $band $start 0] text stop
+        lappend runs aligned $text $stop $columns
+        bench::note [format "lock run in band %d from vctrl %.4f V, pump_en released at %.3f ns with the reference %.0f ps ahead, %d cycles" \
+            $band $level [expr {$release * 1e9}] [expr {$loop::release_error * 1e12}] $lock_cycles]
+        dict set started release [bench::start $runs 0]
+    }
+    lassign [lock_offset short $deck $level $edges $capacitors] ahead offset
+    dict set start ahead $ahead
+    dict set start offset $offset
+    dict set start cpu [expr {[bench::cpu_seconds] - $before}]
+    bench::note [format "short start took %.0f CPU-seconds" [dict get $start cpu]]
+
+    bench::note [format "short runs in band %d from vctrl %.4f V, reference %.2f ps ahead of the held feedback edge for a lock offset of %.2f ps" \
+        $band $level [expr {$ahead * 1e12}] [expr {$offset * 1e12}]]
     set columns [expr {4 + [llength $capacitors] / 3}]
-    set runs [list short_plain [short_deck short_plain $band $vctrl $fb_edges 0 $capacitors] [short_stop $fb_edges] $columns]
-    lappend runs short_stepped [short_deck short_stepped $band $vctrl $fb_edges $short_step $capacitors] [short_stop $fb_edges] $columns
+    lassign [short_deck short_plain $band $start 0 $capacitors] text plain_release
+    set runs [list short_plain $text [short_stop $plain_release] $columns]
+    lassign [short_deck short_stepped $band $start $short_step $capacitors] text stepped_release
+    lappend runs short_stepped $text [short_stop $stepped_release] $columns
     if {$whole} {
-        foreach level [list [expr {$vctrl - $gain_step}] [expr {$vctrl + $gain_step}]] {
-            lappend runs [oscillator_name $band $level] [oscillator_deck $band $level $search_stop] $search_stop 3
+        foreach point [list [expr {$vctrl - $gain_step}] [expr {$vctrl + $gain_step}]] {
+            lappend runs [oscillator_name $band $point] [oscillator_deck $band $point $search_stop] $search_stop 3
         }
     }
     dict set started short [bench::start $runs 0]
     dict set started vctrl $vctrl
+    dict set started start $start
+    dict set started releases [list $plain_release $stepped_release]
     dict set started capacitors $capacitors
     return $started
 }
@@ -796,9 +1152,12 @@ proc loop::collect {started} {
     if {[catch {read_capacitances [file join $folder short_plain.caps] [dict get $started capacitors]} capacitances]} {
         bench::fail $capacitances
     }
-    set short [measure_short $plain $stepped $capacitances]
+    set short [measure_short $plain $stepped $capacitances [dict get $started releases]]
+    set start [dict get $started start]
     set result [dict create band $band preset_vctrl $vctrl \
-        short_miscounts [dict get $short miscounts] short_wrong_sign [dict get $short wrong_sign]]
+        short_miscounts [dict get $short miscounts] short_wrong_sign [dict get $short wrong_sign] \
+        short_range [dict get $short start_range] start_vctrl [dict get $start vctrl] \
+        start_offset [dict get $start offset] start_cpu [dict get $start cpu] from [dict get $started from]]
 
     if {[dict get $started whole]} {
         set low [expr {$vctrl - $gain_step}]
@@ -830,6 +1189,11 @@ proc loop::report {result} {
     puts [format "lock_settle_ns = %.1f" [expr {[dict get $result settle] * 1e9}]]
     puts [format "short_miscounts = %d" [dict get $result short_miscounts]]
     puts [format "short_wrong_sign = %d" [dict get $result short_wrong_sign]]
+    puts [format "short_start_range_ps = %.2f" [expr {[dict get $result short_range] * 1e12}]]
+    puts [format "short_start_vctrl_v = %.4f" [dict get $result start_vctrl]]
+    puts [format "short_lock_offset_ps = %.2f" [expr {[dict get $result start_offset] * 1e12}]]
+    puts [format "start_cpu_s = %.0f" [dict get $result start_cpu]]
+    puts [format "lock_from_vmid = %d" [expr {[dict get $result from] eq "vmid"}]]
     puts [format "subref_spur_dbc = %.2f" [dict get $result subref_spur]]
     puts [format "ref_spur_dbc = %.2f" [dict get $result ref_spur]]
     puts [format "lock_kvco_mhz_per_v = %.1f" [expr {[dict get $result kvco] / 1e6}]]
