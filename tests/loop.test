@@ -395,6 +395,175 @@ test filter_state-means {vctrl and c1_top are read as means over 2 ns, from colu
     list [format %.4f $vctrl] [format %.3f $c1_top]
 } -result {0.9500 1.000}
 
+# start of the closed decks
+proc periodic {first period count} {
+    set edges {}
+    for {set index 0} {$index < $count} {incr index} {
+        lappend edges [expr {$first + $index * $period}]
+    }
+    return $edges
+}
+
+test start_level-between {3.998 and 4.004 GHz at 1.00 and 1.02 V put 4 GHz a third of the way, edges too} -body {
+    set low [periodic 13e-9 [expr {32 / 3.998e9}] 6]
+    set high [periodic 13.3e-9 [expr {32 / 4.004e9}] 6]
+    lassign [loop::start_level {1.00 1.02} [list $low $high]] vctrl edges frequencies
+    list [format %.5f $vctrl] [format %.2f [expr {([lindex $edges 0] - 13e-9) * 1e12}]] \
+        [format %.4f [expr {[lindex $frequencies 1] / 1e9}]]
+} -result {1.00667 100.00 4.0040}
+
+test start_level-falling {a band that slows with vctrl puts the target on the other side} -body {
+    set low [periodic 13e-9 [expr {32 / 4.001e9}] 6]
+    set high [periodic 13e-9 [expr {32 / 3.999e9}] 6]
+    lassign [loop::start_level {1.00 1.02} [list $low $high]] falling
+    format %.4f $falling
+} -result 1.0100
+
+test start_level-far {a target far outside the two levels fails} -body {
+    loop::start_level {1.00 1.02} [list [periodic 13e-9 [expr {32 / 4.1e9}] 6] [periodic 13e-9 [expr {32 / 4.101e9}] 6]]
+} -returnCodes error -match glob -result {loop: * put the target too far outside}
+
+test start_level-flat {equal frequencies fail} -body {
+    loop::start_level {1.00 1.02} [list [periodic 13e-9 8e-9 6] [periodic 13e-9 8e-9 6]]
+} -returnCodes error -match glob -result {loop: the oscillator does not tune*}
+
+test start_level-short {two edges are too few} -body {
+    loop::start_level {1.00 1.02} [list {13e-9 21e-9} {13e-9 21e-9}]
+} -returnCodes error -match glob -result {loop: 2 feedback edges are too few*}
+
+test start_level-garbled {a word among the edges fails} -body {
+    loop::start_level {1.00 1.02} [list {13e-9 21e-9 x 37e-9} [periodic 13e-9 8e-9 4]]
+} -returnCodes error -result * -match glob
+
+test start_level-apart {runs whose edges lie a period apart fail} -body {
+    loop::start_level {1.00 1.02} [list [periodic 13e-9 7.999e-9 6] [periodic 21e-9 8.001e-9 6]]
+} -returnCodes error -match glob -result {loop: feedback edges of the two start runs lie*}
+
+# charge of 1.5 fC/ps about a lock offset, cycle 0 wild
+proc released {offsets zero} {
+    set charges {}
+    foreach offset $offsets {
+        lappend charges [expr {1.5e-3 * ($offset - $zero)}]
+    }
+    return [lreplace $charges 0 0 40e-15]
+}
+
+test zero_offset-line {cycles at 1.5 fC/ps about -11 ps read -11 ps, cycle 0 left out} -body {
+    set early {-1e-12 -3e-12 -5e-12 -7e-12}
+    set late {39e-12 30e-12 20e-12 12e-12}
+    lassign [loop::zero_offset [list $early $late] [list [released $early -11e-12] [released $late -11e-12]]] offset zeros slope
+    list [format %.2f [expr {$offset * 1e12}]] [llength $zeros] [format %.3f [expr {$slope * 1e3}]]
+} -result {-11.00 3 1.500}
+
+test zero_offset-order {the runs in either order give the same offset} -body {
+    set early {-1e-12 -3e-12 -5e-12 -7e-12}
+    set late {39e-12 30e-12 20e-12 12e-12}
+    lassign [loop::zero_offset [list $late $early] [list [released $late 7e-12] [released $early 7e-12]]] offset
+    format %.2f [expr {$offset * 1e12}]
+} -result 7.00
+
+test zero_offset-close {cycles closer than 5 ps are skipped, and one cycle left is too few} -body {
+    set early {0 1e-12 2e-12 30e-12}
+    set late {40e-12 4e-12 5e-12 3e-12}
+    loop::zero_offset [list $early $late] [list [released $early 0] [released $late 0]]
+} -returnCodes error -match glob -result {loop: 1 cycles of the released runs*}
+
+test zero_offset-sign {charge that falls as the feedback edge comes later fails} -body {
+    set early {0 -2e-12 -4e-12}
+    set late {40e-12 30e-12 20e-12}
+    set falling [list [lmap charge [released $early 0] {expr {-$charge}}] [lmap charge [released $late 0] {expr {-$charge}}]]
+    loop::zero_offset [list $early $late] $falling
+} -returnCodes error -match glob -result {loop: cycle 1's net charge falls*}
+
+test zero_offset-short {runs of unequal length fail} -body {
+    loop::zero_offset {{0 1e-12 2e-12} {40e-12 30e-12}} {{0 1e-15 2e-15} {40e-15 30e-15 20e-15}}
+} -returnCodes error -match glob -result {loop: the released runs give 2 values against 3}
+
+test zero_offset-garbled {a word among the charges fails} -body {
+    loop::zero_offset {{0 1e-12 2e-12} {40e-12 30e-12 20e-12}} {{0 nan 2e-15} {40e-15 30e-15 20e-15}}
+} -returnCodes error -match glob -result {loop: a released run gives 'nan'*}
+
+test reference_plan-edge {edge 2 of the reference reaches the detector 10 ps ahead of the feedback edge} -body {
+    set loop::path_delay 600e-12
+    lassign [loop::reference_plan 27.4e-9 2 10e-12] first release
+    list [format %.3f [expr {$first * 1e12}]] [format %.3f [expr {$release * 1e12}]]
+} -result {10755.000 26790.000}
+
+test reference_plan-early {a feedback edge too early for two cycles fails} -body {
+    set loop::path_delay 600e-12
+    loop::reference_plan 16e-9 2 0
+} -returnCodes error -match glob -result {loop: the reference would start at*}
+
+test offset_range-ramp {offsets of 20, 14 and 9 ps after the start range 11 ps} -body {
+    set ref {8e-9 16e-9 24e-9 32e-9}
+    set fb {8.05e-9 16.02e-9 24.014e-9 32.009e-9}
+    format %.2f [expr {[loop::offset_range $ref $fb 10e-9] * 1e12}]
+} -result 11.00
+
+test offset_range-few {one feedback edge after the start fails} -body {
+    loop::offset_range {8e-9 16e-9} {8e-9 16e-9} 10e-9
+} -returnCodes error -match glob -result {loop: 1 feedback edges*}
+
+# a released run: reference every 8 ns from 3 ns, feedback at the given
+# offsets, a 4 GHz tank and one capacitor that steps 1 mV a cycle, half a
+# period after each reference edge
+proc released_table {offsets steps} {
+    set times {}
+    for {set index 0} {$index <= 60000} {incr index} {
+        lappend times [expr {$index * 1e-12}]
+    }
+    set ref {}
+    set fb {}
+    set tank {}
+    set cap {}
+    set pi [expr {acos(-1)}]
+    foreach time $times {
+        set cycle [expr {int(floor(($time - 3e-9 + 2e-9) / 8e-9))}]
+        set rise [expr {3e-9 + $cycle * 8e-9 + 0.5e-12}]
+        set offset [expr {$cycle >= 0 && $cycle < [llength $offsets] ? [lindex $offsets $cycle] : 0.0}]
+        lappend ref [expr {$cycle >= 0 && $time >= $rise && $time < $rise + 4e-9 ? 1.8 : 0.0}]
+        lappend fb [expr {$cycle >= 0 && $time >= $rise + $offset && $time < $rise + $offset + 4e-9 ? 1.8 : 0.0}]
+        lappend tank [expr {sin(2 * $pi * 4e9 * $time + 0.3)}]
+        set level 0.5
+        for {set past 0} {$past < [llength $steps]} {incr past} {
+            if {$time >= $rise + 1e-9 && $past <= $cycle || $time < $rise + 1e-9 && $past < $cycle} {
+                set level [expr {$level + [lindex $steps $past]}]
+            }
+        }
+        lappend cap $level
+    }
+    return [list $times $ref $fb $tank $cap]
+}
+
+test released_cycles-charge {offsets and 2 pF times each cycle's step, from the edge after the release} -setup {
+    set bench::vdd 1.8
+} -body {
+    set table [released_table {0 20e-12 -10e-12 5e-12 5e-12 5e-12 5e-12} {0 1e-3 -2e-3 0.5e-3 0 0 0}]
+    lassign [loop::released_cycles $table {2e-12} 10e-9 3] offsets charges
+    list [lmap offset $offsets {format %.1f [expr {$offset * 1e12}]}] [lmap charge $charges {format %.2f [expr {$charge * 1e15}]}]
+} -result {{20.0 -10.0 5.0} {2.00 -4.00 1.00}}
+
+test released_cycles-short {a run that ends before the cycles fail} -setup {
+    set bench::vdd 1.8
+} -body {
+    loop::released_cycles [released_table {0 0 0 0 0 0 0} {0 0 0 0 0 0 0}] {2e-12} 10e-9 9
+} -returnCodes error -match glob -result {loop: a released run has * reference edges after its release, expected 9}
+
+test free_edges-after {edges before the divider's release are left out} -setup {
+    set bench::vdd 1.8
+    set loop::release 5e-9
+} -body {
+    lassign [released_table {0 0 0 0 0 0 0} {0}] times ref fb
+    set edges [loop::free_edges [list $times $fb]]
+    list [llength $edges] [format %.1f [expr {[lindex $edges 0] * 1e9}]]
+} -result {7 11.0}
+
+test free_edges-few {a divider that gives too few edges fails} -setup {
+    set bench::vdd 1.8
+} -body {
+    loop::free_edges [list {0 1e-9 2e-9 30e-9} {0 0 0 0}]
+} -returnCodes error -match glob -result {loop: the divider gave 0 feedback edges*}
+
 # package network
 test ripple_source-gain {the package passes almost all of 20 mV at 10 MHz} -body {
     near [bench::ripple_source 0.020 10e6] 0.019985 2e-6
