@@ -49,10 +49,13 @@ loop: all
 paths-mismatch-slow: all
 	signoff sim $(CONFIG) paths --corner slow --samples 20 -j 2 --out build/signoff/paths-mismatch-slow
 
-# the whole transistor lock run at slow and fast, where CI runs the settling
-# run and ten transistor cycles in its place; both corners run side by side
+# the whole transistor lock run at every corner side by side, acquiring from
+# the preset at vmid as the search leaves the loop; START=near gives the start
+# near lock that CI's whole runs take. Outside CI
+START ?= vmid
 loop-whole: all
-	TINMERE_WHOLE_LOOP=1 signoff sim $(CONFIG) loop --corner slow,fast --out build/signoff/loop-whole
+	TINMERE_WHOLE_LOOP=1 TINMERE_LOOP_START='$(START)' \
+	  signoff sim $(CONFIG) loop --corner tt,slow,fast --out build/signoff/loop-whole
 
 logic:
 	verilator --lint-only -Wall rtl/tinmere_ctrl.sv
@@ -69,9 +72,11 @@ dj-code0: all
 	    2>&1 | tee build/dj-code0/$$corner.log || status=1; \
 	done; exit $$status
 
-# bench ripple at one corner with the vdd pins of the named top-level
-# instances on a quiet source (QUIET=xpump,xbias) or other netlists of their
-# cells (CELL=xpump=path), SOLVER=sparse where KLU stops; outside CI
+# bench ripple at one corner with a whole supply domain on a quiet source,
+# such as the detector and pump together (QUIET=xpfd,xpump), or other netlists
+# of named cells (CELL=xpump=path,xpfd=path), SOLVER=sparse where KLU stops;
+# outside CI. Never quiet one side of a logic interface alone: a detector on
+# one supply driving gates on another adds a term that the die does not have
 CORNER ?= tt
 QUIET ?=
 CELL ?=

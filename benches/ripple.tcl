@@ -21,11 +21,13 @@ namespace eval ripple {
     variable step 3.125e-12
 }
 
-# RIPPLE_QUIET names instances of the top levels (xpump, xbias, xfilter, ...)
-# whose vdd pin moves to a quiet source at the corner's vdd through the
-# package's series resistance, and RIPPLE_CELL gives instance=netlist pairs
-# that swap in another netlist of the instance's cell. Both are for split runs
-# outside CI and leave the bench's own decks alone when unset.
+# RIPPLE_QUIET names instances of the top levels whose vdd pins move to a
+# quiet source at the corner's vdd through the package's series resistance.
+# It must name a whole supply domain, such as xpfd and xpump together, because
+# quieting one side of a logic interface adds a term between two supplies that
+# the die does not have. RIPPLE_CELL gives instance=netlist pairs that swap in
+# another netlist of the instance's cell. Both are for split runs outside CI
+# and leave the bench's own decks alone when unset.
 proc ripple::split_request {} {
     set quiet {}
     if {[info exists ::env(RIPPLE_QUIET)]} {
