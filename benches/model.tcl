@@ -42,7 +42,9 @@ namespace eval blocks {
     # and in a four-cycle run that cycle is still settling
     variable pump_cycles 4
     variable slew_cycles 5
-    variable transfer_offsets {-500e-12 -300e-12 -200e-12 -120e-12 -60e-12 -30e-12 0 30e-12 60e-12 120e-12 200e-12 300e-12 500e-12}
+    # the pulse gains reach 460 ps either side of the zero-charge offset, which
+    # lies near -50 ps with the enable gates, so the offsets run to 600 ps
+    variable transfer_offsets {-600e-12 -500e-12 -300e-12 -200e-12 -120e-12 -60e-12 -30e-12 0 30e-12 60e-12 120e-12 200e-12 300e-12 500e-12 600e-12}
     variable slew_lead 3e-9
     variable slew_step 0.15
     variable ripple_cycles 8

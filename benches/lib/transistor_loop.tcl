@@ -769,7 +769,7 @@ proc loop::free_start {name deck vctrl} {
     variable release
     variable hold_cycles
     variable ref_period
-    set stop [expr {$release + ($hold_cycles + 3) * $ref_period}]
+    set stop [expr {$release + ($hold_cycles + 3) * $ref_period + 1e-9}]
     set levels [list $vctrl [expr {$vctrl + $start_span}]]
     set runs {}
     foreach level $levels side {low high} {
