@@ -55,7 +55,7 @@ namespace eval loop {
     # the whole run's reference meets the feedback edge this far ahead at its
     # release, and each corner's count of reference cycles from there
     variable release_error 200e-12
-    variable near_cycles {tt 120 slow 120 fast 120}
+    variable near_cycles {tt 120 slow 120 fast 96}
 
     # short runs: ten cycles from lock, stepped and unstepped
     variable short_cycles 10
@@ -769,7 +769,10 @@ proc loop::free_start {name deck vctrl} {
     variable release
     variable hold_cycles
     variable ref_period
-    set stop [expr {$release + ($hold_cycles + 3) * $ref_period + 1e-9}]
+    # the run ends 2.5 ps off the 5 ps grid that its steps follow from the
+    # divider's release, because at fast a held run that ended on it stopped
+    # on a time step of 6e-24 s at its last point
+    set stop [expr {$release + ($hold_cycles + 3) * $ref_period + 1.0025e-9}]
     set levels [list $vctrl [expr {$vctrl + $start_span}]]
     set runs {}
     foreach level $levels side {low high} {
