@@ -74,12 +74,12 @@ namespace eval loop {
 
 # includes, options, supply and the die's reference current. The rippled supply
 # of bench ripple feeds ibias from a mirror on the same rail.
-proc loop::deck_head {title {supply ""}} {
+proc loop::deck_head {title {supply ""} {solver ""}} {
     variable levels
 
     # with the default tolerances newton stalls on the series resistor inside the
     # kit varactor when vctrl is kicked, and the run ends with timestep too small
-    set text [bench::deck_head $title $levels "method=trap abstol=1e-10 vntol=1e-5 itl4=100"]
+    set text [bench::deck_head $title $levels "method=trap abstol=1e-10 vntol=1e-5 itl4=100" $solver]
     if {$supply eq ""} {
         append text "vsupply vdd 0 {vdd}\n"
         append text "vground vss 0 0\n"
@@ -278,9 +278,9 @@ proc loop::filter_path {node} {
 # and pump_en low until release, or throughout when release is empty; the
 # reference is the text of its source. supply is empty for the quiet rail of
 # the loop bench
-proc loop::closed_deck {title band vctrl reference release stop saved vectors {supply ""} {step ""} {after ""}} {
+proc loop::closed_deck {title band vctrl reference release stop saved vectors {supply ""} {step ""} {after ""} {solver ""}} {
     set vdd $bench::vdd
-    set text [deck_head $title $supply]
+    set text [deck_head $title $supply $solver]
     append text "xtop vdd vss ref_clk ibias clk_p clk_n fb_clk b0 b1 b2 b3 en fast preset pump_en trim0 trim1 rst_n wide tinmere\n"
     append text "cload_p clk_p vss 150f\n"
     append text "cload_n clk_n vss 150f\n"
@@ -457,7 +457,10 @@ proc loop::near_deck {band start stepped} {
     set vectors [release_vectors]
     set title [expr {$stepped ? "tinmere closed loop near lock, reference stepped, band $band" : "tinmere closed loop near lock, band $band"}]
     set stop [release_stop $first $stepped]
-    return [list [closed_deck $title $band [dict get $start vctrl] $reference $release $stop $vectors $vectors] $stop $release]
+    # Sparse, because under KLU the lock run at tt stopped at 139 ns with the kit
+    # varactor's cosh out of range on a time step of 6e-24 s
+    return [list [closed_deck $title $band [dict get $start vctrl] $reference $release $stop $vectors $vectors "" "" "" sparse] \
+        $stop $release]
 }
 
 # where the whole run starts: near, from the start found in its deck, or vmid,
