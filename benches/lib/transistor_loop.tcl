@@ -52,6 +52,11 @@ namespace eval loop {
     variable start_cycles 5
     variable start_separation 5e-12
 
+    # bench loop's closed decks run on Sparse. Under KLU the lock run from near
+    # lock at tt and the held runs at tt and fast stopped with the kit
+    # varactor's cosh out of range on a time step of 6e-24 s
+    variable solver sparse
+
     # the whole run's reference meets the feedback edge this far ahead at its
     # release, and each corner's count of reference cycles from there
     variable release_error 200e-12
@@ -457,9 +462,7 @@ proc loop::near_deck {band start stepped} {
     set vectors [release_vectors]
     set title [expr {$stepped ? "tinmere closed loop near lock, reference stepped, band $band" : "tinmere closed loop near lock, band $band"}]
     set stop [release_stop $first $stepped]
-    # Sparse, because under KLU the lock run at tt stopped at 139 ns with the kit
-    # varactor's cosh out of range on a time step of 6e-24 s
-    return [list [closed_deck $title $band [dict get $start vctrl] $reference $release $stop $vectors $vectors "" "" "" sparse] \
+    return [list [closed_deck $title $band [dict get $start vctrl] $reference $release $stop $vectors $vectors "" "" "" $loop::solver] \
         $stop $release]
 }
 
@@ -576,14 +579,14 @@ proc loop::short_deck {name band start extra capacitors} {
     set count [expr {$hold_cycles + $short_cycles + 2}]
     lassign [start_reference [dict get $start edges] [expr {[dict get $start ahead] + $extra}] $count] reference release
     set text [closed_deck "tinmere ten cycles from lock, $name" $band [dict get $start vctrl] $reference $release \
-        [short_stop $release] $saved $vectors "" "" $after]
+        [short_stop $release] $saved $vectors "" "" $after $loop::solver]
     return [list $text $release]
 }
 
 # the closed deck of bench loop on its quiet rail, as the start's finder
 # takes it
 proc loop::plain_deck {band title vctrl reference release stop saved vectors after} {
-    return [closed_deck "$title, band $band" $band $vctrl $reference $release $stop $saved $vectors "" "" $after]
+    return [closed_deck "$title, band $band" $band $vctrl $reference $release $stop $saved $vectors "" "" $after $loop::solver]
 }
 
 proc loop::read_capacitances {path capacitors} {
