@@ -58,9 +58,11 @@ namespace eval loop {
     variable solver sparse
 
     # the whole run's reference meets the feedback edge this far ahead at its
-    # release, and each corner's count of reference cycles from there
+    # release, and each corner's count of reference cycles from there. At slow
+    # the mean of the last 12 cycles moved 0.87 ps from the 12 before at 96
+    # cycles and 0.70 ps at 104; fast, not yet measured, keeps slow's count
     variable release_error 200e-12
-    variable near_cycles {tt 120 slow 120 fast 96}
+    variable near_cycles {tt 120 slow 104 fast 104}
 
     # short runs: ten cycles from lock, stepped and unstepped
     variable short_cycles 10
@@ -775,9 +777,9 @@ proc loop::free_start {name deck vctrl} {
     variable release
     variable hold_cycles
     variable ref_period
-    # the run ends 2.5 ps off the 5 ps grid that its steps follow from the
-    # divider's release, because at fast a held run that ended on it stopped
-    # on a time step of 6e-24 s at its last point
+    # the run ends off the 5 ps grid that its steps follow from the divider's
+    # release, because at fast under KLU a held run that ended on it stopped on
+    # a time step of 6e-24 s at its last point
     set stop [expr {$release + ($hold_cycles + 3) * $ref_period + 1.0025e-9}]
     set levels [list $vctrl [expr {$vctrl + $start_span}]]
     set runs {}
