@@ -4419,7 +4419,7 @@ Results
    With the gates the loop's figure fell at every corner, to 0.613, 0.843 and 0.829 ps. Quieting the pump's pin alone raised it by 4.5 to 5.4 ps. The detector's outputs then swing on the rippled supply into gates whose thresholds sit on the quiet one, so the split adds a term between the two supplies that does not arise when they are one net, and it reads a balance rather than the pump's share. The replay, in which the detector and pump share the die supply, gives their own term as 0.081 ps against 1.157 ps as built. Quieting the detector as well still read 3.465 ps, so the detector and pump also balance terms of the rest of the loop. The split runs therefore differ by more than the 0.5 ps allowed at every corner, and the gates were taken out again (the revert of commit 9a41ce0), so the pump is that of commit 7557731. With the gates, 20 mV of ripple between the detector's and the pump's supplies moves the loop by about 5 ps, so the two would have to share one supply net.
 
 Open
-   The pump's term in the split runs of bench ripple is still that of the table's first three rows, 0.701, -0.799 and 0.103 ps at tt, slow and fast, and the slow corner's difference already exceeded 0.5 ps before this change. No detector and pump was found whose pump-quiet split stays within 0.5 ps. Both changes run through the split, the loads on dn and dnb and these gates, removed most of the detector and pump's own term and moved the split by more than they removed.
+   The pump's term in the split runs of bench ripple is still that of the table's first three rows, 0.701, -0.799 and 0.103 ps at tt, slow and fast, and the slow corner's difference already exceeded 0.5 ps before this change. No detector and pump was found whose pump-quiet split stays within 0.5 ps. Both changes run through the split, the loads on dn and dnb and these gates, removed most of the detector and pump's own term and moved the split by more than they removed. The pump-alone split was later withdrawn as a criterion and the gates came back (see Split runs under Start of the closed-loop decks).
 
 Whole signoff run of commit 7fb4582
 -----------------------------------
@@ -4475,3 +4475,271 @@ Whole signoff run of commit 7fb4582
         - 
 
    The project's own benches took 14267 CPU-seconds (238 CPU-minutes). The deck benches' runs, read from each run folder's file times, add up to 538 s for vco, about 920 s for pfdcp and about 2200 s for the 43 runs of paths, about 61 minutes, so the rows took about 300 CPU-minutes against 250. The lock run at tt ran from 108 to 2219 s, 2111 s for 132 cycles against 2200 s for 144 in the signoff run of commit e0cf139, under a load that differed between the runs. The rows ended with bench model at fast, which started at 1014 s when a core came free and took 1375 s of wall time for 872 CPU-seconds, below the priority of the whole-loop runs. Bench loop at tt ended 156 s before it. The run's wall time is still set by the CPU that the rows need, about 37 minutes on 8 cores, and not by their order.
+
+Start of the closed-loop decks
+------------------------------
+
+The closed-loop decks that are judged near lock (bench ripple's quiet and rippled runs and bench loop's ten transistor cycles) and bench loop's whole lock run start from a start found in the same deck, at the same step and on the same supply network. The preset is low, the filter is free from its ``.ic`` with every filter node at the start's vctrl, and pump_en is low until a reference edge that meets the feedback edge at the loop's own lock offset, where it is released through 1 kohm with a 70 ps edge. Bench ripple's decks step at 3.125 ps on the package network and bench loop's at 5 ps on its quiet rail, so each bench finds its own start (``loop::find_start``, ``loop::free_start`` and ``loop::lock_offset``).
+
+Fault
+   Before this change the decks that claimed to start in lock did not. The preset took the first feedback edge from the oscillator-alone check run, about 150 ps earlier than the closed deck's. The pump was enabled from t = 0 while the divider was released at 5 ns, so the filter took a kick before the first edge. vctrl came from the check run at 5 ps although bench ripple steps at 3.125 ps. Bench loop's ten unstepped cycles began 161, 162 and 114 ps from the reference at tt, slow and fast and were still settling at their tenth cycle, and bench ripple's quiet run was judged while its offset fell from 118 to -4 ps at tt.
+
+Method
+   The start takes four runs of the deck, two side by side and then two more side by side.
+
+   #. Two runs with the pump held off and the reference held low, from the check run's vctrl and 20 mV above it, each ending 1 ns after the third reference period past feedback edge 2 (46 ns). The oscillator's frequency is 32 times the rate of the feedback edges after the first. vctrl for 4 GHz is interpolated between the two runs, and so is each feedback edge.
+   #. Two runs from that vctrl with two reference cycles ahead of the release and pump_en released on the reference edge that meets feedback edge 2, 0 and 40 ps ahead of its interpolated time, each ending five cycles past the release. Each cycle's net filter charge is read as in the ten-cycle runs (``loop::filter_charge`` over eight tank periods from half a period before and after the reference edge) and set against that cycle's measured offset. Cycle by cycle, the line through the two runs gives the offset of zero net charge. The lock offset is the mean over the four cycles after the release cycle, which carries the pump's enable and is left out. The release cycle's measured offset less the intended lead gives the error of the interpolated edge, which is taken off the lead.
+
+   The judged deck then places its reference so that the detector sees the lock offset at feedback edge 2 and releases pump_en on that edge. The whole lock run takes the vctrl and edges of the first step only, so it starts as soon as they are known. Its reference meets feedback edge 2 200 ps ahead (``loop::release_error``) and steps 300 ps late eight cycles later, as before. The acquisition from the preset at vmid stays available with TINMERE_LOOP_START set to vmid, which ``make loop-whole`` sets (``START=near`` gives the start near lock).
+
+   Each bench prints the start's vctrl and lock offset (``ripple_vctrl_v`` and ``ripple_lock_offset_ps``, ``short_start_vctrl_v`` and ``short_lock_offset_ps``), the CPU time of its four runs (``start_cpu_s``) and how far its loop moves while it is judged. ``ripple.start_range_ps`` is the peak-to-peak of the quiet run's offset over the judged window, and ``loop.short_start_range_ps`` that of the unstepped ten-cycle run. Rows ripple_start_range and short_start_range hold both within 10 ps, the lock wander's limit, at every corner. Rows lock_corners_count and lock_corners_sign are judged on the same start.
+
+   Two runs of the first kind would do if the closed deck's feedback edges could be predicted from the check run. They lie about 150 ps later there, a figure that moves with the corner, so the released runs would fall outside the pump's linear range without them.
+
+Starts found
+   .. list-table:: Start of each deck (vctrl in V, offsets in ps, CPU-seconds of the four runs)
+      :header-rows: 1
+
+      * - bench and corner
+        - check run's vctrl
+        - held runs, frequency at the check run's vctrl (GHz)
+        - start's vctrl
+        - lock offset
+        - error of the interpolated edge
+        - CPU-seconds
+        - run folder
+      * - ripple tt
+        - 1.0343
+        - 4.0035
+        - 1.0101
+        - -11.35
+        - -0.82
+        - 451
+        - ripple-tt
+      * - ripple slow
+        - 0.9059
+        - 4.0041
+        - 0.8700
+        - -1.31
+        - -0.04
+        - 691
+        - ripple-slow
+      * - ripple fast
+        - 0.8405
+        - 4.0027
+        - 0.8242
+        - -17.89
+        - -0.60
+        - 688
+        - ripple-fast
+      * - ripple tt, cells of commit 6f9f67d
+        - 1.0343
+        - 4.0035
+        - 1.0101
+        - 13.46
+        - -0.81
+        - 624
+        - ripple-old-tt
+      * - loop tt, KLU
+        - 1.0343
+        - 3.9993
+        - 1.0398
+        - -10.71
+        - -3.01
+        - 476
+        - loop-near-tt-failed2
+      * - loop tt, Sparse
+        - 1.0343
+        - 3.9993
+        - 1.0394
+        - -11.13
+        - -0.73
+        - 695
+        - loop-near-tt
+      * - loop slow, KLU
+        - 0.9059
+        - 3.9996
+        - 0.9094
+        - -0.74
+        - -0.72
+        - 430
+        - loop-near-slow
+
+   Run folders are under ``/work/runs/s5/start``. Bench ripple ran on the code of commits b13d40d (tt), 5a5930b (slow) and a8bc449 (fast), whose finder and decks are the same. Bench loop ran on commit 8b811b9 with its closed decks under KLU (slow, and tt in ``loop-near-tt-failed2``) and on commit a8bc449 under Sparse (tt). The released runs agree cycle by cycle within 0.8 ps on the zero-charge offset, and the net charge rises by 1.46 fC/ps at slow, 1.92 to 1.94 fC/ps at tt and 2.62 fC/ps at fast. With the cells before the gates the lock offset at tt is 13.46 ps, near the 14.81 ps lock error of the whole run of commit 7fb4582. At 3.125 ps the held deck runs 3.5 to 4.5 MHz faster than the check run at 5 ps, and at 5 ps about 0.7 MHz slower, so bench ripple's start lies 16 to 36 mV below the check run's vctrl. The start adds 451, 691 and 688 CPU-seconds to bench ripple at tt, slow and fast and 430 to 695 to bench loop, under a load of 12 to 20 on 8 cores. Bench loop no longer runs the 37 ns preset deck for its whole run.
+
+Bench ripple at the lock point
+   .. list-table:: Bench ripple (ps)
+      :header-rows: 1
+
+      * - corner and cells
+        - dj_pp_ps before
+        - dj_pp_ps
+        - fb_pp_ps
+        - start_range_ps
+        - run folder
+      * - tt, gates
+        - 0.613
+        - 0.804
+        - 1.033
+        - 1.791
+        - ripple-tt
+      * - slow, gates
+        - 0.843
+        - 0.812
+        - 1.080
+        - 2.258
+        - ripple-slow
+      * - fast, gates
+        - 0.829
+        - 1.010
+        - 0.599
+        - 1.645
+        - ripple-fast
+      * - tt, cells of commit 6f9f67d
+        - 1.603
+        - 1.768
+        - 1.900
+        - 1.031
+        - ripple-old-tt
+      * - slow, cells of commit 6f9f67d
+        - 1.084
+        - not finished
+        - 
+        - 
+        - ripple-old-slow
+      * - fast, cells of commit 6f9f67d
+        - 0.917
+        - not finished
+        - 
+        - 
+        - ripple-old-fast
+
+   Before is the bench as it started before this change. The cells of commit 6f9f67d (the detector and pump before the enable gates) were built from that commit's schematics with the Makefile's xschem command into ``/work/runs/s5/start/cells-6f9f67d`` and put in with ``RIPPLE_CELL=xpump=...,xpfd=...``. The quiet run at tt holds its offset between -11.6 and -9.8 ps over the whole run and drifts towards -9.8 ps over the judged window, and at fast it holds between -18.1 and -16.4 ps. With the gates bench ripple reads 0.804, 0.812 and 1.010 ps at the lock point, and with the cells before them 1.768 ps at tt, where the old start read 1.603 ps 118 to -4 ps from lock. Every figure stays within the 1.95, 2.28 and 1.77 ps that bench ripple must keep at tt, slow and fast.
+
+Ten transistor cycles
+   .. list-table:: Bench loop's ten transistor cycles from the start
+      :header-rows: 1
+
+      * - corner and run
+        - short_start_range_ps
+        - wrong-sign cycles
+        - error and net charge at the crossing
+        - run folder
+      * - tt, KLU
+        - 1.81
+        - 0
+        - 2.3 ps 8.2 fC, -9.9 ps -18.0 fC
+        - loop-near-tt-failed2
+      * - tt, Sparse
+        - 1.41
+        - 0
+        - 3.0 ps 15.1 fC, -10.0 ps -12.4 fC
+        - loop-near-tt
+      * - slow, KLU
+        - 1.07
+        - 0
+        - 6.2 ps 19.2 fC (tenth cycle)
+        - loop-near-slow
+      * - fast
+        - not run
+        -
+        -
+        -
+
+   The unstepped run at tt reads -11.1 ps at the release and -9.9 ps at the tenth cycle, and at slow -0.7 and 0.1 ps. The stepped run at tt begins 200.0 ps from the unstepped one and crosses zero between cycles 7 and 8, where the old start left it at 20 ps after ten cycles. At slow it is 6.2 ps at cycle 10. miscounts read 0 at slow, and the tt runs count no miscount in the bench's check before it ended.
+
+Whole run from near lock
+   The lock run at slow from near lock (commit 8b811b9, KLU, ``loop-near-slow``, TINMERE_WHOLE_LOOP=1, 120 cycles) was cut to fewer cycles and measured again with ``loop::measure_lock``, as under Half-rate release in the whole loop.
+
+   .. list-table:: Lock run at slow from near lock, cut to N cycles
+      :header-rows: 1
+
+      * - cycles
+        - lock error (ps)
+        - wander (ps)
+        - drift of the last 12 cycles (ps)
+        - spur below the reference (dBc)
+        - power (mW)
+      * - 88
+        - not settled
+        -
+        - -1.04
+        -
+        -
+      * - 96
+        - 1.873
+        - 0.973
+        - -0.868
+        - -75.72
+        - 18.623
+      * - 104
+        - 1.300
+        - 0.774
+        - -0.698
+        - -78.76
+        - 18.620
+      * - 112
+        - 0.849
+        - 0.625
+        - -0.558
+        - -82.09
+        - 18.618
+      * - 120
+        - 0.484
+        - 0.498
+        - -0.446
+        - -77.27
+        - 18.616
+
+   The whole run at slow is now counted to 104 cycles, where the drift keeps 0.3 ps from the bench's 1 ps. Fast keeps the same count, because its run was not completed. At 120 cycles the slow run gives a model error of 8.84% (model 28.4 and 50.3 ns to a half and a fifth of the step, transistors 28.5 and 46.2 ns), lock vctrl 0.9120 V, 240.3 ns to settle within 10 ps, and no miscount or wrong-sign cycle. Against the whole run from vmid at slow of commit 2690892 (26.02 ps, 0.73 ps, -70.89 dBc, 19.888 mW, 4.92%) the lock error fell from 26 to 0.5 ps, because the loop now starts on its lock vctrl and no longer carries the acquisition's tail into the judged cycles. The power fell with the cells of the half-rate release and the gates.
+
+   The whole run at tt from near lock (commit a8bc449, Sparse, ``loop-near-tt``) had not finished when these notes were written, so its comparison with the signoff run of commit 7fb4582 (14.81 ps, 0.69 ps, -63.16 dBc, 20.5 mW and 10.94%) is not made yet, and tt keeps 120 cycles.
+
+Yardstick for the two-run scheme
+   The specification lets two runs serve where the whole run would take over 30 minutes a corner. The yardstick is the lock run's CPU time inside a whole signoff run. The lock run at slow from near lock took 1861 CPU-seconds for 120 cycles on KLU (sampled every 15 s from ``ps`` while it ran, under a load of 12 to 20 on 8 cores, as in a whole signoff run), about 1620 CPU-seconds for 104 cycles. Sparse costs about 16% more on these decks (see Run time of bench loop), about 1880 CPU-seconds, 31 minutes. The whole run therefore stays out of CI at slow, where the settling run and the ten transistor cycles keep their place, and the whole run from near lock is measured again when the machine is quiet. At fast no whole run from near lock finished, so the two-run scheme stays there too. ``blocks::whole_corners`` holds the corners whose whole run runs in CI, tt alone.
+
+Charge transfer of the fits
+   With the enable gates the net charge of bench loop's charge transfer decks crosses zero near -49 ps (-49.5 ps at tt and -48.7 ps at slow), and the pulse gains reach 460 ps either side of the crossing. The transfer offsets of ±500 ps therefore did not reach, and bench loop failed in its fits at tt and slow (``loop-near-tt-failed1`` and ``loop-near-slow-failed1``, commit b13d40d). Bench model fits the same transfer and fails the same way on commit ae84992. The offsets now run to ±600 ps (commit 8b811b9).
+
+Held runs and lock run stopped under KLU
+   Under KLU the kit varactor's cosh left its range and the run stopped on a time step of 6.25e-24 s in three decks of bench loop: the held run from 0.8605 V at fast at its last point, 45 ns and again at 46 ns (``loop-near-fast-failed1`` and ``loop-near-fast-failed2``), the held run from 1.0543 V at tt at its last point, 46.0025 ns (``loop-near-tt-failed3``), and the lock run from near lock at tt at 138.6 ns, six cycles after the step (``loop-near-tt-failed2``). The lock run from vmid and bench ripple's decks had run through under KLU. Bench loop's closed decks now run on Sparse (commit a8bc449), as the settling decks do, and the held runs end off the 5 ps grid. On Sparse the held runs, released runs and ten-cycle runs at tt ran through and agree with those under KLU within 0.4 mV and 0.5 ps. Bench ripple keeps KLU, on which every one of its runs ran through, and ``RIPPLE_SOLVER=sparse`` stays for its split decks.
+
+Split runs
+   ``make ripple-split`` stays a diagnostic outside CI. It quiets a whole supply domain at a time, such as the detector and pump together (``QUIET=xpfd,xpump``), and never one side of a logic interface, because a detector on one supply driving gates on another adds a term between the two supplies that the die does not have. The pump-alone split of Steering switch drives is therefore no criterion, and the enable gates are back in the product (commit ae84992).
+
+Run times
+   .. list-table:: Wall and CPU time of each bench run (s), from the bench's own time note
+      :header-rows: 1
+
+      * - bench run
+        - wall
+        - CPU
+      * - ripple tt (gates)
+        - 1247
+        - 1342
+      * - ripple slow (gates)
+        - 1136
+        - 1653
+      * - ripple fast (gates)
+        - 921
+        - 1626
+      * - ripple tt (cells of 6f9f67d)
+        - 825
+        - 1420
+      * - ripple slow (cells of 6f9f67d)
+        - not finished
+        - 
+      * - ripple fast (cells of 6f9f67d)
+        - not finished
+        - 
+      * - loop slow, whole run from near lock, 120 cycles (KLU)
+        - 3264
+        - 4038
+      * - loop tt, whole run from near lock, 120 cycles (Sparse)
+        - not finished
+        - 
+
+   Bench ripple's quiet and rippled runs took 887 s side by side at tt and 644 s at slow. The runs shared the machine with two other sessions at a load of 12 to 20 on 8 cores. Bench ripple's time-out of 50 minutes is at least 1.5 times its wall time, and bench loop's 150 minutes at least 1.5 times that of the whole run at slow.
+
+Not run
+   Bench loop at fast from near lock (the runs were stopped or failed before their lock run, ``loop-near-fast-failed1`` to ``failed3``), a whole ``signoff run``, and ``make loop-whole`` from vmid on this change. What the gates alone change in the whole run at tt cannot be told from these runs, because no whole run of the cells before the gates was made on the new start.
