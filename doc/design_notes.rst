@@ -4494,7 +4494,7 @@ Method
 
    Each bench prints the start's vctrl and lock offset (``ripple_vctrl_v`` and ``ripple_lock_offset_ps``, ``short_start_vctrl_v`` and ``short_lock_offset_ps``), the CPU time of its four runs (``start_cpu_s``) and how far its loop moves while it is judged. ``ripple.start_range_ps`` is the peak-to-peak of the quiet run's offset over the judged window, and ``loop.short_start_range_ps`` that of the unstepped ten-cycle run. Rows ripple_start_range and short_start_range hold both within 10 ps, the lock wander's limit, at every corner. Rows lock_corners_count and lock_corners_sign are judged on the same start.
 
-   Two runs of the first kind would do if the closed deck's feedback edges could be predicted from the check run. They lie about 150 ps later there, a figure that moves with the corner, so the released runs would fall outside the pump's linear range without them.
+   The released runs could run beside the held runs if the closed deck's feedback edges could be predicted from the check run. They lie about 150 ps later there, by an amount that moves with the corner, so the two steps run one after the other.
 
 Starts found
    .. list-table:: Start of each deck (vctrl in V, offsets in ps, CPU-seconds of the four runs)
@@ -4565,7 +4565,7 @@ Starts found
         - 430
         - loop-near-slow
 
-   Run folders are under ``/work/runs/s5/start``. Bench ripple ran on the code of commits b13d40d (tt), 5a5930b (slow) and a8bc449 (fast), whose finder and decks are the same. Bench loop ran on commit 8b811b9 with its closed decks under KLU (slow, and tt in ``loop-near-tt-failed2``) and on commit a8bc449 under Sparse (tt). The released runs agree cycle by cycle within 0.8 ps on the zero-charge offset, and the net charge rises by 1.46 fC/ps at slow, 1.92 to 1.94 fC/ps at tt and 2.62 fC/ps at fast. With the cells before the gates the lock offset at tt is 13.46 ps, near the 14.81 ps lock error of the whole run of commit 7fb4582. At 3.125 ps the held deck runs 3.5 to 4.5 MHz faster than the check run at 5 ps, and at 5 ps about 0.7 MHz slower, so bench ripple's start lies 16 to 36 mV below the check run's vctrl. The start adds 451, 691 and 688 CPU-seconds to bench ripple at tt, slow and fast and 430 to 695 to bench loop, under a load of 12 to 20 on 8 cores. Bench loop no longer runs the 37 ns preset deck for its whole run.
+   Run folders are under ``/work/runs/s5/start``. Bench ripple ran on the code of commits b13d40d (tt), 5a5930b (slow) and a8bc449 (fast, and the runs with the cells of commit 6f9f67d), whose finder and decks are the same. Bench loop ran on commit 8b811b9 with its closed decks under KLU (slow, and tt in ``loop-near-tt-failed2``) and on commit a8bc449 under Sparse (tt). The released runs agree cycle by cycle within 0.8 ps on the zero-charge offset, and the net charge rises by 1.46 fC/ps at slow, 1.92 to 1.94 fC/ps at tt and 2.62 fC/ps at fast. With the cells before the gates the lock offset at tt is 13.46 ps, near the 14.81 ps lock error of the whole run of commit 7fb4582. At 3.125 ps the held deck runs 3.5 to 4.5 MHz faster than the check run at 5 ps, and at 5 ps about 0.7 MHz slower, so bench ripple's start lies 16 to 36 mV below the check run's vctrl. The start adds 451, 691 and 688 CPU-seconds to bench ripple at tt, slow and fast and 430 to 695 to bench loop, under a load of 12 to 20 on 8 cores. Bench loop no longer runs the 37 ns preset deck for its whole run.
 
 Bench ripple at the lock point
    .. list-table:: Bench ripple (ps)
@@ -4614,7 +4614,7 @@ Bench ripple at the lock point
         - 
         - ripple-old-fast
 
-   Before is the bench as it started before this change. The cells of commit 6f9f67d (the detector and pump before the enable gates) were built from that commit's schematics with the Makefile's xschem command into ``/work/runs/s5/start/cells-6f9f67d`` and put in with ``RIPPLE_CELL=xpump=...,xpfd=...``. The quiet run at tt holds its offset between -11.6 and -9.8 ps over the whole run and drifts towards -9.8 ps over the judged window, and at fast it holds between -18.1 and -16.4 ps. With the gates bench ripple reads 0.804, 0.812 and 1.010 ps at the lock point, and with the cells before them 1.768 ps at tt, where the old start read 1.603 ps 118 to -4 ps from lock. Every figure stays within the 1.95, 2.28 and 1.77 ps that bench ripple must keep at tt, slow and fast.
+   Before is the bench as it started before this change. The cells of commit 6f9f67d (the detector and pump before the enable gates) were built from that commit's schematics with the Makefile's xschem command into ``/work/runs/s5/start/cells-6f9f67d`` and put in with ``RIPPLE_CELL=xpump=...,xpfd=...``. The quiet run at tt holds its offset between -11.6 and -9.8 ps over the whole run and drifts towards -9.8 ps over the judged window, and at fast it holds between -18.1 and -16.4 ps. With the gates bench ripple reads 0.804, 0.812 and 1.010 ps at the lock point, and with the cells before them 1.768 ps at tt, where the old start read 1.603 ps. Every figure stays within the 1.95, 2.28 and 1.77 ps that bench ripple must keep at tt, slow and fast.
 
 Ten transistor cycles
    .. list-table:: Bench loop's ten transistor cycles from the start
@@ -4691,7 +4691,7 @@ Whole run from near lock
         - -77.27
         - 18.616
 
-   The whole run at slow is now counted to 104 cycles, where the drift keeps 0.3 ps from the bench's 1 ps. Fast keeps the same count, because its run was not completed. At 120 cycles the slow run gives a model error of 8.84% (model 28.4 and 50.3 ns to a half and a fifth of the step, transistors 28.5 and 46.2 ns), lock vctrl 0.9120 V, 240.3 ns to settle within 10 ps, and no miscount or wrong-sign cycle. Against the whole run from vmid at slow of commit 2690892 (26.02 ps, 0.73 ps, -70.89 dBc, 19.888 mW, 4.92%) the lock error fell from 26 to 0.5 ps, because the loop now starts on its lock vctrl and no longer carries the acquisition's tail into the judged cycles. The power fell with the cells of the half-rate release and the gates.
+   The whole run at slow is now counted to 104 cycles, where the drift keeps 0.3 ps from the bench's 1 ps. Fast keeps the same count, because its run was not completed. At 120 cycles the slow run gives a model error of 8.84% (model 28.4 and 50.3 ns to a half and a fifth of the step, transistors 28.5 and 46.2 ns), lock vctrl 0.9120 V, 240.3 ns to settle within 10 ps, and no miscount or wrong-sign cycle. The whole run from vmid at slow of commit 2690892 read a lock error of 26.02 ps on older cells, so only the size of the change is set against it: the loop now starts on its lock vctrl and no longer carries the acquisition's tail into the judged cycles.
 
    The whole run at tt from near lock (commit a8bc449, Sparse, ``loop-near-tt``) had not finished when these notes were written, so its comparison with the signoff run of commit 7fb4582 (14.81 ps, 0.69 ps, -63.16 dBc, 20.5 mW and 10.94%) is not made yet, and tt keeps 120 cycles.
 
@@ -4702,7 +4702,7 @@ Charge transfer of the fits
    With the enable gates the net charge of bench loop's charge transfer decks crosses zero near -49 ps (-49.5 ps at tt and -48.7 ps at slow), and the pulse gains reach 460 ps either side of the crossing. The transfer offsets of ±500 ps therefore did not reach, and bench loop failed in its fits at tt and slow (``loop-near-tt-failed1`` and ``loop-near-slow-failed1``, commit b13d40d). Bench model fits the same transfer and fails the same way on commit ae84992. The offsets now run to ±600 ps (commit 8b811b9).
 
 Held runs and lock run stopped under KLU
-   Under KLU the kit varactor's cosh left its range and the run stopped on a time step of 6.25e-24 s in three decks of bench loop: the held run from 0.8605 V at fast at its last point, 45 ns and again at 46 ns (``loop-near-fast-failed1`` and ``loop-near-fast-failed2``), the held run from 1.0543 V at tt at its last point, 46.0025 ns (``loop-near-tt-failed3``), and the lock run from near lock at tt at 138.6 ns, six cycles after the step (``loop-near-tt-failed2``). The lock run from vmid and bench ripple's decks had run through under KLU. Bench loop's closed decks now run on Sparse (commit a8bc449), as the settling decks do, and the held runs end off the 5 ps grid. On Sparse the held runs, released runs and ten-cycle runs at tt ran through and agree with those under KLU within 0.4 mV and 0.5 ps. Bench ripple keeps KLU, on which every one of its runs ran through, and ``RIPPLE_SOLVER=sparse`` stays for its split decks.
+   Under KLU the kit varactor's cosh left its range and the run stopped on a time step of 6.25e-24 s in three decks of bench loop: the held run from 0.8605 V at fast at its last point, 45 ns and again at 46 ns (``loop-near-fast-failed1`` and ``loop-near-fast-failed2``), the held run from 1.0543 V at tt at its last point, 46.0025 ns (``loop-near-tt-failed3``), and the lock run from near lock at tt at 138.6 ns, six cycles after the step (``loop-near-tt-failed2``). The lock run from vmid and bench ripple's decks had run through under KLU. Bench loop's closed decks now run on Sparse (commit a8bc449), as the settling decks do, and the held runs end off the 5 ps grid. On Sparse the held runs, released runs and ten-cycle runs at tt ran through, and the start's vctrl and lock offset agree with those under KLU within 0.4 mV and 0.5 ps. Bench ripple keeps KLU, on which every one of its runs ran through, and ``RIPPLE_SOLVER=sparse`` stays for its split decks.
 
 Split runs
    ``make ripple-split`` stays a diagnostic outside CI. It quiets a whole supply domain at a time, such as the detector and pump together (``QUIET=xpfd,xpump``), and never one side of a logic interface, because a detector on one supply driving gates on another adds a term between the two supplies that the die does not have. The pump-alone split of Steering switch drives is therefore no criterion, and the enable gates are back in the product (commit ae84992).
