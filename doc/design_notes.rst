@@ -4693,10 +4693,10 @@ Whole run from near lock
 
    The whole run at slow is now counted to 104 cycles, where the drift keeps 0.3 ps from the bench's 1 ps. Fast keeps the same count, because its run was not completed. At 120 cycles the slow run gives a model error of 8.84% (model 28.4 and 50.3 ns to a half and a fifth of the step, transistors 28.5 and 46.2 ns), lock vctrl 0.9120 V, 240.3 ns to settle within 10 ps, and no miscount or wrong-sign cycle. The whole run from vmid at slow of commit 2690892 read a lock error of 26.02 ps on older cells, so only the size of the change is set against it: the loop now starts on its lock vctrl and no longer carries the acquisition's tail into the judged cycles.
 
-   The whole run at tt from near lock (commit a8bc449, Sparse, ``loop-near-tt``) had not finished when these notes were written, so its comparison with the signoff run of commit 7fb4582 (14.81 ps, 0.69 ps, -63.16 dBc, 20.5 mW and 10.94%) is not made yet, and tt keeps 120 cycles.
+   The whole run at tt from near lock (commit a8bc449, Sparse, ``loop-near-tt``, 120 cycles) gives 10.52 ps of lock error, 0.26 ps of wander, -74.92 dBc below the reference, 20.516 mW and a model error of 8.76% (model 20.0 and 35.9 ns to a half and a fifth of the step, transistors 22.0 and 37.5 ns), against 14.81 ps, 0.69 ps, -63.16 dBc, 20.5 mW and 10.94% from vmid in the signoff run of commit 7fb4582. That run had the cells before the gates, and its lock error, 14.81 ps, is near the 13.46 ps lock offset that the start finds with those cells, while the gates' lock offset is -11.13 ps, so the lock error follows the cells and the wander, spur and model error the start. Cut to fewer cycles, the drift of the last 12 cycles is 0.90, 0.65, 0.48, 0.35 and 0.25 ps at 88, 96, 104, 112 and 120 cycles, and the spur below the reference -70.19, -66.30, -67.00, -70.07 and -74.92 dBc. The whole run at tt is now counted to 104 cycles, where the spur moves 7.9 dB, within a quarter of its margin, and the drift keeps half of the bench's 1 ps.
 
 Yardstick for the two-run scheme
-   The specification lets two runs serve where the whole run would take over 30 minutes a corner. The yardstick is the lock run's CPU time inside a whole signoff run. The lock run at slow from near lock took 1861 CPU-seconds for 120 cycles on KLU (sampled every 15 s from ``ps`` while it ran, under a load of 12 to 20 on 8 cores, as in a whole signoff run), about 1620 CPU-seconds for 104 cycles. Sparse costs about 16% more on these decks (see Run time of bench loop), about 1880 CPU-seconds, 31 minutes. The whole run therefore stays out of CI at slow, where the settling run and the ten transistor cycles keep their place, and the whole run from near lock is measured again when the machine is quiet. At fast no whole run from near lock finished, so the two-run scheme stays there too. ``blocks::whole_corners`` holds the corners whose whole run runs in CI, tt alone.
+   The specification lets two runs serve where the whole run would take over 30 minutes a corner. The yardstick is the lock run's CPU time inside a whole signoff run. The lock run at slow from near lock took 1861 CPU-seconds for 120 cycles on KLU (sampled every 15 s from ``ps`` while it ran, under a load of 12 to 20 on 8 cores, as in a whole signoff run), about 1620 CPU-seconds for 104 cycles. Sparse costs about 16% more on these decks (see Run time of bench loop), about 1880 CPU-seconds, 31 minutes. At tt the lock run took about 2350 CPU-seconds for 120 cycles on Sparse (2323 at the last sample), about 2040 for 104, 34 minutes, and it stays in CI there, because the specification asks for the typical run on transistors. The whole run therefore stays out of CI at slow, where the settling run and the ten transistor cycles keep their place, and the whole run from near lock is measured again when the machine is quiet. At fast no whole run from near lock finished, so the two-run scheme stays there too. ``blocks::whole_corners`` holds the corners whose whole run runs in CI, tt alone.
 
 Charge transfer of the fits
    With the enable gates the net charge of bench loop's charge transfer decks crosses zero near -49 ps (-49.5 ps at tt and -48.7 ps at slow), and the pulse gains reach 460 ps either side of the crossing. The transfer offsets of ±500 ps therefore did not reach, and bench loop failed in its fits at tt and slow (``loop-near-tt-failed1`` and ``loop-near-slow-failed1``, commit b13d40d). Bench model fits the same transfer and fails the same way on commit ae84992. The offsets now run to ±600 ps (commit 8b811b9).
@@ -4736,10 +4736,10 @@ Run times
         - 3264
         - 4038
       * - loop tt, whole run from near lock, 120 cycles (Sparse)
-        - not finished
-        - 
+        - 2968
+        - 4766
 
-   Bench ripple's quiet and rippled runs took 887 s side by side at tt and 644 s at slow. The runs shared the machine with two other sessions at a load of 12 to 20 on 8 cores. Bench ripple's time-out of 50 minutes is at least 1.5 times its wall time, and bench loop's 150 minutes at least 1.5 times that of the whole run at slow.
+   Bench ripple's quiet and rippled runs took 887 s side by side at tt and 644 s at slow. The runs shared the machine with two other sessions at a load of 12 to 20 on 8 cores. Bench ripple's time-out of 50 minutes is at least 1.5 times its wall time, and bench loop's 150 minutes at least 1.5 times that of the whole runs at tt and slow (49 and 54 minutes).
 
 Not run
    Bench loop at fast from near lock (the runs were stopped or failed before their lock run, ``loop-near-fast-failed1`` to ``failed3``), a whole ``signoff run``, and ``make loop-whole`` from vmid on this change. What the gates alone change in the whole run at tt cannot be told from these runs, because no whole run of the cells before the gates was made on the new start.

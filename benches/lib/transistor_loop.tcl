@@ -58,11 +58,11 @@ namespace eval loop {
     variable solver sparse
 
     # the whole run's reference meets the feedback edge this far ahead at its
-    # release, and each corner's count of reference cycles from there. At slow
-    # the mean of the last 12 cycles moved 0.87 ps from the 12 before at 96
-    # cycles and 0.70 ps at 104; fast, not yet measured, keeps slow's count
+    # release, and each corner's count of reference cycles from there. At 104
+    # cycles the mean of the last 12 cycles moved 0.48 ps from the 12 before at
+    # tt and 0.70 ps at slow; fast, not yet measured, keeps slow's count
     variable release_error 200e-12
-    variable near_cycles {tt 120 slow 104 fast 104}
+    variable near_cycles {tt 104 slow 104 fast 104}
 
     # short runs: ten cycles from lock, stepped and unstepped
     variable short_cycles 10
