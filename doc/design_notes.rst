@@ -4603,18 +4603,18 @@ Bench ripple at the lock point
         - ripple-old-tt
       * - slow, cells of commit 6f9f67d
         - 1.084
-        - not finished
-        - 
-        - 
+        - 1.252
+        - 1.448
+        - 1.179
         - ripple-old-slow
       * - fast, cells of commit 6f9f67d
         - 0.917
-        - not finished
-        - 
-        - 
+        - 1.020
+        - 0.598
+        - 1.110
         - ripple-old-fast
 
-   Before is the bench as it started before this change. The cells of commit 6f9f67d (the detector and pump before the enable gates) were built from that commit's schematics with the Makefile's xschem command into ``/work/runs/s5/start/cells-6f9f67d`` and put in with ``RIPPLE_CELL=xpump=...,xpfd=...``. The quiet run at tt holds its offset between -11.6 and -9.8 ps over the whole run and drifts towards -9.8 ps over the judged window, and at fast it holds between -18.1 and -16.4 ps. With the gates bench ripple reads 0.804, 0.812 and 1.010 ps at the lock point, and with the cells before them 1.768 ps at tt, where the old start read 1.603 ps. Every figure stays within the 1.95, 2.28 and 1.77 ps that bench ripple must keep at tt, slow and fast.
+   Before is the bench as it started before this change. The cells of commit 6f9f67d (the detector and pump before the enable gates) were built from that commit's schematics with the Makefile's xschem command into ``/work/runs/s5/start/cells-6f9f67d`` and put in with ``RIPPLE_CELL=xpump=...,xpfd=...``. The quiet run at tt holds its offset between -11.6 and -9.8 ps over the whole run and drifts towards -9.8 ps over the judged window, and at fast it holds between -18.1 and -16.4 ps. With the gates bench ripple reads 0.804, 0.812 and 1.010 ps at the lock point, and with the cells before them 1.768, 1.252 and 1.020 ps, where the old start read 1.603, 1.084 and 0.917 ps. The cells before the gates lock at 13.46, 24.82 and 7.36 ps at tt, slow and fast (start CPU 624, 651 and 697 s), and their start ranges are 1.031, 1.179 and 1.110 ps. Every figure stays within the 1.95, 2.28 and 1.77 ps that bench ripple must keep at tt, slow and fast.
 
 Ten transistor cycles
    .. list-table:: Bench loop's ten transistor cycles from the start
@@ -4727,11 +4727,11 @@ Run times
         - 825
         - 1420
       * - ripple slow (cells of 6f9f67d)
-        - not finished
-        - 
+        - 904
+        - 1509
       * - ripple fast (cells of 6f9f67d)
-        - not finished
-        - 
+        - 1003
+        - 1710
       * - loop slow, whole run from near lock, 120 cycles (KLU)
         - 3264
         - 4038
