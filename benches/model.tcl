@@ -43,12 +43,18 @@ namespace eval blocks {
     # and in a four-cycle run that cycle is still settling
     variable pump_cycles 4
     variable slew_cycles 5
-    variable transfer_offsets {-500e-12 -300e-12 -200e-12 -120e-12 -60e-12 -30e-12 0 30e-12 60e-12 120e-12 200e-12 300e-12 500e-12}
+    # the pulse gains reach 460 ps either side of the zero-charge offset, which
+    # lies near -50 ps with the enable gates, so the offsets run to 600 ps
+    variable transfer_offsets {-600e-12 -500e-12 -300e-12 -200e-12 -120e-12 -60e-12 -30e-12 0 30e-12 60e-12 120e-12 200e-12 300e-12 500e-12 600e-12}
     variable slew_lead 3e-9
     variable slew_step 0.15
     variable ripple_cycles 8
 
     variable parallel 2
+
+    # corners whose lock run, from near lock, keeps within 30 CPU-minutes
+    # inside a whole signoff run and so runs in CI
+    variable whole_corners {tt}
 
     variable frequencies
     array set frequencies {}
@@ -954,12 +960,13 @@ proc blocks::noise_budget {fit} {
     }
 }
 
-# the whole transistor run at tt, and at slow and fast the settling run with
-# the ten transistor cycles in its place; TINMERE_WHOLE_LOOP set to 1 or 0
-# chooses the whole run or the settling run at every corner
+# the whole transistor run at the corners of whole_corners, and elsewhere the
+# settling run with the ten transistor cycles in its place; TINMERE_WHOLE_LOOP
+# set to 1 or 0 chooses the whole run or the settling run at every corner
 proc blocks::whole_run {} {
+    variable whole_corners
     if {![info exists ::env(TINMERE_WHOLE_LOOP)] || $::env(TINMERE_WHOLE_LOOP) eq ""} {
-        return [expr {$bench::corner eq "tt"}]
+        return [expr {$bench::corner in $whole_corners}]
     }
     if {$::env(TINMERE_WHOLE_LOOP) ni {0 1}} {
         bench::fail "TINMERE_WHOLE_LOOP is '$::env(TINMERE_WHOLE_LOOP)', not 0 or 1"
