@@ -456,13 +456,18 @@ The tuning plot and the lock transient are drawn by ``scripts/plots.tcl`` from t
 
 .. image:: phase_noise_tt.png
 
+The detector and pump's supply term with vctrl held from vdd, over the control range at each corner, is drawn by ``scripts/pump_supply_curve.tcl`` from ``make pump-supply-curve`` on commit 0bd7cbf, whose detector and pump are those of the product. It stays within 0.7 ps from about 0.65 to 1.28 V at tt, 0.74 to 0.97 V at slow and 0.67 to 1.35 V at fast, and reaches 3.03 and 3.96 ps at tt, 10.39 and 5.92 ps at slow and 1.29 and 2.23 ps at fast at 0.4 V and vdd - 0.4 V.
+
+.. image:: pump_supply.png
+
 Known limitations
 -----------------
 
 The following are open and stand in ``signoff/pending``:
 
 * At slow the search's lock window reaches beyond the top of band 3, where Kvco falls to about 27 MHz/V and the bandwidth to 0.98 MHz against 3 MHz. Three recorded attempts on the varactor's biases and units met the bandwidth at slow only by raising feedback_supply_jitter at slow to 3.1 to 3.5 ps against 1.8 ps, so the row stands as out of reach with that best figure (design notes, Bandwidth at the top of the slow corner's band).
-* In bench ripple at tt the pump's vdd pin carries about 0.70 ps of the 1.60 ps (with the pump's vdd on a quiet source the loop reads 0.90 ps, ``make ripple-split`` and ``signoff sim`` of bench ripple on commit 7557731), against 0.5 ps for its share, although bench pfdcp gives the pump 0.21 ps at the detector. Bench ripple judges the loop 15 to 25 ps from its lock point, where the detector and pump's supply term is 3 to 5 times its value at lock. Gates that carry the enable to the steering switches removed the term in the loop but made the split a balance of -4.5 to -5.4 ps, and were taken out (design notes, Detector and pump charge in the whole loop, and Steering switch drives).
+* The detector and pump's supply term under local mismatch reads 1.552 ps at three sigma over 20 samples at tt against 0.7 ps, while the nominal reads 0.370 ps. The spread comes from the detector's many small devices, and three recorded attempts on its stages and on the pump's drives did not bring it within the row (best 1.408 ps, design notes, Pump supply term under mismatch).
+* At slow the lock window's high end (1.310 V) is the pump's compliance edge, where the supply term reads 5.918 ps against 0.7 ps (bench gain on the branch runs of the pump supply term, design notes, Pump supply term over the lock window). It moves with the slow corner's lock window, the same lever as the bandwidth at slow.
 * A whole signoff run takes about 44 minutes on 8 cores and about 300 CPU-minutes in its rows, over the aims of 40 minutes and 250 CPU-minutes, because the lock run of bench loop at tt is its serial path (design notes, Run time of bench loop, and Whole signoff run of commit 7fb4582).
 * The band bank is not drawn yet, the controller has not been through the OpenROAD flow, and the crossings outside CI have not been run.
 

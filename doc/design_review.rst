@@ -200,7 +200,7 @@ The repairs E1 to E6 were reviewed by reading the netlists, benches, design note
    * - G1
      - With the pump and bias cells of E1 and E2, bench ripple rose from 0.490, 1.509 and 1.338 ps at tt, slow and fast (commit 6014fc1) to 1.578, 2.477 and 0.919 ps, while the open-loop rows barely moved. At tt the pump on a quiet supply gives 0.300 ps, and 0.302 ps with its vdd/2 reference quiet as well, so about 1.3 ps entered through the pump's own supply pin. At slow the pump was not the path (2.432 ps with it quiet), and the bias and filter returns are designed tracking, so the slow figure is a balance of large terms. At fast the quiet pump gave 1.081 ps.
      - serious
-     - Partly fixed. Bench pfdcp now holds the phase detector and pump on one supply carrying 20 mV at 10 MHz, with vctrl held from vdd and only the clocks quiet, and prints the pump's equivalent phase. It found three terms in the pump: the gate of the replica's on switch sat on bare vdd, so the matching loop passed the ripple to vbp, the dummy capacitor returned to vss, and the nmos enable pass gates took the quiet en pin while their pmos halves moved with vdd. The replica gate now sits on vdd through 200 kohm and 5 pF to vss, the dummy capacitor returns to vdd, and the pass gates and holds take en from an inverter on the pump's own vdd. The pump's figure fell from 1.175, 1.449 and 0.767 ps to 0.210, 0.164 and 0.217 ps at tt, slow and fast, with the static phase error and the enable time unchanged, and bench ripple reads 1.109, 2.047 and 1.286 ps (signoff run of commit c7379ae). Still open: in the split runs the pump's vdd pin carries 0.79 ps at tt against 0.5 ps, although bench pfdcp gives the pump about 0.12 ps at the output, and slow is above the aim of 1.5 ps. Bench ripple at slow with the cells of commit 6014fc1 put back one at a time locates about 0.42 ps of the rise at slow in the pump cell of E1, not in its supply pin, and that term is not removed yet (design notes, Pump supply path). A replay of the loop's own supply and clocks on the detector, pump and filter then showed that bench ripple judges the loop 15 to 25 ps from its lock point, where the detector's dn output leads up by 37 ps and the detector and pump's supply term is 3 to 5 times its value at lock, the operating point that bench pfdcp judges. At slow the replay gives 0.358 ps with the pump as built against 1.055 ps with the pump of 6014fc1, so the rise there is the loss of a term that cancelled the other blocks' share. A load on the dn inputs that brought the whole loop at tt to 0.275 ps raised pump_supply to 2.47 ps and was taken out, and the split runs read it as a difference of -1.68 ps, so they measure a balance rather than a share (design notes, Detector and pump charge in the whole loop). With the half-rate release of G2 bench ripple reads 1.603, 1.084 and 0.917 ps at tt, slow and fast (signoff run of commit 7fb4582), within 1.95, 2.28 and 1.77 ps, and at slow and fast within the aim of 1.5 ps. The split runs on commit 7557731 give 0.902, 1.883 and 0.814 ps with the pump's vdd quiet, so the pump's vdd still carries 0.70 ps at tt against 0.5 ps, and at slow the split is a balance (-0.80 ps). Gates on the pump's vdd that carry the enable and drive the steering switches, with the detector's drivers sized to balance the charge with equal edges, brought bench ripple to 0.61, 0.84 and 0.83 ps, but the split runs then differed by -5.4 to -4.5 ps and pump_supply read 0.65 ps at fast, so they were taken out (design notes, Steering switch drives). Still open.
+     - Partly fixed. Bench pfdcp now holds the phase detector and pump on one supply carrying 20 mV at 10 MHz, with vctrl held from vdd and only the clocks quiet, and prints the pump's equivalent phase. It found three terms in the pump: the gate of the replica's on switch sat on bare vdd, so the matching loop passed the ripple to vbp, the dummy capacitor returned to vss, and the nmos enable pass gates took the quiet en pin while their pmos halves moved with vdd. The replica gate now sits on vdd through 200 kohm and 5 pF to vss, the dummy capacitor returns to vdd, and the pass gates and holds take en from an inverter on the pump's own vdd. The pump's figure fell from 1.175, 1.449 and 0.767 ps to 0.210, 0.164 and 0.217 ps at tt, slow and fast, with the static phase error and the enable time unchanged, and bench ripple reads 1.109, 2.047 and 1.286 ps (signoff run of commit c7379ae). Still open: in the split runs the pump's vdd pin carries 0.79 ps at tt against 0.5 ps, although bench pfdcp gives the pump about 0.12 ps at the output, and slow is above the aim of 1.5 ps. Bench ripple at slow with the cells of commit 6014fc1 put back one at a time locates about 0.42 ps of the rise at slow in the pump cell of E1, not in its supply pin, and that term is not removed yet (design notes, Pump supply path). A replay of the loop's own supply and clocks on the detector, pump and filter then showed that bench ripple judges the loop 15 to 25 ps from its lock point, where the detector's dn output leads up by 37 ps and the detector and pump's supply term is 3 to 5 times its value at lock, the operating point that bench pfdcp judges. At slow the replay gives 0.358 ps with the pump as built against 1.055 ps with the pump of 6014fc1, so the rise there is the loss of a term that cancelled the other blocks' share. A load on the dn inputs that brought the whole loop at tt to 0.275 ps raised pump_supply to 2.47 ps and was taken out, and the split runs read it as a difference of -1.68 ps, so they measure a balance rather than a share (design notes, Detector and pump charge in the whole loop). With the half-rate release of G2 bench ripple reads 1.603, 1.084 and 0.917 ps at tt, slow and fast (signoff run of commit 7fb4582), within 1.95, 2.28 and 1.77 ps, and at slow and fast within the aim of 1.5 ps. The split runs on commit 7557731 give 0.902, 1.883 and 0.814 ps with the pump's vdd quiet, so the pump's vdd still carries 0.70 ps at tt against 0.5 ps, and at slow the split is a balance (-0.80 ps). Gates on the pump's vdd that carry the enable and drive the steering switches, with the detector's drivers sized to balance the charge with equal edges, brought bench ripple to 0.61, 0.84 and 0.83 ps, but the split runs then differed by -5.4 to -4.5 ps and pump_supply read 0.65 ps at fast, so they were taken out (design notes, Steering switch drives). The pump-alone split was then withdrawn as a criterion (J2), because it adds a term between two supplies that the die does not have, and the gates are in the product again. With every closed deck started at its own lock point (J1), bench ripple reads 0.804, 0.812 and 1.010 ps with the gates against 1.768, 1.252 and 1.020 ps with the cells they replace (design notes, Start of the closed-loop decks). Closed as far as the split goes. The detector and pump's term is judged at mid-range, at the lock window's ends and over mismatch (J2), and the last two stand open at slow and under mismatch.
      - Own row pump_supply (bench pfdcp, at most 0.7 ps at every corner), row loop_supply_jitter (bench ripple), and the split runs of bench ripple (make ripple-split) recorded in the design notes.
    * - G2
      - Under mismatch at slow, 20 samples of bench paths gave mean + 3 sigma of +0.0657 ps/mV against 0.045 (one sample alone at +0.0551), because each path moves 0.33 to 0.61 ps/mV and the match is the difference of two large numbers. The feedback path spread 0.0123 ps/mV and the reference path 0.0046. 0.0657 ps/mV is 2.6 ps peak-to-peak at the phase detector for 20 mV peak.
@@ -210,7 +210,7 @@ The repairs E1 to E6 were reviewed by reading the netlists, benches, design note
    * - G3
      - CI is CPU-bound. The benches' own time notes summed to about 440 CPU-minutes (bench loop 4084, 2129 and 1986 CPU-seconds at tt, slow and fast, dj and ripple about 1800 and 1750 a corner, model 1200 to 1420, gain 330 to 400, paths about 80 a sample), so 8 cores needed 55 minutes for the rows whatever the order, and runs took 47.8 to 66 minutes.
      - serious for landing
-     - Partly fixed. A band's tuning points, the pump's currents and its charge offsets each run in one deck, bench gain fits the locked band alone, and bench dj's search runs end at 10 ns. Bench dj's jitter window runs from 5 to 85 ns at 3.125 ps, bench ripple judges one period after 0.35 of one at 3.125 ps, bench vco's sweep points last 4 ns, bench pfdcp reads earlier cycles, bench model measures the neighbouring bands at vmid alone and runs shorter charge, enable, cold start and impulse decks, and bench loop fits the locked band alone and reads the step answer over 24 cycles. Bench loop's settling runs step at 10 ps under Sparse, its whole run at tt is counted to 132 cycles, and bench paths steps at 3 ps to 41 ns, each compared at every corner on the figures it feeds. The signoff run of commit 7fb4582 took 39.8 minutes for its rows and 44.3 in all, with about 300 CPU-minutes in the rows (238 in the project's own benches), against 40 minutes and 250 CPU-minutes, so the target is not met. Its rows ended with bench model at fast, which started late at a lower priority, 156 s after the lock run at tt, so the CPU that the rows need sets the wall time (design notes, Run time of bench loop, Half-rate release in the whole loop, and Whole signoff run of commit 7fb4582).
+     - Partly fixed. A band's tuning points, the pump's currents and its charge offsets each run in one deck, bench gain fits the locked band alone, and bench dj's search runs end at 10 ns. Bench dj's jitter window runs from 5 to 85 ns at 3.125 ps, bench ripple judges one period after 0.35 of one at 3.125 ps, bench vco's sweep points last 4 ns, bench pfdcp reads earlier cycles, bench model measures the neighbouring bands at vmid alone and runs shorter charge, enable, cold start and impulse decks, and bench loop fits the locked band alone and reads the step answer over 24 cycles. Bench loop's settling runs step at 10 ps under Sparse, its whole run at tt is counted to 132 cycles, and bench paths steps at 3 ps to 41 ns, each compared at every corner on the figures it feeds. The signoff run of commit 7fb4582 took 39.8 minutes for its rows and 44.3 in all, with about 300 CPU-minutes in the rows (238 in the project's own benches), against 40 minutes and 250 CPU-minutes, so the target is not met. Its rows ended with bench model at fast, which started late at a lower priority, 156 s after the lock run at tt, so the CPU that the rows need sets the wall time (design notes, Run time of bench loop, Half-rate release in the whole loop, and Whole signoff run of commit 7fb4582). The start in lock (J1), the pump's window and mismatch runs (J2) and the whole run from near lock at tt (J3) add CPU, and the targets became 50 minutes and 330 CPU-minutes of rows; the figures of each landing are under J3.
      - Each bench's wall and CPU time in every landing's closing note, and the comparisons in the design notes.
    * - G4
      - With the measured pump in the model, the controller's case held_after_loss stopped on a time step too small with vctrl at the lower rail, so bench logic went back to a fit of the ideal pump. The controller's cases no longer run on the pump as built, and a model driven into a rail (loss of lock, a missing reference) meets the same stall.

@@ -82,8 +82,9 @@ which installs what it needs and calls `make test`. The tests of the measurement
 | `make test` | builds, runs the tests, then `signoff run signoff/tinmere.toml` whole and prints `signoff/pending` |
 | `make loop` | runs the transistor loop bench at the typical corner |
 | `make paths-mismatch-slow` | runs bench paths with the 20 mismatch samples of row path_match_mismatch_slow alone, two at a time |
-| `make loop-whole` | runs the whole transistor lock run at slow and fast side by side, where CI runs the settling run and ten transistor cycles in its place (21 and 25 minutes of wall time at slow and fast on commit 2690892, beside bench model at tt) |
-| `make ripple-split CORNER=tt QUIET=xpump` | runs bench ripple with the vdd pins of the named top-level instances on a quiet source at the corner's vdd through the package resistance (`CELL=xpump=netlist` swaps in another netlist of an instance's cell, `OUT=` names the folder), outside CI |
+| `make loop-whole` | runs the whole transistor lock run at tt, slow and fast side by side, acquiring from the preset at vmid as the search leaves the loop (`START=near` gives the start near lock that CI's whole run at tt takes), outside CI, where CI runs the settling run and ten transistor cycles at slow and fast |
+| `make ripple-split CORNER=tt QUIET=xpfd,xpump` | runs bench ripple with the vdd pins of the named top-level instances on a quiet source at the corner's vdd through the package resistance, outside CI. It is a diagnostic: quiet a whole supply domain (the detector and pump together), never one side of a logic interface, because that adds a term between two supplies that the die does not have (`CELL=xpump=netlist` swaps in another netlist of an instance's cell, `OUT=` names the folder) |
+| `make pump-supply-curve` | measures the detector and pump's supply term over the control range at tt, slow and fast with bench gain's deck generator and draws `doc/pump_supply.png`, outside CI (needs gnuplot) |
 | `make dj-code0` | runs bench dj with the bank held at code 0 and vctrl at vmid at slow and fast, one after the other, outside CI |
 | `make logic` | lints and synthesises the controller, then runs its self-checking bench |
 | `make plots` | redraws `doc/tuning_tt.png`, `doc/lock_tt.png` and `doc/phase_noise_tt.png` with `scripts/plots.tcl` from the tt runs of benches vco, loop and model that `make test` leaves, without simulating (needs gnuplot; `RUNS=folder` names another run, such as a signoff run's `build/signoff/tinmere/spec`) |
