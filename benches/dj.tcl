@@ -69,7 +69,7 @@ proc dj::source_amplitude {} {
     return [expr {$ripple / $gain}]
 }
 
-proc dj::deck {title band vctrl amplitude step stop {delay ""}} {
+proc dj::deck {title band vctrl amplitude step stop {delay ""} {solver ""}} {
     variable levels
     variable vdd
     variable ripple_frequency
@@ -80,7 +80,7 @@ proc dj::deck {title band vctrl amplitude step stop {delay ""}} {
 
     # the plain newton start of the operating point overflows cosh in the varactor
     # model and prints an error, so go straight to gmin stepping
-    set text [bench::deck_head $title $levels "method=trap noopiter"]
+    set text [bench::deck_head $title $levels "method=trap noopiter" $solver]
 
     # supply
     append text "vsupply supply 0 sin({vdd} [bench::volts $amplitude] [bench::volts $ripple_frequency] 0 0 0)\n"
@@ -186,7 +186,9 @@ proc dj::band_frequency {band vctrl} {
         return $searched($key)
     }
     set name [format "search_b%02d_%s" $band [string map {. p} [format %.4f $vctrl]]]
-    set text [deck "tinmere dj search, band $band" $band $vctrl 0 $search_step $search_stop]
+    # under KLU band 12 at 0.945 V stopped at fast on a time step too small, the
+    # kit varactor's cosh out of range, so the search runs keep Sparse
+    set text [deck "tinmere dj search, band $band" $band $vctrl 0 $search_step $search_stop "" sparse]
     set table [bench::simulate $name $text $search_stop 7]
     lassign $table times clock
     set edges [measure::after [measure::crossings $times $clock 0 rise] $search_settle]

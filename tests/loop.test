@@ -574,4 +574,34 @@ test supply_network-lines {the network holds the source, package and 110 units o
     list [regexp {sin\(\{vdd\} 0.02 1e\+07 0 0 0\)} $text] [regexp {lpackage package vdd 1e-09} $text] [regexp {m=110} $text]
 } -result {1 1 1}
 
+test node-capacitance-known {filter charge trading 2 pF of vctrl's own charge reads 2 pF, in either sign of the moves} -body {
+    set charges {}
+    set levels {}
+    foreach level {0.010 -0.004 0.0025 -0.0180} {
+        lappend levels $level
+        lappend charges [expr {-2e-12 * $level}]
+    }
+    near [loop::node_capacitance $charges $levels] 2e-12 1e-16
+} -result 1
+
+test node-capacitance-half {half the charge reads half the capacitance} -body {
+    near [loop::node_capacitance {-1e-14 2e-14} {0.01 -0.02}] 1e-12 1e-16
+} -result 1
+
+test node-capacitance-negative {charge that follows vctrl fails} -body {
+    loop::node_capacitance {2e-14 -4e-14} {0.01 -0.02}
+} -returnCodes error -match glob -result {*below zero*}
+
+test node-capacitance-still {vctrl that does not move fails} -body {
+    loop::node_capacitance {1e-15 2e-15} {0 1e-9}
+} -returnCodes error -match glob -result {*too little*}
+
+test node-capacitance-lengths {unequal lists fail} -body {
+    loop::node_capacitance {1e-15 2e-15} {0.01}
+} -returnCodes error -match glob -result {*changes*}
+
+test node-capacitance-garbled {a word in place of a number fails} -body {
+    loop::node_capacitance {1e-15 abc} {0.01 0.02}
+} -returnCodes error -match glob -result {*not a number*}
+
 cleanupTests

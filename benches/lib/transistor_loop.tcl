@@ -919,9 +919,70 @@ proc loop::short_cycles {table capacitances ref_edges instants} {
     return [list $offsets $charges $fb_edges $tank_edges]
 }
 
+# capacitance on vctrl outside the filter (varactor, pump output, wiring) by
+# least squares, from changes over pump-off windows in which the filter's
+# charge and that capacitance's charge only trade places
+proc loop::node_capacitance {charge_changes vctrl_changes} {
+    if {[llength $charge_changes] == 0 || [llength $charge_changes] != [llength $vctrl_changes]} {
+        error "loop: [llength $charge_changes] charge and [llength $vctrl_changes] vctrl changes"
+    }
+    set product 0.0
+    set square 0.0
+    foreach charge $charge_changes level $vctrl_changes {
+        if {![measure::finite $charge] || ![measure::finite $level]} {
+            error "loop: a charge or vctrl change is not a number"
+        }
+        set product [expr {$product + $charge * $level}]
+        set square [expr {$square + $level * $level}]
+    }
+    if {$square < 1e-12} {
+        error "loop: vctrl moves too little between pulses to read its own capacitance"
+    }
+    set capacitance [expr {-$product / $square}]
+    if {$capacitance < 0} {
+        error [format "loop: vctrl's own capacitance reads %.3g F, below zero" $capacitance]
+    }
+    return $capacitance
+}
+
+# changes of the filter's charge and of vctrl from 1 ns to 5.5 ns after each
+# reference edge, stepped run less unstepped, where no pump pulse falls
+proc loop::between_pulses {plain stepped capacitances index ref_edges stepped_edges} {
+    variable short_cycles
+    variable charge_periods
+    set charges {}
+    set levels {}
+    set alone [lmap value $capacitances {expr {0.0}}]
+    lset alone $index 1.0
+    foreach table [list $plain $stepped] edges [list $ref_edges $stepped_edges] {
+        set instants {}
+        foreach reference [lrange $edges 0 [expr {$short_cycles - 1}]] {
+            lappend instants [expr {$reference + 1e-9}] [expr {$reference + 5.5e-9}]
+        }
+        set times [lindex $table 0]
+        set columns [lrange $table 4 end]
+        set tank_edges [measure::crossings $times [lindex $table 3] 0 rise]
+        set charge [filter_charge $times $columns $capacitances $instants $tank_edges $charge_periods]
+        set level [filter_charge $times $columns $alone $instants $tank_edges $charge_periods]
+        set run_charges {}
+        set run_levels {}
+        foreach {early late} $charge {
+            lappend run_charges [expr {$late - $early}]
+        }
+        foreach {early late} $level {
+            lappend run_levels [expr {$late - $early}]
+        }
+        lappend charges $run_charges
+        lappend levels $run_levels
+    }
+    set charge_changes [lmap moved [lindex $charges 1] still [lindex $charges 0] {expr {$moved - $still}}]
+    set vctrl_changes [lmap moved [lindex $levels 1] still [lindex $levels 0] {expr {$moved - $still}}]
+    return [list $charge_changes $vctrl_changes]
+}
+
 # the unstepped run counts tank periods; the difference of the runs gives the
 # phase error and net pump charge of every cycle
-proc loop::measure_short {plain stepped capacitances releases} {
+proc loop::measure_short {plain stepped capacitances releases nodes} {
     variable ref_period
     variable short_cycles
     variable short_step
@@ -938,6 +999,24 @@ proc loop::measure_short {plain stepped capacitances releases} {
     if {[llength $stepped_edges] < $short_cycles} {
         bench::fail "the stepped short run has [llength $stepped_edges] reference edges, expected $short_cycles"
     }
+    # each pulse first charges vctrl's own capacitance (the varactors behind
+    # their gate resistance, the pump's output), which hands it to C1 over about
+    # two reference cycles, so the filter's charge alone would lag the error.
+    # That capacitance is read from the runs and counted with the filter's C2
+    set index [lsearch -exact $nodes vctrl]
+    if {$index < 0} {
+        bench::fail "no filter capacitor on vctrl among [join $nodes {, }]"
+    }
+    if {[catch {between_pulses $plain $stepped $capacitances $index $ref_edges $stepped_edges} changes]} {
+        bench::fail $changes
+    }
+    if {[catch {node_capacitance {*}$changes} own]} {
+        bench::fail $own
+    }
+    bench::note [format "vctrl's own capacitance %.3f pF, counted with the filter's %.3f pF on vctrl" \
+        [expr {$own * 1e12}] [expr {[lindex $capacitances $index] * 1e12}]]
+    lset capacitances $index [expr {[lindex $capacitances $index] + $own}]
+
     # charge sampled 3 ns before the first edge, then half a period after each
     set instants [list [expr {[lindex $ref_edges 0] - 3e-9}]]
     foreach reference [lrange $ref_edges 0 [expr {$short_cycles - 1}]] {
@@ -1163,7 +1242,8 @@ proc loop::collect {started} {
     if {[catch {read_capacitances [file join $folder short_plain.caps] [dict get $started capacitors]} capacitances]} {
         bench::fail $capacitances
     }
-    set short [measure_short $plain $stepped $capacitances [dict get $started releases]]
+    set nodes [lmap {capacitor node return} [dict get $started capacitors] {set node}]
+    set short [measure_short $plain $stepped $capacitances [dict get $started releases] $nodes]
     set start [dict get $started start]
     set result [dict create band $band preset_vctrl $vctrl \
         short_miscounts [dict get $short miscounts] short_wrong_sign [dict get $short wrong_sign] \
