@@ -227,3 +227,35 @@ The repairs E1 to E6 were reviewed by reading the netlists, benches, design note
      - minor
      - Open, part of the release work. One file a bench, with shared code in benches/lib/.
      - The configuration's commands (not built yet).
+
+Review of the pump, paths and run-time work
+-------------------------------------------
+
+The pump, paths and run-time work was reviewed by reading the changed cells and benches, by a whole signoff run on a clean clone of commit 6f9f67d, by reading the edge offsets of the closed-loop benches' own runs, and by rerunning benches ripple and pfdcp with the detector and pump of commit 9a41ce0. G2 is fixed. G1 and G3 were partly done.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 9 26 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - J1
+     - The benches that claimed to start in lock did not. Bench loop's ten transistor cycles began 161, 162 and 114 ps from lock at tt, slow and fast and still settled at their tenth cycle, and bench ripple's quiet run started 151, 151 and 104 ps off and was judged while its offset fell from 118 to -4 ps at tt. The first feedback edge came from the oscillator-alone check run, the pump was enabled from t = 0 while the divider was released at 5 ns, and vctrl was carried from a 5 ps deck into bench ripple's 3.125 ps deck.
+     - serious
+     - Fixed. Every closed deck holds pump_en low with the preset low and the filter free from its start vctrl, and releases pump_en on the reference edge that meets the feedback edge at the loop's own lock offset. The start comes from four short runs of the same deck at its own step and supply network: two with the pump off give vctrl for 4 GHz and the feedback edges there, and two released 40 ps apart give the offset of zero net charge. The oscillator-alone deck and the closed loop differed by about 0.58 MHz through the ideal source on vctrl, which removes the varactors' ripple at twice the tank frequency, and by a further 0.5 MHz or so through the slow settling of the varactor biases. The model's oscillator decks now hold vctrl through 1 kohm with the loop filter on it, so the model's lock point moves 4 to 6 mV towards the loop's (design notes, Oscillator-alone decks against the closed loop). The start adds 451, 691 and 688 CPU-seconds to bench ripple and 430 to 695 to bench loop at each corner. Bench ripple at the lock point reads 0.804, 0.812 and 1.010 ps at tt, slow and fast with the detector and pump of the product, and 1.768, 1.252 and 1.020 ps with the cells before the enable gates, where it read 1.603, 1.084 and 0.917 ps from the old start. The quiet run moves 1.79, 2.26 and 1.65 ps over its judged window, and the ten transistor cycles 1.41, 1.07 and 1.30 ps (signoff run of commit 88d0369). With the loop started at lock, one cycle at fast read the wrong sign at -4.3 ps of error, because the varactors and the pump's output hold part of each pulse's charge on vctrl for about two cycles and the filter's charge alone lagged the error. The sign check now counts that capacitance (0.32 to 0.52 pF, read from the runs between pulses) with C2, and the same run's short runs then read no wrong-sign cycle at any corner.
+     - Own rows ripple_start_range and short_start_range (at most 10 ps at every corner), with loop_supply_jitter, lock_corners_count and lock_corners_sign judged on those starts.
+   * - J2
+     - The pump-alone split was ill-posed: quieting one cell's vdd pin adds a term between two supplies that the die does not have, and it made the project take out a detector and pump that lowered bench ripple at every corner. pump_supply was judged at mid-range alone, where the sources' slopes are lowest, and never under mismatch.
+     - serious
+     - Fixed, with two figures open. The split is withdrawn as a criterion, and make ripple-split quiets a whole supply domain, the detector and pump together. The enable gates of commit 9a41ce0 are back. pump_supply stays at mid-range, and bench gain measures the same term at the lock window's two ends (0.308, 5.918 and 0.501 ps at tt, slow and fast, the worse end) from one deck generator that bench pfdcp shares. Every mismatch sample of bench pfdcp now runs the supply runs, and 20 samples at tt give 1.552 ps at three sigma against 0.7. Three recorded attempts on the detector's and the pump's drives did not bring it within the row (best 1.408 ps), so it stands in the pending list (design notes, Pump supply term under mismatch). At slow the window's high end is the pump's compliance edge, and that row stands open until the slow corner's lock window moves (E7). With the gates, static phase error is -20.64, -16.29 and -22.86 ps, -50.14 to 10.84 ps with mismatch, the enable time 4.943 ns and the lock window 2.11, 2.83 and 1.62 ns. The curve over the control range is in the datasheet (make pump-supply-curve).
+     - Own rows pump_supply (bench pfdcp, mid-range), pump_supply_mismatch (20 samples at tt), pump_supply_window (bench gain, tt and fast) and pump_supply_window_slow, and loop_supply_jitter at every corner.
+   * - J3
+     - CI took 48.2 minutes and 345 CPU-minutes, and its serial path was the whole run at tt, which started from vmid while the loop locks 18 MHz higher. The two-run scheme was applied at slow and fast without a measured yardstick, and no per-bench CPU table set the targets.
+     - serious for landing
+     - Partly fixed. The whole run at tt starts near lock from the start of J1, 200 ps from the lock offset, steps 300 ps eight cycles later and is counted to 104 cycles. Against the run from vmid (signoff run of commit 7fb4582, cells before the gates) it reads 10.23 against 14.81 ps of lock error, 0.51 against 0.69 ps of wander, -67.0 against -63.16 dBc of sub-reference spur, 20.53 against 20.5 mW and 9.28 against 10.94% of model error (signoff run of commit 88d0369). The yardstick is the lock run's CPU time inside a whole signoff run. At slow the lock run from near lock took 1861 CPU-seconds at 120 cycles, about 1880 at 104, over 30 minutes, so slow keeps the settling run and the ten transistor cycles, and fast, whose near-lock whole run was not finished, keeps them too. The acquisition from vmid runs in make loop-whole (not run since). The signoff run of commit 88d0369 took about 53 minutes on 8 cores and about 380 CPU-minutes in its rows, against 50 and 330, and a 2-core machine would need about 190 minutes, so ci_time stays in the pending list with those figures. Bench loop at tt took 2565 s and is the serial path. Time-outs are at least 1.5 times the measured wall times (dj 60 and model 75 minutes).
+     - Each landing's closing note and the design notes: the per-bench wall and CPU table and the whole run's, and ci_time in the pending list.
+
+A check of the first draft of these fixes found M1 to M5. M1 (no start value carried across steps, pump_en held, the start's CPU measured) and M2 (pump_supply at the window's ends and under mismatch, the gates back) are in J1 and J2. M3 (the yardstick for the two-run scheme), M4 (a per-bench CPU table) and M5 (the 2-core case and time-outs at least 1.5 times the measured wall time) are in J3.
