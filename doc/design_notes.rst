@@ -5417,3 +5417,66 @@ Run times
 
 Not run
    Bench loop at fast from near lock (the runs were stopped or failed before their lock run, ``loop-near-fast-failed1`` to ``failed3``), a whole ``signoff run``, and ``make loop-whole`` from vmid on this change. What the gates alone change in the whole run at tt cannot be told from these runs, because no whole run of the cells before the gates was made on the new start.
+
+Whole signoff run of commit 88d0369
+-----------------------------------
+
+   ``.ci/run`` was run on a clean clone of commit 88d0369 with an empty HOME and CI set, on 8 cores. The rows took 2843 s and the three faults 314 s, each caught, about 53 minutes in all. The run ended in SIGNOFF FAIL on two items. Bench dj stopped at fast in its band search (band 12 at 0.945 V, a time step too small with the kit varactor's cosh out of range under KLU), which voided supply_jitter and feedback_supply_jitter at every corner. Bench loop counted one wrong-sign cycle at fast, at -4.3 ps of error with +5.7 fC. Both were mended in commit af5d967.
+
+Sign check and vctrl's own capacitance
+   With the loop started at lock, the stepped short run at fast crosses zero error at its seventh cycle. The net charge read from the filter's capacitors lagged the error by about half a cycle at every corner, because part of each pulse's charge sits on vctrl's own capacitance (the varactors behind their gate resistance, the pump's output and the wiring) and passes to C1 through R over about two reference cycles. The sign check now reads that capacitance from the short runs themselves, from the filter's charge and vctrl's change between 1 ns and 5.5 ns after each reference edge, where no pulse falls, stepped run less unstepped, by least squares. It reads 0.357, 0.322 and 0.520 pF at tt, slow and fast, and is counted with C2. Re-read from the saved short runs of the signoff run of commit 88d0369, the cycle at fast reads -4.3 ps with -5.5 fC, and no cycle reads the wrong sign at any corner. The runs themselves were not repeated.
+
+Band search of bench dj
+   The search runs of bench dj now run on Sparse, as the model's oscillator decks already did. ``signoff sim`` of bench dj at fast on commit af5d967 (``/work/runs/s5/final/dj-fast``) gives 0.580 ps for supply_jitter and 0.782 ps for feedback_supply_jitter, the figures of the signoff run of commit 7fb4582. At tt and slow the signoff run of commit 88d0369 gives 1.284 and 0.734 ps, and 0.317 and 0.363 ps.
+
+   .. list-table:: Benches of the signoff run of commit 88d0369: start and end from bench loop's start (s, the bench folder's file times) and the bench's own time note
+      :header-rows: 1
+
+      * - bench and corner
+        - start
+        - end
+        - CPU-seconds
+      * - loop tt (start, then the whole run from near lock, 104 cycles)
+        - 0
+        - 2565
+        - 4314
+      * - loop slow, fast (start, ten transistor cycles and the settling run)
+        - 0, 0
+        - 1590, 1839
+        - 2134, 2520
+      * - dj tt, slow, fast
+        - 0, 0, 134
+        - 1498, 1452, 436 (stopped)
+        - 751, 740, not printed
+      * - model tt, slow, fast
+        - 1179, 1206, 1225
+        - 2522, 2499, 2709
+        - 791, 774, 899
+      * - ripple tt, slow, fast (start, then the quiet and rippled runs)
+        - 1498, 1568, 1590
+        - 2300, 2296, 2455
+        - 1263, 1179, 1383
+      * - gain tt, slow, fast
+        - 1839, 2300, 2296
+        - 2354, 2579, 2621
+        - 247, 221, 249
+      * - bias tt, slow, fast
+        - 2795, 2801, 2805
+        - 2801, 2807, 2812
+        - 6, 7, 11
+      * - vco, 3 runs (deck, no time note)
+        - 133
+        - 166
+        -
+      * - pfdcp, 3 corners and 20 samples at tt (deck)
+        - 301
+        - 1225
+        -
+      * - paths, 43 runs (deck)
+        - 2402
+        - 2842
+        -
+
+   The project's own benches took about 18,000 CPU-seconds, and about 19,000 with bench dj at fast, whose run stopped, taken at its 982 CPU-seconds of the signoff run of commit 7fb4582. The deck benches add about 4,300 (vco about 540, pfdcp about 1,600 with the supply runs in every sample, paths about 2,200), so the rows took about 380 CPU-minutes against 330. ``times`` in ``.ci/run`` printed nothing, because ``make test`` failed before it. Bench loop at tt is the serial path. Its start's four runs took 560 CPU-seconds, and its lock run ran from about 240 s to 2500 s on Sparse, because under KLU the lock run at tt stopped on the kit varactor's cosh. On a 2-core machine the rows would need about 190 minutes, against CI's 120 minutes and the specification's aim of 30 minutes on 8 cores. A second run of ``.ci/run`` on a clean clone of commit af5d967 was started at the end of the work and is not recorded here.
+
+   Bench model agrees with the loop within 9.28, 17.02 and 18.07% at tt, slow and fast, against 10.94, 13.51 and 12.87% in the signoff run of commit 7fb4582, so slow and fast keep about 2 to 3% of margin. That was not examined.
