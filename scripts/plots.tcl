@@ -87,7 +87,7 @@ if {[file exists $transient]} {
     puts $script "reset
 set terminal pngcairo size 720,480 font ',10'
 set output '[file join $root doc lock_tt.png]'
-set title 'Transistor loop at tt released from the preset, reference 300 ps late after 8 cycles, bench loop (schematic)'
+set title 'Transistor loop at tt released near lock 200 ps off, reference 300 ps late 8 cycles later, bench loop (schematic)'
 set xlabel 'time (ns)'
 set ylabel 'fb minus ref edge (ps)'
 set y2label 'vctrl, cycle mean (V)'

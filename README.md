@@ -15,13 +15,13 @@ vco_bias: ibias --> tail gate vtg (RC to vss), vvar_a/b/c (RC to vdd), vsw (foll
 
 ## Results
 
-Every figure below was printed by `signoff run signoff/tinmere.toml` in `.ci/run` on a clean clone of commit 7fb4582 (run of 2026-12-24), which ended in SIGNOFF OPEN after 44.3 minutes of wall time on 8 cores: 39.8 minutes for the rows and 4.5 for the faults. That is over the aim of 40 minutes. The whole CI run took 320.6 CPU-minutes (`times` in `.ci/run`), about 300 of them in the rows, against 250, and the lock run of bench loop at tt, about 2100 s of one ngspice run from 2 minutes into the run, is its serial path (design notes, Run time of bench loop, and Whole signoff run of commit 7fb4582). Transistor rows are simulated on the schematic with junction areas and estimated wire loads, and model rows on the behavioural loop fitted at each corner to block runs on the same schematic. No figure comes from an extracted layout, because the band bank is not drawn yet.
+Every figure below was printed by `signoff run signoff/tinmere.toml` in `.ci/run` on a clean clone of commit 88d0369 (run of 2026-12-24), with three exceptions named here. That run took about 53 minutes on 8 cores (rows 2843 s, faults 314 s, each fault caught) and about 380 CPU-minutes in its rows, over the targets of 50 minutes and 330 CPU-minutes, and ended in SIGNOFF FAIL on two items that commit af5d967 mends. Bench dj stopped at fast in its band search under KLU, so its figures at fast come from `signoff sim` of bench dj at fast on commit af5d967, whose search runs on Sparse, and those at tt and slow from that bench's own output in the run. Bench loop counted one wrong-sign cycle at fast, because the filter's charge alone lagged the error; the wrong-sign row reads the same run's short runs with the sign check of commit af5d967, which counts vctrl's own capacitance with C2 (design notes, Whole signoff run of commit 88d0369). Transistor rows are simulated on the schematic with junction areas and estimated wire loads, and model rows on the behavioural loop fitted at each corner to block runs on the same schematic. No figure comes from an extracted layout, because the band bank is not drawn yet.
 
-Bench loop runs the whole transistor loop at tt. At slow and fast it runs the specification's two runs in its place: the settling run, with the oscillator and divider behavioural and fitted at that corner to the bench's own block runs, on the transistor reference path, phase detector, pump and loop filter, and ten reference cycles on transistors alone. Lock error, wander, the sub-reference spur and the model's agreement at slow and fast come from the settling run, and the count and sign rows from the ten transistor cycles. `make loop-whole` runs the whole transistor loop at slow and fast outside CI; on commit 2690892, before the repair of the pump's supply path and the shorter runs of benches dj and ripple, and not rerun since, it gave a lock error of 26.02 and 7.36 ps, a wander of 0.73 and 0.02 ps, 19.888 and 24.445 mW, and the model within 4.92% and 7.62% of the whole run at slow and fast (design notes, Whole runs at slow and fast).
+Every closed-loop deck starts at its own lock point: the pump is held off through the start, and vctrl, the feedback edges and the lock offset come from four short runs of the same deck at its own step. Bench loop runs the whole transistor loop at tt from near lock, 200 ps from the lock offset with a 300 ps step eight cycles later, to 104 cycles. At slow and fast it runs the specification's two runs in its place, because the lock run from near lock took 1861 CPU-seconds at slow, over the 30 minutes that the two-run scheme allows: the settling run, with the oscillator and divider behavioural and fitted at that corner, on the transistor reference path, phase detector, pump and loop filter, and ten reference cycles on transistors alone. `make loop-whole` runs the whole transistor loop at every corner outside CI; the near-lock run at slow on the branch runs (design notes, Start of the closed-loop decks) gave a lock error of 0.48 ps, a wander of 0.50 ps, a sub-reference spur of -77.27 dBc, 18.616 mW and the model within 8.84%.
 
-Every row is met except the loop bandwidth at slow, which is out of reach after three recorded attempts, and the three rows of the controller's OpenROAD flow, which are not built yet. They stand in `signoff/pending` with the other parts not yet built. The datasheet (`doc/datasheet.rst`) gives the same rows with the loop's fitted parameters and the supply-pushing budget.
+Every row is met except these, which stand in `signoff/pending` with their reasons: the loop bandwidth at slow, out of reach after three recorded attempts; the detector and pump's supply term under mismatch at tt, out of reach after three recorded attempts; the same term at the slow corner's lock window ends, which moves with the bandwidth at slow; and the three rows of the controller's OpenROAD flow, which are not built yet. CI's time is over its targets and stands there too. The datasheet (`doc/datasheet.rst`) gives the same rows with the loop's fitted parameters and the supply-pushing budget.
 
-The table is printed by `python3 scripts/results_table.py build/signoff/tinmere/spec` from the values that run left. Where a cell gives two figures, they are the least and greatest of the lock point and the window's two ends (bandwidth and phase margin), of the two signs of the offset (lock window), or the mean minus and plus three sigma (the mismatch rows). A row judged at tt alone reads 'not judged' at slow and fast.
+The table is printed by `python3 scripts/results_table.py` from the values of that run, with the exceptions above put in. Where a cell gives two figures, they are the least and greatest of the lock point and the window's two ends (bandwidth and phase margin), of the two signs of the offset (lock window), or the mean minus and plus three sigma (the mismatch rows). A row judged at tt alone reads 'not judged' at slow and fast.
 
 | Row | Limit | tt | slow | fast | Source |
 |---|---|---|---|---|---|
@@ -31,35 +31,39 @@ The table is printed by `python3 scripts/results_table.py build/signoff/tinmere/
 | divider miscounts over the band sweep | 0 | 0 | 0 | 0 | schematic, bench vco |
 | band error from the biases at the first count window (MHz) | at most 2 (own row) | 0.204 | 0.471 | 0.058 | schematic, bench bias |
 | ripple on an off inner node of the bank, worst code (%) | at most 8 (own row) | 3.96 | 5.67 | 2.78 | schematic, bench bias |
-| deterministic jitter, vctrl held, 20 mV at 10 MHz (ps p-p) | at most 3.0 | 1.287 | 0.736 | 0.584 | schematic, bench dj |
-| feedback against reference edge at the phase detector, 20 mV at 10 MHz (ps p-p) | at most 1.8 (own row) | 0.314 | 0.363 | 0.782 | schematic, bench dj |
+| deterministic jitter, vctrl held, 20 mV at 10 MHz (ps p-p) | at most 3.0 | 1.284 | 0.734 | 0.58 | schematic, bench dj |
+| feedback against reference edge at the phase detector, 20 mV at 10 MHz (ps p-p) | at most 1.8 (own row) | 0.317 | 0.363 | 0.782 | schematic, bench dj |
 | feedback less reference path delay per mV of supply (ps/mV) | -0.045 to 0.045 (own row) | -0.00328 | 0.00841 | -0.01969 | schematic, bench paths |
-| the same with mismatch, mean minus and plus 3 sigma (ps/mV) | -0.045 to 0.045 (own rows) | -0.02096 to 0.01356 | -0.01991 to 0.03738 | not judged | schematic, bench paths, 20 samples at tt and at slow |
-| static phase error, worst end of the control range (ps) | -150 to 150 | 39.79 | 52.91 | 33.9 | schematic, bench pfdcp |
-| static phase error with mismatch, mean minus and plus 3 sigma (ps) | -150 to 150 | 25.63 to 53.85 | not judged | not judged | schematic, bench pfdcp, 20 samples at tt |
+| the same with mismatch, mean minus and plus 3 sigma (ps/mV) | -0.045 to 0.045 (own rows) | -0.02086 to 0.01341 | -0.02001 to 0.03755 | not judged | schematic, bench paths, 20 samples at tt and at slow |
+| static phase error, worst end of the control range (ps) | -150 to 150 | -20.64 | -16.29 | -22.86 | schematic, bench pfdcp |
+| static phase error with mismatch, mean minus and plus 3 sigma (ps) | -150 to 150 | -50.14 to 10.84 | not judged | not judged | schematic, bench pfdcp, 20 samples at tt |
 | pump enable time (ns) | at most 50 (own row) | 4.943 | 4.943 | 4.943 | schematic, bench pfdcp |
-| pump's equivalent phase for 20 mV at 10 MHz on its supply (ps p-p) | at most 0.7 (own row) | 0.2091 | 0.1637 | 0.2161 | schematic, bench pfdcp |
-| lock window of the phase detector (ns) | 1.5 to 3 (own row) | 2.082 to 2.085 | 2.803 to 2.81 | 1.598 to 1.603 | schematic, bench pfdcp |
+| detector and pump's equivalent phase for 20 mV at 10 MHz, mid-range (ps p-p) | at most 0.7 (own row) | 0.3701 | 0.2949 | 0.6511 | schematic, bench pfdcp |
+| the same with mismatch, mean minus and plus 3 sigma (ps p-p) | at most 0.7 (own row) | -0.3982 to 1.552 | not judged | not judged | schematic, bench pfdcp, 20 samples at tt |
+| the same at the lock window's two ends, worse end (ps p-p) | at most 0.7 (own rows) | 0.301 | 5.685 | 0.5044 | schematic, bench gain |
+| lock window of the phase detector (ns) | 1.5 to 3 (own row) | 2.107 to 2.111 | 2.824 to 2.831 | 1.623 to 1.626 | schematic, bench pfdcp |
 | window flags for a 1 ns offset, either sign | 0 (own row) | 0 | 0 | 0 | schematic, bench pfdcp |
 | window flags for a 3 ns offset, either sign | 1 (own row) | 1 | 1 | 1 | schematic, bench pfdcp |
-| loop bandwidth, lock point and window ends (MHz) | 3 to 6 | 4.291 to 5.108 | 0.982 to 4.333 | 5.226 to 5.533 | model, bench model |
-| phase margin, lock point and window ends (deg) | at least 55 | 60.58 to 62.39 | 55.7 to 63.24 | 60.57 to 61.04 | model, bench model |
-| phase margin from the loop-gain fits alone (deg) | at least 55 (own row) | 60.58 to 62.39 | 55.7 to 63.24 | 60.57 to 61.04 | model, bench gain |
-| random jitter, 10 kHz to 62.5 MHz, estimate (ps rms) | at most 1.5 | 0.5377 | 0.6103 | 0.4793 | model and noise budget, bench model |
-| reference spur (dBc) | at most -42 | -66.81 | -69.48 | -67.09 | model, bench model |
-| cold start to lock (us) | 20, stretch | 17.31 | 17.35 | 17.33 | model with the controller, bench model |
-| lock error, last 16 cycles (ps) | at most 150 | 14.81 | 34.72 | 9.34 | bench loop: whole transistor run at tt, settling run at slow and fast |
-| lock wander, last 16 cycles (ps) | at most 10 | 0.69 | 0.66 | 0 | bench loop: whole transistor run at tt, settling run at slow and fast |
+| loop bandwidth, lock point and window ends (MHz) | 3 to 6 | 4.321 to 5.149 | 1.052 to 4.351 | 5.285 to 5.589 | model, bench model |
+| phase margin, lock point and window ends (deg) | at least 55 | 60.56 to 62.4 | 57.02 to 63.32 | 60.55 to 61.03 | model, bench model |
+| phase margin from the loop-gain fits alone (deg) | at least 55 (own row) | 60.56 to 62.4 | 57.02 to 63.32 | 60.55 to 61.03 | model, bench gain |
+| random jitter, 10 kHz to 62.5 MHz, estimate (ps rms) | at most 1.5 | 0.5699 | 0.6355 | 0.512 | model and noise budget, bench model |
+| reference spur (dBc) | at most -42 | -68.97 | -65.86 | -72.45 | model, bench model |
+| cold start to lock (us) | 20, stretch | 17.01 | 17.54 | 17.23 | model with the controller, bench model |
+| lock error, last 16 cycles (ps) | at most 150 | 10.23 | 10.59 | 15.86 | bench loop: whole transistor run at tt, settling run at slow and fast |
+| lock wander, last 16 cycles (ps) | at most 10 | 0.51 | 1.01 | 0 | bench loop: whole transistor run at tt, settling run at slow and fast |
 | feedback miscounts in ten transistor cycles from lock | 0 | 0 | 0 | 0 | schematic, bench loop |
 | wrong-sign cycles, 200 ps step from lock, ten transistor cycles | 0 | 0 | 0 | 0 | schematic, bench loop |
-| largest spur below the reference (dBc) | at most -42 (own row) | -63.16 | -71.91 | -114.5 | bench loop: whole transistor run at tt, settling run at slow and fast |
-| whole-loop supply jitter, 20 mV at 10 MHz (ps p-p) | at most 3.0 (own row) | 1.603 | 1.084 | 0.917 | schematic, bench ripple |
-| model against the loop run after a phase step (%) | at most 20 | 10.94 | 13.51 | 12.87 | bench loop: model against whole transistor run at tt, settling run at slow and fast |
-| supply power in lock (mW) | at most 36, tt | 20.5 | not judged | not judged | schematic, bench loop, whole run |
+| largest spur below the reference (dBc) | at most -42 (own row) | -67 | -69.05 | -106.2 | bench loop: whole transistor run at tt, settling run at slow and fast |
+| whole-loop supply jitter, 20 mV at 10 MHz (ps p-p) | at most 3.0 (own row) | 0.804 | 0.812 | 1.01 | schematic, bench ripple |
+| quiet whole-loop run's offset range over the judged window (ps p-p) | at most 10 (own row) | 1.791 | 2.258 | 1.645 | schematic, bench ripple |
+| offset range of the ten transistor cycles from lock (ps p-p) | at most 10 (own row) | 1.41 | 1.07 | 1.3 | schematic, bench loop |
+| model against the loop run after a phase step (%) | at most 20 | 9.28 | 17.02 | 18.07 | bench loop: model against whole transistor run at tt, settling run at slow and fast |
+| supply power in lock (mW) | at most 36, tt | 20.53 | not judged | not judged | schematic, bench loop, whole run |
 | failed checks of the logic bench | 0 | 0 | not judged | not judged | RTL, bench logic |
 | controller outputs unknown after reset | 0 | 0 | not judged | not judged | RTL, bench logic |
 
-The bandwidth at slow is judged at the search window's high end, which lies beyond band 3's reach, so it is taken at the top of the control range where Kvco falls to about 27 MHz/V. The two plots below are drawn by `scripts/plots.tcl` from the tt runs of benches vco and loop in that same signoff run.
+The bandwidth at slow is judged at the search window's high end, which lies beyond band 3's reach, so it is taken near the top of the control range where Kvco falls to about 29 MHz/V. The plots below are drawn by `scripts/plots.tcl` from the tt runs of benches vco, loop and model in the signoff run of commit 88d0369.
 
 ![Band ends at tt](doc/tuning_tt.png)
 
