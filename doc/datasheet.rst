@@ -102,7 +102,7 @@ The analog top level ``tinmere`` (``spice/tinmere.spice``) and the controller ``
 Results
 -------
 
-Every figure in this section is from ``signoff run signoff/tinmere.toml`` in ``.ci/run`` on a clean clone of commit 7fb4582, run on 2026-12-24, which ended in SIGNOFF OPEN. Transistor figures come from the schematic, simulated with junction areas and estimated wire loads. Model figures come from the behavioural loop fitted at each corner to block runs on the same schematic. No figure comes from an extracted layout, because the band bank is not drawn yet. Bench loop gives its lock, wander, sub-reference spur and agreement figures from the whole transistor run at tt and from the settling run at slow and fast (behavioural oscillator and divider fitted at that corner, transistor reference path, phase detector, pump and filter), and its count and sign figures from ten transistor cycles at every corner. The whole transistor runs at slow and fast (``make loop-whole`` on commit 2690892, before the repair of the pump's supply path, and not rerun since) gave a lock error of 26.02 and 7.36 ps, a wander of 0.73 and 0.02 ps, a sub-reference spur of -70.89 and -128.25 dBc, 19.888 and 24.445 mW, and the model within 4.92% and 7.62% of them. Rows that are not met stand in ``signoff/pending`` with their reasons. The table is printed by ``scripts/results_table.py`` from the values of the run; where a cell gives two figures they are the least and greatest of the lock point and the window's ends, of the two signs of the offset, or the mean minus and plus three sigma.
+Every figure in this section is from ``signoff run signoff/tinmere.toml`` in ``.ci/run`` on a clean clone of commit 88d0369, run on 2026-12-24, with two repairs of commit af5d967 put in. That run stopped bench dj at fast in its band search, so supply_jitter and feedback_supply_jitter at fast come from ``signoff sim`` of bench dj at fast on commit af5d967, and it counted one wrong-sign cycle at fast, which the sign check of commit af5d967 reads as none from the same run's short runs (design notes, Whole signoff run of commit 88d0369). Transistor figures come from the schematic, simulated with junction areas and estimated wire loads. Model figures come from the behavioural loop fitted at each corner to block runs on the same schematic. No figure comes from an extracted layout, because the band bank is not drawn yet. Every closed-loop deck starts at its own lock point, found in four short runs of the same deck. Bench loop gives its lock, wander, sub-reference spur and agreement figures from the whole transistor run from near lock at tt and from the settling run at slow and fast, and its count and sign figures from ten transistor cycles at every corner. Rows that are not met stand in ``signoff/pending`` with their reasons. The table is printed by ``scripts/results_table.py`` from the values of the run; where a cell gives two figures they are the least and greatest of the lock point and the window's ends, of the two signs of the offset, or the mean minus and plus three sigma.
 
 .. list-table::
    :header-rows: 1
@@ -151,13 +151,13 @@ Every figure in this section is from ``signoff run signoff/tinmere.toml`` in ``.
      - schematic, bench bias
    * - deterministic jitter, vctrl held, 20 mV at 10 MHz (ps p-p)
      - at most 3.0
-     - 1.287
-     - 0.736
-     - 0.584
+     - 1.284
+     - 0.734
+     - 0.58
      - schematic, bench dj
    * - feedback against reference edge at the phase detector, 20 mV at 10 MHz (ps p-p)
      - at most 1.8 (own row)
-     - 0.314
+     - 0.317
      - 0.363
      - 0.782
      - schematic, bench dj
@@ -169,19 +169,19 @@ Every figure in this section is from ``signoff run signoff/tinmere.toml`` in ``.
      - schematic, bench paths
    * - the same with mismatch, mean minus and plus 3 sigma (ps/mV)
      - -0.045 to 0.045 (own rows)
-     - -0.02096 to 0.01356
-     - -0.01991 to 0.03738
+     - -0.02086 to 0.01341
+     - -0.02001 to 0.03755
      - not judged
      - schematic, bench paths, 20 samples at tt and at slow
    * - static phase error, worst end of the control range (ps)
      - -150 to 150
-     - 39.79
-     - 52.91
-     - 33.9
+     - -20.64
+     - -16.29
+     - -22.86
      - schematic, bench pfdcp
    * - static phase error with mismatch, mean minus and plus 3 sigma (ps)
      - -150 to 150
-     - 25.63 to 53.85
+     - -50.14 to 10.84
      - not judged
      - not judged
      - schematic, bench pfdcp, 20 samples at tt
@@ -191,17 +191,29 @@ Every figure in this section is from ``signoff run signoff/tinmere.toml`` in ``.
      - 4.943
      - 4.943
      - schematic, bench pfdcp
-   * - pump's equivalent phase for 20 mV at 10 MHz on its supply (ps p-p)
+   * - detector and pump's equivalent phase for 20 mV at 10 MHz, mid-range (ps p-p)
      - at most 0.7 (own row)
-     - 0.2091
-     - 0.1637
-     - 0.2161
+     - 0.3701
+     - 0.2949
+     - 0.6511
      - schematic, bench pfdcp
+   * - the same with mismatch, mean minus and plus 3 sigma (ps p-p)
+     - at most 0.7 (own row)
+     - -0.3982 to 1.552
+     - not judged
+     - not judged
+     - schematic, bench pfdcp, 20 samples at tt
+   * - the same at the lock window's two ends, worse end (ps p-p)
+     - at most 0.7 (own rows)
+     - 0.301
+     - 5.685
+     - 0.5044
+     - schematic, bench gain
    * - lock window of the phase detector (ns)
      - 1.5 to 3 (own row)
-     - 2.082 to 2.085
-     - 2.803 to 2.81
-     - 1.598 to 1.603
+     - 2.107 to 2.111
+     - 2.824 to 2.831
+     - 1.623 to 1.626
      - schematic, bench pfdcp
    * - window flags for a 1 ns offset, either sign
      - 0 (own row)
@@ -217,50 +229,50 @@ Every figure in this section is from ``signoff run signoff/tinmere.toml`` in ``.
      - schematic, bench pfdcp
    * - loop bandwidth, lock point and window ends (MHz)
      - 3 to 6
-     - 4.291 to 5.108
-     - 0.982 to 4.333
-     - 5.226 to 5.533
+     - 4.321 to 5.149
+     - 1.052 to 4.351
+     - 5.285 to 5.589
      - model, bench model
    * - phase margin, lock point and window ends (deg)
      - at least 55
-     - 60.58 to 62.39
-     - 55.7 to 63.24
-     - 60.57 to 61.04
+     - 60.56 to 62.4
+     - 57.02 to 63.32
+     - 60.55 to 61.03
      - model, bench model
    * - phase margin from the loop-gain fits alone (deg)
      - at least 55 (own row)
-     - 60.58 to 62.39
-     - 55.7 to 63.24
-     - 60.57 to 61.04
+     - 60.56 to 62.4
+     - 57.02 to 63.32
+     - 60.55 to 61.03
      - model, bench gain
    * - random jitter, 10 kHz to 62.5 MHz, estimate (ps rms)
      - at most 1.5
-     - 0.5377
-     - 0.6103
-     - 0.4793
+     - 0.5699
+     - 0.6355
+     - 0.512
      - model and noise budget, bench model
    * - reference spur (dBc)
      - at most -42
-     - -66.81
-     - -69.48
-     - -67.09
+     - -68.97
+     - -65.86
+     - -72.45
      - model, bench model
    * - cold start to lock (us)
      - 20, stretch
-     - 17.31
-     - 17.35
-     - 17.33
+     - 17.01
+     - 17.54
+     - 17.23
      - model with the controller, bench model
    * - lock error, last 16 cycles (ps)
      - at most 150
-     - 14.81
-     - 34.72
-     - 9.34
+     - 10.23
+     - 10.59
+     - 15.86
      - bench loop: whole transistor run at tt, settling run at slow and fast
    * - lock wander, last 16 cycles (ps)
      - at most 10
-     - 0.69
-     - 0.66
+     - 0.51
+     - 1.01
      - 0
      - bench loop: whole transistor run at tt, settling run at slow and fast
    * - feedback miscounts in ten transistor cycles from lock
@@ -277,25 +289,37 @@ Every figure in this section is from ``signoff run signoff/tinmere.toml`` in ``.
      - schematic, bench loop
    * - largest spur below the reference (dBc)
      - at most -42 (own row)
-     - -63.16
-     - -71.91
-     - -114.5
+     - -67
+     - -69.05
+     - -106.2
      - bench loop: whole transistor run at tt, settling run at slow and fast
    * - whole-loop supply jitter, 20 mV at 10 MHz (ps p-p)
      - at most 3.0 (own row)
-     - 1.603
-     - 1.084
-     - 0.917
+     - 0.804
+     - 0.812
+     - 1.01
      - schematic, bench ripple
+   * - quiet whole-loop run's offset range over the judged window (ps p-p)
+     - at most 10 (own row)
+     - 1.791
+     - 2.258
+     - 1.645
+     - schematic, bench ripple
+   * - offset range of the ten transistor cycles from lock (ps p-p)
+     - at most 10 (own row)
+     - 1.41
+     - 1.07
+     - 1.3
+     - schematic, bench loop
    * - model against the loop run after a phase step (%)
      - at most 20
-     - 10.94
-     - 13.51
-     - 12.87
+     - 9.28
+     - 17.02
+     - 18.07
      - bench loop: model against whole transistor run at tt, settling run at slow and fast
    * - supply power in lock (mW)
      - at most 36, tt
-     - 20.5
+     - 20.53
      - not judged
      - not judged
      - schematic, bench loop, whole run
@@ -395,19 +419,19 @@ The budget below lists the paths by which vdd moves the output edges at 10 MHz. 
      - 0.008 ps for 20 mV (buffer block testbench)
    * - oscillator, bias and buffer with vctrl held, 20 mV
      - 1.8 ps
-     - 1.29, 0.74, 0.58 ps at tt, slow and fast (bench dj, row supply_jitter, signoff run of commit 7fb4582)
+     - 1.28, 0.73, 0.58 ps at tt, slow and fast (bench dj, row supply_jitter, signoff run of commit 88d0369 at tt and slow, signoff sim on commit af5d967 at fast)
    * - divider and its retiming, feedback edge against reference edge at the phase detector, 20 mV
      - 1.8 ps
-     - 0.31, 0.36, 0.78 ps at tt, slow and fast (bench dj, row feedback_supply_jitter, signoff run of commit 7fb4582); the paths alone move 0.30 to 0.57 ps/mV and differ by -0.003, +0.008 and -0.020 ps/mV (bench paths, row path_match, same run)
+     - 0.32, 0.36, 0.78 ps at tt, slow and fast (bench dj, row feedback_supply_jitter, the same runs); the paths alone differ by -0.003, +0.008 and -0.020 ps/mV (bench paths, row path_match, signoff run of commit 88d0369)
    * - pump current through its vdd/2 reference, filtered by 200 kohm and 5 pF (about 160 kHz)
      - within the whole loop's 3.0 ps
      - 7.38 ps equivalent phase unfiltered, 3.08 ps filtered (block testbench of detector, pump and filter at tt, design notes, Supply ripple in the closed loop)
    * - detector and pump on their own supply, vctrl held from vdd, 20 mV, equivalent phase
      - 0.7 ps (0.5 ps at the output over the largest closed-loop transfer at 10 MHz)
-     - 0.21, 0.16, 0.22 ps at tt, slow and fast (bench pfdcp, row pump_supply, signoff run of commit 7fb4582)
+     - 0.37, 0.29, 0.65 ps at tt, slow and fast at mid-range, 0.30, 5.69 and 0.50 ps at the worse end of the lock window (benches pfdcp and gain, rows pump_supply, pump_supply_window and pump_supply_window_slow), and 1.55 ps at mean plus three sigma of 20 samples at tt (row pump_supply_mismatch), signoff run of commit 88d0369
    * - whole loop, output edges, 20 mV
      - 3.0 ps
-     - 1.60, 1.08, 0.92 ps at tt, slow and fast (bench ripple, row loop_supply_jitter, signoff run of commit 7fb4582, judging one ripple period after 0.35 of one)
+     - 0.80, 0.81, 1.01 ps at tt, slow and fast (bench ripple, row loop_supply_jitter, signoff run of commit 88d0369, started at its own lock point and judging one ripple period after 0.35 of one)
 
 Plots
 -----
@@ -468,7 +492,7 @@ The following are open and stand in ``signoff/pending``:
 * At slow the search's lock window reaches beyond the top of band 3, where Kvco falls to about 27 MHz/V and the bandwidth to 0.98 MHz against 3 MHz. Three recorded attempts on the varactor's biases and units met the bandwidth at slow only by raising feedback_supply_jitter at slow to 3.1 to 3.5 ps against 1.8 ps, so the row stands as out of reach with that best figure (design notes, Bandwidth at the top of the slow corner's band).
 * The detector and pump's supply term under local mismatch reads 1.552 ps at three sigma over 20 samples at tt against 0.7 ps, while the nominal reads 0.370 ps. The spread comes from the detector's many small devices, and three recorded attempts on its stages and on the pump's drives did not bring it within the row (best 1.408 ps, design notes, Pump supply term under mismatch).
 * At slow the lock window's high end (1.310 V) is the pump's compliance edge, where the supply term reads 5.918 ps against 0.7 ps (bench gain on the branch runs of the pump supply term, design notes, Pump supply term over the lock window). It moves with the slow corner's lock window, the same lever as the bandwidth at slow.
-* A whole signoff run takes about 44 minutes on 8 cores and about 300 CPU-minutes in its rows, over the aims of 40 minutes and 250 CPU-minutes, because the lock run of bench loop at tt is its serial path (design notes, Run time of bench loop, and Whole signoff run of commit 7fb4582).
+* A whole signoff run takes about 53 minutes on 8 cores and about 380 CPU-minutes in its rows, over the targets of 50 minutes and 330 CPU-minutes, and a 2-core machine would need about 190 minutes against CI's 120. Bench loop at tt, whose start and whole run from near lock take 2565 s, is the serial path (design notes, Whole signoff run of commit 88d0369).
 * The band bank is not drawn yet, the controller has not been through the OpenROAD flow, and the crossings outside CI have not been run.
 
 Also open, outside the pending list:
