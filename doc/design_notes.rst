@@ -5162,7 +5162,7 @@ Method
    The start takes four runs of the deck, two side by side and then two more side by side.
 
    #. Two runs with the pump held off and the reference held low, from the check run's vctrl and 20 mV above it, each ending 1 ns after the third reference period past feedback edge 2 (46 ns). The oscillator's frequency is 32 times the rate of the feedback edges after the first. vctrl for 4 GHz is interpolated between the two runs, and so is each feedback edge.
-   #. Two runs from that vctrl with two reference cycles ahead of the release and pump_en released on the reference edge that meets feedback edge 2, 0 and 40 ps ahead of its interpolated time, each ending five cycles past the release. Each cycle's net filter charge is read as in the ten-cycle runs (``loop::filter_charge`` over eight tank periods from half a period before and after the reference edge) and set against that cycle's measured offset. Cycle by cycle, the line through the two runs gives the offset of zero net charge. The lock offset is the mean over the four cycles after the release cycle, which carries the pump's enable and is left out. The release cycle's measured offset less the intended advance gives the error of the interpolated edge, which is taken off the lead.
+   #. Two runs from that vctrl with two reference cycles ahead of the release and pump_en released on the reference edge that meets feedback edge 2, 0 and 40 ps ahead of its interpolated time, each ending five cycles past the release. Each cycle's net filter charge is read as in the ten-cycle runs (``loop::filter_charge`` over eight tank periods from half a period before and after the reference edge) and set against that cycle's measured offset. Cycle by cycle, the line through the two runs gives the offset of zero net charge. The lock offset is the mean over the four cycles after the release cycle, which carries the pump's enable and is left out. The release cycle's measured offset less the intended advance gives the error of the interpolated edge, which is taken off the advance.
 
    The judged deck then places its reference so that the detector sees the lock offset at feedback edge 2 and releases pump_en on that edge. The whole lock run takes the vctrl and edges of the first step only, so it starts as soon as they are known. Its reference meets feedback edge 2 200 ps ahead (``loop::release_error``) and steps 300 ps late eight cycles later, as before. The acquisition from the preset at vmid stays available with TINMERE_LOOP_START set to vmid, which ``make loop-whole`` sets (``START=near`` gives the start near lock).
 
