@@ -44,12 +44,15 @@ namespace eval loop {
     variable step_cycles 24
 
     # start of the closed decks, found in each deck at its own step and supply:
-    # two runs with the pump held off, from the check run's vctrl and a span
-    # above it, then two released at offsets 40 ps apart for start_cycles
-    # cycles, whose net charge after the release cycle gives the lock offset
+    # two runs with the pump held off to free_count feedback edges, from the
+    # check run's vctrl and a span above it, then two released at offsets 40 ps
+    # apart for start_cycles cycles, whose net charge after the release cycle
+    # gives the lock offset. Four edges and three cycles read vctrl within
+    # 0.3 mV and the lock offset within 0.25 ps of five and five
     variable start_span 0.02
     variable start_offsets {0.0 40e-12}
-    variable start_cycles 5
+    variable free_count 4
+    variable start_cycles 3
     variable start_separation 5e-12
 
     # bench loop's closed decks run on Sparse. Under KLU the lock run from near
@@ -650,10 +653,11 @@ proc loop::offset_range {ref_edges fb_edges start} {
 proc loop::free_edges {table} {
     variable release
     variable hold_cycles
+    variable free_count
     lassign $table times fb
     set edges [measure::after [measure::crossings $times $fb [expr {$bench::vdd / 2}] rise] $release]
-    if {[llength $edges] < $hold_cycles + 3} {
-        error "loop: the divider gave [llength $edges] feedback edges with the pump held off, expected [expr {$hold_cycles + 3}]"
+    if {[llength $edges] < $free_count || [llength $edges] <= $hold_cycles} {
+        error "loop: the divider gave [llength $edges] feedback edges with the pump held off, expected [expr {max($free_count, $hold_cycles + 1)}]"
     }
     return $edges
 }
@@ -777,10 +781,11 @@ proc loop::free_start {name deck vctrl} {
     variable release
     variable hold_cycles
     variable ref_period
+    variable free_count
     # the run ends off the 5 ps grid that its steps follow from the divider's
     # release, because at fast under KLU a held run that ended on it stopped on
     # a time step of 6e-24 s at its last point
-    set stop [expr {$release + ($hold_cycles + 3) * $ref_period + 1.0025e-9}]
+    set stop [expr {$release + $free_count * $ref_period + 1.0025e-9}]
     set levels [list $vctrl [expr {$vctrl + $start_span}]]
     set runs {}
     foreach level $levels side {low high} {
