@@ -5480,3 +5480,8 @@ Band search of bench dj
    The project's own benches took about 18,000 CPU-seconds, and about 19,000 with bench dj at fast, whose run stopped, taken at its 982 CPU-seconds of the signoff run of commit 7fb4582. The deck benches add about 4,300 (vco about 540, pfdcp about 1,600 with the supply runs in every sample, paths about 2,200), so the rows took about 380 CPU-minutes against 330. ``times`` in ``.ci/run`` printed nothing, because ``make test`` failed before it. Bench loop at tt is the serial path. Its start's four runs took 560 CPU-seconds, and its lock run ran from about 240 s to 2500 s on Sparse, because under KLU the lock run at tt stopped on the kit varactor's cosh. On a 2-core machine the rows would need about 190 minutes, against CI's 120 minutes and the specification's aim of 30 minutes on 8 cores. A second run of ``.ci/run`` on a clean clone of commit af5d967 was started at the end of the work and is not recorded here.
 
    Bench model agrees with the loop within 9.28, 17.02 and 18.07% at tt, slow and fast, against 10.94, 13.51 and 12.87% in the signoff run of commit 7fb4582, so slow and fast keep about 2 to 3% of margin. That was not examined.
+
+Kit mismatch of devices in parallel
+-----------------------------------
+
+The kit's FET and MIM models scale their mismatch by one over the square root of ``l*w*mult``, while the instance's ``m`` multiplies the device. Neither is read from the other, so a device placed with ``m`` alone would get the mismatch of a single unit. A one-point run at tt with the mismatch switch on (40 samples of each, nfet_01v8 at W = 1 um and L = 0.15 um, 0.9 V on gate and drain, ``/work/runs/s6/mult``) gives a relative current spread of 14.2% for one device, 6.8% for four placed apart, 16.8% for one placed with ``m=4`` alone and 8.5% for one placed with ``mult=4 m=4``. The kit's transistor symbols netlist both, and every transistor in the cells carries equal ``mult`` and ``m``, so the mismatch rows see each device's whole area. The MIM capacitors of the band bank and of C1 in the loop filter, and the varactor pairs, are placed with ``m`` alone, so their mismatch is that of one unit. No mismatch row depends on them.
