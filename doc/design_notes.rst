@@ -5484,4 +5484,4 @@ Band search of bench dj
 Kit mismatch of devices in parallel
 -----------------------------------
 
-The kit's FET and MIM models scale their mismatch by one over the square root of ``l*w*mult``, while the instance's ``m`` multiplies the device. Neither is read from the other, so a device placed with ``m`` alone would get the mismatch of a single unit. A one-point run at tt with the mismatch switch on (40 samples of each, nfet_01v8 at W = 1 um and L = 0.15 um, 0.9 V on gate and drain, ``/work/runs/s6/mult``) gives a relative current spread of 14.2% for one device, 6.8% for four placed apart, 16.8% for one placed with ``m=4`` alone and 8.5% for one placed with ``mult=4 m=4``. The kit's transistor symbols netlist both, and every transistor in the cells carries equal ``mult`` and ``m``, so the mismatch rows see each device's whole area. The MIM capacitors of the band bank and of C1 in the loop filter, and the varactor pairs, are placed with ``m`` alone, so their mismatch is that of one unit. No mismatch row depends on them.
+The kit's FET and MIM models scale their mismatch by one over the square root of ``l*w*mult``, while the instance's ``m`` multiplies the device. Neither is read from the other, so a device placed with ``m`` alone would get the mismatch of a single unit. A one-point run at tt with the mismatch switch on (40 samples of each, nfet_01v8 at W = 1 um and L = 0.15 um, 0.9 V on gate and drain, ``/work/runs/s6/mult``) gives a relative current spread of 14.2% for one device, 6.8% for four placed apart, 16.8% for one placed with ``m=4`` alone and 8.5% for one placed with ``mult=4 m=4``. The kit's transistor symbols netlist both, and every transistor in the cells carries equal ``mult`` and ``m``, so the mismatch rows see each device's whole area. The MIM capacitors of the band bank and of C1 in the loop filter are placed with ``m`` alone, so their mismatch is that of one unit. The kit's varactor has no mismatch term. No mismatch row reads these capacitors, because bench pfdcp adds the filter's own current back to the pump's.
