@@ -5161,8 +5161,8 @@ Fault
 Method
    The start takes four runs of the deck, two side by side and then two more side by side.
 
-   #. Two runs with the pump held off and the reference held low, from the check run's vctrl and 20 mV above it, each ending 1 ns after the third reference period past feedback edge 2 (46 ns). The oscillator's frequency is 32 times the rate of the feedback edges after the first. vctrl for 4 GHz is interpolated between the two runs, and so is each feedback edge.
-   #. Two runs from that vctrl with two reference cycles ahead of the release and pump_en released on the reference edge that meets feedback edge 2, 0 and 40 ps ahead of its interpolated time, each ending five cycles past the release. Each cycle's net filter charge is read as in the ten-cycle runs (``loop::filter_charge`` over eight tank periods from half a period before and after the reference edge) and set against that cycle's measured offset. Cycle by cycle, the line through the two runs gives the offset of zero net charge. The lock offset is the mean over the four cycles after the release cycle, which carries the pump's enable and is left out. The release cycle's measured offset less the intended advance gives the error of the interpolated edge, which is taken off the advance.
+   #. Two runs with the pump held off and the reference held low, from the check run's vctrl and 20 mV above it, each ending 1 ns after the second reference period past feedback edge 2 (38 ns, ``loop::free_count`` edges). The oscillator's frequency is 32 times the rate of the feedback edges after the first. vctrl for 4 GHz is interpolated between the two runs, and so is each feedback edge.
+   #. Two runs from that vctrl with two reference cycles ahead of the release and pump_en released on the reference edge that meets feedback edge 2, 0 and 40 ps ahead of its interpolated time, each ending three cycles past the release (``loop::start_cycles``). Each cycle's net filter charge is read as in the ten-cycle runs (``loop::filter_charge`` over eight tank periods from half a period before and after the reference edge) and set against that cycle's measured offset. Cycle by cycle, the line through the two runs gives the offset of zero net charge. The lock offset is the mean over the two cycles after the release cycle, which carries the pump's enable and is left out. The release cycle's measured offset less the intended advance gives the error of the interpolated edge, which is taken off the advance.
 
    The judged deck then places its reference so that the detector sees the lock offset at feedback edge 2 and releases pump_en on that edge. The whole lock run takes the vctrl and edges of the first step only, so it starts as soon as they are known. Its reference meets feedback edge 2 200 ps ahead (``loop::release_error``) and steps 300 ps late eight cycles later, as before. The acquisition from the preset at vmid stays available with TINMERE_LOOP_START set to vmid, which ``make loop-whole`` sets (``START=near`` gives the start near lock).
 
@@ -5417,6 +5417,30 @@ Run times
 
 Not run
    Bench loop at fast from near lock (the runs were stopped or failed before their lock run, ``loop-near-fast-failed1`` to ``failed3``), a whole ``signoff run``, and ``make loop-whole`` from vmid on this change. What the gates alone change in the whole run at tt cannot be told from these runs, because no whole run of the cells before the gates was made on the new start.
+
+Shorter start
+   The held runs first ended at the fourth reference period past feedback edge 2 (46 ns) and the released runs five cycles past the release. Read again from the saved runs of the signoff run of commit 88d0369, the frequency from edges 1 to 3 puts vctrl 0.21 to 0.29 mV below the frequency from edges 1 to 4 at every corner of both benches, and edges 1 and 2 alone 0.45 to 0.68 mV below, because the held oscillator slows as the varactor biases settle. The zero-charge offset from the two cycles after the release cycle lies within 0.25 ps of the mean over four. The held runs now end after edge 3 and the released runs after three cycles, which takes 48 of the start's 216 ns of closed-deck time. Edges 1 and 2 alone would take a further 16 ns, at about 0.5 mV off the lock point, and were not taken.
+
+   .. list-table:: Start of the shorter finder (signoff run of commit 22d0829, ``/work/ci3``, with two further bench runs beside it)
+      :header-rows: 1
+
+      * - bench and corner
+        - start's vctrl (V)
+        - lock offset (ps)
+        - start range (ps)
+        - CPU-seconds
+      * - ripple tt, slow, fast
+        - 1.0099, 0.8697, 0.8239
+        - -11.38, -1.11, -17.94
+        - 1.939, 2.249, 1.857
+        - 444, 429, 472
+      * - loop tt, slow, fast
+        - 1.0392, 0.9091, 0.8459
+        - -11.14, -0.46, -18.09
+        - 1.54, 1.00, 1.52
+        - 462, 425, 569
+
+   Against the start of commit 88d0369 the starts' vctrl moved by 0.2 to 0.3 mV and their lock offsets by at most 0.28 ps. Bench ripple reads 0.807, 0.808 and 0.984 ps at tt, slow and fast (0.804, 0.812 and 1.010 before), and no short run reads a wrong-sign cycle. Bench ripple's three starts took 1345 CPU-seconds against 1830 in the signoff run of commit 88d0369, and bench loop's at tt 462 against 560, each under a load of 12 or more on 8 cores.
 
 Whole signoff run of commit 88d0369
 -----------------------------------
