@@ -5509,3 +5509,35 @@ Kit mismatch of devices in parallel
 -----------------------------------
 
 The kit's FET and MIM models scale their mismatch by one over the square root of ``l*w*mult``, while the instance's ``m`` multiplies the device. Neither is read from the other, so a device placed with ``m`` alone would get the mismatch of a single unit. A one-point run at tt with the mismatch switch on (40 samples of each, nfet_01v8 at W = 1 um and L = 0.15 um, 0.9 V on gate and drain, ``/work/runs/s6/mult``) gives a relative current spread of 14.2% for one device, 6.8% for four placed apart, 16.8% for one placed with ``m=4`` alone and 8.5% for one placed with ``mult=4 m=4``. The kit's transistor symbols netlist both, and every transistor in the cells carries equal ``mult`` and ``m``, so the mismatch rows see each device's whole area. The MIM capacitors of the band bank and of C1 in the loop filter are placed with ``m`` alone, so their mismatch is that of one unit. The kit's varactor has no mismatch term. No mismatch row reads these capacitors, because bench pfdcp adds the filter's own current back to the pump's.
+
+Whole run at fast
+-----------------
+
+The whole run at fast from near lock was run once on commit 22d0829 with ``TINMERE_WHOLE_LOOP=1 signoff sim signoff/tinmere.toml loop --corner fast`` (``/work/runs/s6/whole-fast``), beside a signoff run of the same commit. Its lock run took at least 1912 CPU-seconds, read from the process every 10 s, and the bench 4707 CPU-seconds in 3506 s. That is over the 30 minutes of the yardstick, as at slow (1861 CPU-seconds), so fast keeps the settling run and the ten transistor cycles in CI.
+
+.. list-table:: Bench loop at fast (whole run from near lock against the settling run of the same commit)
+   :header-rows: 1
+
+   * - figure
+     - whole run
+     - settling run
+   * - lock_error_ps
+     - 18.12
+     - 15.86
+   * - lock_wander_ps
+     - 0.27
+     - 0
+   * - subref_spur_dbc
+     - -63.13
+     - -106.25
+   * - model_error_pct
+     - 12.20
+     - 18.07
+   * - power_mw
+     - 22.962
+     - not printed
+
+The settling run's sub-reference spur has no transistor oscillator or divider behind it, so the whole run's -63.13 dBc is the figure to read at fast. The model's error at fast comes from where the step lands, not from the fitted parameters. The transistors answer the step in 19.5 and 32.6 ns (to a half and a fifth) in the whole run and in 19.0 and 32.3 ns in the settling run. The settling run steps while it still acquires from vmid (-112 ps of offset, vctrl 69 mV from C1's top plate), and the model started from that state answers in 21.1 and 38.1 ns, against 20.5 and 36.6 ns from the whole run's state near lock (-45 ps, 6 mV). The same holds at slow, whose settling run steps at +58.5 ps with vctrl 38 mV from C1. Rows model_agreement keeps 2 to 3% of margin at slow and fast for that reason.
+
+Shorter whole run at tt
+   With the step three cycles after the release instead of eight, the whole run at tt (``/work/runs/s6/step-tt``, beside the same signoff run) reaches the drift of the 104-cycle run (0.48 ps) at 96 cycles. It reads 10.42 ps of lock error, 0.34 ps of wander, -71.11 dBc of sub-reference spur and 11.09% of model error (model 18.7 and 33.2 ns, transistors 21.1 and 36.1 ns), against 10.23, 0.51, -66.92 and 9.60 with the step at eight cycles. It would save eight cycles of the lock run and five of the aligned run, about 250 CPU-seconds, and raise the model error, so it was not kept.
