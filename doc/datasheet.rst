@@ -102,7 +102,7 @@ The analog top level ``tinmere`` (``spice/tinmere.spice``) and the controller ``
 Results
 -------
 
-Every figure in this section is from ``signoff run signoff/tinmere.toml`` in ``.ci/run`` on a clean clone of commit 88d0369, run on 2026-12-24, with two repairs of commit af5d967 put in. That run stopped bench dj at fast in its band search, so supply_jitter and feedback_supply_jitter at fast come from ``signoff sim`` of bench dj at fast on commit af5d967, and it counted one wrong-sign cycle at fast, which the sign check of commit af5d967 reads as none from the same run's short runs (design notes, Whole signoff run of commit 88d0369). Transistor figures come from the schematic, simulated with junction areas and estimated wire loads. Model figures come from the behavioural loop fitted at each corner to block runs on the same schematic. No figure comes from an extracted layout, because the band bank is not drawn yet. Every closed-loop deck starts at its own lock point, found in four short runs of the same deck. Bench loop gives its lock, wander, sub-reference spur and agreement figures from the whole transistor run from near lock at tt and from the settling run at slow and fast, and its count and sign figures from ten transistor cycles at every corner. Rows that are not met stand in ``signoff/pending`` with their reasons. The table is printed by ``scripts/results_table.py`` from the values of the run; where a cell gives two figures they are the least and greatest of the lock point and the window's ends, of the two signs of the offset, or the mean minus and plus three sigma.
+Every figure in this section is from ``signoff run signoff/tinmere.toml`` in ``.ci/run`` on a clean clone of commit d25471d, run on 2026-12-24, which ended in SIGNOFF OPEN (design notes, Whole signoff run of commit d25471d). Transistor figures come from the schematic, simulated with junction areas and estimated wire loads. Model figures come from the behavioural loop fitted at each corner to block runs on the same schematic. No figure comes from an extracted layout, because the band bank is not yet drawn into the loop's benches. Every closed-loop deck starts at its own lock point, found in four short runs of the same deck. Bench loop gives its lock, wander, sub-reference spur and agreement figures from the whole transistor run from near lock at tt and from the settling run at slow and fast, and its count and sign figures from ten transistor cycles at every corner. Rows that are not met stand in ``signoff/pending`` with their reasons. The table is printed by ``scripts/results_table.py`` from the values of the run; where a cell gives two figures they are the least and greatest of the lock point and the window's ends, of the two signs of the offset, or the mean minus and plus three sigma.
 
 .. list-table::
    :header-rows: 1
@@ -151,13 +151,13 @@ Every figure in this section is from ``signoff run signoff/tinmere.toml`` in ``.
      - schematic, bench bias
    * - deterministic jitter, vctrl held, 20 mV at 10 MHz (ps p-p)
      - at most 3.0
-     - 1.284
+     - 1.283
      - 0.734
      - 0.58
      - schematic, bench dj
    * - feedback against reference edge at the phase detector, 20 mV at 10 MHz (ps p-p)
      - at most 1.8 (own row)
-     - 0.317
+     - 0.316
      - 0.363
      - 0.782
      - schematic, bench dj
@@ -289,31 +289,31 @@ Every figure in this section is from ``signoff run signoff/tinmere.toml`` in ``.
      - schematic, bench loop
    * - largest spur below the reference (dBc)
      - at most -42 (own row)
-     - -67
+     - -66.92
      - -69.05
      - -106.2
      - bench loop: whole transistor run at tt, settling run at slow and fast
    * - whole-loop supply jitter, 20 mV at 10 MHz (ps p-p)
      - at most 3.0 (own row)
-     - 0.804
-     - 0.812
-     - 1.01
+     - 0.807
+     - 0.808
+     - 0.984
      - schematic, bench ripple
    * - quiet whole-loop run's offset range over the judged window (ps p-p)
      - at most 10 (own row)
-     - 1.791
-     - 2.258
-     - 1.645
+     - 1.939
+     - 2.249
+     - 1.857
      - schematic, bench ripple
    * - offset range of the ten transistor cycles from lock (ps p-p)
      - at most 10 (own row)
-     - 1.41
-     - 1.07
-     - 1.3
+     - 1.54
+     - 1
+     - 1.52
      - schematic, bench loop
    * - model against the loop run after a phase step (%)
      - at most 20
-     - 9.28
+     - 9.6
      - 17.02
      - 18.07
      - bench loop: model against whole transistor run at tt, settling run at slow and fast
@@ -419,19 +419,19 @@ The budget below lists the paths by which vdd moves the output edges at 10 MHz. 
      - 0.008 ps for 20 mV (buffer block testbench)
    * - oscillator, bias and buffer with vctrl held, 20 mV
      - 1.8 ps
-     - 1.28, 0.73, 0.58 ps at tt, slow and fast (bench dj, row supply_jitter, signoff run of commit 88d0369 at tt and slow, signoff sim on commit af5d967 at fast)
+     - 1.28, 0.73, 0.58 ps at tt, slow and fast (bench dj, row supply_jitter, signoff run of commit d25471d)
    * - divider and its retiming, feedback edge against reference edge at the phase detector, 20 mV
      - 1.8 ps
-     - 0.32, 0.36, 0.78 ps at tt, slow and fast (bench dj, row feedback_supply_jitter, the same runs); the paths alone differ by -0.003, +0.008 and -0.020 ps/mV (bench paths, row path_match, signoff run of commit 88d0369)
+     - 0.32, 0.36, 0.78 ps at tt, slow and fast (bench dj, row feedback_supply_jitter, the same runs); the paths alone differ by -0.003, +0.008 and -0.020 ps/mV (bench paths, row path_match, signoff run of commit d25471d)
    * - pump current through its vdd/2 reference, filtered by 200 kohm and 5 pF (about 160 kHz)
      - within the whole loop's 3.0 ps
      - 7.38 ps equivalent phase unfiltered, 3.08 ps filtered (block testbench of detector, pump and filter at tt, design notes, Supply ripple in the closed loop)
    * - detector and pump on their own supply, vctrl held from vdd, 20 mV, equivalent phase
      - 0.7 ps (0.5 ps at the output over the largest closed-loop transfer at 10 MHz)
-     - 0.37, 0.29, 0.65 ps at tt, slow and fast at mid-range, 0.30, 5.69 and 0.50 ps at the worse end of the lock window (benches pfdcp and gain, rows pump_supply, pump_supply_window and pump_supply_window_slow), and 1.55 ps at mean plus three sigma of 20 samples at tt (row pump_supply_mismatch), signoff run of commit 88d0369
+     - 0.37, 0.29, 0.65 ps at tt, slow and fast at mid-range, 0.30, 5.69 and 0.50 ps at the worse end of the lock window (benches pfdcp and gain, rows pump_supply, pump_supply_window and pump_supply_window_slow), and 1.55 ps at mean plus three sigma of 20 samples at tt (row pump_supply_mismatch), signoff run of commit d25471d
    * - whole loop, output edges, 20 mV
      - 3.0 ps
-     - 0.80, 0.81, 1.01 ps at tt, slow and fast (bench ripple, row loop_supply_jitter, signoff run of commit 88d0369, started at its own lock point and judging one ripple period after 0.35 of one)
+     - 0.81, 0.81, 0.98 ps at tt, slow and fast (bench ripple, row loop_supply_jitter, signoff run of commit d25471d, started at its own lock point and judging one ripple period after 0.35 of one)
 
 Plots
 -----
@@ -492,7 +492,7 @@ The following are open and stand in ``signoff/pending``:
 * At slow the search's lock window reaches beyond the top of band 3, where Kvco falls to about 27 MHz/V and the bandwidth to 0.98 MHz against 3 MHz. Three recorded attempts on the varactor's biases and units met the bandwidth at slow only by raising feedback_supply_jitter at slow to 3.1 to 3.5 ps against 1.8 ps, so the row stands as out of reach with that best figure (design notes, Bandwidth at the top of the slow corner's band).
 * The detector and pump's supply term under local mismatch reads 1.552 ps at three sigma over 20 samples at tt against 0.7 ps, while the nominal reads 0.370 ps. The spread comes from the detector's many small devices, and three recorded attempts on its stages and on the pump's drives did not bring it within the row (best 1.408 ps, design notes, Pump supply term under mismatch).
 * At slow the lock window's high end (1.310 V) is the pump's compliance edge, where the supply term reads 5.918 ps against 0.7 ps (bench gain on the branch runs of the pump supply term, design notes, Pump supply term over the lock window). It moves with the slow corner's lock window, the same lever as the bandwidth at slow.
-* A whole signoff run takes about 53 minutes on 8 cores and about 380 CPU-minutes in its rows, over the targets of 50 minutes and 330 CPU-minutes, and a 2-core machine would need about 190 minutes against CI's 120. Bench loop at tt, whose start and whole run from near lock take 2565 s, is the serial path (design notes, Whole signoff run of commit 88d0369).
+* A whole signoff run takes 55 minutes on 8 cores and about 388 CPU-minutes in its rows, over the targets of 50 minutes and 330 CPU-minutes, and a 2-core machine would need about 207 minutes for the whole of ``.ci/run`` against CI's 120. Every core is busy for the whole run, so its wall time follows its CPU time, and bench loop at tt (2433 s) is the longest single bench (design notes, Whole signoff run of commit d25471d).
 * The band bank is not drawn yet, the controller has not been through the OpenROAD flow, and the crossings outside CI have not been run.
 
 Also open, outside the pending list:

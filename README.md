@@ -15,13 +15,13 @@ vco_bias: ibias --> tail gate vtg (RC to vss), vvar_a/b/c (RC to vdd), vsw (foll
 
 ## Results
 
-Every figure below was printed by `signoff run signoff/tinmere.toml` in `.ci/run` on a clean clone of commit 88d0369 (run of 2026-12-24), with three exceptions named here. That run took about 53 minutes on 8 cores (rows 2843 s, faults 314 s, each fault caught) and about 380 CPU-minutes in its rows, over the targets of 50 minutes and 330 CPU-minutes, and ended in SIGNOFF FAIL on two items that commit af5d967 mends. Bench dj stopped at fast in its band search under KLU, so its figures at fast come from `signoff sim` of bench dj at fast on commit af5d967, whose search runs on Sparse, and those at tt and slow from that bench's own output in the run. Bench loop counted one wrong-sign cycle at fast, because the filter's charge alone lagged the error; the wrong-sign row reads the same run's short runs with the sign check of commit af5d967, which counts vctrl's own capacitance with C2 (design notes, Whole signoff run of commit 88d0369). Transistor rows are simulated on the schematic with junction areas and estimated wire loads, and model rows on the behavioural loop fitted at each corner to block runs on the same schematic. No figure comes from an extracted layout, because the band bank is not drawn yet.
+Every figure below was printed by `signoff run signoff/tinmere.toml` in `.ci/run` on a clean clone of commit d25471d (run of 2026-12-24). That run took 55 minutes on 8 cores (rows 2944 s, faults 352 s, each fault caught) and about 388 CPU-minutes in its rows, over the targets of 50 minutes and 330 CPU-minutes, and ended in SIGNOFF OPEN (design notes, Whole signoff run of commit d25471d). Transistor rows are simulated on the schematic with junction areas and estimated wire loads, and model rows on the behavioural loop fitted at each corner to block runs on the same schematic. No figure comes from an extracted layout, because the band bank is not yet drawn into the loop's benches.
 
-Every closed-loop deck starts at its own lock point: the pump is held off through the start, and vctrl, the feedback edges and the lock offset come from four short runs of the same deck at its own step. Bench loop runs the whole transistor loop at tt from near lock, 200 ps from the lock offset with a 300 ps step eight cycles later, to 104 cycles. At slow and fast it runs the specification's two runs in its place, because the lock run from near lock took 1861 CPU-seconds at slow, over the 30 minutes that the two-run scheme allows: the settling run, with the oscillator and divider behavioural and fitted at that corner, on the transistor reference path, phase detector, pump and loop filter, and ten reference cycles on transistors alone. `make loop-whole` runs the whole transistor loop at every corner outside CI; the near-lock run at slow on the branch runs (design notes, Start of the closed-loop decks) gave a lock error of 0.48 ps, a wander of 0.50 ps, a sub-reference spur of -77.27 dBc, 18.616 mW and the model within 8.84%.
+Every closed-loop deck starts at its own lock point: the pump is held off through the start, and vctrl, the feedback edges and the lock offset come from four short runs of the same deck at its own step. Bench loop runs the whole transistor loop at tt from near lock, 200 ps from the lock offset with a 300 ps step eight cycles later, to 104 cycles. At slow and fast it runs the specification's two runs in its place, because the lock run from near lock took 1861 CPU-seconds at slow and at least 1912 at fast, over the 30 minutes that the two-run scheme allows: the settling run, with the oscillator and divider behavioural and fitted at that corner, on the transistor reference path, phase detector, pump and loop filter, and ten reference cycles on transistors alone. `make loop-whole` runs the whole transistor loop at every corner outside CI. The near-lock whole run at fast on commit 22d0829 gave a lock error of 18.12 ps, a wander of 0.27 ps, a sub-reference spur of -63.13 dBc, 22.96 mW and the model within 12.20%, and at slow on the branch runs (design notes, Start of the closed-loop decks) 0.48 ps, 0.50 ps, -77.27 dBc, 18.616 mW and 8.84% (design notes, Whole run at fast).
 
 Every row is met except these, which stand in `signoff/pending` with their reasons: the loop bandwidth at slow, out of reach after three recorded attempts; the detector and pump's supply term under mismatch at tt, out of reach after three recorded attempts; the same term at the slow corner's lock window ends, which moves with the bandwidth at slow; and the three rows of the controller's OpenROAD flow, which are not built yet. CI's time is over its targets and stands there too. The datasheet (`doc/datasheet.rst`) gives the same rows with the loop's fitted parameters and the supply-pushing budget.
 
-The table is printed by `python3 scripts/results_table.py` from the values of that run, with the exceptions above put in. Where a cell gives two figures, they are the least and greatest of the lock point and the window's two ends (bandwidth and phase margin), of the two signs of the offset (lock window), or the mean minus and plus three sigma (the mismatch rows). A row judged at tt alone reads 'not judged' at slow and fast.
+The table is printed by `python3 scripts/results_table.py` from the values of that run. Where a cell gives two figures, they are the least and greatest of the lock point and the window's two ends (bandwidth and phase margin), of the two signs of the offset (lock window), or the mean minus and plus three sigma (the mismatch rows). A row judged at tt alone reads 'not judged' at slow and fast.
 
 | Row | Limit | tt | slow | fast | Source |
 |---|---|---|---|---|---|
@@ -31,8 +31,8 @@ The table is printed by `python3 scripts/results_table.py` from the values of th
 | divider miscounts over the band sweep | 0 | 0 | 0 | 0 | schematic, bench vco |
 | band error from the biases at the first count window (MHz) | at most 2 (own row) | 0.204 | 0.471 | 0.058 | schematic, bench bias |
 | ripple on an off inner node of the bank, worst code (%) | at most 8 (own row) | 3.96 | 5.67 | 2.78 | schematic, bench bias |
-| deterministic jitter, vctrl held, 20 mV at 10 MHz (ps p-p) | at most 3.0 | 1.284 | 0.734 | 0.58 | schematic, bench dj |
-| feedback against reference edge at the phase detector, 20 mV at 10 MHz (ps p-p) | at most 1.8 (own row) | 0.317 | 0.363 | 0.782 | schematic, bench dj |
+| deterministic jitter, vctrl held, 20 mV at 10 MHz (ps p-p) | at most 3.0 | 1.283 | 0.734 | 0.58 | schematic, bench dj |
+| feedback against reference edge at the phase detector, 20 mV at 10 MHz (ps p-p) | at most 1.8 (own row) | 0.316 | 0.363 | 0.782 | schematic, bench dj |
 | feedback less reference path delay per mV of supply (ps/mV) | -0.045 to 0.045 (own row) | -0.00328 | 0.00841 | -0.01969 | schematic, bench paths |
 | the same with mismatch, mean minus and plus 3 sigma (ps/mV) | -0.045 to 0.045 (own rows) | -0.02086 to 0.01341 | -0.02001 to 0.03755 | not judged | schematic, bench paths, 20 samples at tt and at slow |
 | static phase error, worst end of the control range (ps) | -150 to 150 | -20.64 | -16.29 | -22.86 | schematic, bench pfdcp |
@@ -54,16 +54,16 @@ The table is printed by `python3 scripts/results_table.py` from the values of th
 | lock wander, last 16 cycles (ps) | at most 10 | 0.51 | 1.01 | 0 | bench loop: whole transistor run at tt, settling run at slow and fast |
 | feedback miscounts in ten transistor cycles from lock | 0 | 0 | 0 | 0 | schematic, bench loop |
 | wrong-sign cycles, 200 ps step from lock, ten transistor cycles | 0 | 0 | 0 | 0 | schematic, bench loop |
-| largest spur below the reference (dBc) | at most -42 (own row) | -67 | -69.05 | -106.2 | bench loop: whole transistor run at tt, settling run at slow and fast |
-| whole-loop supply jitter, 20 mV at 10 MHz (ps p-p) | at most 3.0 (own row) | 0.804 | 0.812 | 1.01 | schematic, bench ripple |
-| quiet whole-loop run's offset range over the judged window (ps p-p) | at most 10 (own row) | 1.791 | 2.258 | 1.645 | schematic, bench ripple |
-| offset range of the ten transistor cycles from lock (ps p-p) | at most 10 (own row) | 1.41 | 1.07 | 1.3 | schematic, bench loop |
-| model against the loop run after a phase step (%) | at most 20 | 9.28 | 17.02 | 18.07 | bench loop: model against whole transistor run at tt, settling run at slow and fast |
+| largest spur below the reference (dBc) | at most -42 (own row) | -66.92 | -69.05 | -106.2 | bench loop: whole transistor run at tt, settling run at slow and fast |
+| whole-loop supply jitter, 20 mV at 10 MHz (ps p-p) | at most 3.0 (own row) | 0.807 | 0.808 | 0.984 | schematic, bench ripple |
+| quiet whole-loop run's offset range over the judged window (ps p-p) | at most 10 (own row) | 1.939 | 2.249 | 1.857 | schematic, bench ripple |
+| offset range of the ten transistor cycles from lock (ps p-p) | at most 10 (own row) | 1.54 | 1 | 1.52 | schematic, bench loop |
+| model against the loop run after a phase step (%) | at most 20 | 9.6 | 17.02 | 18.07 | bench loop: model against whole transistor run at tt, settling run at slow and fast |
 | supply power in lock (mW) | at most 36, tt | 20.53 | not judged | not judged | schematic, bench loop, whole run |
 | failed checks of the logic bench | 0 | 0 | not judged | not judged | RTL, bench logic |
 | controller outputs unknown after reset | 0 | 0 | not judged | not judged | RTL, bench logic |
 
-The bandwidth at slow is judged at the search window's high end, which lies beyond band 3's reach, so it is taken near the top of the control range where Kvco falls to about 29 MHz/V. The plots below are drawn by `scripts/plots.tcl` from the tt runs of benches vco, loop and model in the signoff run of commit 88d0369.
+The bandwidth at slow is judged at the search window's high end, which lies beyond band 3's reach, so it is taken near the top of the control range where Kvco falls to about 29 MHz/V. The plots below are drawn by `scripts/plots.tcl` from the tt runs of benches vco, loop and model in the signoff run of commit d25471d.
 
 ![Band ends at tt](doc/tuning_tt.png)
 
