@@ -5541,3 +5541,93 @@ The settling run's sub-reference spur has no transistor oscillator or divider be
 
 Shorter whole run at tt
    With the step three cycles after the release instead of eight, the whole run at tt (``/work/runs/s6/step-tt``, beside the same signoff run) reaches the drift of the 104-cycle run (0.48 ps) at 96 cycles. It reads 10.42 ps of lock error, 0.34 ps of wander, -71.11 dBc of sub-reference spur and 11.09% of model error (model 18.7 and 33.2 ns, transistors 21.1 and 36.1 ns), against 10.23, 0.51, -66.92 and 9.60 with the step at eight cycles. It would save eight cycles of the lock run and five of the aligned run, about 250 CPU-seconds, and raise the model error, so it was not kept.
+
+Whole signoff run of commit d25471d
+-----------------------------------
+
+``.ci/run`` was run on a clean clone of commit d25471d with an empty HOME and CI set, on 8 cores, and ended in SIGNOFF OPEN. The rows took 2944 s and the three faults 352 s, each caught, 55 minutes in all. ``times`` gave 414 CPU-minutes for the whole of ``make test``, of which the faults and the builds take about 25, so the rows took about 390 CPU-minutes. A layout run of the band bank at ``nice -n 19`` took about 12 CPU-seconds beside it.
+
+.. list-table:: Benches of the signoff run of commit d25471d: start and end from bench loop's start (s, the bench folder's file times) and the bench's own time note
+   :header-rows: 1
+
+   * - bench and corner
+     - start
+     - end
+     - CPU-seconds
+   * - loop tt (start, then the whole run from near lock, 104 cycles)
+     - 0
+     - 2433
+     - 4040
+   * - loop slow, fast (start, ten transistor cycles and the settling run)
+     - 0, 0
+     - 1476, 1727
+     - 2019, 2387
+   * - dj tt, slow, fast
+     - 0, 0, 146
+     - 1561, 1434, 2113
+     - 791, 745, 917
+   * - vco tt, slow, fast (deck, no time note)
+     - 0
+     - 163, 146, 178
+     - about 170 each
+   * - pfdcp, 3 corners and 20 samples at tt (deck)
+     - 163
+     - 1408
+     - about 2000
+   * - model tt, slow, fast
+     - 1390, 1408, 1434
+     - 2682, 2678, 2827
+     - 842, 833, 933
+   * - logic
+     - 1476
+     - 1605
+     -
+   * - ripple tt, slow, fast (start, then the quiet and rippled runs)
+     - 1561, 1605, 1728
+     - 2355, 2321, 2541
+     - 1267, 1195, 1296
+   * - gain tt, slow, fast
+     - 2113, 2355, 2321
+     - 2513, 2650, 2677
+     - 255, 233, 277
+   * - paths, 43 runs (deck)
+     - 2433
+     - 2943
+     - about 2400
+   * - bias tt, slow, fast
+     - 2894, 2901, 2902
+     - 2902, 2908, 2911
+     - 8, 7, 13
+
+The project's own benches took 18,058 CPU-seconds. The deck benches' figures are estimates from their runs repeated eight side by side (``/work/runs/s6/prof``: 150 to 190 CPU-seconds for a corner of bench vco, 162 for bench pfdcp's nominal run, 53 to 61 for a run of bench paths). Every core was busy from start to end, so the rows' wall time follows their CPU time (about 23,400 CPU-seconds over 8 cores is 2925 s), and bench loop at tt, the longest single bench, ended 511 s before the rows. The time-outs stand at 1.5 times these wall times or more (loop 150, ripple 50, dj 60, model 75, gain 30 minutes).
+
+Run time against the targets
+----------------------------
+
+The rows must take at most 330 CPU-minutes and the whole signoff run 50 minutes on 8 cores. They took about 390 and 55. Because the machine is CPU-bound throughout, both targets come down to the rows' CPU time, which must fall by about 60 CPU-minutes, a sixth.
+
+Where the CPU goes
+   The transistor oscillator, with its buffer and divider, sets the cost of every transistor deck: 1.3 to 2 CPU-seconds per ns at 5 ps whether the loop is closed or not, and about 1.6 times that at 3.125 ps. Repeated eight side by side, each of the runs below took the CPU-seconds given (``/work/runs/s6/prof``, decks of the signoff run of commit 88d0369). Side by side the runs take about 17% more CPU than alone (75.7 against 88.5 CPU-seconds on average for the held deck at tt, eight copies).
+
+   .. list-table:: CPU-seconds of each bench's parts at one corner
+      :header-rows: 1
+
+      * - bench and corner
+        - parts
+      * - ripple tt
+        - start 608, quiet run 339, rippled run 333, band search and check 163
+      * - dj tt
+        - quiet run 228, rippled run 235, band search and check 143
+      * - loop slow
+        - start 472, ten-cycle runs 420, fits 390 (charge transfer 186), band search 80, settling runs about 650
+      * - model tt
+        - fits about 450 (charge transfer 162, tuning sweep 80), cold start 41, ripple 29, noise budget 25 and more
+
+   Bench loop at tt adds the whole run's lock run (about 1900 CPU-seconds for 104 cycles) and aligned run (about 600). The mismatch samples of benches pfdcp and paths take about 4,000 CPU-seconds together.
+
+Attempts
+   #. Shorter start (kept, commit 22d0829). The held runs end after feedback edge 3 and the released runs after three cycles, which moves the starts by at most 0.3 mV and 0.28 ps (design notes, Start of the closed-loop decks). Bench ripple's three starts took 1345 CPU-seconds against 1830, and the whole signoff run about 390 CPU-minutes against about 380 for the run of commit 88d0369, whose bench dj stopped early at fast and so took about 900 CPU-seconds less.
+   #. Shorter whole run at tt (not kept). Stepping three cycles after the release reaches the 104-cycle run's drift at 96 cycles and saves about 250 CPU-seconds, but raises the model's error at tt from 9.60 to 11.09% (design notes, Whole run at fast).
+   #. KLU for the closed decks (not kept). The held deck at tt took 60.6 CPU-seconds under KLU against 75.7 under Sparse, and stopped at its last point on a time step of 6.25e-24 s with the kit varactor's cosh out of range, also when the run was ended by a stop condition 2 ns before its end (``/work/runs/s6/speed``). Sparse stays, and the gain would have been about a fifth of the closed decks' CPU.
+
+   The paths deck cannot be shorter, because its first reference edge at the detector moves by 0.08 to 0.43 ps against the second and each supply level needs two settled edges. What is left would change what the benches simulate: the start's frequency from one period (about 0.5 mV off the lock point), fewer mismatch samples or corners, or fewer offsets in the charge-transfer fits. None is taken, and ``ci_time`` stays in the pending list with these figures.
