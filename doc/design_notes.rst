@@ -5623,7 +5623,7 @@ Where the CPU goes
       * - model tt
         - fits about 450 (charge transfer 162, tuning sweep 80), cold start 41, ripple 29, noise budget 25 and more
 
-   Bench loop at tt adds the whole run's lock run (about 1900 CPU-seconds for 104 cycles) and aligned run (about 600). The mismatch samples of benches pfdcp and paths take about 4,000 CPU-seconds together.
+   Bench loop at tt adds the whole run's lock and aligned runs. Measured alone in a process, the lock run from near lock took 1861 CPU-seconds at slow and at least 1912 at fast, and at tt it was not measured apart from its bench. The mismatch samples of benches pfdcp and paths take about 4,000 CPU-seconds together.
 
 Attempts
    #. Shorter start (kept, commit 22d0829). The held runs end after feedback edge 3 and the released runs after three cycles, which moves the starts by at most 0.3 mV and 0.28 ps (design notes, Start of the closed-loop decks). Bench ripple's three starts took 1345 CPU-seconds against 1830, and the whole signoff run about 390 CPU-minutes against about 380 for the run of commit 88d0369, whose bench dj stopped early at fast and so took about 900 CPU-seconds less.
