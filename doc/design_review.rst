@@ -255,7 +255,7 @@ The pump, paths and run-time work was reviewed by reading the changed cells and 
    * - J3
      - CI took 48.2 minutes and 345 CPU-minutes, and its serial path was the whole run at tt, which started from vmid while the loop locks 18 MHz higher. The two-run scheme was applied at slow and fast without a measured yardstick, and no per-bench CPU table set the targets.
      - serious for landing
-     - Partly fixed. The whole run at tt starts near lock from the start of J1, 200 ps from the lock offset, steps 300 ps eight cycles later and is counted to 104 cycles. Against the run from vmid (signoff run of commit 7fb4582, cells before the gates) it reads 10.23 against 14.81 ps of lock error, 0.51 against 0.69 ps of wander, -67.0 against -63.16 dBc of sub-reference spur, 20.53 against 20.5 mW and 9.28 against 10.94% of model error (signoff run of commit 88d0369). The yardstick is the lock run's CPU time inside a whole signoff run. At slow the lock run from near lock took 1861 CPU-seconds at 120 cycles, about 1880 at 104, over 30 minutes, so slow keeps the settling run and the ten transistor cycles, and fast, whose near-lock whole run was not finished, keeps them too. The acquisition from vmid runs in make loop-whole (not run since). The signoff run of commit 88d0369 took about 53 minutes on 8 cores and about 380 CPU-minutes in its rows, against 50 and 330, and a 2-core machine would need about 190 minutes, so ci_time stays in the pending list with those figures. Bench loop at tt took 2565 s and is the serial path. Time-outs are at least 1.5 times the measured wall times (dj 60 and model 75 minutes).
+     - Partly fixed. The whole run at tt starts near lock from the start of J1, 200 ps from the lock offset, steps 300 ps eight cycles later and is counted to 104 cycles. Against the run from vmid (signoff run of commit 7fb4582, cells before the gates) it reads 10.23 against 14.81 ps of lock error, 0.51 against 0.69 ps of wander, -67.0 against -63.16 dBc of sub-reference spur, 20.53 against 20.5 mW and 9.28 against 10.94% of model error (signoff run of commit 88d0369). The yardstick is the lock run's CPU time inside a whole signoff run. At slow the lock run from near lock took 1861 CPU-seconds at 120 cycles, about 1880 at 104, and at fast at least 1912 at 104 cycles, each over 30 minutes, so slow and fast keep the settling run and the ten transistor cycles (design notes, Whole run at fast). The acquisition from vmid runs in make loop-whole (not run since). The start's runs are shorter (held runs to feedback edge 3, released runs for three cycles). The signoff run of commit d25471d took 55 minutes on 8 cores and about 390 CPU-minutes in its rows, against 50 and 330, with every core busy throughout, and a 2-core machine would need about 207 minutes for the whole of .ci/run. Three recorded attempts on the run time (the shorter start, kept; a shorter whole run at tt and KLU for the closed decks, not kept) leave it out of reach without changing what the benches simulate, so ci_time stays in the pending list with those figures (design notes, Run time against the targets). Bench loop at tt took 2433 s. Time-outs are at least 1.5 times the measured wall times (dj 60 and model 75 minutes).
      - Each landing's closing note and the design notes: the per-bench wall and CPU table and the whole run's, and ci_time in the pending list.
 
 A check of the first draft of these fixes found M1 to M5. M1 (no start value carried across steps, pump_en held, the start's CPU measured) and M2 (pump_supply at the window's ends and under mismatch, the gates back) are in J1 and J2. M3 (the yardstick for the two-run scheme), M4 (a per-bench CPU table) and M5 (the 2-core case and time-outs at least 1.5 times the measured wall time) are in J3.
