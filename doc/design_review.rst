@@ -245,7 +245,7 @@ The pump, paths and run-time work was reviewed by reading the changed cells and 
    * - J1
      - The benches that claimed to start in lock did not. Bench loop's ten transistor cycles began 161, 162 and 114 ps from lock at tt, slow and fast and still settled at their tenth cycle, and bench ripple's quiet run started 151, 151 and 104 ps off and was judged while its offset fell from 118 to -4 ps at tt. The first feedback edge came from the oscillator-alone check run, the pump was enabled from t = 0 while the divider was released at 5 ns, and vctrl was carried from a 5 ps deck into bench ripple's 3.125 ps deck.
      - serious
-     - Fixed. Every closed deck holds pump_en low with the preset low and the filter free from its start vctrl, and releases pump_en on the reference edge that meets the feedback edge at the loop's own lock offset. The start comes from four short runs of the same deck at its own step and supply network: two with the pump off give vctrl for 4 GHz and the feedback edges there, and two released 40 ps apart give the offset of zero net charge. The oscillator-alone deck and the closed loop differed by about 0.58 MHz through the ideal source on vctrl, which removes the varactors' ripple at twice the tank frequency, and by a further 0.5 MHz or so through the slow settling of the varactor biases. The model's oscillator decks now hold vctrl through 1 kohm with the loop filter on it, so the model's lock point moves 4 to 6 mV towards the loop's (design notes, Oscillator-alone decks against the closed loop). The start adds 451, 691 and 688 CPU-seconds to bench ripple and 430 to 695 to bench loop at each corner. Bench ripple at the lock point reads 0.804, 0.812 and 1.010 ps at tt, slow and fast with the detector and pump of the product, and 1.768, 1.252 and 1.020 ps with the cells before the enable gates, where it read 1.603, 1.084 and 0.917 ps from the old start. The quiet run moves 1.79, 2.26 and 1.65 ps over its judged window, and the ten transistor cycles 1.41, 1.07 and 1.30 ps (signoff run of commit 88d0369). With the loop started at lock, one cycle at fast read the wrong sign at -4.3 ps of error, because the varactors and the pump's output hold part of each pulse's charge on vctrl for about two cycles and the filter's charge alone lagged the error. The sign check now counts that capacitance (0.32 to 0.52 pF, read from the runs between pulses) with C2, and the same run's short runs then read no wrong-sign cycle at any corner.
+     - Fixed. Every closed deck holds pump_en low with the preset low and the filter free from its start vctrl, and releases pump_en on the reference edge that meets the feedback edge at the loop's own lock offset. The start comes from four short runs of the same deck at its own step and supply network: two with the pump off give vctrl for 4 GHz and the feedback edges there, and two released 40 ps apart give the offset of zero net charge. The oscillator-alone deck and the closed loop differed by about 0.58 MHz through the ideal source on vctrl, which removes the varactors' ripple at twice the tank frequency, and by a further 0.5 MHz or so through the slow settling of the varactor biases. The model's oscillator decks now hold vctrl through 1 kohm with the loop filter on it, so the model's lock point moves 4 to 6 mV towards the loop's (design notes, Oscillator-alone decks against the closed loop). The start added 451, 691 and 688 CPU-seconds to bench ripple and 430 to 695 to bench loop at each corner, and with its runs shortened it adds 464, 441 and 498 to bench ripple and 398, 324 and 500 to bench loop at tt, slow and fast (signoff run of commit d25471d), where the quiet run moves 1.94, 2.25 and 1.86 ps and the ten transistor cycles 1.54, 1.00 and 1.52 ps. Bench ripple at the lock point reads 0.804, 0.812 and 1.010 ps at tt, slow and fast with the detector and pump of the product, and 1.768, 1.252 and 1.020 ps with the cells before the enable gates, where it read 1.603, 1.084 and 0.917 ps from the old start. The quiet run moves 1.79, 2.26 and 1.65 ps over its judged window, and the ten transistor cycles 1.41, 1.07 and 1.30 ps (signoff run of commit 88d0369). With the loop started at lock, one cycle at fast read the wrong sign at -4.3 ps of error, because the varactors and the pump's output hold part of each pulse's charge on vctrl for about two cycles and the filter's charge alone lagged the error. The sign check now counts that capacitance (0.32 to 0.52 pF, read from the runs between pulses) with C2, and the same run's short runs then read no wrong-sign cycle at any corner.
      - Own rows ripple_start_range and short_start_range (at most 10 ps at every corner), with loop_supply_jitter, lock_corners_count and lock_corners_sign judged on those starts.
    * - J2
      - The pump-alone split was ill-posed: quieting one cell's vdd pin adds a term between two supplies that the die does not have, and it made the project take out a detector and pump that lowered bench ripple at every corner. pump_supply was judged at mid-range alone, where the sources' slopes are lowest, and never under mismatch.
