@@ -5503,7 +5503,7 @@ Band search of bench dj
 
    The project's own benches took about 18,000 CPU-seconds, and about 19,000 with bench dj at fast, whose run stopped, taken at its 982 CPU-seconds of the signoff run of commit 7fb4582. The deck benches add about 4,300 (vco about 540, pfdcp about 1,600 with the supply runs in every sample, paths about 2,200), so the rows took about 380 CPU-minutes against 330. ``times`` in ``.ci/run`` printed nothing, because ``make test`` failed before it. Bench loop at tt is the serial path. Its start's four runs took 560 CPU-seconds, and its lock run ran from about 240 s to 2500 s on Sparse, because under KLU the lock run at tt stopped on the kit varactor's cosh. On a 2-core machine the rows would need about 190 minutes, against CI's 120 minutes and the specification's aim of 30 minutes on 8 cores. A second run of ``.ci/run`` on a clean clone of commit af5d967 was started at the end of the work and is not recorded here.
 
-   Bench model agrees with the loop within 9.28, 17.02 and 18.07% at tt, slow and fast, against 10.94, 13.51 and 12.87% in the signoff run of commit 7fb4582, so slow and fast keep about 2 to 3% of margin. That was not examined.
+   Bench model agrees with the loop within 9.28, 17.02 and 18.07% at tt, slow and fast, against 10.94, 13.51 and 12.87% in the signoff run of commit 7fb4582, so slow and fast keep about 2 to 3% of margin. The cause, the settling run's step during its acquisition, is under Whole run at fast.
 
 Kit mismatch of devices in parallel
 -----------------------------------
