@@ -47,8 +47,8 @@ namespace eval loop {
     # two runs with the pump held off to free_count feedback edges, from the
     # check run's vctrl and a span above it, then two released at offsets 40 ps
     # apart for start_cycles cycles, whose net charge after the release cycle
-    # gives the lock offset. Four edges and three cycles read vctrl within
-    # 0.3 mV and the lock offset within 0.25 ps of five and five
+    # gives the lock offset. Four edges and three cycles move vctrl by at most
+    # 0.3 mV and the lock offset by 0.3 ps against five edges and five cycles
     variable start_span 0.02
     variable start_offsets {0.0 40e-12}
     variable free_count 4
@@ -656,8 +656,9 @@ proc loop::free_edges {table} {
     variable free_count
     lassign $table times fb
     set edges [measure::after [measure::crossings $times $fb [expr {$bench::vdd / 2}] rise] $release]
-    if {[llength $edges] < $free_count || [llength $edges] <= $hold_cycles} {
-        error "loop: the divider gave [llength $edges] feedback edges with the pump held off, expected [expr {max($free_count, $hold_cycles + 1)}]"
+    set needed [expr {max($free_count, $hold_cycles + 1)}]
+    if {[llength $edges] < $needed} {
+        error "loop: the divider gave [llength $edges] feedback edges with the pump held off, expected $needed"
     }
     return $edges
 }
@@ -782,9 +783,8 @@ proc loop::free_start {name deck vctrl} {
     variable hold_cycles
     variable ref_period
     variable free_count
-    # the run ends off the 5 ps grid that its steps follow from the divider's
-    # release, because at fast under KLU a held run that ended on it stopped on
-    # a time step of 6e-24 s at its last point
+    # the 2.5 ps past the period was meant to keep KLU off a 6e-24 s step at the
+    # run's last point, which it did not; under Sparse it does nothing
     set stop [expr {$release + $free_count * $ref_period + 1.0025e-9}]
     set levels [list $vctrl [expr {$vctrl + $start_span}]]
     set runs {}
