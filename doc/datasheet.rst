@@ -149,7 +149,7 @@ Every figure in this section is from ``signoff run signoff/tinmere.toml`` in ``.
      - 5.67
      - 2.78
      - schematic, bench bias
-   * - deterministic jitter, vctrl held, 20 mV at 10 MHz (ps p-p)
+   * - deterministic jitter, vctrl held from vdd, as the loop filter holds it, 20 mV at 10 MHz (ps p-p)
      - at most 3.0
      - 1.283
      - 0.734
@@ -417,7 +417,7 @@ The budget below lists the paths by which vdd moves the output edges at 10 MHz. 
    * - CML buffer delay modulation
      - 0.6 ps
      - 0.008 ps for 20 mV (buffer block testbench)
-   * - oscillator, bias and buffer with vctrl held, 20 mV
+   * - oscillator, bias and buffer with vctrl held from vdd, as the loop filter holds it, 20 mV
      - 1.8 ps
      - 1.28, 0.73, 0.58 ps at tt, slow and fast (bench dj, row supply_jitter, signoff run of commit d25471d)
    * - divider and its retiming, feedback edge against reference edge at the phase detector, 20 mV
@@ -432,6 +432,8 @@ The budget below lists the paths by which vdd moves the output edges at 10 MHz. 
    * - whole loop, output edges, 20 mV
      - 3.0 ps
      - 0.81, 0.81, 0.98 ps at tt, slow and fast (bench ripple, row loop_supply_jitter, signoff run of commit d25471d, started at its own lock point and judging one ripple period after 0.35 of one)
+
+With vctrl held from ground instead, the deterministic jitter row fails, because the varactors then see the whole ripple.
 
 Plots
 -----

@@ -31,7 +31,7 @@ The table is printed by `python3 scripts/results_table.py` from the values of th
 | divider miscounts over the band sweep | 0 | 0 | 0 | 0 | schematic, bench vco |
 | band error from the biases at the first count window (MHz) | at most 2 (own row) | 0.204 | 0.471 | 0.058 | schematic, bench bias |
 | ripple on an off inner node of the bank, worst code (%) | at most 8 (own row) | 3.96 | 5.67 | 2.78 | schematic, bench bias |
-| deterministic jitter, vctrl held, 20 mV at 10 MHz (ps p-p) | at most 3.0 | 1.283 | 0.734 | 0.58 | schematic, bench dj |
+| deterministic jitter, vctrl held from vdd, as the loop filter holds it, 20 mV at 10 MHz (ps p-p) | at most 3.0 | 1.283 | 0.734 | 0.58 | schematic, bench dj |
 | feedback against reference edge at the phase detector, 20 mV at 10 MHz (ps p-p) | at most 1.8 (own row) | 0.316 | 0.363 | 0.782 | schematic, bench dj |
 | feedback less reference path delay per mV of supply (ps/mV) | -0.045 to 0.045 (own row) | -0.00328 | 0.00841 | -0.01969 | schematic, bench paths |
 | the same with mismatch, mean minus and plus 3 sigma (ps/mV) | -0.045 to 0.045 (own rows) | -0.02086 to 0.01341 | -0.02001 to 0.03755 | not judged | schematic, bench paths, 20 samples at tt and at slow |
