@@ -71,7 +71,7 @@ The bandwidth at slow is judged at the search window's high end, which lies beyo
 
 ## Running it
 
-The project needs the machine's own tools: ngspice 45, xschem, Icarus Verilog 13, OpenVAF, Yosys, the sky130A PDK under `PDK_ROOT`, Python 3 with NumPy, and `signoff`, the sign-off command that judges every row. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every miss stands in `signoff/pending`.
+The project needs the machine's own tools: ngspice 45, xschem, Icarus Verilog 13, OpenVAF, Yosys, the sky130A PDK under `PDK_ROOT`, Python 3 with NumPy, gnuplot (the plot scripts and their tests), and `signoff`, the sign-off command that judges every row. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every miss stands in `signoff/pending`.
 
 On a fresh machine the whole job, build, tests and sign-off, is
 
