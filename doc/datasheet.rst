@@ -494,7 +494,7 @@ The following are open and stand in ``signoff/pending``:
 * At slow the search's lock window reaches beyond the top of band 3, where Kvco falls to about 27 MHz/V and the bandwidth to 0.98 MHz against 3 MHz. Three recorded attempts on the varactor's biases and units met the bandwidth at slow only by raising feedback_supply_jitter at slow to 3.1 to 3.5 ps against 1.8 ps, so the row stands as out of reach with that best figure (design notes, Bandwidth at the top of the slow corner's band).
 * The detector and pump's supply term under local mismatch reads 1.552 ps at three sigma over 20 samples at tt against 0.7 ps, while the nominal reads 0.370 ps. The spread comes from the detector's many small devices, and three recorded attempts on its stages and on the pump's drives did not bring it within the row (best 1.408 ps, design notes, Pump supply term under mismatch).
 * At slow the lock window's high end (1.310 V) is the pump's compliance edge, where the supply term reads 5.918 ps against 0.7 ps (bench gain on the branch runs of the pump supply term, design notes, Pump supply term over the lock window). It moves with the slow corner's lock window, the same lever as the bandwidth at slow.
-* A whole signoff run takes 55 minutes on 8 cores and about 390 CPU-minutes in its rows, over the targets of 50 minutes and 330 CPU-minutes, and a 2-core machine would need about 207 minutes for the whole of ``.ci/run`` against CI's 120. Every core is busy for the whole run, so its wall time follows its CPU time, and bench loop at tt (2433 s) is the longest single bench (design notes, Whole signoff run of commit d25471d).
+* The whole ``.ci/run`` takes 52 minutes on 8 cores and 390 CPU-minutes by its ``times``, over the release's 45 minutes and 240 CPU-minutes, and a 2-core machine would need about 195 minutes against CI's 120. Every core is busy for the whole run, so its wall time follows its CPU time, and bench loop at tt (2370 s) is the longest single bench (design notes, Whole CI run of commit 164a464).
 * The band bank is not drawn yet, the controller has not been through the OpenROAD flow, and the crossings outside CI have not been run.
 
 Also open, outside the pending list:

@@ -5601,6 +5601,50 @@ Whole signoff run of commit d25471d
 
 The project's own benches took 18,058 CPU-seconds. The deck benches' figures are estimates from their runs repeated eight side by side (``/work/runs/s6/prof``: 150 to 190 CPU-seconds for a corner of bench vco, 162 for bench pfdcp's nominal run, 53 to 61 for a run of bench paths). Every core was busy from start to end, so the rows' wall time follows their CPU time (about 23,400 CPU-seconds over 8 cores is 2925 s), and bench loop at tt, the longest single bench, ended 511 s before the rows. The time-outs stand at 1.5 times these wall times or more (loop 150, ripple 50, dj 60, model 75, gain 30 minutes).
 
+Whole CI run of commit 164a464
+------------------------------
+
+``.ci/run`` was run on a clean clone of commit 164a464 with an empty HOME and CI set, on 8 cores, with gnuplot removed from the machine first so that the run installed it. Before the run, three tests of the supply-curve script failed on this machine, because gnuplot was missing and the script stops on that before it reads its tables, so ``.ci/run`` now installs gnuplot-nox. It ended in SIGNOFF OPEN with 37 of 43 rows met, every miss in the pending list and the three faults caught. The rows took 2774 s and the faults 321 s, 3102 s in all, and ``times`` gave 382 user and 8 system CPU-minutes. Every row reads as in the run of commit d25471d within its printed digits, because between the two only documents, comments, one restated check of the closed decks' start with the same threshold, and CI's package list changed.
+
+.. list-table:: Benches of the CI run of commit 164a464: wall time from the bench's own time note, or for a deck bench the spread of its run folders' file times summed over its runs
+   :header-rows: 1
+
+   * - bench
+     - wall tt, slow, fast (s)
+     - CPU-seconds tt, slow, fast
+   * - loop
+     - 2370, 1439, 1632
+     - 4002, 2086, 2358
+   * - ripple
+     - 650, 642, 775
+     - 1073, 1042, 1294
+   * - dj
+     - 1543, 1455, 1889
+     - 751, 729, 816
+   * - model
+     - 1101, 1061, 1248
+     - 687, 678, 814
+   * - gain
+     - 305, 276, 349
+     - 215, 218, 256
+   * - bias
+     - 9, 9, 12
+     - 8, 9, 15
+   * - vco, 3 runs (deck)
+     - 700 summed
+     - not printed, at most the wall of its one-thread runs
+   * - pfdcp, 23 runs (deck)
+     - 2109 summed
+     - not printed, at most the wall of its one-thread runs
+   * - paths, 43 runs (deck)
+     - 2328 summed
+     - not printed, at most the wall of its one-thread runs
+   * - logic
+     - 89
+     - not printed
+
+The benches' walls add to 21,991 s because they overlap. The benches with a time note took 17,221 CPU-seconds, and the deck benches at most 5,137 more. Against the release's 45 minutes and 240 CPU-minutes for the whole ``.ci/run`` this run misses both, and on 2 cores it would need about 195 minutes.
+
 Run time against the targets
 ----------------------------
 

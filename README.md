@@ -15,7 +15,7 @@ vco_bias: ibias --> tail gate vtg (RC to vss), vvar_a/b/c (RC to vdd), vsw (foll
 
 ## Results
 
-Every figure below was printed by `signoff run signoff/tinmere.toml` in `.ci/run` on a clean clone of commit d25471d (run of 2026-12-24). That run took 55 minutes on 8 cores (rows 2944 s, faults 352 s, each fault caught) and about 390 CPU-minutes in its rows, over the targets of 50 minutes and 330 CPU-minutes, and ended in SIGNOFF OPEN (design notes, Whole signoff run of commit d25471d). Transistor rows are simulated on the schematic with junction areas and estimated wire loads, and model rows on the behavioural loop fitted at each corner to block runs on the same schematic. No figure comes from an extracted layout, because the band bank is not yet drawn into the loop's benches.
+Every figure below was printed by `signoff run signoff/tinmere.toml` in `.ci/run` on a clean clone of commit d25471d (run of 2026-12-24). That run took 55 minutes on 8 cores (rows 2944 s, faults 352 s, each fault caught) and 414 CPU-minutes by its `times`, over the release's 45 minutes and 240 CPU-minutes for the whole `.ci/run`, and ended in SIGNOFF OPEN (design notes, Whole signoff run of commit d25471d). Transistor rows are simulated on the schematic with junction areas and estimated wire loads, and model rows on the behavioural loop fitted at each corner to block runs on the same schematic. No figure comes from an extracted layout, because the band bank is not yet drawn into the loop's benches.
 
 Every closed-loop deck starts at its own lock point: the pump is held off through the start, and vctrl, the feedback edges and the lock offset come from four short runs of the same deck at its own step. Bench loop runs the whole transistor loop at tt from near lock, 200 ps from the lock offset with a 300 ps step eight cycles later, to 104 cycles. At slow and fast it runs the specification's two runs in its place, because the lock run from near lock took 1861 CPU-seconds at slow and at least 1912 at fast, over the 30 minutes that the two-run scheme allows: the settling run, with the oscillator and divider behavioural and fitted at that corner, on the transistor reference path, phase detector, pump and loop filter, and ten reference cycles on transistors alone. `make loop-whole` runs the whole transistor loop at every corner outside CI. The near-lock whole run at fast on commit 22d0829 gave a lock error of 18.12 ps, a wander of 0.27 ps, a sub-reference spur of -63.13 dBc, 22.96 mW and the model within 12.20%, and at slow on the branch runs (design notes, Start of the closed-loop decks) 0.48 ps, 0.50 ps, -77.27 dBc, 18.616 mW and 8.84% (design notes, Whole run at fast).
 
